@@ -1,0 +1,28 @@
+import importlib
+import sys
+import traceback
+
+from .spice import Corner
+
+BENCHES = {"vco": "vco", "dtc": "dtc", "model": "loop", "loop": "loop", "logic": "logic"}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m lizendo.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    module = importlib.import_module(f"lizendo.{BENCHES[name]}")
+    try:
+        corner = None if name == "logic" else Corner.pick(name)
+        values = module.bench(corner, name)
+    except Exception:
+        traceback.print_exc()
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
