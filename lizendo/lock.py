@@ -1,0 +1,159 @@
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("time and value must be equal 1-d arrays of two or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("waveform holds a nan or inf")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time is not monotonic")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level, linearly interpolated."""
+    t, v = _series(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Error of each reference edge against the nearest divider edge, in ps.
+
+    Positive when the divider edge comes first (the oscillator is ahead).
+    A reference edge with no divider edge within half a period is an error.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasurementError("no edges to compare")
+    if div_edges.size == 1:
+        nearest = np.full_like(ref_edges, div_edges[0])
+    else:
+        index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
+        before, after = div_edges[index - 1], div_edges[index]
+        nearest = np.where(np.abs(ref_edges - before) <= np.abs(after - ref_edges), before, after)
+    error = ref_edges - nearest
+    if np.any(np.abs(error) > period / 2):
+        raise MeasurementError("a reference edge has no divider edge within half a period")
+    return error * 1e12
+
+
+def fractional_average(errors, modulus):
+    """Moving mean over one fractional period (modulus cycles), one value per cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if modulus < 1 or errors.size < modulus:
+        raise MeasurementError("fewer cycles than one fractional period")
+    kernel = np.ones(modulus) / modulus
+    return np.convolve(errors, kernel, mode="valid")
+
+
+def fit_tail(times, values, tau):
+    """Least-squares a + b exp(-t/tau) with tau fixed; returns (a, b)."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if tau <= 0 or not np.isfinite(tau):
+        raise MeasurementError("the slow time constant must be positive")
+    if times.size < 3 or times.shape != values.shape:
+        raise MeasurementError("too few points to fit the tail")
+    basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+    (final, amplitude), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return final, amplitude
+
+
+def lock_error(errors, modulus, period, tau, last=20):
+    """Largest distance of the averaged error over the last cycles from the fitted final value.
+
+    errors are per reference cycle (ps), period the reference period and tau
+    the slow time constant of the loop (s). The tail fitted is the second
+    half of the run, so a run cut off while it still drifts keeps a large
+    distance between its last cycles and the extrapolated final value.
+    """
+    averaged = fractional_average(errors, modulus)
+    if averaged.size < 2 * last:
+        raise MeasurementError(f"run too short: {averaged.size} averaged cycles, need {2 * last}")
+    times = np.arange(averaged.size) * period
+    start = averaged.size // 2
+    final, _ = fit_tail(times[start:], averaged[start:], tau)
+    return float(np.max(np.abs(averaged[-last:] - final))), float(final)
+
+
+def settling_cycle(errors, tolerance, final=0.0):
+    """First cycle after which every error stays within tolerance of final."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasurementError("no errors")
+    outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        raise MeasurementError("the error has not settled by the end of the run")
+    return int(outside[-1] + 1)
+
+
+def step_agreement(model, transistors, step):
+    """Largest difference of two step responses, in % of the step.
+
+    Both are error sequences per reference cycle from the same start, and
+    are compared over their common length.
+    """
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    length = min(model.size, transistors.size)
+    if length < 10:
+        raise MeasurementError("fewer than ten cycles to compare")
+    if step == 0:
+        raise MeasurementError("the step must not be zero")
+    difference = np.abs(model[:length] - transistors[:length])
+    if not np.all(np.isfinite(difference)):
+        raise MeasurementError("a response holds a nan")
+    return float(100 * np.max(difference) / abs(step))
+
+
+def divider_counts(vco_edges, div_edges):
+    """Oscillator rising edges in each divider period [div_k, div_k+1)."""
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < 2:
+        raise MeasurementError("fewer than two divider edges")
+    index = np.searchsorted(vco_edges, div_edges)
+    return np.diff(index)
+
+
+def correction_signs(errors, charges, threshold):
+    """For cycles whose error exceeds threshold (ps), whether the pump charge opposes it.
+
+    A positive error (oscillator ahead) needs a negative charge, which lowers
+    the control voltage. Returns a boolean per cycle judged.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise MeasurementError("one charge per error is needed")
+    judged = np.abs(errors) > threshold
+    return np.sign(charges[judged]) == -np.sign(errors[judged])
+
+
+def average_power(t, current, vdd, start, stop):
+    """Mean supply power in mW over [start, stop] from the current drawn (A, positive into the circuit)."""
+    t, current = _series(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError("power window lies outside the run")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("too few points in the power window")
+    energy = np.trapezoid(current[inside], t[inside]) * vdd
+    return float(energy / (t[inside][-1] - t[inside][0]) * 1e3)

@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from lizendo import lock
+from lizendo.lock import MeasurementError
+
+PERIOD = 2e-9
+
+
+def test_crossings_rising_and_falling():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.cos(2 * np.pi * 1e9 * t)
+    rising = lock.crossings(t, v, 0.0, rising=True)
+    falling = lock.crossings(t, v, 0.0, rising=False)
+    assert np.allclose(np.diff(rising), 1e-9, rtol=1e-6)
+    assert rising[0] == pytest.approx(0.75e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.25e-9, abs=1e-13)
+
+
+def test_crossings_rejects_garbled():
+    with pytest.raises(MeasurementError):
+        lock.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        lock.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        lock.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(10) * PERIOD + 1e-9
+    # divider 20 ps ahead of the reference edge
+    assert np.allclose(lock.phase_errors(ref, ref - 20e-12, PERIOD), 20.0)
+    # divider 10 ps behind
+    assert np.allclose(lock.phase_errors(ref, ref + 10e-12, PERIOD), -10.0)
+
+
+def test_phase_error_missing_edge_fails():
+    ref = np.arange(10) * PERIOD
+    div = np.delete(ref, 5) + 5e-12
+    div = np.concatenate([div[:5], div[5:]])
+    with pytest.raises(MeasurementError):
+        lock.phase_errors(ref[:8], np.array([0.0]), PERIOD)
+    with pytest.raises(MeasurementError):
+        lock.phase_errors([], div, PERIOD)
+
+
+def test_fractional_average_removes_pattern():
+    pattern = np.tile([0, 39.2, 78.4, 117.6, 156.8], 6) + 3.0
+    averaged = lock.fractional_average(pattern, 5)
+    assert np.allclose(averaged, 78.4 + 3.0)
+    with pytest.raises(MeasurementError):
+        lock.fractional_average([1, 2], 5)
+
+
+def tail(step, tau, stop, period=PERIOD, final=0.0):
+    times = np.arange(int(stop / period)) * period
+    return final + step * np.exp(-times / tau)
+
+
+def test_lock_error_settled_run_passes():
+    tau = 88.9e-9
+    errors = tail(50.0, tau, 440e-9, final=1.5)
+    distance, final = lock.lock_error(errors, 5, PERIOD, tau)
+    assert final == pytest.approx(1.5, abs=0.05)
+    assert distance < 2.0
+
+
+def test_lock_error_run_cut_at_250ns_fails():
+    # the tail of design review R6: 50 ps, still 3 ps away at 250 ns
+    tau = 250e-9 / np.log(50 / 3)
+    errors = tail(50.0, tau, 250e-9)
+    distance, _ = lock.lock_error(errors, 5, PERIOD, tau)
+    assert distance > 2.0
+    oldest = errors[-24:-19].mean()
+    assert distance == pytest.approx(oldest, rel=0.05)
+
+
+def test_lock_error_scales_with_step():
+    tau = 60e-9
+    small, _ = lock.lock_error(tail(20.0, tau, 200e-9), 5, PERIOD, tau)
+    large, _ = lock.lock_error(tail(40.0, tau, 200e-9), 5, PERIOD, tau)
+    assert large == pytest.approx(2 * small, rel=0.05)
+
+
+def test_lock_error_rejects_short_or_bad():
+    with pytest.raises(MeasurementError):
+        lock.lock_error(np.zeros(30), 5, PERIOD, 50e-9)
+    with pytest.raises(MeasurementError):
+        lock.lock_error(np.zeros(200), 5, PERIOD, -1.0)
+
+
+def test_settling_cycle():
+    errors = np.array([20, 10, 5, 3, 1.5, 1.0, 0.5, 0.2])
+    assert lock.settling_cycle(errors, 2.0) == 4
+    assert lock.settling_cycle(errors[::-1][:4], 2.0) == 0
+    with pytest.raises(MeasurementError):
+        lock.settling_cycle(np.array([1.0, 5.0]), 2.0)
+
+
+def test_step_agreement_in_both_orders():
+    model = 20 * np.exp(-np.arange(50) / 10)
+    transistors = model * 1.1
+    forward = lock.step_agreement(model, transistors, 20)
+    backward = lock.step_agreement(transistors, model, 20)
+    assert forward == pytest.approx(10.0, rel=1e-6)
+    assert backward == pytest.approx(forward)
+    assert lock.step_agreement(model, model * 1.2, 20) == pytest.approx(2 * forward)
+    with pytest.raises(MeasurementError):
+        lock.step_agreement(model[:5], transistors[:5], 20)
+    with pytest.raises(MeasurementError):
+        lock.step_agreement(model, transistors, 0)
+
+
+def test_divider_counts():
+    vco = np.arange(200) * 196e-12
+    div = vco[[0, 10, 20, 31, 41]]
+    assert list(lock.divider_counts(vco, div)) == [10, 10, 11, 10]
+    with pytest.raises(MeasurementError):
+        lock.divider_counts(vco, div[:1])
+
+
+def test_correction_signs():
+    errors = np.array([20, -15, 0.1, 5])
+    good = np.array([-3, 2, 5, -1])
+    assert lock.correction_signs(errors, good, 1.0).all()
+    swapped = -good
+    assert not lock.correction_signs(errors, swapped, 1.0).any()
+    with pytest.raises(MeasurementError):
+        lock.correction_signs(errors, good[:3], 1.0)
+
+
+def test_average_power():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, 1e-3, 3e-3)
+    assert lock.average_power(t, current, 0.7, 0, 5e-9) == pytest.approx(0.7, rel=0.01)
+    assert lock.average_power(t, current, 0.7, 5e-9, 10e-9) == pytest.approx(2.1, rel=0.01)
+    with pytest.raises(MeasurementError):
+        lock.average_power(t, current, 0.7, 5e-9, 20e-9)
