@@ -58,13 +58,19 @@ module lz_ctrl (
   logic [3:0]  acc;
 
   // start field decode
-  logic start_write;
+  logic [1:0] written_state;
+  assign written_state = wdata[3:2];
+
   logic start_direct;
   state_t start_target;
 
-  assign start_write  = write && addr == ADDR_CONTROL && wdata[1] && wdata[0];
-  assign start_direct = start_write && (wdata[3:2] == 2'd1 || wdata[3:2] == 2'd2);
-  assign start_target = wdata[3:2] == 2'd2 ? STATE_LOCKED : STATE_ACQUIRE;
+  assign start_direct = write && addr == ADDR_CONTROL && wdata[0] && wdata[1]
+                        && (written_state == 2'd1 || written_state == 2'd2);
+
+  always_comb begin
+    if (written_state == 2'd2) start_target = STATE_LOCKED;
+    else start_target = STATE_ACQUIRE;
+  end
 
   // register port
   always_ff @(posedge clk or negedge rst_n) begin
@@ -106,21 +112,38 @@ module lz_ctrl (
     end
   end
 
-  // state and loaded values
+  // next state
+  logic   enable_next;
+  state_t state_next;
+  logic   running_next;
+
+  assign enable_next  = write && addr == ADDR_CONTROL ? wdata[0] : control_enable;
+
+  always_comb begin
+    if (start_direct) state_next = start_target;
+    else if (enable_next) state_next = state;
+    else state_next = STATE_RESET;
+  end
+
+  assign running_next = state_next == STATE_ACQUIRE || state_next == STATE_CALIBRATE
+                        || state_next == STATE_LOCKED;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= STATE_RESET;
       band_selected <= 6'd32;
       gain          <= 16'd0;
       load          <= 1'b0;
+      enable        <= 1'b0;
+      preset        <= 1'b1;
     end else begin
-      load <= start_direct;
+      state  <= state_next;
+      load   <= start_direct;
+      enable <= state_next != STATE_RESET;
+      preset <= !running_next;
       if (start_direct) begin
-        state         <= start_target;
         band_selected <= band_register;
         gain          <= start_gain;
-      end else if (!control_enable || (write && addr == ADDR_CONTROL && !wdata[0])) begin
-        state <= STATE_RESET;
       end
     end
   end
@@ -128,30 +151,21 @@ module lz_ctrl (
   logic running;
   assign running = state == STATE_ACQUIRE || state == STATE_CALIBRATE || state == STATE_LOCKED;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      enable <= 1'b0;
-      preset <= 1'b1;
-    end else begin
-      enable <= start_direct || (state != STATE_RESET && control_enable
-                                 && !(write && addr == ADDR_CONTROL && !wdata[0]));
-      preset <= !(start_direct || (running && control_enable
-                                   && !(write && addr == ADDR_CONTROL && !wdata[0])));
-    end
-  end
-
   assign band = band_manual ? band_register : band_selected;
   assign icp  = pump_current;
 
   // channel limits
-  // Out-of-range fields are forced to a legal channel so that acc always stays below the modulus.
+  // out-of-range fields, and an acc left above a modulus that was lowered while running, are
+  // forced to legal values so that the residue never wraps
   logic [4:0] modulus_used;
   logic [3:0] frac_used;
+  logic [3:0] acc_source;
   logic [3:0] acc_now;
 
   assign modulus_used = modulus < 5'd2 ? 5'd2 : (modulus > 5'd16 ? 5'd16 : modulus);
   assign frac_used    = {1'b0, frac} < modulus_used ? frac : 4'd0;
-  assign acc_now      = !load ? acc : ({1'b0, start_acc} < modulus_used ? start_acc : 4'd0);
+  assign acc_source   = load ? start_acc : acc;
+  assign acc_now      = {1'b0, acc_source} < modulus_used ? acc_source : 4'd0;
 
   // accumulator step and code
   logic [4:0]  sum;
@@ -160,7 +174,6 @@ module lz_ctrl (
   logic [4:0]  ratio;
   logic [2:0]  modsel_next;
   logic [3:0]  residue;
-  logic [19:0] product;
   logic [11:0] code_full;
   logic [8:0]  code_next;
 
@@ -172,12 +185,11 @@ module lz_ctrl (
   assign modsel_next = ratio < 5'd8 ? 3'd0 : (ratio > 5'd15 ? 3'd7 : 3'(ratio - 5'd8));
 
   assign residue   = 4'(modulus_used - 5'd1 - {1'b0, acc_now});
-  assign product   = gain * residue + 20'd128;
-  assign code_full = product[19:8];
+  assign code_full = 12'(({4'd0, gain} * {16'd0, residue} + 20'd128) >> 8);
   assign code_next = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
 
-  // The accumulator runs on the falling edge so that a new code and modsel are settled half a
-  // period before the reference edge that uses them.
+  // falling edge, so a new code and modsel are settled half a period before the reference
+  // edge that uses them
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       acc    <= 4'd0;

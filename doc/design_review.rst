@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, by working concrete cases through it. Each finding below changed the plan. The right-hand column names the test or run that covers the case in the project, or says plainly that nothing covers it yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The code round(G·acc) delayed the reference further when the divider edge was already early, so the phase detector saw twice the uncorrected fractional error and the LMS railed.
+     - serious
+     - The code is round(G·(M−1−acc)), loaded on the falling reference edge one cycle ahead of the edge it corrects.
+     - Logic bench checks the code slope and the edge alignment on several channels. Model run at 5.1 GHz with the LMS off and nominal G, against the same run with the code forced to 0 (bench loop log). The ten-cycle check on transistors includes the correction sign.
+   * - R2
+     - On integer channels the regressor never changes sign, so G walked to a limit and cal_fail was set on a good part.
+     - serious
+     - Calibrate is skipped when K = 0, zero regressors are skipped, G is rescaled by the ratio of divide ratios on a channel change.
+     - Logic bench keeps G unchanged on an integer channel. The LMS and the channel change are not built yet, so the rest is not covered.
+   * - R3
+     - A 2 ps pump offset and 1 ps rms at the sense flop stall the sign-sign LMS 3 to 8 % from the ideal gain at 6.4 GHz.
+     - serious
+     - Offset between the pump's balance point and the sense flop's decision point under 1 ps with 3σ of mismatch. Cold start judged against the ideal gain.
+     - Not covered yet. The PFD transfer run prints the nominal offset. Mismatch runs and the LMS are not built.
+   * - R4
+     - A plain binary band search could end a full spacing from the target, out of reach of a band that tunes 1.25 spacings, and acquire had no exit.
+     - serious
+     - One more count keeps the nearer of the last two bands, longer last counts, 1.6 spacings a band, acquire times out and tries the neighbour once.
+     - Not covered yet. The band search is not built.
+   * - R5
+     - A beta multiplier holds gm·R, so Icp·R2 moved ×1.34 hot and ×0.78 cold, pushing margin to 41° and bandwidth to 18 MHz at ss_hot.
+     - serious
+     - Pump current from a fraction of vdd across a resistor of R2's type, C2/C1 about 30, ripple pole at 20 to 25 times crossover, margins computed with the sampling delay.
+     - The bias characterisation prints Icp·R2 at each corner. Bandwidth and margin over all channels are not built yet.
+   * - R6
+     - A 20-cycle window moves only about 1 ps while the type-II tail still drifts, so a run cut off early could pass, and full runs would not fit 30 minutes.
+     - serious
+     - Filter nodes preset to the model's lock voltages, 20 ps phase error, run length from the model's settling time, lock error against a fitted final value, cpu_s printed.
+     - tests/test_lock.py: a tail cut off at 250 ns fails the lock measurement. Bench loop prints cpu_s.
+   * - R7
+     - The sequencer spent about 1 µs in bias and band with preset high before the loop closed, too long for a transistor run.
+     - serious
+     - A start field enters acquire or locked directly with band, acc and G loaded from registers.
+     - Logic bench start case. The transistor loop log shows pump pulses in the first reference cycle.
+   * - R8
+     - At ss_hot the DTC range approaches 1 ns, so a railed G could rewrite the code while an edge is still in the chain.
+     - minor
+     - The DTC bench prints the largest code that leaves within 0.85 ns, and the logic clamps the code below it.
+     - Bench dtc prints max_code_085. Logic bench checks the clamp.
+   * - R9
+     - A 5-bit bank spanning at most 3× left too little for the corner spread, missing 4.0 GHz at ff_cold or 6.4 GHz at ss_hot.
+     - serious
+     - 6-bit bank spanning at least 1.6 times the corner spread.
+     - Bench vco at the three corners. The crossings are run outside CI.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - After lock at a frozen band, a temperature sweep from −40 to 125 °C or a 5 % supply move exceeds the ±1.8 % that the control window can correct, so vctrl rails and the band search restarts.
+     - serious
+     - A slow second tuning input that recentres vctrl while locked. Not built yet.
+     - Not covered yet. Listed in signoff/pending.
+   * - S2
+     - With 10 mV threshold sigma, pump mismatch moves the balance point several ps, far beyond the 1 ps the LMS needs.
+     - serious
+     - A trimmable delay at the sense flop stepped by the logic until early is high half the time. Not built yet.
+     - Not covered yet. Listed in signoff/pending.
+   * - S3
+     - A channel write while locked has no state transition, so the loop can settle outside the control window or set loss_of_lock.
+     - serious
+     - A write to the divide register while running rescales G and re-enters band without setting loss_of_lock. Not built yet.
+     - Not covered yet. Listed in signoff/pending.
+   * - S4
+     - On an integer channel the LMS in locked sees a constant regressor and constant early, so G ramps to a limit.
+     - serious
+     - G is frozen in every state while K = 0.
+     - Logic bench dwells on an integer channel and checks G unchanged. The LMS itself is not built yet.
