@@ -1,0 +1,40 @@
+BUILD := build/model
+
+.PHONY: build test lock model clean-model
+
+build: model
+
+test:
+	python3 -m pytest -q tests
+
+# the closed loop on transistors at tt, as signoff runs it
+lock: build
+	signoff sim signoff/lizendo.toml loop --corner tt
+
+model: $(BUILD)/lz_phase.osdi $(BUILD)/lz_cosim.so
+
+# openvaf tunes for the host cpu unless told otherwise
+$(BUILD)/lz_phase.osdi: model/lz_phase.va
+	mkdir -p $(BUILD)
+	openvaf --target_cpu generic -o $@ $<
+
+# vlnggen names the library after the first .v file it is given, so the wrapper goes in under that suffix
+$(BUILD)/lz_cosim.so: model/lz_cosim.sv rtl/lz_ctrl.sv
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cp model/lz_cosim.sv $(BUILD)/cosim/lz_cosim.v
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal --top-module lz_cosim \
+		$(CURDIR)/rtl/lz_ctrl.sv lz_cosim.v
+	test -f $(BUILD)/cosim/lz_cosim.so
+	cp $(BUILD)/cosim/lz_cosim.so $@
+
+clean-model:
+	rm -rf $(BUILD)
+
+.PHONY: model-lock model-r1
+
+model-lock: model
+	python3 -m lizendo.model lock
+
+model-r1: model
+	python3 -m lizendo.model r1

@@ -1,0 +1,129 @@
+import time
+from dataclasses import replace
+
+import numpy as np
+
+from . import lock, model, spice, transistor, vco
+from .loopgain import Loop
+
+CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
+NINT, FRAC, MODULUS = 10, 1, 5
+CHANNEL_GHZ = 0.5 * (NINT + FRAC / MODULUS)
+STEP_PS = 20.0
+# the dtc bench's largest code that leaves the chain within 0.85 ns at ss_hot
+CODE_LIMIT = 511
+EXTRA_RUN = 40e-9
+PRE_RUN_STOP = 4.5e-9
+PRE_RUN_REF = 2.5e-9
+
+
+def channel_loops(params, ends, window):
+    """Loops of every channel in its lowest and highest covering band, at both window ends.
+
+    ends holds each band's frequency (GHz) at the two ends of the window, so
+    the oscillator gain there is the band's slope across the window.
+    """
+    loops = []
+    gains = (ends[:, 1] - ends[:, 0]) * 1e9 / (window[1] - window[0])
+    low, high = ends.min(axis=1), ends.max(axis=1)
+    for freq in CHANNELS_GHZ:
+        covering = np.nonzero((low <= freq) & (freq <= high))[0]
+        if covering.size == 0:
+            raise spice.SimulationError(f"no band covers {freq:.1f} GHz")
+        ratio = freq / (transistor.FREF / 1e9)
+        for band in {int(covering[0]), int(covering[-1])}:
+            for _ in window:
+                loops.append(Loop(0.5 * (params.i_up + params.i_dn), float(abs(gains[band])), ratio,
+                                  params.filter.scaled(params.res_scale, params.cap_scale),
+                                  0.5 * transistor.TREF))
+    return loops
+
+
+def model_figures(params, ends, window, workdir):
+    loops = channel_loops(params, ends, window)
+    bandwidths = [loop.bandwidth() / 1e6 for loop in loops]
+    margins = [loop.phase_margin() for loop in loops]
+    settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
+                             nint=NINT, frac=FRAC, modulus=MODULUS)
+    nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
+    uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
+                                    modulus=MODULUS)
+    figures = {
+        "bw_min_mhz": min(bandwidths),
+        "bw_max_mhz": max(bandwidths),
+        "pm_min_deg": min(margins),
+        "model_band": params.band,
+        "model_settle_ns": settled["settle_ns"],
+        "model_tau_ns": settled["tau_ns"],
+        "model_cpu_s_per_us": settled["cpu_s_per_us"],
+        "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
+        "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
+    }
+    return figures, settled
+
+
+def first_divider_edge(corner, start, cosim, directory):
+    """Short run with the reference held back: first divider edge and the ref-to-ref_d delay."""
+    text = transistor.deck(corner, start, PRE_RUN_REF, PRE_RUN_STOP, cosim, directory)
+    spice.run(text, directory, "prerun", expect=["run_done"])
+    time_axis, wave = transistor.waves(directory)
+    half = corner.vdd / 2
+    div_edges = lock.crossings(time_axis, wave["div"], half)
+    ref_edges = lock.crossings(time_axis, wave["ref"], half)
+    refd_edges = lock.crossings(time_axis, wave["xcore.ref_d"], half)
+    if div_edges.size == 0 or refd_edges.size == 0:
+        raise spice.SimulationError("the pre-run shows no divider or no ref_d edge")
+    if div_edges[0] > refd_edges[0]:
+        raise spice.SimulationError("the first divider edge comes after the reference in the pre-run")
+    source_to_refd = refd_edges[0] - PRE_RUN_REF
+    return float(div_edges[0]), float(source_to_refd), float(refd_edges[0] - ref_edges[0])
+
+
+def transistor_figures(corner, params, settled, workdir):
+    cosim = model.COSIM
+    gain_word = model.gain_register(model.ideal_gain(params, params.frequency(settled["vtune"]), MODULUS))
+    length = settled["settle_ns"] * 1e-9 + EXTRA_RUN
+    start = transistor.Start(band=params.band, nint=NINT, frac=FRAC, modulus=MODULUS, acc0=0,
+                             gain_word=gain_word, code_limit=params.code_limit,
+                             icp_code=params.icp_code, vctrl=settled["vctrl"], vn2=settled["n2"],
+                             vtune=settled["vtune"], step_ps=STEP_PS, length=length)
+    clock = time.process_time()
+    t_div, source_to_refd, dtc_delay = first_divider_edge(corner, start, cosim, workdir / "prerun")
+    ref_delay = t_div + STEP_PS * 1e-12 - source_to_refd
+    stop = ref_delay + length
+    directory = workdir / "transistors"
+    text = transistor.deck(corner, start, ref_delay, stop, cosim, directory)
+    _, _, cpu = spice.run(text, directory, "loop", expect=["run_done"], timeout=5400)
+    time_axis, wave = transistor.waves(directory)
+
+    caps = (params.filter.c1 * corner.cap_scale, params.filter.c2 * corner.cap_scale,
+            params.filter.c3 * corner.cap_scale)
+    figures, errors, counts, expected = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
+                                                           settled["tau_ns"] * 1e-9)
+    response = model.step_response(params, workdir / "model_step", settled, length,
+                                   step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
+    averaged = lock.fractional_average(errors, MODULUS)
+    figures["step_agreement_pct"] = lock.step_agreement(lock.fractional_average(response, MODULUS),
+                                                        averaged, errors[0])
+    figures["cpu_s"] = cpu + (time.process_time() - clock)
+    figures["cpu_s_per_ns"] = cpu / (length * 1e9)
+    figures["run_ns"] = length * 1e9
+    figures["dtc_delay_ps"] = dtc_delay * 1e12
+    np.savetxt(directory / "errors.txt", errors, fmt="%.4f")
+    return figures
+
+
+def bench(corner, name):
+    model.check_build()
+    workdir = corner.workdir
+    window = (0.2, corner.vdd - 0.2)
+    ends = np.asarray(vco.characterise(corner, range(64), list(window), workdir=workdir / "bands"))
+    band = vco.nearest_band(ends[:, 0], ends[:, 1], CHANNEL_GHZ)
+    params = model.from_benches(corner, workdir / "blocks", band=band,
+                                freq=CHANNEL_GHZ * 1e9)
+    params = replace(params, code_limit=CODE_LIMIT)
+    figures, settled = model_figures(params, ends, window, workdir)
+    if name == "model":
+        return figures
+    figures.update(transistor_figures(corner, params, settled, workdir))
+    return figures

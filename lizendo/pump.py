@@ -1,0 +1,355 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+INVERTER = "INVx2_ASAP7_75t_R"
+R2_NOMINAL = 5.5e3
+RSET_NOMINAL = 5.55e3
+PERIOD = 2e-9
+EDGE = 20e-12
+WORKERS = 2
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("time and value must be 1-d arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("non-finite sample")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time must not decrease")
+    return t, v
+
+
+def crossing_times(t, v, level, rising):
+    t, v = _series(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulse_widths(t, v, level):
+    """Widths of the high pulses that start and end inside the record."""
+    rises = crossing_times(t, v, level, rising=True)
+    falls = crossing_times(t, v, level, rising=False)
+    widths = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            widths.append(later[0] - start)
+    return np.array(widths)
+
+
+def charge(t, i, start, stop):
+    """Integral of a current between two instants inside the record."""
+    t, i = _series(t, i)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} is not inside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, i)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def zero_crossing(x, y):
+    """x at the first sign change of y, by linear interpolation."""
+    x, y = _series(x, y)
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError("x must increase")
+    if y[0] == 0:
+        return float(x[0])
+    for k in range(1, len(y)):
+        if y[k] == 0:
+            return float(x[k])
+        if (y[k - 1] < 0) != (y[k] < 0):
+            return float(x[k - 1] - y[k - 1] * (x[k] - x[k - 1]) / (y[k] - y[k - 1]))
+    raise MeasurementError("no sign change")
+
+
+def worst_mismatch(up, down):
+    """Largest |up - down| over their mean, in percent, and where it occurs."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size == 0:
+        raise MeasurementError("up and down must be 1-d and of the same length")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise MeasurementError("non-finite current")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise MeasurementError("currents must be positive magnitudes")
+    mismatch = 200 * np.abs(up - down) / (up + down)
+    worst = int(np.argmax(mismatch))
+    return float(mismatch[worst]), worst
+
+
+def settling_time(t, v, start, tolerance):
+    """Time after start from which v stays within tolerance (relative) of its final value."""
+    t, v = _series(t, v)
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError("start is outside the record")
+    if tolerance <= 0:
+        raise MeasurementError("tolerance must be positive")
+    final = v[-1]
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    outside = np.nonzero(np.abs(v - final) > tolerance * abs(final))[0]
+    if outside.size == 0 or t[outside[-1]] < start:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(t):
+        raise MeasurementError("not settled at the end of the record")
+    return float(t[last + 1] - start)
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def _levels(changes, high):
+    """pwl points of a logic level that changes at the given (time, state) instants"""
+    first = changes[0][1]
+    points = [(0, high if first else 0)]
+    for time, state in changes[1:]:
+        before = points[-1][1]
+        points += [(time, before), (time + EDGE, high if state else 0)]
+    return points
+
+
+class _Deck:
+    """A bench deck: corner, kit inverters and the supply."""
+
+    def __init__(self, corner, directory, title):
+        self.corner = corner
+        self.directory = Path(directory)
+        self.directory.mkdir(parents=True, exist_ok=True)
+        kit = spice.kit_cells([INVERTER], self.directory)
+        self.lines = [title, corner.includes().rstrip(), f".include {kit}",
+                      "vsupply vdd 0 {vdd}"]
+
+    def logic(self, node, changes):
+        """Drive node through a kit inverter; changes is a list of (time, state)."""
+        inverted = [(time, not state) for time, state in changes]
+        self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.corner.vdd))}")
+        self.lines.append(f"xdrv_{node} 0 vdd src_{node} {node} {INVERTER}")
+
+    def static(self, node, state):
+        self.logic(node, [(0, state)])
+
+    def text(self, control):
+        return "\n".join(self.lines + [".control", control.strip(), ".endc", ".end", ""])
+
+
+def _code_inputs(deck, icp_code):
+    if icp_code not in (0, 1, 2, 3):
+        raise ValueError(f"icp code {icp_code} is not 0 to 3")
+    deck.static("icp0", bool(icp_code & 1))
+    deck.static("icp1", bool(icp_code & 2))
+
+
+def _parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: spice.run(*job), jobs))
+
+
+def pump_currents(corner, workdir, icp_code=2, vout_points=None):
+    """Up and down currents (uA) against the output voltage, and their worst mismatch.
+
+    The replica loop sets the source while both sides steer into the dummy
+    node, so each side is switched to the output for 250 ps and its current
+    averaged over the last 150 ps, with the loop state of the idle pump.
+    """
+    if vout_points is None:
+        vout_points = np.linspace(0.20, corner.vdd - 0.20, 7)
+    vout_points = [float(v) for v in vout_points]
+    if not vout_points:
+        raise ValueError("no output voltage given")
+    workdir = Path(workdir)
+    jobs = []
+    for k, vout in enumerate(vout_points):
+        deck = _Deck(corner, workdir, f"pump currents at {vout:.3f} V")
+        deck.lines += [
+            "xbias vdd 0 vdd nbias vmid lz_bias",
+            "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+            f"vout out 0 {vout}",
+        ]
+        _code_inputs(deck, icp_code)
+        up_on = [(0, False), (100e-12, True), (350e-12, False)]
+        dn_on = [(0, False), (500e-12, True), (750e-12, False)]
+        deck.logic("up", up_on)
+        deck.logic("upb", [(time, not state) for time, state in up_on])
+        deck.logic("dn", dn_on)
+        deck.logic("dnb", [(time, not state) for time, state in dn_on])
+        control = """
+tran 0.5p 850p
+meas tran iup avg i(vout) from=200p to=350p
+meas tran idn avg i(vout) from=600p to=750p
+let up_ua = iup*1e6
+let dn_ua = -idn*1e6
+print up_ua dn_ua
+"""
+        jobs.append((deck.text(control), workdir / f"point{k}", "currents", ["up_ua", "dn_ua"]))
+    up, down = [], []
+    for values, _, _ in _parallel(jobs):
+        up.append(values["up_ua"])
+        down.append(values["dn_ua"])
+    mismatch, worst = worst_mismatch(up, down)
+    return {"vout": vout_points, "up_ua": up, "dn_ua": down,
+            "mismatch_pct": mismatch, "worst_vout": vout_points[worst]}
+
+
+def bias_figures(corner, workdir):
+    """Unit current, Icp*R2 at code 2, vmid, start-up time and power of lz_bias."""
+    workdir = Path(workdir)
+    deck = _Deck(corner, workdir, "bias start-up")
+    start = 20e-9
+    deck.lines += [
+        "vmeter vdd vdd_bias 0",
+        "xbias vdd_bias 0 enable nbias vmid lz_bias",
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 vctrl lz_cp",
+        "xlf vdd 0 vctrl vtune preset vmid lz_lf",
+    ]
+    _code_inputs(deck, 2)
+    for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
+        deck.static(node, state)
+    deck.static("preset", True)
+    deck.logic("enable", [(0, False), (start, True)])
+    unit = f"(v(vdd_bias)-v(xbias.sense))/({RSET_NOMINAL}*{corner.res_scale})"
+    control = f"""
+tran 0.1n 1.5u
+let iunit = {unit}
+let supply = -i(vmeter)
+meas tran iunit_end avg iunit from=1.4u to=1.5u
+meas tran vmid_end avg v(vmid) from=1.4u to=1.5u
+meas tran supply_end avg supply from=1.4u to=1.5u
+meas tran vdd_end avg v(vdd) from=1.4u to=1.5u
+let power = supply_end*vdd_end
+print iunit_end vmid_end power
+wrdata {workdir / 'startup.txt'} iunit
+"""
+    values, _, _ = spice.run(deck.text(control), workdir, "bias", expect=["iunit_end", "vmid_end", "power"])
+    t, (iunit,) = spice.read_wrdata(workdir / "startup.txt", 1)
+    unit_current = values["iunit_end"]
+    return {
+        "iunit_ua": unit_current * 1e6,
+        "icp_r2_v": 4 * unit_current * R2_NOMINAL * corner.res_scale,
+        "vmid_v": values["vmid_end"],
+        "startup_ns": settling_time(t, iunit, start, 0.01) * 1e9,
+        "power_uw": values["power"] * 1e6,
+    }
+
+
+def _transfer_run(corner, directory, errors, icp_code, vout):
+    """One transient with a phase error of div against ref_d per reference cycle."""
+    deck = _Deck(corner, directory, "pfd and pump transfer")
+    deck.lines += [
+        "xbias vdd 0 vdd nbias vmid lz_bias",
+        "xpfd vdd 0 ref_d div preset up upb dn dnb early lz_pfd",
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+        f"xload 0 vdd early early_load {INVERTER}",
+        f"vout out 0 {vout}",
+    ]
+    _code_inputs(deck, icp_code)
+    deck.static("preset", False)
+    ref, div = [(0, False)], [(0, False)]
+    for k, error in enumerate(errors):
+        edge = (k + 0.5) * PERIOD
+        ref += [(edge, True), (edge + PERIOD / 2, False)]
+        div += [(edge + error * 1e-12, True), (edge + error * 1e-12 + PERIOD / 2, False)]
+    deck.logic("ref_d", ref)
+    deck.logic("div", div)
+    stop = (len(errors) + 0.5) * PERIOD
+    control = f"""
+tran 0.5p {stop:.6g}
+wrdata {Path(directory) / 'transfer.txt'} i(vout) v(up) v(dn) v(early)
+let done = 1
+print done
+"""
+    return deck.text(control), directory, "transfer", ["done"]
+
+
+def _transfer_cycles(corner, workdir, runs, icp_code, vout):
+    """Charge (fC), early and pulse widths (ps) for every cycle of every run."""
+    jobs = [_transfer_run(corner, Path(workdir) / f"run{k}", errors, icp_code, vout)
+            for k, errors in enumerate(runs)]
+    _parallel(jobs)
+    cycles = []
+    for (_, directory, _, _), errors in zip(jobs, runs):
+        t, (current, up, dn, early) = spice.read_wrdata(Path(directory) / "transfer.txt", 4)
+        level = corner.vdd / 2
+        for k, error in enumerate(errors):
+            edge = (k + 0.5) * PERIOD
+            window = (t >= edge - PERIOD / 4) & (t <= edge + 3 * PERIOD / 4)
+            up_widths = pulse_widths(t[window], up[window], level)
+            dn_widths = pulse_widths(t[window], dn[window], level)
+            cycles.append({
+                "error": error,
+                "charge": charge(t, current, edge - PERIOD / 4, edge + 3 * PERIOD / 4) * 1e15,
+                "early": float(np.interp(edge + PERIOD / 2, t, early)) > level,
+                "up": up_widths[0] * 1e12 if up_widths.size else 0.0,
+                "dn": dn_widths[0] * 1e12 if dn_widths.size else 0.0,
+                "warmup": k == 0,
+            })
+    return [cycle for cycle in cycles if not cycle["warmup"]]
+
+
+def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
+    """Pump charge per reference period against the phase error of div behind ref_d.
+
+    A positive error is div lagging ref_d, which gives up pulses and a
+    positive charge. Each run starts with one cycle at zero error that is
+    not counted.
+    """
+    if errors_ps is None:
+        errors_ps = [-20, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, 20]
+    errors_ps = sorted(float(e) for e in errors_ps)
+    if len(errors_ps) < 3:
+        raise ValueError("need at least three phase errors")
+    if vout is None:
+        vout = corner.vdd / 2
+    half = (len(errors_ps) + 1) // 2
+    runs = [[0.0] + errors_ps[:half], [0.0] + errors_ps[half:]]
+    cycles = sorted(_transfer_cycles(corner, workdir, runs, icp_code, vout), key=lambda c: c["error"])
+
+    error = np.array([c["error"] for c in cycles])
+    charges = np.array([c["charge"] for c in cycles])
+    early = np.array([1.0 if c["early"] else -1.0 for c in cycles])
+    offset = zero_crossing(error, charges)
+    decision = zero_crossing(error, -early)
+
+    # refine both points with a second pair of runs around them
+    fine = [[0.0] + [round(offset + d, 3) for d in (-0.4, -0.2, 0.0, 0.2, 0.4)],
+            [0.0] + [round(decision + d, 3) for d in (-0.4, -0.2, 0.0, 0.2, 0.4)]]
+    refined = _transfer_cycles(corner, Path(workdir) / "fine", fine, icp_code, vout)
+    near_offset = sorted(refined[:5], key=lambda c: c["error"])
+    near_decision = sorted(refined[5:], key=lambda c: c["error"])
+    offset = zero_crossing([c["error"] for c in near_offset], [c["charge"] for c in near_offset])
+    decision = zero_crossing([c["error"] for c in near_decision],
+                             [-1.0 if c["early"] else 1.0 for c in near_decision])
+
+    linear = np.abs(error) <= 10
+    slope = float(np.polyfit(error[linear], charges[linear], 1)[0])
+    zero = cycles[int(np.argmin(np.abs(error)))]
+    return {
+        "errors_ps": error.tolist(),
+        "charge_fc": charges.tolist(),
+        "early": [bool(c["early"]) for c in cycles],
+        "gain_fc_per_ps": slope,
+        "gain_ua_per_rad": slope * 1e-15 / 1e-12 / (2 * math.pi) * 1e6,
+        "offset_ps": offset,
+        "reset_up_ps": zero["up"],
+        "reset_dn_ps": zero["dn"],
+        "decision_ps": decision,
+        "r3_offset_ps": decision - offset,
+    }

@@ -1,0 +1,182 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import lock, spice
+
+FREF = 500e6
+TREF = 1 / FREF
+LOGIC_CELL = "INVx2_ASAP7_75t_R"
+REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+BOOT_STEP = 5e-12
+SAVED = ["ref", "xcore.ref_d", "div", "xcore.ring", "xcore.vctrl", "xcore.xlf.n2", "xcore.vtune",
+         "xcore.up", "xcore.dn", "early", "modsel0", "modsel1", "modsel2", "preset"]
+
+
+@dataclass
+class Start:
+    """Preset state of a transistor run, taken from the model at the same corner."""
+    band: int
+    nint: int
+    frac: int
+    modulus: int
+    acc0: int
+    gain_word: int
+    code_limit: int
+    icp_code: int
+    vctrl: float
+    vn2: float
+    vtune: float
+    step_ps: float
+    length: float
+    wire: float = 1.0
+
+
+def register_writes(start):
+    control = 1 | 2 | (1 << 2)
+    return [
+        (1, start.nint | (start.frac << 4) | (start.modulus << 8)),
+        (2, start.band),
+        (3, start.icp_code),
+        (8, start.gain_word),
+        (9, start.code_limit),
+        (10, start.acc0),
+        (0, control),
+    ]
+
+
+def boot_vectors(start):
+    """d_source lines: reset, then register writes on a boot clock of BOOT_STEP.
+
+    The writes end within about 0.1 ns, so the analog blocks start powered
+    and released almost at once, and the start write is the last rising
+    edge before the reference.
+    """
+    def line(time, clk, rst_n, addr, data, write):
+        bits = [clk, rst_n] + [(addr >> k) & 1 for k in range(3, -1, -1)] \
+            + [(data >> k) & 1 for k in range(15, -1, -1)] + [write]
+        return f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits)
+
+    lines = [line(0.0, 0, 0, 0, 0, 0), line(BOOT_STEP, 0, 1, 0, 0, 0)]
+    for k, (addr, data) in enumerate(register_writes(start)):
+        edge = (2 * k + 3) * BOOT_STEP
+        lines.append(line(edge - BOOT_STEP, 0, 1, addr, data, 1))
+        lines.append(line(edge, 1, 1, addr, data, 1))
+    last = (2 * len(register_writes(start)) + 2) * BOOT_STEP
+    lines.append(line(last, 0, 1, 0, 0, 0))
+    return "\n".join(lines) + "\n", last
+
+
+def deck(corner, start, ref_delay, stop, cosim, directory):
+    directory = Path(directory)
+    kit = spice.kit_cells(sorted({LOGIC_CELL, *REF_CELLS}), directory)
+    vectors, boot_end = boot_vectors(start)
+    (directory / "boot.txt").write_text(vectors)
+    if ref_delay <= boot_end:
+        raise spice.SimulationError(f"reference edge at {ref_delay:.3e} s falls inside the boot")
+
+    inputs = ([f"band{k}" for k in range(5, -1, -1)] + [f"modsel{k}" for k in range(2, -1, -1)]
+              + [f"dtc{k}" for k in range(8, -1, -1)] + ["icp1", "icp0"])
+    drivers = []
+    for name in ["enable", "preset"] + inputs:
+        drivers.append(f"ad_{name} [{name}_d] [{name}_n] dacinv")
+        drivers.append(f"xd_{name} 0 vdd_logic {name}_n {name} {LOGIC_CELL}")
+    data = " ".join(f"w{k}" for k in range(15, -1, -1))
+    outputs = " ".join(f"{name}_d" for name in ["enable", "preset"] + inputs)
+    core_inputs = " ".join(f"band{k}" for k in range(6)) + " " \
+        + " ".join(f"modsel{k}" for k in range(3)) + " " + " ".join(f"dtc{k}" for k in range(9))
+    saved = " ".join(f"v({node})" for node in SAVED)
+    return f"""lizendo loop on transistors, {corner.name}
+{corner.includes(["lz_core"])}.include {kit}
+
+* supplies; the logic drivers have their own so that the core power is read alone
+vdd_core vdd 0 {{vdd}}
+vdd_logic vdd_logic 0 {{vdd}}
+
+* reference through a 50 ohm source and kit buffers, 20 ps edges
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {TREF / 2 - 20e-12:.6e} {TREF:.6e})
+rref ref_src ref_in 50
+xref1 0 vdd_logic ref_in ref_b {REF_CELLS[0]}
+xref2 0 vdd_logic ref_b ref {REF_CELLS[1]}
+
+xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early lz_core wire={start.wire}
+ctrunk clk_out 0 {{200f*cap_scale}}
+
+* lz_ctrl, booted on a fast clock, then clocked by the reference
+aboot [boot_clk rst_n a3 a2 a1 a0 {data} write] boot
+.model boot d_source input_file="boot.txt"
+aref_d [ref] [ref_dig] sense
+adiv_d [div] [div_dig] sense
+aearly_d [early] [early_dig] sense
+aclk [boot_clk ref_dig] clk dor
+actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
+.model cosim d_cosim simulation="{cosim}" delay=1e-12
+.model sense adc_bridge in_low={corner.vdd / 2:.4f} in_high={corner.vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12
+.model dor d_or rise_delay=1e-12 fall_delay=1e-12
+.model dacinv dac_bridge out_low={corner.vdd:.4f} out_high=0 t_rise=15p t_fall=15p
+
+* logic to circuit through kit inverters
+{chr(10).join(drivers)}
+
+.ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
+.options method=trap
+.save {saved} i(vdd_core)
+.control
+tran 1p {stop:.6e} 0 4p
+wrdata waves.txt {saved} i(vdd_core)
+rusage totiter
+echo "run_done = 1"
+.endc
+.end
+"""
+
+
+def waves(directory):
+    time, columns = spice.read_wrdata(Path(directory) / "waves.txt", len(SAVED) + 1)
+    return time, dict(zip(SAVED + ["i_core"], columns))
+
+
+def analyse(time, wave, vdd, start, filter_caps, tau, model_errors=None):
+    """Figures of a transistor lock run."""
+    half = vdd / 2
+    ref_edges = lock.crossings(time, wave["xcore.ref_d"], half)
+    div_edges = lock.crossings(time, wave["div"], half)
+    vco_edges = lock.crossings(time, wave["xcore.ring"], half)
+    errors = lock.phase_errors(ref_edges, div_edges, TREF)
+
+    distance, final = lock.lock_error(errors, start.modulus, TREF, tau)
+
+    # first ten reference cycles: count of every divider period and the pump's answer
+    counts = lock.divider_counts(vco_edges, div_edges[:11])
+    bits = [np.interp(div_edges[:10], time, wave[f"modsel{k}"]) > half for k in range(3)]
+    expected = 8 + bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+    c1, c2, c3 = filter_caps
+    charge = c1 * wave["xcore.vctrl"] + c2 * wave["xcore.xlf.n2"] + c3 * wave["xcore.vtune"]
+    window = ref_edges[:11] - TREF / 4
+    charges = np.diff(np.interp(window, time, charge))
+    signs = lock.correction_signs(errors[:10], charges, 2.0)
+    counts_right = bool(np.all(counts == expected))
+    cycle_check = int(counts_right and signs.size > 0 and bool(signs.all()))
+
+    up_first = lock.crossings(time, wave["xcore.up"], half)
+    dn_first = lock.crossings(time, wave["xcore.dn"], half)
+    pulses_in_first_cycle = int(np.any(up_first < ref_edges[0] + TREF)
+                                or np.any(dn_first < ref_edges[0] + TREF))
+
+    power = lock.average_power(time, -wave["i_core"], vdd, time[-1] - 20 * TREF, time[-1])
+
+    figures = {
+        "lock_error_ps": distance,
+        "final_error_ps": final,
+        "cycle_check": cycle_check,
+        "first_error_ps": float(errors[0]),
+        "pump_pulses_first_cycle": pulses_in_first_cycle,
+        "power_mw": power,
+    }
+    averaged = lock.fractional_average(errors, start.modulus)
+    if model_errors is not None:
+        model_averaged = lock.fractional_average(model_errors, start.modulus)
+        figures["step_agreement_pct"] = lock.step_agreement(model_averaged, averaged,
+                                                            errors[0])
+    return figures, errors, counts, expected

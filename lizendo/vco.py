@@ -1,0 +1,305 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .spice import ROOT, SimulationError
+
+BANDS = 64
+BAND_BITS = 6
+WINDOW_MARGIN = 0.20
+WORKERS = 2
+TRUNK = "200f"
+DRIVER = "INVx2_ASAP7_75t_R"
+MMD_STAND_IN = "INVx3_ASAP7_75t_R"
+
+# enable rises through a kit inverter, the ring starts from its parked state
+ENABLE_AT = 20e-12
+EDGE = 20e-12
+SETTLE = 0.5e-9
+PERIODS = 5
+STEPS_PER_CYCLE = 50
+PILOT_STOP = 6e-9
+PILOT_STEP = 1e-12
+PERIOD_TOLERANCE = 0.02
+
+TARGET_GHZ = 5.1
+KVCO_STEP = 0.05
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be 1-d arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("time or values hold a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _periods(time, values, level, start, periods):
+    edges = crossings(time, values, level, rising=True)
+    edges = edges[edges >= start]
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} rising edges after {start:.3g} s, {periods + 1} needed")
+    edges = edges[-(periods + 1):]
+    spans = np.diff(edges)
+    mean = spans.mean()
+    if np.max(np.abs(spans - mean)) > PERIOD_TOLERANCE * mean:
+        raise ValueError("periods differ by more than 2 %, the oscillation has not settled")
+    return edges
+
+
+def frequency(time, values, level, start, periods=PERIODS):
+    """Frequency (Hz) over the last periods whole cycles that begin after start."""
+    edges = _periods(time, values, level, start, periods)
+    return periods / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, values, level, start, periods=PERIODS):
+    """High fraction (%) of the last periods whole cycles after start."""
+    edges = _periods(time, values, level, start, periods)
+    falls = crossings(time, values, level, rising=False)
+    high = 0.0
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in one cycle")
+        high += inside[0] - begin
+    return 100 * high / (edges[-1] - edges[0])
+
+
+def band_overlap(low, high):
+    """Worst overlap of adjacent bands in % of their centre spacing, and the first band of that pair.
+
+    low and high hold each band's frequency at the two ends of the control
+    window, in band order.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise ValueError("low and high must be 1-d arrays of the same length, at least 2")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise ValueError("band table holds a non-finite value")
+    if np.any(high <= low):
+        raise ValueError("a band does not rise with vtune")
+    centre = (low + high) / 2
+    spacing = np.abs(np.diff(centre))
+    if np.any(spacing == 0):
+        raise ValueError("two adjacent bands have the same centre")
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    percent = 100 * overlap / spacing
+    worst = int(np.argmin(percent))
+    return float(percent[worst]), worst
+
+
+def tuning_spacings(low, high):
+    """Smallest ratio of a band's tuning range to the wider spacing to its neighbours."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    band_overlap(low, high)
+    centre = (low + high) / 2
+    spacing = np.abs(np.diff(centre))
+    wider = np.maximum(np.append(spacing, 0), np.insert(spacing, 0, 0))
+    return float(np.min((high - low) / wider))
+
+
+def window(corner):
+    return WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+
+
+def _mmd_load(corner):
+    """The divider input where lz_mmd exists, else a kit inverter of similar input load."""
+    mmd = ROOT / "spice" / "lz_mmd.sp"
+    netlist = Path(corner.netlist).read_text().lower()
+    if ".subckt lz_mmd " in netlist:
+        include = ""
+    elif mmd.exists():
+        include = f".include {mmd}\n"
+    else:
+        return "", f"Xdiv 0 vbench out div {MMD_STAND_IN}\n", "inverter"
+    load = ("Xmodsel 0 vbench vbench modsel INVx2_ASAP7_75t_R\n"
+            "Xdiv vbench 0 out modsel modsel modsel div lz_mmd\n")
+    return include, load, "mmd"
+
+
+def _levels(corner, band):
+    """Inputs of the band drivers, which invert."""
+    return [0.0 if (band >> bit) & 1 else corner.vdd for bit in range(BAND_BITS)]
+
+
+def deck(corner, points, wire=1, prefix="point"):
+    """One ngspice run over (band, vtune, stop, step) points, each a fresh start-up."""
+    include, load, _ = _mmd_load(corner)
+    lines = [f"vco bench {corner.name}\n", corner.includes(), include,
+             ".include kit_cells.spice\n",
+             "Vvco vvco 0 {vdd}\n",
+             "Vbuf vbuf 0 {vdd}\n",
+             "Vbench vbench 0 {vdd}\n",
+             f"Vtune vtune 0 dc {points[0][1]:.6f}\n",
+             f"Ven enable_b 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + EDGE:.4e} 0)\n",
+             f"Xen 0 vbench enable_b enable {DRIVER}\n"]
+    for bit in range(BAND_BITS):
+        lines.append(f"Vband{bit} band{bit}_b 0 dc {_levels(corner, points[0][0])[bit]:.4f}\n")
+        lines.append(f"Xband{bit} 0 vbench band{bit}_b band{bit} {DRIVER}\n")
+    lines += ["Xvco vvco 0 vtune " + " ".join(f"band{bit}" for bit in range(BAND_BITS))
+              + f" enable out lz_vco wire={wire}\n",
+              f"Cw_out out 0 {{0.15f*{wire}*cap_scale}}\n",
+              load,
+              "Xbuf vbuf 0 out clk_out lz_outbuf\n",
+              f"Ctrunk clk_out 0 {{{TRUNK}*cap_scale}}\n",
+              ".control\n"]
+    for index, (band, vtune, stop, step) in enumerate(points):
+        for bit, level in enumerate(_levels(corner, band)):
+            lines.append(f"alter Vband{bit} dc={level:.4f}\n")
+        lines += [f"alter Vtune dc={vtune:.6f}\n",
+                  f"tran 1p {stop:.4e} 0 {step:.4e}\n",
+                  f"wrdata {prefix}{index}.data v(clk_out) v(out) i(Vvco) i(Vbuf)\n",
+                  "destroy all\n"]
+    lines += [f"echo points_done = {len(points)}\n", ".endc\n.end\n"]
+    return "".join(lines)
+
+
+def _measure(corner, path, stop):
+    time, (clock, ring, vco_current, buffer_current) = spice.read_wrdata(path, 4)
+    keep = np.append(np.diff(time) > 0, True)
+    time, clock, ring = time[keep], clock[keep], ring[keep]
+    vco_current, buffer_current = vco_current[keep], buffer_current[keep]
+    if time[-1] < 0.999 * stop:
+        raise SimulationError(f"{path}: transient stopped at {time[-1]:.4g} s")
+    level = corner.vdd / 2
+    edges = _periods(time, clock, level, SETTLE, PERIODS)
+    begin, end = edges[0], edges[-1]
+    span = (time >= begin) & (time <= end)
+
+    def power(current):
+        return -np.trapezoid(current[span], time[span]) / (end - begin) * corner.vdd
+
+    return {"freq": frequency(time, clock, level, SETTLE),
+            "ring_freq": frequency(time, ring, level, SETTLE),
+            "duty": duty_cycle(time, clock, level, SETTLE),
+            "vco_power": power(vco_current),
+            "buffer_power": power(buffer_current),
+            "off_current": -vco_current[0]}
+
+
+def _run(corner, points, wire, directory, name):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells([DRIVER, MMD_STAND_IN], directory)
+    prefix = f"{name}_"
+    for stale in directory.glob(f"{prefix}*.data"):
+        stale.unlink()
+    spice.run(deck(corner, points, wire, prefix), directory, name, expect=["points_done"])
+    return [_measure(corner, directory / f"{prefix}{k}.data", point[2])
+            for k, point in enumerate(points)]
+
+
+def _simulate(corner, points, wire, workdir, name):
+    """Points shared out over at most WORKERS ngspice runs, results in input order."""
+    parts = [list(range(k, len(points), WORKERS)) for k in range(WORKERS)]
+    parts = [part for part in parts if part]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(_run, corner, [points[i] for i in part], wire,
+                            Path(workdir) / f"{name}{k}", f"{name}{k}")
+                for k, part in enumerate(parts)]
+        results = [job.result() for job in jobs]
+    measured = [None] * len(points)
+    for part, result in zip(parts, results):
+        for i, value in zip(part, result):
+            measured[i] = value
+    return measured
+
+
+def _pilot(corner, bands, vtunes, wire, workdir):
+    """Generous runs at the corners of the table, from which the others are sized."""
+    corners = sorted({(min(bands), max(vtunes)), (max(bands), min(vtunes))})
+    points = [(band, vtune, PILOT_STOP, PILOT_STEP) for band, vtune in corners]
+    return dict(zip(corners, _simulate(corner, points, wire, workdir, "pilot")))
+
+
+def _sized(band, pilot):
+    """Stop time and largest step for one band from the pilot periods.
+
+    The period is interpolated linearly in band code, as the bank adds
+    capacitance in proportion to the code.
+    """
+    periods = {key: 1 / value["ring_freq"] for key, value in pilot.items()}
+    fast, slow = min(periods, key=periods.get), max(periods, key=periods.get)
+    share = 0.0 if slow[0] == fast[0] else (band - fast[0]) / (slow[0] - fast[0])
+    period = periods[fast] + share * (periods[slow] - periods[fast])
+    stop = SETTLE + (PERIODS + 2) * 1.3 * period
+    step = min(period / STEPS_PER_CYCLE / 1.3, 4e-12)
+    return stop, step
+
+
+def simulate(corner, bands, vtunes, wire=1, workdir=None):
+    """Measurements for every (band, vtune), keyed by that pair."""
+    bands = sorted({int(band) for band in bands})
+    vtunes = sorted({float(vtune) for vtune in vtunes})
+    if not bands or bands[0] < 0 or bands[-1] >= BANDS:
+        raise ValueError(f"bands must lie in 0..{BANDS - 1}")
+    if not vtunes:
+        raise ValueError("no vtune given")
+    workdir = Path(workdir or corner.workdir) / f"vco_wire{wire:g}"
+    results = _pilot(corner, bands, vtunes, wire, workdir)
+    rest = [(band, vtune) for band in bands for vtune in vtunes if (band, vtune) not in results]
+    points = [(band, vtune, *_sized(band, results)) for band, vtune in rest]
+    if points:
+        results.update(zip(rest, _simulate(corner, points, wire, workdir, "sweep")))
+    return results
+
+
+def characterise(corner, bands, vtunes, wire=1, workdir=None):
+    """Frequency table in GHz, one row a band and one column a vtune, in the order given."""
+    results = simulate(corner, bands, vtunes, wire, workdir)
+    return np.array([[results[(int(band), float(vtune))]["freq"] / 1e9 for vtune in vtunes]
+                     for band in bands])
+
+
+def nearest_band(low, high, target):
+    """Band whose window centre lies nearest the target frequency."""
+    centre = (np.asarray(low) + np.asarray(high)) / 2
+    return int(np.argmin(np.abs(centre - target)))
+
+
+def bench(corner, name):
+    bottom, top = window(corner)
+    table = characterise(corner, range(BANDS), [bottom, top])
+    low, high = table[:, 0], table[:, 1]
+    overlap, _ = band_overlap(low, high)
+
+    band = nearest_band(low, high, TARGET_GHZ)
+    vtunes = [bottom, bottom + KVCO_STEP, corner.vdd / 2, top - KVCO_STEP, top]
+    detail = simulate(corner, [band], vtunes, workdir=Path(corner.workdir) / "detail")
+    freqs = [detail[(band, vtune)]["freq"] / 1e9 for vtune in vtunes]
+    middle = detail[(band, corner.vdd / 2)]
+    _, _, stand_in = _mmd_load(corner)
+    return {
+        "f_low_ghz": float(low.min()),
+        "f_high_ghz": float(high.max()),
+        "overlap_pct": overlap,
+        "tuning_spacings": tuning_spacings(low, high),
+        "bank_span": float(table[0].mean() / table[-1].mean()),
+        "band_5g1": band,
+        "f_vmid_ghz": freqs[2],
+        "kvco_low_ghz_per_v": (freqs[1] - freqs[0]) / KVCO_STEP,
+        "kvco_high_ghz_per_v": (freqs[4] - freqs[3]) / KVCO_STEP,
+        "kvco_window_ghz_per_v": (freqs[4] - freqs[0]) / (top - bottom),
+        "duty_pct": middle["duty"],
+        "vco_power_mw": middle["vco_power"] * 1e3,
+        "outbuf_power_mw": middle["buffer_power"] * 1e3,
+        "vco_off_current_ua": middle["off_current"] * 1e6,
+        "mmd_load": 1.0 if stand_in == "mmd" else 0.0,
+    }

@@ -1,0 +1,110 @@
+.subckt lz_pfd vdd vss ref_d div preset up upb dn dnb early
+
+* up flop, fires on ref_d
+Nua1 ua1 ref_d vdd vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nua2 ua2 rst ua1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nua3 uarm preset ua2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nua4 uarm rst vss vss nmos_rvt l=20n nfin=2 $ fast disarm sets the reset pulse
+Nua5 uarm preset vss vss nmos_rvt l=20n nfin=1 $ static
+Nub1 ufire ref_d vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub2 ufire uarm vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub3 ufire ref_d ub3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub4 ub3 uarm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nuc1 uq ufire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
+Nuc2 uq ufire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
+Nud1 upb uq vdd vdd pmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Nud2 upb uq vss vss nmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Nue1 uq vss up vdd pmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
+Nue2 uq vdd up vss nmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
+
+* down flop, fires on div
+Nda1 da1 div vdd vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nda2 da2 rst da1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nda3 darm preset da2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
+Nda4 darm rst vss vss nmos_rvt l=20n nfin=2 $ fast disarm sets the reset pulse
+Nda5 darm preset vss vss nmos_rvt l=20n nfin=1 $ static
+Ndb1 dfire div vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb2 dfire darm vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb3 dfire div db3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb4 db3 darm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndc1 dq dfire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
+Ndc2 dq dfire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
+Ndd1 dnb dq vdd vdd pmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Ndd2 dnb dq vss vss nmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Nde1 dq vss dn vdd pmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
+Nde2 dq vdd dn vss nmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
+
+* reset when both have fired, a nor of the two fire nodes
+Nrp1 rp1 ufire vdd vdd pmos_rvt l=20n nfin=3 $ series pair, sets the pulse with the disarm
+Nrp2 rst dfire rp1 vdd pmos_rvt l=20n nfin=3 $ series pair, sets the pulse with the disarm
+Nrn1 rst ufire vss vss nmos_rvt l=20n nfin=1 $ releases the reset
+Nrn2 rst dfire vss vss nmos_rvt l=20n nfin=1 $ releases the reset
+
+* sense, an arbiter between ref_d and div, read by a tspc flop
+* the arbiter is symmetric, so it decides where the two flops fire together
+Nar1 refwin ref_d vdd vdd pmos_rvt l=20n nfin=1 $ arbiter nand
+Nar2 refwin divwin vdd vdd pmos_rvt l=20n nfin=1 $ arbiter nand
+Nar3 refwin ref_d ar3 vss nmos_rvt l=20n nfin=1 $ arbiter nand
+Nar4 ar3 divwin vss vss nmos_rvt l=20n nfin=1 $ arbiter nand
+Nas1 divwin div vdd vdd pmos_rvt l=20n nfin=1 $ arbiter nand
+Nas2 divwin refwin vdd vdd pmos_rvt l=20n nfin=1 $ arbiter nand
+Nas3 divwin div as3 vss nmos_rvt l=20n nfin=1 $ arbiter nand
+Nas4 as3 refwin vss vss nmos_rvt l=20n nfin=1 $ arbiter nand
+Nrw1 vdd divwin vdd vdd pmos_rvt l=20n nfin=1 $ dummy gate, balances the flop input on refwin
+Nrw2 vss divwin vss vss nmos_rvt l=20n nfin=1 $ dummy gate, balances the flop input on refwin
+
+* read clock, ref_d delayed past the arbiter resolution
+Ncd1 ck1 ref_d vdd vdd pmos_rvt l=20n nfin=1 $ delay
+Ncd2 ck1 ref_d vss vss nmos_rvt l=20n nfin=1 $ delay
+Ncd3 ck2 ck1 vdd vdd pmos_rvt l=40n nfin=1 $ delay
+Ncd4 ck2 ck1 vss vss nmos_rvt l=40n nfin=1 $ delay
+Ncd5 ck3 ck2 vdd vdd pmos_rvt l=40n nfin=1 $ delay
+Ncd6 ck3 ck2 vss vss nmos_rvt l=40n nfin=1 $ delay
+Ncd7 ck ck3 vdd vdd pmos_rvt l=20n nfin=1 $ delay
+Ncd8 ck ck3 vss vss nmos_rvt l=20n nfin=1 $ delay
+Ndv1 divx div vdd vdd pmos_rvt l=20n nfin=1 $ dummy, same load on div as on ref_d
+Ndv2 divx div vss vss nmos_rvt l=20n nfin=1 $ dummy, same load on div as on ref_d
+
+* tspc read flop, early takes refwin at the edge of ck
+Nsf1 sf1 refwin vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsf2 sx ck sf1 vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsf3 sx refwin vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsf4 sy ck vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsf5 sy sx sf5 vss nmos_rvt l=20n nfin=1 $ minimum
+Nsf6 sf5 ck vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nsf7 sz sy vdd vdd pmos_rvt l=20n nfin=1 $ minimum
+Nsf8 sz ck sf8 vss nmos_rvt l=20n nfin=1 $ minimum
+Nsf9 sf8 sy vss vss nmos_rvt l=20n nfin=1 $ minimum
+Nso1 early sz vdd vdd pmos_rvt l=20n nfin=2 $ drives a logic input
+Nso2 early sz vss vss nmos_rvt l=20n nfin=2 $ drives a logic input
+
+Cw_ua1 ua1 vss {0.15f*cap_scale}
+Cw_ua2 ua2 vss {0.15f*cap_scale}
+Cw_uarm uarm vss {0.15f*cap_scale}
+Cw_ufire ufire vss {0.15f*cap_scale}
+Cw_ub3 ub3 vss {0.15f*cap_scale}
+Cw_uq uq vss {0.15f*cap_scale}
+Cw_da1 da1 vss {0.15f*cap_scale}
+Cw_da2 da2 vss {0.15f*cap_scale}
+Cw_darm darm vss {0.15f*cap_scale}
+Cw_dfire dfire vss {0.15f*cap_scale}
+Cw_db3 db3 vss {0.15f*cap_scale}
+Cw_dq dq vss {0.15f*cap_scale}
+Cw_rst rst vss {0.15f*cap_scale}
+Cw_rp1 rp1 vss {0.15f*cap_scale}
+Cw_refwin refwin vss {0.15f*cap_scale}
+Cw_divwin divwin vss {0.15f*cap_scale}
+Cw_ar3 ar3 vss {0.15f*cap_scale}
+Cw_as3 as3 vss {0.15f*cap_scale}
+Cw_ck1 ck1 vss {0.15f*cap_scale}
+Cw_ck2 ck2 vss {0.15f*cap_scale}
+Cw_ck3 ck3 vss {0.15f*cap_scale}
+Cw_ck ck vss {0.15f*cap_scale}
+Cw_divx divx vss {0.15f*cap_scale}
+Cw_sf1 sf1 vss {0.15f*cap_scale}
+Cw_sx sx vss {0.15f*cap_scale}
+Cw_sy sy vss {0.15f*cap_scale}
+Cw_sf5 sf5 vss {0.15f*cap_scale}
+Cw_sz sz vss {0.15f*cap_scale}
+Cw_sf8 sf8 vss {0.15f*cap_scale}
+.ends lz_pfd
