@@ -165,14 +165,17 @@ def _load(corner):
     return include, "Xload vbench 0 out 0 vbench up upb dn dnb early lz_pfd\n", "pfd"
 
 
-def deck(corner, codes, wire=1, data="dtc.data"):
+def deck(corner, codes, wire=1, data="dtc.data", step=0.9e-12):
     """One transient that applies codes[k] to the rising edge of cycle k + 1.
 
     Cycle 0 repeats the first code and is thrown away, so every measured edge
     starts from the state that the previous period left.
     """
     extra, load, _ = _load(corner)
-    stop = FIRST_EDGE + (len(codes) + 1) * PERIOD - CODE_LEAD / 4
+    # ngspice stops on a timestep too small when two breakpoints lie a whole
+    # number of maximum steps apart, so the step is 0.9 ps against a 10 ps grid
+    # of source corners and the stop time sits half a step off that grid
+    stop = math.ceil((FIRST_EDGE + (len(codes) + 1) * PERIOD - CODE_LEAD / 4) / 10e-12) * 10e-12 + step / 2
     lines = [f"dtc bench {corner.name}\n", corner.includes(), extra,
              ".include kit_cells.spice\n",
              "Vdtc vdtc 0 {vdd}\n",
@@ -186,7 +189,7 @@ def deck(corner, codes, wire=1, data="dtc.data"):
               load,
               ".options reltol=1e-4\n",
               ".control\n",
-              f"tran 1p {stop:.4e} 0 2p uic\n",
+              f"tran {step:.4g} {stop:.6e} 0 {step:.4g} uic\n",
               f"wrdata {data} v(in) v(out) i(vdtc)\n",
               "echo dtc_done = 1\n",
               ".endc\n.end\n"]
@@ -198,7 +201,12 @@ def _run_codes(corner, codes, wire, directory, name):
     spice.kit_cells(["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"], directory)
     data = f"{name}.data"
     (directory / data).unlink(missing_ok=True)
-    spice.run(deck(corner, codes, wire, data), directory, name, expect=["dtc_done"])
+    try:
+        spice.run(deck(corner, codes, wire, data), directory, name, expect=["dtc_done"])
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        spice.run(deck(corner, codes, wire, data, step=0.7e-12), directory, name, expect=["dtc_done"])
     time, (vin, vout, current) = spice.read_wrdata(directory / data, 3)
     # ngspice repeats the time point of a breakpoint
     keep = np.append(np.diff(time) > 0, True) & (time >= FIRST_EDGE + PERIOD - CODE_LEAD / 2)

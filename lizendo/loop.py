@@ -63,20 +63,28 @@ def model_figures(params, ends, window, workdir):
 
 
 def first_divider_edge(corner, start, cosim, directory):
-    """Short run with the reference held back: first divider edge and the ref-to-ref_d delay."""
+    """Short run with the reference held back.
+
+    Returns the first divider edge after preset is released and the delay
+    from the reference source to ref_d at the first code. The run is the
+    transistor deck itself, so it is the same up to the first reference edge.
+    """
     text = transistor.deck(corner, start, PRE_RUN_REF, PRE_RUN_STOP, cosim, directory)
     spice.run(text, directory, "prerun", expect=["run_done"])
     time_axis, wave = transistor.waves(directory)
     half = corner.vdd / 2
     div_edges = lock.crossings(time_axis, wave["div"], half)
-    ref_edges = lock.crossings(time_axis, wave["ref"], half)
     refd_edges = lock.crossings(time_axis, wave["xcore.ref_d"], half)
-    if div_edges.size == 0 or refd_edges.size == 0:
-        raise spice.SimulationError("the pre-run shows no divider or no ref_d edge")
-    if div_edges[0] > refd_edges[0]:
-        raise spice.SimulationError("the first divider edge comes after the reference in the pre-run")
-    source_to_refd = refd_edges[0] - PRE_RUN_REF
-    return float(div_edges[0]), float(source_to_refd), float(refd_edges[0] - ref_edges[0])
+    before = div_edges[(div_edges > transistor.BOOT_START) & (div_edges < transistor.START_WRITE)]
+    after = div_edges[div_edges > transistor.START_WRITE]
+    refd_edges = refd_edges[refd_edges > PRE_RUN_REF]
+    if before.size == 0:
+        raise spice.SimulationError("the divider gives no edge between boot and preset release")
+    if after.size == 0 or refd_edges.size == 0:
+        raise spice.SimulationError("the pre-run shows no divider edge or no ref_d edge after preset")
+    if after[0] > refd_edges[0]:
+        raise spice.SimulationError("the first divider edge after preset comes after ref_d")
+    return float(after[0]), float(refd_edges[0] - PRE_RUN_REF)
 
 
 def transistor_figures(corner, params, settled, workdir):
@@ -88,8 +96,11 @@ def transistor_figures(corner, params, settled, workdir):
                              icp_code=params.icp_code, vctrl=settled["vctrl"], vn2=settled["n2"],
                              vtune=settled["vtune"], step_ps=STEP_PS, length=length)
     clock = time.process_time()
-    t_div, source_to_refd, dtc_delay = first_divider_edge(corner, start, cosim, workdir / "prerun")
+    t_div, source_to_refd = first_divider_edge(corner, start, cosim, workdir / "prerun")
     ref_delay = t_div + STEP_PS * 1e-12 - source_to_refd
+    if ref_delay < transistor.START_WRITE + 0.1e-9:
+        raise spice.SimulationError(f"the first reference edge ({ref_delay:.3e} s) would come "
+                                    "before preset is released")
     stop = ref_delay + length
     directory = workdir / "transistors"
     text = transistor.deck(corner, start, ref_delay, stop, cosim, directory)
@@ -99,7 +110,7 @@ def transistor_figures(corner, params, settled, workdir):
     caps = (params.filter.c1 * corner.cap_scale, params.filter.c2 * corner.cap_scale,
             params.filter.c3 * corner.cap_scale)
     figures, errors, counts, expected = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
-                                                           settled["tau_ns"] * 1e-9)
+                                                           settled["tau_ns"] * 1e-9, ref_delay)
     response = model.step_response(params, workdir / "model_step", settled, length,
                                    step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
     averaged = lock.fractional_average(errors, MODULUS)
@@ -108,7 +119,7 @@ def transistor_figures(corner, params, settled, workdir):
     figures["cpu_s"] = cpu + (time.process_time() - clock)
     figures["cpu_s_per_ns"] = cpu / (length * 1e9)
     figures["run_ns"] = length * 1e9
-    figures["dtc_delay_ps"] = dtc_delay * 1e12
+    figures["source_to_refd_ps"] = source_to_refd * 1e12
     np.savetxt(directory / "errors.txt", errors, fmt="%.4f")
     return figures
 

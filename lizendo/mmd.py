@@ -7,7 +7,7 @@ import numpy as np
 from . import spice
 from .spice import CORNERS, ROOT, Corner, SimulationError
 
-LOADS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 
 # modsel order of the sweep: every value once, with large and small steps between them
 SWEEP = [2, 0, 7, 1, 6, 3, 5, 4]
@@ -71,7 +71,7 @@ def ratios(clock_edges, divider_edges):
 
 
 def causal_delay(chain):
-    """Delay from the first signal of a ripple chain to the last.
+    """Delays from the first signal of a ripple chain to the last, one for each output edge.
 
     chain holds the edge times of each stage, cause first.  Each hop goes
     from an edge of the stage to the latest edge of the stage before it,
@@ -94,7 +94,7 @@ def causal_delay(chain):
             delays.append(effect - time)
     if not delays:
         raise ValueError("no edge of the last stage has a cause in the record")
-    return float(np.median(delays)), float(np.max(delays) - np.min(delays))
+    return np.array(delays)
 
 
 def worst(values, pick="max"):
@@ -110,7 +110,7 @@ def worst(values, pick="max"):
 
 
 def block_corner(name, workdir):
-    """A local corner that needs only this block's netlist."""
+    """A local corner that needs only this block and its load."""
     if name not in CORNERS:
         raise SimulationError(f"unknown corner {name}")
     process, vdd, temp, res_scale, cap_scale = CORNERS[name]
@@ -122,8 +122,10 @@ def block_corner(name, workdir):
         f".include {spice.PDK_ROOT}/asap7/models/ngspice/7nm_{process.upper()}.pm\n"
         f".temp {temp}\n.param vdd={vdd}\n"
         f".param res_scale={res_scale}\n.param cap_scale={cap_scale}\n")
-    return Corner(name, process, vdd, temp, res_scale, cap_scale, header,
-                  ROOT / "spice" / "lz_mmd.sp", workdir)
+    netlist = workdir / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{block}.sp").read_text()
+                               for block in ("lz_mmd", "lz_pfd")))
+    return Corner(name, process, vdd, temp, res_scale, cap_scale, header, netlist, workdir)
 
 
 def _pwl(points):
@@ -133,7 +135,7 @@ def _pwl(points):
 def _deck(corner, f_in_ghz, changes, stop, directory, drive):
     """changes: (time, modsel) pairs, the first at time 0"""
     period = 1e-9 / f_in_ghz
-    cells = spice.kit_cells(LOADS, directory)
+    cells = spice.kit_cells(KIT, directory)
     vdd = corner.vdd
     lines = ["lz_mmd ratio bench", corner.includes(), f".include {cells}", ""]
     lines += ["Vdd vdd 0 {vdd}", "Vdut vdd_dut 0 {vdd}", "Vss vss 0 0"]
@@ -162,9 +164,8 @@ def _deck(corner, f_in_ghz, changes, stop, directory, drive):
 
     lines.append("Xdut vdd_dut vss clk modsel0 modsel1 modsel2 div lz_mmd")
 
-    # next stages: pfd input, sense flop data and the logic's input inverter
-    lines += ["Xpfd vss vdd div vdd pfd_qn DFFHQNx1_ASAP7_75t_R",
-              "Xsense vss vdd vss div sense_qn DFFHQNx1_ASAP7_75t_R",
+    # next stages: the pfd with its sense flop, held in preset, and the logic's input inverter
+    lines += ["Xpfd vdd vss vss div vdd up upb dn dnb early lz_pfd",
               "Xlogic vss vdd div logic_in INVx1_ASAP7_75t_R", ""]
 
     step = period / 50
@@ -172,7 +173,7 @@ def _deck(corner, f_in_ghz, changes, stop, directory, drive):
               ".options method=trap",
               ".control", "run",
               "wrdata waves.txt v(clk) v(div) v(xdut.q1_0) v(xdut.q1_1) i(vdut)",
-              f"let t_end = {stop:.6g}",
+              "let t_end = time[length(time) - 1]",
               "print t_end",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -182,13 +183,21 @@ def _simulate(corner, f_in_ghz, changes, stop, directory, name, drive):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     deck = _deck(corner, f_in_ghz, changes, stop, directory, drive)
-    spice.run(deck, directory, name, expect=["t_end"])
+    values, _, _ = spice.run(deck, directory, name, expect=["t_end"])
+    if values["t_end"] < 0.99 * stop:
+        raise SimulationError(f"{name}: transient stopped at {values['t_end']:.4g} s")
     time, (clk, div, q1_0, q1_1, current) = spice.read_wrdata(directory / "waves.txt", 5)
     (directory / "waves.txt").rename(directory / f"{name}.txt")
     if time[-1] < 0.99 * stop:
-        raise SimulationError(f"{name}: transient stopped at {time[-1]:.4g} s")
-    half = corner.vdd / 2
+        raise SimulationError(f"{name}: waveform ends at {time[-1]:.4g} s")
+    return _waves(time, clk, div, q1_0, q1_1, current, corner.vdd)
+
+
+def _waves(time, clk, div, q1_0, q1_1, current, vdd):
+    half = vdd / 2
     return dict(time=time, clk=edges(time, clk, half), div=edges(time, div, half),
+                div_fall=edges(time, div, half, rising=False),
+                div_20=edges(time, div, 0.2 * vdd), div_80=edges(time, div, 0.8 * vdd),
                 q1_0=edges(time, q1_0, half), q1_1=edges(time, q1_1, half), current=current)
 
 
@@ -197,17 +206,19 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
     period = 1e-9 / f_in_ghz
     workdir = Path(workdir)
 
-    # find the first settled edges with the start value held
+    # find the first settled edge with the start value held
     start = SWEEP[0]
-    probe = _simulate(corner, f_in_ghz, [(0.0, start)],
-                      (STARTUP_PERIODS + 1) * (8 + start) * period + 1e-9,
+    length = (8 + start) * period
+    probe = _simulate(corner, f_in_ghz, [(0.0, start)], (STARTUP_PERIODS + 3) * length + 1e-9,
                       workdir, "probe", drive)
-    if probe["div"].size < STARTUP_PERIODS:
-        raise SimulationError(f"divider gave {probe['div'].size} edges while starting")
-    first = probe["div"][STARTUP_PERIODS - 2]
+    steady = np.abs(np.diff(probe["div"]) / length - 1) < 0.01
+    settled = [k for k in range(1, steady.size - 1) if steady[k] and steady[k + 1]]
+    if not settled:
+        raise SimulationError(f"divider did not settle to {8 + start} in {probe['div'].size} edges")
+    skip = settled[0]
+    first = probe["div"][skip]
 
     # each change lands half a divider period after an edge, where the logic moves modsel when locked
-    skip = STARTUP_PERIODS - 2
     plan = [start] * (skip + PERIODS_PER_VALUE + 1)
     change_periods = []
     for value in SWEEP[1:]:
@@ -222,7 +233,7 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
     run = _simulate(corner, f_in_ghz, changes, stop, workdir, "sweep", drive)
 
     divider = run["div"]
-    if divider.size < len(plan) or abs(divider[skip] - first) > 0.25 * period:
+    if divider.size < len(plan) + 1 or abs(divider[skip] - first) > 0.25 * period:
         raise SimulationError("sweep run did not start like the probe run")
     clock = run["clk"][run["clk"] > divider[skip] - 2 * period]
     measured = [0] * skip + ratios(clock, divider[skip:len(plan) + 1])
@@ -246,27 +257,39 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
 
     # ripple delay and supply power at the start value
     settled = divider[skip:change_periods[0] + 1]
-    delay, spread = causal_delay([clock, run["q1_0"], run["q1_1"], settled])
-    result["delay_ps"] = delay * 1e12
-    result["delay_spread_ps"] = spread * 1e12
+    delays = causal_delay([clock, run["q1_0"], run["q1_1"], settled])
+    result["delay_ps"] = worst(delays, "max") * 1e12
+    result["delay_spread_ps"] = (worst(delays, "max") - worst(delays, "min")) * 1e12
+
+    # high time and a clean rising edge at every divider period of the sweep
+    sweep = (divider[skip], divider[len(plan)])
+    falls = run["div_fall"][(run["div_fall"] > sweep[0]) & (run["div_fall"] < sweep[1])]
+    if falls.size != len(plan) - skip:
+        raise SimulationError(f"{falls.size} falling div edges in {len(plan) - skip} periods")
+    result["div_high_ps"] = worst(falls - divider[skip:len(plan)], "min") * 1e12
+    crossings = [np.count_nonzero((run[key] > sweep[0] - period / 2) & (run[key] < sweep[1] + period / 2))
+                 for key in ("div_20", "div", "div_80")]
+    result["div_clean"] = float(crossings[0] == crossings[1] == crossings[2] == len(plan) - skip + 1)
+
     a, b = settled[0], settled[-1]
     mask = (run["time"] >= a) & (run["time"] <= b)
     charge = np.trapezoid(run["current"][mask], run["time"][mask])
-    result["power_mw"] = -charge / (b - a) * corner.vdd * 1e3
+    result["power_mw"] = float(-charge / (b - a) * corner.vdd * 1e3)
     result["all_ok"] = float(all(result[f"ratio_ok_{value}"] for value in range(8))
-                             and result["retime_ok"])
+                             and result["retime_ok"] and result["div_clean"])
     return result
 
 
 def main(argv):
-    frequencies = [float(f) for f in argv] or [5.1, 8.32]
+    drive = "sine" if "--sine" in argv else "pulse"
+    frequencies = [float(f) for f in argv if f != "--sine"] or [5.1, 8.32]
     name = os.environ.get("LIZENDO_CORNER", "tt")
     for f_in in frequencies:
-        workdir = ROOT / "build" / "lz_mmd" / name / f"{f_in:g}"
+        workdir = ROOT / "build" / "lz_mmd" / name / f"{f_in:g}_{drive}"
         corner = block_corner(name, workdir)
-        values = check_ratios(corner, f_in, workdir)
+        values = check_ratios(corner, f_in, workdir, drive)
         for key, value in values.items():
-            print(f"{name} {f_in:g} GHz {key} = {value:.6g}")
+            print(f"{name} {f_in:g} GHz {drive} {key} = {value:.6g}")
     return 0
 
 

@@ -8,7 +8,7 @@ from . import spice
 
 INVERTER = "INVx2_ASAP7_75t_R"
 R2_NOMINAL = 5.5e3
-RSET_NOMINAL = 5.55e3
+RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
 EDGE = 20e-12
 WORKERS = 2
@@ -107,10 +107,10 @@ def settling_time(t, v, start, tolerance):
     outside = np.nonzero(np.abs(v - final) > tolerance * abs(final))[0]
     if outside.size == 0 or t[outside[-1]] < start:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= len(t):
-        raise MeasurementError("not settled at the end of the record")
-    return float(t[last + 1] - start)
+    settled = t[outside[-1] + 1] if outside[-1] + 1 < len(t) else t[-1]
+    if t[-1] - settled < 0.1 * (t[-1] - start):
+        raise MeasurementError("not settled over the last tenth of the record")
+    return float(settled - start)
 
 
 def _pwl(points):
@@ -135,8 +135,15 @@ class _Deck:
         self.directory = Path(directory)
         self.directory.mkdir(parents=True, exist_ok=True)
         kit = spice.kit_cells([INVERTER], self.directory)
+        # the tspc node of the sense flop floats at dc, so every node gets a shunt
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
-                      "vsupply vdd 0 {vdd}"]
+                      "vsupply vdd 0 {vdd}", ".option rshunt=1e12"]
+
+    def nodeset(self):
+        """Starting guesses for the operating point of lz_bias (xbias) and lz_cp (xcp)."""
+        guesses = {"xbias.gate": 0.47, "xbias.sense": 0.8, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
+        values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
+        self.lines.append(f".nodeset {values}")
 
     def logic(self, node, changes):
         """Drive node through a kit inverter; changes is a list of (time, state)."""
@@ -184,6 +191,7 @@ def pump_currents(corner, workdir, icp_code=2, vout_points=None):
             "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
             f"vout out 0 {vout}",
         ]
+        deck.nodeset()
         _code_inputs(deck, icp_code)
         up_on = [(0, False), (100e-12, True), (350e-12, False)]
         dn_on = [(0, False), (500e-12, True), (750e-12, False)]
@@ -210,7 +218,11 @@ print up_ua dn_ua
 
 
 def bias_figures(corner, workdir):
-    """Unit current, Icp*R2 at code 2, vmid, start-up time and power of lz_bias."""
+    """Unit current, Icp*R2 at code 2, vmid, start-up time and power of lz_bias.
+
+    Icp is the pump current at vmid with code 2, so the figure includes the
+    mirror error of lz_cp.
+    """
     workdir = Path(workdir)
     deck = _Deck(corner, workdir, "bias start-up")
     start = 20e-9
@@ -229,7 +241,7 @@ def bias_figures(corner, workdir):
     control = f"""
 tran 0.1n 1.5u
 let iunit = {unit}
-let supply = -i(vmeter)
+let supply = i(vmeter)
 meas tran iunit_end avg iunit from=1.4u to=1.5u
 meas tran vmid_end avg v(vmid) from=1.4u to=1.5u
 meas tran supply_end avg supply from=1.4u to=1.5u
@@ -240,10 +252,12 @@ wrdata {workdir / 'startup.txt'} iunit
 """
     values, _, _ = spice.run(deck.text(control), workdir, "bias", expect=["iunit_end", "vmid_end", "power"])
     t, (iunit,) = spice.read_wrdata(workdir / "startup.txt", 1)
-    unit_current = values["iunit_end"]
+    currents = pump_currents(corner, workdir / "icp", 2, [corner.vdd / 2])
+    icp = (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
     return {
-        "iunit_ua": unit_current * 1e6,
-        "icp_r2_v": 4 * unit_current * R2_NOMINAL * corner.res_scale,
+        "iunit_ua": values["iunit_end"] * 1e6,
+        "icp_ua": icp,
+        "icp_r2_v": icp * 1e-6 * R2_NOMINAL * corner.res_scale,
         "vmid_v": values["vmid_end"],
         "startup_ns": settling_time(t, iunit, start, 0.01) * 1e9,
         "power_uw": values["power"] * 1e6,
@@ -260,6 +274,7 @@ def _transfer_run(corner, directory, errors, icp_code, vout):
         f"xload 0 vdd early early_load {INVERTER}",
         f"vout out 0 {vout}",
     ]
+    deck.nodeset()
     _code_inputs(deck, icp_code)
     deck.static("preset", False)
     ref, div = [(0, False)], [(0, False)]

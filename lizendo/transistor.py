@@ -10,6 +10,10 @@ TREF = 1 / FREF
 LOGIC_CELL = "INVx2_ASAP7_75t_R"
 REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 BOOT_STEP = 5e-12
+# d_source drops events in the first 0.2 ns of a run, so the boot starts after it
+BOOT_START = 0.3e-9
+START_WRITE = 1.5e-9
+CONTROL_ENABLE, CONTROL_START, CONTROL_ACQUIRE, CONTROL_BAND_MANUAL = 1, 2, 1 << 2, 1 << 5
 SAVED = ["ref", "xcore.ref_d", "div", "xcore.ring", "xcore.vctrl", "xcore.xlf.n2", "xcore.vtune",
          "xcore.up", "xcore.dn", "early", "modsel0", "modsel1", "modsel2", "preset"]
 
@@ -34,7 +38,7 @@ class Start:
 
 
 def register_writes(start):
-    control = 1 | 2 | (1 << 2)
+    """Writes that load the channel and enter bias with the band given."""
     return [
         (1, start.nint | (start.frac << 4) | (start.modulus << 8)),
         (2, start.band),
@@ -42,34 +46,38 @@ def register_writes(start):
         (8, start.gain_word),
         (9, start.code_limit),
         (10, start.acc0),
-        (0, control),
+        (0, CONTROL_ENABLE | CONTROL_BAND_MANUAL),
     ]
 
 
 def boot_vectors(start):
-    """d_source lines: reset, then register writes on a boot clock of BOOT_STEP.
+    """d_source lines: reset, register writes on a fast boot clock, then the start write.
 
-    The writes end within about 0.1 ns, so the analog blocks start powered
-    and released almost at once, and the start write is the last rising
-    edge before the reference.
+    The writes end within 0.1 ns and leave the logic in bias, where the ring
+    and bias run with preset high. The start write at START_WRITE releases
+    preset, after the divider's first edge and before the first reference edge.
     """
     def line(time, clk, rst_n, addr, data, write):
         bits = [clk, rst_n] + [(addr >> k) & 1 for k in range(3, -1, -1)] \
             + [(data >> k) & 1 for k in range(15, -1, -1)] + [write]
         return f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits)
 
-    lines = [line(0.0, 0, 0, 0, 0, 0), line(BOOT_STEP, 0, 1, 0, 0, 0)]
-    for k, (addr, data) in enumerate(register_writes(start)):
-        edge = (2 * k + 3) * BOOT_STEP
+    writes = register_writes(start) + [(0, CONTROL_ENABLE | CONTROL_BAND_MANUAL | CONTROL_START
+                                        | CONTROL_ACQUIRE)]
+    times = [BOOT_START + (3 * k + 2) * BOOT_STEP for k in range(len(writes) - 1)] + [START_WRITE]
+    lines = [line(0.0, 0, 0, 0, 0, 0), line(BOOT_START, 0, 1, 0, 0, 0)]
+    for edge, (addr, data) in zip(times, writes):
         lines.append(line(edge - BOOT_STEP, 0, 1, addr, data, 1))
         lines.append(line(edge, 1, 1, addr, data, 1))
-    last = (2 * len(register_writes(start)) + 2) * BOOT_STEP
-    lines.append(line(last, 0, 1, 0, 0, 0))
-    return "\n".join(lines) + "\n", last
+        lines.append(line(edge + BOOT_STEP, 0, 1, 0, 0, 0))
+    # the last line of the file is not always played, so a quiet one follows
+    lines.append(line(1.0, 0, 1, 0, 0, 0))
+    return "\n".join(lines) + "\n", START_WRITE + BOOT_STEP
 
 
 def deck(corner, start, ref_delay, stop, cosim, directory):
     directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells(sorted({LOGIC_CELL, *REF_CELLS}), directory)
     vectors, boot_end = boot_vectors(start)
     (directory / "boot.txt").write_text(vectors)
@@ -119,11 +127,13 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 * logic to circuit through kit inverters
 {chr(10).join(drivers)}
 
+* the operating point of the whole core does not converge, so the run starts
+* from zero with the filter preset and the supplies on
 .ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
 .options method=trap
 .save {saved} i(vdd_core)
 .control
-tran 1p {stop:.6e} 0 4p
+tran 1p {stop:.6e} 0 4p uic
 wrdata waves.txt {saved} i(vdd_core)
 rusage totiter
 echo "run_done = 1"
@@ -137,12 +147,19 @@ def waves(directory):
     return time, dict(zip(SAVED + ["i_core"], columns))
 
 
-def analyse(time, wave, vdd, start, filter_caps, tau, model_errors=None):
-    """Figures of a transistor lock run."""
+def analyse(time, wave, vdd, start, filter_caps, tau, ref_delay):
+    """Figures of a transistor lock run.
+
+    Edges before preset is released belong to the start-up from zero and
+    are left out.
+    """
     half = vdd / 2
     ref_edges = lock.crossings(time, wave["xcore.ref_d"], half)
     div_edges = lock.crossings(time, wave["div"], half)
     vco_edges = lock.crossings(time, wave["xcore.ring"], half)
+    ref_edges = ref_edges[ref_edges > ref_delay]
+    div_edges = div_edges[div_edges > START_WRITE]
+    vco_edges = vco_edges[vco_edges > START_WRITE]
     errors = lock.phase_errors(ref_edges, div_edges, TREF)
 
     distance, final = lock.lock_error(errors, start.modulus, TREF, tau)
@@ -161,6 +178,7 @@ def analyse(time, wave, vdd, start, filter_caps, tau, model_errors=None):
 
     up_first = lock.crossings(time, wave["xcore.up"], half)
     dn_first = lock.crossings(time, wave["xcore.dn"], half)
+    up_first, dn_first = up_first[up_first > START_WRITE], dn_first[dn_first > START_WRITE]
     pulses_in_first_cycle = int(np.any(up_first < ref_edges[0] + TREF)
                                 or np.any(dn_first < ref_edges[0] + TREF))
 
@@ -174,9 +192,4 @@ def analyse(time, wave, vdd, start, filter_caps, tau, model_errors=None):
         "pump_pulses_first_cycle": pulses_in_first_cycle,
         "power_mw": power,
     }
-    averaged = lock.fractional_average(errors, start.modulus)
-    if model_errors is not None:
-        model_averaged = lock.fractional_average(model_errors, start.modulus)
-        figures["step_agreement_pct"] = lock.step_agreement(model_averaged, averaged,
-                                                            errors[0])
     return figures, errors, counts, expected

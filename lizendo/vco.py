@@ -11,17 +11,19 @@ BAND_BITS = 6
 WINDOW_MARGIN = 0.20
 WORKERS = 2
 TRUNK = "200f"
-DRIVER = "INVx2_ASAP7_75t_R"
+DRIVER = "INVx1_ASAP7_75t_R"
+ENABLE_DRIVER = "INVx2_ASAP7_75t_R"
 MMD_STAND_IN = "INVx3_ASAP7_75t_R"
 
 # enable rises through a kit inverter, the ring starts from its parked state
 ENABLE_AT = 20e-12
 EDGE = 20e-12
-SETTLE = 0.5e-9
-PERIODS = 5
+SETTLE_CYCLES = 2
+PERIODS = 3
 STEPS_PER_CYCLE = 50
-PILOT_STOP = 6e-9
-PILOT_STEP = 1e-12
+PILOT_FAST = (4e-9, 1e-12)
+PILOT_SLOW = (7e-9, 3e-12)
+TUNING_MAX = 1.4
 PERIOD_TOLERANCE = 0.02
 
 TARGET_GHZ = 5.1
@@ -59,6 +61,14 @@ def _periods(time, values, level, start, periods):
     if np.max(np.abs(spans - mean)) > PERIOD_TOLERANCE * mean:
         raise ValueError("periods differ by more than 2 %, the oscillation has not settled")
     return edges
+
+
+def settled(time, values, level, cycles=SETTLE_CYCLES):
+    """Time of the rising edge that ends the first cycles of start-up."""
+    edges = crossings(time, values, level, rising=True)
+    if edges.size <= cycles:
+        raise ValueError(f"{edges.size} rising edges, start-up alone takes {cycles}")
+    return edges[cycles]
 
 
 def frequency(time, values, level, start, periods=PERIODS):
@@ -129,7 +139,8 @@ def _mmd_load(corner):
         include = f".include {mmd}\n"
     else:
         return "", f"Xdiv 0 vbench out div {MMD_STAND_IN}\n", "inverter"
-    load = ("Xmodsel 0 vbench vbench modsel INVx2_ASAP7_75t_R\n"
+    load = (f"Xmodsel 0 vbench vbench modsel {DRIVER}\n"
+            "Cw_modsel modsel 0 {0.15f*cap_scale}\n"
             "Xdiv vbench 0 out modsel modsel modsel div lz_mmd\n")
     return include, load, "mmd"
 
@@ -149,22 +160,25 @@ def deck(corner, points, wire=1, prefix="point"):
              "Vbench vbench 0 {vdd}\n",
              f"Vtune vtune 0 dc {points[0][1]:.6f}\n",
              f"Ven enable_b 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + EDGE:.4e} 0)\n",
-             f"Xen 0 vbench enable_b enable {DRIVER}\n"]
+             f"Xen 0 vbench enable_b enable {ENABLE_DRIVER}\n",
+             "Cw_enable enable 0 {0.15f*cap_scale}\n"]
     for bit in range(BAND_BITS):
-        lines.append(f"Vband{bit} band{bit}_b 0 dc {_levels(corner, points[0][0])[bit]:.4f}\n")
-        lines.append(f"Xband{bit} 0 vbench band{bit}_b band{bit} {DRIVER}\n")
+        lines += [f"Vband{bit} band{bit}_b 0 dc {_levels(corner, points[0][0])[bit]:.4f}\n",
+                  f"Xband{bit} 0 vbench band{bit}_b band{bit} {DRIVER}\n",
+                  f"Cw_band{bit} band{bit} 0 {{0.15f*cap_scale}}\n"]
     lines += ["Xvco vvco 0 vtune " + " ".join(f"band{bit}" for bit in range(BAND_BITS))
               + f" enable out lz_vco wire={wire}\n",
               f"Cw_out out 0 {{0.15f*{wire}*cap_scale}}\n",
               load,
               "Xbuf vbuf 0 out clk_out lz_outbuf\n",
               f"Ctrunk clk_out 0 {{{TRUNK}*cap_scale}}\n",
+              ".options reltol=1e-4\n",
               ".control\n"]
     for index, (band, vtune, stop, step) in enumerate(points):
         for bit, level in enumerate(_levels(corner, band)):
             lines.append(f"alter Vband{bit} dc={level:.4f}\n")
         lines += [f"alter Vtune dc={vtune:.6f}\n",
-                  f"tran 1p {stop:.4e} 0 {step:.4e}\n",
+                  f"tran 1p {stop:.4e} 0 {step:.4e} uic\n",
                   f"wrdata {prefix}{index}.data v(clk_out) v(out) i(Vvco) i(Vbuf)\n",
                   "destroy all\n"]
     lines += [f"echo points_done = {len(points)}\n", ".endc\n.end\n"]
@@ -172,6 +186,12 @@ def deck(corner, points, wire=1, prefix="point"):
 
 
 def _measure(corner, path, stop):
+    """Ring frequency and supply power of one point, with the trunk clock where it toggles.
+
+    Bands above the output range run faster than the trunk can follow, so
+    the frequency is taken at the VCO output and the duty cycle and trunk
+    frequency are NaN where the trunk does not swing.
+    """
     time, (clock, ring, vco_current, buffer_current) = spice.read_wrdata(path, 4)
     keep = np.append(np.diff(time) > 0, True)
     time, clock, ring = time[keep], clock[keep], ring[keep]
@@ -179,25 +199,30 @@ def _measure(corner, path, stop):
     if time[-1] < 0.999 * stop:
         raise SimulationError(f"{path}: transient stopped at {time[-1]:.4g} s")
     level = corner.vdd / 2
-    edges = _periods(time, clock, level, SETTLE, PERIODS)
+    start = settled(time, ring, level)
+    edges = _periods(time, ring, level, start, PERIODS)
     begin, end = edges[0], edges[-1]
     span = (time >= begin) & (time <= end)
 
     def power(current):
         return -np.trapezoid(current[span], time[span]) / (end - begin) * corner.vdd
 
-    return {"freq": frequency(time, clock, level, SETTLE),
-            "ring_freq": frequency(time, ring, level, SETTLE),
-            "duty": duty_cycle(time, clock, level, SETTLE),
+    try:
+        clock_freq = frequency(time, clock, level, start)
+        duty = duty_cycle(time, clock, level, start)
+    except ValueError:
+        clock_freq = duty = float("nan")
+    return {"freq": PERIODS / (end - begin),
+            "clock_freq": clock_freq,
+            "duty": duty,
             "vco_power": power(vco_current),
-            "buffer_power": power(buffer_current),
-            "off_current": -vco_current[0]}
+            "buffer_power": power(buffer_current)}
 
 
 def _run(corner, points, wire, directory, name):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    spice.kit_cells([DRIVER, MMD_STAND_IN], directory)
+    spice.kit_cells([DRIVER, ENABLE_DRIVER, MMD_STAND_IN], directory)
     prefix = f"{name}_"
     for stale in directory.glob(f"{prefix}*.data"):
         stale.unlink()
@@ -223,24 +248,29 @@ def _simulate(corner, points, wire, workdir, name):
 
 
 def _pilot(corner, bands, vtunes, wire, workdir):
-    """Generous runs at the corners of the table, from which the others are sized."""
-    corners = sorted({(min(bands), max(vtunes)), (max(bands), min(vtunes))})
-    points = [(band, vtune, PILOT_STOP, PILOT_STEP) for band, vtune in corners]
-    return dict(zip(corners, _simulate(corner, points, wire, workdir, "pilot")))
+    """Runs of the first and last band at the bottom of the window, where each is slowest."""
+    fast, slow = (min(bands), min(vtunes)), (max(bands), min(vtunes))
+    points = [(*fast, *PILOT_FAST)]
+    if slow != fast:
+        points.append((*slow, *PILOT_SLOW))
+    keys = [point[:2] for point in points]
+    return dict(zip(keys, _simulate(corner, points, wire, workdir, "pilot")))
 
 
 def _sized(band, pilot):
     """Stop time and largest step for one band from the pilot periods.
 
     The period is interpolated linearly in band code, as the bank adds
-    capacitance in proportion to the code.
+    capacitance in proportion to the code. It is the period at the bottom
+    of the window, the longest in the band, so the step allows for a band
+    that tunes up to TUNING_MAX times faster.
     """
-    periods = {key: 1 / value["ring_freq"] for key, value in pilot.items()}
+    periods = {key: 1 / value["freq"] for key, value in pilot.items()}
     fast, slow = min(periods, key=periods.get), max(periods, key=periods.get)
     share = 0.0 if slow[0] == fast[0] else (band - fast[0]) / (slow[0] - fast[0])
     period = periods[fast] + share * (periods[slow] - periods[fast])
-    stop = SETTLE + (PERIODS + 2) * 1.3 * period
-    step = min(period / STEPS_PER_CYCLE / 1.3, 4e-12)
+    stop = ENABLE_AT + (SETTLE_CYCLES + PERIODS + 1.5) * 1.15 * period
+    step = min(period / TUNING_MAX / STEPS_PER_CYCLE, 4e-12)
     return stop, step
 
 
@@ -274,24 +304,50 @@ def nearest_band(low, high, target):
     return int(np.argmin(np.abs(centre - target)))
 
 
+def _off_current(corner, workdir):
+    """Supply current of the VCO with enable low, from an operating point."""
+    directory = Path(workdir) / "off"
+    directory.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells([DRIVER, MMD_STAND_IN], directory)
+    deck = (f"vco disabled {corner.name}\n" + corner.includes()
+            + ".include kit_cells.spice\n"
+            "Vvco vvco 0 {vdd}\n"
+            "Vbench vbench 0 {vdd}\n"
+            "Vtune vtune 0 {vdd/2}\n"
+            + "".join(f"Xband{bit} 0 vbench vbench band{bit} {DRIVER}\n" for bit in range(BAND_BITS))
+            + f"Xen 0 vbench vbench enable {DRIVER}\n"
+            "Xvco vvco 0 vtune " + " ".join(f"band{bit}" for bit in range(BAND_BITS))
+            + f" enable out lz_vco\nXdiv 0 vbench out div {MMD_STAND_IN}\n"
+            ".control\nop\nlet off = -i(Vvco)\nprint off\n.endc\n.end\n")
+    values, _, _ = spice.run(deck, directory, "off", expect=["off"])
+    return values["off"]
+
+
 def bench(corner, name):
     bottom, top = window(corner)
-    table = characterise(corner, range(BANDS), [bottom, top])
+    workdir = Path(corner.workdir)
+    table = characterise(corner, range(BANDS), [bottom, top], workdir=workdir)
     low, high = table[:, 0], table[:, 1]
+    np.savetxt(workdir / "vco_bands.txt", np.column_stack([np.arange(BANDS), table]),
+               fmt=["%d", "%.5f", "%.5f"], header=f"band  f_ghz at vtune {bottom:.3f} and {top:.3f}")
     overlap, _ = band_overlap(low, high)
 
     band = nearest_band(low, high, TARGET_GHZ)
     vtunes = [bottom, bottom + KVCO_STEP, corner.vdd / 2, top - KVCO_STEP, top]
-    detail = simulate(corner, [band], vtunes, workdir=Path(corner.workdir) / "detail")
+    detail = simulate(corner, [band], vtunes, workdir=workdir / "detail")
     freqs = [detail[(band, vtune)]["freq"] / 1e9 for vtune in vtunes]
     middle = detail[(band, corner.vdd / 2)]
+    if not np.isfinite(middle["duty"]):
+        raise SimulationError(f"the trunk clock does not toggle at {freqs[2]:.3f} GHz")
     _, _, stand_in = _mmd_load(corner)
+    gain = (high - low) / (top - bottom) / ((high + low) / 2)
     return {
         "f_low_ghz": float(low.min()),
         "f_high_ghz": float(high.max()),
         "overlap_pct": overlap,
         "tuning_spacings": tuning_spacings(low, high),
         "bank_span": float(table[0].mean() / table[-1].mean()),
+        "kvco_over_f_spread": float(gain.max() / gain.min()),
         "band_5g1": band,
         "f_vmid_ghz": freqs[2],
         "kvco_low_ghz_per_v": (freqs[1] - freqs[0]) / KVCO_STEP,
@@ -300,6 +356,6 @@ def bench(corner, name):
         "duty_pct": middle["duty"],
         "vco_power_mw": middle["vco_power"] * 1e3,
         "outbuf_power_mw": middle["buffer_power"] * 1e3,
-        "vco_off_current_ua": middle["off_current"] * 1e6,
+        "vco_off_current_ua": _off_current(corner, workdir) * 1e6,
         "mmd_load": 1.0 if stand_in == "mmd" else 0.0,
     }

@@ -119,10 +119,13 @@ module lz_ctrl (
 
   assign enable_next  = write && addr == ADDR_CONTROL ? wdata[0] : control_enable;
 
+  // enable alone enters bias, which powers the ring and bias with preset still high; the bias
+  // wait and the band search are not built, so the logic holds there until a direct start
   always_comb begin
     if (start_direct) state_next = start_target;
-    else if (enable_next) state_next = state;
-    else state_next = STATE_RESET;
+    else if (!enable_next) state_next = STATE_RESET;
+    else if (state == STATE_RESET) state_next = STATE_BIAS;
+    else state_next = state;
   end
 
   assign running_next = state_next == STATE_ACQUIRE || state_next == STATE_CALIBRATE

@@ -6,16 +6,19 @@ Rmid vtap vmid {1.2k*res_scale}
 Rbot vmid vss {2k*res_scale}
 
 * unit current is vdd/5 across rset, the same resistor type as r2
-Rset vdd sense {5.55k*res_scale}
+* rset is 3% low so the pump, whose sinks sit below the diode voltage, gives 100 ua at vmid
+Rset vdd sense {5.36k*res_scale}
 Npass nbias gate sense vdd pmos_slvt l=20n nfin=16 $ stays on with 0.1 v across it at ss_cold
 Nref nbias nbias vss vss nmos_rvt l=40n nfin=8 $ unit device of the pump, 3 ua a fin
 
 * error amplifier
+* no separate start-up device: the tail is a resistor, so the amplifier is
+* biased whenever enable is high and pulls the gate down from vdd
 Nina diode vtap tail vss nmos_rvt l=40n nfin=2 $ large vgs leaves the tail low
 Ninb gate sense tail vss nmos_rvt l=40n nfin=2 $ large vgs leaves the tail low
 Nlda diode diode vdd vdd pmos_rvt l=40n nfin=4 $ gate sits near the diode, low offset
 Nldb gate diode vdd vdd pmos_rvt l=40n nfin=4 $ gate sits near the diode, low offset
-Nen tail enable foot vss nmos_rvt l=20n nfin=2 $ a few millivolts drop at 10 ua
+Nen tail enable foot vss nmos_rvt l=20n nfin=2 $ 30 mv drop at the tail current
 Rtail foot vss {20k*res_scale}
 Cc gate vdd {0.5p*cap_scale}
 

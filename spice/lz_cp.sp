@@ -18,12 +18,12 @@ Nsink0 sink g0 vss vss nmos_rvt l=40n nfin=8 $ one unit
 Nsink1 sink g1 vss vss nmos_rvt l=40n nfin=16 $ two units
 
 * source, its gate is set by the replica amplifier to match the sink
-Nsrc source pgate vdd vdd pmos_rvt l=40n nfin=48 $ 125 ua with 0.17 v across it at ss_hot
+Nsrc source pgate vdd vdd pmos_rvt l=40n nfin=96 $ saturated with 0.15 v across it at the top of the window
 
 * steering switches
-Nup out upb source vdd pmos_rvt l=20n nfin=16 $ 30 mv drop at 125 ua
-Nupd dummy up source vdd pmos_rvt l=20n nfin=16 $ same as the output side
-Ndn out dn sink vss nmos_lvt l=20n nfin=16 $ 30 mv drop at 125 ua
+Nup out upb source vdd pmos_rvt l=20n nfin=24 $ 50 mv drop at 100 ua, the pmos has less gate drive
+Nupd dummy up source vdd pmos_rvt l=20n nfin=24 $ same as the output side
+Ndn out dn sink vss nmos_lvt l=20n nfin=16 $ 20 mv drop at 125 ua, lvt for the offset
 Ndnd dummy dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side
 
 * replica amplifier, holds dummy at out by trimming the source

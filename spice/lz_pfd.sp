@@ -4,16 +4,16 @@
 Nua1 ua1 ref_d vdd vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nua2 ua2 rst ua1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nua3 uarm preset ua2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
-Nua4 uarm rst vss vss nmos_rvt l=20n nfin=2 $ fast disarm sets the reset pulse
+Nua4 uarm rst vss vss nmos_slvt l=32n nfin=1 $ length sets the reset pulse
 Nua5 uarm preset vss vss nmos_rvt l=20n nfin=1 $ static
 Nub1 ufire ref_d vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
-Nub2 ufire uarm vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub2 ufire uarm vdd vdd pmos_lvt l=20n nfin=3 $ lvt, part of the reset loop
 Nub3 ufire ref_d ub3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
 Nub4 ub3 uarm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
 Nuc1 uq ufire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Nuc2 uq ufire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
-Nud1 upb uq vdd vdd pmos_rvt l=20n nfin=6 $ 16 fins of switch gate
-Nud2 upb uq vss vss nmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Nud1 upb uq vdd vdd pmos_rvt l=20n nfin=6 $ skewed against the pass gate, cancels the pump offset
+Nud2 upb uq vss vss nmos_rvt l=20n nfin=3 $ skewed against the pass gate, cancels the pump offset
 Nue1 uq vss up vdd pmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
 Nue2 uq vdd up vss nmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
 
@@ -21,24 +21,24 @@ Nue2 uq vdd up vss nmos_rvt l=20n nfin=6 $ pass gate matches the complement inve
 Nda1 da1 div vdd vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nda2 da2 rst da1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nda3 darm preset da2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
-Nda4 darm rst vss vss nmos_rvt l=20n nfin=2 $ fast disarm sets the reset pulse
+Nda4 darm rst vss vss nmos_slvt l=32n nfin=1 $ length sets the reset pulse
 Nda5 darm preset vss vss nmos_rvt l=20n nfin=1 $ static
 Ndb1 dfire div vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
-Ndb2 dfire darm vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb2 dfire darm vdd vdd pmos_lvt l=20n nfin=3 $ lvt, part of the reset loop
 Ndb3 dfire div db3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
 Ndb4 db3 darm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
 Ndc1 dq dfire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Ndc2 dq dfire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
-Ndd1 dnb dq vdd vdd pmos_rvt l=20n nfin=6 $ 16 fins of switch gate
-Ndd2 dnb dq vss vss nmos_rvt l=20n nfin=6 $ 16 fins of switch gate
+Ndd1 dnb dq vdd vdd pmos_rvt l=20n nfin=3 $ skewed against the pass gate, cancels the pump offset
+Ndd2 dnb dq vss vss nmos_rvt l=20n nfin=6 $ skewed against the pass gate, cancels the pump offset
 Nde1 dq vss dn vdd pmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
 Nde2 dq vdd dn vss nmos_rvt l=20n nfin=6 $ pass gate matches the complement inverter
 
 * reset when both have fired, a nor of the two fire nodes
-Nrp1 rp1 ufire vdd vdd pmos_rvt l=20n nfin=3 $ series pair, sets the pulse with the disarm
-Nrp2 rst dfire rp1 vdd pmos_rvt l=20n nfin=3 $ series pair, sets the pulse with the disarm
-Nrn1 rst ufire vss vss nmos_rvt l=20n nfin=1 $ releases the reset
-Nrn2 rst dfire vss vss nmos_rvt l=20n nfin=1 $ releases the reset
+Nrp1 rp1 ufire vdd vdd pmos_slvt l=20n nfin=2 $ slvt in the reset loop holds the pulse over corners
+Nrp2 rst dfire rp1 vdd pmos_slvt l=20n nfin=2 $ slvt in the reset loop holds the pulse over corners
+Nrn1 rst ufire vss vss nmos_slvt l=20n nfin=1 $ releases the reset
+Nrn2 rst dfire vss vss nmos_slvt l=20n nfin=1 $ releases the reset
 
 * sense, an arbiter between ref_d and div, read by a tspc flop
 * the arbiter is symmetric, so it decides where the two flops fire together

@@ -284,15 +284,20 @@ module lz_ctrl_tb;
     check_register(4'd11, 16'hffff, 16'h0000);
     check(enable === 1'b0 && preset === 1'b1, "register writes leave the logic in reset");
 
-    // starts that stay in reset
+    // enable without a direct start holds in bias
     write_register(4'd0, 16'h0003);
     repeat (2) @(posedge clk);
     read_register(4'd5, value);
-    check(value[10:8] === 3'd0 && preset === 1'b1 && enable === 1'b0,
-          "start with start_state 0 stays in reset");
+    check(value[10:8] === 3'd1 && preset === 1'b1 && enable === 1'b1,
+          "start with start_state 0 enters bias");
     write_register(4'd0, 16'h000f);
     repeat (2) @(posedge clk);
-    check(preset === 1'b1 && enable === 1'b0, "start with start_state 3 is ignored");
+    read_register(4'd5, value);
+    check(value[10:8] === 3'd1 && preset === 1'b1 && enable === 1'b1,
+          "start with start_state 3 leaves bias unchanged");
+    write_register(4'd0, 16'h0000);
+    repeat (2) @(posedge clk);
+    check(preset === 1'b1 && enable === 1'b0, "enable low returns to reset");
     write_register(4'd3, 16'h0002);
 
     // fractional and integer channels

@@ -106,16 +106,16 @@ def test_causal_delay_longer_than_period(time):
     clock = edges(time, square(time, fast), 0.35)
     stage = edges(time, square(time, 2 * fast, delay=40e-12), 0.35)
     output = edges(time, divided(time, [8] * 40, fast, 190e-12), 0.35)
-    delay, spread = causal_delay([clock, stage, output])
-    assert delay == pytest.approx(190e-12, abs=0.5e-12)
-    assert spread < 0.5e-12
+    delays = causal_delay([clock, stage, output])
+    assert len(delays) == 40
+    assert delays == pytest.approx(190e-12, abs=0.5e-12)
 
 
 def test_causal_delay_swapped_chain(time):
     clock = edges(time, square(time, PERIOD), 0.35)
     output = edges(time, divided(time, [10] * 20, PERIOD, 70e-12), 0.35)
-    assert causal_delay([clock, output])[0] == pytest.approx(70e-12, abs=0.5e-12)
-    assert causal_delay([output, clock])[0] > 2 * PERIOD
+    assert causal_delay([clock, output]) == pytest.approx(70e-12, abs=0.5e-12)
+    assert np.median(causal_delay([output, clock])) > 2 * PERIOD
 
 
 def test_causal_delay_garbled():

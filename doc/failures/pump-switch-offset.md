@@ -1,0 +1,13 @@
+# lz_cp: static phase offset from the switches
+
+## Seen
+
+With up and down currents matched to 0.3% at vmid, the transfer run still put the balance point at -3.9 ps at tt. The net charge at zero phase error was +0.38 fC.
+
+## Cause
+
+The excess charge came at the end of the reset pulse. The nmos output switch stops conducting while its gate is still high, because its source sits at about 0.33 V, and the pmos output switch keeps delivering current until its dummy-side twin takes over. The pmos output switch is driven by an inverter and the nmos output switch by a pass gate, so the two sides hand their current over at different instants.
+
+## Fix
+
+The nmos switches are lvt, and the complement inverters in lz_pfd are skewed against the pass gates (6 pmos and 3 nmos fins on the up side, the reverse on the down side). The offset is within ±0.8 ps at tt, ss_hot and ff_cold. A delay trim capacitor was tried first and rejected because it moved the balance point by 2.4 ps at tt but by 4.6 ps at ss_hot.
