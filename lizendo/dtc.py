@@ -1,5 +1,4 @@
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,10 +9,12 @@ from .spice import ROOT, SimulationError
 
 BITS = 9
 FULL_SCALE = 2 ** BITS - 1
-PERIOD = 2e-9
+REF_FREQUENCY = 500e6
+PERIOD = 2.5e-9
+HIGH = 1.5e-9
 FIRST_EDGE = 0.2e-9
 EDGE = 20e-12
-CODE_LEAD = 0.5e-9
+CODE_DELAY = 0.7e-9
 EXIT_LIMIT = 0.85e-9
 WORKERS = 2
 
@@ -133,10 +134,16 @@ def charge(time, current, start, stop):
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or time.size < 2:
         raise ValueError("time and current must have the same length, at least 2")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds a non-finite sample")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not decrease")
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError("the window lies outside the record")
-    grid = np.linspace(start, stop, 2001)
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.trapezoid(i, t))
 
 
 def _pwl(points):
@@ -148,7 +155,7 @@ def _code_source(bit, codes):
     level = lambda code: "0" if (code >> bit) & 1 else "{vdd}"
     points = [(0.0, level(codes[0]))]
     for k in range(1, len(codes)):
-        change = FIRST_EDGE + k * PERIOD - CODE_LEAD
+        change = FIRST_EDGE + (k - 1) * PERIOD + HIGH + CODE_DELAY
         points += [(change, level(codes[k - 1])), (change + EDGE, level(codes[k]))]
     return f"Vcode{bit} code{bit} 0 pwl({_pwl(points)})\n" \
            f"Xcode{bit} 0 vbench code{bit} d{bit} INVx2_ASAP7_75t_R\n"
@@ -169,19 +176,25 @@ def deck(corner, codes, wire=1, data="dtc.data", step=0.9e-12):
     """One transient that applies codes[k] to the rising edge of cycle k + 1.
 
     Cycle 0 repeats the first code and is thrown away, so every measured edge
-    starts from the state that the previous period left.
+    starts from the state that the previous period left. The input is low for
+    1 ns like the reference but high for 1.5 ns, because the loaded nodes fall
+    faster than they rise and at ss_hot a 1 ns pulse is lost near full scale.
+
+    The code changes 0.3 ns before the next rising edge, once the falling edge
+    has left the chain. A segment switched on while its node is still high
+    pulls the node low and sends a false rising edge to the output.
     """
     extra, load, _ = _load(corner)
     # ngspice stops on a timestep too small when two breakpoints lie a whole
     # number of maximum steps apart, so the step is 0.9 ps against a 10 ps grid
     # of source corners and the stop time sits half a step off that grid
-    stop = math.ceil((FIRST_EDGE + (len(codes) + 1) * PERIOD - CODE_LEAD / 4) / 10e-12) * 10e-12 + step / 2
+    stop = math.ceil((FIRST_EDGE + (len(codes) + 1) * PERIOD - 50e-12) / 10e-12) * 10e-12 + step / 2
     lines = [f"dtc bench {corner.name}\n", corner.includes(), extra,
              ".include kit_cells.spice\n",
              "Vdtc vdtc 0 {vdd}\n",
              "Vbench vbench 0 {vdd}\n",
              f"Vref ref 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
-             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})\n",
+             f"{HIGH - EDGE:.4e} {PERIOD:.4e})\n",
              "Xref 0 vbench ref in INVx4_ASAP7_75t_R\n"]
     sequence = [codes[0]] + list(codes)
     lines += [_code_source(bit, sequence) for bit in range(BITS)]
@@ -209,15 +222,15 @@ def _run_codes(corner, codes, wire, directory, name):
         spice.run(deck(corner, codes, wire, data, step=0.7e-12), directory, name, expect=["dtc_done"])
     time, (vin, vout, current) = spice.read_wrdata(directory / data, 3)
     # ngspice repeats the time point of a breakpoint
-    keep = np.append(np.diff(time) > 0, True) & (time >= FIRST_EDGE + PERIOD - CODE_LEAD / 2)
+    keep = np.append(np.diff(time) > 0, True) & (time >= FIRST_EDGE + PERIOD - 100e-12)
     delays = edge_delays(time[keep], vin[keep], vout[keep], corner.vdd / 2)
     if delays.size != len(codes):
         raise SimulationError(f"{name}: {delays.size} edges measured, {len(codes)} expected")
     powers = []
     for k in range(1, len(codes) + 1):
-        begin = FIRST_EDGE + k * PERIOD - CODE_LEAD / 2
+        begin = FIRST_EDGE + k * PERIOD - 50e-12
         drawn = -charge(time, current, begin, begin + PERIOD)
-        powers.append(drawn * corner.vdd / PERIOD)
+        powers.append(drawn * corner.vdd * REF_FREQUENCY)
     return delays, np.array(powers)
 
 
@@ -265,6 +278,8 @@ def bench(corner, name):
     values = [delay[code] * 1e12 for code in codes]
     range_ps = full_range(codes, values)
     _, _, stand_in = _load(corner)
+    table = "".join(f"{code} {value:.4f}\n" for code, value in zip(codes, values))
+    (Path(corner.workdir) / "dtc" / "transfer.txt").write_text("code delay_ps\n" + table)
     return {
         "range_ps": range_ps,
         "max_code_085": float(_exit_code(corner, dict(delay), 1, None)),

@@ -38,8 +38,9 @@ def edges(time, value, level, rising=True):
 def cycles_between(clock_edges, start, stop):
     """Clock cycles from one divider edge to the next.
 
-    The window is shifted back by half a clock period so that a clock edge
-    lying within numerical noise of either divider edge is counted once.
+    The count runs from half a period after the last clock edge before start,
+    over the length of the interval, so the clk-to-div delay may sit anywhere
+    in the clock period and move by up to half a period.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     if clock_edges.size < 3:
@@ -52,10 +53,11 @@ def cycles_between(clock_edges, start, stop):
         raise ValueError("clock edges are not evenly spaced")
     if not stop > start:
         raise ValueError("stop must follow start")
-    if start - 0.5 * period < clock_edges[0] or stop - 0.5 * period > clock_edges[-1]:
+    before = clock_edges[clock_edges <= start]
+    if before.size == 0 or stop - start + before[-1] > clock_edges[-1] + 0.5 * period:
         raise ValueError("divider edges lie outside the clock record")
-    count = np.count_nonzero((clock_edges >= start - 0.5 * period) &
-                             (clock_edges < stop - 0.5 * period))
+    begin = before[-1] + 0.5 * period
+    count = np.count_nonzero((clock_edges >= begin) & (clock_edges < begin + stop - start))
     if abs((stop - start) / period - count) > 0.25:
         raise ValueError("divider interval is not a whole number of clock cycles")
     return int(count)
@@ -168,7 +170,8 @@ def _deck(corner, f_in_ghz, changes, stop, directory, drive):
     lines += ["Xpfd vdd vss vss div vdd up upb dn dnb early lz_pfd",
               "Xlogic vss vdd div logic_in INVx1_ASAP7_75t_R", ""]
 
-    step = period / 50
+    # steps of 5 ps stalled the kit inverter at 4 ghz, so the step is capped
+    step = min(period / 50, 2.5e-12)
     lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               ".options method=trap",
               ".control", "run",
@@ -211,11 +214,11 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
     length = (8 + start) * period
     probe = _simulate(corner, f_in_ghz, [(0.0, start)], (STARTUP_PERIODS + 3) * length + 1e-9,
                       workdir, "probe", drive)
-    steady = np.abs(np.diff(probe["div"]) / length - 1) < 0.01
-    settled = [k for k in range(1, steady.size - 1) if steady[k] and steady[k + 1]]
-    if not settled:
+    steady = np.abs(np.diff(probe["div"]) / length - 1) < 0.002
+    candidates = [k for k in range(1, steady.size - 1) if steady[k] and steady[k + 1]]
+    if not candidates:
         raise SimulationError(f"divider did not settle to {8 + start} in {probe['div'].size} edges")
-    skip = settled[0]
+    skip = candidates[0]
     first = probe["div"][skip]
 
     # each change lands half a divider period after an edge, where the logic moves modsel when locked
@@ -255,7 +258,7 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
               for index in change_periods]
     result["retime_ok"] = float(all(retime))
 
-    # ripple delay and supply power at the start value
+    # ripple delay at the start value
     settled = divider[skip:change_periods[0] + 1]
     delays = causal_delay([clock, run["q1_0"], run["q1_1"], settled])
     result["delay_ps"] = worst(delays, "max") * 1e12
@@ -271,6 +274,7 @@ def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
                  for key in ("div_20", "div", "div_80")]
     result["div_clean"] = float(crossings[0] == crossings[1] == crossings[2] == len(plan) - skip + 1)
 
+    # supply power over whole periods at the start value
     a, b = settled[0], settled[-1]
     mask = (run["time"] >= a) & (run["time"] <= b)
     charge = np.trapezoid(run["current"][mask], run["time"][mask])

@@ -139,9 +139,15 @@ class _Deck:
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
                       "vsupply vdd 0 {vdd}", ".option rshunt=1e12"]
 
-    def nodeset(self):
-        """Starting guesses for the operating point of lz_bias (xbias) and lz_cp (xcp)."""
+    def nodeset(self, pfd=False):
+        """Starting guesses for the operating point of lz_bias, lz_cp and, with pfd, lz_pfd.
+
+        The pfd guesses are the idle state with ref_d and div low.
+        """
         guesses = {"xbias.gate": 0.47, "xbias.sense": 0.8, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
+        if pfd:
+            guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin")})
+            guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst")})
         values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
         self.lines.append(f".nodeset {values}")
 
@@ -274,7 +280,7 @@ def _transfer_run(corner, directory, errors, icp_code, vout):
         f"xload 0 vdd early early_load {INVERTER}",
         f"vout out 0 {vout}",
     ]
-    deck.nodeset()
+    deck.nodeset(pfd=True)
     _code_inputs(deck, icp_code)
     deck.static("preset", False)
     ref, div = [(0, False)], [(0, False)]
@@ -323,38 +329,43 @@ def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
     """Pump charge per reference period against the phase error of div behind ref_d.
 
     A positive error is div lagging ref_d, which gives up pulses and a
-    positive charge. Each run starts with one cycle at zero error that is
-    not counted.
+    positive charge. A charge error displaces the dummy node of lz_cp, and
+    the replica loop takes several periods to restore it, so every error
+    that sets a charge runs from its own operating point, after one cycle
+    at zero error. The sense flop has no such memory, and its decision
+    point is found in one run that steps through the errors.
     """
     if errors_ps is None:
-        errors_ps = [-20, -10, -5, -2, -1, -0.5, 0, 0.5, 1, 2, 5, 10, 20]
+        errors_ps = [-10, -5, -2, -1, 0, 1, 2, 5, 10]
     errors_ps = sorted(float(e) for e in errors_ps)
     if len(errors_ps) < 3:
         raise ValueError("need at least three phase errors")
     if vout is None:
         vout = corner.vdd / 2
-    half = (len(errors_ps) + 1) // 2
-    runs = [[0.0] + errors_ps[:half], [0.0] + errors_ps[half:]]
-    cycles = sorted(_transfer_cycles(corner, workdir, runs, icp_code, vout), key=lambda c: c["error"])
+    workdir = Path(workdir)
 
+    def single(errors, folder):
+        cycles = _transfer_cycles(corner, workdir / folder, [[0.0, e] for e in errors], icp_code, vout)
+        return sorted(cycles, key=lambda c: c["error"])
+
+    cycles = single(errors_ps, "coarse")
     error = np.array([c["error"] for c in cycles])
     charges = np.array([c["charge"] for c in cycles])
     early = np.array([1.0 if c["early"] else -1.0 for c in cycles])
     offset = zero_crossing(error, charges)
     decision = zero_crossing(error, -early)
 
-    # refine both points with a second pair of runs around them
-    fine = [[0.0] + [round(offset + d, 3) for d in (-0.4, -0.2, 0.0, 0.2, 0.4)],
-            [0.0] + [round(decision + d, 3) for d in (-0.4, -0.2, 0.0, 0.2, 0.4)]]
-    refined = _transfer_cycles(corner, Path(workdir) / "fine", fine, icp_code, vout)
-    near_offset = sorted(refined[:5], key=lambda c: c["error"])
-    near_decision = sorted(refined[5:], key=lambda c: c["error"])
-    offset = zero_crossing([c["error"] for c in near_offset], [c["charge"] for c in near_offset])
-    decision = zero_crossing([c["error"] for c in near_decision],
-                             [-1.0 if c["early"] else 1.0 for c in near_decision])
+    # refine both points around the first estimates
+    near = single([round(offset + 0.25 * k, 3) for k in range(-2, 3)], "balance")
+    fine_error = np.array([c["error"] for c in near])
+    fine_charge = np.array([c["charge"] for c in near])
+    offset = zero_crossing(fine_error, fine_charge)
+    slope = float(np.polyfit(fine_error, fine_charge, 1)[0])
+    steps = [round(decision + 0.15 * k, 3) for k in range(-4, 5)]
+    sense = sorted(_transfer_cycles(corner, workdir / "sense", [[0.0] + steps], icp_code, vout),
+                   key=lambda c: c["error"])
+    decision = zero_crossing([c["error"] for c in sense], [-1.0 if c["early"] else 1.0 for c in sense])
 
-    linear = np.abs(error) <= 10
-    slope = float(np.polyfit(error[linear], charges[linear], 1)[0])
     zero = cycles[int(np.argmin(np.abs(error)))]
     return {
         "errors_ps": error.tolist(),
@@ -365,6 +376,7 @@ def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
         "offset_ps": offset,
         "reset_up_ps": zero["up"],
         "reset_dn_ps": zero["dn"],
+        "reset_ps": (zero["up"] + zero["dn"]) / 2,
         "decision_ps": decision,
         "r3_offset_ps": decision - offset,
     }

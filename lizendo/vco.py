@@ -160,7 +160,8 @@ def deck(corner, points, wire=1, prefix="point"):
              "Vbench vbench 0 {vdd}\n",
              f"Vtune vtune 0 dc {points[0][1]:.6f}\n",
              f"Ven enable_b 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + EDGE:.4e} 0)\n",
-             f"Xen 0 vbench enable_b enable {ENABLE_DRIVER}\n",
+             f"Xen 0 vbench enable_b enable_d {ENABLE_DRIVER}\n",
+             "Ren enable_d enable 100\n",
              "Cw_enable enable 0 {0.15f*cap_scale}\n"]
     for bit in range(BAND_BITS):
         lines += [f"Vband{bit} band{bit}_b 0 dc {_levels(corner, points[0][0])[bit]:.4f}\n",

@@ -13,13 +13,12 @@ Nref nbias nbias vss vss nmos_rvt l=40n nfin=8 $ unit device of the pump, 3 ua a
 
 * error amplifier
 * no separate start-up device: the tail is a resistor, so the amplifier is
-* biased whenever enable is high and pulls the gate down from vdd
+* always biased and pulls the gate down as soon as enable releases it
 Nina diode vtap tail vss nmos_rvt l=40n nfin=2 $ large vgs leaves the tail low
 Ninb gate sense tail vss nmos_rvt l=40n nfin=2 $ large vgs leaves the tail low
 Nlda diode diode vdd vdd pmos_rvt l=40n nfin=4 $ gate sits near the diode, low offset
 Nldb gate diode vdd vdd pmos_rvt l=40n nfin=4 $ gate sits near the diode, low offset
-Nen tail enable foot vss nmos_rvt l=20n nfin=2 $ 30 mv drop at the tail current
-Rtail foot vss {20k*res_scale}
+Rtail tail vss {20k*res_scale}
 Cc gate vdd {0.5p*cap_scale}
 
 * enable low parks the pass device
@@ -30,5 +29,4 @@ Cw_sense sense vss {0.15f*cap_scale}
 Cw_gate gate vss {0.15f*cap_scale}
 Cw_diode diode vss {0.15f*cap_scale}
 Cw_tail tail vss {0.15f*cap_scale}
-Cw_foot foot vss {0.15f*cap_scale}
 .ends lz_bias

@@ -1,7 +1,11 @@
+* the clocked device of every first stage sits next to node a. a data edge in
+* the hold phase would otherwise share charge onto a and discharge b through a
+* half-open gate (wrong ratios at 4 ghz, ff_hot_low)
+
 * rising-edge tspc flop, y = not d at the edge
 .subckt lz_mmd_ffr1 vdd vss clk d y
-Np1 s1 clk vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Np2 a d s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np1 s1 d vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np2 a clk s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn1 a d vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np3 b clk vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn2 b a m2 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
@@ -18,9 +22,9 @@ Cw_m3 m3 vss {0.15f*cap_scale}
 
 * rising-edge tspc flop, y = nand(d1, d2) at the edge
 .subckt lz_mmd_ffr2 vdd vss clk d1 d2 y fin_n=2 fin_p=2
-Np1 s1 clk vdd vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
-Np2 a d1 s1 vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
-Np3 a d2 s1 vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
+Np1 s1 d1 vdd vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
+Np2 s1 d2 vdd vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
+Np3 a clk s1 vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
 Nn1 a d1 m1 vss nmos_rvt l=20n nfin={fin_n} $ set by the instance
 Nn2 m1 d2 vss vss nmos_rvt l=20n nfin={fin_n} $ set by the instance
 Np4 b clk vdd vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
@@ -39,10 +43,10 @@ Cw_m3 m3 vss {0.15f*cap_scale}
 
 * rising-edge tspc flop, y = nand(d1, d2, d3) at the edge
 .subckt lz_mmd_ffr3 vdd vss clk d1 d2 d3 y
-Np1 s1 clk vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Np2 a d1 s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Np3 a d2 s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Np4 a d3 s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np1 s1 d1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np2 s1 d2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np3 s1 d3 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Np4 a clk s1 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn1 a d1 m1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn2 m1 d2 m0 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn3 m0 d3 vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
@@ -63,8 +67,8 @@ Cw_m3 m3 vss {0.15f*cap_scale}
 
 * falling-edge tspc flop, y = not d at the edge
 .subckt lz_mmd_ffn1 vdd vss clk d y
-Nn1 s1 clk vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Nn2 a d s1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn1 s1 d vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn2 a clk s1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np1 a d vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn3 b clk vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np2 b a m2 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
@@ -84,10 +88,10 @@ Cw_m3 m3 vss {0.15f*cap_scale}
 Np1 a d1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np2 a d2 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np3 a d3 vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Nn1 a d1 m1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Nn2 m1 d2 m0 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Nn3 m0 d3 s1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
-Nn4 s1 clk vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn1 a clk s1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn2 s1 d1 m1 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn3 m1 d2 m0 vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
+Nn4 m0 d3 vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Nn5 b clk vss vss nmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np4 b a m2 vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower
 Np5 m2 clk vdd vdd pmos_rvt l=20n nfin=1 $ minimum, clocked at clk/2 or slower

@@ -6,10 +6,10 @@ Nua2 ua2 rst ua1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nua3 uarm preset ua2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nua4 uarm rst vss vss nmos_slvt l=32n nfin=1 $ length sets the reset pulse
 Nua5 uarm preset vss vss nmos_rvt l=20n nfin=1 $ static
-Nub1 ufire ref_d vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub1 ufire ref_d vdd vdd pmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
 Nub2 ufire uarm vdd vdd pmos_lvt l=20n nfin=3 $ lvt, part of the reset loop
-Nub3 ufire ref_d ub3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
-Nub4 ub3 uarm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Nub3 ufire ref_d ub3 vss nmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
+Nub4 ub3 uarm vss vss nmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
 Nuc1 uq ufire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Nuc2 uq ufire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Nud1 upb uq vdd vdd pmos_rvt l=20n nfin=6 $ skewed against the pass gate, cancels the pump offset
@@ -23,10 +23,10 @@ Nda2 da2 rst da1 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nda3 darm preset da2 vdd pmos_rvt l=20n nfin=1 $ rearms within half a period
 Nda4 darm rst vss vss nmos_slvt l=32n nfin=1 $ length sets the reset pulse
 Nda5 darm preset vss vss nmos_rvt l=20n nfin=1 $ static
-Ndb1 dfire div vdd vdd pmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb1 dfire div vdd vdd pmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
 Ndb2 dfire darm vdd vdd pmos_lvt l=20n nfin=3 $ lvt, part of the reset loop
-Ndb3 dfire div db3 vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
-Ndb4 db3 darm vss vss nmos_rvt l=20n nfin=3 $ nand, equal rise and fall
+Ndb3 dfire div db3 vss nmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
+Ndb4 db3 darm vss vss nmos_rvt l=20n nfin=3 $ fire nand, three fins for the output inverter
 Ndc1 dq dfire vdd vdd pmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Ndc2 dq dfire vss vss nmos_rvt l=20n nfin=6 $ drives the complement and pass gate
 Ndd1 dnb dq vdd vdd pmos_rvt l=20n nfin=3 $ skewed against the pass gate, cancels the pump offset
@@ -56,10 +56,10 @@ Nrw2 vss divwin vss vss nmos_rvt l=20n nfin=1 $ dummy gate, balances the flop in
 * read clock, ref_d delayed past the arbiter resolution
 Ncd1 ck1 ref_d vdd vdd pmos_rvt l=20n nfin=1 $ delay
 Ncd2 ck1 ref_d vss vss nmos_rvt l=20n nfin=1 $ delay
-Ncd3 ck2 ck1 vdd vdd pmos_rvt l=40n nfin=1 $ delay
-Ncd4 ck2 ck1 vss vss nmos_rvt l=40n nfin=1 $ delay
-Ncd5 ck3 ck2 vdd vdd pmos_rvt l=40n nfin=1 $ delay
-Ncd6 ck3 ck2 vss vss nmos_rvt l=40n nfin=1 $ delay
+Ncd3 ck2 ck1 vdd vdd pmos_rvt l=160n nfin=1 $ long, a shorter read reads an unresolved arbiter as early
+Ncd4 ck2 ck1 vss vss nmos_rvt l=160n nfin=1 $ long, a shorter read reads an unresolved arbiter as early
+Ncd5 ck3 ck2 vdd vdd pmos_rvt l=160n nfin=1 $ long, a shorter read reads an unresolved arbiter as early
+Ncd6 ck3 ck2 vss vss nmos_rvt l=160n nfin=1 $ long, a shorter read reads an unresolved arbiter as early
 Ncd7 ck ck3 vdd vdd pmos_rvt l=20n nfin=1 $ delay
 Ncd8 ck ck3 vss vss nmos_rvt l=20n nfin=1 $ delay
 Ndv1 divx div vdd vdd pmos_rvt l=20n nfin=1 $ dummy, same load on div as on ref_d

@@ -1,8 +1,9 @@
 .subckt lz_vco vdd vss vtune band0 band1 band2 band3 band4 band5 enable out wire=1
 
 * v-to-i, a fixed part from enable and a tuned part from vtune
-Ntune vbp vtune src vss nmos_slvt l=40n nfin=3 $ slvt conducts at 0.2 v, so the gain holds at the bottom of the window
-Nfix vbp enable src vss nmos_rvt l=40n nfin=5 $ sets the floor current, about half the total at vmid
+Ntune vbp vtune deg vss nmos_slvt l=40n nfin=6 $ slvt conducts at 0.2 v, wide so rdeg sets the gain at the top
+Rdeg deg src {5.3k*res_scale}
+Nfix vbp enable src vss nmos_rvt l=40n nfin=5 $ floor current, places band 0 at ss_hot and band 63 at ff_cold
 Nen src enable vss vss nmos_rvt l=20n nfin=24 $ switch, a few millivolts across it
 Npdio vbp vbp vdd vdd pmos_rvt l=40n nfin=38 $ ring pmos sources mirror it at 96/38
 Npmir vbn vbp vdd vdd pmos_rvt l=40n nfin=38 $ copies the current to the nmos side
@@ -18,14 +19,15 @@ Xs2 n1 n2 vdd vss vbp vbn band0 band1 band2 band3 band4 band5 lz_vco_stage wire=
 Xs3 n2 n3 vdd vss vbp vbn band0 band1 band2 band3 band4 band5 lz_vco_stage wire={wire}
 
 * full swing restore
-Nnout out n3 vss vss nmos_rvt l=20n nfin=24 $ drives the divider and the output buffer
-Npout out n3 vdd vdd pmos_rvt l=20n nfin=10 $ equal to the nmos for a centred duty cycle
+Nnout out n3 vss vss nmos_rvt l=20n nfin=22 $ drives the divider and the output buffer
+Npout out n3 vdd vdd pmos_rvt l=20n nfin=12 $ narrower than the nmos to centre the duty cycle
 
-* The OSDI devices add no gmin, so nodes that only off devices touch get
-* 1 gohm to vss, or the operating point with enable low does not converge.
+* osdi devices add no gmin, so nodes that only off devices touch get 1 gohm
+* to vss, or the operating point with enable low does not converge
 Rlk_vbn vbn vss {1g*res_scale}
 Rlk_src src vss {1g*res_scale}
 
+Cw_deg deg vss {0.15f*wire*cap_scale}
 Cw_vbp vbp vss {0.15f*wire*cap_scale}
 Cw_vbn vbn vss {0.15f*wire*cap_scale}
 Cw_src src vss {0.15f*wire*cap_scale}

@@ -2,7 +2,7 @@
 
 lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked by the 500 MHz reference and holds the register block, the start field, the first-order accumulator that drives the divider's modsel, and the DTC code that cancels the fractional phase error. Registers, the state and the loaded gain are held in flops on the rising edge of clk. The accumulator, modsel and the DTC code are held in flops on the falling edge, so a new code and modsel are settled half a reference period before the rising edge that uses them. rst_n is an asynchronous active-low reset, and every output is known while it is asserted.
 
-The sequencer (bias wait, band search, acquire timeout, calibration with the LMS, lock and loss-of-lock detection) and the Gray counter on div are not built yet. Until they are, the logic leaves reset only through the start field.
+The sequencer (bias wait, band search, acquire timeout, calibration with the LMS, lock and loss-of-lock detection) and the Gray counter on div are not built yet. Until they are, a write of enable alone moves the logic from reset to bias, where it holds with the ring and bias powered and preset high, and only the start field enters the loop states.
 
 ## Ports
 
@@ -61,7 +61,7 @@ Writing enable as 0 returns the logic to reset on the next rising edge.
 | state | encoding | enable | preset | built |
 |---|---|---|---|---|
 | reset | 0 | 0 | 1 | yes |
-| bias | 1 | 1 | 1 | no |
+| bias | 1 | 1 | 1 | entered by enable alone; the wait that leaves it is not built |
 | band | 2 | 1 | 1 | no |
 | acquire | 3 | 1 | 0 | entered by the start field only |
 | calibrate | 4 | 1 | 0 | no |
@@ -86,7 +86,7 @@ Channels must keep nint from 8 to 12, frac below modulus and modulus from 2 to 1
 
 ## Start field
 
-A write to control with enable, start and start_state 1 (acquire) or 2 (locked) enters that state on the same rising edge. band is loaded from register 2, G from register 8 and acc from register 10, enable rises and preset falls. The following falling edge makes the first accumulator step from the loaded acc, so valid modsel and dtc are present and preset is low at the first rising edge after the write. A start with start_state 0 or 3 leaves the logic in reset until the sequencer is built.
+A write to control with enable, start and start_state 1 (acquire) or 2 (locked) enters that state on the same rising edge. band is loaded from register 2, G from register 8 and acc from register 10, enable rises and preset falls. The following falling edge makes the first accumulator step from the loaded acc, so valid modsel and dtc are present and preset is low at the first rising edge after the write. A write with enable and start_state 0 or 3 enters bias, or stays there, until the sequencer is built. A transistor deck uses this to start the ring while the PFD is still held, and releases preset with the start field just before the first reference edge.
 
 A transistor deck writes registers 1, 2, 3, 8, 9 and 10 with a few fast clock edges and writes control last. The start write must be the last rising edge before the reference starts, because the accumulator steps on every falling edge after it.
 
@@ -102,7 +102,7 @@ tb/lz_ctrl_tb.sv closes the loop around a model of the divider and the DTC. The 
 - dtc equals the code that the bench computes from its own accumulator and never exceeds the code limit.
 - The code rises when the divider edge moves later against the reference and falls when it moves earlier.
 
-The bench makes 16 starts on channels with N = 8 to 12 and K/M = 0/5, 1/5, 2/5, 3/5, 4/5, 3/7, 5/16, 15/16 and 1/2, with various start values of acc, six of them into locked. Two run with a code limit below G·(M − 1), and two at 5.1 GHz write their registers with a 200 ps clock before the reference starts, as a transistor deck does. At the first rising edge after each start the bench checks that every output is known, preset is low, enable is high, and modsel, dtc, band and the status match. It also checks register read-back, that read-only registers ignore writes, that start_state 0 and 3 stay in reset, that G reads unchanged over 300 cycles of an integer channel in acquire and in locked, and that a write of enable as 0 returns the outputs to reset values.
+The bench makes 16 starts on channels with N = 8 to 12 and K/M = 0/5, 1/5, 2/5, 3/5, 4/5, 3/7, 5/16, 15/16 and 1/2, with various start values of acc, six of them into locked. Two run with a code limit below G·(M − 1), and two at 5.1 GHz write their registers with a 200 ps clock before the reference starts, as a transistor deck does. At the first rising edge after each start the bench checks that every output is known, preset is low, enable is high, and modsel, dtc, band and the status match. It also checks register read-back, that read-only registers ignore writes, that start_state 0 and 3 enter or keep bias, that G reads unchanged over 300 cycles of an integer channel in acquire and in locked, and that a write of enable as 0 returns the outputs to reset values.
 
 tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and reads every address at each sample. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample.
 

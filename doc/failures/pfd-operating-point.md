@@ -10,4 +10,4 @@ The last stage of the tspc read flop has no dc path while its clock is low, and 
 
 ## Fix
 
-Every deck in lizendo/pump.py sets `.option rshunt=1e12` and gives starting guesses for the bias and pump nodes with `.nodeset`. A shunt of 1 GΩ also converged but discharged the dynamic nodes by volts within a nanosecond, so 1 TΩ is kept. lizendo.spice.run treats the failure as an error.
+Every deck in lizendo/pump.py sets `.option rshunt=1e12` and gives starting guesses with `.nodeset` for the bias and pump nodes and, in the transfer deck, for the idle state of the flops and the arbiter. The flop guesses were needed again at ff_cold after the read clock was lengthened. A shunt of 1 GΩ also converged but discharged the dynamic nodes by volts within a nanosecond, so 1 TΩ is kept. lizendo.spice.run treats the failure as an error.

@@ -10,4 +10,4 @@ The reset went through five stages: a NAND of up and dn, a NAND with the preset,
 
 ## Fix
 
-The reset is now a NOR of the two fire nodes, and preset acts directly on the armed nodes. The loop that sets the pulse has three stages. Its devices are slvt or lvt, which lowers the spread between ss_hot and ff_cold to about 1.95, and the disarm devices are 32 nm long to centre the pulse in the window.
+The reset is now a NOR of the two fire nodes, and preset acts directly on the armed nodes. The loop that sets the pulse has three stages. Its devices are slvt or lvt, which lowers the spread between ss_hot and ff_cold to about 1.95, and the disarm devices are 32 nm long to centre the pulse in the window. The mean of the up and dn widths is now 20.3 ps at tt, 29.3 ps at ss_hot and 15.0 ps at ff_cold, but dn alone reaches 30.2 ps at ss_hot and up alone 14.6 ps at ff_cold.

@@ -10,4 +10,4 @@ The excess charge came at the end of the reset pulse. The nmos output switch sto
 
 ## Fix
 
-The nmos switches are lvt, and the complement inverters in lz_pfd are skewed against the pass gates (6 pmos and 3 nmos fins on the up side, the reverse on the down side). The offset is within ±0.8 ps at tt, ss_hot and ff_cold. A delay trim capacitor was tried first and rejected because it moved the balance point by 2.4 ps at tt but by 4.6 ps at ss_hot.
+The nmos switches are lvt, and the complement inverters in lz_pfd are skewed against the pass gates (6 pmos and 3 nmos fins on the up side, the reverse on the down side). The transfer runs now give -0.24 ps at tt, +0.51 ps at ss_hot and -0.56 ps at ff_cold, so the corners still sit just outside ±0.5 ps. A delay trim capacitor was tried first and rejected because it moved the balance point by 2.4 ps at tt but by 4.6 ps at ss_hot.

@@ -1,0 +1,13 @@
+# DTC loses the reference pulse near full scale at ss_hot
+
+## Seen
+
+In the dtc testbench on the schematic at ss_hot, with the input at 500 MHz and 50 % duty, the rising edge for code 511 never reached the output, and code 480 left an output pulse only 135 ps wide. A second bench with a 0.5 ns low phase gave delays that depended on the previous code by up to 5 steps.
+
+## Cause
+
+The NMOS switch passes a rising node to its capacitor from the start of the edge, but charges the capacitor only to about vdd minus a threshold. On the falling edge the capacitor loads the node only below that level, so falling edges pass the chain faster than rising ones and the high phase shrinks by the difference. At ss_hot near full scale that difference exceeds 1 ns. The discharge of a segment capacitor also takes most of a 1 ns low phase at ss_hot, so a shorter low phase leaves charge that the next rising edge sees.
+
+## Fix
+
+The circuit is unchanged because the loop never reaches these codes. The logic clamps the code below max_code_085 (0.85 ns from input to output), so a rising edge has left the chain before the falling edge enters it. The testbench keeps the 1 ns low phase of the reference and holds the input high for 1.5 ns, so every code up to 511 is measured at every corner without history.
