@@ -7,7 +7,7 @@ from . import lock, spice
 
 FREF = 500e6
 TREF = 1 / FREF
-LOGIC_CELL = "INVx2_ASAP7_75t_R"
+LOGIC_CELL = "INVx1_ASAP7_75t_R"
 REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 BOOT_STEP = 5e-12
 # d_source drops events in the first 0.2 ns of a run, so the boot starts after it
@@ -130,7 +130,7 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 * the operating point of the whole core does not converge, so the run starts
 * from zero with the filter preset and the supplies on
 .ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
-.options method=trap
+.options method=trap rshunt=1e12
 .save {saved} i(vdd_core)
 .control
 tran 1p {stop:.6e} 0 4p uic

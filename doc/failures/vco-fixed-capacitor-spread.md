@@ -10,4 +10,4 @@ The ideal capacitor is scaled by cap_scale, which is 1.2 at ss_hot and 0.8 at ff
 
 ## Fix
 
-The fixed capacitor is removed and the range is lowered by starving the ring harder, with the bias mirrors at 96/38 instead of 96/18. Band 0 at ss_hot then reaches about 8 GHz and band 63 at ff_cold falls to about 3.1 GHz.
+The fixed capacitor is removed and the range is lowered by starving the ring harder, with the bias mirrors at 96/38 instead of 96/18. Band 0 at ss_hot then reaches 7.75 GHz at the top of the window (vco bench, ss_hot, schematic).

@@ -10,4 +10,4 @@ At 0.2 V the tuning device is near its threshold, so its current rises faster th
 
 ## Fix
 
-The tuning device is wider (6 fins) and has a 5.3 kΩ source resistor. The resistor limits the transconductance at the top of the window while the wider device raises it at the bottom. The gain at tt is now 1.28 GHz/V at the bottom and 1.90 GHz/V at the top, at 5.13 GHz (vco bench, tt, schematic).
+The tuning device is wider (6 fins) and has a 5.3 kΩ source resistor. The resistor limits the transconductance at the top of the window while the wider device raises it at the bottom. The gain at tt is now 1.30 GHz/V at the bottom and 1.89 GHz/V at the top, at 5.13 GHz (vco bench, tt, schematic).
