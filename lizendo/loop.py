@@ -10,8 +10,6 @@ CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
 NINT, FRAC, MODULUS = 10, 1, 5
 CHANNEL_GHZ = 0.5 * (NINT + FRAC / MODULUS)
 STEP_PS = 20.0
-# the dtc bench's largest code that leaves the chain within 0.85 ns at ss_hot
-CODE_LIMIT = 511
 EXTRA_RUN = 40e-9
 PRE_RUN_STOP = 4.5e-9
 PRE_RUN_REF = 2.5e-9
@@ -52,14 +50,13 @@ def model_figures(params, ends, window, workdir):
         "bw_min_mhz": min(bandwidths),
         "bw_max_mhz": max(bandwidths),
         "pm_min_deg": min(margins),
-        "model_band": params.band,
         "model_settle_ns": settled["settle_ns"],
         "model_tau_ns": settled["tau_ns"],
         "model_cpu_s_per_us": settled["cpu_s_per_us"],
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     }
-    return figures, settled
+    return figures
 
 
 def first_divider_edge(corner, start, cosim, directory):
@@ -89,7 +86,7 @@ def first_divider_edge(corner, start, cosim, directory):
 
 def transistor_figures(corner, params, settled, workdir):
     cosim = model.COSIM
-    gain_word = model.gain_register(model.ideal_gain(params, params.frequency(settled["vtune"]), MODULUS))
+    gain_word = model.gain_register(model.ideal_gain(params, CHANNEL_GHZ * 1e9, MODULUS))
     length = settled["settle_ns"] * 1e-9 + EXTRA_RUN
     start = transistor.Start(band=params.band, nint=NINT, frac=FRAC, modulus=MODULUS, acc0=0,
                              gain_word=gain_word, code_limit=params.code_limit,
@@ -124,17 +121,57 @@ def transistor_figures(corner, params, settled, workdir):
     return figures
 
 
+def find_band(corner, freq_ghz, workdir):
+    """Band whose frequency at vmid lies nearest freq_ghz, by bisection on the band code.
+
+    A larger code adds capacitance, so the frequency falls with the code.
+    """
+    vmid = corner.vdd / 2
+    low, high = 0, 63
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = float(vco.characterise(corner, [band], [vmid],
+                                                    workdir=workdir / f"band{band}")[0, 0])
+        return measured[band]
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) > freq_ghz:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz))
+
+
+def code_limit(table, limit_ps=850.0):
+    """Largest code whose edge leaves the delay line within limit_ps, from {code: ps}."""
+    codes = np.array(sorted(table))
+    delays = np.array([table[code] for code in codes])
+    if np.any(np.diff(delays) <= 0):
+        raise spice.SimulationError("the delay line is not monotonic over the codes run")
+    if delays[0] > limit_ps:
+        raise spice.SimulationError(f"code {codes[0]} already takes {delays[0]:.1f} ps")
+    every = np.arange(codes[0], codes[-1] + 1)
+    inside = every[np.interp(every, codes, delays) <= limit_ps]
+    return int(inside[-1])
+
+
 def bench(corner, name):
     model.check_build()
     workdir = corner.workdir
-    window = (0.2, corner.vdd - 0.2)
-    ends = np.asarray(vco.characterise(corner, range(64), list(window), workdir=workdir / "bands"))
-    band = vco.nearest_band(ends[:, 0], ends[:, 1], CHANNEL_GHZ)
-    params = model.from_benches(corner, workdir / "blocks", band=band,
-                                freq=CHANNEL_GHZ * 1e9)
-    params = replace(params, code_limit=CODE_LIMIT)
-    figures, settled = model_figures(params, ends, window, workdir)
+    band = find_band(corner, CHANNEL_GHZ, workdir / "band")
+    params, dtc_table = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9)
+    params = replace(params, code_limit=code_limit(dtc_table))
+    figures = {"band": band, "kvco_ghz_per_v": params.kvco / 1e9, "code_limit": params.code_limit}
     if name == "model":
+        window = (0.2, corner.vdd - 0.2)
+        ends = np.asarray(vco.characterise(corner, range(64), list(window), workdir=workdir / "bands"))
+        figures.update(model_figures(params, ends, window, workdir))
         return figures
+    settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
+                             nint=NINT, frac=FRAC, modulus=MODULUS)
+    figures.update({"model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"]})
     figures.update(transistor_figures(corner, params, settled, workdir))
     return figures

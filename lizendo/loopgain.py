@@ -195,5 +195,5 @@ def choose_filter(icp, kvco, ratio, fref=500e6, crossover=5e6, cap_ratio=30.0,
 
 
 def nominal_filter():
-    """Rounded values for Kvco 0.6 GHz/V, Icp 100 uA and N = 10.2 at 5.1 GHz."""
-    return Filter(c1=1.05e-12, r2=5.6e3, c2=31.5e-12, r3=5.5e3, c3=0.26e-12)
+    """Rounded values for Kvco 1.8 GHz/V (band 18 at tt), Icp 50 uA and N = 10.2 at 5.1 GHz."""
+    return Filter(c1=1.55e-12, r2=3.75e3, c2=47e-12, r3=3.7e3, c3=0.39e-12)

@@ -204,6 +204,18 @@ def _waves(time, clk, div, q1_0, q1_1, current, vdd):
                 q1_0=edges(time, q1_0, half), q1_1=edges(time, q1_1, half), current=current)
 
 
+def clock_to_div_delay(corner, f_in_ghz, workdir, modsel=2):
+    """Clock-to-div delay (s) of the settled divider from one short run at a fixed ratio."""
+    period = 1e-9 / f_in_ghz
+    length = (8 + modsel) * period
+    run = _simulate(corner, f_in_ghz, [(0.0, modsel)], (STARTUP_PERIODS + 3) * length + 1e-9,
+                    workdir, "delay", "pulse")
+    settled = run["div"][STARTUP_PERIODS:]
+    if settled.size < 2:
+        raise SimulationError(f"divider gave {run['div'].size} edges in the delay run")
+    return worst(causal_delay([run["clk"], run["q1_0"], run["q1_1"], settled]), "max")
+
+
 def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):
     """Divide ratios, retiming, clk-to-div delay and power of lz_mmd at one input frequency."""
     period = 1e-9 / f_in_ghz

@@ -20,6 +20,7 @@ FREF = 500e6
 TREF = 1 / FREF
 GAIN_BITS = 8
 SETTLE_PS = 2.0
+DTC_CODES = [0, 32, 64, 128, 192, 256, 320, 384, 448, 511]
 
 
 @dataclass
@@ -40,17 +41,17 @@ class ModelParameters:
     band: int = 32
     f0: float = 5.1e9
     v0: float = 0.35
-    kvco: float = 0.6e9
+    kvco: float = 1.8e9
     k2: float = 0.0
     k3: float = 0.0
 
-    icp_code: int = 2
-    i_up: float = 100e-6
-    i_dn: float = 100e-6
+    icp_code: int = 0
+    i_up: float = 50e-6
+    i_dn: float = 50e-6
     reset_up: float = 20e-12
     reset_dn: float = 20e-12
 
-    dtc_step: float = 0.8e-12
+    dtc_step: float = 1.15e-12
     dtc_offset: float = 30e-12
     dtc_bow: float = 0.0
     dtc_skew: float = 0.0
@@ -173,29 +174,24 @@ def fit_delay_line(codes, delays):
     return {"dtc_offset": offset, "dtc_step": step, "dtc_bow": bow, "dtc_skew": skew}
 
 
-def from_benches(corner, workdir, band=None, freq=5.1e9):
-    """Parameters at a corner from the block benches run at that corner.
+def from_benches(corner, workdir, band, freq=5.1e9):
+    """Parameters at a corner from short block runs at that corner.
 
-    The oscillator table (GHz, one row a band, one column a vtune) is fitted
-    in the band used, the delay line ({code: ps}) over its codes, the pump
-    currents and the reset pulses at the lock voltage, and the divider delay.
-    Without a band the one whose window centre lies nearest freq is used.
+    The oscillator is fitted in the band used, the delay line over a few
+    codes, the pump currents at the lock voltage, the reset pulses from
+    the phase detector at three errors, and the divider delay at freq.
     """
     from . import dtc, mmd, pump, vco
 
     workdir = Path(workdir)
     vtunes = np.linspace(0.2, corner.vdd - 0.2, 7)
-    if band is None:
-        ends = vco.characterise(corner, range(64), [vtunes[0], vtunes[-1]], workdir=workdir / "bands")
-        band = vco.nearest_band(ends[:, 0], ends[:, 1], freq / 1e9)
     params = ModelParameters(corner=corner.name, vdd=corner.vdd, res_scale=corner.res_scale,
                              cap_scale=corner.cap_scale, band=band, v0=corner.vdd / 2)
 
     table = np.asarray(vco.characterise(corner, [band], vtunes, workdir=workdir / "vco"), dtype=float)
     params = replace(params, **fit_oscillator(vtunes, table.reshape(-1) * 1e9, corner.vdd / 2))
 
-    table = dtc.characterise(corner, [0, 32, 64, 128, 192, 256, 320, 384, 448, 511],
-                             workdir=workdir / "dtc")
+    table = dtc.characterise(corner, DTC_CODES, workdir=workdir / "dtc")
     codes = np.array(sorted(table))
     params = replace(params, **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
 
@@ -203,12 +199,13 @@ def from_benches(corner, workdir, band=None, freq=5.1e9):
     currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, [vlock])
     params = replace(params, i_up=float(currents["up_ua"][0]) * 1e-6,
                      i_dn=float(currents["dn_ua"][0]) * 1e-6)
-    transfer = pump.pfd_transfer(corner, workdir / "pfd", vout=vlock)
+    transfer = pump.pfd_transfer(corner, workdir / "pfd", errors_ps=[-2.0, 0.0, 2.0],
+                                 icp_code=params.icp_code, vout=vlock)
     params = replace(params, reset_up=float(transfer["reset_up_ps"]) * 1e-12,
                      reset_dn=float(transfer["reset_dn_ps"]) * 1e-12)
 
-    ratios = mmd.check_ratios(corner, freq / 1e9, workdir / "mmd")
-    return replace(params, div_delay=float(ratios["delay_ps"]) * 1e-12)
+    delay = mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")
+    return replace(params, div_delay=float(delay)), table
 
 
 # the deck
@@ -591,7 +588,7 @@ def nominal(corner="tt"):
     else:
         name, vdd, res_scale, cap_scale = corner.name, corner.vdd, corner.res_scale, corner.cap_scale
     # the bias holds Icp R2 constant
-    icp = 100e-6 / res_scale
+    icp = 50e-6 / res_scale
     return ModelParameters(corner=name, vdd=vdd, res_scale=res_scale, cap_scale=cap_scale,
                            v0=vdd / 2, i_up=icp, i_dn=icp)
 

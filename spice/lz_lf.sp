@@ -1,4 +1,4 @@
-.subckt lz_lf vdd vss vctrl vtune preset vmid r2=5.5k c2=28p c1=1p r3=10k c3=0.15p
+.subckt lz_lf vdd vss vctrl vtune preset vmid r2=3.75k c2=47p c1=1.55p r3=3.7k c3=0.39p
 
 * filter
 C1 vctrl vss {c1*cap_scale}

@@ -81,7 +81,7 @@ def test_chosen_filter_meets_its_targets():
 
 
 def test_nominal_filter_is_near_the_chosen_one():
-    chosen = choose_filter(100e-6, 0.6e9, 10.2)
+    chosen = choose_filter(50e-6, 1.8e9, 10.2)
     nominal = nominal_filter()
     for name in ("c1", "r2", "c2", "r3", "c3"):
         assert getattr(nominal, name) == pytest.approx(getattr(chosen, name), rel=0.05)
@@ -89,7 +89,7 @@ def test_nominal_filter_is_near_the_chosen_one():
 
 def test_scaled_filter_moves_time_constants():
     filt = nominal_filter().scaled(1.2, 1.2)
-    assert filt.r2 * filt.c2 == pytest.approx(1.44 * 5.6e3 * 31.5e-12)
+    assert filt.r2 * filt.c2 == pytest.approx(1.44 * 3.75e3 * 47e-12)
 
 
 @pytest.mark.parametrize("icp, kvco, ratio", [(-1e-4, 0.6e9, 10), (1e-4, float("nan"), 10),
@@ -127,8 +127,9 @@ def test_poles_close_the_loop():
 
 def test_slow_time_constant_follows_the_zero():
     # a larger C2 moves the zero, and the tail with it, to longer times
-    loop = Loop(100e-6, 0.6e9, 10.2, nominal_filter(), 0.0)
+    nominal = nominal_filter()
+    loop = Loop(50e-6, 1.8e9, 10.2, nominal, 0.0)
     slow = loop.slow_time_constant()
-    assert 0.5 * 5.6e3 * 31.5e-12 < slow < 5.6e3 * 31.5e-12
-    bigger = Filter(c1=1.05e-12, r2=5.6e3, c2=63e-12, r3=5.5e3, c3=0.26e-12)
-    assert Loop(100e-6, 0.6e9, 10.2, bigger, 0.0).slow_time_constant() > 1.5 * slow
+    assert 0.5 * nominal.r2 * nominal.c2 < slow < nominal.r2 * nominal.c2
+    bigger = Filter(c1=nominal.c1, r2=nominal.r2, c2=2 * nominal.c2, r3=nominal.r3, c3=nominal.c3)
+    assert Loop(50e-6, 1.8e9, 10.2, bigger, 0.0).slow_time_constant() > 1.5 * slow

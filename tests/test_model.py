@@ -141,7 +141,7 @@ def test_tail_garbled_raises():
 # parameters, fits and the register boot
 
 def test_ideal_gain_and_codes_at_5_1_ghz():
-    params = model.ModelParameters()
+    params = model.ModelParameters(dtc_step=0.8e-12)
     gain = model.ideal_gain(params, 5.1e9, 5)
     assert gain == pytest.approx(1 / 5.1e9 / 5 / 0.8e-12)
     word = model.gain_register(gain)
@@ -251,7 +251,7 @@ def test_lock_run_tail_matches_the_loop_equations(tmp_path):
 
 
 @pytest.mark.parametrize("change, offset", [({"reset_up": 25e-12}, 5.0), ({"reset_dn": 25e-12}, -5.0),
-                                            ({"i_up": 105e-6}, 1.0), ({"i_dn": 105e-6}, -1.0)])
+                                            ({"i_up": 52.5e-6}, 1.0), ({"i_dn": 52.5e-6}, -1.0)])
 def test_static_offset_from_reset_skew_and_mismatch(tmp_path, change, offset):
     # the loop settles where up and dn charges balance: a 5 ps longer up pulse leads by 5 ps
     model.build()
