@@ -93,3 +93,31 @@ Cases from the second review
      - serious
      - G is frozen in every state while K = 0.
      - Logic bench dwells on an integer channel and checks G unchanged. The LMS itself is not built yet.
+
+Findings during block design
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - At ss_hot the falling edge of ref needs up to 0.85 ns to leave the DTC, so a code loaded on that edge switches capacitors onto chain nodes that are still high, and ref_d shows a false 26 ps pulse.
+     - serious
+     - The code must change while every chain node is low: retime it on the falling edge of ref_d, or latch it in lz_dtc while out is low. Not built yet.
+     - The dtc bench changes its code 0.3 ns before the rising edge and does not show it. Listed in signoff/pending.
+   * - D2
+     - The oscillator gain came out at about 2 GHz/V at 5.1 GHz, not the 0.6 GHz/V of the plan, because each band must tune 1.6 spacings at the widest spacing of a 4.6× bank.
+     - minor
+     - The filter was resized for 1.8 GHz/V with the pump at 50 µA (C1 1.55 pF, R2 3.75 kΩ, C2 47 pF, R3 3.7 kΩ, C3 0.39 pF).
+     - Loop equations in lizendo/loopgain.py, the model lock run and the transistor lock run at tt.
+   * - D3
+     - lz_pfd and lz_mmd hold dynamic or bistable nodes, so the whole core has no DC operating point and a transistor deck cannot start from one.
+     - minor
+     - The transistor deck starts from zero with uic, with the filter nodes preset. The logic enters bias on enable alone, so the ring and divider start while preset still holds the PFD, and the start field releases it just before the first reference edge.
+     - Transistor loop run at tt.

@@ -20,6 +20,7 @@ FREF = 500e6
 TREF = 1 / FREF
 GAIN_BITS = 8
 SETTLE_PS = 2.0
+WINDOW_MARGIN = 0.2
 DTC_CODES = [0, 32, 64, 128, 192, 256, 320, 384, 448, 511]
 
 
@@ -79,8 +80,12 @@ class ModelParameters:
         return self.kvco + x * (2 * self.k2 + 3 * x * self.k3)
 
     def tuning_voltage(self, freq):
-        """vtune that gives freq, by bisection inside the rails."""
-        low, high = 0.0, self.vdd
+        """vtune that gives freq, by bisection inside the control window.
+
+        The oscillator is fitted over the window only, and its polynomial
+        can fold back outside it.
+        """
+        low, high = WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
         f_low, f_high = self.frequency(low), self.frequency(high)
         if not min(f_low, f_high) <= freq <= max(f_low, f_high):
             raise ValueError(f"{freq / 1e9:.4f} GHz is outside the band "
@@ -179,12 +184,12 @@ def from_benches(corner, workdir, band, freq=5.1e9):
 
     The oscillator is fitted in the band used, the delay line over a few
     codes, the pump currents at the lock voltage, the reset pulses from
-    the phase detector at three errors, and the divider delay at freq.
+    the phase detector at zero error, and the divider delay at freq.
     """
     from . import dtc, mmd, pump, vco
 
     workdir = Path(workdir)
-    vtunes = np.linspace(0.2, corner.vdd - 0.2, 7)
+    vtunes = np.linspace(WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, 7)
     params = ModelParameters(corner=corner.name, vdd=corner.vdd, res_scale=corner.res_scale,
                              cap_scale=corner.cap_scale, band=band, v0=corner.vdd / 2)
 
@@ -199,10 +204,12 @@ def from_benches(corner, workdir, band, freq=5.1e9):
     currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, [vlock])
     params = replace(params, i_up=float(currents["up_ua"][0]) * 1e-6,
                      i_dn=float(currents["dn_ua"][0]) * 1e-6)
-    transfer = pump.pfd_transfer(corner, workdir / "pfd", errors_ps=[-2.0, 0.0, 2.0],
-                                 icp_code=params.icp_code, vout=vlock)
-    params = replace(params, reset_up=float(transfer["reset_up_ps"]) * 1e-12,
-                     reset_dn=float(transfer["reset_dn_ps"]) * 1e-12)
+    # the up width is set so that the model's net charge at zero error equals the
+    # transistors', which also holds the pump's charge injection and switch skew
+    transfer = pump.reset_pulses(corner, workdir / "pfd", params.icp_code, vlock)
+    reset_dn = float(transfer["reset_dn_ps"]) * 1e-12
+    reset_up = (float(transfer["charge_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
+    params = replace(params, reset_up=reset_up, reset_dn=reset_dn)
 
     delay = mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")
     return replace(params, div_delay=float(delay)), table

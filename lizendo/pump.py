@@ -325,6 +325,16 @@ def _transfer_cycles(corner, workdir, runs, icp_code, vout):
     return [cycle for cycle in cycles if not cycle["warmup"]]
 
 
+def reset_pulses(corner, workdir, icp_code=2, vout=None):
+    """Widths (ps) of the up and dn pulses at zero phase error, from one short run."""
+    vout = corner.vdd / 2 if vout is None else vout
+    cycles = _transfer_cycles(corner, Path(workdir) / "zero", [[0.0, 0.0]], icp_code, vout)
+    if len(cycles) != 1 or cycles[0]["up"] <= 0 or cycles[0]["dn"] <= 0:
+        raise MeasurementError("no up and dn pulse at zero error")
+    return {"reset_up_ps": cycles[0]["up"], "reset_dn_ps": cycles[0]["dn"],
+            "charge_fc": cycles[0]["charge"]}
+
+
 def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
     """Pump charge per reference period against the phase error of div behind ref_d.
 
