@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .measure import charge, pwl, strict_crossings
 from .spice import ROOT, SimulationError
 
 BITS = 9
@@ -24,34 +25,14 @@ SAMPLE_CODES = sorted(set(
     + [64 * k + offset for k in range(1, 8) for offset in (-1, 0, 32)]))
 
 
-def crossings(time, values, level, rising=True):
-    """Times at which values cross level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be 1-d arrays of the same length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("time or values hold a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def edge_delays(time, vin, vout, level):
     """Delay from every rising edge of vin to the next rising edge of vout.
 
     Each output edge must come before the following input edge, so an edge
     lost in the chain or a delay longer than a period fails.
     """
-    starts = crossings(time, vin, level, rising=True)
-    ends = crossings(time, vout, level, rising=True)
+    starts = strict_crossings(time, vin, level)
+    ends = strict_crossings(time, vout, level)
     if starts.size == 0:
         raise ValueError("no rising input edge")
     delays = []
@@ -128,28 +109,6 @@ def code_bracket(codes, delays, limit):
     return int(codes[first_out - 1]), int(codes[first_out])
 
 
-def charge(time, current, start, stop):
-    """Integral of a current between two times."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current must have the same length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise ValueError("time or current holds a non-finite sample")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must not decrease")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise ValueError("the window lies outside the record")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    return float(np.trapezoid(i, t))
-
-
-def _pwl(points):
-    return " ".join(f"{t:.6e} {v}" for t, v in points)
-
-
 def _code_source(bit, codes):
     """Each bit reaches the block through a kit inverter, so the source level is inverted."""
     level = lambda code: "0" if (code >> bit) & 1 else "{vdd}"
@@ -157,7 +116,7 @@ def _code_source(bit, codes):
     for k in range(1, len(codes)):
         change = FIRST_EDGE + (k - 1) * PERIOD + HIGH + CODE_DELAY
         points += [(change, level(codes[k - 1])), (change + EDGE, level(codes[k]))]
-    return f"Vcode{bit} code{bit} 0 pwl({_pwl(points)})\n" \
+    return f"Vcode{bit} code{bit} 0 pwl({pwl(points)})\n" \
            f"Xcode{bit} 0 vbench code{bit} d{bit} INVx2_ASAP7_75t_R\n"
 
 

@@ -1,33 +1,6 @@
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
-
-
-def _series(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("time and value must be equal 1-d arrays of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("waveform holds a nan or inf")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time is not monotonic")
-    return t, v
-
-
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level, linearly interpolated."""
-    t, v = _series(t, v)
-    above = v > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+from .measure import MeasurementError, crossings, series
 
 
 def phase_errors(ref_edges, div_edges, period):
@@ -149,7 +122,7 @@ def correction_signs(errors, charges, threshold):
 
 def average_power(t, current, vdd, start, stop):
     """Mean supply power in mW over [start, stop] from the current drawn (A, positive into the circuit)."""
-    t, current = _series(t, current)
+    t, current = series(t, current)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasurementError("power window lies outside the run")
     inside = (t >= start) & (t <= stop)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .measure import pwl, strict_crossings
 from .spice import CORNERS, ROOT, Corner, SimulationError
 
 KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
@@ -13,26 +14,6 @@ KIT = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R"]
 SWEEP = [2, 0, 7, 1, 6, 3, 5, 4]
 PERIODS_PER_VALUE = 4
 STARTUP_PERIODS = 4
-
-
-def edges(time, value, level, rising=True):
-    """Interpolated times where value crosses level in the given direction."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be 1-d arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time is not increasing")
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def cycles_between(clock_edges, start, stop):
@@ -131,7 +112,7 @@ def block_corner(name, workdir):
 
 
 def _pwl(points):
-    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return pwl([(t * 1e12, v) for t, v in points], time="{:.3f}p", value="{:.4f}")
 
 
 def _deck(corner, f_in_ghz, changes, stop, directory, drive):
@@ -198,10 +179,15 @@ def _simulate(corner, f_in_ghz, changes, stop, directory, name, drive):
 
 def _waves(time, clk, div, q1_0, q1_1, current, vdd):
     half = vdd / 2
-    return dict(time=time, clk=edges(time, clk, half), div=edges(time, div, half),
-                div_fall=edges(time, div, half, rising=False),
-                div_20=edges(time, div, 0.2 * vdd), div_80=edges(time, div, 0.8 * vdd),
-                q1_0=edges(time, q1_0, half), q1_1=edges(time, q1_1, half), current=current)
+    return dict(time=time,
+                clk=strict_crossings(time, clk, half),
+                div=strict_crossings(time, div, half),
+                div_fall=strict_crossings(time, div, half, rising=False),
+                div_20=strict_crossings(time, div, 0.2 * vdd),
+                div_80=strict_crossings(time, div, 0.8 * vdd),
+                q1_0=strict_crossings(time, q1_0, half),
+                q1_1=strict_crossings(time, q1_1, half),
+                current=current)
 
 
 def clock_to_div_delay(corner, f_in_ghz, workdir, modsel=2):

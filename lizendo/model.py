@@ -8,8 +8,9 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import spice
-from .lock import MeasurementError, fractional_average, phase_errors
+from .lock import MeasurementError, fractional_average, phase_errors, settling_cycle
 from .loopgain import Filter, Loop, nominal_filter
+from .measure import series
 
 ROOT = spice.ROOT
 BUILD = ROOT / "build" / "model"
@@ -457,14 +458,9 @@ def fit_exponential(times, values, tolerance=0.5, tau_min=None, tau_max=None):
     is shorter than one time constant, because the final value is then an
     extrapolation.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 6:
-        raise MeasurementError("need six or more points of equal length to fit a tail")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasurementError("tail holds a nan or inf")
-    if np.any(np.diff(times) <= 0):
-        raise MeasurementError("tail times must increase")
+    times, values = series(times, values, strict=True)
+    if times.size < 6:
+        raise MeasurementError("need six or more points to fit a tail")
     span = times[-1] - times[0]
     tau_min = span / 200 if tau_min is None else tau_min
     tau_max = span * 50 if tau_max is None else tau_max
@@ -492,12 +488,7 @@ def settling_time(errors, tolerance=SETTLE_PS, final=0.0, period=TREF):
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0 or not np.all(np.isfinite(errors)):
         raise MeasurementError("no errors, or a non-finite error")
-    outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == errors.size - 1:
-        raise MeasurementError("the error has not settled by the end of the run")
-    return float((outside[-1] + 1) * period)
+    return float(settling_cycle(errors, tolerance, final) * period)
 
 
 # runs

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .measure import MeasurementError, charge, crossings, pwl, series
 
 INVERTER = "INVx2_ASAP7_75t_R"
 R2_NOMINAL = 5.5e3
@@ -14,37 +15,10 @@ EDGE = 20e-12
 WORKERS = 2
 
 
-class MeasurementError(ValueError):
-    pass
-
-
-def _series(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("time and value must be 1-d arrays of the same length, at least 2")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("non-finite sample")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time must not decrease")
-    return t, v
-
-
-def crossing_times(t, v, level, rising):
-    t, v = _series(t, v)
-    above = v > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def pulse_widths(t, v, level):
     """Widths of the high pulses that start and end inside the record."""
-    rises = crossing_times(t, v, level, rising=True)
-    falls = crossing_times(t, v, level, rising=False)
+    rises = crossings(t, v, level, rising=True)
+    falls = crossings(t, v, level, rising=False)
     widths = []
     for start in rises:
         later = falls[falls > start]
@@ -53,22 +27,9 @@ def pulse_widths(t, v, level):
     return np.array(widths)
 
 
-def charge(t, i, start, stop):
-    """Integral of a current between two instants inside the record."""
-    t, i = _series(t, i)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} is not inside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, i)
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
-
-
 def zero_crossing(x, y):
     """x at the first sign change of y, by linear interpolation."""
-    x, y = _series(x, y)
-    if np.any(np.diff(x) <= 0):
-        raise MeasurementError("x must increase")
+    x, y = series(x, y, strict=True)
     if y[0] == 0:
         return float(x[0])
     for k in range(1, len(y)):
@@ -96,7 +57,7 @@ def worst_mismatch(up, down):
 
 def settling_time(t, v, start, tolerance):
     """Time after start from which v stays within tolerance (relative) of its final value."""
-    t, v = _series(t, v)
+    t, v = series(t, v)
     if not t[0] <= start < t[-1]:
         raise MeasurementError("start is outside the record")
     if tolerance <= 0:
@@ -114,7 +75,7 @@ def settling_time(t, v, start, tolerance):
 
 
 def _pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+    return f"pwl({pwl(points, time='{:.6g}')})"
 
 
 def _levels(changes, high):

@@ -9,9 +9,11 @@ Npdio vbp vbp vdd vdd pmos_rvt l=40n nfin=38 $ ring pmos sources mirror it at 96
 Npmir vbn vbp vdd vdd pmos_rvt l=40n nfin=38 $ copies the current to the nmos side
 Nndio vbn vbn vss vss nmos_rvt l=40n nfin=38 $ ring nmos sources mirror it at 96/38
 
-* enable low parks the ring with out low
+* enable low parks the ring with out low. src must not float then, because
+* at ff_cold a floating src sent newton to a nan when enable rose
 Npoff vbp enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds vbp at vdd
 Npkeep n3 enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds n3 high, the ring is unpowered
+Npsrc src enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds src and deg at vdd
 
 * ring
 Xs1 n3 n1 vdd vss vbp vbn band0 band1 band2 band3 band4 band5 lz_vco_stage wire={wire}
@@ -25,7 +27,6 @@ Npout out n3 vdd vdd pmos_rvt l=20n nfin=12 $ narrower than the nmos to centre t
 * osdi devices add no gmin, so nodes that only off devices touch get 1 gohm
 * to vss, or the operating point with enable low does not converge
 Rlk_vbn vbn vss {1g*res_scale}
-Rlk_src src vss {1g*res_scale}
 
 Cw_deg deg vss {0.15f*wire*cap_scale}
 Cw_vbp vbp vss {0.15f*wire*cap_scale}

@@ -2,47 +2,12 @@ import numpy as np
 import pytest
 
 from lizendo import dtc
-
-
-def ramp_edges(time, edges, width, vdd=0.7, rise=20e-12):
-    """square wave with linear edges, high for width after each rising 50 % point"""
-    wave = np.zeros_like(time)
-    for edge in edges:
-        up = np.clip((time - edge) / rise + 0.5, 0, 1)
-        down = np.clip((time - edge - width) / rise + 0.5, 0, 1)
-        wave += up - down
-    return vdd * wave
+from waves import ramp_edges
 
 
 @pytest.fixture
 def grid():
     return np.linspace(0, 6e-9, 6001)
-
-
-# crossings
-
-def test_crossing_of_a_ramp():
-    time = np.array([0.0, 1e-9, 2e-9])
-    values = np.array([0.0, 0.2, 0.6])
-    assert dtc.crossings(time, values, 0.35)[0] == pytest.approx(1.375e-9)
-    assert dtc.crossings(time, values, 0.35, rising=False).size == 0
-
-
-def test_crossing_direction(grid):
-    wave = ramp_edges(grid, [1e-9], 2e-9)
-    assert dtc.crossings(grid, wave, 0.35) == pytest.approx([1e-9], abs=1e-13)
-    assert dtc.crossings(grid, wave, 0.35, rising=False) == pytest.approx([3e-9], abs=1e-13)
-
-
-@pytest.mark.parametrize("time, values", [
-    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
-    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 0.5, 1.0])),
-    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
-    (np.array([0.0]), np.array([0.0])),
-])
-def test_crossing_rejects_garbled_input(time, values):
-    with pytest.raises(ValueError):
-        dtc.crossings(time, values, 0.5)
 
 
 # edge delays
@@ -162,36 +127,6 @@ def test_bracket_fails_when_code_zero_is_late():
 def test_bracket_fails_on_a_transfer_that_comes_back():
     with pytest.raises(ValueError):
         dtc.code_bracket([0, 100, 200, 300], [100.0, 900.0, 800.0, 1000.0], 850.0)
-
-
-# supply charge
-
-def test_charge_of_a_constant_current():
-    time = np.linspace(0, 4e-9, 401)
-    current = np.full_like(time, 1e-3)
-    assert dtc.charge(time, current, 1e-9, 3e-9) == pytest.approx(2e-12)
-
-
-def test_charge_of_a_pulse():
-    time = np.linspace(0, 4e-9, 4001)
-    current = np.where((time > 1e-9) & (time < 1.5e-9), 2e-3, 0.0)
-    assert dtc.charge(time, current, 0.5e-9, 3e-9) == pytest.approx(1e-12, rel=0.01)
-
-
-def test_charge_of_a_garbled_record_fails():
-    time = np.linspace(0, 4e-9, 401)
-    current = np.ones_like(time)
-    current[10] = np.nan
-    with pytest.raises(ValueError):
-        dtc.charge(time, current, 1e-9, 3e-9)
-    with pytest.raises(ValueError):
-        dtc.charge(time[::-1], np.ones_like(time), 1e-9, 3e-9)
-
-
-def test_charge_outside_the_record_fails():
-    time = np.linspace(0, 4e-9, 401)
-    with pytest.raises(ValueError):
-        dtc.charge(time, np.zeros_like(time), 3e-9, 5e-9)
 
 
 # stimulus

@@ -7,25 +7,6 @@ from lizendo.lock import MeasurementError
 PERIOD = 2e-9
 
 
-def test_crossings_rising_and_falling():
-    t = np.linspace(0, 10e-9, 10001)
-    v = np.cos(2 * np.pi * 1e9 * t)
-    rising = lock.crossings(t, v, 0.0, rising=True)
-    falling = lock.crossings(t, v, 0.0, rising=False)
-    assert np.allclose(np.diff(rising), 1e-9, rtol=1e-6)
-    assert rising[0] == pytest.approx(0.75e-9, abs=1e-13)
-    assert falling[0] == pytest.approx(0.25e-9, abs=1e-13)
-
-
-def test_crossings_rejects_garbled():
-    with pytest.raises(MeasurementError):
-        lock.crossings([0, 1, 2], [0, 1], 0.5)
-    with pytest.raises(MeasurementError):
-        lock.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-    with pytest.raises(MeasurementError):
-        lock.crossings([0, 2, 1], [0, 1, 0], 0.5)
-
-
 def test_phase_error_sign_and_size():
     ref = np.arange(10) * PERIOD + 1e-9
     # divider 20 ps ahead of the reference edge

@@ -1,17 +1,11 @@
 import numpy as np
 import pytest
 
-from lizendo.mmd import causal_delay, cycles_between, edges, ratios, worst
+from lizendo.measure import strict_crossings
+from lizendo.mmd import causal_delay, cycles_between, ratios, worst
+from waves import square
 
 PERIOD = 196e-12
-
-
-def square(time, period, delay=0.0, rise=20e-12, vdd=0.7):
-    """Trapezoid clock that crosses vdd/2 rising at delay + k * period."""
-    phase = np.mod(time - delay + rise / 2, period)
-    up = np.clip(phase / rise, 0, 1)
-    down = np.clip((phase - period / 2) / rise, 0, 1)
-    return vdd * (up - down)
 
 
 def divided(time, lengths, period, delay, rise=20e-12, vdd=0.7):
@@ -30,39 +24,15 @@ def time():
     return np.arange(0, 60e-9, 1e-12)
 
 
-def test_edges_known_times(time):
-    rising = edges(time, square(time, PERIOD, delay=30e-12), 0.35)
-    assert rising[:3] == pytest.approx([30e-12, 226e-12, 422e-12], abs=0.2e-12)
-    assert np.diff(rising) == pytest.approx(PERIOD, abs=0.2e-12)
-
-
-def test_edges_direction(time):
-    wave = square(time, PERIOD, delay=30e-12)
-    falling = edges(time, wave, 0.35, rising=False)
-    assert falling[0] == pytest.approx(30e-12 + PERIOD / 2, abs=0.2e-12)
-    assert edges(time, -wave, -0.35)[0] == pytest.approx(falling[0], abs=0.2e-12)
-
-
-def test_edges_garbled():
-    with pytest.raises(ValueError):
-        edges([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
-    with pytest.raises(ValueError):
-        edges([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.5)
-    with pytest.raises(ValueError):
-        edges([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
-    with pytest.raises(ValueError):
-        edges([], [], 0.5)
-
-
 def test_cycles_known_count(time):
-    clock = edges(time, square(time, PERIOD), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
     start = 5 * PERIOD + 67e-12
     assert cycles_between(clock, start, start + 10 * PERIOD) == 10
     assert cycles_between(clock, start, start + 15 * PERIOD) == 15
 
 
 def test_cycles_edge_on_boundary(time):
-    clock = edges(time, square(time, PERIOD), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
     start = clock[20] + 1e-16
     assert cycles_between(clock, start, start + 12 * PERIOD) == 12
     start = clock[20] - 1e-16
@@ -70,12 +40,12 @@ def test_cycles_edge_on_boundary(time):
 
 
 def test_cycles_factor_two(time):
-    slow = edges(time, square(time, 2 * PERIOD), 0.35)
+    slow = strict_crossings(time, square(time, 2 * PERIOD), 0.35)
     assert cycles_between(slow, 3e-9, 3e-9 + 20 * PERIOD) == 10
 
 
 def test_cycles_garbled(time):
-    clock = edges(time, square(time, PERIOD), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
     with pytest.raises(ValueError):
         cycles_between(clock, 3e-9, 3e-9 + 10.5 * PERIOD)
     with pytest.raises(ValueError):
@@ -90,30 +60,30 @@ def test_cycles_garbled(time):
 
 def test_ratios_known_sequence(time):
     lengths = [10, 10, 8, 15, 9, 14, 11, 13, 12]
-    clock = edges(time, square(time, PERIOD), 0.35)
-    divider = edges(time, divided(time, lengths, PERIOD, 1e-9 + 70e-12), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
+    divider = strict_crossings(time, divided(time, lengths, PERIOD, 1e-9 + 70e-12), 0.35)
     assert ratios(clock, divider)[:len(lengths)] == lengths
 
 
 def test_ratios_garbled(time):
-    clock = edges(time, square(time, PERIOD), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
     with pytest.raises(ValueError):
         ratios(clock, [1e-9])
 
 
 def test_causal_delay_longer_than_period(time):
     fast = 120e-12
-    clock = edges(time, square(time, fast), 0.35)
-    stage = edges(time, square(time, 2 * fast, delay=40e-12), 0.35)
-    output = edges(time, divided(time, [8] * 40, fast, 190e-12), 0.35)
+    clock = strict_crossings(time, square(time, fast), 0.35)
+    stage = strict_crossings(time, square(time, 2 * fast, delay=40e-12), 0.35)
+    output = strict_crossings(time, divided(time, [8] * 40, fast, 190e-12), 0.35)
     delays = causal_delay([clock, stage, output])
     assert len(delays) == 40
     assert delays == pytest.approx(190e-12, abs=0.5e-12)
 
 
 def test_causal_delay_swapped_chain(time):
-    clock = edges(time, square(time, PERIOD), 0.35)
-    output = edges(time, divided(time, [10] * 20, PERIOD, 70e-12), 0.35)
+    clock = strict_crossings(time, square(time, PERIOD), 0.35)
+    output = strict_crossings(time, divided(time, [10] * 20, PERIOD, 70e-12), 0.35)
     assert causal_delay([clock, output]) == pytest.approx(70e-12, abs=0.5e-12)
     assert np.median(causal_delay([output, clock])) > 2 * PERIOD
 

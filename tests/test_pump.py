@@ -3,16 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import (MeasurementError, charge, crossing_times, pulse_widths,
-                          settling_time, worst_mismatch, zero_crossing)
-
-
-def trapezoid(rise, fall, edge=20e-12, high=0.7, stop=2e-9, step=1e-12):
-    """A pulse whose edges cross 50% at rise and fall."""
-    t = np.arange(0, stop, step)
-    v = np.interp(t, [0, rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2, stop],
-                  [0, 0, high, high, 0, 0])
-    return t, v
+from lizendo.pump import MeasurementError, pulse_widths, settling_time, worst_mismatch, zero_crossing
+from waves import trapezoid
 
 
 # pulse width
@@ -34,12 +26,6 @@ def test_pulse_width_of_inverted_pulse_is_the_gap():
     assert len(gaps) == 0
 
 
-def test_rising_and_falling_crossings_differ():
-    t, v = trapezoid(500e-12, 700e-12)
-    assert crossing_times(t, v, 0.35, rising=True) == pytest.approx([500e-12], abs=0.05e-12)
-    assert crossing_times(t, v, 0.35, rising=False) == pytest.approx([700e-12], abs=0.05e-12)
-
-
 def test_pulse_width_rejects_garbled_input():
     t, v = trapezoid(500e-12, 520e-12)
     with pytest.raises(MeasurementError):
@@ -50,30 +36,6 @@ def test_pulse_width_rejects_garbled_input():
         pulse_widths(t, bad, 0.35)
     with pytest.raises(MeasurementError):
         pulse_widths(t[::-1], v, 0.35)
-
-
-# charge
-
-def test_charge_of_constant_current():
-    t = np.linspace(0, 2e-9, 201)
-    i = np.full_like(t, 100e-6)
-    assert charge(t, i, 0.5e-9, 1.5e-9) == pytest.approx(100e-15, rel=1e-9)
-
-
-def test_charge_keeps_sign_and_window():
-    t = np.linspace(0, 2e-9, 201)
-    i = np.where(t < 1e-9, 100e-6, -50e-6)
-    assert charge(t, i, 0.2e-9, 0.8e-9) == pytest.approx(60e-15, rel=1e-6)
-    assert charge(t, i, 1.2e-9, 1.8e-9) == pytest.approx(-30e-15, rel=1e-6)
-
-
-def test_charge_rejects_window_outside_record():
-    t = np.linspace(0, 2e-9, 201)
-    i = np.zeros_like(t)
-    with pytest.raises(MeasurementError):
-        charge(t, i, 1e-9, 3e-9)
-    with pytest.raises(MeasurementError):
-        charge(t, i, 1.5e-9, 1e-9)
 
 
 # zero crossing

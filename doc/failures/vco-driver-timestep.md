@@ -1,13 +1,17 @@
-# vco bench: timestep too small at the enable driver (open)
+# vco bench: timestep too small when enable rises
 
 ## Seen
 
-At ff_cold the vco bench stops with "Timestep too small" at 36.7 ps, just after enable rises, naming the drain node inside the kit inverter that drives enable. The stop repeats at the same time in the same point of the sweep. Earlier runs also stopped 200 ps after enable rose and once 3.2 ns into a steady oscillation. Gear integration did not help.
+At ff_cold the vco bench stopped with "Timestep too small" at 36.7 ps, as enable rose, and ngspice named the drain node inside the kit inverter that drives enable. The stop repeated at the same time in the same point of the sweep. A sweep of 336 start-ups at vtune = 0.2 V (bands 0 to 60 in steps of 4, maximum steps of 2.0 ps to 4.0 ps) stopped 17 times, every time between 36.4 ps and 36.8 ps. Gear integration, a 100 Ω resistor in series with the enable driver and reltol = 1e-4 did not clear it.
 
 ## Cause
 
-The enable net joins the gates of Nen, Nfix, Npoff and Npkeep, whose drains move with the ring, so every ring edge couples into it. The kit cell drives that net through extracted parasitics of attofarads behind sub-ohm resistors, and the time step collapses on that stiff node. The exact mechanism was not isolated.
+With `set ngdebug` the log shows that every node of the deck is nan from the first failed attempt on. The named node is only the first node in the matrix, so the enable driver is not the cause. Once a Newton iterate has produced a nan, ngspice starts every shorter attempt from it, and the step falls to 4e-24 s.
+
+While enable is low, src in lz_vco was held only by the off devices Nen and Nfix and by a 1 GΩ leak resistor. Ntune conducts at vtune = 0.2 V and lifts src and deg to about 0.1 V. When enable rises, Nen must pull that high-impedance node down, and at -40 °C its subthreshold current grows by a decade for every 45 mV or so of gate voltage. Newton iterates on the node then run far outside the device range, where the BSIM-CMG model returns a nan, because it has no voltage limiting. A 100 kΩ resistor from src to vss cut the stops from 17 to 1 in the same sweep, which located the node.
 
 ## Fix
 
-Every net between a bench driver and the block carries its 0.15 fF wire load, enable is driven by INVx2_ASAP7_75t_R through 100 Ω, and the decks run with reltol = 1e-4. These cleared the first two failing points but not the one at 36.7 ps, so the vco bench does not yet complete at ff_cold.
+A one-fin pmos (Npsrc) holds src, and through Rdeg also deg, at vdd while enable is low, and the 1 GΩ resistor on src is removed. Ntune and Nfix are then off with no current path, and when enable rises Nen discharges a node whose voltage is defined. The same 336 start-ups complete without a stop. The pmos is off while the VCO runs, so the frequencies do not change.
+
+Four late stops (0.5 ns to 1.4 ns into a steady oscillation, bands 53 to 61 at vtune = 0.2 V, 4 ps steps) have a second cause. They disappear when the lz_mmd load is replaced by a kit inverter of similar input capacitance, and at 3 ps steps. The bench therefore limits its step to 3 ps.
