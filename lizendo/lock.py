@@ -25,6 +25,21 @@ def phase_errors(ref_edges, div_edges, period):
     return error * 1e12
 
 
+def drop_false_edges(edges, period):
+    """Edges with every one that follows a kept edge by less than half a period removed.
+
+    Returns the kept edges and the number removed, which a run must report.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError("no edges")
+    kept = [edges[0]]
+    for edge in edges[1:]:
+        if edge - kept[-1] >= period / 2:
+            kept.append(edge)
+    return np.array(kept), int(edges.size - len(kept))
+
+
 def fractional_average(errors, modulus):
     """Moving mean over one fractional period (modulus cycles), one value per cycle."""
     errors = np.asarray(errors, dtype=float)

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import lock, model, spice, transistor, vco
+from . import lock, model, pump, spice, transistor, vco
 from .loopgain import Loop
 
 CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
@@ -91,7 +91,9 @@ def transistor_figures(corner, params, settled, workdir):
     start = transistor.Start(band=params.band, nint=NINT, frac=FRAC, modulus=MODULUS, acc0=0,
                              gain_word=gain_word, code_limit=params.code_limit,
                              icp_code=params.icp_code, vctrl=settled["vctrl"], vn2=settled["n2"],
-                             vtune=settled["vtune"], step_ps=STEP_PS, length=length)
+                             vtune=settled["vtune"], step_ps=STEP_PS, length=length,
+                             bias_nodes=pump.operating_point(corner, workdir / "bias_op",
+                                                             params.icp_code, settled["vctrl"]))
     clock = time.process_time()
     t_div, source_to_refd = first_divider_edge(corner, start, cosim, workdir / "prerun")
     ref_delay = t_div + STEP_PS * 1e-12 - source_to_refd
@@ -106,7 +108,7 @@ def transistor_figures(corner, params, settled, workdir):
 
     caps = (params.filter.c1 * corner.cap_scale, params.filter.c2 * corner.cap_scale,
             params.filter.c3 * corner.cap_scale)
-    figures, errors, counts, expected = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
+    figures, errors, edges = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
                                                            settled["tau_ns"] * 1e-9, ref_delay)
     response = model.step_response(params, workdir / "model_step", settled, length,
                                    step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
@@ -117,7 +119,8 @@ def transistor_figures(corner, params, settled, workdir):
     figures["cpu_s_per_ns"] = cpu / (length * 1e9)
     figures["run_ns"] = length * 1e9
     figures["source_to_refd_ps"] = source_to_refd * 1e12
-    np.savetxt(directory / "errors.txt", errors, fmt="%.4f")
+    np.savetxt(directory / "errors.txt", np.column_stack([edges * 1e9, errors]), fmt="%.5f",
+               header="reference edge (ns), divider lead (ps)")
     return figures
 
 

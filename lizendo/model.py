@@ -382,10 +382,10 @@ Spre3 vtune pre3 preseta 0 preswitch
 
 .control
 tran 50p {stop:.6e} uic
-meas tran vctrl_end find v(vctrl) at={stop:.6e}
-meas tran n2_end find v(n2) at={stop:.6e}
-meas tran vtune_end find v(vtune) at={stop:.6e}
-meas tran freq_end find v(freq) at={stop:.6e}
+meas tran vctrl_end find v(vctrl) at={stop - 1e-12:.9e}
+meas tran n2_end find v(n2) at={stop - 1e-12:.9e}
+meas tran vtune_end find v(vtune) at={stop - 1e-12:.9e}
+meas tran freq_end find v(freq) at={stop - 1e-12:.9e}
 let points = length(time)
 print points
 eprvcd refd_dig div_dig early > edges.vcd

@@ -1,4 +1,5 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -284,6 +285,34 @@ def _transfer_cycles(corner, workdir, runs, icp_code, vout):
                 "warmup": k == 0,
             })
     return [cycle for cycle in cycles if not cycle["warmup"]]
+
+
+def operating_point(corner, workdir, icp_code, vout):
+    """Node voltages of lz_bias and lz_cp with the pump idle and its output held at vout.
+
+    A transistor deck that starts from zero uses them as initial conditions,
+    because the replica amplifier slews for about a microsecond from zero.
+    """
+    deck = _Deck(corner, Path(workdir), "bias and pump operating point")
+    deck.lines += [
+        "xbias vdd 0 vdd nbias vmid lz_bias",
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+        f"vout out 0 {vout}",
+    ]
+    deck.nodeset()
+    _code_inputs(deck, icp_code)
+    for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
+        deck.static(node, state)
+    values, log, _ = spice.run(deck.text("op\nprint all\nlet done = 1\nprint done"),
+                               workdir, "op", expect=["done"])
+    nodes = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(?:v\()?((?:xbias|xcp)\.[a-z0-9_]+|nbias|vmid)\)?\s*=\s*(\S+)", line)
+        if match:
+            nodes[match.group(1)] = float(match.group(2))
+    if "nbias" not in nodes or not any(name.startswith("xcp.") for name in nodes):
+        raise MeasurementError("the operating point printed no bias or pump node")
+    return nodes
 
 
 def reset_pulses(corner, workdir, icp_code=2, vout=None):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +35,7 @@ class Start:
     step_ps: float
     length: float
     wire: float = 1.0
+    bias_nodes: dict = field(default_factory=dict)
 
 
 def register_writes(start):
@@ -95,6 +96,9 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
     core_inputs = " ".join(f"band{k}" for k in range(6)) + " " \
         + " ".join(f"modsel{k}" for k in range(3)) + " " + " ".join(f"dtc{k}" for k in range(9))
     saved = " ".join(f"v({node})" for node in SAVED)
+    # bias and pump start at their operating point, because the replica amplifier
+    # of the pump slews for about a microsecond from zero
+    bias_ic = "\n".join(f".ic v(xcore.{node})={value:.6f}" for node, value in start.bias_nodes.items())
     return f"""lizendo loop on transistors, {corner.name}
 {corner.includes(["lz_core"])}.include {kit}
 
@@ -130,6 +134,7 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 * the operating point of the whole core does not converge, so the run starts
 * from zero with the filter preset and the supplies on
 .ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
+{bias_ic}
 .options method=trap rshunt=1e12
 .save {saved} i(vdd_core)
 .control
@@ -159,6 +164,9 @@ def analyse(time, wave, vdd, start, filter_caps, tau, ref_delay):
     vco_edges = lock.crossings(time, wave["xcore.ring"], half)
     ref_edges = ref_edges[ref_edges > ref_delay]
     div_edges = div_edges[div_edges > START_WRITE]
+    # a code change that meets the falling edge still in the delay line can make a
+    # short false ref_d pulse; it is counted and left out of the error sequence
+    ref_edges, false_edges = lock.drop_false_edges(ref_edges, TREF)
     vco_edges = vco_edges[vco_edges > START_WRITE]
     errors = lock.phase_errors(ref_edges, div_edges, TREF)
 
@@ -191,5 +199,6 @@ def analyse(time, wave, vdd, start, filter_caps, tau, ref_delay):
         "first_error_ps": float(errors[0]),
         "pump_pulses_first_cycle": pulses_in_first_cycle,
         "power_mw": power,
+        "false_refd_edges": false_edges,
     }
-    return figures, errors, counts, expected
+    return figures, errors, ref_edges[:errors.size]

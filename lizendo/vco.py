@@ -22,8 +22,12 @@ SETTLE_CYCLES = 2
 PERIODS = 3
 STEPS_PER_CYCLE = 50
 PILOT_FAST = (4e-9, 1e-12)
-PILOT_SLOW = (7e-9, 3e-12)
 TUNING_MAX = 1.4
+
+# the output edges at ff_cold need at most 2.5 ps, because at 4 ps the lz_mmd
+# load sent newton to a nan in the slow bands
+STEP_MAX = 2.5e-12
+PILOT_SLOW = (7e-9, STEP_MAX)
 PERIOD_TOLERANCE = 0.02
 
 TARGET_GHZ = 5.1
@@ -271,7 +275,7 @@ def _sized(band, pilot):
     share = 0.0 if slow[0] == fast[0] else (band - fast[0]) / (slow[0] - fast[0])
     period = periods[fast] + share * (periods[slow] - periods[fast])
     stop = ENABLE_AT + (SETTLE_CYCLES + PERIODS + 1.5) * 1.15 * period
-    step = min(period / TUNING_MAX / STEPS_PER_CYCLE, 4e-12)
+    step = min(period / TUNING_MAX / STEPS_PER_CYCLE, STEP_MAX)
     return stop, step
 
 

@@ -117,3 +117,14 @@ def test_average_power():
     assert lock.average_power(t, current, 0.7, 5e-9, 10e-9) == pytest.approx(2.1, rel=0.01)
     with pytest.raises(MeasurementError):
         lock.average_power(t, current, 0.7, 5e-9, 20e-9)
+
+
+def test_drop_false_edges():
+    edges = np.array([0.0, 2.0, 2.7, 4.0, 6.0, 6.1]) * 1e-9
+    kept, dropped = lock.drop_false_edges(edges, PERIOD)
+    assert dropped == 2
+    assert np.allclose(kept, np.array([0.0, 2.0, 4.0, 6.0]) * 1e-9)
+    clean, none = lock.drop_false_edges(np.arange(5) * PERIOD, PERIOD)
+    assert none == 0 and clean.size == 5
+    with pytest.raises(MeasurementError):
+        lock.drop_false_edges([], PERIOD)

@@ -6,12 +6,12 @@ At ff_cold the vco bench stopped with "Timestep too small" at 36.7 ps, as enable
 
 ## Cause
 
-With `set ngdebug` the log shows that every node of the deck is nan from the first failed attempt on. The named node is only the first node in the matrix, so the enable driver is not the cause. Once a Newton iterate has produced a nan, ngspice starts every shorter attempt from it, and the step falls to 4e-24 s.
+With `set ngdebug` the log reports the named node as nan at every attempt. A nan spreads through the whole solution, and the named node is only the first one in the matrix order, so the enable driver is not the cause. Once a Newton iterate has produced a nan, ngspice starts every shorter attempt from it, and the step falls to 4e-24 s.
 
-While enable is low, src in lz_vco was held only by the off devices Nen and Nfix and by a 1 GΩ leak resistor. Ntune conducts at vtune = 0.2 V and lifts src and deg to about 0.1 V. When enable rises, Nen must pull that high-impedance node down, and at -40 °C its subthreshold current grows by a decade for every 45 mV or so of gate voltage. Newton iterates on the node then run far outside the device range, where the BSIM-CMG model returns a nan, because it has no voltage limiting. A 100 kΩ resistor from src to vss cut the stops from 17 to 1 in the same sweep, which located the node.
+While enable is low, src in lz_vco was held only by the off devices Nen and Nfix and by a 1 GΩ leak resistor. Ntune conducts at vtune = 0.2 V and lifts src and deg to about 0.1 V. When enable rises, Nen must pull that high-impedance node down, and at -40 °C its subthreshold current rises steeply with the gate voltage. BSIM-CMG through OSDI has no voltage limiting, so a Newton iterate on that node can land outside the range the model evaluates to a number. The step inside the model was not traced, but a 100 kΩ resistor from src to vss cut the stops from 17 to 1 in the same sweep, which located the node.
 
 ## Fix
 
 A one-fin pmos (Npsrc) holds src, and through Rdeg also deg, at vdd while enable is low, and the 1 GΩ resistor on src is removed. Ntune and Nfix are then off with no current path, and when enable rises Nen discharges a node whose voltage is defined. The same 336 start-ups complete without a stop. The pmos is off while the VCO runs, so the frequencies do not change.
 
-Four late stops (0.5 ns to 1.4 ns into a steady oscillation, bands 53 to 61 at vtune = 0.2 V, 4 ps steps) have a second cause. They disappear when the lz_mmd load is replaced by a kit inverter of similar input capacitance, and at 3 ps steps. The bench therefore limits its step to 3 ps.
+A second cause stopped a few slow bands (53 to 61) 0.2 ns to 1.4 ns after enable rose, on a falling edge of out in the cases examined and only with 4 ps steps. These stops disappear when the lz_mmd load is replaced by a kit inverter of similar input capacitance, and with steps of at most 2.5 ps. The bench limits its step to 2.5 ps (STEP_MAX in lizendo/vco.py), and the decks that load lz_vco with lz_mmd at ff_cold must do the same.
