@@ -232,8 +232,12 @@ wrdata {workdir / 'startup.txt'} iunit
     }
 
 
-def _transfer_run(corner, directory, errors, icp_code, vout):
-    """One transient with a phase error of div against ref_d per reference cycle."""
+def _transfer_run(corner, directory, errors, icp_code, vout, initial=None):
+    """One transient with a phase error of div against ref_d per reference cycle.
+
+    With initial node voltages the run starts from them instead of an
+    operating point.
+    """
     deck = _Deck(corner, directory, "pfd and pump transfer")
     deck.lines += [
         "xbias vdd 0 vdd nbias vmid lz_bias",
@@ -253,8 +257,12 @@ def _transfer_run(corner, directory, errors, icp_code, vout):
     deck.logic("ref_d", ref)
     deck.logic("div", div)
     stop = (len(errors) + 0.5) * PERIOD
+    start = ""
+    if initial:
+        deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+        start = " 0 0.5p uic"
     control = f"""
-tran 0.5p {stop:.6g}
+tran 0.5p {stop:.6g}{start}
 wrdata {Path(directory) / 'transfer.txt'} i(vout) v(up) v(dn) v(early)
 let done = 1
 print done
@@ -262,9 +270,9 @@ print done
     return deck.text(control), directory, "transfer", ["done"]
 
 
-def _transfer_cycles(corner, workdir, runs, icp_code, vout):
+def _transfer_cycles(corner, workdir, runs, icp_code, vout, initial=None):
     """Charge (fC), early and pulse widths (ps) for every cycle of every run."""
-    jobs = [_transfer_run(corner, Path(workdir) / f"run{k}", errors, icp_code, vout)
+    jobs = [_transfer_run(corner, Path(workdir) / f"run{k}", errors, icp_code, vout, initial)
             for k, errors in enumerate(runs)]
     _parallel(jobs)
     cycles = []
@@ -318,11 +326,16 @@ def operating_point(corner, workdir, icp_code, vout):
 def reset_pulses(corner, workdir, icp_code=2, vout=None):
     """Widths (ps) of the up and dn pulses at zero phase error, from one short run."""
     vout = corner.vdd / 2 if vout is None else vout
-    cycles = _transfer_cycles(corner, Path(workdir) / "zero", [[0.0, 0.0]], icp_code, vout)
-    if len(cycles) != 1 or cycles[0]["up"] <= 0 or cycles[0]["dn"] <= 0:
+    # the operating point of the phase detector with the pump does not always
+    # converge, so the run starts from the bias and pump point and the detector
+    # gets two cycles to settle
+    nodes = operating_point(corner, Path(workdir) / "op", icp_code, vout)
+    cycles = _transfer_cycles(corner, Path(workdir) / "zero", [[0.0, 0.0, 0.0]], icp_code, vout,
+                              initial=nodes)
+    last = cycles[-1]
+    if len(cycles) != 2 or last["up"] <= 0 or last["dn"] <= 0:
         raise MeasurementError("no up and dn pulse at zero error")
-    return {"reset_up_ps": cycles[0]["up"], "reset_dn_ps": cycles[0]["dn"],
-            "charge_fc": cycles[0]["charge"]}
+    return {"reset_up_ps": last["up"], "reset_dn_ps": last["dn"], "charge_fc": last["charge"]}
 
 
 def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
