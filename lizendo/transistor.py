@@ -115,6 +115,10 @@ xref2 0 vdd_logic ref_b ref {REF_CELLS[1]}
 xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early lz_core wire={start.wire}
 ctrunk clk_out 0 {{200f*cap_scale}}
 
+* div and early enter the logic through kit inverters, which load them
+xload_div 0 vdd_logic div div_load {LOGIC_CELL}
+xload_early 0 vdd_logic early early_load {LOGIC_CELL}
+
 * lz_ctrl, booted on a fast clock, then clocked by the reference
 aboot [boot_clk rst_n a3 a2 a1 a0 {data} write] boot
 .model boot d_source input_file="boot.txt"

@@ -10,4 +10,4 @@ With enable low the ring sources are off, and with a band bit low its switch is 
 
 ## Fix
 
-Each of these nodes has a 1 GΩ resistor to vss (Rlk_ in lz_vco and lz_vco_stage). Its time constant with the smallest bank capacitor is about 1 µs, so it has no effect at the oscillation frequency. The operating point with enable low now converges at every corner, and the supply current there is 5.4 nA at tt (vco bench, tt, schematic).
+Each of these nodes has a 1 GΩ resistor to vss (Rlk_ in lz_vco and lz_vco_stage). Its time constant with the smallest bank capacitor is about 1 µs, so it has no effect at the oscillation frequency. The operating point with enable low now converges at every corner, and the supply current there is 5.3 nA at tt (vco bench, tt, schematic, with src held at vdd as in vco-driver-timestep.md).
