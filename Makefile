@@ -1,6 +1,6 @@
 BUILD := build/model
 
-.PHONY: build test lock model clean-model
+.PHONY: build test lock figures model clean-model
 
 build: model
 
@@ -10,6 +10,12 @@ test:
 # the closed loop on transistors at tt, as signoff runs it
 lock: build
 	signoff sim signoff/lizendo.toml loop --corner tt
+
+# lock transient of the run that make lock leaves
+LOCK_RUN ?= build/signoff/lizendo.sim.loop/spec/loop/tt/transistors
+figures:
+	python3 -m lizendo.plots $(LOCK_RUN) doc/figures/lock_tt.png \
+		--label "lock at 5.1 GHz on transistors, tt, schematic (bench loop, lizendo/plots.py)"
 
 model: $(BUILD)/lz_phase.osdi $(BUILD)/lz_cosim.so
 
