@@ -10,6 +10,8 @@ CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
 NINT, FRAC, MODULUS = 10, 1, 5
 CHANNEL_GHZ = 0.5 * (NINT + FRAC / MODULUS)
 STEP_PS = 20.0
+# the whole transistor deck runs here; the two-run form for the other corners is not built
+FULL_DECK_CORNERS = ("tt",)
 EXTRA_RUN = 40e-9
 PRE_RUN_STOP = 4.5e-9
 PRE_RUN_REF = 2.5e-9
@@ -176,5 +178,7 @@ def bench(corner, name):
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
     figures.update({"model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"]})
+    if corner.name not in FULL_DECK_CORNERS:
+        return figures
     figures.update(transistor_figures(corner, params, settled, workdir))
     return figures

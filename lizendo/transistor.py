@@ -97,7 +97,8 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
         + " ".join(f"modsel{k}" for k in range(3)) + " " + " ".join(f"dtc{k}" for k in range(9))
     saved = " ".join(f"v({node})" for node in SAVED)
     # bias and pump start at their operating point, because the replica amplifier
-    # of the pump slews for about a microsecond from zero
+    # of the pump slews for about a microsecond from zero; the supplies get an
+    # initial value too, or uic charges capacitors to vdd as if vdd were at 0 V
     bias_ic = "\n".join(f".ic v(xcore.{node})={value:.6f}" for node, value in start.bias_nodes.items())
     return f"""lizendo loop on transistors, {corner.name}
 {corner.includes(["lz_core"])}.include {kit}
@@ -137,6 +138,7 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 
 * the operating point of the whole core does not converge, so the run starts
 * from zero with the filter preset and the supplies on
+.ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}
 .ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
 {bias_ic}
 .options method=trap rshunt=1e12
