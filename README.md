@@ -18,7 +18,25 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout. The model and loop figures are from `signoff run signoff/lizendo.toml` in .ci/run; the oscillator and DTC figures come from the same run.
+
+| row (limit) | tt | ss_hot | ff_cold | run, source |
+|---|---|---|---|---|
+| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic |
+| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic |
+| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic |
+| DTC range (at least 275 ps, binding at ff_cold) | 586 ps | 1084 ps | 318 ps | bench dtc, schematic |
+| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 8.5 to 10.2 MHz | 8.7 to 10.2 MHz | 8.3 to 9.7 MHz | bench model, loop equations with the oscillator gain of every band |
+| phase margin over 25 channels (at least 50°) | 61.2° | 57.2° | 63.0° | bench model, same |
+| lock error at 5.1 GHz (at most 2 ps) | 10.8 ps (not met, see below) | not run | not run | bench loop, schematic |
+| ten-cycle check, count and correction sign | 0 (not met) | not run | not run | bench loop, schematic |
+| model against transistors on a 20 ps step (at most 20 %) | 19.2 % | not run | not run | bench loop, model and schematic |
+| power of the analog blocks (at most 30 mW) | 1.16 mW | | | bench loop, schematic |
+| Poincaré sweeps, cold start, spur, jitter | not built | not built | not built | |
+
+The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.25 ps peak to peak at the phase detector (tt), against 160.9 ps with the DTC code held at 0 (bench model, figures r1_nominal_gain_pp_ps and r1_code0_pp_ps). The transistor run at tt takes 770 s of CPU for 164 ns of loop time (4.7 s per simulated ns), inside the 30 minutes of a corner. Its step response is in doc/figures/lock_tt.png: the loop pulls the 20 ps error through zero, undershoots to −7 ps and returns to within about 1 ps of zero by the end of the run. The lock row judges the last 20 cycles against the final value of an exponential fitted with the model's slow time constant (150 ns), and that fit puts the final value at +8.3 ps, so the row is not met yet.
+
+Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
 
 ## Running
 
