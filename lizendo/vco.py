@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .measure import strict_crossings
 from .spice import ROOT, SimulationError
 
 BANDS = 64
@@ -34,24 +35,7 @@ TARGET_GHZ = 5.1
 KVCO_STEP = 0.05
 
 
-def crossings(time, values, level, rising=True):
-    """Times at which values cross level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be 1-d arrays of the same length, at least 2")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("time or values hold a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+crossings = strict_crossings
 
 
 def _periods(time, values, level, start, periods):
