@@ -18,10 +18,11 @@ PRE_RUN_REF = 2.5e-9
 
 
 def channel_loops(params, ends, window):
-    """Loops of every channel in its lowest and highest covering band, at both window ends.
+    """Loops of every channel in its lowest and highest covering band.
 
-    ends holds each band's frequency (GHz) at the two ends of the window, so
-    the oscillator gain there is the band's slope across the window.
+    ends holds each band's frequency (GHz) at the two ends of the window, and
+    the oscillator gain is the band's slope across the window, the same at
+    both ends.
     """
     loops = []
     gains = (ends[:, 1] - ends[:, 0]) * 1e9 / (window[1] - window[0])
@@ -32,10 +33,9 @@ def channel_loops(params, ends, window):
             raise spice.SimulationError(f"no band covers {freq:.1f} GHz")
         ratio = freq / (transistor.FREF / 1e9)
         for band in {int(covering[0]), int(covering[-1])}:
-            for _ in window:
-                loops.append(Loop(0.5 * (params.i_up + params.i_dn), float(abs(gains[band])), ratio,
-                                  params.filter.scaled(params.res_scale, params.cap_scale),
-                                  0.5 * transistor.TREF))
+            loops.append(Loop(0.5 * (params.i_up + params.i_dn), float(abs(gains[band])), ratio,
+                              params.filter.scaled(params.res_scale, params.cap_scale),
+                              0.5 * transistor.TREF))
     return loops
 
 

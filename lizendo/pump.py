@@ -133,6 +133,19 @@ def _code_inputs(deck, icp_code):
     deck.static("icp1", bool(icp_code & 2))
 
 
+def _pump_deck(corner, directory, title, icp_code, vout):
+    """lz_bias and lz_cp with the pump output held at vout."""
+    deck = _Deck(corner, directory, title)
+    deck.lines += [
+        "xbias vdd 0 vdd nbias vmid lz_bias",
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+        f"vout out 0 {vout}",
+    ]
+    deck.nodeset()
+    _code_inputs(deck, icp_code)
+    return deck
+
+
 def _parallel(jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(lambda job: spice.run(*job), jobs))
@@ -153,14 +166,7 @@ def pump_currents(corner, workdir, icp_code=2, vout_points=None):
     workdir = Path(workdir)
     jobs = []
     for k, vout in enumerate(vout_points):
-        deck = _Deck(corner, workdir, f"pump currents at {vout:.3f} V")
-        deck.lines += [
-            "xbias vdd 0 vdd nbias vmid lz_bias",
-            "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
-            f"vout out 0 {vout}",
-        ]
-        deck.nodeset()
-        _code_inputs(deck, icp_code)
+        deck = _pump_deck(corner, workdir, f"pump currents at {vout:.3f} V", icp_code, vout)
         up_on = [(0, False), (100e-12, True), (350e-12, False)]
         dn_on = [(0, False), (500e-12, True), (750e-12, False)]
         deck.logic("up", up_on)
@@ -301,14 +307,7 @@ def operating_point(corner, workdir, icp_code, vout):
     A transistor deck that starts from zero uses them as initial conditions,
     because the replica amplifier slews for about a microsecond from zero.
     """
-    deck = _Deck(corner, Path(workdir), "bias and pump operating point")
-    deck.lines += [
-        "xbias vdd 0 vdd nbias vmid lz_bias",
-        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
-        f"vout out 0 {vout}",
-    ]
-    deck.nodeset()
-    _code_inputs(deck, icp_code)
+    deck = _pump_deck(corner, Path(workdir), "bias and pump operating point", icp_code, vout)
     for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
         deck.static(node, state)
     values, log, _ = spice.run(deck.text("op\nprint all\nlet done = 1\nprint done"),
