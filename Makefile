@@ -1,10 +1,21 @@
 BUILD := build/model
+VENV := build/venv
 
-.PHONY: build test lock figures model clean-model
+# every command below runs with the project's own python packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-build: model
+.PHONY: build test lock figures model clean-model venv
 
-test:
+build: venv model
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+test: build
 	python3 -m pytest -q tests
 
 # the closed loop on transistors at tt, as signoff runs it
@@ -13,7 +24,7 @@ lock: build
 
 # lock transient of the run that make lock leaves
 LOCK_RUN ?= build/signoff/lizendo.sim.loop/spec/loop/tt/transistors
-figures:
+figures: venv
 	python3 -m lizendo.plots $(LOCK_RUN) doc/figures/lock_tt.png \
 		--label "lock at 5.1 GHz on transistors, tt, schematic (bench loop, lizendo/plots.py)"
 
@@ -39,8 +50,8 @@ clean-model:
 
 .PHONY: model-lock model-r1
 
-model-lock: model
+model-lock: build
 	python3 -m lizendo.model lock
 
-model-r1: model
+model-r1: build
 	python3 -m lizendo.model r1

@@ -94,6 +94,54 @@ Cases from the second review
      - G is frozen in every state while K = 0.
      - Logic bench dwells on an integer channel and checks G unchanged. The LMS itself is not built yet.
 
+Findings on the first transistor loop
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The tt loop rested with div about 7 ps ahead of ref_d, where the net filter charge per cycle crossed zero, while the phase detector testbench balanced near zero and the model rested elsewhere. The run also started away from its lock charge, so its tail was still drifting when it ended.
+     - serious
+     - lz_pfd buffers both inputs through the same two stages, with a gate load on the ref side for the slower edge of div from lz_mmd, and the upb pull-down cancels the pump's charge at 50 µA (doc/failures/pfd-rest-point.md). The model takes its detector gain and its charge at zero error from core_transfer, which drives the detector as lz_core does. The loop bench moves the model's centre frequency to the ring's frequency in the core and offsets the start voltages by the pull of preset (doc/failures/loop-start-voltages.md).
+     - Bench loop prints charge_balance_ps and charge_slope_fc_per_ps from the net charge of every cycle after 40 ns, tail_charge_fc over the last 20 cycles, and detector_balance_ps from core_transfer. tests/test_lock.py covers the charge measurements.
+   * - V2
+     - The DTC code changed 20 to 30 ps after ref fell while the falling edge was still in the chain, so a false ref_d edge refired the up flop. The dtc bench changed its code at a time the loop never uses, and the loop bench dropped false edges.
+     - serious
+     - lz_dtc latches every code bit while the input and output are both low, so a new code reaches the loads only with the chain idle. The dtc bench runs at 2 ns, 50 % duty, with the code changed 25 ps after the falling input edge. A false edge in either bench withholds the delay and lock figures.
+     - Bench dtc prints false_edges (row dtc_false_edges) at every corner. Bench loop prints false_refd_edges (row loop_false_edges). tests/test_dtc.py counts a known glitch.
+   * - V3
+     - The ring's floor current device takes its gate from enable, a logic level, so a difference between the supplies moves the frequency.
+     - serious
+     - An analog bias for the floor current, with enable only as a switch. Not built yet.
+     - Not covered yet. Listed in signoff/pending (vco_floor_current).
+   * - V4
+     - The model and the loop equations took the pump current as the detector gain, while the detector delivers more per picosecond, and the equations took each band's chord slope.
+     - serious
+     - The model has pd_gain, the growth of the pulse-width difference per unit of error, from core_transfer. The loop equations take the detector gain and each band's slope at both ends of the window, from a cubic through four points of the window.
+     - tests/test_channels.py (a band with a known cubic whose chord differs from its end slopes), tests/test_model.py (offset scaled by pd_gain, loop equations with the detector gain). The model's detector gain against a transistor transfer within 5 % is not run as a separate check, because pd_gain is set from that transfer.
+   * - V5
+     - lz_ctrl reset the pump code to 100 µA while the filter is sized for 50 µA.
+     - serious
+     - The reset pump code is 0 (50 µA).
+     - Logic bench checks that the reset code gives the filter's design current.
+   * - V6
+     - pump.py took R2 as 5.5 kΩ, lz_lf commented a wrong preset load, three oscillator gains disagreed, and early settles after ref_d for an LMS clocked on ref.
+     - minor
+     - pump.py takes R2 from the filter, the comment was corrected, and bench loop prints one gain, kvco_lock_ghz_per_v, at the lock point. The pairing of early with the regressor that produced it belongs to the LMS, which is not built yet.
+     - Bench loop figure. The LMS case is not covered yet.
+   * - V7
+     - The README's test command failed on a fresh clone without pytest and scipy.
+     - serious
+     - `make test` and `make lock` build the Python environment in build/venv from requirements.txt and the model before they run.
+     - .ci/run calls `make test` on a clean clone.
+
 Findings during block design
 ----------------------------
 
@@ -109,8 +157,8 @@ Findings during block design
    * - D1
      - At ss_hot the falling edge of ref needs up to 0.85 ns to leave the DTC, so a code loaded on that edge switches capacitors onto chain nodes that are still high, and ref_d shows a false 26 ps pulse.
      - serious
-     - The code must change while every chain node is low: retime it on the falling edge of ref_d, or latch it in lz_dtc while out is low. Not built yet.
-     - The dtc bench changes its code 0.3 ns before the rising edge and does not show it. Listed in signoff/pending.
+     - lz_dtc latches the code while its input and output are both low (V2).
+     - Bench dtc at the loop's timing prints false_edges at every corner (row dtc_false_edges).
    * - D2
      - The oscillator gain came out at about 2 GHz/V at 5.1 GHz, not the 0.6 GHz/V of the plan, because each band must tune 1.6 spacings at the widest spacing of a 4.6× bank.
      - minor

@@ -145,3 +145,47 @@ def average_power(t, current, vdd, start, stop):
         raise MeasurementError("too few points in the power window")
     energy = np.trapezoid(current[inside], t[inside]) * vdd
     return float(energy / (t[inside][-1] - t[inside][0]) * 1e3)
+
+
+def cycle_charges(edges, time, charge, period):
+    """Net charge (fC) that enters the filter in each reference cycle.
+
+    charge is the filter charge C1 v1 + C2 v2 + C3 v3 (C) along time. It is
+    sampled a quarter period before each reference edge, where the pump is
+    idle, so cycle k runs from before edge k to before edge k + 1.
+    """
+    edges = np.asarray(edges, dtype=float)
+    time, charge = series(time, charge)
+    samples = edges - period / 4
+    if edges.size < 2 or samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasurementError("the reference edges do not lie inside the record")
+    return np.diff(np.interp(samples, time, charge)) * 1e15
+
+
+def charge_balance(errors, charges):
+    """Slope (fC/ps) and zero crossing (ps) of a line through charge per cycle against error.
+
+    The zero crossing is the error at which the filter charge stops moving,
+    the loop's rest point. A flat or rising line has no rest point and fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size < 3:
+        raise MeasurementError("one charge per error is needed, three or more")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("an error or a charge is not finite")
+    if np.ptp(errors) == 0:
+        raise MeasurementError("the errors do not spread, so no slope can be fitted")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope >= 0:
+        raise MeasurementError(f"charge rises with the error ({slope:.4g} fC/ps), so there is no rest point")
+    return float(slope), float(-intercept / slope)
+
+
+def mean_frequency(edges, start, stop):
+    """Frequency (Hz) from the first to the last rising edge inside [start, stop]."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"{inside.size} edges inside the window, three or more needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))

@@ -22,7 +22,6 @@ TREF = 1 / FREF
 GAIN_BITS = 8
 SETTLE_PS = 2.0
 WINDOW_MARGIN = 0.2
-DTC_CODES = [0, 32, 64, 128, 192, 256, 320, 384, 448, 511]
 
 
 @dataclass
@@ -33,7 +32,9 @@ class ModelParameters:
     delay line gives dtc_offset + dtc_step code plus a bow and a skew in
     u = code/511 that carry its nonlinearity. reset_up and reset_dn are the
     widths of the up and dn pulses at zero error, so their difference and
-    the current mismatch set the static phase offset.
+    the current mismatch set the static phase offset. pd_gain is the growth
+    of the pulse-width difference per unit of phase error, so the detector
+    delivers pd_gain times the pump current per unit of error.
     """
     corner: str = "tt"
     vdd: float = 0.7
@@ -52,6 +53,7 @@ class ModelParameters:
     i_dn: float = 50e-6
     reset_up: float = 20e-12
     reset_dn: float = 20e-12
+    pd_gain: float = 1.0
 
     dtc_step: float = 1.15e-12
     dtc_offset: float = 30e-12
@@ -65,7 +67,7 @@ class ModelParameters:
 
     def __post_init__(self):
         for name in ("vdd", "res_scale", "cap_scale", "f0", "kvco", "i_up", "i_dn", "dtc_step",
-                     "reset_up", "reset_dn"):
+                     "reset_up", "reset_dn", "pd_gain"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
@@ -105,11 +107,15 @@ class ModelParameters:
         return self.dtc_offset + self.dtc_step * code + self.dtc_bow * u * (1 - u) \
             + self.dtc_skew * u * (1 - u) * (2 * u - 1)
 
+    @property
+    def detector_gain(self):
+        """Pump current that the detector delivers per unit of phase error, the Icp of the loop equations."""
+        return self.pd_gain * 0.5 * (self.i_up + self.i_dn)
+
     def loop(self, ratio, vtune=None):
         """Linear loop at this corner for the loop equations."""
         vtune = self.v0 if vtune is None else vtune
-        icp = 0.5 * (self.i_up + self.i_dn)
-        return Loop(icp, float(self.gain_at(vtune)), ratio,
+        return Loop(self.detector_gain, float(self.gain_at(vtune)), ratio,
                     self.filter.scaled(self.res_scale, self.cap_scale), 0.5 * TREF)
 
 
@@ -181,11 +187,12 @@ def fit_delay_line(codes, delays):
 
 
 def from_benches(corner, workdir, band, freq=5.1e9):
-    """Parameters at a corner from short block runs at that corner.
+    """Parameters at a corner from short block runs at that corner, and the detector's figures.
 
-    The oscillator is fitted in the band used, the delay line over a few
-    codes, the pump currents at the lock voltage, the reset pulses from
-    the phase detector at zero error, and the divider delay at freq.
+    The oscillator is fitted in the band used, the delay line over the codes
+    it can use at the loop's timing (which also give the code limit), the
+    pump currents at the lock voltage, the detector's gain and its charge at
+    zero error as lz_core drives it, and the divider delay at freq.
     """
     from . import dtc, mmd, pump, vco
 
@@ -197,23 +204,31 @@ def from_benches(corner, workdir, band, freq=5.1e9):
     table = np.asarray(vco.characterise(corner, [band], vtunes, workdir=workdir / "vco"), dtype=float)
     params = replace(params, **fit_oscillator(vtunes, table.reshape(-1) * 1e9, corner.vdd / 2))
 
-    table = dtc.characterise(corner, DTC_CODES, workdir=workdir / "dtc")
+    table, limit = dtc.loop_table(corner, workdir / "dtc")
     codes = np.array(sorted(table))
-    params = replace(params, **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
+    params = replace(params, code_limit=limit,
+                     **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
 
     vlock = params.tuning_voltage(freq)
     currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, [vlock])
     params = replace(params, i_up=float(currents["up_ua"][0]) * 1e-6,
                      i_dn=float(currents["dn_ua"][0]) * 1e-6)
-    # the up width is set so that the model's net charge at zero error equals the
-    # transistors', which also holds the pump's charge injection and switch skew
-    transfer = pump.reset_pulses(corner, workdir / "pfd", params.icp_code, vlock)
+    # the detector is measured as lz_core drives it, ref_d from lz_dtc and div from lz_mmd; its
+    # gain per ps sets pd_gain, and the up width is set so that the model's net charge at zero
+    # error equals the transistors', which also holds the pump's charge injection and switch skew
+    transfer = pump.core_transfer(corner, workdir / "pfd", params.icp_code, vlock)
+    icp = 0.5 * (params.i_up + params.i_dn)
     reset_dn = float(transfer["reset_dn_ps"]) * 1e-12
-    reset_up = (float(transfer["charge_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
-    params = replace(params, reset_up=reset_up, reset_dn=reset_dn)
+    reset_up = (float(transfer["charge_at_zero_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
+    params = replace(params, reset_up=reset_up, reset_dn=reset_dn,
+                     pd_gain=float(transfer["gain_fc_per_ps"]) * 1e-3 / icp)
 
     delay = mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")
-    return replace(params, div_delay=float(delay)), table
+    detector = {"detector_gain_fc_per_ps": transfer["gain_fc_per_ps"],
+                "detector_balance_ps": -transfer["offset_ps"],
+                "sense_decision_ps": -transfer["decision_ps"],
+                "pump_idle_na": transfer["idle_na"]}
+    return replace(params, div_delay=float(delay)), detector
 
 
 # the deck
@@ -343,7 +358,7 @@ Nphase vtune vr0 vr1 vr2 {code_analog} pumpon vctrl div refd freq phase
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
 + dtc_skew={params.dtc_skew:.6e} i_up={params.i_up:.6e} i_dn={params.i_dn:.6e}
-+ reset_up={params.reset_up:.6e} reset_dn={params.reset_dn:.6e}
++ reset_up={params.reset_up:.6e} reset_dn={params.reset_dn:.6e} pd_gain={params.pd_gain:.6f}
 Rdiv div 0 1meg
 Rrefd refd 0 1meg
 Rfreq freq 0 1meg

@@ -9,11 +9,37 @@ from . import spice
 from .measure import MeasurementError, charge, crossings, pwl, series
 
 INVERTER = "INVx2_ASAP7_75t_R"
-R2_NOMINAL = 5.5e3
+LOGIC_CELL = "INVx1_ASAP7_75t_R"
+REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
+CLOCK_CELL = "INVx4_ASAP7_75t_R"
 RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
 EDGE = 20e-12
 WORKERS = 2
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def subckt_parameter(netlist, subckt, name):
+    """Default value of a parameter on the .subckt line of a netlist text, in SI units."""
+    lines = netlist.splitlines()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            header = line
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                header += " " + more[1:]
+            break
+    else:
+        raise MeasurementError(f"no subcircuit {subckt}")
+    match = re.search(rf"(?:^|\s){re.escape(name)}\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)(?=\s|$)",
+                      header, re.I)
+    if not match:
+        raise MeasurementError(f"{subckt} has no numeric parameter {name}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def pulse_widths(t, v, level):
@@ -92,11 +118,11 @@ def _levels(changes, high):
 class _Deck:
     """A bench deck: corner, kit inverters and the supply."""
 
-    def __init__(self, corner, directory, title):
+    def __init__(self, corner, directory, title, cells=(INVERTER,)):
         self.corner = corner
         self.directory = Path(directory)
         self.directory.mkdir(parents=True, exist_ok=True)
-        kit = spice.kit_cells([INVERTER], self.directory)
+        kit = spice.kit_cells(sorted(set(cells) | {INVERTER}), self.directory)
         # the tspc node of the sense flop floats at dc, so every node gets a shunt
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
                       "vsupply vdd 0 {vdd}", ".option rshunt=1e12"]
@@ -108,8 +134,9 @@ class _Deck:
         """
         guesses = {"xbias.gate": 0.47, "xbias.sense": 0.8, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
         if pfd:
-            guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin")})
-            guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst")})
+            guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin",
+                                                             "refn", "divn")})
+            guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst", "refb", "divb")})
         values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
         self.lines.append(f".nodeset {values}")
 
@@ -231,7 +258,7 @@ wrdata {workdir / 'startup.txt'} iunit
     return {
         "iunit_ua": values["iunit_end"] * 1e6,
         "icp_ua": icp,
-        "icp_r2_v": icp * 1e-6 * R2_NOMINAL * corner.res_scale,
+        "icp_r2_v": icp * 1e-6 * subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2") * corner.res_scale,
         "vmid_v": values["vmid_end"],
         "startup_ns": settling_time(t, iunit, start, 0.01) * 1e9,
         "power_uw": values["power"] * 1e6,
@@ -265,6 +292,9 @@ def _transfer_run(corner, directory, errors, icp_code, vout, initial=None):
     stop = (len(errors) + 0.5) * PERIOD
     start = ""
     if initial:
+        # the supply needs an initial value too, or uic starts the compensation capacitor of lz_cp
+        # as if vdd were at 0 V
+        deck.lines.append(f".ic v(vdd)={corner.vdd}")
         deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
         start = " 0 0.5p uic"
     control = f"""
@@ -307,11 +337,20 @@ def operating_point(corner, workdir, icp_code, vout):
     A transistor deck that starts from zero uses them as initial conditions,
     because the replica amplifier slews for about a microsecond from zero.
     """
+    return _idle_point(corner, workdir, icp_code, vout)[0]
+
+
+def idle_current(corner, workdir, icp_code, vout):
+    """Current (nA) out of the idle pump into an output held at vout; positive charges the filter."""
+    return _idle_point(corner, workdir, icp_code, vout)[1]
+
+
+def _idle_point(corner, workdir, icp_code, vout):
     deck = _pump_deck(corner, Path(workdir), "bias and pump operating point", icp_code, vout)
     for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
         deck.static(node, state)
-    values, log, _ = spice.run(deck.text("op\nprint all\nlet done = 1\nprint done"),
-                               workdir, "op", expect=["done"])
+    control = "op\nprint all\nlet idle_na = i(vout)*1e9\nprint idle_na\nlet done = 1\nprint done"
+    values, log, _ = spice.run(deck.text(control), workdir, "op", expect=["done", "idle_na"])
     nodes = {}
     for line in log.splitlines():
         match = re.match(r"^\s*(?:v\()?((?:xbias|xcp)\.[a-z0-9_]+|nbias|vmid)\)?\s*=\s*(\S+)", line)
@@ -319,7 +358,7 @@ def operating_point(corner, workdir, icp_code, vout):
             nodes[match.group(1)] = float(match.group(2))
     if "nbias" not in nodes or not any(name.startswith("xcp.") for name in nodes):
         raise MeasurementError("the operating point printed no bias or pump node")
-    return nodes
+    return nodes, values["idle_na"]
 
 
 def reset_pulses(corner, workdir, icp_code=2, vout=None):
@@ -391,4 +430,232 @@ def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):
         "reset_ps": (zero["up"] + zero["dn"]) / 2,
         "decision_ps": decision,
         "r3_offset_ps": decision - offset,
+    }
+
+
+# the phase detector and pump as lz_core drives and loads them
+
+DIVIDE = 10
+CLOCK_PERIOD = PERIOD / DIVIDE
+CORE_SAVED = ["ref_d", "div", "up", "dn", "early"]
+
+
+def _core_run(corner, directory, ref_edges, stop, icp_code, vout, initial, dtc_code, release, saved=()):
+    """lz_dtc, lz_mmd, lz_pfd, lz_cp and lz_bias wired as in lz_core, pump output held at vout.
+
+    ref_edges are the 50 % points of the rising reference edges at the
+    source. The run starts from zero with the bias and pump nodes at their
+    operating point, as the loop deck does.
+    """
+    if not 0 <= dtc_code < 512:
+        raise ValueError(f"dtc code {dtc_code} is not 0 to 511")
+    deck = _Deck(corner, directory, "pfd and pump in the core", cells=REF_CELLS + [LOGIC_CELL, CLOCK_CELL])
+    deck.lines += [
+        "vlogic vdd_logic 0 {vdd}",
+        "xbias vdd 0 vdd nbias vmid lz_bias",
+        "xdtc vdd 0 ref " + " ".join(f"dtc{k}" for k in range(9)) + " ref_d lz_dtc",
+        "xpfd vdd 0 ref_d div preset up upb dn dnb early lz_pfd",
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+        "xmmd vdd 0 ring modsel0 modsel1 modsel2 div lz_mmd",
+        f"vout out 0 {vout}",
+    ]
+
+    # reference through a 50 ohm source and the kit buffers of the loop deck
+    changes = [(0, False)]
+    for edge in ref_edges:
+        changes += [(edge - EDGE / 2, True), (edge - EDGE / 2 + PERIOD / 2, False)]
+    deck.lines += [
+        f"vref ref_src 0 {_pwl(_levels(changes, corner.vdd))}",
+        "rref ref_src ref_in 50",
+        f"xref1 0 vdd_logic ref_in ref_b {REF_CELLS[0]}",
+        f"xref2 0 vdd_logic ref_b ref {REF_CELLS[1]}",
+    ]
+
+    # oscillator stand-in, a clock through a kit inverter at ten times the reference
+    high = CLOCK_PERIOD / 2 - EDGE
+    deck.lines += [
+        f"vclk clk_src 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {high:.4g} {CLOCK_PERIOD:.4g})",
+        f"xclk 0 vdd_logic clk_src ring {CLOCK_CELL}",
+    ]
+
+    # loads of the logic inputs, and the wire of lz_core
+    deck.lines += [
+        f"xload_div 0 vdd_logic div div_load {LOGIC_CELL}",
+        f"xload_early 0 vdd_logic early early_load {LOGIC_CELL}",
+    ]
+    for node in ("ref_d", "ring", "div", "up", "upb", "dn", "dnb", "out", "nbias", "vmid"):
+        deck.lines.append(f"cw_{node} {node} 0 {{0.15f*cap_scale}}")
+
+    _code_inputs(deck, icp_code)
+    for k in range(9):
+        deck.static(f"dtc{k}", bool(dtc_code >> k & 1))
+    for k in range(3):
+        deck.static(f"modsel{k}", bool((DIVIDE - 8) >> k & 1))
+    deck.logic("preset", [(0, True), (release, False)] if release else [(0, True)])
+
+    deck.lines.append(f".ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}")
+    deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    deck.lines.append(".options method=trap")
+    columns = CORE_SAVED + list(saved)
+    vectors = " ".join(f"v({node})" for node in columns) + " i(vout)"
+    control = f"""
+tran 0.5p {stop:.6g} 0 1p uic
+wrdata {Path(directory) / 'core.txt'} {vectors}
+let done = 1
+print done
+"""
+    return deck.text(control), Path(directory), "core", ["done"], columns
+
+
+def _core_waves(job):
+    deck, directory, name, expect, columns = job
+    spice.run(deck, directory, name, expect)
+    t, values = spice.read_wrdata(directory / "core.txt", len(columns) + 1)
+    return t, dict(zip(columns + ["current"], values))
+
+
+def _core_cycle(t, waves, edge, level):
+    """Error (ps), charge (fC), early and pulse widths (ps) of the cycle whose div edge is near edge.
+
+    Every window must hold exactly one rising edge of ref_d and div, and one
+    up and one dn pulse, or the run fails.
+    """
+    start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+    window = (t >= start) & (t <= stop)
+    found = {}
+    for node in ("ref_d", "div"):
+        edges = crossings(t[window], waves[node][window], level)
+        if edges.size != 1:
+            raise MeasurementError(f"{edges.size} rising {node} edges in the cycle at {edge:.4g} s")
+        found[node] = edges[0]
+    widths = {}
+    for node in ("up", "dn"):
+        pulses = pulse_widths(t[window], waves[node][window], level)
+        if pulses.size != 1:
+            raise MeasurementError(f"{pulses.size} {node} pulses in the cycle at {edge:.4g} s")
+        widths[node] = pulses[0] * 1e12
+    return {
+        "error": (found["div"] - found["ref_d"]) * 1e12,
+        "div": found["div"],
+        "charge": charge(t, waves["current"], start, stop) * 1e15,
+        "early": float(np.interp(edge + PERIOD / 2, t, waves["early"])) > level,
+        "up": widths["up"],
+        "dn": widths["dn"],
+    }
+
+
+def sense_decision(errors, early):
+    """Error at which the sense output turns from early to late; early must switch exactly once."""
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early)
+    if errors.ndim != 1 or errors.shape != early.shape or errors.size < 2:
+        raise MeasurementError("errors and sense values must be equal 1-d arrays")
+    if early.dtype != bool:
+        raise MeasurementError("sense values must be booleans")
+    order = np.argsort(errors)
+    errors, early = errors[order], early[order]
+    if np.any(np.diff(errors) == 0) and np.any(early[:-1][np.diff(errors) == 0] != early[1:][np.diff(errors) == 0]):
+        raise MeasurementError("one error gave both sense values")
+    changes = np.nonzero(early[:-1] != early[1:])[0]
+    if changes.size != 1 or not early[0]:
+        raise MeasurementError("the sense output does not turn from early to late exactly once")
+    k = changes[0]
+    return float((errors[k] + errors[k + 1]) / 2)
+
+
+def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 8),
+                  sense_ps=(-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75), dtc_code=0):
+    """Charge per cycle against phase error with ref_d from lz_dtc and div from lz_mmd.
+
+    A positive error is div behind ref_d at their vdd/2 crossings. Each
+    charge error runs alone, in the first cycle after preset is released,
+    so the pump carries no memory of another error; the sense steps follow
+    it in the same run, two to a run. The offset is the zero crossing of
+    the charge between the measured errors, and the charge at zero error
+    and the gain come from a straight line through all of them.
+    """
+    errors_ps = sorted(float(e) for e in errors_ps)
+    sense_ps = [float(e) for e in sense_ps]
+    if len(errors_ps) < 2 or len(set(errors_ps)) != len(errors_ps):
+        raise ValueError("need two or more distinct phase errors")
+    steps = -(-len(sense_ps) // len(errors_ps))
+    if vout is None:
+        vout = corner.vdd / 2
+    workdir = Path(workdir)
+    level = corner.vdd / 2
+    nodes, idle = _idle_point(corner, workdir / "op", icp_code, vout)
+
+    # calibration, preset held: the settled div edge and the delay from the reference source to ref_d
+    # the first divider period after a start from zero runs long at ss_hot
+    job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
+                    icp_code, vout, nodes, dtc_code, None)
+    t, waves = _core_waves(job)
+    div = crossings(t, waves["div"], level)
+    ref_d = crossings(t, waves["ref_d"], level)
+    ref_d = ref_d[ref_d > 0.5 * PERIOD]
+    if div.size != 2 or ref_d.size == 0:
+        raise MeasurementError(f"calibration gave {div.size} div and {ref_d.size} ref_d edges")
+    edge = div[1]
+    delay = ref_d[0] - 0.5 * PERIOD
+
+    jobs = []
+    for k, error in enumerate(errors_ps):
+        targets = [error] + sense_ps[k * steps:(k + 1) * steps]
+        ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
+        stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
+        jobs.append(_core_run(corner, workdir / f"error{k}", ref_edges, stop, icp_code, vout, nodes,
+                              dtc_code, (div[0] + edge) / 2))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(_core_waves, jobs))
+
+    first, later = [], []
+    for (t, waves), job in zip(runs, jobs):
+        count = round((t[-1] - edge + 0.25 * PERIOD) / PERIOD)
+        cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(count)]
+        for n, cycle in enumerate(cycles):
+            if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
+                raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
+                                       "from its calibration")
+        first.append(cycles[0])
+        later += cycles[1:]
+
+    figures = core_figures(first, later)
+    figures["idle_na"] = idle
+    return figures
+
+
+def core_figures(first, later):
+    """Gain, offset, charge at zero error, reset widths and decision from the measured cycles.
+
+    first holds the cycles that set a charge, later the sense cycles; each
+    cycle is a dict with error, charge, early, up and dn. The reset widths
+    are those of the cycle nearest zero error.
+    """
+    if len(first) < 2:
+        raise MeasurementError("need two or more charge cycles")
+    first = sorted(first, key=lambda c: c["error"])
+    error = np.array([c["error"] for c in first], dtype=float)
+    charges = np.array([c["charge"] for c in first], dtype=float)
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("non-finite error or charge")
+    slope, intercept = np.polyfit(error, charges, 1)
+    if slope <= 0:
+        raise MeasurementError("charge does not rise with the error")
+    offset = zero_crossing(error, charges)
+
+    # the widths have no memory, so the cycle nearest zero error may be a sense cycle
+    sense = first + list(later)
+    zero = min(sense, key=lambda c: abs(c["error"]))
+    decision = sense_decision([c["error"] for c in sense], [c["early"] for c in sense])
+    return {
+        "errors_ps": error.tolist(),
+        "charge_fc": charges.tolist(),
+        "gain_fc_per_ps": float(slope),
+        "offset_ps": offset,
+        "charge_at_zero_fc": float(intercept),
+        "reset_up_ps": zero["up"],
+        "reset_dn_ps": zero["dn"],
+        "decision_ps": decision,
+        "sense_errors_ps": [c["error"] for c in sense],
+        "sense_early": [bool(c["early"]) for c in sense],
     }

@@ -158,53 +158,128 @@ def waves(directory):
     return time, dict(zip(SAVED + ["i_core"], columns))
 
 
+RING_SETTLE = 0.9e-9
+BALANCE_FROM = 40e-9
+
+
+def filter_charge(wave, filter_caps):
+    c1, c2, c3 = filter_caps
+    return c1 * wave["xcore.vctrl"] + c2 * wave["xcore.xlf.n2"] + c3 * wave["xcore.vtune"]
+
+
+def preset_release(time, wave, vdd):
+    """Instant at which preset falls after the start write."""
+    falls = lock.crossings(time, wave["preset"], vdd / 2, rising=False)
+    falls = falls[falls > START_WRITE]
+    if falls.size == 0:
+        raise spice.SimulationError("preset is not released after the start write")
+    return float(falls[0])
+
+
+def prerun_figures(time, wave, vdd, ref_delay):
+    """What the run with the reference held back shows before the loop acts.
+
+    The ring frequency is taken from its rising edges after start-up and up
+    to the first divider edge after preset is released, because that edge
+    starts the first pump pulse. vtune is averaged over the same span. The
+    filter voltages are read just after preset is released, where the loop
+    closes.
+    """
+    half = vdd / 2
+    release = preset_release(time, wave, vdd)
+    div_edges = lock.crossings(time, wave["div"], half)
+    refd_edges = lock.crossings(time, wave["xcore.ref_d"], half)
+    before = div_edges[(div_edges > BOOT_START) & (div_edges < release)]
+    after = div_edges[div_edges > release]
+    refd_edges = refd_edges[refd_edges > ref_delay]
+    if before.size == 0:
+        raise spice.SimulationError("the divider gives no edge between boot and preset release")
+    if after.size == 0 or refd_edges.size == 0:
+        raise spice.SimulationError("the pre-run shows no divider edge or no ref_d edge after preset")
+    if after[0] > refd_edges[0]:
+        raise spice.SimulationError("the first divider edge after preset comes after ref_d")
+    ring = lock.crossings(time, wave["xcore.ring"], half)
+    frequency = lock.mean_frequency(ring, RING_SETTLE, after[0])
+    span = (time >= RING_SETTLE) & (time <= after[0])
+    vtune = float(np.trapezoid(wave["xcore.vtune"][span], time[span]) / (time[span][-1] - time[span][0]))
+    # the ring's ripple rides on the filter nodes, so they are averaged from just after
+    # preset lets go up to the first divider edge
+    closing = (time >= release + 30e-12) & (time <= after[0] - 10e-12)
+    if np.count_nonzero(closing) < 3:
+        raise spice.SimulationError("the first divider edge follows preset too closely to read the filter")
+
+    def mean(values):
+        return float(np.trapezoid(values[closing], time[closing]) / np.ptp(time[closing]))
+
+    return {
+        "first_div": float(after[0]),
+        "source_to_refd": float(refd_edges[0] - ref_delay),
+        "ring_hz": frequency,
+        "ring_vtune": vtune,
+        "at_release": {node: mean(wave[name]) for node, name in
+                       (("vctrl", "xcore.vctrl"), ("n2", "xcore.xlf.n2"), ("vtune", "xcore.vtune"))},
+    }
+
+
 def analyse(time, wave, vdd, start, filter_caps, tau, ref_delay):
     """Figures of a transistor lock run.
 
     Edges before preset is released belong to the start-up from zero and
-    are left out.
+    are left out. A false ref_d edge (a second rising edge within half a
+    period) fails the run: it is counted and no lock figure is given.
     """
     half = vdd / 2
     ref_edges = lock.crossings(time, wave["xcore.ref_d"], half)
     div_edges = lock.crossings(time, wave["div"], half)
     vco_edges = lock.crossings(time, wave["xcore.ring"], half)
+    release = preset_release(time, wave, vdd)
     ref_edges = ref_edges[ref_edges > ref_delay]
-    div_edges = div_edges[div_edges > START_WRITE]
-    # a code change that meets the falling edge still in the delay line can make a
-    # short false ref_d pulse; it is counted and left out of the error sequence
-    ref_edges, false_edges = lock.drop_false_edges(ref_edges, TREF)
-    vco_edges = vco_edges[vco_edges > START_WRITE]
+    div_edges = div_edges[div_edges > release]
+    _, false_edges = lock.drop_false_edges(ref_edges, TREF)
+    power = lock.average_power(time, -wave["i_core"], vdd, time[-1] - 20 * TREF, time[-1])
+    if false_edges:
+        return {"false_refd_edges": false_edges, "power_mw": power}, None, None
+    vco_edges = vco_edges[vco_edges > release]
     errors = lock.phase_errors(ref_edges, div_edges, TREF)
 
     distance, final = lock.lock_error(errors, start.modulus, TREF, tau)
+
+    # net filter charge of every cycle against its error, and where it balances
+    charge = filter_charge(wave, filter_caps)
+    usable = ref_edges[:errors.size]
+    charges = lock.cycle_charges(usable, time, charge, TREF)
+    late = usable[:-1] > ref_edges[0] + BALANCE_FROM
+    slope, rest = lock.charge_balance(errors[:charges.size][late], charges[late])
+    tail_charge = float(np.mean(charges[-20:]))
 
     # first ten reference cycles: count of every divider period and the pump's answer
     counts = lock.divider_counts(vco_edges, div_edges[:11])
     bits = [np.interp(div_edges[:10], time, wave[f"modsel{k}"]) > half for k in range(3)]
     expected = 8 + bits[0] * 1 + bits[1] * 2 + bits[2] * 4
-    c1, c2, c3 = filter_caps
-    charge = c1 * wave["xcore.vctrl"] + c2 * wave["xcore.xlf.n2"] + c3 * wave["xcore.vtune"]
-    window = ref_edges[:11] - TREF / 4
-    charges = np.diff(np.interp(window, time, charge))
-    signs = lock.correction_signs(errors[:10], charges, 2.0)
+    signs = lock.correction_signs(errors[:10], charges[:10], 2.0)
     counts_right = bool(np.all(counts == expected))
     cycle_check = int(counts_right and signs.size > 0 and bool(signs.all()))
 
     up_first = lock.crossings(time, wave["xcore.up"], half)
     dn_first = lock.crossings(time, wave["xcore.dn"], half)
-    up_first, dn_first = up_first[up_first > START_WRITE], dn_first[dn_first > START_WRITE]
+    up_first, dn_first = up_first[up_first > release], dn_first[dn_first > release]
     pulses_in_first_cycle = int(np.any(up_first < ref_edges[0] + TREF)
                                 or np.any(dn_first < ref_edges[0] + TREF))
-
-    power = lock.average_power(time, -wave["i_core"], vdd, time[-1] - 20 * TREF, time[-1])
 
     figures = {
         "lock_error_ps": distance,
         "final_error_ps": final,
         "cycle_check": cycle_check,
+        "counts_right": int(counts_right),
+        "signs_right": int(signs.size > 0 and bool(signs.all())),
         "first_error_ps": float(errors[0]),
+        "first_charge_fc": float(charges[0]),
         "pump_pulses_first_cycle": pulses_in_first_cycle,
         "power_mw": power,
         "false_refd_edges": false_edges,
+        "charge_slope_fc_per_ps": slope,
+        "charge_balance_ps": rest,
+        "tail_charge_fc": tail_charge,
+        "tail_from_balance_ps": tail_charge / slope,
     }
     return figures, errors, ref_edges[:errors.size]

@@ -33,6 +33,7 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
   parameter real i_dn = 100e-6;
   parameter real reset_up = 20e-12 from (0:inf);
   parameter real reset_dn = 20e-12 from (0:inf);
+  parameter real pd_gain = 1 from (0:inf);
 
   parameter real vhigh = 1.0 from (0:inf);
   parameter real sharp = 40 from (0:inf);
@@ -40,7 +41,7 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
   parameter real dmax = 50e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;
-  real lag, up, dn, gap, half;
+  real lag, up, dn, gap, half, extra;
 
   analog function real fraction;
     input phase;
@@ -84,15 +85,18 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
 
     // Tri-state detector from the time since each rising edge, so that the pump charge does not
     // depend on where the time steps fall. An edge with its partner less than half a period
-    // before it completes the pair, and both pulses end a reset delay after it.
+    // before it completes the pair, and both pulses end a reset delay after it. The leading
+    // pulse is stretched by (pd_gain - 1) times the error, because the transistor detector's
+    // width difference grows faster than the error itself.
     since_ref = fraction(rho)/fref;
     since_div = fraction(psi)/rate;
     lag = since_div - since_ref;
+    extra = (abs(lag) < half) ? (pd_gain - 1)*abs(lag) : 0;
     if (lag >= 0) begin
       up = (lag >= half || since_ref < reset_up) ? 1 : 0;
-      dn = (lag < half && since_ref < reset_dn) ? 1 : 0;
+      dn = (lag < half && since_ref < reset_dn + extra) ? 1 : 0;
     end else begin
-      up = (-lag < half && since_div < reset_up) ? 1 : 0;
+      up = (-lag < half && since_div < reset_up + extra) ? 1 : 0;
       dn = (-lag >= half || since_div < reset_dn) ? 1 : 0;
     end
     I(cp) <+ -V(en)*(i_up*up - i_dn*dn);
@@ -100,8 +104,8 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
     // Steps halve towards every edge and every pulse end, so the pump edges and the digital
     // copies of div and ref_d fall within dmin of their exact times.
     gap = min(until(since_ref, 1/fref, 1/fref), until(since_div, 1/rate, 1/rate));
-    gap = min(gap, min(until(since_ref, reset_up, 1), until(since_ref, reset_dn, 1)));
-    gap = min(gap, min(until(since_div, reset_up, 1), until(since_div, reset_dn, 1)));
+    gap = min(gap, min(until(since_ref, reset_up, 1), until(since_ref, reset_dn + extra, 1)));
+    gap = min(gap, min(until(since_div, reset_up + extra, 1), until(since_div, reset_dn, 1)));
     $bound_step(min(dmax, max(dmin, 0.5*gap)));
   end
 endmodule

@@ -83,7 +83,7 @@ module lz_ctrl (
       frac           <= 4'd1;
       modulus        <= 5'd5;
       band_register  <= 6'd32;
-      pump_current   <= 2'd2;
+      pump_current   <= 2'd0;
       mu             <= 3'd0;
       start_gain     <= 16'd0;
       code_limit     <= 9'd511;

@@ -12,8 +12,8 @@ C3 vtune vss {c3*cap_scale}
 * resistance low while the off devices still see a negative gate drive
 Np0 presetb preset vdd vdd pmos_rvt l=20n nfin=4 $ drives 48 fins of gate
 Nn0 presetb preset vss vss nmos_rvt l=20n nfin=4 $ drives 48 fins of gate
-Nn1 n2 preset vmid vss nmos_lvt l=20n nfin=20 $ settles 28 pf within 300 ns at ss
-Np1 n2 presetb vmid vdd pmos_lvt l=20n nfin=20 $ settles 28 pf within 300 ns at ss
+Nn1 n2 preset vmid vss nmos_lvt l=20n nfin=20 $ wide, c2 (47 pf) is the largest node to preset
+Np1 n2 presetb vmid vdd pmos_lvt l=20n nfin=20 $ wide, c2 (47 pf) is the largest node to preset
 Nn2 vctrl preset vmid vss nmos_lvt l=20n nfin=3 $ 1 pf, and low off leakage
 Np2 vctrl presetb vmid vdd pmos_lvt l=20n nfin=3 $ 1 pf, and low off leakage
 Nn3 vtune preset vmid vss nmos_lvt l=20n nfin=1 $ small c3

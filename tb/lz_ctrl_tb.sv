@@ -7,6 +7,11 @@ module lz_ctrl_tb;
   localparam real DIV_HIGH   = 4.0;
   localparam real BOOT_PERIOD = 200.0;
 
+  // lz_lf is sized for 50 ua, and each icp step adds 25 ua
+  localparam integer FILTER_DESIGN_UA = 50;
+  localparam integer PUMP_BASE_UA = 50;
+  localparam integer PUMP_STEP_UA = 25;
+
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic [3:0]  addr = 4'd0;
@@ -258,7 +263,9 @@ module lz_ctrl_tb;
     read_register(4'd5, value);
     check(value === 16'h0000, $sformatf("status after reset %h", value));
     check(enable === 1'b0 && preset === 1'b1, "enable low and preset high after reset");
-    check(dtc === 9'd0 && icp === 2'd2, "dtc and icp after reset");
+    check(dtc === 9'd0, "dtc after reset");
+    check(!$isunknown(icp) && PUMP_BASE_UA + PUMP_STEP_UA * icp == FILTER_DESIGN_UA,
+          $sformatf("reset pump code %0d gives the filter's design current", icp));
 
     // read-write registers
     check_register(4'd1, 16'hffff, 16'h1fff);

@@ -43,6 +43,99 @@ def test_no_input_edge_fails(grid):
         dtc.edge_delays(grid, np.zeros_like(grid), ramp_edges(grid, [1e-9], 1e-9), 0.35)
 
 
+# false edges
+
+def test_clean_output_has_no_false_edge(grid):
+    vin = ramp_edges(grid, [1e-9, 3e-9], 1e-9)
+    vout = ramp_edges(grid, [1.3e-9, 3.3e-9], 0.9e-9)
+    assert dtc.false_edges(grid, vin, vout, 0.35) == (0, 0)
+
+
+def test_pulse_after_the_falling_edge_is_two_false_edges(grid):
+    vin = ramp_edges(grid, [1e-9, 3e-9], 1e-9)
+    vout = ramp_edges(grid, [1.3e-9, 2.4e-9, 3.3e-9], 0.9e-9)
+    vout = np.minimum(vout, 0.7) - ramp_edges(grid, [2.4e-9], 0.9e-9) + ramp_edges(grid, [2.4e-9], 26e-12)
+    assert dtc.false_edges(grid, vin, vout, 0.35) == (2, 0)
+
+
+def test_output_edge_ahead_of_the_input_is_false(grid):
+    vin = ramp_edges(grid, [2e-9], 1e-9)
+    vout = ramp_edges(grid, [0.3e-9, 2.3e-9], 0.9e-9)
+    assert dtc.false_edges(grid, vin, vout, 0.35) == (2, 0)
+
+
+def test_pulse_lost_in_the_chain_is_counted(grid):
+    vin = ramp_edges(grid, [1e-9, 3e-9], 1e-9)
+    vout = ramp_edges(grid, [1.3e-9], 0.9e-9)
+    assert dtc.false_edges(grid, vin, vout, 0.35) == (0, 2)
+
+
+def test_false_edges_need_an_input(grid):
+    with pytest.raises(ValueError):
+        dtc.false_edges(grid, np.zeros_like(grid), ramp_edges(grid, [1e-9], 1e-9), 0.35)
+
+
+def test_false_edges_reject_a_garbled_record(grid):
+    vin = ramp_edges(grid, [1e-9], 1e-9)
+    vin[100] = np.nan
+    with pytest.raises(ValueError):
+        dtc.false_edges(grid, vin, ramp_edges(grid, [1.3e-9], 1e-9), 0.35)
+    with pytest.raises(ValueError):
+        dtc.false_edges(grid[::-1], vin, vin, 0.35)
+
+
+# latch checks
+
+def test_switching_on_a_high_node_is_counted(grid):
+    node = ramp_edges(grid, [1e-9], 1e-9)
+    gate = ramp_edges(grid, [1.5e-9], 2e-9)
+    assert dtc.hot_switching(grid, gate, [node], 0.35, 0.175) == 1
+    assert dtc.hot_switching(grid, gate, [np.zeros_like(grid), node], 0.35, 0.175) == 1
+    assert dtc.hot_switching(grid, gate, [np.zeros_like(grid)], 0.35, 0.175) == 0
+
+
+def test_switching_on_a_low_node_is_not_counted(grid):
+    node = ramp_edges(grid, [1e-9], 1e-9)
+    gate = ramp_edges(grid, [2.5e-9], 1e-9)
+    assert dtc.hot_switching(grid, gate, [node], 0.35, 0.175) == 0
+
+
+def test_hot_switching_needs_a_node(grid):
+    with pytest.raises(ValueError):
+        dtc.hot_switching(grid, ramp_edges(grid, [1e-9], 1e-9), [], 0.35, 0.175)
+
+
+def test_closing_margin_of_known_edges(grid):
+    vin = ramp_edges(grid, [1e-9, 3e-9], 1e-9)
+    gate = 0.7 - ramp_edges(grid, [1.005e-9, 3.008e-9], 1e-9)
+    node = ramp_edges(grid, [1.02e-9, 3.015e-9], 1e-9)
+    assert dtc.closing_margin(grid, vin, gate, node, 0.35) == pytest.approx([15e-12, 7e-12], abs=0.1e-12)
+    late = 0.7 - ramp_edges(grid, [1.03e-9, 3.03e-9], 1e-9)
+    assert np.all(dtc.closing_margin(grid, vin, late, node, 0.35) < 0)
+
+
+def test_closing_margin_needs_a_closing(grid):
+    vin = ramp_edges(grid, [1e-9], 1e-9)
+    with pytest.raises(ValueError):
+        dtc.closing_margin(grid, vin, np.zeros_like(grid), ramp_edges(grid, [1.02e-9], 1e-9), 0.35)
+
+
+def test_code_lag_of_known_changes(grid):
+    vin = ramp_edges(grid, [1e-9, 3e-9], 1e-9)
+    up = ramp_edges(grid, [2.025e-9], 5e-9)
+    down = 0.7 - ramp_edges(grid, [4.03e-9], 5e-9)
+    lags = dtc.code_lags(grid, vin, [up, down], 0.35)
+    assert sorted(lags) == pytest.approx([25e-12, 30e-12], abs=0.1e-12)
+
+
+def test_code_change_ahead_of_the_input_fails(grid):
+    vin = ramp_edges(grid, [3e-9], 1e-9)
+    with pytest.raises(ValueError):
+        dtc.code_lags(grid, vin, [ramp_edges(grid, [1e-9], 5e-9)], 0.35)
+    with pytest.raises(ValueError):
+        dtc.code_lags(grid, vin, [np.zeros_like(grid)], 0.35)
+
+
 # transfer figures
 
 LINE_CODES = [0, 64, 100, 255, 300, 511]
@@ -55,6 +148,12 @@ def line(codes, step=0.6, offset=90.0):
 def test_range_of_a_line():
     assert dtc.full_range(LINE_CODES, line(LINE_CODES)) == pytest.approx(0.6 * 511)
     assert dtc.full_range(LINE_CODES[::-1], line(LINE_CODES[::-1])) == pytest.approx(0.6 * 511)
+
+
+def test_range_up_to_a_clamped_code():
+    assert dtc.full_range(LINE_CODES, line(LINE_CODES), top=300) == pytest.approx(0.6 * 300)
+    with pytest.raises(ValueError):
+        dtc.full_range(LINE_CODES, line(LINE_CODES), top=299)
 
 
 def test_range_needs_both_ends():
@@ -129,10 +228,23 @@ def test_bracket_fails_on_a_transfer_that_comes_back():
         dtc.code_bracket([0, 100, 200, 300], [100.0, 900.0, 800.0, 1000.0], 850.0)
 
 
+def test_safe_codes_follow_the_fitted_line():
+    measured = [0, 64, 128]
+    delays = [200.0 + 2.0 * code for code in measured]
+    candidates = [192, 256, 320, 384, 511]
+    assert dtc.safe_codes(measured, delays, candidates, 920.0) == [192, 256, 320]
+    assert dtc.safe_codes(measured[::-1], delays[::-1], candidates[::-1], 920.0) == [192, 256, 320]
+
+
+def test_safe_codes_of_a_falling_transfer_fail():
+    with pytest.raises(ValueError):
+        dtc.safe_codes([0, 64], [300.0, 200.0], [128], 920.0)
+
+
 # stimulus
 
 def test_code_bits_are_inverted_for_the_kit_inverter():
-    source = dtc._code_source(2, [4, 0])
+    source = dtc._code_source(2, [4, 0], 30e-12)
     levels = source.split("pwl(")[1].split(")")[0].split()[1::2]
     assert levels[0] == "0"
     assert levels[-1] == "{vdd}"

@@ -128,3 +128,49 @@ def test_drop_false_edges():
     assert none == 0 and clean.size == 5
     with pytest.raises(MeasurementError):
         lock.drop_false_edges([], PERIOD)
+
+
+# filter charge and rest point
+
+def test_cycle_charges_known_steps():
+    time = np.linspace(0, 10 * PERIOD, 10001)
+    # 0.5 fC lands on every reference edge
+    edges = np.arange(1, 9) * PERIOD
+    charge = 0.5e-15 * np.floor(time / PERIOD)
+    charges = lock.cycle_charges(edges, time, charge, PERIOD)
+    assert charges == pytest.approx(np.full(7, 0.5), abs=1e-6)
+    with pytest.raises(MeasurementError):
+        lock.cycle_charges(edges + 20 * PERIOD, time, charge, PERIOD)
+
+
+def test_charge_balance_finds_the_rest_point():
+    errors = np.array([-4.0, 0.0, 3.0, 9.0, 12.0])
+    charges = -0.053 * (errors - 7.2)
+    slope, rest = lock.charge_balance(errors, charges)
+    assert slope == pytest.approx(-0.053)
+    assert rest == pytest.approx(7.2)
+    # the same points in another order give the same line
+    slope, rest = lock.charge_balance(errors[::-1], charges[::-1])
+    assert rest == pytest.approx(7.2)
+    # a negative rest point keeps its sign
+    assert lock.charge_balance(errors, -0.05 * (errors + 3.0))[1] == pytest.approx(-3.0)
+
+
+def test_charge_balance_rejects_a_rising_line_and_garbage():
+    errors = np.array([-4.0, 0.0, 3.0])
+    with pytest.raises(MeasurementError):
+        lock.charge_balance(errors, 0.05 * errors)
+    with pytest.raises(MeasurementError):
+        lock.charge_balance(errors, [0.1, np.nan, 0.2])
+    with pytest.raises(MeasurementError):
+        lock.charge_balance(errors, [0.1, 0.2])
+    with pytest.raises(MeasurementError):
+        lock.charge_balance([1.0, 1.0, 1.0], [0.1, 0.2, 0.3])
+
+
+def test_mean_frequency_known_and_short():
+    edges = np.arange(20) * 196.08e-12
+    assert lock.mean_frequency(edges, 0, 1) == pytest.approx(5.1e9, rel=1e-4)
+    assert lock.mean_frequency(edges, 1e-9, 2e-9) == pytest.approx(5.1e9, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        lock.mean_frequency(edges, 5e-9, 6e-9)

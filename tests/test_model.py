@@ -250,10 +250,21 @@ def test_lock_run_tail_matches_the_loop_equations(tmp_path):
     assert result["vtune"] == pytest.approx(params.tuning_voltage(5.1e9), abs=1e-3)
 
 
+def test_loop_equations_take_the_detector_gain():
+    params = model.ModelParameters(pd_gain=1.2, i_up=48e-6, i_dn=52e-6)
+    assert params.detector_gain == pytest.approx(60e-6)
+    assert params.loop(10.2).icp == pytest.approx(60e-6)
+    with pytest.raises(ValueError):
+        model.ModelParameters(pd_gain=0.0)
+
+
 @pytest.mark.parametrize("change, offset", [({"reset_up": 25e-12}, 5.0), ({"reset_dn": 25e-12}, -5.0),
-                                            ({"i_up": 52.5e-6}, 1.0), ({"i_dn": 52.5e-6}, -1.0)])
+                                            ({"i_up": 52.5e-6}, 1.0), ({"i_dn": 52.5e-6}, -1.0),
+                                            ({"reset_up": 25e-12, "pd_gain": 1.25}, 4.0),
+                                            ({"reset_dn": 25e-12, "pd_gain": 1.25}, -4.0)])
 def test_static_offset_from_reset_skew_and_mismatch(tmp_path, change, offset):
-    # the loop settles where up and dn charges balance: a 5 ps longer up pulse leads by 5 ps
+    # the loop settles where up and dn charges balance: a 5 ps longer up pulse leads by 5 ps,
+    # or by 4 ps where the leading pulse grows 1.25 ps for every ps of error
     model.build()
     params = model.ModelParameters(**change)
     result = model.residue_run(params, tmp_path / "offset", length=900e-9, settle=700e-9)

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import MeasurementError, pulse_widths, settling_time, worst_mismatch, zero_crossing
-from waves import trapezoid
+from lizendo.pump import (MeasurementError, _core_cycle, core_figures, pulse_widths, sense_decision,
+                          settling_time, subckt_parameter, worst_mismatch, zero_crossing)
+from waves import ramp_edges, trapezoid
 
 
 # pulse width
@@ -104,3 +105,149 @@ def test_settling_time_rejects_unsettled_record():
         settling_time(t, v, 0.1e-6, 0.01)
     with pytest.raises(MeasurementError):
         settling_time(t, np.ones_like(t), 2e-6, 0.01)
+
+
+# filter value from the netlist
+
+FILTER = """.subckt lz_lf vdd vss vctrl vtune preset vmid r2=3.75k c2=47p
++ c1=1.55p r3=3.7k
+R2 vctrl n2 {r2*res_scale}
+.ends lz_lf
+"""
+
+
+def test_subckt_parameter_known():
+    assert subckt_parameter(FILTER, "lz_lf", "r2") == pytest.approx(3750.0)
+    assert subckt_parameter(FILTER, "lz_lf", "c2") == pytest.approx(47e-12)
+    assert subckt_parameter(FILTER, "lz_lf", "c1") == pytest.approx(1.55e-12)
+    assert subckt_parameter(FILTER, "lz_lf", "r3") == pytest.approx(3700.0)
+
+
+def test_subckt_parameter_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        subckt_parameter(FILTER, "lz_cp", "r2")
+    with pytest.raises(MeasurementError):
+        subckt_parameter(FILTER, "lz_lf", "r9")
+    with pytest.raises(MeasurementError):
+        subckt_parameter(FILTER.replace("3.75k", "abc"), "lz_lf", "r2")
+
+
+# sense decision
+
+def test_sense_decision_known():
+    errors = [-2.0, -1.0, -0.5, 0.5, 1.0, 2.0]
+    early = [True, True, True, False, False, False]
+    assert sense_decision(errors, early) == pytest.approx(0.0)
+    assert sense_decision(errors, [True, True, False, False, False, False]) == pytest.approx(-0.75)
+
+
+def test_sense_decision_in_either_order():
+    errors = [2.0, -1.0, 0.5, -2.0, 1.0, -0.5]
+    early = [False, True, False, True, False, True]
+    assert sense_decision(errors, early) == pytest.approx(0.0)
+    assert sense_decision(errors[::-1], early[::-1]) == pytest.approx(0.0)
+
+
+def test_sense_decision_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        sense_decision([-1.0, 0.0, 1.0], [True, False, True])
+    with pytest.raises(MeasurementError):
+        sense_decision([-1.0, 0.0, 1.0], [False, False, True])
+    with pytest.raises(MeasurementError):
+        sense_decision([-1.0, 0.0, 1.0], [True, True, True])
+    with pytest.raises(MeasurementError):
+        sense_decision([-1.0, 0.0], [True, False, False])
+    with pytest.raises(MeasurementError):
+        sense_decision([-1.0, 0.0, 1.0], [1.0, 0.0, 0.0])
+
+
+# one cycle of the core transfer
+
+def _core_record(error_ps, up_ps=20.0, dn_ps=20.0, extra_ref=False):
+    t = np.arange(0, 3e-9, 0.5e-12)
+    edge = 1e-9
+    ref = [edge - error_ps * 1e-12] + ([edge + 0.3e-9] if extra_ref else [])
+    start = max(edge, edge - error_ps * 1e-12)
+    waves = {
+        "ref_d": ramp_edges(t, ref, 0.1e-9),
+        "div": ramp_edges(t, [edge], 1e-9),
+        "up": ramp_edges(t, [edge - error_ps * 1e-12], up_ps * 1e-12 + max(error_ps, 0) * 1e-12),
+        "dn": ramp_edges(t, [edge], dn_ps * 1e-12 + max(-error_ps, 0) * 1e-12),
+        "early": np.full_like(t, 0.7 if error_ps < 0 else 0.0),
+    }
+    # 50 ua for 10 ps gives 0.5 fc
+    waves["current"] = np.where((t >= start + 0.1e-9) & (t < start + 0.11e-9), 50e-6, 0.0)
+    return t, waves, edge
+
+
+def test_core_cycle_known():
+    t, waves, edge = _core_record(3.0)
+    cycle = _core_cycle(t, waves, edge, 0.35)
+    assert cycle["error"] == pytest.approx(3.0, abs=0.01)
+    assert cycle["charge"] == pytest.approx(0.5, rel=0.02)
+    assert cycle["up"] == pytest.approx(23.0, abs=0.05)
+    assert cycle["dn"] == pytest.approx(20.0, abs=0.05)
+    assert not cycle["early"]
+    t, waves, edge = _core_record(-3.0)
+    cycle = _core_cycle(t, waves, edge, 0.35)
+    assert cycle["error"] == pytest.approx(-3.0, abs=0.01)
+    assert cycle["dn"] == pytest.approx(23.0, abs=0.05)
+    assert cycle["early"]
+
+
+def test_core_cycle_fails_on_a_false_edge():
+    t, waves, edge = _core_record(3.0, extra_ref=True)
+    with pytest.raises(MeasurementError):
+        _core_cycle(t, waves, edge, 0.35)
+    t, waves, edge = _core_record(3.0)
+    waves["dn"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        _core_cycle(t, waves, edge, 0.35)
+
+
+# figures of the core transfer
+
+def _cycles(errors, gain=0.06, offset=1.5):
+    return [{"error": e, "charge": gain * (e - offset), "early": e < offset + 0.2,
+             "up": 20.0 + max(e, 0), "dn": 21.0 + max(-e, 0)} for e in errors]
+
+
+def test_core_figures_known():
+    figures = core_figures(_cycles([-8.0, -3.0, 2.0, 8.0]), _cycles([1.0, 1.5, 2.5]))
+    assert figures["gain_fc_per_ps"] == pytest.approx(0.06)
+    assert figures["offset_ps"] == pytest.approx(1.5)
+    assert figures["charge_at_zero_fc"] == pytest.approx(-0.09)
+    assert figures["decision_ps"] == pytest.approx(1.75)
+    assert figures["reset_up_ps"] == pytest.approx(21.0)
+    assert figures["reset_dn_ps"] == pytest.approx(21.0)
+    figures = core_figures(_cycles([-8.0, -3.0, 2.0, 8.0]), [])
+    assert figures["reset_up_ps"] == pytest.approx(22.0)
+    figures = core_figures(_cycles([-8.0, -3.0, 2.0, 8.0]), _cycles([-0.5]))
+    assert figures["reset_dn_ps"] == pytest.approx(21.5)
+    figures = core_figures(_cycles([-8.0, -3.0, 3.0, 8.0], offset=-6.6), [])
+    assert figures["offset_ps"] == pytest.approx(-6.6)
+    assert figures["charge_at_zero_fc"] == pytest.approx(0.396)
+
+
+def test_core_figures_in_either_order():
+    forward = core_figures(_cycles([-8.0, -3.0, 2.0, 8.0]), _cycles([1.0, 2.5]))
+    backward = core_figures(_cycles([8.0, 2.0, -3.0, -8.0]), _cycles([2.5, 1.0]))
+    assert backward["offset_ps"] == pytest.approx(forward["offset_ps"])
+    assert backward["decision_ps"] == pytest.approx(forward["decision_ps"])
+    assert backward["reset_dn_ps"] == pytest.approx(forward["reset_dn_ps"])
+
+
+def test_core_figures_reject_garbled_input():
+    with pytest.raises(MeasurementError):
+        core_figures(_cycles([3.0]), [])
+    with pytest.raises(MeasurementError):
+        core_figures(_cycles([3.0, 8.0]), [])
+    falling = _cycles([-8.0, -3.0, 3.0, 8.0])
+    for cycle in falling:
+        cycle["charge"] = -cycle["charge"]
+    with pytest.raises(MeasurementError):
+        core_figures(falling, [])
+    broken = _cycles([-8.0, -3.0, 3.0, 8.0])
+    broken[1]["charge"] = float("nan")
+    with pytest.raises(MeasurementError):
+        core_figures(broken, [])

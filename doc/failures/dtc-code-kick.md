@@ -1,8 +1,10 @@
-# DTC code change makes a false ref_d edge at ss_hot
+# DTC code change makes a false ref_d edge
 
 ## Seen
 
-In the dtc testbench on the schematic at ss_hot, the code was changed 0.1 ns after the falling edge of the input, which is when the logic plans to change it. On the step from code 96 to 128 the output fell at 19.422 ns, rose again at 19.548 ns and fell at 19.574 ns. The 26 ps pulse is a false rising edge on ref_d.
+In the dtc testbench on the schematic at ss_hot, the code was changed 0.1 ns after the falling edge of the input. On the step from code 96 to 128 the output fell at 19.422 ns, rose again at 19.548 ns and fell at 19.574 ns. The 26 ps pulse is a false rising edge on ref_d.
+
+The loop changes the code 20 to 30 ps after ref falls at the DTC input. In the transistor loop run at tt the false ref_d edge refired the up flop of the PFD, and the first cycle put +3.9 fC into the filter at an error of +20.8 ps, the wrong sign.
 
 ## Cause
 
@@ -10,4 +12,16 @@ At the moment of the change the falling edge had not yet reached the d7 segments
 
 ## Fix
 
-The code has to change while every chain node is low, after ref_d has fallen and before the next rising edge of ref. The testbench changes it 0.3 ns before the rising edge. With the code changed on the falling edge of ref, the hazard stays open in the loop at ss_hot. Retiming the code on the falling edge of ref_d, or latching it inside lz_dtc while out is low, would close it. Neither is done yet.
+Each code bit now passes a transparent latch inside lz_dtc before it reaches its switches. The latch is open only while in and out are both low, which is when every chain node is low, and a NOR of in and out closes it when in rises, ahead of the rising edge at c1 (the first switched node). A code set while the falling edge is still in the chain waits for that edge to leave. The loads are therefore switched only on low nodes, and a capacitor switched off is left at 0 V.
+
+The dtc testbench runs at the loop's timing: 500 MHz, 50 % duty, the reference through a 50 ohm source and the kit buffers, and each code set through a kit inverter 25 ps after the falling edge at the block input. It counts false and lost output edges and every switch gate that moves while one of its nodes is above vdd/4, and any of them fails the run.
+
+| corner | false_edges | lost_edges | hot_switches | latch_margin_ps |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 10.3 |
+| ss_hot | 0 | 0 | 0 | 18.9 |
+| ff_cold | 0 | 0 | 0 | 5.2 |
+
+latch_margin_ps is the smallest time, over every rising edge, from the latch gate falling through vdd/2 to c1 rising through vdd/2.
+
+Note that both inputs low means an idle chain only when the rising edge has left before the input falls. A code above max_code_085 at ss_hot can hold a whole pulse inside the chain (see the note on pulse loss), and the latch would then open under it. The logic clamps the code below max_code_085, so this does not arise in the loop.

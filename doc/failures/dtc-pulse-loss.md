@@ -10,4 +10,6 @@ The NMOS switch passes a rising node to its capacitor from the start of the edge
 
 ## Fix
 
-The circuit is unchanged because the loop never reaches these codes. The logic clamps the code below max_code_085 (0.85 ns from input to output), so a rising edge has left the chain before the falling edge enters it. The testbench keeps the 1 ns low phase of the reference and holds the input high for 1.5 ns, so every code up to 511 is measured at every corner without history.
+The circuit is unchanged because the loop never reaches these codes. The logic clamps the code below max_code_085 (0.85 ns from input to output), so a rising edge has left the chain before the falling edge enters it.
+
+The testbench runs at the loop's timing (1 ns high, 1 ns low), so it measures only the codes that can pass. Codes up to 128 run first, and a line through them picks the other codes whose edge should leave within 0.92 ns. Short runs near 0.85 ns then find max_code_085. range_ps, step_ps, inl_ps and dnl_ps cover codes 0 up to the smaller of 511 and max_code_085, so at ss_hot they describe the clamped range and at ff_cold the full scale.
