@@ -110,7 +110,7 @@ Findings on the first transistor loop
      - The tt loop rested with div about 7 ps ahead of ref_d, where the net filter charge per cycle crossed zero, while the phase detector testbench balanced near zero and the model rested elsewhere. The run also started away from its lock charge, so its tail was still drifting when it ended.
      - serious
      - lz_pfd buffers both inputs through the same two stages, with a gate load on the ref side for the slower edge of div from lz_mmd, and the upb pull-down cancels the pump's charge at 50 µA (doc/failures/pfd-rest-point.md). The model takes its detector gain and its charge at zero error from core_transfer, which drives the detector as lz_core does. The loop bench moves the model's centre frequency to the ring's frequency in the core and offsets the start voltages by the pull of preset (doc/failures/loop-start-voltages.md).
-     - Bench loop prints charge_balance_ps and charge_slope_fc_per_ps from the net charge of every cycle after 40 ns, tail_charge_fc over the last 20 cycles, and detector_balance_ps from core_transfer. tests/test_lock.py covers the charge measurements.
+     - Bench loop prints charge_balance_ps and charge_slope_fc_per_ps from the net charge of every cycle after 40 ns, tail_charge_fc over the last 20 cycles, and detector_balance_ps from core_transfer. At tt the loop rests at −0.86 ps against −0.37 ps for the detector and −0.40 ps for the model, and lock_tt is met at 0.52 ps on a 180 ns run whose last cycles gain 0.05 fC each. tests/test_lock.py covers the charge measurements and the run length.
    * - V2
      - The DTC code changed 20 to 30 ps after ref fell while the falling edge was still in the chain, so a false ref_d edge refired the up flop. The dtc bench changed its code at a time the loop never uses, and the loop bench dropped false edges.
      - serious

@@ -1,4 +1,5 @@
 import importlib
+import resource
 import sys
 import traceback
 
@@ -19,6 +20,9 @@ def main(argv):
     except Exception:
         traceback.print_exc()
         return 1
+    # processor time of the bench and of every simulator run it waited for
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["bench_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
     return 0

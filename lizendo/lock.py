@@ -189,3 +189,24 @@ def mean_frequency(edges, start, stop):
     if inside.size < 3:
         raise MeasurementError(f"{inside.size} edges inside the window, three or more needed")
     return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def shortest_run(errors, modulus, period, tau, target, step=5):
+    """Fewest reference cycles, in steps of step, after which lock_error stays under target.
+
+    errors is a settled run that starts like the run to be sized (a model
+    run, for example). The length returned is the first from which every
+    longer prefix, up to the whole run, also meets the target, so a tail
+    that crosses the target only on its way past the final value is not taken.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if target <= 0:
+        raise MeasurementError("the target must be positive")
+    lengths = list(range(modulus + 40, errors.size + 1, step))
+    if not lengths:
+        raise MeasurementError("the run is too short to size another")
+    met = [lock_error(errors[:length], modulus, period, tau)[0] <= target for length in lengths]
+    if not met[-1]:
+        raise MeasurementError(f"the error does not settle within {target} ps in {errors.size} cycles")
+    last_miss = max((k for k, ok in enumerate(met) if not ok), default=-1)
+    return lengths[last_miss + 1]

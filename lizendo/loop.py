@@ -15,9 +15,11 @@ FULL_DECK_CORNERS = ("tt",)
 EXTRA_RUN = 40e-9
 PRE_RUN_STOP = 4.5e-9
 PRE_RUN_REF = 2.5e-9
-PRE_RUN_ATTEMPTS = 3
+PRE_RUN_ATTEMPTS = 5
 START_TOLERANCE = 0.5e-3
 START_CHARGE_TOLERANCE = 0.02e-3
+# three quarters of the lock row's 2 ps
+LOCK_TARGET_PS = 1.5
 
 
 def end_gains(vtunes, freqs):
@@ -41,23 +43,36 @@ def end_gains(vtunes, freqs):
     return np.array(gains)
 
 
-def channel_loops(params, vtunes, table):
-    """Loops of every channel in its lowest and highest covering band, at both window ends.
-
-    table holds each band's frequency (GHz) at the vtunes, which span the
-    control window. The detector gain is the transistor detector's, and the
-    oscillator gain is the band's local slope at each end of the window.
-    """
-    table = np.asarray(table, dtype=float)
-    gains = end_gains(vtunes, table * 1e9)
-    low, high = table.min(axis=1), table.max(axis=1)
-    loops = []
+def covering_bands(ends):
+    """Lowest and highest band covering each channel, from each band's frequency (GHz) at the window ends."""
+    ends = np.asarray(ends, dtype=float)
+    low, high = ends.min(axis=1), ends.max(axis=1)
+    pairs = {}
     for freq in CHANNELS_GHZ:
         covering = np.nonzero((low <= freq) & (freq <= high))[0]
         if covering.size == 0:
             raise spice.SimulationError(f"no band covers {freq:.1f} GHz")
+        pairs[float(freq)] = (int(covering[0]), int(covering[-1]))
+    return pairs
+
+
+def channel_loops(params, vtunes, rows, pairs):
+    """Loops of every channel in its lowest and highest covering band, at both window ends.
+
+    rows maps each band used to its frequencies (GHz) at the vtunes, which
+    span the control window, and pairs maps each channel to its two bands.
+    The detector gain is the transistor detector's, and the oscillator gain
+    is the band's local slope at each end of the window.
+    """
+    used = sorted({band for pair in pairs.values() for band in pair})
+    missing = [band for band in used if band not in rows]
+    if missing:
+        raise spice.SimulationError(f"no tuning curve for band {missing[0]}")
+    gains = dict(zip(used, end_gains(vtunes, np.array([rows[band] for band in used]) * 1e9)))
+    loops = []
+    for freq, pair in pairs.items():
         ratio = freq / (transistor.FREF / 1e9)
-        for band in {int(covering[0]), int(covering[-1])}:
+        for band in set(pair):
             for gain in gains[band]:
                 if gain <= 0:
                     raise spice.SimulationError(f"band {band} does not rise with vtune at a window end")
@@ -67,25 +82,69 @@ def channel_loops(params, vtunes, table):
     return loops
 
 
-def model_figures(params, vtunes, table, workdir):
-    loops = channel_loops(params, vtunes, table)
+def band_curves(corner, workdir):
+    """Tuning curves at four points of the window for every band that serves a channel.
+
+    The frequency falls with the band code, so the lowest band that still
+    reaches down to the top channel and the highest band that still reaches
+    up to the bottom channel are found by bisection at the window ends. No
+    band outside them can cover a channel. Returns the vtunes, the curves of
+    the bands between them, and the two bands of each channel.
+    """
+    vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, 4))
+    top, bottom = float(CHANNELS_GHZ[-1]), float(CHANNELS_GHZ[0])
+    measured = {}
+
+    def frequency(band, vtune):
+        if (band, vtune) not in measured:
+            folder = workdir / f"search{band}_{len(measured)}"
+            measured[band, vtune] = float(vco.characterise(corner, [band], [vtune], workdir=folder)[0, 0])
+        return measured[band, vtune]
+
+    def first(condition):
+        """Smallest band code for which condition holds, given that it holds for every larger code; 64 if none."""
+        low, high = 0, 64
+        while low < high:
+            middle = (low + high) // 2
+            if condition(middle):
+                high = middle
+            else:
+                low = middle + 1
+        return low
+
+    lowest = first(lambda band: frequency(band, vtunes[0]) <= top)
+    highest = first(lambda band: frequency(band, vtunes[-1]) < bottom) - 1
+    if lowest == 64 or highest < lowest:
+        raise spice.SimulationError(f"bands {lowest} to {highest} leave no band for the channels")
+    bands = list(range(lowest, highest + 1))
+    table = np.asarray(vco.characterise(corner, bands, vtunes, workdir=workdir / "curves"))
+    rows = dict(zip(bands, table))
+    pairs = covering_bands(table[:, [0, -1]])
+    pairs = {freq: (lowest + pair[0], lowest + pair[1]) for freq, pair in pairs.items()}
+    return vtunes, rows, pairs
+
+
+def model_figures(params, vtunes, rows, pairs, workdir, timing):
+    loops = channel_loops(params, vtunes, rows, pairs)
     bandwidths = [loop.bandwidth() / 1e6 for loop in loops]
     margins = [loop.phase_margin() for loop in loops]
+    figures = {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths), "pm_min_deg": min(margins),
+               "bands_used": len(rows)}
+    if not timing:
+        return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
     nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
     uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
                                     modulus=MODULUS)
-    figures = {
-        "bw_min_mhz": min(bandwidths),
-        "bw_max_mhz": max(bandwidths),
-        "pm_min_deg": min(margins),
+    figures.update({
+        "code_limit": params.code_limit,
         "model_settle_ns": settled["settle_ns"],
         "model_tau_ns": settled["tau_ns"],
         "model_cpu_s_per_us": settled["cpu_s_per_us"],
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
-    }
+    })
     return figures
 
 
@@ -110,53 +169,71 @@ def start_state(corner, params, settled, gain_word, workdir):
     The model's band comes from the vco bench, whose ring starts cold and
     is timed over a few periods, so its centre frequency is moved to the
     ring's frequency in the core's own pre-run before the model finds the
-    lock voltages. Preset pulls the filter towards vmid until the loop
-    closes, so the initial voltages are offset by that pull, as the pre-run
-    measures it, until the nodes stand at the lock voltages when preset
-    lets go.
+    lock voltages. Until the logic is booted, enable is low and preset
+    high: lz_bias parks its pass device and preset pulls the filter towards
+    vmid, and the replica loop of lz_cp recovers from such a disturbance
+    only over microseconds. The initial voltages of the filter and of the
+    slow nodes of lz_bias and lz_cp are therefore offset by what the
+    pre-run shows, until they stand at the lock voltages and the bias and
+    pump operating point when preset lets go.
     """
     cosim = model.COSIM
-    bias = pump.operating_point(corner, workdir / "bias_op", params.icp_code, settled["vctrl"])
+    filters, slow = list(transistor.FILTER_NODES), list(transistor.SLOW_BIAS_NODES)
 
-    def state(voltages, initial):
+    def operating_point(vctrl, folder):
+        return pump.operating_point(corner, workdir / folder, params.icp_code, vctrl)
+
+    def state(length, bias, initial):
+        nodes = {**bias, **{node: initial[node] for node in slow}}
         return transistor.Start(band=params.band, nint=NINT, frac=FRAC, modulus=MODULUS, acc0=0,
                                 gain_word=gain_word, code_limit=params.code_limit,
                                 icp_code=params.icp_code, vctrl=initial["vctrl"], vn2=initial["n2"],
-                                vtune=initial["vtune"], step_ps=STEP_PS,
-                                length=voltages["settle_ns"] * 1e-9 + EXTRA_RUN, bias_nodes=bias)
+                                vtune=initial["vtune"], step_ps=STEP_PS, length=length,
+                                bias_nodes=nodes)
 
-    nodes = ("vctrl", "n2", "vtune")
-    filt = params.filter.scaled(corner.res_scale, corner.cap_scale)
-    caps = {"vctrl": filt.c1, "n2": filt.c2, "vtune": filt.c3}
-    initial = {node: settled[node] for node in nodes}
-    first = prerun(corner, state(settled, initial), cosim, workdir / "prerun0")
+    bias = operating_point(settled["vctrl"], "bias_op0")
+    targets = {**{node: settled[node] for node in filters}, **{node: bias[node] for node in slow}}
+    initial = dict(targets)
+    first = prerun(corner, state(PRE_RUN_STOP, bias, initial), cosim, workdir / "prerun0")
     shift = first["ring_hz"] - float(params.frequency(first["ring_vtune"]))
     params = replace(params, f0=params.f0 + shift)
     settled = model.lock_run(params, workdir / "model_lock_core", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
-    pull = {node: first["at_release"][node] - initial[node] for node in nodes}
+    pull = {node: first["at_release"][node] - initial[node] for node in targets}
+    bias = operating_point(settled["vctrl"], "bias_op")
+    targets = {**{node: settled[node] for node in filters}, **{node: bias[node] for node in slow}}
+
+    # the run lasts until the model, started the same way, meets the lock row with margin
+    cycles = lock.shortest_run(settled["errors_ps"], MODULUS, transistor.TREF, settled["tau_ns"] * 1e-9,
+                               LOCK_TARGET_PS)
+    length = max(settled["settle_ns"] * 1e-9 + EXTRA_RUN, cycles * transistor.TREF)
+
+    filt = params.filter.scaled(corner.res_scale, corner.cap_scale)
+    caps = {"vctrl": filt.c1, "n2": filt.c2, "vtune": filt.c3}
     cpu = first["cpu_s"]
     for attempt in range(1, PRE_RUN_ATTEMPTS + 1):
-        initial = {node: settled[node] - pull[node] for node in nodes}
-        check = prerun(corner, state(settled, initial), cosim, workdir / f"prerun{attempt}")
+        initial = {node: targets[node] - pull[node] for node in targets}
+        check = prerun(corner, state(length, bias, initial), cosim, workdir / f"prerun{attempt}")
         cpu += check["cpu_s"]
-        residue = {node: check["at_release"][node] - settled[node] for node in nodes}
+        residue = {node: check["at_release"][node] - targets[node] for node in targets}
         # the slow tail follows the total charge, the share between nodes settles within R2 C1
-        charge = sum(caps[node] * residue[node] for node in nodes) / sum(caps.values())
+        charge = sum(caps[node] * residue[node] for node in filters) / sum(caps.values())
         if abs(charge) <= START_CHARGE_TOLERANCE and max(map(abs, residue.values())) <= START_TOLERANCE:
             break
-        pull = {node: pull[node] + residue[node] for node in nodes}
+        pull = {node: pull[node] + residue[node] for node in targets}
     else:
-        raise spice.SimulationError("the filter does not stand at the lock voltages when preset lets go: "
+        raise spice.SimulationError("the loop does not close at its lock and bias point: "
                                     + ", ".join(f"{n} {v * 1e3:+.3f} mV" for n, v in residue.items()))
     figures = {
         "ring_core_offset_mhz": shift / 1e6,
-        "start_residue_mv": 1e3 * max(residue.values(), key=abs),
+        "start_residue_mv": 1e3 * max((residue[node] for node in filters), key=abs),
         "start_charge_residue_mv": 1e3 * charge,
+        "start_bias_residue_mv": 1e3 * max((residue[node] for node in slow), key=abs),
+        "start_attempts": attempt,
         "prerun_cpu_s": cpu,
         "ring_check_mhz": (check["ring_hz"] - float(params.frequency(check["ring_vtune"]))) / 1e6,
     }
-    return state(settled, initial), params, settled, check, figures
+    return state(length, bias, initial), params, settled, check, figures
 
 
 def transistor_figures(corner, params, settled, workdir):
@@ -223,20 +300,25 @@ def find_band(corner, freq_ghz, workdir):
 def bench(corner, name):
     model.check_build()
     workdir = corner.workdir
+    if name == "loop" and corner.name not in FULL_DECK_CORNERS:
+        # the two-run form is not built, so no loop figure is measured at this corner
+        return {"transistor_deck": 0}
     band = find_band(corner, CHANNEL_GHZ, workdir / "band")
-    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9)
+    # the model's runs in time are made where the transistor deck runs; elsewhere the model
+    # bench gives the loop equations, which need no delay line or divider delay
+    timing = corner.name in FULL_DECK_CORNERS
+    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
+                                          timing=timing, sense=name == "loop")
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
-               "code_limit": params.code_limit, "pd_gain": params.pd_gain, **detector}
+               "pd_gain": params.pd_gain, **detector}
     if name == "model":
-        vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, 4))
-        table = np.asarray(vco.characterise(corner, range(64), vtunes, workdir=workdir / "bands"))
-        figures.update(model_figures(params, vtunes, table, workdir))
+        vtunes, rows, pairs = band_curves(corner, workdir / "bands")
+        figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing))
         return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
-    figures.update({"model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"]})
-    if corner.name not in FULL_DECK_CORNERS:
-        return figures
+    figures.update({"code_limit": params.code_limit, "model_settle_ns": settled["settle_ns"],
+                    "model_tau_ns": settled["tau_ns"], "transistor_deck": 1})
     figures.update(transistor_figures(corner, params, settled, workdir))
     return figures

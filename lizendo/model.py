@@ -186,13 +186,16 @@ def fit_delay_line(codes, delays):
     return {"dtc_offset": offset, "dtc_step": step, "dtc_bow": bow, "dtc_skew": skew}
 
 
-def from_benches(corner, workdir, band, freq=5.1e9):
+def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
     """Parameters at a corner from short block runs at that corner, and the detector's figures.
 
     The oscillator is fitted in the band used, the delay line over the codes
     it can use at the loop's timing (which also give the code limit), the
     pump currents at the lock voltage, the detector's gain and its charge at
-    zero error as lz_core drives it, and the divider delay at freq.
+    zero error as lz_core drives it, and the divider delay at freq. Without
+    timing the delay line and the divider keep their nominal values, which
+    serves the loop equations alone; without sense the detector run takes no
+    extra steps for the sense flop.
     """
     from . import dtc, mmd, pump, vco
 
@@ -204,10 +207,11 @@ def from_benches(corner, workdir, band, freq=5.1e9):
     table = np.asarray(vco.characterise(corner, [band], vtunes, workdir=workdir / "vco"), dtype=float)
     params = replace(params, **fit_oscillator(vtunes, table.reshape(-1) * 1e9, corner.vdd / 2))
 
-    table, limit = dtc.loop_table(corner, workdir / "dtc")
-    codes = np.array(sorted(table))
-    params = replace(params, code_limit=limit,
-                     **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
+    if timing:
+        table, limit = dtc.loop_table(corner, workdir / "dtc")
+        codes = np.array(sorted(table))
+        params = replace(params, code_limit=limit,
+                         **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
 
     vlock = params.tuning_voltage(freq)
     currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, [vlock])
@@ -216,19 +220,21 @@ def from_benches(corner, workdir, band, freq=5.1e9):
     # the detector is measured as lz_core drives it, ref_d from lz_dtc and div from lz_mmd; its
     # gain per ps sets pd_gain, and the up width is set so that the model's net charge at zero
     # error equals the transistors', which also holds the pump's charge injection and switch skew
-    transfer = pump.core_transfer(corner, workdir / "pfd", params.icp_code, vlock)
+    transfer = pump.core_transfer(corner, workdir / "pfd", params.icp_code, vlock,
+                                  **({} if sense else {"sense_ps": ()}))
     icp = 0.5 * (params.i_up + params.i_dn)
     reset_dn = float(transfer["reset_dn_ps"]) * 1e-12
     reset_up = (float(transfer["charge_at_zero_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
     params = replace(params, reset_up=reset_up, reset_dn=reset_dn,
                      pd_gain=float(transfer["gain_fc_per_ps"]) * 1e-3 / icp)
 
-    delay = mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")
+    if timing:
+        params = replace(params, div_delay=float(mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")))
     detector = {"detector_gain_fc_per_ps": transfer["gain_fc_per_ps"],
                 "detector_balance_ps": -transfer["offset_ps"],
                 "sense_decision_ps": -transfer["decision_ps"],
                 "pump_idle_na": transfer["idle_na"]}
-    return replace(params, div_delay=float(delay)), detector
+    return params, detector
 
 
 # the deck

@@ -4,18 +4,25 @@ from pathlib import Path
 import numpy as np
 
 from . import lock, spice
+from .measure import pwl
 
 FREF = 500e6
 TREF = 1 / FREF
 LOGIC_CELL = "INVx1_ASAP7_75t_R"
 REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 BOOT_STEP = 5e-12
-# d_source drops events in the first 0.2 ns of a run, so the boot starts after it
-BOOT_START = 0.3e-9
+BOOT_EDGE = 1e-12
+BOOT_START = 10e-12
 START_WRITE = 1.5e-9
 CONTROL_ENABLE, CONTROL_START, CONTROL_ACQUIRE, CONTROL_BAND_MANUAL = 1, 2, 1 << 2, 1 << 5
 SAVED = ["ref", "xcore.ref_d", "div", "xcore.ring", "xcore.vctrl", "xcore.xlf.n2", "xcore.vtune",
-         "xcore.up", "xcore.dn", "early", "modsel0", "modsel1", "modsel2", "preset"]
+         "xcore.up", "xcore.dn", "early", "modsel0", "modsel1", "modsel2", "preset",
+         "xcore.xbias.gate", "xcore.xcp.pgate", "xcore.xcp.dummy", "xcore.nbias"]
+# nodes whose value when the loop closes sets a slow transient: the filter, and the nodes of
+# lz_bias and lz_cp behind large capacitors or integrating a current difference
+FILTER_NODES = {"vctrl": "xcore.vctrl", "n2": "xcore.xlf.n2", "vtune": "xcore.vtune"}
+SLOW_BIAS_NODES = {"xbias.gate": "xcore.xbias.gate", "xcp.pgate": "xcore.xcp.pgate",
+                   "xcp.dummy": "xcore.xcp.dummy"}
 
 
 @dataclass
@@ -38,50 +45,70 @@ class Start:
     bias_nodes: dict = field(default_factory=dict)
 
 
+BOOT_SIGNALS = (["boot_clk", "rst_n"] + [f"a{k}" for k in range(3, -1, -1)]
+                + [f"w{k}" for k in range(15, -1, -1)] + ["write"])
+
+
 def register_writes(start):
-    """Writes that load the channel and enter bias with the band given."""
+    """Writes that enter bias, then load the channel with the band given.
+
+    Enable goes first, because lz_bias parks its pass device while enable is
+    low and the replica loop of lz_cp needs microseconds to recover from that.
+    """
     return [
+        (0, CONTROL_ENABLE | CONTROL_BAND_MANUAL),
         (1, start.nint | (start.frac << 4) | (start.modulus << 8)),
         (2, start.band),
         (3, start.icp_code),
         (8, start.gain_word),
         (9, start.code_limit),
         (10, start.acc0),
-        (0, CONTROL_ENABLE | CONTROL_BAND_MANUAL),
     ]
 
 
-def boot_vectors(start):
-    """d_source lines: reset, register writes on a fast boot clock, then the start write.
+def boot_events(start):
+    """(time, levels of BOOT_SIGNALS): reset, writes on a fast boot clock, then the start write.
 
-    The writes end within 0.1 ns and leave the logic in bias, where the ring
+    The writes end within 0.12 ns and leave the logic in bias, where the ring
     and bias run with preset high. The start write at START_WRITE releases
     preset, after the divider's first edge and before the first reference edge.
     """
-    def line(time, clk, rst_n, addr, data, write):
-        bits = [clk, rst_n] + [(addr >> k) & 1 for k in range(3, -1, -1)] \
+    def levels(clk, rst_n, addr, data, write):
+        return [clk, rst_n] + [(addr >> k) & 1 for k in range(3, -1, -1)] \
             + [(data >> k) & 1 for k in range(15, -1, -1)] + [write]
-        return f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits)
 
     writes = register_writes(start) + [(0, CONTROL_ENABLE | CONTROL_BAND_MANUAL | CONTROL_START
                                         | CONTROL_ACQUIRE)]
-    times = [BOOT_START + (3 * k + 2) * BOOT_STEP for k in range(len(writes) - 1)] + [START_WRITE]
-    lines = [line(0.0, 0, 0, 0, 0, 0), line(BOOT_START, 0, 1, 0, 0, 0)]
+    times = [BOOT_START + (3 * k + 1) * BOOT_STEP for k in range(len(writes) - 1)] + [START_WRITE]
+    events = [(0.0, levels(0, 0, 0, 0, 0)), (BOOT_START - BOOT_STEP, levels(0, 1, 0, 0, 0))]
     for edge, (addr, data) in zip(times, writes):
-        lines.append(line(edge - BOOT_STEP, 0, 1, addr, data, 1))
-        lines.append(line(edge, 1, 1, addr, data, 1))
-        lines.append(line(edge + BOOT_STEP, 0, 1, 0, 0, 0))
-    # the last line of the file is not always played, so a quiet one follows
-    lines.append(line(1.0, 0, 1, 0, 0, 0))
-    return "\n".join(lines) + "\n", START_WRITE + BOOT_STEP
+        events.append((edge - BOOT_STEP, levels(0, 1, addr, data, 1)))
+        events.append((edge, levels(1, 1, addr, data, 1)))
+        events.append((edge + BOOT_STEP, levels(0, 1, 0, 0, 0)))
+    return events, START_WRITE + BOOT_STEP
+
+
+def boot_sources(events):
+    """One pwl source a boot signal, 0 or 1 V with 1 ps edges, read by an adc bridge.
+
+    d_source drops events in the first 0.2 ns of a run, which would hold
+    enable low for that long, so the boot is played from analog sources.
+    """
+    lines = []
+    for index, name in enumerate(BOOT_SIGNALS):
+        points = [(0.0, events[0][1][index])]
+        for time, levels in events[1:]:
+            if levels[index] != points[-1][1]:
+                points += [(time - BOOT_EDGE, points[-1][1]), (time, levels[index])]
+        lines.append(f"vboot_{name} boot_{name} 0 pwl({pwl(points, value='{:d}')})")
+    return "\n".join(lines)
 
 
 def deck(corner, start, ref_delay, stop, cosim, directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     kit = spice.kit_cells(sorted({LOGIC_CELL, *REF_CELLS}), directory)
-    vectors, boot_end = boot_vectors(start)
-    (directory / "boot.txt").write_text(vectors)
+    events, boot_end = boot_events(start)
     if ref_delay <= boot_end:
         raise spice.SimulationError(f"reference edge at {ref_delay:.3e} s falls inside the boot")
 
@@ -121,8 +148,9 @@ xload_div 0 vdd_logic div div_load {LOGIC_CELL}
 xload_early 0 vdd_logic early early_load {LOGIC_CELL}
 
 * lz_ctrl, booted on a fast clock, then clocked by the reference
-aboot [boot_clk rst_n a3 a2 a1 a0 {data} write] boot
-.model boot d_source input_file="boot.txt"
+{boot_sources(events)}
+aboot [{" ".join(f"boot_{name}" for name in BOOT_SIGNALS)}] [{" ".join(BOOT_SIGNALS)}] boot
+.model boot adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 aref_d [ref] [ref_dig] sense
 adiv_d [div] [div_dig] sense
 aearly_d [early] [early_dig] sense
@@ -216,8 +244,7 @@ def prerun_figures(time, wave, vdd, ref_delay):
         "source_to_refd": float(refd_edges[0] - ref_delay),
         "ring_hz": frequency,
         "ring_vtune": vtune,
-        "at_release": {node: mean(wave[name]) for node, name in
-                       (("vctrl", "xcore.vctrl"), ("n2", "xcore.xlf.n2"), ("vtune", "xcore.vtune"))},
+        "at_release": {node: mean(wave[name]) for node, name in {**FILTER_NODES, **SLOW_BIAS_NODES}.items()},
     }
 
 

@@ -174,3 +174,22 @@ def test_mean_frequency_known_and_short():
     assert lock.mean_frequency(edges, 1e-9, 2e-9) == pytest.approx(5.1e9, rel=1e-4)
     with pytest.raises(MeasurementError):
         lock.mean_frequency(edges, 5e-9, 6e-9)
+
+
+def test_shortest_run_of_a_known_tail():
+    tau = 150e-9
+    errors = tail(-3.0, tau, 800e-9, final=-0.4)
+    length = lock.shortest_run(errors, 5, PERIOD, tau, 1.5)
+    assert lock.lock_error(errors[:length], 5, PERIOD, tau)[0] <= 1.5
+    assert lock.lock_error(errors[:length - 5], 5, PERIOD, tau)[0] > 1.5
+    # a larger tail needs a longer run, a looser target a shorter one
+    assert lock.shortest_run(tail(-6.0, tau, 800e-9), 5, PERIOD, tau, 1.5) > length
+    assert lock.shortest_run(errors, 5, PERIOD, tau, 3.0) < length
+
+
+def test_shortest_run_that_never_settles_fails():
+    errors = tail(-30.0, 1e-6, 300e-9)
+    with pytest.raises(MeasurementError):
+        lock.shortest_run(errors, 5, PERIOD, 1e-6, 1.0)
+    with pytest.raises(MeasurementError):
+        lock.shortest_run(errors, 5, PERIOD, 1e-6, 0.0)

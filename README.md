@@ -1,6 +1,6 @@
 # Lizendo
 
-Lizendo is a fractional-N clock generator IP for the forwarded clock of a die-to-die link, designed on the ASAP7 predictive FinFET kit. It synthesises 4.0 to 6.4 GHz from a 500 MHz reference (a divide ratio of 8.0 to 12.8) at 0.7 V ±5 % from −40 to 125 °C. A first-order accumulator switches a multi-modulus divider between N and N+1, and a digital-to-time converter (DTC) delays the reference by the accumulator residue, so the phase detector sees almost no fractional error. An LMS loop will trim the DTC gain in the background. The loop is a type-II charge-pump PLL with a third-order filter.
+Lizendo is a fractional-N clock generator IP for the forwarded clock of a die-to-die link, designed on the ASAP7 predictive FinFET kit. It synthesises 4.0 to 6.4 GHz from a 500 MHz reference (a divide ratio of 8.0 to 12.8) at 0.7 V ±5 % from −40 to 125 °C. A first-order accumulator switches a multi-modulus divider between N and N+1, and a digital-to-time converter (DTC) delays the reference by the accumulator residue, so the phase detector sees almost no fractional error. An LMS loop is to trim the DTC gain in the background; it is not built yet. The loop is a type-II charge-pump PLL with a third-order filter.
 
 ```
  ref ─►[lz_dtc]─ref_d─►[lz_pfd]─up,dn─►[lz_cp]─►[lz_lf]─vtune─►[lz_vco]─ring─►[lz_outbuf]─► clk_out
@@ -18,40 +18,44 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout. The model and loop figures are from `signoff run signoff/lizendo.toml` in .ci/run; the oscillator and DTC figures come from the same run.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout or a doubled-wire run. The runs are the benches of `signoff run signoff/lizendo.toml`, run one at a time by hand (`LIZENDO_CORNER=<corner> python3 -m lizendo.bench <bench>`) on the sources of this revision, except where a row names another run.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
-| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic |
-| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic |
-| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic |
-| DTC range (at least 275 ps, binding at ff_cold) | 586 ps | 1084 ps | 318 ps | bench dtc, schematic |
-| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 8.5 to 10.2 MHz | 8.7 to 10.2 MHz | 8.3 to 9.7 MHz | bench model, loop equations with the oscillator gain of every band |
-| phase margin over 25 channels (at least 50°) | 61.2° | 57.2° | 63.0° | bench model, same |
-| lock error at 5.1 GHz (at most 2 ps) | 10.8 ps (not met, see below) | not run | not run | bench loop, schematic |
-| ten-cycle check, count and correction sign | 0 (not met) | not run | not run | bench loop, schematic |
-| model against transistors on a 20 ps step (at most 20 %) | 19.2 % | not run | not run | bench loop, model and schematic |
-| power of the analog blocks (at most 30 mW) | 1.16 mW | | | bench loop, schematic |
+| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic (ss_hot and ff_cold from the previous signoff run; lz_vco is unchanged since) |
+| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic (as above) |
+| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic (as above) |
+| DTC range usable at the loop's timing (at least 275 ps, binding at ff_cold) | 595 ps | 453 ps (codes 0 to 211) | 325 ps | bench dtc, schematic |
+| false ref_d edges in the dtc bench (none) | 0 | 0 | 0 | bench dtc, schematic |
+| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.35 to 10.06 MHz | 6.44 to 10.85 MHz | 3.61 to 8.49 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
+| phase margin over 25 channels (at least 50°) | 61.4° | 56.1° | 54.2° | bench model, same |
+| lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 0.52 ps (180 ns run) | not run | not run | bench loop, full transistor deck, schematic |
+| ten-cycle check, count and correction sign (1) | 1 | not run | not run | bench loop, same run |
+| false ref_d edges in the loop run (none) | 0 | | | bench loop, same run |
+| model against transistors on the 20 ps step (at most 20 %) | 13.2 % | not run | not run | bench loop, model and schematic |
+| power of the analog blocks (at most 30 mW) | 1.16 mW | | | bench loop, same run |
 | Poincaré sweeps, cold start, spur, jitter | not built | not built | not built | |
 
-The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.25 ps peak to peak at the phase detector (tt), against 160.9 ps with the DTC code held at 0 (bench model, figures r1_nominal_gain_pp_ps and r1_code0_pp_ps). The transistor run at tt takes 770 s of CPU for 164 ns of loop time (4.7 s per simulated ns), inside the 30 minutes of a corner. Its step response is in doc/figures/lock_tt.png: the loop pulls the 20 ps error through zero, undershoots to −7 ps and returns to within about 1 ps of zero by the end of the run. The lock row judges the last 20 cycles against the final value of an exponential fitted with the model's slow time constant (150 ns), and that fit puts the final value at +8.3 ps, so the row is not met yet.
+The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.21 ps peak to peak at the phase detector (tt), against 160.3 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
 
-Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
+The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare (180 ns). It takes 1473 s of CPU, 7.6 s per simulated ns, including its pre-runs. The loop rests where the net filter charge per cycle crosses zero, at −0.86 ps (charge_balance_ps), against −0.37 ps for the phase detector driven as in lz_core (detector_balance_ps) and −0.40 ps for the model. The step response is in doc/figures/lock_tt.png: the loop pulls the 20 ps error through zero, undershoots to −2.7 ps as the model does (−3.0 ps), and recovers along the loop's slow pole (155 ns). Over the last 20 cycles the error lies within 0.52 ps of the final value of the tail (bench loop, lock_error_ps). The first cycle puts −1.15 fC into the filter at +20.9 ps, and pump pulses come in the first reference cycle.
+
+The lowest bandwidth at ff_cold falls at the bottom end of the control window, where the ring's tuning gain is lowest. The figure printed before this revision (8.3 MHz) took each band's chord slope and the pump current as the detector gain, which the design review showed to be wrong (V4). Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
 
 ## Running
 
-Two commands on a fresh machine with the tools listed below:
+Two commands on a fresh clone, with the tools listed below on the machine:
 
 | what | command |
 |---|---|
 | the main job: the closed loop on transistors at tt, with its block runs and the model | `make lock` |
-| the tests | `python3 -m pytest -q tests` |
+| the tests | `make test` |
 
-`make build` builds the OpenVAF model and the Verilator library that d_cosim loads. The whole check of the project is `bash .ci/run`, which installs the Python packages into build/venv, builds from source, runs the tests and `signoff run signoff/lizendo.toml`, and prints signoff/pending.
+Both create the Python environment in build/venv from requirements.txt and build the OpenVAF model and the Verilator library that d_cosim loads before they run. `make lock` runs `signoff sim signoff/lizendo.toml loop --corner tt`. The whole check of the project is `bash .ci/run`, which runs `make test` and then `signoff run signoff/lizendo.toml`, and prints signoff/pending. A bench can also be run alone at one corner, for example `LIZENDO_CORNER=ss_hot build/venv/bin/python -m lizendo.bench dtc`, which works in build/local/dtc/ss_hot.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator 5, Icarus Verilog, GNU make, a C++ compiler, Python 3.11 with the packages in requirements.txt, the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off tool. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator 5, Icarus Verilog, GNU make, a C++ compiler, Python 3.11 with venv (the packages in requirements.txt are installed by make), the ASAP7 kit under $PDK_ROOT, and `signoff`, the sign-off tool. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Repository
 

@@ -35,9 +35,10 @@ The oscillator frequency is a cubic in vtune about v0. The divided phase is kept
 | dtc_bow, dtc_skew | nonlinearity, bow·u(1−u) + skew·u(1−u)(2u−1) with u = code/511 | 0, 0 |
 | i_up, i_dn | pump currents | 100 µA |
 | reset_up, reset_dn | up and dn pulse widths at zero error | 20 ps |
+| pd_gain | growth of the leading pulse per unit of phase error | 1 |
 | dmin, dmax | time step floor and ceiling | 10 fs, 50 ps |
 
-The phase detector is a tri-state detector written in terms of the time since each rising edge. An edge whose partner came less than half a reference period before it completes the pair, and both pulses end a reset delay after it. The pump therefore delivers exactly i_up·t_up − i_dn·t_dn, and a difference of reset pulses or currents moves the lock point as it does on transistors.
+The phase detector is a tri-state detector written in terms of the time since each rising edge. An edge whose partner came less than half a reference period before it completes the pair, and both pulses end a reset delay after it. The leading pulse is stretched by (pd_gain − 1) times the error, because the width difference of lz_pfd grows about 1.2 ps for every picosecond of error. The pump therefore delivers exactly i_up·t_up − i_dn·t_dn, and a difference of reset pulses or currents moves the lock point as it does on transistors.
 
 The divider retiming is a d_dff on each modsel bit clocked by the digital div. The new ratio reaches lz_phase 3.8 ps after the divider edge, which leads the next divider edge by about 0.3 ps in the cycle after every change of ratio. This is the residue left at nominal gain.
 
@@ -47,27 +48,25 @@ lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run
 
 The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early. Doubling the step resolution (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error by more than 0.015 ps.
 
-Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer (offset, step, bow, skew), the pump currents at the lock voltage, the up and dn reset pulses from the phase detector transfer, and the divider delay. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
+Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents at the lock voltage, the detector gain and the charge at zero error from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core), and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
 
 ## Results
 
-Run `python3 -m lizendo.model lock`, `r1` or `filter` (option `--corner`). The figures below come from the model at tt with nominal block parameters and the filter of lizendo.loopgain.nominal_filter, 5.1 GHz (N = 10, K/M = 1/5), LMS off and ideal gain (49.02 steps per accumulator unit).
+Run `python3 -m lizendo.model lock`, `r1` or `filter` (option `--corner`). The figures below come from the model at tt with nominal block parameters (pump 50 µA, pd_gain 1, 1.8 GHz/V) and the filter of lizendo.loopgain.nominal_filter, 5.1 GHz (N = 10, K/M = 1/5), LMS off and ideal gain. The loop bench fits the same model to block runs instead, and its figures are in the README.
 
 | run | figure | value |
 |---|---|---|
-| lock, 20 ps step | vctrl, n2, vtune at 840 ns | 0.34999, 0.34998, 0.34999 V |
+| lock, 20 ps step | vctrl, n2, vtune at 840 ns | 0.34999, 0.34999, 0.34999 V |
 | lock, 20 ps step | settling to 2 ps (error averaged over M cycles) | 172 ns |
-| lock, 20 ps step | slow time constant fitted to the tail from 150 ns | 143 ns |
+| lock, 20 ps step | slow time constant fitted to the tail from 150 ns | 142 ns |
 | loop equations | slowest closed-loop pole | 139 ns |
-| r1, nominal gain | PFD error after settling, peak to peak | 0.33 ps |
+| r1, nominal gain | PFD error after settling, peak to peak | 0.34 ps |
 | r1, code held at 0 | PFD error pattern | 0, 38.5, 78.1, 117.9, 157.3 ps |
 
-| filter | value | loop at the nominal point | value |
+| filter | value | loop at the nominal point (N = 10.2) | value |
 |---|---|---|---|
-| c1 | 1.05 pF | crossover | 4.98 MHz |
-| r2 | 5.6 kΩ | phase margin with 1 ns delay | 63.0° |
-| c2 | 31.5 pF | closed-loop bandwidth | 7.96 MHz |
-| r3 | 5.5 kΩ | peaking | 1.2 dB |
-| c3 | 0.26 pF | | |
-
-The filter comes from choose_filter in lizendo/loopgain.py for Kvco 0.6 GHz/V, Icp 100 µA and N = 10.2, with C2/C1 = 30 and the R3C3 pole at 22 times the crossover, rounded.
+| c1 | 1.55 pF | crossover | 5.01 MHz |
+| r2 | 3.75 kΩ | phase margin with 1 ns delay | 63.0° |
+| c2 | 47 pF | closed-loop bandwidth | 8.0 MHz |
+| r3 | 3.7 kΩ | peaking | 1.2 dB |
+| c3 | 0.39 pF | | |
