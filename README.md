@@ -18,17 +18,17 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout or a doubled-wire run. The runs are the benches of `signoff run signoff/lizendo.toml`, run one at a time by hand (`LIZENDO_CORNER=<corner> python3 -m lizendo.bench <bench>`) on the sources of this revision, except where a row names another run.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout or a doubled-wire run. All come from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of this revision, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
-| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic (ss_hot and ff_cold from the previous signoff run; lz_vco is unchanged since) |
-| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic (as above) |
-| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic (as above) |
+| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic |
+| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic |
+| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic |
 | DTC range usable at the loop's timing (at least 275 ps, binding at ff_cold) | 595 ps | 453 ps (codes 0 to 211) | 325 ps | bench dtc, schematic |
 | false ref_d edges in the dtc bench (none) | 0 | 0 | 0 | bench dtc, schematic |
-| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.35 to 10.06 MHz | 6.44 to 10.85 MHz | 3.61 to 8.49 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
-| phase margin over 25 channels (at least 50°) | 61.4° | 56.1° | 54.2° | bench model, same |
+| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.09 to 9.83 MHz | 6.44 to 10.85 MHz | 3.31 to 7.74 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
+| phase margin over 25 channels (at least 50°) | 61.6° | 56.1° | 52.4° | bench model, same |
 | lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 0.52 ps (180 ns run) | not run | not run | bench loop, full transistor deck, schematic |
 | ten-cycle check, count and correction sign (1) | 1 | not run | not run | bench loop, same run |
 | false ref_d edges in the loop run (none) | 0 | | | bench loop, same run |
@@ -38,9 +38,9 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 
 The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.21 ps peak to peak at the phase detector (tt), against 160.3 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
 
-The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare (180 ns). It takes 1473 s of CPU, 7.6 s per simulated ns, including its pre-runs. The loop rests where the net filter charge per cycle crosses zero, at −0.86 ps (charge_balance_ps), against −0.37 ps for the phase detector driven as in lz_core (detector_balance_ps) and −0.40 ps for the model. The step response is in doc/figures/lock_tt.png: the loop pulls the 20 ps error through zero, undershoots to −2.7 ps as the model does (−3.0 ps), and recovers along the loop's slow pole (155 ns). Over the last 20 cycles the error lies within 0.52 ps of the final value of the tail (bench loop, lock_error_ps). The first cycle puts −1.15 fC into the filter at +20.9 ps, and pump pulses come in the first reference cycle.
+The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare (180 ns). The transistor deck and its pre-runs take 1495 s of CPU, 7.8 s per simulated ns (cpu_s), and the whole loop bench at tt, with its block runs and the model, takes 2648 s (bench_cpu_s). The loop rests where the net filter charge per cycle crosses zero, at −0.86 ps (charge_balance_ps), against −0.37 ps for the phase detector driven as in lz_core (detector_balance_ps) and −0.40 ps for the model. The step response is in doc/figures/lock_tt.png, drawn from the same deck run by hand, which printed the same figures: the loop pulls the 20 ps error through zero, undershoots to −2.7 ps as the model does (−3.0 ps), and recovers along the loop's slow pole (155 ns). Over the last 20 cycles the error lies within 0.52 ps of the final value of the tail (bench loop, lock_error_ps). The first cycle puts −1.15 fC into the filter at +20.9 ps, and pump pulses come in the first reference cycle.
 
-The lowest bandwidth at ff_cold falls at the bottom end of the control window, where the ring's tuning gain is lowest. The figure printed before this revision (8.3 MHz) took each band's chord slope and the pump current as the detector gain, which the design review showed to be wrong (V4). Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
+Which band and which end of the window give the lowest bandwidth at ff_cold is not traced yet. The figure printed before this revision (8.3 MHz) took each band's chord slope and the pump current as the detector gain, which the design review showed to be wrong (V4). Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
 
 ## Running
 
