@@ -318,7 +318,6 @@ def bench(corner, name):
         return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
-    figures.update({"code_limit": params.code_limit, "model_settle_ns": settled["settle_ns"],
-                    "model_tau_ns": settled["tau_ns"], "transistor_deck": 1})
+    figures.update({"code_limit": params.code_limit, "transistor_deck": 1})
     figures.update(transistor_figures(corner, params, settled, workdir))
     return figures

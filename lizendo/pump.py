@@ -6,11 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .transistor import LOGIC_CELL, REF_CELLS
 from .measure import MeasurementError, charge, crossings, pwl, series
 
 INVERTER = "INVx2_ASAP7_75t_R"
-LOGIC_CELL = "INVx1_ASAP7_75t_R"
-REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
 RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
@@ -265,12 +264,8 @@ wrdata {workdir / 'startup.txt'} iunit
     }
 
 
-def _transfer_run(corner, directory, errors, icp_code, vout, initial=None):
-    """One transient with a phase error of div against ref_d per reference cycle.
-
-    With initial node voltages the run starts from them instead of an
-    operating point.
-    """
+def _transfer_run(corner, directory, errors, icp_code, vout):
+    """One transient with a phase error of div against ref_d per reference cycle."""
     deck = _Deck(corner, directory, "pfd and pump transfer")
     deck.lines += [
         "xbias vdd 0 vdd nbias vmid lz_bias",
@@ -290,15 +285,8 @@ def _transfer_run(corner, directory, errors, icp_code, vout, initial=None):
     deck.logic("ref_d", ref)
     deck.logic("div", div)
     stop = (len(errors) + 0.5) * PERIOD
-    start = ""
-    if initial:
-        # the supply needs an initial value too, or uic starts the compensation capacitor of lz_cp
-        # as if vdd were at 0 V
-        deck.lines.append(f".ic v(vdd)={corner.vdd}")
-        deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
-        start = " 0 0.5p uic"
     control = f"""
-tran 0.5p {stop:.6g}{start}
+tran 0.5p {stop:.6g}
 wrdata {Path(directory) / 'transfer.txt'} i(vout) v(up) v(dn) v(early)
 let done = 1
 print done
@@ -306,9 +294,9 @@ print done
     return deck.text(control), directory, "transfer", ["done"]
 
 
-def _transfer_cycles(corner, workdir, runs, icp_code, vout, initial=None):
+def _transfer_cycles(corner, workdir, runs, icp_code, vout):
     """Charge (fC), early and pulse widths (ps) for every cycle of every run."""
-    jobs = [_transfer_run(corner, Path(workdir) / f"run{k}", errors, icp_code, vout, initial)
+    jobs = [_transfer_run(corner, Path(workdir) / f"run{k}", errors, icp_code, vout)
             for k, errors in enumerate(runs)]
     _parallel(jobs)
     cycles = []
@@ -359,21 +347,6 @@ def _idle_point(corner, workdir, icp_code, vout):
     if "nbias" not in nodes or not any(name.startswith("xcp.") for name in nodes):
         raise MeasurementError("the operating point printed no bias or pump node")
     return nodes, values["idle_na"]
-
-
-def reset_pulses(corner, workdir, icp_code=2, vout=None):
-    """Widths (ps) of the up and dn pulses at zero phase error, from one short run."""
-    vout = corner.vdd / 2 if vout is None else vout
-    # the operating point of the phase detector with the pump does not always
-    # converge, so the run starts from the bias and pump point and the detector
-    # gets two cycles to settle
-    nodes = operating_point(corner, Path(workdir) / "op", icp_code, vout)
-    cycles = _transfer_cycles(corner, Path(workdir) / "zero", [[0.0, 0.0, 0.0]], icp_code, vout,
-                              initial=nodes)
-    last = cycles[-1]
-    if len(cycles) != 2 or last["up"] <= 0 or last["dn"] <= 0:
-        raise MeasurementError("no up and dn pulse at zero error")
-    return {"reset_up_ps": last["up"], "reset_dn_ps": last["dn"], "charge_fc": last["charge"]}
 
 
 def pfd_transfer(corner, workdir, errors_ps=None, icp_code=2, vout=None):

@@ -210,8 +210,8 @@ def prerun_figures(time, wave, vdd, ref_delay):
     The ring frequency is taken from its rising edges after start-up and up
     to the first divider edge after preset is released, because that edge
     starts the first pump pulse. vtune is averaged over the same span. The
-    filter voltages are read just after preset is released, where the loop
-    closes.
+    filter and slow bias nodes are averaged from just after preset lets go,
+    where the loop closes, to that divider edge.
     """
     half = vdd / 2
     release = preset_release(time, wave, vdd)
@@ -228,23 +228,22 @@ def prerun_figures(time, wave, vdd, ref_delay):
         raise spice.SimulationError("the first divider edge after preset comes after ref_d")
     ring = lock.crossings(time, wave["xcore.ring"], half)
     frequency = lock.mean_frequency(ring, RING_SETTLE, after[0])
-    span = (time >= RING_SETTLE) & (time <= after[0])
-    vtune = float(np.trapezoid(wave["xcore.vtune"][span], time[span]) / (time[span][-1] - time[span][0]))
-    # the ring's ripple rides on the filter nodes, so they are averaged from just after
-    # preset lets go up to the first divider edge
-    closing = (time >= release + 30e-12) & (time <= after[0] - 10e-12)
-    if np.count_nonzero(closing) < 3:
-        raise spice.SimulationError("the first divider edge follows preset too closely to read the filter")
 
-    def mean(values):
-        return float(np.trapezoid(values[closing], time[closing]) / np.ptp(time[closing]))
+    def mean(values, start, stop):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise spice.SimulationError(f"fewer than three points from {start:.4g} s to {stop:.4g} s")
+        return float(np.trapezoid(values[inside], time[inside]) / np.ptp(time[inside]))
 
     return {
         "first_div": float(after[0]),
         "source_to_refd": float(refd_edges[0] - ref_delay),
         "ring_hz": frequency,
-        "ring_vtune": vtune,
-        "at_release": {node: mean(wave[name]) for node, name in {**FILTER_NODES, **SLOW_BIAS_NODES}.items()},
+        "ring_vtune": mean(wave["xcore.vtune"], RING_SETTLE, after[0]),
+        # the ring's ripple rides on these nodes, so they are averaged from just after preset
+        # lets go up to the first divider edge
+        "at_release": {node: mean(wave[name], release + 30e-12, after[0] - 10e-12)
+                       for node, name in {**FILTER_NODES, **SLOW_BIAS_NODES}.items()},
     }
 
 

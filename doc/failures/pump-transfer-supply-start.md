@@ -2,7 +2,7 @@
 
 ## Seen
 
-At tt with the pump at code 0 (50 µA) and the output at 0.35 V, a transfer run started from the bias and pump operating point gave -0.15 fC at zero phase error and a gain of 0.004 fC/ps. The same deck started from its own operating point gave +0.12 fC and 0.060 fC/ps. reset_pulses, whose charge sets the up width of the model, uses the first start.
+At tt with the pump at code 0 (50 µA) and the output at 0.35 V, a transfer run started from the bias and pump operating point gave -0.15 fC at zero phase error and a gain of 0.004 fC/ps. The same deck started from its own operating point gave +0.12 fC and 0.060 fC/ps. reset_pulses, whose charge then set the up width of the model, used the first start.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The run starts with `uic` and `.ic` values for the bias and pump nodes, but the 
 
 ## Fix
 
-_transfer_run gives v(vdd) an initial value with the other nodes, as the loop deck does. With it the same start gives +0.117 fC and 0.060 fC/ps at code 0, and -0.26 ps of offset at code 2, which agrees with the runs from an operating point.
+With v(vdd) given an initial value with the other nodes, as the loop deck does, the same start gave +0.117 fC and 0.060 fC/ps at code 0, and -0.26 ps of offset at code 2, which agrees with the runs from an operating point. The model now takes its detector from core_transfer instead, whose core runs start with both supplies and the bias and pump nodes given initial values, and reset_pulses was removed.
