@@ -24,17 +24,17 @@ Findings on the plan
      - On integer channels the regressor never changes sign, so G walked to a limit and cal_fail was set on a good part.
      - serious
      - Calibrate is skipped when K = 0, zero regressors are skipped, G is rescaled by the ratio of divide ratios on a channel change.
-     - Logic bench keeps G unchanged on an integer channel. The LMS and the channel change are not built yet, so the rest is not covered.
+     - Logic bench: cold starts on the five integer channels keep G at the start gain and skip calibrate, and the change from 5.0 to 5.1 GHz rescales G by 50/51 and calibrates (cases integer_5000, integer_to_5100).
    * - R3
      - A 2 ps pump offset and 1 ps rms at the sense flop stall the sign-sign LMS 3 to 8 % from the ideal gain at 6.4 GHz.
      - serious
      - Offset between the pump's balance point and the sense flop's decision point under 1 ps with 3σ of mismatch. Cold start judged against the ideal gain.
-     - Not covered yet. The PFD transfer run prints the nominal offset. Mismatch runs and the LMS are not built.
+     - Bench model at tt: the cold start at 5.1 GHz, started 10 % below the ideal gain, ends with G within 2 % of the ideal gain of the measured delay line. The seeded mismatch runs (pump.mismatch_offsets) are run outside CI, and the 6.4 GHz case from 3 % off is not run yet.
    * - R4
      - A plain binary band search could end a full spacing from the target, out of reach of a band that tunes 1.25 spacings, and acquire had no exit.
      - serious
      - One more count keeps the nearer of the last two bands, longer last counts, 1.6 spacings a band, acquire times out and tries the neighbour once.
-     - Not covered yet. The band search is not built.
+     - Logic bench: band tables shifted so the target sits at 0.1, 0.5 and 0.9 of a spacing end on the nearer band and lock (cases band_target_*). An unreachable target tries the neighbour once and sets lock_fail (cases lock_fail_no_band, lock_fail_neighbour).
    * - R5
      - A beta multiplier holds gm·R, so Icp·R2 moved ×1.34 hot and ×0.78 cold, pushing margin to 41° and bandwidth to 18 MHz at ss_hot.
      - serious
@@ -81,18 +81,18 @@ Cases from the second review
    * - S2
      - With 10 mV threshold sigma, pump mismatch moves the balance point several ps, far beyond the 1 ps the LMS needs.
      - serious
-     - A trimmable delay at the sense flop stepped by the logic until early is high half the time. Not built yet.
-     - Not covered yet. Listed in signoff/pending.
+     - lz_pfd delays ref and div on their way to the sense arbiter through binary-weighted varactor loads, set by trim[4:0] from lz_ctrl so that a larger code delays ref against div. lz_ctrl finds the code by successive approximation, once after acquire and again after cal_done with the residue cancelled.
+     - Bench model prints the step per code at every corner (rows sense_trim_step and sense_trim_monotonic) and, at tt, the decision at the code nearest the balance point (row sense_trim_residual). The range is ±8.4 ps at tt, short of the offset plus 3σ from six seeded runs (signoff/pending, sense_trim_range). Logic bench: the trim search centres the sense flop of the behavioural loop at every corner's table, and a stuck sense flop ends in cal_fail.
    * - S3
      - A channel write while locked has no state transition, so the loop can settle outside the control window or set loss_of_lock.
      - serious
-     - A write to the divide register while running rescales G and re-enters band without setting loss_of_lock. Not built yet.
-     - Not covered yet. Listed in signoff/pending.
+     - A write to the divide register while running rescales G by P_old/P_new (P = N·M + K) and re-enters band without setting loss_of_lock.
+     - Logic bench: changes 5.1 to 5.7 to 5.214 GHz (M = 7) relock without loss_of_lock with G rescaled (cases change_*).
    * - S4
      - On an integer channel the LMS in locked sees a constant regressor and constant early, so G ramps to a limit.
      - serious
      - G is frozen in every state while K = 0.
-     - Logic bench dwells on an integer channel and checks G unchanged. The LMS itself is not built yet.
+     - Logic bench: every integer cold start and the dwell on 5.0 GHz keep G exactly at the start gain while the LMS runs in locked on fractional channels.
 
 Findings on the first transistor loop
 -------------------------------------
@@ -119,8 +119,8 @@ Findings on the first transistor loop
    * - V3
      - The ring's floor current device takes its gate from enable, a logic level, so a difference between the supplies moves the frequency.
      - serious
-     - An analog bias for the floor current, with enable only as a switch. Not built yet.
-     - Not covered yet. Listed in signoff/pending (vco_floor_current).
+     - Nfix takes its gate from vdd, and two inverters on vdd bring enable to vdd levels before it switches Nen and the hold devices, so enable only switches (doc/failures/vco-floor-current-enable.md).
+     - Bench vco drives enable from a kit cell on its own supply, steps that supply by ±10 mV and prints f_enable_supply_mhz_per_v (row vco_enable_supply): 0.94, 1.34 and −0.02 MHz/V at tt, ss_hot and ff_cold against 7354 MHz/V before the fix, beside an oscillator gain of about 2 GHz/V. The band bits have the same fault, −9986 MHz/V, not fixed (signoff/pending, vco_band_supply).
    * - V4
      - The model and the loop equations took the pump current as the detector gain, while the detector delivers more per picosecond, and the equations took each band's chord slope.
      - serious
@@ -134,8 +134,8 @@ Findings on the first transistor loop
    * - V6
      - pump.py took R2 as 5.5 kΩ, lz_lf commented a wrong preset load, three oscillator gains disagreed, and early settles after ref_d for an LMS clocked on ref.
      - minor
-     - pump.py takes R2 from the filter, the comment was corrected, and bench loop prints one gain, kvco_lock_ghz_per_v, at the lock point. The pairing of early with the regressor that produced it belongs to the LMS, which is not built yet.
-     - Bench loop figure. The LMS case is not covered yet.
+     - pump.py takes R2 from the filter, the comment was corrected, and bench loop prints one gain, kvco_lock_ghz_per_v, at the lock point. The LMS pairs early with the regressor that produced it.
+     - Bench loop figure. The LMS samples early at the rising edge after the cycle and pairs it with the regressor piped one edge. Logic bench: convergence from 10 % below and above the ideal gain at 5.2 and 5.3 GHz (cases lms_pairing_*), and the planted fault lms_regressor_sign (tests/faults) turns 131 checks into failures.
    * - V7
      - The README's test command failed on a fresh clone without pytest and scipy.
      - serious

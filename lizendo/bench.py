@@ -5,7 +5,8 @@ import traceback
 
 from .spice import Corner
 
-BENCHES = {"vco": "vco", "dtc": "dtc", "model": "loop", "loop": "loop", "logic": "logic"}
+BENCHES = {"vco": "vco", "dtc": "dtc", "dtc_edges": "dtc", "model": "loop", "loop": "loop",
+           "logic": "logic"}
 
 
 def main(argv):

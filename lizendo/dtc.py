@@ -23,10 +23,21 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 CODE_LAG = 25e-12
 CODE_EDGE = 15e-12
+# the logic sets the code 20 to 30 ps after ref falls; 40 ps covers a slow logic corner
+EDGE_LAGS = (20e-12, 40e-12)
+# the probe changes bit 0 alone in the middle of the low phase, where even a chain
+# without its latch takes the change safely, because c1 fell long before
+PROBE_LEAD = 0.5e-9
 EXIT_LIMIT = 0.85e-9
 # codes are run only while their predicted edge leaves before the input falls
 SAFE_LIMIT = 0.92e-9
 WORKERS = 2
+
+# largest time step of a run, then the steps of its retries after a timestep too small
+FINE_STEPS = (0.9e-12, 0.7e-12)
+# a 2.9 ps step costs a third of the fine one, and its delays read up to 2 ps long
+COARSE_STEPS = (2.9e-12, 2.3e-12, 1.9e-12)
+
 LOGIC_CELL = "INVx1_ASAP7_75t_R"
 REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 
@@ -44,6 +55,8 @@ SAFE_CODES = 128
 
 # spread for the model fit
 TABLE_CODES = [0, 16, 32, 64, 96, 128, 192, 256, 320, 384, 448, FULL_SCALE]
+
+# the sample codes, both neighbours of every segment boundary and the step below full scale
 
 
 def edge_delays(time, vin, vout, level):
@@ -209,6 +222,46 @@ def safe_codes(codes, delays, candidates, limit):
     return sorted(int(c) for c in candidates if offset + slope * c <= limit)
 
 
+def history_spread(visits):
+    """Largest spread of one code's delay over its visits, and that code.
+
+    visits holds (code, delay) for every measured cycle. A code reached from
+    different codes before it should give one delay.
+    """
+    delays = {}
+    for code, delay in visits:
+        if not (np.isfinite(code) and np.isfinite(delay)) or code != int(code):
+            raise ValueError(f"visit ({code}, {delay}) is not a whole code with a finite delay")
+        delays.setdefault(int(code), []).append(float(delay))
+    spreads = {code: max(values) - min(values) for code, values in delays.items() if len(values) > 1}
+    if not spreads:
+        raise ValueError("no code was visited twice")
+    worst = max(spreads, key=spreads.get)
+    return spreads[worst], worst
+
+
+def edge_plan(top):
+    """Codes and lags of the false-edge bench, which starts from code 0.
+
+    Every segment boundary up to top is crossed upward and then downward,
+    followed by one step at top, jumps between 0 and top both ways and one
+    step at 0. The upward crossings come first because a segment capacitor
+    switched on for the first time sits at 0 V, as every switched-off
+    capacitor does in a chain whose latch works, and draws the most charge.
+    The lags alternate in pairs, so each direction of the jump sees both.
+    """
+    if top != int(top) or not 2 <= top <= FULL_SCALE:
+        raise ValueError(f"top code {top} is not in 2..{FULL_SCALE}")
+    top = int(top)
+    boundaries = list(range(64, top + 1, 64))
+    up = [code for boundary in boundaries for code in (boundary - 1, boundary)]
+    down = [code for boundary in reversed(boundaries) for code in (boundary, boundary - 1)]
+    wanted = up + [top, top - 1, top] + down + [0, top, 0, top, 0, 1, 0]
+    codes = [code for before, code in zip([0] + wanted, wanted) if code != before]
+    lags = [EDGE_LAGS[(k // 2) % 2] for k in range(len(codes))]
+    return codes, lags
+
+
 # testbench
 
 def _code_source(bit, codes, lead):
@@ -216,12 +269,16 @@ def _code_source(bit, codes, lead):
 
     The source moves lead after the start of the falling edge of the reference
     source, which puts the inverter output CODE_LAG after the falling edge at
-    the block input.
+    the block input. lead is one time for every change or a list with one
+    time per change.
     """
     level = lambda code: "0" if (code >> bit) & 1 else "{vdd}"
+    leads = list(lead) if np.ndim(lead) else [lead] * (len(codes) - 1)
+    if len(leads) != len(codes) - 1:
+        raise ValueError(f"{len(leads)} leads for {len(codes) - 1} code changes")
     points = [(0.0, level(codes[0]))]
     for k in range(1, len(codes)):
-        change = FIRST_EDGE + (k - 1) * PERIOD + HIGH + lead
+        change = FIRST_EDGE + (k - 1) * PERIOD + HIGH + leads[k - 1]
         points += [(change, level(codes[k - 1])), (change + CODE_EDGE, level(codes[k]))]
     return f"Vcode{bit} code{bit} 0 pwl({pwl(points)})\n" \
            f"Xcode{bit} 0 vlogic code{bit} d{bit} {LOGIC_CELL}\n"
@@ -235,7 +292,9 @@ def _load(corner):
     include = ""
     if ".subckt lz_pfd" not in Path(corner.netlist).read_text().lower():
         include = f".include {pfd}\n"
-    return include, "Xload vbench 0 out 0 vbench up upb dn dnb early lz_pfd\n", "pfd"
+    # trim inputs at code 16 from the logic's kit inverters
+    trim = "".join(f"Xtrim{bit} 0 vlogic {'0' if bit == 4 else 'vlogic'} trim{bit} {LOGIC_CELL}\n" for bit in range(5))
+    return include, "Xload vbench 0 out 0 vbench up upb dn dnb early trim0 trim1 trim2 trim3 trim4 lz_pfd\n" + trim, "pfd"
 
 
 SAVED = (["in", "out"] + [f"d{bit}" for bit in range(BITS)] + ["xdtc.g"]
@@ -290,6 +349,7 @@ class Record:
     hot_switches: int = 0
     margins: list = field(default_factory=list)
     lags: list = field(default_factory=list)
+    visits: list = field(default_factory=list)
 
     @property
     def clean(self):
@@ -303,20 +363,25 @@ class Record:
         self.hot_switches += other.hot_switches
         self.margins += other.margins
         self.lags += other.lags
+        self.visits += other.visits
 
 
-def _simulate(corner, codes, lead, wire, directory, name, initial=None):
+def _simulate(corner, codes, lead, wire, directory, name, initial=None, steps=FINE_STEPS):
     directory.mkdir(parents=True, exist_ok=True)
     spice.kit_cells([LOGIC_CELL, *REF_CELLS], directory)
     data = f"{name}.data"
-    (directory / data).unlink(missing_ok=True)
-    try:
-        spice.run(deck(corner, codes, lead, wire, data, initial=initial), directory, name, expect=["dtc_done"])
-    except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        spice.run(deck(corner, codes, lead, wire, data, step=0.7e-12, initial=initial), directory, name,
-                  expect=["dtc_done"])
+    for attempt, step in enumerate(steps):
+        (directory / data).unlink(missing_ok=True)
+        try:
+            spice.run(deck(corner, codes, lead, wire, data, step=step, initial=initial), directory, name,
+                      expect=["dtc_done"])
+            break
+        except SimulationError as error:
+            # ngspice can also exit 1 after a timestep too small, and then only the log says so
+            log = directory / f"{name}.log"
+            text = str(error) + (log.read_text() if log.exists() else "")
+            if "timestep too small" not in text.lower() or attempt == len(steps) - 1:
+                raise
     time, columns = spice.read_wrdata(directory / data, len(SAVED) + 1)
     # ngspice repeats the time point of a breakpoint
     keep = np.append(np.diff(time) > 0, True) & (time >= SETTLED)
@@ -324,8 +389,8 @@ def _simulate(corner, codes, lead, wire, directory, name, initial=None):
     return time[keep], wave
 
 
-def _run_codes(corner, codes, lead, wire, directory, name, initial=None):
-    time, wave = _simulate(corner, codes, lead, wire, directory, name, initial)
+def _run_codes(corner, codes, lead, wire, directory, name, initial=None, steps=FINE_STEPS):
+    time, wave = _simulate(corner, codes, lead, wire, directory, name, initial, steps)
     half = corner.vdd / 2
     record = Record()
     record.false_edges, record.lost_edges = false_edges(time, wave["in"], wave["out"], half)
@@ -349,22 +414,23 @@ def _run_codes(corner, codes, lead, wire, directory, name, initial=None):
         drawn = -charge(time, wave["current"], begin, begin + PERIOD)
         record.delay[code] = delays[k - 1]
         record.power[code] = drawn * corner.vdd * REF_FREQUENCY
+        record.visits.append((code, delays[k - 1]))
     return record
 
 
-def code_lead(corner, wire=1, workdir=None):
+def code_lead(corner, wire=1, workdir=None, steps=FINE_STEPS):
     """Source lead that puts the code bits CODE_LAG after the falling edge at the block input.
 
     A short run with a guessed lead measures the lag, which moves one for one
     with the lead. The lead is kept on a 1 ps grid.
     """
     directory = Path(workdir or corner.workdir) / "dtc" / "lead"
-    record = _run_codes(corner, [1], CODE_LAG, wire, directory, "dtc_lead", initial=0)
+    record = _run_codes(corner, [1], CODE_LAG, wire, directory, "dtc_lead", initial=0, steps=steps)
     lead = CODE_LAG + CODE_LAG - float(np.mean(record.lags))
     return round(lead * 1e12) * 1e-12, record
 
 
-def simulate(corner, codes, lead, wire=1, workdir=None, tag="run"):
+def simulate(corner, codes, lead, wire=1, workdir=None, tag="run", steps=FINE_STEPS):
     """Delays (s), supply power (W) and odd events of the block for the codes, on at most two ngspice runs."""
     codes = [int(code) for code in codes]
     if not codes or min(codes) < 0 or max(codes) > FULL_SCALE:
@@ -372,7 +438,8 @@ def simulate(corner, codes, lead, wire=1, workdir=None, tag="run"):
     workdir = Path(workdir or corner.workdir) / "dtc"
     parts = [codes[k::WORKERS] for k in range(WORKERS) if codes[k::WORKERS]]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(_run_codes, corner, part, lead, wire, workdir / f"worker{k}", f"dtc_{tag}")
+        jobs = [pool.submit(_run_codes, corner, part, lead, wire, workdir / f"worker{k}", f"dtc_{tag}",
+                            steps=steps)
                 for k, part in enumerate(parts)]
         results = [job.result() for job in jobs]
     record = Record()
@@ -381,7 +448,7 @@ def simulate(corner, codes, lead, wire=1, workdir=None, tag="run"):
     return record
 
 
-def survey(corner, candidates, wire=1, workdir=None):
+def survey(corner, candidates, wire=1, workdir=None, steps=FINE_STEPS):
     """Run the candidates that the chain can pass at the loop's timing, and find max_code_085.
 
     Codes up to SAFE_CODES run first. The line through them picks the rest
@@ -390,18 +457,18 @@ def survey(corner, candidates, wire=1, workdir=None):
     exit limit then narrow max_code_085 to neighbouring codes. The search
     stops at the first run with an odd event, and the record says so.
     """
-    lead, record = code_lead(corner, wire, workdir)
+    lead, record = code_lead(corner, wire, workdir, steps)
     if not record.clean:
         return record, None
-    record.delay, record.power, record.lags, record.margins = {}, {}, [], []
+    record.delay, record.power, record.lags, record.margins, record.visits = {}, {}, [], [], []
     first = sorted(c for c in candidates if c <= SAFE_CODES)
-    record.add(simulate(corner, first, lead, wire, workdir, "first"))
+    record.add(simulate(corner, first, lead, wire, workdir, "first", steps))
     if not record.clean:
         return record, None
     rest = sorted(set(candidates) - set(first))
     rest = safe_codes(list(record.delay), [v for v in record.delay.values()], rest, SAFE_LIMIT)
     if rest:
-        record.add(simulate(corner, rest, lead, wire, workdir, "rest"))
+        record.add(simulate(corner, rest, lead, wire, workdir, "rest", steps))
         if not record.clean:
             return record, None
 
@@ -422,7 +489,7 @@ def survey(corner, candidates, wire=1, workdir=None):
             slope = (delay[high] - delay[low]) / (high - low)
             guess = low + int((EXIT_LIMIT - delay[low]) / slope)
             probe = {min(max(c, low + 1), high - 1) for c in range(guess - 1, guess + 3)}
-        record.add(simulate(corner, sorted(probe - set(delay)), lead, wire, workdir, f"exit{attempt}"))
+        record.add(simulate(corner, sorted(probe - set(delay)), lead, wire, workdir, f"exit{attempt}", steps))
         if not record.clean:
             return record, None
     raise SimulationError("the exit limit was not bracketed by neighbouring codes")
@@ -434,7 +501,7 @@ def loop_table(corner, workdir=None, wire=1):
     The table holds at least eight codes from 0 up to max_code_085, measured
     at the loop's timing. An odd event in any run fails.
     """
-    record, limit = survey(corner, TABLE_CODES, wire, workdir)
+    record, limit = survey(corner, TABLE_CODES, wire, workdir, FINE_STEPS)
     if not record.clean:
         raise SimulationError(f"dtc at {corner.name}: {record.false_edges} false edges, "
                               f"{record.lost_edges} lost edges, {record.hot_switches} loads switched on a high node")
@@ -454,6 +521,67 @@ def characterise(corner, codes, wire=1, workdir=None):
     return {code: record.delay[code] * 1e12 for code in sorted(record.delay)}
 
 
+def edge_bench(corner, wire=1, workdir=None):
+    """Odd events of the block under the code changes of edge_plan, at the loop's timing.
+
+    Two probe runs, from 0 to 1 and from SAFE_CODES to the code above it,
+    give the source lead and the line whose largest code within EXIT_LIMIT
+    is the top of the plan. The plan then runs in two halves, one on each
+    worker. Any odd event withholds the delay figures, and an odd event in a
+    probe stops the bench.
+    """
+    directory = Path(workdir or corner.workdir) / "edges"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    probe = Record()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(_run_codes, corner, [start + 1], PROBE_LEAD, wire, directory / f"probe{k}",
+                            "dtc_probe", initial=start, steps=COARSE_STEPS)
+                for k, start in enumerate((0, SAFE_CODES))]
+        for job in jobs:
+            probe.add(job.result())
+    record = Record()
+    if probe.clean:
+        top = safe_codes(list(probe.delay), list(probe.delay.values()), range(FULL_SCALE + 1), EXIT_LIMIT)[-1]
+        codes, lags = edge_plan(top)
+        offset = float(np.mean(probe.lags)) - PROBE_LEAD
+        leads = [round((lag - offset) * 1e12) * 1e-12 for lag in lags]
+
+        half = (len(codes) + 1) // 2
+        parts = [(0, codes[:half], leads[:half]), (codes[half - 1], codes[half:], leads[half:])]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(_run_codes, corner, part, part_leads, wire, directory / f"worker{k}", "dtc_edges",
+                                initial=initial, steps=COARSE_STEPS)
+                    for k, (initial, part, part_leads) in enumerate(parts)]
+            for job in jobs:
+                record.add(job.result())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    figures = {
+        "false_edges": probe.false_edges + record.false_edges,
+        "lost_edges": probe.lost_edges + record.lost_edges,
+        "hot_switches": probe.hot_switches + record.hot_switches,
+        "cpu_s": after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime,
+    }
+    if not probe.clean:
+        return figures
+    figures.update({
+        "code_changes": float(len(codes)),
+        "top_code": float(top),
+        "code_lag_min_ps": min(record.lags) * 1e12,
+        "code_lag_max_ps": max(record.lags) * 1e12,
+    })
+    if not record.clean:
+        return figures
+
+    spread, code = history_spread(record.visits)
+    figures.update({
+        "latch_margin_ps": min(record.margins) * 1e12,
+        "history_ps": spread * 1e12,
+        "history_code": float(code),
+    })
+    return figures
+
+
 def bench(corner, name):
     """Figures of the block at the loop's timing.
 
@@ -462,8 +590,10 @@ def bench(corner, name):
     ss_hot the codes near full scale cannot pass a 1 ns high phase, so there
     the range is that of the clamped code, while at ff_cold it is full scale.
     A false or lost edge, or a load switched on a high node, fails the run:
-    only the event counts are printed then.
+    only the event counts are printed then. Bench dtc_edges runs edge_bench.
     """
+    if name == "dtc_edges":
+        return edge_bench(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     record, limit = survey(corner, SAMPLE_CODES)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,13 +3,19 @@ import re
 import subprocess
 from pathlib import Path
 
-from .spice import ROOT, SimulationError
+from .measure import MeasurementError
+from .pump import subckt_parameter
+from .spice import CORNERS, ROOT, SimulationError
 
-TESTBENCH = ROOT / "tb" / "lz_ctrl_tb.sv"
+TESTBENCH = [ROOT / "tb" / "lz_loop_model.sv", ROOT / "tb" / "lz_ctrl_tb.sv"]
 RESET_TESTBENCH = ROOT / "tb" / "lz_ctrl_reset_tb.sv"
+BANDS = ROOT / "tb" / "bands"
+FILTER = ROOT / "spice" / "lz_lf.sp"
+LOOP_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 SUMMARY_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"\d+")
+CASE_LINE = re.compile(r"^case (\S+): (pass|MISS)\b(.*)$")
 
 
 def rtl_sources():
@@ -38,13 +44,53 @@ def parse_summary(log, names):
     return found
 
 
-def simulate(testbench, directory, name, timeout=900):
-    """Compile the RTL with one testbench in Icarus, run it and return the log."""
+def loop_plusargs(filter_netlist=FILTER, bands=BANDS):
+    """Filter values of lz_lf, the corners and the band tables for the behavioural loop."""
+    try:
+        netlist = Path(filter_netlist).read_text()
+        arguments = [f"+{name}={subckt_parameter(netlist, 'lz_lf', name):.6g}"
+                     for name in ("r2", "c1", "c2", "r3", "c3")]
+    except (OSError, MeasurementError) as error:
+        raise SimulationError(f"filter values of lz_lf: {error}")
+    for corner in LOOP_CORNERS:
+        table = Path(bands) / f"vco_bands_{corner}.txt"
+        if not table.is_file():
+            raise SimulationError(f"no band table {table}")
+        _, vdd, _, res_scale, cap_scale = CORNERS[corner]
+        arguments += [f"+vdd_{corner}={vdd}", f"+res_scale_{corner}={res_scale}",
+                      f"+cap_scale_{corner}={cap_scale}"]
+    return arguments + [f"+bands={bands}"]
+
+
+def parse_cases(log, misses):
+    """Case lines `case NAME: pass ...` or `case NAME: MISS reason`; their misses must match the count."""
+    cases = {}
+    for line in log.splitlines():
+        if not line.startswith("case "):
+            continue
+        match = CASE_LINE.match(line)
+        if not match:
+            raise SimulationError(f"garbled case line: {line.strip()!r}")
+        name, verdict, rest = match.groups()
+        if name in cases:
+            raise SimulationError(f"case {name} printed twice")
+        cases[name] = (verdict == "pass", rest.strip())
+    if not cases:
+        raise SimulationError("no case lines in the log")
+    missed = sum(1 for passed, _ in cases.values() if not passed)
+    if missed != misses:
+        raise SimulationError(f"{missed} case lines miss, the testbench counted {misses}")
+    return cases
+
+
+def simulate(testbench, directory, name, timeout=900, plusargs=()):
+    """Compile the RTL with a testbench (one file or a list) in Icarus, run it and return the log."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     image = directory / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    sources = [str(path) for path in rtl_sources()] + [str(testbench)]
+    testbench = testbench if isinstance(testbench, (list, tuple)) else [testbench]
+    sources = [str(path) for path in rtl_sources()] + [str(path) for path in testbench]
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources,
                               cwd=directory, capture_output=True, text=True, timeout=timeout)
     (directory / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
@@ -54,7 +100,7 @@ def simulate(testbench, directory, name, timeout=900):
 
     # -n keeps a stray $stop from waiting for input
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], cwd=directory,
+        result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), cwd=directory,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: vvp did not finish in {timeout} s")
@@ -70,10 +116,15 @@ def simulate(testbench, directory, name, timeout=900):
 def bench(corner, name):
     directory = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "local" / "logic")
 
-    counts = parse_summary(simulate(TESTBENCH, directory, "lz_ctrl_tb"), ("checks", "failures"))
+    log = simulate(TESTBENCH, directory, "lz_ctrl_tb", plusargs=loop_plusargs())
+    counts = parse_summary(log, ("checks", "failures", "misses"))
     if counts["failures"] > counts["checks"]:
         raise SimulationError(f"{counts['failures']} failures in {counts['checks']} checks")
+    cases = parse_cases(log, counts["misses"])
+    if counts["misses"] and not counts["failures"]:
+        raise SimulationError(f"{counts['misses']} cases missed with no failed check")
     reset = parse_summary(simulate(RESET_TESTBENCH, directory, "lz_ctrl_reset_tb"), ("reset_unknown",))
 
     return {"failures": float(counts["failures"]), "checks": float(counts["checks"]),
+            "misses": float(counts["misses"]), "cases": float(len(cases)),
             "reset_unknown": float(reset["reset_unknown"])}

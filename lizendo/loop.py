@@ -1,3 +1,4 @@
+import sys
 import time
 from dataclasses import replace
 
@@ -10,6 +11,7 @@ CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
 NINT, FRAC, MODULUS = 10, 1, 5
 CHANNEL_GHZ = 0.5 * (NINT + FRAC / MODULUS)
 STEP_PS = 20.0
+COLD_START_GAIN = 0.9
 # the whole transistor deck runs here; the two-run form for the other corners is not built
 FULL_DECK_CORNERS = ("tt",)
 EXTRA_RUN = 40e-9
@@ -137,6 +139,7 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing):
     nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
     uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
                                     modulus=MODULUS)
+    figures.update(cold_start_figures(params, workdir / "cold_start"))
     figures.update({
         "code_limit": params.code_limit,
         "model_settle_ns": settled["settle_ns"],
@@ -145,6 +148,47 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing):
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     })
+    return figures
+
+
+def band_model(corner, params, vmid_ghz, workdir):
+    """Bank of the model from band 0, the single-bit bands and band 63 at vmid.
+
+    The bands that find_band measured, outside the fit, check it, with the
+    cubic of the band in use scaled as the model scales it. The figure of
+    a bank linear in the added capacitance at band 63 is printed beside it.
+    """
+    table = model.measure_bank(corner, workdir, {band: freq * 1e9 for band, freq in vmid_ghz.items()})
+    linear = replace(params, **model.fit_bank(table, curved=False))
+    params = replace(params, **model.fit_bank(table))
+    checks = {band: freq for band, freq in table.items() if band not in model.BANK_BANDS}
+    figures = {"band_model_error_pct": model.band_model_error(params, checks),
+               "band_model_linear_error_63_pct": model.band_model_error(linear, {63: table[63]})}
+    return params, figures
+
+
+def cold_start_figures(params, workdir):
+    """Cold start at the channel of the lock run; a run that never locks prints coldstart_locked = 0.
+
+    The start gain is 10 % below the ideal gain of the measured delay line,
+    so the LMS has to find G itself.
+    """
+    start_gain = COLD_START_GAIN * model.ideal_gain(params, CHANNEL_GHZ * 1e9, MODULUS)
+    try:
+        result = model.cold_start(params, workdir, CHANNEL_GHZ * 1e9, modulus=MODULUS, start_gain=start_gain)
+    except (lock.MeasurementError, spice.SimulationError) as error:
+        print(f"cold start failed: {error}", file=sys.stderr)
+        return {"coldstart_locked": 0}
+    figures = {"coldstart_locked": 1, "coldstart_start_gain_pct": (COLD_START_GAIN - 1) * 100,
+               "coldstart_locked_us": result["locked_us"],
+               "coldstart_gain_error_pct": result["gain_error_pct"], "coldstart_band": result["band"],
+               "coldstart_trim": result["trim"], "coldstart_cpu_s": result["cpu_s"],
+               "coldstart_cpu_s_per_us": result["cpu_s_per_us"]}
+    figures.update({f"coldstart_{name}_us": value for name, value in result["state_us"].items()})
+    if result["coldstart_us"] is None:
+        print(f"cold start: G ends {result['gain_error_pct']:+.2f} % from the ideal gain", file=sys.stderr)
+    else:
+        figures["coldstart_us"] = result["coldstart_us"]
     return figures
 
 
@@ -277,6 +321,7 @@ def find_band(corner, freq_ghz, workdir):
     """Band whose frequency at vmid lies nearest freq_ghz, by bisection on the band code.
 
     A larger code adds capacitance, so the frequency falls with the code.
+    Returns the band and the frequencies (GHz) of the bands it measured.
     """
     vmid = corner.vdd / 2
     low, high = 0, 63
@@ -294,7 +339,7 @@ def find_band(corner, freq_ghz, workdir):
             low = middle
         else:
             high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz))
+    return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz)), measured
 
 
 def bench(corner, name):
@@ -303,16 +348,18 @@ def bench(corner, name):
     if name == "loop" and corner.name not in FULL_DECK_CORNERS:
         # the two-run form is not built, so no loop figure is measured at this corner
         return {"transistor_deck": 0}
-    band = find_band(corner, CHANNEL_GHZ, workdir / "band")
+    band, vmid_ghz = find_band(corner, CHANNEL_GHZ, workdir / "band")
     # the model's runs in time are made where the transistor deck runs; elsewhere the model
     # bench gives the loop equations, which need no delay line or divider delay
     timing = corner.name in FULL_DECK_CORNERS
     params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
-                                          timing=timing, sense=name == "loop")
+                                          timing=timing, sense=name == "loop" or timing)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.pd_gain, **detector}
     if name == "model":
+        params, bank = band_model(corner, params, vmid_ghz, workdir / "bank")
+        figures.update(bank)
         vtunes, rows, pairs = band_curves(corner, workdir / "bands")
         figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing))
         return figures

@@ -148,8 +148,10 @@ def _deck(corner, f_in_ghz, changes, stop, directory, drive):
     lines.append("Xdut vdd_dut vss clk modsel0 modsel1 modsel2 div lz_mmd")
 
     # next stages: the pfd with its sense flop, held in preset, and the logic's input inverter
-    lines += ["Xpfd vdd vss vss div vdd up upb dn dnb early lz_pfd",
-              "Xlogic vss vdd div logic_in INVx1_ASAP7_75t_R", ""]
+    lines += ["Xpfd vdd vss vss div vdd up upb dn dnb early trim0 trim1 trim2 trim3 trim4 lz_pfd",
+              "Xlogic vss vdd div logic_in INVx1_ASAP7_75t_R"]
+    # trim inputs at code 16 from kit inverters
+    lines += [f"Xtrim{bit} vss vdd {'vss' if bit == 4 else 'vdd'} trim{bit} INVx1_ASAP7_75t_R" for bit in range(5)] + [""]
 
     # steps of 5 ps stalled the kit inverter at 4 ghz, so the step is capped
     step = min(period / 50, 2.5e-12)

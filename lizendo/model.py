@@ -1,11 +1,12 @@
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 from . import spice
 from .lock import MeasurementError, fractional_average, phase_errors, settling_cycle
@@ -13,7 +14,8 @@ from .loopgain import Filter, Loop, nominal_filter
 from .measure import series
 
 ROOT = spice.ROOT
-BUILD = ROOT / "build" / "model"
+# a designer's own build folder, for a model or logic change that must not disturb other runs
+BUILD = Path(os.environ.get("LIZENDO_MODEL_BUILD") or ROOT / "build" / "model")
 OSDI = BUILD / "lz_phase.osdi"
 COSIM = BUILD / "lz_cosim.so"
 
@@ -22,6 +24,21 @@ TREF = 1 / FREF
 GAIN_BITS = 8
 SETTLE_PS = 2.0
 WINDOW_MARGIN = 0.2
+
+BAND_BITS = 6
+BANK_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+# nominal step per trim code, replaced by the measured one in from_benches
+TRIM_STEP = 0.5e-12
+
+# sequencer states on the state output of lz_cosim
+STATES = {0: "reset", 1: "bias", 2: "band", 3: "acquire", 4: "calibrate", 5: "locked", 6: "trim", 7: "hold"}
+LOCKED = 5
+GAIN_TOLERANCE = 0.02
+COLD_START_LENGTH = 40e-6
+
+# nominal bank: binary steps from 9.5 GHz at band 0 to 2.0 GHz at band 63
+NOMINAL_BANK_PERIOD = 1 / 9.5e9
+NOMINAL_BANK_STEPS = tuple(2 ** k * (1 / 2.0e9 - 1 / 9.5e9) / 63 for k in range(BAND_BITS))
 
 
 @dataclass
@@ -35,6 +52,12 @@ class ModelParameters:
     the current mismatch set the static phase offset. pd_gain is the growth
     of the pulse-width difference per unit of phase error, so the detector
     delivers pd_gain times the pump current per unit of error.
+
+    The cubic belongs to band. Every other band scales it by the ratio of
+    the bank periods at v0, bank_period + s + bank_curve s^2 with s the sum
+    of bank_steps over the bits set. The sense flop decides at a divider
+    lead of sense_offset at trim code 16, and trim_step earlier per code
+    above it.
     """
     corner: str = "tt"
     vdd: float = 0.7
@@ -63,16 +86,43 @@ class ModelParameters:
 
     div_delay: float = 50e-12
 
+    bank_period: float = NOMINAL_BANK_PERIOD
+    bank_steps: tuple = NOMINAL_BANK_STEPS
+    bank_curve: float = 0.0
+
+    sense_offset: float = 0.0
+    trim_step: float = TRIM_STEP
+
     filter: Filter = field(default_factory=nominal_filter)
 
     def __post_init__(self):
         for name in ("vdd", "res_scale", "cap_scale", "f0", "kvco", "i_up", "i_dn", "dtc_step",
-                     "reset_up", "reset_dn", "pd_gain"):
+                     "reset_up", "reset_dn", "pd_gain", "bank_period", "trim_step"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
         if not 0 <= self.code_limit <= 511:
             raise ValueError(f"code_limit {self.code_limit} is outside 0..511")
+        if not 0 <= self.band < 2 ** BAND_BITS:
+            raise ValueError(f"band {self.band} is outside 0..63")
+        steps = np.asarray(self.bank_steps, dtype=float)
+        if steps.shape != (BAND_BITS,) or not np.all(np.isfinite(steps)) or np.any(steps < 0):
+            raise ValueError(f"bank_steps must be six non-negative numbers, got {self.bank_steps!r}")
+        self.bank_steps = tuple(float(step) for step in steps)
+        for name in ("bank_curve", "sense_offset"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be finite")
+
+    def band_period(self, band):
+        """Oscillator period (s) at v0 that the band model gives for a band code."""
+        if not 0 <= band < 2 ** BAND_BITS:
+            raise ValueError(f"band {band} is outside 0..63")
+        added = sum(step for bit, step in enumerate(self.bank_steps) if (band >> bit) & 1)
+        return self.bank_period + added * (1 + self.bank_curve * added)
+
+    def band_frequency(self, band, vtune):
+        """Frequency (Hz) of any band: the cubic of the band in use scaled by the bank."""
+        return self.frequency(vtune) * self.band_period(self.band) / self.band_period(band)
 
     def frequency(self, vtune):
         x = np.asarray(vtune, dtype=float) - self.v0
@@ -186,6 +236,80 @@ def fit_delay_line(codes, delays):
     return {"dtc_offset": offset, "dtc_step": step, "dtc_bow": bow, "dtc_skew": skew}
 
 
+def fit_bank(freqs, curved=True):
+    """Band model from the frequencies (Hz) at v0 of band 0, the six single-bit bands and band 63.
+
+    The bank adds capacitance, so each bit adds to the period. A period
+    linear in the added capacitance misses band 63 by about 15 % at tt,
+    because the bits slow the ring more when more of them are set. The
+    period is therefore bank_period + s + bank_curve s^2, with the curve
+    through band 63 and each bit's step through its single-bit band. With
+    curved false the period is linear, the form that band 63 then checks.
+    """
+    missing = [band for band in BANK_BANDS if band not in freqs]
+    if missing:
+        raise ValueError(f"no frequency for band {', '.join(map(str, missing))}")
+    values = np.array([freqs[band] for band in BANK_BANDS], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise ValueError("bank table holds a non-finite or non-positive frequency")
+
+    # in ns, so that the root search works on numbers near one
+    period = {band: 1e9 / float(freqs[band]) for band in BANK_BANDS}
+    added = np.array([period[1 << bit] - period[0] for bit in range(BAND_BITS)])
+    if np.any(added <= 0):
+        raise ValueError(f"band bit {int(np.argmin(added))} does not lower the frequency")
+    if np.any(np.diff(added) <= 0):
+        raise ValueError("the single-bit bands do not slow the ring more for a heavier bit")
+
+    if not curved:
+        return {"bank_period": period[0] * 1e-9, "bank_steps": tuple(added * 1e-9), "bank_curve": 0.0}
+
+    # each step solves s + curve s^2 = added, in the form that holds at curve = 0
+    def steps(curve):
+        return 2 * added / (1 + np.sqrt(1 + 4 * curve * added))
+
+    def miss(curve):
+        total = steps(curve).sum()
+        return period[0] + total * (1 + curve * total) - period[63]
+
+    low, high = -0.999 / (4 * added.max()), 1e3
+    if miss(low) * miss(high) > 0:
+        raise ValueError(f"band 63 at {freqs[63] / 1e9:.4g} GHz is out of reach of the bank curve")
+    curve = brentq(miss, low, high, xtol=1e-12)
+    if 1 + 2 * curve * steps(curve).sum() <= 0:
+        raise ValueError("the bank curve through band 63 folds back before it")
+    return {"bank_period": period[0] * 1e-9, "bank_steps": tuple(steps(curve) * 1e-9),
+            "bank_curve": curve * 1e9}
+
+
+def band_model_error(params, freqs):
+    """Worst error (%) of the band model against measured frequencies at v0, by band (Hz)."""
+    if not freqs:
+        raise ValueError("no measured band to check the band model against")
+    errors = []
+    for band, freq in freqs.items():
+        if not (math.isfinite(freq) and freq > 0):
+            raise ValueError(f"band {band} has no valid frequency")
+        errors.append(100 * (float(params.band_frequency(band, params.v0)) / freq - 1))
+    return max(errors, key=abs)
+
+
+def measure_bank(corner, workdir, known=None):
+    """Frequencies (Hz) at vmid of the bands that fit_bank needs, from the vco bench.
+
+    known holds frequencies already measured at vmid at this corner (Hz),
+    whose bands are not run again.
+    """
+    from . import vco
+
+    known = dict(known or {})
+    bands = [band for band in BANK_BANDS if band not in known]
+    if bands:
+        table = vco.characterise(corner, bands, [corner.vdd / 2], workdir=Path(workdir))
+        known.update({band: float(freq) * 1e9 for band, freq in zip(bands, table[:, 0])})
+    return known
+
+
 def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
     """Parameters at a corner from short block runs at that corner, and the detector's figures.
 
@@ -230,10 +354,23 @@ def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
 
     if timing:
         params = replace(params, div_delay=float(mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")))
+    # the sense flop decides at code 16 where core_transfer found it, and moves by the mean step
+    # of the trim's skew per code
+    skews = pump.trim_skews(corner, workdir / "trim", params.icp_code, vlock)
+    trim = pump.trim_figures(transfer["decision_ps"], transfer["offset_ps"], skews["skews_ps"])
+    step = (trim["range_below_ps"] + trim["range_above_ps"]) / ((1 << pump.TRIM_BITS) - 1)
+    params = replace(params, sense_offset=-float(transfer["decision_ps"]) * 1e-12, trim_step=step * 1e-12)
     detector = {"detector_gain_fc_per_ps": transfer["gain_fc_per_ps"],
                 "detector_balance_ps": -transfer["offset_ps"],
-                "sense_decision_ps": -transfer["decision_ps"],
-                "pump_idle_na": transfer["idle_na"]}
+                "pump_idle_na": transfer["idle_na"],
+                "trim_step_max_ps": trim["largest_step_ps"], "trim_step_min_ps": trim["smallest_step_ps"],
+                "trim_range_below_ps": trim["range_below_ps"], "trim_range_above_ps": trim["range_above_ps"],
+                "trim_glitch_v": skews["glitch_v"]}
+    # the decision is located only with the sense steps of core_transfer
+    if sense:
+        detector.update({"sense_decision_ps": -transfer["decision_ps"],
+                         "trim_untrimmed_ps": trim["untrimmed_ps"], "trim_best_code": trim["best_code"],
+                         "trim_residual_ps": trim["trimmed_ps"]})
     return params, detector
 
 
@@ -241,7 +378,13 @@ def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
 
 @dataclass
 class Run:
-    """One model run: channel, start state and length."""
+    """One model run: channel, start state and length.
+
+    A cold run boots the registers a user writes and sets enable alone, so
+    lz_ctrl runs its whole sequence from reset with the filter preset at
+    vstart. Otherwise the start field enters acquire with band (params.band
+    unless given), acc0, the gain and the trim code loaded from registers.
+    """
     nint: int = 10
     frac: int = 1
     modulus: int = 5
@@ -251,6 +394,10 @@ class Run:
     vstart: float = None
     length: float = 600e-9
     lms: bool = False
+    cold: bool = False
+    mu: int = 2
+    band: int = None
+    trim: int = None
 
     @property
     def freq(self):
@@ -261,21 +408,31 @@ T_RESET = 2e-9
 T_BOOT = 4e-9
 BOOT_PERIOD = 2e-9
 T_START = 40e-9
+GAIN_ADDRESS = 6
+
+
+def register_writes(params, run, gain_word):
+    """(address, data) of the boot, the control register last."""
+    divide = run.nint | (run.frac << 4) | (run.modulus << 8)
+    if run.cold:
+        return [(1, divide), (3, params.icp_code), (4, run.mu), (8, gain_word), (9, params.code_limit),
+                (0, 1 | (int(run.lms) << 4))]
+    band = params.band if run.band is None else run.band
+    writes = [(1, divide), (2, band), (3, params.icp_code), (8, gain_word), (9, params.code_limit),
+              (10, run.acc0)]
+    if run.trim is not None:
+        writes.append((11, run.trim))
+    return writes + [(0, 1 | 2 | (1 << 2) | (int(run.lms) << 4) | (1 << 5))]
 
 
 def boot_vectors(params, run, gain_word):
-    """Register writes on a fast boot clock ahead of the reference, for d_source."""
-    control = 1 | 2 | (1 << 2) | (int(run.lms) << 4) | (1 << 5)
-    writes = [
-        (1, run.nint | (run.frac << 4) | (run.modulus << 8)),
-        (2, params.band),
-        (3, params.icp_code),
-        (8, gain_word),
-        (9, params.code_limit),
-        (10, run.acc0),
-        (0, control),
-    ]
-    # start is written one reference period ahead of the first reference edge
+    """Register writes on a fast boot clock ahead of the reference, for d_source.
+
+    The address then stays at the gain register, so rdata carries G for the
+    rest of the run.
+    """
+    writes = register_writes(params, run, gain_word)
+    # the control write comes one reference period ahead of the first reference edge
     first = T_START - BOOT_PERIOD * len(writes)
     if first < T_BOOT:
         raise ValueError("boot writes overlap the reset")
@@ -285,14 +442,16 @@ def boot_vectors(params, run, gain_word):
             + [(data >> k) & 1 for k in range(15, -1, -1)] + [write, hold]
         return f"{time:.6e} " + " ".join(f"{b}s" for b in bits)
 
-    lines = [line(0.0, 0, 0, 0, 0, 0, 1), line(T_RESET, 0, 1, 0, 0, 0, 1)]
+    # Verilator runs the asynchronous reset on a falling edge of rst_n only, so rst_n starts high
+    lines = [line(0.0, 0, 1, 0, 0, 0, 1), line(0.25 * T_RESET, 0, 0, 0, 0, 0, 1),
+             line(T_RESET, 0, 1, 0, 0, 0, 1)]
     for k, (addr, data) in enumerate(writes):
         t = first + k * BOOT_PERIOD
         lines.append(line(t - 0.5 * BOOT_PERIOD, 0, 1, addr, data, 1, 1))
         lines.append(line(t, 1, 1, addr, data, 1, 1))
         lines.append(line(t + 0.25 * BOOT_PERIOD, 0, 1, addr, data, 1, 1))
-    lines.append(line(T_START - 0.6 * BOOT_PERIOD, 0, 1, 0, 0, 0, 1))
-    lines.append(line(T_START - 0.1 * BOOT_PERIOD, 0, 1, 0, 0, 0, 0))
+    lines.append(line(T_START - 0.6 * BOOT_PERIOD, 0, 1, GAIN_ADDRESS, 0, 0, 1))
+    lines.append(line(T_START - 0.1 * BOOT_PERIOD, 0, 1, GAIN_ADDRESS, 0, 0, 0))
     return "\n".join(lines) + "\n"
 
 
@@ -315,7 +474,8 @@ def start_phase(params, run, gain_word, vstart):
     loads the first modsel, so the period up to the first compared edge
     divides by nint.
     """
-    rate = float(params.frequency(vstart[2])) / run.nint
+    band = params.band if run.band is None else run.band
+    rate = float(params.band_frequency(band, vstart[2])) / run.nint
     code = dtc_code(gain_word, run.modulus, run.acc0, params.code_limit)
     lead = float(params.dtc_delay(code)) - run.step_ps * 1e-12
     return 1 - rate * lead + FREF * params.div_delay
@@ -329,10 +489,14 @@ def deck(params, run, directory):
     (directory / "boot.txt").write_text(boot_vectors(params, run, gain_word))
     filt = params.filter
     stop = T_START + run.length
-    code_nodes = " ".join(f"c{k}" for k in range(8, -1, -1))
-    modsel_nodes = " ".join(f"m{k}" for k in range(2, -1, -1))
     data_nodes = " ".join(f"w{k}" for k in range(15, -1, -1))
     code_analog = " ".join(f"vc{k}" for k in range(9))
+    band_analog = " ".join(f"vb{k}" for k in range(BAND_BITS))
+    trim_analog = " ".join(f"vt{k}" for k in range(5))
+    bank_steps = " ".join(f"bank_step{k}={step:.9e}" for k, step in enumerate(params.bank_steps))
+    recorded = ["refd_dig", "div_dig", "early"]
+    if run.cold:
+        recorded += [node for node in CONTROL_NODES if node[0] in "sbt"] + RDATA_NODES
     return f"""lizendo behavioural loop {run.freq / 1e9:.3f} GHz
 .param vdd={params.vdd} res_scale={params.res_scale} cap_scale={params.cap_scale}
 
@@ -345,7 +509,7 @@ aclk [clk_boot ref_dig] clk dor
 
 * lz_ctrl
 actrl [clk rst_n a3 a2 a1 a0 {data_nodes} write early div_dig]
-+ [enable preset b5 b4 b3 b2 b1 b0 {modsel_nodes} {code_nodes} i1 i0] cosim
++ [{" ".join(cosim_outputs())}] cosim
 .model cosim d_cosim simulation="{COSIM}" delay=1e-12
 
 * divider retiming on its own output
@@ -356,25 +520,32 @@ adr2 [r2] [vr2] dacfast
 adr1 [r1] [vr1] dacfast
 adr0 [r0] [vr0] dacfast
 {chr(10).join(f"adc{k} [c{k}] [vc{k}] dacfast" for k in range(9))}
+{chr(10).join(f"adb{k} [b{k}] [vb{k}] dacfast" for k in range(BAND_BITS))}
+{chr(10).join(f"adt{k} [t{k}] [vt{k}] dacfast" for k in range(5))}
 
-* oscillator, divider, delay line, phase detector and pump
-Nphase vtune vr0 vr1 vr2 {code_analog} pumpon vctrl div refd freq phase
+* oscillator, bank, divider, delay line, phase detector, pump and sense clock
+Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl div refd sclk freq phase
 .model phase lz_phase f0={params.f0:.9e} v0={params.v0}
 + k1={params.kvco:.9e} k2={params.k2:.9e} k3={params.k3:.9e} fref={FREF:.6e} tstart={T_START:.6e}
++ band0={params.band} bank_period={params.bank_period:.9e} bank_curve={params.bank_curve:.9e}
++ {bank_steps}
++ sense_offset={params.sense_offset:.6e} trim_step={params.trim_step:.6e}
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
 + dtc_skew={params.dtc_skew:.6e} i_up={params.i_up:.6e} i_dn={params.i_dn:.6e}
 + reset_up={params.reset_up:.6e} reset_dn={params.reset_dn:.6e} pd_gain={params.pd_gain:.6f}
 Rdiv div 0 1meg
 Rrefd refd 0 1meg
+Rsclk sclk 0 1meg
 Rfreq freq 0 1meg
 adiv [div] [div_dig] sense
 arefd [refd] [refd_dig] sense
+asclk [sclk] [sclk_dig] sense
 
 * pump held off by preset and by the boot hold, sense flop
 aclear [preset hold] clear dor
 apumpon [clear] [pumpon] dacinvert
-aearly div_dig refd_dig null null early earlyb dff
+aearly div_dig sclk_dig null null early earlyb dff
 
 * filter
 C1 vctrl 0 {{{filt.c1:.6e}*cap_scale}}
@@ -402,6 +573,7 @@ Spre3 vtune pre3 preseta 0 preswitch
 .model dor d_or rise_delay=1e-12 fall_delay=1e-12
 
 .control
+save vctrl n2 vtune freq
 tran 50p {stop:.6e} uic
 meas tran vctrl_end find v(vctrl) at={stop - 1e-12:.9e}
 meas tran n2_end find v(n2) at={stop - 1e-12:.9e}
@@ -409,7 +581,7 @@ meas tran vtune_end find v(vtune) at={stop - 1e-12:.9e}
 meas tran freq_end find v(freq) at={stop - 1e-12:.9e}
 let points = length(time)
 print points
-eprvcd refd_dig div_dig early > edges.vcd
+eprvcd {" ".join(recorded)} > edges.vcd
 .endc
 .end
 """
@@ -417,8 +589,12 @@ eprvcd refd_dig div_dig early > edges.vcd
 
 # measurements
 
-def read_vcd(path):
-    """Rising-edge times (s) of every signal in a VCD file, by signal name."""
+def read_changes(path):
+    """Value changes of every one-bit signal in a VCD file: {name: [(time in s, value), ...]}.
+
+    Values are the characters 0, 1, x or z. Those given before the first
+    time stamp carry the time None.
+    """
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path} was not written")
@@ -434,21 +610,61 @@ def read_vcd(path):
     if "$enddefinitions" not in text:
         raise MeasurementError(f"{path}: no end of definitions")
     body = text.split("$enddefinitions", 1)[1]
-    state = {code: None for code in names}
-    edges = {name: [] for name in names.values()}
+    changes = {name: [] for name in names.values()}
     time = None
     for token in body.split():
         if token.startswith("#"):
             try:
-                time = int(token[1:]) * tick
+                stamp = int(token[1:]) * tick
             except ValueError:
                 raise MeasurementError(f"{path}: bad time {token}")
+            if time is not None and stamp < time:
+                raise MeasurementError(f"{path}: time {token} runs backwards")
+            time = stamp
         elif token[0] in "01xzXZ" and token[1:] in names:
-            value, code = token[0], token[1:]
-            if value == "1" and state[code] == "0" and time is not None:
-                edges[names[code]].append(time)
-            state[code] = value
-    return {name: np.array(times) for name, times in edges.items()}
+            changes[names[token[1:]]].append((time, token[0].lower()))
+    return changes
+
+
+def read_vcd(path):
+    """Rising-edge times (s) of every signal in a VCD file, by signal name."""
+    edges = {}
+    for name, changes in read_changes(path).items():
+        times, previous = [], None
+        for time, value in changes:
+            if value == "1" and previous == "0" and time is not None:
+                times.append(time)
+            previous = value
+        edges[name] = np.array(times)
+    return edges
+
+
+def bus_values(changes, names):
+    """(time, value) of the bus whose bits are names, msb first, at every time any bit changes.
+
+    Bits changing at one time stamp give one value. A value with a bit that
+    is neither 0 nor 1 is None. Times before the first stamp count as 0.
+    """
+    missing = [name for name in names if name not in changes]
+    if missing:
+        raise MeasurementError(f"no signal {', '.join(missing)}")
+    events = sorted({0.0 if time is None else time for name in names for time, _ in changes[name]})
+    bits = {name: None for name in names}
+    pending = {name: iter(changes[name]) for name in names}
+    heads = {name: next(pending[name], None) for name in names}
+    values = []
+    for when in events:
+        for name in names:
+            while heads[name] is not None and (0.0 if heads[name][0] is None else heads[name][0]) <= when:
+                bits[name] = heads[name][1]
+                heads[name] = next(pending[name], None)
+        if all(bits[name] in ("0", "1") for name in names):
+            value = int("".join(bits[name] for name in names), 2)
+        else:
+            value = None
+        if not values or values[-1][1] != value:
+            values.append((when, value))
+    return values
 
 
 def sample_errors(refd_edges, div_edges, start, stop):
@@ -512,7 +728,110 @@ def settling_time(errors, tolerance=SETTLE_PS, final=0.0, period=TREF):
     return float(settling_cycle(errors, tolerance, final) * period)
 
 
+def state_timeline(states, stop):
+    """Time to locked and the time spent in each state on the way there.
+
+    states holds (time, code) of the sequencer state in time order, as
+    bus_values gives it, and must begin in reset. The cold start begins
+    where the state first leaves reset. Raises unless the state reaches
+    locked and stays there until stop.
+    """
+    if not states:
+        raise MeasurementError("no state values")
+    times = [time for time, _ in states]
+    if not all(math.isfinite(t) for t in times) or any(b < a for a, b in zip(times, times[1:])):
+        raise MeasurementError("state times are not finite and in order")
+    if times[-1] > stop:
+        raise MeasurementError(f"a state change at {times[-1]:.4g} s lies after the stop at {stop:.4g} s")
+    known = [k for k, (_, code) in enumerate(states) if code is not None]
+    if not known:
+        raise MeasurementError("the state is never known")
+    states = states[known[0]:]
+    if any(code is None for _, code in states):
+        raise MeasurementError("the state turns unknown after reset")
+    if any(not 0 <= code < len(STATES) for _, code in states):
+        raise MeasurementError("a state code is outside 0..7")
+    if states[0][1] != 0:
+        raise MeasurementError(f"the first known state is {STATES[states[0][1]]}, not reset")
+    if len(states) == 1:
+        raise MeasurementError("the state never leaves reset")
+
+    start = states[1][0]
+    visited = " > ".join(STATES[code] for _, code in states)
+    arrivals = [k for k, (_, code) in enumerate(states) if code == LOCKED]
+    if not arrivals:
+        raise MeasurementError(f"the state never reached locked: {visited}")
+    arrival = arrivals[0]
+    if arrival != len(states) - 1:
+        raise MeasurementError(f"the state left locked at {states[arrival + 1][0] * 1e6:.3f} us: {visited}")
+    durations = {}
+    for (begin, code), (end, _) in zip(states[1:arrival], states[2:arrival + 1]):
+        durations[STATES[code]] = durations.get(STATES[code], 0.0) + end - begin
+    return {"start": start, "locked": states[arrival][0] - start, "durations": durations,
+            "changes": [(time - start, STATES[code]) for time, code in states[1:]]}
+
+
+def gain_settling(gains, ideal, stop, tolerance=GAIN_TOLERANCE):
+    """Time from which G stays within tolerance of ideal until stop, or None if it ends outside.
+
+    gains holds (time, register word) in time order; the word has GAIN_BITS
+    fractional bits.
+    """
+    if not gains or not ideal > 0:
+        raise MeasurementError("no gain values, or no ideal gain")
+    if any(word is None for _, word in gains[1:]) or gains[-1][1] is None:
+        raise MeasurementError("the gain register turns unknown")
+    if gains[-1][0] > stop:
+        raise MeasurementError("a gain value lies after the stop")
+    inside = [word is not None and abs(word / 2 ** GAIN_BITS / ideal - 1) <= tolerance for _, word in gains]
+    if not inside[-1]:
+        return None
+    outside = [k for k, good in enumerate(inside) if not good]
+    return gains[outside[-1] + 1][0] if outside else gains[0][0]
+
+
+def channel(freq, modulus=5):
+    """nint and frac of a channel on the raster of FREF/modulus."""
+    ratio = freq / FREF
+    nint = int(math.floor(ratio + 1e-9))
+    frac = int(round((ratio - nint) * modulus))
+    if frac == modulus:
+        nint, frac = nint + 1, 0
+    if abs(FREF * (nint + frac / modulus) - freq) > 1e3:
+        raise ValueError(f"{freq / 1e9:.6g} GHz is not on the {FREF / modulus / 1e6:g} MHz raster")
+    return nint, frac
+
+
 # runs
+
+RDATA_NODES = [f"rd{k}" for k in range(15, -1, -1)]
+CONTROL_NODES = ["s2", "s1", "s0", "enable", "preset"] + [f"b{k}" for k in range(5, -1, -1)] \
+    + [f"m{k}" for k in range(2, -1, -1)] + [f"c{k}" for k in range(8, -1, -1)] + ["i1", "i0"] \
+    + [f"t{k}" for k in range(4, -1, -1)]
+COSIM_PORTS = {("dout", 30): CONTROL_NODES, ("rdata", 16): RDATA_NODES}
+
+
+def cosim_outputs(build=None):
+    """Output nodes of lz_cosim in the port order of the library.
+
+    vlnggen orders the ports its own way, so the order is taken from the
+    outputs.h it generates. Its shim tests output bit i with a 32-bit
+    (1 << i), so a port wider than 32 bits is refused.
+    """
+    header = Path(build or BUILD) / "cosim" / "lz_cosim_obj_dir" / "outputs.h"
+    if not header.exists():
+        raise spice.SimulationError(f"{header} was not written; run make model")
+    ports = re.findall(r"VL_DATA\(\s*(\d*)\s*,\s*(\w+)\s*,\s*(\d+)\s*,\s*(\d+)\s*\)", header.read_text())
+    nodes = []
+    for size, name, msb, lsb in ports:
+        width = int(msb) - int(lsb) + 1
+        if (name, width) not in COSIM_PORTS:
+            raise spice.SimulationError(f"lz_cosim output {name}[{msb}:{lsb}] is not one the deck knows")
+        nodes += COSIM_PORTS[name, width]
+    if sorted(nodes) != sorted(RDATA_NODES + CONTROL_NODES):
+        raise spice.SimulationError(f"lz_cosim outputs in {header} do not carry every lz_ctrl output once")
+    return nodes
+
 
 def check_build():
     missing = [str(path) for path in (OSDI, COSIM) if not path.exists()]
@@ -522,7 +841,8 @@ def check_build():
 
 def build():
     """make model from the repository root; raises with make's output on failure."""
-    result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
+    result = subprocess.run(["make", "-C", str(ROOT), "model", f"BUILD={BUILD}"],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError(f"make model failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     check_build()
@@ -597,6 +917,50 @@ def residue_run(params, directory, gain=None, step_ps=0.0, length=400e-9, settle
             "cpu_s": cpu}
 
 
+def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length=COLD_START_LENGTH):
+    """lz_ctrl's whole sequence from reset, booted as a user boots it, LMS on.
+
+    The filter is preset at vmid. start_gain is the gain register's start
+    value (DTC steps per accumulator unit), the ideal gain unless given.
+    Times are from the clock edge at which enable is written; the cold
+    start time is the later of reaching locked and G settling within 2 %
+    of the ideal gain from the DTC's transfer, and None where G ends
+    outside. Raises unless the state reaches locked and holds it.
+    """
+    check_build()
+    nint, frac = channel(freq, modulus)
+    ideal = ideal_gain(params, freq, modulus)
+    run = Run(nint=nint, frac=frac, modulus=modulus, gain=ideal if start_gain is None else start_gain,
+              vstart=params.vdd / 2, length=length, lms=True, cold=True, mu=mu)
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    stop = T_START + length
+    _, _, cpu = spice.run(deck(params, run, directory), directory, "cold_start",
+                          expect=["vctrl_end", "points"], extra_osdi=[OSDI])
+
+    changes = read_changes(directory / "edges.vcd")
+    timeline = state_timeline(bus_values(changes, ["s2", "s1", "s0"]), stop)
+    gains = bus_values(changes, RDATA_NODES)
+    band = bus_values(changes, [f"b{k}" for k in range(BAND_BITS - 1, -1, -1)])[-1][1]
+    trim = bus_values(changes, [f"t{k}" for k in range(4, -1, -1)])[-1][1]
+    settled = gain_settling(gains, ideal, stop)
+    start, locked = timeline["start"], timeline["locked"]
+    gain = gains[-1][1] / 2 ** GAIN_BITS
+    return {
+        "locked_us": locked * 1e6,
+        "coldstart_us": None if settled is None else max(locked, settled - start) * 1e6,
+        "state_us": {name: value * 1e6 for name, value in timeline["durations"].items()},
+        "changes_us": [(time * 1e6, name) for time, name in timeline["changes"]],
+        "gain": gain,
+        "ideal_gain": ideal,
+        "gain_error_pct": 100 * (gain / ideal - 1),
+        "band": band,
+        "trim": trim,
+        "cpu_s": cpu,
+        "cpu_s_per_us": cpu / (stop * 1e6),
+    }
+
+
 def nominal(corner="tt"):
     """Nominal block parameters at a corner (a spice.Corner or a name of spice.CORNERS)."""
     if isinstance(corner, str):
@@ -615,7 +979,7 @@ def nominal(corner="tt"):
 def main(argv):
     import argparse
     parser = argparse.ArgumentParser(prog="python3 -m lizendo.model")
-    parser.add_argument("what", choices=["lock", "r1", "filter"])
+    parser.add_argument("what", choices=["lock", "r1", "filter", "coldstart"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--step", type=float, default=20.0, help="phase step in ps")
     args = parser.parse_args(argv)
@@ -634,6 +998,15 @@ def main(argv):
         return 0
 
     build()
+    if args.what == "coldstart":
+        result = cold_start(params, workdir / "cold_start", 5.1e9)
+        for time, name in result["changes_us"]:
+            print(f"{name} at {time:.3f} us")
+        for key in ("locked_us", "coldstart_us", "gain", "ideal_gain", "gain_error_pct", "band", "trim",
+                    "cpu_s", "cpu_s_per_us"):
+            value = result[key]
+            print(f"{key} = {'none' if value is None else format(value, '.6g')}")
+        return 0
     if args.what == "lock":
         result = lock_run(params, workdir / "lock", step_ps=args.step)
         for key in ("vctrl", "n2", "vtune", "freq_ghz", "settle_ns", "tau_ns", "final_ps",

@@ -1,6 +1,7 @@
 import math
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,10 @@ RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
 EDGE = 20e-12
 WORKERS = 2
+TRIM_BITS = 5
+TRIM_CENTRE = 16
+PFD = "xpfd vdd 0 ref_d div preset up upb dn dnb early " + " ".join(f"trim{k}" for k in range(TRIM_BITS)) \
+    + " lz_pfd"
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
@@ -121,10 +126,10 @@ class _Deck:
         self.corner = corner
         self.directory = Path(directory)
         self.directory.mkdir(parents=True, exist_ok=True)
-        kit = spice.kit_cells(sorted(set(cells) | {INVERTER}), self.directory)
+        kit = spice.kit_cells(sorted(set(cells) | {INVERTER, LOGIC_CELL}), self.directory)
         # the tspc node of the sense flop floats at dc, so every node gets a shunt
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
-                      "vsupply vdd 0 {vdd}", ".option rshunt=1e12"]
+                      "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd}", ".option rshunt=1e12"]
 
     def nodeset(self, pfd=False):
         """Starting guesses for the operating point of lz_bias, lz_cp and, with pfd, lz_pfd.
@@ -136,17 +141,28 @@ class _Deck:
             guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin",
                                                              "refn", "divn")})
             guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst", "refb", "divb")})
+            guesses.update({f"xpfd.{node}": 1.0 for node in ("reft1", "divt1")})
+            guesses.update({f"xpfd.{node}": 0.0 for node in ("reft", "divt")})
         values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
         self.lines.append(f".nodeset {values}")
 
-    def logic(self, node, changes):
+    def logic(self, node, changes, cell=INVERTER, supply="vdd"):
         """Drive node through a kit inverter; changes is a list of (time, state)."""
         inverted = [(time, not state) for time, state in changes]
         self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.corner.vdd))}")
-        self.lines.append(f"xdrv_{node} 0 vdd src_{node} {node} {INVERTER}")
+        self.lines.append(f"xdrv_{node} 0 {supply} src_{node} {node} {cell}")
 
     def static(self, node, state):
         self.logic(node, [(0, state)])
+
+    def trim(self, changes):
+        """Trim inputs of lz_pfd from the logic's kit inverters; changes is a list of (time, code)."""
+        for time, code in changes:
+            if not 0 <= code < 1 << TRIM_BITS:
+                raise ValueError(f"trim code {code} is not 0 to {(1 << TRIM_BITS) - 1}")
+        for bit in range(TRIM_BITS):
+            self.logic(f"trim{bit}", [(time, bool(code >> bit & 1)) for time, code in changes],
+                       LOGIC_CELL, "vdd_logic")
 
     def text(self, control):
         return "\n".join(self.lines + [".control", control.strip(), ".endc", ".end", ""])
@@ -269,13 +285,14 @@ def _transfer_run(corner, directory, errors, icp_code, vout):
     deck = _Deck(corner, directory, "pfd and pump transfer")
     deck.lines += [
         "xbias vdd 0 vdd nbias vmid lz_bias",
-        "xpfd vdd 0 ref_d div preset up upb dn dnb early lz_pfd",
+        PFD,
         "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
         f"xload 0 vdd early early_load {INVERTER}",
         f"vout out 0 {vout}",
     ]
     deck.nodeset(pfd=True)
     _code_inputs(deck, icp_code)
+    deck.trim([(0, TRIM_CENTRE)])
     deck.static("preset", False)
     ref, div = [(0, False)], [(0, False)]
     for k, error in enumerate(errors):
@@ -413,7 +430,8 @@ CLOCK_PERIOD = PERIOD / DIVIDE
 CORE_SAVED = ["ref_d", "div", "up", "dn", "early"]
 
 
-def _core_run(corner, directory, ref_edges, stop, icp_code, vout, initial, dtc_code, release, saved=()):
+def _core_run(corner, directory, ref_edges, stop, icp_code, vout, initial, dtc_code, release, saved=(),
+              trim=TRIM_CENTRE):
     """lz_dtc, lz_mmd, lz_pfd, lz_cp and lz_bias wired as in lz_core, pump output held at vout.
 
     ref_edges are the 50 % points of the rising reference edges at the
@@ -424,10 +442,9 @@ def _core_run(corner, directory, ref_edges, stop, icp_code, vout, initial, dtc_c
         raise ValueError(f"dtc code {dtc_code} is not 0 to 511")
     deck = _Deck(corner, directory, "pfd and pump in the core", cells=REF_CELLS + [LOGIC_CELL, CLOCK_CELL])
     deck.lines += [
-        "vlogic vdd_logic 0 {vdd}",
         "xbias vdd 0 vdd nbias vmid lz_bias",
         "xdtc vdd 0 ref " + " ".join(f"dtc{k}" for k in range(9)) + " ref_d lz_dtc",
-        "xpfd vdd 0 ref_d div preset up upb dn dnb early lz_pfd",
+        PFD,
         "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
         "xmmd vdd 0 ring modsel0 modsel1 modsel2 div lz_mmd",
         f"vout out 0 {vout}",
@@ -464,6 +481,7 @@ def _core_run(corner, directory, ref_edges, stop, icp_code, vout, initial, dtc_c
         deck.static(f"dtc{k}", bool(dtc_code >> k & 1))
     for k in range(3):
         deck.static(f"modsel{k}", bool((DIVIDE - 8) >> k & 1))
+    deck.trim([(0, trim)])
     deck.logic("preset", [(0, True), (release, False)] if release else [(0, True)])
 
     deck.lines.append(f".ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}")
@@ -537,7 +555,7 @@ def sense_decision(errors, early):
 
 
 def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 8),
-                  sense_ps=(-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75), dtc_code=0):
+                  sense_ps=(-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75), dtc_code=0, trim=TRIM_CENTRE):
     """Charge per cycle against phase error with ref_d from lz_dtc and div from lz_mmd.
 
     A positive error is div behind ref_d at their vdd/2 crossings. Each
@@ -561,7 +579,7 @@ def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 
     # calibration, preset held: the settled div edge and the delay from the reference source to ref_d
     # the first divider period after a start from zero runs long at ss_hot
     job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
-                    icp_code, vout, nodes, dtc_code, None)
+                    icp_code, vout, nodes, dtc_code, None, trim=trim)
     t, waves = _core_waves(job)
     div = crossings(t, waves["div"], level)
     ref_d = crossings(t, waves["ref_d"], level)
@@ -577,7 +595,7 @@ def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 
         ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
         stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
         jobs.append(_core_run(corner, workdir / f"error{k}", ref_edges, stop, icp_code, vout, nodes,
-                              dtc_code, (div[0] + edge) / 2))
+                              dtc_code, (div[0] + edge) / 2, trim=trim))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(_core_waves, jobs))
 
@@ -632,3 +650,255 @@ def core_figures(first, later):
         "sense_errors_ps": [c["error"] for c in sense],
         "sense_early": [bool(c["early"]) for c in sense],
     }
+
+
+# sense trim
+
+TRIM_SAVED = ["ref_d", "div", "xpfd.reft", "xpfd.divt", "xpfd.ck", "up", "dn"]
+TRIM_WAVES = ["ref_d", "div", "reft", "divt", "ck", "up", "dn"]
+# against a 0.5 ps limit, a 2 ps limit moved the shift per code of an earlier trim line by under
+# 0.01 ps at tt, at a third of the time
+TRIM_STEP = 2e-12
+TRIM_REPEAT = 0.05
+GLITCH = 0.1
+
+
+def _trim_run(corner, directory, codes, icp_code, vout, initial):
+    """lz_pfd and its pump on the loop's timing, codes[k] set before rising edge k of ref_d.
+
+    div rises with ref_d, the loop's rest point. Each code is set a quarter
+    of the low half after ref_d falls, through the logic's kit inverters.
+    The run starts from zero with lz_bias and lz_cp at their operating
+    point, as the core runs do, because the operating point of the whole
+    bench does not always converge.
+    """
+    deck = _Deck(corner, directory, "sense trim steps")
+    deck.lines += [
+        "xbias vdd 0 vdd nbias vmid lz_bias",
+        PFD,
+        "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
+        f"xload 0 vdd_logic early early_load {LOGIC_CELL}",
+        f"vout out 0 {vout}",
+    ]
+    _code_inputs(deck, icp_code)
+    deck.static("preset", False)
+    ref = [(0, False)]
+    for k in range(len(codes)):
+        edge = (k + 0.5) * PERIOD
+        ref += [(edge, True), (edge + PERIOD / 2, False)]
+    deck.logic("ref_d", ref)
+    deck.logic("div", ref)
+    deck.trim([(0, codes[0])] + [((k + 0.125) * PERIOD, code) for k, code in enumerate(codes) if k])
+    stop = (len(codes) + 0.5) * PERIOD
+    deck.lines.append(f".ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}")
+    deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    vectors = " ".join(f"v({node})" for node in TRIM_SAVED)
+    control = f"""
+tran 0.5p {stop:.6g} 0 {TRIM_STEP:.4g} uic
+wrdata {Path(directory) / 'trim.txt'} {vectors}
+let done = 1
+print done
+"""
+    return deck.text(control)
+
+
+def trim_cycle(t, waves, edge, vdd):
+    """Skew (ps) that the trim adds to ref against div at the arbiter, in the cycle near edge.
+
+    The skew is the delay from ref_d to the trimmed ref (reft) less the
+    delay from div to the trimmed div (divt). The window runs from the code
+    change before the edge to the next one. It must hold exactly one rising
+    edge of ref_d, div, reft, divt and the read clock (ck), with reft after
+    ref_d, divt after div and ck after reft, and one up and one dn pulse.
+    reft and divt must stay below GLITCH times vdd until ref_d and div rise.
+    """
+    missing = [node for node in TRIM_WAVES if node not in waves]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)} in the record")
+    level = vdd / 2
+    start, stop = edge - 3 * PERIOD / 8, edge + 5 * PERIOD / 8
+    window = (t >= start) & (t <= stop)
+    found = {}
+    for node in ("ref_d", "div", "reft", "divt", "ck"):
+        edges = crossings(t[window], waves[node][window], level)
+        if edges.size != 1:
+            raise MeasurementError(f"{edges.size} rising {node} edges in the cycle at {edge:.4g} s")
+        found[node] = edges[0]
+    for node in ("up", "dn"):
+        pulses = pulse_widths(t[window], waves[node][window], level)
+        if pulses.size != 1:
+            raise MeasurementError(f"{pulses.size} {node} pulses in the cycle at {edge:.4g} s")
+    if not (found["ref_d"] < found["reft"] < found["ck"] and found["div"] < found["divt"]):
+        raise MeasurementError(f"ref_d, div, reft, divt and ck out of order in the cycle at {edge:.4g} s")
+    glitch = max(float(np.max(waves[trimmed][window & (t <= found[source])]))
+                 for trimmed, source in (("reft", "ref_d"), ("divt", "div")))
+    if glitch > GLITCH * vdd:
+        raise MeasurementError(f"a trimmed input reaches {glitch:.3f} V before its edge "
+                               f"in the cycle at {edge:.4g} s")
+    skew = (found["reft"] - found["ref_d"]) - (found["divt"] - found["div"])
+    return {"skew": skew * 1e12, "glitch": glitch}
+
+
+def trim_skews(corner, workdir, icp_code=0, vout=None):
+    """Skew (ps) of ref against div at the arbiter for every trim code, from one transient.
+
+    The codes run upward from 0 between two cycles at the centre code, and
+    the three centre skews must agree within TRIM_REPEAT, so that a drift
+    or a memory of the previous code fails the run.
+    """
+    if vout is None:
+        vout = corner.vdd / 2
+    codes = [TRIM_CENTRE] + list(range(1 << TRIM_BITS)) + [TRIM_CENTRE]
+    workdir = Path(workdir)
+    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    spice.run(_trim_run(corner, workdir, codes, icp_code, vout, nodes), workdir, "trim", ["done"])
+    t, values = spice.read_wrdata(workdir / "trim.txt", len(TRIM_SAVED))
+    waves = dict(zip(TRIM_WAVES, values))
+    cycles = [trim_cycle(t, waves, (k + 0.5) * PERIOD, corner.vdd) for k in range(len(codes))]
+    skews = [cycle["skew"] for cycle in cycles]
+    centre = [skews[0], skews[1 + TRIM_CENTRE], skews[-1]]
+    if max(centre) - min(centre) > TRIM_REPEAT:
+        raise MeasurementError(f"the centre code gave {', '.join(f'{d:.3f}' for d in centre)} ps")
+    return {"skews_ps": skews[1:-1], "glitch_v": max(cycle["glitch"] for cycle in cycles)}
+
+
+def trim_figures(decision_ps, balance_ps, skews_ps):
+    """Sense decision against trim code, from the decision and balance at code 16 and the skew per code.
+
+    A skew of ref behind div at the arbiter moves the decision by as much
+    towards div lagging. A negative smallest step is a code that moves the
+    decision the wrong way.
+    """
+    skews = np.asarray(skews_ps, dtype=float)
+    if skews.shape != (1 << TRIM_BITS,):
+        raise MeasurementError(f"need {1 << TRIM_BITS} skews, one a code")
+    if not (np.all(np.isfinite(skews)) and math.isfinite(decision_ps) and math.isfinite(balance_ps)):
+        raise MeasurementError("non-finite skew, decision or balance")
+    decisions = decision_ps + skews - skews[TRIM_CENTRE]
+    steps = np.diff(decisions)
+    best = int(np.argmin(np.abs(decisions - balance_ps)))
+    return {
+        "decisions_ps": decisions.tolist(),
+        "largest_step_ps": float(np.max(steps)),
+        "smallest_step_ps": float(np.min(steps)),
+        "range_below_ps": float(decision_ps - decisions[0]),
+        "range_above_ps": float(decisions[-1] - decision_ps),
+        "untrimmed_ps": float(decision_ps - balance_ps),
+        "best_code": best,
+        "trimmed_ps": float(decisions[best] - balance_ps),
+    }
+
+
+def sense_trim(corner, workdir, icp_code=0, vout=None, transfer=None):
+    """Sense decision (ps) for every trim code and the figures of the trim.
+
+    The decision and balance at code 16 come from core_transfer, which is
+    run unless its figures are given, and the shift per code from the skew
+    that trim_skews gives at the same pump code and output voltage.
+    """
+    workdir = Path(workdir)
+    if transfer is None:
+        transfer = core_transfer(corner, workdir / "transfer", icp_code, vout)
+    steps = trim_skews(corner, workdir / "steps", icp_code, vout)
+    figures = trim_figures(transfer["decision_ps"], transfer["offset_ps"], steps["skews_ps"])
+    figures.update({"decision_ps": transfer["decision_ps"], "balance_ps": transfer["offset_ps"],
+                    "skews_ps": steps["skews_ps"], "glitch_v": steps["glitch_v"], "transfer": transfer})
+    return figures
+
+
+# threshold mismatch
+
+MISMATCH_BLOCKS = ("lz_pfd", "lz_cp")
+MISMATCH_SIGMA = 0.010
+MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6)
+# wider than the nominal steps, because mismatch moves the decision by a picosecond or more
+MISMATCH_SENSE = tuple(0.5 * k - 3.75 for k in range(16))
+
+
+def mismatch_netlist(text, seed, sigma=MISMATCH_SIGMA, blocks=MISMATCH_BLOCKS):
+    """Netlist text with a threshold offset (delvtrand, V) on every device of the blocks.
+
+    The offsets are drawn from a Gaussian of the given sigma, seeded, in the
+    order of the blocks given and of the devices in each, and returned as
+    (block, device, offset) beside the text.
+    """
+    rng = np.random.default_rng(seed)
+    lines = text.splitlines()
+    drawn = []
+    for block in blocks:
+        inside = [k for k, line in enumerate(lines)
+                  if line.split()[:2] and line.split()[0].lower() == ".subckt" and line.split()[1] == block]
+        if len(inside) != 1:
+            raise MeasurementError(f"{len(inside)} definitions of {block}")
+        k = inside[0] + 1
+        count = 0
+        while k < len(lines) and not lines[k].lower().startswith(".ends"):
+            line = lines[k]
+            if line.lower().startswith(".subckt"):
+                break
+            if line[:1] in ("N", "n"):
+                if "delvtrand" in line.lower():
+                    raise MeasurementError(f"{line.split()[0]} in {block} already has a threshold offset")
+                offset = float(rng.normal(0.0, sigma))
+                device, _, comment = line.partition("$")
+                lines[k] = f"{device.rstrip()} delvtrand={offset:.6f}" + (f" ${comment}" if comment else "")
+                drawn.append((block, line.split()[0], offset))
+                count += 1
+            k += 1
+        if k == len(lines) or not lines[k].lower().startswith(".ends"):
+            raise MeasurementError(f"{block} has no .ends")
+        if count == 0:
+            raise MeasurementError(f"{block} has no device")
+    return "\n".join(lines) + "\n", drawn
+
+
+def mismatch_figures(balances, decisions):
+    """Mean and sigma (ps) of the offset from the balance point to the sense decision over seeds."""
+    balances = np.asarray(balances, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if balances.ndim != 1 or balances.shape != decisions.shape or balances.size < 2:
+        raise MeasurementError("need a balance and a decision for two or more seeds")
+    if not (np.all(np.isfinite(balances)) and np.all(np.isfinite(decisions))):
+        raise MeasurementError("non-finite balance or decision")
+    offsets = decisions - balances
+    return {
+        "offsets_ps": offsets.tolist(),
+        "offset_mean_ps": float(np.mean(offsets)),
+        "offset_sigma_ps": float(np.std(offsets, ddof=1)),
+        "balance_sigma_ps": float(np.std(balances, ddof=1)),
+        "decision_sigma_ps": float(np.std(decisions, ddof=1)),
+    }
+
+
+def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA, icp_code=0, vout=None,
+                     trim=TRIM_CENTRE):
+    """core_transfer with seeded threshold mismatch on lz_pfd and lz_cp, one run a seed.
+
+    The kit has no statistical models, so each seed gets its own copy of
+    the netlist with delvtrand set on every device of those blocks.
+    """
+    workdir = Path(workdir)
+    base = corner.netlist.read_text()
+    balances, decisions = [], []
+    for seed in seeds:
+        directory = workdir / f"seed{seed}"
+        directory.mkdir(parents=True, exist_ok=True)
+        text, _ = mismatch_netlist(base, seed, sigma)
+        netlist = directory / "cells.spice"
+        netlist.write_text(text)
+        seeded = replace(corner, netlist=netlist)
+        figures = core_transfer(seeded, directory, icp_code, vout, sense_ps=MISMATCH_SENSE, trim=trim)
+
+        # a decision outside the steps lies between two charge errors, so it is found again with
+        # the same steps moved onto it
+        if not min(MISMATCH_SENSE) < figures["decision_ps"] < max(MISMATCH_SENSE):
+            centre = round(2 * figures["decision_ps"]) / 2
+            moved = [centre + step for step in MISMATCH_SENSE]
+            figures = core_transfer(seeded, directory / "moved", icp_code, vout, sense_ps=moved, trim=trim)
+            if not min(moved) < figures["decision_ps"] < max(moved):
+                raise MeasurementError(f"seed {seed}: the decision is outside the sense steps")
+        balances.append(figures["offset_ps"])
+        decisions.append(figures["decision_ps"])
+    result = mismatch_figures(balances, decisions)
+    result.update({"seeds": list(seeds), "sigma_v": sigma, "balances_ps": balances, "decisions_ps": decisions})
+    return result

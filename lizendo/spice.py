@@ -91,7 +91,8 @@ class Corner:
         if "SIGNOFF_CORNER" in os.environ:
             return cls.from_env()
         name = os.environ.get("LIZENDO_CORNER", "tt")
-        return cls.local(name, ROOT / "build" / "local" / workdir_name / name)
+        base = Path(os.environ.get("LIZENDO_LOCAL") or ROOT / "build" / "local")
+        return cls.local(name, base / workdir_name / name)
 
     def includes(self, levels=()):
         """include lines for a deck: corner header, leaf blocks, the levels above"""

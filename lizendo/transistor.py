@@ -114,12 +114,15 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
 
     inputs = ([f"band{k}" for k in range(5, -1, -1)] + [f"modsel{k}" for k in range(2, -1, -1)]
               + [f"dtc{k}" for k in range(8, -1, -1)] + ["icp1", "icp0"])
+    trims = [f"trim{k}" for k in range(4, -1, -1)]
     drivers = []
-    for name in ["enable", "preset"] + inputs:
+    for name in ["enable", "preset"] + inputs + trims:
         drivers.append(f"ad_{name} [{name}_d] [{name}_n] dacinv")
         drivers.append(f"xd_{name} 0 vdd_logic {name}_n {name} {LOGIC_CELL}")
     data = " ".join(f"w{k}" for k in range(15, -1, -1))
-    outputs = " ".join(f"{name}_d" for name in ["enable", "preset"] + inputs)
+    outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + [f"state{k}" for k in range(2, -1, -1)]
+                       + [f"{name}_d" for name in ["enable", "preset"] + inputs]
+                       + [f"{name}_d" for name in trims])
     core_inputs = " ".join(f"band{k}" for k in range(6)) + " " \
         + " ".join(f"modsel{k}" for k in range(3)) + " " + " ".join(f"dtc{k}" for k in range(9))
     saved = " ".join(f"v({node})" for node in SAVED)
@@ -140,7 +143,7 @@ rref ref_src ref_in 50
 xref1 0 vdd_logic ref_in ref_b {REF_CELLS[0]}
 xref2 0 vdd_logic ref_b ref {REF_CELLS[1]}
 
-xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early lz_core wire={start.wire}
+xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early {" ".join(reversed(trims))} lz_core wire={start.wire}
 ctrunk clk_out 0 {{200f*cap_scale}}
 
 * div and early enter the logic through kit inverters, which load them

@@ -1,11 +1,14 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, div, refd, freq);
-  input vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en;
+module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5,
+                t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq);
+  input vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5;
+  input t0, t1, t2, t3, t4, en;
   inout cp;
-  output div, refd, freq;
-  electrical vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, div, refd, freq;
+  output div, refd, sclk, freq;
+  electrical vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5;
+  electrical t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq;
   electrical theta;
 
   // oscillator f = f0 + k1 x + k2 x^2 + k3 x^3 with x = vtune - v0
@@ -15,6 +18,19 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
   parameter real k2 = 0;
   parameter real k3 = 0;
   parameter real fmin = 1e9 from (0:inf);
+
+  // Band bank. The period at v0 is bank_period + s + bank_curve s^2, with s the sum of the steps
+  // of the bits set. The cubic above belongs to band0, and every band scales it by the ratio of
+  // the bank periods.
+  parameter integer band0 = 32 from [0:63];
+  parameter real bank_period = 1.052632e-10 from (0:inf);
+  parameter real bank_step0 = 6.265664e-12 from [0:inf);
+  parameter real bank_step1 = 1.253133e-11 from [0:inf);
+  parameter real bank_step2 = 2.506266e-11 from [0:inf);
+  parameter real bank_step3 = 5.012531e-11 from [0:inf);
+  parameter real bank_step4 = 1.002506e-10 from [0:inf);
+  parameter real bank_step5 = 2.005013e-10 from [0:inf);
+  parameter real bank_curve = 0;
 
   // reference, start and divider
   parameter real fref = 500e6 from (0:inf);
@@ -35,13 +51,19 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
   parameter real reset_dn = 20e-12 from (0:inf);
   parameter real pd_gain = 1 from (0:inf);
 
+  // Sense flop clock, ref_d moved so that the flop decides at sense_offset of divider lead at
+  // trim code 16. trim_step is the measured shift per code.
+  parameter real sense_offset = 0;
+  parameter real trim_step = 0.5e-12;
+
   parameter real vhigh = 1.0 from (0:inf);
   parameter real sharp = 40 from (0:inf);
   parameter real dmin = 10e-15 from (0:inf);
   parameter real dmax = 50e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;
-  real lag, up, dn, gap, half, extra;
+  real lag, up, dn, gap, half, extra, bank, bank_ref, period, period_ref, trim, shift;
+  real sigma, since_sense;
 
   analog function real fraction;
     input phase;
@@ -64,7 +86,13 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
   analog begin
     half = 0.5/fref;
     x = V(vtune) - v0;
-    f = max(fmin, f0 + x*(k1 + x*(k2 + x*k3)));
+    bank = V(b0)*bank_step0 + V(b1)*bank_step1 + V(b2)*bank_step2 + V(b3)*bank_step3
+           + V(b4)*bank_step4 + V(b5)*bank_step5;
+    bank_ref = (band0 % 2)*bank_step0 + ((band0/2) % 2)*bank_step1 + ((band0/4) % 2)*bank_step2
+               + ((band0/8) % 2)*bank_step3 + ((band0/16) % 2)*bank_step4 + ((band0/32) % 2)*bank_step5;
+    period = bank_period + bank*(1 + bank_curve*bank);
+    period_ref = bank_period + bank_ref*(1 + bank_curve*bank_ref);
+    f = max(fmin, f0 + x*(k1 + x*(k2 + x*k3)))*period_ref/period;
     ratio = 8 + V(m0) + 2*V(m1) + 4*V(m2);
     rate = f/ratio;
 
@@ -79,8 +107,14 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
     psi = V(theta) + fref*($abstime - tstart - div_delay) + phase0;
     rho = fref*($abstime - tstart - delay);
 
+    // a larger trim code delays the sense clock, so early is high more often
+    trim = V(t0) + 2*V(t1) + 4*V(t2) + 8*V(t3) + 16*V(t4);
+    shift = (trim - 16)*trim_step - sense_offset;
+    sigma = rho - fref*shift;
+
     V(div) <+ 0.5*vhigh*(1 + tanh(sharp*sin(2*`M_PI*psi)));
     V(refd) <+ 0.5*vhigh*(1 + tanh(sharp*sin(2*`M_PI*rho)));
+    V(sclk) <+ 0.5*vhigh*(1 + tanh(sharp*sin(2*`M_PI*sigma)));
     V(freq) <+ f*1e-9;
 
     // Tri-state detector from the time since each rising edge, so that the pump charge does not
@@ -90,6 +124,7 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
     // width difference grows faster than the error itself.
     since_ref = fraction(rho)/fref;
     since_div = fraction(psi)/rate;
+    since_sense = fraction(sigma)/fref;
     lag = since_div - since_ref;
     extra = (abs(lag) < half) ? (pd_gain - 1)*abs(lag) : 0;
     if (lag >= 0) begin
@@ -102,8 +137,9 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, en, cp, d
     I(cp) <+ -V(en)*(i_up*up - i_dn*dn);
 
     // Steps halve towards every edge and every pulse end, so the pump edges and the digital
-    // copies of div and ref_d fall within dmin of their exact times.
+    // copies of div, ref_d and the sense clock fall within dmin of their exact times.
     gap = min(until(since_ref, 1/fref, 1/fref), until(since_div, 1/rate, 1/rate));
+    gap = min(gap, until(since_sense, 1/fref, 1/fref));
     gap = min(gap, min(until(since_ref, reset_up, 1), until(since_ref, reset_dn + extra, 1)));
     gap = min(gap, min(until(since_div, reset_up + extra, 1), until(since_div, reset_dn, 1)));
     $bound_step(min(dmax, max(dmin, 0.5*gap)));

@@ -12,7 +12,8 @@ module lz_ctrl (
   output logic [5:0]  band,
   output logic [2:0]  modsel,
   output logic [8:0]  dtc,
-  output logic [1:0]  icp
+  output logic [1:0]  icp,
+  output logic [4:0]  trim
 );
 
   typedef enum logic [2:0] {
@@ -21,7 +22,9 @@ module lz_ctrl (
     STATE_BAND      = 3'd2,
     STATE_ACQUIRE   = 3'd3,
     STATE_CALIBRATE = 3'd4,
-    STATE_LOCKED    = 3'd5
+    STATE_LOCKED    = 3'd5,
+    STATE_TRIM      = 3'd6,
+    STATE_HOLD      = 3'd7
   } state_t;
 
   localparam logic [3:0] ADDR_CONTROL    = 4'd0;
@@ -35,6 +38,18 @@ module lz_ctrl (
   localparam logic [3:0] ADDR_START_GAIN = 4'd8;
   localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_START_ACC  = 4'd10;
+  localparam logic [3:0] ADDR_TRIM       = 4'd11;
+
+  // sequencer timing in reference cycles
+  localparam logic [11:0] BIAS_CYCLES     = 12'd512;
+  localparam logic [11:0] SETTLE_CYCLES   = 12'd64;
+  localparam logic [11:0] SEARCH_WINDOW   = 12'd128;
+  localparam logic [11:0] FINE_WINDOW     = 12'd512;
+  localparam logic [11:0] LOCK_WINDOW     = 12'd256;
+  localparam logic [11:0] TRIM_WINDOW     = 12'd256;
+  localparam logic [11:0] CAL_WINDOW      = 12'd2048;
+  localparam logic [11:0] ACQUIRE_TIMEOUT = 12'd4000;
+  localparam logic [8:0]  TRIM_HALF       = 9'd128;
 
   // register fields
   logic        control_enable;
@@ -50,9 +65,12 @@ module lz_ctrl (
   logic [15:0] start_gain;
   logic [8:0]  code_limit;
   logic [3:0]  start_acc;
+  logic [4:0]  trim_register;
+  logic        refused;
 
   state_t      state;
   logic [5:0]  band_selected;
+  logic [4:0]  trim_selected;
   logic [15:0] gain;
   logic        load;
   logic [3:0]  acc;
@@ -72,6 +90,23 @@ module lz_ctrl (
     else start_target = STATE_ACQUIRE;
   end
 
+  // divide write check
+  logic [3:0] written_nint;
+  logic [3:0] written_frac;
+  logic [4:0] written_modulus;
+  logic       divide_write;
+  logic       divide_valid;
+  logic       divide_accepted;
+
+  assign written_nint    = wdata[3:0];
+  assign written_frac    = wdata[7:4];
+  assign written_modulus = wdata[12:8];
+  assign divide_write    = write && addr == ADDR_DIVIDE;
+  assign divide_valid    = written_nint >= 4'd8 && written_nint <= 4'd12
+                           && written_modulus >= 5'd2 && written_modulus <= 5'd16
+                           && {1'b0, written_frac} < written_modulus;
+  assign divide_accepted = divide_write && divide_valid;
+
   // register port
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -84,10 +119,12 @@ module lz_ctrl (
       modulus        <= 5'd5;
       band_register  <= 6'd32;
       pump_current   <= 2'd0;
-      mu             <= 3'd0;
+      mu             <= 3'd2;
       start_gain     <= 16'd0;
       code_limit     <= 9'd511;
       start_acc      <= 4'd0;
+      trim_register  <= 5'd16;
+      refused        <= 1'b0;
     end else if (write) begin
       case (addr)
         ADDR_CONTROL: begin
@@ -97,9 +134,12 @@ module lz_ctrl (
           band_manual    <= wdata[5];
         end
         ADDR_DIVIDE: begin
-          nint    <= wdata[3:0];
-          frac    <= wdata[7:4];
-          modulus <= wdata[12:8];
+          refused <= !divide_valid;
+          if (divide_valid) begin
+            nint    <= written_nint;
+            frac    <= written_frac;
+            modulus <= written_modulus;
+          end
         end
         ADDR_BAND:       band_register <= wdata[5:0];
         ADDR_PUMP:       pump_current  <= wdata[1:0];
@@ -107,105 +147,508 @@ module lz_ctrl (
         ADDR_START_GAIN: start_gain    <= wdata;
         ADDR_CODE_LIMIT: code_limit    <= wdata[8:0];
         ADDR_START_ACC:  start_acc     <= wdata[3:0];
+        ADDR_TRIM:       trim_register <= wdata[4:0];
         default: ;
       endcase
     end
   end
 
-  // next state
-  logic   enable_next;
-  state_t state_next;
-  logic   running_next;
+  // frequency count
+  // the counter holds gray code in its own flops, so the ref domain never samples more than
+  // one changing bit
+  logic [11:0] div_binary;
+  logic [11:0] div_binary_next;
+  logic [11:0] div_gray;
 
-  assign enable_next  = write && addr == ADDR_CONTROL ? wdata[0] : control_enable;
+  assign div_binary_next = div_binary + 12'd1;
 
-  // enable alone enters bias, which powers the ring and bias with preset still high; the bias
-  // wait and the band search are not built, so the logic holds there until a direct start
-  always_comb begin
-    if (start_direct) state_next = start_target;
-    else if (!enable_next) state_next = STATE_RESET;
-    else if (state == STATE_RESET) state_next = STATE_BIAS;
-    else state_next = state;
+  always_ff @(posedge div or negedge rst_n) begin
+    if (!rst_n) begin
+      div_binary <= 12'd0;
+      div_gray   <= 12'd0;
+    end else begin
+      div_binary <= div_binary_next;
+      div_gray   <= div_binary_next ^ (div_binary_next >> 1);
+    end
   end
 
-  assign running_next = state_next == STATE_ACQUIRE || state_next == STATE_CALIBRATE
-                        || state_next == STATE_LOCKED;
+  logic [11:0] gray_meta;
+  logic [11:0] gray_sync;
+  logic [11:0] count_now;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= STATE_RESET;
-      band_selected <= 6'd32;
-      gain          <= 16'd0;
-      load          <= 1'b0;
-      enable        <= 1'b0;
-      preset        <= 1'b1;
+      gray_meta <= 12'd0;
+      gray_sync <= 12'd0;
+    end else begin
+      gray_meta <= div_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  always_comb begin
+    for (int i = 0; i < 12; i++) count_now[i] = ^(gray_sync >> i);
+  end
+
+  // sequencer registers
+  logic [11:0] timer;
+  logic        counting;
+  logic [2:0]  bit_index;
+  logic        extra;
+  logic [11:0] window_start;
+  logic [11:0] last_count;
+  logic [5:0]  first_band;
+  logic [11:0] first_count;
+  logic [11:0] acquire_timer;
+  logic [2:0]  exact_windows;
+  logic        neighbour_tried;
+  logic        last_low;
+  logic [8:0]  early_count;
+  logic [1:0]  cal_windows;
+  logic [15:0] gain_window_start;
+  logic        loss_of_lock;
+  logic        cal_done;
+  logic        cal_fail;
+  logic        lock_fail;
+  logic        trim_done;
+  logic        retrim;
+
+  // window timing
+  logic [11:0] window_length;
+  logic        window_end;
+  logic [11:0] window_count;
+  logic        count_exact;
+
+  always_comb begin
+    case (state)
+      STATE_BIAS:      window_length = BIAS_CYCLES;
+      STATE_BAND:      window_length = !counting ? SETTLE_CYCLES
+                                     : (bit_index == 3'd0 ? FINE_WINDOW : SEARCH_WINDOW);
+      STATE_ACQUIRE:   window_length = LOCK_WINDOW;
+      STATE_TRIM:      window_length = counting ? TRIM_WINDOW : SETTLE_CYCLES;
+      STATE_CALIBRATE: window_length = CAL_WINDOW;
+      STATE_LOCKED:    window_length = LOCK_WINDOW;
+      default:         window_length = 12'd0;
+    endcase
+  end
+
+  assign window_end   = window_length != 12'd0 && timer == window_length - 12'd1;
+  assign window_count = count_now - window_start;
+  assign count_exact  = window_count == LOCK_WINDOW;
+
+  // band search
+  logic [5:0]  band_bit;
+  logic        count_high;
+  logic [5:0]  band_kept;
+  logic        band_step_end;
+  logic        search_done;
+  logic [11:0] first_distance;
+  logic [11:0] last_distance;
+  logic [5:0]  band_nearer;
+
+  assign band_bit      = 6'd1 << bit_index;
+  assign count_high    = window_count > (bit_index == 3'd0 ? FINE_WINDOW : SEARCH_WINDOW);
+  assign band_kept     = count_high ? band_selected : band_selected & ~band_bit;
+  assign band_step_end = state == STATE_BAND && !band_manual && counting && window_end;
+
+  // with a manual band the search is skipped and band only settles before acquire
+  assign search_done = state == STATE_BAND && window_end
+                       && (band_manual || (counting && (extra || (bit_index == 3'd0 && band_kept == 6'd63))));
+
+  assign first_distance = first_count > FINE_WINDOW ? first_count - FINE_WINDOW : FINE_WINDOW - first_count;
+  assign last_distance  = window_count > FINE_WINDOW ? window_count - FINE_WINDOW : FINE_WINDOW - window_count;
+
+  always_comb begin
+    if (last_distance < first_distance) band_nearer = band_selected;
+    else if (first_distance < last_distance) band_nearer = first_band;
+    else band_nearer = band_selected < first_band ? band_selected : first_band;
+  end
+
+  // acquire
+  logic acquire_done;
+  logic acquire_timeout;
+  logic retry_possible;
+
+  assign acquire_done    = state == STATE_ACQUIRE && window_end && count_exact && exact_windows == 3'd3;
+  assign acquire_timeout = state == STATE_ACQUIRE && acquire_timer == ACQUIRE_TIMEOUT - 12'd1;
+  assign retry_possible  = !neighbour_tried && !band_manual
+                           && (last_low ? band_selected != 6'd0 : band_selected != 6'd63);
+
+  // trim search
+  logic [4:0] trim_bit;
+  logic [8:0] early_total;
+  logic [4:0] trim_kept;
+  logic       trim_step_end;
+  logic       trim_end;
+  logic       trim_railed;
+
+  assign trim_bit      = 5'd1 << bit_index;
+  assign early_total   = early_count + {8'd0, early};
+  assign trim_kept     = early_total <= TRIM_HALF ? trim_selected : trim_selected & ~trim_bit;
+  assign trim_step_end = state == STATE_TRIM && counting && window_end;
+  assign trim_end      = trim_step_end && bit_index == 3'd0;
+
+  // a search that ends at either end of the trim found no decision point in range, which is
+  // also what a sense flop stuck at one level gives
+  assign trim_railed = trim_kept == 5'd0 || trim_kept == 5'd31;
+
+  // lms
+  logic        regressor_zero;
+  logic        regressor_positive;
+  logic        paired_zero;
+  logic        paired_positive;
+  logic        lms_running;
+  logic        lms_step;
+  logic        gain_increase;
+  logic [16:0] gain_step;
+  logic [16:0] gain_raised;
+  logic [16:0] gain_lowered;
+  logic [4:0]  modulus_less_one;
+  logic        above_limit;
+  logic        below_limit;
+  logic        limit_hit;
+  logic [15:0] gain_change;
+  logic        gain_settled;
+  logic        calibrate_end;
+
+  assign lms_running = lms_enable && frac != 4'd0
+                       && (state == STATE_CALIBRATE || (state == STATE_LOCKED && cal_done && !cal_fail));
+  assign lms_step    = lms_running && !paired_zero;
+
+  // early of the last cycle against the regressor of the code that produced it
+  assign gain_increase = early == paired_positive;
+
+  assign gain_step        = 17'd1 << mu;
+  assign gain_raised      = {1'b0, gain} + gain_step;
+  assign gain_lowered     = {1'b0, gain} - gain_step;
+  assign modulus_less_one = modulus - 5'd1;
+
+  // G·(M − 1) against code_limit·256 stands in for a divide by M − 1
+  assign above_limit = gain_raised[16] || 22'(gain_raised) * 22'(modulus_less_one) > {5'd0, code_limit, 8'd0};
+  assign below_limit = gain_lowered[16] || gain_lowered < 17'd256;
+  assign limit_hit   = lms_step && (gain_increase ? above_limit : below_limit);
+
+  assign gain_change   = gain >= gain_window_start ? gain - gain_window_start : gain_window_start - gain;
+  assign gain_settled  = 22'(gain_change) * 22'd50 < 22'(gain_window_start);
+  assign calibrate_end = state == STATE_CALIBRATE && window_end && (gain_settled || cal_windows == 2'd3);
+
+  // next state
+  logic   enable_next;
+  logic   channel_change;
+  logic   interrupt;
+  logic   lock_lost;
+  state_t state_next;
+  logic   entering;
+  logic   acquire_retry;
+
+  assign enable_next    = write && addr == ADDR_CONTROL ? wdata[0] : control_enable;
+  assign channel_change = divide_accepted && state != STATE_RESET && state != STATE_BIAS;
+  assign interrupt      = start_direct || !enable_next || channel_change;
+  assign lock_lost      = state == STATE_LOCKED && window_end && !count_exact;
+
+  always_comb begin
+    state_next = state;
+    if (start_direct) state_next = start_target;
+    else if (!enable_next) state_next = STATE_RESET;
+    else if (channel_change) state_next = STATE_BAND;
+    else begin
+      case (state)
+        STATE_RESET:     state_next = STATE_BIAS;
+        STATE_BIAS:      if (window_end) state_next = STATE_BAND;
+        STATE_BAND:      if (search_done) state_next = STATE_ACQUIRE;
+        STATE_ACQUIRE:   if (acquire_done) state_next = STATE_TRIM;
+                         else if (acquire_timeout && !retry_possible) state_next = STATE_HOLD;
+        STATE_TRIM:      if (trim_end && !trim_railed && !retrim && lms_enable && frac != 4'd0)
+                           state_next = STATE_CALIBRATE;
+                         else if (trim_end) state_next = STATE_LOCKED;
+        STATE_CALIBRATE: if (calibrate_end && gain_settled && !limit_hit) state_next = STATE_TRIM;
+                         else if (calibrate_end || limit_hit) state_next = STATE_LOCKED;
+        STATE_LOCKED:    if (lock_lost) state_next = STATE_BAND;
+        default: ;
+      endcase
+    end
+  end
+
+  assign entering      = state_next != state || start_direct || channel_change;
+  assign acquire_retry = acquire_timeout && retry_possible && !entering;
+
+  logic running_next;
+  logic closed_next;
+  logic cold_start;
+  logic search_start;
+  logic clear_flags;
+
+  assign running_next = state_next == STATE_BAND || state_next == STATE_ACQUIRE || state_next == STATE_TRIM
+                        || state_next == STATE_CALIBRATE || state_next == STATE_LOCKED;
+  assign closed_next  = running_next && state_next != STATE_BAND;
+  assign cold_start   = state == STATE_RESET && state_next == STATE_BIAS;
+  assign search_start = state_next == STATE_BAND && entering;
+  assign clear_flags  = state_next == STATE_RESET || start_direct || search_start;
+
+  // gain rescale on a channel change
+  // a second change during the divide keeps the period that G still belongs to and takes the
+  // newest divisor
+  logic [7:0]  period_now;
+  logic [7:0]  period_written;
+  logic [7:0]  period_old;
+  logic        rescale_busy;
+  logic [4:0]  rescale_steps;
+  logic [23:0] rescale_quotient;
+  logic [7:0]  rescale_remainder;
+  logic [7:0]  rescale_divisor;
+  logic [7:0]  rescale_period;
+  logic [8:0]  rescale_shifted;
+  logic        rescale_fits;
+
+  assign period_now      = {4'd0, nint} * {3'd0, modulus} + {4'd0, frac};
+  assign period_written  = {4'd0, written_nint} * {3'd0, written_modulus} + {4'd0, written_frac};
+  assign period_old      = rescale_busy ? rescale_period : period_now;
+  assign rescale_shifted = {rescale_remainder, rescale_quotient[23]};
+  assign rescale_fits    = rescale_shifted >= {1'b0, rescale_divisor};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rescale_busy      <= 1'b0;
+      rescale_steps     <= 5'd0;
+      rescale_quotient  <= 24'd0;
+      rescale_remainder <= 8'd0;
+      rescale_divisor   <= 8'd1;
+      rescale_period    <= 8'd0;
+    end else if (start_direct || state_next == STATE_RESET) begin
+      rescale_busy <= 1'b0;
+    end else if (channel_change) begin
+      rescale_busy      <= 1'b1;
+      rescale_steps     <= 5'd24;
+      rescale_quotient  <= {8'd0, gain} * {16'd0, period_old} + {17'd0, period_written[7:1]};
+      rescale_remainder <= 8'd0;
+      rescale_divisor   <= period_written;
+      rescale_period    <= period_old;
+    end else if (rescale_busy) begin
+      if (rescale_steps == 5'd0) begin
+        rescale_busy <= 1'b0;
+      end else begin
+        rescale_steps     <= rescale_steps - 5'd1;
+        rescale_quotient  <= {rescale_quotient[22:0], rescale_fits};
+        rescale_remainder <= rescale_fits ? 8'(rescale_shifted - {1'b0, rescale_divisor})
+                                          : rescale_shifted[7:0];
+      end
+    end
+  end
+
+  // sequencer
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state             <= STATE_RESET;
+      load              <= 1'b0;
+      enable            <= 1'b0;
+      preset            <= 1'b1;
+      band_selected     <= 6'd32;
+      trim_selected     <= 5'd16;
+      gain              <= 16'd0;
+      timer             <= 12'd0;
+      counting          <= 1'b0;
+      bit_index         <= 3'd0;
+      extra             <= 1'b0;
+      window_start      <= 12'd0;
+      last_count        <= 12'd0;
+      first_band        <= 6'd0;
+      first_count       <= 12'd0;
+      acquire_timer     <= 12'd0;
+      exact_windows     <= 3'd0;
+      neighbour_tried   <= 1'b0;
+      last_low          <= 1'b0;
+      early_count       <= 9'd0;
+      cal_windows       <= 2'd0;
+      gain_window_start <= 16'd0;
+      paired_zero       <= 1'b1;
+      paired_positive   <= 1'b0;
+      loss_of_lock      <= 1'b0;
+      cal_done          <= 1'b0;
+      cal_fail          <= 1'b0;
+      lock_fail         <= 1'b0;
+      trim_done         <= 1'b0;
+      retrim            <= 1'b0;
     end else begin
       state  <= state_next;
       load   <= start_direct;
       enable <= state_next != STATE_RESET;
-      preset <= !running_next;
+      preset <= !closed_next;
+
+      // windows
+      if (entering || acquire_retry || window_end || state == STATE_RESET || state == STATE_HOLD) begin
+        timer        <= 12'd0;
+        window_start <= count_now;
+      end else begin
+        timer <= timer + 12'd1;
+      end
+
+      // the first trim runs while the residue is still uncancelled, so it is repeated once G has
+      // settled; the median of an uncancelled pattern sits up to 1.5 ps from the rest point
+      if (state_next == STATE_TRIM && state == STATE_CALIBRATE && !interrupt) retrim <= 1'b1;
+      else if (state_next != STATE_TRIM && state_next != STATE_CALIBRATE) retrim <= 1'b0;
+
+      if (entering) counting <= 1'b0;
+      else if (window_end && (state == STATE_BAND || state == STATE_TRIM)) counting <= !counting;
+
+      if (window_end && (band_step_end || state == STATE_ACQUIRE || state == STATE_LOCKED))
+        last_count <= window_count;
+
+      // band search
       if (start_direct) begin
         band_selected <= band_register;
-        gain          <= start_gain;
+      end else if (search_start) begin
+        bit_index <= 3'd5;
+        extra     <= 1'b0;
+        if (!band_manual) band_selected <= 6'b100000;
+      end else if (band_step_end && !interrupt) begin
+        if (extra) begin
+          band_selected <= band_nearer;
+        end else if (bit_index != 3'd0) begin
+          band_selected <= band_kept | (band_bit >> 1);
+          bit_index     <= bit_index - 3'd1;
+        end else begin
+          first_band  <= band_selected;
+          first_count <= window_count;
+          extra       <= 1'b1;
+          if (band_kept != 6'd63) band_selected <= count_high ? band_selected + 6'd1 : band_selected - 6'd1;
+        end
+      end else if (acquire_retry) begin
+        band_selected <= last_low ? band_selected - 6'd1 : band_selected + 6'd1;
+      end
+
+      // acquire
+      if (entering || acquire_retry) begin
+        acquire_timer <= 12'd0;
+        exact_windows <= 3'd0;
+      end else if (state == STATE_ACQUIRE) begin
+        acquire_timer <= acquire_timer + 12'd1;
+        if (window_end) exact_windows <= count_exact ? exact_windows + 3'd1 : 3'd0;
+      end
+
+      if (entering) neighbour_tried <= 1'b0;
+      else if (acquire_retry) neighbour_tried <= 1'b1;
+
+      if (state == STATE_ACQUIRE && window_end && !count_exact) last_low <= window_count < LOCK_WINDOW;
+
+      // trim search
+      if (start_direct || cold_start) begin
+        trim_selected <= trim_register;
+      end else if (state_next == STATE_TRIM && entering) begin
+        trim_selected <= 5'b10000;
+        bit_index     <= 3'd4;
+      end else if (trim_step_end && !interrupt) begin
+        if (bit_index != 3'd0) begin
+          trim_selected <= trim_kept | (trim_bit >> 1);
+          bit_index     <= bit_index - 3'd1;
+        end else begin
+          trim_selected <= trim_kept;
+        end
+      end
+
+      if (entering || window_end) early_count <= 9'd0;
+      else if (state == STATE_TRIM && counting) early_count <= early_total;
+
+      // lms
+      paired_zero     <= regressor_zero;
+      paired_positive <= regressor_positive;
+
+      if (start_direct || cold_start) gain <= start_gain;
+      else if (rescale_busy && rescale_steps == 5'd0 && !interrupt)
+        gain <= rescale_quotient[23:16] != 8'd0 ? 16'hffff : rescale_quotient[15:0];
+      else if (lms_step && !limit_hit && !interrupt)
+        gain <= gain_increase ? gain_raised[15:0] : gain_lowered[15:0];
+
+      if (entering) begin
+        cal_windows       <= 2'd0;
+        gain_window_start <= gain;
+      end else if (state == STATE_CALIBRATE && window_end) begin
+        cal_windows       <= cal_windows + 2'd1;
+        gain_window_start <= gain;
+      end
+
+      // status
+      if (state_next == STATE_RESET) loss_of_lock <= 1'b0;
+      else if (lock_lost && !interrupt) loss_of_lock <= 1'b1;
+
+      if (clear_flags) begin
+        cal_done  <= 1'b0;
+        cal_fail  <= 1'b0;
+        lock_fail <= 1'b0;
+        trim_done <= 1'b0;
+      end else if (!interrupt) begin
+        if (calibrate_end && gain_settled) cal_done <= 1'b1;
+        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_railed)) cal_fail <= 1'b1;
+        if (state_next == STATE_HOLD) lock_fail <= 1'b1;
+        if (trim_end) trim_done <= 1'b1;
       end
     end
   end
 
   logic running;
-  assign running = state == STATE_ACQUIRE || state == STATE_CALIBRATE || state == STATE_LOCKED;
+  assign running = state == STATE_BAND || state == STATE_ACQUIRE || state == STATE_TRIM
+                   || state == STATE_CALIBRATE || state == STATE_LOCKED;
 
   assign band = band_manual ? band_register : band_selected;
   assign icp  = pump_current;
+  assign trim = trim_selected;
 
-  // channel limits
-  // out-of-range fields, and an acc left above a modulus that was lowered while running, are
-  // forced to legal values so that the residue never wraps
-  logic [4:0] modulus_used;
-  logic [3:0] frac_used;
+  // an acc left above a modulus that was lowered by a channel change, or a start acc out of
+  // range, is taken as 0 so that the residue never wraps
   logic [3:0] acc_source;
   logic [3:0] acc_now;
 
-  assign modulus_used = modulus < 5'd2 ? 5'd2 : (modulus > 5'd16 ? 5'd16 : modulus);
-  assign frac_used    = {1'b0, frac} < modulus_used ? frac : 4'd0;
-  assign acc_source   = load ? start_acc : acc;
-  assign acc_now      = {1'b0, acc_source} < modulus_used ? acc_source : 4'd0;
+  assign acc_source = load ? start_acc : acc;
+  assign acc_now    = {1'b0, acc_source} < modulus ? acc_source : 4'd0;
 
   // accumulator step and code
   logic [4:0]  sum;
   logic        carry;
   logic [3:0]  acc_next;
-  logic [4:0]  ratio;
   logic [2:0]  modsel_next;
   logic [3:0]  residue;
   logic [11:0] code_full;
   logic [8:0]  code_next;
 
-  assign sum      = {1'b0, acc_now} + {1'b0, frac_used};
-  assign carry    = sum >= modulus_used;
-  assign acc_next = carry ? 4'(sum - modulus_used) : sum[3:0];
+  assign sum      = {1'b0, acc_now} + {1'b0, frac};
+  assign carry    = sum >= modulus;
+  assign acc_next = carry ? 4'(sum - modulus) : sum[3:0];
 
-  assign ratio       = {1'b0, nint} + {4'd0, carry};
-  assign modsel_next = ratio < 5'd8 ? 3'd0 : (ratio > 5'd15 ? 3'd7 : 3'(ratio - 5'd8));
+  assign modsel_next = 3'(nint - 4'd8) + {2'd0, carry};
 
-  assign residue   = 4'(modulus_used - 5'd1 - {1'b0, acc_now});
+  assign residue   = 4'(modulus_less_one - {1'b0, acc_now});
   assign code_full = 12'(({4'd0, gain} * {16'd0, residue} + 20'd128) >> 8);
   assign code_next = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
+
+  // regressor 2·acc − (M − 1) of the code loaded on this edge, as sign and zero
+  logic [5:0] acc_doubled;
+  logic       regressor_zero_next;
+  logic       regressor_positive_next;
+
+  assign acc_doubled             = {1'b0, acc_now, 1'b0};
+  assign regressor_zero_next     = acc_doubled == {1'b0, modulus_less_one};
+  assign regressor_positive_next = acc_doubled > {1'b0, modulus_less_one};
 
   // falling edge, so a new code and modsel are settled half a period before the reference
   // edge that uses them
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc    <= 4'd0;
-      dtc    <= 9'd0;
-      modsel <= 3'd0;
+      acc                <= 4'd0;
+      dtc                <= 9'd0;
+      modsel             <= 3'd0;
+      regressor_zero     <= 1'b1;
+      regressor_positive <= 1'b0;
     end else if (running) begin
-      acc    <= acc_next;
-      dtc    <= code_next;
-      modsel <= modsel_next;
+      acc                <= acc_next;
+      dtc                <= code_next;
+      modsel             <= modsel_next;
+      regressor_zero     <= regressor_zero_next;
+      regressor_positive <= regressor_positive_next;
     end else begin
-      acc    <= 4'd0;
-      dtc    <= 9'd0;
-      modsel <= nint < 4'd8 ? 3'd0 : 3'(nint - 4'd8);
+      acc                <= 4'd0;
+      dtc                <= 9'd0;
+      modsel             <= 3'(nint - 4'd8);
+      regressor_zero     <= 1'b1;
+      regressor_positive <= 1'b0;
     end
   end
 
@@ -217,18 +660,16 @@ module lz_ctrl (
       ADDR_BAND:       rdata = {10'd0, band};
       ADDR_PUMP:       rdata = {14'd0, pump_current};
       ADDR_LMS:        rdata = {13'd0, mu};
-      ADDR_STATUS:     rdata = {5'd0, state, 7'd0, state == STATE_LOCKED};
+      ADDR_STATUS:     rdata = {5'd0, state, 1'b0, trim_done, refused, lock_fail, cal_fail, cal_done,
+                                loss_of_lock, state == STATE_LOCKED};
       ADDR_GAIN:       rdata = gain;
-      ADDR_COUNT:      rdata = 16'd0;
+      ADDR_COUNT:      rdata = {4'd0, last_count};
       ADDR_START_GAIN: rdata = start_gain;
       ADDR_CODE_LIMIT: rdata = {7'd0, code_limit};
       ADDR_START_ACC:  rdata = {12'd0, start_acc};
+      ADDR_TRIM:       rdata = {11'd0, trim};
       default:         rdata = 16'd0;
     endcase
   end
-
-  // inputs for the sequencer and the LMS
-  logic unused_inputs;
-  assign unused_inputs = ^{early, div, lms_enable, mu};
 
 endmodule

@@ -1,19 +1,27 @@
 .subckt lz_vco vdd vss vtune band0 band1 band2 band3 band4 band5 enable out wire=1
 
-* v-to-i, a fixed part from enable and a tuned part from vtune
+* enable is restored to vdd levels before it reaches any device of the
+* v-to-i, so the logic supply sets neither the floor current nor the
+* resistance of the switch
+Nrn1 enb enable vss vss nmos_rvt l=20n nfin=1 $ minimum, enable is static while the ring runs
+Nrp1 enb enable vdd vdd pmos_rvt l=20n nfin=1 $ minimum, enable is static while the ring runs
+Nrn2 en enb vss vss nmos_rvt l=20n nfin=2 $ drives the switch gate and three one-fin holds
+Nrp2 en enb vdd vdd pmos_rvt l=20n nfin=2 $ drives the switch gate and three one-fin holds
+
+* v-to-i, a fixed part from vdd and a tuned part from vtune
 Ntune vbp vtune deg vss nmos_slvt l=40n nfin=6 $ slvt conducts at 0.2 v, wide so rdeg sets the gain at the top
 Rdeg deg src {5.3k*res_scale}
-Nfix vbp enable src vss nmos_rvt l=40n nfin=5 $ floor current, places band 0 at ss_hot and band 63 at ff_cold
-Nen src enable vss vss nmos_rvt l=20n nfin=24 $ switch, a few millivolts across it
+Nfix vbp vdd src vss nmos_rvt l=40n nfin=5 $ floor current from vdd, places band 0 at ss_hot and band 63 at ff_cold
+Nen src en vss vss nmos_rvt l=20n nfin=24 $ switch, a few millivolts across it
 Npdio vbp vbp vdd vdd pmos_rvt l=40n nfin=38 $ ring pmos sources mirror it at 96/38
 Npmir vbn vbp vdd vdd pmos_rvt l=40n nfin=38 $ copies the current to the nmos side
 Nndio vbn vbn vss vss nmos_rvt l=40n nfin=38 $ ring nmos sources mirror it at 96/38
 
 * enable low parks the ring with out low. src must not float then, because
 * at ff_cold a floating src sent newton to a nan when enable rose
-Npoff vbp enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds vbp at vdd
-Npkeep n3 enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds n3 high, the ring is unpowered
-Npsrc src enable vdd vdd pmos_rvt l=20n nfin=1 $ only holds src and deg at vdd
+Npoff vbp en vdd vdd pmos_rvt l=20n nfin=1 $ only holds vbp at vdd
+Npkeep n3 en vdd vdd pmos_rvt l=20n nfin=1 $ only holds n3 high, the ring is unpowered
+Npsrc src en vdd vdd pmos_rvt l=20n nfin=1 $ only holds src and deg at vdd
 
 * ring
 Xs1 n3 n1 vdd vss vbp vbn band0 band1 band2 band3 band4 band5 lz_vco_stage wire={wire}
@@ -28,6 +36,8 @@ Npout out n3 vdd vdd pmos_rvt l=20n nfin=12 $ narrower than the nmos to centre t
 * to vss, or the operating point with enable low does not converge
 Rlk_vbn vbn vss {1g*res_scale}
 
+Cw_enb enb vss {0.15f*wire*cap_scale}
+Cw_en en vss {0.15f*wire*cap_scale}
 Cw_deg deg vss {0.15f*wire*cap_scale}
 Cw_vbp vbp vss {0.15f*wire*cap_scale}
 Cw_vbn vbn vss {0.15f*wire*cap_scale}

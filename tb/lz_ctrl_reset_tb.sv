@@ -16,40 +16,75 @@ module lz_ctrl_reset_tb;
   logic [2:0]  modsel;
   logic [8:0]  dtc;
   logic [1:0]  icp;
+  logic [4:0]  trim;
 
   lz_ctrl dut (.*);
 
   // output bits seen as x or z in any sample, rdata at every address
-  logic [37:0] unknown = '0;
+  logic [42:0] unknown = '0;
+  logic [7:0]  visited = '0;
   integer      samples = 0;
 
   task automatic sample;
-    logic [37:0] outputs;
+    logic [42:0] outputs;
     integer where;
     integer bit_index;
     for (where = 0; where < 16; where = where + 1) begin
       addr = 4'(where);
       #1;
-      outputs = {rdata, enable, preset, band, modsel, dtc, icp};
-      for (bit_index = 0; bit_index < 38; bit_index = bit_index + 1)
+      outputs = {rdata, enable, preset, band, modsel, dtc, icp, trim};
+      for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
         if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
           unknown[bit_index] = 1'b1;
+      if (where == 5 && (^rdata[10:8]) !== 1'bx)
+        visited[rdata[10:8]] = 1'b1;
     end
     samples = samples + 1;
   endtask
 
+  // div rises once a cycle at the falling edge of clk in full-rate mode, so every count window
+  // is exact, and at half the reference rate otherwise, so none is
+  logic full_rate = 1'b0;
+
+  task automatic half_cycles(input logic written, input logic [3:0] where, input logic [15:0] value);
+    addr  = where;
+    wdata = value;
+    write = written;
+    #500 clk = 1'b1;
+    early = ~early;
+    if (full_rate) div = 1'b0;
+    #1 write = 1'b0;
+    wdata = 16'h0000;
+    sample();
+    #499 clk = 1'b0;
+    div = full_rate ? 1'b1 : ~div;
+    sample();
+  endtask
+
   task automatic clock_cycles(input integer count);
-    repeat (count) begin
-      #500 clk = 1'b1;
-      early = ~early;
-      sample();
-      #500 clk = 1'b0;
-      div = ~div;
-      sample();
+    repeat (count) half_cycles(1'b0, 4'd0, 16'h0000);
+  endtask
+
+  task automatic write_cycle(input logic [3:0] where, input logic [15:0] value);
+    half_cycles(1'b1, where, value);
+  endtask
+
+  // bounded by count, the state is read through the status register
+  task automatic run_until(input logic [2:0] target, input integer limit);
+    integer cycles;
+    cycles = 0;
+    addr = 4'd5;
+    #1;
+    while (rdata[10:8] !== target && cycles < limit) begin
+      clock_cycles(1);
+      cycles = cycles + 1;
+      addr = 4'd5;
+      #1;
     end
   endtask
 
   integer count;
+  integer states;
   integer bit_index;
 
   initial begin
@@ -64,12 +99,54 @@ module lz_ctrl_reset_tb;
     sample();
     clock_cycles(8);
 
+    // bias, then the band search
+    write_cycle(4'd8, 16'd16000);
+    write_cycle(4'd0, 16'h0011);
+    clock_cycles(700);
+
+    // refused and accepted divide writes, the second with a gain rescale
+    write_cycle(4'd1, 16'h050d);
+    clock_cycles(4);
+    write_cycle(4'd1, 16'h053a);
+    clock_cycles(100);
+
+    // start into acquire with exact counts, through trim and calibrate to locked
+    full_rate = 1'b1;
+    write_cycle(4'd11, 16'd20);
+    write_cycle(4'd10, 16'd3);
+    write_cycle(4'd0, 16'h0017);
+    run_until(3'd5, 12000);
+    clock_cycles(300);
+
+    // counts miss, so lock is lost and the band search restarts
+    full_rate = 1'b0;
+    run_until(3'd2, 600);
+    clock_cycles(100);
+
+    // acquire without an exact count, the neighbour band, then hold
+    write_cycle(4'd0, 16'h0017);
+    run_until(3'd7, 9000);
+    clock_cycles(20);
+    write_cycle(4'd1, 16'h051a);
+    clock_cycles(100);
+
+    // start into locked, then enable low returns to reset
+    write_cycle(4'd0, 16'h001b);
+    clock_cycles(300);
+    write_cycle(4'd0, 16'h0000);
+    clock_cycles(8);
+
     count = 0;
-    for (bit_index = 0; bit_index < 38; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
       count = count + unknown[bit_index];
+    states = 0;
+    for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
+      states = states + visited[bit_index];
     if (count != 0)
-      $display("unknown output bits (rdata, enable, preset, band, modsel, dtc, icp) = %b", unknown);
+      $display("unknown output bits (rdata, enable, preset, band, modsel, dtc, icp, trim) = %b", unknown);
+    $display("states visited (status 10:8, bit per state) = %b", visited);
     $display("reset_samples = %0d", samples);
+    $display("reset_states = %0d", states);
     $display("reset_unknown = %0d", count);
     $finish;
   end

@@ -2,23 +2,52 @@
 
 module lz_ctrl_tb;
 
-  localparam real REF_PERIOD = 2000.0;
-  localparam real DTC_STEP   = 0.6;
-  localparam real DIV_HIGH   = 4.0;
-  localparam real BOOT_PERIOD = 200.0;
+  localparam real    REF_PERIOD = 2000.0;
+  localparam real    TT_DTC_STEP = 1.16;
+  localparam integer START_LIMIT = 20000;
+  localparam integer LOCK_LIMIT = 15000;
+  localparam integer HOLD_CYCLES = 1024;
+  localparam real    GAIN_TOLERANCE = 0.02;
+  localparam integer PRINTED_FAILURES = 60;
+  localparam integer RESCALE_CYCLES = 40;
 
-  // lz_lf is sized for 50 ua, and each icp step adds 25 ua
-  localparam integer FILTER_DESIGN_UA = 50;
-  localparam integer PUMP_BASE_UA = 50;
-  localparam integer PUMP_STEP_UA = 25;
+  localparam logic [2:0] RESET = 3'd0;
+  localparam logic [2:0] BIAS = 3'd1;
+  localparam logic [2:0] BAND = 3'd2;
+  localparam logic [2:0] ACQUIRE = 3'd3;
+  localparam logic [2:0] CALIBRATE = 3'd4;
+  localparam logic [2:0] LOCKED = 3'd5;
+  localparam logic [2:0] TRIM = 3'd6;
+  localparam logic [2:0] HOLD = 3'd7;
+
+  localparam logic [3:0] ADDR_CONTROL = 4'd0;
+  localparam logic [3:0] ADDR_DIVIDE = 4'd1;
+  localparam logic [3:0] ADDR_BAND = 4'd2;
+  localparam logic [3:0] ADDR_PUMP = 4'd3;
+  localparam logic [3:0] ADDR_LMS = 4'd4;
+  localparam logic [3:0] ADDR_STATUS = 4'd5;
+  localparam logic [3:0] ADDR_GAIN = 4'd6;
+  localparam logic [3:0] ADDR_COUNT = 4'd7;
+  localparam logic [3:0] ADDR_START_GAIN = 4'd8;
+  localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
+  localparam logic [3:0] ADDR_START_ACC = 4'd10;
+  localparam logic [3:0] ADDR_TRIM = 4'd11;
+
+  localparam integer STATUS_LOCKED = 0;
+  localparam integer STATUS_LOSS = 1;
+  localparam integer STATUS_CAL_DONE = 2;
+  localparam integer STATUS_CAL_FAIL = 3;
+  localparam integer STATUS_LOCK_FAIL = 4;
+  localparam integer STATUS_REFUSED = 5;
+  localparam integer STATUS_TRIM_DONE = 6;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
-  logic [3:0]  addr = 4'd0;
+  logic [3:0]  addr = ADDR_GAIN;
   logic [15:0] wdata = 16'd0;
   logic        write = 1'b0;
-  logic        early = 1'b0;
-  logic        div = 1'b0;
+  logic        early;
+  logic        div;
   logic [15:0] rdata;
   logic        enable;
   logic        preset;
@@ -26,25 +55,57 @@ module lz_ctrl_tb;
   logic [2:0]  modsel;
   logic [8:0]  dtc;
   logic [1:0]  icp;
+  logic [4:0]  trim;
 
   lz_ctrl dut (.*);
 
-  // the half period is changed only between edges, so the edge already scheduled keeps its time
+  lz_loop_model loop (.reference(clk), .enable, .preset, .band, .modsel, .dtc, .icp, .trim,
+                      .div, .early);
+
+  // the half period changes only between edges, so the edge already scheduled keeps its time
   real half_period = REF_PERIOD / 2.0;
   always #(half_period) clk = ~clk;
 
+  // checks and cases
   integer checks = 0;
   integer failures = 0;
+  integer misses = 0;
+  integer case_failures = 0;
+  string  case_name = "";
+  string  case_miss = "";
+  string  case_figures = "";
 
   task automatic check(input bit ok, input string what);
     checks = checks + 1;
     if (!ok) begin
       failures = failures + 1;
-      if (failures <= 30) $display("FAIL at %t: %s", $realtime, what);
+      if (case_failures == 0) case_miss = what;
+      case_failures = case_failures + 1;
+      if (failures <= PRINTED_FAILURES) $display("FAIL at %t in %s: %s", $realtime, case_name, what);
     end
   endtask
 
-  // register port
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_failures = 0;
+    case_miss = "";
+    case_figures = "";
+  endtask
+
+  task automatic end_case;
+    if (case_failures == 0) $display("case %s: pass%s", case_name, case_figures);
+    else begin
+      misses = misses + 1;
+      $display("case %s: MISS %s (%0d failed checks)%s", case_name, case_miss, case_failures,
+               case_figures);
+    end
+  endtask
+
+  task automatic figure(input string text);
+    case_figures = {case_figures, " ", text};
+  endtask
+
+  // register port; between accesses the port rests on the gain register, which the monitor reads
   task automatic write_register(input logic [3:0] where, input logic [15:0] value);
     @(negedge clk);
     addr = where;
@@ -52,6 +113,7 @@ module lz_ctrl_tb;
     write = 1'b1;
     @(negedge clk);
     write = 1'b0;
+    addr = ADDR_GAIN;
   endtask
 
   task automatic read_register(input logic [3:0] where, output logic [15:0] value);
@@ -59,307 +121,981 @@ module lz_ctrl_tb;
     addr = where;
     #1;
     value = rdata;
+    addr = ADDR_GAIN;
   endtask
 
-  // divider and DTC model
-  // the VCO is taken as locked at (N + K/M) times the reference, and the divider edge after an
-  // edge at t comes 8 + modsel VCO periods later, with modsel sampled at t
-  real    vco_period;
-  real    next_div_edge;
-  real    last_div_edge;
-  bit     loop_on = 1'b0;
-  integer div_edges = 0;
-  logic [2:0] captured;
+  function automatic logic [15:0] divide_word(input integer n, input integer k, input integer m);
+    return {3'd0, 5'(m), 4'(k), 4'(n)};
+  endfunction
 
-  always begin
-    wait (loop_on);
-    if (next_div_edge > $realtime) #(next_div_edge - $realtime);
-    if (loop_on) begin
-      captured = modsel;
-      last_div_edge = next_div_edge;
-      next_div_edge = next_div_edge + (8.0 + captured) * vco_period;
-      div_edges = div_edges + 1;
-      div = 1'b1;
-      #(DIV_HIGH * vco_period);
-      div = 1'b0;
+  // monitor, sampled at each rising edge before the logic updates
+  integer      cycle = 0;
+  logic [2:0]  state_now = RESET;
+  logic [2:0]  state_last = RESET;
+  logic [15:0] gain_now = 16'd0;
+  integer      gain_changes = 0;
+  integer      trace_length = 0;
+  logic [2:0]  trace_state [0:63];
+  integer      trace_cycle [0:63];
+  logic [5:0]  trace_band [0:63];
+  logic [5:0]  acquire_bands [0:7];
+  integer      acquire_band_count = 0;
+  integer      output_violations = 0;
+  integer      limit_violations = 0;
+  integer      code_limit_now = 511;
+  integer      nint_now = 10;
+
+  task automatic mark;
+    trace_length = 0;
+    state_last = state_now;
+    gain_changes = 0;
+    acquire_band_count = 0;
+    output_violations = 0;
+    limit_violations = 0;
+    loop.clear_record();
+  endtask
+
+  always @(posedge clk) begin : monitor
+    cycle = cycle + 1;
+    state_now = dut.state;
+    if (!write && addr == ADDR_GAIN && (^rdata) !== 1'bx) begin
+      if (rdata != gain_now) gain_changes = gain_changes + 1;
+      gain_now = rdata;
     end
+
+    // state trace with the band that each state started on
+    if (state_now != state_last && trace_length < 64) begin
+      trace_state[trace_length] = state_now;
+      trace_cycle[trace_length] = cycle;
+      trace_band[trace_length] = band;
+      trace_length = trace_length + 1;
+    end
+    if (state_now == ACQUIRE && acquire_band_count < 8
+        && (acquire_band_count == 0 || band != acquire_bands[acquire_band_count - 1])) begin
+      acquire_bands[acquire_band_count] = band;
+      acquire_band_count = acquire_band_count + 1;
+    end
+
+    // outputs of each state, once the falling edge inside the state has passed
+    if (state_now == state_last) begin
+      case (state_now)
+        RESET:
+          if (enable !== 1'b0 || preset !== 1'b1 || dtc !== 9'd0)
+            output_violations = output_violations + 1;
+        BIAS, HOLD:
+          if (enable !== 1'b1 || preset !== 1'b1 || dtc !== 9'd0 || modsel !== 3'(nint_now - 8))
+            output_violations = output_violations + 1;
+        BAND:
+          if (enable !== 1'b1 || preset !== 1'b1) output_violations = output_violations + 1;
+        default:
+          if (enable !== 1'b1 || preset !== 1'b0) output_violations = output_violations + 1;
+      endcase
+    end
+    if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
+    state_last = state_now;
   end
 
-  // sense flop on the delayed reference
-  always @(posedge clk) begin : sense_flop
-    real delay;
-    delay = dtc * DTC_STEP;
-    #(delay);
-    early <= div;
-  end
-
-  // channel and reference arithmetic of the bench
-  integer frac_value;
-  integer modulus_value;
-  integer gain_value;
-  integer limit_value;
-  integer acc_model;
-
-  function automatic integer ideal_gain(input integer n, input integer k, input integer m);
-    real period;
-    period = REF_PERIOD / (n + real'(k) / m);
-    return $rtoi(period / (m * DTC_STEP) * 256.0 + 0.5);
+  function automatic string trace_text;
+    string text;
+    text = "";
+    for (integer i = 0; i < trace_length; i = i + 1)
+      text = {text, $sformatf("%0d", trace_state[i]), i + 1 < trace_length ? "," : ""};
+    return text;
   endfunction
 
-  function automatic integer expected_code(input integer acc_value);
-    integer code;
-    code = (gain_value * (modulus_value - 1 - acc_value) + 128) / 256;
-    return code > limit_value ? limit_value : code;
+  function automatic integer entry_of(input logic [2:0] state);
+    for (integer i = 0; i < trace_length; i = i + 1)
+      if (trace_state[i] == state) return i;
+    return -1;
   endfunction
 
-  function automatic integer unclamped_code(input integer acc_value);
-    return (gain_value * (modulus_value - 1 - acc_value) + 128) / 256;
-  endfunction
+  // corners of the bench; the DTC steps are the dtc bench's at each corner
+  real    corner_vdd [0:2];
+  real    corner_res [0:2];
+  real    corner_cap [0:2];
+  real    corner_step [0:2];
+  integer corner_code_limit [0:2];
+  string  corner_name [0:2];
+  string  bands_folder;
 
-  // start a channel
-  task automatic stop_loop;
-    write_register(4'd0, 16'h0000);
-    loop_on = 1'b0;
+  task automatic read_plusargs;
+    corner_name[0] = "tt";
+    corner_name[1] = "ss_hot";
+    corner_name[2] = "ff_cold";
+    corner_step[0] = TT_DTC_STEP;
+    corner_step[1] = 2.1;
+    corner_step[2] = 0.64;
+    corner_code_limit[0] = 511;
+    corner_code_limit[1] = 211;
+    corner_code_limit[2] = 511;
+    for (integer i = 0; i < 3; i = i + 1) begin
+      real supply;
+      real resistor_scale;
+      real capacitor_scale;
+      if (!$value$plusargs({"vdd_", corner_name[i], "=%f"}, supply)
+          || !$value$plusargs({"res_scale_", corner_name[i], "=%f"}, resistor_scale)
+          || !$value$plusargs({"cap_scale_", corner_name[i], "=%f"}, capacitor_scale))
+        $fatal(1, "corner %s is not given", corner_name[i]);
+      corner_vdd[i] = supply;
+      corner_res[i] = resistor_scale;
+      corner_cap[i] = capacitor_scale;
+    end
+    if (!$value$plusargs("bands=%s", bands_folder)) $fatal(1, "no band table folder given");
+    begin
+      real r2, c1, c2, r3, c3;
+      if (!$value$plusargs("r2=%f", r2) || !$value$plusargs("c1=%f", c1)
+          || !$value$plusargs("c2=%f", c2) || !$value$plusargs("r3=%f", r3)
+          || !$value$plusargs("c3=%f", c3))
+        $fatal(1, "filter values are not given");
+      loop.set_filter(r2, c1, c2, r3, c3);
+    end
+  endtask
+
+  integer corner_index = 0;
+
+  task automatic select_corner(input integer index);
+    corner_index = index;
+    loop.set_corner(corner_vdd[index], corner_res[index], corner_cap[index], corner_step[index]);
+    loop.load_table({bands_folder, "/vco_bands_", corner_name[index], ".txt"});
+    if (!loop.table_loaded) $fatal(1, "band table of %s not read", corner_name[index]);
+  endtask
+
+  // rst_n is pulsed while clk is low, away from both edges
+  task automatic pulse_reset;
+    @(negedge clk);
+    #300 rst_n = 1'b0;
+    #400 rst_n = 1'b1;
+  endtask
+
+  task automatic prepare(input integer index);
+    pulse_reset();
+    @(negedge clk);
+    loop.defaults();
+    select_corner(index);
+    code_limit_now = 511;
+    nint_now = 10;
     repeat (4) @(posedge clk);
   endtask
 
-  task automatic start_loop(input integer n, input integer k, input integer m,
-                            input integer acc_start, input integer limit,
-                            input logic [1:0] target, input logic [5:0] band_start,
-                            input bit fast_boot = 1'b0);
-    integer carry;
-    integer first_code;
-    real    first_edge;
-    frac_value = k;
-    modulus_value = m;
-    limit_value = limit;
-    gain_value = ideal_gain(n, k, m);
-    vco_period = REF_PERIOD / (n + real'(k) / m);
+  // channel arithmetic
+  function automatic real target_ghz(input integer n, input integer k, input integer m);
+    return (n + real'(k) / m) * 1.0e3 / REF_PERIOD;
+  endfunction
 
-    stop_loop();
+  function automatic real ideal_gain(input integer n, input integer k, input integer m,
+                                     input real step);
+    return REF_PERIOD / (n + real'(k) / m) / (m * step) * 256.0;
+  endfunction
+
+  function automatic integer tt_start_gain(input integer n, input integer k, input integer m);
+    return $rtoi(ideal_gain(n, k, m, TT_DTC_STEP) + 0.5);
+  endfunction
+
+  function automatic real bench_gain(input integer n, input integer k, input integer m);
+    return ideal_gain(n, k, m, loop.dtc_step * loop.dtc_gain);
+  endfunction
+
+  function automatic integer channel_mhz(input integer n, input integer k, input integer m);
+    return $rtoi(target_ghz(n, k, m) * 1000.0 + 0.5);
+  endfunction
+
+  // band B with f(B) >= target > f(B + 1) at vmid, -1 above band 0
+  function automatic integer bracket(input real target);
+    for (integer b = 0; b < 63; b = b + 1)
+      if (loop.band_frequency(b) >= target && loop.band_frequency(b + 1) < target) return b;
+    return loop.band_frequency(0) < target ? -1 : 63;
+  endfunction
+
+  // a 512-cycle count resolves 1/512 of the target, so bands whose distances differ by less
+  // than 2.5 counts both pass
+  function automatic bit nearer_band(input integer chosen, input real target);
+    integer b;
+    real    above;
+    real    below;
+    b = bracket(target);
+    if (b < 0) return chosen == 0;
+    if (b == 63) return chosen == 63;
+    above = loop.band_frequency(b) - target;
+    below = target - loop.band_frequency(b + 1);
+    if (above - below < 2.5 / 512.0 * target && below - above < 2.5 / 512.0 * target)
+      return chosen == b || chosen == b + 1;
+    return chosen == (above <= below ? b : b + 1);
+  endfunction
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // the residue that the DTC leaves at twice the gain tolerance, with INL and rounding
+  function automatic real residue_limit(input integer n, input integer k, input integer m);
+    return 2.0 * GAIN_TOLERANCE * REF_PERIOD / (n + real'(k) / m) * (m - 1) / m
+           + loop.dtc_step * (3.0 + loop.inl_bow + loop.inl_segment) + 2.0;
+  endfunction
+
+  // start and run
+  integer channel_n;
+  integer channel_k;
+  integer channel_m;
+  integer start_cycle;
+  integer start_gain_value;
+  integer odd_before;
+
+  task automatic write_channel(input integer n, input integer k, input integer m,
+                               input integer start_gain, input integer code_limit, input integer mu);
+    channel_n = n;
+    channel_k = k;
+    channel_m = m;
+    start_gain_value = start_gain;
+    write_register(ADDR_START_GAIN, 16'(start_gain));
+    write_register(ADDR_CODE_LIMIT, 16'(code_limit));
+    write_register(ADDR_LMS, 16'(mu));
+    code_limit_now = code_limit;
+    write_register(ADDR_DIVIDE, divide_word(n, k, m));
+    nint_now = n;
+  endtask
+
+  task automatic enable_loop(input bit lms);
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    write_register(ADDR_CONTROL, {11'd0, lms, 4'b0001});
+  endtask
+
+  // runs until the state is one of the stop states or the cycle count is used up
+  task automatic run_until(input logic [7:0] stop_states, input integer limit);
+    integer begin_cycle;
+    begin_cycle = cycle;
+    while (!stop_states[state_now] && cycle - begin_cycle < limit) @(posedge clk);
+  endtask
+
+  task automatic run_cycles(input integer count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // icarus 13 crashes on a default argument that names another argument, so both are given
+  function automatic logic [7:0] states(input logic [2:0] first, input logic [2:0] second);
+    logic [7:0] mask;
+    mask = 8'd0;
+    mask[first] = 1'b1;
+    mask[second] = 1'b1;
+    return mask;
+  endfunction
+
+  // checks of a finished cold start
+  logic [15:0] status;
+  logic [15:0] value;
+  integer      lock_cycle;
+  integer      chosen_band;
+  real         gain_error;
+
+  function automatic string expected_sequence(input bit calibrate);
+    return calibrate ? "1,2,3,6,4,6,5" : "1,2,3,6,5";
+  endfunction
+
+  task automatic check_odd_events;
+    check(loop.double_edges + loop.late_samples == odd_before,
+          $sformatf("%0d odd loop events (divider edges unpaired or sense sample out of the cycle)",
+                    loop.double_edges + loop.late_samples - odd_before));
+    odd_before = loop.double_edges + loop.late_samples;
+  endtask
+
+  task automatic check_cold_start(input bit calibrate);
+    integer locked_entry;
+    integer acquire_entry;
+    integer trim_ideal;
+    real    target;
+    real    pp;
+    target = target_ghz(channel_n, channel_k, channel_m);
+
+    // sequence and time
+    check(output_violations == 0 && limit_violations == 0,
+          $sformatf("%0d cycles with enable, preset, dtc or modsel wrong for the state, %0d above the code limit",
+                    output_violations, limit_violations));
+    check(trace_text() == expected_sequence(calibrate),
+          $sformatf("states %s, expected %s", trace_text(), expected_sequence(calibrate)));
+    locked_entry = entry_of(LOCKED);
+    lock_cycle = locked_entry < 0 ? -1 : trace_cycle[locked_entry] - start_cycle;
+    check(locked_entry >= 0 && lock_cycle <= LOCK_LIMIT,
+          $sformatf("locked after %0d cycles, limit %0d", lock_cycle, LOCK_LIMIT));
+    figure($sformatf("lock_us=%.2f", lock_cycle * REF_PERIOD * 1.0e-6));
+
+    // band
+    acquire_entry = entry_of(ACQUIRE);
+    chosen_band = acquire_entry < 0 ? -1 : trace_band[acquire_entry];
+    check(acquire_entry >= 0 && nearer_band(chosen_band, target),
+          $sformatf("band %0d chosen for %.3f GHz, bracket %0d (%.3f) and %0d (%.3f GHz)",
+                    chosen_band, target, bracket(target), loop.band_frequency(bracket(target)),
+                    bracket(target) + 1, loop.band_frequency(bracket(target) + 1)));
+    check(band == chosen_band, $sformatf("locked on band %0d, acquired on %0d", band, chosen_band));
+    figure($sformatf("band=%0d", chosen_band));
+
+    // trim centres the sense flop on the rest point
+    trim_ideal = $rtoi(16.5 + (-loop.pump_offset - loop.sense_offset) / loop.trim_step);
+    read_register(ADDR_TRIM, value);
+    check(value[4:0] === trim && trim >= trim_ideal - 2 && trim <= trim_ideal + 2,
+          $sformatf("trim %0d (register %0d), rest point wants %0d", trim, value[4:0], trim_ideal));
+    figure($sformatf("trim=%0d", trim));
+
+    // hold the lock
+    mark();
+    run_cycles(HOLD_CYCLES);
+    check(trace_length == 0, $sformatf("states %s while holding lock", trace_text()));
+    check(output_violations == 0 && limit_violations == 0,
+          $sformatf("%0d output and %0d code-limit violations while locked", output_violations,
+                    limit_violations));
+    read_register(ADDR_STATUS, status);
+    check(status[10:8] === LOCKED && status[STATUS_LOCKED] === 1'b1 && status[STATUS_LOSS] === 1'b0
+          && status[STATUS_LOCK_FAIL] === 1'b0 && status[STATUS_TRIM_DONE] === 1'b1
+          && status[STATUS_CAL_FAIL] === 1'b0 && status[STATUS_REFUSED] === 1'b0,
+          $sformatf("status %h after lock", status));
+    if (calibrate)
+      check(status[STATUS_CAL_DONE] === 1'b1, $sformatf("cal_done not set, status %h", status));
+    read_register(ADDR_COUNT, value);
+    check(value === 16'd256, $sformatf("count %0d in lock", value));
+    pp = loop.error_max - loop.error_min;
+    check(pp <= residue_limit(channel_n, channel_k, channel_m),
+          $sformatf("phase error %.2f ps peak to peak in lock, limit %.2f", pp,
+                    residue_limit(channel_n, channel_k, channel_m)));
+    figure($sformatf("residue_pp_ps=%.2f", pp));
+
+    // gain
+    read_register(ADDR_GAIN, value);
+    if (channel_k == 0) begin
+      check(value === 16'(start_gain_value) && gain_changes == 0,
+            $sformatf("gain %0d on an integer channel (start %0d, %0d changes)", value,
+                      start_gain_value, gain_changes));
+      figure($sformatf("gain=%0d", value));
+    end else begin
+      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
+                   / bench_gain(channel_n, channel_k, channel_m);
+      check(magnitude(gain_error) <= GAIN_TOLERANCE,
+            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
+                      bench_gain(channel_n, channel_k, channel_m)));
+      figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
+    end
+    check_odd_events();
+  endtask
+
+  task automatic cold_start(input string name, input integer n, input integer k, input integer m,
+                            input integer start_gain);
+    begin_case(name);
+    write_channel(n, k, m, start_gain, corner_code_limit[corner_index], 2);
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check_cold_start(k != 0);
+    end_case();
+  endtask
+
+  // outputs and registers at their reset values
+  task automatic check_reset_values(input string where);
+    logic [15:0] expected [0:11];
+    expected[0] = 16'h0000;
+    expected[1] = 16'h051a;
+    expected[2] = 16'h0020;
+    expected[3] = 16'h0000;
+    expected[4] = 16'h0002;
+    expected[5] = 16'h0000;
+    expected[6] = 16'h0000;
+    expected[7] = 16'h0000;
+    expected[8] = 16'h0000;
+    expected[9] = 16'h01ff;
+    expected[10] = 16'h0000;
+    expected[11] = 16'h0010;
+    check(enable === 1'b0 && preset === 1'b1 && band === 6'd32 && modsel === 3'd2 && dtc === 9'd0
+          && icp === 2'd0 && trim === 5'd16,
+          $sformatf("%s: outputs enable %b preset %b band %0d modsel %0d dtc %0d icp %0d trim %0d",
+                    where, enable, preset, band, modsel, dtc, icp, trim));
+    for (integer i = 0; i < 12; i = i + 1) begin
+      read_register(4'(i), value);
+      check(value === expected[i], $sformatf("%s: register %0d reads %h, reset value %h", where, i,
+                                             value, expected[i]));
+    end
+  endtask
+
+  // cases
+  logic [15:0] prior;
+  logic [15:0] gain_before;
+  logic [5:0]  band_before;
+  integer      expected_gain;
+
+  task automatic registers_case;
+    begin_case("registers");
+    prepare(0);
+    check_reset_values("after rst_n");
+    write_register(ADDR_DIVIDE, 16'h0c3b);
+    read_register(ADDR_DIVIDE, value);
+    check(value === 16'h0c3b, $sformatf("divide reads %h", value));
+    write_register(ADDR_PUMP, 16'hfffd);
+    read_register(ADDR_PUMP, value);
+    check(value === 16'h0001 && icp === 2'd1, $sformatf("pump reads %h, icp %0d", value, icp));
+    write_register(ADDR_LMS, 16'hfff5);
+    read_register(ADDR_LMS, value);
+    check(value === 16'h0005, $sformatf("lms reads %h", value));
+    write_register(ADDR_START_GAIN, 16'ha5c3);
+    read_register(ADDR_START_GAIN, value);
+    check(value === 16'ha5c3, $sformatf("start gain reads %h", value));
+    write_register(ADDR_CODE_LIMIT, 16'hfe5b);
+    read_register(ADDR_CODE_LIMIT, value);
+    check(value === 16'h005b, $sformatf("code limit reads %h", value));
+    write_register(ADDR_START_ACC, 16'hfff9);
+    read_register(ADDR_START_ACC, value);
+    check(value === 16'h0009, $sformatf("start acc reads %h", value));
+    write_register(ADDR_TRIM, 16'hffe7);
+    read_register(ADDR_TRIM, value);
+    check(value === 16'h0010 && trim === 5'd16,
+          $sformatf("trim in use reads %h, port %0d, after a start trim write in reset", value, trim));
+    write_register(ADDR_BAND, 16'hffea);
+    write_register(ADDR_CONTROL, 16'h0020);
+    check(band === 6'h2a, $sformatf("manual band %0d on the port", band));
+    read_register(ADDR_CONTROL, value);
+    check(value === 16'h0020, $sformatf("control reads %h", value));
+    write_register(ADDR_CONTROL, 16'h0000);
+    for (integer i = 5; i <= 7; i = i + 1) begin
+      read_register(4'(i), prior);
+      write_register(4'(i), 16'hffff);
+      read_register(4'(i), value);
+      check(value === prior, $sformatf("read-only register %0d changed to %h", i, value));
+    end
+    check(enable === 1'b0 && preset === 1'b1 && dut.state === RESET,
+          "register writes leave the logic in reset");
+    pulse_reset();
+    @(negedge clk);
+    #1;
+    check_reset_values("after the second rst_n");
+    end_case();
+  endtask
+
+  task automatic channels_case;
+    for (integer n = 8; n <= 12; n = n + 1)
+      for (integer k = 0; k < 5; k = k + 1) begin
+        prepare(0);
+        cold_start($sformatf("cold_start_tt_%0d", channel_mhz(n, k, 5)), n, k, 5,
+                   tt_start_gain(n, k, 5));
+      end
+  endtask
+
+  task automatic corners_case;
+    for (integer index = 1; index < 3; index = index + 1) begin
+      prepare(index);
+      cold_start($sformatf("cold_start_%s_5100", corner_name[index]), 10, 1, 5,
+                 tt_start_gain(10, 1, 5));
+    end
+  endtask
+
+  // the table is scaled so that the target sits a fraction of a spacing below a band
+  task automatic shifted_band_case(input string name, input real fraction);
+    integer b;
+    real    target;
+    real    spot;
+    prepare(0);
+    target = target_ghz(10, 1, 5);
+    b = bracket(target);
+    spot = loop.band_frequency(b) - fraction * (loop.band_frequency(b) - loop.band_frequency(b + 1));
+    loop.table_scale = target / spot;
+    cold_start(name, 10, 1, 5, tt_start_gain(10, 1, 5));
+  endtask
+
+  task automatic cal_fail_case;
+    integer fail_entry;
+    begin_case("cal_fail_weak_dtc");
+    prepare(0);
+    loop.dtc_gain = 0.25;
+    write_channel(8, 1, 5, tt_start_gain(8, 1, 5), 511, 4);
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    // a failed calibration goes to locked without the second trim
+    check(trace_text() == "1,2,3,6,4,5", $sformatf("states %s, expected 1,2,3,6,4,5", trace_text()));
+    fail_entry = entry_of(LOCKED);
+    check(fail_entry >= 0 && trace_cycle[fail_entry] - start_cycle <= LOCK_LIMIT,
+          $sformatf("calibrate left after %0d cycles", fail_entry < 0 ? -1
+                    : trace_cycle[fail_entry] - start_cycle));
+    if (fail_entry >= 0) figure($sformatf("cal_fail_us=%.2f",
+                                         (trace_cycle[fail_entry] - start_cycle) * REF_PERIOD * 1.0e-6));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_CAL_FAIL] === 1'b1 && status[STATUS_CAL_DONE] === 1'b0,
+          $sformatf("status %h, expected cal_fail", status));
+    read_register(ADDR_GAIN, gain_before);
+    figure($sformatf("gain=%0d", gain_before));
+    mark();
+    run_cycles(512);
+    check(gain_changes == 0 && gain_now === gain_before,
+          $sformatf("gain moved %0d times after cal_fail", gain_changes));
+    check(trace_length == 0, $sformatf("states %s after cal_fail", trace_text()));
+    check_odd_events();
+    end_case();
+  endtask
+
+  // no band reaches 6.4 GHz once the table is halved; a divide write to 4.0 GHz then leaves hold
+  task automatic no_band_case;
+    integer hold_entry;
+    begin_case("lock_fail_no_band");
+    prepare(0);
+    loop.table_scale = 0.5;
+    write_channel(12, 4, 5, tt_start_gain(12, 4, 5), 511, 2);
+    enable_loop(1'b1);
+    run_until(states(HOLD, LOCKED), START_LIMIT);
+    check(trace_text() == "1,2,3,7", $sformatf("states %s, expected 1,2,3,7", trace_text()));
+    hold_entry = entry_of(HOLD);
+    check(acquire_band_count >= 1 && acquire_band_count <= 2
+          && (acquire_band_count == 1 ? acquire_bands[0] == 0
+              : acquire_bands[1] == acquire_bands[0] - 1),
+          $sformatf("%0d bands tried in acquire, first %0d", acquire_band_count, acquire_bands[0]));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOCK_FAIL] === 1'b1 && status[STATUS_LOCKED] === 1'b0,
+          $sformatf("status %h, expected lock_fail", status));
+    if (hold_entry >= 0) figure($sformatf("hold_us=%.2f",
+                                         (trace_cycle[hold_entry] - start_cycle) * REF_PERIOD * 1.0e-6));
+    figure($sformatf("acquire_bands=%0d", acquire_band_count));
+    mark();
+    run_cycles(1000);
+    check(trace_length == 0 && output_violations == 0,
+          $sformatf("hold left (%s) or outputs wrong (%0d)", trace_text(), output_violations));
+
+    // an accepted divide write leaves hold for band
+    write_register(ADDR_START_GAIN, 16'(tt_start_gain(8, 0, 5)));
+    mark();
+    channel_n = 8;
+    channel_k = 0;
+    write_register(ADDR_DIVIDE, divide_word(8, 0, 5));
+    nint_now = 8;
+    run_cycles(2);
+    check(state_now === BAND, $sformatf("state %0d after a divide write in hold, expected band",
+                                        state_now));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,5", $sformatf("states %s after a divide write in hold, expected 2,3,6,5",
+                                              trace_text()));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOCKED] === 1'b1 && status[STATUS_REFUSED] === 1'b0,
+          $sformatf("status %h after the divide write", status));
+    check_odd_events();
+    end_case();
+  endtask
+
+  // bands that barely tune leave a target half a spacing from both out of reach; one neighbour
+  // is tried, then lock_fail, and enable low leaves hold
+  task automatic neighbour_case;
+    real target;
+    begin_case("lock_fail_neighbour");
+    prepare(0);
+    loop.tuning_scale = 0.1;
+    target = target_ghz(10, 1, 5);
+    loop.table_scale = target / (loop.band_frequency(bracket(target))
+                                 - 0.5 * (loop.band_frequency(bracket(target))
+                                          - loop.band_frequency(bracket(target) + 1)));
+    write_channel(10, 1, 5, tt_start_gain(10, 1, 5), 511, 2);
+    enable_loop(1'b1);
+    run_until(states(HOLD, LOCKED), START_LIMIT);
+    check(trace_text() == "1,2,3,7", $sformatf("states %s, expected 1,2,3,7", trace_text()));
+    check(acquire_band_count == 2 && acquire_bands[1]
+          == acquire_bands[0] + (loop.band_frequency(acquire_bands[0]) > target ? 1 : -1),
+          $sformatf("bands %0d then %0d in acquire, the second must be toward the railed side",
+                    acquire_bands[0], acquire_band_count > 1 ? acquire_bands[1] : -1));
+    figure($sformatf("acquire_bands=%0d,%0d", acquire_bands[0],
+                     acquire_band_count > 1 ? acquire_bands[1] : -1));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOCK_FAIL] === 1'b1, $sformatf("status %h, expected lock_fail", status));
+    mark();
+    run_cycles(600);
+    check(trace_length == 0, $sformatf("hold left (%s)", trace_text()));
+    write_register(ADDR_CONTROL, 16'h0000);
+    run_cycles(2);
+    check(state_now === RESET && enable === 1'b0 && preset === 1'b1,
+          $sformatf("state %0d after enable low in hold", state_now));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOCK_FAIL] === 1'b0 && status[STATUS_LOSS] === 1'b0,
+          $sformatf("status %h after enable low", status));
+    check_odd_events();
+    end_case();
+
+    // back to hold, then rst_n there and a new cold start on the unscaled table
+    begin_case("reset_in_hold");
+    enable_loop(1'b1);
+    run_until(states(HOLD, LOCKED), START_LIMIT);
+    check(trace_text() == "1,2,3,7", $sformatf("states %s on the second start, expected 1,2,3,7",
+                                              trace_text()));
+    run_cycles(20);
+    @(negedge clk);
+    #300 rst_n = 1'b0;
+    #100;
+    check(enable === 1'b0 && preset === 1'b1 && dtc === 9'd0 && band === 6'd32 && trim === 5'd16,
+          "outputs not reset while rst_n is low in hold");
+    #300 rst_n = 1'b1;
+    @(negedge clk);
+    #1;
+    check_reset_values("rst_n in hold");
+    loop.defaults();
+    write_channel(10, 1, 5, tt_start_gain(10, 1, 5), 511, 2);
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check_cold_start(1'b1);
+    end_case();
+  endtask
+
+  // a sense flop stuck high leaves G where it starts, so calibration cannot succeed
+  task automatic sense_stuck_case;
+    integer end_entry;
+    begin_case("cal_fail_sense_stuck");
+    prepare(0);
+    loop.sense_stuck = 1;
+    write_channel(10, 1, 5, $rtoi(0.9 * tt_start_gain(10, 1, 5)), 511, 2);
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    end_entry = entry_of(LOCKED);
+    check(end_entry >= 0 && trace_cycle[end_entry] - start_cycle <= LOCK_LIMIT,
+          $sformatf("states %s, calibrate not left within %0d cycles", trace_text(), LOCK_LIMIT));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_CAL_FAIL] === 1'b1 && status[STATUS_CAL_DONE] === 1'b0,
+          $sformatf("status %h with the sense flop stuck, expected cal_fail", status));
+    read_register(ADDR_GAIN, value);
+    if (end_entry >= 0) figure($sformatf("lock_us=%.2f", (trace_cycle[end_entry] - start_cycle)
+                                                         * REF_PERIOD * 1.0e-6));
+    figure($sformatf("status=%h gain_error_pct=%.2f trim=%0d", status,
+                     (value - bench_gain(10, 1, 5)) / bench_gain(10, 1, 5) * 100.0, trim));
+    end_case();
+  endtask
+
+  // integer channel, refused writes on it, then the switch to 5.1 GHz
+  task automatic integer_case;
+    logic [15:0] bad [0:5];
+    prepare(0);
+    cold_start("integer_5000", 10, 0, 5, $rtoi(1.06 * tt_start_gain(10, 0, 5)));
+
+    begin_case("refused_writes");
+    bad[0] = divide_word(7, 0, 5);
+    bad[1] = divide_word(13, 0, 5);
+    bad[2] = divide_word(10, 0, 1);
+    bad[3] = divide_word(10, 0, 17);
+    bad[4] = divide_word(10, 5, 5);
+    bad[5] = divide_word(10, 7, 5);
+    for (integer i = 0; i < 6; i = i + 1) begin
+      read_register(ADDR_GAIN, gain_before);
+      band_before = band;
+      mark();
+      write_register(ADDR_DIVIDE, bad[i]);
+      read_register(ADDR_STATUS, status);
+      check(status[STATUS_REFUSED] === 1'b1, $sformatf("divide %h not refused, status %h", bad[i],
+                                                       status));
+      read_register(ADDR_DIVIDE, value);
+      check(value === divide_word(10, 0, 5), $sformatf("divide reads %h after refusing %h", value,
+                                                       bad[i]));
+      run_cycles(300);
+      read_register(ADDR_STATUS, status);
+      check(trace_length == 0 && status[10:8] === LOCKED && band === band_before
+            && gain_changes == 0 && gain_now === gain_before && status[STATUS_LOSS] === 1'b0,
+            $sformatf("refusing %h disturbed the loop (states %s, band %0d, gain changes %0d)",
+                      bad[i], trace_text(), band, gain_changes));
+    end
+    end_case();
+
+    begin_case("integer_to_5100");
+    read_register(ADDR_GAIN, gain_before);
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_k = 1;
+    write_register(ADDR_DIVIDE, divide_word(10, 1, 5));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, value);
+    expected_gain = (gain_before * 50 + 25) / 51;
+    check(value >= expected_gain - 1 && value <= expected_gain + 1,
+          $sformatf("gain %0d after 5.0 to 5.1 GHz, expected %0d", value, expected_gain));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_REFUSED] === 1'b0, $sformatf("refused still set, status %h", status));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check_relock();
+    end_case();
+  endtask
+
+  // checks of a relock after a divide write, sharing the cold start's lock checks
+  task automatic check_relock;
+    real target;
+    integer acquire_entry;
+    integer locked_entry;
+    target = target_ghz(channel_n, channel_k, channel_m);
+    locked_entry = entry_of(LOCKED);
+    lock_cycle = locked_entry < 0 ? -1 : trace_cycle[locked_entry] - start_cycle;
+    check(locked_entry >= 0 && lock_cycle <= LOCK_LIMIT,
+          $sformatf("relocked after %0d cycles, limit %0d", lock_cycle, LOCK_LIMIT));
+    figure($sformatf("relock_us=%.2f", lock_cycle * REF_PERIOD * 1.0e-6));
+    acquire_entry = entry_of(ACQUIRE);
+    chosen_band = acquire_entry < 0 ? -1 : trace_band[acquire_entry];
+    check(nearer_band(chosen_band, target), $sformatf("band %0d chosen for %.3f GHz", chosen_band,
+                                                      target));
+    figure($sformatf("band=%0d", chosen_band));
+    mark();
+    run_cycles(HOLD_CYCLES);
+    check(trace_length == 0, $sformatf("states %s while holding lock", trace_text()));
+    read_register(ADDR_STATUS, status);
+    check(status[10:8] === LOCKED && status[STATUS_LOSS] === 1'b0 && status[STATUS_CAL_FAIL] === 1'b0
+          && (channel_k == 0 || status[STATUS_CAL_DONE] === 1'b1),
+          $sformatf("status %h after relock", status));
+    read_register(ADDR_GAIN, value);
+    if (channel_k != 0) begin
+      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
+                   / bench_gain(channel_n, channel_k, channel_m);
+      check(magnitude(gain_error) <= GAIN_TOLERANCE,
+            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
+                      bench_gain(channel_n, channel_k, channel_m)));
+      figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
+    end
+    check_odd_events();
+  endtask
+
+  // divide writes while locked (S3): G rescaled by P_old / P_new, band re-entered, no loss_of_lock
+  task automatic change_channel(input integer n, input integer k, input integer m);
+    integer p_old;
+    integer p_new;
+    integer step;
+    read_register(ADDR_LMS, value);
+    step = 1 << value[2:0];
+    p_old = channel_n * channel_m + channel_k;
+    p_new = n * m + k;
+    read_register(ADDR_GAIN, gain_before);
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_n = n;
+    channel_k = k;
+    channel_m = m;
+    nint_now = n;
+    write_register(ADDR_DIVIDE, divide_word(n, k, m));
+    run_cycles(2);
+    check(state_now === BAND, $sformatf("state %0d after the divide write, expected band", state_now));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, value);
+    expected_gain = (gain_before * p_old + p_new / 2) / p_new;
+    check(value + step + 1 >= expected_gain && value <= expected_gain + step + 1,
+          $sformatf("gain %0d after the write, expected %0d (%0d * %0d / %0d)", value, expected_gain,
+                    gain_before, p_old, p_new));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check_relock();
+  endtask
+
+  task automatic channel_change_case;
+    prepare(0);
+    cold_start("change_start_5100", 10, 1, 5, tt_start_gain(10, 1, 5));
+    begin_case("change_5100_to_5700");
+    change_channel(11, 2, 5);
+    end_case();
+    begin_case("change_5700_to_5214");
+    change_channel(10, 3, 7);
+    end_case();
+  endtask
+
+  // a frequency step far beyond one band's tuning
+  task automatic loss_case;
+    integer band_start;
+    prepare(0);
+    cold_start("loss_start_5100", 10, 1, 5, tt_start_gain(10, 1, 5));
+    begin_case("loss_of_lock_recovery");
+    band_start = band;
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    loop.table_scale = 1.15;
+    run_until(states(BAND, BAND), 2000);
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOSS] === 1'b1, $sformatf("loss_of_lock not set, status %h", status));
+    check(trace_length >= 1 && trace_state[0] == BAND,
+          $sformatf("states %s after the step, expected band first", trace_text()));
+    figure($sformatf("band_us=%.2f", (cycle - start_cycle) * REF_PERIOD * 1.0e-6));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check(band != band_start, $sformatf("relocked on the old band %0d", band));
+    read_register(ADDR_STATUS, status);
+    check(status[STATUS_LOSS] === 1'b1 && status[STATUS_LOCKED] === 1'b1,
+          $sformatf("status %h after the relock, loss_of_lock must stay", status));
+    odd_before = loop.double_edges + loop.late_samples;
+    check_relock_keep_loss();
+    end_case();
+  endtask
+
+  task automatic check_relock_keep_loss;
+    integer locked_entry;
+    locked_entry = entry_of(LOCKED);
+    lock_cycle = locked_entry < 0 ? -1 : trace_cycle[locked_entry] - start_cycle;
+    figure($sformatf("relock_us=%.2f band=%0d", lock_cycle * REF_PERIOD * 1.0e-6, band));
+    check(nearer_band(band, target_ghz(channel_n, channel_k, channel_m)),
+          $sformatf("band %0d after the step", band));
+    mark();
+    run_cycles(HOLD_CYCLES);
+    check(trace_length == 0, $sformatf("states %s while holding the relock", trace_text()));
+    read_register(ADDR_GAIN, value);
+    gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
+                 / bench_gain(channel_n, channel_k, channel_m);
+    check(magnitude(gain_error) <= GAIN_TOLERANCE,
+          $sformatf("gain %0d, %.2f %% from the ideal", value, gain_error * 100.0));
+  endtask
+
+  // rst_n in every state, each followed by a new start
+  task automatic reset_case;
+    logic [2:0] order [0:6];
+    order[0] = RESET;
+    order[1] = BIAS;
+    order[2] = BAND;
+    order[3] = ACQUIRE;
+    order[4] = TRIM;
+    order[5] = CALIBRATE;
+    order[6] = LOCKED;
+    begin_case("reset_in_every_state");
+    prepare(0);
+    for (integer i = 0; i < 7; i = i + 1) begin
+      write_channel(10, 1, 5, tt_start_gain(10, 1, 5), 511, 2);
+      write_register(ADDR_PUMP, 16'h0002);
+      write_register(ADDR_TRIM, 16'h0005);
+      if (order[i] != RESET) begin
+        enable_loop(1'b1);
+        run_until(states(order[i], order[i]), START_LIMIT);
+        run_cycles(20);
+        check(state_now === order[i], $sformatf("state %0d, expected %0d before rst_n (states %s)",
+                                                state_now, order[i], trace_text()));
+      end
+      @(negedge clk);
+      #300 rst_n = 1'b0;
+      #100;
+      check(enable === 1'b0 && preset === 1'b1 && dtc === 9'd0 && band === 6'd32 && trim === 5'd16
+            && icp === 2'd0, $sformatf("outputs not reset while rst_n is low in state %0d", order[i]));
+      #300 rst_n = 1'b1;
+      @(negedge clk);
+      #1;
+      check_reset_values($sformatf("rst_n in state %0d", order[i]));
+    end
+    write_channel(10, 1, 5, tt_start_gain(10, 1, 5), 511, 2);
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check_cold_start(1'b1);
+    end_case();
+  endtask
+
+  // start field: band, acc, G and trim loaded, valid codes and preset low at the first edge
+  localparam real BOOT_PERIOD = 200.0;
+
+  function automatic integer expected_code(input integer acc_value);
+    integer code;
+    code = (start_gain_value * (channel_m - 1 - acc_value) + 128) / 256;
+    return code > code_limit_now ? code_limit_now : code;
+  endfunction
+
+  task automatic start_field(input integer n, input integer k, input integer m, input integer acc_start,
+                             input integer limit, input logic [1:0] target, input logic [5:0] band_start,
+                             input bit fast_boot);
+    integer acc_model;
+    integer carry;
+    prepare(0);
+    channel_n = n;
+    channel_k = k;
+    channel_m = m;
+    start_gain_value = $rtoi(bench_gain(n, k, m) + 0.5);
+    code_limit_now = limit;
 
     // a transistor deck writes the registers with fast edges, then starts the reference
     if (fast_boot) begin
       @(negedge clk);
       #1 half_period = BOOT_PERIOD / 2.0;
     end
-    write_register(4'd1, 16'(m * 256 + k * 16 + n));
-    write_register(4'd2, {10'd0, band_start});
-    write_register(4'd8, 16'(gain_value));
-    write_register(4'd9, 16'(limit));
-    write_register(4'd10, 16'(acc_start));
-
+    write_register(ADDR_DIVIDE, divide_word(n, k, m));
+    nint_now = n;
+    write_register(ADDR_BAND, {10'd0, band_start});
+    write_register(ADDR_START_GAIN, 16'(start_gain_value));
+    write_register(ADDR_CODE_LIMIT, 16'(limit));
+    write_register(ADDR_START_ACC, 16'(acc_start));
+    write_register(ADDR_TRIM, 16'(5'd9 + 5'(acc_start)));
     @(negedge clk);
-    addr = 4'd0;
+    addr = ADDR_CONTROL;
     wdata = {12'd0, target, 2'b11};
     write = 1'b1;
     #1 half_period = REF_PERIOD / 2.0;
     @(posedge clk);
-    first_edge = $realtime + REF_PERIOD;
-
-    // the first divider edge sits where the exact code would put the delayed reference, so every
-    // later error is only the rounding of G and of the code
-    next_div_edge = first_edge + DTC_STEP * real'(gain_value) / 256.0 * (m - 1 - acc_start);
-    loop_on = 1'b1;
     @(negedge clk);
     write = 1'b0;
-    addr = 4'd5;
+    addr = ADDR_GAIN;
 
     // first rising edge after the write
     @(posedge clk);
     carry = acc_start + k >= m ? 1 : 0;
-    first_code = expected_code(acc_start);
-    acc_model = acc_start;
-
-    // icarus gives 1 for $isunknown of a concatenation even when every bit is known, so known
-    // tests use a reduction xor
-    check((^{enable, preset, band, modsel, dtc, icp}) !== 1'bx,
-          "outputs known at the first edge after start");
-    check(preset === 1'b0, "preset low at the first edge after start");
-    check(enable === 1'b1, "enable high at the first edge after start");
+    check((^{enable, preset, band, modsel, dtc, icp, trim}) !== 1'bx,
+          $sformatf("outputs unknown at the first edge after a start into %0d", target));
+    check(preset === 1'b0 && enable === 1'b1,
+          $sformatf("preset %b and enable %b at the first edge after start", preset, enable));
     check(modsel === 3'(n - 8 + carry),
           $sformatf("modsel %0d at the first edge, expected %0d", modsel, n - 8 + carry));
-    check(dtc === 9'(first_code),
-          $sformatf("dtc %0d at the first edge, expected %0d", dtc, first_code));
-    check(band === band_start, "band loaded from register 2");
-    check(rdata === (target == 2'd2 ? 16'h0501 : 16'h0300),
-          $sformatf("status %h after start", rdata));
-  endtask
+    check(dtc === 9'(expected_code(acc_start)),
+          $sformatf("dtc %0d at the first edge, expected %0d", dtc, expected_code(acc_start)));
+    check(band === band_start && trim === 5'd9 + 5'(acc_start),
+          $sformatf("band %0d and trim %0d not loaded from the registers", band, trim));
 
-  // per-cycle comparison
-  real    previous_offset;
-  integer previous_code;
-  bit     have_previous = 1'b0;
-
-  task automatic compare_cycles(input integer count);
-    integer code;
-    integer expected;
-    real    reference_edge;
-    real    delayed;
-    real    error;
-    real    offset;
-    have_previous = 1'b0;
-    repeat (count) begin
-      reference_edge = $realtime;
-      code = dtc;
-      expected = expected_code(acc_model);
-      check((^dtc) !== 1'bx && code == expected,
-            $sformatf("dtc %0d, expected %0d for acc %0d", code, expected, acc_model));
-      check(code <= limit_value, $sformatf("dtc %0d above the limit %0d", code, limit_value));
-      #(REF_PERIOD * 0.45);
-      delayed = reference_edge + code * DTC_STEP;
-      error = last_div_edge - delayed;
-      offset = last_div_edge - reference_edge;
-      check(last_div_edge > reference_edge - REF_PERIOD / 2.0
-            && last_div_edge < reference_edge + REF_PERIOD / 2.0,
-            "divider edge inside its reference cycle");
-
-      if (unclamped_code(acc_model) <= limit_value)
-        check(error <= DTC_STEP && error >= -DTC_STEP,
-              $sformatf("divider edge %.3f ps from the delayed reference (acc %0d, code %0d)",
-                        error, acc_model, code));
-      else
-        check(code == limit_value, "code held at the limit");
-
-      // code slope
-      if (have_previous && unclamped_code(acc_model) <= limit_value) begin
-        if (offset - previous_offset > DTC_STEP / 2.0)
-          check(code > previous_code, "code rises when the divider edge comes later");
-        else if (offset - previous_offset < -DTC_STEP / 2.0)
-          check(code < previous_code, "code falls when the divider edge comes earlier");
-        else
-          check(code == previous_code, "code steady when the divider edge is steady");
-      end
-      previous_offset = offset;
-      previous_code = code;
-      have_previous = unclamped_code(acc_model) <= limit_value;
-
-      acc_model = (acc_model + frac_value) % modulus_value;
+    // codes of the following cycles, short of the first lock window
+    acc_model = (acc_start + k) % m;
+    repeat (60) begin
       @(posedge clk);
+      check(dtc === 9'(expected_code(acc_model)),
+            $sformatf("dtc %0d, expected %0d for acc %0d", dtc, expected_code(acc_model), acc_model));
+      check(modsel === 3'(n - 8 + (acc_model + k >= m ? 1 : 0)),
+            $sformatf("modsel %0d for acc %0d", modsel, acc_model));
+      acc_model = (acc_model + k) % m;
     end
+    read_register(ADDR_STATUS, status);
+    check(status === (target == 2'd2 ? 16'h0501 : 16'h0300), $sformatf("status %h after start", status));
+    read_register(ADDR_GAIN, value);
+    check(value === 16'(start_gain_value), $sformatf("gain %0d, start gain %0d", value,
+                                                     start_gain_value));
   endtask
 
-  // register tests
-  task automatic check_register(input logic [3:0] where, input logic [15:0] value,
-                                input logic [15:0] expected);
-    logic [15:0] read;
-    write_register(where, value);
-    read_register(where, read);
-    check(read === expected, $sformatf("register %0d reads %h, expected %h", where, read, expected));
+  task automatic start_field_case;
+    begin_case("start_field");
+    start_field(10, 1, 5, 0, 511, 2'd1, 6'd18, 1'b0);
+    start_field(8, 1, 5, 3, 511, 2'd1, 6'd26, 1'b0);
+    start_field(9, 2, 5, 4, 511, 2'd2, 6'd22, 1'b0);
+    start_field(11, 4, 5, 2, 511, 2'd1, 6'd13, 1'b0);
+    start_field(12, 4, 5, 1, 511, 2'd2, 6'd11, 1'b0);
+    start_field(12, 0, 5, 0, 511, 2'd1, 6'd13, 1'b0);
+    start_field(8, 3, 7, 6, 511, 2'd1, 6'd27, 1'b0);
+    start_field(10, 5, 16, 9, 511, 2'd2, 6'd19, 1'b0);
+    start_field(11, 1, 2, 1, 511, 2'd1, 6'd15, 1'b0);
+    start_field(12, 15, 16, 15, 511, 2'd1, 6'd10, 1'b0);
+    start_field(10, 1, 5, 3, 511, 2'd1, 6'd18, 1'b1);
+    start_field(10, 1, 5, 2, 511, 2'd2, 6'd18, 1'b1);
+    start_field(8, 1, 5, 0, 120, 2'd1, 6'd26, 1'b0);
+    start_field(10, 3, 5, 4, 90, 2'd2, 6'd17, 1'b0);
+    end_case();
   endtask
 
-  logic [15:0] value;
-  logic [15:0] gain_before;
-  integer index;
+  // G must reach the ideal from either side, which only a correctly paired regressor does
+  task automatic pairing_case(input integer k, input real start_factor);
+    prepare(0);
+    cold_start($sformatf("lms_pairing_%0d_%s", channel_mhz(10, k, 5),
+                         start_factor < 1.0 ? "below" : "above"),
+               10, k, 5, $rtoi(start_factor * bench_gain(10, k, 5) + 0.5));
+  endtask
 
   initial begin
     $timeformat(-12, 1, " ps", 12);
-    #(REF_PERIOD * 0.3);
-    rst_n = 1'b0;
-    repeat (3) @(posedge clk);
-    rst_n = 1'b1;
+    read_plusargs();
+    select_corner(0);
 
-    // reset state
-    read_register(4'd5, value);
-    check(value === 16'h0000, $sformatf("status after reset %h", value));
-    check(enable === 1'b0 && preset === 1'b1, "enable low and preset high after reset");
-    check(dtc === 9'd0, "dtc after reset");
-    check(!$isunknown(icp) && PUMP_BASE_UA + PUMP_STEP_UA * icp == FILTER_DESIGN_UA,
-          $sformatf("reset pump code %0d gives the filter's design current", icp));
+    registers_case();
+    start_field_case();
+    channels_case();
+    corners_case();
+    shifted_band_case("band_target_0p1", 0.1);
+    shifted_band_case("band_target_0p5", 0.5);
+    shifted_band_case("band_target_0p9", 0.9);
+    cal_fail_case();
+    sense_stuck_case();
+    no_band_case();
+    neighbour_case();
+    integer_case();
+    channel_change_case();
+    loss_case();
+    reset_case();
+    pairing_case(2, 0.9);
+    pairing_case(2, 1.1);
+    pairing_case(3, 0.9);
+    pairing_case(3, 1.1);
 
-    // read-write registers
-    check_register(4'd1, 16'hffff, 16'h1fff);
-    check_register(4'd1, 16'h0a5c, 16'h0a5c);
-    check_register(4'd2, 16'hffea, 16'h0020);
-    check_register(4'd3, 16'hfffd, 16'h0001);
-    check_register(4'd4, 16'hfff5, 16'h0005);
-    check_register(4'd8, 16'ha5c3, 16'ha5c3);
-    check_register(4'd8, 16'h5a3c, 16'h5a3c);
-    check_register(4'd9, 16'hfe5b, 16'h005b);
-    check_register(4'd10, 16'hfff9, 16'h0009);
-    check_register(4'd0, 16'h0030, 16'h0030);
-    check(band === 6'h2a, "manual band drives the band output");
-    read_register(4'd2, value);
-    check(value === 16'h002a, $sformatf("register 2 reads %h with band_manual", value));
-    check(icp === 2'd1, "pump register drives icp");
-    check_register(4'd0, 16'h0000, 16'h0000);
-
-    // read-only registers
-    check_register(4'd5, 16'hffff, 16'h0000);
-    check_register(4'd6, 16'hffff, 16'h0000);
-    check_register(4'd7, 16'hffff, 16'h0000);
-    check_register(4'd11, 16'hffff, 16'h0000);
-    check(enable === 1'b0 && preset === 1'b1, "register writes leave the logic in reset");
-
-    // enable without a direct start holds in bias
-    write_register(4'd0, 16'h0003);
-    repeat (2) @(posedge clk);
-    read_register(4'd5, value);
-    check(value[10:8] === 3'd1 && preset === 1'b1 && enable === 1'b1,
-          "start with start_state 0 enters bias");
-    write_register(4'd0, 16'h000f);
-    repeat (2) @(posedge clk);
-    read_register(4'd5, value);
-    check(value[10:8] === 3'd1 && preset === 1'b1 && enable === 1'b1,
-          "start with start_state 3 leaves bias unchanged");
-    write_register(4'd0, 16'h0000);
-    repeat (2) @(posedge clk);
-    check(preset === 1'b1 && enable === 1'b0, "enable low returns to reset");
-    write_register(4'd3, 16'h0002);
-
-    // fractional and integer channels
-    start_loop(10, 1, 5, 0, 511, 2'd1, 6'd21);
-    compare_cycles(60);
-    start_loop(8, 1, 5, 3, 511, 2'd1, 6'd60);
-    compare_cycles(60);
-    start_loop(9, 2, 5, 4, 511, 2'd2, 6'd5);
-    compare_cycles(60);
-    start_loop(11, 4, 5, 2, 511, 2'd1, 6'd33);
-    compare_cycles(60);
-    start_loop(12, 4, 5, 1, 511, 2'd2, 6'd0);
-    compare_cycles(60);
-    start_loop(12, 0, 5, 0, 511, 2'd1, 6'd63);
-    compare_cycles(30);
-    start_loop(8, 3, 7, 6, 511, 2'd1, 6'd12);
-    compare_cycles(60);
-    start_loop(10, 5, 16, 9, 511, 2'd2, 6'd40);
-    compare_cycles(60);
-    start_loop(11, 1, 2, 1, 511, 2'd1, 6'd18);
-    compare_cycles(30);
-    start_loop(10, 1, 5, 3, 511, 2'd1, 6'd27, 1'b1);
-    compare_cycles(30);
-    start_loop(10, 1, 5, 2, 511, 2'd2, 6'd27, 1'b1);
-    compare_cycles(30);
-    start_loop(12, 15, 16, 15, 511, 2'd1, 6'd50);
-    compare_cycles(60);
-
-    // code limit
-    start_loop(8, 1, 5, 0, 200, 2'd1, 6'd30);
-    compare_cycles(40);
-    start_loop(10, 3, 5, 4, 90, 2'd2, 6'd30);
-    compare_cycles(40);
-
-    // integer channel keeps G
-    for (index = 0; index < 2; index = index + 1) begin
-      start_loop(10, 0, 5, 2, 511, index == 0 ? 2'd1 : 2'd2, 6'd25);
-      read_register(4'd6, gain_before);
-      check(gain_before === 16'(gain_value), "gain loaded from register 8");
-      addr = 4'd6;
-      repeat (300) begin
-        @(posedge clk);
-        check(rdata === gain_before, $sformatf("gain %h moved on an integer channel", rdata));
-      end
-      compare_cycles(20);
-    end
-
-    // leaving the loop
-    stop_loop();
-    check(enable === 1'b0 && preset === 1'b1, "enable low and preset high after stop");
-    check(dtc === 9'd0, "dtc cleared after stop");
-    read_register(4'd5, value);
-    check(value === 16'h0000, $sformatf("status %h after stop", value));
-
-    $display("divider edges = %0d", div_edges);
+    $display("misses = %0d", misses);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -1,7 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 from lizendo import dtc
+from lizendo.spice import Corner
 from waves import ramp_edges
 
 
@@ -254,3 +257,113 @@ def test_sample_codes_hold_the_ends_and_segment_boundaries():
     assert dtc.SAMPLE_CODES[0] == 0 and dtc.SAMPLE_CODES[-1] == dtc.FULL_SCALE
     for boundary in (64, 128, 256, 448):
         assert boundary - 1 in dtc.SAMPLE_CODES and boundary in dtc.SAMPLE_CODES
+
+
+def test_code_source_takes_one_lead_per_change():
+    source = dtc._code_source(0, [0, 1, 0], [20e-12, 40e-12])
+    times = [float(t) for t in source.split("pwl(")[1].split(")")[0].split()[0::2]]
+    first = dtc.FIRST_EDGE + dtc.HIGH
+    assert times[1:] == pytest.approx([first + 20e-12, first + 20e-12 + dtc.CODE_EDGE,
+                                       first + dtc.PERIOD + 40e-12, first + dtc.PERIOD + 40e-12 + dtc.CODE_EDGE])
+    with pytest.raises(ValueError):
+        dtc._code_source(0, [0, 1, 0], [20e-12])
+
+
+# false-edge bench plan
+
+def changes(codes):
+    return list(zip([0] + codes, codes))
+
+
+def test_edge_plan_jumps_both_ways_at_both_lags():
+    codes, lags = dtc.edge_plan(511)
+    assert codes[:2] == [63, 64]
+    for jump in ((0, 511), (511, 0)):
+        assert {lag for change, lag in zip(changes(codes), lags) if change == jump} == set(dtc.EDGE_LAGS)
+
+
+def test_edge_plan_crosses_every_boundary_both_ways():
+    codes, _ = dtc.edge_plan(511)
+    steps = changes(codes)
+    for boundary in range(64, 512, 64):
+        assert (boundary - 1, boundary) in steps and (boundary, boundary - 1) in steps
+    assert all(before != after for before, after in steps)
+    assert codes[-1] == 0
+
+
+def test_edge_plan_stops_at_the_top_code():
+    codes, lags = dtc.edge_plan(212)
+    assert max(codes) == 212 and len(lags) == len(codes)
+    assert (191, 192) in changes(codes) and (255, 256) not in changes(codes)
+    assert (212, 211) in changes(codes) and (211, 212) in changes(codes)
+
+
+@pytest.mark.parametrize("top", [0, 1, 512, 100.5])
+def test_edge_plan_rejects_a_bad_top(top):
+    with pytest.raises(ValueError):
+        dtc.edge_plan(top)
+
+
+def test_history_spread_of_known_visits():
+    visits = [(511, 835e-12), (0, 240e-12), (511, 833e-12), (0, 240.5e-12)]
+    assert dtc.history_spread(visits) == (pytest.approx(2e-12), 511)
+
+
+@pytest.mark.parametrize("first, second", [((0, 3e-12), (511, 1e-12)), ((511, 1e-12), (0, 3e-12))])
+def test_history_spread_picks_the_worst_code_in_both_orders(first, second):
+    visits = []
+    for code, spread in (first, second):
+        visits += [(code, 500e-12), (code, 500e-12 + spread)]
+    assert dtc.history_spread(visits) == (pytest.approx(3e-12), 0)
+    assert dtc.history_spread(visits[::-1]) == (pytest.approx(3e-12), 0)
+
+
+@pytest.mark.parametrize("visits", [
+    [(0, 240e-12), (1, 241e-12)],
+    [],
+    [(0, 240e-12), (0, float("nan"))],
+    [(0.5, 240e-12), (0.5, 241e-12)],
+])
+def test_history_spread_rejects_garbled_visits(visits):
+    with pytest.raises(ValueError):
+        dtc.history_spread(visits)
+
+
+def fake_ngspice(monkeypatch, stops, message="doAnalyses: TRAN:  Timestep too small; time = 1.265e-09"):
+    steps = []
+
+    def run(deck, directory, name, expect=()):
+        steps.append(float(re.search(r"^tran (\S+)", deck, re.M).group(1)))
+        if len(steps) <= stops:
+            (directory / f"{name}.log").write_text(message + "\n")
+            raise dtc.SimulationError(f"{name}: ngspice exit 1")
+        return {"dtc_done": 1.0}, "", 0.0
+
+    monkeypatch.setattr(dtc.spice, "run", run)
+    monkeypatch.setattr(dtc.spice, "kit_cells", lambda names, directory: None)
+    monkeypatch.setattr(dtc.spice, "read_wrdata",
+                        lambda path, columns: (np.linspace(0, 5e-9, 50), [np.zeros(50)] * columns))
+    return steps
+
+
+def test_timestep_stop_reruns_at_the_next_step(tmp_path, monkeypatch):
+    corner = Corner.local("tt", tmp_path / "corner")
+    steps = fake_ngspice(monkeypatch, stops=1)
+    dtc._simulate(corner, [1], 37e-12, 1, tmp_path, "run", initial=0, steps=(2.9e-12, 2.3e-12, 1.9e-12))
+    assert steps == pytest.approx([2.9e-12, 2.3e-12])
+
+
+def test_timestep_stop_at_every_step_fails(tmp_path, monkeypatch):
+    corner = Corner.local("tt", tmp_path / "corner")
+    steps = fake_ngspice(monkeypatch, stops=2)
+    with pytest.raises(dtc.SimulationError):
+        dtc._simulate(corner, [1], 37e-12, 1, tmp_path, "run", initial=0, steps=(0.9e-12, 0.7e-12))
+    assert len(steps) == 2
+
+
+def test_other_errors_are_not_rerun(tmp_path, monkeypatch):
+    corner = Corner.local("tt", tmp_path / "corner")
+    steps = fake_ngspice(monkeypatch, stops=1, message="Error: unknown subckt: lz_dtc")
+    with pytest.raises(dtc.SimulationError):
+        dtc._simulate(corner, [1], 37e-12, 1, tmp_path, "run", initial=0, steps=(0.9e-12, 0.7e-12))
+    assert len(steps) == 1

@@ -10,6 +10,16 @@ failures = 7
 /work/main/tb/lz_ctrl_tb.sv:343: $finish called at 3124001000 (1fs)
 """
 
+CASE_LOG = """\
+case registers: pass
+FAIL at 418071201.0 ps in cold_start_ss_hot_5100: trim 5 (register 5), rest point wants 8
+case cold_start_ss_hot_5100: MISS trim 5 (register 5), rest point wants 8 (1 failed checks) lock_us=18.69
+case cold_start_tt_5100: pass lock_us=14.60 band=18 gain_error_pct=-0.33
+misses = 1
+"""
+
+FILTER = ".subckt lz_lf vdd vss vctrl vtune preset vmid r2=2k c2=90p c1=3p r3=1.5k c3=0.2p\n.ends lz_lf\n"
+
 
 def test_summary_known_answer():
     counts = logic.parse_summary(BENCH_LOG, ("checks", "failures"))
@@ -56,3 +66,56 @@ def test_fatal_raises(tmp_path):
     testbench.write_text('module fatal_tb;\n  initial $fatal(1, "stop");\nendmodule\n')
     with pytest.raises(SimulationError):
         logic.simulate(testbench, tmp_path, "fatal_tb")
+
+
+def test_cases_known_answer():
+    cases = logic.parse_cases(CASE_LOG, 1)
+    assert list(cases) == ["registers", "cold_start_ss_hot_5100", "cold_start_tt_5100"]
+    assert [passed for passed, _ in cases.values()] == [True, False, True]
+    assert cases["cold_start_tt_5100"][1] == "lock_us=14.60 band=18 gain_error_pct=-0.33"
+
+
+@pytest.mark.parametrize("misses", [0, 2])
+def test_cases_miss_count_must_match(misses):
+    with pytest.raises(SimulationError):
+        logic.parse_cases(CASE_LOG, misses)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "misses = 0\n",
+    "case registers pass\n",
+    "case registers: passed\n",
+    "case registers: ok\n",
+    "case : pass\n",
+    "case registers: pass\ncase registers: pass\n",
+])
+def test_cases_garbled_raises(log):
+    with pytest.raises(SimulationError):
+        logic.parse_cases(log, 0)
+
+
+def test_loop_plusargs_known_answer(tmp_path):
+    netlist = tmp_path / "lz_lf.sp"
+    netlist.write_text(FILTER)
+    arguments = logic.loop_plusargs(netlist, logic.BANDS)
+    assert arguments[:5] == ["+r2=2000", "+c1=3e-12", "+c2=9e-11", "+r3=1500", "+c3=2e-13"]
+    assert "+vdd_ss_hot=0.665" in arguments and "+cap_scale_ff_cold=0.8" in arguments
+    assert arguments[-1] == f"+bands={logic.BANDS}"
+
+
+def test_loop_plusargs_missing_filter_value_raises(tmp_path):
+    netlist = tmp_path / "lz_lf.sp"
+    netlist.write_text(FILTER.replace(" c3=0.2p", ""))
+    with pytest.raises(SimulationError, match="c3"):
+        logic.loop_plusargs(netlist, logic.BANDS)
+    with pytest.raises(SimulationError):
+        logic.loop_plusargs(tmp_path / "absent.sp", logic.BANDS)
+
+
+def test_loop_plusargs_missing_band_table_raises(tmp_path):
+    netlist = tmp_path / "lz_lf.sp"
+    netlist.write_text(FILTER)
+    (tmp_path / "vco_bands_tt.txt").write_text((logic.BANDS / "vco_bands_tt.txt").read_text())
+    with pytest.raises(SimulationError, match="ss_hot"):
+        logic.loop_plusargs(netlist, tmp_path)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from lizendo import model
+from lizendo import model, spice
 from lizendo.lock import MeasurementError
+from lizendo.spice import SimulationError
 
 TREF = model.TREF
 
@@ -269,3 +270,270 @@ def test_static_offset_from_reset_skew_and_mismatch(tmp_path, change, offset):
     params = model.ModelParameters(**change)
     result = model.residue_run(params, tmp_path / "offset", length=900e-9, settle=700e-9)
     assert np.mean(result["errors_ps"]) == pytest.approx(offset, abs=0.1)
+
+
+# band model
+
+STEPS = tuple(2 ** k * 6.3e-12 * (1 + 0.04 * k) for k in range(6))
+
+
+def bank_frequencies(period, steps, curve, bands):
+    frequencies = {}
+    for band in bands:
+        added = sum(step for bit, step in enumerate(steps) if (band >> bit) & 1)
+        frequencies[band] = 1 / (period + added * (1 + curve * added))
+    return frequencies
+
+
+def test_fit_bank_recovers_a_known_bank():
+    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
+    fit = model.fit_bank(freqs)
+    assert fit["bank_period"] == pytest.approx(1 / 9.5e9, rel=1e-9)
+    assert fit["bank_steps"] == pytest.approx(STEPS, rel=1e-6)
+    assert fit["bank_curve"] == pytest.approx(1.3e9, rel=1e-5)
+    linear = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 0.0, model.BANK_BANDS))
+    assert linear["bank_curve"] == pytest.approx(0.0, abs=1e3)
+    assert linear["bank_steps"] == pytest.approx(STEPS, rel=1e-6)
+
+
+def test_linear_bank_misses_a_curved_one_at_band_63():
+    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
+    fit = model.fit_bank(freqs, curved=False)
+    assert fit["bank_curve"] == 0.0
+    assert fit["bank_steps"][0] == pytest.approx(1 / freqs[1] - 1 / freqs[0], rel=1e-9)
+    params = model.ModelParameters(band=0, f0=freqs[0], **fit)
+    assert model.band_model_error(params, {63: freqs[63]}) > 10
+
+
+def test_band_frequency_scales_the_cubic_of_the_band_in_use():
+    fit = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS))
+    checks = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, range(64))
+    params = model.ModelParameters(band=18, f0=checks[18], kvco=2e9, k2=-1e9, **fit)
+    assert params.band_frequency(18, 0.27) == params.frequency(0.27)
+    ratio = params.band_frequency(40, 0.27) / params.frequency(0.27)
+    assert ratio == pytest.approx(checks[40] / checks[18], rel=1e-9)
+    assert model.band_model_error(params, checks) == pytest.approx(0.0, abs=1e-6)
+    # one bit per band, so a swapped pair of bits or a reversed code moves these apart
+    assert params.band_frequency(1, 0.35) == pytest.approx(checks[1], rel=1e-9)
+    assert params.band_frequency(2, 0.35) == pytest.approx(checks[2], rel=1e-9)
+    assert params.band_frequency(34, 0.35) == pytest.approx(checks[34], rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (4, 8), (16, 32)])
+def test_fit_bank_catches_swapped_bits(first, second):
+    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
+    freqs[first], freqs[second] = freqs[second], freqs[first]
+    with pytest.raises(ValueError):
+        model.fit_bank(freqs)
+
+
+def test_fit_bank_missing_or_garbled_raises():
+    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
+    for band in (0, 8, 63):
+        with pytest.raises(ValueError):
+            model.fit_bank({key: value for key, value in freqs.items() if key != band})
+    with pytest.raises(ValueError):
+        model.fit_bank({**freqs, 4: float("nan")})
+    with pytest.raises(ValueError):
+        model.fit_bank({**freqs, 2: freqs[0] * 1.01})
+    # band 63 faster than band 32 is out of reach of any monotonic bank
+    with pytest.raises(ValueError):
+        model.fit_bank({**freqs, 63: freqs[32] * 1.05})
+
+
+def test_band_model_error_picks_the_worst_in_either_order():
+    fit = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 0.0, model.BANK_BANDS))
+    params = model.ModelParameters(band=0, f0=9.5e9, **fit)
+    exact = bank_frequencies(1 / 9.5e9, STEPS, 0.0, [5, 9])
+    off = {5: exact[5] / 1.01, 9: exact[9] / 0.97}
+    assert model.band_model_error(params, off) == pytest.approx(-3.0, rel=1e-6)
+    assert model.band_model_error(params, dict(reversed(list(off.items())))) == pytest.approx(-3.0, rel=1e-6)
+    off = {5: exact[5] / 1.03, 9: exact[9] / 0.99}
+    assert model.band_model_error(params, off) == pytest.approx(3.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.band_model_error(params, {})
+    with pytest.raises(ValueError):
+        model.band_model_error(params, {5: float("nan")})
+
+
+def test_parameters_reject_a_garbled_bank():
+    with pytest.raises(ValueError):
+        model.ModelParameters(bank_steps=STEPS[:5])
+    with pytest.raises(ValueError):
+        model.ModelParameters(bank_steps=(-1e-12,) + STEPS[1:])
+    with pytest.raises(ValueError):
+        model.ModelParameters(band=64)
+    with pytest.raises(ValueError):
+        model.ModelParameters(trim_step=0.0)
+
+
+# cold start measurements
+
+COLD = [(None, None), (0.0, 0), (38e-9, 1), (1.062e-6, 2), (5.286e-6, 3), (7.846e-6, 6),
+        (11.046e-6, 4), (15.142e-6, 5)]
+
+
+def test_state_timeline_of_a_known_sequence():
+    states = [(0.0 if t is None else t, code) for t, code in COLD]
+    timeline = model.state_timeline(states, 40e-6)
+    assert timeline["start"] == pytest.approx(38e-9)
+    assert timeline["locked"] == pytest.approx(15.104e-6)
+    expected = {"bias": 1.024e-6, "band": 4.224e-6, "acquire": 2.56e-6, "trim": 3.2e-6, "calibrate": 4.096e-6}
+    assert timeline["durations"] == pytest.approx(expected)
+    assert [name for _, name in timeline["changes"]] == ["bias", "band", "acquire", "trim", "calibrate", "locked"]
+    assert timeline["changes"][-1][0] == pytest.approx(15.104e-6)
+
+
+def test_state_timeline_adds_repeated_states():
+    states = [(0.0, 0), (1e-6, 1), (2e-6, 2), (3e-6, 3), (4e-6, 2), (6e-6, 3), (9e-6, 5)]
+    timeline = model.state_timeline(states, 20e-6)
+    assert timeline["durations"]["band"] == pytest.approx(3e-6)
+    assert timeline["durations"]["acquire"] == pytest.approx(4e-6)
+    assert timeline["locked"] == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("states", [
+    [(0.0, 0), (1e-6, 1), (2e-6, 2), (3e-6, 3)],
+    [(0.0, 0), (1e-6, 1), (2e-6, 3), (3e-6, 7)],
+    [(0.0, 0), (1e-6, 5), (2e-6, 2)],
+    [(0.0, 0)],
+    [(0.0, 1), (1e-6, 5)],
+    [(0.0, 0), (1e-6, None), (2e-6, 5)],
+    [(0.0, 0), (2e-6, 1), (1e-6, 5)],
+    [(0.0, 0), (1e-6, 1), (50e-6, 5)],
+    [],
+])
+def test_state_timeline_without_a_held_lock_raises(states):
+    with pytest.raises(MeasurementError):
+        model.state_timeline(states, 40e-6)
+
+
+def test_gain_settling_from_the_last_value_outside():
+    ideal = 34.0
+    gains = [(0.0, 0), (1e-6, 30 * 256), (2e-6, int(33.5 * 256)), (3e-6, 35 * 256), (4e-6, int(34.2 * 256))]
+    assert model.gain_settling(gains, ideal, 40e-6) == pytest.approx(4e-6)
+    assert model.gain_settling(gains[:3], ideal, 40e-6) == pytest.approx(2e-6)
+    assert model.gain_settling(gains[:4], ideal, 40e-6) is None
+    assert model.gain_settling(gains, 2 * ideal, 40e-6) is None
+    with pytest.raises(MeasurementError):
+        model.gain_settling([], ideal, 40e-6)
+    with pytest.raises(MeasurementError):
+        model.gain_settling(gains + [(5e-6, None)], ideal, 40e-6)
+
+
+def test_bus_values_combine_bits_of_one_time(tmp_path):
+    path = tmp_path / "bus.vcd"
+    path.write_text(vcd_text({"s2": [(1000, 1), (3000, 0)], "s1": [(1000, 1)], "s0": [(2000, 1), (3000, 0)]}))
+    values = model.bus_values(model.read_changes(path), ["s2", "s1", "s0"])
+    assert values == [(0.0, 0), (1e-12, 6), (2e-12, 7), (3e-12, 2)]
+    # the order of the names is the bit order
+    values = model.bus_values(model.read_changes(path), ["s0", "s1", "s2"])
+    assert [value for _, value in values] == [0, 3, 7, 2]
+    with pytest.raises(MeasurementError):
+        model.bus_values(model.read_changes(path), ["s2", "s3"])
+
+
+def test_bus_values_unknown_bit_and_backwards_time(tmp_path):
+    path = tmp_path / "bus.vcd"
+    path.write_text(vcd_text({"a": [(1000, "x"), (2000, 1)], "b": [(1000, 1)]}))
+    values = model.bus_values(model.read_changes(path), ["a", "b"])
+    assert values == [(0.0, 0), (1e-12, None), (2e-12, 3)]
+    path.write_text(vcd_text({"a": [(1000, 1)]}) + "#500\n0!\n")
+    with pytest.raises(MeasurementError):
+        model.read_changes(path)
+
+
+def test_channel_on_the_raster():
+    assert model.channel(5.1e9) == (10, 1)
+    assert model.channel(6.4e9) == (12, 4)
+    assert model.channel(4.0e9) == (8, 0)
+    with pytest.raises(ValueError):
+        model.channel(5.13e9)
+
+
+def boot_rows(run):
+    text = model.boot_vectors(model.ModelParameters(code_limit=300), run, 8730)
+    rows = [line.split() for line in text.splitlines()]
+    return [(float(row[0]), int(row[2][0]), int("".join(bit[0] for bit in row[3:7]), 2),
+             int("".join(bit[0] for bit in row[7:23]), 2), int(row[23][0]), row[1] == "1s") for row in rows]
+
+
+def test_cold_boot_writes_what_a_user_writes():
+    rows = boot_rows(model.Run(cold=True, lms=True, mu=3, nint=12, frac=4))
+    writes = [(addr, data) for _, _, addr, data, write, clock in rows if write and clock]
+    assert writes == [(1, 12 | 4 << 4 | 5 << 8), (3, 0), (4, 3), (8, 8730), (9, 300), (0, 0b10001)]
+    # reset runs on a falling rst_n, and the address then stays at the gain register
+    assert [rst for _, rst, *_ in rows[:3]] == [1, 0, 1]
+    assert rows[-1][2] == 6 and rows[-2][2] == 6 and rows[-1][4] == 0
+
+
+def test_direct_boot_loads_band_and_trim():
+    rows = boot_rows(model.Run(band=34, trim=18))
+    writes = dict((addr, data) for _, _, addr, data, write, clock in rows if write and clock)
+    assert writes[2] == 34 and writes[11] == 18 and writes[0] & 0b1111 == 0b0111
+
+
+def outputs_header(folder, ports):
+    header = folder / "cosim" / "lz_cosim_obj_dir" / "outputs.h"
+    header.parent.mkdir(parents=True)
+    header.write_text("/* Generated code: do not edit. */\n"
+                      + "".join(f"VL_DATA({size},{name},{msb},0)\n" for size, name, msb in ports))
+
+
+def test_cosim_outputs_follow_the_library(tmp_path):
+    outputs_header(tmp_path / "two", [(16, "rdata", 15), ("", "dout", 29)])
+    nodes = model.cosim_outputs(tmp_path / "two")
+    assert nodes == model.RDATA_NODES + model.CONTROL_NODES
+    outputs_header(tmp_path / "swapped", [("", "dout", 29), (16, "rdata", 15)])
+    nodes = model.cosim_outputs(tmp_path / "swapped")
+    assert nodes[0] == "s2" and nodes[-1] == "rd0"
+    # one wide port, whose upper bits d_cosim reads wrong
+    outputs_header(tmp_path / "wide", [(64, "dout", 45)])
+    with pytest.raises(SimulationError):
+        model.cosim_outputs(tmp_path / "wide")
+    outputs_header(tmp_path / "old", [("", "dout", 21)])
+    with pytest.raises(SimulationError):
+        model.cosim_outputs(tmp_path / "old")
+    with pytest.raises(SimulationError):
+        model.cosim_outputs(tmp_path / "missing")
+
+
+# band inputs and the sense clock in the deck
+
+@pytest.mark.parametrize("band", [34, 40])
+def test_deck_oscillator_follows_the_band_code(tmp_path, band):
+    # the cubic belongs to band 32; 34 and 40 are not palindromes, so a reversed or swapped band bus
+    # gives another frequency
+    model.build()
+    params = model.ModelParameters(bank_steps=STEPS, bank_curve=1.3e9)
+    run = model.Run(band=band, length=60e-9)
+    directory = tmp_path / f"band{band}"
+    directory.mkdir()
+    # the divider slips against the reference in another band, so the run is read without its errors
+    figures, _, _ = spice.run(model.deck(params, run, directory), directory, "band",
+                              expect=["freq_end", "vtune_end"], extra_osdi=[model.OSDI])
+    expected = params.band_frequency(band, figures["vtune_end"]) / 1e9
+    assert figures["freq_end"] == pytest.approx(expected, rel=1e-5)
+    assert abs(figures["freq_end"] * 1e9 / params.frequency(figures["vtune_end"]) - 1) > 0.02
+
+
+def early_share(directory, cycles=100):
+    """Share of the last reference cycles whose early was high half a period after ref_d."""
+    changes = model.read_changes(directory / "edges.vcd")
+    refd = model.read_vcd(directory / "edges.vcd")["refd_dig"][-cycles - 1:-1]
+    values = model.bus_values(changes, ["early"])
+    times = np.array([time for time, _ in values])
+    levels = np.array([value for _, value in values])
+    return float(np.mean(levels[np.searchsorted(times, refd + 0.5 * TREF) - 1]))
+
+
+@pytest.mark.parametrize("trim, high", [(17, 0.0), (18, 1.0)])
+def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
+    # an integer channel rests 5 ps early with a 5 ps longer up pulse; at 5.75 ps and 0.5 ps a
+    # code the flop decides at 5.25 ps for code 17 and at 4.75 ps for code 18
+    model.build()
+    params = model.ModelParameters(reset_up=25e-12, sense_offset=5.75e-12, trim_step=0.5e-12)
+    result = model.residue_run(params, tmp_path / f"trim{trim}", step_ps=5.0, length=300e-9, settle=150e-9,
+                               frac=0, trim=trim)
+    assert np.mean(result["errors_ps"]) == pytest.approx(5.0, abs=0.1)
+    assert early_share(tmp_path / f"trim{trim}") == high

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import (MeasurementError, _core_cycle, core_figures, pulse_widths, sense_decision,
-                          settling_time, subckt_parameter, worst_mismatch, zero_crossing)
+from lizendo.pump import (MeasurementError, _core_cycle, core_figures, mismatch_figures, mismatch_netlist,
+                          pulse_widths, sense_decision, settling_time, subckt_parameter, trim_cycle, trim_figures,
+                          worst_mismatch, zero_crossing)
 from waves import ramp_edges, trapezoid
 
 
@@ -251,3 +252,166 @@ def test_core_figures_reject_garbled_input():
     broken[1]["charge"] = float("nan")
     with pytest.raises(MeasurementError):
         core_figures(broken, [])
+
+
+# one cycle of the trim steps
+
+def _trim_record(ref_ps, div_ps, glitch=0.0, extra_divt=False, late_clock=False):
+    t = np.arange(0, 2e-9, 0.5e-12)
+    edge = 1e-9
+    divt = [edge + div_ps * 1e-12] + ([edge + 0.4e-9] if extra_divt else [])
+    clock = edge + (ref_ps - 5 if late_clock else ref_ps + 60) * 1e-12
+    waves = {
+        "ref_d": ramp_edges(t, [edge], 1e-9, rise=5e-12),
+        "div": ramp_edges(t, [edge], 1e-9, rise=20e-12),
+        "reft": ramp_edges(t, [edge + ref_ps * 1e-12], 0.2e-9, rise=10e-12),
+        "divt": ramp_edges(t, divt, 0.2e-9, rise=10e-12),
+        "ck": ramp_edges(t, [clock], 0.2e-9),
+        "up": ramp_edges(t, [edge + 20e-12], 20e-12, rise=5e-12),
+        "dn": ramp_edges(t, [edge + 20e-12], 20e-12, rise=5e-12),
+    }
+    waves["divt"] = waves["divt"] + glitch * ((t > edge - 0.3e-9) & (t < edge - 0.29e-9))
+    return t, waves, edge
+
+
+def test_trim_cycle_known():
+    t, waves, edge = _trim_record(30.0, 20.0)
+    assert trim_cycle(t, waves, edge, 0.7)["skew"] == pytest.approx(10.0, abs=0.02)
+    t, waves, edge = _trim_record(40.0, 20.0)
+    assert trim_cycle(t, waves, edge, 0.7)["skew"] == pytest.approx(20.0, abs=0.02)
+    t, waves, edge = _trim_record(20.0, 30.0)
+    assert trim_cycle(t, waves, edge, 0.7)["skew"] == pytest.approx(-10.0, abs=0.02)
+    t, waves, edge = _trim_record(30.0, 20.0, glitch=0.03)
+    assert trim_cycle(t, waves, edge, 0.7)["glitch"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_trim_cycle_fails_on_an_odd_event():
+    for record in (_trim_record(30.0, 20.0, extra_divt=True), _trim_record(30.0, 20.0, late_clock=True),
+                   _trim_record(30.0, 20.0, glitch=0.2), _trim_record(-5.0, 20.0)):
+        with pytest.raises(MeasurementError):
+            trim_cycle(*record, 0.7)
+    t, waves, edge = _trim_record(30.0, 20.0)
+    waves["dn"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        trim_cycle(t, waves, edge, 0.7)
+    t, waves, edge = _trim_record(30.0, 20.0)
+    del waves["divt"]
+    with pytest.raises(MeasurementError):
+        trim_cycle(t, waves, edge, 0.7)
+
+
+# figures of the sense trim
+
+def test_trim_figures_known():
+    skews = 40.0 + 0.4 * np.arange(32)
+    figures = trim_figures(0.2, 0.6, skews)
+    assert figures["decisions_ps"][16] == pytest.approx(0.2)
+    assert figures["decisions_ps"][0] == pytest.approx(-6.2)
+    assert figures["largest_step_ps"] == pytest.approx(0.4)
+    assert figures["smallest_step_ps"] == pytest.approx(0.4)
+    assert figures["range_below_ps"] == pytest.approx(6.4)
+    assert figures["range_above_ps"] == pytest.approx(6.0)
+    assert figures["untrimmed_ps"] == pytest.approx(-0.4)
+    assert figures["best_code"] == 17
+    assert figures["trimmed_ps"] == pytest.approx(0.0, abs=1e-9)
+    figures = trim_figures(0.2, -0.6, skews)
+    assert figures["best_code"] == 14
+    assert figures["trimmed_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_figures_find_the_worst_step_in_either_order():
+    for where in (3, 28):
+        skews = 40.0 + 0.4 * np.arange(32)
+        skews[where + 1:] += 0.5
+        figures = trim_figures(0.0, 0.0, skews)
+        assert figures["largest_step_ps"] == pytest.approx(0.9)
+        assert figures["smallest_step_ps"] == pytest.approx(0.4)
+        skews = 40.0 + 0.4 * np.arange(32)
+        skews[where + 1:] -= 0.6
+        assert trim_figures(0.0, 0.0, skews)["smallest_step_ps"] == pytest.approx(-0.2)
+
+
+def test_trim_figures_show_a_swapped_trim():
+    figures = trim_figures(0.0, 0.0, 40.0 - 0.4 * np.arange(32))
+    assert figures["smallest_step_ps"] == pytest.approx(-0.4)
+    assert figures["range_below_ps"] == pytest.approx(-6.4)
+
+
+def test_trim_figures_reject_garbled_input():
+    with pytest.raises(MeasurementError):
+        trim_figures(0.0, 0.0, np.arange(31.0))
+    with pytest.raises(MeasurementError):
+        trim_figures(0.0, 0.0, np.arange(64.0).reshape(2, 32))
+    skews = np.arange(32.0)
+    skews[5] = np.nan
+    with pytest.raises(MeasurementError):
+        trim_figures(0.0, 0.0, skews)
+    with pytest.raises(MeasurementError):
+        trim_figures(float("nan"), 0.0, np.arange(32.0))
+
+
+# threshold mismatch
+
+BLOCKS = """.subckt lz_a vdd vss in out
+Na1 out in vss vss nmos_rvt l=20n nfin=1 $ minimum
+Na2 out in vdd vdd pmos_rvt l=20n nfin=2
+Ra out vss 1k
+.ends lz_a
+.subckt lz_b vdd vss in out
+Nb1 out in vss vss nmos_rvt l=20n nfin=1
+.ends lz_b
+.subckt lz_c vdd vss in out
+Nc1 out in vss vss nmos_rvt l=20n nfin=1
+.ends lz_c
+"""
+
+
+def test_mismatch_netlist_known():
+    text, drawn = mismatch_netlist(BLOCKS, 7, 0.01, ("lz_a", "lz_b"))
+    expected = np.random.default_rng(7).normal(0.0, 0.01, 3)
+    assert [device for _, device, _ in drawn] == ["Na1", "Na2", "Nb1"]
+    assert [offset for _, _, offset in drawn] == pytest.approx(expected)
+    lines = text.splitlines()
+    assert lines[1] == f"Na1 out in vss vss nmos_rvt l=20n nfin=1 delvtrand={expected[0]:.6f} $ minimum"
+    assert lines[2].endswith(f"delvtrand={expected[1]:.6f}")
+    assert "delvtrand" not in lines[3] and "delvtrand" not in lines[10]
+    _, double = mismatch_netlist(BLOCKS, 7, 0.02, ("lz_a", "lz_b"))
+    assert [offset for _, _, offset in double] == pytest.approx(2 * expected)
+    _, again = mismatch_netlist(BLOCKS, 7, 0.01, ("lz_a", "lz_b"))
+    _, other = mismatch_netlist(BLOCKS, 8, 0.01, ("lz_a", "lz_b"))
+    assert again == drawn
+    assert [offset for _, _, offset in other] != [offset for _, _, offset in drawn]
+
+
+def test_mismatch_netlist_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        mismatch_netlist(BLOCKS, 1, 0.01, ("lz_d",))
+    with pytest.raises(MeasurementError):
+        mismatch_netlist(BLOCKS.replace(".ends lz_b\n", ""), 1, 0.01, ("lz_b",))
+    with pytest.raises(MeasurementError):
+        mismatch_netlist(BLOCKS.replace("nfin=1 $", "nfin=1 delvtrand=0.01 $"), 1, 0.01, ("lz_a",))
+    with pytest.raises(MeasurementError):
+        mismatch_netlist(".subckt lz_e a b\nR1 a b 1k\n.ends lz_e\n", 1, 0.01, ("lz_e",))
+
+
+def test_mismatch_figures_known():
+    figures = mismatch_figures([0.5, 0.5, 0.5], [1.5, 2.5, 3.5])
+    assert figures["offsets_ps"] == pytest.approx([1.0, 2.0, 3.0])
+    assert figures["offset_mean_ps"] == pytest.approx(2.0)
+    assert figures["offset_sigma_ps"] == pytest.approx(1.0)
+    assert figures["balance_sigma_ps"] == pytest.approx(0.0)
+    assert figures["decision_sigma_ps"] == pytest.approx(1.0)
+    figures = mismatch_figures([1.0, 3.0], [0.0, 0.0])
+    assert figures["offset_mean_ps"] == pytest.approx(-2.0)
+    assert figures["offset_sigma_ps"] == pytest.approx(math.sqrt(2))
+    backward = mismatch_figures([0.5, 0.5, 0.5], [3.5, 2.5, 1.5])
+    assert backward["offset_sigma_ps"] == pytest.approx(1.0)
+
+
+def test_mismatch_figures_reject_garbled_input():
+    with pytest.raises(MeasurementError):
+        mismatch_figures([0.0], [1.0])
+    with pytest.raises(MeasurementError):
+        mismatch_figures([0.0, 1.0], [1.0])
+    with pytest.raises(MeasurementError):
+        mismatch_figures([0.0, float("nan")], [1.0, 2.0])

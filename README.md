@@ -1,6 +1,6 @@
 # Lizendo
 
-Lizendo is a fractional-N clock generator IP for the forwarded clock of a die-to-die link, designed on the ASAP7 predictive FinFET kit. It synthesises 4.0 to 6.4 GHz from a 500 MHz reference (a divide ratio of 8.0 to 12.8) at 0.7 V ±5 % from −40 to 125 °C. A first-order accumulator switches a multi-modulus divider between N and N+1, and a digital-to-time converter (DTC) delays the reference by the accumulator residue, so the phase detector sees almost no fractional error. An LMS loop is to trim the DTC gain in the background; it is not built yet. The loop is a type-II charge-pump PLL with a third-order filter.
+Lizendo is a fractional-N clock generator IP for the forwarded clock of a die-to-die link, designed on the ASAP7 predictive FinFET kit. It synthesises 4.0 to 6.4 GHz from a 500 MHz reference (a divide ratio of 8.0 to 12.8) at 0.7 V ±5 % from −40 to 125 °C. A first-order accumulator switches a multi-modulus divider between N and N+1, and a digital-to-time converter (DTC) delays the reference by the accumulator residue, so the phase detector sees almost no fractional error. A sign-sign LMS loop in the logic trims the DTC gain from the phase detector's sense flop, whose decision point is itself trimmed by the logic. The loop is a type-II charge-pump PLL with a third-order filter.
 
 ```
  ref ─►[lz_dtc]─ref_d─►[lz_pfd]─up,dn─►[lz_cp]─►[lz_lf]─vtune─►[lz_vco]─ring─►[lz_outbuf]─► clk_out
@@ -9,8 +9,8 @@ Lizendo is a fractional-N clock generator IP for the forwarded clock of a die-to
           │               └──────────[lz_mmd]◄──────┼───────────────┼──────── ring
           │                             ▲ modsel[2:0]                │
  ┌────────┴─────────────────────────────┴────────────┴───────────────┴────────────┐
- │ lz_ctrl (SystemVerilog, clocked by ref): registers, start field, accumulator,    │
- │ DTC code                                                                          │
+ │ lz_ctrl (SystemVerilog, clocked by ref): sequencer, band search, sense trim, LMS, │
+ │ lock monitor, accumulator and DTC code, registers                                 │
  └───────────────────────────────────────────────────────────────────────────────────┘
 ```
 
