@@ -82,7 +82,7 @@ Cases from the second review
      - With 10 mV threshold sigma, pump mismatch moves the balance point several ps, far beyond the 1 ps the LMS needs.
      - serious
      - lz_pfd delays ref and div on their way to the sense arbiter through binary-weighted varactor loads, set by trim[4:0] from lz_ctrl so that a larger code delays ref against div. lz_ctrl finds the code by successive approximation, once after acquire and again after cal_done with the residue cancelled.
-     - Bench model prints the step per code at every corner (rows sense_trim_step and sense_trim_monotonic) and, at tt, the decision at the code nearest the balance point (row sense_trim_residual). The range is ±8.4 ps at tt, short of the offset plus 3σ from six seeded runs (signoff/pending, sense_trim_range). Logic bench: the trim search centres the sense flop of the behavioural loop at every corner's table, and a stuck sense flop ends in cal_fail.
+     - Bench model prints the step per code at every corner (rows sense_trim_step and sense_trim_monotonic) and, at tt, the decision at the code nearest the balance point (row sense_trim_residual). The range is −8.6 to +8.0 ps at tt, against an untrimmed offset of −0.12 ps (tt) to −2.2 ps (ss_hot) plus 3σ of 1.5 ps from six seeded runs of lz_pfd and lz_cp at tt (pump.mismatch_offsets, outside CI; doc/failures/pfd-trim-mismatch.md). Logic bench: the trim search centres the sense flop of the behavioural loop at every corner's table, and a stuck sense flop ends in cal_fail.
    * - S3
      - A channel write while locked has no state transition, so the loop can settle outside the control window or set loss_of_lock.
      - serious
