@@ -18,29 +18,40 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads) or from the behavioural model fitted to block runs at the same corner, as marked. None comes from an extracted layout or a doubled-wire run. All come from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of this revision, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. All come from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of this revision, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
-| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.14 GHz | bench vco, schematic |
-| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.75 GHz | 12.80 GHz | bench vco, schematic |
-| band overlap (at least 25 % of spacing) | 171 % | 135 % | 239 % | bench vco, schematic |
-| DTC range usable at the loop's timing (at least 275 ps, binding at ff_cold) | 595 ps | 453 ps (codes 0 to 211) | 325 ps | bench dtc, schematic |
-| false ref_d edges in the dtc bench (none) | 0 | 0 | 0 | bench dtc, schematic |
-| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.09 to 9.83 MHz | 6.44 to 10.85 MHz | 3.31 to 7.74 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
-| phase margin over 25 channels (at least 50°) | 61.6° | 56.1° | 52.4° | bench model, same |
-| lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 0.52 ps (180 ns run) | not run | not run | bench loop, full transistor deck, schematic |
-| ten-cycle check, count and correction sign (1) | 1 | not run | not run | bench loop, same run |
-| false ref_d edges in the loop run (none) | 0 | | | bench loop, same run |
-| model against transistors on the 20 ps step (at most 20 %) | 13.2 % | not run | not run | bench loop, model and schematic |
-| power of the analog blocks (at most 30 mW) | 1.16 mW | | | bench loop, same run |
-| Poincaré sweeps, cold start, spur, jitter | not built | not built | not built | |
+| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | 1.17 GHz | 3.13 GHz | bench vco, schematic |
+| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | 7.76 GHz | 12.80 GHz | bench vco, schematic |
+| band overlap (at least 25 % of spacing) | 175 % | 133 % | 243 % | bench vco, schematic |
+| ring frequency against the enable driver's supply (±100 MHz/V) | 0.94 MHz/V | 1.34 MHz/V | -0.02 MHz/V | bench vco, schematic |
+| DTC range usable at the loop's timing (at least 275 ps, binding at ff_cold) | 595 ps | 455 ps | 325 ps | bench dtc, schematic |
+| false ref_d edges, code sweep (none) | 0 | 0 | 0 | bench dtc, schematic |
+| false ref_d edges, boundary crossings and full-scale jumps (none) | 0 | 0 | 0 | bench dtc_edges, schematic |
+| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.79 to 9.71 MHz | 7.17 to 10.82 MHz | 3.33 to 8.40 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
+| phase margin over 25 channels (at least 50°) | 61.7° | 56.2° | 52.5° | bench model, same |
+| sense trim, largest step (at most 1 ps) | 0.55 ps | 0.57 ps | 0.60 ps | bench model, pump.trim_skews, schematic |
+| sense trim range around code 16 | −8.6 to +8.0 ps | −8.9 to +8.4 ps | −8.8 to +8.2 ps | bench model, same |
+| sense decision at the best code against the balance point (±0.5 ps) | 0.02 ps |  |  | bench model, core_transfer and trim skews, schematic |
+| cold start to locked at 5.1 GHz, G 10 % low at the start (at most 30 µs) | 21.9 µs |  |  | bench model, model with lz_ctrl through d_cosim |
+| G after the cold start against the ideal gain (within 2 %) | -0.72 % |  |  | bench model, same |
+| lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 0.73 ps |  |  | bench loop, full transistor deck, schematic |
+| ten-cycle check, count and correction sign (1) | 1 |  |  | bench loop, same run |
+| false ref_d edges in the loop run (none) | 0 |  |  | bench loop, same run |
+| model against transistors on the 20 ps step (at most 20 %) | 11.5 % |  |  | bench loop, model and schematic |
+| power of the analog blocks (at most 30 mW) | 1.16 mW |  |  | bench loop, same run |
+| logic bench failures (none), checks (at least 200) | 0, 2552 | | | bench logic, 50 cases around a behavioural loop, zero-delay RTL |
+| outputs unknown after reset (none) | 0 | | | bench logic, Icarus reset test |
+| Poincaré sweeps, spur, jitter | not built | not built | not built | |
 
-The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.21 ps peak to peak at the phase detector (tt), against 160.3 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
+The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.20 ps peak to peak at the phase detector (tt), against 160.3 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
 
-The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare (180 ns). The transistor deck and its pre-runs take 1495 s of CPU, 7.8 s per simulated ns (cpu_s), and the whole loop bench at tt, with its block runs and the model, takes 2648 s (bench_cpu_s). The loop rests where the net filter charge per cycle crosses zero, at −0.86 ps (charge_balance_ps), against −0.37 ps for the phase detector driven as in lz_core (detector_balance_ps) and −0.40 ps for the model. The step response is in doc/figures/lock_tt.png, drawn from the same deck run by hand, which printed the same figures: the loop pulls the 20 ps error through zero, undershoots to −2.7 ps as the model does (−3.0 ps), and recovers along the loop's slow pole (155 ns). Over the last 20 cycles the error lies within 0.52 ps of the final value of the tail (bench loop, lock_error_ps). The first cycle puts −1.15 fC into the filter at +20.9 ps, and pump pulses come in the first reference cycle.
+The model's cold start at 5.1 GHz (tt) runs lz_ctrl through d_cosim from reset with the start gain 10 % below the ideal gain of the measured delay line: bias 1.02 µs, band search 4.22 µs, acquire 2.05 µs, the two trim searches 6.40 µs and calibration 8.19 µs, locked after 21.9 µs with G -0.72 % from the ideal gain (bench model, coldstart_*). The cold_start row needs every corner and the seeded mismatch runs, so it stays in signoff/pending.
 
-Which band and which end of the window give the lowest bandwidth at ff_cold is not traced yet. The figure printed before this revision (8.3 MHz) took each band's chord slope and the pump current as the detector gain, which the design review showed to be wrong (V4). Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
+The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare. The run lasted 180 ns. The transistor deck and its pre-runs take 1449 s of CPU (cpu_s), and the whole loop bench at tt, with its block runs and the model, takes 2652 s (bench_cpu_s). The loop rests where the net filter charge per cycle crosses zero, at -0.90 ps (charge_balance_ps), against -0.49 ps for the phase detector driven as in lz_core (detector_balance_ps). Over the last 20 cycles the error lies within 0.73 ps of the final value of the tail (lock_error_ps).
+
+Which band and which end of the window give the lowest bandwidth at ff_cold is not traced yet. Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
 
 ## Running
 
@@ -62,9 +73,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Verilator 5, Icar
 | folder | holds |
 |---|---|
 | spice/ | one block a file, and lz_core |
-| rtl/, tb/ | lz_ctrl and its benches |
+| rtl/, tb/ | lz_ctrl, its logic bench with the behavioural loop, the reset test and the band tables the logic bench reads |
 | model/ | the Verilog-A phase model and the d_cosim wrapper |
 | lizendo/ | measurements, loop equations, the model and the benches that signoff calls |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet notes, the design review, design failures, plots |
-| tests/ | pytest |
+| tests/ | pytest, and the planted faults in tests/faults |
