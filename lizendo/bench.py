@@ -6,7 +6,8 @@ import traceback
 from .spice import Corner
 
 BENCHES = {"vco": "vco", "dtc": "dtc", "dtc_edges": "dtc", "model": "loop", "loop": "loop",
-           "logic": "logic"}
+           "logic": "logic",
+           "pump": "pump"}
 
 
 def main(argv):

@@ -233,11 +233,11 @@ print up_ua dn_ua
             "mismatch_pct": mismatch, "worst_vout": vout_points[worst]}
 
 
-def bias_figures(corner, workdir):
-    """Unit current, Icp*R2 at code 2, vmid, start-up time and power of lz_bias.
+def bias_figures(corner, workdir, icp_code=2):
+    """Unit current, Icp*R2, vmid, start-up time and power of lz_bias.
 
-    Icp is the pump current at vmid with code 2, so the figure includes the
-    mirror error of lz_cp.
+    Icp is the pump current at vmid with the code given, so the figure
+    includes the mirror error of lz_cp.
     """
     workdir = Path(workdir)
     deck = _Deck(corner, workdir, "bias start-up")
@@ -248,7 +248,7 @@ def bias_figures(corner, workdir):
         "xcp vdd 0 nbias up upb dn dnb icp0 icp1 vctrl lz_cp",
         "xlf vdd 0 vctrl vtune preset vmid lz_lf",
     ]
-    _code_inputs(deck, 2)
+    _code_inputs(deck, icp_code)
     for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
         deck.static(node, state)
     deck.static("preset", True)
@@ -268,7 +268,7 @@ wrdata {workdir / 'startup.txt'} iunit
 """
     values, _, _ = spice.run(deck.text(control), workdir, "bias", expect=["iunit_end", "vmid_end", "power"])
     t, (iunit,) = spice.read_wrdata(workdir / "startup.txt", 1)
-    currents = pump_currents(corner, workdir / "icp", 2, [corner.vdd / 2])
+    currents = pump_currents(corner, workdir / "icp", icp_code, [corner.vdd / 2])
     icp = (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
     return {
         "iunit_ua": values["iunit_end"] * 1e6,
@@ -902,3 +902,27 @@ def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA
     result = mismatch_figures(balances, decisions)
     result.update({"seeds": list(seeds), "sigma_v": sigma, "balances_ps": balances, "decisions_ps": decisions})
     return result
+
+
+# the filter is sized for 50 uA, the current of code 0 that lz_ctrl resets to
+ICP_DESIGN = 50e-6
+LOOP_ICP_CODE = 0
+
+
+def icp_r2_error(icp_r2, r2_nominal, icp_design=ICP_DESIGN):
+    """Icp*R2 (V) against the product the filter was sized for, in %."""
+    if not (icp_r2 > 0 and r2_nominal > 0 and icp_design > 0):
+        raise MeasurementError(f"Icp*R2 {icp_r2} V, R2 {r2_nominal} ohm and Icp {icp_design} A must be positive")
+    return (icp_r2 / (icp_design * r2_nominal) - 1) * 100
+
+
+def bench(corner, name):
+    """Bias and pump at the loop's code: Icp*R2 against the design, start-up and up/down match."""
+    workdir = Path(corner.workdir)
+    figures = bias_figures(corner, workdir / "bias", LOOP_ICP_CODE)
+    r2 = subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2")
+    figures["icp_r2_error_pct"] = icp_r2_error(figures["icp_r2_v"], r2)
+    window = pump_currents(corner, workdir / "window", LOOP_ICP_CODE)
+    figures["up_down_mismatch_pct"] = window["mismatch_pct"]
+    figures["mismatch_vout_v"] = window["worst_vout"]
+    return figures

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import (MeasurementError, _core_cycle, core_figures, mismatch_figures, mismatch_netlist,
+from lizendo.pump import (MeasurementError, _core_cycle, core_figures, icp_r2_error, mismatch_figures, mismatch_netlist,
                           pulse_widths, sense_decision, settling_time, subckt_parameter, trim_cycle, trim_figures,
                           worst_mismatch, zero_crossing)
 from waves import ramp_edges, trapezoid
@@ -415,3 +415,17 @@ def test_mismatch_figures_reject_garbled_input():
         mismatch_figures([0.0, 1.0], [1.0])
     with pytest.raises(MeasurementError):
         mismatch_figures([0.0, float("nan")], [1.0, 2.0])
+
+
+def test_icp_r2_error_against_the_design_product():
+    assert icp_r2_error(50e-6 * 3.75e3, 3.75e3) == pytest.approx(0.0, abs=1e-9)
+    assert icp_r2_error(100e-6 * 3.75e3, 3.75e3) == pytest.approx(100.0)
+    assert icp_r2_error(47.5e-6 * 3.75e3, 3.75e3) == pytest.approx(-5.0)
+    # a product on a scaled resistor is judged against the nominal one
+    assert icp_r2_error(50e-6 * 3.75e3 * 1.2, 3.75e3) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("icp_r2, r2", [(0.0, 3.75e3), (-0.19, 3.75e3), (0.19, 0.0), (float("nan"), 3.75e3)])
+def test_icp_r2_error_refuses_a_missing_product(icp_r2, r2):
+    with pytest.raises(MeasurementError):
+        icp_r2_error(icp_r2, r2)
