@@ -84,13 +84,15 @@ def channel_loops(params, vtunes, rows, pairs):
     return loops
 
 
-def band_curves(corner, workdir):
+def band_curves(corner, workdir, table=None):
     """Tuning curves at four points of the window for every band that serves a channel.
 
     The frequency falls with the band code, so the lowest band that still
     reaches down to the top channel and the highest band that still reaches
-    up to the bottom channel are found by bisection at the window ends. No
-    band outside them can cover a channel. Returns the vtunes, the curves of
+    up to the bottom channel bound the bands that can cover a channel. With
+    table, every band's frequencies (GHz) at the two window ends, they are
+    read from it and only the two inner points are run; otherwise they are
+    found by bisection at the window ends. Returns the vtunes, the curves of
     the bands between them, and the two bands of each channel.
     """
     vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, 4))
@@ -99,8 +101,11 @@ def band_curves(corner, workdir):
 
     def frequency(band, vtune):
         if (band, vtune) not in measured:
-            folder = workdir / f"search{band}_{len(measured)}"
-            measured[band, vtune] = float(vco.characterise(corner, [band], [vtune], workdir=folder)[0, 0])
+            if table is not None:
+                measured[band, vtune] = float(table[band][0 if vtune == vtunes[0] else 1])
+            else:
+                folder = workdir / f"search{band}_{len(measured)}"
+                measured[band, vtune] = float(vco.characterise(corner, [band], [vtune], workdir=folder)[0, 0])
         return measured[band, vtune]
 
     def first(condition):
@@ -119,9 +124,14 @@ def band_curves(corner, workdir):
     if lowest == 64 or highest < lowest:
         raise spice.SimulationError(f"bands {lowest} to {highest} leave no band for the channels")
     bands = list(range(lowest, highest + 1))
-    table = np.asarray(vco.characterise(corner, bands, vtunes, workdir=workdir / "curves"))
-    rows = dict(zip(bands, table))
-    pairs = covering_bands(table[:, [0, -1]])
+    if table is None:
+        curves = np.asarray(vco.characterise(corner, bands, vtunes, workdir=workdir / "curves"))
+    else:
+        inner = np.asarray(vco.characterise(corner, bands, vtunes[1:-1], workdir=workdir / "curves"))
+        ends = np.asarray(table, dtype=float)[bands]
+        curves = np.column_stack([ends[:, 0], inner, ends[:, 1]])
+    rows = dict(zip(bands, curves))
+    pairs = covering_bands(curves[:, [0, -1]])
     pairs = {freq: (lowest + pair[0], lowest + pair[1]) for freq, pair in pairs.items()}
     return vtunes, rows, pairs
 
@@ -152,19 +162,17 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing):
 
 
 def band_model(corner, params, vmid_ghz, workdir):
-    """Bank of the model from band 0, the single-bit bands and band 63 at vmid.
+    """Band table of the model from the vco sweep of every band at both window ends.
 
-    The bands that find_band measured, outside the fit, check it, with the
-    cubic of the band in use scaled as the model scales it. The figure of
-    a bank linear in the added capacitance at band 63 is printed beside it.
+    The bands other than the one in use that find_band measured at vmid,
+    which the table does not hold, check it. Returns the parameters with the table, the figures and
+    the table (GHz) for band_curves.
     """
-    table = model.measure_bank(corner, workdir, {band: freq * 1e9 for band, freq in vmid_ghz.items()})
-    linear = replace(params, **model.fit_bank(table, curved=False))
-    params = replace(params, **model.fit_bank(table))
-    checks = {band: freq for band, freq in table.items() if band not in model.BANK_BANDS}
-    figures = {"band_model_error_pct": model.band_model_error(params, checks),
-               "band_model_linear_error_63_pct": model.band_model_error(linear, {63: table[63]})}
-    return params, figures
+    table = model.measure_band_table(corner, workdir)
+    params = replace(params, **model.band_table(table))
+    checks = {band: freq * 1e9 for band, freq in vmid_ghz.items() if band != params.band}
+    figures = {"band_model_error_pct": model.band_model_error(params, checks)}
+    return params, figures, table
 
 
 def cold_start_figures(params, workdir):
@@ -358,9 +366,9 @@ def bench(corner, name):
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.pd_gain, **detector}
     if name == "model":
-        params, bank = band_model(corner, params, vmid_ghz, workdir / "bank")
+        params, bank, table = band_model(corner, params, vmid_ghz, workdir / "band_table")
         figures.update(bank)
-        vtunes, rows, pairs = band_curves(corner, workdir / "bands")
+        vtunes, rows, pairs = band_curves(corner, workdir / "bands", table)
         figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing))
         return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import minimize_scalar
 
 from . import spice
 from .lock import MeasurementError, fractional_average, phase_errors, settling_cycle
@@ -26,7 +26,7 @@ SETTLE_PS = 2.0
 WINDOW_MARGIN = 0.2
 
 BAND_BITS = 6
-BANK_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+BANDS = 2 ** BAND_BITS
 # nominal step per trim code, replaced by the measured one in from_benches
 TRIM_STEP = 0.5e-12
 
@@ -36,9 +36,8 @@ LOCKED = 5
 GAIN_TOLERANCE = 0.02
 COLD_START_LENGTH = 40e-6
 
-# nominal bank: binary steps from 9.5 GHz at band 0 to 2.0 GHz at band 63
-NOMINAL_BANK_PERIOD = 1 / 9.5e9
-NOMINAL_BANK_STEPS = tuple(2 ** k * (1 / 2.0e9 - 1 / 9.5e9) / 63 for k in range(BAND_BITS))
+# nominal table: each band about 2 % below the one before, band 0 near 9.5 GHz
+NOMINAL_BAND_RATIO = (5.1 / 9.5) ** (1 / 32)
 
 
 @dataclass
@@ -53,9 +52,11 @@ class ModelParameters:
     of the pulse-width difference per unit of phase error, so the detector
     delivers pd_gain times the pump current per unit of error.
 
-    The cubic belongs to band. Every other band scales it by the ratio of
-    the bank periods at v0, bank_period + s + bank_curve s^2 with s the sum
-    of bank_steps over the bits set. The sense flop decides at a divider
+    The cubic belongs to band. Every other band runs from band_low at the
+    bottom of the control window to band_high at its top (Hz, one value a
+    band), along the shape of the cubic between the two ends. Without a
+    measured table, every band is the cubic scaled by NOMINAL_BAND_RATIO per
+    code away from band. The sense flop decides at a divider
     lead of sense_offset at trim code 16, and trim_step earlier per code
     above it.
     """
@@ -86,9 +87,8 @@ class ModelParameters:
 
     div_delay: float = 50e-12
 
-    bank_period: float = NOMINAL_BANK_PERIOD
-    bank_steps: tuple = NOMINAL_BANK_STEPS
-    bank_curve: float = 0.0
+    band_low: tuple = None
+    band_high: tuple = None
 
     sense_offset: float = 0.0
     trim_step: float = TRIM_STEP
@@ -97,7 +97,7 @@ class ModelParameters:
 
     def __post_init__(self):
         for name in ("vdd", "res_scale", "cap_scale", "f0", "kvco", "i_up", "i_dn", "dtc_step",
-                     "reset_up", "reset_dn", "pd_gain", "bank_period", "trim_step"):
+                     "reset_up", "reset_dn", "pd_gain", "trim_step"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
@@ -105,24 +105,36 @@ class ModelParameters:
             raise ValueError(f"code_limit {self.code_limit} is outside 0..511")
         if not 0 <= self.band < 2 ** BAND_BITS:
             raise ValueError(f"band {self.band} is outside 0..63")
-        steps = np.asarray(self.bank_steps, dtype=float)
-        if steps.shape != (BAND_BITS,) or not np.all(np.isfinite(steps)) or np.any(steps < 0):
-            raise ValueError(f"bank_steps must be six non-negative numbers, got {self.bank_steps!r}")
-        self.bank_steps = tuple(float(step) for step in steps)
-        for name in ("bank_curve", "sense_offset"):
-            if not math.isfinite(getattr(self, name)):
-                raise ValueError(f"{name} must be finite")
+        if not math.isfinite(self.sense_offset):
+            raise ValueError("sense_offset must be finite")
+        low, high = self.window
+        if (self.band_low is None) != (self.band_high is None):
+            raise ValueError("band_low and band_high must be given together")
+        if self.band_low is None:
+            scale = NOMINAL_BAND_RATIO ** (np.arange(BANDS) - self.band)
+            self.band_low = tuple(float(self.frequency(low)) * scale)
+            self.band_high = tuple(float(self.frequency(high)) * scale)
+        ends = np.array([self.band_low, self.band_high], dtype=float)
+        if ends.shape != (2, BANDS) or not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+            raise ValueError("band_low and band_high must hold 64 positive frequencies each")
+        if np.any(ends[1] <= ends[0]):
+            raise ValueError(f"band {int(np.argmax(ends[1] <= ends[0]))} does not rise with vtune")
+        self.band_low, self.band_high = tuple(map(float, ends[0])), tuple(map(float, ends[1]))
 
-    def band_period(self, band):
-        """Oscillator period (s) at v0 that the band model gives for a band code."""
-        if not 0 <= band < 2 ** BAND_BITS:
-            raise ValueError(f"band {band} is outside 0..63")
-        added = sum(step for bit, step in enumerate(self.bank_steps) if (band >> bit) & 1)
-        return self.bank_period + added * (1 + self.bank_curve * added)
+    @property
+    def window(self):
+        """Ends of the control window (V), where the band table is measured."""
+        return WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
 
     def band_frequency(self, band, vtune):
-        """Frequency (Hz) of any band: the cubic of the band in use scaled by the bank."""
-        return self.frequency(vtune) * self.band_period(self.band) / self.band_period(band)
+        """Frequency (Hz) of any band, the cubic itself in the band in use."""
+        if not 0 <= band < BANDS:
+            raise ValueError(f"band {band} is outside 0..63")
+        if band == self.band:
+            return self.frequency(vtune)
+        low, high = (self.frequency(end) for end in self.window)
+        shape = (self.frequency(vtune) - low) / (high - low)
+        return self.band_low[band] + (self.band_high[band] - self.band_low[band]) * shape
 
     def frequency(self, vtune):
         x = np.asarray(vtune, dtype=float) - self.v0
@@ -236,50 +248,34 @@ def fit_delay_line(codes, delays):
     return {"dtc_offset": offset, "dtc_step": step, "dtc_bow": bow, "dtc_skew": skew}
 
 
-def fit_bank(freqs, curved=True):
-    """Band model from the frequencies (Hz) at v0 of band 0, the six single-bit bands and band 63.
+def band_table(table):
+    """band_low and band_high (Hz) from the vco sweep, one row a band: GHz at the two window ends.
 
-    The bank adds capacitance, so each bit adds to the period. A period
-    linear in the added capacitance misses band 63 by about 15 % at tt,
-    because the bits slow the ring more when more of them are set. The
-    period is therefore bank_period + s + bank_curve s^2, with the curve
-    through band 63 and each bit's step through its single-bit band. With
-    curved false the period is linear, the form that band 63 then checks.
+    A larger code adds capacitance, so the frequency must fall with the code
+    at both ends; a table out of that order has its rows mixed up.
     """
-    missing = [band for band in BANK_BANDS if band not in freqs]
-    if missing:
-        raise ValueError(f"no frequency for band {', '.join(map(str, missing))}")
-    values = np.array([freqs[band] for band in BANK_BANDS], dtype=float)
-    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
-        raise ValueError("bank table holds a non-finite or non-positive frequency")
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, 2):
+        raise ValueError(f"the band table must have 64 rows of two frequencies, got shape {table.shape}")
+    if not (np.all(np.isfinite(table)) and np.all(table > 0)):
+        raise ValueError("band table holds a non-finite or non-positive frequency")
+    if np.any(table[:, 1] <= table[:, 0]):
+        raise ValueError(f"band {int(np.argmax(table[:, 1] <= table[:, 0]))} does not rise with vtune")
+    if np.any(np.diff(table, axis=0) >= 0):
+        raise ValueError(f"band {int(np.argmax(np.any(np.diff(table, axis=0) >= 0, axis=1))) + 1} "
+                         "is not slower than the band below it")
+    return {"band_low": tuple(table[:, 0] * 1e9), "band_high": tuple(table[:, 1] * 1e9)}
 
-    # in ns, so that the root search works on numbers near one
-    period = {band: 1e9 / float(freqs[band]) for band in BANK_BANDS}
-    added = np.array([period[1 << bit] - period[0] for bit in range(BAND_BITS)])
-    if np.any(added <= 0):
-        raise ValueError(f"band bit {int(np.argmin(added))} does not lower the frequency")
-    if np.any(np.diff(added) <= 0):
-        raise ValueError("the single-bit bands do not slow the ring more for a heavier bit")
 
-    if not curved:
-        return {"bank_period": period[0] * 1e-9, "bank_steps": tuple(added * 1e-9), "bank_curve": 0.0}
-
-    # each step solves s + curve s^2 = added, in the form that holds at curve = 0
-    def steps(curve):
-        return 2 * added / (1 + np.sqrt(1 + 4 * curve * added))
-
-    def miss(curve):
-        total = steps(curve).sum()
-        return period[0] + total * (1 + curve * total) - period[63]
-
-    low, high = -0.999 / (4 * added.max()), 1e3
-    if miss(low) * miss(high) > 0:
-        raise ValueError(f"band 63 at {freqs[63] / 1e9:.4g} GHz is out of reach of the bank curve")
-    curve = brentq(miss, low, high, xtol=1e-12)
-    if 1 + 2 * curve * steps(curve).sum() <= 0:
-        raise ValueError("the bank curve through band 63 folds back before it")
-    return {"bank_period": period[0] * 1e-9, "bank_steps": tuple(steps(curve) * 1e-9),
-            "bank_curve": curve * 1e9}
+def read_band_table(path):
+    """band_low and band_high from a vco_bands.txt that the vco bench saved (band, two GHz columns)."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path} does not exist")
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape != (BANDS, 3) or not np.array_equal(rows[:, 0], np.arange(BANDS)):
+        raise ValueError(f"{path} does not hold bands 0 to 63 in order with two frequencies each")
+    return band_table(rows[:, 1:])
 
 
 def band_model_error(params, freqs):
@@ -294,20 +290,12 @@ def band_model_error(params, freqs):
     return max(errors, key=abs)
 
 
-def measure_bank(corner, workdir, known=None):
-    """Frequencies (Hz) at vmid of the bands that fit_bank needs, from the vco bench.
-
-    known holds frequencies already measured at vmid at this corner (Hz),
-    whose bands are not run again.
-    """
+def measure_band_table(corner, workdir):
+    """Every band at both window ends from the vco bench's own sweep at this corner, GHz."""
     from . import vco
 
-    known = dict(known or {})
-    bands = [band for band in BANK_BANDS if band not in known]
-    if bands:
-        table = vco.characterise(corner, bands, [corner.vdd / 2], workdir=Path(workdir))
-        known.update({band: float(freq) * 1e9 for band, freq in zip(bands, table[:, 0])})
-    return known
+    ends = list(vco.window(corner))
+    return np.asarray(vco.characterise(corner, range(BANDS), ends, workdir=Path(workdir)), dtype=float)
 
 
 def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
@@ -384,6 +372,9 @@ class Run:
     lz_ctrl runs its whole sequence from reset with the filter preset at
     vstart. Otherwise the start field enters acquire with band (params.band
     unless given), acc0, the gain and the trim code loaded from registers.
+    writes holds (reference cycle, address, data) of register writes while
+    the loop runs, cycle 0 being the first reference edge, and the address
+    then returns to read_address.
     """
     nint: int = 10
     frac: int = 1
@@ -398,6 +389,8 @@ class Run:
     mu: int = 2
     band: int = None
     trim: int = None
+    writes: tuple = ()
+    read_address: int = None
 
     @property
     def freq(self):
@@ -409,6 +402,7 @@ T_BOOT = 4e-9
 BOOT_PERIOD = 2e-9
 T_START = 40e-9
 GAIN_ADDRESS = 6
+STATUS_ADDRESS = 5
 
 
 def register_writes(params, run, gain_word):
@@ -429,9 +423,13 @@ def boot_vectors(params, run, gain_word):
     """Register writes on a fast boot clock ahead of the reference, for d_source.
 
     The address then stays at the gain register, so rdata carries G for the
-    rest of the run.
+    rest of the run, unless the run reads another. Writes while the loop
+    runs are clocked by the reference alone: each holds its address, data
+    and write from the falling reference edge before its rising edge to the
+    falling edge after it, and the boot clock stays low.
     """
     writes = register_writes(params, run, gain_word)
+    read = GAIN_ADDRESS if run.read_address is None else run.read_address
     # the control write comes one reference period ahead of the first reference edge
     first = T_START - BOOT_PERIOD * len(writes)
     if first < T_BOOT:
@@ -450,8 +448,18 @@ def boot_vectors(params, run, gain_word):
         lines.append(line(t - 0.5 * BOOT_PERIOD, 0, 1, addr, data, 1, 1))
         lines.append(line(t, 1, 1, addr, data, 1, 1))
         lines.append(line(t + 0.25 * BOOT_PERIOD, 0, 1, addr, data, 1, 1))
-    lines.append(line(T_START - 0.6 * BOOT_PERIOD, 0, 1, GAIN_ADDRESS, 0, 0, 1))
-    lines.append(line(T_START - 0.1 * BOOT_PERIOD, 0, 1, GAIN_ADDRESS, 0, 0, 0))
+    lines.append(line(T_START - 0.6 * BOOT_PERIOD, 0, 1, read, 0, 0, 1))
+    lines.append(line(T_START - 0.1 * BOOT_PERIOD, 0, 1, read, 0, 0, 0))
+
+    # timed writes
+    cycles = [cycle for cycle, _, _ in run.writes]
+    if any(not isinstance(cycle, int) or cycle < 1 for cycle in cycles) \
+            or any(later - cycle < 2 for cycle, later in zip(cycles, cycles[1:])):
+        raise ValueError("timed writes need reference cycles from 1 up, in order and two or more apart")
+    for cycle, addr, data in run.writes:
+        edge = T_START + cycle * TREF
+        lines.append(line(edge - 0.5 * TREF, 0, 1, addr, data, 1, 0))
+        lines.append(line(edge + 0.5 * TREF, 0, 1, read, 0, 0, 0))
     return "\n".join(lines) + "\n"
 
 
@@ -481,6 +489,17 @@ def start_phase(params, run, gain_word, vstart):
     return 1 - rate * lead + FREF * params.div_delay
 
 
+def end_probe(stop):
+    """Time of the end measurements, 1 ps before stop and rounded down to six significant digits.
+
+    ngspice reads the time of a meas in .control to six digits, so a run
+    longer than about 10 us would put 1 ps before stop onto stop itself,
+    which can lie past the last time point.
+    """
+    step = 10.0 ** (math.floor(math.log10(stop)) - 5)
+    return math.floor((stop - 1e-12) / step) * step
+
+
 def deck(params, run, directory):
     directory = Path(directory)
     gain = ideal_gain(params, run.freq, run.modulus) if run.gain is None else run.gain
@@ -493,8 +512,10 @@ def deck(params, run, directory):
     code_analog = " ".join(f"vc{k}" for k in range(9))
     band_analog = " ".join(f"vb{k}" for k in range(BAND_BITS))
     trim_analog = " ".join(f"vt{k}" for k in range(5))
-    bank_steps = " ".join(f"bank_step{k}={step:.9e}" for k, step in enumerate(params.bank_steps))
-    recorded = ["refd_dig", "div_dig", "early"]
+    table = [f"f_low{k}={low:.9e} f_high{k}={high:.9e}"
+             for k, (low, high) in enumerate(zip(params.band_low, params.band_high))]
+    table = "\n".join("+ " + " ".join(table[k:k + 4]) for k in range(0, BANDS, 4))
+    recorded = ["refd_dig", "div_dig", "early", "r2", "r1", "r0"]
     if run.cold:
         recorded += [node for node in CONTROL_NODES if node[0] in "sbt"] + RDATA_NODES
     return f"""lizendo behavioural loop {run.freq / 1e9:.3f} GHz
@@ -523,12 +544,12 @@ adr0 [r0] [vr0] dacfast
 {chr(10).join(f"adb{k} [b{k}] [vb{k}] dacfast" for k in range(BAND_BITS))}
 {chr(10).join(f"adt{k} [t{k}] [vt{k}] dacfast" for k in range(5))}
 
-* oscillator, bank, divider, delay line, phase detector, pump and sense clock
+* oscillator, band table, divider, delay line, phase detector, pump and sense clock
 Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl div refd sclk freq phase
 .model phase lz_phase f0={params.f0:.9e} v0={params.v0}
 + k1={params.kvco:.9e} k2={params.k2:.9e} k3={params.k3:.9e} fref={FREF:.6e} tstart={T_START:.6e}
-+ band0={params.band} bank_period={params.bank_period:.9e} bank_curve={params.bank_curve:.9e}
-+ {bank_steps}
++ band0={params.band} window_low={params.window[0]:.6f} window_high={params.window[1]:.6f}
+{table}
 + sense_offset={params.sense_offset:.6e} trim_step={params.trim_step:.6e}
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
@@ -575,10 +596,10 @@ Spre3 vtune pre3 preseta 0 preswitch
 .control
 save vctrl n2 vtune freq
 tran 50p {stop:.6e} uic
-meas tran vctrl_end find v(vctrl) at={stop - 1e-12:.9e}
-meas tran n2_end find v(n2) at={stop - 1e-12:.9e}
-meas tran vtune_end find v(vtune) at={stop - 1e-12:.9e}
-meas tran freq_end find v(freq) at={stop - 1e-12:.9e}
+meas tran vctrl_end find v(vctrl) at={end_probe(stop):.9e}
+meas tran n2_end find v(n2) at={end_probe(stop):.9e}
+meas tran vtune_end find v(vtune) at={end_probe(stop):.9e}
+meas tran freq_end find v(freq) at={end_probe(stop):.9e}
 let points = length(time)
 print points
 eprvcd {" ".join(recorded)} > edges.vcd

@@ -19,18 +19,75 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real k3 = 0;
   parameter real fmin = 1e9 from (0:inf);
 
-  // Band bank. The period at v0 is bank_period + s + bank_curve s^2, with s the sum of the steps
-  // of the bits set. The cubic above belongs to band0, and every band scales it by the ratio of
-  // the bank periods.
+  // Band table. Every band but band0 runs between its own frequencies at the window ends along
+  // the shape of the cubic, band0 runs on the cubic itself.
   parameter integer band0 = 32 from [0:63];
-  parameter real bank_period = 1.052632e-10 from (0:inf);
-  parameter real bank_step0 = 6.265664e-12 from [0:inf);
-  parameter real bank_step1 = 1.253133e-11 from [0:inf);
-  parameter real bank_step2 = 2.506266e-11 from [0:inf);
-  parameter real bank_step3 = 5.012531e-11 from [0:inf);
-  parameter real bank_step4 = 1.002506e-10 from [0:inf);
-  parameter real bank_step5 = 2.005013e-10 from [0:inf);
-  parameter real bank_curve = 0;
+  parameter real window_low = 0.2;
+  parameter real window_high = 0.5;
+  parameter real f_low0 = 8.9971e+09 from (0:inf), f_high0 = 1.0003e+10 from (0:inf);
+  parameter real f_low1 = 8.8239e+09 from (0:inf), f_high1 = 9.8104e+09 from (0:inf);
+  parameter real f_low2 = 8.6540e+09 from (0:inf), f_high2 = 9.6215e+09 from (0:inf);
+  parameter real f_low3 = 8.4874e+09 from (0:inf), f_high3 = 9.4363e+09 from (0:inf);
+  parameter real f_low4 = 8.3240e+09 from (0:inf), f_high4 = 9.2546e+09 from (0:inf);
+  parameter real f_low5 = 8.1637e+09 from (0:inf), f_high5 = 9.0765e+09 from (0:inf);
+  parameter real f_low6 = 8.0066e+09 from (0:inf), f_high6 = 8.9017e+09 from (0:inf);
+  parameter real f_low7 = 7.8524e+09 from (0:inf), f_high7 = 8.7303e+09 from (0:inf);
+  parameter real f_low8 = 7.7013e+09 from (0:inf), f_high8 = 8.5623e+09 from (0:inf);
+  parameter real f_low9 = 7.5530e+09 from (0:inf), f_high9 = 8.3974e+09 from (0:inf);
+  parameter real f_low10 = 7.4076e+09 from (0:inf), f_high10 = 8.2358e+09 from (0:inf);
+  parameter real f_low11 = 7.2650e+09 from (0:inf), f_high11 = 8.0772e+09 from (0:inf);
+  parameter real f_low12 = 7.1251e+09 from (0:inf), f_high12 = 7.9217e+09 from (0:inf);
+  parameter real f_low13 = 6.9880e+09 from (0:inf), f_high13 = 7.7692e+09 from (0:inf);
+  parameter real f_low14 = 6.8534e+09 from (0:inf), f_high14 = 7.6197e+09 from (0:inf);
+  parameter real f_low15 = 6.7215e+09 from (0:inf), f_high15 = 7.4730e+09 from (0:inf);
+  parameter real f_low16 = 6.5921e+09 from (0:inf), f_high16 = 7.3291e+09 from (0:inf);
+  parameter real f_low17 = 6.4652e+09 from (0:inf), f_high17 = 7.1880e+09 from (0:inf);
+  parameter real f_low18 = 6.3407e+09 from (0:inf), f_high18 = 7.0496e+09 from (0:inf);
+  parameter real f_low19 = 6.2187e+09 from (0:inf), f_high19 = 6.9139e+09 from (0:inf);
+  parameter real f_low20 = 6.0989e+09 from (0:inf), f_high20 = 6.7808e+09 from (0:inf);
+  parameter real f_low21 = 5.9815e+09 from (0:inf), f_high21 = 6.6503e+09 from (0:inf);
+  parameter real f_low22 = 5.8664e+09 from (0:inf), f_high22 = 6.5222e+09 from (0:inf);
+  parameter real f_low23 = 5.7534e+09 from (0:inf), f_high23 = 6.3967e+09 from (0:inf);
+  parameter real f_low24 = 5.6427e+09 from (0:inf), f_high24 = 6.2735e+09 from (0:inf);
+  parameter real f_low25 = 5.5341e+09 from (0:inf), f_high25 = 6.1528e+09 from (0:inf);
+  parameter real f_low26 = 5.4275e+09 from (0:inf), f_high26 = 6.0343e+09 from (0:inf);
+  parameter real f_low27 = 5.3230e+09 from (0:inf), f_high27 = 5.9181e+09 from (0:inf);
+  parameter real f_low28 = 5.2206e+09 from (0:inf), f_high28 = 5.8042e+09 from (0:inf);
+  parameter real f_low29 = 5.1200e+09 from (0:inf), f_high29 = 5.6925e+09 from (0:inf);
+  parameter real f_low30 = 5.0215e+09 from (0:inf), f_high30 = 5.5829e+09 from (0:inf);
+  parameter real f_low31 = 4.9248e+09 from (0:inf), f_high31 = 5.4754e+09 from (0:inf);
+  parameter real f_low32 = 4.8300e+09 from (0:inf), f_high32 = 5.3700e+09 from (0:inf);
+  parameter real f_low33 = 4.7370e+09 from (0:inf), f_high33 = 5.2666e+09 from (0:inf);
+  parameter real f_low34 = 4.6458e+09 from (0:inf), f_high34 = 5.1652e+09 from (0:inf);
+  parameter real f_low35 = 4.5564e+09 from (0:inf), f_high35 = 5.0658e+09 from (0:inf);
+  parameter real f_low36 = 4.4687e+09 from (0:inf), f_high36 = 4.9683e+09 from (0:inf);
+  parameter real f_low37 = 4.3826e+09 from (0:inf), f_high37 = 4.8726e+09 from (0:inf);
+  parameter real f_low38 = 4.2983e+09 from (0:inf), f_high38 = 4.7788e+09 from (0:inf);
+  parameter real f_low39 = 4.2155e+09 from (0:inf), f_high39 = 4.6868e+09 from (0:inf);
+  parameter real f_low40 = 4.1344e+09 from (0:inf), f_high40 = 4.5966e+09 from (0:inf);
+  parameter real f_low41 = 4.0548e+09 from (0:inf), f_high41 = 4.5081e+09 from (0:inf);
+  parameter real f_low42 = 3.9767e+09 from (0:inf), f_high42 = 4.4213e+09 from (0:inf);
+  parameter real f_low43 = 3.9002e+09 from (0:inf), f_high43 = 4.3362e+09 from (0:inf);
+  parameter real f_low44 = 3.8251e+09 from (0:inf), f_high44 = 4.2527e+09 from (0:inf);
+  parameter real f_low45 = 3.7514e+09 from (0:inf), f_high45 = 4.1708e+09 from (0:inf);
+  parameter real f_low46 = 3.6792e+09 from (0:inf), f_high46 = 4.0906e+09 from (0:inf);
+  parameter real f_low47 = 3.6084e+09 from (0:inf), f_high47 = 4.0118e+09 from (0:inf);
+  parameter real f_low48 = 3.5389e+09 from (0:inf), f_high48 = 3.9346e+09 from (0:inf);
+  parameter real f_low49 = 3.4708e+09 from (0:inf), f_high49 = 3.8588e+09 from (0:inf);
+  parameter real f_low50 = 3.4040e+09 from (0:inf), f_high50 = 3.7845e+09 from (0:inf);
+  parameter real f_low51 = 3.3384e+09 from (0:inf), f_high51 = 3.7117e+09 from (0:inf);
+  parameter real f_low52 = 3.2742e+09 from (0:inf), f_high52 = 3.6402e+09 from (0:inf);
+  parameter real f_low53 = 3.2111e+09 from (0:inf), f_high53 = 3.5701e+09 from (0:inf);
+  parameter real f_low54 = 3.1493e+09 from (0:inf), f_high54 = 3.5014e+09 from (0:inf);
+  parameter real f_low55 = 3.0887e+09 from (0:inf), f_high55 = 3.4340e+09 from (0:inf);
+  parameter real f_low56 = 3.0292e+09 from (0:inf), f_high56 = 3.3679e+09 from (0:inf);
+  parameter real f_low57 = 2.9709e+09 from (0:inf), f_high57 = 3.3031e+09 from (0:inf);
+  parameter real f_low58 = 2.9137e+09 from (0:inf), f_high58 = 3.2395e+09 from (0:inf);
+  parameter real f_low59 = 2.8576e+09 from (0:inf), f_high59 = 3.1771e+09 from (0:inf);
+  parameter real f_low60 = 2.8026e+09 from (0:inf), f_high60 = 3.1159e+09 from (0:inf);
+  parameter real f_low61 = 2.7487e+09 from (0:inf), f_high61 = 3.0560e+09 from (0:inf);
+  parameter real f_low62 = 2.6957e+09 from (0:inf), f_high62 = 2.9971e+09 from (0:inf);
+  parameter real f_low63 = 2.6438e+09 from (0:inf), f_high63 = 2.9394e+09 from (0:inf);
 
   // reference, start and divider
   parameter real fref = 500e6 from (0:inf);
@@ -62,7 +119,8 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real dmax = 50e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;
-  real lag, up, dn, gap, half, extra, bank, bank_ref, period, period_ref, trim, shift;
+  real lag, up, dn, gap, half, extra, trim, shift, cubic, cubic_low, cubic_high, f_low, f_high;
+  integer index;
   real sigma, since_sense;
 
   analog function real fraction;
@@ -86,13 +144,80 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   analog begin
     half = 0.5/fref;
     x = V(vtune) - v0;
-    bank = V(b0)*bank_step0 + V(b1)*bank_step1 + V(b2)*bank_step2 + V(b3)*bank_step3
-           + V(b4)*bank_step4 + V(b5)*bank_step5;
-    bank_ref = (band0 % 2)*bank_step0 + ((band0/2) % 2)*bank_step1 + ((band0/4) % 2)*bank_step2
-               + ((band0/8) % 2)*bank_step3 + ((band0/16) % 2)*bank_step4 + ((band0/32) % 2)*bank_step5;
-    period = bank_period + bank*(1 + bank_curve*bank);
-    period_ref = bank_period + bank_ref*(1 + bank_curve*bank_ref);
-    f = max(fmin, f0 + x*(k1 + x*(k2 + x*k3)))*period_ref/period;
+    index = (V(b0) > 0.5) + 2*(V(b1) > 0.5) + 4*(V(b2) > 0.5) + 8*(V(b3) > 0.5) + 16*(V(b4) > 0.5)
+            + 32*(V(b5) > 0.5);
+    case (index)
+      0: begin f_low = f_low0; f_high = f_high0; end
+      1: begin f_low = f_low1; f_high = f_high1; end
+      2: begin f_low = f_low2; f_high = f_high2; end
+      3: begin f_low = f_low3; f_high = f_high3; end
+      4: begin f_low = f_low4; f_high = f_high4; end
+      5: begin f_low = f_low5; f_high = f_high5; end
+      6: begin f_low = f_low6; f_high = f_high6; end
+      7: begin f_low = f_low7; f_high = f_high7; end
+      8: begin f_low = f_low8; f_high = f_high8; end
+      9: begin f_low = f_low9; f_high = f_high9; end
+      10: begin f_low = f_low10; f_high = f_high10; end
+      11: begin f_low = f_low11; f_high = f_high11; end
+      12: begin f_low = f_low12; f_high = f_high12; end
+      13: begin f_low = f_low13; f_high = f_high13; end
+      14: begin f_low = f_low14; f_high = f_high14; end
+      15: begin f_low = f_low15; f_high = f_high15; end
+      16: begin f_low = f_low16; f_high = f_high16; end
+      17: begin f_low = f_low17; f_high = f_high17; end
+      18: begin f_low = f_low18; f_high = f_high18; end
+      19: begin f_low = f_low19; f_high = f_high19; end
+      20: begin f_low = f_low20; f_high = f_high20; end
+      21: begin f_low = f_low21; f_high = f_high21; end
+      22: begin f_low = f_low22; f_high = f_high22; end
+      23: begin f_low = f_low23; f_high = f_high23; end
+      24: begin f_low = f_low24; f_high = f_high24; end
+      25: begin f_low = f_low25; f_high = f_high25; end
+      26: begin f_low = f_low26; f_high = f_high26; end
+      27: begin f_low = f_low27; f_high = f_high27; end
+      28: begin f_low = f_low28; f_high = f_high28; end
+      29: begin f_low = f_low29; f_high = f_high29; end
+      30: begin f_low = f_low30; f_high = f_high30; end
+      31: begin f_low = f_low31; f_high = f_high31; end
+      32: begin f_low = f_low32; f_high = f_high32; end
+      33: begin f_low = f_low33; f_high = f_high33; end
+      34: begin f_low = f_low34; f_high = f_high34; end
+      35: begin f_low = f_low35; f_high = f_high35; end
+      36: begin f_low = f_low36; f_high = f_high36; end
+      37: begin f_low = f_low37; f_high = f_high37; end
+      38: begin f_low = f_low38; f_high = f_high38; end
+      39: begin f_low = f_low39; f_high = f_high39; end
+      40: begin f_low = f_low40; f_high = f_high40; end
+      41: begin f_low = f_low41; f_high = f_high41; end
+      42: begin f_low = f_low42; f_high = f_high42; end
+      43: begin f_low = f_low43; f_high = f_high43; end
+      44: begin f_low = f_low44; f_high = f_high44; end
+      45: begin f_low = f_low45; f_high = f_high45; end
+      46: begin f_low = f_low46; f_high = f_high46; end
+      47: begin f_low = f_low47; f_high = f_high47; end
+      48: begin f_low = f_low48; f_high = f_high48; end
+      49: begin f_low = f_low49; f_high = f_high49; end
+      50: begin f_low = f_low50; f_high = f_high50; end
+      51: begin f_low = f_low51; f_high = f_high51; end
+      52: begin f_low = f_low52; f_high = f_high52; end
+      53: begin f_low = f_low53; f_high = f_high53; end
+      54: begin f_low = f_low54; f_high = f_high54; end
+      55: begin f_low = f_low55; f_high = f_high55; end
+      56: begin f_low = f_low56; f_high = f_high56; end
+      57: begin f_low = f_low57; f_high = f_high57; end
+      58: begin f_low = f_low58; f_high = f_high58; end
+      59: begin f_low = f_low59; f_high = f_high59; end
+      60: begin f_low = f_low60; f_high = f_high60; end
+      61: begin f_low = f_low61; f_high = f_high61; end
+      62: begin f_low = f_low62; f_high = f_high62; end
+      63: begin f_low = f_low63; f_high = f_high63; end
+    endcase
+    cubic = f0 + x*(k1 + x*(k2 + x*k3));
+    cubic_low = f0 + (window_low - v0)*(k1 + (window_low - v0)*(k2 + (window_low - v0)*k3));
+    cubic_high = f0 + (window_high - v0)*(k1 + (window_high - v0)*(k2 + (window_high - v0)*k3));
+    if (index != band0)
+      cubic = f_low + (f_high - f_low)*(cubic - cubic_low)/(cubic_high - cubic_low);
+    f = max(fmin, cubic);
     ratio = 8 + V(m0) + 2*V(m1) + 4*V(m2);
     rate = f/ratio;
 

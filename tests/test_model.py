@@ -274,77 +274,64 @@ def test_static_offset_from_reset_skew_and_mismatch(tmp_path, change, offset):
 
 # band model
 
-STEPS = tuple(2 ** k * 6.3e-12 * (1 + 0.04 * k) for k in range(6))
+def known_table(bands=range(64)):
+    """GHz at the two window ends of a bank whose bands slow unevenly with the code."""
+    return np.array([[9.0 - 0.08 * b - 0.0004 * b * b, 9.9 - 0.085 * b - 0.00045 * b * b] for b in bands])
 
 
-def bank_frequencies(period, steps, curve, bands):
-    frequencies = {}
-    for band in bands:
-        added = sum(step for bit, step in enumerate(steps) if (band >> bit) & 1)
-        frequencies[band] = 1 / (period + added * (1 + curve * added))
-    return frequencies
+def test_band_table_takes_every_band_in_hz():
+    fit = model.band_table(known_table())
+    assert fit["band_low"][0] == pytest.approx(9.0e9)
+    assert fit["band_high"][63] == pytest.approx((9.9 - 0.085 * 63 - 0.00045 * 63 ** 2) * 1e9)
+    assert len(fit["band_low"]) == len(fit["band_high"]) == 64
 
 
-def test_fit_bank_recovers_a_known_bank():
-    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
-    fit = model.fit_bank(freqs)
-    assert fit["bank_period"] == pytest.approx(1 / 9.5e9, rel=1e-9)
-    assert fit["bank_steps"] == pytest.approx(STEPS, rel=1e-6)
-    assert fit["bank_curve"] == pytest.approx(1.3e9, rel=1e-5)
-    linear = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 0.0, model.BANK_BANDS))
-    assert linear["bank_curve"] == pytest.approx(0.0, abs=1e3)
-    assert linear["bank_steps"] == pytest.approx(STEPS, rel=1e-6)
-
-
-def test_linear_bank_misses_a_curved_one_at_band_63():
-    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
-    fit = model.fit_bank(freqs, curved=False)
-    assert fit["bank_curve"] == 0.0
-    assert fit["bank_steps"][0] == pytest.approx(1 / freqs[1] - 1 / freqs[0], rel=1e-9)
-    params = model.ModelParameters(band=0, f0=freqs[0], **fit)
-    assert model.band_model_error(params, {63: freqs[63]}) > 10
-
-
-def test_band_frequency_scales_the_cubic_of_the_band_in_use():
-    fit = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS))
-    checks = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, range(64))
-    params = model.ModelParameters(band=18, f0=checks[18], kvco=2e9, k2=-1e9, **fit)
+def test_band_frequency_follows_the_cubic_shape_between_the_table_ends():
+    params = model.ModelParameters(band=18, f0=5.1e9, kvco=2e9, k2=-1e9, k3=4e9, **model.band_table(known_table()))
     assert params.band_frequency(18, 0.27) == params.frequency(0.27)
-    ratio = params.band_frequency(40, 0.27) / params.frequency(0.27)
-    assert ratio == pytest.approx(checks[40] / checks[18], rel=1e-9)
-    assert model.band_model_error(params, checks) == pytest.approx(0.0, abs=1e-6)
-    # one bit per band, so a swapped pair of bits or a reversed code moves these apart
-    assert params.band_frequency(1, 0.35) == pytest.approx(checks[1], rel=1e-9)
-    assert params.band_frequency(2, 0.35) == pytest.approx(checks[2], rel=1e-9)
-    assert params.band_frequency(34, 0.35) == pytest.approx(checks[34], rel=1e-9)
+    low, high = params.window
+    for band in (1, 2, 34):
+        assert params.band_frequency(band, low) == pytest.approx(known_table()[band, 0] * 1e9, rel=1e-12)
+        assert params.band_frequency(band, high) == pytest.approx(known_table()[band, 1] * 1e9, rel=1e-12)
+    # the same share of the band's span as the cubic covers of its own at every vtune
+    share = (params.frequency(0.27) - params.frequency(low)) / (params.frequency(high) - params.frequency(low))
+    expected = (known_table()[40, 0] + share * (known_table()[40, 1] - known_table()[40, 0])) * 1e9
+    assert params.band_frequency(40, 0.27) == pytest.approx(expected, rel=1e-12)
+    assert share != pytest.approx(0.5, abs=0.02)
 
 
-@pytest.mark.parametrize("first, second", [(1, 2), (4, 8), (16, 32)])
-def test_fit_bank_catches_swapped_bits(first, second):
-    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
-    freqs[first], freqs[second] = freqs[second], freqs[first]
+def test_band_table_missing_or_garbled_raises():
+    table = known_table()
     with pytest.raises(ValueError):
-        model.fit_bank(freqs)
+        model.band_table(table[:63])
+    with pytest.raises(ValueError):
+        model.band_table(np.where(np.arange(64)[:, None] == 4, np.nan, table))
+    with pytest.raises(ValueError):
+        model.band_table(table[:, ::-1])
+    # two rows swapped, or the code order reversed
+    swapped = table.copy()
+    swapped[[8, 9]] = swapped[[9, 8]]
+    with pytest.raises(ValueError):
+        model.band_table(swapped)
+    with pytest.raises(ValueError):
+        model.band_table(table[::-1])
 
 
-def test_fit_bank_missing_or_garbled_raises():
-    freqs = bank_frequencies(1 / 9.5e9, STEPS, 1.3e9, model.BANK_BANDS)
-    for band in (0, 8, 63):
-        with pytest.raises(ValueError):
-            model.fit_bank({key: value for key, value in freqs.items() if key != band})
+def test_read_band_table_of_a_vco_run(tmp_path):
+    path = tmp_path / "vco_bands.txt"
+    np.savetxt(path, np.column_stack([np.arange(64), known_table()]), fmt=["%d", "%.5f", "%.5f"],
+               header="band  f_ghz at vtune 0.200 and 0.500")
+    assert model.read_band_table(path)["band_low"][10] == pytest.approx(8.16e9)
+    np.savetxt(path, np.column_stack([np.arange(63), known_table(range(63))]), fmt=["%d", "%.5f", "%.5f"])
     with pytest.raises(ValueError):
-        model.fit_bank({**freqs, 4: float("nan")})
+        model.read_band_table(path)
     with pytest.raises(ValueError):
-        model.fit_bank({**freqs, 2: freqs[0] * 1.01})
-    # band 63 faster than band 32 is out of reach of any monotonic bank
-    with pytest.raises(ValueError):
-        model.fit_bank({**freqs, 63: freqs[32] * 1.05})
+        model.read_band_table(tmp_path / "missing.txt")
 
 
 def test_band_model_error_picks_the_worst_in_either_order():
-    fit = model.fit_bank(bank_frequencies(1 / 9.5e9, STEPS, 0.0, model.BANK_BANDS))
-    params = model.ModelParameters(band=0, f0=9.5e9, **fit)
-    exact = bank_frequencies(1 / 9.5e9, STEPS, 0.0, [5, 9])
+    params = model.ModelParameters(band=0, **model.band_table(known_table()))
+    exact = {band: float(params.band_frequency(band, params.v0)) for band in (5, 9)}
     off = {5: exact[5] / 1.01, 9: exact[9] / 0.97}
     assert model.band_model_error(params, off) == pytest.approx(-3.0, rel=1e-6)
     assert model.band_model_error(params, dict(reversed(list(off.items())))) == pytest.approx(-3.0, rel=1e-6)
@@ -356,11 +343,14 @@ def test_band_model_error_picks_the_worst_in_either_order():
         model.band_model_error(params, {5: float("nan")})
 
 
-def test_parameters_reject_a_garbled_bank():
+def test_parameters_reject_a_garbled_band_table():
+    fit = model.band_table(known_table())
     with pytest.raises(ValueError):
-        model.ModelParameters(bank_steps=STEPS[:5])
+        model.ModelParameters(band_low=fit["band_low"][:63], band_high=fit["band_high"][:63])
     with pytest.raises(ValueError):
-        model.ModelParameters(bank_steps=(-1e-12,) + STEPS[1:])
+        model.ModelParameters(band_low=fit["band_high"], band_high=fit["band_low"])
+    with pytest.raises(ValueError):
+        model.ModelParameters(band_low=fit["band_low"])
     with pytest.raises(ValueError):
         model.ModelParameters(band=64)
     with pytest.raises(ValueError):
@@ -505,7 +495,8 @@ def test_deck_oscillator_follows_the_band_code(tmp_path, band):
     # the cubic belongs to band 32; 34 and 40 are not palindromes, so a reversed or swapped band bus
     # gives another frequency
     model.build()
-    params = model.ModelParameters(bank_steps=STEPS, bank_curve=1.3e9)
+    ends = np.array([[4.8 * 0.95 ** (b - 32), 5.4 * 0.95 ** (b - 32)] for b in range(64)])
+    params = model.ModelParameters(k2=2e9, **model.band_table(ends))
     run = model.Run(band=band, length=60e-9)
     directory = tmp_path / f"band{band}"
     directory.mkdir()
@@ -537,3 +528,31 @@ def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
                                frac=0, trim=trim)
     assert np.mean(result["errors_ps"]) == pytest.approx(5.0, abs=0.1)
     assert early_share(tmp_path / f"trim{trim}") == high
+
+
+def test_band_curves_take_the_ends_from_the_table_and_run_the_inner_points(tmp_path, monkeypatch):
+    from lizendo import loop
+
+    class Corner:
+        vdd = 0.7
+
+    table = np.array([[10.0 - 0.13 * b, 11.0 - 0.13 * b] for b in range(64)])
+    runs = []
+
+    def characterise(corner, bands, vtunes, workdir=None):
+        runs.append((list(bands), list(vtunes)))
+        return np.array([[10.5 - 0.13 * b + (v - 0.35) for v in vtunes] for b in bands])
+
+    monkeypatch.setattr(loop.vco, "characterise", characterise)
+    vtunes, rows, pairs = loop.band_curves(Corner(), tmp_path, table)
+    assert len(runs) == 1 and runs[0][1] == pytest.approx(vtunes[1:3])
+    assert sorted(rows) == list(range(28, 54))
+    assert rows[30] == pytest.approx([table[30, 0], 10.5 - 3.9 - 0.05, 10.5 - 3.9 + 0.05, table[30, 1]])
+    assert pairs == loop.covering_bands(table)
+
+
+@pytest.mark.parametrize("stop", [0.84e-6, 40.04e-6, 98.344e-6, 819.24e-6])
+def test_end_probe_lies_before_stop_when_printed_to_six_digits(stop):
+    probe = model.end_probe(stop)
+    assert float(f"{probe:.5e}") < stop
+    assert stop - probe < max(2e-12, 1e-5 * stop)

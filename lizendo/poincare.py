@@ -1,0 +1,348 @@
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import model, spice
+from .lock import MeasurementError, fractional_average
+
+CHANNELS = tuple(round(4.0e9 + 1e8 * k) for k in range(25))
+RASTER = 1e8
+MODULUS = 5
+MU = 2
+WORKERS = 2
+
+# The nominal sequence after a divide write takes about 10,400 cycles (band 2112, acquire 1024,
+# trim 1600, calibrate 4096, trim 1600). 2^14 cycles also hold the longest calibration (four
+# windows) and the recorded cycles after locked, with about 1,600 cycles to spare.
+DWELL_CYCLES = 16384
+RECORD_CYCLES = 250
+FINAL_PERIODS = 4
+
+STATE_NODES = ["s2", "s1", "s0"]
+RATIO_NODES = ["r2", "r1", "r0"]
+CLOSED_STATES = (3, 4, 5, 6)
+DIVIDE_ADDRESS = 1
+LOCKED_BIT, LOSS_BIT, CAL_FAIL_BIT, LOCK_FAIL_BIT = 0, 1, 3, 4
+
+
+def divide_word(freq, modulus=MODULUS):
+    nint, frac = model.channel(freq, modulus)
+    return nint | (frac << 4) | (modulus << 8)
+
+
+def sweep_run(params, freqs, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU):
+    """One model run through freqs: a cold start on the first, then a divide write every dwell cycles.
+
+    The run ends dwell cycles after the last write. The status register is
+    read for the whole run.
+    """
+    nint, frac = model.channel(freqs[0], modulus)
+    writes = tuple((k * dwell, DIVIDE_ADDRESS, divide_word(freq, modulus)) for k, freq in enumerate(freqs) if k)
+    return model.Run(nint=nint, frac=frac, modulus=modulus, gain=model.ideal_gain(params, freqs[0], modulus),
+                     vstart=params.vdd / 2, length=len(freqs) * dwell * model.TREF, lms=True, cold=True,
+                     mu=mu, writes=writes, read_address=model.STATUS_ADDRESS)
+
+
+def value_at(values, when):
+    """Value of a (time, value) list, as bus_values gives it, at time when."""
+    times = [time for time, _ in values]
+    index = int(np.searchsorted(times, when, side="right")) - 1
+    return None if index < 0 else values[index][1]
+
+
+def divide_ratios(div_edges, ratio_values):
+    """Divide ratio of each divider period between the edges given, from the retimed ratio bits.
+
+    ratio_values holds (time, value of r2 r1 r0). A period takes the value
+    at its middle, because the retiming flops load a new value just after
+    the edge that opens the period.
+    """
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < 2:
+        raise MeasurementError("fewer than two divider edges")
+    ratios = []
+    for begin, end in zip(div_edges[:-1], div_edges[1:]):
+        value = value_at(ratio_values, 0.5 * (begin + end))
+        if value is None:
+            raise MeasurementError(f"the ratio bits are unknown at {begin * 1e6:.4f} us")
+        ratios.append(8 + value)
+    return np.array(ratios, dtype=int)
+
+
+def judge_channel(start, stop, states, status, refd_edges, div_edges, ratio_values, modulus=MODULUS,
+                  record=RECORD_CYCLES):
+    """Verdict on one channel from its divide write at start to the next at stop.
+
+    The state must reach locked after start and hold it until stop, with
+    neither lock_fail nor a new loss_of_lock in the status word, and at
+    least record cycles before stop. The error over the last record cycles
+    is sampled once per reference period and averaged over each fractional
+    period; every average must lie within the lock row's 2 ps of the mean of
+    the last FINAL_PERIODS fractional periods. The divider edges and ratios
+    of those cycles are returned for the spur.
+    """
+    if not stop - start > (record + 2) * model.TREF:
+        raise MeasurementError("the dwell is shorter than the recorded cycles")
+    inside = [(time, code) for time, code in states if start < time < stop]
+    if any(code is None for _, code in inside):
+        raise MeasurementError(f"the state turns unknown between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    # rdata shows the divide register in the cycles of the writes that open and close the dwell
+    word = [(time, value) for time, value in status if start + 2 * model.TREF < time < stop - model.TREF]
+    if any(value is None for _, value in word):
+        raise MeasurementError(f"the status word turns unknown between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+
+    reasons = []
+    arrivals = [time for time, code in inside if code == model.LOCKED]
+    locked = arrivals[0] if arrivals else None
+    if locked is None:
+        reasons.append("never locked")
+    else:
+        left = [time for time, code in inside if time > locked and code != model.LOCKED]
+        if left:
+            reasons.append(f"left locked at {(left[0] - start) * 1e6:.3f} us")
+        if locked > stop - record * model.TREF:
+            reasons.append(f"locked at {(locked - start) * 1e6:.3f} us, too late to judge")
+    first = value_at(status, start + 2 * model.TREF)
+    words = ([] if first is None else [first]) + [value for _, value in word]
+    if any(value >> LOCK_FAIL_BIT & 1 for value in words):
+        reasons.append("lock_fail")
+    if first is not None and not first >> LOSS_BIT & 1 and any(value >> LOSS_BIT & 1 for value in words):
+        reasons.append("loss_of_lock")
+
+    window = stop - (record + 0.5) * model.TREF
+    deviation = final = None
+    try:
+        errors = model.sample_errors(refd_edges, div_edges, window, stop)
+        if errors.size != record:
+            raise MeasurementError(f"{errors.size} reference edges in the last {record} cycles")
+        averaged = fractional_average(errors, modulus)
+        final = float(np.mean(averaged[-FINAL_PERIODS * modulus:]))
+        deviation = float(np.max(np.abs(averaged - final)))
+        if deviation > model.SETTLE_PS:
+            reasons.append(f"error moves {deviation:.2f} ps from its final value")
+    except MeasurementError as error:
+        errors = np.array([])
+        reasons.append(str(error))
+
+    div_edges = np.asarray(div_edges, dtype=float)
+    kept = div_edges[(div_edges > window - 0.5 * model.TREF) & (div_edges < stop)]
+    return {"locked": not reasons, "reasons": reasons,
+            "locked_us": None if locked is None else (locked - start) * 1e6,
+            "cal_fail": bool(words and words[-1] >> CAL_FAIL_BIT & 1),
+            "final_ps": final, "deviation_ps": deviation, "errors_ps": errors,
+            "div_edges": kept, "ratios": divide_ratios(kept, ratio_values) if kept.size > 1 else np.array([])}
+
+
+def read_sweep(directory, freqs, dwell, modulus=MODULUS):
+    """Verdicts of every channel of one run from its edges.vcd, in the order swept."""
+    changes = model.read_changes(Path(directory) / "edges.vcd")
+    states = model.bus_values(changes, STATE_NODES)
+    status = model.bus_values(changes, model.RDATA_NODES)
+    ratios = model.bus_values(changes, RATIO_NODES)
+    edges = model.read_vcd(Path(directory) / "edges.vcd")
+    for name in ("refd_dig", "div_dig"):
+        if edges[name].size == 0:
+            raise MeasurementError(f"{directory}: no {name} edges")
+    results = []
+    for k, freq in enumerate(freqs):
+        start = model.T_START + (k * dwell - (1 if k == 0 else 0)) * model.TREF
+        stop = model.T_START + (k + 1) * dwell * model.TREF
+        result = judge_channel(start, stop, states, status, edges["refd_dig"], edges["div_dig"], ratios,
+                               modulus)
+        results.append({"freq": freq, **result})
+    return results
+
+
+def map_errors(directory):
+    """Error at every ref_d edge while the loop is closed, in ps, with the index of its reference cycle.
+
+    The error is ref_d less the nearest divider edge, without the half-period
+    check of sample_errors, because the map also shows the cycles of acquire.
+    """
+    changes = model.read_changes(Path(directory) / "edges.vcd")
+    states = model.bus_values(changes, STATE_NODES)
+    edges = model.read_vcd(Path(directory) / "edges.vcd")
+    refd, div = edges["refd_dig"], edges["div_dig"]
+    if refd.size < 2 or div.size < 2:
+        raise MeasurementError(f"{directory}: too few edges for the map")
+    index = np.clip(np.searchsorted(div, refd), 1, div.size - 1)
+    before, after = div[index - 1], div[index]
+    nearest = np.where(refd - before <= after - refd, before, after)
+    times = np.array([time for time, _ in states])
+    codes = np.array([-1 if code is None else code for _, code in states])
+    closed = np.isin(codes[np.clip(np.searchsorted(times, refd, side="right") - 1, 0, None)], CLOSED_STATES)
+    cycles = np.round((refd - model.T_START) / model.TREF).astype(int)
+    return cycles[closed], (refd - nearest)[closed] * 1e12
+
+
+def gap(freqs_forward, failed_forward, freqs_backward, failed_backward):
+    """Widest interval (Hz) of the swept span in which lock was not shown in both directions.
+
+    Each channel stands for the frequencies of the span nearer to it than to
+    any other channel swept, so an interior channel covers one raster step
+    and an end channel half a step. A channel fails where it failed in
+    either direction or was swept in only one, and the gap is the widest
+    union of the cells of adjacent failed channels; 0 when every channel
+    locked both ways.
+    """
+    swept = sorted(set(freqs_forward) | set(freqs_backward))
+    if not swept:
+        raise MeasurementError("no channel swept")
+    unknown = (set(failed_forward) - set(freqs_forward)) | (set(failed_backward) - set(freqs_backward))
+    if unknown:
+        raise MeasurementError(f"failed channels {sorted(unknown)} were not swept")
+    failed = set(failed_forward) | set(failed_backward) | (set(freqs_forward) ^ set(freqs_backward))
+    edges = [swept[0]] + [0.5 * (a + b) for a, b in zip(swept, swept[1:])] + [swept[-1]]
+    widest = run = 0.0
+    for k, freq in enumerate(swept):
+        run = run + edges[k + 1] - edges[k] if freq in failed else 0.0
+        widest = max(widest, run)
+    return widest
+
+
+def sweep(params, freqs, directory, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU):
+    """One run through freqs in the order given; returns the verdicts and the cpu seconds."""
+    model.check_build()
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    run = sweep_run(params, freqs, dwell, modulus, mu)
+    _, _, cpu = spice.run(model.deck(params, run, directory), directory, "sweep",
+                          expect=["vctrl_end", "points"], extra_osdi=[model.OSDI], timeout=6 * 3600)
+    return read_sweep(directory, freqs, dwell, modulus), cpu
+
+
+def save_records(path, records):
+    """Divider edges and ratios of the recorded cycles of every channel, by direction, in one npz."""
+    arrays = {}
+    for direction, results in records.items():
+        for result in results:
+            name = f"{direction}_{result['freq'] / 1e6:.0f}mhz"
+            arrays[f"{name}_div_edges"] = result["div_edges"]
+            arrays[f"{name}_ratios"] = result["ratios"]
+            arrays[f"{name}_locked"] = np.array(result["locked"])
+    np.savez_compressed(path, **arrays)
+
+
+def sweep_figures(corner, params, workdir, channels=CHANNELS, dwell=DWELL_CYCLES, workers=WORKERS):
+    """Forward and backward sweeps at a corner on up to two workers; figures and the records.
+
+    The records are the divider edges and ratios of the last cycles of
+    every channel, by direction, and are also saved in poincare.npz.
+    """
+    workdir = Path(workdir)
+    channels = sorted(channels)
+    directions = {"forward": channels, "backward": channels[::-1]}
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        jobs = {name: pool.submit(sweep, params, freqs, workdir / name, dwell)
+                for name, freqs in directions.items()}
+        outcome = {name: job.result() for name, job in jobs.items()}
+
+    figures = {"poincare_channels": min(len(outcome[name][0]) for name in directions)}
+    failed = {name: [r["freq"] for r in outcome[name][0] if not r["locked"]] for name in directions}
+    figures["poincare_gap_mhz"] = gap(directions["forward"], failed["forward"],
+                                      directions["backward"], failed["backward"]) / 1e6
+    records = {}
+    for name in directions:
+        results, cpu = outcome[name]
+        times = [r["locked_us"] for r in results if r["locked"]]
+        figures[f"poincare_{name}_failed"] = len(failed[name])
+        figures[f"poincare_{name}_locked_max_us"] = max(times) if times else float("nan")
+        figures[f"poincare_{name}_cal_fail"] = sum(r["cal_fail"] for r in results)
+        figures[f"poincare_{name}_cpu_s"] = cpu
+        figures[f"poincare_{name}_cpu_s_per_us"] = cpu / ((len(results) * dwell * model.TREF + model.T_START) * 1e6)
+        for r in results:
+            if not r["locked"]:
+                print(f"poincare {corner.name} {name}: {r['freq'] / 1e9:.1f} GHz failed: "
+                      + "; ".join(r["reasons"]), file=sys.stderr)
+        records[name] = results
+    save_records(workdir / "poincare.npz", records)
+    return figures, records
+
+
+def table_parameters(corner_name, table_path):
+    """Nominal blocks at a corner with the band table of a vco bench run (vco_bands.txt).
+
+    The band nearest 5.1 GHz at mid-window takes a straight line through its
+    two table ends as its cubic.
+    """
+    params = model.nominal(corner_name)
+    table = model.read_band_table(table_path)
+    low, high = np.array(table["band_low"]), np.array(table["band_high"])
+    band = int(np.argmin(np.abs(0.5 * (low + high) - 5.1e9)))
+    window = params.window
+    return replace(params, band=band, v0=0.5 * sum(window), f0=0.5 * (low[band] + high[band]),
+                   kvco=(high[band] - low[band]) / (window[1] - window[0]), k2=0.0, k3=0.0, **table)
+
+
+def plot_map(run_folder, output, label):
+    """Error of reference period n + 1 against period n over both sweeps, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.0, 4.2), dpi=100)
+    for name, colour in (("forward", "tab:blue"), ("backward", "tab:orange")):
+        cycles, errors = map_errors(Path(run_folder) / name)
+        following = np.diff(cycles) == 1
+        axis.plot(errors[:-1][following], errors[1:][following], ",", color=colour, alpha=0.5,
+                  rasterized=True, label=name)
+    axis.set_xscale("symlog", linthresh=2)
+    axis.set_yscale("symlog", linthresh=2)
+    axis.set_xlabel("phase error of period n (ps)")
+    axis.set_ylabel("phase error of period n + 1 (ps)")
+    axis.set_title(label, fontsize=8)
+    axis.legend(loc="upper left", fontsize=8, markerscale=20)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m lizendo.poincare")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="forward and backward sweeps with nominal blocks and a band table")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--table", required=True, help="vco_bands.txt of a vco bench run at the corner")
+    run.add_argument("--first", type=float, default=4.0, help="lowest channel in GHz")
+    run.add_argument("--last", type=float, default=6.4, help="highest channel in GHz")
+    run.add_argument("--dwell", type=int, default=DWELL_CYCLES, help="reference cycles per channel")
+    run.add_argument("--workers", type=int, default=WORKERS)
+    run.add_argument("--workdir", required=True)
+    plot = commands.add_parser("plot", help="the map of a run folder as a PNG")
+    plot.add_argument("run_folder")
+    plot.add_argument("output")
+    plot.add_argument("--label", default="Poincare map")
+    args = parser.parse_args(argv)
+
+    if args.command == "plot":
+        plot_map(args.run_folder, args.output, args.label)
+        return 0
+    model.build()
+    params = table_parameters(args.corner, args.table)
+    channels = [freq for freq in CHANNELS if args.first * 1e9 - 1e3 <= freq <= args.last * 1e9 + 1e3]
+    if not channels:
+        parser.error("no channel of the raster between --first and --last")
+    clock = time.process_time()
+    figures, records = sweep_figures(spice.Corner.local(args.corner, args.workdir), params, args.workdir,
+                                     channels, args.dwell, args.workers)
+    for name, results in records.items():
+        for r in results:
+            locked = "none" if r["locked_us"] is None else f"{r['locked_us']:.3f}"
+            deviation = "none" if r["deviation_ps"] is None else f"{r['deviation_ps']:.3f}"
+            print(f"{name} {r['freq'] / 1e9:.1f} GHz locked {int(r['locked'])} at {locked} us, "
+                  f"averaged error within {deviation} ps, cal_fail {int(r['cal_fail'])}")
+    figures["python_cpu_s"] = time.process_time() - clock
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band bank, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 4 to 7 CPU seconds (lock run and cold start at tt, on a shared machine).
+The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band table, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 4 to 7 CPU seconds (lock run and cold start at tt, on a shared machine).
 
 ## Building
 
@@ -16,7 +16,7 @@ The d_cosim shim tests output bit i with a 32-bit `1 << i`, so bits 31 and above
 
 ## lz_phase
 
-The oscillator frequency is a cubic in vtune about v0, measured in the band band0 and scaled for every other band by the band bank. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. Every step is bounded to half the time left to the next edge or pulse end, with a floor of dmin (10 fs), so the digital copies and the pump edges land within dmin of their exact times.
+The oscillator frequency is a cubic in vtune about v0, measured in the band band0, and every other band follows the band table. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. Every step is bounded to half the time left to the next edge or pulse end, with a floor of dmin (10 fs), so the digital copies and the pump edges land within dmin of their exact times.
 
 | port | direction | meaning |
 |---|---|---|
@@ -35,7 +35,8 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 |---|---|---|
 | f0, v0, k1, k2, k3 | f = f0 + k1 x + k2 x² + k3 x³ with x = vtune − v0, in band band0 | 5.1 GHz, 0.35 V, 0.6 GHz/V, 0, 0 |
 | band0 | band of the cubic | 32 |
-| bank_period, bank_step0 to bank_step5, bank_curve | period at v0 of band 0, period added by each bit, curvature | 9.5 GHz at band 0, binary steps to 2.0 GHz at band 63, 0 |
+| window_low, window_high | ends of the control window, where the table is measured | 0.2 V, 0.5 V |
+| f_low0 to f_low63, f_high0 to f_high63 | frequency of each band at window_low and window_high | the cubic's ends scaled by 0.981 a code from band 32 |
 | fref, tstart | reference frequency and first reference edge | 500 MHz, 0 |
 | phase0 | divided phase at tstart (sets the phase step) | 0 |
 | div_delay | clock-to-div delay of the divider | 0 |
@@ -48,11 +49,15 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | trim_step | decision shift per trim code, the mean step of the circuit's trim (pump.trim_skews) | 0.5 ps |
 | dmin, dmax | time step floor and ceiling | 10 fs, 50 ps |
 
-### Band bank
+### Band table
 
-The bank adds capacitance to the ring, so each bit adds to the period. The period at v0 is bank_period + s + bank_curve s², where s is the sum of the steps of the bits set, and every band runs at the cubic of band0 times the ratio of the bank periods of band0 and of the band in use. The tuning shape against vtune is therefore the same for every band, and band0 reproduces its measured cubic exactly. The steps pass through band 0 and the six single-bit bands at vmid, and the curve passes through band 63. A period linear in s misses band 63 by 14 % at tt once scaled to the cubic of band 18, because the bits slow the ring more when more of them are set.
+The model holds every band as its frequency at the two ends of the control window, f_low and f_high, taken from the vco sweep of all 64 bands at the corner. Between the two ends a band follows the shape of the cubic, so that it covers the same share of its own span at a given vtune as band0 covers of the cubic's span:
 
-The model bench checks the bank against the bands that find_band measured at vmid, which the fit does not use, and prints the worst error as band_model_error_pct. At tt, with band 18 in use, the check gave 3.4 % (band 31 high), 2.4 % at band 15, and 0.4 % and 0.7 % at bands 17 and 19, where the last step of the band search decides.
+f = f_low + (f_high − f_low)·(F(vtune) − F(window_low))/(F(window_high) − F(window_low))
+
+where F is the cubic. band0 runs on the cubic itself, which from_benches fits to seven points of that band. lz_phase decodes the band code from the six band inputs at 0.5 V and selects the pair of its table with a case statement, because OpenVAF takes no array parameters. model.py writes the 128 values on the model line.
+
+The model bench measures the table with vco.characterise (128 points, the sweep of the vco bench) and prints band_model_error_pct, the worst error against the bands other than band0 that find_band measured at vmid. band_curves reads the ends of every band from the same table, so it runs only the two inner points of the bands that serve a channel. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
 
 ### Phase detector and sense flop
 
@@ -66,13 +71,47 @@ The divider retiming is a d_dff on each modsel bit clocked by the digital div. T
 
 lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run (Run). A d_source file resets lz_ctrl, writes the registers on a 500 MHz boot clock and then holds the address at the gain register, so rdata carries G. rst_n starts high and falls at 0.5 ns, because Verilator runs the asynchronous reset on a falling edge only. The control register is written last, one reference period before the first reference edge at 40 ns. preset holds the three filter nodes at their start voltages through switches, and a hold from the same file keeps the pump off until 0.2 ns before the first edge.
 
-A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early. Doubling the step resolution (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error by more than 0.015 ps.
+Writes while the loop runs (Run.writes, by reference cycle) are clocked by the reference alone. The boot clock stays low after the first reference edge, and each write holds its address, data and write strobe from the falling reference edge before the rising edge that takes it to the falling edge after it. The address then returns to the one the run reads (Run.read_address).
 
-Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents at the lock voltage, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core), and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The model bench adds the bank from measure_bank and fit_bank (eight vco runs at vmid). Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
+A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early and the retimed ratio bits r2, r1 and r0. Doubling the step resolution (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error by more than 0.015 ps.
+
+Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents at the lock voltage, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core), and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The model bench adds the band table from measure_band_table and band_table. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
 
 ## Cold start
 
 cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid, and the run lasts 40 µs. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the ideal gain from the DTC's fitted transfer for the rest of the run. The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+
+## Poincaré sweeps
+
+lizendo/poincare.py sweeps the channels of the 100 MHz raster in one run upward from a cold start at the lowest channel and in one run downward from a cold start at the highest. Each run boots as cold_start does, with the ideal gain and the LMS enabled, and then writes the divide register of the next channel every 16,384 reference cycles (32.8 µs). lz_ctrl's own channel change takes each channel through band, acquire, trim, calibrate, trim and locked. The nominal sequence takes about 10,400 cycles, so the dwell also holds four calibration windows and the recorded cycles, with about 1,600 cycles to spare. A channel that also needs the neighbour band in acquire does not fit, and it fails. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_fail and lock_fail.
+
+A channel locks when the state reaches locked after its divide write and holds it until the next write, lock_fail and a new loss_of_lock stay clear, and at least 250 cycles remain. Over the last 250 cycles of the dwell the error is sampled once per reference period and averaged over each fractional period, and every average must lie within 2 ps of the mean of the last four fractional periods. The status word is not read in the cycle of a write, where rdata shows the divide register (doc/failures/model-sweep-status-read.md).
+
+| figure | meaning |
+|---|---|
+| poincare_channels | channels judged in each direction, the smaller of the two |
+| poincare_gap_mhz | widest interval of the swept span without lock in both directions, each channel standing for the frequencies nearer to it than to any other channel swept |
+| poincare_forward_failed, poincare_backward_failed | channels that failed in that direction |
+| poincare_forward_locked_max_us, poincare_backward_locked_max_us | longest time from a divide write to locked |
+| poincare_forward_cal_fail, poincare_backward_cal_fail | channels that ended with cal_fail (printed, not judged) |
+| poincare_forward_cpu_s, poincare_backward_cpu_s | CPU seconds of each run |
+
+The divider edges and the divide ratio of every divider period in the last 250 cycles of each channel go to poincare.npz in the run folder, for the spur. The map plots the error of reference period n + 1 against period n for every cycle with the loop closed (acquire, trim, calibrate, locked). `make poincare-figure POINCARE_RUN=folder` draws it into doc/figures/poincare_tt.png.
+
+A three-channel sweep (5.0, 5.1 and 5.2 GHz) at tt, with nominal blocks and the band table of a vco bench run at tt, locked every channel in both directions with the error averaged over each fractional period within 0.003 ps of its final value. The end measurements of the deck failed in both runs (fixed since by end_probe), so the channels were judged from the edges.vcd of each run.
+
+| direction | channel | time to locked | divide ratios in the last 250 cycles |
+|---|---|---|---|
+| forward | 5.0 GHz (cold start) | 10.50 µs | 250 of 10 |
+| forward | 5.1 GHz | 17.28 µs | 200 of 10, 50 of 11 |
+| forward | 5.2 GHz | 16.77 µs | 150 of 10, 100 of 11 |
+| backward | 5.2 GHz (cold start) | 17.79 µs | 150 of 10, 100 of 11 |
+| backward | 5.1 GHz | 16.77 µs | 200 of 10, 50 of 11 |
+| backward | 5.0 GHz | 9.47 µs | 250 of 10 |
+
+Each run covered 98.3 µs and took about 10 minutes of one processor, about 6 CPU seconds a microsecond, so the full sweep of 25 channels would take about 80 minutes a direction. The full sweep has not been run.
+
+The model bench calls `poincare.sweep_figures(corner, params, workdir)` with the fitted parameters, which needs the delay line and the divider delay at every corner it runs. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
 
 ## Results
 
@@ -87,7 +126,7 @@ Run `python3 -m lizendo.model lock`, `r1`, `filter` or `coldstart` (option `--co
 | r1, nominal gain | PFD error after settling, peak to peak | 0.34 ps |
 | r1, code held at 0 | PFD error pattern | 0, 38.5, 78.1, 117.9, 157.3 ps |
 
-The cold starts below ran 40 µs each with mu 2 and the nominal bank, in which band 32 holds 5.1 GHz at vmid, and read G with rdata on a port of its own. Each cost 159 to 192 CPU seconds, 4.0 to 4.8 a microsecond.
+The cold starts below ran 40 µs each with mu 2 and the nominal bank of the time, in which band 32 holds 5.1 GHz at vmid, and read G with rdata on a port of its own. Each cost 159 to 192 CPU seconds, 4.0 to 4.8 a microsecond.
 
 | start gain | bias | band | acquire | trim | calibrate | locked at | trim code | G against the ideal gain |
 |---|---|---|---|---|---|---|---|---|
