@@ -1,6 +1,8 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+`define push(value) begin if ((value) < first) begin second = first; first = (value); end else if ((value) < second) second = (value); end
+
 module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5,
                 t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq);
   input vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5;
@@ -60,10 +62,11 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real sharp = 40 from (0:inf);
   parameter real dmin = 10e-15 from (0:inf);
   parameter real dmax = 50e-12 from (0:inf);
+  parameter real pump_ramp = 1e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;
-  real lag, up, dn, gap, half, extra, bank, bank_ref, period, period_ref, trim, shift;
-  real sigma, since_sense;
+  real lag, up, dn, half, extra, bank, bank_ref, period, period_ref, trim, shift;
+  real sigma, since_sense, corner, fresh, first, second;
 
   analog function real fraction;
     input phase;
@@ -80,6 +83,24 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     real elapsed, target, period;
     begin
       until = (elapsed < target) ? target - elapsed : period;
+    end
+  endfunction
+
+  // pulse edge from 0 to 1 over pump_ramp
+  analog function real ramp;
+    input elapsed, pump_ramp;
+    real elapsed, pump_ramp;
+    begin
+      ramp = min(max(elapsed/pump_ramp, 0), 1);
+    end
+  endfunction
+
+  // time left until elapsed reaches target, or a second when it is past or within 1 fs
+  analog function real ahead;
+    input elapsed, target;
+    real elapsed, target;
+    begin
+      ahead = (elapsed < target - 1e-15) ? target - elapsed : 1;
     end
   endfunction
 
@@ -127,21 +148,58 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     since_sense = fraction(sigma)/fref;
     lag = since_div - since_ref;
     extra = (abs(lag) < half) ? (pd_gain - 1)*abs(lag) : 0;
+
+    // Every pulse edge is a linear ramp of pump_ramp after its time, so the current is continuous
+    // and the trapezoidal rule gives the exact charge once a step lands on each corner. A pulse
+    // that was not running before the edge that completes its pair starts at that edge.
     if (lag >= 0) begin
-      up = (lag >= half || since_ref < reset_up) ? 1 : 0;
-      dn = (lag < half && since_ref < reset_dn + extra) ? 1 : 0;
+      if (lag >= half) begin
+        up = ramp(since_ref, pump_ramp);
+        dn = 0;
+        corner = ahead(since_ref, pump_ramp);
+      end else begin
+        fresh = (since_ref + 1/fref - since_div < half) ? 1 : 0;
+        up = ramp(since_ref, pump_ramp) - ramp(since_ref - reset_up, pump_ramp);
+        dn = ramp(fresh ? since_ref : since_div, pump_ramp) - ramp(since_ref - reset_dn - extra, pump_ramp);
+        corner = min(ahead(since_ref, pump_ramp), ahead(since_div, pump_ramp));
+        corner = min(corner, min(ahead(since_ref, reset_up), ahead(since_ref, reset_up + pump_ramp)));
+        corner = min(corner, min(ahead(since_ref, reset_dn + extra), ahead(since_ref, reset_dn + extra + pump_ramp)));
+      end
     end else begin
-      up = (-lag < half && since_div < reset_up + extra) ? 1 : 0;
-      dn = (-lag >= half || since_div < reset_dn) ? 1 : 0;
+      if (-lag >= half) begin
+        up = 0;
+        dn = ramp(since_div, pump_ramp);
+        corner = ahead(since_div, pump_ramp);
+      end else begin
+        fresh = (since_div + 1/rate - since_ref < half) ? 1 : 0;
+        up = ramp(fresh ? since_div : since_ref, pump_ramp) - ramp(since_div - reset_up - extra, pump_ramp);
+        dn = ramp(since_div, pump_ramp) - ramp(since_div - reset_dn, pump_ramp);
+        corner = min(ahead(since_div, pump_ramp), ahead(since_ref, pump_ramp));
+        corner = min(corner, min(ahead(since_div, reset_dn), ahead(since_div, reset_dn + pump_ramp)));
+        corner = min(corner, min(ahead(since_div, reset_up + extra), ahead(since_div, reset_up + extra + pump_ramp)));
+      end
     end
     I(cp) <+ -V(en)*(i_up*up - i_dn*dn);
 
-    // Steps halve towards every edge and every pulse end, so the pump edges and the digital
-    // copies of div, ref_d and the sense clock fall within dmin of their exact times.
-    gap = min(until(since_ref, 1/fref, 1/fref), until(since_div, 1/rate, 1/rate));
-    gap = min(gap, until(since_sense, 1/fref, 1/fref));
-    gap = min(gap, min(until(since_ref, reset_up, 1), until(since_ref, reset_dn + extra, 1)));
-    gap = min(gap, min(until(since_div, reset_up + extra, 1), until(since_div, reset_dn, 1)));
-    $bound_step(min(dmax, max(dmin, 0.5*gap)));
+    // next two targets: edges of div, ref_d and the sense clock, and pump corners while it runs
+    first = 1;
+    second = 1;
+    `push(until(since_ref, 1/fref, 1/fref))
+    `push(until(since_div, 1/rate, 1/rate))
+    `push(until(since_sense, 1/fref, 1/fref))
+    if (V(en) > 0.5)
+      `push(corner)
+
+    // The retimed modsel reaches m0 to m2 as a 1 ps ramp whole picoseconds after the step that
+    // sees the div edge, and one step across it would integrate the new rate from the wrong time.
+    `push(min(min(ahead(since_div, 2e-12), ahead(since_div, 3e-12)), min(ahead(since_div, 4e-12), ahead(since_div, 5e-12))))
+
+    // A step lands dmin after the next target when the step after it is not much shorter, and
+    // otherwise halves the gap. ngspice rejects a step when the bound at its end is below 0.9 of
+    // the step, so a long step onto a target close to the next one would be solved twice.
+    if (first + dmin <= 0.5*(second - first))
+      $bound_step(min(dmax, first + dmin));
+    else
+      $bound_step(min(dmax, max(dmin, 0.5*first)));
   end
 endmodule

@@ -537,3 +537,29 @@ def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
                                frac=0, trim=trim)
     assert np.mean(result["errors_ps"]) == pytest.approx(5.0, abs=0.1)
     assert early_share(tmp_path / f"trim{trim}") == high
+
+
+# time steps
+
+def test_errors_do_not_depend_on_the_step_ceiling(tmp_path):
+    # a ceiling four times lower moves every time point between edges; a pump pulse or an edge
+    # that followed the steps would move the sampled errors by far more than 0.02 ps
+    model.build()
+    params = model.ModelParameters()
+    run = model.Run(step_ps=20.0, length=160e-9)
+    errors, points = {}, {}
+    for ceiling in (50e-12, 12.5e-12):
+        directory = tmp_path / f"ceiling{ceiling * 1e12:g}"
+        directory.mkdir()
+        text = model.deck(params, run, directory).replace(".model phase lz_phase",
+                                                          f".model phase lz_phase dmax={ceiling:.4e}")
+        figures, _, _ = spice.run(text, directory, "lock", expect=["points"], extra_osdi=[model.OSDI])
+        edges = model.read_vcd(directory / "edges.vcd")
+        errors[ceiling] = model.sample_errors(edges["refd_dig"], edges["div_dig"], model.T_START,
+                                              model.T_START + run.length)
+        points[ceiling] = figures["points"]
+    coarse, fine = errors[50e-12], errors[12.5e-12]
+    assert coarse.size == fine.size > 70
+    assert coarse[0] == pytest.approx(20.0, abs=0.5)
+    assert np.max(np.abs(coarse - fine)) < 0.02
+    assert points[50e-12] < points[12.5e-12]

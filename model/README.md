@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band bank, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 4 to 7 CPU seconds (lock run and cold start at tt, on a shared machine).
+The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band bank, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 3.6 to 4.9 CPU seconds (lock, residue and cold start runs at tt, on a shared machine).
 
 ## Building
 
@@ -16,7 +16,7 @@ The d_cosim shim tests output bit i with a 32-bit `1 << i`, so bits 31 and above
 
 ## lz_phase
 
-The oscillator frequency is a cubic in vtune about v0, measured in the band band0 and scaled for every other band by the band bank. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. Every step is bounded to half the time left to the next edge or pulse end, with a floor of dmin (10 fs), so the digital copies and the pump edges land within dmin of their exact times.
+The oscillator frequency is a cubic in vtune about v0, measured in the band band0 and scaled for every other band by the band bank. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. A step lands dmin (10 fs) after the next edge of div, refd or sclk, after the next corner of a pump pulse while the pump is enabled, and on each whole picosecond from 2 to 5 ps after a div edge, where the retimed modsel changes the ratio. When the target after it is close, the step halves the gap instead, because ngspice rejects a step whose bound at its end is below 0.9 of the step. Between targets the step grows to dmax (50 ps).
 
 | port | direction | meaning |
 |---|---|---|
@@ -46,7 +46,8 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | pd_gain | growth of the leading pulse per unit of phase error | 1 |
 | sense_offset | divider lead at which the sense flop decides at trim code 16 | 0 |
 | trim_step | decision shift per trim code, the mean step of the circuit's trim (pump.trim_skews) | 0.5 ps |
-| dmin, dmax | time step floor and ceiling | 10 fs, 50 ps |
+| dmin, dmax | time step floor and landing offset after an edge, and ceiling | 10 fs, 50 ps |
+| pump_ramp | rise and fall time of every pump pulse edge | 1 ps |
 
 ### Band bank
 
@@ -56,7 +57,7 @@ The model bench checks the bank against the bands that find_band measured at vmi
 
 ### Phase detector and sense flop
 
-The phase detector is a tri-state detector written in terms of the time since each rising edge. An edge whose partner came less than half a reference period before it completes the pair, and both pulses end a reset delay after it. The leading pulse is stretched by (pd_gain − 1) times the error, because the width difference of lz_pfd grows about 1.2 ps for every picosecond of error. The pump therefore delivers exactly i_up·t_up − i_dn·t_dn, and a difference of reset pulses or currents moves the lock point as it does on transistors.
+The phase detector is a tri-state detector written in terms of the time since each rising edge. An edge whose partner came less than half a reference period before it completes the pair, and both pulses end a reset delay after it. The leading pulse is stretched by (pd_gain − 1) times the error, because the width difference of lz_pfd grows about 1.2 ps for every picosecond of error. Every pulse edge ramps linearly over pump_ramp after its time, so the pump current is continuous and a step that lands on each corner integrates it exactly. The pump therefore delivers exactly i_up·t_up − i_dn·t_dn, 0.5 ps later than a square pulse, and a difference of reset pulses or currents moves the lock point as it does on transistors.
 
 The sense flop is a d_dff that samples div on sclk. sclk is refd moved by (trim − 16)·trim_step − sense_offset, so early is high when div leads ref_d by more than sense_offset − (trim − 16)·trim_step, and a larger trim code makes early high more often, as it does in lz_pfd. from_benches sets sense_offset from the decision that core_transfer finds at code 16 and trim_step from the mean step of the skew per code that pump.trim_skews measures.
 
@@ -66,7 +67,7 @@ The divider retiming is a d_dff on each modsel bit clocked by the digital div. T
 
 lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run (Run). A d_source file resets lz_ctrl, writes the registers on a 500 MHz boot clock and then holds the address at the gain register, so rdata carries G. rst_n starts high and falls at 0.5 ns, because Verilator runs the asynchronous reset on a falling edge only. The control register is written last, one reference period before the first reference edge at 40 ns. preset holds the three filter nodes at their start voltages through switches, and a hold from the same file keeps the pump off until 0.2 ns before the first edge.
 
-A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early. Doubling the step resolution (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error by more than 0.015 ps.
+A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early. A finer step (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error of the tt lock run by more than 0.021 ps.
 
 Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents at the lock voltage, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core), and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The model bench adds the bank from measure_bank and fit_bank (eight vco runs at vmid). Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
 
