@@ -1,0 +1,214 @@
+import math
+
+import numpy as np
+import pytest
+
+from lizendo import noise
+from lizendo.loopgain import Loop, nominal_filter
+from lizendo.spice import SimulationError
+
+
+def test_flat_spectrum_integrates_to_known_jitter():
+    freqs = noise.offset_grid(2000)
+    expected = math.sqrt(2e-10 * (100e6 - 10e3)) / (2 * math.pi * 5.1e9)
+    assert expected == pytest.approx(4.413e-12, rel=1e-3)
+    assert noise.integrated_jitter(freqs, np.full(freqs.size, -100.0), 5.1e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_power_and_carrier_scale_the_jitter():
+    freqs = noise.offset_grid(500)
+    base = noise.integrated_jitter(freqs, np.full(freqs.size, -100.0), 5.1e9)
+    # 6 dB more is twice the jitter, twice the carrier half of it
+    assert noise.integrated_jitter(freqs, np.full(freqs.size, -100.0 + 20 * math.log10(2)), 5.1e9) \
+        == pytest.approx(2 * base, rel=1e-6)
+    assert noise.integrated_jitter(freqs, np.full(freqs.size, -100.0), 10.2e9) == pytest.approx(base / 2, rel=1e-6)
+
+
+def test_integration_refuses_bad_input():
+    freqs = noise.offset_grid(10)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(freqs, np.full(9, -100.0), 5.1e9)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(freqs[::-1], np.full(10, -100.0), 5.1e9)
+    values = np.full(10, -100.0)
+    values[3] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(freqs, values, 5.1e9)
+
+
+def synthetic_record(sensitivity, charge, period=200e-12, kicks=20):
+    """Edge times of a ring without and with kicks, each kick shifting the phase by sensitivity(x) charge."""
+    edges = np.arange(0, 2 * kicks + 6) * period + 37e-12
+    spacing = (1 + 1 / kicks) * period
+    kick_times = 3 * period + 5e-12 + spacing * np.arange(kicks)
+    phases = 2 * math.pi * (((kick_times - 37e-12) / period) % 1)
+    falls = edges + period / 2
+
+    def lag(times):
+        shift = np.zeros_like(times)
+        for moment, phase in zip(kick_times, phases):
+            shift[times > moment + 1e-12] -= sensitivity(phase) * charge * period / (2 * math.pi)
+        return shift
+
+    reference = {(0, True): edges, (0, False): falls}
+    kicked = {(0, True): edges + lag(edges), (0, False): falls + lag(falls)}
+    return reference, kicked, kick_times, phases, period
+
+
+def test_kicks_give_the_sensitivity_with_its_sign():
+    def sensitivity(x):
+        return 2e13 * (math.sin(x) + 0.3)
+
+    charge = 1e-15
+    reference, kicked, kick_times, phases, period = synthetic_record(sensitivity, charge)
+    shifts = noise.kick_phase_shifts(reference, kicked, kick_times, period)
+    found = noise.kick_phases(kick_times, reference[0, True], period)
+    assert found == pytest.approx(phases, abs=1e-9)
+    ordered, curve = noise.sensitivity_curve(found, shifts, charge)
+    assert curve == pytest.approx([sensitivity(x) for x in ordered], rel=1e-6)
+    # an advance is a positive phase shift
+    assert shifts[np.argmin(np.abs(phases - math.pi / 2))] > 0
+
+
+def test_lost_or_extra_edge_fails():
+    reference, kicked, kick_times, _, period = synthetic_record(lambda x: 1e13, 1e-15)
+    extra = dict(kicked)
+    extra[0, True] = np.sort(np.append(kicked[0, True], kicked[0, True][10] + 0.4 * period))
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phase_shifts(reference, extra, kick_times, period)
+    lost = dict(kicked)
+    lost[0, False] = np.delete(kicked[0, False], 12)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phase_shifts(reference, lost, kick_times, period)
+
+
+def test_white_and_flicker_parts_of_the_ring():
+    freqs = np.array([1e4, 1e6])
+    phases = 8
+    sensitivity = {"n1": np.full(phases, 3e13)}
+    thermal = {"n1": np.full(phases, 4e-24)}
+    white, coloured = noise.ring_phase_density(freqs, 5e9, sensitivity, thermal, {})
+    assert white == pytest.approx(9e26 * 4e-24 / (2 * math.pi * freqs) ** 2)
+    assert np.all(coloured == 0)
+
+    # a device whose flicker meets a sensitivity of opposite signs in its two halves adds nothing
+    alternating = {"n1": np.tile([3e13, -3e13], phases // 2)}
+    flicker = {"nn": [("n1", np.full(phases, 1e-9))]}
+    _, coloured = noise.ring_phase_density(freqs, 5e9, alternating, thermal, flicker)
+    assert coloured == pytest.approx([0, 0], abs=1e-30)
+    _, coloured = noise.ring_phase_density(freqs, 5e9, sensitivity, thermal, flicker)
+    assert coloured == pytest.approx((3e13 * 1e-9) ** 2 / freqs / (2 * math.pi * freqs) ** 2)
+
+
+def test_flicker_corner():
+    freqs = np.logspace(4, 8, 81)
+    white = 1e-10 / freqs ** 2
+    flicker = 1e-10 * 2e6 / freqs ** 3
+    assert noise.flicker_corner(freqs, flicker, white) == pytest.approx(2e6, rel=1e-3)
+
+
+def nominal_loop():
+    return Loop(1.2 * 50e-6, 2.4e9, 10.2, nominal_filter(), 1e-9)
+
+
+def test_oscillator_noise_is_high_passed_and_detector_noise_low_passed():
+    loop = nominal_loop()
+    low, high = np.array([10e3]), np.array([100e6])
+    assert noise.vco_shaped(loop, low, 1.0)[0] < 1e-4
+    assert noise.vco_shaped(loop, high, 1.0)[0] == pytest.approx(1.0, abs=0.1)
+    variance = 1e-24
+    flat = (2 * math.pi * 5.1e9) ** 2 * 2 * variance / 500e6
+    assert noise.edge_shaped(loop, low, variance, 5.1e9)[0] == pytest.approx(flat, rel=0.01)
+    assert noise.edge_shaped(loop, high, variance, 5.1e9)[0] < 0.01 * flat
+    pump = noise.pump_shaped(loop, low, 1.0)[0]
+    assert pump == pytest.approx((2 * math.pi * 10.2 / 60e-6) ** 2, rel=0.01)
+    assert noise.pump_shaped(loop, high, 1.0)[0] < 0.01 * pump
+    reference = noise.reference_shaped(loop, low)[0]
+    assert reference == pytest.approx(2e-15 * 10.2 ** 2, rel=0.01)
+
+
+def test_worst_corner_in_both_orders():
+    first = {"tt": {"jitter_ps": 1.5}, "ss_hot": {"jitter_ps": 2.5}}
+    second = {"ss_hot": {"jitter_ps": 2.5}, "tt": {"jitter_ps": 1.5}}
+    assert noise.worst_corner(first) == ("ss_hot", 2.5)
+    assert noise.worst_corner(second) == ("ss_hot", 2.5)
+    assert noise.worst_corner({"tt": {"jitter_ps": 3.0}, "ss_hot": {"jitter_ps": 2.5}}) == ("tt", 3.0)
+    with pytest.raises(noise.NoiseError):
+        noise.worst_corner({"tt": {"jitter_ps": 1.0}, "ff_cold": {}})
+
+
+RAW = """Title: noise
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_nn\tvoltage-density
+\t2\tonoise_nn_1overf\tvoltage-density
+\t3\tonoise_nn_id\tvoltage-density
+\t4\tonoise_nn_id\tvoltage-density
+\t5\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+03
+\t5.0e-10
+\t4.0e-10
+\t0.0
+\t3.0e-10
+\t5.0e-10
+ 1\t1.0e+09
+\t3.0e-10
+\t1.0e-12
+\t0.0
+\t3.0e-10
+\t3.0e-10
+"""
+
+
+def test_noise_output_is_read_by_device(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    freqs, columns = noise.read_noise_raw(path)
+    assert freqs == pytest.approx([1e3, 1e9])
+    assert columns["onoise_nn_id"] == pytest.approx([3e-10, 3e-10])
+    spectra = noise.device_spectra(columns)
+    assert list(spectra) == ["nn"]
+    total, flicker = spectra["nn"]
+    assert total == pytest.approx([5e-10, 3e-10])
+    assert flicker == pytest.approx([4e-10, 1e-12])
+
+
+def test_missing_or_garbled_noise_output_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        noise.read_noise_raw(tmp_path / "absent.raw")
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t3.0e-10\n\t3.0e-10\n", "\t3.0e-10\n", 1))
+    with pytest.raises(SimulationError):
+        noise.read_noise_raw(path)
+    path.write_text(RAW.replace("4.0e-10", "four"))
+    with pytest.raises(SimulationError):
+        noise.read_noise_raw(path)
+    path.write_text("Title: noise\nNo. Points: 2\n")
+    with pytest.raises(SimulationError):
+        noise.read_noise_raw(path)
+    with pytest.raises(SimulationError):
+        noise.device_spectra({"onoise_spectrum": np.ones(2)})
+
+
+def test_edge_variance():
+    # 1e-22 A^2/Hz on 2 fF driven by 100 uA at 0.7 V: tau 7 ps
+    assert noise.edge_variance(1e-22, 100e-6, 2e-15, 0.7) == pytest.approx(1e-22 * 7e-12 / 2e-8)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_variance(1e-22, 0.0, 2e-15, 0.7)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_variance(-1e-22, 1e-4, 2e-15, 0.7)
+
+
+def test_ring_probe_brings_out_the_nodes():
+    text = (".subckt lz_vco vdd vss vtune enable out wire=1\nXs1 n3 n1 vdd vss lz_vco_stage\n.ends lz_vco\n"
+            ".subckt other a b\n.ends other\n")
+    probe = noise.ring_probe(text)
+    assert probe.startswith(".subckt lz_vco_probe vdd vss vtune enable out n1 n2 n3 vbp vbn wire=1")
+    assert "Xs1 n3 n1" in probe and probe.rstrip().endswith(".ends lz_vco_probe")
+    with pytest.raises(SimulationError):
+        noise.ring_probe(".subckt other a b\n.ends other\n")

@@ -1,0 +1,48 @@
+# Jitter estimate
+
+The integrated jitter of Lizendo is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so every source is taken from .noise at an operating point and shaped by the loop equations of lizendo/loopgain.py. The ring is the exception in method only: its noise currents come from .noise at frozen points of its cycle and its sensitivity from charge kicks in a transient. Nothing here is a measured random jitter.
+
+## Ring
+
+The ring runs in the band and at the vtune where the loop locks at 5.1 GHz, loaded as in the vco bench by lz_mmd (divide by 10), lz_outbuf with 200 fF of trunk, and kit inverters on their own supplies for enable and the band bits. The decks take a copy of lz_vco, written into the run folder as ring_probe.spice, whose stage outputs (n1, n2, n3) and bias nodes (vbp, vbn) are ports.
+
+bench/ring_isf.sp injects 20 kicks of 0.25 fC into each of the five nodes, each kick one cycle and a twentieth later than the one before, so the kicks step through the cycle. The same deck runs without kicks, with the kicks and with twice the charge into n1 alone. The phase shift of each kick is the change in the mean edge offset between the two runs over the last 0.6 period before the next kick. The sensitivity per charge (rad/C) of each node is that shift over the charge, and the difference between the two charges at n1 is printed as the linearity.
+
+bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
+
+## Other sources
+
+| source | deck | operating point | shaping |
+|---|---|---|---|
+| pump | bench/pump_noise.sp | lz_bias and lz_cp, vctrl held at the lock voltage, both switches on for the reset pulse share of the period and off for the rest | pump current to output phase |
+| bias | bench/pump_noise.sp | the lz_bias devices of the same runs | pump current to output phase |
+| filter | bench/filter_noise.sp | lz_lf with preset low, vctrl held at dc through 1 Gohm | tuning voltage through the oscillator gain, high pass |
+| delay line | bench/edge_noise.sp | lz_dtc at the lock code with its output held at vdd/2 | timing noise once a reference period, low pass |
+| quantisation | none | one DTC step, uniform | as the delay line |
+| reference | bench/edge_noise.sp | kit inverter chain output held at vdd/2, plus a source floor of -150 dBc/Hz | reference phase times N, low pass |
+
+The edge noise of a held stage is its white current density integrated on the stage load while the drive carries the edge to mid supply, divided by the slope there. Only the output stage of the reference chain and of lz_dtc is held, and every other inverter in the path is taken to add as much (2 in the reference chain, 26 in lz_dtc). The flicker of the edge blocks is not included. The lz_mmd and lz_pfd noise is not estimated.
+
+The loop is params.loop at the lock vtune and N = 10.2, with the detector gain and the band's gain at that point. Each source is integrated from 10 kHz to 100 MHz at the carrier, and the total is the sum of the densities.
+
+## Use
+
+`python3 -m lizendo.noise run --corner CORNER` fits the band at 5.1 GHz from short vco runs, takes the nominal pump and delay line of the model with a detector gain of 1.2 times Icp, and prints the figures. Its run folder is $LIZENDO_LOCAL/noise/CORNER. The model bench can call `noise.jitter_figures(corner, params, workdir)` with its own parameters. `make noise-figure NOISE_RUN=folder` draws doc/figures/phase_noise.png from the phase_noise.txt of a run.
+
+## Results
+
+The run below is `python3 -m lizendo.noise run --corner tt` in build/local/noise/tt, with hand parameters (band 18, lock vtune 0.337 V, loop bandwidth 13.3 MHz). It is an estimate from .noise and the ring impulse sensitivity at tt only. The ss_hot and ff_cold runs are not recorded here yet.
+
+| figure | tt | budget |
+|---|---|---|
+| jitter_ps | 3.85 | 2.3 (limit 5, stretch 4) |
+| jitter_vco_ps | 3.78 | 2.0 |
+| jitter_pump_ps, jitter_filter_ps, jitter_bias_ps | 0.58, 0.40, 0.12 | 1.0 together |
+| jitter_dtc_ps, jitter_dtc_quantisation_ps | 0.04, 0.09 | 0.4 |
+| jitter_reference_ps | 0.06 | 0.1 |
+| ring_l_1mhz_dbc | -74.6 | -80 |
+| ring_flicker_corner_mhz | 0.58 | 2 |
+| ring_isf_linearity_pct | 18.8 | |
+| noise_cpu_s | 243 (203 in the kick runs) | 300 |
+
+The ring sets the total. Its phase noise at 1 MHz is 5.4 dB above the budget, and the reason is not traced yet. The two kick sizes at n1 differ by 18.8 % of the largest sensitivity, so the kicks are not yet small enough to call the sensitivity linear. doc/figures/phase_noise.png shows the tt run by source.
