@@ -78,3 +78,11 @@ POINCARE_RUN ?= build/local/poincare/tt
 poincare-figure: venv
 	python3 -m lizendo.poincare plot $(POINCARE_RUN) doc/figures/poincare_tt.png \
 		--label "forward and backward sweeps, tt, model (lizendo/poincare.py)"
+
+# phase noise by source at the worst corner, from a run of python3 -m lizendo.noise run --corner ss_hot
+NOISE_RUN ?= build/local/noise/ss_hot
+.PHONY: noise-figure
+
+noise-figure: venv
+	python3 -m lizendo.noise plot $(NOISE_RUN) doc/figures/phase_noise.png \
+		--label "phase noise at 5.1 GHz by source, estimate from .noise and the ring impulse sensitivity ($(NOISE_RUN))"
