@@ -86,3 +86,14 @@ NOISE_RUN ?= build/local/noise/ss_hot
 noise-figure: venv
 	python3 -m lizendo.noise plot $(NOISE_RUN) doc/figures/phase_noise.png \
 		--label "phase noise at 5.1 GHz by source, estimate from .noise and the ring impulse sensitivity ($(NOISE_RUN))"
+
+# forward and backward Poincare sweeps through all 25 channels at one corner, with the model
+# bench's block runs; about 50 minutes on two cores at tt, so it runs outside CI
+CORNER ?= tt
+.PHONY: poincare
+
+poincare: build
+	mkdir -p build/sweep
+	LIZENDO_LOCAL=$(CURDIR)/build/sweep LIZENDO_CORNER=$(CORNER) python3 -m lizendo.bench sweep \
+		> build/sweep/$(CORNER).txt 2> build/sweep/$(CORNER).log; \
+		status=$$?; cat build/sweep/$(CORNER).txt; exit $$status

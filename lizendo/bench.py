@@ -7,7 +7,7 @@ from .spice import Corner
 
 BENCHES = {"vco": "vco", "dtc": "dtc", "dtc_edges": "dtc", "model": "loop", "loop": "loop",
            "logic": "logic",
-           "pump": "pump"}
+           "pump": "pump", "sweep": "loop"}
 
 
 def main(argv):

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import lock, model, pump, spice, transistor, vco
+from . import lock, model, poincare, pump, spice, transistor, vco
 from .loopgain import Loop
 
 CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
@@ -359,12 +359,18 @@ def bench(corner, name):
     band, vmid_ghz = find_band(corner, CHANNEL_GHZ, workdir / "band")
     # the model's runs in time are made where the transistor deck runs; elsewhere the model
     # bench gives the loop equations, which need no delay line or divider delay
-    timing = corner.name in FULL_DECK_CORNERS
+    timing = corner.name in FULL_DECK_CORNERS or name == "sweep"
     params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
-                                          timing=timing, sense=name == "loop" or timing)
+                                          timing=timing, sense=name in ("loop", "sweep") or timing)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.pd_gain, **detector}
+    if name == "sweep":
+        params, bank, _ = band_model(corner, params, vmid_ghz, workdir / "band_table")
+        figures.update(bank)
+        sweep, _ = poincare.sweep_figures(corner, params, workdir / "poincare")
+        figures.update(sweep)
+        return figures
     if name == "model":
         params, bank, table = band_model(corner, params, vmid_ghz, workdir / "band_table")
         figures.update(bank)
