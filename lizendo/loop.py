@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import lock, model, poincare, pump, spice, transistor, vco
+from . import lock, model, noise, poincare, pump, spice, transistor, vco
 from .loopgain import Loop
 
 CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
@@ -376,6 +376,7 @@ def bench(corner, name):
         figures.update(bank)
         vtunes, rows, pairs = band_curves(corner, workdir / "bands", table)
         figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing))
+        figures.update(noise.jitter_figures(corner, params, workdir / "noise"))
         return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)
