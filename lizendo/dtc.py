@@ -430,6 +430,18 @@ def code_lead(corner, wire=1, workdir=None, steps=FINE_STEPS):
     return round(lead * 1e12) * 1e-12, record
 
 
+def transfer_run(corner, codes, lead, directory, name="dtc_codes", wire=1, steps=FINE_STEPS):
+    """Delay in ps of each code from one transient at the loop's timing; an odd event fails."""
+    codes = [int(code) for code in codes]
+    if not codes or min(codes) < 0 or max(codes) > FULL_SCALE or len(set(codes)) != len(codes):
+        raise ValueError(f"codes must be distinct and lie in 0..{FULL_SCALE}")
+    record = _run_codes(corner, codes, lead, wire, Path(directory), name, initial=codes[0], steps=steps)
+    if not record.clean:
+        raise SimulationError(f"{name} at {corner.name}: {record.false_edges} false edges, "
+                              f"{record.lost_edges} lost edges, {record.hot_switches} loads switched on a high node")
+    return {code: record.delay[code] * 1e12 for code in codes}
+
+
 def simulate(corner, codes, lead, wire=1, workdir=None, tag="run", steps=FINE_STEPS):
     """Delays (s), supply power (W) and odd events of the block for the codes, on at most two ngspice runs."""
     codes = [int(code) for code in codes]

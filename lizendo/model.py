@@ -27,6 +27,8 @@ WINDOW_MARGIN = 0.2
 
 BAND_BITS = 6
 BANK_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+DTC_FINE_BITS = 6
+DTC_SEGMENTS = 8
 # nominal step per trim code, replaced by the measured one in from_benches
 TRIM_STEP = 0.5e-12
 
@@ -82,6 +84,8 @@ class ModelParameters:
     dtc_offset: float = 30e-12
     dtc_bow: float = 0.0
     dtc_skew: float = 0.0
+    dtc_segments: tuple = (0.0,) * DTC_SEGMENTS
+    dtc_bits: tuple = (0.0,) * DTC_FINE_BITS
     code_limit: int = 511
 
     div_delay: float = 50e-12
@@ -109,6 +113,11 @@ class ModelParameters:
         if steps.shape != (BAND_BITS,) or not np.all(np.isfinite(steps)) or np.any(steps < 0):
             raise ValueError(f"bank_steps must be six non-negative numbers, got {self.bank_steps!r}")
         self.bank_steps = tuple(float(step) for step in steps)
+        for name, size in (("dtc_segments", DTC_SEGMENTS), ("dtc_bits", DTC_FINE_BITS)):
+            values = np.asarray(getattr(self, name), dtype=float)
+            if values.shape != (size,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"{name} must be {size} finite numbers, got {getattr(self, name)!r}")
+            setattr(self, name, tuple(float(value) for value in values))
         for name in ("bank_curve", "sense_offset"):
             if not math.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} must be finite")
@@ -155,7 +164,8 @@ class ModelParameters:
         code = np.asarray(code, dtype=float)
         u = code / 511
         return self.dtc_offset + self.dtc_step * code + self.dtc_bow * u * (1 - u) \
-            + self.dtc_skew * u * (1 - u) * (2 * u - 1)
+            + self.dtc_skew * u * (1 - u) * (2 * u - 1) \
+            + delay_line_corrections(code, self.dtc_segments, self.dtc_bits)
 
     @property
     def detector_gain(self):
@@ -234,6 +244,73 @@ def fit_delay_line(codes, delays):
     if step <= 0:
         raise ValueError("the delay line does not increase with code")
     return {"dtc_offset": offset, "dtc_step": step, "dtc_bow": bow, "dtc_skew": skew}
+
+
+def delay_line_corrections(codes, segments, bits):
+    """Segment offset of each code's coarse segment plus the weight errors of its fine bits (s)."""
+    codes = np.asarray(codes, dtype=float).astype(int)
+    segments = np.asarray(segments, dtype=float)
+    total = segments[codes >> DTC_FINE_BITS]
+    for bit, error in enumerate(bits):
+        total = total + error * ((codes >> bit) & 1)
+    return total
+
+
+def fit_segmented_delay_line(codes, delays):
+    """Terms of fit_delay_line plus one offset per coarse segment and one weight error per fine bit (s).
+
+    All terms are fitted together. The corrections alone could carry any
+    straight line, so they are held to no mean and no slope over the codes
+    from 0 to the highest measured, which leaves offset and step to the
+    line. A segment above the highest measured code keeps a zero offset,
+    because the code limit keeps the loop out of it. misfit is the largest
+    distance of the fit from a measured point.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays.shape:
+        raise ValueError("codes and delays must be 1-d and of the same length")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(delays))):
+        raise ValueError("delay table holds a non-finite value")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 511:
+        raise ValueError("codes must be whole numbers in 0..511")
+    if np.unique(codes).size != codes.size:
+        raise ValueError("a code is listed twice")
+    codes = codes.astype(int)
+
+    def columns(values):
+        u = values / 511
+        smooth = [np.ones_like(u), u, u * (1 - u), u * (1 - u) * (2 * u - 1)]
+        segments = [(values >> DTC_FINE_BITS) == segment for segment in used]
+        bits = [(values >> bit) & 1 for bit in range(DTC_FINE_BITS)]
+        return np.column_stack(smooth + segments + bits).astype(float)
+
+    used = list(range(int(codes.max()) // 64 + 1))
+    basis = columns(codes)
+    span = np.arange(int(codes.max()) + 1)
+    every = columns(span)
+    constraints = np.vstack([every.sum(axis=0), (every * span[:, None]).sum(axis=0)])
+    constraints[:, :4] = 0
+    size = basis.shape[1]
+    if np.linalg.matrix_rank(np.vstack([basis, constraints])) < size or codes.size <= size - 2:
+        raise ValueError("the codes do not pin every segment up to the highest and every fine bit, "
+                         "with points to spare")
+
+    # solved in ps, so the normal equations stay well scaled
+    target = delays * 1e12
+    system = np.block([[2 * basis.T @ basis, constraints.T], [constraints, np.zeros((2, 2))]])
+    solution = np.linalg.solve(system, np.concatenate([2 * basis.T @ target, np.zeros(2)]))[:size]
+    misfit = np.max(np.abs(basis @ solution - target))
+
+    offset, slope, bow, skew = solution[:4] * 1e-12
+    if slope <= 0:
+        raise ValueError("the delay line does not increase with code")
+    segments = np.zeros(DTC_SEGMENTS)
+    segments[used] = solution[4:4 + len(used)] * 1e-12
+    bits = solution[4 + len(used):] * 1e-12
+    return {"dtc_offset": float(offset), "dtc_step": float(slope / 511), "dtc_bow": float(bow),
+            "dtc_skew": float(skew), "dtc_segments": tuple(float(v) for v in segments),
+            "dtc_bits": tuple(float(v) for v in bits), "misfit": float(misfit) * 1e-12}
 
 
 def fit_bank(freqs, curved=True):
@@ -494,6 +571,8 @@ def deck(params, run, directory):
     band_analog = " ".join(f"vb{k}" for k in range(BAND_BITS))
     trim_analog = " ".join(f"vt{k}" for k in range(5))
     bank_steps = " ".join(f"bank_step{k}={step:.9e}" for k, step in enumerate(params.bank_steps))
+    dtc_corrections = " ".join([f"dtc_seg{k}={value:.6e}" for k, value in enumerate(params.dtc_segments)]
+                               + [f"dtc_bit{k}={value:.6e}" for k, value in enumerate(params.dtc_bits)])
     recorded = ["refd_dig", "div_dig", "early"]
     if run.cold:
         recorded += [node for node in CONTROL_NODES if node[0] in "sbt"] + RDATA_NODES
@@ -532,7 +611,8 @@ Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl 
 + sense_offset={params.sense_offset:.6e} trim_step={params.trim_step:.6e}
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
-+ dtc_skew={params.dtc_skew:.6e} i_up={params.i_up:.6e} i_dn={params.i_dn:.6e}
++ dtc_skew={params.dtc_skew:.6e} {dtc_corrections}
++ i_up={params.i_up:.6e} i_dn={params.i_dn:.6e}
 + reset_up={params.reset_up:.6e} reset_dn={params.reset_dn:.6e} pd_gain={params.pd_gain:.6f}
 Rdiv div 0 1meg
 Rrefd refd 0 1meg
@@ -581,7 +661,7 @@ meas tran vtune_end find v(vtune) at={stop - 1e-12:.9e}
 meas tran freq_end find v(freq) at={stop - 1e-12:.9e}
 let points = length(time)
 print points
-eprvcd {" ".join(recorded)} > edges.vcd
+eprvcd {" ".join(recorded)} r2 r1 r0 > edges.vcd
 .endc
 .end
 """

@@ -43,6 +43,21 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real dtc_step = 0.8e-12;
   parameter real dtc_bow = 0;
   parameter real dtc_skew = 0;
+  // offset of each coarse segment (code/64) and weight error of each fine bit, from mismatch runs
+  parameter real dtc_seg0 = 0;
+  parameter real dtc_seg1 = 0;
+  parameter real dtc_seg2 = 0;
+  parameter real dtc_seg3 = 0;
+  parameter real dtc_seg4 = 0;
+  parameter real dtc_seg5 = 0;
+  parameter real dtc_seg6 = 0;
+  parameter real dtc_seg7 = 0;
+  parameter real dtc_bit0 = 0;
+  parameter real dtc_bit1 = 0;
+  parameter real dtc_bit2 = 0;
+  parameter real dtc_bit3 = 0;
+  parameter real dtc_bit4 = 0;
+  parameter real dtc_bit5 = 0;
 
   // phase detector and pump
   parameter real i_up = 100e-6;
@@ -99,7 +114,13 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     code = V(d0) + 2*V(d1) + 4*V(d2) + 8*V(d3) + 16*V(d4) + 32*V(d5) + 64*V(d6)
            + 128*V(d7) + 256*V(d8);
     u = code/511;
-    delay = dtc_offset + dtc_step*code + dtc_bow*u*(1 - u) + dtc_skew*u*(1 - u)*(2*u - 1);
+    delay = dtc_offset + dtc_step*code + dtc_bow*u*(1 - u) + dtc_skew*u*(1 - u)*(2*u - 1)
+            + dtc_bit0*V(d0) + dtc_bit1*V(d1) + dtc_bit2*V(d2) + dtc_bit3*V(d3) + dtc_bit4*V(d4)
+            + dtc_bit5*V(d5)
+            + (1 - V(d8))*((1 - V(d7))*((1 - V(d6))*dtc_seg0 + V(d6)*dtc_seg1)
+                           + V(d7)*((1 - V(d6))*dtc_seg2 + V(d6)*dtc_seg3))
+            + V(d8)*((1 - V(d7))*((1 - V(d6))*dtc_seg4 + V(d6)*dtc_seg5)
+                     + V(d7)*((1 - V(d6))*dtc_seg6 + V(d6)*dtc_seg7));
 
     // divided phase against the reference frame
     running = ($abstime >= tstart) ? 1 : 0;

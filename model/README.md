@@ -41,6 +41,8 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | div_delay | clock-to-div delay of the divider | 0 |
 | dtc_offset, dtc_step | delay at code 0, and per code | 0, 0.8 ps |
 | dtc_bow, dtc_skew | nonlinearity, bow·u(1−u) + skew·u(1−u)(2u−1) with u = code/511 | 0, 0 |
+| dtc_seg0 to dtc_seg7 | offset of each coarse segment (code/64) | 0 |
+| dtc_bit0 to dtc_bit5 | weight error of each fine bit | 0 |
 | i_up, i_dn | pump currents | 100 µA |
 | reset_up, reset_dn | up and dn pulse widths at zero error | 20 ps |
 | pd_gain | growth of the leading pulse per unit of phase error | 1 |
@@ -53,6 +55,12 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 The bank adds capacitance to the ring, so each bit adds to the period. The period at v0 is bank_period + s + bank_curve s², where s is the sum of the steps of the bits set, and every band runs at the cubic of band0 times the ratio of the bank periods of band0 and of the band in use. The tuning shape against vtune is therefore the same for every band, and band0 reproduces its measured cubic exactly. The steps pass through band 0 and the six single-bit bands at vmid, and the curve passes through band 63. A period linear in s misses band 63 by 14 % at tt once scaled to the cubic of band 18, because the bits slow the ring more when more of them are set.
 
 The model bench checks the bank against the bands that find_band measured at vmid, which the fit does not use, and prints the worst error as band_model_error_pct. At tt, with band 18 in use, the check gave 3.4 % (band 31 high), 2.4 % at band 15, and 0.4 % and 0.7 % at bands 17 and 19, where the last step of the band search decides.
+
+### Delay line
+
+The delay is offset + step·code + bow·u(1−u) + skew·u(1−u)(2u−1) with u = code/511, plus the offset of the coarse segment that d6 to d8 select and the weight error of every fine bit (d0 to d5) that is set. The segment offset is interpolated between the eight corners of the three coarse bit voltages, so it is exact at logic levels and stays smooth while a bit moves. lz_dtc delays each fine node ahead of every coarse stage, so a fine bit weighs the same in every segment, while a coarse stage adds a delay that depends on the stages before it. One offset per segment and one error per fine bit therefore carry the transfer of a mismatched line. fit_segmented_delay_line fits all terms at once. The corrections are held to no mean and no slope over the codes in use, so offset and step stay those of the straight line and ideal_gain keeps its meaning.
+
+lizendo/mismatch.py runs lz_dtc with a threshold offset drawn from a Gaussian of 10 mV sigma on every device, seeded (seeds 1 to 6), on the coarse time step of the dtc testbench, which costs a third of the fine one and moved the INL of seed 1 at tt by 0.06 ps. Each instance of lz_dtc_stage and lz_dtc_latch gets its own renamed copy, because an offset written into a shared subcircuit would repeat in every instance. A seed is one transient of the dtc testbench at the loop's timing, through the kit inverters, with the PFD as load. It runs code 0, every fine bit alone, and both sides of every segment boundary up to the code limit, which is 22 codes when the limit is 511. The fit has 16 free terms, so the six spare points check that the fine bits add up the same way in every segment, and the largest distance from a measured point is printed as misfit_ps. An odd event in any seed fails the run. The spur runs use the seed with the largest INL at the loop's timing, because the residue left after the LMS grows with the INL, and a model run for every seed on every channel would not fit the bench's time.
 
 ### Phase detector and sense flop
 
@@ -73,6 +81,14 @@ Block benches feed the model through from_benches: the oscillator table of the b
 ## Cold start
 
 cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid, and the run lasts 40 µs. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the ideal gain from the DTC's fitted transfer for the rest of the run. The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+
+## Spur
+
+lizendo/spur.py measures the fractional spur of a locked tail from the divider edges and the divide ratio of each divider period (8 plus the retimed bits r2 r1 r0, which the deck records in edges.vcd). The VCO completes exactly the divide ratio in cycles between two divider edges, so its phase at an edge is the running sum of the ratios, and the phase error is that sum less the channel frequency times the time. The window is the last whole number of fractional periods (M reference periods each), at least 8 of them. The mean and the linear drift come from the mean of each fractional period, which the fractional pattern cannot move, and are removed from every sample. The DFT bins on multiples of fref/M up to fref/2 are the fractional spurs, and each stands at 20 log10(φ/2) dBc for a peak deviation φ. The largest bin off those multiples is printed beside them as other_dbc. A record that is missing, empty, out of order, off the raster or shorter than the window fails.
+
+model_spur runs a cold start with the LMS on and takes the tail from its last part, which must lie wholly in locked.
+
+The model divider takes a new ratio 3.8 ps after its edge, so it does not count exactly the ratio in VCO cycles. The ratio pattern therefore moves the divider edges by about 0.3 ps at every change of ratio, and the measurement reads that as VCO phase. At 6.3 GHz this floor is −48.8 dBc at 200 MHz, which a calculation from the recorded ratios with the 3.8 ps lag reproduces within 0.7 dB. The DTC nonlinearity reaches the VCO only through the loop's response at 100 MHz and above, and seed 2 of tt added about −66 dBc at 100 MHz.
 
 ## Results
 
@@ -104,3 +120,24 @@ The model bench at tt, fitted to block runs and started from the ideal gain, fou
 | c2 | 47 pF | closed-loop bandwidth | 8.0 MHz |
 | r3 | 3.7 kΩ | peaking | 1.2 dB |
 | c3 | 0.39 pF | | |
+
+### DTC mismatch runs
+
+Six seeds at each corner ran on the schematic with the coarse time step, and the code limit came from the dtc bench of the last signoff run (511 at tt and ff_cold, 212 at ss_hot). Every seed ran without an odd event. INL is taken over the measured codes from the line through code 0 and the limit, and misfit is the largest distance of the fitted delay line from a measured point. The CPU time is the mean over the six seeds, with two seeds running at a time.
+
+| corner | INL of seeds 1 to 6 | worst seed | largest misfit | CPU per seed |
+|---|---|---|---|---|
+| tt | 3.20, 9.18, 7.75, 6.16, 5.56, 7.60 ps | 2 | 0.11 ps | 199 s |
+| ss_hot | 8.09, 15.20, 15.37, 8.23, 13.81, 13.83 ps | 3 | 0.09 ps | 120 s |
+| ff_cold | 1.63, 4.52, 3.35, 3.83, 2.45, 3.64 ps | 2 | 0.18 ps | 201 s |
+
+Seed 1 at tt on the fine time step gave an INL of 3.14 ps for 678 CPU seconds (doc/failures/dtc-mismatch-inl.md).
+
+### Spur at 6.3 GHz
+
+Both runs are cold starts at 6.3 GHz (N = 12, K/M = 3/5) at tt with nominal block parameters and the LMS on, 30 µs long. The tail is the last 8 µs (800 fractional periods), and both runs were locked from 18.30 µs on. In the tail of the seed run G moved between 27.03 and 27.04 on every LMS step without changing a code, so the pattern repeats exactly and nothing stands off the harmonics.
+
+| delay line | spur | at 100 MHz | at 200 MHz | off the harmonics |
+|---|---|---|---|---|
+| seed 2 of tt, fitted | −48.8 dBc | −60.0 dBc | −48.8 dBc | below −200 dBc |
+| straight line, same offset and step | −48.8 dBc | −56.7 dBc | −48.8 dBc | below −200 dBc |
