@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import lock, model, noise, poincare, pump, spice, transistor, vco
+from . import lock, mismatch, model, noise, poincare, pump, spice, spur, transistor, vco
 from .loopgain import Loop
 
 CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
@@ -159,6 +159,29 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing):
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     })
     return figures
+
+
+def spur_figures(records, modulus=poincare.MODULUS):
+    """Worst fractional spur over the locked channels of both sweeps, from each channel's recorded tail.
+
+    A channel that did not lock has no calibrated tail; the Poincare rows
+    judge it, and it is counted here as not measured.
+    """
+    worst, measured, missed = None, 0, 0
+    for direction, results in records.items():
+        for result in results:
+            if not result["locked"]:
+                missed += 1
+                continue
+            spectrum = spur.worst_spur(result["div_edges"], result["ratios"], result["freq"],
+                                       transistor.TREF, modulus)
+            measured += 1
+            if worst is None or spectrum["spur_dbc"] > worst[0]:
+                worst = (spectrum["spur_dbc"], result["freq"], spectrum["spur_offset_hz"])
+    if worst is None:
+        raise spice.SimulationError("no channel locked, so no spur was measured")
+    return {"spur_dbc": worst[0], "spur_channel_ghz": worst[1] / 1e9, "spur_offset_mhz": worst[2] / 1e6,
+            "spur_channels": measured, "spur_channels_unlocked": missed}
 
 
 def band_model(corner, params, vmid_ghz, workdir):
@@ -368,8 +391,15 @@ def bench(corner, name):
     if name == "sweep":
         params, bank, _ = band_model(corner, params, vmid_ghz, workdir / "band_table")
         figures.update(bank)
-        sweep, _ = poincare.sweep_figures(corner, params, workdir / "poincare")
+        # the delay line of the seed with the largest INL carries the DTC's nonlinearity
+        seeds = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
+        worst = seeds["seeds"][seeds["worst"]]
+        params = replace(params, **worst["fit"])
+        figures.update({"dtc_seed": seeds["worst"], "dtc_seed_inl_ps": worst["inl_ps"],
+                        "dtc_seed_misfit_ps": worst["misfit_ps"]})
+        sweep, records = poincare.sweep_figures(corner, params, workdir / "poincare")
         figures.update(sweep)
+        figures.update(spur_figures(records))
         return figures
     if name == "model":
         params, bank, table = band_model(corner, params, vmid_ghz, workdir / "band_table")
