@@ -1,6 +1,9 @@
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +15,11 @@ NINT, FRAC, MODULUS = 10, 1, 5
 CHANNEL_GHZ = 0.5 * (NINT + FRAC / MODULUS)
 STEP_PS = 20.0
 COLD_START_GAIN = 0.9
+COLD_START_CHANNELS = (4.0, 5.1, 6.3)
+COLD_START_SEEDS = (1, 2, 3, 4, 5)
+WORKERS = 2
+# lz_ctrl loads the start gain when it leaves reset and stays in bias for 512 reference cycles
+BIAS_US = 1.0
 # the whole transistor deck runs here; the two-run form for the other corners is not built
 FULL_DECK_CORNERS = ("tt",)
 EXTRA_RUN = 40e-9
@@ -126,7 +134,7 @@ def band_curves(corner, workdir):
     return vtunes, rows, pairs
 
 
-def model_figures(params, vtunes, rows, pairs, workdir, timing):
+def model_figures(params, vtunes, rows, pairs, workdir, timing, corner=None):
     loops = channel_loops(params, vtunes, rows, pairs)
     bandwidths = [loop.bandwidth() / 1e6 for loop in loops]
     margins = [loop.phase_margin() for loop in loops]
@@ -139,7 +147,7 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing):
     nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
     uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
                                     modulus=MODULUS)
-    figures.update(cold_start_figures(params, workdir / "cold_start"))
+    figures.update(cold_start_figures(params, workdir / "cold_start", corner))
     figures.update({
         "code_limit": params.code_limit,
         "model_settle_ns": settled["settle_ns"],
@@ -167,28 +175,139 @@ def band_model(corner, params, vmid_ghz, workdir):
     return params, figures
 
 
-def cold_start_figures(params, workdir):
-    """Cold start at the channel of the lock run; a run that never locks prints coldstart_locked = 0.
+def nominal_detector(params):
+    """Gain (fC/ps), balance and sense decision (ps) of the detector that params was fitted to."""
+    icp = 0.5 * (params.i_up + params.i_dn)
+    gain = params.pd_gain * icp * 1e3
+    charge = (params.reset_up * params.i_up - params.reset_dn * params.i_dn) * 1e15
+    return {"gain_fc_per_ps": gain, "offset_ps": -charge / gain, "decision_ps": -params.sense_offset * 1e12}
 
-    The start gain is 10 % below the ideal gain of the measured delay line,
-    so the LMS has to find G itself.
+
+def seeded_params(params, seed):
+    """The model moved onto one seed: its net charge at zero error, reset widths and sense decision."""
+    reset_dn = float(seed["reset_dn_ps"]) * 1e-12
+    reset_up = (float(seed["charge_at_zero_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
+    return replace(params, reset_up=reset_up, reset_dn=reset_dn,
+                   sense_offset=-float(seed["decision_ps"]) * 1e-12)
+
+
+def worst_seed(seeds, offsets_ps):
+    """Seed whose offset from the balance point to the sense decision is largest in magnitude."""
+    offsets = np.asarray(offsets_ps, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or offsets.size != len(seeds):
+        raise lock.MeasurementError("need one offset for every seed")
+    if not np.all(np.isfinite(offsets)):
+        raise lock.MeasurementError("non-finite seed offset")
+    worst = int(np.argmax(np.abs(offsets)))
+    return seeds[worst], float(offsets[worst])
+
+
+def channel_time(result, start_word, integer):
+    """Cold start time (us) of one run, or None where G fails its check.
+
+    A fractional channel takes the later of locked and G settled within 2 %
+    of the ideal gain. On an integer channel acc never changes, so the DTC
+    code is a constant delay that the loop absorbs and the LMS does not
+    run. G must then hold exactly its start word from the end of bias on,
+    and the time is the time to locked. gains_us holds (time from the
+    start in us, word) at every change of G.
     """
-    start_gain = COLD_START_GAIN * model.ideal_gain(params, CHANNEL_GHZ * 1e9, MODULUS)
+    if not integer:
+        return result["coldstart_us"]
+    gains = result["gains_us"]
+    held = [word for time, word in gains if time >= BIAS_US]
+    before = [word for time, word in gains if time < BIAS_US]
+    if before:
+        held.insert(0, before[-1])
+    if not held or any(word != start_word for word in held):
+        return None
+    return result["locked_us"]
+
+
+def worst_cold_start(times):
+    """Label and time (us) of the slowest cold start; raises if a run has no time or none was made."""
+    if not times:
+        raise lock.MeasurementError("no cold start was run")
+    failed = [label for label, value in times.items() if value is None or not np.isfinite(value)]
+    if failed:
+        raise lock.MeasurementError(f"no cold start time for {', '.join(failed)}")
+    label = max(times, key=lambda key: times[key])
+    return label, float(times[label])
+
+
+def cold_start_figures(params, workdir, corner=None):
+    """Cold starts on COLD_START_CHANNELS with the nominal detector and the worst mismatch seed.
+
+    Every start gain is 10 % below the ideal gain of the measured delay
+    line, so the LMS has to find G itself. The seeds move the model onto
+    each seed's detector, and the seed whose offset from the balance point
+    to the sense decision is largest runs every channel beside the nominal
+    circuit. coldstart_us is printed only when every run locked with G
+    judged good, so a run that never locks leaves the row without a figure.
+    """
+    workdir = Path(workdir)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {}
+    circuits = {"nominal": params}
+    if corner is not None:
+        vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
+        seeds = pump.mismatch_offsets(corner, workdir / "mismatch", COLD_START_SEEDS, vout=vlock,
+                                      nominal=nominal_detector(params))
+        seed, offset = worst_seed(seeds["seeds"], seeds["offsets_ps"])
+        index = seeds["seeds"].index(seed)
+        picked = {key: seeds[key][index] for key in ("charge_at_zero_fc", "reset_up_ps", "reset_dn_ps",
+                                                     "decisions_ps")}
+        picked["decision_ps"] = picked.pop("decisions_ps")
+        circuits[f"seed{seed}"] = seeded_params(params, picked)
+        figures.update({"mismatch_sigma_ps": seeds["offset_sigma_ps"], "mismatch_mean_ps": seeds["offset_mean_ps"],
+                        "mismatch_worst_seed": seed, "mismatch_worst_offset_ps": offset,
+                        "mismatch_seeds": len(seeds["seeds"]), "mismatch_sigma_mv": seeds["sigma_v"] * 1e3})
+        for name, value in zip(seeds["seeds"], seeds["offsets_ps"]):
+            print(f"mismatch seed {name}: offset {value:+.3f} ps", file=sys.stderr)
+
+    runs = [(circuit, freq) for circuit in circuits for freq in COLD_START_CHANNELS]
+
+    def one(job):
+        circuit, freq = job
+        start_gain = COLD_START_GAIN * model.ideal_gain(circuits[circuit], freq * 1e9, MODULUS)
+        try:
+            result = model.cold_start(circuits[circuit], workdir / f"{circuit}_{freq:.1f}", freq * 1e9,
+                                      modulus=MODULUS, start_gain=start_gain)
+        except (lock.MeasurementError, spice.SimulationError) as error:
+            print(f"cold start {circuit} {freq:.1f} GHz failed: {error}", file=sys.stderr)
+            return None, None
+        _, frac = model.channel(freq * 1e9, MODULUS)
+        return result, channel_time(result, model.gain_register(start_gain), frac == 0)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        outcomes = list(pool.map(one, runs))
+
+    times = {}
+    for (circuit, freq), (result, value) in zip(runs, outcomes):
+        label = f"{circuit}_{freq * 10:.0f}"
+        times[label] = value
+        if result is None:
+            figures[f"coldstart_locked_{label}"] = 0
+            continue
+        figures.update({f"coldstart_locked_{label}": 1, f"coldstart_{label}_locked_us": result["locked_us"],
+                        f"coldstart_{label}_gain_error_pct": result["gain_error_pct"],
+                        f"coldstart_{label}_band": result["band"], f"coldstart_{label}_trim": result["trim"]})
+        shown = "none" if value is None else f"{value:.3f} us"
+        print(f"cold start {circuit} {freq:.1f} GHz: {shown}, locked {result['locked_us']:.3f} us, "
+              f"G {result['gain_error_pct']:+.2f} %, band {result['band']}, trim {result['trim']}", file=sys.stderr)
+        if value is not None:
+            figures[f"coldstart_{label}_us"] = value
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["coldstart_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures["coldstart_start_gain_pct"] = (COLD_START_GAIN - 1) * 100
     try:
-        result = model.cold_start(params, workdir, CHANNEL_GHZ * 1e9, modulus=MODULUS, start_gain=start_gain)
-    except (lock.MeasurementError, spice.SimulationError) as error:
-        print(f"cold start failed: {error}", file=sys.stderr)
-        return {"coldstart_locked": 0}
-    figures = {"coldstart_locked": 1, "coldstart_start_gain_pct": (COLD_START_GAIN - 1) * 100,
-               "coldstart_locked_us": result["locked_us"],
-               "coldstart_gain_error_pct": result["gain_error_pct"], "coldstart_band": result["band"],
-               "coldstart_trim": result["trim"], "coldstart_cpu_s": result["cpu_s"],
-               "coldstart_cpu_s_per_us": result["cpu_s_per_us"]}
-    figures.update({f"coldstart_{name}_us": value for name, value in result["state_us"].items()})
-    if result["coldstart_us"] is None:
-        print(f"cold start: G ends {result['gain_error_pct']:+.2f} % from the ideal gain", file=sys.stderr)
-    else:
-        figures["coldstart_us"] = result["coldstart_us"]
+        label, worst = worst_cold_start(times)
+    except lock.MeasurementError as error:
+        print(f"cold start: {error}", file=sys.stderr)
+        return figures
+    figures["coldstart_us"] = worst
+    print(f"cold start: worst {label} at {worst:.3f} us", file=sys.stderr)
     return figures
 
 
@@ -349,9 +468,7 @@ def bench(corner, name):
         # the two-run form is not built, so no loop figure is measured at this corner
         return {"transistor_deck": 0}
     band, vmid_ghz = find_band(corner, CHANNEL_GHZ, workdir / "band")
-    # the model's runs in time are made where the transistor deck runs; elsewhere the model
-    # bench gives the loop equations, which need no delay line or divider delay
-    timing = corner.name in FULL_DECK_CORNERS
+    timing = name == "model" or corner.name in FULL_DECK_CORNERS
     params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
                                           timing=timing, sense=name == "loop" or timing)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
@@ -361,7 +478,7 @@ def bench(corner, name):
         params, bank = band_model(corner, params, vmid_ghz, workdir / "bank")
         figures.update(bank)
         vtunes, rows, pairs = band_curves(corner, workdir / "bands")
-        figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing))
+        figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing, corner))
         return figures
     settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                              nint=NINT, frac=FRAC, modulus=MODULUS)

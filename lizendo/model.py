@@ -952,6 +952,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
         "state_us": {name: value * 1e6 for name, value in timeline["durations"].items()},
         "changes_us": [(time * 1e6, name) for time, name in timeline["changes"]],
         "gain": gain,
+        "gains_us": [((time - start) * 1e6, word) for time, word in gains],
         "ideal_gain": ideal,
         "gain_error_pct": 100 * (gain / ideal - 1),
         "band": band,

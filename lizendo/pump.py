@@ -870,23 +870,138 @@ def mismatch_figures(balances, decisions):
     }
 
 
+class SenseOutside(MeasurementError):
+    """Every sense step gave the same early; above is true when the decision lies beyond the last."""
+
+    def __init__(self, above):
+        super().__init__(f"the sense decision lies {'above' if above else 'below'} every sense step")
+        self.above = above
+
+
+def seed_figures(cycles, gain_fc_per_ps, sense_count):
+    """Balance, decision, charge at zero error and reset widths from one seeded core run.
+
+    cycles[0] is the charge cycle, the first after preset lets go, and the
+    last sense_count cycles are the sense steps. The balance is where a line
+    of the given gain through the charge cycle crosses zero, and the
+    decision comes from the sense steps alone.
+    """
+    if not (math.isfinite(gain_fc_per_ps) and gain_fc_per_ps > 0):
+        raise MeasurementError("the gain must be a positive number")
+    if sense_count < 2 or len(cycles) < sense_count + 1:
+        raise MeasurementError("need a charge cycle and two or more sense steps")
+    first = cycles[0]
+    if not (math.isfinite(first["error"]) and math.isfinite(first["charge"])):
+        raise MeasurementError("non-finite error or charge")
+    sense = cycles[-sense_count:]
+    if len({bool(c["early"]) for c in sense}) == 1:
+        raise SenseOutside(bool(sense[0]["early"]))
+    zero = min(cycles, key=lambda c: abs(c["error"]))
+    return {
+        "offset_ps": float(first["error"] - first["charge"] / gain_fc_per_ps),
+        "charge_at_zero_fc": float(first["charge"] - gain_fc_per_ps * first["error"]),
+        "decision_ps": sense_decision([c["error"] for c in sense], [c["early"] for c in sense]),
+        "reset_up_ps": zero["up"],
+        "reset_dn_ps": zero["dn"],
+    }
+
+
+def core_calibration(corner, workdir, icp_code=0, vout=None, trim=TRIM_CENTRE):
+    """First and settled div edge and the delay from the reference source to ref_d, preset held.
+
+    The same run as the calibration of core_transfer, at DTC code 0.
+    """
+    if vout is None:
+        vout = corner.vdd / 2
+    workdir = Path(workdir)
+    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
+                    icp_code, vout, nodes, 0, None, trim=trim)
+    t, waves = _core_waves(job)
+    level = corner.vdd / 2
+    div = crossings(t, waves["div"], level)
+    ref_d = crossings(t, waves["ref_d"], level)
+    ref_d = ref_d[ref_d > 0.5 * PERIOD]
+    if div.size != 2 or ref_d.size == 0:
+        raise MeasurementError(f"calibration gave {div.size} div and {ref_d.size} ref_d edges")
+    return {"first": float(div[0]), "edge": float(div[1]), "delay": float(ref_d[0] - 0.5 * PERIOD)}
+
+
+def seed_transfer(corner, workdir, calibration, balance_ps, gain_fc_per_ps, sense_ps, icp_code=0, vout=None,
+                  trim=TRIM_CENTRE):
+    """seed_figures of one netlist from a single core run.
+
+    The charge cycle is placed at balance_ps, the nominal balance, so the
+    gain of the nominal detector moves it onto the seed's own balance with
+    an error of the gain mismatch times a fraction of a picosecond.
+    calibration comes from core_calibration, because mismatch in lz_pfd and
+    lz_cp does not move the div edge or ref_d, and every cycle checks that.
+    """
+    if vout is None:
+        vout = corner.vdd / 2
+    workdir = Path(workdir)
+    level = corner.vdd / 2
+    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    edge, delay = calibration["edge"], calibration["delay"]
+    targets = [float(balance_ps)] + [float(step) for step in sense_ps]
+    ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
+    stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
+    job = _core_run(corner, workdir / "run", ref_edges, stop, icp_code, vout, nodes, 0,
+                    (calibration["first"] + edge) / 2, trim=trim)
+    t, waves = _core_waves(job)
+    cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(len(targets))]
+    for n, cycle in enumerate(cycles):
+        if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
+            raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
+                                   "from its calibration")
+    return seed_figures(cycles, gain_fc_per_ps, len(sense_ps))
+
+
+# one charge cycle at the nominal balance, then sense steps around the nominal decision
+SEED_SENSE = tuple(0.5 * k - 1.75 for k in range(8))
+SEED_MOVES = 2
+
+
+def _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim):
+    """seed_transfer, with the sense steps moved by their span while the decision lies beyond them."""
+    centre = float(nominal["decision_ps"])
+    span = max(SEED_SENSE) - min(SEED_SENSE) + 0.5
+    for move in range(SEED_MOVES + 1):
+        steps = [centre + step for step in SEED_SENSE]
+        folder = directory if move == 0 else directory / f"moved{move}"
+        try:
+            return seed_transfer(seeded, folder, calibration, nominal["offset_ps"], nominal["gain_fc_per_ps"],
+                                 steps, icp_code, vout, trim)
+        except SenseOutside as outside:
+            centre += span if outside.above else -span
+    raise MeasurementError(f"{directory.name}: no decision within {SEED_MOVES} moves of the sense steps")
+
+
 def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA, icp_code=0, vout=None,
-                     trim=TRIM_CENTRE):
-    """core_transfer with seeded threshold mismatch on lz_pfd and lz_cp, one run a seed.
+                     trim=TRIM_CENTRE, nominal=None):
+    """Detector figures with seeded threshold mismatch on lz_pfd and lz_cp, one run a seed.
 
     The kit has no statistical models, so each seed gets its own copy of
-    the netlist with delvtrand set on every device of those blocks.
+    the netlist with delvtrand set on every device of those blocks. Given
+    the nominal gain_fc_per_ps, offset_ps and decision_ps, each seed takes
+    one core run of nine cycles (seed_transfer) after a calibration shared
+    by every seed. Without them each seed runs core_transfer, which makes
+    its own calibration and four runs of five cycles.
     """
     workdir = Path(workdir)
     base = corner.netlist.read_text()
-    balances, decisions = [], []
-    for seed in seeds:
+    if nominal is not None:
+        calibration = core_calibration(corner, workdir / "nominal", icp_code, vout, trim)
+
+    def one(seed):
         directory = workdir / f"seed{seed}"
         directory.mkdir(parents=True, exist_ok=True)
         text, _ = mismatch_netlist(base, seed, sigma)
         netlist = directory / "cells.spice"
         netlist.write_text(text)
         seeded = replace(corner, netlist=netlist)
+        if nominal is not None:
+            return _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim)
         figures = core_transfer(seeded, directory, icp_code, vout, sense_ps=MISMATCH_SENSE, trim=trim)
 
         # a decision outside the steps lies between two charge errors, so it is found again with
@@ -897,8 +1012,16 @@ def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA
             figures = core_transfer(seeded, directory / "moved", icp_code, vout, sense_ps=moved, trim=trim)
             if not min(moved) < figures["decision_ps"] < max(moved):
                 raise MeasurementError(f"seed {seed}: the decision is outside the sense steps")
-        balances.append(figures["offset_ps"])
-        decisions.append(figures["decision_ps"])
-    result = mismatch_figures(balances, decisions)
-    result.update({"seeds": list(seeds), "sigma_v": sigma, "balances_ps": balances, "decisions_ps": decisions})
+        return figures
+
+    # core_transfer runs its own workers, so its seeds go one at a time
+    with ThreadPoolExecutor(max_workers=WORKERS if nominal is not None else 1) as pool:
+        runs = list(pool.map(one, seeds))
+    result = mismatch_figures([figures["offset_ps"] for figures in runs],
+                              [figures["decision_ps"] for figures in runs])
+    result.update({"seeds": list(seeds), "sigma_v": sigma})
+    for key, name in (("balances_ps", "offset_ps"), ("decisions_ps", "decision_ps"),
+                      ("charge_at_zero_fc", "charge_at_zero_fc"), ("reset_up_ps", "reset_up_ps"),
+                      ("reset_dn_ps", "reset_dn_ps")):
+        result[key] = [float(figures[name]) for figures in runs]
     return result

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lizendo import model, spice
+from lizendo import loop, model, spice
 from lizendo.lock import MeasurementError
 from lizendo.spice import SimulationError
 
@@ -537,3 +537,73 @@ def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
                                frac=0, trim=trim)
     assert np.mean(result["errors_ps"]) == pytest.approx(5.0, abs=0.1)
     assert early_share(tmp_path / f"trim{trim}") == high
+
+
+# cold start set
+
+def test_worst_seed_in_either_order():
+    assert loop.worst_seed([1, 2, 3], [0.3, -0.8, 0.5]) == (2, pytest.approx(-0.8))
+    assert loop.worst_seed([3, 2, 1], [0.5, -0.8, 0.3]) == (2, pytest.approx(-0.8))
+    assert loop.worst_seed([1, 2], [0.9, -0.8]) == (1, pytest.approx(0.9))
+    assert loop.worst_seed([2, 1], [-0.8, 0.9]) == (1, pytest.approx(0.9))
+
+
+def test_worst_seed_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        loop.worst_seed([], [])
+    with pytest.raises(MeasurementError):
+        loop.worst_seed([1, 2], [0.1])
+    with pytest.raises(MeasurementError):
+        loop.worst_seed([1, 2], [0.1, float("nan")])
+
+
+def test_worst_cold_start_in_either_order():
+    times = {"nominal_40": 12.0, "nominal_51": 21.9, "seed2_63": 24.5}
+    assert loop.worst_cold_start(times) == ("seed2_63", pytest.approx(24.5))
+    assert loop.worst_cold_start(dict(reversed(list(times.items())))) == ("seed2_63", pytest.approx(24.5))
+    assert loop.worst_cold_start({"a": 3.0, "b": 2.0}) == ("a", 3.0)
+    assert loop.worst_cold_start({"b": 2.0, "a": 3.0}) == ("a", 3.0)
+
+
+def test_worst_cold_start_fails_on_a_missing_run():
+    with pytest.raises(MeasurementError):
+        loop.worst_cold_start({"nominal_51": 21.9, "seed2_51": None})
+    with pytest.raises(MeasurementError):
+        loop.worst_cold_start({"nominal_51": float("nan")})
+    with pytest.raises(MeasurementError):
+        loop.worst_cold_start({})
+
+
+def test_channel_time_fractional_and_integer():
+    fractional = {"coldstart_us": 22.5, "locked_us": 21.0, "gain": 31.0}
+    assert loop.channel_time(fractional, 0, False) == pytest.approx(22.5)
+    assert loop.channel_time(dict(fractional, coldstart_us=None), 0, False) is None
+
+    # on an integer channel G must keep its start word exactly, however far from the ideal gain
+    word = model.gain_register(28.3)
+    gains = [(-0.1, 0), (0.002, word)]
+    integer = {"coldstart_us": None, "locked_us": 11.0, "gain": word / 256, "gains_us": gains}
+    assert loop.channel_time(integer, word, True) == pytest.approx(11.0)
+    assert loop.channel_time(dict(integer, gains_us=gains + [(12.0, word + 4)]), word, True) is None
+    assert loop.channel_time(dict(integer, gains_us=gains + [(9.0, word - 4), (12.0, word)]), word, True) is None
+    assert loop.channel_time(dict(integer, gains_us=[(-0.1, 0)]), word, True) is None
+    assert loop.channel_time(dict(integer, gains_us=[]), word, True) is None
+
+
+def test_nominal_detector_and_seeded_params_round_trip():
+    params = model.ModelParameters(i_up=50e-6, i_dn=52e-6, reset_up=21e-12, reset_dn=20e-12, pd_gain=1.2,
+                                   sense_offset=-0.5e-12)
+    detector = loop.nominal_detector(params)
+    assert detector["gain_fc_per_ps"] == pytest.approx(1.2 * 51e-6 * 1e3)
+    charge = (21e-12 * 50e-6 - 20e-12 * 52e-6) * 1e15
+    assert charge == pytest.approx(0.01)
+    assert detector["offset_ps"] == pytest.approx(-0.01 / 0.0612)
+    assert detector["decision_ps"] == pytest.approx(0.5)
+
+    seed = {"charge_at_zero_fc": -0.05, "reset_up_ps": 19.0, "reset_dn_ps": 22.0, "decision_ps": -0.7}
+    moved = loop.seeded_params(params, seed)
+    assert moved.reset_dn == pytest.approx(22e-12)
+    assert (moved.reset_up * moved.i_up - moved.reset_dn * moved.i_dn) * 1e15 == pytest.approx(-0.05)
+    assert moved.sense_offset == pytest.approx(0.7e-12)
+    assert loop.nominal_detector(moved)["offset_ps"] == pytest.approx(0.05 / 0.0612)
+    assert moved.pd_gain == params.pd_gain and moved.dtc_step == params.dtc_step

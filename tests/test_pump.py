@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import (MeasurementError, _core_cycle, core_figures, mismatch_figures, mismatch_netlist,
-                          pulse_widths, sense_decision, settling_time, subckt_parameter, trim_cycle, trim_figures,
-                          worst_mismatch, zero_crossing)
+from lizendo.pump import (MeasurementError, SenseOutside, _core_cycle, core_figures, mismatch_figures,
+                          mismatch_netlist, pulse_widths, seed_figures, sense_decision, settling_time,
+                          subckt_parameter, trim_cycle, trim_figures, worst_mismatch, zero_crossing)
 from waves import ramp_edges, trapezoid
 
 
@@ -415,3 +415,64 @@ def test_mismatch_figures_reject_garbled_input():
         mismatch_figures([0.0, 1.0], [1.0])
     with pytest.raises(MeasurementError):
         mismatch_figures([0.0, float("nan")], [1.0, 2.0])
+
+
+def _seed_cycles(charge_error, steps, gain=0.06, balance=-0.8, decision=0.3):
+    first = {"error": charge_error, "charge": gain * (charge_error - balance), "early": charge_error < decision,
+             "up": 20.0, "dn": 22.0}
+    sense = [{"error": e, "charge": 0.0, "early": e < decision, "up": 20.0 + abs(e), "dn": 21.0 + abs(e)}
+             for e in steps]
+    return [first] + sense
+
+
+def test_seed_figures_known():
+    steps = [0.5 * k - 1.75 for k in range(8)]
+    figures = seed_figures(_seed_cycles(0.5, steps), 0.06, len(steps))
+    assert figures["offset_ps"] == pytest.approx(-0.8)
+    assert figures["charge_at_zero_fc"] == pytest.approx(0.048)
+    assert figures["decision_ps"] == pytest.approx(0.5)
+    assert figures["reset_up_ps"] == pytest.approx(20.25)
+    assert figures["reset_dn_ps"] == pytest.approx(21.25)
+
+    # a gain off by two moves the balance by the whole charge error, a swapped sign puts it on the other side
+    wrong = seed_figures(_seed_cycles(0.5, steps), 0.12, len(steps))
+    assert wrong["offset_ps"] == pytest.approx(-0.15)
+    swapped = seed_figures(_seed_cycles(0.5, steps, balance=0.8), 0.06, len(steps))
+    assert swapped["offset_ps"] == pytest.approx(0.8)
+    late = seed_figures(_seed_cycles(0.5, steps, decision=-1.1), 0.06, len(steps))
+    assert late["decision_ps"] == pytest.approx(-1.0)
+
+
+def test_seed_figures_in_either_order():
+    steps = [0.5 * k - 1.75 for k in range(8)]
+    forward = seed_figures(_seed_cycles(0.5, steps), 0.06, len(steps))
+    backward = seed_figures(_seed_cycles(0.5, steps[::-1]), 0.06, len(steps))
+    assert backward == pytest.approx(forward)
+
+
+def test_seed_figures_outside_the_steps():
+    steps = [0.5 * k - 1.75 for k in range(8)]
+    with pytest.raises(SenseOutside) as above:
+        seed_figures(_seed_cycles(0.5, steps, decision=3.0), 0.06, len(steps))
+    assert above.value.above
+    with pytest.raises(SenseOutside) as below:
+        seed_figures(_seed_cycles(0.5, steps, decision=-3.0), 0.06, len(steps))
+    assert not below.value.above
+
+
+def test_seed_figures_reject_garbled_input():
+    steps = [0.5 * k - 1.75 for k in range(8)]
+    cycles = _seed_cycles(0.5, steps)
+    with pytest.raises(MeasurementError):
+        seed_figures(cycles, 0.0, len(steps))
+    with pytest.raises(MeasurementError):
+        seed_figures(cycles, float("nan"), len(steps))
+    with pytest.raises(MeasurementError):
+        seed_figures(cycles[:3], 0.06, len(steps))
+    with pytest.raises(MeasurementError):
+        seed_figures(cycles, 0.06, 1)
+    with pytest.raises(MeasurementError):
+        seed_figures([dict(cycles[0], charge=float("nan"))] + cycles[1:], 0.06, len(steps))
+    with pytest.raises(MeasurementError):
+        seed_figures([dict(cycle, early=not cycle["early"]) if k == 3 else cycle
+                      for k, cycle in enumerate(cycles)], 0.06, len(steps))
