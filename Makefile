@@ -79,7 +79,7 @@ poincare-figure: venv
 	python3 -m lizendo.poincare plot $(POINCARE_RUN) doc/figures/poincare_tt.png \
 		--label "forward and backward sweeps, tt, model (lizendo/poincare.py)"
 
-# phase noise by source at the worst corner, from a run of python3 -m lizendo.noise run --corner ss_hot
+# phase noise by source at the worst corner, from the noise folder of a model bench run or of python3 -m lizendo.noise run --corner ss_hot
 NOISE_RUN ?= build/local/noise/ss_hot
 .PHONY: noise-figure
 
@@ -88,7 +88,8 @@ noise-figure: venv
 		--label "phase noise at 5.1 GHz by source, estimate from .noise and the ring impulse sensitivity ($(NOISE_RUN))"
 
 # forward and backward Poincare sweeps through all 25 channels at one corner, with the model
-# bench's block runs; about 50 minutes on two cores at tt, so it runs outside CI
+# bench's block runs, the DTC mismatch seeds and the spur; about two hours on two cores, so it
+# runs outside CI
 CORNER ?= tt
 .PHONY: poincare
 

@@ -24,12 +24,12 @@ Findings on the plan
      - On integer channels the regressor never changes sign, so G walked to a limit and cal_fail was set on a good part.
      - serious
      - Calibrate is skipped when K = 0, zero regressors are skipped, G is rescaled by the ratio of divide ratios on a channel change.
-     - Logic bench: cold starts on the five integer channels keep G at the start gain and skip calibrate, and the change from 5.0 to 5.1 GHz rescales G by 50/51 and calibrates (cases integer_5000, integer_to_5100).
+     - Logic bench: cold starts on the five integer channels keep G at the start gain and skip calibrate, and the change from 5.0 to 5.1 GHz rescales G by 50/51 and calibrates (cases integer_5000, integer_to_5100). Bench model at every corner: the cold start at 4.0 GHz keeps G at its start word and locks after 10.5 to 11.0 µs. make poincare at tt (doc/sweeps.md): every change between the 25 channels, integer ones included, relocks in both directions without cal_fail.
    * - R3
      - A 2 ps pump offset and 1 ps rms at the sense flop stall the sign-sign LMS 3 to 8 % from the ideal gain at 6.4 GHz.
      - serious
      - Offset between the pump's balance point and the sense flop's decision point under 1 ps with 3σ of mismatch. Cold start judged against the ideal gain.
-     - Bench model at tt: the cold start at 5.1 GHz, started 10 % below the ideal gain, ends with G within 2 % of the ideal gain of the measured delay line. The seeded mismatch runs (pump.mismatch_offsets) are run outside CI, and the 6.4 GHz case from 3 % off is not run yet.
+     - Bench model at every corner: five seeds of lz_pfd and lz_cp mismatch (worst offsets +0.91, −2.81 and +0.84 ps), and cold starts with the worst seed at 4.0, 5.1 and 6.3 GHz from 10 % below the ideal gain, which end with G within −1.15 % of the ideal gain of the measured delay line at worst (row cold_start). The 6.4 GHz case from 3 % off is not run.
    * - R4
      - A plain binary band search could end a full spacing from the target, out of reach of a band that tunes 1.25 spacings, and acquire had no exit.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - A beta multiplier holds gm·R, so Icp·R2 moved ×1.34 hot and ×0.78 cold, pushing margin to 41° and bandwidth to 18 MHz at ss_hot.
      - serious
      - Pump current from a fraction of vdd across a resistor of R2's type, C2/C1 about 30, ripple pole at 20 to 25 times crossover, margins computed with the sampling delay.
-     - The bias characterisation prints Icp·R2 at each corner. Bandwidth and margin over all channels are not built yet.
+     - Bench pump prints Icp·R2 at the loop's code against the design product at every corner (row icp_r2: +1.16, −4.40 and +6.64 %, so it misses at ff_cold). Bench model prints bandwidth and margin over all 25 channels, in the lowest and highest covering band at both window ends, with the sampling delay (rows bandwidth_low, bandwidth_high, phase_margin; bandwidth_low misses at ff_cold).
    * - R6
      - A 20-cycle window moves only about 1 ps while the type-II tail still drifts, so a run cut off early could pass, and full runs would not fit 30 minutes.
      - serious
@@ -59,7 +59,7 @@ Findings on the plan
      - A 5-bit bank spanning at most 3× left too little for the corner spread, missing 4.0 GHz at ff_cold or 6.4 GHz at ss_hot.
      - serious
      - 6-bit bank spanning at least 1.6 times the corner spread.
-     - Bench vco at the three corners. The crossings are run outside CI.
+     - Bench vco at the three corners. The crossings were run on single blocks only (doc/crossings.md); the recorded run of every bench at the crossings is not built.
 
 Cases from the second review
 ----------------------------
@@ -82,7 +82,7 @@ Cases from the second review
      - With 10 mV threshold sigma, pump mismatch moves the balance point several ps, far beyond the 1 ps the LMS needs.
      - serious
      - lz_pfd delays ref and div on their way to the sense arbiter through binary-weighted varactor loads, set by trim[4:0] from lz_ctrl so that a larger code delays ref against div. lz_ctrl finds the code by successive approximation, once after acquire and again after cal_done with the residue cancelled.
-     - Bench model prints the step per code at every corner (rows sense_trim_step and sense_trim_monotonic) and, at tt, the decision at the code nearest the balance point (row sense_trim_residual). The range is −8.6 to +8.0 ps at tt, against an untrimmed offset of −0.12 ps (tt) to −2.2 ps (ss_hot) plus 3σ of 1.5 ps from six seeded runs of lz_pfd and lz_cp at tt (pump.mismatch_offsets, outside CI; doc/failures/pfd-trim-mismatch.md). Logic bench: the trim search centres the sense flop of the behavioural loop at every corner's table, and a stuck sense flop ends in cal_fail.
+     - Bench model prints the step per code and the decision at the code nearest the balance point at every corner (rows sense_trim_step, sense_trim_monotonic and sense_trim_residual; +0.02, −0.14 and −0.16 ps), and moves the cold starts onto the worst of five seeded mismatch runs of lz_pfd and lz_cp, whose trim settles on codes 14, 20 to 21 and 14. The range is −8.6 to +8.0 ps at tt, against an untrimmed offset of −0.12 ps (tt) to −2.2 ps (ss_hot) plus 3σ of 1.5 ps from six seeded runs of lz_pfd and lz_cp at tt (pump.mismatch_offsets, outside CI; doc/failures/pfd-trim-mismatch.md). Logic bench: the trim search centres the sense flop of the behavioural loop at every corner's table, and a stuck sense flop ends in cal_fail.
    * - S3
      - A channel write while locked has no state transition, so the loop can settle outside the control window or set loss_of_lock.
      - serious

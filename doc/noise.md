@@ -31,18 +31,22 @@ The loop is params.loop at the lock vtune and N = 10.2, with the detector gain a
 
 ## Results
 
-The run below is `python3 -m lizendo.noise run --corner tt` in build/local/noise/tt, with hand parameters (band 18, lock vtune 0.337 V, loop bandwidth 13.3 MHz). It is an estimate from .noise and the ring impulse sensitivity at tt only. The ss_hot and ff_cold runs are not recorded here yet.
+The model bench calls jitter_figures at every corner with its own fitted parameters. The table is from the signoff run of commit 5b36f5b (bench model, an estimate from .noise and the ring impulse sensitivity at the 5.1 GHz lock point).
 
-| figure | tt | budget |
-|---|---|---|
-| jitter_ps | 3.85 | 2.3 (limit 5, stretch 4) |
-| jitter_vco_ps | 3.78 | 2.0 |
-| jitter_pump_ps, jitter_filter_ps, jitter_bias_ps | 0.58, 0.40, 0.12 | 1.0 together |
-| jitter_dtc_ps, jitter_dtc_quantisation_ps | 0.04, 0.09 | 0.4 |
-| jitter_reference_ps | 0.06 | 0.1 |
-| ring_l_1mhz_dbc | -74.6 | -80 |
-| ring_flicker_corner_mhz | 0.58 | 2 |
-| ring_isf_linearity_pct | 18.8 | |
-| noise_cpu_s | 243 (203 in the kick runs) | 300 |
+| figure | tt | ss_hot | ff_cold | budget |
+|---|---|---|---|---|
+| jitter_ps | 3.82 | 5.64 | 2.87 | 2.3 (limit 5, stretch 4) |
+| jitter_vco_ps | 3.75 | 5.05 | 2.85 | 2.0 |
+| jitter_pump_ps | 0.59 | 2.44 | 0.14 | 1.0 with filter and bias |
+| jitter_filter_ps | 0.40 | 0.53 | 0.31 | |
+| jitter_bias_ps | 0.12 | 0.16 | 0.09 | |
+| jitter_dtc_ps, jitter_dtc_quantisation_ps | 0.04, 0.09 | 0.07, 0.16 | 0.02, 0.05 | 0.4 |
+| jitter_reference_ps | 0.06 | 0.06 | 0.06 | 0.1 |
+| ring_l_1mhz_dbc | −74.6 | −73.3 | −76.0 | −80 |
+| ring_flicker_corner_mhz | 0.58 | 0.32 | 0.80 | 2 |
+| ring_isf_linearity_pct | 19.5 | 28.0 | 14.8 | |
+| noise_cpu_s | 242 | 204 | 232 | 300 |
 
-The ring sets the total. Its phase noise at 1 MHz is 5.4 dB above the budget, and the reason is not traced yet. The two kick sizes at n1 differ by 18.8 % of the largest sensitivity, so the kicks are not yet small enough to call the sensitivity linear. doc/figures/phase_noise.png shows the tt run by source.
+The ring sets the total at every corner, and its phase noise at 1 MHz lies 4 to 7 dB above the budget. At ss_hot the pump's flicker sets the total below about 200 kHz and adds 2.44 ps, and the jitter row misses there. Neither cause is traced yet. The two kick sizes differ by 15 to 28 % of the largest sensitivity, so the kicks are not yet small enough to call the sensitivity linear. doc/figures/phase_noise.png shows the ss_hot run by source.
+
+A first run by hand at tt (`python3 -m lizendo.noise run --corner tt`, hand parameters with band 18 and a loop bandwidth of 13.3 MHz) gave 3.85 ps.
