@@ -4,7 +4,7 @@ The Poincaré sweeps and the spur over every channel take about an hour of one p
 
 ## tt
 
-The first sweep at tt ran before the DTC mismatch step was added to bench sweep, so its delay line is the fit to the nominal lz_dtc at the loop's timing. Its block runs and both sweep decks lie in the run folder of that run. The python process that ran it was stopped after the decks were written, and the two decks were then run by hand with `ngspice -b sweep.sp` in their folders, and judged with lizendo.poincare.read_sweep, poincare.gap and loop.spur_figures, the same functions that bench sweep calls.
+The first sweep at tt ran before the DTC mismatch step was added to bench sweep, so its delay line is the fit to the nominal lz_dtc at the loop's timing. The python process that ran it was stopped after the decks were written, and the two decks were then run by hand with `ngspice -b sweep.sp` in their folders, and judged with lizendo.poincare.read_sweep, poincare.gap and loop.spur_figures, the same functions that bench sweep calls.
 
 | figure | forward (4.0 to 6.4 GHz) | backward (6.4 to 4.0 GHz) |
 |---|---|---|
