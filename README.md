@@ -64,7 +64,7 @@ Rows not met yet, and every part not built yet, are listed in signoff/pending wi
 
 ## Running
 
-Two commands on a fresh clone, with the tools listed below on the machine:
+Two commands run on a fresh clone, with the tools listed below on the machine, and a third runs the long sweeps outside CI:
 
 | what | command |
 |---|---|

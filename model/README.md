@@ -119,9 +119,9 @@ A three-channel sweep (5.0, 5.1 and 5.2 GHz) at tt, with nominal blocks and the 
 | backward | 5.1 GHz | 16.77 µs | 200 of 10, 50 of 11 |
 | backward | 5.0 GHz | 9.47 µs | 250 of 10 |
 
-Each run covered 98.3 µs and took about 10 minutes of one processor, about 6 CPU seconds a microsecond, so the full sweep of 25 channels would take about 80 minutes a direction. The full sweep has not been run.
+Each run covered 98.3 µs and took about 10 minutes of one processor, about 6 CPU seconds a microsecond, before the step count was halved. The full sweep of 25 channels at tt, at about 4.6 CPU seconds a microsecond, is in doc/sweeps.md.
 
-The model bench calls `poincare.sweep_figures(corner, params, workdir)` with the fitted parameters, which needs the delay line and the divider delay at every corner it runs. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
+Bench sweep (`make poincare CORNER=name`) calls `poincare.sweep_figures(corner, params, workdir)` with the parameters that the model bench fits at that corner, outside CI. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
 
 ## Spur
 
