@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit 5b36f5b, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it raise the time limits of the vco, dtc and dtc_edges benches and change signoff/pending and documents only. In that run the vco bench at ss_hot ran into its 30-minute limit while the machine also carried a Poincaré sweep, so it gave no figure there; the run before it gave 1.17 GHz, 7.76 GHz, 133 % and 1.34 MHz/V on the same lz_vco. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md).
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit 5b36f5b, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it raise the time limits of the vco, dtc and dtc_edges benches and change signoff/pending and documents only. In that run the vco bench at ss_hot ran into its 30-minute limit while the machine also carried a Poincaré sweep, so it gave no figure there. The same bench at ss_hot, run by hand on the final tree with the machine otherwise idle, took 9.4 minutes and gave 1.17 GHz, 7.76 GHz, 133 % and 1.34 MHz/V (schematic), as the CI run before it did. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md).
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
