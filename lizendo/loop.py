@@ -502,7 +502,7 @@ def bench(corner, name):
     band, vmid_ghz = find_band(corner, CHANNEL_GHZ, workdir / "band")
     timing = name in ("model", "sweep") or corner.name in FULL_DECK_CORNERS
     params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
-                                          timing=timing, sense=name in ("loop", "sweep") or timing)
+                                          timing=timing, sense=name == "loop" or timing)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.pd_gain, **detector}

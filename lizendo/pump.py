@@ -575,19 +575,8 @@ def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 
     workdir = Path(workdir)
     level = corner.vdd / 2
     nodes, idle = _idle_point(corner, workdir / "op", icp_code, vout)
-
-    # calibration, preset held: the settled div edge and the delay from the reference source to ref_d
-    # the first divider period after a start from zero runs long at ss_hot
-    job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
-                    icp_code, vout, nodes, dtc_code, None, trim=trim)
-    t, waves = _core_waves(job)
-    div = crossings(t, waves["div"], level)
-    ref_d = crossings(t, waves["ref_d"], level)
-    ref_d = ref_d[ref_d > 0.5 * PERIOD]
-    if div.size != 2 or ref_d.size == 0:
-        raise MeasurementError(f"calibration gave {div.size} div and {ref_d.size} ref_d edges")
-    edge = div[1]
-    delay = ref_d[0] - 0.5 * PERIOD
+    calibration = _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim)
+    edge, delay = calibration["edge"], calibration["delay"]
 
     jobs = []
     for k, error in enumerate(errors_ps):
@@ -595,7 +584,7 @@ def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 
         ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
         stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
         jobs.append(_core_run(corner, workdir / f"error{k}", ref_edges, stop, icp_code, vout, nodes,
-                              dtc_code, (div[0] + edge) / 2, trim=trim))
+                              dtc_code, (calibration["first"] + edge) / 2, trim=trim))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(_core_waves, jobs))
 
@@ -915,8 +904,17 @@ def core_calibration(corner, workdir, icp_code=0, vout=None, trim=TRIM_CENTRE):
         vout = corner.vdd / 2
     workdir = Path(workdir)
     nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    return _calibration_run(corner, workdir, icp_code, vout, nodes, 0, trim)
+
+
+def _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim):
+    """Preset held: the first and the settled div edge, and the delay from the reference source to ref_d.
+
+    The first divider period after a start from zero runs long at ss_hot, so
+    the second edge is the one the later runs are placed against.
+    """
     job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
-                    icp_code, vout, nodes, 0, None, trim=trim)
+                    icp_code, vout, nodes, dtc_code, None, trim=trim)
     t, waves = _core_waves(job)
     level = corner.vdd / 2
     div = crossings(t, waves["div"], level)

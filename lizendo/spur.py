@@ -155,10 +155,7 @@ def model_spur(params, directory, freq, modulus, length, tail, start_gain=None):
               lms=True, cold=True)
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    # the deck's end measures fail on a 30 us cold run (not traced yet), and only the edges are needed
-    text = "".join(line for line in deck(params, run, directory).splitlines(keepends=True)
-                   if not line.startswith("meas tran"))
-    _, _, cpu = spice.run(text, directory, "spur", expect=["points"], extra_osdi=[OSDI])
+    _, _, cpu = spice.run(deck(params, run, directory), directory, "spur", expect=["points"], extra_osdi=[OSDI])
     vcd = directory / "edges.vcd"
     stop = T_START + length
     begin = stop - tail

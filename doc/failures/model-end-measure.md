@@ -6,8 +6,8 @@ Two cold starts at 6.3 GHz and tt, 30 µs long with the LMS on, ran to the end a
 
 ## Cause
 
-Not traced yet.
+ngspice reads the time of a meas in .control to six significant digits, so 1 ps before a stop above about 10 µs rounds onto the stop itself, past the last time point (model-end-measure-digits.md).
 
 ## Fix
 
-The spur runs (spur.model_spur) leave the end measures out of their deck, because they read only edges.vcd, and expect the point count alone. The deck itself is unchanged.
+model.deck places the end measurements with end_probe, and spur.model_spur runs the deck as it is. The spur runs first left the end measures out of their deck, which the fix in the deck made unnecessary.
