@@ -10,7 +10,6 @@ from . import spice
 from .measure import strict_crossings
 from .spice import ROOT, SimulationError
 
-BENCH = ROOT / "bench"
 FREF = 500e6
 CHANNEL_HZ = 5.1e9
 BAND_LOW, BAND_HIGH = 10e3, 100e6
@@ -307,33 +306,9 @@ def device_spectra(columns):
     return spectra
 
 
-def fill(template, directory, name, params):
-    """Copy a deck from bench/ into directory with its params.spice beside it."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    lines = [f".param {key}={value:.9g}" if isinstance(value, float) else f".param {key}={value}"
-             for key, value in params.items()]
-    (directory / "params.spice").write_text("\n".join(lines) + "\n")
-    text = (BENCH / template).read_text()
-    (directory / f"{name}.sp").write_text(text)
-    return text
-
-
-def run_template(template, directory, name, params, expect=("run_done",)):
-    text = fill(template, directory, name, params)
-    return spice.run(text, directory, name, expect=expect)
-
-
-# decks of the corner
-
 def prepare(corner, directory, cells=()):
-    """Corner header, cell netlist and kit cells as the templates include them."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / "header.spice").write_text(f".include {corner.header}\n")
-    (directory / "cells.spice").write_text(f".include {corner.netlist}\n")
-    spice.kit_cells(sorted({DRIVER, ENABLE_DRIVER, *cells}), directory)
-    return directory
+    """Run folder of a bench/ deck, with the ring's enable and band drivers among its kit cells."""
+    return spice.prepare(corner, directory, {DRIVER, ENABLE_DRIVER, *cells})
 
 
 def ring_probe(netlist_text):
@@ -364,7 +339,7 @@ def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KIC
     data = directory / "ring_isf.data"
     if data.exists():
         data.unlink()
-    _, _, cpu = run_template("ring_isf.sp", directory, name, params)
+    _, _, cpu = spice.run_template("ring_isf.sp", directory, name, params)
     time_axis, waves = spice.read_wrdata(data, 6)
     keep = np.append(np.diff(time_axis) > 0, True)
     time_axis = time_axis[keep]
@@ -467,7 +442,7 @@ def ring_noise(corner, band, vtune, frozen, workdir):
             stale = folder / f"noise_{node}.raw"
             if stale.exists():
                 stale.unlink()
-        _, _, used = run_template("ring_noise.sp", folder, "ring_noise", params)
+        _, _, used = spice.run_template("ring_noise.sp", folder, "ring_noise", params)
         cpu += used
         for node in KICK_NODES:
             freqs, columns = read_noise_raw(folder / f"noise_{node}.raw")
@@ -525,7 +500,7 @@ def pump_noise(corner, params, vlock, workdir, grid):
         stale = directory / "pump_noise.raw"
         if stale.exists():
             stale.unlink()
-        _, _, used = run_template("pump_noise.sp", directory, "pump_noise",
+        _, _, used = spice.run_template("pump_noise.sp", directory, "pump_noise",
                                   {"vlock": float(vlock), **code, **inputs})
         cpu += used
         freqs, columns = read_noise_raw(directory / "pump_noise.raw")
@@ -542,7 +517,7 @@ def filter_noise(corner, vlock, workdir, grid):
     stale = directory / "filter_noise.raw"
     if stale.exists():
         stale.unlink()
-    _, _, cpu = run_template("filter_noise.sp", directory, "filter_noise", {"vlock": float(vlock)})
+    _, _, cpu = spice.run_template("filter_noise.sp", directory, "filter_noise", {"vlock": float(vlock)})
     freqs, columns = read_noise_raw(directory / "filter_noise.raw")
     return group_density(freqs, device_spectra(columns), "xlf", grid), cpu
 
@@ -579,7 +554,7 @@ def edge_noise(corner, code, workdir):
     for name in ("noise_ref.raw", "noise_refd.raw"):
         if (directory / name).exists():
             (directory / name).unlink()
-    values, _, cpu = run_template("edge_noise.sp", directory, "edge_noise", dtc_inputs(code, corner.vdd),
+    values, _, cpu = spice.run_template("edge_noise.sp", directory, "edge_noise", dtc_inputs(code, corner.vdd),
                                   expect=("run_done", "drive_ref", "drive_refd", "load_ref", "load_refd"))
     variances = {}
     for key, raw, stages in (("ref", "noise_ref.raw", REFERENCE_STAGES),

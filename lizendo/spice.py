@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+BENCH = ROOT / "bench"
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp"
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 
@@ -188,3 +189,33 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# plain decks in bench/
+
+def prepare(corner, directory, cells=()):
+    """Run folder of a bench/ deck: corner header, cell netlist and kit cells as the decks include them."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / "header.spice").write_text(f".include {corner.header}\n")
+    (directory / "cells.spice").write_text(f".include {corner.netlist}\n")
+    kit_cells(sorted(set(cells)), directory)
+    return directory
+
+
+def fill(template, directory, name, params):
+    """Copy a deck from bench/ into directory with its params.spice beside it."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    lines = [f".param {key}={value:.9g}" if isinstance(value, float) else f".param {key}={value}"
+             for key, value in params.items()]
+    (directory / "params.spice").write_text("\n".join(lines) + "\n")
+    text = (BENCH / template).read_text()
+    (directory / f"{name}.sp").write_text(text)
+    return text
+
+
+def run_template(template, directory, name, params, expect=("run_done",), timeout=3600):
+    """Run a bench/ deck in a folder made by prepare, with params written beside it."""
+    text = fill(template, directory, name, params)
+    return run(text, directory, name, expect=expect, timeout=timeout)
