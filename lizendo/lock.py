@@ -49,6 +49,25 @@ def fractional_average(errors, modulus):
     return np.convolve(errors, kernel, mode="valid")
 
 
+def residue_peak_to_peak(errors, modulus):
+    """Peak to peak (ps) over the fractional period of the error averaged at each place in it.
+
+    errors are consecutive cycles; cycle k takes place k mod modulus, so the
+    figure does not depend on where the span starts. Whole fractional
+    periods only, at least four.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if modulus < 2 or errors.ndim != 1:
+        raise MeasurementError("a residue needs a fractional channel and one error a cycle")
+    periods = errors.size // modulus
+    if periods < 4:
+        raise MeasurementError(f"{errors.size} cycles hold fewer than four fractional periods")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("an error is not finite")
+    pattern = errors[:periods * modulus].reshape(periods, modulus).mean(axis=0)
+    return float(np.ptp(pattern))
+
+
 def fit_tail(times, values, tau):
     """Least-squares a + b exp(-t/tau) with tau fixed; returns (a, b)."""
     times = np.asarray(times, dtype=float)

@@ -1,4 +1,3 @@
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -30,27 +29,39 @@ START_TOLERANCE = 0.5e-3
 START_CHARGE_TOLERANCE = 0.02e-3
 # three quarters of the lock row's 2 ps
 LOCK_TARGET_PS = 1.5
+# tuning points of each covering band, ends included, and the vtunes searched for its gain extremes
+CURVE_POINTS = 4
+GAIN_GRID = 601
 
 
-def end_gains(vtunes, freqs):
-    """Oscillator gain (Hz/V) of each band at both ends of the window.
+def band_gain(vtunes, freqs):
+    """Local gain (Hz/V) of one band as a function of vtune, from a cubic through its tuning points (Hz).
 
-    freqs holds one row a band (Hz) at the vtunes given, which must span the
-    window with its ends first and last. A polynomial of one order less than
-    the number of points passes through them, and its slope is taken at the
-    two ends, never the chord across the window.
+    Four points give the cubic through them and more a least-squares cubic,
+    whose slope is the local gain anywhere in the window, never a chord.
     """
     vtunes = np.asarray(vtunes, dtype=float)
-    freqs = np.atleast_2d(np.asarray(freqs, dtype=float))
-    if vtunes.ndim != 1 or vtunes.size < 3 or freqs.shape[1] != vtunes.size:
-        raise spice.SimulationError("need three or more vtunes and one frequency at each")
+    freqs = np.asarray(freqs, dtype=float)
+    if vtunes.ndim != 1 or vtunes.size < 4 or freqs.shape != vtunes.shape:
+        raise spice.SimulationError("need four or more vtunes and one frequency at each")
     if np.any(np.diff(vtunes) <= 0) or not np.all(np.isfinite(freqs)):
         raise spice.SimulationError("vtunes must rise and every frequency must be finite")
-    gains = []
-    for row in freqs:
-        slope = np.polynomial.polynomial.Polynomial.fit(vtunes, row, vtunes.size - 1).deriv()
-        gains.append((slope(vtunes[0]), slope(vtunes[-1])))
-    return np.array(gains)
+    return np.polynomial.polynomial.Polynomial.fit(vtunes, freqs, 3).deriv()
+
+
+def gain_extremes(slope, window, detector_gain=None, points=GAIN_GRID):
+    """vtunes (V) of the lowest and highest loop gain of one band over the window.
+
+    The loop gain is the oscillator's local gain slope(vtune) times the
+    detector gain at the same vtune (a function, or constant where not
+    given). The oscillator must rise with vtune everywhere in the window.
+    """
+    grid = np.linspace(window[0], window[1], points)
+    kvco = slope(grid)
+    if np.any(kvco <= 0):
+        raise spice.SimulationError(f"a band does not rise with vtune at {grid[np.argmax(kvco <= 0)]:.3f} V")
+    product = kvco * (1.0 if detector_gain is None else np.array([detector_gain(v) for v in grid]))
+    return float(grid[np.argmin(product)]), float(grid[np.argmax(product)])
 
 
 def covering_bands(ends):
@@ -66,98 +77,93 @@ def covering_bands(ends):
     return pairs
 
 
-def channel_loops(params, vtunes, rows, pairs):
-    """Loops of every channel in its lowest and highest covering band, at both window ends.
+def channel_loops(params, curves, pairs, ends_only=False):
+    """Loops of every channel in its lowest and highest covering band, at that band's gain extremes.
 
-    rows maps each band used to its frequencies (GHz) at the vtunes, which
-    span the control window, and pairs maps each channel to its two bands.
-    The detector gain is the transistor detector's, and the oscillator gain
-    is the band's local slope at each end of the window.
+    curves maps each band used to its (vtunes, frequencies in GHz) across the
+    control window, and pairs maps each channel (GHz) to its two bands. The
+    detector gain is the transistor detector's at the same vtune, and the
+    loop carries half a reference period of sampling delay. ends_only
+    takes the two ends of the window instead, as the rows once did. Returns
+    one case a loop: channel, band, vtune, oscillator gain and the loop.
     """
     used = sorted({band for pair in pairs.values() for band in pair})
-    missing = [band for band in used if band not in rows]
+    missing = [band for band in used if band not in curves]
     if missing:
         raise spice.SimulationError(f"no tuning curve for band {missing[0]}")
-    gains = dict(zip(used, end_gains(vtunes, np.array([rows[band] for band in used]) * 1e9)))
-    loops = []
-    for freq, pair in pairs.items():
-        ratio = freq / (transistor.FREF / 1e9)
-        for band in set(pair):
-            for gain in gains[band]:
-                if gain <= 0:
-                    raise spice.SimulationError(f"band {band} does not rise with vtune at a window end")
-                loops.append(Loop(params.detector_gain, float(gain), ratio,
-                                  params.filter.scaled(params.res_scale, params.cap_scale),
-                                  0.5 * transistor.TREF))
-    return loops
+    window = params.window
+    filt = params.filter.scaled(params.res_scale, params.cap_scale)
+    cases = []
+    for band in used:
+        vtunes, freqs = curves[band]
+        slope = band_gain(vtunes, np.asarray(freqs, dtype=float) * 1e9)
+        places = window if ends_only else gain_extremes(slope, window, params.detector_gain_at)
+        if any(slope(v) <= 0 for v in places):
+            raise spice.SimulationError(f"band {band} does not rise with vtune at a window end")
+        for freq, pair in pairs.items():
+            if band not in pair:
+                continue
+            ratio = freq / (transistor.FREF / 1e9)
+            for vtune in places:
+                loop = Loop(params.detector_gain_at(vtune), float(slope(vtune)), ratio, filt, 0.5 * transistor.TREF)
+                cases.append({"channel_ghz": freq, "band": band, "vtune_v": float(vtune),
+                              "kvco_ghz_per_v": float(slope(vtune)) / 1e9, "loop": loop})
+    return cases
 
 
-def band_curves(corner, workdir, table=None):
-    """Tuning curves at four points of the window for every band that serves a channel.
+def loop_figures(cases, prefix=""):
+    """Lowest and highest bandwidth (MHz) and lowest margin (deg), each with its band, channel and vtune."""
+    if not cases:
+        raise spice.SimulationError("no loop to evaluate")
+    for case in cases:
+        case["bw_mhz"] = case["loop"].bandwidth() / 1e6
+        case["pm_deg"] = case["loop"].phase_margin()
+    figures = {}
+    for name, key, pick in (("bw_min", "bw_mhz", min), ("bw_max", "bw_mhz", max), ("pm_min", "pm_deg", min)):
+        worst = pick(cases, key=lambda case: case[key])
+        unit = "mhz" if key == "bw_mhz" else "deg"
+        figures.update({f"{prefix}{name}_{unit}": worst[key], f"{prefix}{name}_band": worst["band"],
+                        f"{prefix}{name}_channel_ghz": worst["channel_ghz"],
+                        f"{prefix}{name}_vtune_v": worst["vtune_v"],
+                        f"{prefix}{name}_kvco_ghz_per_v": worst["kvco_ghz_per_v"]})
+    return figures
 
-    The frequency falls with the band code, so the lowest band that still
-    reaches down to the top channel and the highest band that still reaches
-    up to the bottom channel bound the bands that can cover a channel. With
-    table, every band's frequencies (GHz) at the two window ends, they are
-    read from it and only the two inner points are run; otherwise they are
-    found by bisection at the window ends. Returns the vtunes, the curves of
-    the bands between them, and the two bands of each channel.
+
+def tuning_curves(corner, table, bands, workdir):
+    """Tuning points of bands across the window: the table's ends and CURVE_POINTS - 2 inner points each.
+
+    Returns the vtunes and each band's frequencies (GHz) at them.
     """
-    vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, 4))
-    top, bottom = float(CHANNELS_GHZ[-1]), float(CHANNELS_GHZ[0])
-    measured = {}
-
-    def frequency(band, vtune):
-        if (band, vtune) not in measured:
-            if table is not None:
-                measured[band, vtune] = float(table[band][0 if vtune == vtunes[0] else 1])
-            else:
-                folder = workdir / f"search{band}_{len(measured)}"
-                measured[band, vtune] = float(vco.characterise(corner, [band], [vtune], workdir=folder)[0, 0])
-        return measured[band, vtune]
-
-    def first(condition):
-        """Smallest band code for which condition holds, given that it holds for every larger code; 64 if none."""
-        low, high = 0, 64
-        while low < high:
-            middle = (low + high) // 2
-            if condition(middle):
-                high = middle
-            else:
-                low = middle + 1
-        return low
-
-    lowest = first(lambda band: frequency(band, vtunes[0]) <= top)
-    highest = first(lambda band: frequency(band, vtunes[-1]) < bottom) - 1
-    if lowest == 64 or highest < lowest:
-        raise spice.SimulationError(f"bands {lowest} to {highest} leave no band for the channels")
-    bands = list(range(lowest, highest + 1))
-    if table is None:
-        curves = np.asarray(vco.characterise(corner, bands, vtunes, workdir=workdir / "curves"))
-    else:
-        inner = np.asarray(vco.characterise(corner, bands, vtunes[1:-1], workdir=workdir / "curves"))
-        ends = np.asarray(table, dtype=float)[bands]
-        curves = np.column_stack([ends[:, 0], inner, ends[:, 1]])
-    rows = dict(zip(bands, curves))
-    pairs = covering_bands(curves[:, [0, -1]])
-    pairs = {freq: (lowest + pair[0], lowest + pair[1]) for freq, pair in pairs.items()}
-    return vtunes, rows, pairs
+    vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, CURVE_POINTS))
+    table = np.asarray(table, dtype=float)
+    inner = np.asarray(vco.characterise(corner, bands, vtunes[1:-1], workdir=workdir), dtype=float)
+    curves = np.column_stack([table[bands, 0], inner, table[bands, 1]])
+    return vtunes, dict(zip(bands, curves))
 
 
-def model_figures(params, vtunes, rows, pairs, workdir, timing, corner=None):
-    loops = channel_loops(params, vtunes, rows, pairs)
-    bandwidths = [loop.bandwidth() / 1e6 for loop in loops]
-    margins = [loop.phase_margin() for loop in loops]
-    figures = {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths), "pm_min_deg": min(margins),
-               "bands_used": len(rows)}
-    if not timing:
-        return figures
-    settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
-                             nint=NINT, frac=FRAC, modulus=MODULUS)
-    nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
-    uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
-                                    modulus=MODULUS)
-    figures.update(cold_start_figures(params, workdir / "cold_start", corner))
+def band_curves(corner, table, workdir):
+    """Covering bands of every channel from the band table, and the tuning curves of those bands.
+
+    Returns the curves as channel_loops takes them and the two bands of each channel.
+    """
+    pairs = covering_bands(table)
+    bands = sorted({band for pair in pairs.values() for band in pair})
+    vtunes, rows = tuning_curves(corner, table, bands, workdir)
+    return {band: (vtunes, row) for band, row in rows.items()}, pairs
+
+
+def model_figures(params, curves, pairs, workdir, corner, ledger):
+    with ledger.part("loop_equations"):
+        figures = loop_figures(channel_loops(params, curves, pairs))
+        # the same loops at the window ends alone, for comparison with the rows as they once were
+        figures.update(loop_figures(channel_loops(params, curves, pairs, ends_only=True), prefix="ends_"))
+    figures["bands_used"] = len(curves)
+    with ledger.part("model_runs"):
+        settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
+                                 nint=NINT, frac=FRAC, modulus=MODULUS)
+        nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
+        uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
+                                        modulus=MODULUS)
     figures.update({
         "code_limit": params.code_limit,
         "model_settle_ns": settled["settle_ns"],
@@ -166,6 +172,7 @@ def model_figures(params, vtunes, rows, pairs, workdir, timing, corner=None):
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     })
+    figures.update(cold_start_figures(params, workdir / "cold_start", corner, ledger))
     return figures
 
 
@@ -192,34 +199,49 @@ def spur_figures(records, modulus=poincare.MODULUS):
             "spur_channels": measured, "spur_channels_unlocked": missed}
 
 
-def band_model(corner, params, vmid_ghz, workdir):
-    """Band table of the model from the vco sweep of every band at both window ends.
+def band_model(params, table, curves):
+    """params with the band table (GHz at both window ends, one row a band), and its worst error in %.
 
-    The bands other than the one in use that find_band measured at vmid,
-    which the table does not hold, check it. Returns the parameters with the table, the figures and
-    the table (GHz) for band_curves.
+    The inner tuning points of the covering bands other than the one in
+    use, which the table does not hold, check the band model.
     """
-    table = model.measure_band_table(corner, workdir)
     params = replace(params, **model.band_table(table))
-    checks = {band: freq * 1e9 for band, freq in vmid_ghz.items() if band != params.band}
-    figures = {"band_model_error_pct": model.band_model_error(params, checks)}
-    return params, figures, table
+    checks = {(band, vtune): freq * 1e9 for band, (vtunes, freqs) in curves.items() if band != params.band
+              for vtune, freq in list(zip(vtunes, freqs))[1:-1]}
+    return params, {"band_model_error_pct": model.band_model_error(params, checks)}
 
 
-def nominal_detector(params):
-    """Gain (fC/ps), balance and sense decision (ps) of the detector that params was fitted to."""
-    icp = 0.5 * (params.i_up + params.i_dn)
-    gain = params.pd_gain * icp * 1e3
-    charge = (params.reset_up * params.i_up - params.reset_dn * params.i_dn) * 1e15
-    return {"gain_fc_per_ps": gain, "offset_ps": -charge / gain, "decision_ps": -params.sense_offset * 1e12}
+def nominal_detector(params, vtune):
+    """Gain (fC/ps), balance and sense decision (ps, divider behind ref_d positive) of params at vtune."""
+    values = params.detector_at(vtune)
+    gain = params.detector_gain_at(vtune) * 1e3
+    charge = (values["reset_up"] * values["i_up"] - values["reset_dn"] * values["i_dn"]) * 1e15
+    return {"gain_fc_per_ps": gain, "offset_ps": -charge / gain, "decision_ps": -values["sense_offset"] * 1e12,
+            "charge_at_zero_fc": charge, "reset_dn_ps": values["reset_dn"] * 1e12}
 
 
-def seeded_params(params, seed):
-    """The model moved onto one seed: its net charge at zero error, reset widths and sense decision."""
-    reset_dn = float(seed["reset_dn_ps"]) * 1e-12
-    reset_up = (float(seed["charge_at_zero_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
-    return replace(params, reset_up=reset_up, reset_dn=reset_dn,
-                   sense_offset=-float(seed["decision_ps"]) * 1e-12)
+def seeded_params(params, seed, vtune):
+    """The model moved onto one seed measured at vtune.
+
+    The seed's net charge at zero error, dn reset width and sense decision
+    differ from the nominal detector's at vtune, and every point of the
+    detector moves by those differences.
+    """
+    nominal = nominal_detector(params, vtune)
+    charge = (float(seed["charge_at_zero_fc"]) - nominal["charge_at_zero_fc"]) * 1e-15
+    reset = (float(seed["reset_dn_ps"]) - nominal["reset_dn_ps"]) * 1e-12
+    decision = (float(seed["decision_ps"]) - nominal["decision_ps"]) * 1e-12
+
+    def moved(point):
+        reset_dn = point.reset_dn + reset
+        held = point.reset_up * point.i_up - point.reset_dn * point.i_dn + charge
+        return replace(point, reset_dn=reset_dn, reset_up=(held + point.i_dn * reset_dn) / point.i_up,
+                       sense_offset=point.sense_offset - decision)
+
+    if params.detector is not None:
+        return model.with_detector(params, [moved(point) for point in params.detector])
+    point = moved(params.window_detector()[1])
+    return replace(params, **{name: getattr(point, name) for name in model.DETECTOR_FIELDS})
 
 
 def worst_seed(seeds, offsets_ps):
@@ -266,73 +288,87 @@ def worst_cold_start(times):
     return label, float(times[label])
 
 
-def cold_start_figures(params, workdir, corner=None):
-    """Cold starts on COLD_START_CHANNELS with the worst mismatch seed, or the nominal detector without a corner.
+def cold_start_figures(params, workdir, corner, ledger):
+    """Cold starts on COLD_START_CHANNELS with the worst DTC and detector mismatch seeds of the corner.
 
-    Every start gain is 10 % below the ideal gain of the measured delay
-    line, so the LMS has to find G itself. The seeds move the model onto
-    each seed's detector, and the seed whose offset from the balance point
-    to the sense decision is largest runs every channel. coldstart_us is
-    printed only when every run locked with G judged good, so a run that
-    never locks leaves the row without a figure.
+    The delay line is the segmented fit of the lz_dtc seed with the largest
+    INL, so the ideal gain that G is judged against is that line's. The
+    detector seeds move the model onto each seed's detector, and the seed
+    whose offset from the balance point to the sense decision is largest
+    runs every channel. Every start gain is 10 % below the ideal gain, so
+    the LMS has to find G itself. coldstart_us is printed only when every
+    run locked with G judged good, so a run that never locks leaves the
+    row without a figure. residue_pp_ps is the worst residue after the code
+    table has settled over the fractional channels.
     """
     workdir = Path(workdir)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {}
-    circuits = {"nominal": params}
-    if corner is not None:
-        vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
+    with ledger.part("dtc_seeds"):
+        dtc = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
+    worst = dtc["seeds"][dtc["worst"]]
+    params = replace(params, **worst["fit"])
+    figures.update({"dtc_seed": dtc["worst"], "dtc_seed_inl_ps": worst["inl_ps"],
+                    "dtc_seed_misfit_ps": worst["misfit_ps"], "dtc_seed_step_ps": params.dtc_step * 1e12})
+
+    vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
+    with ledger.part("detector_seeds"):
         seeds = pump.mismatch_offsets(corner, workdir / "mismatch", COLD_START_SEEDS, vout=vlock,
-                                      nominal=nominal_detector(params))
-        seed, offset = worst_seed(seeds["seeds"], seeds["offsets_ps"])
-        index = seeds["seeds"].index(seed)
-        picked = {key: seeds[key][index] for key in ("charge_at_zero_fc", "reset_up_ps", "reset_dn_ps",
-                                                     "decisions_ps")}
-        picked["decision_ps"] = picked.pop("decisions_ps")
-        # the worst seed stands in for the nominal circuit, whose cold start it brackets
-        circuits = {f"seed{seed}": seeded_params(params, picked)}
-        figures.update({"mismatch_sigma_ps": seeds["offset_sigma_ps"], "mismatch_mean_ps": seeds["offset_mean_ps"],
-                        "mismatch_worst_seed": seed, "mismatch_worst_offset_ps": offset,
-                        "mismatch_seeds": len(seeds["seeds"]), "mismatch_sigma_mv": seeds["sigma_v"] * 1e3})
-        for name, value in zip(seeds["seeds"], seeds["offsets_ps"]):
-            print(f"mismatch seed {name}: offset {value:+.3f} ps", file=sys.stderr)
+                                      nominal=nominal_detector(params, vlock))
+    seed, offset = worst_seed(seeds["seeds"], seeds["offsets_ps"])
+    index = seeds["seeds"].index(seed)
+    picked = {key: seeds[key][index] for key in ("charge_at_zero_fc", "reset_up_ps", "reset_dn_ps")}
+    picked["decision_ps"] = seeds["decisions_ps"][index]
+    # the worst seed stands in for the nominal circuit, whose cold start it brackets
+    circuit = seeded_params(params, picked, vlock)
+    figures.update({"mismatch_sigma_ps": seeds["offset_sigma_ps"], "mismatch_mean_ps": seeds["offset_mean_ps"],
+                    "mismatch_worst_seed": seed, "mismatch_worst_offset_ps": offset,
+                    "mismatch_seeds": len(seeds["seeds"]), "mismatch_sigma_mv": seeds["sigma_v"] * 1e3})
+    for name, value in zip(seeds["seeds"], seeds["offsets_ps"]):
+        print(f"mismatch seed {name}: offset {value:+.3f} ps", file=sys.stderr)
 
-    runs = [(circuit, freq) for circuit in circuits for freq in COLD_START_CHANNELS]
-
-    def one(job):
-        circuit, freq = job
-        start_gain = COLD_START_GAIN * model.ideal_gain(circuits[circuit], freq * 1e9, MODULUS)
+    def one(freq):
+        start_gain = COLD_START_GAIN * model.ideal_gain(circuit, freq * 1e9, MODULUS)
         try:
-            result = model.cold_start(circuits[circuit], workdir / f"{circuit}_{freq:.1f}", freq * 1e9,
+            result = model.cold_start(circuit, workdir / f"seed{seed}_{freq:.1f}", freq * 1e9,
                                       modulus=MODULUS, start_gain=start_gain)
         except (lock.MeasurementError, spice.SimulationError) as error:
-            print(f"cold start {circuit} {freq:.1f} GHz failed: {error}", file=sys.stderr)
+            print(f"cold start {freq:.1f} GHz failed: {error}", file=sys.stderr)
             return None, None
         _, frac = model.channel(freq * 1e9, MODULUS)
         return result, channel_time(result, model.gain_register(start_gain), frac == 0)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outcomes = list(pool.map(one, runs))
+    with ledger.part("cold_starts"):
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            outcomes = list(pool.map(one, COLD_START_CHANNELS))
 
-    times = {}
-    for (circuit, freq), (result, value) in zip(runs, outcomes):
-        label = f"{circuit}_{freq * 10:.0f}"
+    times, residues = {}, {"residue_calibrated_pp_ps": [], "residue_pp_ps": []}
+    for freq, (result, value) in zip(COLD_START_CHANNELS, outcomes):
+        label = f"seed{seed}_{freq * 10:.0f}"
         times[label] = value
         if result is None:
             figures[f"coldstart_locked_{label}"] = 0
             continue
         figures.update({f"coldstart_locked_{label}": 1, f"coldstart_{label}_locked_us": result["locked_us"],
                         f"coldstart_{label}_gain_error_pct": result["gain_error_pct"],
-                        f"coldstart_{label}_band": result["band"], f"coldstart_{label}_trim": result["trim"]})
+                        f"coldstart_{label}_band": result["band"], f"coldstart_{label}_trim": result["trim"],
+                        f"coldstart_{label}_cpu_s": result["cpu_s"], f"coldstart_{label}_run_us": result["run_us"]})
         shown = "none" if value is None else f"{value:.3f} us"
-        print(f"cold start {circuit} {freq:.1f} GHz: {shown}, locked {result['locked_us']:.3f} us, "
+        print(f"cold start {freq:.1f} GHz: {shown}, locked {result['locked_us']:.3f} us, "
               f"G {result['gain_error_pct']:+.2f} %, band {result['band']}, trim {result['trim']}", file=sys.stderr)
         if value is not None:
             figures[f"coldstart_{label}_us"] = value
+        if result["residue_table_pp_ps"] is not None:
+            figures[f"coldstart_{label}_residue_calibrated_pp_ps"] = result["residue_calibrated_pp_ps"]
+            figures[f"coldstart_{label}_residue_pp_ps"] = result["residue_table_pp_ps"]
+            residues["residue_calibrated_pp_ps"].append(result["residue_calibrated_pp_ps"])
+            residues["residue_pp_ps"].append(result["residue_table_pp_ps"])
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["coldstart_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures["coldstart_start_gain_pct"] = (COLD_START_GAIN - 1) * 100
+    # a fractional channel without a residue leaves the row without a figure
+    fractional = [freq for freq in COLD_START_CHANNELS if model.channel(freq * 1e9, MODULUS)[1] != 0]
+    for key, values in residues.items():
+        if len(values) == len(fractional):
+            figures[key] = max(values)
     try:
         label, worst = worst_cold_start(times)
     except lock.MeasurementError as error:
@@ -431,10 +467,11 @@ def start_state(corner, params, settled, gain_word, workdir):
     return state(length, bias, initial), params, settled, check, figures
 
 
-def transistor_figures(corner, params, settled, workdir):
+def transistor_figures(corner, params, settled, workdir, ledger):
     gain_word = model.gain_register(model.ideal_gain(params, CHANNEL_GHZ * 1e9, MODULUS))
     clock = time.process_time()
-    start, params, settled, check, figures = start_state(corner, params, settled, gain_word, workdir)
+    with ledger.part("prerun"):
+        start, params, settled, check, figures = start_state(corner, params, settled, gain_word, workdir)
     ref_delay = check["first_div"] + STEP_PS * 1e-12 - check["source_to_refd"]
     if ref_delay < transistor.START_WRITE + 0.1e-9:
         raise spice.SimulationError(f"the first reference edge ({ref_delay:.3e} s) would come "
@@ -442,7 +479,8 @@ def transistor_figures(corner, params, settled, workdir):
     stop = ref_delay + start.length
     directory = workdir / "transistors"
     text = transistor.deck(corner, start, ref_delay, stop, model.COSIM, directory)
-    _, _, cpu = spice.run(text, directory, "loop", expect=["run_done"], timeout=5400)
+    with ledger.part("transistor_deck"):
+        _, _, cpu = spice.run(text, directory, "loop", expect=["run_done"], timeout=5400)
     time_axis, wave = transistor.waves(directory)
 
     caps = (params.filter.c1 * corner.cap_scale, params.filter.c2 * corner.cap_scale,
@@ -458,8 +496,9 @@ def transistor_figures(corner, params, settled, workdir):
     figures["source_to_refd_ps"] = check["source_to_refd"] * 1e12
     if errors is None:
         return figures
-    response = model.step_response(params, workdir / "model_step", settled, start.length,
-                                   step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
+    with ledger.part("model_runs"):
+        response = model.step_response(params, workdir / "model_step", settled, start.length,
+                                       step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
     averaged = lock.fractional_average(errors, MODULUS)
     figures["step_agreement_pct"] = lock.step_agreement(lock.fractional_average(response, MODULUS),
                                                         averaged, errors[0])
@@ -493,22 +532,22 @@ def find_band(corner, freq_ghz, workdir):
     return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz)), measured
 
 
-def bench(corner, name):
-    model.check_build()
+def model_bench(corner, name, ledger):
+    """The model bench: every block at the corner, the loop equations, the cold starts and the jitter estimate.
+
+    The sweep bench (make poincare) takes the same blocks and band table,
+    then the worst DTC seed and the Poincare sweeps.
+    """
     workdir = corner.workdir
-    if name == "loop" and corner.name not in FULL_DECK_CORNERS:
-        # the two-run form is not built, so no loop figure is measured at this corner
-        return {"transistor_deck": 0}
-    band, vmid_ghz = find_band(corner, CHANNEL_GHZ, workdir / "band")
-    timing = name in ("model", "sweep") or corner.name in FULL_DECK_CORNERS
-    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
-                                          timing=timing, sense=name == "loop" or timing)
+    with ledger.part("band_table"):
+        table = model.measure_band_table(corner, workdir / "band_table")
+    band = vco.nearest_band(table[:, 0], table[:, 1], CHANNEL_GHZ)
+    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, ledger=ledger)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
-               "pd_gain": params.pd_gain, **detector}
+               "pd_gain": params.detector_at(vlock)["pd_gain"], "vtune_lock_v": vlock, **detector}
     if name == "sweep":
-        params, bank, _ = band_model(corner, params, vmid_ghz, workdir / "band_table")
-        figures.update(bank)
+        params = replace(params, **model.band_table(table))
         # the delay line of the seed with the largest INL carries the DTC's nonlinearity
         seeds = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
         worst = seeds["seeds"][seeds["worst"]]
@@ -519,15 +558,45 @@ def bench(corner, name):
         figures.update(sweep)
         figures.update(spur_figures(records))
         return figures
-    if name == "model":
-        params, bank, table = band_model(corner, params, vmid_ghz, workdir / "band_table")
-        figures.update(bank)
-        vtunes, rows, pairs = band_curves(corner, workdir / "bands", table)
-        figures.update(model_figures(params, vtunes, rows, pairs, workdir, timing, corner))
+
+    with ledger.part("band_curves"):
+        curves, pairs = band_curves(corner, table, workdir / "bands")
+    params, bank = band_model(params, table, curves)
+    figures.update(bank)
+    figures.update(model_figures(params, curves, pairs, workdir, corner, ledger))
+    with ledger.part("jitter"):
         figures.update(noise.jitter_figures(corner, params, workdir / "noise"))
-        return figures
-    settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
-                             nint=NINT, frac=FRAC, modulus=MODULUS)
+    return figures
+
+
+def loop_bench(corner, ledger):
+    """The transistor deck at 5.1 GHz with what its start and the model comparison need.
+
+    Those are the lock band and its curve, the delay line and code limit,
+    the pump and detector at the lock voltage and the divider delay.
+    """
+    workdir = corner.workdir
+    with ledger.part("band_search"):
+        band, _ = find_band(corner, CHANNEL_GHZ, workdir / "band")
+    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, window=False,
+                                          ledger=ledger)
+    vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
+    figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
+               "pd_gain": params.pd_gain, **detector}
+    with ledger.part("model_runs"):
+        settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
+                                 nint=NINT, frac=FRAC, modulus=MODULUS)
     figures.update({"code_limit": params.code_limit, "transistor_deck": 1})
-    figures.update(transistor_figures(corner, params, settled, workdir))
+    figures.update(transistor_figures(corner, params, settled, workdir, ledger))
+    return figures
+
+
+def bench(corner, name):
+    model.check_build()
+    if name == "loop" and corner.name not in FULL_DECK_CORNERS:
+        # the two-run form is not built, so no loop figure is measured at this corner
+        return {"transistor_deck": 0}
+    ledger = model.Ledger()
+    figures = loop_bench(corner, ledger) if name == "loop" else model_bench(corner, name, ledger)
+    figures.update(ledger.figures())
     return figures

@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import resource
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -9,7 +11,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import spice
-from .lock import MeasurementError, fractional_average, phase_errors, settling_cycle
+from .lock import MeasurementError, fractional_average, phase_errors, residue_peak_to_peak, settling_cycle
 from .loopgain import Filter, Loop, nominal_filter
 from .measure import series
 
@@ -36,10 +38,58 @@ TRIM_STEP = 0.5e-12
 STATES = {0: "reset", 1: "bias", 2: "band", 3: "acquire", 4: "calibrate", 5: "locked", 6: "trim", 7: "hold"}
 LOCKED = 5
 GAIN_TOLERANCE = 0.02
-COLD_START_LENGTH = 40e-6
+
+# Cold start lengths from the sequence of lz_ctrl (its localparams, in reference cycles): bias, a
+# band search of five short and two long counts, four lock windows in acquire and a trim of five
+# bits; a fractional channel then calibrates for up to three windows of 2048 cycles and trims again.
+# The code table gets TABLE_CYCLES after locked before the residue is read over RESIDUE_CYCLES.
+SEQUENCE_CYCLES = 512 + 5 * (64 + 128) + 2 * (64 + 512) + 4 * 256 + 5 * (64 + 256)
+CALIBRATE_CYCLES = 3 * 2048 + 5 * (64 + 256)
+TABLE_CYCLES = 1000
+RESIDUE_CYCLES = 500
+COLD_START_INTEGER = (SEQUENCE_CYCLES + 2 * 256 + RESIDUE_CYCLES) * TREF
+COLD_START_FRACTIONAL = (SEQUENCE_CYCLES + CALIBRATE_CYCLES + TABLE_CYCLES + RESIDUE_CYCLES) * TREF
 
 # nominal table: each band about 2 % below the one before, band 0 near 9.5 GHz
 NOMINAL_BAND_RATIO = (5.1 / 9.5) ** (1 / 32)
+
+
+@dataclass(frozen=True)
+class Detector:
+    """Phase detector and pump at one vtune: currents (A), reset widths (s), gain and sense decision (s)."""
+    vtune: float
+    i_up: float
+    i_dn: float
+    reset_up: float
+    reset_dn: float
+    pd_gain: float
+    sense_offset: float
+
+    def __post_init__(self):
+        for name in ("i_up", "i_dn", "reset_up", "reset_dn", "pd_gain"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be a positive number, got {value!r}")
+        if not (math.isfinite(self.vtune) and math.isfinite(self.sense_offset)):
+            raise ValueError("vtune and sense_offset must be finite")
+
+
+DETECTOR_FIELDS = ("i_up", "i_dn", "reset_up", "reset_dn", "pd_gain", "sense_offset")
+
+
+def interpolate(points, vtune):
+    """Quadratic through three (vtune, value) points, held at the end values outside them.
+
+    lz_phase evaluates the same expression, so the loop equations and the
+    model see one detector.
+    """
+    (v0, a0), (v1, a1), (v2, a2) = points
+    if not v0 < v1 < v2:
+        raise ValueError("the three vtunes must rise")
+    v = np.clip(np.asarray(vtune, dtype=float), v0, v2)
+    return (a0 * (v - v1) * (v - v2) / ((v0 - v1) * (v0 - v2))
+            + a1 * (v - v0) * (v - v2) / ((v1 - v0) * (v1 - v2))
+            + a2 * (v - v0) * (v - v1) / ((v2 - v0) * (v2 - v1)))
 
 
 @dataclass
@@ -61,6 +111,11 @@ class ModelParameters:
     code away from band. The sense flop decides at a divider
     lead of sense_offset at trim code 16, and trim_step earlier per code
     above it.
+
+    The pump's balance moves with vctrl, so detector may hold the detector
+    at the bottom, middle and top of the control window, between which the
+    model interpolates with vtune. The scalar fields i_up to sense_offset
+    then hold the middle point; without it they hold everywhere.
     """
     corner: str = "tt"
     vdd: float = 0.7
@@ -98,6 +153,7 @@ class ModelParameters:
     trim_step: float = TRIM_STEP
 
     filter: Filter = field(default_factory=nominal_filter)
+    detector: tuple = None
 
     def __post_init__(self):
         for name in ("vdd", "res_scale", "cap_scale", "f0", "kvco", "i_up", "i_dn", "dtc_step",
@@ -111,6 +167,16 @@ class ModelParameters:
             raise ValueError(f"band {self.band} is outside 0..63")
         if not math.isfinite(self.sense_offset):
             raise ValueError("sense_offset must be finite")
+        if self.detector is not None:
+            points = tuple(self.detector)
+            if len(points) != 3 or not all(isinstance(point, Detector) for point in points):
+                raise ValueError("detector must hold three Detector points")
+            if not points[0].vtune < points[1].vtune < points[2].vtune:
+                raise ValueError("the detector points must rise in vtune")
+            middle = points[1]
+            if any(getattr(self, name) != getattr(middle, name) for name in DETECTOR_FIELDS):
+                raise ValueError("with a detector window the scalar detector fields must hold its middle point")
+            self.detector = points
         low, high = self.window
         if (self.band_low is None) != (self.band_high is None):
             raise ValueError("band_low and band_high must be given together")
@@ -184,11 +250,37 @@ class ModelParameters:
         """Pump current that the detector delivers per unit of phase error, the Icp of the loop equations."""
         return self.pd_gain * 0.5 * (self.i_up + self.i_dn)
 
+    def window_detector(self):
+        """The three detector points the model interpolates, the scalar fields repeated without a window."""
+        if self.detector is not None:
+            return self.detector
+        low, high = self.window
+        values = {name: getattr(self, name) for name in DETECTOR_FIELDS}
+        return tuple(Detector(vtune=v, **values) for v in (low, 0.5 * (low + high), high))
+
+    def detector_at(self, vtune):
+        """The detector's fields interpolated at vtune, as lz_phase interpolates them."""
+        points = self.window_detector()
+        return {name: float(interpolate([(p.vtune, getattr(p, name)) for p in points], vtune))
+                for name in DETECTOR_FIELDS}
+
+    def detector_gain_at(self, vtune):
+        values = self.detector_at(vtune)
+        return values["pd_gain"] * 0.5 * (values["i_up"] + values["i_dn"])
+
     def loop(self, ratio, vtune=None):
-        """Linear loop at this corner for the loop equations."""
+        """Linear loop at this corner for the loop equations, with the detector and oscillator gain at vtune."""
         vtune = self.v0 if vtune is None else vtune
-        return Loop(self.detector_gain, float(self.gain_at(vtune)), ratio,
+        return Loop(self.detector_gain_at(vtune), float(self.gain_at(vtune)), ratio,
                     self.filter.scaled(self.res_scale, self.cap_scale), 0.5 * TREF)
+
+
+def with_detector(params, points):
+    """params with the detector at three vtunes, the scalar fields set to the middle point."""
+    points = tuple(points)
+    if len(points) != 3:
+        raise ValueError("a detector window has three points")
+    return replace(params, detector=points, **{name: getattr(points[1], name) for name in DETECTOR_FIELDS})
 
 
 def loop_figures(params, ratios=None, vtunes=None):
@@ -356,14 +448,14 @@ def read_band_table(path):
 
 
 def band_model_error(params, freqs):
-    """Worst error (%) of the band model against measured frequencies at v0, by band (Hz)."""
+    """Worst error (%) of the band model against measured frequencies (Hz), keyed by (band, vtune)."""
     if not freqs:
         raise ValueError("no measured band to check the band model against")
     errors = []
-    for band, freq in freqs.items():
+    for (band, vtune), freq in freqs.items():
         if not (math.isfinite(freq) and freq > 0):
-            raise ValueError(f"band {band} has no valid frequency")
-        errors.append(100 * (float(params.band_frequency(band, params.v0)) / freq - 1))
+            raise ValueError(f"band {band} has no valid frequency at {vtune:.3f} V")
+        errors.append(100 * (float(params.band_frequency(band, vtune)) / freq - 1))
     return max(errors, key=abs)
 
 
@@ -375,67 +467,136 @@ def measure_band_table(corner, workdir):
     return np.asarray(vco.characterise(corner, range(BANDS), ends, workdir=Path(workdir)), dtype=float)
 
 
-def from_benches(corner, workdir, band, freq=5.1e9, timing=True, sense=True):
+class Ledger:
+    """Processor seconds of a bench by part, its own and those of every simulator run it waited for."""
+
+    def __init__(self):
+        self.parts = {}
+
+    @staticmethod
+    def now():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    @contextmanager
+    def part(self, name):
+        start = self.now()
+        try:
+            yield
+        finally:
+            self.parts[name] = self.parts.get(name, 0.0) + self.now() - start
+
+    def figures(self):
+        return {f"cpu_{name}_s": value for name, value in self.parts.items()}
+
+
+def window_points(corner):
+    """Bottom, middle and top of the control window (V), where the detector is measured."""
+    low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+    return low, 0.5 * (low + high), high
+
+
+def detector_points(vtunes, currents, transfers):
+    """Detector at each vtune from the pump currents (uA lists) and the core transfers at the same vtunes.
+
+    pd_gain is the transfer's gain per ps over the mean pump current, and
+    the up width is set so that the model's net charge at zero error equals
+    the transistors', which also holds the pump's charge injection and
+    switch skew. A transfer without a sense decision gives a decision of 0.
+    """
+    if not (len(vtunes) == len(currents["up_ua"]) == len(currents["dn_ua"]) == len(transfers)):
+        raise ValueError("one pump current pair and one transfer are needed at every vtune")
+    points = []
+    for vtune, up, down, transfer in zip(vtunes, currents["up_ua"], currents["dn_ua"], transfers):
+        i_up, i_dn = float(up) * 1e-6, float(down) * 1e-6
+        reset_dn = float(transfer["reset_dn_ps"]) * 1e-12
+        reset_up = (float(transfer["charge_at_zero_fc"]) * 1e-15 + i_dn * reset_dn) / i_up
+        points.append(Detector(vtune=float(vtune), i_up=i_up, i_dn=i_dn, reset_up=reset_up, reset_dn=reset_dn,
+                               pd_gain=float(transfer["gain_fc_per_ps"]) * 1e-3 / (0.5 * (i_up + i_dn)),
+                               sense_offset=-float(transfer.get("decision_ps", 0.0)) * 1e-12))
+    return points
+
+
+def detector_transfers(corner, workdir, icp_code, vouts, sense=True):
+    """core_transfer at every vout, in their order."""
+    from . import pump
+
+    return [pump.core_transfer(corner, Path(workdir) / f"vout{k}", icp_code, vout,
+                               **({} if sense else {"sense_ps": ()}))
+            for k, vout in enumerate(vouts)]
+
+
+def from_benches(corner, workdir, band, freq=5.1e9, window=True, ledger=None):
     """Parameters at a corner from short block runs at that corner, and the detector's figures.
 
     The oscillator is fitted in the band used, the delay line over the codes
     it can use at the loop's timing (which also give the code limit), the
-    pump currents at the lock voltage, the detector's gain and its charge at
-    zero error as lz_core drives it, and the divider delay at freq. Without
-    timing the delay line and the divider keep their nominal values, which
-    serves the loop equations alone; without sense the detector run takes no
-    extra steps for the sense flop.
+    pump currents and the detector as lz_core drives it, and the divider
+    delay at freq. With window the detector is measured at the bottom,
+    middle and top of the control window with its sense decision, and the
+    sense trim at the lock voltage; otherwise at the lock voltage alone,
+    without sense steps or trim, which serves the transistor deck's start.
     """
     from . import dtc, mmd, pump, vco
 
+    ledger = ledger or Ledger()
     workdir = Path(workdir)
     vtunes = np.linspace(WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, 7)
     params = ModelParameters(corner=corner.name, vdd=corner.vdd, res_scale=corner.res_scale,
                              cap_scale=corner.cap_scale, band=band, v0=corner.vdd / 2)
 
-    table = np.asarray(vco.characterise(corner, [band], vtunes, workdir=workdir / "vco"), dtype=float)
+    with ledger.part("lock_band_curve"):
+        table = np.asarray(vco.characterise(corner, [band], vtunes, workdir=workdir / "vco"), dtype=float)
     params = replace(params, **fit_oscillator(vtunes, table.reshape(-1) * 1e9, corner.vdd / 2))
 
-    if timing:
+    with ledger.part("delay_line"):
         table, limit = dtc.loop_table(corner, workdir / "dtc")
-        codes = np.array(sorted(table))
-        params = replace(params, code_limit=limit,
-                         **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
+    codes = np.array(sorted(table))
+    params = replace(params, code_limit=limit, **fit_delay_line(codes, np.array([table[c] for c in codes]) * 1e-12))
 
     vlock = params.tuning_voltage(freq)
-    currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, [vlock])
-    params = replace(params, i_up=float(currents["up_ua"][0]) * 1e-6,
-                     i_dn=float(currents["dn_ua"][0]) * 1e-6)
-    # the detector is measured as lz_core drives it, ref_d from lz_dtc and div from lz_mmd; its
-    # gain per ps sets pd_gain, and the up width is set so that the model's net charge at zero
-    # error equals the transistors', which also holds the pump's charge injection and switch skew
-    transfer = pump.core_transfer(corner, workdir / "pfd", params.icp_code, vlock,
-                                  **({} if sense else {"sense_ps": ()}))
-    icp = 0.5 * (params.i_up + params.i_dn)
-    reset_dn = float(transfer["reset_dn_ps"]) * 1e-12
-    reset_up = (float(transfer["charge_at_zero_fc"]) * 1e-15 + params.i_dn * reset_dn) / params.i_up
-    params = replace(params, reset_up=reset_up, reset_dn=reset_dn,
-                     pd_gain=float(transfer["gain_fc_per_ps"]) * 1e-3 / icp)
+    vouts = window_points(corner) if window else (vlock,)
+    with ledger.part("detector"):
+        currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, vouts)
+        transfers = detector_transfers(corner, workdir / "pfd", params.icp_code, vouts, sense=window)
+    points = detector_points(vouts, currents, transfers)
+    if window:
+        params = with_detector(params, points)
+    else:
+        params = replace(params, **{name: getattr(points[0], name) for name in DETECTOR_FIELDS})
 
-    if timing:
+    with ledger.part("divider_delay"):
         params = replace(params, div_delay=float(mmd.clock_to_div_delay(corner, freq / 1e9, workdir / "mmd")))
+
+    at_lock = params.detector_at(vlock)
+    gain = params.detector_gain_at(vlock) * 1e3
+    charge = (at_lock["reset_up"] * at_lock["i_up"] - at_lock["reset_dn"] * at_lock["i_dn"]) * 1e15
+    # core_transfer's errors are positive with div behind ref_d, the model's with div ahead
+    detector = {"detector_gain_fc_per_ps": gain, "detector_balance_ps": charge / gain,
+                "pump_idle_na": float(transfers[len(transfers) // 2]["idle_na"])}
+    if not window:
+        return params, detector
+
+    names = ("bottom", "middle", "top")
+    for name, point, transfer in zip(names, points, transfers):
+        detector.update({f"detector_gain_{name}_fc_per_ps": transfer["gain_fc_per_ps"],
+                         f"detector_balance_{name}_ps": -transfer["offset_ps"],
+                         f"sense_decision_{name}_ps": -transfer["decision_ps"],
+                         f"detector_vtune_{name}_v": point.vtune})
+
     # the sense flop decides at code 16 where core_transfer found it, and moves by the mean step
     # of the trim's skew per code
-    skews = pump.trim_skews(corner, workdir / "trim", params.icp_code, vlock)
-    trim = pump.trim_figures(transfer["decision_ps"], transfer["offset_ps"], skews["skews_ps"])
+    with ledger.part("sense_trim"):
+        skews = pump.trim_skews(corner, workdir / "trim", params.icp_code, vlock)
+    decision = at_lock["sense_offset"] * 1e12
+    trim = pump.trim_figures(-decision, -charge / gain, skews["skews_ps"])
     step = (trim["range_below_ps"] + trim["range_above_ps"]) / ((1 << pump.TRIM_BITS) - 1)
-    params = replace(params, sense_offset=-float(transfer["decision_ps"]) * 1e-12, trim_step=step * 1e-12)
-    detector = {"detector_gain_fc_per_ps": transfer["gain_fc_per_ps"],
-                "detector_balance_ps": -transfer["offset_ps"],
-                "pump_idle_na": transfer["idle_na"],
-                "trim_step_max_ps": trim["largest_step_ps"], "trim_step_min_ps": trim["smallest_step_ps"],
-                "trim_range_below_ps": trim["range_below_ps"], "trim_range_above_ps": trim["range_above_ps"],
-                "trim_glitch_v": skews["glitch_v"]}
-    # the decision is located only with the sense steps of core_transfer
-    if sense:
-        detector.update({"sense_decision_ps": -transfer["decision_ps"],
-                         "trim_untrimmed_ps": trim["untrimmed_ps"], "trim_best_code": trim["best_code"],
-                         "trim_residual_ps": trim["trimmed_ps"]})
+    params = replace(params, trim_step=step * 1e-12)
+    detector.update({"trim_step_max_ps": trim["largest_step_ps"], "trim_step_min_ps": trim["smallest_step_ps"],
+                     "trim_range_below_ps": trim["range_below_ps"], "trim_range_above_ps": trim["range_above_ps"],
+                     "trim_glitch_v": skews["glitch_v"], "sense_decision_ps": decision,
+                     "trim_untrimmed_ps": trim["untrimmed_ps"], "trim_best_code": trim["best_code"],
+                     "trim_residual_ps": trim["trimmed_ps"]})
     return params, detector
 
 
@@ -577,6 +738,15 @@ def end_probe(stop):
     return math.floor((stop - 1e-12) / step) * step
 
 
+def detector_line(params):
+    """The three detector points as lz_phase parameters."""
+    points = params.window_detector()
+    values = [f"det_v{k}={point.vtune:.6f}" for k, point in enumerate(points)]
+    for name in DETECTOR_FIELDS:
+        values += [f"{name}{k}={getattr(point, name):.9e}" for k, point in enumerate(points)]
+    return "\n+ ".join(" ".join(values[k:k + 6]) for k in range(0, len(values), 6))
+
+
 def deck(params, run, directory):
     directory = Path(directory)
     gain = ideal_gain(params, run.freq, run.modulus) if run.gain is None else run.gain
@@ -629,12 +799,10 @@ Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl 
 + k1={params.kvco:.9e} k2={params.k2:.9e} k3={params.k3:.9e} fref={FREF:.6e} tstart={T_START:.6e}
 + band0={params.band} window_low={params.window[0]:.6f} window_high={params.window[1]:.6f}
 {table}
-+ sense_offset={params.sense_offset:.6e} trim_step={params.trim_step:.6e}
++ {detector_line(params)} trim_step={params.trim_step:.6e}
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
 + dtc_skew={params.dtc_skew:.6e} {dtc_corrections}
-+ i_up={params.i_up:.6e} i_dn={params.i_dn:.6e}
-+ reset_up={params.reset_up:.6e} reset_dn={params.reset_dn:.6e} pd_gain={params.pd_gain:.6f}
 Rdiv div 0 1meg
 Rrefd refd 0 1meg
 Rsclk sclk 0 1meg
@@ -1018,7 +1186,30 @@ def residue_run(params, directory, gain=None, step_ps=0.0, length=400e-9, settle
             "cpu_s": cpu}
 
 
-def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length=COLD_START_LENGTH):
+def residue_windows(timeline, stop):
+    """Spans (s) over which the residue is read: the end of the last calibration and the end of the run.
+
+    The first holds the RESIDUE_CYCLES before calibrate last ends, with the
+    codes that G gives. The second holds the last RESIDUE_CYCLES of the
+    run, which must come TABLE_CYCLES or more after locked so that the
+    code table has settled.
+    """
+    span = RESIDUE_CYCLES * TREF
+    start, changes = timeline["start"], timeline["changes"]
+    stays = [k for k, (_, name) in enumerate(changes[:-1]) if name == "calibrate"]
+    if not stays:
+        raise MeasurementError("the sequence never calibrated")
+    begin, end = changes[stays[-1]][0], changes[stays[-1] + 1][0]
+    if end - begin < span:
+        raise MeasurementError("the last calibration is shorter than the residue window")
+    held = (stop - start - timeline["locked"]) / TREF
+    if held < TABLE_CYCLES + RESIDUE_CYCLES:
+        raise MeasurementError(f"locked {held:.0f} cycles before the stop, the code table and the residue "
+                               f"need {TABLE_CYCLES + RESIDUE_CYCLES}")
+    return (start + end - span, start + end), (stop - span, stop)
+
+
+def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length=None):
     """lz_ctrl's whole sequence from reset, booted as a user boots it, LMS on.
 
     The filter is preset at vmid. start_gain is the gain register's start
@@ -1026,10 +1217,15 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     Times are from the clock edge at which enable is written; the cold
     start time is the later of reaching locked and G settling within 2 %
     of the ideal gain from the DTC's transfer, and None where G ends
-    outside. Raises unless the state reaches locked and holds it.
+    outside. Raises unless the state reaches locked and holds it. A
+    fractional channel also gives the residue at the phase detector after
+    calibration and after the code table has settled (residue_windows).
+    The run lasts as long as the sequence needs unless length is given.
     """
     check_build()
     nint, frac = channel(freq, modulus)
+    if length is None:
+        length = COLD_START_INTEGER if frac == 0 else COLD_START_FRACTIONAL
     ideal = ideal_gain(params, freq, modulus)
     run = Run(nint=nint, frac=frac, modulus=modulus, gain=ideal if start_gain is None else start_gain,
               vstart=params.vdd / 2, length=length, lms=True, cold=True, mu=mu)
@@ -1047,7 +1243,14 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     settled = gain_settling(gains, ideal, stop)
     start, locked = timeline["start"], timeline["locked"]
     gain = gains[-1][1] / 2 ** GAIN_BITS
+    residues = {"residue_calibrated_pp_ps": None, "residue_table_pp_ps": None}
+    if frac != 0:
+        edges = read_vcd(directory / "edges.vcd")
+        for key, (begin, end) in zip(residues, residue_windows(timeline, stop)):
+            residues[key] = residue_peak_to_peak(sample_errors(edges["refd_dig"], edges["div_dig"], begin, end),
+                                                 modulus)
     return {
+        **residues,
         "locked_us": locked * 1e6,
         "coldstart_us": None if settled is None else max(locked, settled - start) * 1e6,
         "state_us": {name: value * 1e6 for name, value in timeline["durations"].items()},
@@ -1060,6 +1263,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
         "trim": trim,
         "cpu_s": cpu,
         "cpu_s_per_us": cpu / (stop * 1e6),
+        "run_us": length * 1e6,
     }
 
 

@@ -118,16 +118,20 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real dtc_bit4 = 0;
   parameter real dtc_bit5 = 0;
 
-  // phase detector and pump
-  parameter real i_up = 100e-6;
-  parameter real i_dn = 100e-6;
-  parameter real reset_up = 20e-12 from (0:inf);
-  parameter real reset_dn = 20e-12 from (0:inf);
-  parameter real pd_gain = 1 from (0:inf);
+  // Phase detector and pump at the bottom, middle and top of the control window (det_v0 to
+  // det_v2), interpolated with vtune because the pump's balance moves with vctrl.
+  parameter real det_v0 = 0.2;
+  parameter real det_v1 = 0.35;
+  parameter real det_v2 = 0.5;
+  parameter real i_up0 = 100e-6, i_up1 = 100e-6, i_up2 = 100e-6;
+  parameter real i_dn0 = 100e-6, i_dn1 = 100e-6, i_dn2 = 100e-6;
+  parameter real reset_up0 = 20e-12 from (0:inf), reset_up1 = 20e-12 from (0:inf), reset_up2 = 20e-12 from (0:inf);
+  parameter real reset_dn0 = 20e-12 from (0:inf), reset_dn1 = 20e-12 from (0:inf), reset_dn2 = 20e-12 from (0:inf);
+  parameter real pd_gain0 = 1 from (0:inf), pd_gain1 = 1 from (0:inf), pd_gain2 = 1 from (0:inf);
 
   // Sense flop clock, ref_d moved so that the flop decides at sense_offset of divider lead at
-  // trim code 16. trim_step is the measured shift per code.
-  parameter real sense_offset = 0;
+  // trim code 16, interpolated like the detector. trim_step is the measured shift per code.
+  parameter real sense_offset0 = 0, sense_offset1 = 0, sense_offset2 = 0;
   parameter real trim_step = 0.5e-12;
 
   parameter real vhigh = 1.0 from (0:inf);
@@ -137,6 +141,7 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real pump_ramp = 1e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;
+  real vd, l0, l1, l2, i_up, i_dn, reset_up, reset_dn, pd_gain, sense_offset;
   real lag, up, dn, half, extra, trim, shift, cubic, cubic_low, cubic_high, f_low, f_high;
   integer index;
   real sigma, since_sense, corner, fresh, first, second;
@@ -273,6 +278,18 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     I(theta) <+ ddt(V(theta)) - running*(rate - fref);
     psi = V(theta) + fref*($abstime - tstart - div_delay) + phase0;
     rho = fref*($abstime - tstart - delay);
+
+    // detector at vtune, held at the end values outside the window
+    vd = min(max(V(vtune), det_v0), det_v2);
+    l0 = (vd - det_v1)*(vd - det_v2)/((det_v0 - det_v1)*(det_v0 - det_v2));
+    l1 = (vd - det_v0)*(vd - det_v2)/((det_v1 - det_v0)*(det_v1 - det_v2));
+    l2 = (vd - det_v0)*(vd - det_v1)/((det_v2 - det_v0)*(det_v2 - det_v1));
+    i_up = l0*i_up0 + l1*i_up1 + l2*i_up2;
+    i_dn = l0*i_dn0 + l1*i_dn1 + l2*i_dn2;
+    reset_up = l0*reset_up0 + l1*reset_up1 + l2*reset_up2;
+    reset_dn = l0*reset_dn0 + l1*reset_dn1 + l2*reset_dn2;
+    pd_gain = l0*pd_gain0 + l1*pd_gain1 + l2*pd_gain2;
+    sense_offset = l0*sense_offset0 + l1*sense_offset1 + l2*sense_offset2;
 
     // a larger trim code delays the sense clock, so early is high more often
     trim = V(t0) + 2*V(t1) + 4*V(t2) + 8*V(t3) + 16*V(t4);

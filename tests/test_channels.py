@@ -5,38 +5,67 @@ from lizendo import loop, model
 from lizendo.spice import SimulationError
 
 VTUNES = np.linspace(0.2, 0.5, 4)
+WINDOW = (0.2, 0.5)
+# the shape of band 18 at tt: 1.35 and 1.90 GHz/V at the window ends, 2.40 GHz/V at its peak inside
+PEAK_V = (0.2 + 0.5 * np.sqrt(2.1)) / (1 + np.sqrt(2.1))
+BEND = 1.05e9 / (PEAK_V - 0.2) ** 2
 
 
 def cubic(vtune):
-    # 5.1 GHz at 0.35 V, 4 GHz/V there, bending so that the ends differ from the chord
-    x = vtune - 0.35
-    return 5.1e9 + 4e9 * x + 6e9 * x ** 2 - 10e9 * x ** 3
+    x = vtune - PEAK_V
+    return 5.1e9 + 2.4e9 * x - BEND * x ** 3 / 3
 
 
-def test_end_gains_of_a_known_cubic():
-    gains = loop.end_gains(VTUNES, cubic(VTUNES)[None, :])
-    chord = (cubic(0.5) - cubic(0.2)) / 0.3
-    low = 4e9 + 2 * 6e9 * (-0.15) - 3 * 10e9 * 0.15 ** 2
-    high = 4e9 + 2 * 6e9 * 0.15 - 3 * 10e9 * 0.15 ** 2
-    assert gains[0] == pytest.approx([low, high], rel=1e-6)
-    assert abs(chord - low) > 0.2 * chord and abs(chord - high) > 0.2 * chord
+def gain(vtune):
+    return 2.4e9 - BEND * (vtune - PEAK_V) ** 2
 
 
-def test_end_gains_keep_the_band_order():
-    table = np.vstack([cubic(VTUNES), 0.9 * cubic(VTUNES)])
-    gains = loop.end_gains(VTUNES, table)
-    assert gains[1] == pytest.approx(0.9 * gains[0])
-    swapped = loop.end_gains(VTUNES, table[::-1])
-    assert swapped[0] == pytest.approx(gains[1])
+def curves_for(channels, shape=cubic):
+    # one band per 100 MHz channel, each the cubic shifted onto its channel
+    return {k: (VTUNES, (shape(VTUNES) + (freq - 5.1) * 1e9) / 1e9) for k, freq in enumerate(channels)}
 
 
-def test_end_gains_reject_garbage():
+def test_band_gain_of_a_known_cubic():
+    slope = loop.band_gain(VTUNES, cubic(VTUNES))
+    grid = np.linspace(0.2, 0.5, 7)
+    assert slope(grid) == pytest.approx(gain(grid), rel=1e-9)
+    assert (gain(0.2), gain(0.5)) == (pytest.approx(1.35e9), pytest.approx(1.9e9))
+
+
+def test_band_gain_least_squares_through_more_points():
+    vtunes = np.linspace(0.2, 0.5, 7)
+    assert loop.band_gain(vtunes, cubic(vtunes))(0.3) == pytest.approx(gain(0.3), rel=1e-9)
+
+
+def test_gain_extremes_find_the_peak_inside_the_window():
+    low, high = loop.gain_extremes(loop.band_gain(VTUNES, cubic(VTUNES)), WINDOW)
+    assert high == pytest.approx(PEAK_V, abs=1e-3)
+    assert low == pytest.approx(0.2)
+    # a gain that falls to its lowest at the top of the window
+    falling = loop.gain_extremes(loop.band_gain(VTUNES, -cubic(0.7 - VTUNES)), WINDOW)
+    assert falling == (pytest.approx(0.5), pytest.approx(0.7 - PEAK_V, abs=1e-3))
+
+
+def test_gain_extremes_take_the_detector_gain_at_the_same_vtune():
+    slope = loop.band_gain(VTUNES, cubic(VTUNES))
+    detector = lambda v: 1 + 20 * (v - 0.2)  # noqa: E731
+    low, high = loop.gain_extremes(slope, WINDOW, detector)
+    grid = np.linspace(0.2, 0.5, 300001)
+    product = gain(grid) * detector(grid)
+    assert high == pytest.approx(grid[np.argmax(product)], abs=1e-3)
+    assert high > PEAK_V + 0.01
+    assert low == pytest.approx(0.2)
+
+
+def test_band_gain_and_extremes_reject_garbage():
     with pytest.raises(SimulationError):
-        loop.end_gains(VTUNES[:2], cubic(VTUNES[:2])[None, :])
+        loop.band_gain(VTUNES[:3], cubic(VTUNES[:3]))
     with pytest.raises(SimulationError):
-        loop.end_gains(VTUNES[::-1], cubic(VTUNES)[None, :])
+        loop.band_gain(VTUNES[::-1], cubic(VTUNES))
     with pytest.raises(SimulationError):
-        loop.end_gains(VTUNES, np.array([[5e9, np.nan, 5.2e9, 5.3e9]]))
+        loop.band_gain(VTUNES, np.array([5e9, np.nan, 5.2e9, 5.3e9]))
+    with pytest.raises(SimulationError):
+        loop.gain_extremes(loop.band_gain(VTUNES, -cubic(VTUNES)), WINDOW)
 
 
 def test_covering_bands_pick_the_lowest_and_highest():
@@ -52,40 +81,90 @@ def test_covering_bands_pick_the_lowest_and_highest():
         loop.covering_bands(ends[:5])
 
 
-def test_channel_loops_use_the_detector_gain_and_end_slopes():
-    # one band per 100 MHz channel, each the cubic shifted to centre on its channel
-    rows = {k: (cubic(VTUNES) + (freq - 5.1) * 1e9) / 1e9 for k, freq in enumerate(loop.CHANNELS_GHZ)}
+def test_channel_loops_take_the_gain_extremes_and_the_detector_there():
+    curves = curves_for(loop.CHANNELS_GHZ)
+    pairs = {float(freq): (k, k) for k, freq in enumerate(loop.CHANNELS_GHZ)}
+    point = dict(i_up=50e-6, i_dn=50e-6, reset_up=20e-12, reset_dn=20e-12, sense_offset=0.0)
+    detector = [model.Detector(vtune=v, pd_gain=g, **point) for v, g in ((0.2, 1.0), (0.35, 1.2), (0.5, 1.4))]
+    params = model.with_detector(model.ModelParameters(), detector)
+    cases = loop.channel_loops(params, curves, pairs)
+    assert len(cases) == 2 * len(loop.CHANNELS_GHZ)
+    for case in cases:
+        assert case["loop"].icp == pytest.approx(params.detector_gain_at(case["vtune_v"]))
+        assert case["loop"].kvco == pytest.approx(gain(case["vtune_v"]), rel=1e-6)
+        assert case["loop"].delay == pytest.approx(1e-9)
+        assert case["loop"].ratio == pytest.approx(case["channel_ghz"] / 0.5)
+    # the lowest loop gain sits at the bottom end, the highest above the oscillator's own peak
+    assert min(case["vtune_v"] for case in cases) == pytest.approx(0.2)
+    assert max(case["vtune_v"] for case in cases) > PEAK_V
+    ends = loop.channel_loops(params, curves, pairs, ends_only=True)
+    assert sorted({round(case["vtune_v"], 9) for case in ends}) == [0.2, 0.5]
+    with pytest.raises(SimulationError):
+        loop.channel_loops(params, {0: curves[0]}, pairs)
+
+
+def test_bandwidth_at_the_peak_exceeds_the_ends():
+    curves = curves_for(loop.CHANNELS_GHZ)
     pairs = {float(freq): (k, k) for k, freq in enumerate(loop.CHANNELS_GHZ)}
     params = model.ModelParameters(pd_gain=1.2)
-    loops = loop.channel_loops(params, VTUNES, rows, pairs)
-    assert len(loops) == 2 * len(loop.CHANNELS_GHZ)
-    assert {round(item.icp * 1e6, 6) for item in loops} == {60.0}
-    gains = sorted({round(item.kvco / 1e6) for item in loops})
-    assert gains == sorted({round(g / 1e6) for g in loop.end_gains(VTUNES, cubic(VTUNES)[None, :])[0]})
+    figures = loop.loop_figures(loop.channel_loops(params, curves, pairs))
+    ends = loop.loop_figures(loop.channel_loops(params, curves, pairs, ends_only=True), prefix="ends_")
+    assert figures["bw_max_vtune_v"] == pytest.approx(PEAK_V, abs=1e-3)
+    assert figures["bw_max_kvco_ghz_per_v"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["bw_max_mhz"] > 1.1 * ends["ends_bw_max_mhz"]
+    assert figures["bw_max_channel_ghz"] == pytest.approx(4.0)
+    assert figures["bw_min_channel_ghz"] == pytest.approx(6.4)
+    assert figures["bw_min_mhz"] == pytest.approx(ends["ends_bw_min_mhz"])
+    # the margin is lowest at the highest loop gain here, with the delay and the ripple pole
+    assert (figures["pm_min_channel_ghz"], figures["pm_min_vtune_v"]) == (4.0, pytest.approx(PEAK_V, abs=1e-3))
+    expected = model.Loop(60e-6, 2.4e9, 8.0, params.filter, 1e-9).phase_margin()
+    assert figures["pm_min_deg"] == pytest.approx(expected, abs=0.01)
+    assert figures["pm_min_deg"] < ends["ends_pm_min_deg"] - 2
+
+
+def test_loop_figures_pick_the_worst_in_either_order():
+    params = model.ModelParameters(pd_gain=1.2)
+    filt = params.filter
+    cases = [{"channel_ghz": 5.1, "band": 18, "vtune_v": 0.3, "kvco_ghz_per_v": 1.0,
+              "loop": model.Loop(60e-6, 1.0e9, 10.2, filt, 1e-9)},
+             {"channel_ghz": 4.0, "band": 30, "vtune_v": 0.45, "kvco_ghz_per_v": 3.0,
+              "loop": model.Loop(60e-6, 3.0e9, 8.0, filt, 1e-9)}]
+    forward = loop.loop_figures([dict(case) for case in cases])
+    backward = loop.loop_figures([dict(case) for case in cases[::-1]])
+    assert forward == backward
+    assert (forward["bw_min_band"], forward["bw_max_band"]) == (18, 30)
+    assert forward["bw_min_mhz"] < forward["bw_max_mhz"]
     with pytest.raises(SimulationError):
-        loop.channel_loops(params, VTUNES, {0: rows[0]}, pairs)
+        loop.loop_figures([])
 
 
 class Corner:
     vdd = 0.7
 
 
-def synthetic_bank(centres):
+def synthetic_bank(centres, measured):
     def characterise(corner, bands, vtunes, workdir=None):
+        measured.extend(bands)
         return np.array([[centres[b] * (1 + 0.1 * (v - 0.35) / 0.15) for v in vtunes] for b in bands])
     return characterise
 
 
-def test_band_curves_find_the_bands_of_the_full_table(tmp_path, monkeypatch):
+def test_band_curves_run_only_the_covering_bands(tmp_path, monkeypatch):
     centres = 10.0 - 0.13 * np.arange(64)
-    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(centres))
-    vtunes, rows, pairs = loop.band_curves(Corner(), tmp_path)
-    ends = np.array([[c * 0.9, c * 1.1] for c in centres])
-    assert pairs == loop.covering_bands(ends)
-    assert sorted(rows) == list(range(23, 49))
+    measured = []
+    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(centres, measured))
+    table = np.array([[c * 0.9, c * 1.1] for c in centres])
+    curves, pairs = loop.band_curves(Corner(), table, tmp_path)
+    assert pairs == loop.covering_bands(table)
+    used = sorted({band for pair in pairs.values() for band in pair})
+    assert sorted(curves) == used == sorted(set(measured))
+    vtunes, freqs = curves[used[0]]
+    assert freqs[0] == pytest.approx(table[used[0], 0]) and freqs[-1] == pytest.approx(table[used[0], 1])
+    assert freqs[1] == pytest.approx(centres[used[0]] * (1 + 0.1 * (vtunes[1] - 0.35) / 0.15))
 
 
 def test_band_curves_fail_where_no_band_reaches_the_top(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(5.5 - 0.02 * np.arange(64)))
+    centres = 5.5 - 0.02 * np.arange(64)
+    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(centres, []))
     with pytest.raises(SimulationError):
-        loop.band_curves(Corner(), tmp_path)
+        loop.band_curves(Corner(), np.array([[c * 0.9, c * 1.1] for c in centres]), tmp_path)

@@ -193,3 +193,23 @@ def test_shortest_run_that_never_settles_fails():
         lock.shortest_run(errors, 5, PERIOD, 1e-6, 1.0)
     with pytest.raises(MeasurementError):
         lock.shortest_run(errors, 5, PERIOD, 1e-6, 0.0)
+
+
+def test_residue_of_a_known_pattern_from_any_start():
+    pattern = np.array([0.0, 1.5, -0.5, 0.25, 0.75])
+    errors = np.tile(pattern, 30) + 3.0
+    assert lock.residue_peak_to_peak(errors, 5) == pytest.approx(2.0)
+    assert lock.residue_peak_to_peak(errors[3:], 5) == pytest.approx(2.0)
+    assert lock.residue_peak_to_peak(2 * errors, 5) == pytest.approx(4.0)
+    # a step of 0.4 ps in every other use of the highest place counts by its mean
+    dithered = errors + 0.4 * (np.arange(errors.size) % 10 == 1)
+    assert lock.residue_peak_to_peak(dithered, 5) == pytest.approx(2.2)
+
+
+def test_residue_rejects_short_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        lock.residue_peak_to_peak(np.zeros(19), 5)
+    with pytest.raises(MeasurementError):
+        lock.residue_peak_to_peak(np.zeros(50), 1)
+    with pytest.raises(MeasurementError):
+        lock.residue_peak_to_peak(np.array([0.0] * 24 + [np.nan]), 5)

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -331,16 +333,31 @@ def test_read_band_table_of_a_vco_run(tmp_path):
 
 def test_band_model_error_picks_the_worst_in_either_order():
     params = model.ModelParameters(band=0, **model.band_table(known_table()))
-    exact = {band: float(params.band_frequency(band, params.v0)) for band in (5, 9)}
-    off = {5: exact[5] / 1.01, 9: exact[9] / 0.97}
+    places = [(5, 0.3), (9, 0.4)]
+    exact = {place: float(params.band_frequency(*place)) for place in places}
+    off = {places[0]: exact[places[0]] / 1.01, places[1]: exact[places[1]] / 0.97}
     assert model.band_model_error(params, off) == pytest.approx(-3.0, rel=1e-6)
     assert model.band_model_error(params, dict(reversed(list(off.items())))) == pytest.approx(-3.0, rel=1e-6)
-    off = {5: exact[5] / 1.03, 9: exact[9] / 0.99}
+    off = {places[0]: exact[places[0]] / 1.03, places[1]: exact[places[1]] / 0.99}
     assert model.band_model_error(params, off) == pytest.approx(3.0, rel=1e-6)
     with pytest.raises(ValueError):
         model.band_model_error(params, {})
     with pytest.raises(ValueError):
-        model.band_model_error(params, {5: float("nan")})
+        model.band_model_error(params, {(5, 0.3): float("nan")})
+
+
+def test_band_model_checks_the_inner_points_of_other_bands():
+    params = model.ModelParameters(band=0)
+    table = known_table()
+    vtunes = [0.2, 0.3, 0.4, 0.5]
+    exact = model.ModelParameters(band=0, **model.band_table(table))
+    curves = {band: (vtunes, [float(exact.band_frequency(band, v)) / 1e9 for v in vtunes]) for band in (0, 5, 9)}
+    curves[5][1][2] *= 1.02
+    curves[0][1][1] *= 1.5
+    moved, figures = loop.band_model(params, table, curves)
+    assert moved.band_low[5] == pytest.approx(table[5, 0] * 1e9)
+    # band 0 is the cubic itself, so its points are no check of the table
+    assert figures["band_model_error_pct"] == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-6)
 
 
 def test_parameters_reject_a_garbled_band_table():
@@ -531,8 +548,6 @@ def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
 
 
 def test_band_curves_take_the_ends_from_the_table_and_run_the_inner_points(tmp_path, monkeypatch):
-    from lizendo import loop
-
     class Corner:
         vdd = 0.7
 
@@ -544,10 +559,11 @@ def test_band_curves_take_the_ends_from_the_table_and_run_the_inner_points(tmp_p
         return np.array([[10.5 - 0.13 * b + (v - 0.35) for v in vtunes] for b in bands])
 
     monkeypatch.setattr(loop.vco, "characterise", characterise)
-    vtunes, rows, pairs = loop.band_curves(Corner(), tmp_path, table)
+    curves, pairs = loop.band_curves(Corner(), table, tmp_path)
+    vtunes, row = curves[30]
     assert len(runs) == 1 and runs[0][1] == pytest.approx(vtunes[1:3])
-    assert sorted(rows) == list(range(28, 54))
-    assert rows[30] == pytest.approx([table[30, 0], 10.5 - 3.9 - 0.05, 10.5 - 3.9 + 0.05, table[30, 1]])
+    assert sorted(curves) == sorted({band for pair in pairs.values() for band in pair})
+    assert row == pytest.approx([table[30, 0], 10.5 - 3.9 - 0.05, 10.5 - 3.9 + 0.05, table[30, 1]])
     assert pairs == loop.covering_bands(table)
 
 
@@ -638,7 +654,7 @@ def test_channel_time_fractional_and_integer():
 def test_nominal_detector_and_seeded_params_round_trip():
     params = model.ModelParameters(i_up=50e-6, i_dn=52e-6, reset_up=21e-12, reset_dn=20e-12, pd_gain=1.2,
                                    sense_offset=-0.5e-12)
-    detector = loop.nominal_detector(params)
+    detector = loop.nominal_detector(params, 0.3)
     assert detector["gain_fc_per_ps"] == pytest.approx(1.2 * 51e-6 * 1e3)
     charge = (21e-12 * 50e-6 - 20e-12 * 52e-6) * 1e15
     assert charge == pytest.approx(0.01)
@@ -646,9 +662,90 @@ def test_nominal_detector_and_seeded_params_round_trip():
     assert detector["decision_ps"] == pytest.approx(0.5)
 
     seed = {"charge_at_zero_fc": -0.05, "reset_up_ps": 19.0, "reset_dn_ps": 22.0, "decision_ps": -0.7}
-    moved = loop.seeded_params(params, seed)
+    moved = loop.seeded_params(params, seed, 0.3)
     assert moved.reset_dn == pytest.approx(22e-12)
     assert (moved.reset_up * moved.i_up - moved.reset_dn * moved.i_dn) * 1e15 == pytest.approx(-0.05)
     assert moved.sense_offset == pytest.approx(0.7e-12)
-    assert loop.nominal_detector(moved)["offset_ps"] == pytest.approx(0.05 / 0.0612)
+    assert loop.nominal_detector(moved, 0.3)["offset_ps"] == pytest.approx(0.05 / 0.0612)
     assert moved.pd_gain == params.pd_gain and moved.dtc_step == params.dtc_step
+
+
+def window_detector(reset_ups=(20e-12, 25e-12, 30e-12), decisions=(0.0, 0.0, 0.0)):
+    return [model.Detector(vtune=v, i_up=50e-6, i_dn=50e-6, reset_up=r, reset_dn=20e-12, pd_gain=1.0,
+                           sense_offset=d) for v, r, d in zip((0.2, 0.35, 0.5), reset_ups, decisions)]
+
+
+def test_detector_interpolates_between_three_points_and_holds_outside():
+    params = model.with_detector(model.ModelParameters(), window_detector(reset_ups=(20e-12, 22e-12, 30e-12)))
+    assert params.reset_up == pytest.approx(22e-12)
+    # a quadratic through the three points, held at the end values outside the window
+    assert params.detector_at(0.2)["reset_up"] == pytest.approx(20e-12)
+    assert params.detector_at(0.425)["reset_up"] == pytest.approx(25.5e-12)
+    assert params.detector_at(0.275)["reset_up"] == pytest.approx(20.5e-12)
+    assert params.detector_at(0.6)["reset_up"] == pytest.approx(30e-12)
+    assert params.detector_at(0.1)["reset_up"] == pytest.approx(20e-12)
+    assert params.detector_gain_at(0.3) == pytest.approx(50e-6)
+    with pytest.raises(ValueError):
+        replace(params, reset_up=25e-12)
+    with pytest.raises(ValueError):
+        model.with_detector(model.ModelParameters(), window_detector()[::-1])
+    with pytest.raises(ValueError):
+        model.with_detector(model.ModelParameters(), window_detector()[:2])
+
+
+def test_seed_moves_every_point_of_the_window():
+    params = model.with_detector(model.ModelParameters(), window_detector(decisions=(1e-12, 0.0, -1e-12)))
+    nominal = loop.nominal_detector(params, 0.35)
+    seed = {"charge_at_zero_fc": nominal["charge_at_zero_fc"] + 0.1, "reset_dn_ps": 21.0,
+            "decision_ps": nominal["decision_ps"] + 0.4}
+    moved = loop.seeded_params(params, seed, 0.35)
+    for before, after in zip(params.detector, moved.detector):
+        charge = lambda p: (p.reset_up * p.i_up - p.reset_dn * p.i_dn) * 1e15  # noqa: E731
+        assert charge(after) - charge(before) == pytest.approx(0.1)
+        assert after.reset_dn == pytest.approx(21e-12)
+        assert after.sense_offset - before.sense_offset == pytest.approx(-0.4e-12)
+
+
+@pytest.mark.parametrize("f0, offset", [(5.1e9, 5.0), (5.1e9 - 0.075 * 1.8e9, 7.5)])
+def test_model_rests_where_the_interpolated_detector_balances(tmp_path, f0, offset):
+    # reset_up grows 5 ps from the bottom to the middle and the top of the window; the lock at
+    # 0.35 V leads by 5 ps, and a ring 135 MHz slower locks at 0.425 V where it leads by 7.5 ps
+    model.build()
+    params = model.with_detector(model.ModelParameters(f0=f0), window_detector())
+    assert params.tuning_voltage(5.1e9) == pytest.approx(0.35 if f0 == 5.1e9 else 0.425, abs=1e-6)
+    result = model.residue_run(params, tmp_path / "offset", length=900e-9, settle=700e-9)
+    assert np.mean(result["errors_ps"]) == pytest.approx(offset, abs=0.1)
+
+
+def timeline(calibrate_us=(12.0, 16.1), locked_us=21.9, start=40e-9):
+    changes = [(1.0e-6, "band"), (5.2e-6, "acquire"), (7.2e-6, "trim"), (calibrate_us[0] * 1e-6, "calibrate"),
+               (calibrate_us[1] * 1e-6, "trim"), (locked_us * 1e-6, "locked")]
+    return {"start": start, "locked": locked_us * 1e-6, "changes": changes}
+
+
+def test_residue_windows_end_calibration_and_run():
+    stop = 40e-9 + 25e-6
+    calibrated, settled = model.residue_windows(timeline(), stop)
+    span = model.RESIDUE_CYCLES * model.TREF
+    assert calibrated == (pytest.approx(40e-9 + 16.1e-6 - span), pytest.approx(40e-9 + 16.1e-6))
+    assert settled == (pytest.approx(stop - span), pytest.approx(stop))
+
+
+def test_residue_windows_fail_without_calibration_or_settled_table():
+    stop = 40e-9 + 25e-6
+    changes = [change for change in timeline()["changes"] if change[1] != "calibrate"]
+    with pytest.raises(MeasurementError):
+        model.residue_windows({**timeline(), "changes": changes}, stop)
+    with pytest.raises(MeasurementError):
+        model.residue_windows(timeline(locked_us=23.0), stop)
+    with pytest.raises(MeasurementError):
+        model.residue_windows(timeline(calibrate_us=(15.8, 16.1)), stop)
+
+
+def test_cold_start_runs_as_long_as_the_sequence():
+    assert model.COLD_START_INTEGER == pytest.approx(12.52e-6)
+    assert model.COLD_START_FRACTIONAL == pytest.approx(28.984e-6)
+    # the fractional run holds the sequence seen at every corner (locked after 10944 cycles) with a
+    # calibration window to spare before the code table and the residue
+    spare = model.COLD_START_FRACTIONAL / model.TREF - 10944
+    assert spare == pytest.approx(2048 + model.TABLE_CYCLES + model.RESIDUE_CYCLES)
