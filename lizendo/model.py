@@ -635,6 +635,8 @@ class Run:
         return FREF * (self.nint + self.frac / self.modulus)
 
 
+# the step ceiling of the transient, which lz_phase's dmax must equal (the tran step caps it)
+STEP_CEILING = 200e-12
 T_RESET = 2e-9
 T_BOOT = 4e-9
 BOOT_PERIOD = 2e-9
@@ -843,7 +845,7 @@ Spre3 vtune pre3 preseta 0 preswitch
 
 .control
 save vctrl n2 vtune freq
-tran 50p {stop:.6e} uic
+tran {STEP_CEILING * 1e12:g}p {stop:.6e} uic
 meas tran vctrl_end find v(vctrl) at={end_probe(stop):.9e}
 meas tran n2_end find v(n2) at={end_probe(stop):.9e}
 meas tran vtune_end find v(vtune) at={end_probe(stop):.9e}

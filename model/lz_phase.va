@@ -136,8 +136,8 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
 
   parameter real vhigh = 1.0 from (0:inf);
   parameter real sharp = 40 from (0:inf);
-  parameter real dmin = 10e-15 from (0:inf);
-  parameter real dmax = 50e-12 from (0:inf);
+  parameter real dmin = 50e-15 from (0:inf);
+  parameter real dmax = 200e-12 from (0:inf);
   parameter real pump_ramp = 1e-12 from (0:inf);
 
   real x, f, ratio, rate, running, code, u, delay, psi, rho, wrap, since_ref, since_div;

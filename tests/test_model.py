@@ -578,26 +578,29 @@ def test_end_probe_lies_before_stop_when_printed_to_six_digits(stop):
 
 def test_errors_do_not_depend_on_the_step_ceiling(tmp_path):
     # a ceiling four times lower moves every time point between edges; a pump pulse or an edge
-    # that followed the steps would move the sampled errors by far more than 0.02 ps
+    # that followed the steps would move the sampled errors by far more than the 0.05 ps a
+    # landing dmin after each edge allows
     model.build()
     params = model.ModelParameters()
     run = model.Run(step_ps=20.0, length=160e-9)
     errors, points = {}, {}
-    for ceiling in (50e-12, 12.5e-12):
+    ceilings = (model.STEP_CEILING, model.STEP_CEILING / 4)
+    for ceiling in ceilings:
         directory = tmp_path / f"ceiling{ceiling * 1e12:g}"
         directory.mkdir()
         text = model.deck(params, run, directory).replace(".model phase lz_phase",
                                                           f".model phase lz_phase dmax={ceiling:.4e}")
+        text = text.replace(f"tran {model.STEP_CEILING * 1e12:g}p", f"tran {ceiling * 1e12:g}p")
         figures, _, _ = spice.run(text, directory, "lock", expect=["points"], extra_osdi=[model.OSDI])
         edges = model.read_vcd(directory / "edges.vcd")
         errors[ceiling] = model.sample_errors(edges["refd_dig"], edges["div_dig"], model.T_START,
                                               model.T_START + run.length)
         points[ceiling] = figures["points"]
-    coarse, fine = errors[50e-12], errors[12.5e-12]
+    coarse, fine = errors[ceilings[0]], errors[ceilings[1]]
     assert coarse.size == fine.size > 70
     assert coarse[0] == pytest.approx(20.0, abs=0.5)
-    assert np.max(np.abs(coarse - fine)) < 0.02
-    assert points[50e-12] < points[12.5e-12]
+    assert np.max(np.abs(coarse - fine)) < 0.1
+    assert points[ceilings[0]] < 0.9 * points[ceilings[1]]
 
 
 # cold start set
@@ -749,3 +752,23 @@ def test_cold_start_runs_as_long_as_the_sequence():
     # calibration window to spare before the code table and the residue
     spare = model.COLD_START_FRACTIONAL / model.TREF - 10944
     assert spare == pytest.approx(2048 + model.TABLE_CYCLES + model.RESIDUE_CYCLES)
+
+
+def test_ledger_books_each_part_with_its_simulator_runs():
+    import subprocess
+    import sys
+
+    busy = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"]
+    ledger = model.Ledger()
+    with ledger.part("child"):
+        subprocess.run(busy, check=True)
+    with ledger.part("idle"):
+        pass
+    with pytest.raises(RuntimeError):
+        with ledger.part("child"):
+            subprocess.run(busy, check=True)
+            raise RuntimeError("a failed run still books its time")
+    figures = ledger.figures()
+    assert sorted(figures) == ["cpu_child_s", "cpu_idle_s"]
+    assert 0.55 < figures["cpu_child_s"] < 1.5
+    assert figures["cpu_idle_s"] < 0.05
