@@ -357,6 +357,8 @@ def cold_start_figures(params, workdir, corner, ledger):
               f"G {result['gain_error_pct']:+.2f} %, band {result['band']}, trim {result['trim']}", file=sys.stderr)
         if value is not None:
             figures[f"coldstart_{label}_us"] = value
+        if result["residue_missing"]:
+            print(f"cold start {freq:.1f} GHz: no residue, {result['residue_missing']}", file=sys.stderr)
         if result["residue_table_pp_ps"] is not None:
             figures[f"coldstart_{label}_residue_calibrated_pp_ps"] = result["residue_calibrated_pp_ps"]
             figures[f"coldstart_{label}_residue_pp_ps"] = result["residue_table_pp_ps"]

@@ -1221,8 +1221,9 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     of the ideal gain from the DTC's transfer, and None where G ends
     outside. Raises unless the state reaches locked and holds it. A
     fractional channel also gives the residue at the phase detector after
-    calibration and after the code table has settled (residue_windows).
-    The run lasts as long as the sequence needs unless length is given.
+    calibration and after the code table has settled (residue_windows), or
+    residue_missing says why it could not be read. The run lasts as long
+    as the sequence needs unless length is given.
     """
     check_build()
     nint, frac = channel(freq, modulus)
@@ -1245,12 +1246,17 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     settled = gain_settling(gains, ideal, stop)
     start, locked = timeline["start"], timeline["locked"]
     gain = gains[-1][1] / 2 ** GAIN_BITS
-    residues = {"residue_calibrated_pp_ps": None, "residue_table_pp_ps": None}
+    # a residue that cannot be read leaves its figure out, and the cold start keeps its own
+    residues = {"residue_calibrated_pp_ps": None, "residue_table_pp_ps": None, "residue_missing": None}
     if frac != 0:
-        edges = read_vcd(directory / "edges.vcd")
-        for key, (begin, end) in zip(residues, residue_windows(timeline, stop)):
-            residues[key] = residue_peak_to_peak(sample_errors(edges["refd_dig"], edges["div_dig"], begin, end),
-                                                 modulus)
+        try:
+            windows = residue_windows(timeline, stop)
+            edges = read_vcd(directory / "edges.vcd")
+            for key, (begin, end) in zip(residues, windows):
+                errors = sample_errors(edges["refd_dig"], edges["div_dig"], begin, end)
+                residues[key] = residue_peak_to_peak(errors, modulus)
+        except MeasurementError as error:
+            residues = {"residue_calibrated_pp_ps": None, "residue_table_pp_ps": None, "residue_missing": str(error)}
     return {
         **residues,
         "locked_us": locked * 1e6,

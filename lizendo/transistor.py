@@ -13,6 +13,7 @@ REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 BOOT_STEP = 5e-12
 BOOT_EDGE = 1e-12
 BOOT_START = 10e-12
+MAX_STEP = 6e-12
 START_WRITE = 1.5e-9
 CONTROL_ENABLE, CONTROL_START, CONTROL_ACQUIRE, CONTROL_BAND_MANUAL = 1, 2, 1 << 2, 1 << 5
 SAVED = ["ref", "xcore.ref_d", "div", "xcore.ring", "xcore.vctrl", "xcore.xlf.n2", "xcore.vtune",
@@ -175,7 +176,10 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 .options method=trap rshunt=1e12
 .save {saved} i(vdd_core)
 .control
-tran 1p {stop:.6e} 0 4p uic
+* ngspice drops trtol to 1 for XSPICE devices, which the analog block benches never see, and the
+* pre-run measures the ring in the core with these same numerics; 8 ps stops in the start-up
+set xtrtol=7
+tran 1p {stop:.6e} 0 {MAX_STEP * 1e12:g}p uic
 wrdata waves.txt {saved} i(vdd_core)
 rusage totiter
 echo "run_done = 1"

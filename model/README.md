@@ -16,7 +16,7 @@ The d_cosim shim tests output bit i with a 32-bit `1 << i`, so bits 31 and above
 
 ## lz_phase
 
-The oscillator frequency is a cubic in vtune about v0, measured in the band band0, and every other band follows the band table. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. A step lands dmin (10 fs) after the next edge of div, refd or sclk, after the next corner of a pump pulse while the pump is enabled, and on each whole picosecond from 2 to 5 ps after a div edge, where the retimed modsel changes the ratio. When the target after it is close, the step halves the gap instead, because ngspice rejects a step whose bound at its end is below 0.9 of the step. Between targets the step grows to dmax (50 ps).
+The oscillator frequency is a cubic in vtune about v0, measured in the band band0, and every other band follows the band table. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. A step lands dmin (50 fs) after the next edge of div, refd or sclk, after the next corner of a pump pulse while the pump is enabled, and on each whole picosecond from 2 to 5 ps after a div edge, where the retimed modsel changes the ratio. When the target after it is close, the step halves the gap instead, because ngspice rejects a step whose bound at its end is below 0.9 of the step. Between targets the step grows to dmax (200 ps), which the deck's transient step (model.STEP_CEILING) must equal.
 
 | port | direction | meaning |
 |---|---|---|
@@ -44,12 +44,13 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | dtc_bow, dtc_skew | nonlinearity, bow·u(1−u) + skew·u(1−u)(2u−1) with u = code/511 | 0, 0 |
 | dtc_seg0 to dtc_seg7 | offset of each coarse segment (code/64) | 0 |
 | dtc_bit0 to dtc_bit5 | weight error of each fine bit | 0 |
-| i_up, i_dn | pump currents | 100 µA |
-| reset_up, reset_dn | up and dn pulse widths at zero error | 20 ps |
-| pd_gain | growth of the leading pulse per unit of phase error | 1 |
-| sense_offset | divider lead at which the sense flop decides at trim code 16 | 0 |
+| det_v0, det_v1, det_v2 | vtunes of the three detector points (bottom, middle and top of the control window) | 0.2, 0.35, 0.5 V |
+| i_up0 to i_up2, i_dn0 to i_dn2 | pump currents at each detector point | 100 µA |
+| reset_up0 to reset_up2, reset_dn0 to reset_dn2 | up and dn pulse widths at zero error | 20 ps |
+| pd_gain0 to pd_gain2 | growth of the leading pulse per unit of phase error | 1 |
+| sense_offset0 to sense_offset2 | divider lead at which the sense flop decides at trim code 16 | 0 |
 | trim_step | decision shift per trim code, the mean step of the circuit's trim (pump.trim_skews) | 0.5 ps |
-| dmin, dmax | time step floor and landing offset after an edge, and ceiling | 10 fs, 50 ps |
+| dmin, dmax | time step floor and landing offset after an edge, and ceiling | 50 fs, 200 ps |
 | pump_ramp | rise and fall time of every pump pulse edge | 1 ps |
 
 ### Band table
@@ -74,6 +75,8 @@ The phase detector is a tri-state detector written in terms of the time since ea
 
 The sense flop is a d_dff that samples div on sclk. sclk is refd moved by (trim − 16)·trim_step − sense_offset, so early is high when div leads ref_d by more than sense_offset − (trim − 16)·trim_step, and a larger trim code makes early high more often, as it does in lz_pfd. from_benches sets sense_offset from the decision that core_transfer finds at code 16 and trim_step from the mean step of the skew per code that pump.trim_skews measures.
 
+The pump's balance and the sense decision move with vctrl, so the detector's fields (pump currents, reset widths, pd_gain and sense_offset) are given at the bottom, middle and top of the control window. lz_phase takes each as the quadratic through its three points at V(vtune), held at the end values outside the window, and ModelParameters.detector_at evaluates the same expression for the loop equations. A cold start at 4.0 or 6.3 GHz and every channel of a Poincaré sweep therefore see the detector of their own lock voltage in one model run. ModelParameters keeps the three points in detector (model.Detector, made by with_detector), and its scalar fields then hold the middle point. Without a window the scalar fields hold everywhere.
+
 The divider retiming is a d_dff on each modsel bit clocked by the digital div. The new ratio reaches lz_phase 3.8 ps after the divider edge, which leads the next divider edge by about 0.3 ps in the cycle after every change of ratio. This is the residue left at nominal gain.
 
 ## Deck
@@ -83,13 +86,17 @@ lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run
 Writes while the loop runs (Run.writes, by reference cycle) are clocked by the reference alone. The boot clock stays low after the first reference edge, and each write holds its address, data and write strobe from the falling reference edge before the rising edge that takes it to the falling edge after it. The address then returns to the one the run reads (Run.read_address).
 
 
-A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early and the retimed ratio bits r2, r1 and r0. A finer step (dmin 2 fs, dmax 10 ps, print step 10 ps) changes no sampled error of the tt lock run by more than 0.021 ps.
+A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early and the retimed ratio bits r2, r1 and r0. A finer step (dmin 2 fs, dmax 10 ps, print step 10 ps) changed no sampled error of the tt lock run by more than 0.021 ps with the earlier dmin of 10 fs and dmax of 50 ps. The present dmin of 50 fs and dmax of 200 ps move the sampled errors of a 400 ns lock run by at most 0.07 ps against those, with 111 instead of 155 time points a reference cycle (doc/failures/model-step-count.md).
 
-Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents at the lock voltage, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core), and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The model bench adds the band table from measure_band_table and band_table. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
+Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core) at the bottom, middle and top of the control window, and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The loop bench, which needs the detector only to start its transistor deck and to compare the model with it, measures it at the lock voltage alone and without the sense steps. The model bench adds the band table from measure_band_table and band_table. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
 
 ## Cold start
 
-cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid, and the run lasts 40 µs. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the ideal gain from the DTC's fitted transfer for the rest of the run. The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the ideal gain from the DTC's fitted transfer for the rest of the run. The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+
+A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: bias (512 cycles), a band search of five counts of 128 and two of 512 cycles with 64 cycles of settling each, four lock windows of 256 cycles in acquire and a trim of five bits (64 and 256 cycles a bit), 5,248 cycles in all. An integer channel adds two lock windows and 500 cycles in locked (12.52 µs). A fractional channel adds up to three calibration windows of 2,048 cycles and the second trim, then TABLE_CYCLES (1,000) for the code table and RESIDUE_CYCLES (500) over which the residue is read (28.98 µs).
+
+On a fractional channel the error at the phase detector is read from the edges of two spans: the 500 cycles before calibrate last ends, with the codes that G gives, and the last 500 cycles of the run, 1,000 or more cycles after locked, with the code table settled. Each span gives the peak to peak over the fractional period of the error averaged at each accumulator value (lock.residue_peak_to_peak). A run that locked too late for the table's span gives no residue, and the row fails for want of a figure.
 
 ## Poincaré sweeps
 
