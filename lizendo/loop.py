@@ -152,26 +152,21 @@ def band_curves(corner, table, workdir):
     return {band: (vtunes, row) for band, row in rows.items()}, pairs
 
 
-def model_figures(params, curves, pairs, workdir, corner, ledger):
-    with ledger.part("loop_equations"):
-        figures = loop_figures(channel_loops(params, curves, pairs))
-        # the same loops at the window ends alone, for comparison with the rows as they once were
-        figures.update(loop_figures(channel_loops(params, curves, pairs, ends_only=True), prefix="ends_"))
-    figures["bands_used"] = len(curves)
+def model_figures(params, workdir, corner, ledger):
     with ledger.part("model_runs"):
         settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                                  nint=NINT, frac=FRAC, modulus=MODULUS)
         nominal = model.residue_run(params, workdir / "r1_nominal", nint=NINT, frac=FRAC, modulus=MODULUS)
         uncorrected = model.residue_run(params, workdir / "r1_code0", gain=0.0, nint=NINT, frac=FRAC,
                                         modulus=MODULUS)
-    figures.update({
+    figures = {
         "code_limit": params.code_limit,
         "model_settle_ns": settled["settle_ns"],
         "model_tau_ns": settled["tau_ns"],
         "model_cpu_s_per_us": settled["cpu_s_per_us"],
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
-    })
+    }
     figures.update(cold_start_figures(params, workdir / "cold_start", corner, ledger))
     return figures
 
@@ -534,12 +529,8 @@ def find_band(corner, freq_ghz, workdir):
     return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz)), measured
 
 
-def model_bench(corner, name, ledger):
-    """The model bench: every block at the corner, the loop equations, the cold starts and the jitter estimate.
-
-    The sweep bench (make poincare) takes the same blocks and band table,
-    then the worst DTC seed and the Poincare sweeps.
-    """
+def blocks(corner, ledger):
+    """Band table, the lock band nearest 5.1 GHz in it, and every block fitted at the corner."""
     workdir = corner.workdir
     with ledger.part("band_table"):
         table = model.measure_band_table(corner, workdir / "band_table")
@@ -548,7 +539,36 @@ def model_bench(corner, name, ledger):
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.detector_at(vlock)["pd_gain"], "vtune_lock_v": vlock, **detector}
+    return params, table, figures
+
+
+def loop_equations(corner, ledger):
+    """The blocks, the tuning curves of every covering band and the loop figures over the channels.
+
+    The figures prefixed ends_ take the same loops at the two window ends
+    alone, as the rows once did.
+    """
+    params, table, figures = blocks(corner, ledger)
+    with ledger.part("band_curves"):
+        curves, pairs = band_curves(corner, table, corner.workdir / "bands")
+    params, bank = band_model(params, table, curves)
+    figures.update(bank)
+    with ledger.part("loop_equations"):
+        figures.update(loop_figures(channel_loops(params, curves, pairs)))
+        figures.update(loop_figures(channel_loops(params, curves, pairs, ends_only=True), prefix="ends_"))
+    figures["bands_used"] = len(curves)
+    return params, figures
+
+
+def model_bench(corner, name, ledger):
+    """The model bench: the loop equations, the model runs, the cold starts and the jitter estimate.
+
+    The sweep bench (make poincare) takes the same blocks and band table,
+    then the worst DTC seed and the Poincare sweeps.
+    """
+    workdir = corner.workdir
     if name == "sweep":
+        params, table, figures = blocks(corner, ledger)
         params = replace(params, **model.band_table(table))
         # the delay line of the seed with the largest INL carries the DTC's nonlinearity
         seeds = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
@@ -561,11 +581,8 @@ def model_bench(corner, name, ledger):
         figures.update(spur_figures(records))
         return figures
 
-    with ledger.part("band_curves"):
-        curves, pairs = band_curves(corner, table, workdir / "bands")
-    params, bank = band_model(params, table, curves)
-    figures.update(bank)
-    figures.update(model_figures(params, curves, pairs, workdir, corner, ledger))
+    params, figures = loop_equations(corner, ledger)
+    figures.update(model_figures(params, workdir, corner, ledger))
     with ledger.part("jitter"):
         figures.update(noise.jitter_figures(corner, params, workdir / "noise"))
     return figures
@@ -602,3 +619,27 @@ def bench(corner, name):
     figures = loop_bench(corner, ledger) if name == "loop" else model_bench(corner, name, ledger)
     figures.update(ledger.figures())
     return figures
+
+
+def main(argv):
+    """The loop equations of the model bench alone at one corner, outside signoff."""
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(prog="python3 -m lizendo.loop")
+    parser.add_argument("what", choices=["equations"])
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    base = Path(os.environ.get("LIZENDO_LOCAL") or spice.ROOT / "build" / "local")
+    corner = spice.Corner.local(args.corner, base / "equations" / args.corner)
+    model.check_build()
+    ledger = model.Ledger()
+    _, figures = loop_equations(corner, ledger)
+    figures.update(ledger.figures())
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
