@@ -77,15 +77,16 @@ def covering_bands(ends):
     return pairs
 
 
-def channel_loops(params, curves, pairs, ends_only=False):
+def channel_loops(params, curves, pairs, ends_with=None):
     """Loops of every channel in its lowest and highest covering band, at that band's gain extremes.
 
     curves maps each band used to its (vtunes, frequencies in GHz) across the
     control window, and pairs maps each channel (GHz) to its two bands. The
     detector gain is the transistor detector's at the same vtune, and the
-    loop carries half a reference period of sampling delay. ends_only
-    takes the two ends of the window instead, as the rows once did. Returns
-    one case a loop: channel, band, vtune, oscillator gain and the loop.
+    loop carries half a reference period of sampling delay. ends_with, a
+    vtune, takes the two ends of the window instead with the detector held
+    at that vtune, as the rows once did with the lock voltage. Returns one
+    case a loop: channel, band, vtune, oscillator gain and the loop.
     """
     used = sorted({band for pair in pairs.values() for band in pair})
     missing = [band for band in used if band not in curves]
@@ -97,7 +98,7 @@ def channel_loops(params, curves, pairs, ends_only=False):
     for band in used:
         vtunes, freqs = curves[band]
         slope = band_gain(vtunes, np.asarray(freqs, dtype=float) * 1e9)
-        places = window if ends_only else gain_extremes(slope, window, params.detector_gain_at)
+        places = window if ends_with is not None else gain_extremes(slope, window, params.detector_gain_at)
         if any(slope(v) <= 0 for v in places):
             raise spice.SimulationError(f"band {band} does not rise with vtune at a window end")
         for freq, pair in pairs.items():
@@ -105,7 +106,8 @@ def channel_loops(params, curves, pairs, ends_only=False):
                 continue
             ratio = freq / (transistor.FREF / 1e9)
             for vtune in places:
-                loop = Loop(params.detector_gain_at(vtune), float(slope(vtune)), ratio, filt, 0.5 * transistor.TREF)
+                detector = params.detector_gain_at(vtune if ends_with is None else ends_with)
+                loop = Loop(detector, float(slope(vtune)), ratio, filt, 0.5 * transistor.TREF)
                 cases.append({"channel_ghz": freq, "band": band, "vtune_v": float(vtune),
                               "kvco_ghz_per_v": float(slope(vtune)) / 1e9, "loop": loop})
     return cases
@@ -546,7 +548,7 @@ def loop_equations(corner, ledger):
     """The blocks, the tuning curves of every covering band and the loop figures over the channels.
 
     The figures prefixed ends_ take the same loops at the two window ends
-    alone, as the rows once did.
+    alone with the detector of the lock voltage, as the rows once did.
     """
     params, table, figures = blocks(corner, ledger)
     with ledger.part("band_curves"):
@@ -555,7 +557,8 @@ def loop_equations(corner, ledger):
     figures.update(bank)
     with ledger.part("loop_equations"):
         figures.update(loop_figures(channel_loops(params, curves, pairs)))
-        figures.update(loop_figures(channel_loops(params, curves, pairs, ends_only=True), prefix="ends_"))
+        lock_vtune = params.tuning_voltage(CHANNEL_GHZ * 1e9)
+        figures.update(loop_figures(channel_loops(params, curves, pairs, ends_with=lock_vtune), prefix="ends_"))
     figures["bands_used"] = len(curves)
     return params, figures
 

@@ -97,8 +97,9 @@ def test_channel_loops_take_the_gain_extremes_and_the_detector_there():
     # the lowest loop gain sits at the bottom end, the highest above the oscillator's own peak
     assert min(case["vtune_v"] for case in cases) == pytest.approx(0.2)
     assert max(case["vtune_v"] for case in cases) > PEAK_V
-    ends = loop.channel_loops(params, curves, pairs, ends_only=True)
+    ends = loop.channel_loops(params, curves, pairs, ends_with=0.35)
     assert sorted({round(case["vtune_v"], 9) for case in ends}) == [0.2, 0.5]
+    assert {round(case["loop"].icp * 1e6, 6) for case in ends} == {60.0}
     with pytest.raises(SimulationError):
         loop.channel_loops(params, {0: curves[0]}, pairs)
 
@@ -108,7 +109,7 @@ def test_bandwidth_at_the_peak_exceeds_the_ends():
     pairs = {float(freq): (k, k) for k, freq in enumerate(loop.CHANNELS_GHZ)}
     params = model.ModelParameters(pd_gain=1.2)
     figures = loop.loop_figures(loop.channel_loops(params, curves, pairs))
-    ends = loop.loop_figures(loop.channel_loops(params, curves, pairs, ends_only=True), prefix="ends_")
+    ends = loop.loop_figures(loop.channel_loops(params, curves, pairs, ends_with=0.35), prefix="ends_")
     assert figures["bw_max_vtune_v"] == pytest.approx(PEAK_V, abs=1e-3)
     assert figures["bw_max_kvco_ghz_per_v"] == pytest.approx(2.4, rel=1e-4)
     assert figures["bw_max_mhz"] > 1.1 * ends["ends_bw_max_mhz"]

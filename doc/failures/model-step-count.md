@@ -15,3 +15,17 @@ Every pump pulse edge is now a 1 ps linear ramp, so the current is continuous an
 The first version of this scheme moved the sampled error by up to 0.23 ps in every fifth cycle. The retimed modsel reaches lz_phase as a 1 ps dac_bridge ramp about 3 ps after each div edge, and a 4 ps step across it integrated the new rate from the wrong time. Steps now also land 2, 3, 4 and 5 ps after each div edge.
 
 On the decks of the tt model bench, the lock run went from 216 to 140 points per reference cycle, and its per-cycle errors moved by at most 0.029 ps. A further saving needs fewer close targets near the ref_d edge, where ref_d, div and the sense clock fall within a picosecond of each other at lock and each still needs a geometric approach.
+
+## Second attempt
+
+### Seen
+
+The cold starts of the model bench ran 40 µs each at about 3.65 CPU seconds a microsecond, so the three channels alone took about 440 of the model bench's CPU seconds at every corner. A 400 ns lock run at tt (nominal blocks, LMS on) still took 155 time points a reference cycle, and a cold start at 5.1 GHz 2.18 million points for 29 µs.
+
+### Cause
+
+Two thirds of the points of a cycle lie within 100 ps of the ref_d edge. The approach to the group of targets there (ref_d, div and sense clock edges within a picosecond of each other at lock, the pump's ramp corners and the retiming targets) shrinks the step geometrically, because ngspice accepts a step only when the bound at its end is 0.9 of the step or more, so a step that lands close to the next target is solved twice and every accepted step covers a quarter of the remaining gap. Every XSPICE event (reference, clock, code and retiming edges) also restarts the step from a tenth of the last one. Between targets the step was held to 50 ps by dmax and by the transient's own step.
+
+### Fix
+
+dmax and the transient step are 200 ps and each step lands 50 fs instead of 10 fs after its target. On the 400 ns lock run at tt this gives 111 points a cycle instead of 155, and the sampled errors move by at most 0.07 ps. A 200 fs landing gave 92 points a cycle but moved the errors by 0.25 ps, and 1 ps gave 74 points and 1.4 ps, so 50 fs was kept. The 5.1 GHz cold start at tt (nominal blocks, start gain 10 % low) took 1.69 million points and 124 CPU seconds against 2.18 million and 140, with the same lock time (22.4 µs), trim code and G, and a residue after the code table of 0.48 ps against 0.44 ps. One dac_bridge instance a bus instead of one a bit, and trtol 7 for the XSPICE devices, changed neither the points nor the CPU seconds beyond the spread between repeated runs (runs by hand in build/exp, not kept). Fewer targets near the ref_d edge would need the edges timed inside lz_phase instead of by adc_bridge, which OpenVAF cannot do, so the step count stays set by that group (not traced further).
