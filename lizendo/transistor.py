@@ -13,7 +13,7 @@ REF_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R"]
 BOOT_STEP = 5e-12
 BOOT_EDGE = 1e-12
 BOOT_START = 10e-12
-MAX_STEP = 6e-12
+MAX_STEP = 4e-12
 START_WRITE = 1.5e-9
 CONTROL_ENABLE, CONTROL_START, CONTROL_ACQUIRE, CONTROL_BAND_MANUAL = 1, 2, 1 << 2, 1 << 5
 SAVED = ["ref", "xcore.ref_d", "div", "xcore.ring", "xcore.vctrl", "xcore.xlf.n2", "xcore.vtune",
@@ -177,7 +177,8 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 .save {saved} i(vdd_core)
 .control
 * ngspice drops trtol to 1 for XSPICE devices, which the analog block benches never see, and the
-* pre-run measures the ring in the core with these same numerics; 8 ps stops in the start-up
+* pre-run measures the ring in the core with these same numerics; a 6 ps ceiling stopped on a
+* timestep too small at the first reference edge
 set xtrtol=7
 tran 1p {stop:.6e} 0 {MAX_STEP * 1e12:g}p uic
 wrdata waves.txt {saved} i(vdd_core)
