@@ -772,3 +772,19 @@ def test_ledger_books_each_part_with_its_simulator_runs():
     assert sorted(figures) == ["cpu_child_s", "cpu_idle_s"]
     assert 0.55 < figures["cpu_child_s"] < 1.5
     assert figures["cpu_idle_s"] < 0.05
+
+
+def test_detector_points_from_currents_and_transfers():
+    currents = {"up_ua": [48.0, 50.0, 53.0], "dn_ua": [52.0, 50.0, 47.0]}
+    transfers = [{"reset_dn_ps": 21.0, "charge_at_zero_fc": charge, "gain_fc_per_ps": 0.06, "decision_ps": decision}
+                 for charge, decision in ((0.1, -0.5), (0.0, 0.0), (-0.2, 0.75))]
+    points = model.detector_points((0.2, 0.35, 0.5), currents, transfers)
+    assert [p.vtune for p in points] == [0.2, 0.35, 0.5]
+    for point, transfer in zip(points, transfers):
+        charge = (point.reset_up * point.i_up - point.reset_dn * point.i_dn) * 1e15
+        assert charge == pytest.approx(transfer["charge_at_zero_fc"])
+        assert point.pd_gain * 0.5 * (point.i_up + point.i_dn) * 1e3 == pytest.approx(0.06)
+        assert point.sense_offset == pytest.approx(-transfer["decision_ps"] * 1e-12)
+    assert points[0].i_up == pytest.approx(48e-6) and points[2].i_dn == pytest.approx(47e-6)
+    with pytest.raises(ValueError):
+        model.detector_points((0.2, 0.35), currents, transfers)

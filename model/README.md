@@ -98,6 +98,19 @@ A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: b
 
 On a fractional channel the error at the phase detector is read from the edges of two spans: the 500 cycles before calibrate last ends, with the codes that G gives, and the last 500 cycles of the run, 1,000 or more cycles after locked, with the code table settled. Each span gives the peak to peak over the fractional period of the error averaged at each accumulator value (lock.residue_peak_to_peak). A run that locked too late for the table's span gives no residue, and the row fails for want of a figure.
 
+## Loop equations
+
+The bandwidth and margin rows come from the loop equations in Python (lizendo.loopgain.Loop), not from model runs. For each of the 25 channels the lowest and the highest band that covers it at the window ends of the band table are taken. Each of those bands gets a cubic through its tuning points across the control window (the table's two ends and two inner points, lizendo.loop.band_gain), whose slope is the local tuning gain anywhere in the window. The loop gain at a vtune is that slope times the detector gain that ModelParameters.detector_at interpolates at the same vtune, and its lowest and highest values over the window (601 vtunes) are where the loop is evaluated, because the ring's gain peaks inside the window rather than at its ends. Each loop has the filter at the corner, the channel's divide ratio and half a reference period of sampling delay. The bandwidth rises with the loop gain, and the margin falls from its peak on either side of it, so the two extremes of each band hold the lowest and highest bandwidth and the lowest margin.
+
+| figure | meaning |
+|---|---|
+| bw_min_mhz, bw_max_mhz, pm_min_deg | lowest and highest closed-loop bandwidth, lowest phase margin |
+| bw_min_band, _channel_ghz, _vtune_v, _kvco_ghz_per_v | band, channel, vtune and oscillator gain of the lowest bandwidth (likewise for bw_max and pm_min) |
+| ends_bw_min_mhz and the other ends_ figures | the same loops at the two window ends alone with the detector of the 5.1 GHz lock voltage, as the rows once took them |
+| band_model_error_pct | worst error of the band model at the inner tuning points of the covering bands other than the lock band |
+
+`python3 -m lizendo.loop equations --corner NAME` runs the blocks and the loop equations of the model bench alone at one corner, in build/local/equations/NAME.
+
 ## Poincaré sweeps
 
 lizendo/poincare.py sweeps the channels of the 100 MHz raster in one run upward from a cold start at the lowest channel and in one run downward from a cold start at the highest. Each run boots as cold_start does, with the ideal gain and the LMS enabled, and then writes the divide register of the next channel every 16,384 reference cycles (32.8 µs). lz_ctrl's own channel change takes each channel through band, acquire, trim, calibrate, trim and locked. The nominal sequence takes about 10,400 cycles, so the dwell also holds four calibration windows and the recorded cycles, with about 1,600 cycles to spare. A channel that also needs the neighbour band in acquire does not fit, and it fails. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_fail and lock_fail.
