@@ -176,10 +176,6 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 .options method=trap rshunt=1e12
 .save {saved} i(vdd_core)
 .control
-* ngspice drops trtol to 1 for XSPICE devices, which the analog block benches never see, and the
-* pre-run measures the ring in the core with these same numerics; a 6 ps ceiling stopped on a
-* timestep too small at the first reference edge
-set xtrtol=7
 tran 1p {stop:.6e} 0 {MAX_STEP * 1e12:g}p uic
 wrdata waves.txt {saved} i(vdd_core)
 rusage totiter
