@@ -531,26 +531,29 @@ def find_band(corner, freq_ghz, workdir):
     return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz)), measured
 
 
-def blocks(corner, ledger):
+def blocks(corner, ledger, sense=True):
     """Band table, the lock band nearest 5.1 GHz in it, and every block fitted at the corner."""
     workdir = corner.workdir
     with ledger.part("band_table"):
         table = model.measure_band_table(corner, workdir / "band_table")
     band = vco.nearest_band(table[:, 0], table[:, 1], CHANNEL_GHZ)
-    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, ledger=ledger)
+    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, sense=sense,
+                                          ledger=ledger)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.detector_at(vlock)["pd_gain"], "vtune_lock_v": vlock, **detector}
     return params, table, figures
 
 
-def loop_equations(corner, ledger):
+def loop_equations(corner, ledger, sense=True):
     """The blocks, the tuning curves of every covering band and the loop figures over the channels.
 
     The figures prefixed ends_ take the same loops at the two window ends
     alone with the detector of the lock voltage, as the rows once did.
+    Without sense the detector runs leave out the sense steps and the trim,
+    which the loop figures do not use.
     """
-    params, table, figures = blocks(corner, ledger)
+    params, table, figures = blocks(corner, ledger, sense)
     with ledger.part("band_curves"):
         curves, pairs = band_curves(corner, table, corner.workdir / "bands")
     params, bank = band_model(params, table, curves)
@@ -632,12 +635,13 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m lizendo.loop")
     parser.add_argument("what", choices=["equations"])
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--no-sense", action="store_true", help="leave out the sense steps and the trim")
     args = parser.parse_args(argv)
     base = Path(os.environ.get("LIZENDO_LOCAL") or spice.ROOT / "build" / "local")
     corner = spice.Corner.local(args.corner, base / "equations" / args.corner)
     model.check_build()
     ledger = model.Ledger()
-    _, figures = loop_equations(corner, ledger)
+    _, figures = loop_equations(corner, ledger, sense=not args.no_sense)
     figures.update(ledger.figures())
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

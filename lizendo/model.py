@@ -526,16 +526,18 @@ def detector_transfers(corner, workdir, icp_code, vouts, sense=True):
             for k, vout in enumerate(vouts)]
 
 
-def from_benches(corner, workdir, band, freq=5.1e9, window=True, ledger=None):
+def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, ledger=None):
     """Parameters at a corner from short block runs at that corner, and the detector's figures.
 
     The oscillator is fitted in the band used, the delay line over the codes
     it can use at the loop's timing (which also give the code limit), the
     pump currents and the detector as lz_core drives it, and the divider
     delay at freq. With window the detector is measured at the bottom,
-    middle and top of the control window with its sense decision, and the
-    sense trim at the lock voltage; otherwise at the lock voltage alone,
-    without sense steps or trim, which serves the transistor deck's start.
+    middle and top of the control window, otherwise at the lock voltage
+    alone, which serves the transistor deck's start. With sense and window
+    the detector runs take the sense steps and the sense trim is measured
+    at the lock voltage; without, the sense decision is only the coarse one
+    between the charge steps.
     """
     from . import dtc, mmd, pump, vco
 
@@ -558,7 +560,7 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, ledger=None):
     vouts = window_points(corner) if window else (vlock,)
     with ledger.part("detector"):
         currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, vouts)
-        transfers = detector_transfers(corner, workdir / "pfd", params.icp_code, vouts, sense=window)
+        transfers = detector_transfers(corner, workdir / "pfd", params.icp_code, vouts, sense=window and sense)
     points = detector_points(vouts, currents, transfers)
     if window:
         params = with_detector(params, points)
@@ -581,8 +583,11 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, ledger=None):
     for name, point, transfer in zip(names, points, transfers):
         detector.update({f"detector_gain_{name}_fc_per_ps": transfer["gain_fc_per_ps"],
                          f"detector_balance_{name}_ps": -transfer["offset_ps"],
-                         f"sense_decision_{name}_ps": -transfer["decision_ps"],
                          f"detector_vtune_{name}_v": point.vtune})
+        if sense:
+            detector[f"sense_decision_{name}_ps"] = -transfer["decision_ps"]
+    if not sense:
+        return params, detector
 
     # the sense flop decides at code 16 where core_transfer found it, and moves by the mean step
     # of the trim's skew per code

@@ -109,7 +109,7 @@ The bandwidth and margin rows come from the loop equations in Python (lizendo.lo
 | ends_bw_min_mhz and the other ends_ figures | the same loops at the two window ends alone with the detector of the 5.1 GHz lock voltage, as the rows once took them |
 | band_model_error_pct | worst error of the band model at the inner tuning points of the covering bands other than the lock band |
 
-`python3 -m lizendo.loop equations --corner NAME` runs the blocks and the loop equations of the model bench alone at one corner, in build/local/equations/NAME.
+`python3 -m lizendo.loop equations --corner NAME` runs the blocks and the loop equations of the model bench alone at one corner, in build/local/equations/NAME. With `--no-sense` the detector runs leave out the sense steps and the trim, which the loop figures do not use.
 
 ## Poincaré sweeps
 
