@@ -1,0 +1,21 @@
+# Bandwidth and margin taken at the window ends only
+
+## Seen
+
+The bandwidth and margin rows took each covering band's tuning gain at the two ends of the control window. Band 18 at tt gave 1.35 and 1.90 GHz/V there (bench vco) and 2.40 GHz/V at the 5.1 GHz lock point (bench loop). The noise estimate's loop at that point had 13.5 MHz, while the rows printed a largest bandwidth of 9.7 MHz, and at ss_hot the loop equations at 2.5 GHz/V gave 52.6° against a smallest margin of 56.2° printed.
+
+## Cause
+
+The ring's tuning gain peaks inside the window, so the largest loop gain, with the highest bandwidth and the lowest margin, lies where the rows did not look. At tt the peak of band 25 lies at 0.378 V with 2.07 GHz/V, against 1.38 GHz/V at the top end, and the detector gain rises from 0.0574 fC/ps at the bottom of the window to 0.0623 fC/ps at the top (python3 -m lizendo.loop equations --corner tt, schematic blocks, loop equations).
+
+## Fix
+
+The loop equations now take, for the lowest and highest band covering each of the 25 channels, the cubic through the band's tuning points and the detector gain interpolated at the same vtune, and evaluate the loop at the lowest and highest loop gain over the window, with half a reference period of sampling delay (model/README.md, Loop equations). The bench prints the band, channel, vtune and oscillator gain of the lowest and highest bandwidth and of the lowest margin, and the same loops at the window ends alone (ends_ figures), which reproduce the rows as they were.
+
+| corner | figure | window ends (as before) | extremes over the window | band, channel, vtune, gain of the extreme |
+|---|---|---|---|---|
+| tt | lowest bandwidth | 4.80 MHz | 4.55 MHz | 13, 6.3 GHz, 0.200 V, 1.13 GHz/V |
+| tt | highest bandwidth | 9.69 MHz | 15.00 MHz | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
+| tt | lowest margin | 61.7° | 56.2° | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
+
+The tt figures come from `python3 -m lizendo.loop equations --corner tt` on the tree of this change, with one simulator at a time. At tt the highest bandwidth comes within 1 MHz of the 16 MHz row and the margin keeps 6° over the 50° row.
