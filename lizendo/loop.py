@@ -289,7 +289,8 @@ def cold_start_figures(params, workdir, corner, ledger):
     """Cold starts on COLD_START_CHANNELS with the worst DTC and detector mismatch seeds of the corner.
 
     The delay line is the segmented fit of the lz_dtc seed with the largest
-    INL, so the ideal gain that G is judged against is that line's. The
+    INL, and G is judged against the gain that fits that line at each
+    channel (model.fitted_gain). The
     detector seeds move the model onto each seed's detector, and the seed
     whose offset from the balance point to the sense decision is largest
     runs every channel. Every start gain is 10 % below the ideal gain, so
@@ -347,6 +348,7 @@ def cold_start_figures(params, workdir, corner, ledger):
             continue
         figures.update({f"coldstart_locked_{label}": 1, f"coldstart_{label}_locked_us": result["locked_us"],
                         f"coldstart_{label}_gain_error_pct": result["gain_error_pct"],
+                        f"coldstart_{label}_line_gain_error_pct": result["line_gain_error_pct"],
                         f"coldstart_{label}_band": result["band"], f"coldstart_{label}_trim": result["trim"],
                         f"coldstart_{label}_cpu_s": result["cpu_s"], f"coldstart_{label}_run_us": result["run_us"]})
         shown = "none" if value is None else f"{value:.3f} us"

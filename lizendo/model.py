@@ -305,6 +305,35 @@ def ideal_gain(params, freq, modulus):
     return 1 / freq / modulus / params.dtc_step
 
 
+def fitted_gain(params, freq, modulus, span=0.15):
+    """The gain that fits the delay line at this channel: the word whose codes best give the fractional delays.
+
+    The code of accumulator value acc must delay the reference by
+    (M - 1 - acc)/M of a VCO period more than code 0, which acc = M - 1
+    takes. Every gain word within span of ideal_gain is tried with lz_ctrl's
+    rounding and the code limit, and the centre of the words with the least
+    squared error over the accumulator values, a common delay aside, is
+    returned. On a
+    straight line it is ideal_gain; segment offsets and fine-bit errors
+    move it towards the slope of the codes the channel uses.
+    """
+    if modulus < 2:
+        raise ValueError("an integer channel uses no gain")
+    ideal = ideal_gain(params, freq, modulus)
+    words = np.arange(gain_register(ideal * (1 - span)), gain_register(ideal * (1 + span)) + 1)
+    places = np.arange(modulus)
+    need = (modulus - 1 - places) / freq / modulus
+    errors = []
+    for word in words:
+        codes = [dtc_code(int(word), modulus, acc, params.code_limit) for acc in places]
+        miss = params.dtc_delay(codes) - params.dtc_delay(0) - need
+        errors.append(float(np.sum((miss - miss.mean()) ** 2)))
+    # a run of words rounds to the same codes, so the centre of the best run is taken
+    errors = np.array(errors)
+    best = words[errors <= errors.min() * (1 + 1e-9) + 1e-36]
+    return float(best.mean() / 2 ** GAIN_BITS)
+
+
 def gain_register(gain):
     value = int(round(gain * 2 ** GAIN_BITS))
     if not 0 <= value < 2 ** 16:
@@ -1223,8 +1252,8 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     value (DTC steps per accumulator unit), the ideal gain unless given.
     Times are from the clock edge at which enable is written; the cold
     start time is the later of reaching locked and G settling within 2 %
-    of the ideal gain from the DTC's transfer, and None where G ends
-    outside. Raises unless the state reaches locked and holds it. A
+    of the gain that fits the delay line at the channel (fitted_gain), and
+    None where G ends outside. Raises unless the state reaches locked and holds it. A
     fractional channel also gives the residue at the phase detector after
     calibration and after the code table has settled (residue_windows), or
     residue_missing says why it could not be read. The run lasts as long
@@ -1234,7 +1263,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     nint, frac = channel(freq, modulus)
     if length is None:
         length = COLD_START_INTEGER if frac == 0 else COLD_START_FRACTIONAL
-    ideal = ideal_gain(params, freq, modulus)
+    ideal = ideal_gain(params, freq, modulus) if frac == 0 else fitted_gain(params, freq, modulus)
     run = Run(nint=nint, frac=frac, modulus=modulus, gain=ideal if start_gain is None else start_gain,
               vstart=params.vdd / 2, length=length, lms=True, cold=True, mu=mu)
     directory = Path(directory)
@@ -1272,6 +1301,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
         "gains_us": [((time - start) * 1e6, word) for time, word in gains],
         "ideal_gain": ideal,
         "gain_error_pct": 100 * (gain / ideal - 1),
+        "line_gain_error_pct": 100 * (gain / ideal_gain(params, freq, modulus) - 1),
         "band": band,
         "trim": trim,
         "cpu_s": cpu,
