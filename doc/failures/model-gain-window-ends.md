@@ -17,5 +17,8 @@ The loop equations now take, for the lowest and highest band covering each of th
 | tt | lowest bandwidth | 4.80 MHz | 4.55 MHz | 13, 6.3 GHz, 0.200 V, 1.13 GHz/V |
 | tt | highest bandwidth | 9.69 MHz | 15.00 MHz | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
 | tt | lowest margin | 61.7° | 56.2° | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
+| ss_hot | lowest bandwidth | 7.18 MHz | 6.61 MHz | 5, 6.2 GHz, 0.200 V, 1.61 GHz/V |
+| ss_hot | highest bandwidth | 10.83 MHz | 13.83 MHz | 13, 4.1 GHz, 0.359 V, 2.09 GHz/V |
+| ss_hot | lowest margin | 56.2° | 50.9° | 13, 4.1 GHz, 0.359 V, 2.09 GHz/V |
 
-The tt figures come from `python3 -m lizendo.loop equations --corner tt` on the tree of this change, with one simulator at a time. At tt the highest bandwidth comes within 1 MHz of the 16 MHz row and the margin keeps 6° over the 50° row.
+The figures come from `python3 -m lizendo.loop equations` at each corner on the tree of this change (at ss_hot with `--no-sense`), schematic blocks and loop equations. The window-end figures reproduce the rows of the last signoff run within 0.02 MHz and 0.1°. At tt the highest bandwidth comes within 1 MHz of the 16 MHz row, and at ss_hot the margin keeps 0.9° over the 50° row, with the detector gain there at 0.0464 fC/ps at the bottom of the window and 0.0512 fC/ps at its top.
