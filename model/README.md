@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band table, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 3.6 to 4.9 CPU seconds (lock, residue and cold start runs at tt, on a shared machine).
+The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band table, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 3.0 to 3.4 seconds in the cold starts of the model bench at ff_cold (one simulator at a time on a shared machine).
 
 ## Building
 
