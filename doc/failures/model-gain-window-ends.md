@@ -17,8 +17,11 @@ The loop equations now take, for the lowest and highest band covering each of th
 | tt | lowest bandwidth | 4.80 MHz | 4.55 MHz | 13, 6.3 GHz, 0.200 V, 1.13 GHz/V |
 | tt | highest bandwidth | 9.69 MHz | 15.00 MHz | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
 | tt | lowest margin | 61.7° | 56.2° | 25, 4.0 GHz, 0.378 V, 2.07 GHz/V |
+| ff_cold | lowest bandwidth | 3.34 MHz | 3.16 MHz | 28, 6.2 GHz, 0.200 V, 0.66 GHz/V |
+| ff_cold | highest bandwidth | 8.45 MHz | 15.01 MHz | 46, 4.0 GHz, 0.398 V, 2.03 GHz/V |
+| ff_cold | lowest margin | 52.6° | 51.4° | 28, 6.2 GHz, 0.200 V, 0.66 GHz/V |
 | ss_hot | lowest bandwidth | 7.18 MHz | 6.61 MHz | 5, 6.2 GHz, 0.200 V, 1.61 GHz/V |
 | ss_hot | highest bandwidth | 10.83 MHz | 13.83 MHz | 13, 4.1 GHz, 0.359 V, 2.09 GHz/V |
 | ss_hot | lowest margin | 56.2° | 50.9° | 13, 4.1 GHz, 0.359 V, 2.09 GHz/V |
 
-The figures come from `python3 -m lizendo.loop equations` at each corner on the tree of this change (at ss_hot with `--no-sense`), schematic blocks and loop equations. The window-end figures reproduce the rows of the last signoff run within 0.02 MHz and 0.1°. At tt the highest bandwidth comes within 1 MHz of the 16 MHz row, and at ss_hot the margin keeps 0.9° over the 50° row, with the detector gain there at 0.0464 fC/ps at the bottom of the window and 0.0512 fC/ps at its top.
+The figures come from `python3 -m lizendo.loop equations` at each corner on the tree of this change (at ss_hot and ff_cold with `--no-sense`), schematic blocks and loop equations. The window-end figures reproduce the rows of the last signoff run within 0.02 MHz and 0.1°. At tt and ff_cold the highest bandwidth comes within 1 MHz of the 16 MHz row, at ff_cold the lowest bandwidth stays below the 4 MHz row (doc/failures/model-bandwidth-ff-cold.md), and at ss_hot the margin keeps 0.9° over the 50° row, with the detector gain there at 0.0464 fC/ps at the bottom of the window and 0.0512 fC/ps at its top.
