@@ -14,7 +14,7 @@ The pump's balance moves with vctrl. At tt, with lz_pfd and lz_cp driven and loa
 | 0.350 V | 0.0609 fC/ps | −0.63 ps | −0.51 ps |
 | 0.500 V | 0.0623 fC/ps | −2.94 ps | −0.51 ps |
 
-At tt a loop at the top of the window therefore rests 2.3 ps from one in its middle. The sense decision does not move by as much as one of the 0.5 ps sense steps, because the sense flop does not see vctrl. At ff_cold the gain is 0.0725, 0.0775 and 0.0790 fC/ps and the balance −0.68, −0.65 and −2.74 ps at 0.200, 0.368 and 0.535 V, and at ss_hot 0.0465, 0.0496 and 0.0512 fC/ps with +0.19, −0.94 and −3.53 ps at 0.200, 0.333 and 0.465 V, so the balance moves by 2.1 to 3.7 ps across the window at every corner. (python3 -m lizendo.loop equations at each corner, at ff_cold and ss_hot without the sense steps, schematic.)
+At tt a loop at the top of the window therefore rests 2.3 ps from one in its middle. The sense decision falls between the same two 0.5 ps sense steps at all three. At ff_cold the gain is 0.0725, 0.0775 and 0.0790 fC/ps and the balance −0.68, −0.65 and −2.74 ps at 0.200, 0.368 and 0.535 V, and at ss_hot 0.0465, 0.0496 and 0.0512 fC/ps with +0.19, −0.94 and −3.53 ps at 0.200, 0.333 and 0.465 V, so the balance moves by 2.1 to 3.7 ps across the window at every corner. (python3 -m lizendo.loop equations at each corner, at ff_cold and ss_hot without the sense steps, schematic.)
 
 ## Fix
 
