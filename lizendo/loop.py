@@ -591,8 +591,12 @@ def model_bench(corner, name, ledger):
 
     params, figures = loop_equations(corner, ledger)
     figures.update(model_figures(params, workdir, corner, ledger))
+    # a jitter estimate that stops leaves its own figures out, not those of the loop
     with ledger.part("jitter"):
-        figures.update(noise.jitter_figures(corner, params, workdir / "noise"))
+        try:
+            figures.update(noise.jitter_figures(corner, params, workdir / "noise"))
+        except (spice.SimulationError, lock.MeasurementError, noise.NoiseError) as error:
+            print(f"jitter estimate failed: {error}", file=sys.stderr)
     return figures
 
 

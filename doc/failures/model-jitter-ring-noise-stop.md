@@ -10,4 +10,4 @@ Not traced yet. The lock band now comes from the band table (the band whose wind
 
 ## Fix
 
-None yet.
+None yet for the stop itself. The model bench now prints every other figure when the jitter estimate stops, so the jitter row fails for want of its figure alone.
