@@ -6,7 +6,7 @@ The model bench at ff_cold stopped in the jitter estimate, after the cold starts
 
 ## Cause
 
-Not traced yet. The lock band now comes from the band table (the band whose window centre lies nearest 5.1 GHz) instead of the bisection at vmid, so the estimate may run at another band and vtune than before, and that frozen point's operating point did not converge.
+The lock band now comes from the band table (the band whose window centre lies nearest 5.1 GHz) instead of the bisection at vmid, and at ff_cold that is band 36 locking at 0.396 V. The same estimate with the bisection's band (python3 -m lizendo.noise run --corner ff_cold, band 35 locking at 0.362 V) completed with 2.92 ps (ring at 1 MHz −76.0 dBc/Hz, estimate from .noise and the ring's impulse sensitivity), so the stop belongs to that band and vtune. Why the operating point of that frozen point does not converge is not traced yet.
 
 ## Fix
 
