@@ -92,7 +92,7 @@ Block benches feed the model through from_benches: the oscillator table of the b
 
 ## Cold start
 
-cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the ideal gain from the DTC's fitted transfer for the rest of the run. The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the gain that fits the delay line at the channel for the rest of the run. That gain (fitted_gain) is the one whose codes, with lz_ctrl's rounding and code limit, give the fractional delays with the least squared error on the fitted transfer, which on a straight line is the line's own ideal gain. With a mismatch seed's segment offsets it follows the slope of the codes the channel uses (doc/failures/model-dtc-residue.md). The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
 
 A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: bias (512 cycles), a band search of five counts of 128 and two of 512 cycles with 64 cycles of settling each, four lock windows of 256 cycles in acquire and a trim of five bits (64 and 256 cycles a bit), 5,248 cycles in all. An integer channel adds two lock windows and 500 cycles in locked (12.52 µs). A fractional channel adds up to three calibration windows of 2,048 cycles and the second trim, then TABLE_CYCLES (1,000) for the code table and RESIDUE_CYCLES (500) over which the residue is read (28.98 µs).
 
