@@ -39,6 +39,8 @@ module lz_ctrl (
   localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_START_ACC  = 4'd10;
   localparam logic [3:0] ADDR_TRIM       = 4'd11;
+  localparam logic [3:0] ADDR_TABLE      = 4'd12;
+  localparam logic [3:0] ADDR_ENTRY      = 4'd13;
 
   // sequencer timing in reference cycles
   localparam logic [11:0] BIAS_CYCLES     = 12'd512;
@@ -50,6 +52,14 @@ module lz_ctrl (
   localparam logic [11:0] CAL_WINDOW      = 12'd2048;
   localparam logic [11:0] ACQUIRE_TIMEOUT = 12'd4000;
   localparam logic [8:0]  TRIM_HALF       = 9'd128;
+
+  // code table, each count one less than the readings it stands for
+  localparam logic [1:0]        ENTRY_READINGS  = 2'd3;
+  localparam logic [2:0]        ANCHOR_READINGS = 3'd7;
+  localparam logic [2:0]        WIDEN_REVERSALS = 3'd7;
+  localparam logic [2:0]        ZONE_WIDTH_MAX  = 3'd7;
+  localparam logic signed [6:0] OFFSET_MAX      = 7'sd63;
+  localparam logic signed [6:0] OFFSET_MIN      = -7'sd64;
 
   // register fields
   logic        control_enable;
@@ -66,6 +76,9 @@ module lz_ctrl (
   logic [8:0]  code_limit;
   logic [3:0]  start_acc;
   logic [4:0]  trim_register;
+  logic        table_enable;
+  logic [3:0]  trim_step;
+  logic [3:0]  entry_select;
   logic        refused;
 
   state_t      state;
@@ -124,6 +137,9 @@ module lz_ctrl (
       code_limit     <= 9'd511;
       start_acc      <= 4'd0;
       trim_register  <= 5'd16;
+      table_enable   <= 1'b1;
+      trim_step      <= 4'd8;
+      entry_select   <= 4'd0;
       refused        <= 1'b0;
     end else if (write) begin
       case (addr)
@@ -148,6 +164,11 @@ module lz_ctrl (
         ADDR_CODE_LIMIT: code_limit    <= wdata[8:0];
         ADDR_START_ACC:  start_acc     <= wdata[3:0];
         ADDR_TRIM:       trim_register <= wdata[4:0];
+        ADDR_TABLE: begin
+          table_enable <= wdata[0];
+          trim_step    <= wdata[7:4];
+        end
+        ADDR_ENTRY:      entry_select  <= wdata[3:0];
         default: ;
       endcase
     end
@@ -297,6 +318,8 @@ module lz_ctrl (
   logic        regressor_positive;
   logic        paired_zero;
   logic        paired_positive;
+  logic        tracking;
+  logic        table_running;
   logic        lms_running;
   logic        lms_step;
   logic        gain_increase;
@@ -311,9 +334,13 @@ module lz_ctrl (
   logic        gain_settled;
   logic        calibrate_end;
 
-  assign lms_running = lms_enable && frac != 4'd0
-                       && (state == STATE_CALIBRATE || (state == STATE_LOCKED && cal_done && !cal_fail));
-  assign lms_step    = lms_running && !paired_zero;
+  // with the code table on, the table tracks in locked and G keeps the value calibrate left,
+  // because a cancelled residue gives G no error to follow and the anchor's cycles would pull it
+  assign tracking      = lms_enable && frac != 4'd0 && state == STATE_LOCKED && cal_done && !cal_fail;
+  assign table_running = tracking && table_enable;
+  assign lms_running   = lms_enable && frac != 4'd0
+                         && (state == STATE_CALIBRATE || (tracking && !table_enable));
+  assign lms_step      = lms_running && !paired_zero;
 
   // early of the last cycle against the regressor of the code that produced it
   assign gain_increase = early == paired_positive;
@@ -590,7 +617,239 @@ module lz_ctrl (
 
   assign band = band_manual ? band_register : band_selected;
   assign icp  = pump_current;
-  assign trim = trim_selected;
+
+  // code table
+  // each accumulator value keeps an offset on the G line, read on the falling edge with the code
+  // and updated on the rising edge that pairs early with the cycle that produced it
+  logic signed [6:0] table_offset [16];
+  logic [1:0]  lower_count [16];
+  logic [1:0]  raise_count [16];
+  logic        last_lowered [16];
+  logic        moved [16];
+  logic [2:0]  reversals [16];
+  logic [3:0]  anchor_acc;
+  logic [2:0]  anchor_raise;
+  logic [2:0]  anchor_lower;
+  logic [4:0]  zone_trim;
+  logic [2:0]  zone_width;
+  logic        zone_high;
+  logic        table_was_running;
+
+  logic [3:0]  entry_acc;
+  logic        entry_valid;
+  logic        entry_raise_ok;
+  logic        entry_lower_ok;
+  logic [3:0]  paired_acc;
+  logic        paired_valid;
+  logic        paired_raise_ok;
+  logic        paired_lower_ok;
+  logic        paired_high;
+
+  logic       table_clear;
+  logic       table_start;
+  logic       table_active;
+  logic       reading;
+  logic       anchor_reading;
+  logic       entry_reading;
+  logic       asks_lower;
+  logic       asks_raise;
+  logic       lower_step;
+  logic       raise_step;
+  logic       entry_moves;
+  logic       reversal;
+  logic       widen;
+  logic       zone_up;
+  logic       zone_down;
+  logic [4:0] zone_top;
+  logic [1:0] lower_now;
+  logic [1:0] raise_now;
+  logic [4:0] zone_start;
+  logic [4:0] zone_half;
+
+  assign table_clear  = cold_start || start_direct || channel_change
+                        || (state_next == STATE_CALIBRATE && entering);
+  assign table_start  = table_running && !table_was_running;
+  assign table_active = table_running && table_was_running;
+
+  // readings
+  // the sense flop decides at the top of its zone in the upper phase, where early asks for a
+  // smaller code, and at the bottom in the lower phase, where no early asks for a larger one
+  assign reading        = table_active && paired_valid;
+  assign anchor_reading = reading && paired_acc == anchor_acc;
+  assign entry_reading  = reading && paired_acc != anchor_acc;
+  assign asks_lower     = paired_high && early;
+  assign asks_raise     = !paired_high && !early;
+
+  assign lower_now   = lower_count[paired_acc];
+  assign raise_now   = raise_count[paired_acc];
+  assign lower_step  = entry_reading && asks_lower && lower_now == ENTRY_READINGS && paired_lower_ok;
+  assign raise_step  = entry_reading && asks_raise && raise_now == ENTRY_READINGS && paired_raise_ok;
+  assign entry_moves = lower_step || raise_step;
+  assign reversal    = entry_moves && moved[paired_acc] && last_lowered[paired_acc] != lower_step;
+
+  // an entry that keeps stepping back and forth has no code inside the zone, which happens where
+  // a step of the delay line is longer than the average the width was sized for, so the zone
+  // widens by one trim step
+  assign widen = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX;
+
+  assign zone_top = zone_trim + {2'd0, zone_width};
+
+  // zone width from G: one DTC step is 512000 / (P * G) ps with G in 1/256 of a step, so w trim
+  // steps of trim_step / 16 ps cover it once w * trim_step * P * G reaches 16 * 512000; the 1/16
+  // added keeps the zone over one step while G is a few percent off
+  localparam logic [30:0] STEP_COVER = 31'd8704000;
+
+  // the width is found serially and over again, P * G from P additions of G and then w *
+  // trim_step additions of that for w from 1 up; a pass takes at most about 320 cycles, well
+  // inside the trim search ahead of locked
+  logic        sizing_multiply;
+  logic [7:0]  sizing_count;
+  logic [23:0] sizing_product;
+  logic [30:0] sizing_total;
+  logic [30:0] sizing_next;
+  logic [2:0]  sizing_width;
+  logic [3:0]  sizing_repeat;
+  logic        sizing_width_done;
+  logic [2:0]  width_needed;
+
+  assign sizing_next       = sizing_total + {7'd0, sizing_product};
+  assign sizing_width_done = {1'b0, sizing_repeat} + 5'd1 >= {1'b0, trim_step};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sizing_multiply <= 1'b1;
+      sizing_count    <= 8'd0;
+      sizing_product  <= 24'd0;
+      sizing_total    <= 31'd0;
+      sizing_width    <= 3'd1;
+      sizing_repeat   <= 4'd0;
+      width_needed    <= ZONE_WIDTH_MAX;
+    end else if (sizing_multiply) begin
+      if (sizing_count == period_now) begin
+        sizing_multiply <= 1'b0;
+        sizing_total    <= 31'd0;
+        sizing_width    <= 3'd1;
+        sizing_repeat   <= 4'd0;
+      end else begin
+        sizing_count   <= sizing_count + 8'd1;
+        sizing_product <= sizing_product + {8'd0, gain};
+      end
+    end else begin
+      sizing_total <= sizing_next;
+      if (!sizing_width_done) begin
+        sizing_repeat <= sizing_repeat + 4'd1;
+      end else if (sizing_next >= STEP_COVER || sizing_width == ZONE_WIDTH_MAX) begin
+        width_needed    <= sizing_width;
+        sizing_multiply <= 1'b1;
+        sizing_count    <= 8'd0;
+        sizing_product  <= 24'd0;
+      end else begin
+        sizing_width  <= sizing_width + 3'd1;
+        sizing_repeat <= 4'd0;
+      end
+    end
+  end
+
+  // the zone opens around the trim that the last search found and follows the anchor
+  assign zone_half  = {3'd0, width_needed[2:1]};
+  assign zone_start = trim_selected < zone_half ? 5'd0
+                      : (trim_selected - zone_half > 5'd31 - {2'd0, width_needed}
+                         ? 5'd31 - {2'd0, width_needed} : trim_selected - zone_half);
+  assign zone_up    = anchor_reading && paired_high && early && anchor_raise == ANCHOR_READINGS
+                      && zone_trim != 5'd0;
+  assign zone_down  = anchor_reading && !paired_high && !early && anchor_lower == ANCHOR_READINGS
+                      && zone_top != 5'd31;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 16; i++) begin
+        table_offset[i] <= 7'sd0;
+        lower_count[i]  <= 2'd0;
+        raise_count[i]  <= 2'd0;
+        last_lowered[i] <= 1'b0;
+        moved[i]        <= 1'b0;
+        reversals[i]    <= 3'd0;
+      end
+      anchor_acc        <= 4'd0;
+      anchor_raise      <= 3'd0;
+      anchor_lower      <= 3'd0;
+      zone_trim         <= 5'd16;
+      zone_width        <= 3'd1;
+      table_was_running <= 1'b0;
+      paired_acc        <= 4'd0;
+      paired_valid      <= 1'b0;
+      paired_raise_ok   <= 1'b0;
+      paired_lower_ok   <= 1'b0;
+      paired_high       <= 1'b1;
+    end else begin
+      table_was_running <= table_running;
+      paired_acc        <= entry_acc;
+      paired_valid      <= entry_valid;
+      paired_raise_ok   <= entry_raise_ok;
+      paired_lower_ok   <= entry_lower_ok;
+      paired_high       <= zone_high;
+
+      if (table_clear) begin
+        for (int i = 0; i < 16; i++) begin
+          table_offset[i] <= 7'sd0;
+          lower_count[i]  <= 2'd0;
+          raise_count[i]  <= 2'd0;
+          last_lowered[i] <= 1'b0;
+          moved[i]        <= 1'b0;
+          reversals[i]    <= 3'd0;
+        end
+        anchor_acc <= 4'd0;
+      end else begin
+        // the anchor is the largest accumulator value in use, M - 1 on every channel whose K and
+        // M have no common factor
+        if (running && entry_acc > anchor_acc) anchor_acc <= entry_acc;
+
+        if (entry_reading) begin
+          if (entry_moves) begin
+            lower_count[paired_acc] <= 2'd0;
+            raise_count[paired_acc] <= 2'd0;
+            table_offset[paired_acc] <= lower_step ? table_offset[paired_acc] - 7'sd1
+                                                   : table_offset[paired_acc] + 7'sd1;
+            last_lowered[paired_acc] <= lower_step;
+            moved[paired_acc]        <= 1'b1;
+            if (!reversal) reversals[paired_acc] <= 3'd0;
+            else if (reversals[paired_acc] == WIDEN_REVERSALS) reversals[paired_acc] <= 3'd0;
+            else reversals[paired_acc] <= reversals[paired_acc] + 3'd1;
+          end else if (paired_high) begin
+            if (!asks_lower) lower_count[paired_acc] <= 2'd0;
+            else if (lower_now != ENTRY_READINGS) lower_count[paired_acc] <= lower_now + 2'd1;
+          end else begin
+            if (!asks_raise) raise_count[paired_acc] <= 2'd0;
+            else if (raise_now != ENTRY_READINGS) raise_count[paired_acc] <= raise_now + 2'd1;
+          end
+        end
+      end
+
+      if (cold_start || start_direct) zone_width <= 3'd1;
+      else if (table_start) zone_width <= width_needed;
+      else if (widen) zone_width <= zone_width + 3'd1;
+
+      if (table_start) begin
+        zone_trim    <= zone_start;
+        anchor_raise <= 3'd0;
+        anchor_lower <= 3'd0;
+      end else if (widen && zone_top == 5'd31) begin
+        zone_trim <= zone_trim - 5'd1;
+      end else if (anchor_reading) begin
+        if (zone_up || zone_down) begin
+          zone_trim    <= zone_up ? zone_trim - 5'd1 : zone_trim + 5'd1;
+          anchor_raise <= 3'd0;
+          anchor_lower <= 3'd0;
+        end else if (paired_high) begin
+          if (!early) anchor_raise <= 3'd0;
+          else if (anchor_raise != ANCHOR_READINGS) anchor_raise <= anchor_raise + 3'd1;
+        end else begin
+          if (early) anchor_lower <= 3'd0;
+          else if (anchor_lower != ANCHOR_READINGS) anchor_lower <= anchor_lower + 3'd1;
+        end
+      end
+    end
+  end
 
   // an acc left above a modulus that was lowered by a channel change, or a start acc out of
   // range, is taken as 0 so that the residue never wraps
@@ -617,7 +876,18 @@ module lz_ctrl (
 
   assign residue   = 4'(modulus_less_one - {1'b0, acc_now});
   assign code_full = 12'(({4'd0, gain} * {16'd0, residue} + 20'd128) >> 8);
-  assign code_next = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
+
+  // the table offset on the G line, clamped to 0 and the code limit
+  logic signed [6:0]  offset_now;
+  logic signed [13:0] code_sum;
+  logic               code_low;
+  logic               code_high;
+
+  assign offset_now = table_enable ? table_offset[acc_now] : 7'sd0;
+  assign code_sum   = 14'(signed'({2'd0, code_full})) + 14'(offset_now);
+  assign code_low   = code_sum < 14'sd0;
+  assign code_high  = code_sum > signed'({5'd0, code_limit});
+  assign code_next  = code_low ? 9'd0 : (code_high ? code_limit : code_sum[8:0]);
 
   // regressor 2·acc − (M − 1) of the code loaded on this edge, as sign and zero
   logic [5:0] acc_doubled;
@@ -637,18 +907,51 @@ module lz_ctrl (
       modsel             <= 3'd0;
       regressor_zero     <= 1'b1;
       regressor_positive <= 1'b0;
+      entry_acc          <= 4'd0;
+      entry_raise_ok     <= 1'b0;
+      entry_lower_ok     <= 1'b0;
     end else if (running) begin
       acc                <= acc_next;
       dtc                <= code_next;
       modsel             <= modsel_next;
       regressor_zero     <= regressor_zero_next;
       regressor_positive <= regressor_positive_next;
+      entry_acc          <= acc_now;
+      entry_raise_ok     <= code_sum < signed'({5'd0, code_limit}) && offset_now != OFFSET_MAX;
+      entry_lower_ok     <= code_sum > 14'sd0 && offset_now != OFFSET_MIN;
     end else begin
       acc                <= 4'd0;
       dtc                <= 9'd0;
       modsel             <= 3'(nint - 4'd8);
       regressor_zero     <= 1'b1;
       regressor_positive <= 1'b0;
+      entry_acc          <= 4'd0;
+      entry_raise_ok     <= 1'b0;
+      entry_lower_ok     <= 1'b0;
+    end
+  end
+
+  // sense trim
+  // the zone edge changes on the falling edge inside the anchor's cycle, after that cycle's
+  // decision and long before the next ref_d, so no trim step lands under a timed edge
+  logic zone_high_next;
+
+  assign zone_high_next = table_active && entry_acc == anchor_acc ? !zone_high : zone_high;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim        <= 5'd16;
+      zone_high   <= 1'b1;
+      entry_valid <= 1'b0;
+    end else begin
+      entry_valid <= table_active;
+      if (table_active) begin
+        zone_high <= zone_high_next;
+        trim      <= zone_high_next ? zone_trim : zone_top;
+      end else begin
+        zone_high <= 1'b1;
+        trim      <= trim_selected;
+      end
     end
   end
 
@@ -668,6 +971,8 @@ module lz_ctrl (
       ADDR_CODE_LIMIT: rdata = {7'd0, code_limit};
       ADDR_START_ACC:  rdata = {12'd0, start_acc};
       ADDR_TRIM:       rdata = {11'd0, trim};
+      ADDR_TABLE:      rdata = {zone_trim, zone_width, trim_step, 3'd0, table_enable};
+      ADDR_ENTRY:      rdata = {entry_select, 12'(table_offset[entry_select])};
       default:         rdata = 16'd0;
     endcase
   end

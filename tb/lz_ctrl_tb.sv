@@ -32,6 +32,8 @@ module lz_ctrl_tb;
   localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_START_ACC = 4'd10;
   localparam logic [3:0] ADDR_TRIM = 4'd11;
+  localparam logic [3:0] ADDR_TABLE = 4'd12;
+  localparam logic [3:0] ADDR_ENTRY = 4'd13;
 
   localparam integer STATUS_LOCKED = 0;
   localparam integer STATUS_LOSS = 1;
@@ -144,6 +146,10 @@ module lz_ctrl_tb;
   integer      limit_violations = 0;
   integer      code_limit_now = 511;
   integer      nint_now = 10;
+  integer      anchor_acc_now = -1;
+  integer      anchor_cycles = 0;
+  integer      anchor_violations = 0;
+  integer      table_cycles = 0;
 
   task automatic mark;
     trace_length = 0;
@@ -192,6 +198,13 @@ module lz_ctrl_tb;
       endcase
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
+
+    // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
+    if (anchor_acc_now >= 0 && dut.running && dut.entry_acc == anchor_acc_now) begin
+      anchor_cycles = anchor_cycles + 1;
+      if (dtc !== 9'd0) anchor_violations = anchor_violations + 1;
+    end
+    if (dut.table_active) table_cycles = table_cycles + 1;
     state_last = state_now;
   end
 
@@ -274,6 +287,10 @@ module lz_ctrl_tb;
     select_corner(index);
     code_limit_now = 511;
     nint_now = 10;
+    anchor_acc_now = -1;
+    anchor_cycles = 0;
+    anchor_violations = 0;
+    table_cycles = 0;
     repeat (4) @(posedge clk);
   endtask
 
@@ -429,12 +446,22 @@ module lz_ctrl_tb;
     check(band == chosen_band, $sformatf("locked on band %0d, acquired on %0d", band, chosen_band));
     figure($sformatf("band=%0d", chosen_band));
 
-    // trim centres the sense flop on the rest point
+    // trim centres the sense flop on the rest point; with the code table running the sense flop
+    // alternates between the edges of a zone around the anchor, which must hold the rest point
     trim_ideal = $rtoi(16.5 + (-loop.pump_offset - loop.sense_offset) / loop.trim_step);
     read_register(ADDR_TRIM, value);
-    check(value[4:0] === trim && trim >= trim_ideal - 2 && trim <= trim_ideal + 2,
-          $sformatf("trim %0d (register %0d), rest point wants %0d", trim, value[4:0], trim_ideal));
-    figure($sformatf("trim=%0d", trim));
+    check(value[4:0] === trim, $sformatf("trim register %0d, port %0d", value[4:0], trim));
+    if (dut.table_active) begin
+      read_register(ADDR_TABLE, value);
+      check(value[15:11] <= trim_ideal + 2 && value[15:11] + value[10:8] + 2 >= trim_ideal,
+            $sformatf("trim zone %0d to %0d, rest point wants %0d", value[15:11], value[15:11] + value[10:8],
+                      trim_ideal));
+      figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
+    end else begin
+      check(trim >= trim_ideal - 2 && trim <= trim_ideal + 2,
+            $sformatf("trim %0d, rest point wants %0d", trim, trim_ideal));
+      figure($sformatf("trim=%0d", trim));
+    end
 
     // hold the lock
     mark();
@@ -488,7 +515,7 @@ module lz_ctrl_tb;
 
   // outputs and registers at their reset values
   task automatic check_reset_values(input string where);
-    logic [15:0] expected [0:11];
+    logic [15:0] expected [0:13];
     expected[0] = 16'h0000;
     expected[1] = 16'h051a;
     expected[2] = 16'h0020;
@@ -501,11 +528,13 @@ module lz_ctrl_tb;
     expected[9] = 16'h01ff;
     expected[10] = 16'h0000;
     expected[11] = 16'h0010;
+    expected[12] = 16'h8181;
+    expected[13] = 16'h0000;
     check(enable === 1'b0 && preset === 1'b1 && band === 6'd32 && modsel === 3'd2 && dtc === 9'd0
           && icp === 2'd0 && trim === 5'd16,
           $sformatf("%s: outputs enable %b preset %b band %0d modsel %0d dtc %0d icp %0d trim %0d",
                     where, enable, preset, band, modsel, dtc, icp, trim));
-    for (integer i = 0; i < 12; i = i + 1) begin
+    for (integer i = 0; i < 14; i = i + 1) begin
       read_register(4'(i), value);
       check(value === expected[i], $sformatf("%s: register %0d reads %h, reset value %h", where, i,
                                              value, expected[i]));
@@ -544,6 +573,13 @@ module lz_ctrl_tb;
     read_register(ADDR_TRIM, value);
     check(value === 16'h0010 && trim === 5'd16,
           $sformatf("trim in use reads %h, port %0d, after a start trim write in reset", value, trim));
+    write_register(ADDR_TABLE, 16'hfffe);
+    read_register(ADDR_TABLE, value);
+    check(value === 16'h81f0, $sformatf("table reads %h after writing enable 0 and step 15", value));
+    write_register(ADDR_TABLE, 16'h0081);
+    write_register(ADDR_ENTRY, 16'hfffb);
+    read_register(ADDR_ENTRY, value);
+    check(value === 16'hb000, $sformatf("entry reads %h after selecting 11", value));
     write_register(ADDR_BAND, 16'hffea);
     write_register(ADDR_CONTROL, 16'h0020);
     check(band === 6'h2a, $sformatf("manual band %0d on the port", band));
@@ -1062,6 +1098,217 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
+  // code table: each accumulator value keeps its own code, anchored at acc = M - 1
+  localparam real    RESIDUE_BUDGET = 2.0;
+  localparam integer TABLE_WINDOW = 256;
+  localparam integer TABLE_WINDOWS = 24;
+  localparam integer TABLE_CLEAN_WINDOWS = 8;
+  localparam integer TABLE_HOLD = 2048;
+
+  integer table_converged;
+  real    table_residue;
+
+  function automatic integer signed_offset(input logic [15:0] word);
+    return word[11] ? integer'(word[11:0]) - 4096 : integer'(word[11:0]);
+  endfunction
+
+  task automatic read_offset(input integer entry, output integer offset);
+    write_register(ADDR_ENTRY, 16'(entry));
+    read_register(ADDR_ENTRY, value);
+    offset = signed_offset(value);
+  endtask
+
+  // windows of TABLE_WINDOW cycles from the call; the table has converged at the end of the last
+  // window whose residue is over the budget, which must leave TABLE_CLEAN_WINDOWS clean windows,
+  // and a hold after the windows must stay within the budget
+  task automatic table_convergence(input integer from_cycle);
+    integer last_over;
+    real    worst;
+    integer begin_cycle;
+    last_over = -1;
+    begin_cycle = cycle;
+    for (integer w = 0; w < TABLE_WINDOWS; w = w + 1) begin
+      loop.clear_record();
+      run_cycles(TABLE_WINDOW);
+      if (loop.error_max - loop.error_min > RESIDUE_BUDGET) last_over = w;
+    end
+    table_converged = begin_cycle - from_cycle + (last_over + 1) * TABLE_WINDOW;
+    check(last_over < TABLE_WINDOWS - TABLE_CLEAN_WINDOWS,
+          $sformatf("residue over %.1f ps in window %0d of %0d (%0d cycles each)", RESIDUE_BUDGET,
+                    last_over, TABLE_WINDOWS, TABLE_WINDOW));
+    loop.clear_record();
+    run_cycles(TABLE_HOLD);
+    table_residue = loop.error_max - loop.error_min;
+    check(table_residue <= RESIDUE_BUDGET,
+          $sformatf("residue %.2f ps peak to peak over %0d cycles after the table settled, budget %.1f",
+                    table_residue, TABLE_HOLD, RESIDUE_BUDGET));
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
+  endtask
+
+  // a cold start whose locked state is entered with the table running
+  integer locked_cycle;
+
+  task automatic table_cold_start(input integer n, input integer k, input integer m, input integer start_gain);
+    integer locked_entry;
+    write_channel(n, k, m, start_gain, corner_code_limit[corner_index], 2);
+    anchor_acc_now = m - 1;
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == expected_sequence(1'b1),
+          $sformatf("states %s, expected %s", trace_text(), expected_sequence(1'b1)));
+    locked_entry = entry_of(LOCKED);
+    locked_cycle = locked_entry < 0 ? cycle : trace_cycle[locked_entry];
+    lock_cycle = locked_entry < 0 ? -1 : locked_cycle - start_cycle;
+    check(locked_entry >= 0 && lock_cycle <= LOCK_LIMIT,
+          $sformatf("locked after %0d cycles, limit %0d", lock_cycle, LOCK_LIMIT));
+    figure($sformatf("lock_us=%.2f", lock_cycle * REF_PERIOD * 1.0e-6));
+  endtask
+
+  task automatic check_table_gain;
+    read_register(ADDR_GAIN, value);
+    gain_error = (value - bench_gain(channel_n, channel_k, channel_m)) / bench_gain(channel_n, channel_k, channel_m);
+    figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
+    read_register(ADDR_TABLE, value);
+    figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
+    read_register(ADDR_STATUS, status);
+    check(status[10:8] === LOCKED && status[STATUS_CAL_DONE] === 1'b1 && status[STATUS_CAL_FAIL] === 1'b0
+          && status[STATUS_LOSS] === 1'b0 && dut.table_active,
+          $sformatf("status %h, table %0d with the table running", status, dut.table_active));
+    check(output_violations == 0 && limit_violations == 0,
+          $sformatf("%0d output and %0d code-limit violations", output_violations, limit_violations));
+  endtask
+
+  // offsets of every entry, read through the register port
+  integer offsets [0:15];
+
+  function automatic string offsets_text(input integer m);
+    string text;
+    text = "";
+    for (integer i = 0; i < m; i = i + 1) text = {text, $sformatf("%0d", offsets[i]), i + 1 < m ? "," : ""};
+    return text;
+  endfunction
+
+  // icarus 13 drops an output argument that lands in an array element, so each goes through one
+  task automatic read_offsets(input integer m);
+    integer offset;
+    for (integer i = 0; i < m; i = i + 1) begin
+      read_offset(i, offset);
+      offsets[i] = offset;
+    end
+  endtask
+
+  // a DTC whose coarse segments from first_segment up are 8 ps late, with fine-bit errors; the
+  // boundary is placed where no code in use falls into the 8 ps gap it opens
+  task automatic table_step_case(input integer index, input integer first_segment);
+    begin_case($sformatf("table_step_%s_5100", corner_name[index]));
+    prepare(index);
+    for (integer i = first_segment; i < 8; i = i + 1) loop.segment_offset[i] = 8.0;
+    loop.bit_error[5] = -1.5;
+    loop.bit_error[3] = 0.8;
+    table_cold_start(10, 1, 5, $rtoi(0.95 * bench_gain(10, 1, 5) + 0.5));
+    table_convergence(locked_cycle);
+    check_table_gain();
+    read_offsets(5);
+    figure($sformatf("offsets=%s", offsets_text(5)));
+    check_odd_events();
+    end_case();
+  endtask
+
+  task automatic table_cases;
+    integer expected;
+    integer p_old;
+    integer p_new;
+    integer clamped;
+    integer off_line;
+    integer held;
+    integer worst_code;
+    logic [15:0] gain_word;
+
+    table_step_case(0, 2);
+
+    // the anchor's code stayed 0 on every one of its cycles, and its entry never moved
+    begin_case("table_anchor");
+    check(anchor_cycles > 1000 && anchor_violations == 0,
+          $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations, anchor_cycles));
+    check(offsets[4] == 0, $sformatf("anchor offset %0d", offsets[4]));
+    check(table_cycles > 1000, $sformatf("table ran %0d cycles", table_cycles));
+    figure($sformatf("anchor_cycles=%0d", anchor_cycles));
+    end_case();
+
+    // a channel change clears every offset, so the codes follow the rescaled G
+    begin_case("table_reseed_5100_to_5700");
+    read_register(ADDR_GAIN, gain_before);
+    p_old = channel_n * channel_m + channel_k;
+    p_new = 11 * 5 + 2;
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_n = 11;
+    channel_k = 2;
+    nint_now = 11;
+    anchor_acc_now = -1;
+    write_register(ADDR_DIVIDE, divide_word(11, 2, 5));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, gain_word);
+    expected = (gain_before * p_old + p_new / 2) / p_new;
+    check(gain_word >= expected - 1 && gain_word <= expected + 1,
+          $sformatf("gain %0d after the change, expected %0d", gain_word, expected));
+    read_offsets(5);
+    check(offsets[0] == 0 && offsets[1] == 0 && offsets[2] == 0 && offsets[3] == 0 && offsets[4] == 0,
+          $sformatf("offsets %s after the change", offsets_text(5)));
+    figure($sformatf("offsets_after_change=%s", offsets_text(5)));
+    off_line = 0;
+    repeat (40) begin
+      @(posedge clk);
+      expected = (gain_word * (4 - dut.entry_acc) + 128) / 256;
+      if (expected > code_limit_now) expected = code_limit_now;
+      if (state_now == BAND && dtc !== 9'(expected)) off_line = off_line + 1;
+    end
+    check(off_line == 0, $sformatf("%0d codes off the rescaled G line in band", off_line));
+    anchor_acc_now = 4;
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    locked_cycle = entry_of(LOCKED) < 0 ? cycle : trace_cycle[entry_of(LOCKED)];
+    figure($sformatf("relock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
+    table_convergence(locked_cycle);
+    check_table_gain();
+    read_offsets(5);
+    figure($sformatf("offsets=%s", offsets_text(5)));
+    check_odd_events();
+    end_case();
+
+    // the code limit set below the largest code while the table runs: no code above it, and the
+    // clamped entry does not wind up, so it recovers once the limit is raised again
+    begin_case("table_code_limit");
+    worst_code = 0;
+    repeat (5 * 4) begin
+      @(posedge clk);
+      if (dtc > worst_code) worst_code = dtc;
+    end
+    clamped = worst_code - 12;
+    read_offset(0, held);
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    write_register(ADDR_CODE_LIMIT, 16'(clamped));
+    @(negedge clk);
+    code_limit_now = clamped;
+    limit_violations = 0;
+    run_cycles(4096);
+    read_offsets(5);
+    check(offsets[0] == held, $sformatf("clamped entry moved from %0d to %0d", held, offsets[0]));
+    check(limit_violations == 0 && trace_length == 0,
+          $sformatf("%0d codes above the limit %0d, states %s", limit_violations, clamped, trace_text()));
+    figure($sformatf("limit=%0d largest=%0d residue_clamped_ps=%.2f", clamped, worst_code,
+                     loop.error_max - loop.error_min));
+    write_register(ADDR_CODE_LIMIT, 16'd511);
+    code_limit_now = 511;
+    table_convergence(cycle);
+    check_table_gain();
+    check_odd_events();
+    end_case();
+    anchor_acc_now = -1;
+  endtask
+
   // G must reach the ideal from either side, which only a correctly paired regressor does
   task automatic pairing_case(input integer k, input real start_factor);
     prepare(0);
@@ -1094,6 +1341,8 @@ module lz_ctrl_tb;
     pairing_case(2, 1.1);
     pairing_case(3, 0.9);
     pairing_case(3, 1.1);
+    table_cases();
+    table_step_case(1, 1);
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);

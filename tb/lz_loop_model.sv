@@ -40,6 +40,8 @@ module lz_loop_model (
   real    dtc_offset;
   real    inl_bow;
   real    inl_segment;
+  real    segment_offset [0:7];
+  real    bit_error [0:5];
   real    pump_offset;
   real    sense_offset;
   real    trim_step;
@@ -90,6 +92,8 @@ module lz_loop_model (
     dtc_offset = 60.0;
     inl_bow = 0.7;
     inl_segment = 0.7;
+    for (integer i = 0; i < 8; i = i + 1) segment_offset[i] = 0.0;
+    for (integer i = 0; i < 6; i = i + 1) bit_error[i] = 0.0;
     pump_offset = 3.0;
     sense_offset = 1.0;
     trim_step = 0.5;
@@ -243,15 +247,20 @@ module lz_loop_model (
     return frequency(code, vmid);
   endfunction
 
-  // DTC transfer with a bow and a step at each coarse segment, INL in DTC steps
+  // DTC transfer with a bow and a step at each coarse segment, INL in DTC steps, plus the offset of
+  // each coarse segment and the weight error of each fine bit in ps, as the model's delay line
   function real dtc_delay(input integer code);
     real x;
     real bow;
     real segment;
+    real mismatch;
     x = code / CODE_SPAN;
     bow = inl_bow * dtc_step * 4.0 * x * (1.0 - x);
     segment = inl_segment * dtc_step * ($floor(code / SEGMENT) - code / SEGMENT);
-    return dtc_offset + dtc_gain * dtc_step * code + bow + segment;
+    mismatch = segment_offset[code / 64];
+    for (integer i = 0; i < 6; i = i + 1)
+      if ((code >> i) % 2 == 1) mismatch = mismatch + bit_error[i];
+    return dtc_offset + dtc_gain * dtc_step * code + bow + segment + mismatch;
   endfunction
 
   // reference path and sense flop
