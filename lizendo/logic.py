@@ -16,6 +16,8 @@ LOOP_CORNERS = ("tt", "ss_hot", "ff_cold")
 SUMMARY_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"\d+")
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS)\b(.*)$")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+NUMBER = re.compile(r"-?\d+(\.\d+)?")
 
 
 def rtl_sources():
@@ -83,6 +85,41 @@ def parse_cases(log, misses):
     return cases
 
 
+def case_figures(text):
+    """The name=value words of a case line's figures; a value may be any word."""
+    figures = {}
+    for word in text.split():
+        match = FIGURE.match(word)
+        if not match:
+            continue
+        if match.group(1) in figures:
+            raise SimulationError(f"{match.group(1)} printed twice in {text!r}")
+        figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def table_figures(cases):
+    """Largest residue (ps) and settling time (cycles) over the cases that settle the code table.
+
+    Those cases print table_cycles, and each must print residue_pp_ps with it.
+    """
+    residues, cycles = [], []
+    for name, (_, text) in cases.items():
+        figures = case_figures(text)
+        if "table_cycles" not in figures:
+            continue
+        residue = figures.get("residue_pp_ps")
+        if residue is None or not NUMBER.fullmatch(residue):
+            raise SimulationError(f"case {name}: residue_pp_ps missing or not a number")
+        if not COUNT.fullmatch(figures["table_cycles"]):
+            raise SimulationError(f"case {name}: table_cycles is not a count")
+        residues.append(float(residue))
+        cycles.append(int(figures["table_cycles"]))
+    if not residues:
+        raise SimulationError("no case settles the code table")
+    return {"table_residue_ps": max(residues), "table_cycles": max(cycles)}
+
+
 def simulate(testbench, directory, name, timeout=900, plusargs=()):
     """Compile the RTL with a testbench (one file or a list) in Icarus, run it and return the log."""
     directory = Path(directory)
@@ -123,8 +160,10 @@ def bench(corner, name):
     cases = parse_cases(log, counts["misses"])
     if counts["misses"] and not counts["failures"]:
         raise SimulationError(f"{counts['misses']} cases missed with no failed check")
+    table = table_figures(cases)
     reset = parse_summary(simulate(RESET_TESTBENCH, directory, "lz_ctrl_reset_tb"), ("reset_unknown",))
 
     return {"failures": float(counts["failures"]), "checks": float(counts["checks"]),
             "misses": float(counts["misses"]), "cases": float(len(cases)),
+            "table_residue_ps": table["table_residue_ps"], "table_cycles": float(table["table_cycles"]),
             "reset_unknown": float(reset["reset_unknown"])}

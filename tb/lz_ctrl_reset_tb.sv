@@ -43,7 +43,9 @@ module lz_ctrl_reset_tb;
   endtask
 
   // div rises once a cycle at the falling edge of clk in full-rate mode, so every count window
-  // is exact, and at half the reference rate otherwise, so none is
+  // is exact, and at half the reference rate otherwise, so none is; early stays high while the
+  // trim is above 12 and toggles below, so the trim search ends inside its range, calibration
+  // settles and the code table runs in locked
   logic full_rate = 1'b0;
 
   task automatic half_cycles(input logic written, input logic [3:0] where, input logic [15:0] value);
@@ -51,7 +53,7 @@ module lz_ctrl_reset_tb;
     wdata = value;
     write = written;
     #500 clk = 1'b1;
-    early = ~early;
+    early = trim > 5'd12 ? 1'b1 : ~early;
     if (full_rate) div = 1'b0;
     #1 write = 1'b0;
     wdata = 16'h0000;
@@ -114,6 +116,7 @@ module lz_ctrl_reset_tb;
     full_rate = 1'b1;
     write_cycle(4'd11, 16'd20);
     write_cycle(4'd10, 16'd3);
+    write_cycle(4'd13, 16'd2);
     write_cycle(4'd0, 16'h0017);
     run_until(3'd5, 12000);
     clock_cycles(300);

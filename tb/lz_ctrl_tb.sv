@@ -200,11 +200,13 @@ module lz_ctrl_tb;
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
 
     // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
-    if (anchor_acc_now >= 0 && dut.running && dut.entry_acc == anchor_acc_now) begin
-      anchor_cycles = anchor_cycles + 1;
-      if (dtc !== 9'd0) anchor_violations = anchor_violations + 1;
+    if (anchor_acc_now >= 0) begin
+      if (dut.running && dut.entry_acc == anchor_acc_now) begin
+        anchor_cycles = anchor_cycles + 1;
+        if (dtc !== 9'd0) anchor_violations = anchor_violations + 1;
+      end
+      if (dut.table_active) table_cycles = table_cycles + 1;
     end
-    if (dut.table_active) table_cycles = table_cycles + 1;
     state_last = state_now;
   end
 
@@ -1123,7 +1125,6 @@ module lz_ctrl_tb;
   // and a hold after the windows must stay within the budget
   task automatic table_convergence(input integer from_cycle);
     integer last_over;
-    real    worst;
     integer begin_cycle;
     last_over = -1;
     begin_cycle = cycle;
@@ -1148,7 +1149,8 @@ module lz_ctrl_tb;
   // a cold start whose locked state is entered with the table running
   integer locked_cycle;
 
-  task automatic table_cold_start(input integer n, input integer k, input integer m, input integer start_gain);
+  task automatic table_cold_start(input integer n, input integer k, input integer m,
+                                  input integer start_gain);
     integer locked_entry;
     write_channel(n, k, m, start_gain, corner_code_limit[corner_index], 2);
     anchor_acc_now = m - 1;
@@ -1166,7 +1168,8 @@ module lz_ctrl_tb;
 
   task automatic check_table_gain;
     read_register(ADDR_GAIN, value);
-    gain_error = (value - bench_gain(channel_n, channel_k, channel_m)) / bench_gain(channel_n, channel_k, channel_m);
+    gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
+                 / bench_gain(channel_n, channel_k, channel_m);
     figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
     read_register(ADDR_TABLE, value);
     figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
@@ -1184,11 +1187,13 @@ module lz_ctrl_tb;
   function automatic string offsets_text(input integer m);
     string text;
     text = "";
-    for (integer i = 0; i < m; i = i + 1) text = {text, $sformatf("%0d", offsets[i]), i + 1 < m ? "," : ""};
+    for (integer i = 0; i < m; i = i + 1)
+      text = {text, $sformatf("%0d", offsets[i]), i + 1 < m ? "," : ""};
     return text;
   endfunction
 
-  // icarus 13 drops an output argument that lands in an array element, so each goes through one
+  // icarus 13 filled the wrong elements when the array element itself was the output argument, so
+  // each entry goes through one integer
   task automatic read_offsets(input integer m);
     integer offset;
     for (integer i = 0; i < m; i = i + 1) begin
@@ -1229,7 +1234,8 @@ module lz_ctrl_tb;
     // the anchor's code stayed 0 on every one of its cycles, and its entry never moved
     begin_case("table_anchor");
     check(anchor_cycles > 1000 && anchor_violations == 0,
-          $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations, anchor_cycles));
+          $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations,
+                    anchor_cycles));
     check(offsets[4] == 0, $sformatf("anchor offset %0d", offsets[4]));
     check(table_cycles > 1000, $sformatf("table ran %0d cycles", table_cycles));
     figure($sformatf("anchor_cycles=%0d", anchor_cycles));

@@ -318,8 +318,12 @@ module lz_loop_model (
   endtask
 
   // time grid
+  // while preset holds the filter the oscillator runs at a fixed frequency, so the grid takes
+  // double steps there; they stay on the same lattice off the reference edges, and a divider
+  // period stays above one double step up to 16 GHz
   initial begin : grid
     real now;
+    real step_now;
     real vtune_start;
     real f_start;
     real f_end;
@@ -333,6 +337,7 @@ module lz_loop_model (
     #(GRID_OFFSET);
     forever begin
       now = $realtime;
+      step_now = preset === 1'b1 || enable === 1'b0 ? 2.0 * STEP : STEP;
       charge = 0.0;
 
       // edges of the last step, in time order
@@ -389,15 +394,15 @@ module lz_loop_model (
         end
         f_start = frequency(band, vtune_start) * 1.0e-3;
         f_end = frequency(band, v3) * 1.0e-3;
-        advance = (f_start + f_end) / 2.0 * STEP;
+        advance = (f_start + f_end) / 2.0 * step_now;
         if (!edge_pending && remaining <= advance && f_start + f_end > 0.0) begin
           // f is linear over the step, so the phase is quadratic in time
-          a = (f_end - f_start) / (2.0 * STEP);
+          a = (f_end - f_start) / (2.0 * step_now);
           b = f_start;
           if (a > -1.0e-12 && a < 1.0e-12) when = remaining / b;
           else when = (-b + $sqrt(b * b + 4.0 * a * remaining)) / (2.0 * a);
           if (when < 0.0) when = 0.0;
-          if (when > STEP) when = STEP;
+          if (when > step_now) when = step_now;
           if (div_new) double_edges = double_edges + 1;
           div_time = now + when;
           div_new = 1'b1;
@@ -408,7 +413,7 @@ module lz_loop_model (
         remaining = remaining - advance;
       end
 
-      #(STEP);
+      #(step_now);
     end
   end
 

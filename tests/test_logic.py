@@ -119,3 +119,46 @@ def test_loop_plusargs_missing_band_table_raises(tmp_path):
     (tmp_path / "vco_bands_tt.txt").write_text((logic.BANDS / "vco_bands_tt.txt").read_text())
     with pytest.raises(SimulationError, match="ss_hot"):
         logic.loop_plusargs(netlist, tmp_path)
+
+
+TABLE_LOG = """\
+case table_step_tt_5100: pass lock_us=17.80 table_cycles=768 residue_pp_ps=1.38 trim_zone=6+4 offsets=1,7,4,4,0
+case table_anchor: pass anchor_cycles=3319
+case table_step_ss_hot_5100: pass lock_us=17.80 table_cycles=2560 residue_pp_ps=0.63
+case cold_start_tt_5100: pass lock_us=17.80 band=18 residue_pp_ps=9.50
+"""
+
+
+def table_cases(text):
+    return logic.parse_cases(text, 0)
+
+
+def test_table_figures_known_answer():
+    figures = logic.table_figures(table_cases(TABLE_LOG))
+    assert figures == {"table_residue_ps": 1.38, "table_cycles": 2560}
+
+
+def test_table_figures_worst_in_either_order():
+    lines = TABLE_LOG.splitlines()
+    swapped = "\n".join([lines[2], lines[1], lines[0], lines[3]]) + "\n"
+    assert logic.table_figures(table_cases(swapped)) == {"table_residue_ps": 1.38, "table_cycles": 2560}
+    raised = TABLE_LOG.replace("residue_pp_ps=0.63", "residue_pp_ps=1.94")
+    assert logic.table_figures(table_cases(raised))["table_residue_ps"] == 1.94
+
+
+def test_case_figures_known_answer():
+    figures = logic.case_figures("lock_us=17.80 trim_zone=6+4 offsets=1,7 and words")
+    assert figures == {"lock_us": "17.80", "trim_zone": "6+4", "offsets": "1,7"}
+
+
+@pytest.mark.parametrize("log", [
+    "case cold_start_tt_5100: pass lock_us=17.80 residue_pp_ps=1.2\n",
+    "case table_step_tt_5100: pass table_cycles=768\n",
+    "case table_step_tt_5100: pass table_cycles=768 residue_pp_ps=x\n",
+    "case table_step_tt_5100: pass table_cycles=768 residue_pp_ps=nan\n",
+    "case table_step_tt_5100: pass table_cycles=7.5 residue_pp_ps=1.0\n",
+    "case table_step_tt_5100: pass table_cycles=768 residue_pp_ps=1.0 residue_pp_ps=0.5\n",
+])
+def test_table_figures_missing_or_garbled_raises(log):
+    with pytest.raises(SimulationError):
+        logic.table_figures(table_cases(log))
