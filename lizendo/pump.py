@@ -12,8 +12,15 @@ from .measure import MeasurementError, charge, crossings, pwl, series
 
 INVERTER = "INVx2_ASAP7_75t_R"
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
-RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
+# the averaged currents moved by under 0.01 % against a 0.5 ps limit
+CURRENT_STEP = 2e-12
+# start-up run: enable rises at START_ENABLE and the last START_AVERAGE gives the settled values
+START_ENABLE = 20e-9
+START_STOP = 600e-9
+START_AVERAGE = 50e-9
+START_STEP = 0.5e-9
+START_NBIAS = 1e-3
 EDGE = 20e-12
 WORKERS = 2
 TRIM_BITS = 5
@@ -44,6 +51,26 @@ def subckt_parameter(netlist, subckt, name):
     if not match:
         raise MeasurementError(f"{subckt} has no numeric parameter {name}")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def element_value(netlist, subckt, name):
+    """Nominal value of a resistor or capacitor written {value*scale} inside a subcircuit, in SI units."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == name.lower():
+            match = re.fullmatch(r"\{([\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)\*(res_scale|cap_scale)\}",
+                                 words[3] if len(words) > 3 else "", re.I)
+            if not match:
+                raise MeasurementError(f"{name} in {subckt} has no value of the form {{value*scale}}")
+            return float(match.group(1)) * SCALE[match.group(2).lower()]
+    raise MeasurementError(f"no {name} in {subckt}")
 
 
 def pulse_widths(t, v, level):
@@ -122,34 +149,37 @@ def _levels(changes, high):
 class _Deck:
     """A bench deck: corner, kit inverters and the supply."""
 
-    def __init__(self, corner, directory, title, cells=(INVERTER,)):
+    def __init__(self, corner, directory, title, cells=(INVERTER,), supply=None):
         self.corner = corner
+        self.supply = corner.vdd if supply is None else float(supply)
         self.directory = Path(directory)
         self.directory.mkdir(parents=True, exist_ok=True)
         kit = spice.kit_cells(sorted(set(cells) | {INVERTER, LOGIC_CELL}), self.directory)
+        level = "{vdd}" if supply is None else f"{self.supply:.6g}"
         # the tspc node of the sense flop floats at dc, so every node gets a shunt
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
-                      "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd}", ".option rshunt=1e12"]
+                      f"vsupply vdd 0 {level}", f"vlogic vdd_logic 0 {level}", ".option rshunt=1e12"]
 
     def nodeset(self, pfd=False):
         """Starting guesses for the operating point of lz_bias, lz_cp and, with pfd, lz_pfd.
 
         The pfd guesses are the idle state with ref_d and div low.
         """
-        guesses = {"xbias.gate": 0.47, "xbias.sense": 0.8, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
+        guesses = {"xbias.gate": 0.63, "xbias.core": 0.55, "xbias.fold": 0.55, "xbias.sense": 0.17,
+                   "xbias.kick": 0.03, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
         if pfd:
             guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin",
                                                              "refn", "divn")})
             guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst", "refb", "divb")})
             guesses.update({f"xpfd.{node}": 1.0 for node in ("reft1", "divt1")})
             guesses.update({f"xpfd.{node}": 0.0 for node in ("reft", "divt")})
-        values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
+        values = " ".join(f"v({node})={fraction * self.supply:.3f}" for node, fraction in guesses.items())
         self.lines.append(f".nodeset {values}")
 
     def logic(self, node, changes, cell=INVERTER, supply="vdd"):
         """Drive node through a kit inverter; changes is a list of (time, state)."""
         inverted = [(time, not state) for time, state in changes]
-        self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.corner.vdd))}")
+        self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.supply))}")
         self.lines.append(f"xdrv_{node} 0 {supply} src_{node} {node} {cell}")
 
     def static(self, node, state):
@@ -174,10 +204,19 @@ def _code_inputs(deck, icp_code):
     deck.static("icp0", bool(icp_code & 1))
     deck.static("icp1", bool(icp_code & 2))
 
+    # newton leaves the operating point of lz_bias with lz_cp unless the code nodes start at their levels
+    guesses = []
+    for bit in (0, 1):
+        on = bool(icp_code >> bit & 1)
+        guesses += [f"v(icp{bit})={deck.supply if on else 0:.3f}", f"v(xcp.icp{bit}b)={0 if on else deck.supply:.3f}"]
+        if not on:
+            guesses.append(f"v(xcp.g{bit})=0")
+    deck.lines.append(".nodeset " + " ".join(guesses))
 
-def _pump_deck(corner, directory, title, icp_code, vout):
+
+def _pump_deck(corner, directory, title, icp_code, vout, supply=None):
     """lz_bias and lz_cp with the pump output held at vout."""
-    deck = _Deck(corner, directory, title)
+    deck = _Deck(corner, directory, title, supply=supply)
     deck.lines += [
         "xbias vdd 0 vdd nbias vmid lz_bias",
         "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
@@ -193,12 +232,15 @@ def _parallel(jobs):
         return list(pool.map(lambda job: spice.run(*job), jobs))
 
 
-def pump_currents(corner, workdir, icp_code=2, vout_points=None):
-    """Up and down currents (uA) against the output voltage, and their worst mismatch.
+def pump_currents(corner, workdir, icp_code=2, vout_points=None, supply=None):
+    """Up and down currents (uA) against the output voltage, their worst mismatch and the nbias ripple.
 
     The replica loop sets the source while both sides steer into the dummy
     node, so each side is switched to the output for 250 ps and its current
     averaged over the last 150 ps, with the loop state of the idle pump.
+    The ripple is the largest peak-to-peak swing of nbias over a run, both
+    switchings included. supply replaces the corner's vdd on the core and
+    logic supplies.
     """
     if vout_points is None:
         vout_points = np.linspace(0.20, corner.vdd - 0.20, 7)
@@ -208,40 +250,45 @@ def pump_currents(corner, workdir, icp_code=2, vout_points=None):
     workdir = Path(workdir)
     jobs = []
     for k, vout in enumerate(vout_points):
-        deck = _pump_deck(corner, workdir, f"pump currents at {vout:.3f} V", icp_code, vout)
+        deck = _pump_deck(corner, workdir, f"pump currents at {vout:.3f} V", icp_code, vout, supply)
         up_on = [(0, False), (100e-12, True), (350e-12, False)]
         dn_on = [(0, False), (500e-12, True), (750e-12, False)]
         deck.logic("up", up_on)
         deck.logic("upb", [(time, not state) for time, state in up_on])
         deck.logic("dn", dn_on)
         deck.logic("dnb", [(time, not state) for time, state in dn_on])
-        control = """
-tran 0.5p 850p
+        control = f"""
+tran 0.5p 850p 0 {CURRENT_STEP:.4g}
 meas tran iup avg i(vout) from=200p to=350p
 meas tran idn avg i(vout) from=600p to=750p
+meas tran nbias_top max v(nbias) from=50p to=850p
+meas tran nbias_bottom min v(nbias) from=50p to=850p
 let up_ua = iup*1e6
 let dn_ua = -idn*1e6
-print up_ua dn_ua
+let ripple_mv = (nbias_top-nbias_bottom)*1e3
+print up_ua dn_ua ripple_mv
 """
-        jobs.append((deck.text(control), workdir / f"point{k}", "currents", ["up_ua", "dn_ua"]))
-    up, down = [], []
+        jobs.append((deck.text(control), workdir / f"point{k}", "currents", ["up_ua", "dn_ua", "ripple_mv"]))
+    up, down, ripple = [], [], []
     for values, _, _ in _parallel(jobs):
         up.append(values["up_ua"])
         down.append(values["dn_ua"])
+        ripple.append(values["ripple_mv"])
     mismatch, worst = worst_mismatch(up, down)
-    return {"vout": vout_points, "up_ua": up, "dn_ua": down,
-            "mismatch_pct": mismatch, "worst_vout": vout_points[worst]}
+    return {"vout": vout_points, "up_ua": up, "dn_ua": down, "ripple_mv": ripple,
+            "mismatch_pct": mismatch, "worst_vout": vout_points[worst], "nbias_ripple_mv": max(ripple)}
 
 
-def bias_figures(corner, workdir, icp_code=2):
+def bias_figures(corner, workdir, icp_code=2, supply=None, icp_ua=None):
     """Unit current, Icp*R2, vmid, start-up time and power of lz_bias.
 
     Icp is the pump current at vmid with the code given, so the figure
-    includes the mirror error of lz_cp.
+    includes the mirror error of lz_cp; icp_ua gives it from a run already
+    made. The start-up time is the later of the unit current settling
+    within 1 % and nbias within 1 mV, counted from enable.
     """
     workdir = Path(workdir)
-    deck = _Deck(corner, workdir, "bias start-up")
-    start = 20e-9
+    deck = _Deck(corner, workdir, "bias start-up", supply=supply)
     deck.lines += [
         "vmeter vdd vdd_bias 0",
         "xbias vdd_bias 0 enable nbias vmid lz_bias",
@@ -252,30 +299,38 @@ def bias_figures(corner, workdir, icp_code=2):
     for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
         deck.static(node, state)
     deck.static("preset", True)
-    deck.logic("enable", [(0, False), (start, True)])
-    unit = f"(v(vdd_bias)-v(xbias.sense))/({RSET_NOMINAL}*{corner.res_scale})"
+    deck.logic("enable", [(0, False), (START_ENABLE, True)])
+
+    # the parked bias leaves the pump's nodes floating, and newton finds no operating point for that at
+    # every corner, so the run powers up from zero with enable low. trap stopped with a time step too
+    # small at -40 C during that power-up, and gear, which suits a settling run, did not
+    deck.lines.append(f".ic v(vdd)={deck.supply} v(vdd_logic)={deck.supply} v(vdd_bias)={deck.supply}")
+    deck.lines.append(".options method=gear")
+    rset = element_value(corner.netlist.read_text(), "lz_bias", "rset")
+    end = f"from={START_STOP - START_AVERAGE:.4g} to={START_STOP:.4g}"
     control = f"""
-tran 0.1n 1.5u
-let iunit = {unit}
+tran 0.1n {START_STOP:.4g} 0 {START_STEP:.4g} uic
+let iunit = v(xbias.sense)/({rset:.6g}*{corner.res_scale})
 let supply = i(vmeter)
-meas tran iunit_end avg iunit from=1.4u to=1.5u
-meas tran vmid_end avg v(vmid) from=1.4u to=1.5u
-meas tran supply_end avg supply from=1.4u to=1.5u
-meas tran vdd_end avg v(vdd) from=1.4u to=1.5u
+meas tran iunit_end avg iunit {end}
+meas tran vmid_end avg v(vmid) {end}
+meas tran supply_end avg supply {end}
+meas tran vdd_end avg v(vdd) {end}
 let power = supply_end*vdd_end
 print iunit_end vmid_end power
-wrdata {workdir / 'startup.txt'} iunit
+wrdata {workdir / 'startup.txt'} iunit v(nbias)
 """
     values, _, _ = spice.run(deck.text(control), workdir, "bias", expect=["iunit_end", "vmid_end", "power"])
-    t, (iunit,) = spice.read_wrdata(workdir / "startup.txt", 1)
-    currents = pump_currents(corner, workdir / "icp", icp_code, [corner.vdd / 2])
-    icp = (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
+    t, (iunit, nbias) = spice.read_wrdata(workdir / "startup.txt", 2)
+    startup = max(settling_time(t, iunit, START_ENABLE, 0.01),
+                  settling_time(t, nbias, START_ENABLE, START_NBIAS / abs(nbias[-1])))
+    icp = icp_ua if icp_ua is not None else vmid_current(corner, workdir / "icp", icp_code, supply)
     return {
         "iunit_ua": values["iunit_end"] * 1e6,
         "icp_ua": icp,
         "icp_r2_v": icp * 1e-6 * subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2") * corner.res_scale,
         "vmid_v": values["vmid_end"],
-        "startup_ns": settling_time(t, iunit, start, 0.01) * 1e9,
+        "startup_ns": startup * 1e9,
         "power_uw": values["power"] * 1e6,
     }
 
@@ -1037,13 +1092,83 @@ def icp_r2_error(icp_r2, r2_nominal, icp_design=ICP_DESIGN):
     return (icp_r2 / (icp_design * r2_nominal) - 1) * 100
 
 
+def vmid_current(corner, workdir, icp_code, supply=None):
+    """Icp (uA), the mean of the up and down currents with the output at half the supply."""
+    vmid = (corner.vdd if supply is None else supply) / 2
+    currents = pump_currents(corner, workdir, icp_code, [vmid], supply)
+    return (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
+
+
+# the supply is stepped by this fraction at tt, where the corner itself holds its nominal value
+SUPPLY_STEP = 0.05
+
+
 def bench(corner, name):
-    """Bias and pump at the loop's code: Icp*R2 against the design, start-up and up/down match."""
+    """Bias and pump at the loop's code: Icp*R2 against the design, start-up, up/down match and nbias ripple."""
     workdir = Path(corner.workdir)
-    figures = bias_figures(corner, workdir / "bias", LOOP_ICP_CODE)
     r2 = subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2")
-    figures["icp_r2_error_pct"] = icp_r2_error(figures["icp_r2_v"], r2)
     window = pump_currents(corner, workdir / "window", LOOP_ICP_CODE)
+    middle = int(np.argmin(np.abs(np.array(window["vout"]) - corner.vdd / 2)))
+    if abs(window["vout"][middle] - corner.vdd / 2) > 1e-6:
+        raise MeasurementError("the window has no point at vmid")
+    icp = (window["up_ua"][middle] + window["dn_ua"][middle]) / 2
+    figures = bias_figures(corner, workdir / "bias", LOOP_ICP_CODE, icp_ua=icp)
+    figures["icp_r2_error_pct"] = icp_r2_error(figures["icp_r2_v"], r2)
     figures["up_down_mismatch_pct"] = window["mismatch_pct"]
     figures["mismatch_vout_v"] = window["worst_vout"]
+    figures["nbias_ripple_mv"] = window["nbias_ripple_mv"]
+    if corner.name == "tt":
+        for label, sign in (("low", -1), ("high", 1)):
+            supply = corner.vdd * (1 + sign * SUPPLY_STEP)
+            icp = vmid_current(corner, workdir / f"vdd_{label}", LOOP_ICP_CODE, supply)
+            figures[f"icp_r2_error_vdd_{label}_pct"] = icp_r2_error(icp * 1e-6 * r2 * corner.res_scale, r2)
     return figures
+
+
+def at_temperature(corner, temp, workdir):
+    """The corner with its temperature replaced, in a run folder of its own."""
+    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise MeasurementError(f"{corner.header} has {count} .temp lines")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "header.spice").write_text(header)
+    return replace(corner, name=f"{corner.name}_{temp:g}c", temp=float(temp), header=workdir / "header.spice",
+                   workdir=workdir)
+
+
+def temperature_sweep(corner, temps, workdir, icp_code=LOOP_ICP_CODE):
+    """Icp*R2 error (%) and unit current (uA) of the corner at each temperature, Icp at vmid."""
+    r2 = subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2")
+    rows = []
+    for temp in temps:
+        shifted = at_temperature(corner, temp, Path(workdir) / f"temp_{temp:g}")
+        figures = bias_figures(shifted, shifted.workdir / "bias", icp_code)
+        rows.append({"temp": float(temp), "iunit_ua": figures["iunit_ua"], "icp_ua": figures["icp_ua"],
+                     "icp_r2_error_pct": icp_r2_error(figures["icp_r2_v"], r2)})
+    return rows
+
+
+def main(argv):
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(prog="python3 -m lizendo.pump")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep = commands.add_parser("temperature", help="Icp*R2 of one corner's process, supply and passives over temperature")
+    sweep.add_argument("--corner", default="tt")
+    sweep.add_argument("--temps", type=float, nargs="+", default=[-40.0, 25.0, 125.0])
+    args = parser.parse_args(argv)
+
+    base = Path(os.environ.get("LIZENDO_LOCAL") or spice.ROOT / "build" / "local")
+    corner = spice.Corner.local(args.corner, base / "temperature" / args.corner)
+    for row in temperature_sweep(corner, args.temps, corner.workdir):
+        print(f"temp = {row['temp']:g} C: icp_ua = {row['icp_ua']:.4g} iunit_ua = {row['iunit_ua']:.4g} "
+              f"icp_r2_error_pct = {row['icp_r2_error_pct']:+.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv[1:]))
