@@ -481,33 +481,128 @@ def group_density(freqs, spectra, marker, grid, exclude=()):
     return np.exp(np.interp(np.log(grid), np.log(freqs), np.log(np.maximum(total, 1e-300))))
 
 
+def pump_probe(netlist_text):
+    """lz_cp as lz_cp_probe, with the currents of its dummy switches brought out as voltages.
+
+    Each dummy switch gets a meter in series with its drain, read by a
+    current-controlled source at the new port steered_up (the source current
+    into the dummy node) or steered_dn (the sink current out of it). pgate
+    and dummy become ports as well.
+    """
+    match = re.search(r"^\.subckt\s+lz_cp\s+(.*?)\s*$(.*?)^\.ends\s+lz_cp\s*$", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("the cell netlist holds no lz_cp")
+    ports, body = match.groups()
+    lines = body.split("\n")
+    for device, node in (("Nupd", "dummy_up"), ("Ndnd", "dummy_dn")):
+        found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
+        if len(found) != 1 or lines[found[0]].split()[1] != "dummy":
+            raise SimulationError(f"lz_cp has no single {device} with its drain on dummy")
+        words = lines[found[0]].split(" ")
+        words[1] = node
+        lines[found[0]] = " ".join(words)
+    meters = ["Vsteer_up dummy_up dummy 0", "Vsteer_dn dummy dummy_dn 0",
+              "Hsteer_up steered_up vss Vsteer_up 1", "Hsteer_dn steered_dn vss Vsteer_dn 1"]
+    return (f".subckt lz_cp_probe {ports} steered_up steered_dn pgate dummy\n"
+            + "\n".join(lines).rstrip("\n") + "\n" + "\n".join(meters) + "\n.ends lz_cp_probe\n")
+
+
+# a reset pulse must leave the filter within this share of Icp while both switches conduct
+PULSE_BALANCE = 0.01
+
+
+def pulse_balance(net_na, icp_ua, tolerance=PULSE_BALANCE):
+    """Net current of a pulse with both switches on, as a share of Icp; outside tolerance it fails."""
+    if not (math.isfinite(net_na) and math.isfinite(icp_ua) and icp_ua > 0):
+        raise NoiseError(f"net current {net_na} nA and Icp {icp_ua} uA must be finite, Icp positive")
+    share = net_na * 1e-3 / icp_ua
+    if abs(share) > tolerance:
+        raise NoiseError(f"a pulse puts {100 * share:+.2f} % of Icp into the filter")
+    return share
+
+
+def gated_density(freqs, density, width, rate=FREF):
+    """Low-offset density (A^2/Hz) of a noise current that reaches the output for width once each 1/rate.
+
+    The pulse passes slow noise at the square of its duty d, and the noise
+    that changes within a pulse, aliased by the sampling, as d times its
+    mean over the pulse's sinc^2 window. The window's tail beyond the last
+    frequency takes the last density.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freqs.ndim != 1 or freqs.shape != density.shape or freqs.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise NoiseError("need two or more rising frequencies with one density each")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise NoiseError("densities must be finite and non-negative")
+    if not (width > 0 and rate > 0 and width * rate <= 1):
+        raise NoiseError(f"pulse width {width} s at {rate} Hz is no duty")
+    duty = width * rate
+    window = 2 * width * np.sinc(freqs * width) ** 2
+    inside = np.trapezoid(density * window, freqs) + density[0] * 2 * width * freqs[0]
+    # the window integrates to 1, what lies above the last frequency takes its density
+    covered = np.trapezoid(window, freqs) + 2 * width * freqs[0]
+    mean = inside + density[-1] * max(0.0, 1.0 - covered)
+    return duty ** 2 * density + duty * mean
+
+
 def pump_noise(corner, params, vlock, workdir, grid):
     """Output noise current (A^2/Hz) of lz_cp and of lz_bias through it, averaged over the reference cycle.
 
-    At lock both switches conduct for the reset pulse only, so the on-state
-    density counts for that share of the period and the idle one for the rest.
+    The idle pump's replica loop holds the dummy node at vctrl. While both
+    switches conduct for a reset pulse, pgate stays on its capacitor, and the
+    source and sink currents that the dummy switches carried flow to vctrl.
+    The pulse's noise current is then their difference in the idle loop plus
+    the pump's output conductance times the noise between dummy and vctrl,
+    which carries the replica amplifier through its closed loop. The two are
+    added in power. It reaches the output for the measured dn width
+    (params.reset_dn) each period (gated_density); reset_up is fitted to the
+    charge at zero error and is no width. The rest of the period the output
+    sees its off switches alone. A second deck holds pgate and dummy as a
+    pulse leaves them, and its net current must stay within PULSE_BALANCE of
+    Icp. Returns the densities with the figures of both decks, the duty and
+    the processor time.
     """
-    duty = min(1.0, max(params.reset_up, params.reset_dn) * FREF)
+    width = params.reset_dn
+    duty = min(1.0, width * FREF)
     code = {"icp0_in": 0.0 if params.icp_code & 1 else corner.vdd,
             "icp1_in": 0.0 if params.icp_code & 2 else corner.vdd}
-    states = {"on": (1, 0, 1, 0), "off": (0, 1, 0, 1)}
-    result = {"pump": 0.0, "bias": 0.0}
-    cpu = 0.0
-    for state, levels in states.items():
-        directory = prepare(corner, Path(workdir) / state)
-        inputs = {f"{name}_in": 0.0 if level else corner.vdd
-                  for name, level in zip(("up", "upb", "dn", "dnb"), levels)}
-        stale = directory / "pump_noise.raw"
-        if stale.exists():
-            stale.unlink()
-        _, _, used = spice.run_template("pump_noise.sp", directory, "pump_noise",
-                                  {"vlock": float(vlock), **code, **inputs})
-        cpu += used
-        freqs, columns = read_noise_raw(directory / "pump_noise.raw")
-        spectra = device_spectra(columns)
-        share = duty if state == "on" else 1 - duty
-        result["pump"] = result["pump"] + share * group_density(freqs, spectra, "xcp", grid)
-        result["bias"] = result["bias"] + share * group_density(freqs, spectra, "xbias", grid)
+    directory = prepare(corner, Path(workdir))
+    (directory / "pump_probe.spice").write_text(pump_probe(Path(corner.netlist).read_text()))
+    raws = {"idle": "pump_idle.raw", "steered": "pump_steered.raw", "offset": "pump_offset.raw"}
+    for name in raws.values():
+        if (directory / name).exists():
+            (directory / name).unlink()
+    idle, _, cpu = spice.run_template("pump_noise.sp", directory, "pump_noise", {"vlock": float(vlock), **code},
+                                      expect=("run_done", "idle_na", "source_ua", "sink_ua", "pgate_v", "dummy_mv"))
+    pulse, _, used = spice.run_template("pump_pulse.sp", directory, "pump_pulse",
+                                        {"vlock": float(vlock), "pgate": idle["pgate_v"], **code},
+                                        expect=("run_done", "on_na", "conductance_us"))
+    cpu += used
+    icp_ua = 0.5 * (idle["source_ua"] + idle["sink_ua"])
+    share = pulse_balance(pulse["on_na"], icp_ua)
+    conductance = pulse["conductance_us"] * 1e-6
+
+    spectra = {}
+    for state, raw in raws.items():
+        freqs, columns = read_noise_raw(directory / raw)
+        spectra[state] = (freqs, device_spectra(columns))
+    result = {}
+    for group, marker in (("pump", "xcp"), ("bias", "xbias")):
+        freqs, devices = spectra["idle"]
+        off = group_density(freqs, devices, marker, grid)
+        freqs, devices = spectra["steered"]
+        steered = group_density(freqs, devices, marker, freqs)
+        offset_freqs, devices = spectra["offset"]
+        offset = conductance ** 2 * group_density(offset_freqs, devices, marker, freqs)
+        gated = gated_density(freqs, steered + offset, width)
+        on = np.exp(np.interp(np.log(grid), np.log(freqs), np.log(np.maximum(gated, 1e-300))))
+        result[group] = (1 - duty) * off + on
+        result[f"{group}_idle"] = off
+        result[f"{group}_pulse"] = on
+    result.update({"idle_na": idle["idle_na"], "icp_ua": icp_ua, "pulse_net_na": pulse["on_na"],
+                   "pulse_net_pct": 100 * share, "conductance_us": pulse["conductance_us"],
+                   "dummy_offset_mv": idle["dummy_mv"]})
     return result, duty, cpu
 
 

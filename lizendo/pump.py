@@ -23,6 +23,7 @@ START_STEP = 0.5e-9
 START_NBIAS = 1e-3
 EDGE = 20e-12
 WORKERS = 2
+WINDOW_MARGIN = 0.20
 TRIM_BITS = 5
 TRIM_CENTRE = 16
 PFD = "xpfd vdd 0 ref_d div preset up upb dn dnb early " + " ".join(f"trim{k}" for k in range(TRIM_BITS)) \
@@ -590,6 +591,165 @@ def _core_cycle(t, waves, edge, level):
     }
 
 
+# the detector on recorded core edges
+#
+# mismatch in lz_pfd and lz_cp and the pump's output voltage do not move the edges that lz_dtc and
+# lz_mmd deliver, so one core run with both blocks records them and the detector runs replay them,
+# without the 5 GHz divider activity and with a third of the devices
+
+EDGE_BEFORE = 40e-12
+EDGE_AFTER = 60e-12
+# a replayed point is a breakpoint, and 2 mV on the rising edges held the charge within 0.003 fC and the
+# sense flip of 0.5 mV at three quarters of the steps; the falls are not timed
+EDGE_RISE_TOLERANCE = 2e-3
+EDGE_FALL_TOLERANCE = 10e-3
+# the second rising div edge comes at 2.61 ns at ss_hot
+EDGE_RUN = 1.4 * PERIOD
+REPLAY_RELEASE = 0.1e-9
+REPLAY_FIRST = 0.55e-9
+REPLAY_STEP = 30e-12
+REPLAY_WAVES = ["ref_d", "div", "up", "dn", "early", "nbias", "current"]
+REPLAY_PLACEMENT = 1e-12
+
+
+def decimate(t, v, tolerance):
+    """Indices of the samples that keep a piecewise-linear copy of v within tolerance of every sample."""
+    t, v = series(t, v, strict=True)
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    keep, anchor = [0], 0
+    for end in range(2, len(t)):
+        span = slice(anchor + 1, end)
+        line = v[anchor] + (v[end] - v[anchor]) * (t[span] - t[anchor]) / (t[end] - t[anchor])
+        if np.any(np.abs(line - v[span]) > tolerance):
+            anchor = end - 1
+            keep.append(anchor)
+    keep.append(len(t) - 1)
+    return np.array(keep)
+
+
+def edge_shape(t, v, crossing, tolerance, before=EDGE_BEFORE, after=EDGE_AFTER):
+    """One recorded edge as (time from its crossing, volts), decimated to tolerance.
+
+    The record must cover the span from before to after the crossing.
+    """
+    t, v = series(t, v)
+    if not (t[0] <= crossing - before and crossing + after <= t[-1]):
+        raise MeasurementError(f"the record does not cover the edge at {crossing:.4g} s")
+    window = (t >= crossing - before) & (t <= crossing + after)
+    times, values = t[window], v[window]
+    # ngspice repeats a breakpoint's time, and the later sample stands
+    last = np.append(np.diff(times) > 0, True)
+    times, values = times[last], values[last]
+    keep = decimate(times, values, tolerance)
+    return times[keep] - crossing, values[keep]
+
+
+def core_edges(corner, workdir, icp_code=0, vout=None, dtc_code=0, trim=TRIM_CENTRE):
+    """ref_d and div edges as lz_dtc and lz_mmd drive lz_pfd in the core, preset held, from one run.
+
+    The divider starts from zero, so its first rising edge starts above
+    vss, and its first period runs long at ss_hot; the second rising edge
+    is taken, with the first fall and high time. A high time of 1.25 ns
+    instead of 0.81 ns moved the charge by under 0.001 fC and no width or
+    sense output at tt, so the run ends before the second fall. Returns
+    each edge's shape (edge_shape) and the high times of ref_d and div.
+    """
+    if vout is None:
+        vout = corner.vdd / 2
+    workdir = Path(workdir)
+    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    job = _core_run(corner, workdir / "record", [0.5 * PERIOD, 1.5 * PERIOD], EDGE_RUN, icp_code, vout, nodes,
+                    dtc_code, None, trim=trim)
+    t, waves = _core_waves(job)
+    level = corner.vdd / 2
+    div_rise = crossings(t, waves["div"], level)
+    div_fall = crossings(t, waves["div"], level, rising=False)
+    ref_rise = crossings(t, waves["ref_d"], level)
+    ref_rise = ref_rise[ref_rise > 0.5 * PERIOD]
+    ref_fall = crossings(t, waves["ref_d"], level, rising=False)
+    if div_rise.size != 2 or div_fall.size != 1 or ref_rise.size != 1:
+        raise MeasurementError(f"the core run gave {div_rise.size} rising and {div_fall.size} falling div "
+                               f"and {ref_rise.size} rising ref_d edges")
+    ref_fall = ref_fall[ref_fall > ref_rise[0]]
+    if ref_fall.size != 1 or not div_rise[0] < div_fall[0] < div_rise[1]:
+        raise MeasurementError("div or ref_d falls out of turn in the core run")
+    return {
+        "ref_d_rise": edge_shape(t, waves["ref_d"], ref_rise[0], EDGE_RISE_TOLERANCE),
+        "ref_d_fall": edge_shape(t, waves["ref_d"], ref_fall[0], EDGE_FALL_TOLERANCE),
+        "div_rise": edge_shape(t, waves["div"], div_rise[1], EDGE_RISE_TOLERANCE),
+        "div_fall": edge_shape(t, waves["div"], div_fall[0], EDGE_FALL_TOLERANCE),
+        "ref_d_high": float(ref_fall[0] - ref_rise[0]),
+        "div_high": float(div_fall[0] - div_rise[0]),
+    }
+
+
+def replay_points(rises, high, rise, fall, stop):
+    """pwl points of a wave that takes the recorded rise at each time in rises and the fall high later."""
+    points = [(0.0, float(rise[1][0]))]
+    for start in rises:
+        for moment, (offsets, values) in ((start, rise), (start + high, fall)):
+            for offset, value in zip(offsets, values):
+                points.append((float(moment + offset), float(value)))
+    points.append((float(stop), points[-1][1]))
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("replayed edges overlap or leave the run")
+    return points
+
+
+def _pwl_lines(name, node, points):
+    """A pwl voltage source over continuation lines, five points a line."""
+    lines = [f"{name} {node} 0 pwl("]
+    for k in range(0, len(points), 5):
+        lines.append("+ " + pwl(points[k:k + 5], time="{:.6e}", value="{:.6f}"))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def _replay_job(corner, directory, errors, icp_code, vout, initial, trim, edges):
+    """Run folder of one detector run whose cycle k puts div errors[k] ps behind ref_d; returns (folder, params, div edges)."""
+    if icp_code not in (0, 1, 2, 3):
+        raise ValueError(f"icp code {icp_code} is not 0 to 3")
+    if not 0 <= trim < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {trim} is not 0 to {(1 << TRIM_BITS) - 1}")
+    directory = spice.prepare(corner, directory, {INVERTER, LOGIC_CELL})
+    div_edges = [REPLAY_FIRST + k * PERIOD for k in range(len(errors))]
+    ref_edges = [edge - error * 1e-12 for edge, error in zip(div_edges, errors)]
+    stop = div_edges[-1] + 0.75 * PERIOD + 10e-12
+    (directory / "edges.spice").write_text(
+        _pwl_lines("Vref_d", "ref_d_src", replay_points(ref_edges, edges["ref_d_high"], edges["ref_d_rise"],
+                                                        edges["ref_d_fall"], stop))
+        + _pwl_lines("Vdiv", "div_src", replay_points(div_edges, edges["div_high"], edges["div_rise"],
+                                                      edges["div_fall"], stop)))
+    (directory / "initial.spice").write_text(
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()) + "\n")
+    # each input goes through a kit inverter, so a bit that is set takes a low input
+    params = {"vout": float(vout), "release": REPLAY_RELEASE, "stop": stop, "step": REPLAY_STEP,
+              **{f"icp{bit}_in": 0.0 if icp_code >> bit & 1 else corner.vdd for bit in (0, 1)},
+              **{f"trim{bit}_in": 0.0 if trim >> bit & 1 else corner.vdd for bit in range(TRIM_BITS)}}
+    return directory, params, div_edges
+
+
+def _replay_cycles(corner, job):
+    """Cycles (_core_cycle) of one detector run and the nbias swing (mV) after preset lets go."""
+    directory, params, div_edges = job
+    record = directory / "detector.txt"
+    if record.exists():
+        record.unlink()
+    spice.run_template("pump_detector.sp", directory, "detector", params)
+    t, values = spice.read_wrdata(record, len(REPLAY_WAVES))
+    waves = dict(zip(REPLAY_WAVES, values))
+    level = corner.vdd / 2
+    cycles = [_core_cycle(t, waves, edge, level) for edge in div_edges]
+    for edge, cycle in zip(div_edges, cycles):
+        if abs(cycle["div"] - edge) > REPLAY_PLACEMENT:
+            raise MeasurementError(f"div crossed {(cycle['div'] - edge) * 1e12:.2f} ps from its replayed edge")
+    after = t >= REPLAY_RELEASE
+    swing = float(np.max(waves["nbias"][after]) - np.min(waves["nbias"][after])) * 1e3
+    return cycles, swing
+
+
 def sense_decision(errors, early):
     """Error at which the sense output turns from early to late; early must switch exactly once."""
     errors = np.asarray(errors, dtype=float)
@@ -609,62 +769,147 @@ def sense_decision(errors, early):
     return float((errors[k] + errors[k + 1]) / 2)
 
 
-def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 8),
-                  sense_ps=(-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75), dtc_code=0, trim=TRIM_CENTRE):
-    """Charge per cycle against phase error with ref_d from lz_dtc and div from lz_mmd.
+# sense search: while every step lies on one side, the next goes at least SENSE_STEP further and doubles
+# its distance from the centre; then halving until an early and a late step lie within SENSE_RESOLUTION
+SENSE_STEP = 1.0
+SENSE_RESOLUTION = 0.5
+SENSE_RUNS = 8
+# the steps land within a few tens of fs of their targets, so a bracket may exceed the resolution by this
+SENSE_SLACK = 0.05
 
-    A positive error is div behind ref_d at their vdd/2 crossings. Each
-    charge error runs alone, in the first cycle after preset is released,
-    so the pump carries no memory of another error; the sense steps follow
-    it in the same run, two to a run. The offset is the zero crossing of
-    the charge between the measured errors, and the charge at zero error
-    and the gain come from a straight line through all of them.
+
+def next_sense(observations, centre, step=SENSE_STEP, resolution=SENSE_RESOLUTION):
+    """Next sense error (ps) of the search, or None once the decision is bracketed.
+
+    observations holds (error, early) pairs. early is true below the
+    decision, so an early step raises the bracket's floor and a late one
+    lowers its ceiling; a late step below an early one fails.
     """
-    errors_ps = sorted(float(e) for e in errors_ps)
-    sense_ps = [float(e) for e in sense_ps]
+    if not observations:
+        return float(centre)
+    errors = [float(error) for error, _ in observations]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasurementError("non-finite sense error")
+    early = [error for error, flag in zip(errors, (bool(f) for _, f in observations)) if flag]
+    late = [error for error, flag in zip(errors, (bool(f) for _, f in observations)) if not flag]
+    if early and late:
+        floor, ceiling = max(early), min(late)
+        if floor > ceiling:
+            raise MeasurementError(f"late at {ceiling:.3f} ps lies below early at {floor:.3f} ps")
+        if ceiling - floor <= resolution + SENSE_SLACK:
+            return None
+        return 0.5 * (floor + ceiling)
+    if early:
+        return max(early) + max(step, max(early) - centre)
+    return min(late) - max(step, centre - min(late))
+
+
+def _search_sense(corner, workdir, observations, centre, icp_code, vout, nodes, trim, edges):
+    """Sense cycles of single-cycle runs until next_sense brackets the decision; returns the cycles."""
+    cycles = []
+    for run in range(SENSE_RUNS):
+        target = next_sense(observations, centre)
+        if target is None:
+            return cycles
+        job = _replay_job(corner, Path(workdir) / f"sense{run}", [target], icp_code, vout, nodes, trim, edges)
+        (cycle,), _ = _replay_cycles(corner, job)
+        cycles.append(cycle)
+        observations = observations + [(cycle["error"], cycle["early"])]
+    raise MeasurementError(f"no sense decision within {SENSE_RUNS} runs")
+
+
+# sense cycles that follow the charge cycles in their run, around the centre of the search
+OPENING = (-0.5, 0.0, 0.5)
+# around a decision already found nearby
+CONFIRMING = (-0.25, 0.25)
+
+
+def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-5, 5), sense_ps=None, dtc_code=0,
+                  trim=TRIM_CENTRE, edges=None, centre_ps=0.0, opening_ps=OPENING):
+    """Charge per cycle against phase error with ref_d and div as lz_dtc and lz_mmd deliver them.
+
+    A positive error is div behind ref_d at their vdd/2 crossings. One run
+    holds the charge errors, first after preset lets go, then sense cycles
+    at centre_ps plus each of opening_ps; a 5 ps error leaves the next
+    cycle's charge within 0.003 fC of its own run's. The gain and the
+    charge at zero error come from a straight line through the charge
+    cycles, the offset from the zero crossing between them. The reset
+    widths are those of the later cycle nearest zero error, because the
+    first cycle after preset runs 0.5 ps wider. The sense decision is then
+    searched (next_sense) in runs of one cycle, unless sense_ps gives fixed
+    steps for the first run instead or is empty. edges (core_edges) is
+    recorded unless given.
+    """
+    errors_ps = [float(e) for e in errors_ps]
     if len(errors_ps) < 2 or len(set(errors_ps)) != len(errors_ps):
         raise ValueError("need two or more distinct phase errors")
-    steps = -(-len(sense_ps) // len(errors_ps))
     if vout is None:
         vout = corner.vdd / 2
     workdir = Path(workdir)
-    level = corner.vdd / 2
     nodes, idle = _idle_point(corner, workdir / "op", icp_code, vout)
-    calibration = _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim)
-    edge, delay = calibration["edge"], calibration["delay"]
-
-    jobs = []
-    for k, error in enumerate(errors_ps):
-        targets = [error] + sense_ps[k * steps:(k + 1) * steps]
-        ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
-        stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
-        jobs.append(_core_run(corner, workdir / f"error{k}", ref_edges, stop, icp_code, vout, nodes,
-                              dtc_code, (calibration["first"] + edge) / 2, trim=trim))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(_core_waves, jobs))
-
-    first, later = [], []
-    for (t, waves), job in zip(runs, jobs):
-        count = round((t[-1] - edge + 0.25 * PERIOD) / PERIOD)
-        cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(count)]
-        for n, cycle in enumerate(cycles):
-            if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
-                raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
-                                       "from its calibration")
-        first.append(cycles[0])
-        later += cycles[1:]
-
-    figures = core_figures(first, later)
+    if edges is None:
+        edges = core_edges(corner, workdir / "edges", icp_code, vout, dtc_code, trim)
+    if sense_ps is None:
+        steps = [float(centre_ps) + float(step) for step in opening_ps] or [float(centre_ps)]
+    else:
+        steps = [float(e) for e in sense_ps] or [0.0]
+    job = _replay_job(corner, workdir / "charge", errors_ps + steps, icp_code, vout, nodes, trim, edges)
+    cycles, swing = _replay_cycles(corner, job)
+    for cycle in cycles[1:]:
+        cycle["settled"] = True
+    charged, later = cycles[:len(errors_ps)], cycles[len(errors_ps):]
+    # the charge cycles lie far from the decision, so the search starts from the sense cycles alone
+    if sense_ps is None:
+        observations = [(c["error"], c["early"]) for c in later]
+        later += _search_sense(corner, workdir, observations, centre_ps, icp_code, vout, nodes, trim, edges)
+    figures = core_figures(charged, later, sense=sense_ps is None or len(sense_ps) > 0)
     figures["idle_na"] = idle
+    figures["nbias_ripple_mv"] = swing
     return figures
 
 
-def core_figures(first, later):
+def window_voltages(corner):
+    """Bottom, middle and top of the control window (V)."""
+    return (WINDOW_MARGIN, corner.vdd / 2, corner.vdd - WINDOW_MARGIN)
+
+
+def detector_window(corner, workdir, icp_code=0, vouts=None, **options):
+    """core_transfer at each output voltage, from one recording of the core edges.
+
+    Returns every key of core_transfer as a list in the order of vouts
+    (the bottom, middle and top of the control window unless given), with
+    vouts itself and the recorded edges, which mismatch_offsets can take.
+    The middle point searches its sense decision from zero, and the others
+    from the middle's decision.
+    """
+    vouts = [float(v) for v in (window_voltages(corner) if vouts is None else vouts)]
+    if not vouts:
+        raise ValueError("no output voltage given")
+    workdir = Path(workdir)
+    edges = core_edges(corner, workdir / "edges", icp_code, vouts[len(vouts) // 2],
+                       options.get("dtc_code", 0), options.get("trim", TRIM_CENTRE))
+    middle = len(vouts) // 2
+    transfers = {middle: core_transfer(corner, workdir / f"vout{middle}", icp_code, vouts[middle], edges=edges,
+                                       **options)}
+    centre = transfers[middle].get("decision_ps", 0.0)
+    others = [k for k in range(len(vouts)) if k != middle]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = pool.map(lambda k: core_transfer(corner, workdir / f"vout{k}", icp_code, vouts[k], edges=edges,
+                                                centre_ps=centre, opening_ps=CONFIRMING, **options), others)
+        transfers.update(zip(others, done))
+    window = {key: [transfers[k][key] for k in range(len(vouts))] for key in transfers[middle]}
+    window.update({"vouts": vouts, "edges": edges})
+    return window
+
+
+def core_figures(first, later, sense=True):
     """Gain, offset, charge at zero error, reset widths and decision from the measured cycles.
 
     first holds the cycles that set a charge, later the sense cycles; each
     cycle is a dict with error, charge, early, up and dn. The reset widths
-    are those of the cycle nearest zero error.
+    are those of the cycle nearest zero error among the cycles marked
+    settled, or among all when none is. Without sense no decision is
+    located.
     """
     if len(first) < 2:
         raise MeasurementError("need two or more charge cycles")
@@ -678,31 +923,32 @@ def core_figures(first, later):
         raise MeasurementError("charge does not rise with the error")
     offset = zero_crossing(error, charges)
 
-    # the widths have no memory, so the cycle nearest zero error may be a sense cycle
-    sense = first + list(later)
-    zero = min(sense, key=lambda c: abs(c["error"]))
-    decision = sense_decision([c["error"] for c in sense], [c["early"] for c in sense])
-    return {
+    # the widths have no memory of the error, so the cycle nearest zero error may be a sense cycle
+    every = first + list(later)
+    settled = [c for c in every if c.get("settled")] or every
+    zero = min(settled, key=lambda c: abs(c["error"]))
+    figures = {
         "errors_ps": error.tolist(),
         "charge_fc": charges.tolist(),
         "gain_fc_per_ps": float(slope),
         "offset_ps": offset,
         "charge_at_zero_fc": float(intercept),
-        "reset_up_ps": zero["up"],
-        "reset_dn_ps": zero["dn"],
-        "decision_ps": decision,
-        "sense_errors_ps": [c["error"] for c in sense],
-        "sense_early": [bool(c["early"]) for c in sense],
+        "reset_up_ps": float(zero["up"]),
+        "reset_dn_ps": float(zero["dn"]),
+        "sense_errors_ps": [float(c["error"]) for c in every],
+        "sense_early": [bool(c["early"]) for c in every],
     }
+    if sense:
+        figures["decision_ps"] = sense_decision(figures["sense_errors_ps"], figures["sense_early"])
+    return figures
 
 
 # sense trim
 
 TRIM_SAVED = ["ref_d", "div", "xpfd.reft", "xpfd.divt", "xpfd.ck", "up", "dn"]
 TRIM_WAVES = ["ref_d", "div", "reft", "divt", "ck", "up", "dn"]
-# against a 0.5 ps limit, a 2 ps limit moved the shift per code of an earlier trim line by under
-# 0.01 ps at tt, at a third of the time
-TRIM_STEP = 2e-12
+# steps set by the truncation error at tight tolerances, as in bench/pump_detector.sp, up to TRIM_STEP
+TRIM_STEP = 30e-12
 TRIM_REPEAT = 0.05
 GLITCH = 0.1
 
@@ -736,9 +982,10 @@ def _trim_run(corner, directory, codes, icp_code, vout, initial):
     stop = (len(codes) + 0.5) * PERIOD
     deck.lines.append(f".ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}")
     deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    deck.lines.append(".options method=trap trtol=0.1 reltol=1e-4")
     vectors = " ".join(f"v({node})" for node in TRIM_SAVED)
     control = f"""
-tran 0.5p {stop:.6g} 0 {TRIM_STEP:.4g} uic
+tran 0.25p {stop:.6g} 0 {TRIM_STEP:.4g} uic
 wrdata {Path(directory) / 'trim.txt'} {vectors}
 let done = 1
 print done
@@ -855,8 +1102,6 @@ def sense_trim(corner, workdir, icp_code=0, vout=None, transfer=None):
 MISMATCH_BLOCKS = ("lz_pfd", "lz_cp")
 MISMATCH_SIGMA = 0.010
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6)
-# wider than the nominal steps, because mismatch moves the decision by a picosecond or more
-MISMATCH_SENSE = tuple(0.5 * k - 3.75 for k in range(16))
 
 
 def mismatch_netlist(text, seed, sigma=MISMATCH_SIGMA, blocks=MISMATCH_BLOCKS):
@@ -914,137 +1159,68 @@ def mismatch_figures(balances, decisions):
     }
 
 
-class SenseOutside(MeasurementError):
-    """Every sense step gave the same early; above is true when the decision lies beyond the last."""
+def seed_figures(charge_cycle, settled_cycle, sense_cycles, gain_fc_per_ps):
+    """Balance, decision, charge at zero error and reset widths of one seeded detector.
 
-    def __init__(self, above):
-        super().__init__(f"the sense decision lies {'above' if above else 'below'} every sense step")
-        self.above = above
-
-
-def seed_figures(cycles, gain_fc_per_ps, sense_count):
-    """Balance, decision, charge at zero error and reset widths from one seeded core run.
-
-    cycles[0] is the charge cycle, the first after preset lets go, and the
-    last sense_count cycles are the sense steps. The balance is where a line
-    of the given gain through the charge cycle crosses zero, and the
-    decision comes from the sense steps alone.
+    The charge cycle is the first after preset lets go; the balance is
+    where a line of the given gain through it crosses zero. The reset
+    widths come from the settled cycle, and the decision from the sense
+    cycles, which must turn from early to late exactly once.
     """
     if not (math.isfinite(gain_fc_per_ps) and gain_fc_per_ps > 0):
         raise MeasurementError("the gain must be a positive number")
-    if sense_count < 2 or len(cycles) < sense_count + 1:
-        raise MeasurementError("need a charge cycle and two or more sense steps")
-    first = cycles[0]
-    if not (math.isfinite(first["error"]) and math.isfinite(first["charge"])):
+    if not (math.isfinite(charge_cycle["error"]) and math.isfinite(charge_cycle["charge"])):
         raise MeasurementError("non-finite error or charge")
-    sense = cycles[-sense_count:]
-    if len({bool(c["early"]) for c in sense}) == 1:
-        raise SenseOutside(bool(sense[0]["early"]))
-    zero = min(cycles, key=lambda c: abs(c["error"]))
+    if len(sense_cycles) < 2:
+        raise MeasurementError("need two or more sense cycles")
     return {
-        "offset_ps": float(first["error"] - first["charge"] / gain_fc_per_ps),
-        "charge_at_zero_fc": float(first["charge"] - gain_fc_per_ps * first["error"]),
-        "decision_ps": sense_decision([c["error"] for c in sense], [c["early"] for c in sense]),
-        "reset_up_ps": zero["up"],
-        "reset_dn_ps": zero["dn"],
+        "offset_ps": float(charge_cycle["error"] - charge_cycle["charge"] / gain_fc_per_ps),
+        "charge_at_zero_fc": float(charge_cycle["charge"] - gain_fc_per_ps * charge_cycle["error"]),
+        "decision_ps": sense_decision([c["error"] for c in sense_cycles], [c["early"] for c in sense_cycles]),
+        "reset_up_ps": float(settled_cycle["up"]),
+        "reset_dn_ps": float(settled_cycle["dn"]),
     }
 
 
-def core_calibration(corner, workdir, icp_code=0, vout=None, trim=TRIM_CENTRE):
-    """First and settled div edge and the delay from the reference source to ref_d, preset held.
-
-    The same run as the calibration of core_transfer, at DTC code 0.
-    """
-    if vout is None:
-        vout = corner.vdd / 2
-    workdir = Path(workdir)
-    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
-    return _calibration_run(corner, workdir, icp_code, vout, nodes, 0, trim)
-
-
-def _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim):
-    """Preset held: the first and the settled div edge, and the delay from the reference source to ref_d.
-
-    The first divider period after a start from zero runs long at ss_hot, so
-    the second edge is the one the later runs are placed against.
-    """
-    job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
-                    icp_code, vout, nodes, dtc_code, None, trim=trim)
-    t, waves = _core_waves(job)
-    level = corner.vdd / 2
-    div = crossings(t, waves["div"], level)
-    ref_d = crossings(t, waves["ref_d"], level)
-    ref_d = ref_d[ref_d > 0.5 * PERIOD]
-    if div.size != 2 or ref_d.size == 0:
-        raise MeasurementError(f"calibration gave {div.size} div and {ref_d.size} ref_d edges")
-    return {"first": float(div[0]), "edge": float(div[1]), "delay": float(ref_d[0] - 0.5 * PERIOD)}
-
-
-def seed_transfer(corner, workdir, calibration, balance_ps, gain_fc_per_ps, sense_ps, icp_code=0, vout=None,
+def seed_transfer(corner, workdir, edges, balance_ps, gain_fc_per_ps, decision_ps, icp_code=0, vout=None,
                   trim=TRIM_CENTRE):
-    """seed_figures of one netlist from a single core run.
+    """seed_figures of one netlist: a charge cycle at balance_ps and sense cycles around decision_ps in one
+    run, then the sense search from decision_ps.
 
-    The charge cycle is placed at balance_ps, the nominal balance, so the
-    gain of the nominal detector moves it onto the seed's own balance with
-    an error of the gain mismatch times a fraction of a picosecond.
-    calibration comes from core_calibration, because mismatch in lz_pfd and
-    lz_cp does not move the div edge or ref_d, and every cycle checks that.
+    The charge cycle is placed at the nominal balance, so the nominal
+    gain moves it onto the seed's own balance with an error of the gain
+    mismatch times a fraction of a picosecond. edges come from the nominal
+    netlist, because mismatch in lz_pfd and lz_cp does not move the edges
+    of lz_dtc and lz_mmd.
     """
     if vout is None:
         vout = corner.vdd / 2
     workdir = Path(workdir)
-    level = corner.vdd / 2
     nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
-    edge, delay = calibration["edge"], calibration["delay"]
-    targets = [float(balance_ps)] + [float(step) for step in sense_ps]
-    ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
-    stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
-    job = _core_run(corner, workdir / "run", ref_edges, stop, icp_code, vout, nodes, 0,
-                    (calibration["first"] + edge) / 2, trim=trim)
-    t, waves = _core_waves(job)
-    cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(len(targets))]
-    for n, cycle in enumerate(cycles):
-        if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
-            raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
-                                   "from its calibration")
-    return seed_figures(cycles, gain_fc_per_ps, len(sense_ps))
-
-
-# one charge cycle at the nominal balance, then sense steps around the nominal decision
-SEED_SENSE = tuple(0.5 * k - 1.75 for k in range(8))
-SEED_MOVES = 2
-
-
-def _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim):
-    """seed_transfer, with the sense steps moved by their span while the decision lies beyond them."""
-    centre = float(nominal["decision_ps"])
-    span = max(SEED_SENSE) - min(SEED_SENSE) + 0.5
-    for move in range(SEED_MOVES + 1):
-        steps = [centre + step for step in SEED_SENSE]
-        folder = directory if move == 0 else directory / f"moved{move}"
-        try:
-            return seed_transfer(seeded, folder, calibration, nominal["offset_ps"], nominal["gain_fc_per_ps"],
-                                 steps, icp_code, vout, trim)
-        except SenseOutside as outside:
-            centre += span if outside.above else -span
-    raise MeasurementError(f"{directory.name}: no decision within {SEED_MOVES} moves of the sense steps")
+    steps = [float(decision_ps) + step for step in OPENING]
+    job = _replay_job(corner, workdir / "charge", [float(balance_ps)] + steps, icp_code, vout, nodes, trim, edges)
+    cycles, _ = _replay_cycles(corner, job)
+    settled = min(cycles[1:], key=lambda cycle: abs(cycle["error"]))
+    observations = [(c["error"], c["early"]) for c in cycles]
+    sense = cycles + _search_sense(corner, workdir, observations, decision_ps, icp_code, vout, nodes, trim, edges)
+    return seed_figures(cycles[0], settled, sense, gain_fc_per_ps)
 
 
 def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA, icp_code=0, vout=None,
-                     trim=TRIM_CENTRE, nominal=None):
-    """Detector figures with seeded threshold mismatch on lz_pfd and lz_cp, one run a seed.
+                     trim=TRIM_CENTRE, nominal=None, edges=None):
+    """Detector figures with seeded threshold mismatch on lz_pfd and lz_cp.
 
     The kit has no statistical models, so each seed gets its own copy of
-    the netlist with delvtrand set on every device of those blocks. Given
-    the nominal gain_fc_per_ps, offset_ps and decision_ps, each seed takes
-    one core run of nine cycles (seed_transfer) after a calibration shared
-    by every seed. Without them each seed runs core_transfer, which makes
-    its own calibration and four runs of five cycles.
+    the netlist with delvtrand set on every device of those blocks. The
+    edges of lz_dtc and lz_mmd are recorded once with the nominal netlist
+    unless given. Given the nominal gain_fc_per_ps, offset_ps and
+    decision_ps, each seed takes seed_transfer; without them it takes
+    core_transfer.
     """
     workdir = Path(workdir)
     base = corner.netlist.read_text()
-    if nominal is not None:
-        calibration = core_calibration(corner, workdir / "nominal", icp_code, vout, trim)
+    if edges is None:
+        edges = core_edges(corner, workdir / "edges", icp_code, vout, trim=trim)
 
     def one(seed):
         directory = workdir / f"seed{seed}"
@@ -1054,21 +1230,11 @@ def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA
         netlist.write_text(text)
         seeded = replace(corner, netlist=netlist)
         if nominal is not None:
-            return _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim)
-        figures = core_transfer(seeded, directory, icp_code, vout, sense_ps=MISMATCH_SENSE, trim=trim)
+            return seed_transfer(seeded, directory, edges, nominal["offset_ps"], nominal["gain_fc_per_ps"],
+                                 nominal["decision_ps"], icp_code, vout, trim)
+        return core_transfer(seeded, directory, icp_code, vout, trim=trim, edges=edges)
 
-        # a decision outside the steps lies between two charge errors, so it is found again with
-        # the same steps moved onto it
-        if not min(MISMATCH_SENSE) < figures["decision_ps"] < max(MISMATCH_SENSE):
-            centre = round(2 * figures["decision_ps"]) / 2
-            moved = [centre + step for step in MISMATCH_SENSE]
-            figures = core_transfer(seeded, directory / "moved", icp_code, vout, sense_ps=moved, trim=trim)
-            if not min(moved) < figures["decision_ps"] < max(moved):
-                raise MeasurementError(f"seed {seed}: the decision is outside the sense steps")
-        return figures
-
-    # core_transfer runs its own workers, so its seeds go one at a time
-    with ThreadPoolExecutor(max_workers=WORKERS if nominal is not None else 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(one, seeds))
     result = mismatch_figures([figures["offset_ps"] for figures in runs],
                               [figures["decision_ps"] for figures in runs])

@@ -212,3 +212,79 @@ def test_ring_probe_brings_out_the_nodes():
     assert "Xs1 n3 n1" in probe and probe.rstrip().endswith(".ends lz_vco_probe")
     with pytest.raises(SimulationError):
         noise.ring_probe(".subckt other a b\n.ends other\n")
+
+
+PUMP = """.subckt lz_cp vdd vss nbias up upb dn dnb icp0 icp1 out
+Nsrc source pgate vdd vdd pmos_rvt l=40n nfin=96 $ source
+Nupd dummy up source vdd pmos_rvt l=20n nfin=24 $ same as the output side
+Ndnd dummy dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side
+Cd dummy vss {100f*cap_scale}
+.ends lz_cp
+.subckt lz_other a b
+.ends lz_other
+"""
+
+
+def test_pump_probe_meters_the_dummy_switches():
+    probe = noise.pump_probe(PUMP)
+    lines = probe.splitlines()
+    assert lines[0] == ".subckt lz_cp_probe vdd vss nbias up upb dn dnb icp0 icp1 out steered_up steered_dn pgate dummy"
+    assert "Nupd dummy_up up source vdd pmos_rvt l=20n nfin=24 $ same as the output side" in lines
+    assert "Ndnd dummy_dn dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side" in lines
+    # the source current enters the dummy node and the sink current leaves it
+    assert "Vsteer_up dummy_up dummy 0" in lines and "Vsteer_dn dummy dummy_dn 0" in lines
+    assert "Hsteer_up steered_up vss Vsteer_up 1" in lines and "Hsteer_dn steered_dn vss Vsteer_dn 1" in lines
+    assert "Cd dummy vss {100f*cap_scale}" in lines and lines[-1] == ".ends lz_cp_probe"
+
+
+def test_pump_probe_rejects_a_changed_pump():
+    with pytest.raises(SimulationError):
+        noise.pump_probe(".subckt lz_other a b\n.ends lz_other\n")
+    with pytest.raises(SimulationError):
+        noise.pump_probe(PUMP.replace("Nupd dummy up", "Nupd out up"))
+    with pytest.raises(SimulationError):
+        noise.pump_probe(PUMP.replace("Ndnd dummy dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side\n", ""))
+
+
+def test_pulse_balance():
+    assert noise.pulse_balance(250.0, 50.0) == pytest.approx(0.005)
+    assert noise.pulse_balance(-250.0, 50.0) == pytest.approx(-0.005)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(600.0, 50.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(-600.0, 50.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(100.0, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(float("nan"), 50.0)
+
+
+def test_gated_density_of_white_and_slow_noise():
+    freqs = np.logspace(3, 12, 400)
+    width, rate = 20e-12, 500e6
+    duty = width * rate
+    # white noise reaches the output at the duty, whatever its offset
+    white = noise.gated_density(freqs, np.full_like(freqs, 1e-22), width, rate)
+    assert white == pytest.approx(np.full_like(freqs, (duty + duty ** 2) * 1e-22), rel=0.02)
+    # noise that stops well below the pulse's bandwidth passes at the square of the duty
+    slow = 1e-20 * (freqs < 1e6)
+    gated = noise.gated_density(freqs, slow, width, rate)
+    assert gated[0] == pytest.approx(duty ** 2 * 1e-20, rel=0.02)
+    assert gated[-1] < 1e-2 * duty ** 2 * 1e-20
+    # a width twice as long lets through twice the white noise
+    assert noise.gated_density(freqs, np.full_like(freqs, 1e-22), 2 * width, rate)[0] == pytest.approx(
+        2 * white[0], rel=0.03)
+
+
+def test_gated_density_rejects_garbled_input():
+    freqs = np.logspace(3, 9, 10)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(9), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs[::-1], np.ones(10), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, -np.ones(10), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(10), 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(10), 3e-9)

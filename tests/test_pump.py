@@ -3,9 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from lizendo.pump import (MeasurementError, SenseOutside, _core_cycle, core_figures, icp_r2_error, mismatch_figures,
-                          mismatch_netlist, pulse_widths, seed_figures, sense_decision, settling_time,
-                          subckt_parameter, trim_cycle, trim_figures, worst_mismatch, zero_crossing)
+from lizendo.pump import (MeasurementError, _core_cycle, at_temperature, core_figures, decimate, edge_shape,
+                          element_value, icp_r2_error, mismatch_figures, mismatch_netlist, next_sense, pulse_widths,
+                          replay_points, seed_figures, sense_decision, settling_time, subckt_parameter, trim_cycle,
+                          trim_figures, worst_mismatch, zero_crossing)
+from lizendo.spice import Corner
 from waves import ramp_edges, trapezoid
 
 
@@ -230,6 +232,29 @@ def test_core_figures_known():
     assert figures["charge_at_zero_fc"] == pytest.approx(0.396)
 
 
+def test_core_figures_take_widths_from_settled_cycles():
+    charged = _cycles([-5.0, 5.0, 0.5])
+    for cycle in charged[1:]:
+        cycle["settled"] = True
+    # the first cycle after preset is nearest zero here but runs wider, so it is passed over
+    charged[0]["error"] = 0.1
+    charged[0]["charge"] = 0.06 * (0.1 - 1.5)
+    charged[0]["up"] = 99.0
+    figures = core_figures(charged, [])
+    assert figures["reset_up_ps"] == pytest.approx(20.5)
+    assert figures["reset_dn_ps"] == pytest.approx(21.0)
+    unmarked = core_figures(_cycles([0.1, 5.0]), [])
+    assert unmarked["reset_up_ps"] == pytest.approx(20.1)
+
+
+def test_core_figures_without_sense_locate_no_decision():
+    figures = core_figures(_cycles([-5.0, 5.0]), [], sense=False)
+    assert "decision_ps" not in figures
+    assert figures["offset_ps"] == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        core_figures(_cycles([2.0, 5.0]), [])
+
+
 def test_core_figures_in_either_order():
     forward = core_figures(_cycles([-8.0, -3.0, 2.0, 8.0]), _cycles([1.0, 2.5]))
     backward = core_figures(_cycles([8.0, 2.0, -3.0, -8.0]), _cycles([2.5, 1.0]))
@@ -432,61 +457,177 @@ def test_icp_r2_error_refuses_a_missing_product(icp_r2, r2):
 
 
 def _seed_cycles(charge_error, steps, gain=0.06, balance=-0.8, decision=0.3):
-    first = {"error": charge_error, "charge": gain * (charge_error - balance), "early": charge_error < decision,
-             "up": 20.0, "dn": 22.0}
+    charge = {"error": charge_error, "charge": gain * (charge_error - balance), "early": charge_error < decision,
+              "up": 20.6, "dn": 22.6}
+    settled = {"error": 0.2, "charge": 0.0, "early": 0.2 < decision, "up": 20.0, "dn": 22.0}
     sense = [{"error": e, "charge": 0.0, "early": e < decision, "up": 20.0 + abs(e), "dn": 21.0 + abs(e)}
              for e in steps]
-    return [first] + sense
+    return charge, settled, sense
 
 
 def test_seed_figures_known():
-    steps = [0.5 * k - 1.75 for k in range(8)]
-    figures = seed_figures(_seed_cycles(0.5, steps), 0.06, len(steps))
+    charge, settled, sense = _seed_cycles(0.5, [-0.7, 1.3, 0.05, 0.55])
+    figures = seed_figures(charge, settled, sense, 0.06)
     assert figures["offset_ps"] == pytest.approx(-0.8)
     assert figures["charge_at_zero_fc"] == pytest.approx(0.048)
-    assert figures["decision_ps"] == pytest.approx(0.5)
-    assert figures["reset_up_ps"] == pytest.approx(20.25)
-    assert figures["reset_dn_ps"] == pytest.approx(21.25)
+    assert figures["decision_ps"] == pytest.approx(0.3)
+    assert figures["reset_up_ps"] == pytest.approx(20.0)
+    assert figures["reset_dn_ps"] == pytest.approx(22.0)
 
     # a gain off by two moves the balance by the whole charge error, a swapped sign puts it on the other side
-    wrong = seed_figures(_seed_cycles(0.5, steps), 0.12, len(steps))
-    assert wrong["offset_ps"] == pytest.approx(-0.15)
-    swapped = seed_figures(_seed_cycles(0.5, steps, balance=0.8), 0.06, len(steps))
+    assert seed_figures(charge, settled, sense, 0.12)["offset_ps"] == pytest.approx(-0.15)
+    swapped = seed_figures(*_seed_cycles(0.5, [-0.7, 1.3, 0.3, 0.8], balance=0.8), 0.06)
     assert swapped["offset_ps"] == pytest.approx(0.8)
-    late = seed_figures(_seed_cycles(0.5, steps, decision=-1.1), 0.06, len(steps))
-    assert late["decision_ps"] == pytest.approx(-1.0)
+    late = seed_figures(*_seed_cycles(0.5, [-2.0, -1.5, -1.0, 0.0], decision=-1.1), 0.06)
+    assert late["decision_ps"] == pytest.approx(-1.25)
 
 
 def test_seed_figures_in_either_order():
-    steps = [0.5 * k - 1.75 for k in range(8)]
-    forward = seed_figures(_seed_cycles(0.5, steps), 0.06, len(steps))
-    backward = seed_figures(_seed_cycles(0.5, steps[::-1]), 0.06, len(steps))
+    forward = seed_figures(*_seed_cycles(0.5, [-0.7, 0.3, 0.8, 1.3]), 0.06)
+    backward = seed_figures(*_seed_cycles(0.5, [1.3, 0.8, 0.3, -0.7]), 0.06)
     assert backward == pytest.approx(forward)
 
 
-def test_seed_figures_outside_the_steps():
-    steps = [0.5 * k - 1.75 for k in range(8)]
-    with pytest.raises(SenseOutside) as above:
-        seed_figures(_seed_cycles(0.5, steps, decision=3.0), 0.06, len(steps))
-    assert above.value.above
-    with pytest.raises(SenseOutside) as below:
-        seed_figures(_seed_cycles(0.5, steps, decision=-3.0), 0.06, len(steps))
-    assert not below.value.above
-
-
 def test_seed_figures_reject_garbled_input():
-    steps = [0.5 * k - 1.75 for k in range(8)]
-    cycles = _seed_cycles(0.5, steps)
+    charge, settled, sense = _seed_cycles(0.5, [-0.7, 1.3, 0.3, 0.8])
     with pytest.raises(MeasurementError):
-        seed_figures(cycles, 0.0, len(steps))
+        seed_figures(charge, settled, sense, 0.0)
     with pytest.raises(MeasurementError):
-        seed_figures(cycles, float("nan"), len(steps))
+        seed_figures(charge, settled, sense, float("nan"))
     with pytest.raises(MeasurementError):
-        seed_figures(cycles[:3], 0.06, len(steps))
+        seed_figures(charge, settled, sense[:1], 0.06)
     with pytest.raises(MeasurementError):
-        seed_figures(cycles, 0.06, 1)
+        seed_figures(dict(charge, charge=float("nan")), settled, sense, 0.06)
+    # every step on one side leaves no decision, and a flip back is an odd event
     with pytest.raises(MeasurementError):
-        seed_figures([dict(cycles[0], charge=float("nan"))] + cycles[1:], 0.06, len(steps))
+        seed_figures(*_seed_cycles(0.5, [-0.7, 1.3, 0.3, 0.8], decision=3.0), 0.06)
     with pytest.raises(MeasurementError):
-        seed_figures([dict(cycle, early=not cycle["early"]) if k == 3 else cycle
-                      for k, cycle in enumerate(cycles)], 0.06, len(steps))
+        seed_figures(charge, settled, [dict(c, early=not c["early"]) if c["error"] == 1.3 else c for c in sense],
+                     0.06)
+
+
+# sense search
+
+def _search(decision, centre, limit=12):
+    observations = []
+    for _ in range(limit):
+        target = next_sense(observations, centre)
+        if target is None:
+            return observations
+        observations.append((target, target < decision))
+    raise AssertionError("the search did not end")
+
+
+@pytest.mark.parametrize("decision", [0.27, -0.6, 1.9, -3.4, 6.2])
+def test_sense_search_brackets_the_decision(decision):
+    observations = _search(decision, 0.0)
+    early = max(error for error, flag in observations if flag)
+    late = min(error for error, flag in observations if not flag)
+    assert early < decision < late
+    assert late - early <= 0.5 + 1e-9
+    assert sense_decision([e for e, _ in observations], [f for _, f in observations]) == pytest.approx(
+        decision, abs=0.25)
+
+
+def test_sense_search_steps():
+    assert next_sense([], 0.4) == pytest.approx(0.4)
+    assert next_sense([(0.4, True)], 0.4) == pytest.approx(1.4)
+    assert next_sense([(0.4, False)], 0.4) == pytest.approx(-0.6)
+    assert next_sense([(0.4, True), (1.4, True)], 0.4) == pytest.approx(2.4)
+    assert next_sense([(0.4, True), (1.4, True), (2.4, True)], 0.4) == pytest.approx(4.4)
+    assert next_sense([(-0.1, True), (0.4, True), (0.9, True)], 0.4) == pytest.approx(1.9)
+    assert next_sense([(0.4, True), (1.4, False)], 0.4) == pytest.approx(0.9)
+    assert next_sense([(1.4, False), (0.4, True)], 0.4) == pytest.approx(0.9)
+    assert next_sense([(0.4, True), (0.9, False)], 0.4) is None
+    # steps land a few tens of fs from their targets
+    assert next_sense([(0.42, True), (0.95, False)], 0.4) is None
+
+
+def test_sense_search_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        next_sense([(0.4, False), (0.9, True)], 0.4)
+    with pytest.raises(MeasurementError):
+        next_sense([(float("nan"), True)], 0.4)
+
+
+# recorded edges
+
+def test_decimate_keeps_the_corners():
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.interp(t, [0.0, 3.0, 4.0, 10.0], [0.0, 0.0, 1.0, 1.0])
+    keep = decimate(t, v, 1e-6)
+    assert t[keep] == pytest.approx([0.0, 3.0, 4.0, 10.0])
+    assert np.max(np.abs(np.interp(t, t[keep], v[keep]) - v)) < 1e-6
+    # a coarser tolerance drops a shallow bend but never the ends
+    bend = v + 0.01 * np.sin(t)
+    assert len(decimate(t, bend, 0.1)) < len(decimate(t, bend, 1e-4))
+    assert decimate(t, bend, 0.1)[[0, -1]].tolist() == [0, 100]
+
+
+def test_decimate_rejects_garbled_input():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        decimate(t, np.zeros(10), 1e-3)
+    with pytest.raises(MeasurementError):
+        decimate(t, np.zeros(11), 0.0)
+    with pytest.raises(MeasurementError):
+        decimate(t[::-1], np.zeros(11), 1e-3)
+
+
+def test_edge_shape_is_timed_from_its_crossing():
+    t = np.arange(0.0, 400e-12, 0.5e-12)
+    v = ramp_edges(t, [200e-12], 1.0, rise=10e-12)
+    offsets, values = edge_shape(t, v, 200e-12, 1e-3)
+    assert np.interp(0.0, offsets, values) == pytest.approx(0.35, abs=1e-3)
+    assert np.interp(-5e-12, offsets, values) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(5e-12, offsets, values) == pytest.approx(0.7, abs=1e-3)
+    assert offsets[0] == pytest.approx(-40e-12) and offsets[-1] == pytest.approx(60e-12)
+    assert len(offsets) < 10
+    with pytest.raises(MeasurementError):
+        edge_shape(t, v, 360e-12, 1e-3)
+
+
+def test_replay_points_place_each_edge():
+    rise = (np.array([-5e-12, 5e-12]), np.array([0.0, 0.7]))
+    fall = (np.array([-5e-12, 5e-12]), np.array([0.7, 0.0]))
+    points = replay_points([1e-9, 3e-9], 0.8e-9, rise, fall, 5e-9)
+    times = [time for time, _ in points]
+    assert times == pytest.approx([0, 0.995e-9, 1.005e-9, 1.795e-9, 1.805e-9, 2.995e-9, 3.005e-9, 3.795e-9,
+                                   3.805e-9, 5e-9])
+    assert np.interp(1e-9, times, [value for _, value in points]) == pytest.approx(0.35)
+    assert np.interp(1.8e-9, times, [value for _, value in points]) == pytest.approx(0.35)
+    with pytest.raises(MeasurementError):
+        replay_points([1e-9, 1.5e-9], 0.8e-9, rise, fall, 5e-9)
+    with pytest.raises(MeasurementError):
+        replay_points([1e-9], 0.8e-9, rise, fall, 1.5e-9)
+
+
+# values read from the netlist and the corner
+
+def test_element_value_known():
+    text = ".subckt lz_x a b\nRset a b {4.67k*res_scale} $ comment\nCn a b {1p*cap_scale}\n.ends lz_x\n"
+    assert element_value(text, "lz_x", "rset") == pytest.approx(4.67e3)
+    assert element_value(text, "lz_x", "Cn") == pytest.approx(1e-12)
+
+
+def test_element_value_rejects_garbled_input():
+    text = ".subckt lz_x a b\nRset a b {4.67k*res_scale}\nRfix a b 1k\n.ends lz_x\nRout a b {2k*res_scale}\n"
+    with pytest.raises(MeasurementError):
+        element_value(text, "lz_x", "rfix")
+    with pytest.raises(MeasurementError):
+        element_value(text, "lz_x", "rout")
+    with pytest.raises(MeasurementError):
+        element_value(text, "lz_y", "rset")
+
+
+def test_at_temperature_rewrites_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n")
+    corner = Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, header, tmp_path / "cells.spice", tmp_path)
+    hot = at_temperature(corner, 125, tmp_path / "hot")
+    assert hot.temp == 125.0 and hot.vdd == 0.7 and hot.name == "tt_125c"
+    assert hot.header.read_text() == "* tt\n.include models.pm\n.temp 125\n.param vdd=0.7\n"
+    assert header.read_text().count(".temp 25") == 1
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(MeasurementError):
+        at_temperature(corner, 125, tmp_path / "none")
