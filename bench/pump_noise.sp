@@ -25,6 +25,11 @@ Xupb 0 vlogic upb_b upb INVx1_ASAP7_75t_R
 Xdn 0 vlogic dn_b dn INVx1_ASAP7_75t_R
 Xdnb 0 vlogic dnb_b dnb INVx1_ASAP7_75t_R
 
+* starting guesses, the code nodes at their levels, or newton can miss the operating point
+.nodeset v(xbias.gate)={0.63*vdd} v(xbias.core)={0.55*vdd} v(xbias.fold)={0.55*vdd} v(xbias.sense)={0.17*vdd}
++ v(xbias.kick)={0.03*vdd} v(nbias)={0.58*vdd} v(icp0)={vdd-icp0_in} v(icp1)={vdd-icp1_in}
++ v(xcp.icp0b)={icp0_in} v(xcp.icp1b)={icp1_in}
+
 * the probe copy of lz_cp brings out the source and sink currents that
 * the dummy switches carry, which a pulse steers to vctrl
 xbias vdd 0 enable nbias vmid lz_bias

@@ -19,7 +19,7 @@ CURRENT_STEP = 2e-12
 START_ENABLE = 20e-9
 START_STOP = 600e-9
 START_AVERAGE = 50e-9
-START_STEP = 0.5e-9
+START_STEP = 0.1e-9
 START_NBIAS = 1e-3
 EDGE = 20e-12
 WORKERS = 2
@@ -303,9 +303,11 @@ def bias_figures(corner, workdir, icp_code=2, supply=None, icp_ua=None):
     deck.logic("enable", [(0, False), (START_ENABLE, True)])
 
     # the parked bias leaves the pump's nodes floating, and newton finds no operating point for that at
-    # every corner, so the run powers up from zero with enable low. trap stopped with a time step too
-    # small at -40 C during that power-up, and gear, which suits a settling run, did not
-    deck.lines.append(f".ic v(vdd)={deck.supply} v(vdd_logic)={deck.supply} v(vdd_bias)={deck.supply}")
+    # every corner, so the run starts from zero with the mirror gate parked at the supply and enable low.
+    # at a 0.5 ns ceiling this run stopped with a time step too small at ff_cold and at -40 C, and at
+    # 0.1 ns it ran at every corner, crossing and temperature with gear and with trap
+    deck.lines.append(f".ic v(vdd)={deck.supply} v(vdd_logic)={deck.supply} v(vdd_bias)={deck.supply} "
+                      f"v(xbias.gate)={deck.supply}")
     deck.lines.append(".options method=gear")
     rset = element_value(corner.netlist.read_text(), "lz_bias", "rset")
     end = f"from={START_STOP - START_AVERAGE:.4g} to={START_STOP:.4g}"
@@ -592,15 +594,15 @@ def _core_cycle(t, waves, edge, level):
 
 
 # the detector on recorded core edges
-#
+
 # mismatch in lz_pfd and lz_cp and the pump's output voltage do not move the edges that lz_dtc and
 # lz_mmd deliver, so one core run with both blocks records them and the detector runs replay them,
 # without the 5 GHz divider activity and with a third of the devices
 
 EDGE_BEFORE = 40e-12
 EDGE_AFTER = 60e-12
-# a replayed point is a breakpoint, and 2 mV on the rising edges held the charge within 0.003 fC and the
-# sense flip of 0.5 mV at three quarters of the steps; the falls are not timed
+# every replayed point is a breakpoint; against 0.5 mV, 2 mV on the rising edges moved the charges by
+# under 0.003 fC and kept the sense output at 0.225 and 0.325 ps at tt, and the falls are not timed
 EDGE_RISE_TOLERANCE = 2e-3
 EDGE_FALL_TOLERANCE = 10e-3
 # the second rising div edge comes at 2.61 ns at ss_hot
@@ -837,8 +839,9 @@ def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-5, 5), sen
     widths are those of the later cycle nearest zero error, because the
     first cycle after preset runs 0.5 ps wider. The sense decision is then
     searched (next_sense) in runs of one cycle, unless sense_ps gives fixed
-    steps for the first run instead or is empty. edges (core_edges) is
-    recorded unless given.
+    steps for the first run instead; an empty sense_ps leaves one cycle at
+    zero error for the widths and locates no decision. edges (core_edges)
+    is recorded unless given.
     """
     errors_ps = [float(e) for e in errors_ps]
     if len(errors_ps) < 2 or len(set(errors_ps)) != len(errors_ps):
@@ -1315,6 +1318,36 @@ def temperature_sweep(corner, temps, workdir, icp_code=LOOP_ICP_CODE):
     return rows
 
 
+def detector_set(corner, workdir, seeds=MISMATCH_SEEDS[:5], icp_code=LOOP_ICP_CODE):
+    """The detector runs of the model bench at one corner, with the processor time of each part.
+
+    Pump currents and detector_window at the bottom, middle and top of the
+    control window, trim_skews and the seeds at the middle, on the window's
+    edges.
+    """
+    import resource
+
+    def used():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    workdir = Path(workdir)
+    vouts = window_voltages(corner)
+    cpu, clock = {}, used()
+    currents = pump_currents(corner, workdir / "pump", icp_code, vouts)
+    cpu["pump_currents"], clock = used() - clock, used()
+    window = detector_window(corner, workdir / "window", icp_code, vouts)
+    cpu["detector_window"], clock = used() - clock, used()
+    skews = trim_skews(corner, workdir / "trim", icp_code, vouts[1])
+    cpu["trim_skews"], clock = used() - clock, used()
+    middle = {key: window[key][1] for key in ("gain_fc_per_ps", "offset_ps", "decision_ps")}
+    seeded = mismatch_offsets(corner, workdir / "mismatch", seeds, vout=vouts[1], icp_code=icp_code, nominal=middle,
+                              edges=window["edges"])
+    cpu["mismatch_offsets"] = used() - clock
+    trim = trim_figures(middle["decision_ps"], middle["offset_ps"], skews["skews_ps"])
+    return {"currents": currents, "window": window, "trim": trim, "mismatch": seeded, "cpu": cpu}
+
+
 def main(argv):
     import argparse
     import os
@@ -1324,13 +1357,36 @@ def main(argv):
     sweep = commands.add_parser("temperature", help="Icp*R2 of one corner's process, supply and passives over temperature")
     sweep.add_argument("--corner", default="tt")
     sweep.add_argument("--temps", type=float, nargs="+", default=[-40.0, 25.0, 125.0])
+    detector = commands.add_parser("detector", help="the model bench's detector runs at one corner, with their CPU")
+    detector.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 
     base = Path(os.environ.get("LIZENDO_LOCAL") or spice.ROOT / "build" / "local")
-    corner = spice.Corner.local(args.corner, base / "temperature" / args.corner)
-    for row in temperature_sweep(corner, args.temps, corner.workdir):
-        print(f"temp = {row['temp']:g} C: icp_ua = {row['icp_ua']:.4g} iunit_ua = {row['iunit_ua']:.4g} "
-              f"icp_r2_error_pct = {row['icp_r2_error_pct']:+.3f}")
+    corner = spice.Corner.local(args.corner, base / args.command / args.corner)
+    if args.command == "temperature":
+        for row in temperature_sweep(corner, args.temps, corner.workdir):
+            print(f"temp = {row['temp']:g} C: icp_ua = {row['icp_ua']:.4g} iunit_ua = {row['iunit_ua']:.4g} "
+                  f"icp_r2_error_pct = {row['icp_r2_error_pct']:+.3f}")
+        return 0
+    figures = detector_set(corner, corner.workdir)
+    for k, vout in enumerate(figures["window"]["vouts"]):
+        print(f"vout = {vout:.4g} V: up_ua = {figures['currents']['up_ua'][k]:.4g} "
+              f"dn_ua = {figures['currents']['dn_ua'][k]:.4g}", end="")
+        for key in ("gain_fc_per_ps", "charge_at_zero_fc", "offset_ps", "reset_up_ps", "reset_dn_ps", "decision_ps"):
+            print(f" {key} = {figures['window'][key][k]:.4g}", end="")
+        print()
+    for key in ("largest_step_ps", "smallest_step_ps", "untrimmed_ps", "best_code", "trimmed_ps"):
+        print(f"trim_{key} = {figures['trim'][key]:.4g}")
+    seeded = figures["mismatch"]
+    for seed, offset, balance, decision in zip(seeded["seeds"], seeded["offsets_ps"], seeded["balances_ps"],
+                                               seeded["decisions_ps"]):
+        print(f"seed {seed}: offset_ps = {offset:+.3f} balance_ps = {balance:+.3f} decision_ps = {decision:+.3f}")
+    print(f"mismatch_sigma_mv = {seeded['sigma_v'] * 1e3:g}")
+    print(f"offset_mean_ps = {seeded['offset_mean_ps']:.4g}")
+    print(f"offset_sigma_ps = {seeded['offset_sigma_ps']:.4g}")
+    for part, seconds in figures["cpu"].items():
+        print(f"cpu_{part}_s = {seconds:.4g}")
+    print(f"cpu_s = {sum(figures['cpu'].values()):.4g}")
     return 0
 
 

@@ -10,4 +10,4 @@ Not traced yet. Which devices took part changed from run to run: removing any on
 
 ## Fix
 
-The mirror devices are rvt, and every deck that solves an operating point sets nodesets for the code nodes of lz_cp (icp0, icp1, their complements and the gates of the off units). All 63 operating points then converged. The parked bias leaves the pump's nodes floating, and that operating point still failed at ss_cold and at tt at −40 °C, so the start-up run powers up from zero volts with enable low instead. trap stopped with a time step too small during that power-up at tt at −40 °C, and the run uses gear, which suits a settling measurement.
+The mirror devices are rvt, and every deck that solves an operating point sets nodesets for the code nodes of lz_cp (icp0, icp1, their complements and the gates of the off units). All 63 operating points then converged. The parked bias leaves the pump's nodes floating, and that operating point still failed at ss_cold and at tt at −40 °C, so the start-up run starts from zero volts with the mirror gate at the supply and enable low instead. At a 0.5 ns step ceiling that run stopped with a time step too small at tt at −40 °C (trap) and at ff_cold (gear); at 0.1 ns it ran at the three corners, the four crossings and tt at −40 and 125 °C with both methods, and it uses gear.

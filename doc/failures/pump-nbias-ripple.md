@@ -10,4 +10,4 @@ nbias was held only by the diode of the pump's unit device, about 3 kΩ at tt, a
 
 ## Fix
 
-lz_bias decouples nbias with 1 pF. The same pump bench run swings by 0.03 to 0.05 mV over the window at tt, and by at most 0.08 mV at the corners and crossings, while the averaged up and down currents moved by under 0.01 µA. With 1 pF the diode sets a time constant of about 3 ns, and the bias still settles in the start-up runs within 65 ns at ss_hot.
+lz_bias decouples nbias with 1 pF. The same pump bench run swings by 0.03 to 0.05 mV over the window at tt, and by at most 0.08 mV at the corners and crossings, while the averaged up and down currents moved by under 0.01 µA. With 1 pF the diode sets a time constant of about 3 ns, and the bias still settles within 77 ns of enable at ss_hot, the slowest corner.
