@@ -1,8 +1,8 @@
 .subckt lz_bias vdd vss enable nbias vmid
 
 * vmid divider, stays on so preset can hold vmid while enable is low
-Rtop vdd vmid {2k*res_scale}
-Rbot vmid vss {2k*res_scale}
+Rtop vdd vmid {2k*res_scale} $ half the supply, 1 kohm to preset the filter
+Rbot vmid vss {2k*res_scale} $ half the supply, 1 kohm to preset the filter
 
 * reference core
 * an rvt and an slvt device at the same current differ in gate voltage by
@@ -23,8 +23,8 @@ Nina diode fold tail vss nmos_slvt l=40n nfin=2 $ slvt for a common mode near 0.
 Ninb gate core tail vss nmos_slvt l=40n nfin=2 $ slvt for a common mode near 0.35 v
 Nlda diode diode vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Nldb gate diode vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
-Rtail tail vss {20k*res_scale}
-Cc gate vdd {1p*cap_scale}
+Rtail tail vss {20k*res_scale} $ about 7 ua of tail at tt
+Cc gate vdd {1p*cap_scale} $ dominant pole of the reference loop, tied to vdd so the mirror gate follows a supply step
 
 * start-up, kick is high while enabled with core still low
 Nen1 enb enable vdd vdd pmos_rvt l=20n nfin=1 $ static control
