@@ -12,10 +12,18 @@ from .measure import MeasurementError, charge, crossings, pwl, series
 
 INVERTER = "INVx2_ASAP7_75t_R"
 CLOCK_CELL = "INVx4_ASAP7_75t_R"
-RSET_NOMINAL = 5.36e3
 PERIOD = 2e-9
+# the averaged currents moved by under 0.01 % against a 0.5 ps limit
+CURRENT_STEP = 2e-12
+# start-up run: enable rises at START_ENABLE and the last START_AVERAGE gives the settled values
+START_ENABLE = 20e-9
+START_STOP = 600e-9
+START_AVERAGE = 50e-9
+START_STEP = 0.1e-9
+START_NBIAS = 1e-3
 EDGE = 20e-12
 WORKERS = 2
+WINDOW_MARGIN = 0.20
 TRIM_BITS = 5
 TRIM_CENTRE = 16
 PFD = "xpfd vdd 0 ref_d div preset up upb dn dnb early " + " ".join(f"trim{k}" for k in range(TRIM_BITS)) \
@@ -44,6 +52,26 @@ def subckt_parameter(netlist, subckt, name):
     if not match:
         raise MeasurementError(f"{subckt} has no numeric parameter {name}")
     return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def element_value(netlist, subckt, name):
+    """Nominal value of a resistor or capacitor written {value*scale} inside a subcircuit, in SI units."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == name.lower():
+            match = re.fullmatch(r"\{([\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)\*(res_scale|cap_scale)\}",
+                                 words[3] if len(words) > 3 else "", re.I)
+            if not match:
+                raise MeasurementError(f"{name} in {subckt} has no value of the form {{value*scale}}")
+            return float(match.group(1)) * SCALE[match.group(2).lower()]
+    raise MeasurementError(f"no {name} in {subckt}")
 
 
 def pulse_widths(t, v, level):
@@ -122,34 +150,37 @@ def _levels(changes, high):
 class _Deck:
     """A bench deck: corner, kit inverters and the supply."""
 
-    def __init__(self, corner, directory, title, cells=(INVERTER,)):
+    def __init__(self, corner, directory, title, cells=(INVERTER,), supply=None):
         self.corner = corner
+        self.supply = corner.vdd if supply is None else float(supply)
         self.directory = Path(directory)
         self.directory.mkdir(parents=True, exist_ok=True)
         kit = spice.kit_cells(sorted(set(cells) | {INVERTER, LOGIC_CELL}), self.directory)
+        level = "{vdd}" if supply is None else f"{self.supply:.6g}"
         # the tspc node of the sense flop floats at dc, so every node gets a shunt
         self.lines = [title, corner.includes().rstrip(), f".include {kit}",
-                      "vsupply vdd 0 {vdd}", "vlogic vdd_logic 0 {vdd}", ".option rshunt=1e12"]
+                      f"vsupply vdd 0 {level}", f"vlogic vdd_logic 0 {level}", ".option rshunt=1e12"]
 
     def nodeset(self, pfd=False):
         """Starting guesses for the operating point of lz_bias, lz_cp and, with pfd, lz_pfd.
 
         The pfd guesses are the idle state with ref_d and div low.
         """
-        guesses = {"xbias.gate": 0.47, "xbias.sense": 0.8, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
+        guesses = {"xbias.gate": 0.63, "xbias.core": 0.55, "xbias.fold": 0.55, "xbias.sense": 0.17,
+                   "xbias.kick": 0.03, "nbias": 0.58, "xcp.pgate": 0.43, "xcp.dummy": 0.5}
         if pfd:
             guesses.update({f"xpfd.{node}": 1.0 for node in ("uarm", "darm", "ufire", "dfire", "refwin", "divwin",
                                                              "refn", "divn")})
             guesses.update({f"xpfd.{node}": 0.0 for node in ("uq", "dq", "rst", "refb", "divb")})
             guesses.update({f"xpfd.{node}": 1.0 for node in ("reft1", "divt1")})
             guesses.update({f"xpfd.{node}": 0.0 for node in ("reft", "divt")})
-        values = " ".join(f"v({node})={fraction * self.corner.vdd:.3f}" for node, fraction in guesses.items())
+        values = " ".join(f"v({node})={fraction * self.supply:.3f}" for node, fraction in guesses.items())
         self.lines.append(f".nodeset {values}")
 
     def logic(self, node, changes, cell=INVERTER, supply="vdd"):
         """Drive node through a kit inverter; changes is a list of (time, state)."""
         inverted = [(time, not state) for time, state in changes]
-        self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.corner.vdd))}")
+        self.lines.append(f"vsrc_{node} src_{node} 0 {_pwl(_levels(inverted, self.supply))}")
         self.lines.append(f"xdrv_{node} 0 {supply} src_{node} {node} {cell}")
 
     def static(self, node, state):
@@ -174,10 +205,19 @@ def _code_inputs(deck, icp_code):
     deck.static("icp0", bool(icp_code & 1))
     deck.static("icp1", bool(icp_code & 2))
 
+    # newton leaves the operating point of lz_bias with lz_cp unless the code nodes start at their levels
+    guesses = []
+    for bit in (0, 1):
+        on = bool(icp_code >> bit & 1)
+        guesses += [f"v(icp{bit})={deck.supply if on else 0:.3f}", f"v(xcp.icp{bit}b)={0 if on else deck.supply:.3f}"]
+        if not on:
+            guesses.append(f"v(xcp.g{bit})=0")
+    deck.lines.append(".nodeset " + " ".join(guesses))
 
-def _pump_deck(corner, directory, title, icp_code, vout):
+
+def _pump_deck(corner, directory, title, icp_code, vout, supply=None):
     """lz_bias and lz_cp with the pump output held at vout."""
-    deck = _Deck(corner, directory, title)
+    deck = _Deck(corner, directory, title, supply=supply)
     deck.lines += [
         "xbias vdd 0 vdd nbias vmid lz_bias",
         "xcp vdd 0 nbias up upb dn dnb icp0 icp1 out lz_cp",
@@ -193,12 +233,15 @@ def _parallel(jobs):
         return list(pool.map(lambda job: spice.run(*job), jobs))
 
 
-def pump_currents(corner, workdir, icp_code=2, vout_points=None):
-    """Up and down currents (uA) against the output voltage, and their worst mismatch.
+def pump_currents(corner, workdir, icp_code=2, vout_points=None, supply=None):
+    """Up and down currents (uA) against the output voltage, their worst mismatch and the nbias ripple.
 
     The replica loop sets the source while both sides steer into the dummy
     node, so each side is switched to the output for 250 ps and its current
     averaged over the last 150 ps, with the loop state of the idle pump.
+    The ripple is the largest peak-to-peak swing of nbias over a run, both
+    switchings included. supply replaces the corner's vdd on the core and
+    logic supplies.
     """
     if vout_points is None:
         vout_points = np.linspace(0.20, corner.vdd - 0.20, 7)
@@ -208,40 +251,45 @@ def pump_currents(corner, workdir, icp_code=2, vout_points=None):
     workdir = Path(workdir)
     jobs = []
     for k, vout in enumerate(vout_points):
-        deck = _pump_deck(corner, workdir, f"pump currents at {vout:.3f} V", icp_code, vout)
+        deck = _pump_deck(corner, workdir, f"pump currents at {vout:.3f} V", icp_code, vout, supply)
         up_on = [(0, False), (100e-12, True), (350e-12, False)]
         dn_on = [(0, False), (500e-12, True), (750e-12, False)]
         deck.logic("up", up_on)
         deck.logic("upb", [(time, not state) for time, state in up_on])
         deck.logic("dn", dn_on)
         deck.logic("dnb", [(time, not state) for time, state in dn_on])
-        control = """
-tran 0.5p 850p
+        control = f"""
+tran 0.5p 850p 0 {CURRENT_STEP:.4g}
 meas tran iup avg i(vout) from=200p to=350p
 meas tran idn avg i(vout) from=600p to=750p
+meas tran nbias_top max v(nbias) from=50p to=850p
+meas tran nbias_bottom min v(nbias) from=50p to=850p
 let up_ua = iup*1e6
 let dn_ua = -idn*1e6
-print up_ua dn_ua
+let ripple_mv = (nbias_top-nbias_bottom)*1e3
+print up_ua dn_ua ripple_mv
 """
-        jobs.append((deck.text(control), workdir / f"point{k}", "currents", ["up_ua", "dn_ua"]))
-    up, down = [], []
+        jobs.append((deck.text(control), workdir / f"point{k}", "currents", ["up_ua", "dn_ua", "ripple_mv"]))
+    up, down, ripple = [], [], []
     for values, _, _ in _parallel(jobs):
         up.append(values["up_ua"])
         down.append(values["dn_ua"])
+        ripple.append(values["ripple_mv"])
     mismatch, worst = worst_mismatch(up, down)
-    return {"vout": vout_points, "up_ua": up, "dn_ua": down,
-            "mismatch_pct": mismatch, "worst_vout": vout_points[worst]}
+    return {"vout": vout_points, "up_ua": up, "dn_ua": down, "ripple_mv": ripple,
+            "mismatch_pct": mismatch, "worst_vout": vout_points[worst], "nbias_ripple_mv": max(ripple)}
 
 
-def bias_figures(corner, workdir, icp_code=2):
+def bias_figures(corner, workdir, icp_code=2, supply=None, icp_ua=None):
     """Unit current, Icp*R2, vmid, start-up time and power of lz_bias.
 
     Icp is the pump current at vmid with the code given, so the figure
-    includes the mirror error of lz_cp.
+    includes the mirror error of lz_cp; icp_ua gives it from a run already
+    made. The start-up time is the later of the unit current settling
+    within 1 % and nbias within 1 mV, counted from enable.
     """
     workdir = Path(workdir)
-    deck = _Deck(corner, workdir, "bias start-up")
-    start = 20e-9
+    deck = _Deck(corner, workdir, "bias start-up", supply=supply)
     deck.lines += [
         "vmeter vdd vdd_bias 0",
         "xbias vdd_bias 0 enable nbias vmid lz_bias",
@@ -252,30 +300,40 @@ def bias_figures(corner, workdir, icp_code=2):
     for node, state in (("up", False), ("upb", True), ("dn", False), ("dnb", True)):
         deck.static(node, state)
     deck.static("preset", True)
-    deck.logic("enable", [(0, False), (start, True)])
-    unit = f"(v(vdd_bias)-v(xbias.sense))/({RSET_NOMINAL}*{corner.res_scale})"
+    deck.logic("enable", [(0, False), (START_ENABLE, True)])
+
+    # the parked bias leaves the pump's nodes floating, and newton finds no operating point for that at
+    # every corner, so the run starts from zero with the mirror gate parked at the supply and enable low.
+    # at a 0.5 ns ceiling this run stopped with a time step too small at ff_cold and at -40 C, and at
+    # 0.1 ns it ran at every corner, crossing and temperature with gear and with trap
+    deck.lines.append(f".ic v(vdd)={deck.supply} v(vdd_logic)={deck.supply} v(vdd_bias)={deck.supply} "
+                      f"v(xbias.gate)={deck.supply}")
+    deck.lines.append(".options method=gear")
+    rset = element_value(corner.netlist.read_text(), "lz_bias", "rset")
+    end = f"from={START_STOP - START_AVERAGE:.4g} to={START_STOP:.4g}"
     control = f"""
-tran 0.1n 1.5u
-let iunit = {unit}
+tran 0.1n {START_STOP:.4g} 0 {START_STEP:.4g} uic
+let iunit = v(xbias.sense)/({rset:.6g}*{corner.res_scale})
 let supply = i(vmeter)
-meas tran iunit_end avg iunit from=1.4u to=1.5u
-meas tran vmid_end avg v(vmid) from=1.4u to=1.5u
-meas tran supply_end avg supply from=1.4u to=1.5u
-meas tran vdd_end avg v(vdd) from=1.4u to=1.5u
+meas tran iunit_end avg iunit {end}
+meas tran vmid_end avg v(vmid) {end}
+meas tran supply_end avg supply {end}
+meas tran vdd_end avg v(vdd) {end}
 let power = supply_end*vdd_end
 print iunit_end vmid_end power
-wrdata {workdir / 'startup.txt'} iunit
+wrdata {workdir / 'startup.txt'} iunit v(nbias)
 """
     values, _, _ = spice.run(deck.text(control), workdir, "bias", expect=["iunit_end", "vmid_end", "power"])
-    t, (iunit,) = spice.read_wrdata(workdir / "startup.txt", 1)
-    currents = pump_currents(corner, workdir / "icp", icp_code, [corner.vdd / 2])
-    icp = (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
+    t, (iunit, nbias) = spice.read_wrdata(workdir / "startup.txt", 2)
+    startup = max(settling_time(t, iunit, START_ENABLE, 0.01),
+                  settling_time(t, nbias, START_ENABLE, START_NBIAS / abs(nbias[-1])))
+    icp = icp_ua if icp_ua is not None else vmid_current(corner, workdir / "icp", icp_code, supply)
     return {
         "iunit_ua": values["iunit_end"] * 1e6,
         "icp_ua": icp,
         "icp_r2_v": icp * 1e-6 * subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2") * corner.res_scale,
         "vmid_v": values["vmid_end"],
-        "startup_ns": settling_time(t, iunit, start, 0.01) * 1e9,
+        "startup_ns": startup * 1e9,
         "power_uw": values["power"] * 1e6,
     }
 
@@ -535,6 +593,165 @@ def _core_cycle(t, waves, edge, level):
     }
 
 
+# the detector on recorded core edges
+
+# mismatch in lz_pfd and lz_cp and the pump's output voltage do not move the edges that lz_dtc and
+# lz_mmd deliver, so one core run with both blocks records them and the detector runs replay them,
+# without the 5 GHz divider activity and with a third of the devices
+
+EDGE_BEFORE = 40e-12
+EDGE_AFTER = 60e-12
+# every replayed point is a breakpoint; against 0.5 mV, 2 mV on the rising edges moved the charges by
+# under 0.003 fC and kept the sense output at 0.225 and 0.325 ps at tt, and the falls are not timed
+EDGE_RISE_TOLERANCE = 2e-3
+EDGE_FALL_TOLERANCE = 10e-3
+# the second rising div edge comes at 2.61 ns at ss_hot
+EDGE_RUN = 1.4 * PERIOD
+REPLAY_RELEASE = 0.1e-9
+REPLAY_FIRST = 0.55e-9
+REPLAY_STEP = 30e-12
+REPLAY_WAVES = ["ref_d", "div", "up", "dn", "early", "nbias", "current"]
+REPLAY_PLACEMENT = 1e-12
+
+
+def decimate(t, v, tolerance):
+    """Indices of the samples that keep a piecewise-linear copy of v within tolerance of every sample."""
+    t, v = series(t, v, strict=True)
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    keep, anchor = [0], 0
+    for end in range(2, len(t)):
+        span = slice(anchor + 1, end)
+        line = v[anchor] + (v[end] - v[anchor]) * (t[span] - t[anchor]) / (t[end] - t[anchor])
+        if np.any(np.abs(line - v[span]) > tolerance):
+            anchor = end - 1
+            keep.append(anchor)
+    keep.append(len(t) - 1)
+    return np.array(keep)
+
+
+def edge_shape(t, v, crossing, tolerance, before=EDGE_BEFORE, after=EDGE_AFTER):
+    """One recorded edge as (time from its crossing, volts), decimated to tolerance.
+
+    The record must cover the span from before to after the crossing.
+    """
+    t, v = series(t, v)
+    if not (t[0] <= crossing - before and crossing + after <= t[-1]):
+        raise MeasurementError(f"the record does not cover the edge at {crossing:.4g} s")
+    window = (t >= crossing - before) & (t <= crossing + after)
+    times, values = t[window], v[window]
+    # ngspice repeats a breakpoint's time, and the later sample stands
+    last = np.append(np.diff(times) > 0, True)
+    times, values = times[last], values[last]
+    keep = decimate(times, values, tolerance)
+    return times[keep] - crossing, values[keep]
+
+
+def core_edges(corner, workdir, icp_code=0, vout=None, dtc_code=0, trim=TRIM_CENTRE):
+    """ref_d and div edges as lz_dtc and lz_mmd drive lz_pfd in the core, preset held, from one run.
+
+    The divider starts from zero, so its first rising edge starts above
+    vss, and its first period runs long at ss_hot; the second rising edge
+    is taken, with the first fall and high time. A high time of 1.25 ns
+    instead of 0.81 ns moved the charge by under 0.001 fC and no width or
+    sense output at tt, so the run ends before the second fall. Returns
+    each edge's shape (edge_shape) and the high times of ref_d and div.
+    """
+    if vout is None:
+        vout = corner.vdd / 2
+    workdir = Path(workdir)
+    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
+    job = _core_run(corner, workdir / "record", [0.5 * PERIOD, 1.5 * PERIOD], EDGE_RUN, icp_code, vout, nodes,
+                    dtc_code, None, trim=trim)
+    t, waves = _core_waves(job)
+    level = corner.vdd / 2
+    div_rise = crossings(t, waves["div"], level)
+    div_fall = crossings(t, waves["div"], level, rising=False)
+    ref_rise = crossings(t, waves["ref_d"], level)
+    ref_rise = ref_rise[ref_rise > 0.5 * PERIOD]
+    ref_fall = crossings(t, waves["ref_d"], level, rising=False)
+    if div_rise.size != 2 or div_fall.size != 1 or ref_rise.size != 1:
+        raise MeasurementError(f"the core run gave {div_rise.size} rising and {div_fall.size} falling div "
+                               f"and {ref_rise.size} rising ref_d edges")
+    ref_fall = ref_fall[ref_fall > ref_rise[0]]
+    if ref_fall.size != 1 or not div_rise[0] < div_fall[0] < div_rise[1]:
+        raise MeasurementError("div or ref_d falls out of turn in the core run")
+    return {
+        "ref_d_rise": edge_shape(t, waves["ref_d"], ref_rise[0], EDGE_RISE_TOLERANCE),
+        "ref_d_fall": edge_shape(t, waves["ref_d"], ref_fall[0], EDGE_FALL_TOLERANCE),
+        "div_rise": edge_shape(t, waves["div"], div_rise[1], EDGE_RISE_TOLERANCE),
+        "div_fall": edge_shape(t, waves["div"], div_fall[0], EDGE_FALL_TOLERANCE),
+        "ref_d_high": float(ref_fall[0] - ref_rise[0]),
+        "div_high": float(div_fall[0] - div_rise[0]),
+    }
+
+
+def replay_points(rises, high, rise, fall, stop):
+    """pwl points of a wave that takes the recorded rise at each time in rises and the fall high later."""
+    points = [(0.0, float(rise[1][0]))]
+    for start in rises:
+        for moment, (offsets, values) in ((start, rise), (start + high, fall)):
+            for offset, value in zip(offsets, values):
+                points.append((float(moment + offset), float(value)))
+    points.append((float(stop), points[-1][1]))
+    times = np.array([time for time, _ in points])
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("replayed edges overlap or leave the run")
+    return points
+
+
+def _pwl_lines(name, node, points):
+    """A pwl voltage source over continuation lines, five points a line."""
+    lines = [f"{name} {node} 0 pwl("]
+    for k in range(0, len(points), 5):
+        lines.append("+ " + pwl(points[k:k + 5], time="{:.6e}", value="{:.6f}"))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def _replay_job(corner, directory, errors, icp_code, vout, initial, trim, edges):
+    """Run folder of one detector run whose cycle k puts div errors[k] ps behind ref_d; returns (folder, params, div edges)."""
+    if icp_code not in (0, 1, 2, 3):
+        raise ValueError(f"icp code {icp_code} is not 0 to 3")
+    if not 0 <= trim < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {trim} is not 0 to {(1 << TRIM_BITS) - 1}")
+    directory = spice.prepare(corner, directory, {INVERTER, LOGIC_CELL})
+    div_edges = [REPLAY_FIRST + k * PERIOD for k in range(len(errors))]
+    ref_edges = [edge - error * 1e-12 for edge, error in zip(div_edges, errors)]
+    stop = div_edges[-1] + 0.75 * PERIOD + 10e-12
+    (directory / "edges.spice").write_text(
+        _pwl_lines("Vref_d", "ref_d_src", replay_points(ref_edges, edges["ref_d_high"], edges["ref_d_rise"],
+                                                        edges["ref_d_fall"], stop))
+        + _pwl_lines("Vdiv", "div_src", replay_points(div_edges, edges["div_high"], edges["div_rise"],
+                                                      edges["div_fall"], stop)))
+    (directory / "initial.spice").write_text(
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()) + "\n")
+    # each input goes through a kit inverter, so a bit that is set takes a low input
+    params = {"vout": float(vout), "release": REPLAY_RELEASE, "stop": stop, "step": REPLAY_STEP,
+              **{f"icp{bit}_in": 0.0 if icp_code >> bit & 1 else corner.vdd for bit in (0, 1)},
+              **{f"trim{bit}_in": 0.0 if trim >> bit & 1 else corner.vdd for bit in range(TRIM_BITS)}}
+    return directory, params, div_edges
+
+
+def _replay_cycles(corner, job):
+    """Cycles (_core_cycle) of one detector run and the nbias swing (mV) after preset lets go."""
+    directory, params, div_edges = job
+    record = directory / "detector.txt"
+    if record.exists():
+        record.unlink()
+    spice.run_template("pump_detector.sp", directory, "detector", params)
+    t, values = spice.read_wrdata(record, len(REPLAY_WAVES))
+    waves = dict(zip(REPLAY_WAVES, values))
+    level = corner.vdd / 2
+    cycles = [_core_cycle(t, waves, edge, level) for edge in div_edges]
+    for edge, cycle in zip(div_edges, cycles):
+        if abs(cycle["div"] - edge) > REPLAY_PLACEMENT:
+            raise MeasurementError(f"div crossed {(cycle['div'] - edge) * 1e12:.2f} ps from its replayed edge")
+    after = t >= REPLAY_RELEASE
+    swing = float(np.max(waves["nbias"][after]) - np.min(waves["nbias"][after])) * 1e3
+    return cycles, swing
+
+
 def sense_decision(errors, early):
     """Error at which the sense output turns from early to late; early must switch exactly once."""
     errors = np.asarray(errors, dtype=float)
@@ -554,62 +771,148 @@ def sense_decision(errors, early):
     return float((errors[k] + errors[k + 1]) / 2)
 
 
-def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-8, -3, 3, 8),
-                  sense_ps=(-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75), dtc_code=0, trim=TRIM_CENTRE):
-    """Charge per cycle against phase error with ref_d from lz_dtc and div from lz_mmd.
+# sense search: while every step lies on one side, the next goes at least SENSE_STEP further and doubles
+# its distance from the centre; then halving until an early and a late step lie within SENSE_RESOLUTION
+SENSE_STEP = 1.0
+SENSE_RESOLUTION = 0.5
+SENSE_RUNS = 8
+# the steps land within a few tens of fs of their targets, so a bracket may exceed the resolution by this
+SENSE_SLACK = 0.05
 
-    A positive error is div behind ref_d at their vdd/2 crossings. Each
-    charge error runs alone, in the first cycle after preset is released,
-    so the pump carries no memory of another error; the sense steps follow
-    it in the same run, two to a run. The offset is the zero crossing of
-    the charge between the measured errors, and the charge at zero error
-    and the gain come from a straight line through all of them.
+
+def next_sense(observations, centre, step=SENSE_STEP, resolution=SENSE_RESOLUTION):
+    """Next sense error (ps) of the search, or None once the decision is bracketed.
+
+    observations holds (error, early) pairs. early is true below the
+    decision, so an early step raises the bracket's floor and a late one
+    lowers its ceiling; a late step below an early one fails.
     """
-    errors_ps = sorted(float(e) for e in errors_ps)
-    sense_ps = [float(e) for e in sense_ps]
+    if not observations:
+        return float(centre)
+    errors = [float(error) for error, _ in observations]
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasurementError("non-finite sense error")
+    early = [error for error, flag in zip(errors, (bool(f) for _, f in observations)) if flag]
+    late = [error for error, flag in zip(errors, (bool(f) for _, f in observations)) if not flag]
+    if early and late:
+        floor, ceiling = max(early), min(late)
+        if floor > ceiling:
+            raise MeasurementError(f"late at {ceiling:.3f} ps lies below early at {floor:.3f} ps")
+        if ceiling - floor <= resolution + SENSE_SLACK:
+            return None
+        return 0.5 * (floor + ceiling)
+    if early:
+        return max(early) + max(step, max(early) - centre)
+    return min(late) - max(step, centre - min(late))
+
+
+def _search_sense(corner, workdir, observations, centre, icp_code, vout, nodes, trim, edges):
+    """Sense cycles of single-cycle runs until next_sense brackets the decision; returns the cycles."""
+    cycles = []
+    for run in range(SENSE_RUNS):
+        target = next_sense(observations, centre)
+        if target is None:
+            return cycles
+        job = _replay_job(corner, Path(workdir) / f"sense{run}", [target], icp_code, vout, nodes, trim, edges)
+        (cycle,), _ = _replay_cycles(corner, job)
+        cycles.append(cycle)
+        observations = observations + [(cycle["error"], cycle["early"])]
+    raise MeasurementError(f"no sense decision within {SENSE_RUNS} runs")
+
+
+# sense cycles that follow the charge cycles in their run, around the centre of the search
+OPENING = (-0.5, 0.0, 0.5)
+# around a decision already found nearby
+CONFIRMING = (-0.25, 0.25)
+
+
+def core_transfer(corner, workdir, icp_code=0, vout=None, errors_ps=(-5, 5), sense_ps=None, dtc_code=0,
+                  trim=TRIM_CENTRE, edges=None, centre_ps=0.0, opening_ps=OPENING):
+    """Charge per cycle against phase error with ref_d and div as lz_dtc and lz_mmd deliver them.
+
+    A positive error is div behind ref_d at their vdd/2 crossings. One run
+    holds the charge errors, first after preset lets go, then sense cycles
+    at centre_ps plus each of opening_ps; a 5 ps error leaves the next
+    cycle's charge within 0.003 fC of its own run's. The gain and the
+    charge at zero error come from a straight line through the charge
+    cycles, the offset from the zero crossing between them. The reset
+    widths are those of the later cycle nearest zero error, because the
+    first cycle after preset runs 0.5 ps wider. The sense decision is then
+    searched (next_sense) in runs of one cycle, unless sense_ps gives fixed
+    steps for the first run instead; an empty sense_ps leaves one cycle at
+    zero error for the widths and locates no decision. edges (core_edges)
+    is recorded unless given.
+    """
+    errors_ps = [float(e) for e in errors_ps]
     if len(errors_ps) < 2 or len(set(errors_ps)) != len(errors_ps):
         raise ValueError("need two or more distinct phase errors")
-    steps = -(-len(sense_ps) // len(errors_ps))
     if vout is None:
         vout = corner.vdd / 2
     workdir = Path(workdir)
-    level = corner.vdd / 2
     nodes, idle = _idle_point(corner, workdir / "op", icp_code, vout)
-    calibration = _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim)
-    edge, delay = calibration["edge"], calibration["delay"]
-
-    jobs = []
-    for k, error in enumerate(errors_ps):
-        targets = [error] + sense_ps[k * steps:(k + 1) * steps]
-        ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
-        stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
-        jobs.append(_core_run(corner, workdir / f"error{k}", ref_edges, stop, icp_code, vout, nodes,
-                              dtc_code, (calibration["first"] + edge) / 2, trim=trim))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(_core_waves, jobs))
-
-    first, later = [], []
-    for (t, waves), job in zip(runs, jobs):
-        count = round((t[-1] - edge + 0.25 * PERIOD) / PERIOD)
-        cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(count)]
-        for n, cycle in enumerate(cycles):
-            if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
-                raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
-                                       "from its calibration")
-        first.append(cycles[0])
-        later += cycles[1:]
-
-    figures = core_figures(first, later)
+    if edges is None:
+        edges = core_edges(corner, workdir / "edges", icp_code, vout, dtc_code, trim)
+    if sense_ps is None:
+        steps = [float(centre_ps) + float(step) for step in opening_ps] or [float(centre_ps)]
+    else:
+        steps = [float(e) for e in sense_ps] or [0.0]
+    job = _replay_job(corner, workdir / "charge", errors_ps + steps, icp_code, vout, nodes, trim, edges)
+    cycles, swing = _replay_cycles(corner, job)
+    for cycle in cycles[1:]:
+        cycle["settled"] = True
+    charged, later = cycles[:len(errors_ps)], cycles[len(errors_ps):]
+    # the charge cycles lie far from the decision, so the search starts from the sense cycles alone
+    if sense_ps is None:
+        observations = [(c["error"], c["early"]) for c in later]
+        later += _search_sense(corner, workdir, observations, centre_ps, icp_code, vout, nodes, trim, edges)
+    figures = core_figures(charged, later, sense=sense_ps is None or len(sense_ps) > 0)
     figures["idle_na"] = idle
+    figures["nbias_ripple_mv"] = swing
     return figures
 
 
-def core_figures(first, later):
+def window_voltages(corner):
+    """Bottom, middle and top of the control window (V)."""
+    return (WINDOW_MARGIN, corner.vdd / 2, corner.vdd - WINDOW_MARGIN)
+
+
+def detector_window(corner, workdir, icp_code=0, vouts=None, **options):
+    """core_transfer at each output voltage, from one recording of the core edges.
+
+    Returns every key of core_transfer as a list in the order of vouts
+    (the bottom, middle and top of the control window unless given), with
+    vouts itself and the recorded edges, which mismatch_offsets can take.
+    The middle point searches its sense decision from zero, and the others
+    from the middle's decision.
+    """
+    vouts = [float(v) for v in (window_voltages(corner) if vouts is None else vouts)]
+    if not vouts:
+        raise ValueError("no output voltage given")
+    workdir = Path(workdir)
+    edges = core_edges(corner, workdir / "edges", icp_code, vouts[len(vouts) // 2],
+                       options.get("dtc_code", 0), options.get("trim", TRIM_CENTRE))
+    middle = len(vouts) // 2
+    transfers = {middle: core_transfer(corner, workdir / f"vout{middle}", icp_code, vouts[middle], edges=edges,
+                                       **options)}
+    centre = transfers[middle].get("decision_ps", 0.0)
+    others = [k for k in range(len(vouts)) if k != middle]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = pool.map(lambda k: core_transfer(corner, workdir / f"vout{k}", icp_code, vouts[k], edges=edges,
+                                                centre_ps=centre, opening_ps=CONFIRMING, **options), others)
+        transfers.update(zip(others, done))
+    window = {key: [transfers[k][key] for k in range(len(vouts))] for key in transfers[middle]}
+    window.update({"vouts": vouts, "edges": edges})
+    return window
+
+
+def core_figures(first, later, sense=True):
     """Gain, offset, charge at zero error, reset widths and decision from the measured cycles.
 
     first holds the cycles that set a charge, later the sense cycles; each
     cycle is a dict with error, charge, early, up and dn. The reset widths
-    are those of the cycle nearest zero error.
+    are those of the cycle nearest zero error among the cycles marked
+    settled, or among all when none is. Without sense no decision is
+    located.
     """
     if len(first) < 2:
         raise MeasurementError("need two or more charge cycles")
@@ -623,31 +926,32 @@ def core_figures(first, later):
         raise MeasurementError("charge does not rise with the error")
     offset = zero_crossing(error, charges)
 
-    # the widths have no memory, so the cycle nearest zero error may be a sense cycle
-    sense = first + list(later)
-    zero = min(sense, key=lambda c: abs(c["error"]))
-    decision = sense_decision([c["error"] for c in sense], [c["early"] for c in sense])
-    return {
+    # the widths have no memory of the error, so the cycle nearest zero error may be a sense cycle
+    every = first + list(later)
+    settled = [c for c in every if c.get("settled")] or every
+    zero = min(settled, key=lambda c: abs(c["error"]))
+    figures = {
         "errors_ps": error.tolist(),
         "charge_fc": charges.tolist(),
         "gain_fc_per_ps": float(slope),
         "offset_ps": offset,
         "charge_at_zero_fc": float(intercept),
-        "reset_up_ps": zero["up"],
-        "reset_dn_ps": zero["dn"],
-        "decision_ps": decision,
-        "sense_errors_ps": [c["error"] for c in sense],
-        "sense_early": [bool(c["early"]) for c in sense],
+        "reset_up_ps": float(zero["up"]),
+        "reset_dn_ps": float(zero["dn"]),
+        "sense_errors_ps": [float(c["error"]) for c in every],
+        "sense_early": [bool(c["early"]) for c in every],
     }
+    if sense:
+        figures["decision_ps"] = sense_decision(figures["sense_errors_ps"], figures["sense_early"])
+    return figures
 
 
 # sense trim
 
 TRIM_SAVED = ["ref_d", "div", "xpfd.reft", "xpfd.divt", "xpfd.ck", "up", "dn"]
 TRIM_WAVES = ["ref_d", "div", "reft", "divt", "ck", "up", "dn"]
-# against a 0.5 ps limit, a 2 ps limit moved the shift per code of an earlier trim line by under
-# 0.01 ps at tt, at a third of the time
-TRIM_STEP = 2e-12
+# steps set by the truncation error at tight tolerances, as in bench/pump_detector.sp, up to TRIM_STEP
+TRIM_STEP = 30e-12
 TRIM_REPEAT = 0.05
 GLITCH = 0.1
 
@@ -681,9 +985,10 @@ def _trim_run(corner, directory, codes, icp_code, vout, initial):
     stop = (len(codes) + 0.5) * PERIOD
     deck.lines.append(f".ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}")
     deck.lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()))
+    deck.lines.append(".options method=trap trtol=0.1 reltol=1e-4")
     vectors = " ".join(f"v({node})" for node in TRIM_SAVED)
     control = f"""
-tran 0.5p {stop:.6g} 0 {TRIM_STEP:.4g} uic
+tran 0.25p {stop:.6g} 0 {TRIM_STEP:.4g} uic
 wrdata {Path(directory) / 'trim.txt'} {vectors}
 let done = 1
 print done
@@ -800,8 +1105,6 @@ def sense_trim(corner, workdir, icp_code=0, vout=None, transfer=None):
 MISMATCH_BLOCKS = ("lz_pfd", "lz_cp")
 MISMATCH_SIGMA = 0.010
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6)
-# wider than the nominal steps, because mismatch moves the decision by a picosecond or more
-MISMATCH_SENSE = tuple(0.5 * k - 3.75 for k in range(16))
 
 
 def mismatch_netlist(text, seed, sigma=MISMATCH_SIGMA, blocks=MISMATCH_BLOCKS):
@@ -859,137 +1162,68 @@ def mismatch_figures(balances, decisions):
     }
 
 
-class SenseOutside(MeasurementError):
-    """Every sense step gave the same early; above is true when the decision lies beyond the last."""
+def seed_figures(charge_cycle, settled_cycle, sense_cycles, gain_fc_per_ps):
+    """Balance, decision, charge at zero error and reset widths of one seeded detector.
 
-    def __init__(self, above):
-        super().__init__(f"the sense decision lies {'above' if above else 'below'} every sense step")
-        self.above = above
-
-
-def seed_figures(cycles, gain_fc_per_ps, sense_count):
-    """Balance, decision, charge at zero error and reset widths from one seeded core run.
-
-    cycles[0] is the charge cycle, the first after preset lets go, and the
-    last sense_count cycles are the sense steps. The balance is where a line
-    of the given gain through the charge cycle crosses zero, and the
-    decision comes from the sense steps alone.
+    The charge cycle is the first after preset lets go; the balance is
+    where a line of the given gain through it crosses zero. The reset
+    widths come from the settled cycle, and the decision from the sense
+    cycles, which must turn from early to late exactly once.
     """
     if not (math.isfinite(gain_fc_per_ps) and gain_fc_per_ps > 0):
         raise MeasurementError("the gain must be a positive number")
-    if sense_count < 2 or len(cycles) < sense_count + 1:
-        raise MeasurementError("need a charge cycle and two or more sense steps")
-    first = cycles[0]
-    if not (math.isfinite(first["error"]) and math.isfinite(first["charge"])):
+    if not (math.isfinite(charge_cycle["error"]) and math.isfinite(charge_cycle["charge"])):
         raise MeasurementError("non-finite error or charge")
-    sense = cycles[-sense_count:]
-    if len({bool(c["early"]) for c in sense}) == 1:
-        raise SenseOutside(bool(sense[0]["early"]))
-    zero = min(cycles, key=lambda c: abs(c["error"]))
+    if len(sense_cycles) < 2:
+        raise MeasurementError("need two or more sense cycles")
     return {
-        "offset_ps": float(first["error"] - first["charge"] / gain_fc_per_ps),
-        "charge_at_zero_fc": float(first["charge"] - gain_fc_per_ps * first["error"]),
-        "decision_ps": sense_decision([c["error"] for c in sense], [c["early"] for c in sense]),
-        "reset_up_ps": zero["up"],
-        "reset_dn_ps": zero["dn"],
+        "offset_ps": float(charge_cycle["error"] - charge_cycle["charge"] / gain_fc_per_ps),
+        "charge_at_zero_fc": float(charge_cycle["charge"] - gain_fc_per_ps * charge_cycle["error"]),
+        "decision_ps": sense_decision([c["error"] for c in sense_cycles], [c["early"] for c in sense_cycles]),
+        "reset_up_ps": float(settled_cycle["up"]),
+        "reset_dn_ps": float(settled_cycle["dn"]),
     }
 
 
-def core_calibration(corner, workdir, icp_code=0, vout=None, trim=TRIM_CENTRE):
-    """First and settled div edge and the delay from the reference source to ref_d, preset held.
-
-    The same run as the calibration of core_transfer, at DTC code 0.
-    """
-    if vout is None:
-        vout = corner.vdd / 2
-    workdir = Path(workdir)
-    nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
-    return _calibration_run(corner, workdir, icp_code, vout, nodes, 0, trim)
-
-
-def _calibration_run(corner, workdir, icp_code, vout, nodes, dtc_code, trim):
-    """Preset held: the first and the settled div edge, and the delay from the reference source to ref_d.
-
-    The first divider period after a start from zero runs long at ss_hot, so
-    the second edge is the one the later runs are placed against.
-    """
-    job = _core_run(corner, workdir / "calibration", [0.5 * PERIOD, 1.5 * PERIOD], 1.7 * PERIOD,
-                    icp_code, vout, nodes, dtc_code, None, trim=trim)
-    t, waves = _core_waves(job)
-    level = corner.vdd / 2
-    div = crossings(t, waves["div"], level)
-    ref_d = crossings(t, waves["ref_d"], level)
-    ref_d = ref_d[ref_d > 0.5 * PERIOD]
-    if div.size != 2 or ref_d.size == 0:
-        raise MeasurementError(f"calibration gave {div.size} div and {ref_d.size} ref_d edges")
-    return {"first": float(div[0]), "edge": float(div[1]), "delay": float(ref_d[0] - 0.5 * PERIOD)}
-
-
-def seed_transfer(corner, workdir, calibration, balance_ps, gain_fc_per_ps, sense_ps, icp_code=0, vout=None,
+def seed_transfer(corner, workdir, edges, balance_ps, gain_fc_per_ps, decision_ps, icp_code=0, vout=None,
                   trim=TRIM_CENTRE):
-    """seed_figures of one netlist from a single core run.
+    """seed_figures of one netlist: a charge cycle at balance_ps and sense cycles around decision_ps in one
+    run, then the sense search from decision_ps.
 
-    The charge cycle is placed at balance_ps, the nominal balance, so the
-    gain of the nominal detector moves it onto the seed's own balance with
-    an error of the gain mismatch times a fraction of a picosecond.
-    calibration comes from core_calibration, because mismatch in lz_pfd and
-    lz_cp does not move the div edge or ref_d, and every cycle checks that.
+    The charge cycle is placed at the nominal balance, so the nominal
+    gain moves it onto the seed's own balance with an error of the gain
+    mismatch times a fraction of a picosecond. edges come from the nominal
+    netlist, because mismatch in lz_pfd and lz_cp does not move the edges
+    of lz_dtc and lz_mmd.
     """
     if vout is None:
         vout = corner.vdd / 2
     workdir = Path(workdir)
-    level = corner.vdd / 2
     nodes, _ = _idle_point(corner, workdir / "op", icp_code, vout)
-    edge, delay = calibration["edge"], calibration["delay"]
-    targets = [float(balance_ps)] + [float(step) for step in sense_ps]
-    ref_edges = [edge + n * PERIOD - delay - target * 1e-12 for n, target in enumerate(targets)]
-    stop = edge + (len(targets) - 0.25) * PERIOD + 10e-12
-    job = _core_run(corner, workdir / "run", ref_edges, stop, icp_code, vout, nodes, 0,
-                    (calibration["first"] + edge) / 2, trim=trim)
-    t, waves = _core_waves(job)
-    cycles = [_core_cycle(t, waves, edge + n * PERIOD, level) for n in range(len(targets))]
-    for n, cycle in enumerate(cycles):
-        if abs(cycle["div"] - edge - n * PERIOD) > 1e-12:
-            raise MeasurementError(f"div moved by {(cycle['div'] - edge - n * PERIOD) * 1e12:.2f} ps "
-                                   "from its calibration")
-    return seed_figures(cycles, gain_fc_per_ps, len(sense_ps))
-
-
-# one charge cycle at the nominal balance, then sense steps around the nominal decision
-SEED_SENSE = tuple(0.5 * k - 1.75 for k in range(8))
-SEED_MOVES = 2
-
-
-def _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim):
-    """seed_transfer, with the sense steps moved by their span while the decision lies beyond them."""
-    centre = float(nominal["decision_ps"])
-    span = max(SEED_SENSE) - min(SEED_SENSE) + 0.5
-    for move in range(SEED_MOVES + 1):
-        steps = [centre + step for step in SEED_SENSE]
-        folder = directory if move == 0 else directory / f"moved{move}"
-        try:
-            return seed_transfer(seeded, folder, calibration, nominal["offset_ps"], nominal["gain_fc_per_ps"],
-                                 steps, icp_code, vout, trim)
-        except SenseOutside as outside:
-            centre += span if outside.above else -span
-    raise MeasurementError(f"{directory.name}: no decision within {SEED_MOVES} moves of the sense steps")
+    steps = [float(decision_ps) + step for step in OPENING]
+    job = _replay_job(corner, workdir / "charge", [float(balance_ps)] + steps, icp_code, vout, nodes, trim, edges)
+    cycles, _ = _replay_cycles(corner, job)
+    settled = min(cycles[1:], key=lambda cycle: abs(cycle["error"]))
+    observations = [(c["error"], c["early"]) for c in cycles]
+    sense = cycles + _search_sense(corner, workdir, observations, decision_ps, icp_code, vout, nodes, trim, edges)
+    return seed_figures(cycles[0], settled, sense, gain_fc_per_ps)
 
 
 def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA, icp_code=0, vout=None,
-                     trim=TRIM_CENTRE, nominal=None):
-    """Detector figures with seeded threshold mismatch on lz_pfd and lz_cp, one run a seed.
+                     trim=TRIM_CENTRE, nominal=None, edges=None):
+    """Detector figures with seeded threshold mismatch on lz_pfd and lz_cp.
 
     The kit has no statistical models, so each seed gets its own copy of
-    the netlist with delvtrand set on every device of those blocks. Given
-    the nominal gain_fc_per_ps, offset_ps and decision_ps, each seed takes
-    one core run of nine cycles (seed_transfer) after a calibration shared
-    by every seed. Without them each seed runs core_transfer, which makes
-    its own calibration and four runs of five cycles.
+    the netlist with delvtrand set on every device of those blocks. The
+    edges of lz_dtc and lz_mmd are recorded once with the nominal netlist
+    unless given. Given the nominal gain_fc_per_ps, offset_ps and
+    decision_ps, each seed takes seed_transfer; without them it takes
+    core_transfer.
     """
     workdir = Path(workdir)
     base = corner.netlist.read_text()
-    if nominal is not None:
-        calibration = core_calibration(corner, workdir / "nominal", icp_code, vout, trim)
+    if edges is None:
+        edges = core_edges(corner, workdir / "edges", icp_code, vout, trim=trim)
 
     def one(seed):
         directory = workdir / f"seed{seed}"
@@ -999,21 +1233,11 @@ def mismatch_offsets(corner, workdir, seeds=MISMATCH_SEEDS, sigma=MISMATCH_SIGMA
         netlist.write_text(text)
         seeded = replace(corner, netlist=netlist)
         if nominal is not None:
-            return _seed_run(seeded, directory, calibration, nominal, icp_code, vout, trim)
-        figures = core_transfer(seeded, directory, icp_code, vout, sense_ps=MISMATCH_SENSE, trim=trim)
+            return seed_transfer(seeded, directory, edges, nominal["offset_ps"], nominal["gain_fc_per_ps"],
+                                 nominal["decision_ps"], icp_code, vout, trim)
+        return core_transfer(seeded, directory, icp_code, vout, trim=trim, edges=edges)
 
-        # a decision outside the steps lies between two charge errors, so it is found again with
-        # the same steps moved onto it
-        if not min(MISMATCH_SENSE) < figures["decision_ps"] < max(MISMATCH_SENSE):
-            centre = round(2 * figures["decision_ps"]) / 2
-            moved = [centre + step for step in MISMATCH_SENSE]
-            figures = core_transfer(seeded, directory / "moved", icp_code, vout, sense_ps=moved, trim=trim)
-            if not min(moved) < figures["decision_ps"] < max(moved):
-                raise MeasurementError(f"seed {seed}: the decision is outside the sense steps")
-        return figures
-
-    # core_transfer runs its own workers, so its seeds go one at a time
-    with ThreadPoolExecutor(max_workers=WORKERS if nominal is not None else 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(one, seeds))
     result = mismatch_figures([figures["offset_ps"] for figures in runs],
                               [figures["decision_ps"] for figures in runs])
@@ -1037,13 +1261,136 @@ def icp_r2_error(icp_r2, r2_nominal, icp_design=ICP_DESIGN):
     return (icp_r2 / (icp_design * r2_nominal) - 1) * 100
 
 
+def vmid_current(corner, workdir, icp_code, supply=None):
+    """Icp (uA), the mean of the up and down currents with the output at half the supply."""
+    vmid = (corner.vdd if supply is None else supply) / 2
+    currents = pump_currents(corner, workdir, icp_code, [vmid], supply)
+    return (currents["up_ua"][0] + currents["dn_ua"][0]) / 2
+
+
+# the supply is stepped by this fraction at tt, where the corner itself holds its nominal value
+SUPPLY_STEP = 0.05
+
+
 def bench(corner, name):
-    """Bias and pump at the loop's code: Icp*R2 against the design, start-up and up/down match."""
+    """Bias and pump at the loop's code: Icp*R2 against the design, start-up, up/down match and nbias ripple."""
     workdir = Path(corner.workdir)
-    figures = bias_figures(corner, workdir / "bias", LOOP_ICP_CODE)
     r2 = subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2")
-    figures["icp_r2_error_pct"] = icp_r2_error(figures["icp_r2_v"], r2)
     window = pump_currents(corner, workdir / "window", LOOP_ICP_CODE)
+    middle = int(np.argmin(np.abs(np.array(window["vout"]) - corner.vdd / 2)))
+    if abs(window["vout"][middle] - corner.vdd / 2) > 1e-6:
+        raise MeasurementError("the window has no point at vmid")
+    icp = (window["up_ua"][middle] + window["dn_ua"][middle]) / 2
+    figures = bias_figures(corner, workdir / "bias", LOOP_ICP_CODE, icp_ua=icp)
+    figures["icp_r2_error_pct"] = icp_r2_error(figures["icp_r2_v"], r2)
     figures["up_down_mismatch_pct"] = window["mismatch_pct"]
     figures["mismatch_vout_v"] = window["worst_vout"]
+    figures["nbias_ripple_mv"] = window["nbias_ripple_mv"]
+    if corner.name == "tt":
+        for label, sign in (("low", -1), ("high", 1)):
+            supply = corner.vdd * (1 + sign * SUPPLY_STEP)
+            icp = vmid_current(corner, workdir / f"vdd_{label}", LOOP_ICP_CODE, supply)
+            figures[f"icp_r2_error_vdd_{label}_pct"] = icp_r2_error(icp * 1e-6 * r2 * corner.res_scale, r2)
     return figures
+
+
+def at_temperature(corner, temp, workdir):
+    """The corner with its temperature replaced, in a run folder of its own."""
+    header, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise MeasurementError(f"{corner.header} has {count} .temp lines")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "header.spice").write_text(header)
+    return replace(corner, name=f"{corner.name}_{temp:g}c", temp=float(temp), header=workdir / "header.spice",
+                   workdir=workdir)
+
+
+def temperature_sweep(corner, temps, workdir, icp_code=LOOP_ICP_CODE):
+    """Icp*R2 error (%) and unit current (uA) of the corner at each temperature, Icp at vmid."""
+    r2 = subckt_parameter(corner.netlist.read_text(), "lz_lf", "r2")
+    rows = []
+    for temp in temps:
+        shifted = at_temperature(corner, temp, Path(workdir) / f"temp_{temp:g}")
+        figures = bias_figures(shifted, shifted.workdir / "bias", icp_code)
+        rows.append({"temp": float(temp), "iunit_ua": figures["iunit_ua"], "icp_ua": figures["icp_ua"],
+                     "icp_r2_error_pct": icp_r2_error(figures["icp_r2_v"], r2)})
+    return rows
+
+
+def detector_set(corner, workdir, seeds=MISMATCH_SEEDS[:5], icp_code=LOOP_ICP_CODE):
+    """The detector runs of the model bench at one corner, with the processor time of each part.
+
+    Pump currents and detector_window at the bottom, middle and top of the
+    control window, trim_skews and the seeds at the middle, on the window's
+    edges.
+    """
+    import resource
+
+    def used():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    workdir = Path(workdir)
+    vouts = window_voltages(corner)
+    cpu, clock = {}, used()
+    currents = pump_currents(corner, workdir / "pump", icp_code, vouts)
+    cpu["pump_currents"], clock = used() - clock, used()
+    window = detector_window(corner, workdir / "window", icp_code, vouts)
+    cpu["detector_window"], clock = used() - clock, used()
+    skews = trim_skews(corner, workdir / "trim", icp_code, vouts[1])
+    cpu["trim_skews"], clock = used() - clock, used()
+    middle = {key: window[key][1] for key in ("gain_fc_per_ps", "offset_ps", "decision_ps")}
+    seeded = mismatch_offsets(corner, workdir / "mismatch", seeds, vout=vouts[1], icp_code=icp_code, nominal=middle,
+                              edges=window["edges"])
+    cpu["mismatch_offsets"] = used() - clock
+    trim = trim_figures(middle["decision_ps"], middle["offset_ps"], skews["skews_ps"])
+    return {"currents": currents, "window": window, "trim": trim, "mismatch": seeded, "cpu": cpu}
+
+
+def main(argv):
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(prog="python3 -m lizendo.pump")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep = commands.add_parser("temperature", help="Icp*R2 of one corner's process, supply and passives over temperature")
+    sweep.add_argument("--corner", default="tt")
+    sweep.add_argument("--temps", type=float, nargs="+", default=[-40.0, 25.0, 125.0])
+    detector = commands.add_parser("detector", help="the model bench's detector runs at one corner, with their CPU")
+    detector.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    base = Path(os.environ.get("LIZENDO_LOCAL") or spice.ROOT / "build" / "local")
+    corner = spice.Corner.local(args.corner, base / args.command / args.corner)
+    if args.command == "temperature":
+        for row in temperature_sweep(corner, args.temps, corner.workdir):
+            print(f"temp = {row['temp']:g} C: icp_ua = {row['icp_ua']:.4g} iunit_ua = {row['iunit_ua']:.4g} "
+                  f"icp_r2_error_pct = {row['icp_r2_error_pct']:+.3f}")
+        return 0
+    figures = detector_set(corner, corner.workdir)
+    for k, vout in enumerate(figures["window"]["vouts"]):
+        print(f"vout = {vout:.4g} V: up_ua = {figures['currents']['up_ua'][k]:.4g} "
+              f"dn_ua = {figures['currents']['dn_ua'][k]:.4g}", end="")
+        for key in ("gain_fc_per_ps", "charge_at_zero_fc", "offset_ps", "reset_up_ps", "reset_dn_ps", "decision_ps"):
+            print(f" {key} = {figures['window'][key][k]:.4g}", end="")
+        print()
+    for key in ("largest_step_ps", "smallest_step_ps", "untrimmed_ps", "best_code", "trimmed_ps"):
+        print(f"trim_{key} = {figures['trim'][key]:.4g}")
+    seeded = figures["mismatch"]
+    for seed, offset, balance, decision in zip(seeded["seeds"], seeded["offsets_ps"], seeded["balances_ps"],
+                                               seeded["decisions_ps"]):
+        print(f"seed {seed}: offset_ps = {offset:+.3f} balance_ps = {balance:+.3f} decision_ps = {decision:+.3f}")
+    print(f"mismatch_sigma_mv = {seeded['sigma_v'] * 1e3:g}")
+    print(f"offset_mean_ps = {seeded['offset_mean_ps']:.4g}")
+    print(f"offset_sigma_ps = {seeded['offset_sigma_ps']:.4g}")
+    for part, seconds in figures["cpu"].items():
+        print(f"cpu_{part}_s = {seconds:.4g}")
+    print(f"cpu_s = {sum(figures['cpu'].values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv[1:]))
