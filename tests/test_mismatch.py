@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from lizendo import mismatch, model, spice
+from lizendo import dtc, mismatch, model, spice
 from lizendo.measure import MeasurementError
 from lizendo.spice import ROOT
 
@@ -77,10 +77,10 @@ def test_call_to_an_undefined_subcircuit_fails():
 
 def test_codes_pin_every_boundary_and_fine_bit():
     codes = mismatch.seed_codes(511)
-    assert {0, 1, 2, 4, 8, 16, 32, 511} <= set(codes)
+    assert {0, 1, 2, 8, 16, 32, 511} <= set(codes) and 4 not in codes
     for boundary in range(64, 512, 64):
         assert {boundary - 1, boundary} <= set(codes)
-    assert len(codes) == 22
+    assert len(codes) == 21
 
 
 def test_codes_stop_at_the_limit():
@@ -93,6 +93,54 @@ def test_codes_stop_at_the_limit():
 def test_bad_limit_fails(limit):
     with pytest.raises(ValueError):
         mismatch.seed_codes(limit)
+
+
+# runs of a seed
+
+def test_plan_covers_every_seed_code():
+    for limit in (511, 212):
+        patterns, checks = mismatch.seed_plan(limit)
+        seen = set().union(*(dtc.stage_keys(code) for code in patterns))
+        assert all(set(dtc.stage_keys(code)) <= seen for code in mismatch.seed_codes(limit))
+        assert max(patterns + checks) <= limit
+        assert len(checks) == 1 and checks[0] not in patterns and checks[0] in mismatch.seed_codes(limit)
+    assert len(mismatch.seed_plan(511)[0]) == 4
+    assert mismatch.seed_plan(511, check=False)[1] == []
+
+
+def stage_row(code, bend=0.0):
+    """Stage delays in s of a line whose coarse stages add bend ps when the fine stage before them is loaded."""
+    return [(stage + 3.0 * bool(output) + 0.5 * bool(before) + bend * (stage == 6) * bool(before)) * 1e-12
+            for stage, before, output in dtc.stage_keys(code)]
+
+
+def seed_record(codes, bends=None):
+    bends = bends or {}
+    rows = [stage_row(code, bends.get(code, 0.0)) for code in codes]
+    return dtc.Record(codes=list(codes), stages=rows, delays=[sum(row) for row in rows])
+
+
+def test_seed_delays_rebuild_the_seed_codes():
+    patterns, checks = mismatch.seed_plan(511)
+    delays, error = mismatch.seed_delays(seed_record(patterns + checks), mismatch.seed_codes(511), patterns)
+    assert error == pytest.approx(0, abs=1e-9)
+    for code in mismatch.seed_codes(511):
+        assert delays[code] == pytest.approx(sum(stage_row(code)) * 1e12)
+
+
+def test_seed_delays_report_a_check_that_misses():
+    patterns, checks = mismatch.seed_plan(511)
+    record = seed_record(patterns + checks)
+    record.delays[-1] += 0.7e-12
+    delays, error = mismatch.seed_delays(record, mismatch.seed_codes(511), patterns)
+    assert error == pytest.approx(0.7)
+    assert delays[checks[0]] == pytest.approx(record.delays[-1] * 1e12)
+
+
+def test_seed_delays_need_every_pattern():
+    patterns, checks = mismatch.seed_plan(511)
+    with pytest.raises(MeasurementError):
+        mismatch.seed_delays(seed_record(patterns[1:] + checks), mismatch.seed_codes(511), patterns)
 
 
 # fit
@@ -214,3 +262,14 @@ def test_deck_delay_line_takes_the_segment_and_bits(tmp_path):
     assert plain.size >= 8 and moved.size == plain.size == other.size
     assert moved[-4:] - plain[-4:] == pytest.approx([23e-12] * 4, abs=0.05e-12)
     assert other[-4:] - plain[-4:] == pytest.approx([0.0] * 4, abs=0.05e-12)
+
+
+def test_boundary_step_splits_into_stages():
+    patterns, _ = mismatch.seed_plan(511, check=False)
+    table = dtc.StageTable(patterns, [stage_row(code, bend=2.0) for code in patterns])
+    step, shares = mismatch.boundary_steps(table, 64)
+    assert step == pytest.approx((sum(stage_row(64, 2.0)) - sum(stage_row(63, 2.0))))
+    assert len(shares) == dtc.STAGES
+    assert shares[5] == pytest.approx((6 + 3.0 + 2.0 * 0 + 0.0) * 1e-12 - (6 + 0.5 + 2.0) * 1e-12)
+    with pytest.raises(MeasurementError):
+        mismatch.boundary_steps(table, 100)

@@ -12,4 +12,4 @@ The NMOS switch passes a rising node to its capacitor from the start of the edge
 
 The circuit is unchanged because the loop never reaches these codes. The logic clamps the code below max_code_085 (0.85 ns from input to output), so a rising edge has left the chain before the falling edge enters it.
 
-The testbench runs at the loop's timing (1 ns high, 1 ns low), so it measures only the codes that can pass. Codes up to 128 run first, and a line through them picks the other codes whose edge should leave within 0.92 ns. Short runs near 0.85 ns then find max_code_085. range_ps, step_ps, inl_ps and dnl_ps cover codes 0 up to the smaller of 511 and max_code_085, so at ss_hot they describe the clamped range and at ff_cold the full scale.
+The testbench runs at the loop's timing (1 ns high, 1 ns low), so it runs only codes that can pass. Its first run takes codes up to 127, which leave within a high phase at every corner. From them a weight for each loaded coarse stage predicts the slower codes, and the second run takes only codes predicted to leave within 0.92 ns. max_code_085 is the largest code up to which every code of the table leaves within 0.85 ns. range_ps, step_ps, inl_ps and dnl_ps cover codes 0 up to the smaller of 511 and max_code_085, so at ss_hot they describe the clamped range and at ff_cold the full scale.
