@@ -53,12 +53,19 @@ Xdiv vbench 0 out modsel0 modsel1 modsel2 div lz_mmd
 Xbuf vbuf 0 out clk_out lz_outbuf
 Ctrunk clk_out 0 {200f*cap_scale}
 
-* charge kicks, each node in its own window, one phase step further per kick
-Ikick_n1 0 n1 pulse(0 {kick*ring_charge/kick_width} {kick_start} 0.5p 0.5p {kick_width-0.5p} {kick_spacing} {kicks})
-Ikick_n2 0 n2 pulse(0 {kick*ring_charge/kick_width} {kick_start+kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {kick_spacing} {kicks})
-Ikick_n3 0 n3 pulse(0 {kick*ring_charge/kick_width} {kick_start+2*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {kick_spacing} {kicks})
-Ikick_vbp 0 vbp pulse(0 {kick*bias_charge/kick_width} {kick_start+3*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {kick_spacing} {kicks})
-Ikick_vbn 0 vbn pulse(0 {kick*bias_charge/kick_width} {kick_start+4*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {kick_spacing} {kicks})
+* charge kicks, each node in its own window, one phase step further per kick.
+* the kicks alternate in sign, so the kicked run stays within one shift of the
+* run without kicks and every kick meets the same divider state in both
+Ikick_n1 0 n1 pulse(0 {kick*ring_charge/kick_width} {kick_start} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_n1_back 0 n1 pulse(0 {-kick*ring_charge/kick_width} {kick_start+kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_vbp 0 vbp pulse(0 {kick*bias_charge/kick_width} {kick_start+kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_vbp_back 0 vbp pulse(0 {-kick*bias_charge/kick_width} {kick_start+kicks*kick_spacing+kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_n2 0 n2 pulse(0 {kick*ring_charge/kick_width} {kick_start+2*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_n2_back 0 n2 pulse(0 {-kick*ring_charge/kick_width} {kick_start+2*kicks*kick_spacing+kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_n3 0 n3 pulse(0 {kick*ring_charge/kick_width} {kick_start+3*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_n3_back 0 n3 pulse(0 {-kick*ring_charge/kick_width} {kick_start+3*kicks*kick_spacing+kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_vbn 0 vbn pulse(0 {kick*bias_charge/kick_width} {kick_start+4*kicks*kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
+Ikick_vbn_back 0 vbn pulse(0 {-kick*bias_charge/kick_width} {kick_start+4*kicks*kick_spacing+kick_spacing} 0.5p 0.5p {kick_width-0.5p} {2*kick_spacing} {kicks/2})
 
 .options reltol=1e-4
 .tran 1p {stop} 0 {step} uic

@@ -50,27 +50,27 @@ Hs_vbn s_vbn 0 Vf_vbn 1
 .control
 set filetype=ascii
 op
-noise v(s_n1) Vvco dec 3 1k 10g 1
+noise v(s_n1) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n1.raw
 setplot const
 destroy all
-noise v(s_n2) Vvco dec 3 1k 10g 1
+noise v(s_n2) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n2.raw
 setplot const
 destroy all
-noise v(s_n3) Vvco dec 3 1k 10g 1
+noise v(s_n3) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n3.raw
 setplot const
 destroy all
-noise v(s_vbp) Vvco dec 3 1k 10g 1
+noise v(s_vbp) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_vbp.raw
 setplot const
 destroy all
-noise v(s_vbn) Vvco dec 3 1k 10g 1
+noise v(s_vbn) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_vbn.raw
 setplot const

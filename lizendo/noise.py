@@ -15,24 +15,27 @@ CHANNEL_HZ = 5.1e9
 BAND_LOW, BAND_HIGH = 10e3, 100e6
 BOLTZMANN = 1.380649e-23
 
-# ring kicks: 20 phases a node, one cycle and one phase step apart. a bias
-# kick decays over a few tens of ps, so the edges of the last 0.6 period
-# before the next kick are taken as settled
-KICKS = 20
+# ring kicks: one at each of the 8 frozen phases of a node, one cycle and one
+# phase step apart, in alternating sign. a bias kick decays over a few tens
+# of ps, so the edges of the last 0.6 period before the next kick are taken
+# as settled. the charges move a ring node by about 6 mV and vbp by about
+# 10 mV at tt, which keeps the shifts linear within a few percent and well
+# above the numerical noise of the edge times
+KICKS = 8
 KICK_CYCLES = 1
 KICK_WIDTH = 2e-12
-RING_CHARGE = 0.25e-15
-BIAS_CHARGE = 0.25e-15
+RING_CHARGE = 1.5e-15
+BIAS_CHARGE = 2e-15
 KICK_SIZES = (1.0, 2.0)
 SETTLED_SPAN = 0.6
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 8
 TAIL_CYCLES = 2
 
-# the step of the vco bench, which held newton at ff_cold with the lz_mmd load
-RING_STEP = 2.5e-12
-KICK_NODES = ("n1", "n2", "n3", "vbp", "vbn")
+# kick windows in the order of bench/ring_isf.sp; the run with twice the
+# charge covers the first two, a ring node and the pmos bias
+KICK_NODES = ("n1", "vbp", "n2", "n3", "vbn")
+LINEARITY_NODES = ("n1", "vbp")
 EDGE_NODES = ("n1", "n2", "n3", "out")
-LINEARITY_TOLERANCE = 0.15
 
 # frozen points of the cycle for .noise
 FROZEN_POINTS = 8
@@ -136,12 +139,65 @@ def kick_schedule(period, kicks=KICKS, nodes=KICK_NODES):
     return start, spacing, stop
 
 
-def edge_times(time, waves, level):
-    """Rising and falling crossings of each wave, keyed (index, rising)."""
+def refined_crossing(time, wave, level, index):
+    """Crossing of level between samples index and index + 1, from a cubic through the four nearest samples.
+
+    The transient's points lie a few ps apart on edges of a few tens of ps,
+    and two runs do not share them once kicks differ, so a straight line
+    between two points leaves errors of about 0.1 ps that differ from run
+    to run; the cubic brings them well below the shifts.
+    """
+    low, high = max(index - 1, 0), min(index + 3, len(time))
+    if high - low < 4:
+        low, high = max(high - 4, 0), min(low + 4, len(time))
+    scale = time[index + 1] - time[index]
+    local = (time[low:high] - time[index]) / scale
+    linear = time[index] + scale * (level - wave[index]) / (wave[index + 1] - wave[index])
+    if high - low < 4:
+        return linear
+    roots = np.roots(np.polyfit(local, wave[low:high] - level, 3))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+    return time[index] + scale * inside[0] if len(inside) == 1 else linear
+
+
+def settled_crossings(time, wave, level, band, rising=True):
+    """Crossings of level that the wave follows through to level + band (rising) or level - band.
+
+    A kick that lands while a node passes mid supply can push it back across
+    for a picosecond or two. Such a bump never reaches the far side of the
+    band and is not an edge; the edge is the last crossing of level before
+    the wave gets there. A glitch that swings across the whole band is
+    still an edge, and breaks the pairing of the run.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if not band > 0:
+        raise NoiseError("the hysteresis band must be positive")
+    strict_crossings(time, wave, level)
+    sign = 1.0 if rising else -1.0
+    signed = sign * wave
+    above = signed >= sign * level
+    middle = np.nonzero(~above[:-1] & above[1:])[0]
+    starts = np.nonzero((signed[:-1] < sign * level - band) & (signed[1:] >= sign * level - band))[0]
+    arrivals = np.nonzero((signed[:-1] < sign * level + band) & (signed[1:] >= sign * level + band))[0]
+    edges = []
+    for arrival in arrivals:
+        started = starts[starts <= arrival]
+        if started.size == 0:
+            continue
+        inside = middle[(middle >= started[-1]) & (middle <= arrival)]
+        if inside.size and (not edges or inside[-1] > edges[-1][0]):
+            edges.append((inside[-1], refined_crossing(time, wave, level, inside[-1])))
+    return np.array([moment for _, moment in edges])
+
+
+def edge_times(time, waves, level, band=None):
+    """Rising and falling edges of each wave, keyed (index, rising), with a band of a tenth of 2 level."""
+    band = 0.2 * level if band is None else band
     edges = {}
     for index, wave in enumerate(waves):
         for rising in (True, False):
-            edges[index, rising] = strict_crossings(time, wave, level, rising=rising)
+            edges[index, rising] = settled_crossings(time, wave, level, band, rising=rising)
     return edges
 
 
@@ -202,14 +258,33 @@ def kick_phases(kick_times, rising_edges, period):
     return np.array(phases)
 
 
+def kick_signs(kicks=KICKS):
+    """Sign of each kick in a window; they alternate, starting positive."""
+    return np.where(np.arange(kicks) % 2 == 0, 1.0, -1.0)
+
+
+def kick_linearity(small, large):
+    """Largest difference of two sensitivity curves of one node, relative to the largest of the first."""
+    small = np.asarray(small, dtype=float)
+    large = np.asarray(large, dtype=float)
+    if small.shape != large.shape or small.size == 0:
+        raise NoiseError("the two kick sizes need one sensitivity each at the same phases")
+    if not (np.all(np.isfinite(small)) and np.all(np.isfinite(large))) or not np.any(small):
+        raise NoiseError("a sensitivity curve is not finite or is zero")
+    return float(np.max(np.abs(large - small)) / np.max(np.abs(small)))
+
+
 def sensitivity_curve(phases, shifts, charge):
     """Phase shift per injected charge (rad/C), sorted by phase."""
     phases = np.asarray(phases, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     if phases.shape != shifts.shape or phases.size < 4:
         raise NoiseError("need four or more kicks with one shift each")
+    charge = np.broadcast_to(np.asarray(charge, dtype=float), shifts.shape)
+    if np.any(charge == 0):
+        raise NoiseError("a kick carries no charge")
     order = np.argsort(phases)
-    return phases[order], shifts[order] / charge
+    return phases[order], shifts[order] / charge[order]
 
 
 def periodic_sample(phases, values, grid):
@@ -328,6 +403,8 @@ def band_inputs(band, vdd):
 
 def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KICK_NODES)):
     """One ring transient with kicks of kick times the nominal charge, over the first windows nodes."""
+    from . import vco
+
     directory = prepare(corner, directory)
     (directory / "ring_probe.spice").write_text(ring_probe(Path(corner.netlist).read_text()))
     start, spacing, stop = kick_schedule(period)
@@ -335,7 +412,7 @@ def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KIC
     params = {"tuning": float(vtune), **band_inputs(band, corner.vdd),
               "kick": float(kick), "ring_charge": RING_CHARGE, "bias_charge": BIAS_CHARGE,
               "kick_width": KICK_WIDTH, "kick_start": start, "kick_spacing": spacing, "kicks": KICKS,
-              "stop": stop, "step": RING_STEP}
+              "stop": stop, "step": vco.time_step(corner)}
     data = directory / "ring_isf.data"
     if data.exists():
         data.unlink()
@@ -355,16 +432,18 @@ def ring_sensitivity(corner, band, vtune, freq, workdir):
 
     A run without kicks gives the reference edges, a run with the nominal
     kicks the sensitivities, and a third run with twice the charge into n1
-    alone the linearity, as the largest difference between the two sizes
-    relative to the largest sensitivity of n1. Returns the sensitivities
-    (rad/C) at FROZEN_POINTS phases, the measured period, the node voltages
-    at those phases of the last cycle before the kicks and the CPU time.
+    and vbp the linearity: for each of the two, the largest difference
+    between the two sizes relative to its largest sensitivity, and the worse
+    of the two. Returns the sensitivities (rad/C) at FROZEN_POINTS phases,
+    the measured period, the node voltages at those phases of the last cycle
+    before the kicks and the CPU time.
     """
     workdir = Path(workdir)
     level = corner.vdd / 2
     cpu = 0.0
     runs = {}
-    for size, windows in ((0.0, len(KICK_NODES)), (KICK_SIZES[0], len(KICK_NODES)), (KICK_SIZES[1], 1)):
+    for size, windows in ((0.0, len(KICK_NODES)), (KICK_SIZES[0], len(KICK_NODES)),
+                          (KICK_SIZES[1], len(LINEARITY_NODES))):
         time_axis, waves, kicks, used = ring_run(corner, band, vtune, 1 / freq, size,
                                                  workdir / f"kick{size:g}", "ring_isf", windows)
         cpu += used
@@ -376,24 +455,29 @@ def ring_sensitivity(corner, band, vtune, freq, workdir):
     if measured.size < 2:
         raise NoiseError("too few ring periods before the first kick")
     period = float(measured.mean())
-    phases = kick_phases(kicks, rising, period)
     grid = 2 * math.pi * np.arange(FROZEN_POINTS) / FROZEN_POINTS
     curves, sensitivity = {}, {}
     for size in KICK_SIZES:
         time_kicked, waves_kicked = runs[size]
         end = time_kicked[-1] - 0.5 * period
-        kicked = {key: edges[edges < end] for key, edges in edge_times(time_kicked, waves_kicked[:4], level).items()}
+        # a kicked edge may lead its partner, so the partners run a quarter period further
+        kicked = {key: edges[edges < end - 0.25 * period]
+                  for key, edges in edge_times(time_kicked, waves_kicked[:4], level).items()}
+        # each kick lands at its phase in the kicked run, which the kicks before it have moved
+        phases = kick_phases(kicks, kicked[3, True], period)
         trimmed = {key: edges[edges < end] for key, edges in reference.items()}
-        count = KICKS * (1 if size == KICK_SIZES[1] else len(KICK_NODES))
+        count = KICKS * (len(LINEARITY_NODES) if size == KICK_SIZES[1] else len(KICK_NODES))
         shifts = kick_phase_shifts(trimmed, kicked, kicks[:count], period)
         for index, node in enumerate(KICK_NODES[:count // KICKS]):
             part = slice(index * KICKS, (index + 1) * KICKS)
-            charge = size * (BIAS_CHARGE if node.startswith("vb") else RING_CHARGE)
+            charge = size * (BIAS_CHARGE if node.startswith("vb") else RING_CHARGE) * kick_signs()
             curves[size, node] = sensitivity_curve(phases[part], shifts[part], charge)
     for node in KICK_NODES:
         sensitivity[node] = periodic_sample(*curves[KICK_SIZES[0], node], grid)
-    small, large = curves[KICK_SIZES[0], "n1"][1], curves[KICK_SIZES[1], "n1"][1]
-    linearity = float(np.max(np.abs(large - small)) / np.max(np.abs(small)))
+    common = 2 * math.pi * np.arange(KICKS) / KICKS
+    linearity = max(kick_linearity(periodic_sample(*curves[KICK_SIZES[0], node], common),
+                                   periodic_sample(*curves[KICK_SIZES[1], node], common))
+                    for node in LINEARITY_NODES)
     before = rising[rising < kicks[0] - period]
     if before.size == 0:
         raise NoiseError("no settled rising edge before the kicks")

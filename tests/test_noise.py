@@ -212,3 +212,85 @@ def test_ring_probe_brings_out_the_nodes():
     assert "Xs1 n3 n1" in probe and probe.rstrip().endswith(".ends lz_vco_probe")
     with pytest.raises(SimulationError):
         noise.ring_probe(".subckt other a b\n.ends other\n")
+
+
+def test_kick_linearity_known_answer_in_both_orders():
+    small = np.array([1.0, -2.0, 0.5, 0.0])
+    large = np.array([1.1, -2.05, 0.5, -0.02])
+    # largest difference 0.1 against a largest sensitivity of 2
+    assert noise.kick_linearity(small, large) == pytest.approx(0.05)
+    assert noise.kick_linearity(large, small) == pytest.approx(0.1 / 2.05)
+    assert noise.kick_linearity(small, 2 * small) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("small, large", [
+    ([1.0, 2.0], [1.0]),
+    ([], []),
+    ([0.0, 0.0], [0.1, 0.0]),
+    ([1.0, np.nan], [1.0, 1.0]),
+])
+def test_kick_linearity_garbled_input_raises(small, large):
+    with pytest.raises(noise.NoiseError):
+        noise.kick_linearity(small, large)
+
+
+def test_linearity_run_covers_a_ring_node_and_the_bias():
+    assert noise.KICK_NODES[:len(noise.LINEARITY_NODES)] == noise.LINEARITY_NODES
+    assert any(node.startswith("n") for node in noise.LINEARITY_NODES)
+    assert any(node.startswith("vb") for node in noise.LINEARITY_NODES)
+
+
+def test_kick_windows_follow_the_deck():
+    import re
+    from lizendo.spice import BENCH
+    windows = {}
+    for node, shift, count in re.findall(r"^Ikick_(\w+) 0 \w+ pulse\(\S+ \S+ \{kick_start(\+(\d\*)?kicks\*kick_spacing)?\}",
+                                          (BENCH / "ring_isf.sp").read_text(), re.M):
+        windows[int(count.rstrip("*")) if count else (1 if shift else 0)] = node
+    assert tuple(windows[k] for k in sorted(windows)) == noise.KICK_NODES
+
+
+def bumpy_clock(bump, at=0.55e-9, period=200e-12, rise=20e-12, step=0.1e-12):
+    """Clock from 0 to 0.7 V whose falling edge near at is pushed back up by bump volts for 2 ps."""
+    time = np.arange(0, 1e-9, step)
+    phase = (time % period) / period
+    wave = np.clip(np.where(phase < 0.5, phase * period / rise, (1 - phase) * period / rise), 0, 1) * 0.7
+    wave = np.where((time >= at) & (time < at + 2e-12), wave + bump, wave)
+    return time, wave
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_crossings_known_answer(rising):
+    time, wave = bumpy_clock(0.0)
+    edges = noise.settled_crossings(time, wave, 0.35, 0.07, rising=rising)
+    expected = np.arange(5) * 200e-12 + (10e-12 if rising else 190e-12)
+    assert edges == pytest.approx(expected, abs=0.2e-12)
+
+
+def test_settled_crossings_ignore_a_kick_bump_but_keep_a_glitch():
+    # the falling edge passes mid supply at 0.59 ns at 35 mV/ps; a 30 mV bump just after lifts
+    # it back across, and it falls through again 0.76 ps later
+    time, wave = bumpy_clock(0.03, at=0.5902e-9)
+    assert noise.strict_crossings(time, wave, 0.35, rising=False).size == 6
+    falls = noise.settled_crossings(time, wave, 0.35, 0.07, rising=False)
+    assert falls.size == 5 and falls[2] == pytest.approx(0.59096e-9, abs=0.2e-12)
+    time, wave = bumpy_clock(-0.5, at=0.7e-9)
+    assert noise.settled_crossings(time, wave, 0.35, 0.07, rising=False).size == 6
+    assert noise.settled_crossings(time, wave, 0.35, 0.07, rising=True).size == 6
+
+
+def test_settled_crossings_refuse_a_bad_band():
+    time, wave = bumpy_clock(0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.settled_crossings(time, wave, 0.35, 0.0)
+
+
+def test_alternating_kicks_give_one_sensitivity():
+    phases = np.linspace(0.1, 6.0, 8)
+    signs = noise.kick_signs(8)
+    assert list(signs) == [1, -1, 1, -1, 1, -1, 1, -1]
+    shifts = 3e13 * np.sin(phases) * 1e-15 * signs
+    _, curve = noise.sensitivity_curve(phases, shifts, 1e-15 * signs)
+    assert curve == pytest.approx(3e13 * np.sin(phases))
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity_curve(phases, shifts, 0.0)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lizendo import vco
+from lizendo.spice import Corner, SimulationError
 
 
 def square(freq, duty=0.5, stop=3e-9, step=0.2e-12, rise=10e-12, delay=0.0):
@@ -39,7 +40,7 @@ def test_crossings_garbled_input_raises(time, values):
         vco.crossings(time, values, 0.35)
 
 
-# frequency
+# frequency and duty cycle
 
 def test_frequency_known_answer():
     time, wave = square(5.1e9)
@@ -51,13 +52,6 @@ def test_frequency_is_not_fooled_by_half_or_double_rate():
     assert vco.frequency(time, wave, 0.35, 0.5e-9) == pytest.approx(2.55e9, rel=1e-3)
     time, wave = square(10.2e9)
     assert vco.frequency(time, wave, 0.35, 0.5e-9) == pytest.approx(10.2e9, rel=1e-3)
-
-
-def test_frequency_ignores_start_up():
-    time, wave = square(5.1e9)
-    slow = time < 0.4e-9
-    wave = np.where(slow, square(2e9, stop=3e-9)[1], wave)
-    assert vco.frequency(time, wave, 0.35, 0.5e-9) == pytest.approx(5.1e9, rel=1e-3)
 
 
 def test_frequency_unsettled_raises():
@@ -76,8 +70,6 @@ def test_frequency_too_few_edges_raises():
         vco.frequency(time, np.zeros_like(time), 0.35, 0.5e-9)
 
 
-# duty cycle
-
 @pytest.mark.parametrize("duty", [0.35, 0.5, 0.62])
 def test_duty_cycle_known_answer(duty):
     time, wave = square(5e9, duty=duty)
@@ -89,6 +81,16 @@ def test_duty_cycle_tells_high_from_low():
     assert vco.duty_cycle(time, 0.7 - wave, 0.35, 0.5e-9) == pytest.approx(60, abs=0.2)
 
 
+def test_window_duty_takes_the_cycles_after_its_start():
+    time, wave = square(5e9, duty=0.4, stop=5e-9)
+    late = square(5e9, duty=0.6, stop=5e-9)[1]
+    wave = np.where(time > 3e-9, late, wave)
+    assert vco.window_duty(time, wave, 0.35, 0.5e-9, 8) == pytest.approx(40, abs=0.2)
+    assert vco.window_duty(time, wave, 0.35, 3.05e-9, 8) == pytest.approx(60, abs=0.2)
+    with pytest.raises(ValueError):
+        vco.window_duty(time, wave, 0.35, 4.0e-9, 8)
+
+
 def test_duty_cycle_missing_fall_raises():
     time, wave = square(5e9, duty=0.5)
     wave = np.where((time > 2.3e-9) & (time < 2.5e-9), 0.7, wave)
@@ -96,7 +98,84 @@ def test_duty_cycle_missing_fall_raises():
         vco.duty_cycle(time, wave, 0.35, 0.5e-9)
 
 
-# band overlap
+# stepped runs
+
+def alternating(spans, rise=5e-12, step=0.1e-12):
+    """Clock with the given periods, as lz_mmd loads the ring."""
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    time = np.arange(0, edges[-1] + spans[-1] / 2, step)
+    wave = np.zeros_like(time)
+    for begin, span in zip(edges[:-1], spans):
+        inside = (time >= begin) & (time < begin + span)
+        wave = np.where(inside & (time < begin + rise), 0.7 * (time - begin) / rise, wave)
+        wave = np.where(inside & (time >= begin + rise) & (time < begin + span / 2), 0.7, wave)
+        fall = begin + span / 2
+        wave = np.where(inside & (time >= fall) & (time < fall + rise), 0.7 * (1 - (time - fall) / rise), wave)
+    return time, wave
+
+
+def stepped_record(periods, dwell=3, start=8):
+    """Ring edges of a stepped run: start-up edges, then dwell edges a step at the given periods."""
+    spans = [periods[0]] * (start + dwell)
+    for period in periods[1:]:
+        spans += [period] * dwell
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    steps = np.concatenate([np.zeros(start + 1, dtype=int)]
+                           + [np.full(dwell, index) for index in range(len(periods))])
+    return edges, steps
+
+
+def test_step_codes_reads_the_band_pins_bit_0_first():
+    time = np.array([0.0, 1.0, 2.0])
+    bits = [np.array([0.7, 0.7, 0.0]), np.array([0.0, 0.7, 0.7]), np.zeros(3)]
+    assert list(vco.step_codes(time, bits, 0.35, [0.0, 1.0, 2.0])) == [1, 3, 2]
+
+
+def test_step_groups_and_frequencies_known_answer():
+    periods = [100e-12, 110e-12, 130e-12, 125e-12]
+    edges, steps = stepped_record(periods)
+    groups = vco.step_groups(edges, steps, len(periods))
+    freqs = [vco.step_frequency(group) for group in groups]
+    assert freqs == pytest.approx([1 / period for period in periods], rel=1e-9)
+
+
+def test_step_frequency_spans_a_pair_of_alternating_periods():
+    edges = np.cumsum([0.0, 110.72e-12, 110.45e-12])
+    assert vco.step_frequency(edges) == pytest.approx(2 / (110.72e-12 + 110.45e-12))
+
+
+def test_step_frequency_unsettled_raises():
+    with pytest.raises(ValueError):
+        vco.step_frequency(np.cumsum([0.0, 100e-12, 103e-12]))
+
+
+@pytest.mark.parametrize("fault", ["skip", "repeat", "lost edge", "false edge", "short run"])
+def test_step_groups_failed_step_or_edge_raises(fault):
+    edges, steps = stepped_record([100e-12, 110e-12, 130e-12, 125e-12])
+    if fault == "skip":
+        steps = np.where(steps == 2, 3, steps)
+        steps[-3:] = 4
+    elif fault == "repeat":
+        steps = np.where(steps == 2, 1, steps)
+    elif fault == "lost edge":
+        edges, steps = np.delete(edges, -2), np.delete(steps, -2)
+    elif fault == "false edge":
+        edges = np.insert(edges, -2, edges[-2] - 1e-12)
+        steps = np.insert(steps, -2, steps[-2])
+    else:
+        edges, steps = edges[:-3], steps[:-3]
+    with pytest.raises(ValueError):
+        vco.step_groups(edges, steps, 4)
+
+
+def test_step_groups_garbled_input_raises():
+    with pytest.raises(ValueError):
+        vco.step_groups([1.0, 2.0], [0], 1)
+    with pytest.raises(ValueError):
+        vco.step_groups([], [], 1)
+
+
+# band table figures
 
 def test_overlap_known_answer():
     low = np.array([6.0, 5.8])
@@ -138,8 +217,6 @@ def test_overlap_garbled_input_raises(low, high):
         vco.band_overlap(low, high)
 
 
-# tuning range in band spacings
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_tuning_spacings_takes_the_wider_neighbour(order):
     low = np.array([7.0, 6.6, 6.4])
@@ -156,144 +233,132 @@ def test_nearest_band():
     assert vco.nearest_band(low, high, 6.2) == 0
 
 
-# even measurement window
+# tuning gain
 
-def alternating(first, second, cycles, rise=5e-12, step=0.1e-12):
-    """Clock whose periods alternate between first and second, as lz_mmd loads the ring."""
-    spans = np.resize([first, second], cycles)
-    edges = np.concatenate([[0.0], np.cumsum(spans)])
-    time = np.arange(0, edges[-1] + first / 2, step)
-    wave = np.zeros_like(time)
-    for begin, span in zip(edges[:-1], spans):
-        inside = (time >= begin) & (time < begin + span)
-        wave = np.where(inside & (time < begin + rise), 0.7 * (time - begin) / rise, wave)
-        wave = np.where(inside & (time >= begin + rise) & (time < begin + span / 2), 0.7, wave)
-        fall = begin + span / 2
-        wave = np.where(inside & (time >= fall) & (time < fall + rise), 0.7 * (1 - (time - fall) / rise), wave)
-    return time, wave
+def test_local_gain_of_a_cubic():
+    vtunes = np.linspace(0.2, 0.5, 11)
+    freqs = 5.0 + 2.0 * (vtunes - 0.35) - 8.0 * (vtunes - 0.35) ** 3
+    middles, gains = vco.local_gain(vtunes, freqs)
+    exact = 2.0 - 24.0 * (middles - 0.35) ** 2
+    assert gains == pytest.approx(exact, abs=0.03 * 2.0)
 
 
-@pytest.mark.parametrize("cycles", [12, 13])
-def test_frequency_spans_whole_pairs_of_alternating_periods(cycles):
-    first, second = 110.72e-12, 110.45e-12
-    time, wave = alternating(first, second, cycles)
-    assert vco.frequency(time, wave, 0.35, 0.3e-9) == pytest.approx(2 / (first + second), rel=2e-5)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gain_extremes_find_a_peak_inside_the_window(sign):
+    vtunes = np.linspace(0.2, 0.5, 11)
+    # gain 2 + 6 sign (v - 0.35) - 40 (v - 0.35)^2 peaks at 0.35 + 0.075 sign, and the end
+    # away from the peak is the lower one
+    freqs = 2.0 * vtunes + sign * 3.0 * (vtunes - 0.35) ** 2 - 40.0 / 3 * (vtunes - 0.35) ** 3
+    low, where_low, high, where_high = vco.gain_extremes(vtunes, freqs)
+    assert where_high == pytest.approx(0.35 + 0.075 * sign, abs=0.016)
+    assert high == pytest.approx(2.225, rel=0.01)
+    assert where_low == pytest.approx(0.215 if sign == 1 else 0.485)
+    assert low == pytest.approx(2.0 - 0.81 - 40 * 0.135 ** 2, rel=0.03)
 
 
-def test_settling_check_covers_periods_before_the_window():
-    time, wave = square(5e9, stop=3e-9)
-    # the third period from the end is 5 % long, the last two are clean
-    late = square(5e9, stop=3e-9, delay=10e-12)[1]
-    wave = np.where(time > 2.3e-9, late, wave)
-    edges = vco._periods(time, wave, 0.35, 0.5e-9, 2, check=2)
-    assert 2 / (edges[-1] - edges[0]) == pytest.approx(5e9, rel=1e-3)
+@pytest.mark.parametrize("vtunes, freqs", [
+    ([0.2], [5.0]),
+    ([0.2, 0.3, 0.3], [5.0, 5.1, 5.2]),
+    ([0.2, 0.3], [5.0, np.nan]),
+    ([0.2, 0.3, 0.4], [5.0, 5.1]),
+])
+def test_local_gain_garbled_input_raises(vtunes, freqs):
     with pytest.raises(ValueError):
-        vco.frequency(time, wave, 0.35, 0.5e-9)
+        vco.local_gain(vtunes, freqs)
 
 
-# run sizing
-
-def result(period):
-    return {"freq": 1 / period}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_bound_takes_the_shortest_period_of_slower_points(order):
-    measured = [((20, 0.20, 0.0), result(300e-12)),
-                ((19, 0.30, 0.0), result(250e-12)),
-                ((21, 0.25, 0.0), result(280e-12)),
-                ((18, 0.20, 0.0), result(200e-12)),
-                ((20, 0.40, 0.0), result(150e-12)),
-                ((25, 0.20, 0.01), result(100e-12))]
-    # only (20, 0.20) and (21, 0.25) are as slow as (19, 0.25) for certain
-    assert vco.bound((19, 0.25, 0.0), dict(measured[::order])) == pytest.approx(280e-12)
-
-
-def test_bound_without_a_slower_point_is_none():
-    assert vco.bound((20, 0.3, 0.0), {}) is None
-    assert vco.bound((20, 0.3, 0.0), {(19, 0.3, 0.0): result(100e-12),
-                                      (20, 0.4, 0.0): result(90e-12)}) is None
-
-
-def test_band_step_known_answers():
-    assert vco.band_step(100e-12) == pytest.approx(100e-12 / 1.4 / 50)
-    assert vco.band_step(500e-12) == vco.STEP_MAX
-
-
-def test_pilot_stop_grows_with_the_code():
-    assert vco.pilot_stop(0) == vco.PILOT_FAST
-    assert vco.pilot_stop(vco.BANDS - 1) == vco.PILOT_SLOW
-    assert vco.pilot_stop(10) < vco.pilot_stop(40)
-
-
-def fake_runs(monkeypatch, period_of):
-    """Pilot and point runs replaced by known periods, a pilot 0.1 % longer because its step is coarser."""
-    pilots, points = [], []
-
-    def pilot(corner, key, wire, workdir, periods):
-        pilots.append(key)
-        return result(1.001 * period_of(key))
-
-    def point(corner, key, wire, workdir, period, step, periods):
-        points.append((key, period, step))
-        return result(period_of(key))
-
-    monkeypatch.setattr(vco, "_pilot", pilot)
-    monkeypatch.setattr(vco, "_point", point)
-    return pilots, points
-
-
-def test_runs_are_sized_from_the_tightest_finished_bound(monkeypatch):
-    # slower with the code, faster with vtune
-    def period_of(key):
-        band, vtune, offset = key
-        return (60 + 100 * band - 100 * vtune) * 1e-12
-
-    pilots, points = fake_runs(monkeypatch, period_of)
-    results = vco._simulate(None, [(b, v, 0.0) for b in (0, 1, 2) for v in (0.2, 0.5)], 1, "unused")
-    assert sorted(results) == sorted((b, v, 0.0) for b in (0, 1, 2) for v in (0.2, 0.5))
-    assert sorted(pilots) == [(0, 0.2, 0.0), (2, 0.2, 0.0)]
-    sizing = {key: (period, step) for key, period, step in points}
-    # the slow pilot runs at STEP_MAX already and stands, the fast one is run again
-    assert (2, 0.2, 0.0) not in sizing
-    assert results[(2, 0.2, 0.0)]["freq"] == pytest.approx(1 / (1.001 * 240e-12))
-    assert sizing[(0, 0.2, 0.0)][0] == pytest.approx(1.001 * 40e-12)
-    assert sizing[(1, 0.2, 0.0)][0] == pytest.approx(1.001 * 240e-12)
-    assert sizing[(1, 0.5, 0.0)][0] == pytest.approx(140e-12)
-    # the rerun of the fast pilot replaces its coarse period as a bound
-    assert sizing[(0, 0.5, 0.0)][0] == pytest.approx(40e-12)
-    # band 1 keeps one step, from the period halfway between the pilots
-    middle = vco.band_step(1.001 * 140e-12)
-    assert sizing[(1, 0.2, 0.0)][1] == pytest.approx(middle)
-    assert sizing[(1, 0.5, 0.0)][1] == pytest.approx(middle)
-    assert sizing[(0, 0.5, 0.0)][1] == pytest.approx(1.001 * 40e-12 / 1.4 / 50)
-
-
-def test_known_results_replace_the_pilot(monkeypatch):
-    pilots, points = fake_runs(monkeypatch, lambda key: 200e-12)
-    known = {(18, 0.35, 0.0): result(210e-12)}
-    vco._simulate(None, [(18, 0.35, 0.01), (18, 0.35, -0.01)], 1, "unused", known)
-    assert pilots == []
-    assert [(period, step) for _, period, step in points] == [(pytest.approx(210e-12), vco.STEP_MAX)] * 2
-
-
-def test_logic_slope_sign_and_scale(monkeypatch):
-    def simulate(corner, keys, wire, workdir, known, periods):
-        return {key: {"freq": 5.1e9 + key[2] * 2e9} for key in keys}
-
-    monkeypatch.setattr(vco, "_simulate", simulate)
-    assert vco.logic_slope(None, 18, 0.35, {}, "unused") == pytest.approx(2e9)
-
-
-@pytest.mark.parametrize("bands, vtunes", [([], [0.3]), ([64], [0.3]), ([-1], [0.3]), ([3], [])])
-def test_simulate_garbled_request_raises(bands, vtunes):
+def test_gain_extremes_falling_frequency_raises():
     with pytest.raises(ValueError):
-        vco.simulate(None, bands, vtunes, workdir="unused")
+        vco.gain_extremes([0.2, 0.3, 0.4], [5.0, 5.1, 5.05])
 
 
-def test_enable_driver_has_its_own_supply(tmp_path):
-    from lizendo.spice import Corner
+# supply paths and power
+
+def test_supply_slope_sign_and_scale():
+    assert vco.supply_slope(5.1e9 + 20e6, 5.1e9 - 20e6, 0.010) == pytest.approx(2e9)
+    assert vco.supply_slope(5.1e9 - 20e6, 5.1e9 + 20e6, 0.010) == pytest.approx(-2e9)
+    with pytest.raises(ValueError):
+        vco.supply_slope(np.nan, 5e9)
+
+
+def test_mean_power_known_answer():
+    time = np.linspace(0, 1e-9, 101)
+    current = -3e-3 * (1 + np.sin(2 * np.pi * 5e9 * time))
+    assert vco.mean_power(time, current, 0.0, 1e-9, 0.7) == pytest.approx(2.1e-3, rel=1e-3)
+    with pytest.raises(ValueError):
+        vco.mean_power(time, current, 0.5e-9, 0.5e-9, 0.7)
+
+
+# run set-up
+
+@pytest.mark.parametrize("points, expected", [
+    (3, [0.2, 0.35, 0.5]),
+    (1, [0.35]),
+    ([0.25, 0.3, 0.35], [0.25, 0.3, 0.35]),
+])
+def test_points_of_a_tuning_curve(tmp_path, points, expected):
     corner = Corner.local("tt", tmp_path)
-    text = vco.deck(corner, [(5, 0.3, 1e-9, 2e-12, 0.71), (6, 0.3, 1e-9, 2e-12, 0.69)])
-    assert "Xen 0 vlogic enable_b enable_d" in text
-    assert text.index("alter Vlogic dc=0.710000") < text.index("alter Vlogic dc=0.690000")
+    assert vco._points(corner, points) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("points", [0, [], [0.2, 0.3, 0.45], [0.3, 0.2], [0.2, np.nan]])
+def test_points_garbled_request_raises(tmp_path, points):
+    corner = Corner.local("tt", tmp_path)
+    with pytest.raises(ValueError):
+        vco._points(corner, points)
+
+
+@pytest.mark.parametrize("bands", [[], [64], [-1]])
+def test_tuning_curves_garbled_request_raises(tmp_path, bands):
+    corner = Corner.local("tt", tmp_path)
+    with pytest.raises(ValueError):
+        vco.tuning_curves(corner, bands, tmp_path)
+
+
+def test_band_inputs_invert_for_the_drivers():
+    inputs = vco._band_inputs(5, 0.7)
+    assert [inputs[f"band{bit}_in"] for bit in range(6)] == [0.0, 0.7, 0.0, 0.7, 0.7, 0.7]
+    with pytest.raises(ValueError):
+        vco._band_inputs(64, 0.7)
+
+
+def test_decks_give_the_drivers_their_own_supplies():
+    table = (vco.spice.BENCH / "vco.sp").read_text()
+    supply = (vco.spice.BENCH / "vco_supply.sp").read_text()
+    assert "Xen 0 vlogic enable_b enable_d" in table and "Xband0 0 vband band0_b band0" in table
+    assert "Blogic vlogic 0" in supply and "Bband vband 0" in supply
+
+
+def fake_ngspice(monkeypatch, log, returncode=0):
+    """ngspice replaced by a process that prints log and exits with returncode."""
+    real = vco.subprocess.Popen
+
+    def popen(arguments, cwd, stdout, stderr):
+        script = f"import sys; sys.stdout.write({log!r}); sys.exit({returncode})"
+        return real(["python3", "-c", script], cwd=cwd, stdout=stdout, stderr=stderr)
+
+    monkeypatch.setattr(vco.subprocess, "Popen", popen)
+
+
+def test_run_accepts_its_own_stop(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(done) > 0.5\nrun simulation interrupted\nrun_done = 1\n")
+    values, _, _ = vco._run("vco.sp", tmp_path, "deck", {"stop": 1e-9})
+    assert values["run_done"] == 1
+
+
+@pytest.mark.parametrize("log", [
+    "run_done = 1\n",
+    "run simulation interrupted\nrun_done = 1\n",
+    "1 : condition met: stop  when v(done) > 0.5\nrun simulation interrupted\n",
+    "1 : condition met: stop  when v(done) > 0.5\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nrun_done = 1\n",
+])
+def test_run_without_its_stop_or_with_a_fault_fails(monkeypatch, tmp_path, log):
+    fake_ngspice(monkeypatch, log)
+    with pytest.raises(SimulationError):
+        vco._run("vco.sp", tmp_path, "deck", {"stop": 1e-9})
+
+
+def test_run_exit_code_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "1 : condition met: stop  when v(done) > 0.5\nrun_done = 1\n", returncode=1)
+    with pytest.raises(SimulationError):
+        vco._run("vco.sp", tmp_path, "deck", {"stop": 1e-9})
