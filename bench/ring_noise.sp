@@ -47,6 +47,10 @@ Hs_n3 s_n3 0 Vf_n3 1
 Hs_vbp s_vbp 0 Vf_vbp 1
 Hs_vbn s_vbn 0 Vf_vbn 1
 
+* one frozen point at ff_cold sent the first newton iterations of the operating
+* point to a nan; starting from gmin stepping converges at every point
+.options noopiter
+
 .control
 set filetype=ascii
 op

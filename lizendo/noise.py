@@ -18,13 +18,13 @@ BOLTZMANN = 1.380649e-23
 # ring kicks: one at each of the 8 frozen phases of a node, one cycle and one
 # phase step apart, in alternating sign. a bias kick decays over a few tens
 # of ps, so the edges of the last 0.6 period before the next kick are taken
-# as settled. the charges move a ring node by about 6 mV and vbp by about
-# 10 mV at tt, which keeps the shifts linear within a few percent and well
-# above the numerical noise of the edge times
+# as settled. a ring node kicked while it stalls near the next stage's
+# threshold answers 3 fc with 40 % less shift per charge than 1.5 fc at
+# ss_hot, so the ring kicks are 0.75 fc (about 3 mV) and the bias kicks 2 fc
 KICKS = 8
 KICK_CYCLES = 1
 KICK_WIDTH = 2e-12
-RING_CHARGE = 1.5e-15
+RING_CHARGE = 0.75e-15
 BIAS_CHARGE = 2e-15
 KICK_SIZES = (1.0, 2.0)
 SETTLED_SPAN = 0.6

@@ -10,4 +10,4 @@ Each bank capacitor is switched by a single nmos whose gate is the band bit. The
 
 ## Fix
 
-Not made yet. Restoring each band bit to vdd levels inside lz_vco, as is done for enable, would remove the dependence without moving the band tables, because every deck holds the logic supply at vdd. It adds 24 devices to every deck that holds lz_vco.
+Each band bit passes through two inverters on vdd inside lz_vco (lz_vco_bit) before it reaches the switches, as enable does, and the second inverter of each bit is sized to turn the gates of its 36 to 1170 switch fins in a few tens of ps. The vco bench now drives the band bits through kit inverters on their own supply, steps that supply by ±10 mV within one run and prints the slope as f_band_supply_mhz_per_v. For the band nearest 5.1 GHz at vdd/2 it is 1.16 MHz/V at tt, −3.70 MHz/V at ss_hot and 6.31 MHz/V at ff_cold (bench vco, schematic), against −9986 MHz/V before, and the enable slope is −0.25, −5.43 and −0.75 MHz/V. The slopes are differences of a few ppm between levels of one run; how much of them is numerical is not traced yet.
