@@ -47,30 +47,34 @@ Hs_n3 s_n3 0 Vf_n3 1
 Hs_vbp s_vbp 0 Vf_vbp 1
 Hs_vbn s_vbn 0 Vf_vbn 1
 
+* one frozen point at ff_cold sent the first newton iterations of the operating
+* point to a nan; starting from gmin stepping converges at every point
+.options noopiter
+
 .control
 set filetype=ascii
 op
-noise v(s_n1) Vvco dec 3 1k 10g 1
+noise v(s_n1) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n1.raw
 setplot const
 destroy all
-noise v(s_n2) Vvco dec 3 1k 10g 1
+noise v(s_n2) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n2.raw
 setplot const
 destroy all
-noise v(s_n3) Vvco dec 3 1k 10g 1
+noise v(s_n3) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n3.raw
 setplot const
 destroy all
-noise v(s_vbp) Vvco dec 3 1k 10g 1
+noise v(s_vbp) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_vbp.raw
 setplot const
 destroy all
-noise v(s_vbn) Vvco dec 3 1k 10g 1
+noise v(s_vbn) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_vbn.raw
 setplot const
