@@ -6,12 +6,12 @@ Nrn1 enb enable vss vss nmos_rvt l=20n nfin=1 $ minimum, enable is static while 
 Nrp1 enb enable vdd vdd pmos_rvt l=20n nfin=1 $ minimum, enable is static while the ring runs
 Nrn2 en enb vss vss nmos_rvt l=20n nfin=4 $ drives the 200-fin switch and three one-fin holds
 Nrp2 en enb vdd vdd pmos_rvt l=20n nfin=4 $ drives the 200-fin switch and three one-fin holds
-Xb0 vdd vss band0 bs0 lz_vco_bit fin_a=1 fin_b=2 $ bit 0 drives the gates of 3 x 12 switch fins
-Xb1 vdd vss band1 bs1 lz_vco_bit fin_a=1 fin_b=3 $ bit 1 drives 3 x 24 fins
-Xb2 vdd vss band2 bs2 lz_vco_bit fin_a=1 fin_b=6 $ bit 2 drives 3 x 49 fins
-Xb3 vdd vss band3 bs3 lz_vco_bit fin_a=1 fin_b=12 $ bit 3 drives 3 x 98 fins
-Xb4 vdd vss band4 bs4 lz_vco_bit fin_a=2 fin_b=24 $ bit 4 drives 3 x 195 fins
-Xb5 vdd vss band5 bs5 lz_vco_bit fin_a=4 fin_b=49 $ bit 5 drives 3 x 390 fins
+Xb0 vdd vss band0 bs0 lz_vco_bit fin_a=1 fin_b=2 wire={wire} $ bit 0 drives the gates of 3 x 12 switch fins
+Xb1 vdd vss band1 bs1 lz_vco_bit fin_a=1 fin_b=3 wire={wire} $ bit 1 drives 3 x 24 fins
+Xb2 vdd vss band2 bs2 lz_vco_bit fin_a=1 fin_b=6 wire={wire} $ bit 2 drives 3 x 49 fins
+Xb3 vdd vss band3 bs3 lz_vco_bit fin_a=1 fin_b=12 wire={wire} $ bit 3 drives 3 x 98 fins
+Xb4 vdd vss band4 bs4 lz_vco_bit fin_a=2 fin_b=24 wire={wire} $ bit 4 drives 3 x 195 fins
+Xb5 vdd vss band5 bs5 lz_vco_bit fin_a=4 fin_b=49 wire={wire} $ bit 5 drives 3 x 390 fins
 
 * v-to-i: a floor resistor and a complementary tuning pair, all summed in the
 * pmos diode. the nmos carries the gain at the top of the window and the pmos
@@ -46,26 +46,26 @@ Npout out n3 vdd vdd pmos_rvt l=20n nfin=12 $ narrower than the nmos to centre t
 * to vss, or the operating point with enable low does not converge
 Rlk_vbn vbn vss {1g*res_scale}
 
-Cw_enb enb vss {0.15f*cap_scale}
-Cw_en en vss {0.15f*cap_scale}
-Cw_degn degn vss {0.15f*cap_scale}
-Cw_degp degp vss {0.15f*cap_scale}
-Cw_vbp vbp vss {0.15f*cap_scale}
-Cw_vbn vbn vss {0.15f*cap_scale}
-Cw_src src vss {0.15f*cap_scale}
+Cw_enb enb vss {0.15f*wire*cap_scale}
+Cw_en en vss {0.15f*wire*cap_scale}
+Cw_degn degn vss {0.15f*wire*cap_scale}
+Cw_degp degp vss {0.15f*wire*cap_scale}
+Cw_vbp vbp vss {0.15f*wire*cap_scale}
+Cw_vbn vbn vss {0.15f*wire*cap_scale}
+Cw_src src vss {0.15f*wire*cap_scale}
 Cw_n1 n1 vss {0.15f*wire*cap_scale}
 Cw_n2 n2 vss {0.15f*wire*cap_scale}
 Cw_n3 n3 vss {0.15f*wire*cap_scale}
 .ends lz_vco
 
 * one band bit, restored to vdd and buffered for the switches of all three stages
-.subckt lz_vco_bit vdd vss in out fin_a=1 fin_b=1
+.subckt lz_vco_bit vdd vss in out fin_a=1 fin_b=1 wire=1
 Nna mid in vss vss nmos_rvt l=20n nfin={fin_a} $ set by the instance
 Npa mid in vdd vdd pmos_rvt l=20n nfin={fin_a} $ set by the instance
 Nnb out mid vss vss nmos_rvt l=20n nfin={fin_b} $ set by the instance
 Npb out mid vdd vdd pmos_rvt l=20n nfin={fin_b} $ set by the instance
-Cw_mid mid vss {0.15f*cap_scale}
-Cw_out out vss {0.15f*cap_scale}
+Cw_mid mid vss {0.15f*wire*cap_scale}
+Cw_out out vss {0.15f*wire*cap_scale}
 .ends lz_vco_bit
 
 .subckt lz_vco_stage in out vdd vss vbp vbn band0 band1 band2 band3 band4 band5 wire=1
