@@ -1,7 +1,10 @@
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from .measure import MeasurementError
 from .pump import subckt_parameter
@@ -18,6 +21,53 @@ COUNT = re.compile(r"\d+")
 CASE_LINE = re.compile(r"^case (\S+): (pass|MISS)\b(.*)$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 NUMBER = re.compile(r"-?\d+(\.\d+)?")
+
+
+def fitted_gain(delay, period, modulus, frac, code_limit):
+    """Gain (DTC steps per accumulator unit) that fits the delay line at the codes in use.
+
+    For x = M - 1 - acc from 1 to M - 1, the ideal code of x is the real code
+    at which the delay line, taken as straight between whole codes, first
+    reaches its delay at code 0 plus x times period / M. The result is the
+    least-squares slope of the ideal codes against x through code 0 at x = 0,
+    the anchor acc = M - 1. delay is a function of a whole code or a table
+    indexed by code, in the time unit of period. Raises where an ideal code
+    lies beyond code_limit, or where K and M share a factor, so that the
+    anchor is not M - 1 (K = 0 included, where G is never calibrated).
+    """
+    if isinstance(modulus, bool) or not isinstance(modulus, (int, np.integer)) or not 2 <= modulus <= 16:
+        raise ValueError(f"modulus {modulus} is not a whole number from 2 to 16")
+    if isinstance(frac, bool) or not isinstance(frac, (int, np.integer)) or not 0 <= frac < modulus:
+        raise ValueError(f"K = {frac} is not a whole number from 0 to M - 1")
+    if math.gcd(int(frac), int(modulus)) != 1:
+        raise ValueError(f"K = {frac} and M = {modulus} share a factor, so acc = M - 1 is not in use")
+    if isinstance(code_limit, bool) or not isinstance(code_limit, (int, np.integer)) or not 1 <= code_limit <= 511:
+        raise ValueError(f"code limit {code_limit} is not a whole number from 1 to 511")
+    if not (isinstance(period, (int, float, np.floating, np.integer)) and math.isfinite(period) and period > 0):
+        raise ValueError(f"period {period!r} is not a positive number")
+
+    codes = np.arange(code_limit + 1)
+    if callable(delay):
+        delays = np.array([float(delay(int(code))) for code in codes])
+    else:
+        delays = np.asarray(delay, dtype=float)
+        if delays.ndim != 1 or delays.size < code_limit + 1:
+            raise ValueError(f"the delay table needs codes 0 to {code_limit}")
+        delays = delays[:code_limit + 1]
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("the delay line holds a non-finite value")
+
+    moment = norm = 0.0
+    for x in range(1, modulus):
+        target = delays[0] + x * period / modulus
+        reached = np.nonzero(delays[1:] >= target)[0]
+        if reached.size == 0:
+            raise ValueError(f"the delay for x = {x} lies beyond code {code_limit}")
+        below = int(reached[0])
+        code = below + (target - delays[below]) / (delays[below + 1] - delays[below])
+        moment += x * code
+        norm += x * x
+    return moment / norm
 
 
 def rtl_sources():
@@ -120,6 +170,39 @@ def table_figures(cases):
     return {"table_residue_ps": max(residues), "table_cycles": max(cycles)}
 
 
+def gain_figures(cases):
+    """Largest distance of G from the fitted gain (%) over the cases that print gain_error_pct.
+
+    Each such figure must be a number, and at least one case must print it.
+    """
+    errors = []
+    for name, (_, text) in cases.items():
+        value = case_figures(text).get("gain_error_pct")
+        if value is None:
+            continue
+        if not NUMBER.fullmatch(value):
+            raise SimulationError(f"case {name}: gain_error_pct is not a number")
+        errors.append(abs(float(value)))
+    if not errors:
+        raise SimulationError("no case prints gain_error_pct")
+    return {"gain_fit_error_pct": max(errors)}
+
+
+def pattern_figures(cases):
+    """Largest residue (ps) over the cases on segmented delay-line patterns, which print pattern_residue_ps."""
+    residues = []
+    for name, (_, text) in cases.items():
+        value = case_figures(text).get("pattern_residue_ps")
+        if value is None:
+            continue
+        if not NUMBER.fullmatch(value):
+            raise SimulationError(f"case {name}: pattern_residue_ps is not a number")
+        residues.append(float(value))
+    if not residues:
+        raise SimulationError("no case runs a segmented pattern")
+    return {"pattern_residue_ps": max(residues)}
+
+
 def simulate(testbench, directory, name, timeout=900, plusargs=()):
     """Compile the RTL with a testbench (one file or a list) in Icarus, run it and return the log."""
     directory = Path(directory)
@@ -161,9 +244,12 @@ def bench(corner, name):
     if counts["misses"] and not counts["failures"]:
         raise SimulationError(f"{counts['misses']} cases missed with no failed check")
     table = table_figures(cases)
+    gain = gain_figures(cases)
+    pattern = pattern_figures(cases)
     reset = parse_summary(simulate(RESET_TESTBENCH, directory, "lz_ctrl_reset_tb"), ("reset_unknown",))
 
     return {"failures": float(counts["failures"]), "checks": float(counts["checks"]),
             "misses": float(counts["misses"]), "cases": float(len(cases)),
             "table_residue_ps": table["table_residue_ps"], "table_cycles": float(table["table_cycles"]),
+            "gain_fit_error_pct": gain["gain_fit_error_pct"], "pattern_residue_ps": pattern["pattern_residue_ps"],
             "reset_unknown": float(reset["reset_unknown"])}

@@ -54,12 +54,14 @@ module lz_ctrl (
   localparam logic [8:0]  TRIM_HALF       = 9'd128;
 
   // code table, each count one less than the readings it stands for
-  localparam logic [1:0]        ENTRY_READINGS  = 2'd3;
-  localparam logic [2:0]        ANCHOR_READINGS = 3'd7;
-  localparam logic [2:0]        WIDEN_REVERSALS = 3'd7;
-  localparam logic [2:0]        ZONE_WIDTH_MAX  = 3'd7;
-  localparam logic signed [6:0] OFFSET_MAX      = 7'sd63;
-  localparam logic signed [6:0] OFFSET_MIN      = -7'sd64;
+  localparam logic [1:0] ENTRY_READINGS  = 2'd3;
+  localparam logic [2:0] ANCHOR_READINGS = 3'd7;
+  localparam logic [2:0] WIDEN_REVERSALS = 3'd7;
+  localparam logic [2:0] ZONE_WIDTH_MAX  = 3'd7;
+
+  // calibrate steps an entry for a net four readings one way and the decision point for every
+  // reading, so the decision point follows the anchor at least as fast as the entries move
+  localparam logic signed [3:0] ENTRY_NET = 4'sd3;
 
   // register fields
   logic        control_enable;
@@ -310,8 +312,15 @@ module lz_ctrl (
   assign trim_end      = trim_step_end && bit_index == 3'd0;
 
   // a search that ends at either end of the trim found no decision point in range, which is
-  // also what a sense flop stuck at one level gives
-  assign trim_railed = trim_kept == 5'd0 || trim_kept == 5'd31;
+  // also what a sense flop stuck at one level gives; ahead of a calibration with the code table
+  // that is no failure yet, because the uncancelled residue can put its median outside the range,
+  // and the search after calibration decides
+  logic trim_to_table;
+  logic trim_failed;
+
+  assign trim_railed   = trim_kept == 5'd0 || trim_kept == 5'd31;
+  assign trim_to_table = !retrim && lms_enable && frac != 4'd0 && table_enable;
+  assign trim_failed   = trim_railed && !trim_to_table;
 
   // lms
   logic        regressor_zero;
@@ -321,6 +330,9 @@ module lz_ctrl (
   logic        tracking;
   logic        table_running;
   logic        lms_running;
+  logic        fit_running;
+  logic        fit_raise;
+  logic        fit_lower;
   logic        lms_step;
   logic        gain_increase;
   logic [16:0] gain_step;
@@ -334,16 +346,19 @@ module lz_ctrl (
   logic        gain_settled;
   logic        calibrate_end;
 
-  // with the code table on, the table tracks in locked and G keeps the value calibrate left,
-  // because a cancelled residue gives G no error to follow and the anchor's cycles would pull it
+  // with the code table on, the table adapts in calibrate and locked, G follows the slope of
+  // the table's codes in calibrate and keeps that value in locked; with the table off the
+  // sign-sign LMS on early moves G in both states
   assign tracking      = lms_enable && frac != 4'd0 && state == STATE_LOCKED && cal_done && !cal_fail;
-  assign table_running = tracking && table_enable;
-  assign lms_running   = lms_enable && frac != 4'd0
-                         && (state == STATE_CALIBRATE || (tracking && !table_enable));
-  assign lms_step      = lms_running && !paired_zero;
+  assign table_running = lms_enable && frac != 4'd0 && table_enable
+                         && (state == STATE_CALIBRATE || tracking);
+  assign lms_running   = lms_enable && frac != 4'd0 && !table_enable
+                         && (state == STATE_CALIBRATE || tracking);
+  assign fit_running   = table_running && state == STATE_CALIBRATE;
+  assign lms_step      = lms_running ? !paired_zero : fit_running && (fit_raise || fit_lower);
 
   // early of the last cycle against the regressor of the code that produced it
-  assign gain_increase = early == paired_positive;
+  assign gain_increase = lms_running ? early == paired_positive : fit_raise;
 
   assign gain_step        = 17'd1 << mu;
   assign gain_raised      = {1'b0, gain} + gain_step;
@@ -385,7 +400,7 @@ module lz_ctrl (
         STATE_BAND:      if (search_done) state_next = STATE_ACQUIRE;
         STATE_ACQUIRE:   if (acquire_done) state_next = STATE_TRIM;
                          else if (acquire_timeout && !retry_possible) state_next = STATE_HOLD;
-        STATE_TRIM:      if (trim_end && !trim_railed && !retrim && lms_enable && frac != 4'd0)
+        STATE_TRIM:      if (trim_end && !trim_failed && !retrim && lms_enable && frac != 4'd0)
                            state_next = STATE_CALIBRATE;
                          else if (trim_end) state_next = STATE_LOCKED;
         STATE_CALIBRATE: if (calibrate_end && gain_settled && !limit_hit) state_next = STATE_TRIM;
@@ -604,7 +619,7 @@ module lz_ctrl (
         trim_done <= 1'b0;
       end else if (!interrupt) begin
         if (calibrate_end && gain_settled) cal_done <= 1'b1;
-        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_railed)) cal_fail <= 1'b1;
+        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_failed)) cal_fail <= 1'b1;
         if (state_next == STATE_HOLD) lock_fail <= 1'b1;
         if (trim_end) trim_done <= 1'b1;
       end
@@ -619,9 +634,11 @@ module lz_ctrl (
   assign icp  = pump_current;
 
   // code table
-  // each accumulator value keeps an offset on the G line, read on the falling edge with the code
-  // and updated on the rising edge that pairs early with the cycle that produced it
-  logic signed [6:0] table_offset [16];
+  // each accumulator value keeps its own code, taken from G's line the first time the table runs
+  // it, read on the falling edge and updated on the rising edge that pairs early with the cycle
+  // that produced it
+  logic [8:0]  table_code [16];
+  logic        table_valid [16];
   logic [1:0]  lower_count [16];
   logic [1:0]  raise_count [16];
   logic        last_lowered [16];
@@ -630,6 +647,7 @@ module lz_ctrl (
   logic [3:0]  anchor_acc;
   logic [2:0]  anchor_raise;
   logic [2:0]  anchor_lower;
+  logic signed [3:0] entry_net [16];
   logic [4:0]  zone_trim;
   logic [2:0]  zone_width;
   logic        zone_high;
@@ -639,6 +657,8 @@ module lz_ctrl (
   logic        entry_valid;
   logic        entry_raise_ok;
   logic        entry_lower_ok;
+  logic        entry_line;
+  logic [8:0]  entry_code;
   logic [3:0]  paired_acc;
   logic        paired_valid;
   logic        paired_raise_ok;
@@ -663,18 +683,29 @@ module lz_ctrl (
   logic [4:0] zone_top;
   logic [1:0] lower_now;
   logic [1:0] raise_now;
+  logic signed [3:0] net_now;
   logic [4:0] zone_start;
   logic [4:0] zone_half;
+  logic       dithering;
+  logic       seed;
 
-  assign table_clear  = cold_start || start_direct || channel_change
-                        || (state_next == STATE_CALIBRATE && entering);
+  // the locked table starts again from G's line, which then holds the fitted gain, because a code
+  // left by calibrate's dithering can sit on the far side of a long step of the delay line
   assign table_start  = table_running && !table_was_running;
+  assign table_clear  = cold_start || start_direct || channel_change
+                        || (state_next == STATE_CALIBRATE && entering) || (table_start && !dithering);
   assign table_active = table_running && table_was_running;
+
+  // calibrate decides at one point that dithers around the anchor's edge
+  assign dithering = state == STATE_CALIBRATE;
+
+  // an entry takes the code that G's line gave it in the cycle just loaded
+  assign seed = table_running && entry_line && !table_clear;
 
   // readings
   // the sense flop decides at the top of its zone in the upper phase, where early asks for a
   // smaller code, and at the bottom in the lower phase, where no early asks for a larger one
-  assign reading        = table_active && paired_valid;
+  assign reading        = table_active && paired_valid && table_valid[paired_acc];
   assign anchor_reading = reading && paired_acc == anchor_acc;
   assign entry_reading  = reading && paired_acc != anchor_acc;
   assign asks_lower     = paired_high && early;
@@ -682,15 +713,19 @@ module lz_ctrl (
 
   assign lower_now   = lower_count[paired_acc];
   assign raise_now   = raise_count[paired_acc];
-  assign lower_step  = entry_reading && asks_lower && lower_now == ENTRY_READINGS && paired_lower_ok;
-  assign raise_step  = entry_reading && asks_raise && raise_now == ENTRY_READINGS && paired_raise_ok;
+  assign net_now     = entry_net[paired_acc];
+  assign lower_step  = entry_reading && paired_lower_ok
+                       && (dithering ? early && net_now == -ENTRY_NET : asks_lower && lower_now == ENTRY_READINGS);
+  assign raise_step  = entry_reading && paired_raise_ok
+                       && (dithering ? !early && net_now == ENTRY_NET : asks_raise && raise_now == ENTRY_READINGS);
   assign entry_moves = lower_step || raise_step;
   assign reversal    = entry_moves && moved[paired_acc] && last_lowered[paired_acc] != lower_step;
 
-  // an entry that keeps stepping back and forth has no code inside the zone, which happens where
-  // a step of the delay line is longer than the average the width was sized for, so the zone
-  // widens by one trim step
-  assign widen = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX;
+  // an entry that keeps stepping back and forth in locked has no code inside the zone, which
+  // happens where a step of the delay line is longer than the average the width was sized for, so
+  // the zone widens by one trim step
+  assign widen = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX
+                 && !dithering;
 
   assign zone_top = zone_trim + {2'd0, zone_width};
 
@@ -755,15 +790,19 @@ module lz_ctrl (
   assign zone_start = trim_selected < zone_half ? 5'd0
                       : (trim_selected - zone_half > 5'd31 - {2'd0, width_needed}
                          ? 5'd31 - {2'd0, width_needed} : trim_selected - zone_half);
-  assign zone_up    = anchor_reading && paired_high && early && anchor_raise == ANCHOR_READINGS
-                      && zone_trim != 5'd0;
-  assign zone_down  = anchor_reading && !paired_high && !early && anchor_lower == ANCHOR_READINGS
-                      && zone_top != 5'd31;
+  // in calibrate zone_trim is the decision point that follows the anchor, one trim step a reading
+  assign zone_up    = anchor_reading && zone_trim != 5'd0 && early
+                      && (dithering || (paired_high && anchor_raise == ANCHOR_READINGS));
+  assign zone_down  = anchor_reading && !early
+                      && (dithering ? zone_trim != 5'd31
+                          : !paired_high && anchor_lower == ANCHOR_READINGS && zone_top != 5'd31);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 16; i++) begin
-        table_offset[i] <= 7'sd0;
+        table_code[i]   <= 9'd0;
+        table_valid[i]  <= 1'b0;
+        entry_net[i]    <= 4'sd0;
         lower_count[i]  <= 2'd0;
         raise_count[i]  <= 2'd0;
         last_lowered[i] <= 1'b0;
@@ -791,7 +830,8 @@ module lz_ctrl (
 
       if (table_clear) begin
         for (int i = 0; i < 16; i++) begin
-          table_offset[i] <= 7'sd0;
+          table_valid[i]  <= 1'b0;
+          entry_net[i]    <= 4'sd0;
           lower_count[i]  <= 2'd0;
           raise_count[i]  <= 2'd0;
           last_lowered[i] <= 1'b0;
@@ -804,12 +844,31 @@ module lz_ctrl (
         // M have no common factor
         if (running && entry_acc > anchor_acc) anchor_acc <= entry_acc;
 
-        if (entry_reading) begin
+        if (seed) begin
+          table_code[entry_acc]  <= entry_code;
+          table_valid[entry_acc] <= 1'b1;
+        end
+
+        if (table_start) begin
+          for (int i = 0; i < 16; i++) begin
+            entry_net[i]    <= 4'sd0;
+            lower_count[i]  <= 2'd0;
+            raise_count[i]  <= 2'd0;
+            moved[i]        <= 1'b0;
+            reversals[i]    <= 3'd0;
+          end
+        end else if (entry_reading && dithering) begin
+          if (entry_moves) begin
+            entry_net[paired_acc]  <= 4'sd0;
+            table_code[paired_acc] <= lower_step ? table_code[paired_acc] - 9'd1 : table_code[paired_acc] + 9'd1;
+          end else if (early && net_now != -ENTRY_NET) entry_net[paired_acc] <= net_now - 4'sd1;
+          else if (!early && net_now != ENTRY_NET) entry_net[paired_acc] <= net_now + 4'sd1;
+        end else if (entry_reading) begin
           if (entry_moves) begin
             lower_count[paired_acc] <= 2'd0;
             raise_count[paired_acc] <= 2'd0;
-            table_offset[paired_acc] <= lower_step ? table_offset[paired_acc] - 7'sd1
-                                                   : table_offset[paired_acc] + 7'sd1;
+            table_code[paired_acc]  <= lower_step ? table_code[paired_acc] - 9'd1
+                                                  : table_code[paired_acc] + 9'd1;
             last_lowered[paired_acc] <= lower_step;
             moved[paired_acc]        <= 1'b1;
             if (!reversal) reversals[paired_acc] <= 3'd0;
@@ -826,11 +885,11 @@ module lz_ctrl (
       end
 
       if (cold_start || start_direct) zone_width <= 3'd1;
-      else if (table_start) zone_width <= width_needed;
+      else if (table_start || (table_running && dithering)) zone_width <= width_needed;
       else if (widen) zone_width <= zone_width + 3'd1;
 
       if (table_start) begin
-        zone_trim    <= zone_start;
+        zone_trim    <= dithering ? trim_selected : zone_start;
         anchor_raise <= 3'd0;
         anchor_lower <= 3'd0;
       end else if (widen && zone_top == 5'd31) begin
@@ -840,14 +899,60 @@ module lz_ctrl (
           zone_trim    <= zone_up ? zone_trim - 5'd1 : zone_trim + 5'd1;
           anchor_raise <= 3'd0;
           anchor_lower <= 3'd0;
-        end else if (paired_high) begin
+        end else if (!dithering && paired_high) begin
           if (!early) anchor_raise <= 3'd0;
           else if (anchor_raise != ANCHOR_READINGS) anchor_raise <= anchor_raise + 3'd1;
-        end else begin
+        end else if (!dithering) begin
           if (early) anchor_lower <= 3'd0;
           else if (anchor_lower != ANCHOR_READINGS) anchor_lower <= anchor_lower + 3'd1;
         end
       end
+    end
+  end
+
+  // slope of the table
+  // fit_sum holds the sum of x * code and fit_norm the sum of x * x over the entries the table
+  // holds, with x = M - 1 - acc, so G * fit_norm = 256 * fit_sum puts G on the least-squares line
+  // through code 0 at x = 0; fit_mean averages 256 * fit_sum over about 128 cycles, because the
+  // entries keep stepping around their codes in calibrate, and G steps toward it when the step
+  // brings it nearer
+  logic [15:0]        fit_sum;
+  logic [10:0]        fit_norm;
+  logic [24:0]        fit_mean;
+  logic signed [25:0] fit_drift;
+  logic [24:0]        fit_seed;
+  logic [3:0]         seed_weight;
+  logic [3:0]         step_weight;
+  logic [28:0]        fit_line;
+  logic [18:0]        fit_step;
+  logic signed [29:0] fit_error;
+  logic signed [29:0] fit_band;
+
+  assign seed_weight = 4'(modulus_less_one - {1'b0, entry_acc});
+  assign step_weight = 4'(modulus_less_one - {1'b0, paired_acc});
+  assign fit_line    = 29'(gain) * 29'({fit_norm, 1'b0});
+  assign fit_step    = 19'(gain_step[7:0]) * 19'(fit_norm);
+  assign fit_drift   = signed'({2'd0, fit_sum, 8'd0}) - signed'({1'b0, fit_mean});
+  assign fit_seed    = seed ? {4'd0, 13'(seed_weight * entry_code), 8'd0} : 25'd0;
+  assign fit_error   = signed'({4'd0, fit_mean, 1'b0}) - signed'({1'b0, fit_line});
+  assign fit_band    = signed'({11'd0, fit_step});
+  assign fit_raise   = fit_error > fit_band;
+  assign fit_lower   = fit_error < -fit_band;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fit_sum  <= 16'd0;
+      fit_norm <= 11'd0;
+      fit_mean <= 25'd0;
+    end else if (table_clear) begin
+      fit_sum  <= 16'd0;
+      fit_norm <= 11'd0;
+      fit_mean <= 25'd0;
+    end else begin
+      fit_mean <= 25'(signed'({1'b0, fit_mean}) + signed'({1'b0, fit_seed}) + (fit_drift >>> 7));
+      fit_sum <= fit_sum + (seed ? 16'(seed_weight * entry_code) : 16'd0)
+                 + (raise_step ? {12'd0, step_weight} : 16'd0) - (lower_step ? {12'd0, step_weight} : 16'd0);
+      if (seed) fit_norm <= fit_norm + 11'(seed_weight * seed_weight);
     end
   end
 
@@ -877,17 +982,15 @@ module lz_ctrl (
   assign residue   = 4'(modulus_less_one - {1'b0, acc_now});
   assign code_full = 12'(({4'd0, gain} * {16'd0, residue} + 20'd128) >> 8);
 
-  // the table offset on the G line, clamped to 0 and the code limit
-  logic signed [6:0]  offset_now;
-  logic signed [13:0] code_sum;
-  logic               code_low;
-  logic               code_high;
+  // the table's code where it holds one, otherwise G's line, clamped to the code limit
+  logic [8:0] line_code;
+  logic       from_table;
+  logic [8:0] table_now;
 
-  assign offset_now = table_enable ? table_offset[acc_now] : 7'sd0;
-  assign code_sum   = 14'(signed'({2'd0, code_full})) + 14'(offset_now);
-  assign code_low   = code_sum < 14'sd0;
-  assign code_high  = code_sum > signed'({5'd0, code_limit});
-  assign code_next  = code_low ? 9'd0 : (code_high ? code_limit : code_sum[8:0]);
+  assign line_code  = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
+  assign from_table = table_enable && table_valid[acc_now];
+  assign table_now  = table_code[acc_now];
+  assign code_next  = !from_table ? line_code : (table_now > code_limit ? code_limit : table_now);
 
   // regressor 2·acc − (M − 1) of the code loaded on this edge, as sign and zero
   logic [5:0] acc_doubled;
@@ -910,6 +1013,8 @@ module lz_ctrl (
       entry_acc          <= 4'd0;
       entry_raise_ok     <= 1'b0;
       entry_lower_ok     <= 1'b0;
+      entry_line         <= 1'b0;
+      entry_code         <= 9'd0;
     end else if (running) begin
       acc                <= acc_next;
       dtc                <= code_next;
@@ -917,8 +1022,10 @@ module lz_ctrl (
       regressor_zero     <= regressor_zero_next;
       regressor_positive <= regressor_positive_next;
       entry_acc          <= acc_now;
-      entry_raise_ok     <= code_sum < signed'({5'd0, code_limit}) && offset_now != OFFSET_MAX;
-      entry_lower_ok     <= code_sum > 14'sd0 && offset_now != OFFSET_MIN;
+      entry_raise_ok     <= table_now < code_limit;
+      entry_lower_ok     <= table_now != 9'd0;
+      entry_line         <= table_enable && !table_valid[acc_now];
+      entry_code         <= line_code;
     end else begin
       acc                <= 4'd0;
       dtc                <= 9'd0;
@@ -928,24 +1035,48 @@ module lz_ctrl (
       entry_acc          <= 4'd0;
       entry_raise_ok     <= 1'b0;
       entry_lower_ok     <= 1'b0;
+      entry_line         <= 1'b0;
+      entry_code         <= 9'd0;
     end
   end
 
   // sense trim
   // the zone edge changes on the falling edge inside the anchor's cycle, after that cycle's
   // decision and long before the next ref_d, so no trim step lands under a timed edge
-  logic zone_high_next;
+  logic       zone_high_next;
+  logic [3:0] dither_count;
+  logic [3:0] dither_order;
+  logic [3:0] dither_level;
+  logic [6:0] dither_sum;
+  logic [4:0] dither_trim;
 
   assign zone_high_next = table_active && entry_acc == anchor_acc ? !zone_high : zone_high;
 
+  // in calibrate each fractional period decides at zone_trim plus an offset from -w to +w trim
+  // steps, with w the zone width of about one DTC step; the offsets follow a bit-reversed count, so
+  // they spread evenly over 16 periods and the codes settle on average where their edges meet the
+  // anchor's, to a fraction of a DTC step
+  assign dither_order  = {dither_count[0], dither_count[1], dither_count[2], dither_count[3]};
+  assign dither_level  = 4'((8'(dither_order) * 8'({zone_width, 1'b1})) >> 4);
+  assign dither_sum    = {2'd0, zone_trim} + {3'd0, dither_level};
+  assign dither_trim   = dither_sum < {4'd0, zone_width} ? 5'd0
+                         : (dither_sum - {4'd0, zone_width} > 7'd31 ? 5'd31
+                            : 5'(dither_sum - {4'd0, zone_width}));
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim        <= 5'd16;
-      zone_high   <= 1'b1;
-      entry_valid <= 1'b0;
+      trim         <= 5'd16;
+      zone_high    <= 1'b1;
+      entry_valid  <= 1'b0;
+      dither_count <= 4'd0;
     end else begin
       entry_valid <= table_active;
-      if (table_active) begin
+      if (table_active && dithering) begin
+        if (entry_acc == anchor_acc) begin
+          dither_count <= dither_count + 4'd1;
+          trim         <= dither_trim;
+        end
+      end else if (table_active) begin
         zone_high <= zone_high_next;
         trim      <= zone_high_next ? zone_trim : zone_top;
       end else begin
@@ -972,7 +1103,7 @@ module lz_ctrl (
       ADDR_START_ACC:  rdata = {12'd0, start_acc};
       ADDR_TRIM:       rdata = {11'd0, trim};
       ADDR_TABLE:      rdata = {zone_trim, zone_width, trim_step, 3'd0, table_enable};
-      ADDR_ENTRY:      rdata = {entry_select, 12'(table_offset[entry_select])};
+      ADDR_ENTRY:      rdata = {entry_select, table_valid[entry_select], 2'd0, table_code[entry_select]};
       default:         rdata = 16'd0;
     endcase
   end

@@ -33,9 +33,11 @@ module lz_ctrl_reset_tb;
       addr = 4'(where);
       #1;
       outputs = {rdata, enable, preset, band, modsel, dtc, icp, trim};
-      for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
-        if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
-          unknown[bit_index] = 1'b1;
+      // the reduction is x when any bit is x or z, so the bits are only searched then
+      if ((^outputs) === 1'bx)
+        for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
+          if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
+            unknown[bit_index] = 1'b1;
       if (where == 5 && (^rdata[10:8]) !== 1'bx)
         visited[rdata[10:8]] = 1'b1;
     end

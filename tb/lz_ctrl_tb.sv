@@ -314,6 +314,11 @@ module lz_ctrl_tb;
     return ideal_gain(n, k, m, loop.dtc_step * loop.dtc_gain);
   endfunction
 
+  // least-squares gain of the codes that place every edge on the ideal line, in 1/256 steps
+  function automatic real fit_gain(input integer n, input integer k, input integer m);
+    return 256.0 * loop.fitted_gain(REF_PERIOD / (n + real'(k) / m), m, code_limit_now);
+  endfunction
+
   function automatic integer channel_mhz(input integer n, input integer k, input integer m);
     return $rtoi(target_ghz(n, k, m) * 1000.0 + 0.5);
   endfunction
@@ -495,11 +500,11 @@ module lz_ctrl_tb;
                       start_gain_value, gain_changes));
       figure($sformatf("gain=%0d", value));
     end else begin
-      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                   / bench_gain(channel_n, channel_k, channel_m);
+      gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                   / fit_gain(channel_n, channel_k, channel_m);
       check(magnitude(gain_error) <= GAIN_TOLERANCE,
-            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
-                      bench_gain(channel_n, channel_k, channel_m)));
+            $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                      fit_gain(channel_n, channel_k, channel_m)));
       figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
     end
     check_odd_events();
@@ -769,7 +774,7 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
-  // a sense flop stuck high leaves G where it starts, so calibration cannot succeed
+  // a sense flop stuck high gives no decision point, so calibration cannot succeed
   task automatic sense_stuck_case;
     integer end_entry;
     begin_case("cal_fail_sense_stuck");
@@ -787,7 +792,7 @@ module lz_ctrl_tb;
     read_register(ADDR_GAIN, value);
     if (end_entry >= 0) figure($sformatf("lock_us=%.2f", (trace_cycle[end_entry] - start_cycle)
                                                          * REF_PERIOD * 1.0e-6));
-    figure($sformatf("status=%h gain_error_pct=%.2f trim=%0d", status,
+    figure($sformatf("status=%h line_error_pct=%.2f trim=%0d", status,
                      (value - bench_gain(10, 1, 5)) / bench_gain(10, 1, 5) * 100.0, trim));
     end_case();
   endtask
@@ -870,11 +875,11 @@ module lz_ctrl_tb;
           $sformatf("status %h after relock", status));
     read_register(ADDR_GAIN, value);
     if (channel_k != 0) begin
-      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                   / bench_gain(channel_n, channel_k, channel_m);
+      gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                   / fit_gain(channel_n, channel_k, channel_m);
       check(magnitude(gain_error) <= GAIN_TOLERANCE,
-            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
-                      bench_gain(channel_n, channel_k, channel_m)));
+            $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                      fit_gain(channel_n, channel_k, channel_m)));
       figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
     end
     check_odd_events();
@@ -961,10 +966,10 @@ module lz_ctrl_tb;
     run_cycles(HOLD_CYCLES);
     check(trace_length == 0, $sformatf("states %s while holding the relock", trace_text()));
     read_register(ADDR_GAIN, value);
-    gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                 / bench_gain(channel_n, channel_k, channel_m);
+    gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                 / fit_gain(channel_n, channel_k, channel_m);
     check(magnitude(gain_error) <= GAIN_TOLERANCE,
-          $sformatf("gain %0d, %.2f %% from the ideal", value, gain_error * 100.0));
+          $sformatf("gain %0d, %.2f %% from the fitted gain", value, gain_error * 100.0));
   endtask
 
   // rst_n in every state, each followed by a new start
@@ -1106,44 +1111,42 @@ module lz_ctrl_tb;
   localparam integer TABLE_WINDOWS = 24;
   localparam integer TABLE_CLEAN_WINDOWS = 8;
   localparam integer TABLE_HOLD = 2048;
+  localparam integer ZONE_LIMIT = 7;
+  localparam integer PATTERN_WINDOWS = 12;
 
   integer table_converged;
   real    table_residue;
 
-  function automatic integer signed_offset(input logic [15:0] word);
-    return word[11] ? integer'(word[11:0]) - 4096 : integer'(word[11:0]);
-  endfunction
-
-  task automatic read_offset(input integer entry, output integer offset);
+  // the entry register holds the valid bit in 11 and the code in 8:0; -1 stands for no code
+  task automatic read_code(input integer entry, output integer code);
     write_register(ADDR_ENTRY, 16'(entry));
     read_register(ADDR_ENTRY, value);
-    offset = signed_offset(value);
+    code = value[15:12] !== 4'(entry) ? -2 : (value[11] ? integer'(value[8:0]) : -1);
   endtask
 
   // windows of TABLE_WINDOW cycles from the call; the table has converged at the end of the last
   // window whose residue is over the budget, which must leave TABLE_CLEAN_WINDOWS clean windows,
   // and a hold after the windows must stay within the budget
-  task automatic table_convergence(input integer from_cycle);
+  task automatic table_convergence(input integer from_cycle, input real budget, input integer windows);
     integer last_over;
     integer begin_cycle;
     last_over = -1;
     begin_cycle = cycle;
-    for (integer w = 0; w < TABLE_WINDOWS; w = w + 1) begin
+    for (integer w = 0; w < windows; w = w + 1) begin
       loop.clear_record();
       run_cycles(TABLE_WINDOW);
-      if (loop.error_max - loop.error_min > RESIDUE_BUDGET) last_over = w;
+      if (loop.error_max - loop.error_min > budget) last_over = w;
     end
     table_converged = begin_cycle - from_cycle + (last_over + 1) * TABLE_WINDOW;
-    check(last_over < TABLE_WINDOWS - TABLE_CLEAN_WINDOWS,
-          $sformatf("residue over %.1f ps in window %0d of %0d (%0d cycles each)", RESIDUE_BUDGET,
-                    last_over, TABLE_WINDOWS, TABLE_WINDOW));
+    check(last_over < windows - TABLE_CLEAN_WINDOWS,
+          $sformatf("residue over %.2f ps in window %0d of %0d (%0d cycles each)", budget,
+                    last_over, windows, TABLE_WINDOW));
     loop.clear_record();
     run_cycles(TABLE_HOLD);
     table_residue = loop.error_max - loop.error_min;
-    check(table_residue <= RESIDUE_BUDGET,
-          $sformatf("residue %.2f ps peak to peak over %0d cycles after the table settled, budget %.1f",
-                    table_residue, TABLE_HOLD, RESIDUE_BUDGET));
-    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
+    check(table_residue <= budget,
+          $sformatf("residue %.2f ps peak to peak over %0d cycles after the table settled, budget %.2f",
+                    table_residue, TABLE_HOLD, budget));
   endtask
 
   // a cold start whose locked state is entered with the table running
@@ -1166,11 +1169,69 @@ module lz_ctrl_tb;
     figure($sformatf("lock_us=%.2f", lock_cycle * REF_PERIOD * 1.0e-6));
   endtask
 
+  // a start into acquire on the nearer band, which runs trim, calibrate and trim as a cold start does
+  task automatic table_start_acquire(input integer n, input integer k, input integer m,
+                                     input integer start_gain);
+    integer b;
+    integer locked_entry;
+    real    target;
+    target = target_ghz(n, k, m);
+    b = bracket(target);
+    if (b < 63 && loop.band_frequency(b) - target > target - loop.band_frequency(b + 1)) b = b + 1;
+    channel_n = n;
+    channel_k = k;
+    channel_m = m;
+    start_gain_value = start_gain;
+    write_register(ADDR_DIVIDE, divide_word(n, k, m));
+    nint_now = n;
+    write_register(ADDR_BAND, 16'(b));
+    write_register(ADDR_START_GAIN, 16'(start_gain));
+    write_register(ADDR_CODE_LIMIT, 16'(code_limit_now));
+    anchor_acc_now = m - 1;
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    write_register(ADDR_CONTROL, 16'h0017);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "3,6,4,6,5", $sformatf("states %s, expected 3,6,4,6,5", trace_text()));
+    locked_entry = entry_of(LOCKED);
+    locked_cycle = locked_entry < 0 ? cycle : trace_cycle[locked_entry];
+    figure($sformatf("start_to_lock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
+  endtask
+
+  // codes of every entry, read through the register port; icarus 13 filled the wrong elements
+  // when the array element itself was the output argument, so each entry goes through one integer
+  integer codes [0:15];
+
+  task automatic read_codes(input integer m);
+    integer code;
+    for (integer i = 0; i < m; i = i + 1) begin
+      read_code(i, code);
+      codes[i] = code;
+    end
+  endtask
+
+  function automatic string codes_text(input integer m);
+    string text;
+    text = "";
+    for (integer i = 0; i < m; i = i + 1)
+      text = {text, $sformatf("%0d", codes[i]), i + 1 < m ? "," : ""};
+    return text;
+  endfunction
+
+  // G against the fitted gain, and the running sums of the slope against the table they stand for
   task automatic check_table_gain;
+    integer moment;
+    integer norm;
+    integer weight;
     read_register(ADDR_GAIN, value);
-    gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                 / bench_gain(channel_n, channel_k, channel_m);
-    figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
+    gain_error = (value - fit_gain(channel_n, channel_k, channel_m)) / fit_gain(channel_n, channel_k, channel_m);
+    check(magnitude(gain_error) <= GAIN_TOLERANCE,
+          $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                    fit_gain(channel_n, channel_k, channel_m)));
+    figure($sformatf("gain_error_pct=%.2f line_error_pct=%.2f", gain_error * 100.0,
+                     (value - bench_gain(channel_n, channel_k, channel_m))
+                     / bench_gain(channel_n, channel_k, channel_m) * 100.0));
     read_register(ADDR_TABLE, value);
     figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
     read_register(ADDR_STATUS, status);
@@ -1179,42 +1240,90 @@ module lz_ctrl_tb;
           $sformatf("status %h, table %0d with the table running", status, dut.table_active));
     check(output_violations == 0 && limit_violations == 0,
           $sformatf("%0d output and %0d code-limit violations", output_violations, limit_violations));
-  endtask
-
-  // offsets of every entry, read through the register port
-  integer offsets [0:15];
-
-  function automatic string offsets_text(input integer m);
-    string text;
-    text = "";
-    for (integer i = 0; i < m; i = i + 1)
-      text = {text, $sformatf("%0d", offsets[i]), i + 1 < m ? "," : ""};
-    return text;
-  endfunction
-
-  // icarus 13 filled the wrong elements when the array element itself was the output argument, so
-  // each entry goes through one integer
-  task automatic read_offsets(input integer m);
-    integer offset;
-    for (integer i = 0; i < m; i = i + 1) begin
-      read_offset(i, offset);
-      offsets[i] = offset;
+    read_codes(channel_m);
+    moment = 0;
+    norm = 0;
+    for (integer i = 0; i < channel_m; i = i + 1) begin
+      weight = channel_m - 1 - i;
+      check(codes[i] >= 0, $sformatf("entry %0d holds no code (%0d)", i, codes[i]));
+      moment = moment + weight * codes[i];
+      norm = norm + weight * weight;
     end
+    check(moment == dut.fit_sum && norm == dut.fit_norm,
+          $sformatf("slope sums %0d and %0d, the table's codes give %0d and %0d", dut.fit_sum,
+                    dut.fit_norm, moment, norm));
+    figure($sformatf("codes=%s", codes_text(channel_m)));
   endtask
+
+  // the residue that the table can hold every entry to is the width of its zone
+  function automatic real zone_bound;
+    return dut.zone_width * loop.trim_step;
+  endfunction
 
   // a DTC whose coarse segments from first_segment up are 8 ps late, with fine-bit errors; the
   // boundary is placed where no code in use falls into the 8 ps gap it opens
-  task automatic table_step_case(input integer index, input integer first_segment);
-    begin_case($sformatf("table_step_%s_5100", corner_name[index]));
+  task automatic table_step_case(input integer index, input integer first_segment, input real start,
+                                 input string suffix);
+    begin_case($sformatf("table_step_%s_5100%s", corner_name[index], suffix));
     prepare(index);
     for (integer i = first_segment; i < 8; i = i + 1) loop.segment_offset[i] = 8.0;
     loop.bit_error[5] = -1.5;
     loop.bit_error[3] = 0.8;
-    table_cold_start(10, 1, 5, $rtoi(0.95 * bench_gain(10, 1, 5) + 0.5));
-    table_convergence(locked_cycle);
+    code_limit_now = corner_code_limit[index];
+    if (suffix == "") table_cold_start(10, 1, 5, $rtoi(start * bench_gain(10, 1, 5) + 0.5));
+    else table_start_acquire(10, 1, 5, $rtoi(start * fit_gain(10, 1, 5) + 0.5));
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
     check_table_gain();
-    read_offsets(5);
-    figure($sformatf("offsets=%s", offsets_text(5)));
+    check_odd_events();
+    end_case();
+  endtask
+
+  // a delay line whose step at each coarse segment boundary is off by a draw from -0.5 to 1.5 units,
+  // longer on average as in lz_dtc, with a weight error for each fine bit of up to
+  // 0.05 * sqrt(weight) DTC steps, all scaled to the given INL over the codes up to the limit, so the
+  // INL sits at the segment boundaries; the draws come from a fixed seed
+  integer pattern_state;
+
+  function automatic real pattern_draw;
+    pattern_state = (pattern_state * 1103515245 + 12345) & 32'h7fffffff;
+    return (pattern_state % 20001) / 10000.0 - 1.0;
+  endfunction
+
+  task automatic segment_pattern(input integer seed, input real inl, input integer limit);
+    real scale;
+    pattern_state = seed;
+    loop.inl_bow = 0.0;
+    loop.inl_segment = 0.0;
+    loop.segment_offset[0] = 0.0;
+    for (integer i = 1; i < 8; i = i + 1) loop.segment_offset[i] = loop.segment_offset[i - 1] + 0.5 + pattern_draw();
+    for (integer i = 0; i < 6; i = i + 1) loop.bit_error[i] = 0.0;
+    scale = inl / loop.nonlinearity(limit);
+    for (integer i = 0; i < 8; i = i + 1) loop.segment_offset[i] = scale * loop.segment_offset[i];
+    for (integer i = 0; i < 6; i = i + 1)
+      loop.bit_error[i] = 0.05 * $sqrt(real'(1 << i)) * loop.dtc_step * pattern_draw();
+    scale = inl / loop.nonlinearity(limit);
+    for (integer i = 0; i < 8; i = i + 1) loop.segment_offset[i] = scale * loop.segment_offset[i];
+    for (integer i = 0; i < 6; i = i + 1) loop.bit_error[i] = scale * loop.bit_error[i];
+  endtask
+
+  task automatic pattern_case(input integer index, input integer seed, input real inl, input integer n,
+                              input integer k, input real start, input string suffix);
+    real bound;
+    begin_case($sformatf("pattern_%s_%0d_%s", corner_name[index], channel_mhz(n, k, 5), suffix));
+    prepare(index);
+    code_limit_now = corner_code_limit[index];
+    segment_pattern(seed, inl, code_limit_now);
+    figure($sformatf("seed=%0d inl_ps=%.2f", seed, loop.nonlinearity(code_limit_now)));
+    check(loop.smallest_step(code_limit_now) > 0.0,
+          $sformatf("pattern not monotonic, smallest step %.2f ps", loop.smallest_step(code_limit_now)));
+    table_start_acquire(n, k, 5, $rtoi(start * fit_gain(n, k, 5) + 0.5));
+    table_convergence(locked_cycle, ZONE_LIMIT * loop.trim_step, PATTERN_WINDOWS);
+    bound = zone_bound();
+    check(table_residue <= bound, $sformatf("residue %.2f ps over the zone of %.2f ps", table_residue, bound));
+    figure($sformatf("pattern_cycles=%0d pattern_residue_ps=%.2f bound_ps=%.2f", table_converged,
+                     table_residue, bound));
+    check_table_gain();
     check_odd_events();
     end_case();
   endtask
@@ -1229,19 +1338,19 @@ module lz_ctrl_tb;
     integer worst_code;
     logic [15:0] gain_word;
 
-    table_step_case(0, 2);
+    table_step_case(0, 2, 0.95, "");
 
     // the anchor's code stayed 0 on every one of its cycles, and its entry never moved
     begin_case("table_anchor");
     check(anchor_cycles > 1000 && anchor_violations == 0,
           $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations,
                     anchor_cycles));
-    check(offsets[4] == 0, $sformatf("anchor offset %0d", offsets[4]));
+    check(codes[4] == 0, $sformatf("anchor code %0d", codes[4]));
     check(table_cycles > 1000, $sformatf("table ran %0d cycles", table_cycles));
     figure($sformatf("anchor_cycles=%0d", anchor_cycles));
     end_case();
 
-    // a channel change clears every offset, so the codes follow the rescaled G
+    // a channel change empties the table, so the codes follow the rescaled G
     begin_case("table_reseed_5100_to_5700");
     read_register(ADDR_GAIN, gain_before);
     p_old = channel_n * channel_m + channel_k;
@@ -1259,10 +1368,10 @@ module lz_ctrl_tb;
     expected = (gain_before * p_old + p_new / 2) / p_new;
     check(gain_word >= expected - 1 && gain_word <= expected + 1,
           $sformatf("gain %0d after the change, expected %0d", gain_word, expected));
-    read_offsets(5);
-    check(offsets[0] == 0 && offsets[1] == 0 && offsets[2] == 0 && offsets[3] == 0 && offsets[4] == 0,
-          $sformatf("offsets %s after the change", offsets_text(5)));
-    figure($sformatf("offsets_after_change=%s", offsets_text(5)));
+    read_codes(5);
+    check(codes[0] == -1 && codes[1] == -1 && codes[2] == -1 && codes[3] == -1 && codes[4] == -1,
+          $sformatf("codes %s after the change", codes_text(5)));
+    figure($sformatf("codes_after_change=%s", codes_text(5)));
     off_line = 0;
     repeat (40) begin
       @(posedge clk);
@@ -1276,10 +1385,9 @@ module lz_ctrl_tb;
     check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
     locked_cycle = entry_of(LOCKED) < 0 ? cycle : trace_cycle[entry_of(LOCKED)];
     figure($sformatf("relock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
-    table_convergence(locked_cycle);
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
     check_table_gain();
-    read_offsets(5);
-    figure($sformatf("offsets=%s", offsets_text(5)));
     check_odd_events();
     end_case();
 
@@ -1292,7 +1400,7 @@ module lz_ctrl_tb;
       if (dtc > worst_code) worst_code = dtc;
     end
     clamped = worst_code - 12;
-    read_offset(0, held);
+    read_code(0, held);
     mark();
     odd_before = loop.double_edges + loop.late_samples;
     write_register(ADDR_CODE_LIMIT, 16'(clamped));
@@ -1300,33 +1408,81 @@ module lz_ctrl_tb;
     code_limit_now = clamped;
     limit_violations = 0;
     run_cycles(4096);
-    read_offsets(5);
-    check(offsets[0] == held, $sformatf("clamped entry moved from %0d to %0d", held, offsets[0]));
+    read_codes(5);
+    check(codes[0] == held, $sformatf("clamped entry moved from %0d to %0d", held, codes[0]));
     check(limit_violations == 0 && trace_length == 0,
           $sformatf("%0d codes above the limit %0d, states %s", limit_violations, clamped, trace_text()));
     figure($sformatf("limit=%0d largest=%0d residue_clamped_ps=%.2f", clamped, worst_code,
                      loop.error_max - loop.error_min));
     write_register(ADDR_CODE_LIMIT, 16'd511);
     code_limit_now = 511;
-    table_convergence(cycle);
+    table_convergence(cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
     check_table_gain();
     check_odd_events();
     end_case();
     anchor_acc_now = -1;
   endtask
 
-  // G must reach the ideal from either side, which only a correctly paired regressor does
+  // with the code table off, the sign-sign LMS on early moves G in calibrate; it must reach the
+  // ideal from either side, which only a correctly paired regressor does
   task automatic pairing_case(input integer k, input real start_factor);
     prepare(0);
+    write_register(ADDR_TABLE, 16'h0080);
     cold_start($sformatf("lms_pairing_%0d_%s", channel_mhz(10, k, 5),
                          start_factor < 1.0 ? "below" : "above"),
                10, k, 5, $rtoi(start_factor * bench_gain(10, k, 5) + 0.5));
   endtask
 
+  // survey run by hand (+survey=CORNER, optionally +survey_seed=S +survey_inl=PS): every fractional
+  // channel of the raster at one corner on the bench's nominal delay line, or on the segmented
+  // pattern of that seed and INL, each started into acquire on the nearer band with G 10 % below or
+  // above the fitted gain; one line per run, no case lines
+  localparam integer SURVEY_WINDOWS = 8;
+
+  task automatic survey_run(input integer index, input integer n, input integer k, input integer seed,
+                            input real inl, input real start);
+    prepare(index);
+    code_limit_now = corner_code_limit[index];
+    if (seed > 0) segment_pattern(seed, inl, code_limit_now);
+    table_start_acquire(n, k, 5, $rtoi(start * fit_gain(n, k, 5) + 0.5));
+    loop.clear_record();
+    run_cycles(SURVEY_WINDOWS * TABLE_WINDOW);
+    loop.clear_record();
+    run_cycles(TABLE_HOLD);
+    table_residue = loop.error_max - loop.error_min;
+    read_register(ADDR_GAIN, value);
+    read_register(ADDR_STATUS, status);
+    $display("survey %s %0d MHz seed %0d inl_ps %.2f start %.2f states %s status %h gain_error_pct %.2f residue_pp_ps %.2f zone_ps %.2f odd %0d",
+             corner_name[index], channel_mhz(n, k, 5), seed, loop.nonlinearity(code_limit_now), start,
+             trace_text(), status, (value - fit_gain(n, k, 5)) / fit_gain(n, k, 5) * 100.0, table_residue,
+             zone_bound(), loop.double_edges + loop.late_samples - odd_before);
+  endtask
+
+  task automatic survey(input string corner);
+    integer index;
+    integer seed;
+    real    size;
+    index = -1;
+    for (integer i = 0; i < 3; i = i + 1) if (corner_name[i] == corner) index = i;
+    if (index < 0) $fatal(1, "no corner %s", corner);
+    if (!$value$plusargs("survey_seed=%d", seed)) seed = 0;
+    if (!$value$plusargs("survey_inl=%f", size)) size = 0.0;
+    for (integer n = 8; n <= 12; n = n + 1)
+      for (integer k = 1; k < 5; k = k + 1)
+        survey_run(index, n, k, seed, size, (n + k) % 2 == 0 ? 0.9 : 1.1);
+  endtask
+
   initial begin
+    string survey_corner;
     $timeformat(-12, 1, " ps", 12);
     read_plusargs();
     select_corner(0);
+
+    if ($value$plusargs("survey=%s", survey_corner)) begin
+      survey(survey_corner);
+      $finish;
+    end
 
     registers_case();
     start_field_case();
@@ -1348,7 +1504,14 @@ module lz_ctrl_tb;
     pairing_case(3, 0.9);
     pairing_case(3, 1.1);
     table_cases();
-    table_step_case(1, 1);
+    table_step_case(1, 1, 0.95, "");
+    table_step_case(0, 2, 0.9, "_low");
+    table_step_case(0, 2, 1.1, "_high");
+    table_step_case(1, 1, 0.9, "_low");
+    table_step_case(1, 1, 1.1, "_high");
+    pattern_case(0, 3, 9.0, 12, 3, 0.9, "low");
+    pattern_case(1, 3, 15.0, 12, 3, 1.1, "high");
+    pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);

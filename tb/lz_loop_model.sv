@@ -263,6 +263,53 @@ module lz_loop_model (
     return dtc_offset + dtc_gain * dtc_step * code + bow + segment + mismatch;
   endfunction
 
+  // codes that put each accumulator value's edge on the ideal line through code 0, fitted by
+  // least squares through code 0; the first crossing of the interpolated delay line counts, and
+  // -1 means a target beyond the code limit
+  function real fitted_gain(input real period, input integer modulus, input integer limit);
+    real    target;
+    real    top;
+    real    code;
+    real    moment;
+    real    norm;
+    integer c;
+    moment = 0.0;
+    norm = 0.0;
+    for (integer x = 1; x < modulus; x = x + 1) begin
+      target = dtc_delay(0) + x * period / modulus;
+      c = 0;
+      while (c < limit && dtc_delay(c + 1) < target) c = c + 1;
+      if (c >= limit) return -1.0;
+      top = dtc_delay(c + 1);
+      code = c + (target - dtc_delay(c)) / (top - dtc_delay(c));
+      moment = moment + x * code;
+      norm = norm + x * x;
+    end
+    return moment / norm;
+  endfunction
+
+  // largest distance from the line through codes 0 and limit
+  function real nonlinearity(input integer limit);
+    real worst;
+    real distance;
+    worst = 0.0;
+    for (integer c = 0; c <= limit; c = c + 1) begin
+      distance = dtc_delay(c) - dtc_delay(0) - (dtc_delay(limit) - dtc_delay(0)) * c / limit;
+      if (distance < 0.0) distance = -distance;
+      if (distance > worst) worst = distance;
+    end
+    return worst;
+  endfunction
+
+  // smallest step between neighbouring codes up to the limit
+  function real smallest_step(input integer limit);
+    real smallest;
+    smallest = dtc_delay(1) - dtc_delay(0);
+    for (integer c = 1; c < limit; c = c + 1)
+      if (dtc_delay(c + 1) - dtc_delay(c) < smallest) smallest = dtc_delay(c + 1) - dtc_delay(c);
+    return smallest;
+  endfunction
+
   // reference path and sense flop
   always @(posedge reference) begin : reference_path
     real delay;

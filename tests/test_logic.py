@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from lizendo import logic
 from lizendo.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
 
 BENCH_LOG = """\
 divider edges = 1287
@@ -162,3 +166,151 @@ def test_case_figures_known_answer():
 def test_table_figures_missing_or_garbled_raises(log):
     with pytest.raises(SimulationError):
         logic.table_figures(table_cases(log))
+
+
+def straight(offset, step):
+    return lambda code: offset + step * code
+
+
+def test_fitted_gain_straight_line_is_period_over_m_steps():
+    period = 2000.0 / 10.2
+    assert logic.fitted_gain(straight(60.0, 1.16), period, 5, 1, 511) == pytest.approx(period / 5 / 1.16, rel=1e-12)
+    assert logic.fitted_gain(straight(60.0, 1.16), 2 * period, 5, 2, 511) == pytest.approx(2 * period / 5 / 1.16,
+                                                                                         rel=1e-12)
+
+
+def test_fitted_gain_step_known_answer():
+    # targets 20, 40, 60 and 80 ps; an 8 ps step from code 64 moves the last ideal code from 80 to 72
+    delays = [code if code < 64 else code + 8 for code in range(512)]
+    assert logic.fitted_gain(delays, 100.0, 5, 1, 511) == pytest.approx((20 + 2 * 40 + 3 * 60 + 4 * 72) / 30)
+
+
+def test_fitted_gain_interpolates_across_a_gap():
+    # target 66 ps lies between code 63 (63 ps) and code 64 (72 ps)
+    delays = [code if code < 64 else code + 8 for code in range(512)]
+    assert logic.fitted_gain(delays, 132.0, 2, 1, 511) == pytest.approx(63 + 3 / 9)
+
+
+def test_fitted_gain_through_code_zero_not_a_free_line():
+    # every code above 0 is 2 ps early, so the ideal codes are 10, 18, 26 and 34: a line with a free
+    # intercept would have slope 8, the line through code 0 has 260 / 30
+    delays = [0.0] + [code - 2.0 for code in range(1, 512)]
+    assert logic.fitted_gain(delays, 40.0, 5, 1, 511) == pytest.approx((10 + 2 * 18 + 3 * 26 + 4 * 34) / 30)
+
+
+def test_fitted_gain_table_and_function_agree_in_any_unit():
+    line = straight(60e-12, 1.16e-12)
+    delays = [line(code) + (3e-12 if code >= 128 else 0.0) for code in range(512)]
+    table_ps = [value * 1e12 for value in delays]
+    in_seconds = logic.fitted_gain(lambda code: delays[code], 1 / 5.1e9, 5, 1, 511)
+    assert logic.fitted_gain(delays, 1 / 5.1e9, 5, 1, 511) == pytest.approx(in_seconds, rel=1e-12)
+    assert logic.fitted_gain(table_ps, 1e12 / 5.1e9, 5, 1, 511) == pytest.approx(in_seconds, rel=1e-9)
+
+
+def test_fitted_gain_first_crossing_of_a_falling_step():
+    # delay falls by 5 ps at code 64, so the target 62 ps is reached at code 62 and again near 67
+    delays = [float(code) if code < 64 else code - 5.0 for code in range(512)]
+    assert logic.fitted_gain(delays, 62.0 * 2, 2, 1, 511) == pytest.approx(62.0)
+
+
+@pytest.mark.parametrize("arguments", [
+    (100.0, 5, 0, 511),
+    (100.0, 4, 2, 511),
+    (100.0, 1, 0, 511),
+    (100.0, 17, 1, 511),
+    (100.0, 5, 5, 511),
+    (100.0, 5, 1, 0),
+    (100.0, 5, 1, 512),
+    (100.0, 5, 1, 60),
+    (0.0, 5, 1, 511),
+    (-100.0, 5, 1, 511),
+    (float("nan"), 5, 1, 511),
+    (100.0, 5.0, 1, 511),
+])
+def test_fitted_gain_refuses(arguments):
+    with pytest.raises(ValueError):
+        logic.fitted_gain([float(code) for code in range(512)], *arguments)
+
+
+@pytest.mark.parametrize("delays", [
+    [float(code) for code in range(100)],
+    [float(code) if code != 40 else float("nan") for code in range(512)],
+    [[float(code)] for code in range(512)],
+])
+def test_fitted_gain_refuses_a_bad_table(delays):
+    with pytest.raises(ValueError):
+        logic.fitted_gain(delays, 100.0, 5, 1, 511)
+
+
+def bench_delay(step, gain=1.0, offset=60.0, bow=0.7, segment=0.7, segments=(0.0,) * 8, bits=(0.0,) * 6):
+    """The logic bench's delay line (tb/lz_loop_model.sv, dtc_delay) in ps."""
+    def delay(code):
+        x = code / 511
+        value = offset + gain * step * code + bow * step * 4 * x * (1 - x)
+        value += segment * step * (code // 64 - code / 64) + segments[code // 64]
+        return value + sum(error for bit, error in enumerate(bits) if (code >> bit) & 1)
+    return delay
+
+
+def test_fitted_gain_matches_the_logic_bench(tmp_path):
+    log = logic.simulate([logic.ROOT / "tb" / "lz_loop_model.sv", CASES / "fitted_gain_tb.sv"], tmp_path,
+                         "fitted_gain_tb")
+    printed = dict(line.split() for line in log.splitlines() if line.split()[:1] in
+                   (["straight"], ["step"], ["falling"], ["beyond"]))
+    assert set(printed) == {"straight", "step", "falling", "beyond"}
+    assert float(printed["beyond"]) == -1.0
+    assert float(printed["straight"]) == pytest.approx(
+        logic.fitted_gain(bench_delay(1.16, bow=0.0, segment=0.0), 2000 / 10.2, 5, 1, 511), abs=1e-6)
+    step = bench_delay(1.16, segments=(0, 0) + (8.0,) * 6, bits=(0, 0, 0, 0.8, 0, -1.5))
+    assert float(printed["step"]) == pytest.approx(logic.fitted_gain(step, 2000 / 10.2, 5, 1, 511), abs=1e-6)
+    falling = bench_delay(2.1, gain=0.9, segments=(0, -6.0) + (0,) * 6, bits=(0.4,) + (0,) * 5)
+    assert float(printed["falling"]) == pytest.approx(
+        logic.fitted_gain(falling, 2000 / (10 + 3 / 7), 7, 3, 211), abs=1e-6)
+
+
+GAIN_LOG = """\
+case cold_start_tt_5100: pass lock_us=18.31 band=18 gain_error_pct=-0.14
+case cal_fail_sense_stuck: pass lock_us=14.83 status=0549 line_error_pct=-97.04 trim=0
+case table_step_tt_5100_high: pass table_cycles=1024 residue_pp_ps=0.81 gain_error_pct=1.37 line_error_pct=-2.52
+case pattern_ss_hot_6300_high: pass pattern_residue_ps=0.69 bound_ps=2.50 gain_error_pct=-1.62
+case pattern_ff_cold_4100_low: pass pattern_residue_ps=1.29 bound_ps=1.00 gain_error_pct=0.07
+"""
+
+
+def test_gain_figures_known_answer_largest_magnitude():
+    assert logic.gain_figures(table_cases(GAIN_LOG)) == {"gain_fit_error_pct": 1.62}
+
+
+def test_gain_figures_worst_in_either_order():
+    lines = GAIN_LOG.splitlines()
+    swapped = "\n".join(reversed(lines)) + "\n"
+    assert logic.gain_figures(table_cases(swapped)) == {"gain_fit_error_pct": 1.62}
+    raised = GAIN_LOG.replace("gain_error_pct=1.37", "gain_error_pct=2.40")
+    assert logic.gain_figures(table_cases(raised)) == {"gain_fit_error_pct": 2.40}
+
+
+def test_pattern_figures_known_answer_and_order():
+    assert logic.pattern_figures(table_cases(GAIN_LOG)) == {"pattern_residue_ps": 1.29}
+    swapped = "\n".join(reversed(GAIN_LOG.splitlines())) + "\n"
+    assert logic.pattern_figures(table_cases(swapped)) == {"pattern_residue_ps": 1.29}
+
+
+@pytest.mark.parametrize("log", [
+    "case registers: pass\n",
+    "case cold_start_tt_5100: pass gain_error_pct=x\n",
+    "case cold_start_tt_5100: pass gain_error_pct=nan\n",
+    "case cold_start_tt_5100: pass gain_error_pct=1.0 gain_error_pct=0.5\n",
+])
+def test_gain_figures_missing_or_garbled_raises(log):
+    with pytest.raises(SimulationError):
+        logic.gain_figures(table_cases(log))
+
+
+@pytest.mark.parametrize("log", [
+    "case cold_start_tt_5100: pass gain_error_pct=1.0\n",
+    "case pattern_tt_6300_low: pass pattern_residue_ps=\n",
+    "case pattern_tt_6300_low: pass pattern_residue_ps=1.2ps\n",
+])
+def test_pattern_figures_missing_or_garbled_raises(log):
+    with pytest.raises(SimulationError):
+        logic.pattern_figures(table_cases(log))

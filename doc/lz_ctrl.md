@@ -1,6 +1,6 @@
 # lz_ctrl
 
-lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked by the 500 MHz reference and contains the register block, the start-up sequencer, the band search by frequency count, the sense-flop trim search, the sign-sign LMS that calibrates the DTC gain G, the code table that keeps one DTC code for each accumulator value in lock, the lock monitor, and the first-order accumulator that drives the divider's modsel and the DTC code. Registers, the state, G, the table and every sequencer counter are held in flops on the rising edge of clk. The accumulator, modsel, the DTC code and the trim are held in flops on the falling edge, so a new code, modsel and trim are settled half a reference period before the rising edge that uses them. The frequency count runs in the div domain. rst_n is an asynchronous active-low reset, and every output is known while it is asserted.
+lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked by the 500 MHz reference and contains the register block, the start-up sequencer, the band search by frequency count, the sense-flop trim search, the calibration of the DTC gain G, the code table that keeps one DTC code for each accumulator value, the lock monitor, and the first-order accumulator that drives the divider's modsel and the DTC code. Registers, the state, G, the table and every sequencer counter are held in flops on the rising edge of clk. The accumulator, modsel, the DTC code and the trim are held in flops on the falling edge, so a new code, modsel and trim are settled half a reference period before the rising edge that uses them. The frequency count runs in the div domain. rst_n is an asynchronous active-low reset, and every output is known while it is asserted.
 
 ## Ports
 
@@ -22,7 +22,7 @@ lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked 
 | icp | out | 2 | pump current, (2 + icp) times 25 µA |
 | trim | out | 5 | sense-flop trim of lz_pfd, 16 is the untrimmed centre |
 
-A larger trim code delays the sense flop's copy of ref_d against div, so early is high more often. The trim follows the search on the next falling edge, and while the code table runs it steps between the two edges of the table's zone.
+A larger trim code delays the sense flop's copy of ref_d against div, so early is high more often. The trim follows the search on the next falling edge. While the code table runs it changes only on the falling edge inside the anchor's cycle: in calibrate it takes the next dithered decision point, and in locked it steps between the two edges of the table's zone.
 
 ## Registers
 
@@ -58,9 +58,10 @@ A register is written on the rising edge of clk when write is high. rdata follow
 | 12 | table | 0 | table_enable | read, write | 1 |
 | | | 7:4 | trim step taken for the zone width, in 1/16 ps (0 counts as 1) | read, write | 8 |
 | | | 10:8 | zone width in trim steps | read | 1 |
-| | | 15:11 | zone trim, the trim code at the zone's upper edge | read | 16 |
+| | | 15:11 | zone trim, the trim code at the zone's upper edge in locked and at the anchor's decision point in calibrate | read | 16 |
 | 13 | entry | 15:12 | entry selected by a write of bits 3:0 | read, write | 0 |
-| | | 11:0 | offset of the selected entry in DTC steps, two's complement | read | 0 |
+| | | 11 | the selected entry holds a code | read | 0 |
+| | | 8:0 | code of the selected entry | read | 0 |
 
 G is unsigned with 8 fractional bits, in DTC steps per accumulator unit. The code limit must be set below the largest code that the dtc bench reports at ss_hot, and the reset value of 511 applies no clamp. The pump reset code (50 µA) is the current that the filter is designed for. The reset values of register 12 turn the code table on, so a boot that writes only registers 0 to 11 runs it.
 
@@ -71,7 +72,7 @@ The status flags behave as follows:
 | locked | the locked state | leaving it |
 | loss_of_lock | a missed count window in locked | rst_n, enable low |
 | cal_done | a calibration window in which G moved less than 2 % | rst_n, enable low, the start field, the start of a band search |
-| cal_fail | a gain limit, four calibration windows without cal_done, or a trim search that ends at 0 or 31 | as cal_done |
+| cal_fail | a gain limit, four calibration windows without cal_done, or a trim search that ends at 0 or 31 (except the first search ahead of a calibration with the code table) | as cal_done |
 | lock_fail | the second acquire time-out | as cal_done |
 | refused | a refused divide write | rst_n, the next accepted divide write |
 | trim_done | the end of the trim search | as cal_done |
@@ -91,7 +92,7 @@ The status flags behave as follows:
 
 Writing enable as 0 returns every state to reset on the next rising edge, and the start field enters acquire or locked from every state. An accepted divide write in band, acquire, trim, calibrate, locked or hold restarts band. While the accumulator is held, acc and dtc are 0 and modsel is nint − 8.
 
-A cold start loads G from the start gain register and the trim in use from the trim register when it leaves reset. The nominal sequence at 5.1 GHz with the start gain 5 % below the ideal gain takes the following number of reference cycles:
+A cold start loads G from the start gain register and the trim in use from the trim register when it leaves reset. The nominal sequence at 5.1 GHz with the start gain 10 % below or above the fitted gain takes the following number of reference cycles:
 
 | state | cycles |
 |---|---|
@@ -102,7 +103,7 @@ A cold start loads G from the start gain register and the trim in use from the t
 | calibrate | 4096 |
 | trim, second search | 1600 |
 
-Band takes 1536 cycles when the search ends at band 63, and 64 cycles with band_manual set. Acquire and calibrate take longer when the loop settles slowly, and calibrate ends after at most 8192 cycles.
+Band takes 1536 cycles when the search ends at band 63, and 64 cycles with band_manual set. Calibrate takes 2048 cycles when G moves less than 2 % in the first window. Acquire and calibrate take longer when the loop settles slowly, and calibrate ends after at most 8192 cycles.
 
 ## Frequency count
 
@@ -130,35 +131,61 @@ After 4000 cycles without that, the neighbour band toward the railed side is tri
 
 The trim search centres the sense flop on the loop's rest point. It takes the five trim bits by successive approximation from the msb, starting from 16. Each step sets its bit, settles for 64 cycles and counts early over 256 cycles. A count of at most 128 means early is high too seldom, so the bit is kept. trim_done is set at the end. The search runs after every acquire, and once more after cal_done.
 
-The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled, sets the trim that the LMS uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md).
+The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled by the table's codes, sets the trim that the code table uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md). The first search ahead of a calibration with the code table is the exception: an uncancelled pattern with INL and a gain error of 10 % can put its median outside the trim range, so that search goes on to calibrate, whose decision point follows the anchor, and the second search decides (doc/failures/logic-trim-railed-before-table.md). A sense flop stuck at one level then walks every entry to one end and G to a limit, which sets cal_fail.
 
 ## Calibration
 
-The LMS uses the regressor r = 2·acc − (M − 1) of each cycle, with acc the value from which that cycle's DTC code was computed. The sign of r is held on the falling edge that loads the code and piped through one rising edge. early of a cycle settles after ref_d, so it is sampled at the next rising edge and paired there with the piped regressor of the cycle that produced it. On each rising edge where the LMS runs and r ≠ 0:
+With the code table on (table_enable 1, the reset value), calibrate adapts the table's codes to the delay line and G follows their slope, so G ends at the gain that fits the delay line at the codes in use rather than where the votes of a sign-sign LMS balance. The table's part of it is described under Code table. G follows the least-squares slope of the table's codes through code 0 at the anchor. fit_sum holds Σ x·code and fit_norm holds Σ x² over the entries that hold a code, with x = M − 1 − acc. The entries keep stepping around their codes in calibrate, so 256·fit_sum is averaged over about 128 cycles into fit_mean:
+
+fit_mean ← fit_mean + (256·fit_sum − fit_mean) / 128
+
+A seeded entry adds its term to fit_mean at once, so the average does not start from 0. On every rising edge in calibrate G moves by 2^mu toward fit_mean / fit_norm when that brings it nearer, that is upward when 2·(fit_mean − G·fit_norm) > 2^mu·fit_norm and downward when it is below −2^mu·fit_norm. G therefore settles within 2^(mu−1) of the slope of the averaged codes. G keeps its value in locked, where the table tracks alone.
+
+With the table off (table_enable 0), calibrate and locked run a sign-sign LMS on early instead. It uses the regressor r = 2·acc − (M − 1) of each cycle, with acc the value from which that cycle's DTC code was computed. The sign of r is held on the falling edge that loads the code and piped through one rising edge. early of a cycle settles after ref_d, so it is sampled at the next rising edge and paired there with the piped regressor of the cycle that produced it. On each rising edge where the LMS runs and r ≠ 0:
 
 G ← G + 2^mu · (early ? +1 : −1) · sign(r)
 
-The LMS runs in calibrate while lms_enable is 1 and K ≠ 0. In locked after cal_done without cal_fail it runs only while the code table is off (table_enable 0). With the table on, G keeps the value that calibrate left, because the table cancels the residue that G's error would show and the anchor's cycles would pull G to one side. G therefore never moves by the LMS while K = 0, nor in locked with the table on. On a fractional channel a start gain below the ideal gain makes early line up with positive r, so G rises.
+On a fractional channel a start gain below the ideal gain makes early line up with positive r, so G rises. A sign-sign LMS counts votes, not picoseconds, so a delay line whose INL is larger than the residue of a few percent of gain error holds G wherever the votes of the accumulator values balance. With an 8 ps step at one segment boundary it left G at its start value, 5 % below the ideal gain of the straight line (doc/failures/logic-gain-stall-inl.md), which is why the table's slope sets G when the table is on.
 
-A step that would take G below 256 (1.0) or above ⌊code_limit·256/(M − 1)⌋ or 65535 is not applied and sets cal_fail. The upper limit is evaluated as G·(M − 1) ≤ code_limit·256, which is the same test without a divider.
+Both run while lms_enable is 1 and K ≠ 0, in calibrate, and the LMS also in locked after cal_done without cal_fail. G therefore never moves while K = 0 except by the rescale of a channel change. A step that would take G below 256 (1.0) or above ⌊code_limit·256/(M − 1)⌋ or 65535 is not applied and sets cal_fail. The upper limit is evaluated as G·(M − 1) ≤ code_limit·256, which is the same test without a divider.
 
 Calibrate compares G at the end of each window of 2048 cycles with G at its start. A change of less than 2 % sets cal_done and starts the second trim search, which leads to locked. When the fourth window also misses, or a limit is reached, cal_fail is set and the logic enters locked directly.
 
-A sign-sign LMS counts votes, not picoseconds, so a delay line whose INL is larger than the residue of a few percent of gain error holds G wherever the votes of the accumulator values balance. In the logic bench a DTC that steps by 8 ps at one segment boundary left G at its start value, 5.0 % below the ideal gain of the straight line, with cal_done set (cases table_step_*). The code table then cancels both the INL and that gain error.
+## Fitted gain
+
+G is judged against the fitted gain of the delay line d(c) at the codes in use, with d taken as straight between whole codes. For x = M − 1 − acc from 1 to M − 1, the ideal code c*(x) is the smallest real code from 0 to the code limit at which d reaches
+
+d(0) + x·T/M
+
+with T the VCO period. That is the code a perfect table would hold for acc, because it places the edge of acc on the ideal line through the anchor's edge at code 0. The fitted gain is the least-squares slope of the ideal codes against x through code 0 at the anchor:
+
+G_fit = Σ x·c*(x) / Σ x², with x from 1 to M − 1
+
+in DTC steps per accumulator unit, and 256·G_fit in the gain register. It is defined where K and M have no common factor, so that the anchor is acc = M − 1 (every fractional channel at M = 5). A monotonic delay line has one crossing for each x, and on one that is not the first crossing counts. On a straight line of step s it is T/(M·s), the ideal gain of the frequency plan.
+
+lizendo.logic.fitted_gain(delay, period, modulus, frac, code_limit) returns G_fit from a delay function of a whole code or a table indexed by code, in the time unit of the period. It raises where an ideal code lies beyond the code limit or where K and M share a factor. The logic testbench computes the same figure from its delay line (fitted_gain in tb/lz_loop_model.sv), and a pytest case compares the two.
 
 ## Code table
 
-In locked the DTC code of each accumulator value is G's code plus an offset of its own:
+Each accumulator value keeps a DTC code of its own while the table holds one:
 
-dtc = min(code limit, max(0, ⌊G·(M − 1 − acc) + 1/2⌋ + offset[acc]))
+dtc = min(code limit, code[acc]) where entry acc holds a code, and min(code limit, ⌊G·(M − 1 − acc) + 1/2⌋) elsewhere
 
-There are 16 offsets of 7 bits (−64 to +63 DTC steps). They are all cleared by a cold start, the start field, an accepted divide write while running, and the entry into calibrate, so the table is seeded from G when calibrate ends and the codes of band, acquire, trim and calibrate are G's codes exactly. The largest accumulator value in use is the anchor. It is M − 1 on every channel whose K and M have no common factor, its code is 0, and its offset is never adapted, so the other entries cannot walk together.
+There are 16 entries of 9 bits, each with a flag that says it holds a code. The table is emptied by a cold start, the start field, an accepted divide write while running, the entry into calibrate and the start of the locked table, so the codes of band, acquire, the first trim search and the first cycles of calibrate are G's codes exactly. The table runs in calibrate and in locked after cal_done without cal_fail, while lms_enable is 1, K ≠ 0 and table_enable is 1. In the first cycle that the table runs an entry, the entry takes the code of G's line that the cycle used. The codes that calibrate leaves stay in use through the second trim search, so that search sees the cancelled residue. The locked table then starts again from G's line, which holds the fitted gain by then, because a code that calibrate's dithering leaves can sit one code off, on the far side of a long step of the delay line (doc/failures/logic-table-snapshot-gap.md).
 
-The table runs in locked while lms_enable is 1, K ≠ 0, cal_done is set, cal_fail is clear and table_enable is 1. Each early is paired with the accumulator value of the cycle that produced it, in the same way as the regressor: the value is held with the code on the falling edge, piped through one rising edge, and used with early on the next one.
+The largest accumulator value in use is the anchor. It is M − 1 on every channel whose K and M have no common factor, its code is 0, and it is never adapted, so the other entries cannot walk together. Each early is paired with the accumulator value of the cycle that produced it, in the same way as the regressor: the value is held with the code on the falling edge, piped through one rising edge, and used with early on the next one. An entry never steps past code 0 or the code limit. A code limit lowered below an entry's code clamps the output, and the entry keeps its code, so it does not wind up.
 
-### Zone
+### In calibrate
 
-A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. The table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge) and the zone trim plus the zone width (the lower edge, where early is high more often). It changes on the falling edge inside the anchor's cycle, after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
+Calibrate moves every entry from G's line, which can be 10 % or more off, to the code that matches the anchor, and it must tell G where between two whole codes that lies. Each fractional period decides at one point, the zone trim plus an offset of −w to +w trim steps, where w is the zone width below, about one DTC step. The offset of period j is ⌊rev(j)·(2w + 1)/16⌋ − w, with rev(j) the four bits of the period count in reverse order, so the offsets spread evenly over every 16 periods. The trim takes the new point on the falling edge inside the anchor's cycle, as in locked, and is held within 0 to 31.
+
+Every reading of the anchor moves the zone trim one step toward the anchor's edge, down (to a later decision point) for early high and up for early low. An entry counts its readings, down for early high and up for early low, and steps its code by one toward its edge when the net count reaches four, after which the count starts again. The decision point thus follows the anchor at least as fast as the entries move, which keeps the entries from ringing together against the loop (doc/failures/logic-calibrate-common-mode-ring.md). Because the decision point sweeps about one DTC step either side of the anchor's edge, the chance that a reading asks for a smaller code grows in proportion to the distance of the entry's edge from the anchor's, so each entry wanders over the neighbouring codes with a mean at its ideal real code (a dithered quantiser), and fit_mean carries that fraction of a code into G. The zone trim starts at the trim that the first search found, and w follows G throughout calibrate.
+
+Two earlier forms of calibrate left G up to 2 % from the fitted gain. With the locked zone, the anchor can sit anywhere in a zone one DTC step wide, which shifts every entry against the anchor by the same amount. With the anchor held within one trim step of the zone's centre, the entries still rest anywhere in the zone. The dithered point removes both (doc/failures/logic-table-gain-bias.md).
+
+### Zone in locked
+
+A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. In locked the table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge) and the zone trim plus the zone width (the lower edge, where early is high more often). It changes on the falling edge inside the anchor's cycle, after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
 
 | reading | at the upper edge | at the lower edge |
 |---|---|---|
@@ -167,9 +194,9 @@ A single decision point cannot hold a noiseless loop still, because at a fixed c
 | the anchor with early high | counts toward moving the zone up | clears the count toward moving it down |
 | the anchor with early low | clears the count toward moving it up | counts toward moving the zone down |
 
-Four counted readings in a row step an entry's code by one, and eight step the zone trim by one, down to move the zone up (a later decision point) and up to move it down. After a step both counts of that entry or of the anchor start again. An entry never steps past code 0 or the code limit, and its offset never leaves −64 to +63, so a clamped entry does not wind up.
+Four counted readings in a row step an entry's code by one, and eight step the zone trim by one, down to move the zone up (a later decision point) and up to move it down. After a step both counts of that entry or of the anchor start again, and every count starts again when the locked table starts.
 
-The zone opens around the trim that the last search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md).
+The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
 
 ### Settled table
 
@@ -177,17 +204,18 @@ A noiseless loop settles with every entry and the anchor inside the zone and no 
 
 | figure | value |
 |---|---|
-| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 768 (bench allows 4096) |
-| residue at the phase detector over 2048 cycles once settled, largest over the table cases | 1.63 ps |
+| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 1024 (bench allows 4096) |
+| residue at the phase detector over 2048 cycles once settled, largest over the 8 ps step cases | 1.63 ps |
+| residue at the phase detector over 2048 cycles once settled, largest over the segmented patterns | 0.69 ps |
 | zone width, tt and ss_hot tables | 3 and 5 trim steps |
 
-These come from one run of the logic bench (Icarus 13, zero-delay RTL with the behavioural loop, figures table_cycles and table_residue_ps).
+These come from one run of the logic bench (Icarus 13, zero-delay RTL with the behavioural loop, figures table_cycles, table_residue_ps and pattern_residue_ps).
 
-A step of the delay line that is larger than the zone opens a gap that no code fills. An entry whose ideal delay falls into such a gap cannot be served, steps between the codes on either side of it and widens the zone up to its limit, so its residue stays at about half the gap (doc/failures/logic-table-segment-gap.md). The bench cases place their 8 ps step where no code in use falls into the gap.
+A step of the delay line that is larger than the zone opens a gap that no code fills. An entry whose ideal delay falls into such a gap cannot be served, steps between the codes on either side of it and widens the zone up to its limit, so the residue spans about the gap (doc/failures/logic-table-segment-gap.md). The bench cases place their 8 ps step and their patterns where no code in use falls into a gap.
 
 ## Lock monitor
 
-Locked counts windows of 256 cycles from its first cycle. A window that does not count exactly 256 sets loss_of_lock, which stays set until rst_n or enable low, and restarts band. The sequence then runs again through acquire, trim and calibrate, and calibration begins from the G that was in use. The table offsets stay in use until calibrate clears them.
+Locked counts windows of 256 cycles from its first cycle. A window that does not count exactly 256 sets loss_of_lock, which stays set until rst_n or enable low, and restarts band. The sequence then runs again through acquire, trim and calibrate, and calibration begins from the G that was in use. The table's codes stay in use until calibrate empties the table.
 
 ## Channel change
 
@@ -195,7 +223,7 @@ An accepted divide write in band, acquire, trim, calibrate, locked or hold enter
 
 G ← ⌊(G·P_old + ⌊P_new/2⌋) / P_new⌋, saturated at 65535
 
-A second write during the divide restarts it from the G and P_old of the first, so the result belongs to the newest channel. The start field or enable low cancels a running divide. This rescale is the only way G changes while K = 0. The write clears every table offset, so the codes follow the rescaled G from the next falling edge, and the table is seeded again when calibrate ends on the new channel.
+A second write during the divide restarts it from the G and P_old of the first, so the result belongs to the newest channel. The start field or enable low cancels a running divide. This rescale is the only way G changes while K = 0. The write empties the table, so the codes follow the rescaled G from the next falling edge, and the table is seeded from it again when calibrate starts on the new channel.
 
 In reset and bias a divide write only stores the new values, and the cold start loads the start gain, which must belong to the channel written.
 
@@ -209,12 +237,12 @@ On every falling edge of clk while the accumulator runs, with acc the value befo
 
 | output | next value |
 |---|---|
-| dtc | min(code limit, max(0, ⌊G·(M − 1 − acc) + 1/2⌋ + offset[acc])) |
+| dtc | min(code limit, code[acc]) where entry acc holds a code, otherwise min(code limit, ⌊G·(M − 1 − acc) + 1/2⌋) |
 | acc | (acc + K) mod M |
 | carry | 1 when acc + K ≥ M |
 | modsel | nint − 8 + carry |
 
-offset[acc] is 0 outside the code table's run unless a locked state left it set, and with table_enable 0. The divider captures modsel on its rising edge k and runs 8 + modsel VCO cycles from that edge. The divider edge compared at the second rising edge of clk after an update therefore leads the ideal edge by acc/M of a VCO period, and the code loaded on the falling edge just before that rising edge delays the reference by the matching amount. The code falls as acc rises, and ref_d lags ref by a constant (M − 1)/M of a VCO period when G equals the VCO period divided by M DTC steps.
+An entry holds a code only from the table's run, and none is used with table_enable 0. The divider captures modsel on its rising edge k and runs 8 + modsel VCO cycles from that edge. The divider edge compared at the second rising edge of clk after an update therefore leads the ideal edge by acc/M of a VCO period, and the code loaded on the falling edge just before that rising edge delays the reference by the matching amount. The code falls as acc rises, and ref_d lags ref by a constant (M − 1)/M of a VCO period when G equals the VCO period divided by M DTC steps.
 
 An acc that is not below the modulus (a start acc out of range, or a modulus lowered by a channel change) is taken as 0, so that the residue M − 1 − acc never wraps.
 
@@ -222,38 +250,69 @@ An acc that is not below the modulus (a start acc out of range, or a modulus low
 
 A write to control with enable, start and start_state 1 (acquire) or 2 (locked) enters that state on the same rising edge. band is loaded from register 2, G from register 8, the trim in use from register 11 and acc from register 10, enable rises and preset falls. The following falling edge makes the first accumulator step from the loaded acc, so valid modsel and dtc are present and preset is low at the first rising edge after the write. A start with start_state 0 or 3 acts as a plain write of control.
 
-The start field clears the table offsets, so the codes are G's codes from the first cycle. After a start into acquire the sequence runs on through trim and calibrate as after a search. After a start into locked the lock monitor runs but neither the LMS nor the code table does, because neither cal_done nor cal_fail is set, so G stays at the start gain and the codes on G's line. In both cases the outputs of the first 256 cycles do not depend on div or early.
+The start field empties the table, so the codes are G's codes from the first cycle. After a start into acquire the sequence runs on through trim and calibrate as after a search. After a start into locked the lock monitor runs but neither the LMS nor the code table does, because neither cal_done nor cal_fail is set, so G stays at the start gain and the codes on G's line. In both cases the outputs of the first 256 cycles do not depend on div or early.
 
 A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast clock edges and writes control last. Enable alone takes the logic into bias, which powers the ring and bias with preset high, and the deck must send the start write within 512 clock edges, before bias ends. The start write must be the last rising edge before the reference starts, because the accumulator steps on every falling edge after it.
 
 ## Verification
 
-`python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table.
+`python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 55 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables, band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and LMS convergence from 10 % below and above the ideal gain. The code table has five more:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 62 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has twelve more:
 
 | case | what it holds |
 |---|---|
-| table_step_tt_5100 | segments from code 128 up 8 ps late, fine bits 3 and 5 off by +0.8 and −1.5 ps, start gain 5 % low; the residue settles within 2 ps within 4096 cycles of locked and stays there for 2048 cycles |
-| table_anchor | over the same run, every cycle of acc = M − 1 carried code 0 and the anchor's offset stayed 0 |
-| table_reseed_5100_to_5700 | a divide write clears every offset, the codes in band follow the rescaled G, and the table settles again after the relock |
-| table_code_limit | the code limit set 12 below the largest code for 4096 cycles: no code above it, the clamped entry's offset unchanged, lock held; after the limit is raised the table settles again |
+| table_step_tt_5100 | segments from code 128 up 8 ps late, fine bits 3 and 5 off by +0.8 and −1.5 ps, a cold start with G 5 % below the straight line's gain; the residue settles within 2 ps within 4096 cycles of locked and stays there for 2048 cycles |
+| table_anchor | over the same run, every cycle of acc = M − 1 carried code 0 and the anchor's entry held code 0 |
+| table_reseed_5100_to_5700 | a divide write empties the table, the codes in band follow the rescaled G, and the table settles again after the relock |
+| table_code_limit | the code limit set 12 below the largest code for 4096 cycles: no code above it, the clamped entry's code unchanged, lock held; after the limit is raised the table settles again |
 | table_step_ss_hot_5100 | as the first, with the ss_hot table and the 8 ps step at code 64 |
+| table_step_tt_5100_low, _high | the tt step, started into acquire on the nearer band with G 10 % below and above the fitted gain |
+| table_step_ss_hot_5100_low, _high | the same with the ss_hot step |
+| pattern_tt_6300_low | a segmented delay line of seed 3 scaled to 9 ps of INL over codes 0 to 511 with the tt DTC step, at 6.3 GHz, G 10 % below the fitted gain; the line must rise at every code, and the residue must stay within the zone width once settled |
+| pattern_ss_hot_6300_high | seed 3, 15 ps over codes 0 to 211 with the ss_hot step and code limit, at 6.3 GHz, G 10 % above |
+| pattern_ff_cold_4100_low | seed 3, 4.5 ps over codes 0 to 511 with the ff_cold step, at 4.1 GHz, G 10 % below |
+
+Every table case also reads the table through the register port and checks fit_sum and fit_norm against the codes it holds. A segmented pattern gives each boundary between coarse segments a step that is off by a draw from −0.5 to 1.5 units, cumulated into segment offsets, and each fine bit a weight error of up to 0.05·√weight DTC steps, all scaled to the INL wanted (the largest distance from the line through code 0 and the code limit). The draws come from a linear congruential generator seeded with the case's seed, so every run holds the same line. The three sizes are the top of the INL that the seeded mismatch runs of lz_dtc gave at each corner (3 to 9 ps at tt, 8 to 15 ps at ss_hot, 1.6 to 4.5 ps at ff_cold), and the channels are ones where no code in use falls on a long boundary step.
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2646, 0, 0 |
+| checks, failures, missed cases | 2771, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
-| G after calibration against the bench's ideal gain, every case with the plain delay line | −0.73 to +1.02 % |
-| G with the 8 ps segment step and a start 5 % low | −5.00 % (tt), −4.99 % (ss_hot) |
-| residue at the phase detector once the table settled, largest | 1.63 ps (ss_hot table) |
-| cycles from locked until the residue stays within 2 ps, largest | 768 |
-| CPU time of the bench, logic testbench and reset test | 151 and 200 s in two runs on a shared machine |
+| cold start to locked at 5.1 GHz with the tt step and G 5 % low | 22.4 µs |
+| start into acquire to locked, step and pattern cases | 17.2 µs |
+| G against the fitted gain, every case (gain_fit_error_pct) | −0.45 to +0.48 % |
+| G against the fitted gain, 8 ps step from 10 % below and above | −0.24 to +0.01 % (tt), −0.19 to −0.17 % (ss_hot) |
+| G against the fitted gain, segmented patterns | −0.08 % (tt), −0.45 % (ss_hot), −0.14 % (ff_cold) |
+| G against the straight line's gain, same cases | −2.63 to −2.35 % (step), −4.51, −0.62 and −5.51 % (patterns) |
+| residue once the table settled, 8 ps step, largest (table_residue_ps) | 1.63 ps (ss_hot table) |
+| residue once the table settled, patterns, largest (pattern_residue_ps) | 0.69 ps, zones of 1.5, 2.5 and 1.0 ps |
+| cycles from locked until the residue stays within 2 ps, largest | 1024 |
+| CPU time of the bench, logic testbench and reset test | 197 to 219 s in three runs on a shared machine |
 
-These come from one run of the logic bench (Icarus 13, zero-delay RTL with the behavioural loop). G is held at the value calibrate left while the table runs, so its error is the one at the end of calibrate.
+These come from one run of the logic bench (`signoff sim signoff/lizendo.toml logic --corner tt`, Icarus 13, zero-delay RTL with the behavioural loop).
 
-tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and then walks the sequencer through every state. It writes enable and runs bias and band, makes a refused and an accepted divide write, starts into acquire with div rising once a cycle and early held high while the trim is above 12, so that acquire, trim and calibrate pass to locked with cal_done and the code table runs, lets the counts miss so that lock is lost, starts into acquire again with div at half rate until hold, leaves hold with a divide write, starts into locked and writes enable low. It reads every address at each sample after both clock edges. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample, and reset_states is the number of states read back from the status register.
+### Survey by hand
+
+`vvp lz_ctrl_tb.vvp PLUSARGS +survey=CORNER [+survey_seed=S +survey_inl=PS]` runs the 20 fractional channels of the raster at M = 5 at one corner, each started into acquire on the nearer band with G 10 % below or above the fitted gain, and prints one line per channel with G against the fitted gain and the residue over 2048 cycles after 2048 cycles of locked. PLUSARGS are those of lizendo.logic.loop_plusargs. The integer channels have no fractional error to cancel. Ten surveys ran, on the bench's nominal line (INL 1.26, 1.11 and 0.70 ps) and on the segmented patterns of seeds 3 and 8 at tt, 3, 8 and 9 at ss_hot, and 3 and 9 at ff_cold:
+
+| corner | line | G against the fitted gain | residue, largest | channels over 2 ps |
+|---|---|---|---|---|
+| tt | nominal | −0.49 to +0.10 % | 1.19 ps | none |
+| tt | seed 8, 3 ps | −0.36 to +0.13 % | 1.40 ps | none |
+| tt | seed 3, 9 ps | −0.34 to +0.10 % | 10.93 ps | 5.1, 5.2, 5.3 GHz |
+| ss_hot | nominal | −0.49 to +0.26 % | 1.65 ps | none |
+| ss_hot | seed 8, 8 ps | −0.51 to +0.24 % | 7.95 ps | 4.4, 5.8, 5.9 GHz |
+| ss_hot | seed 9, 12 ps | −0.38 to +0.15 % | 9.96 ps | 4.2, 4.4, 5.8, 5.9 GHz |
+| ss_hot | seed 3, 15 ps | −0.47 to +0.47 % | 24.76 ps | 10 of 20 |
+| ff_cold | nominal | −0.24 to +0.14 % | 1.18 ps | none |
+| ff_cold | seed 9, 1.6 ps | −0.25 to +0.07 % | 1.41 ps | none |
+| ff_cold | seed 3, 4.5 ps | −0.21 to +0.08 % | 5.44 ps | 4.6, 4.7 GHz |
+
+Every run locked through calibrate with cal_done and no odd loop event. The residues of 5 to 25 ps belong to channels where a code in use falls on a boundary step of the pattern longer than the zone, which no whole code serves (see Settled table); elsewhere the largest is 2.32 ps (ss_hot, seed 8, 5.8 GHz), within its zone of 2.5 ps, and 3.06 ps (ss_hot, seed 9, 5.9 GHz), in a zone widened to 3.5 ps. At ff_cold seven of the 60 channels ended 0.1 to 0.4 ps above their zone of 1.0 ps (largest 1.41 ps, seed 9, 5.8 GHz), which is not traced yet. At ss_hot the zone is 5 trim steps, 2.5 ps, because one DTC step is 2.1 ps, so a table of whole codes holds the residue within 2.5 ps and not within 2 ps on every channel. A zone of 4 trim steps needs a DTC step of at most 1.88 ps at ss_hot, about 242 usable codes in place of 212 over the same 455 ps, and the boundary steps need to stay within about one DTC step. Both are properties of lz_dtc. These come from the surveys run by hand on the tree of this section (Icarus 13, zero-delay RTL with the behavioural loop).
+
+tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and then walks the sequencer through every state. It writes enable and runs bias and band, makes a refused and an accepted divide write, starts into acquire with div rising once a cycle and early held high while the trim is above 12, so that acquire, trim and calibrate pass to locked with cal_done and the code table runs, lets the counts miss so that lock is lost, starts into acquire again with div at half rate until hold, leaves hold with a divide write, starts into locked and writes enable low. It reads every address at each sample after both clock edges. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample, and reset_states is the number of states read back from the status register. The bits of a sample are searched only when their reduction is x, which any x or z bit makes it.
 
 | figure | value | limit |
 |---|---|---|
@@ -263,6 +322,6 @@ tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped,
 
 These come from the reset test in the same run of the logic bench (zero-delay RTL, no corner applies).
 
-The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch. model/lz_cosim.sv builds with it through `ngspice vlnggen`.
+The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 11294 cells (7046 before the table took part in calibrate). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
 
-tests/faults/lms_regressor_sign.patch is a planted fault that swaps the sign of the regressor. With it, G walks away from the ideal gain on a fractional channel and calibration ends with cal_fail.
+tests/faults/lms_regressor_sign.patch is a planted fault that swaps the sign of the regressor. With it, the sign-sign LMS that runs with the code table off walks G away from the ideal gain on a fractional channel, calibration ends with cal_fail, and the cases lms_pairing_* miss.
