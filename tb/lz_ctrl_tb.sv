@@ -668,12 +668,13 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
-  // no band reaches 6.4 GHz once the table is halved; a divide write to 4.0 GHz then leaves hold
+  // no band reaches 6.4 GHz once the table is scaled to put band 0 at the rail 10 % below it;
+  // a divide write to 4.0 GHz then leaves hold
   task automatic no_band_case;
     integer hold_entry;
     begin_case("lock_fail_no_band");
     prepare(0);
-    loop.table_scale = 0.5;
+    loop.table_scale = 0.9 * target_ghz(12, 4, 5) / loop.frequency(0, loop.vdd);
     write_channel(12, 4, 5, tt_start_gain(12, 4, 5), 511, 2);
     enable_loop(1'b1);
     run_until(states(HOLD, LOCKED), START_LIMIT);
@@ -720,8 +721,10 @@ module lz_ctrl_tb;
     real target;
     begin_case("lock_fail_neighbour");
     prepare(0);
-    loop.tuning_scale = 0.1;
     target = target_ghz(10, 1, 5);
+    // each band reaches a fifth of a spacing either side of vmid, rail to rail a little more
+    loop.tuning_scale = 0.2 * (loop.band_frequency(bracket(target)) - loop.band_frequency(bracket(target) + 1))
+                        / (loop.f_high[bracket(target)] - loop.f_low[bracket(target)]);
     loop.table_scale = target / (loop.band_frequency(bracket(target))
                                  - 0.5 * (loop.band_frequency(bracket(target))
                                           - loop.band_frequency(bracket(target) + 1)));
