@@ -30,7 +30,7 @@ START_CHARGE_TOLERANCE = 0.02e-3
 # three quarters of the lock row's 2 ps
 LOCK_TARGET_PS = 1.5
 # tuning points of each covering band, ends included, and the vtunes searched for its gain extremes
-CURVE_POINTS = 4
+CURVE_POINTS = 11
 GAIN_GRID = 601
 
 
@@ -131,27 +131,18 @@ def loop_figures(cases, prefix=""):
     return figures
 
 
-def tuning_curves(corner, table, bands, workdir):
-    """Tuning points of bands across the window: the table's ends and CURVE_POINTS - 2 inner points each.
-
-    Returns the vtunes and each band's frequencies (GHz) at them.
-    """
-    vtunes = list(np.linspace(vco.WINDOW_MARGIN, corner.vdd - vco.WINDOW_MARGIN, CURVE_POINTS))
-    table = np.asarray(table, dtype=float)
-    inner = np.asarray(vco.characterise(corner, bands, vtunes[1:-1], workdir=workdir), dtype=float)
-    curves = np.column_stack([table[bands, 0], inner, table[bands, 1]])
-    return vtunes, dict(zip(bands, curves))
-
-
 def band_curves(corner, table, workdir):
     """Covering bands of every channel from the band table, and the tuning curves of those bands.
 
-    Returns the curves as channel_loops takes them and the two bands of each channel.
+    Each band's curve holds CURVE_POINTS vtunes in equal steps across the
+    window from one transient. Returns the curves as channel_loops takes
+    them and the two bands of each channel.
     """
     pairs = covering_bands(table)
     bands = sorted({band for pair in pairs.values() for band in pair})
-    vtunes, rows = tuning_curves(corner, table, bands, workdir)
-    return {band: (vtunes, row) for band, row in rows.items()}, pairs
+    vtunes, freqs = vco.tuning_curves(corner, bands, workdir, points=CURVE_POINTS)
+    vtunes = [float(v) for v in vtunes]
+    return {band: (vtunes, np.asarray(row, dtype=float)) for band, row in zip(bands, freqs)}, pairs
 
 
 def model_figures(params, workdir, corner, ledger):
@@ -607,8 +598,9 @@ def loop_bench(corner, ledger):
     the pump and detector at the lock voltage and the divider delay.
     """
     workdir = corner.workdir
-    with ledger.part("band_search"):
-        band, _ = find_band(corner, CHANNEL_GHZ, workdir / "band")
+    with ledger.part("band_table"):
+        table = model.measure_band_table(corner, workdir / "band_table")
+    band = vco.nearest_band(table[:, 0], table[:, 1], CHANNEL_GHZ)
     params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, window=False,
                                           ledger=ledger)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)

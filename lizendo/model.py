@@ -45,7 +45,7 @@ GAIN_TOLERANCE = 0.02
 # The code table gets TABLE_CYCLES after locked before the residue is read over RESIDUE_CYCLES.
 SEQUENCE_CYCLES = 512 + 5 * (64 + 128) + 2 * (64 + 512) + 4 * 256 + 5 * (64 + 256)
 CALIBRATE_CYCLES = 3 * 2048 + 5 * (64 + 256)
-TABLE_CYCLES = 1000
+TABLE_CYCLES = 2048
 RESIDUE_CYCLES = 500
 COLD_START_INTEGER = (SEQUENCE_CYCLES + 2 * 256 + RESIDUE_CYCLES) * TREF
 COLD_START_FRACTIONAL = (SEQUENCE_CYCLES + CALIBRATE_CYCLES + TABLE_CYCLES + RESIDUE_CYCLES) * TREF
@@ -489,11 +489,10 @@ def band_model_error(params, freqs):
 
 
 def measure_band_table(corner, workdir):
-    """Every band at both window ends from the vco bench's own sweep at this corner, GHz."""
+    """Every band at both window ends (GHz), from one transient a window end."""
     from . import vco
 
-    ends = list(vco.window(corner))
-    return np.asarray(vco.characterise(corner, range(BANDS), ends, workdir=Path(workdir)), dtype=float)
+    return np.asarray(vco.band_table(corner, Path(workdir)), dtype=float)
 
 
 class Ledger:
@@ -547,12 +546,12 @@ def detector_points(vtunes, currents, transfers):
 
 
 def detector_transfers(corner, workdir, icp_code, vouts, sense=True):
-    """core_transfer at every vout, in their order."""
+    """core_transfer at every vout from one recording of the core edges, one dict a vout in their order."""
     from . import pump
 
-    return [pump.core_transfer(corner, Path(workdir) / f"vout{k}", icp_code, vout,
-                               **({} if sense else {"sense_ps": ()}))
-            for k, vout in enumerate(vouts)]
+    window = pump.detector_window(corner, Path(workdir), icp_code, list(vouts), **({} if sense else {"sense_ps": ()}))
+    keys = [key for key in window if key not in ("vouts", "edges")]
+    return [{key: window[key][k] for key in keys} for k in range(len(vouts))]
 
 
 def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, ledger=None):

@@ -39,6 +39,8 @@ module lz_ctrl (
   localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_START_ACC  = 4'd10;
   localparam logic [3:0] ADDR_TRIM       = 4'd11;
+  localparam logic [3:0] ADDR_TABLE      = 4'd12;
+  localparam logic [3:0] ADDR_ENTRY      = 4'd13;
 
   // sequencer timing in reference cycles
   localparam logic [11:0] BIAS_CYCLES     = 12'd512;
@@ -50,6 +52,16 @@ module lz_ctrl (
   localparam logic [11:0] CAL_WINDOW      = 12'd2048;
   localparam logic [11:0] ACQUIRE_TIMEOUT = 12'd4000;
   localparam logic [8:0]  TRIM_HALF       = 9'd128;
+
+  // code table, each count one less than the readings it stands for
+  localparam logic [1:0] ENTRY_READINGS  = 2'd3;
+  localparam logic [2:0] ANCHOR_READINGS = 3'd7;
+  localparam logic [2:0] WIDEN_REVERSALS = 3'd7;
+  localparam logic [2:0] ZONE_WIDTH_MAX  = 3'd7;
+
+  // calibrate steps an entry for a net four readings one way and the decision point for every
+  // reading, so the decision point follows the anchor at least as fast as the entries move
+  localparam logic signed [3:0] ENTRY_NET = 4'sd3;
 
   // register fields
   logic        control_enable;
@@ -66,6 +78,9 @@ module lz_ctrl (
   logic [8:0]  code_limit;
   logic [3:0]  start_acc;
   logic [4:0]  trim_register;
+  logic        table_enable;
+  logic [3:0]  trim_step;
+  logic [3:0]  entry_select;
   logic        refused;
 
   state_t      state;
@@ -124,6 +139,9 @@ module lz_ctrl (
       code_limit     <= 9'd511;
       start_acc      <= 4'd0;
       trim_register  <= 5'd16;
+      table_enable   <= 1'b1;
+      trim_step      <= 4'd8;
+      entry_select   <= 4'd0;
       refused        <= 1'b0;
     end else if (write) begin
       case (addr)
@@ -148,6 +166,11 @@ module lz_ctrl (
         ADDR_CODE_LIMIT: code_limit    <= wdata[8:0];
         ADDR_START_ACC:  start_acc     <= wdata[3:0];
         ADDR_TRIM:       trim_register <= wdata[4:0];
+        ADDR_TABLE: begin
+          table_enable <= wdata[0];
+          trim_step    <= wdata[7:4];
+        end
+        ADDR_ENTRY:      entry_select  <= wdata[3:0];
         default: ;
       endcase
     end
@@ -289,15 +312,27 @@ module lz_ctrl (
   assign trim_end      = trim_step_end && bit_index == 3'd0;
 
   // a search that ends at either end of the trim found no decision point in range, which is
-  // also what a sense flop stuck at one level gives
-  assign trim_railed = trim_kept == 5'd0 || trim_kept == 5'd31;
+  // also what a sense flop stuck at one level gives; ahead of a calibration with the code table
+  // that is no failure yet, because the uncancelled residue can put its median outside the range,
+  // and the search after calibration decides
+  logic trim_to_table;
+  logic trim_failed;
+
+  assign trim_railed   = trim_kept == 5'd0 || trim_kept == 5'd31;
+  assign trim_to_table = !retrim && lms_enable && frac != 4'd0 && table_enable;
+  assign trim_failed   = trim_railed && !trim_to_table;
 
   // lms
   logic        regressor_zero;
   logic        regressor_positive;
   logic        paired_zero;
   logic        paired_positive;
+  logic        tracking;
+  logic        table_running;
   logic        lms_running;
+  logic        fit_running;
+  logic        fit_raise;
+  logic        fit_lower;
   logic        lms_step;
   logic        gain_increase;
   logic [16:0] gain_step;
@@ -311,12 +346,19 @@ module lz_ctrl (
   logic        gain_settled;
   logic        calibrate_end;
 
-  assign lms_running = lms_enable && frac != 4'd0
-                       && (state == STATE_CALIBRATE || (state == STATE_LOCKED && cal_done && !cal_fail));
-  assign lms_step    = lms_running && !paired_zero;
+  // with the code table on, the table adapts in calibrate and locked, G follows the slope of
+  // the table's codes in calibrate and keeps that value in locked; with the table off the
+  // sign-sign LMS on early moves G in both states
+  assign tracking      = lms_enable && frac != 4'd0 && state == STATE_LOCKED && cal_done && !cal_fail;
+  assign table_running = lms_enable && frac != 4'd0 && table_enable
+                         && (state == STATE_CALIBRATE || tracking);
+  assign lms_running   = lms_enable && frac != 4'd0 && !table_enable
+                         && (state == STATE_CALIBRATE || tracking);
+  assign fit_running   = table_running && state == STATE_CALIBRATE;
+  assign lms_step      = lms_running ? !paired_zero : fit_running && (fit_raise || fit_lower);
 
   // early of the last cycle against the regressor of the code that produced it
-  assign gain_increase = early == paired_positive;
+  assign gain_increase = lms_running ? early == paired_positive : fit_raise;
 
   assign gain_step        = 17'd1 << mu;
   assign gain_raised      = {1'b0, gain} + gain_step;
@@ -358,7 +400,7 @@ module lz_ctrl (
         STATE_BAND:      if (search_done) state_next = STATE_ACQUIRE;
         STATE_ACQUIRE:   if (acquire_done) state_next = STATE_TRIM;
                          else if (acquire_timeout && !retry_possible) state_next = STATE_HOLD;
-        STATE_TRIM:      if (trim_end && !trim_railed && !retrim && lms_enable && frac != 4'd0)
+        STATE_TRIM:      if (trim_end && !trim_failed && !retrim && lms_enable && frac != 4'd0)
                            state_next = STATE_CALIBRATE;
                          else if (trim_end) state_next = STATE_LOCKED;
         STATE_CALIBRATE: if (calibrate_end && gain_settled && !limit_hit) state_next = STATE_TRIM;
@@ -577,7 +619,7 @@ module lz_ctrl (
         trim_done <= 1'b0;
       end else if (!interrupt) begin
         if (calibrate_end && gain_settled) cal_done <= 1'b1;
-        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_railed)) cal_fail <= 1'b1;
+        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_failed)) cal_fail <= 1'b1;
         if (state_next == STATE_HOLD) lock_fail <= 1'b1;
         if (trim_end) trim_done <= 1'b1;
       end
@@ -590,7 +632,329 @@ module lz_ctrl (
 
   assign band = band_manual ? band_register : band_selected;
   assign icp  = pump_current;
-  assign trim = trim_selected;
+
+  // code table
+  // each accumulator value keeps its own code, taken from G's line the first time the table runs
+  // it, read on the falling edge and updated on the rising edge that pairs early with the cycle
+  // that produced it
+  logic [8:0]  table_code [16];
+  logic        table_valid [16];
+  logic [1:0]  lower_count [16];
+  logic [1:0]  raise_count [16];
+  logic        last_lowered [16];
+  logic        moved [16];
+  logic [2:0]  reversals [16];
+  logic [3:0]  anchor_acc;
+  logic [2:0]  anchor_raise;
+  logic [2:0]  anchor_lower;
+  logic signed [3:0] entry_net [16];
+  logic [4:0]  zone_trim;
+  logic [2:0]  zone_width;
+  logic        zone_high;
+  logic        table_was_running;
+
+  logic [3:0]  entry_acc;
+  logic        entry_valid;
+  logic        entry_raise_ok;
+  logic        entry_lower_ok;
+  logic        entry_line;
+  logic [8:0]  entry_code;
+  logic [3:0]  paired_acc;
+  logic        paired_valid;
+  logic        paired_raise_ok;
+  logic        paired_lower_ok;
+  logic        paired_high;
+
+  logic       table_clear;
+  logic       table_start;
+  logic       table_active;
+  logic       reading;
+  logic       anchor_reading;
+  logic       entry_reading;
+  logic       asks_lower;
+  logic       asks_raise;
+  logic       lower_step;
+  logic       raise_step;
+  logic       entry_moves;
+  logic       reversal;
+  logic       widen;
+  logic       zone_up;
+  logic       zone_down;
+  logic [4:0] zone_top;
+  logic [1:0] lower_now;
+  logic [1:0] raise_now;
+  logic signed [3:0] net_now;
+  logic [4:0] zone_start;
+  logic [4:0] zone_half;
+  logic       dithering;
+  logic       seed;
+
+  // the locked table starts again from G's line, which then holds the fitted gain, because a code
+  // left by calibrate's dithering can sit on the far side of a long step of the delay line
+  assign table_start  = table_running && !table_was_running;
+  assign table_clear  = cold_start || start_direct || channel_change
+                        || (state_next == STATE_CALIBRATE && entering) || (table_start && !dithering);
+  assign table_active = table_running && table_was_running;
+
+  // calibrate decides at one point that dithers around the anchor's edge
+  assign dithering = state == STATE_CALIBRATE;
+
+  // an entry takes the code that G's line gave it in the cycle just loaded
+  assign seed = table_running && entry_line && !table_clear;
+
+  // readings
+  // the sense flop decides at the top of its zone in the upper phase, where early asks for a
+  // smaller code, and at the bottom in the lower phase, where no early asks for a larger one
+  assign reading        = table_active && paired_valid && table_valid[paired_acc];
+  assign anchor_reading = reading && paired_acc == anchor_acc;
+  assign entry_reading  = reading && paired_acc != anchor_acc;
+  assign asks_lower     = paired_high && early;
+  assign asks_raise     = !paired_high && !early;
+
+  assign lower_now   = lower_count[paired_acc];
+  assign raise_now   = raise_count[paired_acc];
+  assign net_now     = entry_net[paired_acc];
+  assign lower_step  = entry_reading && paired_lower_ok
+                       && (dithering ? early && net_now == -ENTRY_NET : asks_lower && lower_now == ENTRY_READINGS);
+  assign raise_step  = entry_reading && paired_raise_ok
+                       && (dithering ? !early && net_now == ENTRY_NET : asks_raise && raise_now == ENTRY_READINGS);
+  assign entry_moves = lower_step || raise_step;
+  assign reversal    = entry_moves && moved[paired_acc] && last_lowered[paired_acc] != lower_step;
+
+  // an entry that keeps stepping back and forth in locked has no code inside the zone, which
+  // happens where a step of the delay line is longer than the average the width was sized for, so
+  // the zone widens by one trim step
+  assign widen = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX
+                 && !dithering;
+
+  assign zone_top = zone_trim + {2'd0, zone_width};
+
+  // zone width from G: one DTC step is 512000 / (P * G) ps with G in 1/256 of a step, so w trim
+  // steps of trim_step / 16 ps cover it once w * trim_step * P * G reaches 16 * 512000; the 1/16
+  // added keeps the zone over one step while G is a few percent off
+  localparam logic [30:0] STEP_COVER = 31'd8704000;
+
+  // the width is found serially and over again, P * G from P additions of G and then w *
+  // trim_step additions of that for w from 1 up; a pass takes at most about 320 cycles, well
+  // inside the trim search ahead of locked
+  logic        sizing_multiply;
+  logic [7:0]  sizing_count;
+  logic [23:0] sizing_product;
+  logic [30:0] sizing_total;
+  logic [30:0] sizing_next;
+  logic [2:0]  sizing_width;
+  logic [3:0]  sizing_repeat;
+  logic        sizing_width_done;
+  logic [2:0]  width_needed;
+
+  assign sizing_next       = sizing_total + {7'd0, sizing_product};
+  assign sizing_width_done = {1'b0, sizing_repeat} + 5'd1 >= {1'b0, trim_step};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sizing_multiply <= 1'b1;
+      sizing_count    <= 8'd0;
+      sizing_product  <= 24'd0;
+      sizing_total    <= 31'd0;
+      sizing_width    <= 3'd1;
+      sizing_repeat   <= 4'd0;
+      width_needed    <= ZONE_WIDTH_MAX;
+    end else if (sizing_multiply) begin
+      if (sizing_count == period_now) begin
+        sizing_multiply <= 1'b0;
+        sizing_total    <= 31'd0;
+        sizing_width    <= 3'd1;
+        sizing_repeat   <= 4'd0;
+      end else begin
+        sizing_count   <= sizing_count + 8'd1;
+        sizing_product <= sizing_product + {8'd0, gain};
+      end
+    end else begin
+      sizing_total <= sizing_next;
+      if (!sizing_width_done) begin
+        sizing_repeat <= sizing_repeat + 4'd1;
+      end else if (sizing_next >= STEP_COVER || sizing_width == ZONE_WIDTH_MAX) begin
+        width_needed    <= sizing_width;
+        sizing_multiply <= 1'b1;
+        sizing_count    <= 8'd0;
+        sizing_product  <= 24'd0;
+      end else begin
+        sizing_width  <= sizing_width + 3'd1;
+        sizing_repeat <= 4'd0;
+      end
+    end
+  end
+
+  // the zone opens around the trim that the last search found and follows the anchor
+  assign zone_half  = {3'd0, width_needed[2:1]};
+  assign zone_start = trim_selected < zone_half ? 5'd0
+                      : (trim_selected - zone_half > 5'd31 - {2'd0, width_needed}
+                         ? 5'd31 - {2'd0, width_needed} : trim_selected - zone_half);
+  // in calibrate zone_trim is the decision point that follows the anchor, one trim step a reading
+  assign zone_up    = anchor_reading && zone_trim != 5'd0 && early
+                      && (dithering || (paired_high && anchor_raise == ANCHOR_READINGS));
+  assign zone_down  = anchor_reading && !early
+                      && (dithering ? zone_trim != 5'd31
+                          : !paired_high && anchor_lower == ANCHOR_READINGS && zone_top != 5'd31);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < 16; i++) begin
+        table_code[i]   <= 9'd0;
+        table_valid[i]  <= 1'b0;
+        entry_net[i]    <= 4'sd0;
+        lower_count[i]  <= 2'd0;
+        raise_count[i]  <= 2'd0;
+        last_lowered[i] <= 1'b0;
+        moved[i]        <= 1'b0;
+        reversals[i]    <= 3'd0;
+      end
+      anchor_acc        <= 4'd0;
+      anchor_raise      <= 3'd0;
+      anchor_lower      <= 3'd0;
+      zone_trim         <= 5'd16;
+      zone_width        <= 3'd1;
+      table_was_running <= 1'b0;
+      paired_acc        <= 4'd0;
+      paired_valid      <= 1'b0;
+      paired_raise_ok   <= 1'b0;
+      paired_lower_ok   <= 1'b0;
+      paired_high       <= 1'b1;
+    end else begin
+      table_was_running <= table_running;
+      paired_acc        <= entry_acc;
+      paired_valid      <= entry_valid;
+      paired_raise_ok   <= entry_raise_ok;
+      paired_lower_ok   <= entry_lower_ok;
+      paired_high       <= zone_high;
+
+      if (table_clear) begin
+        for (int i = 0; i < 16; i++) begin
+          table_valid[i]  <= 1'b0;
+          entry_net[i]    <= 4'sd0;
+          lower_count[i]  <= 2'd0;
+          raise_count[i]  <= 2'd0;
+          last_lowered[i] <= 1'b0;
+          moved[i]        <= 1'b0;
+          reversals[i]    <= 3'd0;
+        end
+        anchor_acc <= 4'd0;
+      end else begin
+        // the anchor is the largest accumulator value in use, M - 1 on every channel whose K and
+        // M have no common factor
+        if (running && entry_acc > anchor_acc) anchor_acc <= entry_acc;
+
+        if (seed) begin
+          table_code[entry_acc]  <= entry_code;
+          table_valid[entry_acc] <= 1'b1;
+        end
+
+        if (table_start) begin
+          for (int i = 0; i < 16; i++) begin
+            entry_net[i]    <= 4'sd0;
+            lower_count[i]  <= 2'd0;
+            raise_count[i]  <= 2'd0;
+            moved[i]        <= 1'b0;
+            reversals[i]    <= 3'd0;
+          end
+        end else if (entry_reading && dithering) begin
+          if (entry_moves) begin
+            entry_net[paired_acc]  <= 4'sd0;
+            table_code[paired_acc] <= lower_step ? table_code[paired_acc] - 9'd1 : table_code[paired_acc] + 9'd1;
+          end else if (early && net_now != -ENTRY_NET) entry_net[paired_acc] <= net_now - 4'sd1;
+          else if (!early && net_now != ENTRY_NET) entry_net[paired_acc] <= net_now + 4'sd1;
+        end else if (entry_reading) begin
+          if (entry_moves) begin
+            lower_count[paired_acc] <= 2'd0;
+            raise_count[paired_acc] <= 2'd0;
+            table_code[paired_acc]  <= lower_step ? table_code[paired_acc] - 9'd1
+                                                  : table_code[paired_acc] + 9'd1;
+            last_lowered[paired_acc] <= lower_step;
+            moved[paired_acc]        <= 1'b1;
+            if (!reversal) reversals[paired_acc] <= 3'd0;
+            else if (reversals[paired_acc] == WIDEN_REVERSALS) reversals[paired_acc] <= 3'd0;
+            else reversals[paired_acc] <= reversals[paired_acc] + 3'd1;
+          end else if (paired_high) begin
+            if (!asks_lower) lower_count[paired_acc] <= 2'd0;
+            else if (lower_now != ENTRY_READINGS) lower_count[paired_acc] <= lower_now + 2'd1;
+          end else begin
+            if (!asks_raise) raise_count[paired_acc] <= 2'd0;
+            else if (raise_now != ENTRY_READINGS) raise_count[paired_acc] <= raise_now + 2'd1;
+          end
+        end
+      end
+
+      if (cold_start || start_direct) zone_width <= 3'd1;
+      else if (table_start || (table_running && dithering)) zone_width <= width_needed;
+      else if (widen) zone_width <= zone_width + 3'd1;
+
+      if (table_start) begin
+        zone_trim    <= dithering ? trim_selected : zone_start;
+        anchor_raise <= 3'd0;
+        anchor_lower <= 3'd0;
+      end else if (widen && zone_top == 5'd31) begin
+        zone_trim <= zone_trim - 5'd1;
+      end else if (anchor_reading) begin
+        if (zone_up || zone_down) begin
+          zone_trim    <= zone_up ? zone_trim - 5'd1 : zone_trim + 5'd1;
+          anchor_raise <= 3'd0;
+          anchor_lower <= 3'd0;
+        end else if (!dithering && paired_high) begin
+          if (!early) anchor_raise <= 3'd0;
+          else if (anchor_raise != ANCHOR_READINGS) anchor_raise <= anchor_raise + 3'd1;
+        end else if (!dithering) begin
+          if (early) anchor_lower <= 3'd0;
+          else if (anchor_lower != ANCHOR_READINGS) anchor_lower <= anchor_lower + 3'd1;
+        end
+      end
+    end
+  end
+
+  // slope of the table
+  // fit_sum holds the sum of x * code and fit_norm the sum of x * x over the entries the table
+  // holds, with x = M - 1 - acc, so G * fit_norm = 256 * fit_sum puts G on the least-squares line
+  // through code 0 at x = 0; fit_mean averages 256 * fit_sum over about 128 cycles, because the
+  // entries keep stepping around their codes in calibrate, and G steps toward it when the step
+  // brings it nearer
+  logic [15:0]        fit_sum;
+  logic [10:0]        fit_norm;
+  logic [24:0]        fit_mean;
+  logic signed [25:0] fit_drift;
+  logic [24:0]        fit_seed;
+  logic [3:0]         seed_weight;
+  logic [3:0]         step_weight;
+  logic [28:0]        fit_line;
+  logic [18:0]        fit_step;
+  logic signed [29:0] fit_error;
+  logic signed [29:0] fit_band;
+
+  assign seed_weight = 4'(modulus_less_one - {1'b0, entry_acc});
+  assign step_weight = 4'(modulus_less_one - {1'b0, paired_acc});
+  assign fit_line    = 29'(gain) * 29'({fit_norm, 1'b0});
+  assign fit_step    = 19'(gain_step[7:0]) * 19'(fit_norm);
+  assign fit_drift   = signed'({2'd0, fit_sum, 8'd0}) - signed'({1'b0, fit_mean});
+  assign fit_seed    = seed ? {4'd0, 13'(seed_weight * entry_code), 8'd0} : 25'd0;
+  assign fit_error   = signed'({4'd0, fit_mean, 1'b0}) - signed'({1'b0, fit_line});
+  assign fit_band    = signed'({11'd0, fit_step});
+  assign fit_raise   = fit_error > fit_band;
+  assign fit_lower   = fit_error < -fit_band;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fit_sum  <= 16'd0;
+      fit_norm <= 11'd0;
+      fit_mean <= 25'd0;
+    end else if (table_clear) begin
+      fit_sum  <= 16'd0;
+      fit_norm <= 11'd0;
+      fit_mean <= 25'd0;
+    end else begin
+      fit_mean <= 25'(signed'({1'b0, fit_mean}) + signed'({1'b0, fit_seed}) + (fit_drift >>> 7));
+      fit_sum <= fit_sum + (seed ? 16'(seed_weight * entry_code) : 16'd0)
+                 + (raise_step ? {12'd0, step_weight} : 16'd0) - (lower_step ? {12'd0, step_weight} : 16'd0);
+      if (seed) fit_norm <= fit_norm + 11'(seed_weight * seed_weight);
+    end
+  end
 
   // an acc left above a modulus that was lowered by a channel change, or a start acc out of
   // range, is taken as 0 so that the residue never wraps
@@ -617,7 +981,16 @@ module lz_ctrl (
 
   assign residue   = 4'(modulus_less_one - {1'b0, acc_now});
   assign code_full = 12'(({4'd0, gain} * {16'd0, residue} + 20'd128) >> 8);
-  assign code_next = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
+
+  // the table's code where it holds one, otherwise G's line, clamped to the code limit
+  logic [8:0] line_code;
+  logic       from_table;
+  logic [8:0] table_now;
+
+  assign line_code  = code_full > {3'd0, code_limit} ? code_limit : code_full[8:0];
+  assign from_table = table_enable && table_valid[acc_now];
+  assign table_now  = table_code[acc_now];
+  assign code_next  = !from_table ? line_code : (table_now > code_limit ? code_limit : table_now);
 
   // regressor 2·acc − (M − 1) of the code loaded on this edge, as sign and zero
   logic [5:0] acc_doubled;
@@ -637,18 +1010,79 @@ module lz_ctrl (
       modsel             <= 3'd0;
       regressor_zero     <= 1'b1;
       regressor_positive <= 1'b0;
+      entry_acc          <= 4'd0;
+      entry_raise_ok     <= 1'b0;
+      entry_lower_ok     <= 1'b0;
+      entry_line         <= 1'b0;
+      entry_code         <= 9'd0;
     end else if (running) begin
       acc                <= acc_next;
       dtc                <= code_next;
       modsel             <= modsel_next;
       regressor_zero     <= regressor_zero_next;
       regressor_positive <= regressor_positive_next;
+      entry_acc          <= acc_now;
+      entry_raise_ok     <= table_now < code_limit;
+      entry_lower_ok     <= table_now != 9'd0;
+      entry_line         <= table_enable && !table_valid[acc_now];
+      entry_code         <= line_code;
     end else begin
       acc                <= 4'd0;
       dtc                <= 9'd0;
       modsel             <= 3'(nint - 4'd8);
       regressor_zero     <= 1'b1;
       regressor_positive <= 1'b0;
+      entry_acc          <= 4'd0;
+      entry_raise_ok     <= 1'b0;
+      entry_lower_ok     <= 1'b0;
+      entry_line         <= 1'b0;
+      entry_code         <= 9'd0;
+    end
+  end
+
+  // sense trim
+  // the zone edge changes on the falling edge inside the anchor's cycle, after that cycle's
+  // decision and long before the next ref_d, so no trim step lands under a timed edge
+  logic       zone_high_next;
+  logic [3:0] dither_count;
+  logic [3:0] dither_order;
+  logic [3:0] dither_level;
+  logic [6:0] dither_sum;
+  logic [4:0] dither_trim;
+
+  assign zone_high_next = table_active && entry_acc == anchor_acc ? !zone_high : zone_high;
+
+  // in calibrate each fractional period decides at zone_trim plus an offset from -w to +w trim
+  // steps, with w the zone width of about one DTC step; the offsets follow a bit-reversed count, so
+  // they spread evenly over 16 periods and the codes settle on average where their edges meet the
+  // anchor's, to a fraction of a DTC step
+  assign dither_order  = {dither_count[0], dither_count[1], dither_count[2], dither_count[3]};
+  assign dither_level  = 4'((8'(dither_order) * 8'({zone_width, 1'b1})) >> 4);
+  assign dither_sum    = {2'd0, zone_trim} + {3'd0, dither_level};
+  assign dither_trim   = dither_sum < {4'd0, zone_width} ? 5'd0
+                         : (dither_sum - {4'd0, zone_width} > 7'd31 ? 5'd31
+                            : 5'(dither_sum - {4'd0, zone_width}));
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim         <= 5'd16;
+      zone_high    <= 1'b1;
+      entry_valid  <= 1'b0;
+      dither_count <= 4'd0;
+    end else begin
+      entry_valid <= table_active;
+      if (table_active && dithering) begin
+        if (entry_acc == anchor_acc) begin
+          dither_count <= dither_count + 4'd1;
+          trim         <= dither_trim;
+        end
+      end else if (table_active) begin
+        zone_high <= zone_high_next;
+        trim      <= zone_high_next ? zone_trim : zone_top;
+      end else begin
+        zone_high <= 1'b1;
+        trim      <= trim_selected;
+      end
     end
   end
 
@@ -668,6 +1102,8 @@ module lz_ctrl (
       ADDR_CODE_LIMIT: rdata = {7'd0, code_limit};
       ADDR_START_ACC:  rdata = {12'd0, start_acc};
       ADDR_TRIM:       rdata = {11'd0, trim};
+      ADDR_TABLE:      rdata = {zone_trim, zone_width, trim_step, 3'd0, table_enable};
+      ADDR_ENTRY:      rdata = {entry_select, table_valid[entry_select], 2'd0, table_code[entry_select]};
       default:         rdata = 16'd0;
     endcase
   end

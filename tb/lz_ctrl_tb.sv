@@ -32,6 +32,8 @@ module lz_ctrl_tb;
   localparam logic [3:0] ADDR_CODE_LIMIT = 4'd9;
   localparam logic [3:0] ADDR_START_ACC = 4'd10;
   localparam logic [3:0] ADDR_TRIM = 4'd11;
+  localparam logic [3:0] ADDR_TABLE = 4'd12;
+  localparam logic [3:0] ADDR_ENTRY = 4'd13;
 
   localparam integer STATUS_LOCKED = 0;
   localparam integer STATUS_LOSS = 1;
@@ -144,6 +146,10 @@ module lz_ctrl_tb;
   integer      limit_violations = 0;
   integer      code_limit_now = 511;
   integer      nint_now = 10;
+  integer      anchor_acc_now = -1;
+  integer      anchor_cycles = 0;
+  integer      anchor_violations = 0;
+  integer      table_cycles = 0;
 
   task automatic mark;
     trace_length = 0;
@@ -192,6 +198,15 @@ module lz_ctrl_tb;
       endcase
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
+
+    // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
+    if (anchor_acc_now >= 0) begin
+      if (dut.running && dut.entry_acc == anchor_acc_now) begin
+        anchor_cycles = anchor_cycles + 1;
+        if (dtc !== 9'd0) anchor_violations = anchor_violations + 1;
+      end
+      if (dut.table_active) table_cycles = table_cycles + 1;
+    end
     state_last = state_now;
   end
 
@@ -274,6 +289,10 @@ module lz_ctrl_tb;
     select_corner(index);
     code_limit_now = 511;
     nint_now = 10;
+    anchor_acc_now = -1;
+    anchor_cycles = 0;
+    anchor_violations = 0;
+    table_cycles = 0;
     repeat (4) @(posedge clk);
   endtask
 
@@ -293,6 +312,11 @@ module lz_ctrl_tb;
 
   function automatic real bench_gain(input integer n, input integer k, input integer m);
     return ideal_gain(n, k, m, loop.dtc_step * loop.dtc_gain);
+  endfunction
+
+  // least-squares gain of the codes that place every edge on the ideal line, in 1/256 steps
+  function automatic real fit_gain(input integer n, input integer k, input integer m);
+    return 256.0 * loop.fitted_gain(REF_PERIOD / (n + real'(k) / m), m, code_limit_now);
   endfunction
 
   function automatic integer channel_mhz(input integer n, input integer k, input integer m);
@@ -429,12 +453,22 @@ module lz_ctrl_tb;
     check(band == chosen_band, $sformatf("locked on band %0d, acquired on %0d", band, chosen_band));
     figure($sformatf("band=%0d", chosen_band));
 
-    // trim centres the sense flop on the rest point
+    // trim centres the sense flop on the rest point; with the code table running the sense flop
+    // alternates between the edges of a zone around the anchor, which must hold the rest point
     trim_ideal = $rtoi(16.5 + (-loop.pump_offset - loop.sense_offset) / loop.trim_step);
     read_register(ADDR_TRIM, value);
-    check(value[4:0] === trim && trim >= trim_ideal - 2 && trim <= trim_ideal + 2,
-          $sformatf("trim %0d (register %0d), rest point wants %0d", trim, value[4:0], trim_ideal));
-    figure($sformatf("trim=%0d", trim));
+    check(value[4:0] === trim, $sformatf("trim register %0d, port %0d", value[4:0], trim));
+    if (dut.table_active) begin
+      read_register(ADDR_TABLE, value);
+      check(value[15:11] <= trim_ideal + 2 && value[15:11] + value[10:8] + 2 >= trim_ideal,
+            $sformatf("trim zone %0d to %0d, rest point wants %0d", value[15:11], value[15:11] + value[10:8],
+                      trim_ideal));
+      figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
+    end else begin
+      check(trim >= trim_ideal - 2 && trim <= trim_ideal + 2,
+            $sformatf("trim %0d, rest point wants %0d", trim, trim_ideal));
+      figure($sformatf("trim=%0d", trim));
+    end
 
     // hold the lock
     mark();
@@ -466,11 +500,11 @@ module lz_ctrl_tb;
                       start_gain_value, gain_changes));
       figure($sformatf("gain=%0d", value));
     end else begin
-      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                   / bench_gain(channel_n, channel_k, channel_m);
+      gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                   / fit_gain(channel_n, channel_k, channel_m);
       check(magnitude(gain_error) <= GAIN_TOLERANCE,
-            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
-                      bench_gain(channel_n, channel_k, channel_m)));
+            $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                      fit_gain(channel_n, channel_k, channel_m)));
       figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
     end
     check_odd_events();
@@ -488,7 +522,7 @@ module lz_ctrl_tb;
 
   // outputs and registers at their reset values
   task automatic check_reset_values(input string where);
-    logic [15:0] expected [0:11];
+    logic [15:0] expected [0:13];
     expected[0] = 16'h0000;
     expected[1] = 16'h051a;
     expected[2] = 16'h0020;
@@ -501,11 +535,13 @@ module lz_ctrl_tb;
     expected[9] = 16'h01ff;
     expected[10] = 16'h0000;
     expected[11] = 16'h0010;
+    expected[12] = 16'h8181;
+    expected[13] = 16'h0000;
     check(enable === 1'b0 && preset === 1'b1 && band === 6'd32 && modsel === 3'd2 && dtc === 9'd0
           && icp === 2'd0 && trim === 5'd16,
           $sformatf("%s: outputs enable %b preset %b band %0d modsel %0d dtc %0d icp %0d trim %0d",
                     where, enable, preset, band, modsel, dtc, icp, trim));
-    for (integer i = 0; i < 12; i = i + 1) begin
+    for (integer i = 0; i < 14; i = i + 1) begin
       read_register(4'(i), value);
       check(value === expected[i], $sformatf("%s: register %0d reads %h, reset value %h", where, i,
                                              value, expected[i]));
@@ -544,6 +580,13 @@ module lz_ctrl_tb;
     read_register(ADDR_TRIM, value);
     check(value === 16'h0010 && trim === 5'd16,
           $sformatf("trim in use reads %h, port %0d, after a start trim write in reset", value, trim));
+    write_register(ADDR_TABLE, 16'hfffe);
+    read_register(ADDR_TABLE, value);
+    check(value === 16'h81f0, $sformatf("table reads %h after writing enable 0 and step 15", value));
+    write_register(ADDR_TABLE, 16'h0081);
+    write_register(ADDR_ENTRY, 16'hfffb);
+    read_register(ADDR_ENTRY, value);
+    check(value === 16'hb000, $sformatf("entry reads %h after selecting 11", value));
     write_register(ADDR_BAND, 16'hffea);
     write_register(ADDR_CONTROL, 16'h0020);
     check(band === 6'h2a, $sformatf("manual band %0d on the port", band));
@@ -625,12 +668,13 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
-  // no band reaches 6.4 GHz once the table is halved; a divide write to 4.0 GHz then leaves hold
+  // no band reaches 6.4 GHz once the table is scaled to put band 0 at the rail 10 % below it;
+  // a divide write to 4.0 GHz then leaves hold
   task automatic no_band_case;
     integer hold_entry;
     begin_case("lock_fail_no_band");
     prepare(0);
-    loop.table_scale = 0.5;
+    loop.table_scale = 0.9 * target_ghz(12, 4, 5) / loop.frequency(0, loop.vdd);
     write_channel(12, 4, 5, tt_start_gain(12, 4, 5), 511, 2);
     enable_loop(1'b1);
     run_until(states(HOLD, LOCKED), START_LIMIT);
@@ -677,8 +721,10 @@ module lz_ctrl_tb;
     real target;
     begin_case("lock_fail_neighbour");
     prepare(0);
-    loop.tuning_scale = 0.1;
     target = target_ghz(10, 1, 5);
+    // each band reaches a fifth of a spacing either side of vmid, rail to rail a little more
+    loop.tuning_scale = 0.2 * (loop.band_frequency(bracket(target)) - loop.band_frequency(bracket(target) + 1))
+                        / (loop.f_high[bracket(target)] - loop.f_low[bracket(target)]);
     loop.table_scale = target / (loop.band_frequency(bracket(target))
                                  - 0.5 * (loop.band_frequency(bracket(target))
                                           - loop.band_frequency(bracket(target) + 1)));
@@ -731,7 +777,7 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
-  // a sense flop stuck high leaves G where it starts, so calibration cannot succeed
+  // a sense flop stuck high gives no decision point, so calibration cannot succeed
   task automatic sense_stuck_case;
     integer end_entry;
     begin_case("cal_fail_sense_stuck");
@@ -749,7 +795,7 @@ module lz_ctrl_tb;
     read_register(ADDR_GAIN, value);
     if (end_entry >= 0) figure($sformatf("lock_us=%.2f", (trace_cycle[end_entry] - start_cycle)
                                                          * REF_PERIOD * 1.0e-6));
-    figure($sformatf("status=%h gain_error_pct=%.2f trim=%0d", status,
+    figure($sformatf("status=%h line_error_pct=%.2f trim=%0d", status,
                      (value - bench_gain(10, 1, 5)) / bench_gain(10, 1, 5) * 100.0, trim));
     end_case();
   endtask
@@ -832,11 +878,11 @@ module lz_ctrl_tb;
           $sformatf("status %h after relock", status));
     read_register(ADDR_GAIN, value);
     if (channel_k != 0) begin
-      gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                   / bench_gain(channel_n, channel_k, channel_m);
+      gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                   / fit_gain(channel_n, channel_k, channel_m);
       check(magnitude(gain_error) <= GAIN_TOLERANCE,
-            $sformatf("gain %0d, %.2f %% from the ideal %.1f", value, gain_error * 100.0,
-                      bench_gain(channel_n, channel_k, channel_m)));
+            $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                      fit_gain(channel_n, channel_k, channel_m)));
       figure($sformatf("gain_error_pct=%.2f", gain_error * 100.0));
     end
     check_odd_events();
@@ -923,10 +969,10 @@ module lz_ctrl_tb;
     run_cycles(HOLD_CYCLES);
     check(trace_length == 0, $sformatf("states %s while holding the relock", trace_text()));
     read_register(ADDR_GAIN, value);
-    gain_error = (value - bench_gain(channel_n, channel_k, channel_m))
-                 / bench_gain(channel_n, channel_k, channel_m);
+    gain_error = (value - fit_gain(channel_n, channel_k, channel_m))
+                 / fit_gain(channel_n, channel_k, channel_m);
     check(magnitude(gain_error) <= GAIN_TOLERANCE,
-          $sformatf("gain %0d, %.2f %% from the ideal", value, gain_error * 100.0));
+          $sformatf("gain %0d, %.2f %% from the fitted gain", value, gain_error * 100.0));
   endtask
 
   // rst_n in every state, each followed by a new start
@@ -1062,18 +1108,384 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
-  // G must reach the ideal from either side, which only a correctly paired regressor does
+  // code table: each accumulator value keeps its own code, anchored at acc = M - 1
+  localparam real    RESIDUE_BUDGET = 2.0;
+  localparam integer TABLE_WINDOW = 256;
+  localparam integer TABLE_WINDOWS = 24;
+  localparam integer TABLE_CLEAN_WINDOWS = 8;
+  localparam integer TABLE_HOLD = 2048;
+  localparam integer ZONE_LIMIT = 7;
+  localparam integer PATTERN_WINDOWS = 12;
+
+  integer table_converged;
+  real    table_residue;
+
+  // the entry register holds the valid bit in 11 and the code in 8:0; -1 stands for no code
+  task automatic read_code(input integer entry, output integer code);
+    write_register(ADDR_ENTRY, 16'(entry));
+    read_register(ADDR_ENTRY, value);
+    code = value[15:12] !== 4'(entry) ? -2 : (value[11] ? integer'(value[8:0]) : -1);
+  endtask
+
+  // windows of TABLE_WINDOW cycles from the call; the table has converged at the end of the last
+  // window whose residue is over the budget, which must leave TABLE_CLEAN_WINDOWS clean windows,
+  // and a hold after the windows must stay within the budget
+  task automatic table_convergence(input integer from_cycle, input real budget, input integer windows);
+    integer last_over;
+    integer begin_cycle;
+    last_over = -1;
+    begin_cycle = cycle;
+    for (integer w = 0; w < windows; w = w + 1) begin
+      loop.clear_record();
+      run_cycles(TABLE_WINDOW);
+      if (loop.error_max - loop.error_min > budget) last_over = w;
+    end
+    table_converged = begin_cycle - from_cycle + (last_over + 1) * TABLE_WINDOW;
+    check(last_over < windows - TABLE_CLEAN_WINDOWS,
+          $sformatf("residue over %.2f ps in window %0d of %0d (%0d cycles each)", budget,
+                    last_over, windows, TABLE_WINDOW));
+    loop.clear_record();
+    run_cycles(TABLE_HOLD);
+    table_residue = loop.error_max - loop.error_min;
+    check(table_residue <= budget,
+          $sformatf("residue %.2f ps peak to peak over %0d cycles after the table settled, budget %.2f",
+                    table_residue, TABLE_HOLD, budget));
+  endtask
+
+  // a cold start whose locked state is entered with the table running
+  integer locked_cycle;
+
+  task automatic table_cold_start(input integer n, input integer k, input integer m,
+                                  input integer start_gain);
+    integer locked_entry;
+    write_channel(n, k, m, start_gain, corner_code_limit[corner_index], 2);
+    anchor_acc_now = m - 1;
+    enable_loop(1'b1);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == expected_sequence(1'b1),
+          $sformatf("states %s, expected %s", trace_text(), expected_sequence(1'b1)));
+    locked_entry = entry_of(LOCKED);
+    locked_cycle = locked_entry < 0 ? cycle : trace_cycle[locked_entry];
+    lock_cycle = locked_entry < 0 ? -1 : locked_cycle - start_cycle;
+    check(locked_entry >= 0 && lock_cycle <= LOCK_LIMIT,
+          $sformatf("locked after %0d cycles, limit %0d", lock_cycle, LOCK_LIMIT));
+    figure($sformatf("lock_us=%.2f", lock_cycle * REF_PERIOD * 1.0e-6));
+  endtask
+
+  // a start into acquire on the nearer band, which runs trim, calibrate and trim as a cold start does
+  task automatic table_start_acquire(input integer n, input integer k, input integer m,
+                                     input integer start_gain);
+    integer b;
+    integer locked_entry;
+    real    target;
+    target = target_ghz(n, k, m);
+    b = bracket(target);
+    if (b < 63 && loop.band_frequency(b) - target > target - loop.band_frequency(b + 1)) b = b + 1;
+    channel_n = n;
+    channel_k = k;
+    channel_m = m;
+    start_gain_value = start_gain;
+    write_register(ADDR_DIVIDE, divide_word(n, k, m));
+    nint_now = n;
+    write_register(ADDR_BAND, 16'(b));
+    write_register(ADDR_START_GAIN, 16'(start_gain));
+    write_register(ADDR_CODE_LIMIT, 16'(code_limit_now));
+    anchor_acc_now = m - 1;
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    write_register(ADDR_CONTROL, 16'h0017);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "3,6,4,6,5", $sformatf("states %s, expected 3,6,4,6,5", trace_text()));
+    locked_entry = entry_of(LOCKED);
+    locked_cycle = locked_entry < 0 ? cycle : trace_cycle[locked_entry];
+    figure($sformatf("start_to_lock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
+  endtask
+
+  // codes of every entry, read through the register port; icarus 13 filled the wrong elements
+  // when the array element itself was the output argument, so each entry goes through one integer
+  integer codes [0:15];
+
+  task automatic read_codes(input integer m);
+    integer code;
+    for (integer i = 0; i < m; i = i + 1) begin
+      read_code(i, code);
+      codes[i] = code;
+    end
+  endtask
+
+  function automatic string codes_text(input integer m);
+    string text;
+    text = "";
+    for (integer i = 0; i < m; i = i + 1)
+      text = {text, $sformatf("%0d", codes[i]), i + 1 < m ? "," : ""};
+    return text;
+  endfunction
+
+  // G against the fitted gain, and the running sums of the slope against the table they stand for
+  task automatic check_table_gain;
+    integer moment;
+    integer norm;
+    integer weight;
+    read_register(ADDR_GAIN, value);
+    gain_error = (value - fit_gain(channel_n, channel_k, channel_m)) / fit_gain(channel_n, channel_k, channel_m);
+    check(magnitude(gain_error) <= GAIN_TOLERANCE,
+          $sformatf("gain %0d, %.2f %% from the fitted gain %.1f", value, gain_error * 100.0,
+                    fit_gain(channel_n, channel_k, channel_m)));
+    figure($sformatf("gain_error_pct=%.2f line_error_pct=%.2f", gain_error * 100.0,
+                     (value - bench_gain(channel_n, channel_k, channel_m))
+                     / bench_gain(channel_n, channel_k, channel_m) * 100.0));
+    read_register(ADDR_TABLE, value);
+    figure($sformatf("trim_zone=%0d+%0d", value[15:11], value[10:8]));
+    read_register(ADDR_STATUS, status);
+    check(status[10:8] === LOCKED && status[STATUS_CAL_DONE] === 1'b1 && status[STATUS_CAL_FAIL] === 1'b0
+          && status[STATUS_LOSS] === 1'b0 && dut.table_active,
+          $sformatf("status %h, table %0d with the table running", status, dut.table_active));
+    check(output_violations == 0 && limit_violations == 0,
+          $sformatf("%0d output and %0d code-limit violations", output_violations, limit_violations));
+    read_codes(channel_m);
+    moment = 0;
+    norm = 0;
+    for (integer i = 0; i < channel_m; i = i + 1) begin
+      weight = channel_m - 1 - i;
+      check(codes[i] >= 0, $sformatf("entry %0d holds no code (%0d)", i, codes[i]));
+      moment = moment + weight * codes[i];
+      norm = norm + weight * weight;
+    end
+    check(moment == dut.fit_sum && norm == dut.fit_norm,
+          $sformatf("slope sums %0d and %0d, the table's codes give %0d and %0d", dut.fit_sum,
+                    dut.fit_norm, moment, norm));
+    figure($sformatf("codes=%s", codes_text(channel_m)));
+  endtask
+
+  // the residue that the table can hold every entry to is the width of its zone
+  function automatic real zone_bound;
+    return dut.zone_width * loop.trim_step;
+  endfunction
+
+  // a DTC whose coarse segments from first_segment up are 8 ps late, with fine-bit errors; the
+  // boundary is placed where no code in use falls into the 8 ps gap it opens
+  task automatic table_step_case(input integer index, input integer first_segment, input real start,
+                                 input string suffix);
+    begin_case($sformatf("table_step_%s_5100%s", corner_name[index], suffix));
+    prepare(index);
+    for (integer i = first_segment; i < 8; i = i + 1) loop.segment_offset[i] = 8.0;
+    loop.bit_error[5] = -1.5;
+    loop.bit_error[3] = 0.8;
+    code_limit_now = corner_code_limit[index];
+    if (suffix == "") table_cold_start(10, 1, 5, $rtoi(start * bench_gain(10, 1, 5) + 0.5));
+    else table_start_acquire(10, 1, 5, $rtoi(start * fit_gain(10, 1, 5) + 0.5));
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+  endtask
+
+  // a delay line whose step at each coarse segment boundary is off by a draw from -0.5 to 1.5 units,
+  // longer on average as in lz_dtc, with a weight error for each fine bit of up to
+  // 0.05 * sqrt(weight) DTC steps, all scaled to the given INL over the codes up to the limit, so the
+  // INL sits at the segment boundaries; the draws come from a fixed seed
+  integer pattern_state;
+
+  function automatic real pattern_draw;
+    pattern_state = (pattern_state * 1103515245 + 12345) & 32'h7fffffff;
+    return (pattern_state % 20001) / 10000.0 - 1.0;
+  endfunction
+
+  task automatic segment_pattern(input integer seed, input real inl, input integer limit);
+    real scale;
+    pattern_state = seed;
+    loop.inl_bow = 0.0;
+    loop.inl_segment = 0.0;
+    loop.segment_offset[0] = 0.0;
+    for (integer i = 1; i < 8; i = i + 1) loop.segment_offset[i] = loop.segment_offset[i - 1] + 0.5 + pattern_draw();
+    for (integer i = 0; i < 6; i = i + 1) loop.bit_error[i] = 0.0;
+    scale = inl / loop.nonlinearity(limit);
+    for (integer i = 0; i < 8; i = i + 1) loop.segment_offset[i] = scale * loop.segment_offset[i];
+    for (integer i = 0; i < 6; i = i + 1)
+      loop.bit_error[i] = 0.05 * $sqrt(real'(1 << i)) * loop.dtc_step * pattern_draw();
+    scale = inl / loop.nonlinearity(limit);
+    for (integer i = 0; i < 8; i = i + 1) loop.segment_offset[i] = scale * loop.segment_offset[i];
+    for (integer i = 0; i < 6; i = i + 1) loop.bit_error[i] = scale * loop.bit_error[i];
+  endtask
+
+  task automatic pattern_case(input integer index, input integer seed, input real inl, input integer n,
+                              input integer k, input real start, input string suffix);
+    real bound;
+    begin_case($sformatf("pattern_%s_%0d_%s", corner_name[index], channel_mhz(n, k, 5), suffix));
+    prepare(index);
+    code_limit_now = corner_code_limit[index];
+    segment_pattern(seed, inl, code_limit_now);
+    figure($sformatf("seed=%0d inl_ps=%.2f", seed, loop.nonlinearity(code_limit_now)));
+    check(loop.smallest_step(code_limit_now) > 0.0,
+          $sformatf("pattern not monotonic, smallest step %.2f ps", loop.smallest_step(code_limit_now)));
+    table_start_acquire(n, k, 5, $rtoi(start * fit_gain(n, k, 5) + 0.5));
+    table_convergence(locked_cycle, ZONE_LIMIT * loop.trim_step, PATTERN_WINDOWS);
+    bound = zone_bound();
+    check(table_residue <= bound, $sformatf("residue %.2f ps over the zone of %.2f ps", table_residue, bound));
+    figure($sformatf("pattern_cycles=%0d pattern_residue_ps=%.2f bound_ps=%.2f", table_converged,
+                     table_residue, bound));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+  endtask
+
+  task automatic table_cases;
+    integer expected;
+    integer p_old;
+    integer p_new;
+    integer clamped;
+    integer off_line;
+    integer held;
+    integer worst_code;
+    logic [15:0] gain_word;
+
+    table_step_case(0, 2, 0.95, "");
+
+    // the anchor's code stayed 0 on every one of its cycles, and its entry never moved
+    begin_case("table_anchor");
+    check(anchor_cycles > 1000 && anchor_violations == 0,
+          $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations,
+                    anchor_cycles));
+    check(codes[4] == 0, $sformatf("anchor code %0d", codes[4]));
+    check(table_cycles > 1000, $sformatf("table ran %0d cycles", table_cycles));
+    figure($sformatf("anchor_cycles=%0d", anchor_cycles));
+    end_case();
+
+    // a channel change empties the table, so the codes follow the rescaled G
+    begin_case("table_reseed_5100_to_5700");
+    read_register(ADDR_GAIN, gain_before);
+    p_old = channel_n * channel_m + channel_k;
+    p_new = 11 * 5 + 2;
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_n = 11;
+    channel_k = 2;
+    nint_now = 11;
+    anchor_acc_now = -1;
+    write_register(ADDR_DIVIDE, divide_word(11, 2, 5));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, gain_word);
+    expected = (gain_before * p_old + p_new / 2) / p_new;
+    check(gain_word >= expected - 1 && gain_word <= expected + 1,
+          $sformatf("gain %0d after the change, expected %0d", gain_word, expected));
+    read_codes(5);
+    check(codes[0] == -1 && codes[1] == -1 && codes[2] == -1 && codes[3] == -1 && codes[4] == -1,
+          $sformatf("codes %s after the change", codes_text(5)));
+    figure($sformatf("codes_after_change=%s", codes_text(5)));
+    off_line = 0;
+    repeat (40) begin
+      @(posedge clk);
+      expected = (gain_word * (4 - dut.entry_acc) + 128) / 256;
+      if (expected > code_limit_now) expected = code_limit_now;
+      if (state_now == BAND && dtc !== 9'(expected)) off_line = off_line + 1;
+    end
+    check(off_line == 0, $sformatf("%0d codes off the rescaled G line in band", off_line));
+    anchor_acc_now = 4;
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    locked_cycle = entry_of(LOCKED) < 0 ? cycle : trace_cycle[entry_of(LOCKED)];
+    figure($sformatf("relock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+
+    // the code limit set below the largest code while the table runs: no code above it, and the
+    // clamped entry does not wind up, so it recovers once the limit is raised again
+    begin_case("table_code_limit");
+    worst_code = 0;
+    repeat (5 * 4) begin
+      @(posedge clk);
+      if (dtc > worst_code) worst_code = dtc;
+    end
+    clamped = worst_code - 12;
+    read_code(0, held);
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    write_register(ADDR_CODE_LIMIT, 16'(clamped));
+    @(negedge clk);
+    code_limit_now = clamped;
+    limit_violations = 0;
+    run_cycles(4096);
+    read_codes(5);
+    check(codes[0] == held, $sformatf("clamped entry moved from %0d to %0d", held, codes[0]));
+    check(limit_violations == 0 && trace_length == 0,
+          $sformatf("%0d codes above the limit %0d, states %s", limit_violations, clamped, trace_text()));
+    figure($sformatf("limit=%0d largest=%0d residue_clamped_ps=%.2f", clamped, worst_code,
+                     loop.error_max - loop.error_min));
+    write_register(ADDR_CODE_LIMIT, 16'd511);
+    code_limit_now = 511;
+    table_convergence(cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f", table_converged, table_residue));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+    anchor_acc_now = -1;
+  endtask
+
+  // with the code table off, the sign-sign LMS on early moves G in calibrate; it must reach the
+  // ideal from either side, which only a correctly paired regressor does
   task automatic pairing_case(input integer k, input real start_factor);
     prepare(0);
+    write_register(ADDR_TABLE, 16'h0080);
     cold_start($sformatf("lms_pairing_%0d_%s", channel_mhz(10, k, 5),
                          start_factor < 1.0 ? "below" : "above"),
                10, k, 5, $rtoi(start_factor * bench_gain(10, k, 5) + 0.5));
   endtask
 
+  // survey run by hand (+survey=CORNER, optionally +survey_seed=S +survey_inl=PS): every fractional
+  // channel of the raster at one corner on the bench's nominal delay line, or on the segmented
+  // pattern of that seed and INL, each started into acquire on the nearer band with G 10 % below or
+  // above the fitted gain; one line per run, no case lines
+  localparam integer SURVEY_WINDOWS = 8;
+
+  task automatic survey_run(input integer index, input integer n, input integer k, input integer seed,
+                            input real inl, input real start);
+    prepare(index);
+    code_limit_now = corner_code_limit[index];
+    if (seed > 0) segment_pattern(seed, inl, code_limit_now);
+    table_start_acquire(n, k, 5, $rtoi(start * fit_gain(n, k, 5) + 0.5));
+    loop.clear_record();
+    run_cycles(SURVEY_WINDOWS * TABLE_WINDOW);
+    loop.clear_record();
+    run_cycles(TABLE_HOLD);
+    table_residue = loop.error_max - loop.error_min;
+    read_register(ADDR_GAIN, value);
+    read_register(ADDR_STATUS, status);
+    $display("survey %s %0d MHz seed %0d inl_ps %.2f start %.2f states %s status %h gain_error_pct %.2f residue_pp_ps %.2f zone_ps %.2f odd %0d",
+             corner_name[index], channel_mhz(n, k, 5), seed, loop.nonlinearity(code_limit_now), start,
+             trace_text(), status, (value - fit_gain(n, k, 5)) / fit_gain(n, k, 5) * 100.0, table_residue,
+             zone_bound(), loop.double_edges + loop.late_samples - odd_before);
+  endtask
+
+  task automatic survey(input string corner);
+    integer index;
+    integer seed;
+    real    size;
+    index = -1;
+    for (integer i = 0; i < 3; i = i + 1) if (corner_name[i] == corner) index = i;
+    if (index < 0) $fatal(1, "no corner %s", corner);
+    if (!$value$plusargs("survey_seed=%d", seed)) seed = 0;
+    if (!$value$plusargs("survey_inl=%f", size)) size = 0.0;
+    for (integer n = 8; n <= 12; n = n + 1)
+      for (integer k = 1; k < 5; k = k + 1)
+        survey_run(index, n, k, seed, size, (n + k) % 2 == 0 ? 0.9 : 1.1);
+  endtask
+
   initial begin
+    string survey_corner;
     $timeformat(-12, 1, " ps", 12);
     read_plusargs();
     select_corner(0);
+
+    if ($value$plusargs("survey=%s", survey_corner)) begin
+      survey(survey_corner);
+      $finish;
+    end
 
     registers_case();
     start_field_case();
@@ -1094,6 +1506,15 @@ module lz_ctrl_tb;
     pairing_case(2, 1.1);
     pairing_case(3, 0.9);
     pairing_case(3, 1.1);
+    table_cases();
+    table_step_case(1, 1, 0.95, "");
+    table_step_case(0, 2, 0.9, "_low");
+    table_step_case(0, 2, 1.1, "_high");
+    table_step_case(1, 1, 0.9, "_low");
+    table_step_case(1, 1, 1.1, "_high");
+    pattern_case(0, 3, 9.0, 12, 3, 0.9, "low");
+    pattern_case(1, 3, 15.0, 12, 3, 1.1, "high");
+    pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);

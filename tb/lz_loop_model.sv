@@ -40,6 +40,8 @@ module lz_loop_model (
   real    dtc_offset;
   real    inl_bow;
   real    inl_segment;
+  real    segment_offset [0:7];
+  real    bit_error [0:5];
   real    pump_offset;
   real    sense_offset;
   real    trim_step;
@@ -90,6 +92,8 @@ module lz_loop_model (
     dtc_offset = 60.0;
     inl_bow = 0.7;
     inl_segment = 0.7;
+    for (integer i = 0; i < 8; i = i + 1) segment_offset[i] = 0.0;
+    for (integer i = 0; i < 6; i = i + 1) bit_error[i] = 0.0;
     pump_offset = 3.0;
     sense_offset = 1.0;
     trim_step = 0.5;
@@ -243,15 +247,67 @@ module lz_loop_model (
     return frequency(code, vmid);
   endfunction
 
-  // DTC transfer with a bow and a step at each coarse segment, INL in DTC steps
+  // DTC transfer with a bow and a step at each coarse segment, INL in DTC steps, plus the offset of
+  // each coarse segment and the weight error of each fine bit in ps, as the model's delay line
   function real dtc_delay(input integer code);
     real x;
     real bow;
     real segment;
+    real mismatch;
     x = code / CODE_SPAN;
     bow = inl_bow * dtc_step * 4.0 * x * (1.0 - x);
     segment = inl_segment * dtc_step * ($floor(code / SEGMENT) - code / SEGMENT);
-    return dtc_offset + dtc_gain * dtc_step * code + bow + segment;
+    mismatch = segment_offset[code / 64];
+    for (integer i = 0; i < 6; i = i + 1)
+      if ((code >> i) % 2 == 1) mismatch = mismatch + bit_error[i];
+    return dtc_offset + dtc_gain * dtc_step * code + bow + segment + mismatch;
+  endfunction
+
+  // codes that put each accumulator value's edge on the ideal line through code 0, fitted by
+  // least squares through code 0; the first crossing of the interpolated delay line counts, and
+  // -1 means a target beyond the code limit
+  function real fitted_gain(input real period, input integer modulus, input integer limit);
+    real    target;
+    real    top;
+    real    code;
+    real    moment;
+    real    norm;
+    integer c;
+    moment = 0.0;
+    norm = 0.0;
+    for (integer x = 1; x < modulus; x = x + 1) begin
+      target = dtc_delay(0) + x * period / modulus;
+      c = 0;
+      while (c < limit && dtc_delay(c + 1) < target) c = c + 1;
+      if (c >= limit) return -1.0;
+      top = dtc_delay(c + 1);
+      code = c + (target - dtc_delay(c)) / (top - dtc_delay(c));
+      moment = moment + x * code;
+      norm = norm + x * x;
+    end
+    return moment / norm;
+  endfunction
+
+  // largest distance from the line through codes 0 and limit
+  function real nonlinearity(input integer limit);
+    real worst;
+    real distance;
+    worst = 0.0;
+    for (integer c = 0; c <= limit; c = c + 1) begin
+      distance = dtc_delay(c) - dtc_delay(0) - (dtc_delay(limit) - dtc_delay(0)) * c / limit;
+      if (distance < 0.0) distance = -distance;
+      if (distance > worst) worst = distance;
+    end
+    return worst;
+  endfunction
+
+  // smallest step between neighbouring codes up to the limit
+  function real smallest_step(input integer limit);
+    real smallest;
+    smallest = dtc_delay(1) - dtc_delay(0);
+    for (integer c = 1; c < limit; c = c + 1)
+      if (dtc_delay(c + 1) - dtc_delay(c) < smallest) smallest = dtc_delay(c + 1) - dtc_delay(c);
+    return smallest;
   endfunction
 
   // reference path and sense flop
@@ -309,8 +365,12 @@ module lz_loop_model (
   endtask
 
   // time grid
+  // while preset holds the filter the oscillator runs at a fixed frequency, so the grid takes
+  // double steps there; they stay on the same lattice off the reference edges, and a divider
+  // period stays above one double step up to 16 GHz
   initial begin : grid
     real now;
+    real step_now;
     real vtune_start;
     real f_start;
     real f_end;
@@ -324,6 +384,7 @@ module lz_loop_model (
     #(GRID_OFFSET);
     forever begin
       now = $realtime;
+      step_now = preset === 1'b1 || enable === 1'b0 ? 2.0 * STEP : STEP;
       charge = 0.0;
 
       // edges of the last step, in time order
@@ -380,15 +441,15 @@ module lz_loop_model (
         end
         f_start = frequency(band, vtune_start) * 1.0e-3;
         f_end = frequency(band, v3) * 1.0e-3;
-        advance = (f_start + f_end) / 2.0 * STEP;
+        advance = (f_start + f_end) / 2.0 * step_now;
         if (!edge_pending && remaining <= advance && f_start + f_end > 0.0) begin
           // f is linear over the step, so the phase is quadratic in time
-          a = (f_end - f_start) / (2.0 * STEP);
+          a = (f_end - f_start) / (2.0 * step_now);
           b = f_start;
           if (a > -1.0e-12 && a < 1.0e-12) when = remaining / b;
           else when = (-b + $sqrt(b * b + 4.0 * a * remaining)) / (2.0 * a);
           if (when < 0.0) when = 0.0;
-          if (when > STEP) when = STEP;
+          if (when > step_now) when = step_now;
           if (div_new) double_edges = double_edges + 1;
           div_time = now + when;
           div_new = 1'b1;
@@ -399,7 +460,7 @@ module lz_loop_model (
         remaining = remaining - advance;
       end
 
-      #(STEP);
+      #(step_now);
     end
   end
 

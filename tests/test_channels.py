@@ -144,28 +144,29 @@ class Corner:
 
 
 def synthetic_bank(centres, measured):
-    def characterise(corner, bands, vtunes, workdir=None):
+    def tuning_curves(corner, bands, workdir, points=11, wire=1):
         measured.extend(bands)
-        return np.array([[centres[b] * (1 + 0.1 * (v - 0.35) / 0.15) for v in vtunes] for b in bands])
-    return characterise
+        vtunes = np.linspace(0.2, corner.vdd - 0.2, points)
+        return vtunes, np.array([[centres[b] * (1 + 0.1 * (v - 0.35) / 0.15) for v in vtunes] for b in bands])
+    return tuning_curves
 
 
 def test_band_curves_run_only_the_covering_bands(tmp_path, monkeypatch):
     centres = 10.0 - 0.13 * np.arange(64)
     measured = []
-    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(centres, measured))
+    monkeypatch.setattr(loop.vco, "tuning_curves", synthetic_bank(centres, measured))
     table = np.array([[c * 0.9, c * 1.1] for c in centres])
     curves, pairs = loop.band_curves(Corner(), table, tmp_path)
     assert pairs == loop.covering_bands(table)
     used = sorted({band for pair in pairs.values() for band in pair})
     assert sorted(curves) == used == sorted(set(measured))
     vtunes, freqs = curves[used[0]]
-    assert freqs[0] == pytest.approx(table[used[0], 0]) and freqs[-1] == pytest.approx(table[used[0], 1])
+    assert len(vtunes) == loop.CURVE_POINTS and vtunes[0] == pytest.approx(0.2) and vtunes[-1] == pytest.approx(0.5)
     assert freqs[1] == pytest.approx(centres[used[0]] * (1 + 0.1 * (vtunes[1] - 0.35) / 0.15))
 
 
 def test_band_curves_fail_where_no_band_reaches_the_top(tmp_path, monkeypatch):
     centres = 5.5 - 0.02 * np.arange(64)
-    monkeypatch.setattr(loop.vco, "characterise", synthetic_bank(centres, []))
+    monkeypatch.setattr(loop.vco, "tuning_curves", synthetic_bank(centres, []))
     with pytest.raises(SimulationError):
         loop.band_curves(Corner(), np.array([[c * 0.9, c * 1.1] for c in centres]), tmp_path)

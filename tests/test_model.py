@@ -547,23 +547,24 @@ def test_sense_clock_decides_at_its_offset_and_trim(tmp_path, trim, high):
     assert early_share(tmp_path / f"trim{trim}") == high
 
 
-def test_band_curves_take_the_ends_from_the_table_and_run_the_inner_points(tmp_path, monkeypatch):
+def test_band_curves_run_one_tuning_curve_a_covering_band(tmp_path, monkeypatch):
     class Corner:
         vdd = 0.7
 
     table = np.array([[10.0 - 0.13 * b, 11.0 - 0.13 * b] for b in range(64)])
     runs = []
 
-    def characterise(corner, bands, vtunes, workdir=None):
-        runs.append((list(bands), list(vtunes)))
-        return np.array([[10.5 - 0.13 * b + (v - 0.35) for v in vtunes] for b in bands])
+    def tuning_curves(corner, bands, workdir, points=11, wire=1):
+        runs.append((list(bands), points))
+        vtunes = np.linspace(0.2, 0.5, points)
+        return vtunes, np.array([[10.5 - 0.13 * b + (v - 0.35) for v in vtunes] for b in bands])
 
-    monkeypatch.setattr(loop.vco, "characterise", characterise)
+    monkeypatch.setattr(loop.vco, "tuning_curves", tuning_curves)
     curves, pairs = loop.band_curves(Corner(), table, tmp_path)
     vtunes, row = curves[30]
-    assert len(runs) == 1 and runs[0][1] == pytest.approx(vtunes[1:3])
-    assert sorted(curves) == sorted({band for pair in pairs.values() for band in pair})
-    assert row == pytest.approx([table[30, 0], 10.5 - 3.9 - 0.05, 10.5 - 3.9 + 0.05, table[30, 1]])
+    assert len(runs) == 1 and runs[0][1] == loop.CURVE_POINTS
+    assert sorted(curves) == sorted({band for pair in pairs.values() for band in pair}) == runs[0][0]
+    assert row == pytest.approx([10.5 - 3.9 + (v - 0.35) for v in vtunes])
     assert pairs == loop.covering_bands(table)
 
 
@@ -727,7 +728,7 @@ def timeline(calibrate_us=(12.0, 16.1), locked_us=21.9, start=40e-9):
 
 
 def test_residue_windows_end_calibration_and_run():
-    stop = 40e-9 + 25e-6
+    stop = 40e-9 + model.COLD_START_FRACTIONAL
     calibrated, settled = model.residue_windows(timeline(), stop)
     span = model.RESIDUE_CYCLES * model.TREF
     assert calibrated == (pytest.approx(40e-9 + 16.1e-6 - span), pytest.approx(40e-9 + 16.1e-6))
@@ -735,19 +736,19 @@ def test_residue_windows_end_calibration_and_run():
 
 
 def test_residue_windows_fail_without_calibration_or_settled_table():
-    stop = 40e-9 + 25e-6
+    stop = 40e-9 + model.COLD_START_FRACTIONAL
     changes = [change for change in timeline()["changes"] if change[1] != "calibrate"]
     with pytest.raises(MeasurementError):
         model.residue_windows({**timeline(), "changes": changes}, stop)
     with pytest.raises(MeasurementError):
-        model.residue_windows(timeline(locked_us=23.0), stop)
+        model.residue_windows(timeline(locked_us=26.0), stop)
     with pytest.raises(MeasurementError):
         model.residue_windows(timeline(calibrate_us=(15.8, 16.1)), stop)
 
 
 def test_cold_start_runs_as_long_as_the_sequence():
     assert model.COLD_START_INTEGER == pytest.approx(12.52e-6)
-    assert model.COLD_START_FRACTIONAL == pytest.approx(28.984e-6)
+    assert model.COLD_START_FRACTIONAL == pytest.approx(31.08e-6)
     # the fractional run holds the sequence seen at every corner (locked after 10944 cycles) with a
     # calibration window to spare before the code table and the residue
     spare = model.COLD_START_FRACTIONAL / model.TREF - 10944

@@ -212,3 +212,161 @@ def test_ring_probe_brings_out_the_nodes():
     assert "Xs1 n3 n1" in probe and probe.rstrip().endswith(".ends lz_vco_probe")
     with pytest.raises(SimulationError):
         noise.ring_probe(".subckt other a b\n.ends other\n")
+
+
+PUMP = """.subckt lz_cp vdd vss nbias up upb dn dnb icp0 icp1 out
+Nsrc source pgate vdd vdd pmos_rvt l=40n nfin=96 $ source
+Nupd dummy up source vdd pmos_rvt l=20n nfin=24 $ same as the output side
+Ndnd dummy dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side
+Cd dummy vss {100f*cap_scale}
+.ends lz_cp
+.subckt lz_other a b
+.ends lz_other
+"""
+
+
+def test_pump_probe_meters_the_dummy_switches():
+    probe = noise.pump_probe(PUMP)
+    lines = probe.splitlines()
+    assert lines[0] == ".subckt lz_cp_probe vdd vss nbias up upb dn dnb icp0 icp1 out steered_up steered_dn pgate dummy"
+    assert "Nupd dummy_up up source vdd pmos_rvt l=20n nfin=24 $ same as the output side" in lines
+    assert "Ndnd dummy_dn dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side" in lines
+    # the source current enters the dummy node and the sink current leaves it
+    assert "Vsteer_up dummy_up dummy 0" in lines and "Vsteer_dn dummy dummy_dn 0" in lines
+    assert "Hsteer_up steered_up vss Vsteer_up 1" in lines and "Hsteer_dn steered_dn vss Vsteer_dn 1" in lines
+    assert "Cd dummy vss {100f*cap_scale}" in lines and lines[-1] == ".ends lz_cp_probe"
+
+
+def test_pump_probe_rejects_a_changed_pump():
+    with pytest.raises(SimulationError):
+        noise.pump_probe(".subckt lz_other a b\n.ends lz_other\n")
+    with pytest.raises(SimulationError):
+        noise.pump_probe(PUMP.replace("Nupd dummy up", "Nupd out up"))
+    with pytest.raises(SimulationError):
+        noise.pump_probe(PUMP.replace("Ndnd dummy dnb sink vss nmos_lvt l=20n nfin=16 $ same as the output side\n", ""))
+
+
+def test_pulse_balance():
+    assert noise.pulse_balance(250.0, 50.0) == pytest.approx(0.005)
+    assert noise.pulse_balance(-250.0, 50.0) == pytest.approx(-0.005)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(600.0, 50.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(-600.0, 50.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(100.0, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_balance(float("nan"), 50.0)
+
+
+def test_gated_density_of_white_and_slow_noise():
+    freqs = np.logspace(3, 12, 400)
+    width, rate = 20e-12, 500e6
+    duty = width * rate
+    # white noise reaches the output at the duty, whatever its offset
+    white = noise.gated_density(freqs, np.full_like(freqs, 1e-22), width, rate)
+    assert white == pytest.approx(np.full_like(freqs, (duty + duty ** 2) * 1e-22), rel=0.02)
+    # noise that stops well below the pulse's bandwidth passes at the square of the duty
+    slow = 1e-20 * (freqs < 1e6)
+    gated = noise.gated_density(freqs, slow, width, rate)
+    assert gated[0] == pytest.approx(duty ** 2 * 1e-20, rel=0.02)
+    assert gated[-1] < 1e-2 * duty ** 2 * 1e-20
+    # a width twice as long lets through twice the white noise
+    assert noise.gated_density(freqs, np.full_like(freqs, 1e-22), 2 * width, rate)[0] == pytest.approx(
+        2 * white[0], rel=0.03)
+
+
+def test_gated_density_rejects_garbled_input():
+    freqs = np.logspace(3, 9, 10)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(9), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs[::-1], np.ones(10), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, -np.ones(10), 20e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(10), 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(freqs, np.ones(10), 3e-9)
+
+
+def test_kick_linearity_known_answer_in_both_orders():
+    small = np.array([1.0, -2.0, 0.5, 0.0])
+    large = np.array([1.1, -2.05, 0.5, -0.02])
+    # largest difference 0.1 against a largest sensitivity of 2
+    assert noise.kick_linearity(small, large) == pytest.approx(0.05)
+    assert noise.kick_linearity(large, small) == pytest.approx(0.1 / 2.05)
+    assert noise.kick_linearity(small, 2 * small) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("small, large", [
+    ([1.0, 2.0], [1.0]),
+    ([], []),
+    ([0.0, 0.0], [0.1, 0.0]),
+    ([1.0, np.nan], [1.0, 1.0]),
+])
+def test_kick_linearity_garbled_input_raises(small, large):
+    with pytest.raises(noise.NoiseError):
+        noise.kick_linearity(small, large)
+
+
+def test_linearity_run_covers_a_ring_node_and_the_bias():
+    assert noise.KICK_NODES[:len(noise.LINEARITY_NODES)] == noise.LINEARITY_NODES
+    assert any(node.startswith("n") for node in noise.LINEARITY_NODES)
+    assert any(node.startswith("vb") for node in noise.LINEARITY_NODES)
+
+
+def test_kick_windows_follow_the_deck():
+    import re
+    from lizendo.spice import BENCH
+    windows = {}
+    for node, shift, count in re.findall(r"^Ikick_(\w+) 0 \w+ pulse\(\S+ \S+ \{kick_start(\+(\d\*)?kicks\*kick_spacing)?\}",
+                                          (BENCH / "ring_isf.sp").read_text(), re.M):
+        windows[int(count.rstrip("*")) if count else (1 if shift else 0)] = node
+    assert tuple(windows[k] for k in sorted(windows)) == noise.KICK_NODES
+
+
+def bumpy_clock(bump, at=0.55e-9, period=200e-12, rise=20e-12, step=0.1e-12):
+    """Clock from 0 to 0.7 V whose falling edge near at is pushed back up by bump volts for 2 ps."""
+    time = np.arange(0, 1e-9, step)
+    phase = (time % period) / period
+    wave = np.clip(np.where(phase < 0.5, phase * period / rise, (1 - phase) * period / rise), 0, 1) * 0.7
+    wave = np.where((time >= at) & (time < at + 2e-12), wave + bump, wave)
+    return time, wave
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_crossings_known_answer(rising):
+    time, wave = bumpy_clock(0.0)
+    edges = noise.settled_crossings(time, wave, 0.35, 0.07, rising=rising)
+    expected = np.arange(5) * 200e-12 + (10e-12 if rising else 190e-12)
+    assert edges == pytest.approx(expected, abs=0.2e-12)
+
+
+def test_settled_crossings_ignore_a_kick_bump_but_keep_a_glitch():
+    # the falling edge passes mid supply at 0.59 ns at 35 mV/ps; a 30 mV bump just after lifts
+    # it back across, and it falls through again 0.76 ps later
+    time, wave = bumpy_clock(0.03, at=0.5902e-9)
+    assert noise.strict_crossings(time, wave, 0.35, rising=False).size == 6
+    falls = noise.settled_crossings(time, wave, 0.35, 0.07, rising=False)
+    assert falls.size == 5 and falls[2] == pytest.approx(0.59096e-9, abs=0.2e-12)
+    time, wave = bumpy_clock(-0.5, at=0.7e-9)
+    assert noise.settled_crossings(time, wave, 0.35, 0.07, rising=False).size == 6
+    assert noise.settled_crossings(time, wave, 0.35, 0.07, rising=True).size == 6
+
+
+def test_settled_crossings_refuse_a_bad_band():
+    time, wave = bumpy_clock(0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.settled_crossings(time, wave, 0.35, 0.0)
+
+
+def test_alternating_kicks_give_one_sensitivity():
+    phases = np.linspace(0.1, 6.0, 8)
+    signs = noise.kick_signs(8)
+    assert list(signs) == [1, -1, 1, -1, 1, -1, 1, -1]
+    shifts = 3e13 * np.sin(phases) * 1e-15 * signs
+    _, curve = noise.sensitivity_curve(phases, shifts, 1e-15 * signs)
+    assert curve == pytest.approx(3e13 * np.sin(phases))
+    with pytest.raises(noise.NoiseError):
+        noise.sensitivity_curve(phases, shifts, 0.0)

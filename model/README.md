@@ -61,7 +61,7 @@ f = f_low + (f_high − f_low)·(F(vtune) − F(window_low))/(F(window_high) −
 
 where F is the cubic. band0 runs on the cubic itself, which from_benches fits to seven points of that band. lz_phase decodes the band code from the six band inputs at 0.5 V and selects the pair of its table with a case statement, because OpenVAF takes no array parameters. model.py writes the 128 values on the model line.
 
-The model bench measures the table with vco.characterise (128 points, the sweep of the vco bench) and prints band_model_error_pct, the worst error against the bands other than band0 that find_band measured at vmid. band_curves reads the ends of every band from the same table, so it runs only the two inner points of the bands that serve a channel. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
+The model and loop benches measure the table with vco.band_table (one transient a window end), and the lock band is the one whose window centre lies nearest 5.1 GHz. The model bench prints band_model_error_pct, the worst error against the inner points of the tuning curves of the covering bands other than band0. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
 
 ### Delay line
 
@@ -94,13 +94,13 @@ Block benches feed the model through from_benches: the oscillator table of the b
 
 cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the gain that fits the delay line at the channel for the rest of the run. That gain (fitted_gain) is the one whose codes, with lz_ctrl's rounding and code limit, give the fractional delays with the least squared error on the fitted transfer, which on a straight line is the line's own ideal gain. With a mismatch seed's segment offsets it follows the slope of the codes the channel uses (doc/failures/model-dtc-residue.md). The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
 
-A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: bias (512 cycles), a band search of five counts of 128 and two of 512 cycles with 64 cycles of settling each, four lock windows of 256 cycles in acquire and a trim of five bits (64 and 256 cycles a bit), 5,248 cycles in all. An integer channel adds two lock windows and 500 cycles in locked (12.52 µs). A fractional channel adds up to three calibration windows of 2,048 cycles and the second trim, then TABLE_CYCLES (1,000) for the code table and RESIDUE_CYCLES (500) over which the residue is read (28.98 µs).
+A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: bias (512 cycles), a band search of five counts of 128 and two of 512 cycles with 64 cycles of settling each, four lock windows of 256 cycles in acquire and a trim of five bits (64 and 256 cycles a bit), 5,248 cycles in all. An integer channel adds two lock windows and 500 cycles in locked (12.52 µs). A fractional channel adds up to three calibration windows of 2,048 cycles and the second trim, then TABLE_CYCLES (2,048, twice the longest settling of the code table in the logic bench) for the code table and RESIDUE_CYCLES (500) over which the residue is read (31.08 µs).
 
-On a fractional channel the error at the phase detector is read from the edges of two spans: the 500 cycles before calibrate last ends, with the codes that G gives, and the last 500 cycles of the run, 1,000 or more cycles after locked, with the code table settled. Each span gives the peak to peak over the fractional period of the error averaged at each accumulator value (lock.residue_peak_to_peak). A run that locked too late for the table's span gives no residue, and the row fails for want of a figure.
+On a fractional channel the error at the phase detector is read from the edges of two spans: the 500 cycles before calibrate last ends, with the codes that G gives, and the last 500 cycles of the run, 2,048 or more cycles after locked, with the code table settled. Each span gives the peak to peak over the fractional period of the error averaged at each accumulator value (lock.residue_peak_to_peak). A run that locked too late for the table's span gives no residue, and the row fails for want of a figure.
 
 ## Loop equations
 
-The bandwidth and margin rows come from the loop equations in Python (lizendo.loopgain.Loop), not from model runs. For each of the 25 channels the lowest and the highest band that covers it at the window ends of the band table are taken. Each of those bands gets a cubic through its tuning points across the control window (the table's two ends and two inner points, lizendo.loop.band_gain), whose slope is the local tuning gain anywhere in the window. The loop gain at a vtune is that slope times the detector gain that ModelParameters.detector_at interpolates at the same vtune, and its lowest and highest values over the window (601 vtunes) are where the loop is evaluated, because the ring's gain peaks inside the window rather than at its ends. Each loop has the filter at the corner, the channel's divide ratio and half a reference period of sampling delay. The bandwidth rises with the loop gain, and the margin falls from its peak on either side of it, so the two extremes of each band hold the lowest and highest bandwidth and the lowest margin.
+The bandwidth and margin rows come from the loop equations in Python (lizendo.loopgain.Loop), not from model runs. For each of the 25 channels the lowest and the highest band that covers it at the window ends of the band table are taken. Each of those bands gets a least-squares cubic through its tuning curve of 11 vtunes in equal steps across the control window, from one transient a band (vco.tuning_curves, lizendo.loop.band_gain), whose slope is the local tuning gain anywhere in the window. The loop gain at a vtune is that slope times the detector gain that ModelParameters.detector_at interpolates at the same vtune, and its lowest and highest values over the window (601 vtunes) are where the loop is evaluated, because the ring's gain peaks inside the window rather than at its ends. Each loop has the filter at the corner, the channel's divide ratio and half a reference period of sampling delay. The bandwidth rises with the loop gain, and the margin falls from its peak on either side of it, so the two extremes of each band hold the lowest and highest bandwidth and the lowest margin.
 
 | figure | meaning |
 |---|---|

@@ -10,7 +10,7 @@ The bench repeated the model bench's block runs, among them the sense steps of c
 
 ## Fix
 
-The bench now runs only what the deck's start and the model comparison need: the lock band and its curve, the delay line and code limit, the pump currents and the detector at the lock voltage without sense steps, and the divider delay. It prints the CPU seconds of every part (cpu_*_s). The band search still bisects with one start-up a point, because the band table of one transient a window end is not in the tree yet. The transistor deck could not be made cheaper without moving the lock figures (doc/failures/loop-transistor-steps.md), so the bench stays over 1500 s.
+The bench now runs only what the deck's start and the model comparison need: the lock band and its curve, the delay line and code limit, the pump currents and the detector at the lock voltage without sense steps, and the divider delay. It prints the CPU seconds of every part (cpu_*_s). The band search by bisection, one start-up a point, gave way to the band table of one transient a window end when that came into the tree, after the runs below. The transistor deck could not be made cheaper without moving the lock figures (doc/failures/loop-transistor-steps.md), so the bench stays over 1500 s.
 
 | part (owner of the block run) | before, CPU s | after, CPU s |
 |---|---|---|
