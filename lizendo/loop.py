@@ -30,7 +30,7 @@ START_CHARGE_TOLERANCE = 0.02e-3
 # three quarters of the lock row's 2 ps
 LOCK_TARGET_PS = 1.5
 # tuning points of each covering band, ends included, and the vtunes searched for its gain extremes
-CURVE_POINTS = 11
+CURVE_POINTS = 5
 GAIN_GRID = 601
 
 

@@ -100,7 +100,7 @@ On a fractional channel the error at the phase detector is read from the edges o
 
 ## Loop equations
 
-The bandwidth and margin rows come from the loop equations in Python (lizendo.loopgain.Loop), not from model runs. For each of the 25 channels the lowest and the highest band that covers it at the window ends of the band table are taken. Each of those bands gets a least-squares cubic through its tuning curve of 11 vtunes in equal steps across the control window, from one transient a band (vco.tuning_curves, lizendo.loop.band_gain), whose slope is the local tuning gain anywhere in the window. The loop gain at a vtune is that slope times the detector gain that ModelParameters.detector_at interpolates at the same vtune, and its lowest and highest values over the window (601 vtunes) are where the loop is evaluated, because the ring's gain peaks inside the window rather than at its ends. Each loop has the filter at the corner, the channel's divide ratio and half a reference period of sampling delay. The bandwidth rises with the loop gain, and the margin falls from its peak on either side of it, so the two extremes of each band hold the lowest and highest bandwidth and the lowest margin.
+The bandwidth and margin rows come from the loop equations in Python (lizendo.loopgain.Loop), not from model runs. For each of the 25 channels the lowest and the highest band that covers it at the window ends of the band table are taken. Each of those bands gets a least-squares cubic through its tuning curve of five vtunes in equal steps across the control window, from one transient a band (vco.tuning_curves, lizendo.loop.band_gain), whose slope is the local tuning gain anywhere in the window. The loop gain at a vtune is that slope times the detector gain that ModelParameters.detector_at interpolates at the same vtune, and its lowest and highest values over the window (601 vtunes) are where the loop is evaluated, because the ring's gain peaks inside the window rather than at its ends. Each loop has the filter at the corner, the channel's divide ratio and half a reference period of sampling delay. The bandwidth rises with the loop gain, and the margin falls from its peak on either side of it, so the two extremes of each band hold the lowest and highest bandwidth and the lowest margin.
 
 | figure | meaning |
 |---|---|

@@ -31,3 +31,5 @@ Parts at ff_cold, one simulator at a time (wall seconds from the run folders, as
 | jitter estimate, up to its stop | 281 | | |
 
 The loop's own parts (divider delay, loop equations, model runs and cold starts) take about 285 s at ff_cold, within the 380 s they are given. The block runs take the rest, and the bench stays far over 900 s until those runs are cut.
+
+On the tree with the band table of one transient a window end, the tuning curves of one transient a band and the detector from one recording of the core edges, the loop equations alone at tt took 277 s for the band table, 13 s for the lock band's curve, 33 s for the delay line, 73 s for the detector at three points, 59 s for the sense trim, 40 s for the divider delay and 517 s for the tuning curves of 25 covering bands at 11 vtunes each (CPU seconds, python3 -m lizendo.loop equations --corner tt). The curves now take five vtunes a band, the fewest that leave a point to spare over the cubic, at about 1.9 s a vtune. The loop figures of that run were 10.43 to 12.90 MHz and 58.6° (bands 39 and 20, 4.4 and 6.2 GHz), from the new ring.
