@@ -305,33 +305,11 @@ def ideal_gain(params, freq, modulus):
     return 1 / freq / modulus / params.dtc_step
 
 
-def fitted_gain(params, freq, modulus, span=0.15):
-    """The gain that fits the delay line at this channel: the word whose codes best give the fractional delays.
+def fitted_gain(params, freq, modulus, frac):
+    """The gain that fits the delay line at the channel, as lz_ctrl calibrates it (logic.fitted_gain)."""
+    from . import logic
 
-    The code of accumulator value acc must delay the reference by
-    (M - 1 - acc)/M of a VCO period more than code 0, which acc = M - 1
-    takes. Every gain word within span of ideal_gain is tried with lz_ctrl's
-    rounding and the code limit, and the centre of the words with the least
-    squared error over the accumulator values, a common delay aside, is
-    returned. On a
-    straight line it is ideal_gain; segment offsets and fine-bit errors
-    move it towards the slope of the codes the channel uses.
-    """
-    if modulus < 2:
-        raise ValueError("an integer channel uses no gain")
-    ideal = ideal_gain(params, freq, modulus)
-    words = np.arange(gain_register(ideal * (1 - span)), gain_register(ideal * (1 + span)) + 1)
-    places = np.arange(modulus)
-    need = (modulus - 1 - places) / freq / modulus
-    errors = []
-    for word in words:
-        codes = [dtc_code(int(word), modulus, acc, params.code_limit) for acc in places]
-        miss = params.dtc_delay(codes) - params.dtc_delay(0) - need
-        errors.append(float(np.sum((miss - miss.mean()) ** 2)))
-    # a run of words rounds to the same codes, so the centre of the best run is taken
-    errors = np.array(errors)
-    best = words[errors <= errors.min() * (1 + 1e-9) + 1e-36]
-    return float(best.mean() / 2 ** GAIN_BITS)
+    return logic.fitted_gain(params.dtc_delay, 1 / freq, modulus, frac, params.code_limit)
 
 
 def gain_register(gain):
@@ -1262,7 +1240,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     nint, frac = channel(freq, modulus)
     if length is None:
         length = COLD_START_INTEGER if frac == 0 else COLD_START_FRACTIONAL
-    ideal = ideal_gain(params, freq, modulus) if frac == 0 else fitted_gain(params, freq, modulus)
+    ideal = ideal_gain(params, freq, modulus) if frac == 0 else fitted_gain(params, freq, modulus, frac)
     run = Run(nint=nint, frac=frac, modulus=modulus, gain=ideal if start_gain is None else start_gain,
               vstart=params.vdd / 2, length=length, lms=True, cold=True, mu=mu)
     directory = Path(directory)

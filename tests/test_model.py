@@ -795,12 +795,11 @@ def test_fitted_gain_on_a_straight_and_a_steep_line():
     line = model.ModelParameters(dtc_step=1.15e-12, dtc_offset=30e-12)
     freq = 1 / (12 * 5 * 1.15e-12)
     assert model.ideal_gain(line, freq, 5) == pytest.approx(12.0)
-    assert model.fitted_gain(line, freq, 5) == pytest.approx(12.0, abs=1 / 256)
+    assert model.fitted_gain(line, freq, 5, 1) == pytest.approx(12.0, abs=1 / 256)
     # every fine bit 5 % heavy: the codes below 64 that this channel uses are 5 % steep
     steep = replace(line, dtc_bits=tuple(0.05 * 1.15e-12 * 2 ** bit for bit in range(6)))
-    # whole codes hold the fit to about a twentieth of a step a code
-    assert model.fitted_gain(steep, freq, 5) == pytest.approx(12.0 / 1.05, abs=0.1)
+    assert model.fitted_gain(steep, freq, 5, 1) == pytest.approx(12.0 / 1.05, abs=0.1)
     shallow = replace(line, dtc_bits=tuple(-0.05 * 1.15e-12 * 2 ** bit for bit in range(6)))
-    assert model.fitted_gain(shallow, freq, 5) == pytest.approx(12.0 / 0.95, abs=0.1)
+    assert model.fitted_gain(shallow, freq, 5, 1) == pytest.approx(12.0 / 0.95, abs=0.1)
     with pytest.raises(ValueError):
-        model.fitted_gain(line, freq, 1)
+        model.fitted_gain(line, freq, 1, 0)
