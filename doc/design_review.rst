@@ -169,3 +169,56 @@ Findings during block design
      - minor
      - The transistor deck starts from zero with uic, with the filter nodes preset. The logic enters bias on enable alone, so the ring and divider start while preset still holds the PFD, and the start field releases it just before the first reference edge.
      - Transistor loop run at tt.
+
+Findings on the calibration path
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - The pump's noise was taken in an "on" state with both output switches on and both dummy switches off, so the dummy node floated, the replica amplifier ran open and 14.7 µA flowed into the held vctrl at ss_hot. The duty took the fitted reset_up, which absorbs idle charge, instead of the pulse width. The pump's share came out at 2.44 ps at ss_hot against 0.59 ps at tt.
+     - serious
+     - The pulse state holds pgate at its idle value and dummy at vctrl (bench/pump_pulse.sp), the replica amplifier counts only through its closed loop, and the pulse's noise is weighted by the measured dn width (doc/failures/pump-noise-state.md).
+     - The noise deck prints the net current of each state and fails above 1 % of Icp: 0.013, 0.044 and 0.009 % at tt, ss_hot and ff_cold. The pump's share of the jitter estimate is 0.057, 0.065 and 0.050 ps (python3 -m lizendo.noise run at each corner, estimate from .noise).
+   * - W2
+     - The first ring drew 0.31 mW at tt and 0.20 mW at ss_hot, a tenth of its budget, and gave −74.6, −73.3 and −76.0 dBc/Hz at 1 MHz, so the ring alone gave 5.05 ps at ss_hot. Its two kick charges disagreed by 15 to 28 %. The band bits switched the bank through gates at the logic level, which moved the ring by −9986 MHz/V against the band drivers' supply.
+     - serious
+     - The ring, its V-to-I and its bank were scaled about ten times to the 3 mW budget (doc/failures/vco-ring-noise-power.md), the kicks alternate in sign at 0.75 fC (vco-kick-linearity.md), and each band bit passes two inverters on vdd inside lz_vco (vco-band-switch-logic-level.md). The band table, the loop equations and the filter were redone from the new ring's measured gain.
+     - Bench vco at every corner: f_band_supply_mhz_per_v (row vco_band_supply) 1.16, −3.70 and 6.31 MHz/V, ring power 2.88, 2.23 and 4.01 mW. Bench model at every corner: ring_l_1mhz_dbc (row ring_phase_noise), ring_isf_linearity_pct (row ring_kick_linearity) and jitter_ps (row jitter), figures in the README.
+   * - W3
+     - lz_bias put vdd/5 across Rset, so Icp·R2 followed the supply: +1.16, −4.40 and +6.64 % at tt, ss_hot and ff_cold, the supply factor times the mirror error. nbias had no decoupling and moved by ±15 mV with every pump pulse.
+     - serious
+     - The reference across Rset is the gate voltage difference of an rvt and an slvt nmos at the same current (about 0.121 V), with a start-up device, and nbias has 1 pF (doc/failures/bias-supply-reference.md, pump-nbias-ripple.md). model.nominal takes Icp·R2 as constant.
+     - Bench pump: icp_r2 at every corner (+0.40, −1.48 and +1.30 %), icp_r2_vdd_low and icp_r2_vdd_high at tt (−0.53 and +1.17 %), bias_startup, and nbias within 0.08 mV over the window. The planted fault pump_sink_ratio moves icp_r2 by about +99 % and is caught in `signoff run`. Temperature at tt by `python3 -m lizendo.pump temperature`: +0.83, +0.40 and −0.48 % at −40, 25 and 125 °C.
+   * - W4
+     - The lowest bandwidth of 3.33 MHz at ff_cold was traced to band 28 on the 6.2 GHz channel (N = 12.4) at the bottom of the window, where the first ring's gain was 0.66 GHz/V, not to band 32 at 0.85 GHz/V (doc/failures/model-bandwidth-ff-cold.md).
+     - serious
+     - The new ring's complementary V-to-I holds its gain at the window bottom at cold (vco-tuning-gain-cold.md), and the loop gain was retuned against the highest bandwidth at ff_cold.
+     - Bench model at every corner prints the band, channel, vtune and gain of the lowest and highest bandwidth and the lowest margin (rows bandwidth_low, bandwidth_high, phase_margin).
+   * - W5
+     - One coarse segment of lz_dtc is a single small driver, so 10 mV of threshold mismatch gave 8 to 15 ps of INL at ss_hot and 3 to 9 ps at tt, and the model judged G on a smooth line the circuit does not have.
+     - serious
+     - lz_ctrl keeps one DTC code for each accumulator value, seeded from G·(M−1−acc) when calibrate ends and adapted by sign-sign LMS on early, with acc = M−1 held at code 0, and reseeds on a channel change (doc/lz_ctrl.md). The model bench takes the segmented delay line of the seed with the largest INL at its corner, and judges G against the gain that fits it.
+     - Logic bench: a DTC with an 8 ps step at a segment boundary (cases table_step_*), the anchor, and a channel change reseeding (rows table_residue, table_settling, gain_fit). Bench model at every corner: residue at the phase detector after calibration with the worst DTC and detector seeds (row dtc_residue).
+   * - W6
+     - CI took 557 processor-minutes and 1 h 41 min on 8 cores, because the vco, model and loop benches each swept the band table with one start-up a point, the dtc and model benches both ran the delay line, and the loop bench repeated the model bench's block runs.
+     - serious
+     - Band and code tables step within one transient (bench/vco.sp, bench/dtc.sp), the detector replays recorded core edges (bench/pump_detector.sp), the loop bench runs only what its start and the model comparison need, and every bench prints the CPU seconds of its parts.
+     - .ci/run on a clean clone with an empty HOME, with each bench's bench_cpu_s at each corner (closing figures in the README).
+   * - W7
+     - The detector and pump were measured at the 5.1 GHz lock voltage only, while the cold starts at 4.0 and 6.3 GHz rest elsewhere in the window, where the balance moves by 2.1 to 3.7 ps.
+     - serious
+     - The model bench measures the detector at the bottom, middle and top of the control window, and lz_phase interpolates every detector field in vtune (doc/failures/model-detector-window.md).
+     - Bench model prints detector_gain and detector_balance at the three voltages at every corner. A deck test locks the model at two vtunes of a detector whose width grows across the window (tests/test_model.py).
+   * - W8
+     - The rows took each band's tuning gain at the window ends, while the gain peaks inside the window, so the largest bandwidth and the smallest margin were not computed.
+     - serious
+     - The loop equations take the cubic through each covering band's tuning points and the detector gain at the same vtune, and evaluate the loop at the local gain's extremes over the window (doc/failures/model-gain-window-ends.md).
+     - Bench model prints the band, channel, vtune and gain of each extreme, and the same loops at the window ends alone (ends_ figures). tests/test_channels.py checks the extremes of a known cubic, with the detector gain at the same vtune.
