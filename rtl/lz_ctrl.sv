@@ -59,6 +59,13 @@ module lz_ctrl (
   localparam logic [2:0] WIDEN_REVERSALS = 3'd7;
   localparam logic [2:0] ZONE_WIDTH_MAX  = 3'd7;
 
+  // an entry that still reverses once its zone has widened by LIFT_WIDENS has its ideal delay in a
+  // gap of the delay line, so every code, the anchor's too, is raised by LIFT_CODES, which moves
+  // every ideal delay off the gap by that many DTC steps; at most LIFT_MAX times
+  localparam logic [2:0] LIFT_WIDENS = 3'd1;
+  localparam logic [8:0] LIFT_CODES  = 9'd8;
+  localparam logic [2:0] LIFT_MAX    = 3'd7;
+
   // calibrate steps an entry for a net four readings one way and the decision point for every
   // reading, so the decision point follows the anchor at least as fast as the entries move
   localparam logic signed [3:0] ENTRY_NET = 4'sd3;
@@ -652,6 +659,7 @@ module lz_ctrl (
   logic [2:0]  zone_width;
   logic        zone_high;
   logic        table_was_running;
+  logic [2:0]  lift_count;
 
   logic [3:0]  entry_acc;
   logic        entry_valid;
@@ -678,6 +686,12 @@ module lz_ctrl (
   logic       entry_moves;
   logic       reversal;
   logic       widen;
+  logic       widened;
+  logic [2:0] width_needed;
+  logic       lift_room;
+  logic [7:0] lift_moment;
+  logic       lift;
+  logic [8:0] lift_code;
   logic       zone_up;
   logic       zone_down;
   logic [4:0] zone_top;
@@ -723,9 +737,28 @@ module lz_ctrl (
 
   // an entry that keeps stepping back and forth in locked has no code inside the zone, which
   // happens where a step of the delay line is longer than the average the width was sized for, so
-  // the zone widens by one trim step
-  assign widen = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX
-                 && !dithering;
+  // the zone widens by one trim step; past LIFT_WIDENS the step is a gap and the table is lifted,
+  // and the zone goes on widening only where no lift is left
+  assign widened   = {1'b0, zone_width} >= {1'b0, width_needed} + {1'b0, LIFT_WIDENS}
+                     || zone_width == ZONE_WIDTH_MAX;
+  assign lift      = reversal && reversals[paired_acc] == WIDEN_REVERSALS && !dithering && widened
+                     && lift_count != LIFT_MAX && lift_room && !seed;
+  assign widen     = reversal && reversals[paired_acc] == WIDEN_REVERSALS && zone_width != ZONE_WIDTH_MAX
+                     && !dithering && !lift;
+  assign lift_code = 9'(lift_count) * LIFT_CODES;
+
+  // a lift must leave every entry within the code limit; the slope sums take it as LIFT_CODES on
+  // every entry in use
+  always_comb begin
+    lift_room   = 1'b1;
+    lift_moment = 8'd0;
+    for (int i = 0; i < 16; i++) begin
+      if (table_valid[i]) begin
+        if ({1'b0, table_code[i]} + {1'b0, LIFT_CODES} > {1'b0, code_limit}) lift_room = 1'b0;
+        lift_moment = lift_moment + 8'(4'(modulus_less_one - 5'(i)));
+      end
+    end
+  end
 
   assign zone_top = zone_trim + {2'd0, zone_width};
 
@@ -745,7 +778,6 @@ module lz_ctrl (
   logic [2:0]  sizing_width;
   logic [3:0]  sizing_repeat;
   logic        sizing_width_done;
-  logic [2:0]  width_needed;
 
   assign sizing_next       = sizing_total + {7'd0, sizing_product};
   assign sizing_width_done = {1'b0, sizing_repeat} + 5'd1 >= {1'b0, trim_step};
@@ -815,6 +847,7 @@ module lz_ctrl (
       zone_trim         <= 5'd16;
       zone_width        <= 3'd1;
       table_was_running <= 1'b0;
+      lift_count        <= 3'd0;
       paired_acc        <= 4'd0;
       paired_valid      <= 1'b0;
       paired_raise_ok   <= 1'b0;
@@ -839,7 +872,10 @@ module lz_ctrl (
           reversals[i]    <= 3'd0;
         end
         anchor_acc <= 4'd0;
+        lift_count <= 3'd0;
       end else begin
+        if (lift) lift_count <= lift_count + 3'd1;
+
         // the anchor is the largest accumulator value in use, M - 1 on every channel whose K and
         // M have no common factor
         if (running && entry_acc > anchor_acc) anchor_acc <= entry_acc;
@@ -849,13 +885,14 @@ module lz_ctrl (
           table_valid[entry_acc] <= 1'b1;
         end
 
-        if (table_start) begin
+        if (table_start || lift) begin
           for (int i = 0; i < 16; i++) begin
             entry_net[i]    <= 4'sd0;
             lower_count[i]  <= 2'd0;
             raise_count[i]  <= 2'd0;
             moved[i]        <= 1'b0;
             reversals[i]    <= 3'd0;
+            if (lift && table_valid[i]) table_code[i] <= table_code[i] + LIFT_CODES;
           end
         end else if (entry_reading && dithering) begin
           if (entry_moves) begin
@@ -885,7 +922,7 @@ module lz_ctrl (
       end
 
       if (cold_start || start_direct) zone_width <= 3'd1;
-      else if (table_start || (table_running && dithering)) zone_width <= width_needed;
+      else if (table_start || (table_running && dithering) || lift) zone_width <= width_needed;
       else if (widen) zone_width <= zone_width + 3'd1;
 
       if (table_start) begin
@@ -951,7 +988,9 @@ module lz_ctrl (
     end else begin
       fit_mean <= 25'(signed'({1'b0, fit_mean}) + signed'({1'b0, fit_seed}) + (fit_drift >>> 7));
       fit_sum <= fit_sum + (seed ? 16'(seed_weight * entry_code) : 16'd0)
-                 + (raise_step ? {12'd0, step_weight} : 16'd0) - (lower_step ? {12'd0, step_weight} : 16'd0);
+                 + (lift ? 16'(lift_moment) * 16'(LIFT_CODES) : 16'd0)
+                 + (raise_step && !lift ? {12'd0, step_weight} : 16'd0)
+                 - (lower_step && !lift ? {12'd0, step_weight} : 16'd0);
       if (seed) fit_norm <= fit_norm + 11'(seed_weight * seed_weight);
     end
   end
@@ -992,6 +1031,13 @@ module lz_ctrl (
   assign table_now  = table_code[acc_now];
   assign code_next  = !from_table ? line_code : (table_now > code_limit ? code_limit : table_now);
 
+  // an entry that is seeded after a lift takes G's line raised by the lift
+  logic [9:0] lifted_sum;
+  logic [8:0] lifted_code;
+
+  assign lifted_sum  = {1'b0, line_code} + {1'b0, lift_code};
+  assign lifted_code = lifted_sum > {1'b0, code_limit} ? code_limit : lifted_sum[8:0];
+
   // regressor 2·acc − (M − 1) of the code loaded on this edge, as sign and zero
   logic [5:0] acc_doubled;
   logic       regressor_zero_next;
@@ -1025,7 +1071,7 @@ module lz_ctrl (
       entry_raise_ok     <= table_now < code_limit;
       entry_lower_ok     <= table_now != 9'd0;
       entry_line         <= table_enable && !table_valid[acc_now];
-      entry_code         <= line_code;
+      entry_code         <= lifted_code;
     end else begin
       acc                <= 4'd0;
       dtc                <= 9'd0;
@@ -1102,7 +1148,7 @@ module lz_ctrl (
       ADDR_CODE_LIMIT: rdata = {7'd0, code_limit};
       ADDR_START_ACC:  rdata = {12'd0, start_acc};
       ADDR_TRIM:       rdata = {11'd0, trim};
-      ADDR_TABLE:      rdata = {zone_trim, zone_width, trim_step, 3'd0, table_enable};
+      ADDR_TABLE:      rdata = {zone_trim, zone_width, trim_step, lift_count, table_enable};
       ADDR_ENTRY:      rdata = {entry_select, table_valid[entry_select], 2'd0, table_code[entry_select]};
       default:         rdata = 16'd0;
     endcase

@@ -149,6 +149,7 @@ module lz_ctrl_tb;
   integer      anchor_acc_now = -1;
   integer      anchor_cycles = 0;
   integer      anchor_violations = 0;
+  logic [8:0]  anchor_lift = 9'd0;
   integer      table_cycles = 0;
 
   task automatic mark;
@@ -160,6 +161,9 @@ module lz_ctrl_tb;
     limit_violations = 0;
     loop.clear_record();
   endtask
+
+  // the anchor's code is the table's lift as it stood when the code was loaded
+  always @(negedge clk) anchor_lift = dut.lift_code;
 
   always @(posedge clk) begin : monitor
     cycle = cycle + 1;
@@ -203,7 +207,7 @@ module lz_ctrl_tb;
     if (anchor_acc_now >= 0) begin
       if (dut.running && dut.entry_acc == anchor_acc_now) begin
         anchor_cycles = anchor_cycles + 1;
-        if (dtc !== 9'd0) anchor_violations = anchor_violations + 1;
+        if (dtc !== anchor_lift) anchor_violations = anchor_violations + 1;
       end
       if (dut.table_active) table_cycles = table_cycles + 1;
     end
@@ -1282,6 +1286,39 @@ module lz_ctrl_tb;
     end_case();
   endtask
 
+  // segments from first_segment up late by late ps, so that the ideal delay of x = M - 1 - acc at
+  // 5.1 GHz falls into the gap at the boundary, where no code serves it; the table must lift every
+  // code, the anchor's too, until no ideal delay is left in a gap
+  task automatic table_gap_case(input integer index, input integer first_segment, input real late,
+                                input integer x, input real start, input string suffix);
+    real target;
+    begin_case($sformatf("table_gap_%s_5100%s", corner_name[index], suffix));
+    prepare(index);
+    for (integer i = first_segment; i < 8; i = i + 1) loop.segment_offset[i] = late;
+    loop.bit_error[5] = -1.5;
+    loop.bit_error[3] = 0.8;
+    code_limit_now = corner_code_limit[index];
+    target = loop.dtc_delay(0) + x * REF_PERIOD / 10.2 / 5.0;
+    check(loop.dtc_delay(64 * first_segment - 1) < target && loop.dtc_delay(64 * first_segment) > target,
+          $sformatf("codes %0d and %0d at %.2f and %.2f ps do not bracket %.2f ps", 64 * first_segment - 1,
+                    64 * first_segment, loop.dtc_delay(64 * first_segment - 1),
+                    loop.dtc_delay(64 * first_segment), target));
+    anchor_cycles = 0;
+    anchor_violations = 0;
+    if (suffix == "") table_cold_start(10, 1, 5, $rtoi(start * bench_gain(10, 1, 5) + 0.5));
+    else table_start_acquire(10, 1, 5, $rtoi(start * fit_gain(10, 1, 5) + 0.5));
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    figure($sformatf("table_cycles=%0d residue_pp_ps=%.2f lifts=%0d", table_converged, table_residue,
+                     dut.lift_count));
+    check(dut.lift_count > 0, "the table was never lifted");
+    check(anchor_violations == 0, $sformatf("%0d of %0d anchor cycles with a code other than the lift",
+                                            anchor_violations, anchor_cycles));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+    anchor_acc_now = -1;
+  endtask
+
   // a delay line whose step at each coarse segment boundary is off by a draw from -0.5 to 1.5 units,
   // longer on average as in lz_dtc, with a weight error for each fine bit of up to
   // 0.05 * sqrt(weight) DTC steps, all scaled to the given INL over the codes up to the limit, so the
@@ -1343,12 +1380,14 @@ module lz_ctrl_tb;
 
     table_step_case(0, 2, 0.95, "");
 
-    // the anchor's code stayed 0 on every one of its cycles, and its entry never moved
+    // the anchor's code stayed at the table's lift on every one of its cycles, and its entry never
+    // moved otherwise; with no code in use inside the gap the table is never lifted
     begin_case("table_anchor");
     check(anchor_cycles > 1000 && anchor_violations == 0,
-          $sformatf("%0d of %0d anchor cycles with a code other than 0", anchor_violations,
+          $sformatf("%0d of %0d anchor cycles with a code other than the lift", anchor_violations,
                     anchor_cycles));
-    check(codes[4] == 0, $sformatf("anchor code %0d", codes[4]));
+    check(codes[4] == 0 && dut.lift_count == 0, $sformatf("anchor code %0d, %0d lifts", codes[4],
+                                                          dut.lift_count));
     check(table_cycles > 1000, $sformatf("table ran %0d cycles", table_cycles));
     figure($sformatf("anchor_cycles=%0d", anchor_cycles));
     end_case();
@@ -1512,6 +1551,9 @@ module lz_ctrl_tb;
     table_step_case(0, 2, 1.1, "_high");
     table_step_case(1, 1, 0.9, "_low");
     table_step_case(1, 1, 1.1, "_high");
+    table_gap_case(0, 1, 8.0, 2, 0.95, "");
+    table_gap_case(0, 1, 8.0, 2, 1.1, "_high");
+    table_gap_case(0, 2, 16.0, 4, 0.95, "_wide");
     pattern_case(0, 3, 9.0, 12, 3, 0.9, "low");
     pattern_case(1, 3, 15.0, 12, 3, 1.1, "high");
     pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");

@@ -56,6 +56,7 @@ A register is written on the rising edge of clk when write is high. rdata follow
 | 10 | start acc | 3:0 | acc loaded by the start field | read, write | 0 |
 | 11 | trim | 4:0 | start trim on write, trim in use on read | read, write | 16 |
 | 12 | table | 0 | table_enable | read, write | 1 |
+| | | 3:1 | lifts of the locked table, in steps of 8 codes | read | 0 |
 | | | 7:4 | trim step taken for the zone width, in 1/16 ps (0 counts as 1) | read, write | 8 |
 | | | 10:8 | zone width in trim steps | read | 1 |
 | | | 15:11 | zone trim, the trim code at the zone's upper edge in locked and at the anchor's decision point in calibrate | read | 16 |
@@ -173,7 +174,7 @@ dtc = min(code limit, code[acc]) where entry acc holds a code, and min(code limi
 
 There are 16 entries of 9 bits, each with a flag that says it holds a code. The table is emptied by a cold start, the start field, an accepted divide write while running, the entry into calibrate and the start of the locked table, so the codes of band, acquire, the first trim search and the first cycles of calibrate are G's codes exactly. The table runs in calibrate and in locked after cal_done without cal_fail, while lms_enable is 1, K ≠ 0 and table_enable is 1. In the first cycle that the table runs an entry, the entry takes the code of G's line that the cycle used. The codes that calibrate leaves stay in use through the second trim search, so that search sees the cancelled residue. The locked table then starts again from G's line, which holds the fitted gain by then, because a code that calibrate's dithering leaves can sit one code off, on the far side of a long step of the delay line (doc/failures/logic-table-snapshot-gap.md).
 
-The largest accumulator value in use is the anchor. It is M − 1 on every channel whose K and M have no common factor, its code is 0, and it is never adapted, so the other entries cannot walk together. Each early is paired with the accumulator value of the cycle that produced it, in the same way as the regressor: the value is held with the code on the falling edge, piped through one rising edge, and used with early on the next one. An entry never steps past code 0 or the code limit. A code limit lowered below an entry's code clamps the output, and the entry keeps its code, so it does not wind up.
+The largest accumulator value in use is the anchor. It is M − 1 on every channel whose K and M have no common factor, its code is 0 until the table is lifted (see Gaps below), and it is never adapted, so the other entries cannot walk together. Each early is paired with the accumulator value of the cycle that produced it, in the same way as the regressor: the value is held with the code on the falling edge, piped through one rising edge, and used with early on the next one. An entry never steps past code 0 or the code limit. A code limit lowered below an entry's code clamps the output, and the entry keeps its code, so it does not wind up.
 
 ### In calibrate
 
@@ -196,22 +197,28 @@ A single decision point cannot hold a noiseless loop still, because at a fixed c
 
 Four counted readings in a row step an entry's code by one, and eight step the zone trim by one, down to move the zone up (a later decision point) and up to move it down. After a step both counts of that entry or of the anchor start again, and every count starts again when the locked table starts.
 
-The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
+The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Once the zone is one trim step wider than the width computed from G, eight more reversals in a row lift the table instead (see Gaps below). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
 
 ### Settled table
 
-A noiseless loop settles with every entry and the anchor inside the zone and no code moving, so the residue at the phase detector stays within about one zone width: 1.5 ps at tt and 1.0 ps at ff_cold with the bench's DTC steps (1.16 and 0.64 ps) and a trim step of 0.5 ps, and 2.5 ps at ss_hot, where the bench's DTC step is 2.1 ps. Only the widening or a drift moves a code after that. An entry moves at most one step every eight fractional periods and the zone one trim step every sixteen, 40 and 80 cycles at M = 5.
+A noiseless loop settles with every entry and the anchor inside the zone and no code moving, so the residue at the phase detector stays within about one zone width: 1.5 ps at tt and 1.0 ps at ff_cold with the bench's DTC steps (1.16 and 0.64 ps) and a trim step of 0.5 ps, and 2.5 ps at ss_hot, where the bench's DTC step is 2.1 ps. Only the widening, a lift or a drift moves a code after that. An entry moves at most one step every eight fractional periods and the zone one trim step every sixteen, 40 and 80 cycles at M = 5.
 
 | figure | value |
 |---|---|
-| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 1024 (bench allows 4096) |
+| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 1280, a gap case with one lift (bench allows 4096) |
 | residue at the phase detector over 2048 cycles once settled, largest over the 8 ps step cases | 1.63 ps |
 | residue at the phase detector over 2048 cycles once settled, largest over the segmented patterns | 0.69 ps |
 | zone width, tt and ss_hot tables | 3 and 5 trim steps |
 
 These come from one run of the logic bench (Icarus 13, zero-delay RTL with the behavioural loop, figures table_cycles, table_residue_ps and pattern_residue_ps).
 
-A step of the delay line that is larger than the zone opens a gap that no code fills. An entry whose ideal delay falls into such a gap cannot be served, steps between the codes on either side of it and widens the zone up to its limit, so the residue spans about the gap (doc/failures/logic-table-segment-gap.md). The bench cases place their 8 ps step and their patterns where no code in use falls into a gap.
+### Gaps
+
+A step of the delay line that is larger than the zone opens a gap that no code fills. lz_dtc's coarse segment boundaries open gaps of up to 16 ps at tt and 19 ps at ss_hot under 10 mV threshold mismatch, and the ideal delays of the entries are fixed against the anchor's edge, so an entry whose ideal delay falls into a gap can only step between the codes on either side of it. Widening the zone cannot hold it, because the largest zone is 3.5 ps, and the residue then spans about half the gap (doc/failures/logic-table-segment-gap.md, doc/failures/model-dtc-residue-gap.md).
+
+The table is lifted instead. When an entry reverses eight times in a row in locked while the zone is already one trim step wider than the computed width, every code that the table holds, the anchor's included, is raised by 8 codes in the same clock. Every ideal delay then lies 8 DTC steps further along the line, which takes it off a gap of up to 8 steps, and a second lift handles a gap of up to 16. The zone returns to the computed width, every count of the table starts again, fit_sum takes the lift of every entry in use, and an entry seeded after a lift takes G's line plus the lift. A table is lifted at most seven times, and never where a code would pass the code limit; after that the zone widens as before. The lifts start again from 0 whenever the table is emptied.
+
+A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot), which the loop follows as a phase step of the reference. It occurs only during the first thousand or so cycles of locked, and the zone trim follows the anchor through it. G is not changed by a lift, because G is frozen in locked.
 
 ## Lock monitor
 
@@ -258,17 +265,19 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 62 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has twelve more:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 65 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has fifteen more:
 
 | case | what it holds |
 |---|---|
 | table_step_tt_5100 | segments from code 128 up 8 ps late, fine bits 3 and 5 off by +0.8 and −1.5 ps, a cold start with G 5 % below the straight line's gain; the residue settles within 2 ps within 4096 cycles of locked and stays there for 2048 cycles |
-| table_anchor | over the same run, every cycle of acc = M − 1 carried code 0 and the anchor's entry held code 0 |
+| table_anchor | over the same run, every cycle of acc = M − 1 carried the table's lift as its code, the anchor's entry held code 0, and the table was never lifted |
 | table_reseed_5100_to_5700 | a divide write empties the table, the codes in band follow the rescaled G, and the table settles again after the relock |
 | table_code_limit | the code limit set 12 below the largest code for 4096 cycles: no code above it, the clamped entry's code unchanged, lock held; after the limit is raised the table settles again |
 | table_step_ss_hot_5100 | as the first, with the ss_hot table and the 8 ps step at code 64 |
 | table_step_tt_5100_low, _high | the tt step, started into acquire on the nearer band with G 10 % below and above the fitted gain |
 | table_step_ss_hot_5100_low, _high | the same with the ss_hot step |
+| table_gap_tt_5100, _high | segments from code 64 up 8 ps late with the same fine-bit errors, so that the ideal delay of acc = 2 falls into the gap at code 64; a cold start with G 5 % below the straight line's gain, and a start into acquire with G 10 % above the fitted gain; the table must be lifted, and settle as in table_step_tt_5100 with every anchor cycle at the lift |
+| table_gap_tt_5100_wide | segments from code 128 up 16 ps late, the largest boundary step of the lz_dtc mismatch seeds at tt, with acc = 0 in the gap; started into acquire with G 5 % below the fitted gain |
 | pattern_tt_6300_low | a segmented delay line of seed 3 scaled to 9 ps of INL over codes 0 to 511 with the tt DTC step, at 6.3 GHz, G 10 % below the fitted gain; the line must rise at every code, and the residue must stay within the zone width once settled |
 | pattern_ss_hot_6300_high | seed 3, 15 ps over codes 0 to 211 with the ss_hot step and code limit, at 6.3 GHz, G 10 % above |
 | pattern_ff_cold_4100_low | seed 3, 4.5 ps over codes 0 to 511 with the ff_cold step, at 4.1 GHz, G 10 % below |
@@ -277,18 +286,19 @@ Every table case also reads the table through the register port and checks fit_s
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2771, 0, 0 |
+| checks, failures, missed cases | 2820, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
-| cold start to locked at 5.1 GHz with the tt step and G 5 % low | 22.4 µs |
+| cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
 | start into acquire to locked, step and pattern cases | 17.2 µs |
-| G against the fitted gain, every case (gain_fit_error_pct) | −0.45 to +0.48 % |
+| G against the fitted gain, every case (gain_fit_error_pct) | −0.34 to +0.68 % |
 | G against the fitted gain, 8 ps step from 10 % below and above | −0.24 to +0.01 % (tt), −0.19 to −0.17 % (ss_hot) |
 | G against the fitted gain, segmented patterns | −0.08 % (tt), −0.45 % (ss_hot), −0.14 % (ff_cold) |
 | G against the straight line's gain, same cases | −2.63 to −2.35 % (step), −4.51, −0.62 and −5.51 % (patterns) |
 | residue once the table settled, 8 ps step, largest (table_residue_ps) | 1.63 ps (ss_hot table) |
 | residue once the table settled, patterns, largest (pattern_residue_ps) | 0.69 ps, zones of 1.5, 2.5 and 1.0 ps |
-| cycles from locked until the residue stays within 2 ps, largest | 1024 |
+| residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.82 ps (16 ps gap), one lift each |
+| cycles from locked until the residue stays within 2 ps, largest | 1280 (16 ps gap) |
 | CPU time of the bench, logic testbench and reset test | 197 to 219 s in three runs on a shared machine |
 
 These come from one run of the logic bench (`signoff sim signoff/lizendo.toml logic --corner tt`, Icarus 13, zero-delay RTL with the behavioural loop).

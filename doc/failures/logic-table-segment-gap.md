@@ -10,4 +10,4 @@ The entry needs a delay of two accumulator units, 78.4 ps above the anchor's. Co
 
 ## Fix
 
-None in the logic: an entry whose ideal delay lies in a gap wider than the zone keeps about half the gap as residue. The bench cases put the 8 ps step at code 128 at tt and at code 64 at ss_hot, where no code in use falls into it. How often a gap of a DTC mismatch seed falls on a code in use, over the channels and corners, is not traced yet.
+The table is lifted: an entry that keeps reversing once the zone has widened by one trim step raises every code, the anchor's too, by 8 codes, which moves every ideal delay off the gap (doc/lz_ctrl.md, Gaps). table_gap_tt_5100 runs this case with the step at code 64 and settles at 0.65 ps after one lift. The table_step cases keep the step where no code in use falls into it, so they show the table without a lift. How often a gap of a DTC mismatch seed falls on a code in use is in doc/failures/model-dtc-residue-gap.md.
