@@ -218,7 +218,7 @@ A step of the delay line that is larger than the zone opens a gap that no code f
 
 The table is lifted instead. When an entry reverses eight times in a row in locked while the zone is already one trim step wider than the computed width, every code that the table holds, the anchor's included, is raised by 8 codes in the same clock. Every ideal delay then lies 8 DTC steps further along the line, which takes it off a gap of up to 8 steps, and a second lift handles a gap of up to 16. The zone returns to the computed width, every count of the table starts again, fit_sum takes the lift of every entry in use, and an entry seeded after a lift takes G's line plus the lift. A table is lifted at most seven times, and never where a code would pass the code limit; after that the zone widens as before. The lifts start again from 0 whenever the table is emptied.
 
-A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot), which the loop follows as a phase step of the reference. It occurs only during the first thousand or so cycles of locked, and the zone trim follows the anchor through it. G is not changed by a lift, because G is frozen in locked.
+A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot), which the loop follows as a phase step of the reference. In the model's cold starts with the worst lz_dtc seed it occurred once, 600 to 1000 cycles after locked, and the zone trim follows the anchor through it. A drift that later moves an ideal delay into a gap lifts the table again. G is not changed by a lift, because G is frozen in locked.
 
 ## Lock monitor
 
