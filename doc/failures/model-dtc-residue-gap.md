@@ -28,6 +28,14 @@ The residue after the code table, from cold starts run alone (nominal block para
 | ss_hot | 2, 15.54 ps | 5.4 and 6.2 GHz | | 1.80 and 0.91 ps |
 | ff_cold | 3, 3.58 ps | 5.1 and 4.9 GHz | | 0.59 and 0.59 ps |
 
-The whole model bench at tt with the lift (`LIZENDO_CORNER=tt python -m lizendo.bench model`, DTC seed 2 and detector seed 3 at −1.05 ps) gave residue_pp_ps 0.83 ps, with 0.83 and 0.82 ps at 5.1 and 6.3 GHz and 3.13 ps after calibration at 5.1 GHz. Its table was lifted once, about 650 cycles after locked.
+The whole model bench with the lift (`LIZENDO_CORNER=C python -m lizendo.bench model`, one corner at a time) gave:
+
+| corner | DTC seed, INL | detector seed, offset | 5.1 GHz | 6.3 GHz | residue_pp_ps | bench_cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 2, 9.08 ps | 3, −1.05 ps | 0.83 ps (3.13 ps after calibration) | 0.82 ps | 0.83 ps | 931 |
+| ss_hot | 2, 15.54 ps | 2, −2.72 ps | 0.93 ps | 1.02 ps | 1.02 ps | 884 |
+| ff_cold | 2, 4.38 ps | 4, +1.08 ps | 0.26 ps | 0.41 ps | 0.41 ps | 1400 |
+
+At tt the table was lifted once, about 650 cycles after locked.
 
 At ss_hot and 5.4 GHz an ideal delay lies in the 19.4 ps step at code 64, and the residue after calibration was 9.78 ps. The 1.80 ps left after the table lies within the zone, which ended 6 trim steps (3 ps) wide for the ss_hot DTC step of 2.15 ps, and no entry was moving.
