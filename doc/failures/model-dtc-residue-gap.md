@@ -39,3 +39,12 @@ The whole model bench with the lift (`LIZENDO_CORNER=C python -m lizendo.bench m
 At tt the table was lifted once, about 650 cycles after locked.
 
 At ss_hot and 5.4 GHz an ideal delay lies in the 19.4 ps step at code 64, and the residue after calibration was 9.78 ps. The 1.80 ps left after the table lies within the zone, which ended 6 trim steps (3 ps) wide for the ss_hot DTC step of 2.15 ps, and no entry was moving.
+
+Over every fractional channel, the logic testbench's survey (`vvp` of tb/lz_ctrl_tb.sv with +survey=CORNER +survey_seed=3 and +survey_inl of 9 ps at tt and 15 ps at ss_hot, zero-delay RTL around the behavioural loop, each start into acquire with G 10 % off the fitted gain) gave the peak-to-peak error over 2048 cycles once settled:
+
+| corner | without the lift | with the lift |
+|---|---|---|
+| tt, 9 ps pattern | 0.33 to 1.40 ps on 17 channels, 10.93, 8.61 and 2.96 ps at 5.1, 5.2 and 5.3 GHz | 0.33 to 1.40 ps on every channel |
+| ss_hot, 15 ps pattern | 0.69 to 3.08 ps on 12 channels, 24.8 ps on eight | 0.65 to 2.61 ps on every channel, over 2 ps on six |
+
+At ss_hot what is left over 2 ps lies within the zone (2.5 to 3.0 ps), which must cover one DTC step of 2.14 ps there, so those six channels are set by the zone and not by a gap.
