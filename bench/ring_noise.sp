@@ -47,13 +47,17 @@ Hs_n3 s_n3 0 Vf_n3 1
 Hs_vbp s_vbp 0 Vf_vbp 1
 Hs_vbn s_vbn 0 Vf_vbn 1
 
-* one frozen point at ff_cold sent the first newton iterations of the operating
-* point to a nan; starting from gmin stepping converges at every point
-.options noopiter
+* at -40 c the devices conduct so little off their paths that newton either
+* went to a nan or settled on a solution far outside the rails at some frozen
+* points (doc/failures/model-jitter-ring-noise-stop.md). 10 gohm from every
+* node to ground keeps it on the physical one; it moves no node by more than a
+* few millivolts and its noise lies six decades under the ring's
+.options noopiter rshunt=1e10
 
 .control
 set filetype=ascii
 op
+write ring_op.raw
 noise v(s_n1) Vvco dec 3 10k 1g 1
 setplot noise1
 write noise_n1.raw

@@ -359,6 +359,57 @@ def read_noise_raw(path):
     return table[:, 0], columns
 
 
+def read_operating_point(path):
+    """Node voltages (V) of an ascii operating point raw file, by node name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    text = path.read_text()
+    if "Values:" not in text or "Variables:" not in text:
+        raise SimulationError(f"{path} is not an ascii raw file")
+    head, values = text.split("Values:", 1)
+    match = re.search(r"No\. Variables:\s*(\d+)", head)
+    variables = []
+    for line in head.split("Variables:", 1)[1].splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].isdigit():
+            variables.append((fields[1].lower(), fields[2].lower()))
+    tokens = values.split()
+    if not match or int(match.group(1)) != len(variables) or len(tokens) != len(variables) + 1:
+        raise SimulationError(f"{path}: {len(tokens)} values for {len(variables)} variables")
+    try:
+        numbers = [float(token) for token in tokens[1:]]
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number")
+    voltages = {}
+    for (name, kind), value in zip(variables, numbers):
+        if kind == "voltage":
+            voltages[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+# a frozen point must keep every node within this distance of the rails
+RAIL_MARGIN = 0.1
+
+
+def check_operating_point(voltages, vdd, margin=RAIL_MARGIN, meters=("s_",)):
+    """Fail an operating point with a node outside the rails or not finite.
+
+    The meter outputs carry currents as voltages and are left out. Newton
+    can settle on a solution of the device models far outside the rails
+    (an internal drain node at -24.8 kV), which converges but has no
+    circuit behind it.
+    """
+    outside = {name: value for name, value in voltages.items()
+               if not name.startswith(meters) and not (math.isfinite(value) and -margin <= value <= vdd + margin)}
+    if outside:
+        shown = ", ".join(f"{name} {value:.4g} V" for name, value in sorted(outside.items())[:4])
+        raise NoiseError(f"{len(outside)} nodes outside the rails at the operating point: {shown}")
+    return len(voltages)
+
+
 def device_spectra(columns):
     """Each device's total and flicker density (the square root of V^2/Hz at the output)."""
     devices = {}
@@ -522,12 +573,14 @@ def ring_noise(corner, band, vtune, frozen, workdir):
         (folder / "ring_probe.spice").write_text((directory / "ring_probe.spice").read_text())
         params = {"tuning": float(vtune), **band_inputs(band, corner.vdd),
                   **{f"v_{node}": float(frozen[node][k]) for node in KICK_NODES}}
-        for node in KICK_NODES:
-            stale = folder / f"noise_{node}.raw"
-            if stale.exists():
-                stale.unlink()
+        for name in [f"noise_{node}.raw" for node in KICK_NODES] + ["ring_op.raw"]:
+            (folder / name).unlink(missing_ok=True)
         _, _, used = spice.run_template("ring_noise.sp", folder, "ring_noise", params)
         cpu += used
+        try:
+            check_operating_point(read_operating_point(folder / "ring_op.raw"), corner.vdd)
+        except NoiseError as error:
+            raise NoiseError(f"{folder}: {error}")
         for node in KICK_NODES:
             freqs, columns = read_noise_raw(folder / f"noise_{node}.raw")
             white, amplitudes = split_thermal_flicker(freqs, device_spectra(columns))

@@ -195,6 +195,56 @@ def test_missing_or_garbled_noise_output_fails(tmp_path):
         noise.device_spectra({"onoise_spectrum": np.ones(2)})
 
 
+OPERATING_POINT = """Title: ring noise at a frozen point of its cycle
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vvco)\tvoltage
+\t1\tv(n.xvco.xs1.nps#di)\tvoltage
+\t2\tv(s_vbp)\tvoltage
+\t3\ti(hs_vbp)\tcurrent
+Values:
+ 0\t7.35e-01
+\t7.17e-01
+\t-2.5e+00
+\t3.0e+02
+"""
+
+
+def test_operating_point_is_read_by_node(tmp_path):
+    path = tmp_path / "ring_op.raw"
+    path.write_text(OPERATING_POINT)
+    voltages = noise.read_operating_point(path)
+    assert voltages == pytest.approx({"vvco": 0.735, "n.xvco.xs1.nps#di": 0.717, "s_vbp": -2.5})
+    # the meter output and the branch current are not node voltages to judge
+    assert noise.check_operating_point(voltages, 0.735) == 3
+
+
+@pytest.mark.parametrize("value", ["-2.48e+04", "8.5e-01", "-1.2e-01", "nan"])
+def test_node_outside_the_rails_fails(tmp_path, value):
+    path = tmp_path / "ring_op.raw"
+    path.write_text(OPERATING_POINT.replace("7.17e-01", value))
+    with pytest.raises(noise.NoiseError):
+        noise.check_operating_point(noise.read_operating_point(path), 0.735)
+
+
+def test_missing_or_garbled_operating_point_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        noise.read_operating_point(tmp_path / "absent.raw")
+    path = tmp_path / "ring_op.raw"
+    path.write_text(OPERATING_POINT.replace("\t3.0e+02\n", ""))
+    with pytest.raises(SimulationError):
+        noise.read_operating_point(path)
+    path.write_text(OPERATING_POINT.replace("7.17e-01", "high"))
+    with pytest.raises(SimulationError):
+        noise.read_operating_point(path)
+    path.write_text(OPERATING_POINT.split("Values:")[0])
+    with pytest.raises(SimulationError):
+        noise.read_operating_point(path)
+
+
 def test_edge_variance():
     # 1e-22 A^2/Hz on 2 fF driven by 100 uA at 0.7 V: tau 7 ps
     assert noise.edge_variance(1e-22, 100e-6, 2e-15, 0.7) == pytest.approx(1e-22 * 7e-12 / 2e-8)
