@@ -38,12 +38,18 @@ Xen 0 vlogic enable_b enable_d INVx2_ASAP7_75t_R
 Ren enable_d enable 100
 Cw_enable enable 0 {0.15f*cap_scale}
 
-* ring with its loads, lz_mmd dividing by 8
+* ring with its loads. of lz_mmd the ring drives only its input cell, which
+* divides by 2 with s0 low as it does at modsel 0. the cell's output carries
+* the gates of lz_mmd that it clocks (six nmos and six pmos fins) and its s0
+* driver is lz_mmd's own. the rest of the divider cost half the devices of
+* the deck and moved no band by more than 0.1 % (doc/failures/vco-bench-cpu.md)
 Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out lz_vco wire={wire}
 Cw_out out 0 {0.15f*wire*cap_scale}
-Xmodsel 0 vbench vbench modsel INVx1_ASAP7_75t_R
-Cw_modsel modsel 0 {0.15f*cap_scale}
-Xdiv vbench 0 out modsel modsel modsel div lz_mmd
+Xs0 vbench 0 vbench s0 lz_mmd_inv fin_n=1 fin_p=1
+Cw_s0 s0 0 {0.15f*cap_scale}
+Xdiv vbench 0 out s0 q1_0 lz_mmd_input
+Nclocked_n 0 q1_0 0 0 nmos_rvt l=20n nfin=6
+Nclocked_p vbench q1_0 vbench vbench pmos_rvt l=20n nfin=6
 Xbuf vbuf 0 out clk_out lz_outbuf
 Ctrunk clk_out 0 {200f*cap_scale}
 

@@ -15,6 +15,13 @@ SWEEP = [2, 0, 7, 1, 6, 3, 5, 4]
 PERIODS_PER_VALUE = 4
 STARTUP_PERIODS = 4
 
+# the delay run starts from 0 v and its first two div edges can be start-up
+# edges. every later edge was settled to 0.001 ps at tt, so the run ends two
+# periods after the start-up and the delays of the edges after it must agree
+DELAY_STARTUP = 2
+DELAY_PERIODS = 2
+DELAY_AGREEMENT = 0.5e-12
+
 
 def cycles_between(clock_edges, start, stop):
     """Clock cycles from one divider edge to the next.
@@ -90,6 +97,16 @@ def worst(values, pick="max"):
     if pick == "min":
         return float(values.min())
     raise ValueError(f"unknown pick {pick}")
+
+
+def settled_delay(delays, tolerance=DELAY_AGREEMENT):
+    """Largest of the delays of successive divider periods, which must agree within tolerance."""
+    delays = np.asarray(list(delays), dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("need two or more finite delays")
+    if np.ptp(delays) > tolerance:
+        raise ValueError(f"delays spread over {np.ptp(delays) * 1e12:.3f} ps, the divider has not settled")
+    return float(delays.max())
 
 
 def block_corner(name, workdir):
@@ -196,12 +213,15 @@ def clock_to_div_delay(corner, f_in_ghz, workdir, modsel=2):
     """Clock-to-div delay (s) of the settled divider from one short run at a fixed ratio."""
     period = 1e-9 / f_in_ghz
     length = (8 + modsel) * period
-    run = _simulate(corner, f_in_ghz, [(0.0, modsel)], (STARTUP_PERIODS + 3) * length + 1e-9,
+    run = _simulate(corner, f_in_ghz, [(0.0, modsel)], (DELAY_STARTUP + DELAY_PERIODS) * length + 0.5e-9,
                     workdir, "delay", "pulse")
-    settled = run["div"][STARTUP_PERIODS:]
-    if settled.size < 2:
+    settled = run["div"][DELAY_STARTUP:]
+    if settled.size < DELAY_PERIODS + 1:
         raise SimulationError(f"divider gave {run['div'].size} edges in the delay run")
-    return worst(causal_delay([run["clk"], run["q1_0"], run["q1_1"], settled]), "max")
+    try:
+        return settled_delay(causal_delay([run["clk"], run["q1_0"], run["q1_1"], settled]))
+    except ValueError as error:
+        raise SimulationError(f"{workdir}: {error}")
 
 
 def check_ratios(corner, f_in_ghz, workdir, drive="pulse"):

@@ -19,16 +19,18 @@ MMD_STAND_IN = "INVx3_ASAP7_75t_R"
 
 # the decks step vtune or the driver supplies every third ring period and the
 # band code every fourth. the periods after a step that hold its switching
-# are skipped and the last two measured, an even number because lz_mmd loads
-# alternate ring cycles differently (0.2 to 0.3 % apart). a band code step
-# kicks the phase through the bank, for up to two periods at ss_hot
+# are skipped and the last two measured, an even number because the divider's
+# input cell loads alternate ring cycles differently (0.2 to 0.3 % apart). a
+# band code step kicks the phase through the bank for up to two periods at
+# ss_hot, and with three periods a band the odd bands there still moved by
+# up to 0.28 % while passing the settling check, so a band keeps four
 DWELL = 3
 TABLE_DWELL = 4
 MEASURED = 2
 SETTLE_TOLERANCE = 0.01
 
 # the supply deck holds each supply level for four steps, twelve periods, and
-# measures the last eight, one whole cycle of the divide-by-8 load, since its
+# measures the last eight, whole cycles of the divider's input cell, since its
 # slopes take differences of a few ppm
 SUPPLY_STEPS = 4
 SUPPLY_PERIODS = 8

@@ -112,12 +112,21 @@ Nn1 y a vss vss nmos_rvt l=20n nfin={fin_n} $ set by the instance
 Np1 y a vdd vdd pmos_rvt l=20n nfin={fin_p} $ set by the instance
 .ends
 
-.subckt lz_mmd vdd vss clk modsel0 modsel1 modsel2 div
-
-* cell 0 at the clk rate
+* cell 0, the only part that the ring drives. the vco benches load the ring
+* with it alone, so it stays a subcircuit of its own
+.subckt lz_mmd_input vdd vss clk s0 q1_0
 X0a vdd vss clk q1b0 q2b0 q1b0 lz_mmd_ffr2 fin_n=2 fin_p=2 $ 8.32 ghz at ss_hot with the inverter in the loop
 X0b vdd vss clk q1_0 s0 q2b0 lz_mmd_ffr2 fin_n=2 fin_p=2 $ same loop as x0a
 X0i vdd vss q1b0 q1_0 lz_mmd_inv fin_n=2 fin_p=3 $ rising edge clocks cell 1, about 14 fins of load
+Cw_q1b0 q1b0 vss {0.15f*cap_scale}
+Cw_q2b0 q2b0 vss {0.15f*cap_scale}
+Cw_q1_0 q1_0 vss {0.15f*cap_scale}
+.ends
+
+.subckt lz_mmd vdd vss clk modsel0 modsel1 modsel2 div
+
+* cell 0 at the clk rate
+X0 vdd vss clk s0 q1_0 lz_mmd_input
 
 * cell 1
 X1a vdd vss q1_0 q1b1 q2b1 q1b1 lz_mmd_ffr2 fin_n=1 fin_p=1 $ minimum at clk/2
@@ -144,9 +153,6 @@ Xp0 vdd vss p0b p0 lz_mmd_inv fin_n=1 fin_p=1 $ minimum, one gate of load
 Xp1 vdd vss p1b p1 lz_mmd_inv fin_n=1 fin_p=1 $ minimum, one gate of load
 Xp2 vdd vss p2b p2 lz_mmd_inv fin_n=1 fin_p=1 $ minimum, one gate of load
 
-Cw_q1b0 q1b0 vss {0.15f*cap_scale}
-Cw_q2b0 q2b0 vss {0.15f*cap_scale}
-Cw_q1_0 q1_0 vss {0.15f*cap_scale}
 Cw_q1b1 q1b1 vss {0.15f*cap_scale}
 Cw_q2b1 q2b1 vss {0.15f*cap_scale}
 Cw_q1_1 q1_1 vss {0.15f*cap_scale}

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lizendo.measure import strict_crossings
-from lizendo.mmd import causal_delay, cycles_between, ratios, worst
+from lizendo.mmd import causal_delay, cycles_between, ratios, settled_delay, worst
 from waves import square
 
 PERIOD = 196e-12
@@ -111,3 +111,20 @@ def test_worst_garbled():
         worst([1.0, np.nan])
     with pytest.raises(ValueError):
         worst([1.0], "mean")
+
+
+def test_settled_delay_takes_the_largest_in_both_orders():
+    assert settled_delay([63.80e-12, 63.85e-12, 63.82e-12]) == pytest.approx(63.85e-12)
+    assert settled_delay([63.85e-12, 63.80e-12]) == pytest.approx(63.85e-12)
+
+
+def test_unsettled_or_garbled_delays_fail():
+    # a start-up edge 20 ps early
+    with pytest.raises(ValueError):
+        settled_delay([43.7e-12, 63.8e-12, 63.8e-12])
+    with pytest.raises(ValueError):
+        settled_delay([63.8e-12, 63.8e-12, 64.4e-12])
+    with pytest.raises(ValueError):
+        settled_delay([63.8e-12])
+    with pytest.raises(ValueError):
+        settled_delay([63.8e-12, float("nan")])

@@ -1,8 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 from lizendo import vco
-from lizendo.spice import Corner, SimulationError
+from lizendo.spice import ROOT, Corner, SimulationError
 
 
 def square(freq, duty=0.5, stop=3e-9, step=0.2e-12, rise=10e-12, delay=0.0):
@@ -362,3 +364,59 @@ def test_run_exit_code_fails(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, "1 : condition met: stop  when v(done) > 0.5\nrun_done = 1\n", returncode=1)
     with pytest.raises(SimulationError):
         vco._run("vco.sp", tmp_path, "deck", {"stop": 1e-9})
+
+
+# the input cell's load in the vco decks
+
+def _subcircuits(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*?)$(.*?)^\.ends", text, re.M | re.S):
+        words = match.group(2).split()
+        ports = [word for word in words if "=" not in word]
+        defaults = dict(word.split("=") for word in words if "=" in word)
+        blocks[match.group(1)] = (ports, defaults, match.group(3).splitlines())
+    return blocks
+
+
+def _gate_fins(blocks, name, port, params):
+    """nmos and pmos fins whose gates hang on port of subcircuit name, through every level."""
+    ports, defaults, lines = blocks[name]
+    values = {**defaults, **params}
+    fins = {"nmos": 0, "pmos": 0}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0][0] in "Nn" and words[2] == port:
+            count = re.search(r"nfin=\{?(\w+)\}?", line).group(1)
+            fins[words[5][:4]] += int(values.get(count, count))
+        elif words[0][0] in "Xx" and port in words[1:]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            child = nodes[-1]
+            inner = dict(word.split("=") for word in words[1:] if "=" in word)
+            for node, child_port in zip(nodes[:-1], blocks[child][0]):
+                if node == port:
+                    for kind, value in _gate_fins(blocks, child, child_port, inner).items():
+                        fins[kind] += value
+    return fins
+
+
+def test_vco_decks_carry_the_gates_that_the_input_cell_drives_in_lz_mmd():
+    blocks = _subcircuits((ROOT / "spice" / "lz_mmd.sp").read_text())
+    ports, _, lines = blocks["lz_mmd"]
+    assert any(line.split()[-1] == "lz_mmd_input" for line in lines if line.strip())
+    # q1_0 gates of lz_mmd outside its input cell
+    inside = {"X0"}
+    others = "\n".join(line for line in lines if line.split()[:1] and line.split()[0] not in inside)
+    blocks["rest"] = (["q1_0"], {}, others.splitlines())
+    expected = _gate_fins(blocks, "rest", "q1_0", {})
+    assert expected["nmos"] > 0 and expected["pmos"] > 0
+    for deck in ("vco.sp", "vco_tuning.sp", "vco_supply.sp"):
+        text = (ROOT / "bench" / deck).read_text()
+        assert re.search(r"^Xdiv \S+ 0 out s0 q1_0 lz_mmd_input$", text, re.M), deck
+        loads = {"nmos": 0, "pmos": 0}
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] and words[0].startswith("N") and words[2] == "q1_0":
+                loads[words[5][:4]] += int(re.search(r"nfin=(\d+)", line).group(1))
+        assert loads == expected, deck

@@ -2,24 +2,33 @@
 
 ## Seen
 
-The vco bench is budgeted at 200 CPU s a corner. With the band table stepped within one run at each window end it took 285 s at tt, 327 s at ss_hot and 336 s at ff_cold (bench_cpu_s, schematic), against 1332 s, a time-out and 1253 s when every point was its own start-up.
+The vco bench is budgeted at 170 CPU s a corner. With the band table stepped within one run at each window end it took 285 s at tt, 327 s at ss_hot and 336 s at ff_cold in CI (bench_cpu_s, schematic), against 1332 s, a time-out and 1253 s when every point was its own start-up. Run by hand one corner at a time on the same tree it took 232, 171 and 373 s, with the machine shared by other runs.
 
 | corner | table, bottom | table, top | tuning curve | supply steps | off current | bench |
 |---|---|---|---|---|---|---|
-| tt | 121 | 117 | 17 | 28 | 0.3 | 285 |
-| ss_hot | 156 | 133 | 14 | 22 | 0.5 | 327 |
-| ff_cold | 140 | 130 | 24 | 40 | 0.4 | 336 |
+| tt | 101 | 94 | 12 | 24 | 0.4 | 232 |
+| ss_hot | 76 | 70 | 9 | 14 | 0.3 | 171 |
+| ff_cold | 159 | 142 | 26 | 44 | 0.4 | 373 |
 
-CPU seconds of each ngspice run, from wait4.
+CPU seconds of each ngspice run, from wait4, in the runs by hand.
 
 ## Cause
 
-A table run holds 64 bands of four periods each. The bank spans 3.6 to 6.0 across the corners, because the frequency of band 63 at vdd/2 spreads 1.99 times between ss_hot and ff_cold and the bank must cover 1.6 times that, so the mean period of a run is 180 to 310 ps and a run lasts 45 to 80 ns. The step is held at 4 ps, or 3 ps below 0 °C (vco-cold-time-step.md), and each time point costs 6 to 9 ms with about 235 devices, of which lz_mmd has 142.
+A table run holds 64 bands of four periods each, 45 to 80 ns of ring time, and about 17000 time points at tt. Each time point cost 6 to 9 ms with about 235 devices, of which lz_mmd had 142. The ring drives only the first 2/3 cell of lz_mmd, so most of those devices load nothing that the ring sees.
 
 ## Attempts
 
-1. Three periods a band, two of them measured: the tt table at the bottom of the window took 83 s (13109 points for 43.6 ns), but the table failed its settling check at ss_hot (vco-bank-step-kick.md).
-2. Four periods a band, the last two measured: the figures above. This is the bench as it stands.
-3. A kit inverter of similar input load in place of lz_mmd in the table runs, the other runs keeping lz_mmd: 46 s against 83 s for the same tt run with three periods a band. It would bring the bench to roughly 180 to 220 s, but the table would no longer be loaded by its next stage, so it was not taken.
+1. Three periods a band, two of them measured: the tt table at the bottom of the window took 83 s, but the table failed its settling check at ss_hot (vco-bank-step-kick.md). Three periods for the odd bands alone, whose step turns on only the smallest capacitors, passed the check but moved those bands by up to 0.28 % at ss_hot against four periods (the same runs measured both ways), so four were kept.
+2. A kit inverter of similar input load in place of lz_mmd: 46 s against 83 s for the same tt run, but the table would no longer be loaded by its next stage, so it was not taken.
+3. A step ceiling of 5 or 6 ps instead of 4 ps (tt, bottom of the window): 15378 and 14326 time points against 17179, with no clear change in CPU time, because the truncation error sets most steps. At ff_cold 4 ps still ends in "timestep too small" (at 34.8 ns, and at 39.7 ns with rshunt = 1e10), so the cold step stays 3 ps (vco-cold-time-step.md).
+4. The first cell of lz_mmd became its own subcircuit, lz_mmd_input, which lz_mmd instantiates. The vco, tuning and supply decks load the ring with that cell alone, dividing by 2 with s0 low from lz_mmd's own s0 inverter as at modsel 0, and its output q1_0 carries six nmos and six pmos fins of gate, the clocked devices of lz_mmd that it drives (a test counts them from spice/lz_mmd.sp). The table frequencies moved by at most 0.046 % at tt, 0.009 % at ss_hot and 0.075 % at ff_cold against the full lz_mmd over all 128 points (bench vco, schematic). This is the bench as it stands.
 
-The budget is not met. The remaining levers are a smaller corner spread of the ring frequency, which would shrink the bank and the slow bands with it, or a cheaper stand-in for the divider.
+## Result
+
+| corner | table, bottom | table, top | tuning curve | supply steps | off current | bench |
+|---|---|---|---|---|---|---|
+| tt | 58 | 57 | 7 | 10 | 0.4 | 135 |
+| ss_hot | 43 | 42 | 8 | 11 | 0.4 | 106 |
+| ff_cold | 67 | 61 | 11 | 21 | 0.4 | 162 |
+
+The budget is met at every corner, with little margin at ff_cold, and the CPU time of a run moves by about 25 % with the load of the machine. The kvco figures moved by up to 1.6 %, because a local gain takes the difference of two tuning points about 2 % apart in frequency and each point moved by up to 240 ppm between the two loads (ff_cold). The supply slopes moved by up to 4.6 MHz/V, about 40 ppm of frequency across the 20 mV step, within the scatter of the periods of one run (about 150 ppm from period to period, set by the step control). overlap_pct and tuning_spacings, which take differences of adjacent bands 1 to 2 % apart, moved by up to 0.8 %, kvco_over_f_spread by 0.2 %, and every frequency, duty, power and current figure by less than 0.1 %.
