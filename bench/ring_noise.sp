@@ -1,5 +1,5 @@
 ring noise at a frozen point of its cycle
-* needs header.spice, cells.spice, kit_cells.spice, ring_probe.spice and params.spice in the run folder
+* needs header.spice, cells.spice, kit_cells.spice, ring_probe.spice, params.spice and solver.spice in the run folder
 .include header.spice
 .include cells.spice
 .include kit_cells.spice
@@ -47,12 +47,14 @@ Hs_n3 s_n3 0 Vf_n3 1
 Hs_vbp s_vbp 0 Vf_vbp 1
 Hs_vbn s_vbn 0 Vf_vbn 1
 
-* at -40 c the devices conduct so little off their paths that newton either
-* went to a nan or settled on a solution far outside the rails at some frozen
-* points (doc/failures/model-jitter-ring-noise-stop.md). 10 gohm from every
-* node to ground keeps it on the physical one; it moves no node by more than a
-* few millivolts and its noise lies six decades under the ring's
-.options noopiter rshunt=1e10
+* newton can miss the operating point of a frozen point, or settle on a
+* solution of the device models far outside the rails, depending on its path
+* (doc/failures/model-jitter-ring-noise-stop.md). 10 gohm from every node to
+* ground moves no node by more than a few millivolts and its noise lies six
+* decades under the ring's. solver.spice holds the options of the path that
+* this run takes, and the measurement checks the operating point it found
+.options rshunt=1e10
+.include solver.spice
 
 .control
 set filetype=ascii

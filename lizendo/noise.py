@@ -559,35 +559,64 @@ def split_thermal_flicker(freqs, spectra, white_band=(1e6, 1e9), flicker_band=(B
     return white, amplitudes
 
 
+# newton's paths to the operating point of a frozen point, tried in order
+# until one gives a solution within the rails. where several did, at 64
+# phases of each corner, they agreed within 0.3 mV at every node
+NEWTON_PATHS = (".options noopiter", ".options gminsteps=20", ".options noopiter gminsteps=20",
+                ".options gminsteps=0")
+
+
+def frozen_point(folder, params, vdd, paths=NEWTON_PATHS):
+    """Run bench/ring_noise.sp in folder along the first Newton path that finds a physical operating point.
+
+    Returns the index of that path and the CPU time of every attempt. A
+    path whose run stops or whose operating point has a node outside the
+    rails is not used; when none is left the point fails with each reason.
+    """
+    folder = Path(folder)
+    reasons, cpu = [], 0.0
+    for index, path in enumerate(paths):
+        for name in [f"noise_{node}.raw" for node in KICK_NODES] + ["ring_op.raw"]:
+            (folder / name).unlink(missing_ok=True)
+        (folder / "solver.spice").write_text(path + "\n")
+        try:
+            _, _, used = spice.run_template("ring_noise.sp", folder, "ring_noise", params)
+            cpu += used
+            check_operating_point(read_operating_point(folder / "ring_op.raw"), vdd)
+            return index, cpu
+        except (SimulationError, NoiseError) as error:
+            reasons.append(f"{path}: {error}")
+    raise NoiseError(f"{folder}: no physical operating point along any path ({'; '.join(reasons)})")
+
+
 def ring_noise(corner, band, vtune, frozen, workdir):
-    """White density and device flicker amplitudes of every held node at each frozen phase."""
+    """White density and device flicker amplitudes of every held node at each frozen phase.
+
+    Also returns the CPU time and the number of points that needed more
+    than the first Newton path.
+    """
     directory = prepare(corner, Path(workdir))
     (directory / "ring_probe.spice").write_text(ring_probe(Path(corner.netlist).read_text()))
     points = len(frozen["n1"])
     thermal = {node: np.zeros(points) for node in KICK_NODES}
     flicker = {}
-    cpu = 0.0
+    cpu, retried = 0.0, 0
     for k in range(points):
         folder = directory / f"point{k}"
         prepare(corner, folder)
         (folder / "ring_probe.spice").write_text((directory / "ring_probe.spice").read_text())
         params = {"tuning": float(vtune), **band_inputs(band, corner.vdd),
                   **{f"v_{node}": float(frozen[node][k]) for node in KICK_NODES}}
-        for name in [f"noise_{node}.raw" for node in KICK_NODES] + ["ring_op.raw"]:
-            (folder / name).unlink(missing_ok=True)
-        _, _, used = spice.run_template("ring_noise.sp", folder, "ring_noise", params)
+        path, used = frozen_point(folder, params, corner.vdd)
         cpu += used
-        try:
-            check_operating_point(read_operating_point(folder / "ring_op.raw"), corner.vdd)
-        except NoiseError as error:
-            raise NoiseError(f"{folder}: {error}")
+        retried += path > 0
         for node in KICK_NODES:
             freqs, columns = read_noise_raw(folder / f"noise_{node}.raw")
             white, amplitudes = split_thermal_flicker(freqs, device_spectra(columns))
             thermal[node][k] = white
             for device, amplitude in amplitudes.items():
                 flicker.setdefault((device, node), np.zeros(points))[k] = amplitude
-    return thermal, flicker, cpu
+    return thermal, flicker, cpu, retried
 
 
 def ring_figures(sensitivity, thermal, flicker, carrier, freqs):
@@ -820,7 +849,8 @@ def jitter_figures(corner, params, workdir, carrier=CHANNEL_HZ):
     grid = offset_grid()
 
     ring = ring_sensitivity(corner, params.band, vlock, carrier, workdir / "ring_isf")
-    thermal, flicker, noise_cpu = ring_noise(corner, params.band, vlock, ring["frozen"], workdir / "ring_noise")
+    thermal, flicker, noise_cpu, retried = ring_noise(corner, params.band, vlock, ring["frozen"],
+                                                      workdir / "ring_noise")
     free = ring_figures(ring["sensitivity"], thermal, flicker, 1 / ring["period"], grid)
     pump, duty, pump_cpu = pump_noise(corner, params, vlock, workdir / "pump", grid)
     tuning, filter_cpu = filter_noise(corner, vlock, workdir / "filter", grid)
@@ -846,6 +876,7 @@ def jitter_figures(corner, params, workdir, carrier=CHANNEL_HZ):
         "ring_isf_linearity_pct": 100 * ring["linearity"],
         "ring_isf_period_ps": ring["period"] * 1e12,
         "ring_isf_cpu_s": ring["cpu"],
+        "ring_noise_retried_points": retried,
         "pump_duty_pct": 100 * duty,
         "loop_bw_mhz": loop.bandwidth() / 1e6,
         "vtune_lock_v": vlock,
@@ -861,19 +892,22 @@ def jitter_figures(corner, params, workdir, carrier=CHANNEL_HZ):
     return figures
 
 
-def hand_params(corner, workdir):
+def hand_params(corner, workdir, band=None):
     """Model parameters for a run by hand: the band at 5.1 GHz and its fitted cubic, nominal pump and delay line.
 
     The model bench passes its own parameters, fitted to every block at the
-    corner, so this serves only outside it. The detector gain is taken as
-    1.2 times the pump current.
+    corner, so this serves only outside it. Without a band the band nearest
+    5.1 GHz at vmid is found by bisection; the model bench takes the band
+    table's instead, which can differ by one or more. The detector gain is
+    taken as 1.2 times the pump current.
     """
     from dataclasses import replace
 
     from . import loop as loop_bench
     from . import model, vco
 
-    band, _ = loop_bench.find_band(corner, CHANNEL_HZ / 1e9, Path(workdir) / "band")
+    if band is None:
+        band, _ = loop_bench.find_band(corner, CHANNEL_HZ / 1e9, Path(workdir) / "band")
     params = replace(model.nominal(corner), band=band, pd_gain=1.2)
     vtunes = np.linspace(model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN, 4)
     table = vco.characterise(corner, [band], vtunes, workdir=Path(workdir) / "vco")
@@ -912,6 +946,7 @@ def main(argv):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="the estimate at one corner, with parameters from short vco runs")
     run.add_argument("--corner", default="tt")
+    run.add_argument("--band", type=int, help="lock band, for example the band table's at the corner")
     drawing = commands.add_parser("plot", help="phase noise by source from a run folder")
     drawing.add_argument("folder")
     drawing.add_argument("output")
@@ -923,7 +958,7 @@ def main(argv):
         return 0
     base = Path(os.environ.get("LIZENDO_LOCAL") or ROOT / "build" / "local")
     corner = spice.Corner.local(args.corner, base / "noise" / args.corner)
-    params = hand_params(corner, corner.workdir / "params")
+    params = hand_params(corner, corner.workdir / "params", args.band)
     figures = jitter_figures(corner, params, corner.workdir)
     figures["band"] = params.band
     for key, value in figures.items():

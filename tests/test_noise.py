@@ -420,3 +420,32 @@ def test_alternating_kicks_give_one_sensitivity():
     assert curve == pytest.approx(3e13 * np.sin(phases))
     with pytest.raises(noise.NoiseError):
         noise.sensitivity_curve(phases, shifts, 0.0)
+
+
+def _fake_runs(monkeypatch, outcomes):
+    """run_template stand-in that writes one operating point per attempt, or stops like a failed op."""
+    calls = []
+
+    def run_template(template, folder, name, params):
+        outcome = outcomes[len(calls)]
+        calls.append((folder / "solver.spice").read_text().strip())
+        if outcome is None:
+            raise SimulationError("ring_noise: Error: The operating point could not be simulated")
+        (folder / "ring_op.raw").write_text(OPERATING_POINT.replace("7.17e-01", outcome))
+        return {}, "", 2.0
+
+    monkeypatch.setattr(noise.spice, "run_template", run_template)
+    return calls
+
+
+def test_frozen_point_takes_the_first_physical_path(tmp_path, monkeypatch):
+    calls = _fake_runs(monkeypatch, ["-2.48e+04", None, "7.17e-01", "7.17e-01"])
+    path, cpu = noise.frozen_point(tmp_path, {}, 0.735)
+    assert path == 2 and cpu == pytest.approx(4.0)
+    assert calls == list(noise.NEWTON_PATHS[:3])
+
+
+def test_frozen_point_without_a_physical_path_fails(tmp_path, monkeypatch):
+    _fake_runs(monkeypatch, ["-2.48e+04", None, "nan", "9.0e-01"])
+    with pytest.raises(noise.NoiseError, match="no physical operating point"):
+        noise.frozen_point(tmp_path, {}, 0.735)

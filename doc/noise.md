@@ -8,7 +8,7 @@ The ring runs in the band and at the vtune where the loop locks at 5.1 GHz, load
 
 bench/ring_isf.sp injects 20 kicks of 0.25 fC into each of the five nodes, each kick one cycle and a twentieth later than the one before, so the kicks step through the cycle. The same deck runs without kicks, with the kicks and with twice the charge into n1 alone. The phase shift of each kick is the change in the mean edge offset between the two runs over the last 0.6 period before the next kick. The sensitivity per charge (rad/C) of each node is that shift over the charge, and the difference between the two charges at n1 is printed as the linearity.
 
-bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every node carries 10 Gohm to ground (rshunt), without which Newton found no operating point at some phases at ff_cold and a spurious one far outside the rails at another, and every frozen point whose operating point holds a node more than 0.1 V outside the rails fails the estimate (doc/failures/model-jitter-ring-noise-stop.md). Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
+bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every node carries 10 Gohm to ground (rshunt). Newton can miss a frozen point's operating point or settle on a spurious one far outside the rails, so each point tries the paths of noise.NEWTON_PATHS in turn and takes the first whose operating point keeps every node within 0.1 V of the rails, and fails when none does (doc/failures/model-jitter-ring-noise-stop.md). Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
 
 ## Other sources
 

@@ -12,4 +12,4 @@ Not traced yet beyond the first Newton iterations: the nan appears before ngspic
 
 bench/ring_noise.sp sets noopiter, so the operating point starts from gmin stepping. With it every frozen point of the tt, ss_hot and ff_cold runs converged (operating point runs of the 22 saved decks); rshunt = 1e12 also worked, but adds an element to every node.
 
-noopiter alone did not hold. A later scan of 64 phases at ff_cold found phases with no operating point and one with a spurious one, and the deck now also sets rshunt = 1e10 and checks every node against the rails (model-jitter-ring-noise-stop.md).
+noopiter alone did not hold. A later scan of 64 phases at ff_cold found phases with no operating point and one with a spurious one, and the deck now also sets rshunt = 1e10, tries several Newton paths and checks every node against the rails (model-jitter-ring-noise-stop.md).
