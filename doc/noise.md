@@ -50,3 +50,17 @@ The model bench calls jitter_figures at every corner with its own fitted paramet
 The ring sets the total at every corner, and its phase noise at 1 MHz lies 4 to 7 dB above the budget. At ss_hot the pump's flicker sets the total below about 200 kHz and adds 2.44 ps, and the jitter row misses there. Neither cause is traced yet. The two kick sizes differ by 15 to 28 % of the largest sensitivity, so the kicks are not yet small enough to call the sensitivity linear. doc/figures/phase_noise.png shows the ss_hot run by source.
 
 A first run by hand at tt (`python3 -m lizendo.noise run --corner tt`, hand parameters with band 18 and a loop bandwidth of 13.3 MHz) gave 3.85 ps.
+
+The ring as it now stands (scaled to its power budget) was run by hand at each corner with `python3 -m lizendo.noise run --corner CORNER --band BAND`, taking the lock band that the vco bench's band table gives there. These runs use the model's nominal pump, filter and delay line with a detector gain of 1.2 times Icp, so only their ring figures stand for the design. All are estimates from .noise and the ring's impulse sensitivity.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vtune_lock_v | 30, 0.366 | 22, 0.340 | 43, 0.343 |
+| ring_l_1mhz_dbc | −82.9 | −81.4 | −84.4 |
+| ring_isf_linearity_pct | 2.8 | 4.1 | 4.9 |
+| jitter_vco_ps | 1.72 | 2.31 | 1.28 |
+| jitter_ps (nominal pump and filter) | 1.77 | 2.36 | 1.32 |
+| ring_noise_retried_points | 0 | 0 | 1 |
+| noise_cpu_s | 86 | 93 | 113 |
+
+At ff_cold the kick linearity lies close to its 5 % limit, and an earlier run 47 µV lower in vtune gave 3.2 %. It is set at n1 by the two kicks nearest the zero of its sensitivity, where the response to the larger charge differs by 0.05 of the largest sensitivity.
