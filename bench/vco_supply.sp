@@ -47,8 +47,8 @@ Cw_out out 0 {0.15f*wire*cap_scale}
 Xs0 vbench 0 vbench s0 lz_mmd_inv fin_n=1 fin_p=1
 Cw_s0 s0 0 {0.15f*cap_scale}
 Xdiv vbench 0 out s0 q1_0 lz_mmd_input
-Nclocked_n 0 q1_0 0 0 nmos_rvt l=20n nfin=6
-Nclocked_p vbench q1_0 vbench vbench pmos_rvt l=20n nfin=6
+Nclocked_n 0 q1_0 0 0 nmos_rvt l=20n nfin=6 $ clocked nmos of x1a, x1b and xs0 in lz_mmd
+Nclocked_p vbench q1_0 vbench vbench pmos_rvt l=20n nfin=6 $ clocked pmos of the same flops
 Xbuf vbuf 0 out clk_out lz_outbuf
 Ctrunk clk_out 0 {200f*cap_scale}
 
