@@ -21,7 +21,8 @@ A table run holds 64 bands of four periods each, 45 to 80 ns of ring time, and a
 1. Three periods a band, two of them measured: the tt table at the bottom of the window took 83 s, but the table failed its settling check at ss_hot (vco-bank-step-kick.md). Three periods for the odd bands alone, whose step turns on only the smallest capacitors, passed the check but moved those bands by up to 0.28 % at ss_hot against four periods (the same runs measured both ways), so four were kept.
 2. A kit inverter of similar input load in place of lz_mmd: 46 s against 83 s for the same tt run, but the table would no longer be loaded by its next stage, so it was not taken.
 3. A step ceiling of 5 or 6 ps instead of 4 ps (tt, bottom of the window): 15378 and 14326 time points against 17179, with no clear change in CPU time, because the truncation error sets most steps. At ff_cold 4 ps still ends in "timestep too small" (at 34.8 ns, and at 39.7 ns with rshunt = 1e10), so the cold step stays 3 ps (vco-cold-time-step.md).
-4. The first cell of lz_mmd became its own subcircuit, lz_mmd_input, which lz_mmd instantiates. The vco, tuning and supply decks load the ring with that cell alone, dividing by 2 with s0 low from lz_mmd's own s0 inverter as at modsel 0, and its output q1_0 carries six nmos and six pmos fins of gate, the clocked devices of lz_mmd that it drives (a test counts them from spice/lz_mmd.sp). The table frequencies moved by at most 0.046 % at tt, 0.009 % at ss_hot and 0.075 % at ff_cold against the full lz_mmd over all 128 points (bench vco, schematic). This is the bench as it stands.
+4. Looser step control, at ff_cold at the bottom of the window: the decks hold XSPICE devices, so ngspice runs them with trtol 1 and ignores .options trtol (trtol 14 gave the same 18882 time points). `set xtrtol=7` cut the points to 15335 but moved band 0 by −0.26 %, while a 1.5 ps run lies +0.24 % from the 3 ps run, so it doubled the error of the fastest band. reltol 2e-3 cut the points to 16772 and moved band 2 by 0.17 %. Neither was taken.
+5. The first cell of lz_mmd became its own subcircuit, lz_mmd_input, which lz_mmd instantiates. The vco, tuning and supply decks load the ring with that cell alone, dividing by 2 with s0 low from lz_mmd's own s0 inverter as at modsel 0, and its output q1_0 carries six nmos and six pmos fins of gate, the clocked devices of lz_mmd that it drives (a test counts them from spice/lz_mmd.sp). The table frequencies moved by at most 0.046 % at tt, 0.009 % at ss_hot and 0.075 % at ff_cold against the full lz_mmd over all 128 points (bench vco, schematic). This is the bench as it stands.
 
 ## Result
 
