@@ -32,4 +32,6 @@ A table run holds 64 bands of four periods each, 45 to 80 ns of ring time, and a
 | ss_hot | 43 | 42 | 8 | 11 | 0.4 | 106 |
 | ff_cold | 67 | 61 | 11 | 21 | 0.4 | 162 |
 
-The budget is met at every corner in these runs, with little margin at ff_cold. A second run at ff_cold, with the machine busier, took 205 s (tables 87 and 82 s, tuning 15 s, supply 20 s), while the bottom table alone took 48 s on a quieter machine, so the processor time of the same run moves by up to 80 % with the load, and ff_cold meets the budget only on a lightly loaded machine. KLU instead of Sparse gave 52 s against 48 s for that run. The levers left are the cold step (4 ps still stops) and the band step's kick, which sets the four periods a band. The kvco figures moved by up to 1.6 %, because a local gain takes the difference of two tuning points about 2 % apart in frequency and each point moved by up to 240 ppm between the two loads (ff_cold). The supply slopes moved by up to 4.6 MHz/V, about 40 ppm of frequency across the 20 mV step, within the scatter of the periods of one run (about 150 ppm from period to period, set by the step control). overlap_pct and tuning_spacings, which take differences of adjacent bands 1 to 2 % apart, moved by up to 0.8 %, kvco_over_f_spread by 0.2 %, and every frequency, duty, power and current figure by less than 0.1 %.
+The budget is met at every corner in these runs, with little margin at ff_cold. Two more runs at ff_cold gave the same figures to every digit and took 205 s with the machine busier (tables 87 and 82 s, tuning 15 s, supply 20 s) and 134 s with it quieter (60, 47, 10 and 15 s), so the processor time of the same run moves by about 50 % with the load, and ff_cold meets the budget only on a machine that is not heavily loaded. KLU instead of Sparse gave 52 s against 48 s for the bottom table at ff_cold run alone. The levers left are the cold step (4 ps still stops) and the band step's kick, which sets the four periods a band.
+
+The kvco figures moved by up to 1.6 %, because a local gain takes the difference of two tuning points about 2 % apart in frequency and each point moved by up to 240 ppm between the two loads (ff_cold). The supply slopes moved by up to 4.6 MHz/V, about 40 ppm of frequency across the 20 mV step, within the scatter of the periods of one run (about 150 ppm from period to period, set by the step control). overlap_pct and tuning_spacings, which take differences of adjacent bands 1 to 2 % apart, moved by up to 0.8 %, kvco_over_f_spread by 0.2 %, and every frequency, duty, power and current figure by less than 0.1 %.
