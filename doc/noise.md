@@ -4,11 +4,11 @@ The integrated jitter of Lizendo is an estimate. ngspice has no periodic noise a
 
 ## Ring
 
-The ring runs in the band and at the vtune where the loop locks at 5.1 GHz, loaded as in the vco bench by lz_mmd (divide by 10), lz_outbuf with 200 fF of trunk, and kit inverters on their own supplies for enable and the band bits. The decks take a copy of lz_vco, written into the run folder as ring_probe.spice, whose stage outputs (n1, n2, n3) and bias nodes (vbp, vbn) are ports.
+The ring runs in the band and at the vtune where the loop locks at 5.1 GHz, loaded as in the loop by lz_mmd (divide by 10), lz_outbuf with 200 fF of trunk, and kit inverters on their own supplies for enable and the band bits. The decks take a copy of lz_vco, written into the run folder as ring_probe.spice, whose stage outputs (n1, n2, n3) and bias nodes (vbp, vbn) are ports.
 
 bench/ring_isf.sp injects 20 kicks of 0.25 fC into each of the five nodes, each kick one cycle and a twentieth later than the one before, so the kicks step through the cycle. The same deck runs without kicks, with the kicks and with twice the charge into n1 alone. The phase shift of each kick is the change in the mean edge offset between the two runs over the last 0.6 period before the next kick. The sensitivity per charge (rad/C) of each node is that shift over the charge, and the difference between the two charges at n1 is printed as the linearity.
 
-bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
+bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every node carries 10 Gohm to ground (rshunt). Newton can miss a frozen point's operating point or settle on a spurious one far outside the rails, so each point tries the paths of noise.NEWTON_PATHS in turn and takes the first whose operating point keeps every node within 0.1 V of the rails, and fails when none does (doc/failures/model-jitter-ring-noise-stop.md). Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
 
 ## Other sources
 
@@ -50,3 +50,17 @@ The model bench calls jitter_figures at every corner with its own fitted paramet
 The ring sets the total at every corner, and its phase noise at 1 MHz lies 4 to 7 dB above the budget. At ss_hot the pump's flicker sets the total below about 200 kHz and adds 2.44 ps, and the jitter row misses there. Neither cause is traced yet. The two kick sizes differ by 15 to 28 % of the largest sensitivity, so the kicks are not yet small enough to call the sensitivity linear. doc/figures/phase_noise.png shows the ss_hot run by source.
 
 A first run by hand at tt (`python3 -m lizendo.noise run --corner tt`, hand parameters with band 18 and a loop bandwidth of 13.3 MHz) gave 3.85 ps.
+
+The ring as it now stands (scaled to its power budget) was run by hand at each corner with `python3 -m lizendo.noise run --corner CORNER --band BAND`, taking the lock band that the vco bench's band table gives there. These runs use the model's nominal pump, filter and delay line with a detector gain of 1.2 times Icp, so only their ring figures stand for the design. All are estimates from .noise and the ring's impulse sensitivity.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vtune_lock_v | 30, 0.366 | 22, 0.340 | 43, 0.343 |
+| ring_l_1mhz_dbc | −82.9 | −81.4 | −84.4 |
+| ring_isf_linearity_pct | 2.8 | 4.1 | 4.9 |
+| jitter_vco_ps | 1.72 | 2.31 | 1.28 |
+| jitter_ps (nominal pump and filter) | 1.77 | 2.36 | 1.32 |
+| ring_noise_retried_points | 0 | 0 | 1 |
+| noise_cpu_s | 86 | 93 | 113 |
+
+At ff_cold the kick linearity lies close to its 5 % limit, and an earlier run 47 µV lower in vtune gave 3.2 %. It is set at n1 by the two kicks nearest the zero of its sensitivity, where the response to the larger charge differs by 0.05 of the largest sensitivity.
