@@ -131,21 +131,38 @@ def loop_figures(cases, prefix=""):
     return figures
 
 
-def band_curves(corner, table, workdir):
+def band_curves(corner, table, workdir, known=None):
     """Covering bands of every channel from the band table, and the tuning curves of those bands.
 
     Each band's curve holds CURVE_POINTS vtunes in equal steps across the
-    window from one transient. Returns the curves as channel_loops takes
-    them and the two bands of each channel.
+    window. The band table already holds both ends, so one transient a band
+    measures only the inner vtunes. known maps a band whose curve is
+    already fitted (the lock band) to its frequency in GHz as a function of
+    vtune, and that band's curve is taken from it without a run. Returns
+    the curves as channel_loops takes them and the two bands of each
+    channel.
     """
+    table = np.asarray(table, dtype=float)
+    known = known or {}
     pairs = covering_bands(table)
     bands = sorted({band for pair in pairs.values() for band in pair})
-    vtunes, freqs = vco.tuning_curves(corner, bands, workdir, points=CURVE_POINTS)
-    vtunes = [float(v) for v in vtunes]
-    return {band: (vtunes, np.asarray(row, dtype=float)) for band, row in zip(bands, freqs)}, pairs
+    vtunes = np.linspace(model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN, CURVE_POINTS)
+    inner = {}
+    runs = [band for band in bands if band not in known]
+    if runs:
+        _, freqs = vco.tuning_curves(corner, runs, workdir, points=vtunes[1:-1])
+        inner = dict(zip(runs, np.asarray(freqs, dtype=float)))
+    curves = {}
+    for band in bands:
+        if band in known:
+            freqs = np.array([float(known[band](v)) for v in vtunes])
+        else:
+            freqs = np.concatenate([[table[band, 0]], inner[band], [table[band, 1]]])
+        curves[band] = ([float(v) for v in vtunes], freqs)
+    return curves, pairs
 
 
-def model_figures(params, workdir, corner, ledger):
+def model_figures(params, workdir, corner, ledger, edges=None):
     with ledger.part("model_runs"):
         settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                                  nint=NINT, frac=FRAC, modulus=MODULUS)
@@ -160,7 +177,7 @@ def model_figures(params, workdir, corner, ledger):
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     }
-    figures.update(cold_start_figures(params, workdir / "cold_start", corner, ledger))
+    figures.update(cold_start_figures(params, workdir / "cold_start", corner, ledger, edges))
     return figures
 
 
@@ -276,13 +293,14 @@ def worst_cold_start(times):
     return label, float(times[label])
 
 
-def cold_start_figures(params, workdir, corner, ledger):
+def cold_start_figures(params, workdir, corner, ledger, edges=None):
     """Cold starts on COLD_START_CHANNELS with the worst DTC and detector mismatch seeds of the corner.
 
     The delay line is the segmented fit of the lz_dtc seed with the largest
     INL, and G is judged against the gain that fits that line at each
-    channel (model.fitted_gain). The
-    detector seeds move the model onto each seed's detector, and the seed
+    channel (model.fitted_gain). The detector seeds replay edges, the core
+    edges that the detector runs recorded, and record their own where none
+    are given. They move the model onto each seed's detector, and the seed
     whose offset from the balance point to the sense decision is largest
     runs every channel. Every start gain is 10 % below the ideal gain, so
     the LMS has to find G itself. coldstart_us is printed only when every
@@ -302,7 +320,7 @@ def cold_start_figures(params, workdir, corner, ledger):
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     with ledger.part("detector_seeds"):
         seeds = pump.mismatch_offsets(corner, workdir / "mismatch", COLD_START_SEEDS, vout=vlock,
-                                      nominal=nominal_detector(params, vlock))
+                                      nominal=nominal_detector(params, vlock), edges=edges)
     seed, offset = worst_seed(seeds["seeds"], seeds["offsets_ps"])
     index = seeds["seeds"].index(seed)
     picked = {key: seeds[key][index] for key in ("charge_at_zero_fc", "reset_up_ps", "reset_dn_ps")}
@@ -500,28 +518,35 @@ def transistor_figures(corner, params, settled, workdir, ledger):
 
 
 def find_band(corner, freq_ghz, workdir):
-    """Band whose frequency at vmid lies nearest freq_ghz, by bisection on the band code.
+    """Band whose window centre lies nearest freq_ghz, by bisection on the band code.
 
-    A larger code adds capacitance, so the frequency falls with the code.
-    Returns the band and the frequencies (GHz) of the bands it measured.
+    It picks the band that vco.nearest_band picks from the whole band
+    table, from a few bands measured at both window ends. A larger code
+    adds capacitance, so the frequency falls with the code. Returns the
+    band and the frequencies (GHz) at the window ends of the bands it
+    measured.
     """
-    vmid = corner.vdd / 2
-    low, high = 0, 63
+    ends = np.array([model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN])
     measured = {}
 
-    def frequency(band):
+    def centre(band):
         if band not in measured:
-            measured[band] = float(vco.characterise(corner, [band], [vmid],
-                                                    workdir=workdir / f"band{band}")[0, 0])
-        return measured[band]
+            _, freqs = vco.tuning_curves(corner, [band], Path(workdir) / f"band{band}", points=ends)
+            measured[band] = tuple(float(freq) for freq in np.asarray(freqs, dtype=float).reshape(-1))
+            if len(measured[band]) != 2 or not all(np.isfinite(measured[band])):
+                raise spice.SimulationError(f"band {band} has no frequency at both window ends")
+        return 0.5 * sum(measured[band])
 
+    low, high = 0, vco.BANDS - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(middle) > freq_ghz:
+        if centre(middle) > freq_ghz:
             low = middle
         else:
             high = middle
-    return min((low, high), key=lambda band: abs(frequency(band) - freq_ghz)), measured
+    # ties go to the lower code, as in vco.nearest_band
+    band = min((low, high), key=lambda band: abs(centre(band) - freq_ghz))
+    return band, measured
 
 
 def blocks(corner, ledger, sense=True):
@@ -530,12 +555,12 @@ def blocks(corner, ledger, sense=True):
     with ledger.part("band_table"):
         table = model.measure_band_table(corner, workdir / "band_table")
     band = vco.nearest_band(table[:, 0], table[:, 1], CHANNEL_GHZ)
-    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, sense=sense,
-                                          ledger=ledger)
+    params, detector, edges = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
+                                                 sense=sense, ledger=ledger)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.detector_at(vlock)["pd_gain"], "vtune_lock_v": vlock, **detector}
-    return params, table, figures
+    return params, table, figures, edges
 
 
 def loop_equations(corner, ledger, sense=True):
@@ -546,9 +571,10 @@ def loop_equations(corner, ledger, sense=True):
     Without sense the detector runs leave out the sense steps and the trim,
     which the loop figures do not use.
     """
-    params, table, figures = blocks(corner, ledger, sense)
+    params, table, figures, edges = blocks(corner, ledger, sense)
     with ledger.part("band_curves"):
-        curves, pairs = band_curves(corner, table, corner.workdir / "bands")
+        curves, pairs = band_curves(corner, table, corner.workdir / "bands",
+                                    known={params.band: lambda vtune: params.frequency(vtune) / 1e9})
     params, bank = band_model(params, table, curves)
     figures.update(bank)
     with ledger.part("loop_equations"):
@@ -556,7 +582,7 @@ def loop_equations(corner, ledger, sense=True):
         lock_vtune = params.tuning_voltage(CHANNEL_GHZ * 1e9)
         figures.update(loop_figures(channel_loops(params, curves, pairs, ends_with=lock_vtune), prefix="ends_"))
     figures["bands_used"] = len(curves)
-    return params, figures
+    return params, figures, edges
 
 
 def model_bench(corner, name, ledger):
@@ -567,7 +593,7 @@ def model_bench(corner, name, ledger):
     """
     workdir = corner.workdir
     if name == "sweep":
-        params, table, figures = blocks(corner, ledger)
+        params, table, figures, _ = blocks(corner, ledger)
         params = replace(params, **model.band_table(table))
         # the delay line of the seed with the largest INL carries the DTC's nonlinearity
         seeds = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
@@ -580,8 +606,8 @@ def model_bench(corner, name, ledger):
         figures.update(spur_figures(records))
         return figures
 
-    params, figures = loop_equations(corner, ledger)
-    figures.update(model_figures(params, workdir, corner, ledger))
+    params, figures, edges = loop_equations(corner, ledger)
+    figures.update(model_figures(params, workdir, corner, ledger, edges))
     # a jitter estimate that stops leaves its own figures out, not those of the loop
     with ledger.part("jitter"):
         try:
@@ -598,11 +624,10 @@ def loop_bench(corner, ledger):
     the pump and detector at the lock voltage and the divider delay.
     """
     workdir = corner.workdir
-    with ledger.part("band_table"):
-        table = model.measure_band_table(corner, workdir / "band_table")
-    band = vco.nearest_band(table[:, 0], table[:, 1], CHANNEL_GHZ)
-    params, detector = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9, window=False,
-                                          ledger=ledger)
+    with ledger.part("band_search"):
+        band, _ = find_band(corner, CHANNEL_GHZ, workdir / "band_search")
+    params, detector, _ = model.from_benches(corner, workdir / "blocks", band, CHANNEL_GHZ * 1e9,
+                                             window=False, ledger=ledger)
     vlock = params.tuning_voltage(CHANNEL_GHZ * 1e9)
     figures = {"band": band, "kvco_lock_ghz_per_v": float(params.gain_at(vlock)) / 1e9,
                "pd_gain": params.pd_gain, **detector}
@@ -639,7 +664,7 @@ def main(argv):
     corner = spice.Corner.local(args.corner, base / "equations" / args.corner)
     model.check_build()
     ledger = model.Ledger()
-    _, figures = loop_equations(corner, ledger, sense=not args.no_sense)
+    _, figures, _ = loop_equations(corner, ledger, sense=not args.no_sense)
     figures.update(ledger.figures())
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -524,12 +524,13 @@ def detector_points(vtunes, currents, transfers):
 
 
 def detector_transfers(corner, workdir, icp_code, vouts, sense=True):
-    """core_transfer at every vout from one recording of the core edges, one dict a vout in their order."""
+    """core_transfer at every vout from one recording of the core edges, one dict a vout in their order,
+    and the recorded edges."""
     from . import pump
 
     window = pump.detector_window(corner, Path(workdir), icp_code, list(vouts), **({} if sense else {"sense_ps": ()}))
     keys = [key for key in window if key not in ("vouts", "edges")]
-    return [{key: window[key][k] for key in keys} for k in range(len(vouts))]
+    return [{key: window[key][k] for key in keys} for k in range(len(vouts))], window["edges"]
 
 
 def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, ledger=None):
@@ -543,7 +544,9 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, led
     alone, which serves the transistor deck's start. With sense and window
     the detector runs take the sense steps and the sense trim is measured
     at the lock voltage; without, the sense decision is only the coarse one
-    between the charge steps.
+    between the charge steps. The core edges that the detector runs
+    recorded come back with them, so the mismatch seeds need not record
+    them again.
     """
     from . import dtc, mmd, pump, vco
 
@@ -566,7 +569,8 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, led
     vouts = window_points(corner) if window else (vlock,)
     with ledger.part("detector"):
         currents = pump.pump_currents(corner, workdir / "pump", params.icp_code, vouts)
-        transfers = detector_transfers(corner, workdir / "pfd", params.icp_code, vouts, sense=window and sense)
+        transfers, edges = detector_transfers(corner, workdir / "pfd", params.icp_code, vouts,
+                                              sense=window and sense)
     points = detector_points(vouts, currents, transfers)
     if window:
         params = with_detector(params, points)
@@ -583,7 +587,7 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, led
     detector = {"detector_gain_fc_per_ps": gain, "detector_balance_ps": charge / gain,
                 "pump_idle_na": float(transfers[len(transfers) // 2]["idle_na"])}
     if not window:
-        return params, detector
+        return params, detector, edges
 
     names = ("bottom", "middle", "top")
     for name, point, transfer in zip(names, points, transfers):
@@ -593,7 +597,7 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, led
         if sense:
             detector[f"sense_decision_{name}_ps"] = -transfer["decision_ps"]
     if not sense:
-        return params, detector
+        return params, detector, edges
 
     # the sense flop decides at code 16 where core_transfer found it, and moves by the mean step
     # of the trim's skew per code
@@ -608,7 +612,7 @@ def from_benches(corner, workdir, band, freq=5.1e9, window=True, sense=True, led
                      "trim_glitch_v": skews["glitch_v"], "sense_decision_ps": decision,
                      "trim_untrimmed_ps": trim["untrimmed_ps"], "trim_best_code": trim["best_code"],
                      "trim_residual_ps": trim["trimmed_ps"]})
-    return params, detector
+    return params, detector, edges
 
 
 # the deck
@@ -1298,8 +1302,9 @@ def nominal(corner="tt"):
         name, vdd, res_scale, cap_scale = corner.name, corner.vdd, corner.res_scale, corner.cap_scale
     # the bias holds Icp R2 constant
     icp = 50e-6 / res_scale
+    # lock band and detector gain as the tt blocks give them at 5.1 GHz, for which lz_lf is sized
     return ModelParameters(corner=name, vdd=vdd, res_scale=res_scale, cap_scale=cap_scale,
-                           v0=vdd / 2, i_up=icp, i_dn=icp)
+                           v0=vdd / 2, kvco=2.09e9, i_up=icp, i_dn=icp, pd_gain=1.22)
 
 
 def main(argv):

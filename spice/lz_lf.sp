@@ -1,4 +1,4 @@
-.subckt lz_lf vdd vss vctrl vtune preset vmid r2=3.75k c2=47p c1=1.55p r3=3.7k c3=0.39p
+.subckt lz_lf vdd vss vctrl vtune preset vmid r2=3.1k c2=47p c1=1.55p r3=3.1k c3=0.39p
 
 * filter
 C1 vctrl vss {c1*cap_scale}

@@ -146,7 +146,7 @@ class Corner:
 def synthetic_bank(centres, measured):
     def tuning_curves(corner, bands, workdir, points=11, wire=1):
         measured.extend(bands)
-        vtunes = np.linspace(0.2, corner.vdd - 0.2, points)
+        vtunes = np.asarray(points, dtype=float)
         return vtunes, np.array([[centres[b] * (1 + 0.1 * (v - 0.35) / 0.15) for v in vtunes] for b in bands])
     return tuning_curves
 
@@ -163,6 +163,7 @@ def test_band_curves_run_only_the_covering_bands(tmp_path, monkeypatch):
     vtunes, freqs = curves[used[0]]
     assert len(vtunes) == loop.CURVE_POINTS and vtunes[0] == pytest.approx(0.2) and vtunes[-1] == pytest.approx(0.5)
     assert freqs[1] == pytest.approx(centres[used[0]] * (1 + 0.1 * (vtunes[1] - 0.35) / 0.15))
+    assert freqs[0] == table[used[0], 0] and freqs[-1] == table[used[0], 1]
 
 
 def test_band_curves_fail_where_no_band_reaches_the_top(tmp_path, monkeypatch):

@@ -81,7 +81,7 @@ def test_chosen_filter_meets_its_targets():
 
 
 def test_nominal_filter_is_near_the_chosen_one():
-    chosen = choose_filter(50e-6, 1.8e9, 10.2)
+    chosen = choose_filter(1.22 * 50e-6, 2.09e9, 10.2, crossover=6e6)
     nominal = nominal_filter()
     for name in ("c1", "r2", "c2", "r3", "c3"):
         assert getattr(nominal, name) == pytest.approx(getattr(chosen, name), rel=0.05)
@@ -89,7 +89,7 @@ def test_nominal_filter_is_near_the_chosen_one():
 
 def test_scaled_filter_moves_time_constants():
     filt = nominal_filter().scaled(1.2, 1.2)
-    assert filt.r2 * filt.c2 == pytest.approx(1.44 * 3.75e3 * 47e-12)
+    assert filt.r2 * filt.c2 == pytest.approx(1.44 * 3.1e3 * 47e-12)
 
 
 @pytest.mark.parametrize("icp, kvco, ratio", [(-1e-4, 0.6e9, 10), (1e-4, float("nan"), 10),

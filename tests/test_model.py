@@ -242,8 +242,9 @@ def test_delay_line_cancels_the_fractional_error(tmp_path):
 
 
 def test_lock_run_tail_matches_the_loop_equations(tmp_path):
+    # at the circuit's nominal gains the two slowest poles lie five times apart, so the tail is one exponential
     model.build()
-    params = model.ModelParameters()
+    params = model.nominal("tt")
     result = model.lock_run(params, tmp_path / "lock")
     assert result["errors_ps"][0] == pytest.approx(20.0, abs=0.2)
     assert not result["drifting"]
@@ -551,21 +552,77 @@ def test_band_curves_run_one_tuning_curve_a_covering_band(tmp_path, monkeypatch)
     class Corner:
         vdd = 0.7
 
-    table = np.array([[10.0 - 0.13 * b, 11.0 - 0.13 * b] for b in range(64)])
+    table = np.array([[10.0 - 0.13 * b - 0.15, 11.0 - 0.13 * b + 0.15] for b in range(64)])
     runs = []
 
     def tuning_curves(corner, bands, workdir, points=11, wire=1):
-        runs.append((list(bands), points))
-        vtunes = np.linspace(0.2, 0.5, points)
-        return vtunes, np.array([[10.5 - 0.13 * b + (v - 0.35) for v in vtunes] for b in bands])
+        runs.append((list(bands), np.asarray(points, dtype=float)))
+        return points, np.array([[10.5 - 0.13 * b + (v - 0.35) for v in points] for b in bands])
 
     monkeypatch.setattr(loop.vco, "tuning_curves", tuning_curves)
     curves, pairs = loop.band_curves(Corner(), table, tmp_path)
     vtunes, row = curves[30]
-    assert len(runs) == 1 and runs[0][1] == loop.CURVE_POINTS
+    assert len(runs) == 1 and runs[0][1] == pytest.approx([0.275, 0.35, 0.425])
+    assert vtunes == pytest.approx([0.2, 0.275, 0.35, 0.425, 0.5])
     assert sorted(curves) == sorted({band for pair in pairs.values() for band in pair}) == runs[0][0]
-    assert row == pytest.approx([10.5 - 3.9 + (v - 0.35) for v in vtunes])
+    # the ends come from the band table, the inner points from the run
+    assert row == pytest.approx([6.1 - 0.15, 6.525, 6.6, 6.675, 7.1 + 0.15])
     assert pairs == loop.covering_bands(table)
+
+
+def test_band_curves_take_a_known_band_without_a_run(tmp_path, monkeypatch):
+    class Corner:
+        vdd = 0.7
+
+    table = np.array([[10.0 - 0.13 * b, 11.0 - 0.13 * b] for b in range(64)])
+    runs = []
+
+    def tuning_curves(corner, bands, workdir, points=11, wire=1):
+        runs.append(list(bands))
+        return points, np.array([[10.5 - 0.13 * b + (v - 0.35) for v in points] for b in bands])
+
+    monkeypatch.setattr(loop.vco, "tuning_curves", tuning_curves)
+    bands = sorted({band for pair in loop.covering_bands(table).values() for band in pair})
+    known = bands[3]
+    curves, _ = loop.band_curves(Corner(), table, tmp_path, known={known: lambda v: 2.0 * v})
+    assert known not in runs[0] and sorted(runs[0] + [known]) == bands
+    assert curves[known][1] == pytest.approx([0.4, 0.55, 0.7, 0.85, 1.0])
+
+
+def test_find_band_picks_the_table_band_from_a_few_runs(tmp_path, monkeypatch):
+    class Corner:
+        vdd = 0.7
+
+    # centres fall 0.1 GHz a code from 9.0 GHz, with the window ends 0.8 GHz either side
+    ends, runs = [], []
+
+    def tuning_curves(corner, bands, workdir, points=11, wire=1):
+        runs.append(bands[0])
+        ends.append(list(points))
+        centre = 9.0 - 0.1 * bands[0]
+        return points, np.array([[centre - 0.8, centre + 0.8]])
+
+    monkeypatch.setattr(loop.vco, "tuning_curves", tuning_curves)
+    table = np.array([[9.0 - 0.1 * b - 0.8, 9.0 - 0.1 * b + 0.8] for b in range(64)])
+    for target in (5.1, 5.13, 5.17, 9.5, 2.0):
+        runs.clear()
+        band, measured = loop.find_band(Corner(), target, tmp_path)
+        assert band == loop.vco.nearest_band(table[:, 0], table[:, 1], target)
+        assert len(runs) <= 8 and len(set(runs)) == len(runs)
+        assert measured[band] == pytest.approx(tuple(table[band]))
+    assert ends[0] == pytest.approx([0.2, 0.5])
+
+
+def test_find_band_fails_without_both_ends(tmp_path, monkeypatch):
+    class Corner:
+        vdd = 0.7
+
+    def tuning_curves(corner, bands, workdir, points=11, wire=1):
+        return points, np.array([[5.0, np.nan]])
+
+    monkeypatch.setattr(loop.vco, "tuning_curves", tuning_curves)
+    with pytest.raises(SimulationError):
+        loop.find_band(Corner(), 5.1, tmp_path)
 
 
 @pytest.mark.parametrize("stop", [0.84e-6, 40.04e-6, 98.344e-6, 819.24e-6])
