@@ -33,3 +33,36 @@ Parts at ff_cold, one simulator at a time (wall seconds from the run folders, as
 The loop's own parts (divider delay, loop equations, model runs and cold starts) take about 285 s at ff_cold, within the 380 s they are given. The block runs take the rest, and the bench stays far over 900 s until those runs are cut.
 
 On the tree with the band table of one transient a window end, the tuning curves of one transient a band and the detector from one recording of the core edges, the loop equations alone at tt took 277 s for the band table, 13 s for the lock band's curve, 33 s for the delay line, 73 s for the detector at three points, 59 s for the sense trim, 40 s for the divider delay and 517 s for the tuning curves of 25 covering bands at 11 vtunes each (CPU seconds, python3 -m lizendo.loop equations --corner tt). The curves now take five vtunes a band, the fewest that leave a point to spare over the cubic, at about 1.9 s a vtune. The loop figures of that run were 10.43 to 12.90 MHz and 58.6° (bands 39 and 20, 4.4 and 6.2 GHz), from the new ring.
+
+## Second round: 1039 s at tt
+
+On the tree with the band table of one transient a window end and the cheaper detector and DTC runs, the model bench at tt took 1039 CPU s against 1000 s a corner, and the loop equations alone took 477 s at tt, 405 s at ss_hot and 607 s at ff_cold. Three parts repeated or overreached:
+
+- The tuning curves of the covering bands ran all five vtunes, although the band table already holds both ends of every band, and the lock band, when it covers a channel, ran again after its own seven-point curve.
+- The detector seeds recorded the core edges of lz_dtc and lz_mmd a second time, although the detector runs had recorded them and the edges do not depend on the pump's output voltage (doc/failures/pump-detector-cpu.md).
+- The loop bench measured the whole 64-band table only to find the band nearest 5.1 GHz (doc/failures/loop-bench-cpu.md).
+
+The curves now run the three inner vtunes of the five and take the ends from the band table, and the lock band takes its own fitted cubic. The detector seeds replay the edges that detector_window recorded. The detector seeds stay at five (seeds 1 to 5, 10 mV threshold sigma), the DTC seeds at four (1 to 4) and the cold starts at three channels (4.0, 5.1 and 6.3 GHz), because each of them sets a printed figure that fewer would not bracket.
+
+| part (cpu_*_s) | model bench at tt before | after |
+|---|---|---|
+| band_table | 226 | 152 |
+| lock_band_curve | 14 | 9 |
+| delay_line | 36 | 28 |
+| detector | 55 | 68 |
+| divider_delay | 30 | 45 |
+| sense_trim | 37 | 53 |
+| band_curves | 205 | 182 |
+| loop_equations | 1 | 1 |
+| model_runs | 4 | 4 |
+| dtc_seeds | 53 | 35 |
+| detector_seeds | 116 | 39 |
+| cold_starts | 147 | 136 |
+| jitter | 113 | 98 |
+| bench_cpu_s | 1039 | 851 |
+
+Both runs were made by hand at tt (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`) with one simulator at a time while other simulations shared the machine at a load of 5 to 7. The parts whose code did not change moved by −33 to +50 % between them (band_table, divider_delay, sense_trim), so only the detector seeds (116 to 39 s, with every seed's offset unchanged to 0.001 ps) and the band curves are real savings. The band curves fell less than their point count, because each run spends most of its time starting the ring. In the loop equations alone they went from 205 to 182 s at tt (25 to 24 bands), 86 to 75 s at ss_hot (16 to 15) and 349 to 204 s at ff_cold (33 to 32).
+
+The band table's ends differ from those of a held band by up to 0.12 % (band 16 at ss_hot), so the interior-only curves moved the highest bandwidth by +0.09 MHz at ff_cold and +0.21 MHz at ss_hot and the lowest margin at ss_hot by −0.35° (same filter, loop equations on the two runs).
+
+At ff_cold the model bench was not run. From the parts of the loop equations there (567 s after the change) and the tt figures for the rest, it would take about 950 s once its jitter estimate runs, close to the limit on a loaded machine.
