@@ -174,12 +174,14 @@ The cold starts below ran 40 µs each with mu 2 and the nominal bank of the time
 
 The model bench at tt, fitted to block runs and started from the ideal gain, found band 18 and trim code 16 and reached locked at 15.10 µs, with the same time in each state as the first row, G 0.14 % below the ideal gain, and 200 CPU seconds for the 40 µs run (also with rdata on a port of its own).
 
+The filter below is lz_lf's, solved for a 6 MHz crossover at the tt lock band's 2.09 GHz/V and a detector gain of 1.22 times the 50 µA pump current. The loop figures are those of model.nominal at tt (`python3 -m lizendo.model filter --corner tt`, loop equations).
+
 | filter | value | loop at the nominal point (N = 10.2) | value |
 |---|---|---|---|
-| c1 | 1.55 pF | crossover | 5.01 MHz |
-| r2 | 3.75 kΩ | phase margin with 1 ns delay | 63.0° |
-| c2 | 47 pF | closed-loop bandwidth | 8.0 MHz |
-| r3 | 3.7 kΩ | peaking | 1.2 dB |
+| c1 | 1.55 pF | crossover | 5.88 MHz |
+| r2 | 3.1 kΩ | phase margin with 1 ns delay | 62.8° |
+| c2 | 47 pF | closed-loop bandwidth | 9.4 MHz |
+| r3 | 3.1 kΩ | peaking | 1.2 dB |
 | c3 | 0.39 pF | | |
 
 ### DTC mismatch runs

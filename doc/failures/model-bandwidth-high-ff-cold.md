@@ -16,9 +16,9 @@ Loop equations of the model bench on the schematic block runs, over the lowest a
 
 | corner | figure | before | after | band, channel, vtune of the extreme after |
 |---|---|---|---|---|
-| tt | lowest bandwidth | 10.48 MHz | TT_BW_MIN | TT_BW_MIN_AT |
-| tt | highest bandwidth | 12.91 MHz | TT_BW_MAX | TT_BW_MAX_AT |
-| tt | lowest margin | 58.5° | TT_PM | TT_PM_AT |
+| tt | lowest bandwidth | 10.48 MHz | 8.37 MHz | 40, 4.3 GHz, 0.500 V |
+| tt | highest bandwidth | 12.91 MHz | 10.38 MHz | 19, 6.4 GHz, 0.331 V |
+| tt | lowest margin | 58.5° | 62.2° | 19, 6.4 GHz, 0.331 V |
 | ss_hot | lowest bandwidth | 7.97 MHz | 6.33 MHz | 30, 4.1 GHz, 0.200 V |
 | ss_hot | highest bandwidth | 10.88 MHz | 9.15 MHz | 16, 6.1 GHz, 0.401 V |
 | ss_hot | lowest margin | 56.1° | 60.9° | 16, 6.1 GHz, 0.401 V |
@@ -30,6 +30,8 @@ The before figures at every corner and the after figures at ss_hot and ff_cold c
 
 The bandwidth now lies between 6.33 and 13.21 MHz at the three corners, 58 % above the lower limit and 17 % below the upper one, and the margin is at least 60.9°.
 
-The jitter estimate rises with the lower bandwidth, because the ring sets it. At ss_hot it went from 2.35 to 2.43 ps with the loop bandwidth at the lock point from 10.28 to 8.39 MHz (noise.jitter_figures with the loop equations' parameters at ss_hot, estimate from .noise and the ring's impulse sensitivity), and at tt from 1.75 to TT_JITTER ps (model bench). At ff_cold the ring noise deck stops, so no jitter is estimated there.
+The jitter estimate rises with the lower bandwidth, because the ring sets it. At ss_hot it went from 2.35 to 2.43 ps with the loop bandwidth at the lock point from 10.28 to 8.39 MHz (noise.jitter_figures with the loop equations' parameters at ss_hot, estimate from .noise and the ring's impulse sensitivity), and at tt from 1.75 to 1.82 ps (model bench). At ff_cold the ring noise deck stops, so no jitter is estimated there.
 
 The pump bench after the change gave an Icp·R2 error of +0.40 % at tt (−0.53 % and +1.17 % with the supply stepped down and up), −1.48 % at ss_hot and +1.30 % at ff_cold (schematic). The error does not depend on R2, because the design product takes the R2 of the netlist.
+
+On transistors at tt (bench loop, full deck, schematic) the 20 ps step now gives a lock error of 1.33 ps against 0.95 ps before, a step agreement with the model of 6.1 % against 4.8 %, and the same power of 3.78 mW. The phase error averaged over the fractional period passes zero later (near 50 ns) and reaches −3.3 ps at 98 ns instead of −3.2 ps at 74 ns, so the tail that the lock row judges is later and the deck runs 220 ns instead of 200 ns (doc/failures/loop-bench-cpu.md).
