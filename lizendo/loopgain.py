@@ -195,11 +195,11 @@ def choose_filter(icp, kvco, ratio, fref=500e6, crossover=5e6, cap_ratio=30.0,
 
 
 def nominal_filter():
-    """Rounded values for a 6 MHz crossover at the tt lock band's 2.09 GHz/V, 1.22 times Icp of 50 uA and N = 10.2.
+    """Rounded values for a 6 MHz crossover at 2.09 GHz/V, 1.22 times Icp of 50 uA and N = 10.2.
 
-    The first sizing took 1.8 GHz/V and the bare pump current for a 5 MHz
-    crossover, which put the highest bandwidth at ff_cold above 16 MHz. At
-    6 MHz the solved capacitors are those of the first sizing, so only the
-    resistors moved.
+    The gains are those of the tt lock band and detector. The first sizing
+    took 1.8 GHz/V and the bare pump current for a 5 MHz crossover, which
+    put the highest bandwidth at ff_cold above 16 MHz. At 6 MHz the solved
+    capacitors are those of the first sizing, so only the resistors moved.
     """
     return Filter(c1=1.55e-12, r2=3.1e3, c2=47e-12, r3=3.1e3, c3=0.39e-12)

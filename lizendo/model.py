@@ -524,8 +524,10 @@ def detector_points(vtunes, currents, transfers):
 
 
 def detector_transfers(corner, workdir, icp_code, vouts, sense=True):
-    """core_transfer at every vout from one recording of the core edges, one dict a vout in their order,
-    and the recorded edges."""
+    """core_transfer at every vout from one recording of the core edges.
+
+    Returns one dict a vout in their order, and the recorded edges.
+    """
     from . import pump
 
     window = pump.detector_window(corner, Path(workdir), icp_code, list(vouts), **({} if sense else {"sense_ps": ()}))

@@ -12,4 +12,4 @@ With the detector gain taken at the same vtune (0.0725 fC/ps at the bottom of th
 
 ## Fix
 
-None yet. Either the ring keeps more of its gain at the bottom of the window at cold, or the loop gain is raised by about 25 % with its margin rechecked, which the next ring decides.
+The ring scaled to its power budget keeps its gain at the bottom of the window at cold. With it the lowest bandwidth at ff_cold was 11.33 MHz (band 40, 5.8 GHz, 0.535 V), and 9.24 MHz after the filter was solved again for the measured gains (python3 -m lizendo.loop equations --corner ff_cold --no-sense, schematic blocks and loop equations, doc/failures/model-bandwidth-high-ff-cold.md).

@@ -34,4 +34,4 @@ The jitter estimate rises with the lower bandwidth, because the ring sets it. At
 
 The pump bench after the change gave an Icp·R2 error of +0.40 % at tt (−0.53 % and +1.17 % with the supply stepped down and up), −1.48 % at ss_hot and +1.30 % at ff_cold (schematic). The error does not depend on R2, because the design product takes the R2 of the netlist.
 
-On transistors at tt (bench loop, full deck, schematic) the 20 ps step now gives a lock error of 1.33 ps against 0.95 ps before, a step agreement with the model of 6.1 % against 4.8 %, and the same power of 3.78 mW. The phase error averaged over the fractional period passes zero later (near 50 ns) and reaches −3.3 ps at 98 ns instead of −3.2 ps at 74 ns, so the tail that the lock row judges is later and the deck runs 220 ns instead of 200 ns (doc/failures/loop-bench-cpu.md).
+On transistors at tt (bench loop, full deck, schematic) the 20 ps step now gives a lock error of 1.33 ps against 0.95 ps before, a step agreement with the model of 6.1 % against 4.8 %, and the same power of 3.78 mW. The phase error averaged over the fractional period passes zero at 54 ns instead of 46 ns and reaches −3.3 ps at 98 ns instead of −3.2 ps at 74 ns, so the tail that the lock row judges is later and the deck runs 220 ns instead of 200 ns (doc/failures/loop-bench-cpu.md).
