@@ -61,8 +61,27 @@ The curves now run the three inner vtunes of the five and take the ends from the
 | jitter | 113 | 98 |
 | bench_cpu_s | 1039 | 851 |
 
-Both runs were made by hand at tt (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`) with one simulator at a time while other simulations shared the machine at a load of 5 to 7. The parts whose code did not change moved by −33 to +50 % between them (band_table, divider_delay, sense_trim), so only the detector seeds (116 to 39 s, with every seed's offset unchanged to 0.001 ps) and the band curves are real savings. The band curves fell less than their point count, because each run spends most of its time starting the ring. In the loop equations alone they went from 205 to 182 s at tt (25 to 24 bands), 86 to 75 s at ss_hot (16 to 15) and 349 to 204 s at ff_cold (33 to 32).
+Both runs were made by hand at tt (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`) with one simulator at a time while other simulations shared the machine. The parts whose code did not change moved by −33 to +50 % between them (band_table, divider_delay, sense_trim), so only the detector seeds (116 to 39 s, with every seed's offset unchanged to 0.001 ps) and the band curves are real savings. The band curves fell less than their point count, because each run spends most of its time starting the ring. In the model bench at tt they went from 205 to 182 s (25 to 24 runs), and in the loop equations alone from 86 to 75 s at ss_hot (16 to 15 runs) and from 349 to 204 s at ff_cold (33 to 32 runs).
 
 The band table's ends differ from those of a held band by up to 0.12 % (band 16 at ss_hot), so the interior-only curves moved the highest bandwidth by +0.09 MHz at ff_cold and +0.21 MHz at ss_hot and the lowest margin at ss_hot by −0.35° (same filter, loop equations on the two runs).
 
-At ff_cold the model bench was not run. From the parts of the loop equations there (567 s after the change) and the tt figures for the rest, it would take about 950 s once its jitter estimate runs, close to the limit on a loaded machine.
+After the change the model bench also ran once at ss_hot (one simulator at a time) and at ff_cold (two), by hand on the same tree:
+
+| part (cpu_*_s) | ss_hot | ff_cold |
+|---|---|---|
+| band_table | 201 | 265 |
+| lock_band_curve | 10 | 12 |
+| delay_line | 26 | 25 |
+| detector | 50 | 67 |
+| divider_delay | 28 | 28 |
+| sense_trim | 32 | 38 |
+| band_curves | 70 | 236 |
+| loop_equations | 1 | 1 |
+| model_runs | 4 | 4 |
+| dtc_seeds | 61 | 37 |
+| detector_seeds | 66 | 53 |
+| cold_starts | 161 | 163 |
+| jitter | 71 | 213, stopped in the ring noise deck |
+| bench_cpu_s | 782 | 1144 |
+
+ff_cold stays over 1000 s. Its band curves cover 33 bands, and the jitter estimate spends 213 s before its ring noise deck stops (doc/failures/model-jitter-ring-noise-stop.md), about twice what a whole estimate takes at tt. The 6.3 GHz cold start there took 136 s against 92 s at 5.1 GHz for the same 31.08 µs of loop time, which is not traced yet.
