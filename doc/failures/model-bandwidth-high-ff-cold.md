@@ -10,7 +10,7 @@ lz_lf was sized for a 5 MHz crossover with 1.8 GHz/V and a detector gain equal t
 
 ## Fix
 
-The filter is solved again with lizendo.loopgain.choose_filter for the measured gains (1.22 times 50 µA, 2.09 GHz/V, N = 10.2), with a crossover of 6 MHz. At that crossover the solved capacitors equal the old ones within 1.2 %, so C1, C2 and C3 stay and only the resistors move: R2 from 3.75 to 3.1 kΩ and R3 from 3.7 to 3.1 kΩ. The lower R2 also moves the filter zero up, so the slow pole of the phase-step tail falls from 152 to 114 ns at tt. The pump stays at code 0 (50 µA), its smallest current. model.nominal takes the same filter with 2.09 GHz/V and a detector gain of 1.22.
+The filter is solved again with lizendo.loopgain.choose_filter for the measured gains (1.22 times 50 µA, 2.09 GHz/V, N = 10.2), with a crossover of 6 MHz. At that crossover the solved capacitors equal the old ones within 1.2 %, so C1, C2 and C3 stay and only the resistors move. R2 solves to 3.14 kΩ and R3 to 3.08 kΩ, and both are rounded to 3.1 kΩ (from 3.75 and 3.7 kΩ). The lower R2 also moves the filter zero up, so the slow pole of the phase-step tail falls from 152 to 114 ns at tt. The pump stays at code 0 (50 µA), its smallest current. model.nominal takes the same filter with 2.09 GHz/V and a detector gain of 1.22.
 
 Loop equations of the model bench on the schematic block runs, over the lowest and highest band of every channel at the gain extremes over the window. Before is the tree with R2 3.75 kΩ, after the tree of this change.
 
@@ -26,7 +26,7 @@ Loop equations of the model bench on the schematic block runs, over the lowest a
 | ff_cold | highest bandwidth | 16.46 MHz | 13.21 MHz | 54, 4.0 GHz, 0.200 V |
 | ff_cold | lowest margin | 60.0° | 62.3° | 54, 4.0 GHz, 0.200 V |
 
-The before figures at every corner and the after figures at ss_hot and ff_cold come from `python3 -m lizendo.loop equations --corner CORNER --no-sense`, one corner at a time, and the after figures at tt from the model bench at tt. The after runs also take the band curves' ends from the band table (doc/failures/model-bench-cpu.md). With the old filter, that alone moved the highest bandwidth by +0.09 MHz at ff_cold and +0.21 MHz at ss_hot and the lowest margin at ss_hot by −0.35°, because the band table's ends differ from a held band's by up to 0.12 %. Before the retune the loop equations on the before runs predicted 6.38 to 8.95 MHz at ss_hot and 9.21 to 13.13 MHz at ff_cold for the new filter.
+The before figures at every corner and the after figures at ss_hot and ff_cold come from `python3 -m lizendo.loop equations --corner CORNER --no-sense`, one corner at a time, and the after figures at tt from the model bench at tt. The model bench at ss_hot and ff_cold on the same tree gave the same after figures. The after runs also take the band curves' ends from the band table (doc/failures/model-bench-cpu.md). With the old filter, that alone moved the highest bandwidth by +0.09 MHz at ff_cold and +0.21 MHz at ss_hot and the lowest margin at ss_hot by −0.35°, because the band table's ends differ from a held band's by up to 0.12 %. Before the retune the loop equations on the before runs predicted 6.38 to 8.95 MHz at ss_hot and 9.21 to 13.13 MHz at ff_cold for the new filter.
 
 The bandwidth now lies between 6.33 and 13.21 MHz at the three corners, 58 % above the lower limit and 17 % below the upper one, and the margin is at least 60.9°.
 
