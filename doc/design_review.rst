@@ -162,7 +162,7 @@ Findings during block design
    * - D2
      - The oscillator gain came out at about 2 GHz/V at 5.1 GHz, not the 0.6 GHz/V of the plan, because each band must tune 1.6 spacings at the widest spacing of a 4.6× bank.
      - minor
-     - The filter was resized for 1.8 GHz/V with the pump at 50 µA (C1 1.55 pF, R2 3.75 kΩ, C2 47 pF, R3 3.7 kΩ, C3 0.39 pF).
+     - The filter was resized for 1.8 GHz/V with the pump at 50 µA (C1 1.55 pF, R2 3.75 kΩ, C2 47 pF, R3 3.7 kΩ, C3 0.39 pF). It was solved again for the measured detector and oscillator gains of the present ring, with R2 and R3 at 3.1 kΩ (W4).
      - Loop equations in lizendo/loopgain.py, the model lock run and the transistor lock run at tt.
    * - D3
      - lz_pfd and lz_mmd hold dynamic or bistable nodes, so the whole core has no DC operating point and a transistor deck cannot start from one.
@@ -200,13 +200,13 @@ Findings on the calibration path
    * - W4
      - The lowest bandwidth of 3.33 MHz at ff_cold was traced to band 28 on the 6.2 GHz channel (N = 12.4) at the bottom of the window, where the first ring's gain was 0.66 GHz/V, not to band 32 at 0.85 GHz/V (doc/failures/model-bandwidth-ff-cold.md).
      - serious
-     - The new ring's complementary V-to-I holds its gain at the window bottom at cold (vco-tuning-gain-cold.md), and the loop gain was retuned against the highest bandwidth at ff_cold.
-     - Bench model at every corner prints the band, channel, vtune and gain of the lowest and highest bandwidth and the lowest margin (rows bandwidth_low, bandwidth_high, phase_margin).
+     - The present ring's complementary V-to-I holds its gain at the window bottom at cold (doc/failures/vco-tuning-gain-cold.md), which moved the lowest bandwidth to 7.97 MHz (ss_hot) but the highest to 16.46 MHz at ff_cold (band 45, 4.6 GHz, window bottom, 2.80 GHz/V), because the detector gives 1.22 times Icp and the ring 2.09 GHz/V at the tt lock point against the 1.0 and 1.8 GHz/V the filter was sized for. The filter was solved again for the measured gains at a 6 MHz crossover, which moved R2 and R3 to 3.1 kΩ and left the capacitors (doc/failures/model-bandwidth-high-ff-cold.md).
+     - Bench model at every corner prints the band, channel, vtune and gain of the lowest and highest bandwidth and the lowest margin (rows bandwidth_low, bandwidth_high, phase_margin): 8.37 to 10.38 MHz and 62.2° at tt, 6.33 to 9.15 MHz and 60.9° at ss_hot, 9.24 to 13.21 MHz and 62.3° at ff_cold (loop equations on the schematic block runs).
    * - W5
      - One coarse segment of lz_dtc is a single small driver, so 10 mV of threshold mismatch gave 8 to 15 ps of INL at ss_hot and 3 to 9 ps at tt, and the model judged G on a smooth line the circuit does not have.
      - serious
-     - lz_ctrl keeps one DTC code for each accumulator value, seeded from G·(M−1−acc) when calibrate ends and adapted by sign-sign LMS on early, with acc = M−1 held at code 0, and reseeds on a channel change (doc/lz_ctrl.md). The model bench takes the segmented delay line of the seed with the largest INL at its corner, and judges G against the gain that fits it.
-     - Logic bench: a DTC with an 8 ps step at a segment boundary (cases table_step_*), the anchor, and a channel change reseeding (rows table_residue, table_settling, gain_fit). Bench model at every corner: residue at the phase detector after calibration with the worst DTC and detector seeds (row dtc_residue).
+     - lz_ctrl keeps one DTC code for each accumulator value, seeded from G·(M−1−acc) when calibrate ends and adapted by sign-sign LMS on early, with acc = M−1 held at code 0, and reseeds on a channel change (doc/lz_ctrl.md). An entry whose ideal delay falls in a gap at a coarse boundary keeps reversing, so the table then lifts every code by 8, the anchor's too (doc/failures/model-dtc-residue-gap.md). The model bench takes the segmented delay line of the seed with the largest INL at its corner, and judges G against the gain that fits it.
+     - Logic bench: a DTC with an 8 ps step at a segment boundary (cases table_step_*), gaps of 8 and 16 ps on codes in use (cases table_gap_*), the anchor, and a channel change reseeding (rows table_residue, table_settling, gain_fit). Bench model at every corner: residue at the phase detector after calibration with the worst DTC and detector seeds (row dtc_residue).
    * - W6
      - CI took 557 processor-minutes and 1 h 41 min on 8 cores, because the vco, model and loop benches each swept the band table with one start-up a point, the dtc and model benches both ran the delay line, and the loop bench repeated the model bench's block runs.
      - serious
