@@ -695,6 +695,8 @@ module lz_ctrl (
   logic       zone_up;
   logic       zone_down;
   logic [4:0] zone_top;
+  logic [4:0] centre_top;
+  logic [4:0] centre_bottom;
   logic [1:0] lower_now;
   logic [1:0] raise_now;
   logic signed [3:0] net_now;
@@ -722,8 +724,10 @@ module lz_ctrl (
   assign reading        = table_active && paired_valid && table_valid[paired_acc];
   assign anchor_reading = reading && paired_acc == anchor_acc;
   assign entry_reading  = reading && paired_acc != anchor_acc;
-  assign asks_lower     = paired_high && early;
-  assign asks_raise     = !paired_high && !early;
+  // an entry reading counts only while the anchor stays on its side of the centre; a drift that
+  // moves the anchor as well is the loop's common mode, which the zone follows, not the entries
+  assign asks_lower     = paired_high && early && anchor_raise == 3'd0;
+  assign asks_raise     = !paired_high && !early && anchor_lower == 3'd0;
 
   assign lower_now   = lower_count[paired_acc];
   assign raise_now   = raise_count[paired_acc];
@@ -761,6 +765,11 @@ module lz_ctrl (
   end
 
   assign zone_top = zone_trim + {2'd0, zone_width};
+
+  // the anchor decides at the centre of the zone, one trim step wide for an odd width and two for
+  // an even one, so every entry ends on a code within half a zone of the anchor's edge
+  assign centre_top    = zone_trim + {2'd0, 3'(zone_width - 3'd1) >> 1};
+  assign centre_bottom = zone_top - {2'd0, 3'(zone_width - 3'd1) >> 1};
 
   // zone width from G: one DTC step is 512000 / (P * G) ps with G in 1/256 of a step, so w trim
   // steps of trim_step / 16 ps cover it once w * trim_step * P * G reaches 16 * 512000; the 1/16
@@ -1087,8 +1096,9 @@ module lz_ctrl (
   end
 
   // sense trim
-  // the zone edge changes on the falling edge inside the anchor's cycle, after that cycle's
-  // decision and long before the next ref_d, so no trim step lands under a timed edge
+  // the zone edge changes on the falling edge inside the anchor's cycle and the anchor's centre
+  // point on the falling edge before it, each after that cycle's decision and long before the
+  // next ref_d, so no trim step lands under a timed edge
   logic       zone_high_next;
   logic [3:0] dither_count;
   logic [3:0] dither_order;
@@ -1124,7 +1134,8 @@ module lz_ctrl (
         end
       end else if (table_active) begin
         zone_high <= zone_high_next;
-        trim      <= zone_high_next ? zone_trim : zone_top;
+        if (acc_now == anchor_acc) trim <= zone_high ? centre_top : centre_bottom;
+        else trim <= zone_high_next ? zone_trim : zone_top;
       end else begin
         zone_high <= 1'b1;
         trim      <= trim_selected;

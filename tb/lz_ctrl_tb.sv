@@ -1319,6 +1319,56 @@ module lz_ctrl_tb;
     anchor_acc_now = -1;
   endtask
 
+  // a step of the sense flop's offset moves every edge against the decision points at once, as the
+  // loop's own settling does when the locked table starts again or is lifted; the zone must follow
+  // the anchor and no entry may leave its code, for a step either way
+  localparam real    DRIFT_UP = 2.0;
+  localparam real    DRIFT_DOWN = -3.5;
+  localparam integer DRIFT_CYCLES = 2048;
+
+  task automatic table_drift_case(input integer index, input integer n, input integer k);
+    integer settled [0:15];
+    string  settled_text;
+    integer moved_entries;
+    integer zone_before;
+    integer zone_moved;
+    real    drift;
+    begin_case($sformatf("table_drift_%s_%0d", corner_name[index], channel_mhz(n, k, 5)));
+    prepare(index);
+    code_limit_now = corner_code_limit[index];
+    table_start_acquire(n, k, 5, $rtoi(fit_gain(n, k, 5) + 0.5));
+    table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
+    read_codes(5);
+    for (integer i = 0; i < 5; i = i + 1) settled[i] = codes[i];
+    settled_text = codes_text(5);
+    figure($sformatf("settled_residue_ps=%.2f settled_codes=%s", table_residue, settled_text));
+    for (integer step = 0; step < 2; step = step + 1) begin
+      drift = step == 0 ? DRIFT_UP : DRIFT_DOWN;
+      zone_before = integer'(dut.zone_trim);
+      loop.sense_offset = loop.sense_offset + drift;
+      loop.clear_record();
+      run_cycles(DRIFT_CYCLES);
+      read_codes(5);
+      moved_entries = 0;
+      for (integer i = 0; i < 5; i = i + 1) if (codes[i] != settled[i]) moved_entries = moved_entries + 1;
+      check(moved_entries == 0, $sformatf("codes %s after a drift of %.1f ps, settled at %s", codes_text(5),
+                                          drift, settled_text));
+      zone_moved = integer'(dut.zone_trim) - zone_before;
+      check(zone_moved != 0 && (drift > 0.0) == (zone_moved < 0),
+            $sformatf("zone trim moved by %0d after a drift of %.1f ps", zone_moved, drift));
+      figure($sformatf("drift_%0d_ps=%.1f drift_%0d_zone=%0d", step, drift, step, zone_moved));
+    end
+    loop.clear_record();
+    run_cycles(TABLE_HOLD);
+    check(loop.error_max - loop.error_min <= table_residue + 0.05,
+          $sformatf("residue %.2f ps after the drifts, %.2f ps before", loop.error_max - loop.error_min,
+                    table_residue));
+    figure($sformatf("drift_residue_ps=%.2f", loop.error_max - loop.error_min));
+    check_table_gain();
+    check_odd_events();
+    end_case();
+  endtask
+
   // a delay line whose step at each coarse segment boundary is off by a draw from -0.5 to 1.5 units,
   // longer on average as in lz_dtc, with a weight error for each fine bit of up to
   // 0.05 * sqrt(weight) DTC steps, all scaled to the given INL over the codes up to the limit, so the
@@ -1557,6 +1607,8 @@ module lz_ctrl_tb;
     pattern_case(0, 3, 9.0, 12, 3, 0.9, "low");
     pattern_case(1, 3, 15.0, 12, 3, 1.1, "high");
     pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");
+    table_drift_case(1, 12, 3);
+    table_drift_case(0, 10, 1);
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);

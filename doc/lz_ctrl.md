@@ -22,7 +22,7 @@ lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked 
 | icp | out | 2 | pump current, (2 + icp) times 25 µA |
 | trim | out | 5 | sense-flop trim of lz_pfd, 16 is the untrimmed centre |
 
-A larger trim code delays the sense flop's copy of ref_d against div, so early is high more often. The trim follows the search on the next falling edge. While the code table runs it changes only on the falling edge inside the anchor's cycle: in calibrate it takes the next dithered decision point, and in locked it steps between the two edges of the table's zone.
+A larger trim code delays the sense flop's copy of ref_d against div, so early is high more often. The trim follows the search on the next falling edge. While the code table runs it changes only on falling edges next to the anchor's cycle. In calibrate it takes the next dithered decision point on the falling edge inside the anchor's cycle. In locked it steps between the two edges of the table's zone there, and takes the zone's centre for the anchor's own cycle on the falling edge before it.
 
 ## Registers
 
@@ -186,27 +186,29 @@ Two earlier forms of calibrate left G up to 2 % from the fitted gain. With the l
 
 ### Zone in locked
 
-A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. In locked the table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge) and the zone trim plus the zone width (the lower edge, where early is high more often). It changes on the falling edge inside the anchor's cycle, after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
+A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. In locked the table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge) and the zone trim plus the zone width (the lower edge, where early is high more often). The anchor decides at the centre of the zone instead, between ⌊(w − 1)/2⌋ trim steps below the upper edge and as many above the lower edge, which is one trim step wide for an odd width w and two for an even one. The trim takes the centre point on the falling edge before the anchor's cycle and the next edge on the falling edge inside it. Both edges come after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
 
 | reading | at the upper edge | at the lower edge |
 |---|---|---|
 | an entry with early high | counts toward a smaller code | clears the count toward a larger code |
 | an entry with early low | clears the count toward a smaller code | counts toward a larger code |
-| the anchor with early high | counts toward moving the zone up | clears the count toward moving it down |
-| the anchor with early low | clears the count toward moving it up | counts toward moving the zone down |
+| the anchor with early high, at the centre | counts toward moving the zone up | clears the count toward moving it down |
+| the anchor with early low, at the centre | clears the count toward moving it up | counts toward moving the zone down |
 
 Four counted readings in a row step an entry's code by one, and eight step the zone trim by one, down to move the zone up (a later decision point) and up to move it down. After a step both counts of that entry or of the anchor start again, and every count starts again when the locked table starts.
+
+An entry's reading counts toward a smaller code only while the anchor has no count toward moving the zone up, and toward a larger code only while it has none toward moving the zone down; otherwise it clears that count. A drift that moves every edge together, such as the loop settling after the locked table starts or after a lift, is therefore followed by the zone alone, and the entries keep their codes. Without this the entries, which need half as many readings as the zone, followed the drift and settled on the far side of the anchor (doc/failures/model-table-zone-drift.md).
 
 The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Once the zone is one trim step wider than the width computed from G, eight more reversals in a row lift the table instead (see Gaps below). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
 
 ### Settled table
 
-A noiseless loop settles with every entry and the anchor inside the zone and no code moving, so the residue at the phase detector stays within about one zone width: 1.5 ps at tt and 1.0 ps at ff_cold with the bench's DTC steps (1.16 and 0.64 ps) and a trim step of 0.5 ps, and 2.5 ps at ss_hot, where the bench's DTC step is 2.1 ps. Only the widening, a lift or a drift moves a code after that. An entry moves at most one step every eight fractional periods and the zone one trim step every sixteen, 40 and 80 cycles at M = 5.
+A noiseless loop settles with the anchor inside the zone's centre, every entry inside the zone and no code moving, so every entry's edge lies within about half a zone of the anchor's and the residue at the phase detector within one zone width: 1.5 ps at tt and 1.0 ps at ff_cold with the bench's DTC steps (1.16 and 0.64 ps) and a trim step of 0.5 ps, and 2.5 ps at ss_hot, where the bench's DTC step is 2.1 ps. The residue is that large only when entries sit at both edges, and is otherwise smaller. Only the widening, a lift or a drift of one edge against the anchor's moves a code after that. An entry moves at most one step every eight fractional periods and the zone one trim step every sixteen, 40 and 80 cycles at M = 5.
 
 | figure | value |
 |---|---|
-| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 1280, a gap case with one lift (bench allows 4096) |
-| residue at the phase detector over 2048 cycles once settled, largest over the 8 ps step cases | 1.63 ps |
+| reference cycles from entering locked until the residue stays within 2 ps, largest over the table cases | 1536, a gap case with one lift (bench allows 4096) |
+| residue at the phase detector over 2048 cycles once settled, largest over the 8 ps step cases | 1.38 ps |
 | residue at the phase detector over 2048 cycles once settled, largest over the segmented patterns | 0.69 ps |
 | zone width, tt and ss_hot tables | 3 and 5 trim steps |
 
@@ -218,7 +220,7 @@ A step of the delay line that is larger than the zone opens a gap that no code f
 
 The table is lifted instead. When an entry reverses eight times in a row in locked while the zone is already one trim step wider than the computed width, every code that the table holds, the anchor's included, is raised by 8 codes in the same clock. Every ideal delay then lies 8 DTC steps further along the line, which takes it off a gap of up to 8 steps, and a second lift handles a gap of up to 16. The zone returns to the computed width, every count of the table starts again, fit_sum takes the lift of every entry in use, and an entry seeded after a lift takes G's line plus the lift. A table is lifted at most seven times, and never where a code would pass the code limit; after that the zone widens as before. The lifts start again from 0 whenever the table is emptied.
 
-A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot), which the loop follows as a phase step of the reference. In the model's cold starts with the worst lz_dtc seed it occurred once, 600 to 1000 cycles after locked, and the zone trim follows the anchor through it. A drift that later moves an ideal delay into a gap lifts the table again. G is not changed by a lift, because G is frozen in locked.
+A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot), which the loop follows as a phase step of the reference. In the model's cold starts with the worst lz_dtc seed it occurred once, 600 to 1000 cycles after locked, and the zone trim follows the anchor through it while the entries keep their codes. A drift that later moves an ideal delay into a gap lifts the table again. G is not changed by a lift, because G is frozen in locked.
 
 ## Lock monitor
 
@@ -265,7 +267,7 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 65 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has fifteen more:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 67 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has seventeen more:
 
 | case | what it holds |
 |---|---|
@@ -281,27 +283,29 @@ tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop
 | pattern_tt_6300_low | a segmented delay line of seed 3 scaled to 9 ps of INL over codes 0 to 511 with the tt DTC step, at 6.3 GHz, G 10 % below the fitted gain; the line must rise at every code, and the residue must stay within the zone width once settled |
 | pattern_ss_hot_6300_high | seed 3, 15 ps over codes 0 to 211 with the ss_hot step and code limit, at 6.3 GHz, G 10 % above |
 | pattern_ff_cold_4100_low | seed 3, 4.5 ps over codes 0 to 511 with the ff_cold step, at 4.1 GHz, G 10 % below |
+| table_drift_ss_hot_6300, table_drift_tt_5100 | the bench's nominal line, started into acquire with G at the fitted gain; once the table has settled, the sense flop's offset steps by +2.0 ps and then by −3.5 ps, 2048 cycles each, so that every edge moves against the decision points at once; no code may change, the zone trim must follow the anchor the right way, and the residue must not grow |
 
 Every table case also reads the table through the register port and checks fit_sum and fit_norm against the codes it holds. A segmented pattern gives each boundary between coarse segments a step that is off by a draw from −0.5 to 1.5 units, cumulated into segment offsets, and each fine bit a weight error of up to 0.05·√weight DTC steps, all scaled to the INL wanted (the largest distance from the line through code 0 and the code limit). The draws come from a linear congruential generator seeded with the case's seed, so every run holds the same line. The three sizes are the top of the INL that the seeded mismatch runs of lz_dtc gave at each corner (3 to 9 ps at tt, 8 to 15 ps at ss_hot, 1.6 to 4.5 ps at ff_cold), and the channels are ones where no code in use falls on a long boundary step.
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2820, 0, 0 |
+| checks, failures, missed cases | 2856, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
 | cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
-| start into acquire to locked, step and pattern cases | 17.2 µs |
-| G against the fitted gain, every case (gain_fit_error_pct) | −0.34 to +0.68 % |
-| G against the fitted gain, 8 ps step from 10 % below and above | −0.24 to +0.01 % (tt), −0.19 to −0.17 % (ss_hot) |
-| G against the fitted gain, segmented patterns | −0.08 % (tt), −0.45 % (ss_hot), −0.14 % (ff_cold) |
-| G against the straight line's gain, same cases | −2.63 to −2.35 % (step), −4.51, −0.62 and −5.51 % (patterns) |
-| residue once the table settled, 8 ps step, largest (table_residue_ps) | 1.63 ps (ss_hot table) |
-| residue once the table settled, patterns, largest (pattern_residue_ps) | 0.69 ps, zones of 1.5, 2.5 and 1.0 ps |
-| residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.82 ps (16 ps gap), one lift each |
-| cycles from locked until the residue stays within 2 ps, largest | 1280 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test | 197 to 219 s in three runs on a shared machine |
+| start into acquire to locked, step and pattern cases | 17.2 µs (13.1 µs with G at the fitted gain) |
+| G against the fitted gain, every case (gain_fit_error_pct) | −0.35 to +0.48 % |
+| G against the fitted gain, 8 ps step from 10 % below and above | −0.23 to +0.09 % (tt), −0.19 to 0.00 % (ss_hot) |
+| G against the fitted gain, segmented patterns | −0.20 % (tt), −0.03 % (ss_hot), −0.10 % (ff_cold) |
+| G against the straight line's gain, same cases | −2.62 to −2.19 % (step), −4.62, −0.21 and −5.46 % (patterns) |
+| residue once the table settled, 8 ps step, largest (table_residue_ps) | 1.38 ps (ss_hot table) |
+| residue once the table settled, patterns, largest (pattern_residue_ps) | 0.69 ps (0.59, 0.69 and 0.68 ps in zones of 1.5, 2.5 and 1.0 ps) |
+| residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
+| residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
+| cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 117 s on a shared machine |
 
-These come from one run of the logic bench (`signoff sim signoff/lizendo.toml logic --corner tt`, Icarus 13, zero-delay RTL with the behavioural loop).
+These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
 ### Survey by hand
 
@@ -332,6 +336,6 @@ tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped,
 
 These come from the reset test in the same run of the logic bench (zero-delay RTL, no corner applies).
 
-The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 11294 cells (7046 before the table took part in calibrate). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
+The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 12768 cells (12790 with the same tools before the anchor decided at the zone's centre). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
 
 tests/faults/lms_regressor_sign.patch is a planted fault that swaps the sign of the regressor. With it, the sign-sign LMS that runs with the code table off walks G away from the ideal gain on a fractional channel, calibration ends with cal_fail, and the cases lms_pairing_* miss.
