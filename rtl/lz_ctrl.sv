@@ -724,8 +724,8 @@ module lz_ctrl (
   assign reading        = table_active && paired_valid && table_valid[paired_acc];
   assign anchor_reading = reading && paired_acc == anchor_acc;
   assign entry_reading  = reading && paired_acc != anchor_acc;
-  // an entry reading counts only while the anchor stays on its side of the centre; a drift that
-  // moves the anchor as well is the loop's common mode, which the zone follows, not the entries
+  // an entry reading counts only while the anchor has no count past the centre on the same side,
+  // because a drift that moves the anchor too is the loop's common mode, which the zone follows
   assign asks_lower     = paired_high && early && anchor_raise == 3'd0;
   assign asks_raise     = !paired_high && !early && anchor_lower == 3'd0;
 
@@ -767,7 +767,7 @@ module lz_ctrl (
   assign zone_top = zone_trim + {2'd0, zone_width};
 
   // the anchor decides at the centre of the zone, one trim step wide for an odd width and two for
-  // an even one, so every entry ends on a code within half a zone of the anchor's edge
+  // an even one, so every entry ends on a code within about half a zone of the anchor's edge
   assign centre_top    = zone_trim + {2'd0, 3'(zone_width - 3'd1) >> 1};
   assign centre_bottom = zone_top - {2'd0, 3'(zone_width - 3'd1) >> 1};
 

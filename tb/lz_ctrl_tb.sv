@@ -1534,6 +1534,7 @@ module lz_ctrl_tb;
 
   task automatic survey_run(input integer index, input integer n, input integer k, input integer seed,
                             input real inl, input real start);
+    string line;
     prepare(index);
     code_limit_now = corner_code_limit[index];
     if (seed > 0) segment_pattern(seed, inl, code_limit_now);
@@ -1543,12 +1544,16 @@ module lz_ctrl_tb;
     loop.clear_record();
     run_cycles(TABLE_HOLD);
     table_residue = loop.error_max - loop.error_min;
+    read_codes(5);
     read_register(ADDR_GAIN, value);
     read_register(ADDR_STATUS, status);
-    $display("survey %s %0d MHz seed %0d inl_ps %.2f start %.2f states %s status %h gain_error_pct %.2f residue_pp_ps %.2f zone_ps %.2f odd %0d",
+    line = "";
+    for (integer i = 0; i < 5; i = i + 1)
+      line = {line, $sformatf("%0d", (value * (4 - i) + 128) / 256), i < 4 ? "," : ""};
+    $display("survey %s %0d MHz seed %0d inl_ps %.2f start %.2f states %s status %h gain_error_pct %.2f residue_pp_ps %.2f zone_ps %.2f odd %0d codes %s line %s",
              corner_name[index], channel_mhz(n, k, 5), seed, loop.nonlinearity(code_limit_now), start,
              trace_text(), status, (value - fit_gain(n, k, 5)) / fit_gain(n, k, 5) * 100.0, table_residue,
-             zone_bound(), loop.double_edges + loop.late_samples - odd_before);
+             zone_bound(), loop.double_edges + loop.late_samples - odd_before, codes_text(5), line);
   endtask
 
   task automatic survey(input string corner);

@@ -186,18 +186,18 @@ Two earlier forms of calibrate left G up to 2 % from the fitted gain. With the l
 
 ### Zone in locked
 
-A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. In locked the table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge) and the zone trim plus the zone width (the lower edge, where early is high more often). The anchor decides at the centre of the zone instead, between ⌊(w − 1)/2⌋ trim steps below the upper edge and as many above the lower edge, which is one trim step wide for an odd width w and two for an even one. The trim takes the centre point on the falling edge before the anchor's cycle and the next edge on the falling edge inside it. Both edges come after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
+A single decision point cannot hold a noiseless loop still, because at a fixed code early is always the same, so any rule that tracks both ways keeps stepping each entry across its ideal delay. In locked the table therefore uses the sense flop at two decision points, the edges of a zone, and an entry inside the zone never moves. The sense trim alternates every fractional period between the zone trim (the upper edge, in the upper phase) and the zone trim plus the zone width (the lower edge, in the lower phase, where early is high more often). The anchor decides at the centre of the zone instead, ⌊(w − 1)/2⌋ trim steps inside the upper edge in the upper phase and as many inside the lower edge in the lower phase, so the centre is one trim step wide for an odd width w and two for an even one. The trim takes the centre point on the falling edge before the anchor's cycle and the next phase's edge on the falling edge inside it. Both falling edges come after that cycle's decision and before the next ref_d, so no trim change falls under a timed edge of the sense path.
 
-| reading | at the upper edge | at the lower edge |
+| reading | in the upper phase | in the lower phase |
 |---|---|---|
 | an entry with early high | counts toward a smaller code | clears the count toward a larger code |
 | an entry with early low | clears the count toward a smaller code | counts toward a larger code |
-| the anchor with early high, at the centre | counts toward moving the zone up | clears the count toward moving it down |
-| the anchor with early low, at the centre | clears the count toward moving it up | counts toward moving the zone down |
+| the anchor with early high | counts toward moving the zone up | clears the count toward moving it down |
+| the anchor with early low | clears the count toward moving it up | counts toward moving the zone down |
 
 Four counted readings in a row step an entry's code by one, and eight step the zone trim by one, down to move the zone up (a later decision point) and up to move it down. After a step both counts of that entry or of the anchor start again, and every count starts again when the locked table starts.
 
-An entry's reading counts toward a smaller code only while the anchor has no count toward moving the zone up, and toward a larger code only while it has none toward moving the zone down; otherwise it clears that count. A drift that moves every edge together, such as the loop settling after the locked table starts or after a lift, is therefore followed by the zone alone, and the entries keep their codes. Without this the entries, which need half as many readings as the zone, followed the drift and settled on the far side of the anchor (doc/failures/model-table-zone-drift.md).
+An entry's reading counts toward a smaller code only while the anchor has no count toward moving the zone up, and toward a larger code only while it has none toward moving the zone down; otherwise it clears that count. A drift that moves every edge together, such as the loop settling after the locked table starts or after a lift, is therefore followed by the zone alone, and the entries keep their codes. Without this the entries, which need half as many readings as the zone, followed the drift, and with the anchor left at an edge they settled up to a zone width from it (doc/failures/model-table-zone-drift.md).
 
 The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Once the zone is one trim step wider than the width computed from G, eight more reversals in a row lift the table instead (see Gaps below). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
 
@@ -303,13 +303,13 @@ Every table case also reads the table through the register port and checks fit_s
 | residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
 | residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
 | cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 117 s on a shared machine |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 117 to 157 s in three runs on a shared machine |
 
 These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
 ### Survey by hand
 
-`vvp lz_ctrl_tb.vvp PLUSARGS +survey=CORNER [+survey_seed=S +survey_inl=PS]` runs the 20 fractional channels of the raster at M = 5 at one corner, each started into acquire on the nearer band with G 10 % below or above the fitted gain, and prints one line per channel with G against the fitted gain and the residue over 2048 cycles after 2048 cycles of locked. PLUSARGS are those of lizendo.logic.loop_plusargs. The integer channels have no fractional error to cancel. Ten surveys ran, on the bench's nominal line (INL 1.26, 1.11 and 0.70 ps) and on the segmented patterns of seeds 3 and 8 at tt, 3, 8 and 9 at ss_hot, and 3 and 9 at ff_cold:
+`vvp lz_ctrl_tb.vvp PLUSARGS +survey=CORNER [+survey_seed=S +survey_inl=PS]` runs the 20 fractional channels of the raster at M = 5 at one corner, each started into acquire on the nearer band with G 10 % below or above the fitted gain, and prints one line per channel with G against the fitted gain, the residue over 2048 cycles after 2048 cycles of locked, and the codes of acc = 0 to 4 beside those of G's line. PLUSARGS are those of lizendo.logic.loop_plusargs. The integer channels have no fractional error to cancel. Ten surveys ran, on the bench's nominal line (INL 1.26, 1.11 and 0.70 ps) and on the segmented patterns of seeds 3 and 8 at tt, 3, 8 and 9 at ss_hot, and 3 and 9 at ff_cold:
 
 | corner | line | G against the fitted gain | residue, largest | channels over 2 ps |
 |---|---|---|---|---|
@@ -324,7 +324,16 @@ These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo
 | ff_cold | seed 9, 1.6 ps | −0.25 to +0.07 % | 1.41 ps | none |
 | ff_cold | seed 3, 4.5 ps | −0.21 to +0.08 % | 5.44 ps | 4.6, 4.7 GHz |
 
-Every run locked through calibrate with cal_done and no odd loop event. The residues of 5 to 25 ps belong to channels where a code in use falls on a boundary step of the pattern longer than the zone, which no whole code serves (see Settled table); elsewhere the largest is 2.32 ps (ss_hot, seed 8, 5.8 GHz), within its zone of 2.5 ps, and 3.06 ps (ss_hot, seed 9, 5.9 GHz), in a zone widened to 3.5 ps. At ff_cold seven of the 60 channels ended 0.1 to 0.4 ps above their zone of 1.0 ps (largest 1.41 ps, seed 9, 5.8 GHz), which is not traced yet. At ss_hot the zone is 5 trim steps, 2.5 ps, because one DTC step is 2.1 ps, so a table of whole codes holds the residue within 2.5 ps and not within 2 ps on every channel. A zone of 4 trim steps needs a DTC step of at most 1.88 ps at ss_hot, about 242 usable codes in place of 212 over the same 455 ps, and the boundary steps need to stay within about one DTC step. Both are properties of lz_dtc. These come from the surveys run by hand on the tree of this section (Icarus 13, zero-delay RTL with the behavioural loop).
+Every run locked through calibrate with cal_done and no odd loop event. The residues of 5 to 25 ps belong to channels where a code in use falls on a boundary step of the pattern longer than the zone, which no whole code serves (see Settled table); elsewhere the largest is 2.32 ps (ss_hot, seed 8, 5.8 GHz), within its zone of 2.5 ps, and 3.06 ps (ss_hot, seed 9, 5.9 GHz), in a zone widened to 3.5 ps. At ff_cold seven of the 60 channels ended 0.1 to 0.4 ps above their zone of 1.0 ps (largest 1.41 ps, seed 9, 5.8 GHz), which is not traced yet. At ss_hot the zone is 5 trim steps, 2.5 ps, because one DTC step is 2.1 ps, so a table of whole codes holds the residue within 2.5 ps and not within 2 ps on every channel. A zone of 4 trim steps needs a DTC step of at most 1.88 ps at ss_hot, about 242 usable codes in place of 212 over the same 455 ps, and the boundary steps need to stay within about one DTC step. Both are properties of lz_dtc. These come from the surveys run by hand on an earlier tree, before the anchor decided at the zone's centre (Icarus 13, zero-delay RTL with the behavioural loop).
+
+Two of the ss_hot surveys were run again on the present tree, with the RTL before and after the anchor decided at the zone's centre (Icarus 13, zero-delay RTL with the behavioural loop, the filter of lz_lf with R2 and R3 of 3.1 kΩ):
+
+| line | anchor anywhere in the zone | anchor at the centre | channels that changed |
+|---|---|---|---|
+| nominal | 2.34 ps largest, 4.4 GHz over 2 ps | 2.34 ps largest, 4.2, 4.4 and 4.9 GHz over 2 ps | 7 worse by 0.17 to 0.94 ps, 1 better by 0.05 ps |
+| seed 8, 8 ps | 2.26 ps largest, 4.4 GHz over 2 ps | 1.87 ps largest, none over 2 ps | 3 worse by 0.19 to 0.53 ps, 5 better by 0.06 to 0.99 ps |
+
+G against the fitted gain was the same in both (−0.25 to +0.17 % and −0.30 to +0.12 %), because only the locked table changed. Every residue lies within the zone of 2.5 ps. A line whose edges all lie within the zone around the centred anchor is kept as seeded. A line that fits the zone only with the anchor off its centre has the entries that lie more than half a zone from the anchor moved to the codes nearer it, which can widen the spread against the other entries. At 4.3 GHz on the nominal line that moved acc = 2 from 44 to 45 and the residue from 1.18 to 1.88 ps, and the largest loss was 0.94 ps (4.9 GHz, 1.19 to 2.13 ps).
 
 tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and then walks the sequencer through every state. It writes enable and runs bias and band, makes a refused and an accepted divide write, starts into acquire with div rising once a cycle and early held high while the trim is above 12, so that acquire, trim and calibrate pass to locked with cal_done and the code table runs, lets the counts miss so that lock is lost, starts into acquire again with div at half rate until hold, leaves hold with a divide write, starts into locked and writes enable low. It reads every address at each sample after both clock edges. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample, and reset_states is the number of states read back from the status register. The bits of a sample are searched only when their reduction is x, which any x or z bit makes it.
 
