@@ -35,7 +35,7 @@ The decks of the model bench's cold starts, run again with the rebuilt library (
 | ss_hot | 6.3 GHz | 2.51 ps | 1.04 ps | 0, 30, 62, 15, 47 | 57 |
 | tt | 5.1 GHz | 0.83 ps | 0.83 ps, one lift about 1000 cycles after locked | 8, 139, 106, 70, 43 | 74 |
 
-The before figures are the bench's, and the ss_hot 5.1 GHz deck run again with the library before the fix gave the same 2.11 ps (63 CPU s). The runs with register 12 recorded gave the same figures after the fix (0.94 and 1.04 ps), so the result no longer depends on the read address. The codes come from those recorded runs.
+The before figures are the bench's, and the ss_hot 5.1 GHz deck run again with the library before the fix gave the same 2.11 ps (63 CPU s). The runs with register 12 recorded gave the same figures after the fix (0.94 and 1.04 ps), where before it the two reads gave 0.94 and 2.11 ps at 5.1 GHz. The codes come from those recorded runs.
 
 The whole model bench at ss_hot with the fix (`LIZENDO_CORNER=ss_hot python -m lizendo.bench model`, lz_dtc seed 2, detector seed 2) gave residue_pp_ps 1.04 ps (0.94 ps at 5.1 GHz and 1.04 ps at 6.3 GHz, 0.32 and 0.59 ps after calibration), G within −0.21 % of the fitted gain on both channels, locked after 21.89 µs, and bench_cpu_s 580 s (cpu_cold_starts_s 134 s).
 
