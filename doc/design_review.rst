@@ -211,7 +211,7 @@ Findings on the calibration path
      - CI took 557 processor-minutes and 1 h 41 min on 8 cores, because the vco, model and loop benches each swept the band table with one start-up a point, the dtc and model benches both ran the delay line, and the loop bench repeated the model bench's block runs.
      - serious
      - Band and code tables step within one transient (bench/vco.sp, bench/dtc.sp), the detector replays recorded core edges (bench/pump_detector.sp), the loop bench runs only what its start and the model comparison need, and every bench prints the CPU seconds of its parts.
-     - .ci/run on a clean clone with an empty HOME, with each bench's bench_cpu_s at each corner (closing figures in the README).
+     - .ci/run on a clean clone of commit a68cc2c with an empty HOME: 90.4 processor-minutes and 34.5 minutes of wall time on 8 cores, with the model bench at 789, 760 and 910 CPU s, the vco bench at 136, 132 and 159 s and the loop bench at 1782 s at tt (README, Processor time). The vco decks load the ring with lz_mmd's input cell alone (doc/failures/vco-bench-cpu.md), the band curves take their ends from the band table and the loop bench finds its band by bisection (doc/failures/model-bench-cpu.md, loop-bench-cpu.md).
    * - W7
      - The detector and pump were measured at the 5.1 GHz lock voltage only, while the cold starts at 4.0 and 6.3 GHz rest elsewhere in the window, where the balance moves by 2.1 to 3.7 ps.
      - serious

@@ -18,49 +18,82 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit 5b36f5b, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it raise the time limits of the vco, dtc and dtc_edges benches and change signoff/pending and documents only. In that run the vco bench at ss_hot ran into its 30-minute limit while the machine also carried a Poincaré sweep, so it gave no figure there. The same bench at ss_hot, run by hand on the final tree with the machine otherwise idle, took 9.4 minutes and gave 1.17 GHz, 7.76 GHz, 133 % and 1.34 MHz/V (schematic), as the CI run before it did. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md).
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit a68cc2c with an empty HOME, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it change documents and signoff/pending only. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md), on earlier versions of the blocks.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
-| lowest frequency, lowest band (at most 4.0 GHz) | 1.92 GHz | no value (timed out) | 3.13 GHz | bench vco, schematic |
-| highest frequency, highest band (at least 6.4 GHz) | 10.04 GHz | no value (timed out) | 12.80 GHz | bench vco, schematic |
-| band overlap (at least 25 % of spacing) | 175 % | no value (timed out) | 243 % | bench vco, schematic |
-| ring frequency against the enable driver's supply (±100 MHz/V) | 0.94 MHz/V | no value (timed out) | -0.02 MHz/V | bench vco, schematic |
-| DTC range usable at the loop's timing (at least 275 ps, binding at ff_cold) | 595 ps | 455 ps | 325 ps | bench dtc, schematic |
-| false ref_d edges, code sweep (none) | 0 | 0 | 0 | bench dtc, schematic |
+| lowest frequency, band 0 at the window bottom (at most 4.0 GHz) | 2.57 GHz | 1.86 GHz | 3.54 GHz | bench vco, schematic |
+| highest frequency, band 63 at the window top (at least 6.4 GHz) | 13.54 GHz | 11.95 GHz | 14.97 GHz | bench vco, schematic |
+| band overlap (at least 25 % of spacing) | 194 % | 95 % | 364 % | bench vco, schematic |
+| ring against the enable driver's supply (±100 MHz/V) | −2.55 MHz/V | −5.24 MHz/V | +0.69 MHz/V | bench vco, schematic |
+| ring against the band drivers' supply (±100 MHz/V) | −2.57 MHz/V | −3.60 MHz/V | +10.96 MHz/V | bench vco, schematic |
+| tuning gain ratio over the window (at most 1.5) | 1.086 | 1.096 | 1.252 | bench vco, schematic |
+| tuning range of a band in spacings (at least 1.6) | 2.91 | 1.92 | 4.61 | bench vco, schematic |
+| duty cycle at the output (47 to 53 %) | 51.1 % | 51.5 % | 50.7 % | bench vco, schematic |
+| ring power (at most 3.0 mW at tt) | 2.88 mW | 2.23 mW | 4.02 mW | bench vco, schematic |
+| bank span (at least 1.6 times the corner spread of band 63, 3.18) | 4.71 | 5.97 | 3.63 | bench vco, schematic |
+| DTC range at the loop's timing (at least 275 ps) | 595 ps | 452 ps | 325 ps | bench dtc, schematic |
+| largest code within 0.85 ns | 511 | 211 | 511 | bench dtc, schematic |
+| DTC step, mean | 1.16 ps | 2.14 ps | 0.64 ps | bench dtc, schematic |
+| code table from stage delays against the chain (at most 0.5 ps) | 0.067 ps | 0.200 ps | 0.034 ps | bench dtc, schematic |
+| false ref_d edges, code sweep; lost edges and hot switches are also none (none) | 0 | 0 | 0 | bench dtc, schematic |
 | false ref_d edges, boundary crossings and full-scale jumps (none) | 0 | 0 | 0 | bench dtc_edges, schematic |
-| Icp·R2 at the loop's pump code against the design product (±5 %) | +1.16 % | -4.40 % | +6.64 % (not met) | bench pump, schematic |
-| closed-loop bandwidth over 25 channels (4 to 16 MHz) | 4.81 to 9.71 MHz | 7.17 to 10.82 MHz | 3.33 to 8.40 MHz (not met) | bench model, loop equations with the measured detector gain and each band's slope at both window ends |
-| phase margin over 25 channels (at least 50°) | 61.7° | 56.2° | 52.5° | bench model, same |
-| sense trim, largest step (at most 1 ps) | 0.55 ps | 0.57 ps | 0.60 ps | bench model, pump.trim_skews, schematic |
-| sense trim range around code 16 | −8.6 to +8.0 ps | −8.9 to +8.4 ps | −8.8 to +8.2 ps | bench model, same |
-| sense decision at the best code against the balance point (±0.5 ps) | +0.02 ps | -0.14 ps | -0.16 ps | bench model, core_transfer and trim skews, schematic |
-| detector offset between balance and sense decision, 5 seeds, sigma | 0.57 ps | 1.17 ps | 0.26 ps | bench model, seeded lz_pfd and lz_cp mismatch (10 mV), schematic |
-| largest seed offset | +0.91 ps | -2.81 ps | +0.84 ps | bench model, same |
-| cold start to locked with G settled, worst of 4.0, 5.1 and 6.3 GHz, worst detector seed, G 10 % low at the start (at most 30 µs) | 21.9 µs (5.1 and 6.3 GHz) | 21.9 µs (5.1 and 6.3 GHz) | 21.9 µs (5.1 and 6.3 GHz) | bench model, model with lz_ctrl through d_cosim |
-| G after the fractional cold starts against the ideal gain, worst (within 2 %) | -0.81 % | -1.15 % | -0.36 % | bench model, same |
-| integrated jitter 10 kHz to 100 MHz at 5.1 GHz, estimate (at most 5 ps) | 3.82 ps | 5.64 ps (not met) | 2.87 ps | bench model, estimate from .noise and the ring's impulse sensitivity, shaped by the loop |
-| of which the ring | 3.75 ps | 5.05 ps | 2.85 ps | bench model, same |
-| free-running ring at 1 MHz offset, estimate | -74.6 dBc/Hz | -73.3 dBc/Hz | -76.0 dBc/Hz | bench model, same |
-| lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 0.54 ps |  |  | bench loop, full transistor deck, schematic |
-| ten-cycle check, count and correction sign (1) | 1 |  |  | bench loop, same run |
-| false ref_d edges in the loop run (none) | 0 |  |  | bench loop, same run |
-| model against transistors on the 20 ps step (at most 20 %) | 11.4 % |  |  | bench loop, model and schematic |
-| power of the analog blocks (at most 30 mW) | 1.16 mW |  |  | bench loop, same run |
-| logic bench failures (none), checks (at least 200) | 0, 2552 | | | bench logic, 50 cases around a behavioural loop, zero-delay RTL |
+| Icp·R2 against the design product (±5 %) | +0.40 % | −1.48 % | +1.30 % | bench pump, schematic |
+| Icp·R2 with vdd 5 % low and high (±5 %) | −0.53 %, +1.17 % |  |  | bench pump, schematic |
+| bias start-up (at most 1000 ns) | 42 ns | 77 ns | 23 ns | bench pump, schematic |
+| closed-loop bandwidth over 25 channels at the gain's extremes (4 to 16 MHz) | 8.34 to 10.38 MHz | 6.32 to 9.15 MHz | 9.18 to 13.22 MHz | bench model, loop equations on the block runs |
+| phase margin over 25 channels (at least 50°) | 62.2° | 60.9° | 62.2° | bench model, loop equations on the block runs |
+| sense trim, largest step (at most 1 ps) | 0.57 ps | 0.59 ps | 0.56 ps | bench model, pump.trim_skews, schematic |
+| sense trim, smallest step (at least 0.2 ps) | 0.52 ps | 0.51 ps | 0.52 ps | bench model, pump.trim_skews, schematic |
+| sense decision at the best code against the balance point (±0.5 ps) | −0.11 ps | +0.13 ps | −0.24 ps | bench model, pump.trim_skews, schematic |
+| detector offset, 5 seeds, sigma | 0.59 ps | 0.97 ps | 0.32 ps | bench model, seeded lz_pfd and lz_cp, schematic |
+| largest detector seed offset | −1.05 ps | −2.72 ps | +1.08 ps | bench model, same |
+| worst DTC seed's INL | 9.08 ps | 15.54 ps | 4.38 ps | bench model, seeded lz_dtc, schematic |
+| cold start to locked with G settled, worst of 4.0, 5.1, 6.3 GHz (at most 30 µs) | 22.4 µs | 21.9 µs | 22.4 µs | bench model, model with lz_ctrl through d_cosim |
+| residue at the PFD after the code table, worst seeds (at most 2 ps) | 0.83 ps | 1.04 ps | 0.65 ps | bench model, model with lz_ctrl through d_cosim |
+| integrated jitter 10 kHz to 100 MHz at 5.1 GHz, estimate (at most 5 ps) | 1.83 ps | 2.42 ps | 1.41 ps | bench model, estimate from .noise and the ring's impulse sensitivity |
+| of which the ring | 1.79 ps | 2.38 ps | 1.37 ps | bench model, estimate from .noise and the ring's impulse sensitivity |
+| free-running ring at 1 MHz (at most −80 dBc/Hz) | −82.9 dBc/Hz | −81.4 dBc/Hz | −84.3 dBc/Hz | bench model, estimate from .noise and the ring's impulse sensitivity |
+| ring kicks of two charges (within 5 %) | 2.9 % | 4.1 % | 2.6 % | bench model, estimate from .noise and the ring's impulse sensitivity |
+| lock error at 5.1 GHz, 20 ps step (at most 2 ps) | 1.36 ps |  |  | bench loop, full transistor deck, schematic |
+| ten-cycle check, count and correction sign (1) | 1 |  |  | bench loop, full transistor deck, schematic |
+| false ref_d edges in the loop run (none) | 0 |  |  | bench loop, full transistor deck, schematic |
+| model against transistors on the 20 ps step (at most 20 %) | 6.0 % |  |  | bench loop, model and schematic |
+| power of the analog blocks (at most 30 mW) | 3.78 mW |  |  | bench loop, full transistor deck, schematic |
+| logic bench failures (none), checks (at least 200) | 0, 2856 (67 cases) | | | bench logic, zero-delay RTL around a behavioural loop |
+| code table residue (at most 2 ps), settling (at most 4096 cycles), fitted gain (within 2 %) | 1.38 ps, 1536 cycles, 0.48 % | | | bench logic, same |
 | outputs unknown after reset (none) | 0 | | | bench logic, Icarus reset test |
-| Poincaré sweeps, 25 channels each way (no interval without lock) | 0 MHz, 25 channels each way | not run | not run | make poincare (bench sweep), model; doc/sweeps.md |
-| worst fractional spur over the calibrated channels (at most −30 dBc) | −48.8 dBc at 5.8 GHz, a floor of the model divider, with the nominal DTC | not run | not run | make poincare (bench sweep), model; doc/sweeps.md |
+| Poincaré sweeps, 25 channels each way (no interval without lock) | 0 MHz, 25 channels each way, earlier blocks | not run | not run | make poincare (bench sweep), model; doc/sweeps.md |
+| worst fractional spur over the calibrated channels (at most −30 dBc) | −48.8 dBc at 5.8 GHz, earlier blocks and the nominal DTC | not run | not run | make poincare (bench sweep), model; doc/sweeps.md |
 
-The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.19 ps peak to peak at the phase detector (tt), against 160.3 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
+The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.21, 3.00 and 0.56 ps peak to peak at the phase detector (tt, ss_hot, ff_cold), against about 162 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
 
-The cold starts run lz_ctrl through d_cosim from reset, with the start gain 10 % below the ideal gain of the measured delay line, at 4.0, 5.1 and 6.3 GHz at every corner. Each corner first runs five seeds of 10 mV threshold mismatch on every device of lz_pfd and lz_cp as lz_core drives them, moves the model onto the seed whose offset between the pump's balance point and the sense decision is largest (+0.91, −2.81 and +0.84 ps at tt, ss_hot and ff_cold), and runs the three channels with it. The fractional channels lock after 21.9 µs at every corner (bias 1.0 µs, band search 4.2 µs, acquire 2.0 µs, two trim searches 6.4 µs, calibration 8.2 µs), with G within −1.15 % of the ideal gain at worst (ss_hot, 5.1 GHz), and the sense trim settles on code 14, 20 to 21 and 14. The integer channel at 4.0 GHz skips calibration, keeps G at its start word and locks after 10.5 to 11.0 µs (bench model, coldstart_* and mismatch_*). The seeded runs and cold starts take about 2500 CPU s a corner.
+The cold starts run lz_ctrl through d_cosim from reset, with the start gain 10 % below the ideal gain, at 4.0, 5.1 and 6.3 GHz at every corner. Each corner first runs five seeds of 10 mV threshold mismatch on every device of lz_pfd and lz_cp and four of lz_dtc. The model takes the detector seed whose offset between the pump's balance point and the sense decision is largest (−1.05, −2.72 and +1.08 ps, seeds 3, 2 and 4 at tt, ss_hot and ff_cold) and the segmented delay line of the DTC seed with the largest INL (seed 2 at every corner, 9.08, 15.54 and 4.38 ps). After calibrate, lz_ctrl keeps one DTC code for each accumulator value and adapts it on early (doc/lz_ctrl.md), so the static INL of the seed cancels at the codes in use: the residue at the phase detector after the code table is 0.83, 1.04 and 0.65 ps at tt, ss_hot and ff_cold, against 2.92, 0.59 and 0.28 ps after calibrate alone. The integer channel at 4.0 GHz skips calibration and keeps G at its start word.
 
-The jitter row is an estimate, because ngspice devices are silent in a transient. The ring's impulse sensitivity comes from small charge kicks in one transient, its device noise from .noise at frozen points of its cycle, and the pump, filter, bias, DTC and reference noise from .noise of each block, each shaped by the loop's transfer at the lock point and integrated from 10 kHz to 100 MHz (lizendo/noise.py, doc/noise.md). The estimate is 3.82, 5.64 and 2.87 ps at tt, ss_hot and ff_cold (bench model, jitter_ps), so the row misses at ss_hot. The ring gives most of it at every corner, and at ss_hot the pump's flicker adds 2.44 ps below about 200 kHz; neither cause is traced yet. doc/figures/phase_noise.png shows ss_hot by source.
+The jitter row is an estimate, because ngspice devices are silent in a transient. The ring's impulse sensitivity comes from small charge kicks in one transient, its device noise from .noise at frozen points of its cycle, and the pump, filter, bias, DTC and reference noise from .noise of each block, each shaped by the loop's transfer at the lock point and integrated from 10 kHz to 100 MHz (lizendo/noise.py, doc/noise.md). The ring gives most of it at every corner. doc/figures/phase_noise.png shows tt by source.
 
-The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare. The run lasted 180 ns. The transistor deck and its pre-runs take 1964 s of CPU (cpu_s), and the whole loop bench at tt, with its block runs and the model, takes 3833 s (bench_cpu_s). The loop rests where the net filter charge per cycle crosses zero, at −0.93 ps (charge_balance_ps), against −0.49 ps for the phase detector driven as in lz_core (detector_balance_ps). Over the last 20 cycles the error lies within 0.54 ps of the final value of the tail (lock_error_ps). At ss_hot and ff_cold the loop bench runs no transistor loop yet, because the two-run form is not built.
+The transistor loop at tt starts from the filter voltages that the model finds at the same corner and band, with a 20 ps phase error, and runs until the model started the same way meets the lock row with 0.5 ps to spare (220 ns). doc/figures/lock_tt.png shows it. At ss_hot and ff_cold the loop bench runs no transistor loop yet, because the two-run form is not built.
 
 Rows not met yet, and every part not built yet, are listed in signoff/pending with their reasons.
+
+### Processor time
+
+In that run .ci/run took 90.4 processor-minutes (user plus system, /usr/bin/time) and 34.5 minutes of wall time on 8 cores. Each bench's processor time (bench_cpu_s, CPU seconds) was:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop (transistor deck 1533 s, its pre-runs 95 s) | 1782 | 0.9, no run | 1.0, no run |
+| model | 789 | 760 | 910 |
+| vco | 136 | 132 | 159 |
+| dtc | 39 | 35 | 35 |
+| dtc_edges | 56 | 34 | 59 |
+| pump | 16 | 13 | 14 |
+| logic (no corners) | 169 | | |
+| fault lms_regressor_sign, logic bench | 118 | | |
+| fault pump_sink_ratio, pump bench | 14 | 14 | 11 |
+| fault dtc_latch_bypass, dtc_edges bench | 7 | 12 | 8 |
+
+The rest, about 100 s, is the Python environment, the model build and the tests. The spec group of `signoff run` took 1870 s of wall time and the faults 121 s. The loop bench at tt is the longest single run (30 minutes of wall time on the loaded machine, against 24 minutes run alone), so it sets the wall time of the whole run, which is within 30 s of its 35-minute budget.
 
 ## Running
 

@@ -31,7 +31,7 @@ The loop is params.loop at the lock vtune and N = 10.2, with the detector gain a
 
 ## Results
 
-The model bench calls jitter_figures at every corner with its own fitted parameters. The tt column is the model bench at tt on the tree with R2 and R3 at 3.1 kΩ (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`). The ss_hot column is jitter_figures run alone on the same tree with the parameters of the loop equations at ss_hot (`python3 -m lizendo.loop equations --corner ss_hot --no-sense`), which is the model bench's own call. At ff_cold the ring noise deck stops, so no figure is given there. Every figure is an estimate from .noise and the ring's impulse sensitivity at the 5.1 GHz lock point.
+The model bench calls jitter_figures at every corner with its own fitted parameters. The tt column is the model bench at tt on the tree with R2 and R3 at 3.1 kΩ (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`). The ss_hot column is jitter_figures run alone on the same tree with the parameters of the loop equations at ss_hot (`python3 -m lizendo.loop equations --corner ss_hot --no-sense`), which is the model bench's own call. At ff_cold that tree's ring noise deck stopped, so no figure is given there. The signoff run of commit a68cc2c (bench model at every corner, after the Newton paths of the ring noise deck) gave jitter_ps 1.83, 2.42 and 1.41 ps at tt, ss_hot and ff_cold, with the ring at 1.79, 2.38 and 1.37 ps, ring_l_1mhz_dbc −82.9, −81.4 and −84.3 dBc/Hz and ring_isf_linearity_pct 2.9, 4.1 and 2.6 %. Every figure is an estimate from .noise and the ring's impulse sensitivity at the 5.1 GHz lock point.
 
 | figure | tt | ss_hot | budget |
 |---|---|---|---|
@@ -62,7 +62,7 @@ The ring as it now stands (scaled to its power budget) was run by hand at each c
 | ring_noise_retried_points | 0 | 0 | 1 |
 | noise_cpu_s | 86 | 93 | 113 |
 
-At ff_cold the kick linearity lies close to its 5 % limit, and an earlier run 47 µV lower in vtune gave 3.2 %. It is set at n1 by the two kicks nearest the zero of its sensitivity, where the response to the larger charge differs by 0.05 of the largest sensitivity.
+At ff_cold the kick linearity of this hand run lies close to its 5 % limit, while an earlier run 47 µV lower in vtune gave 3.2 % and the model bench's own lock point in the signoff run gave 2.6 %. It is set at n1 by the two kicks nearest the zero of its sensitivity, where the response to the larger charge differs by 0.05 of the largest sensitivity.
 
 doc/figures/phase_noise.png shows the tt run by source, drawn from its folder with
 

@@ -1,6 +1,6 @@
 # Sweeps outside CI
 
-The Poincaré sweeps and the spur over every channel take about an hour of one processor for each direction at a corner, so they run as `make poincare CORNER=name` and not in CI. The target runs bench sweep (lizendo/loop.py), which makes the model bench's block runs at the corner, the band table, six seeded DTC mismatch runs whose worst INL sets the model's delay line (lizendo/mismatch.py), then the forward and the backward sweep on two workers (lizendo/poincare.py, model/README.md) and the spur of every calibrated channel tail (lizendo/spur.py). Each figure below is from the model.
+The Poincaré sweeps and the spur over every channel take about an hour of one processor for each direction at a corner, so they run as `make poincare CORNER=name` and not in CI. The target runs bench sweep (lizendo/loop.py), which makes the model bench's block runs at the corner, the band table, four seeded DTC mismatch runs (seeds 1 to 4) whose worst INL sets the model's delay line (lizendo/mismatch.py), then the forward and the backward sweep on two workers (lizendo/poincare.py, model/README.md) and the spur of every calibrated channel tail (lizendo/spur.py). Each figure below is from the model.
 
 ## tt
 

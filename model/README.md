@@ -61,13 +61,13 @@ f = f_low + (f_high − f_low)·(F(vtune) − F(window_low))/(F(window_high) −
 
 where F is the cubic. band0 runs on the cubic itself, which from_benches fits to seven points of that band. lz_phase decodes the band code from the six band inputs at 0.5 V and selects the pair of its table with a case statement, because OpenVAF takes no array parameters. model.py writes the 128 values on the model line.
 
-The model and loop benches measure the table with vco.band_table (one transient a window end), and the lock band is the one whose window centre lies nearest 5.1 GHz. The model bench prints band_model_error_pct, the worst error against the inner points of the tuning curves of the covering bands other than band0. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
+The model bench measures the table with vco.band_table (one transient a window end), and the lock band is the one whose window centre lies nearest 5.1 GHz. The loop bench finds the same band by bisection on the band code (loop.find_band). The model bench prints band_model_error_pct, the worst error against the inner points of the tuning curves of the covering bands other than band0. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
 
 ### Delay line
 
 The delay is offset + step·code + bow·u(1−u) + skew·u(1−u)(2u−1) with u = code/511, plus the offset of the coarse segment that d6 to d8 select and the weight error of every fine bit (d0 to d5) that is set. The segment offset is interpolated between the eight corners of the three coarse bit voltages, so it is exact at logic levels and stays smooth while a bit moves. lz_dtc delays each fine node ahead of every coarse stage, so a fine bit weighs the same in every segment, while a coarse stage adds a delay that depends on the stages before it. One offset per segment and one error per fine bit therefore carry the transfer of a mismatched line. fit_segmented_delay_line fits all terms at once. The corrections are held to no mean and no slope over the codes in use, so offset and step stay those of the straight line and ideal_gain keeps its meaning.
 
-lizendo/mismatch.py runs lz_dtc with a threshold offset drawn from a Gaussian of 10 mV sigma on every device, seeded (seeds 1 to 6), on the coarse time step of the dtc testbench, which costs a third of the fine one and moved the INL of seed 1 at tt by 0.06 ps. Each instance of lz_dtc_stage and lz_dtc_latch gets its own renamed copy, because an offset written into a shared subcircuit would repeat in every instance. A seed is one transient of the dtc testbench at the loop's timing, through the kit inverters, with the PFD as load. It runs code 0, every fine bit alone, and both sides of every segment boundary up to the code limit, which is 22 codes when the limit is 511. The fit has 16 free terms, so the six spare points check that the fine bits add up the same way in every segment, and the largest distance from a measured point is printed as misfit_ps. An odd event in any seed fails the run. The spur runs use the seed with the largest INL at the loop's timing, because the residue left after the LMS grows with the INL, and a model run for every seed on every channel would not fit the bench's time.
+lizendo/mismatch.py runs lz_dtc with a threshold offset drawn from a Gaussian of 10 mV sigma on every device, seeded (seeds 1 to 4 in the model bench, mismatch.DTC_SEEDS; the table below ran six by hand), on the coarse time step of the dtc testbench, which costs a third of the fine one and moved the INL of seed 1 at tt by 0.06 ps. Each instance of lz_dtc_stage and lz_dtc_latch gets its own renamed copy, because an offset written into a shared subcircuit would repeat in every instance. A seed is one transient of the dtc testbench at the loop's timing, through the kit inverters, with the PFD as load. It runs code 0, every fine bit alone, and both sides of every segment boundary up to the code limit, which is 22 codes when the limit is 511. The fit has 16 free terms, so the six spare points check that the fine bits add up the same way in every segment, and the largest distance from a measured point is printed as misfit_ps. An odd event in any seed fails the run. The spur runs use the seed with the largest INL at the loop's timing, because the residue left after the LMS grows with the INL, and a model run for every seed on every channel would not fit the bench's time.
 
 ### Phase detector and sense flop
 
