@@ -324,8 +324,8 @@ def ring_phase_density(freqs, carrier, grid_sensitivity, thermal, flicker):
 
 # ngspice output
 
-def read_noise_raw(path):
-    """Frequencies and named columns of an ascii noise raw file."""
+def ascii_raw(path):
+    """Header, value text and (name, kind) of every variable of an ascii raw file."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
@@ -333,12 +333,19 @@ def read_noise_raw(path):
     if "Values:" not in text or "Variables:" not in text:
         raise SimulationError(f"{path} is not an ascii raw file")
     head, values = text.split("Values:", 1)
-    match = re.search(r"No\. Points:\s*(\d+)", head)
-    names = []
+    variables = []
     for line in head.split("Variables:", 1)[1].splitlines():
         fields = line.split()
         if len(fields) >= 3 and fields[0].isdigit():
-            names.append(fields[1].lower())
+            variables.append((fields[1].lower(), fields[2].lower()))
+    return head, values, variables
+
+
+def read_noise_raw(path):
+    """Frequencies and named columns of an ascii noise raw file."""
+    head, values, variables = ascii_raw(path)
+    match = re.search(r"No\. Points:\s*(\d+)", head)
+    names = [name for name, _ in variables]
     if not match or not names or names[0] != "frequency":
         raise SimulationError(f"{path}: no frequency column or point count")
     points = int(match.group(1))
@@ -361,19 +368,8 @@ def read_noise_raw(path):
 
 def read_operating_point(path):
     """Node voltages (V) of an ascii operating point raw file, by node name."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path} was not written")
-    text = path.read_text()
-    if "Values:" not in text or "Variables:" not in text:
-        raise SimulationError(f"{path} is not an ascii raw file")
-    head, values = text.split("Values:", 1)
+    head, values, variables = ascii_raw(path)
     match = re.search(r"No\. Variables:\s*(\d+)", head)
-    variables = []
-    for line in head.split("Variables:", 1)[1].splitlines():
-        fields = line.split()
-        if len(fields) >= 3 and fields[0].isdigit():
-            variables.append((fields[1].lower(), fields[2].lower()))
     tokens = values.split()
     if not match or int(match.group(1)) != len(variables) or len(tokens) != len(variables) + 1:
         raise SimulationError(f"{path}: {len(tokens)} values for {len(variables)} variables")
@@ -896,10 +892,10 @@ def hand_params(corner, workdir, band=None):
     """Model parameters for a run by hand: the band at 5.1 GHz and its fitted cubic, nominal pump and delay line.
 
     The model bench passes its own parameters, fitted to every block at the
-    corner, so this serves only outside it. Without a band the band nearest
-    5.1 GHz at vmid is found by bisection; the model bench takes the band
-    table's instead, which can differ by one or more. The detector gain is
-    taken as 1.2 times the pump current.
+    corner, so this serves only outside it. Without a band, the band whose
+    window centre lies nearest 5.1 GHz is found by bisection, the band that
+    the model bench takes from its band table. The detector gain is taken
+    as 1.2 times the pump current.
     """
     from dataclasses import replace
 
