@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit a68cc2c with an empty HOME, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it change documents and signoff/pending only. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md), on earlier versions of the blocks.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit a68cc2c with an empty HOME, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it change documents and signoff/pending, and in lizendo/noise.py move the header parsing of the two raw-file readers into one function and correct a docstring; pytest and both readers on that run's raw files gave the same results, but the whole CI was not run again. The Poincaré sweeps and the spur come from `make poincare`, which runs outside CI (doc/sweeps.md), on earlier versions of the blocks.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
