@@ -53,6 +53,10 @@ module lz_ctrl (
   localparam logic [11:0] ACQUIRE_TIMEOUT = 12'd4000;
   localparam logic [8:0]  TRIM_HALF       = 9'd128;
 
+  // a hop keeps the present band when its count of FINE_WINDOW is within HOP_KEEP, that is
+  // within 0.78 % of the band's frequency at vmid, under 0.61 of the smallest band spacing
+  localparam logic [11:0] HOP_KEEP        = 12'd3;
+
   // code table, each count one less than the readings it stands for
   localparam logic [1:0] ENTRY_READINGS  = 2'd3;
   localparam logic [2:0] ANCHOR_READINGS = 3'd7;
@@ -242,8 +246,16 @@ module lz_ctrl (
   logic        lock_fail;
   logic        trim_done;
   logic        retrim;
+  logic        hop_ready;
+  logic        hop;
+  logic        hop_band;
+  logic [1:0]  hop_steps;
+  logic        trim_narrow;
+  logic [4:0]  trim_base;
+  logic [4:0]  zone_trim;
 
   // window timing
+  logic [11:0] band_window;
   logic [11:0] window_length;
   logic        window_end;
   logic [11:0] window_count;
@@ -252,8 +264,7 @@ module lz_ctrl (
   always_comb begin
     case (state)
       STATE_BIAS:      window_length = BIAS_CYCLES;
-      STATE_BAND:      window_length = !counting ? SETTLE_CYCLES
-                                     : (bit_index == 3'd0 ? FINE_WINDOW : SEARCH_WINDOW);
+      STATE_BAND:      window_length = !counting ? SETTLE_CYCLES : band_window;
       STATE_ACQUIRE:   window_length = LOCK_WINDOW;
       STATE_TRIM:      window_length = counting ? TRIM_WINDOW : SETTLE_CYCLES;
       STATE_CALIBRATE: window_length = CAL_WINDOW;
@@ -262,6 +273,7 @@ module lz_ctrl (
     endcase
   end
 
+  assign band_window  = hop_band || bit_index == 3'd0 ? FINE_WINDOW : SEARCH_WINDOW;
   assign window_end   = window_length != 12'd0 && timer == window_length - 12'd1;
   assign window_count = count_now - window_start;
   assign count_exact  = window_count == LOCK_WINDOW;
@@ -277,13 +289,67 @@ module lz_ctrl (
   logic [5:0]  band_nearer;
 
   assign band_bit      = 6'd1 << bit_index;
-  assign count_high    = window_count > (bit_index == 3'd0 ? FINE_WINDOW : SEARCH_WINDOW);
+  assign count_high    = window_count > band_window;
   assign band_kept     = count_high ? band_selected : band_selected & ~band_bit;
   assign band_step_end = state == STATE_BAND && !band_manual && counting && window_end;
 
+  // hop counts
+  // each count of a hop is made at vmid on one band, and its error against FINE_WINDOW says how far
+  // the target lies from that band's centre; the difference of two counts is the band spacing the
+  // count sees there, so a band is kept where the target lies within half of it, and a target whose
+  // nearest band is more than two codes away runs the whole search
+  logic signed [12:0] hop_error;
+  logic signed [12:0] hop_error_last;
+  logic [11:0] hop_distance;
+  logic [11:0] hop_distance_last;
+  logic        hop_same_side;
+  logic [11:0] hop_spacing;
+  logic        hop_room;
+  logic        hop_keep;
+  logic        hop_nearer;
+  logic        hop_step;
+  logic        hop_done;
+  logic        hop_search;
+  logic [5:0]  hop_band_next;
+
+  assign hop_error         = signed'({1'b0, window_count}) - signed'({1'b0, FINE_WINDOW});
+  assign hop_error_last    = signed'({1'b0, first_count}) - signed'({1'b0, FINE_WINDOW});
+  assign hop_distance      = hop_error < 0 ? 12'(-hop_error) : 12'(hop_error);
+  assign hop_distance_last = hop_error_last < 0 ? 12'(-hop_error_last) : 12'(hop_error_last);
+  assign hop_same_side     = hop_error != 0 && (hop_error > 0) == (hop_error_last > 0);
+  assign hop_spacing       = hop_same_side ? hop_distance_last - hop_distance : hop_distance_last + hop_distance;
+  assign hop_room          = hop_error > 0 ? band_selected != 6'd63 : band_selected != 6'd0;
+
+  always_comb begin
+    hop_keep   = 1'b0;
+    hop_nearer = 1'b0;
+    hop_step   = 1'b0;
+    if (hop_steps == 2'd0) begin
+      hop_keep = hop_distance <= HOP_KEEP;
+      hop_step = !hop_keep && hop_room;
+    end else if (!hop_same_side) begin
+      hop_nearer = 1'b1;
+    end else if (hop_distance < hop_distance_last) begin
+      hop_keep = {hop_distance, 1'b0} <= {1'b0, hop_spacing};
+      hop_step = !hop_keep && hop_steps == 2'd1 && hop_room
+                 && 14'({hop_distance, 1'b0}) <= 14'(hop_spacing) * 14'd3;
+    end
+  end
+
+  assign hop_done   = hop_keep || hop_nearer;
+  assign hop_search = !hop_done && !hop_step;
+
+  // the nearer of the last two bands, the lower code on a tie as in the search
+  always_comb begin
+    if (hop_distance < hop_distance_last) hop_band_next = band_selected;
+    else if (hop_distance_last < hop_distance) hop_band_next = first_band;
+    else hop_band_next = band_selected < first_band ? band_selected : first_band;
+  end
+
   // with a manual band the search is skipped and band only settles before acquire
   assign search_done = state == STATE_BAND && window_end
-                       && (band_manual || (counting && (extra || (bit_index == 3'd0 && band_kept == 6'd63))));
+                       && (band_manual || (counting && (hop_band ? hop_done
+                           : extra || (bit_index == 3'd0 && band_kept == 6'd63))));
 
   assign first_distance = first_count > FINE_WINDOW ? first_count - FINE_WINDOW : FINE_WINDOW - first_count;
   assign last_distance  = window_count > FINE_WINDOW ? window_count - FINE_WINDOW : FINE_WINDOW - window_count;
@@ -312,11 +378,25 @@ module lz_ctrl (
   logic       trim_end;
   logic       trim_railed;
 
+  // a hop searches the three low bits of an offset from trim_base, centred on the decision point
+  // that calibrate left; an end offset of 0 or 7 may lie outside, so the whole search follows
+  logic [4:0] narrow_centre;
+  logic [4:0] narrow_base;
+  logic [2:0] narrow_offset;
+  logic [2:0] narrow_kept;
+  logic       narrow_railed;
+
+  assign narrow_centre = table_enable ? zone_trim : trim_selected;
+  assign narrow_base   = narrow_centre < 5'd4 ? 5'd0 : (narrow_centre > 5'd28 ? 5'd24 : narrow_centre - 5'd4);
+
   assign trim_bit      = 5'd1 << bit_index;
   assign early_total   = early_count + {8'd0, early};
   assign trim_kept     = early_total <= TRIM_HALF ? trim_selected : trim_selected & ~trim_bit;
+  assign narrow_offset = 3'(trim_selected - trim_base);
+  assign narrow_kept   = early_total <= TRIM_HALF ? narrow_offset : narrow_offset & ~3'(trim_bit);
+  assign narrow_railed = trim_narrow && bit_index == 3'd0 && (narrow_kept == 3'd0 || narrow_kept == 3'd7);
   assign trim_step_end = state == STATE_TRIM && counting && window_end;
-  assign trim_end      = trim_step_end && bit_index == 3'd0;
+  assign trim_end      = trim_step_end && bit_index == 3'd0 && !narrow_railed;
 
   // a search that ends at either end of the trim found no decision point in range, which is
   // also what a sense flop stuck at one level gives; ahead of a calibration with the code table
@@ -325,7 +405,7 @@ module lz_ctrl (
   logic trim_to_table;
   logic trim_failed;
 
-  assign trim_railed   = trim_kept == 5'd0 || trim_kept == 5'd31;
+  assign trim_railed   = !trim_narrow && (trim_kept == 5'd0 || trim_kept == 5'd31);
   assign trim_to_table = !retrim && lms_enable && frac != 4'd0 && table_enable;
   assign trim_failed   = trim_railed && !trim_to_table;
 
@@ -389,11 +469,13 @@ module lz_ctrl (
   state_t state_next;
   logic   entering;
   logic   acquire_retry;
+  logic   hop_start;
 
   assign enable_next    = write && addr == ADDR_CONTROL ? wdata[0] : control_enable;
   assign channel_change = divide_accepted && state != STATE_RESET && state != STATE_BIAS;
   assign interrupt      = start_direct || !enable_next || channel_change;
   assign lock_lost      = state == STATE_LOCKED && window_end && !count_exact;
+  assign hop_start      = channel_change && hop_ready;
 
   always_comb begin
     state_next = state;
@@ -405,7 +487,9 @@ module lz_ctrl (
         STATE_RESET:     state_next = STATE_BIAS;
         STATE_BIAS:      if (window_end) state_next = STATE_BAND;
         STATE_BAND:      if (search_done) state_next = STATE_ACQUIRE;
-        STATE_ACQUIRE:   if (acquire_done) state_next = STATE_TRIM;
+        STATE_ACQUIRE:   if (acquire_done && !hop) state_next = STATE_TRIM;
+                         else if (acquire_done && lms_enable && frac != 4'd0) state_next = STATE_CALIBRATE;
+                         else if (acquire_done) state_next = STATE_LOCKED;
                          else if (acquire_timeout && !retry_possible) state_next = STATE_HOLD;
         STATE_TRIM:      if (trim_end && !trim_failed && !retrim && lms_enable && frac != 4'd0)
                            state_next = STATE_CALIBRATE;
@@ -433,6 +517,10 @@ module lz_ctrl (
   assign cold_start   = state == STATE_RESET && state_next == STATE_BIAS;
   assign search_start = state_next == STATE_BAND && entering;
   assign clear_flags  = state_next == STATE_RESET || start_direct || search_start;
+
+  logic cal_fail_set;
+  assign cal_fail_set = !clear_flags && !interrupt
+                        && ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_failed));
 
   // gain rescale on a channel change
   // a second change during the divide keeps the period that G still belongs to and takes the
@@ -517,6 +605,12 @@ module lz_ctrl (
       lock_fail         <= 1'b0;
       trim_done         <= 1'b0;
       retrim            <= 1'b0;
+      hop_ready         <= 1'b0;
+      hop               <= 1'b0;
+      hop_band          <= 1'b0;
+      hop_steps         <= 2'd0;
+      trim_narrow       <= 1'b0;
+      trim_base         <= 5'd0;
     end else begin
       state  <= state_next;
       load   <= start_direct;
@@ -536,6 +630,17 @@ module lz_ctrl (
       if (state_next == STATE_TRIM && state == STATE_CALIBRATE && !interrupt) retrim <= 1'b1;
       else if (state_next != STATE_TRIM && state_next != STATE_CALIBRATE) retrim <= 1'b0;
 
+      // a hop starts from a channel change once a sequence has reached locked through a trim search
+      // without cal_fail, and its G, trim and band still belong to the last channel
+      if (cold_start || start_direct || state_next == STATE_RESET || state_next == STATE_HOLD
+          || lock_lost || cal_fail_set)
+        hop_ready <= 1'b0;
+      else if (state == STATE_TRIM && trim_end && !trim_failed && state_next == STATE_LOCKED)
+        hop_ready <= 1'b1;
+
+      if (channel_change) hop <= hop_ready;
+      else if (!running_next || state_next == STATE_LOCKED || start_direct || lock_lost) hop <= 1'b0;
+
       if (entering) counting <= 1'b0;
       else if (window_end && (state == STATE_BAND || state == STATE_TRIM)) counting <= !counting;
 
@@ -548,7 +653,21 @@ module lz_ctrl (
       end else if (search_start) begin
         bit_index <= 3'd5;
         extra     <= 1'b0;
-        if (!band_manual) band_selected <= 6'b100000;
+        hop_band  <= hop_start && !band_manual;
+        hop_steps <= 2'd0;
+        if (!band_manual && !hop_start) band_selected <= 6'b100000;
+      end else if (band_step_end && hop_band && !interrupt) begin
+        if (hop_nearer) begin
+          band_selected <= hop_band_next;
+        end else if (hop_step) begin
+          first_band    <= band_selected;
+          first_count   <= window_count;
+          hop_steps     <= hop_steps + 2'd1;
+          band_selected <= hop_error > 0 ? band_selected + 6'd1 : band_selected - 6'd1;
+        end else if (hop_search) begin
+          hop_band      <= 1'b0;
+          band_selected <= 6'b100000;
+        end
       end else if (band_step_end && !interrupt) begin
         if (extra) begin
           band_selected <= band_nearer;
@@ -583,8 +702,26 @@ module lz_ctrl (
       if (start_direct || cold_start) begin
         trim_selected <= trim_register;
       end else if (state_next == STATE_TRIM && entering) begin
-        trim_selected <= 5'b10000;
-        bit_index     <= 3'd4;
+        trim_narrow <= hop;
+        if (hop) begin
+          trim_base     <= narrow_base;
+          trim_selected <= narrow_base + 5'd4;
+          bit_index     <= 3'd2;
+        end else begin
+          trim_selected <= 5'b10000;
+          bit_index     <= 3'd4;
+        end
+      end else if (trim_step_end && trim_narrow && !interrupt) begin
+        if (narrow_railed) begin
+          trim_narrow   <= 1'b0;
+          trim_selected <= 5'b10000;
+          bit_index     <= 3'd4;
+        end else if (bit_index != 3'd0) begin
+          trim_selected <= trim_base + {2'd0, narrow_kept | 3'(trim_bit >> 1)};
+          bit_index     <= bit_index - 3'd1;
+        end else begin
+          trim_selected <= trim_base + {2'd0, narrow_kept};
+        end
       end else if (trim_step_end && !interrupt) begin
         if (bit_index != 3'd0) begin
           trim_selected <= trim_kept | (trim_bit >> 1);
@@ -619,14 +756,15 @@ module lz_ctrl (
       if (state_next == STATE_RESET) loss_of_lock <= 1'b0;
       else if (lock_lost && !interrupt) loss_of_lock <= 1'b1;
 
+      // a hop keeps trim_done, because the trim in use still comes from a finished search
       if (clear_flags) begin
         cal_done  <= 1'b0;
         cal_fail  <= 1'b0;
         lock_fail <= 1'b0;
-        trim_done <= 1'b0;
+        if (!hop_start) trim_done <= 1'b0;
       end else if (!interrupt) begin
         if (calibrate_end && gain_settled) cal_done <= 1'b1;
-        if ((calibrate_end && !gain_settled) || limit_hit || (trim_end && trim_failed)) cal_fail <= 1'b1;
+        if (cal_fail_set) cal_fail <= 1'b1;
         if (state_next == STATE_HOLD) lock_fail <= 1'b1;
         if (trim_end) trim_done <= 1'b1;
       end
@@ -655,7 +793,6 @@ module lz_ctrl (
   logic [2:0]  anchor_raise;
   logic [2:0]  anchor_lower;
   logic signed [3:0] entry_net [16];
-  logic [4:0]  zone_trim;
   logic [2:0]  zone_width;
   logic        zone_high;
   logic        table_was_running;

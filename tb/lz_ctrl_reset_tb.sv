@@ -123,6 +123,12 @@ module lz_ctrl_reset_tb;
     run_until(3'd5, 12000);
     clock_cycles(300);
 
+    // a channel hop from locked, through calibrate and the short trim back to locked
+    write_cycle(4'd1, 16'h052a);
+    clock_cycles(4);
+    run_until(3'd5, 12000);
+    clock_cycles(300);
+
     // counts miss, so lock is lost and the band search restarts
     full_rate = 1'b0;
     run_until(3'd2, 600);

@@ -11,6 +11,10 @@ module lz_ctrl_tb;
   localparam integer PRINTED_FAILURES = 60;
   localparam integer RESCALE_CYCLES = 40;
 
+  // a hop on a fractional channel skips the first trim search
+  localparam string  HOP_SEQUENCE = "2,3,4,6,5";
+  localparam string  INTEGER_HOP_SEQUENCE = "2,3,5";
+
   localparam logic [2:0] RESET = 3'd0;
   localparam logic [2:0] BIAS = 3'd1;
   localparam logic [2:0] BAND = 3'd2;
@@ -151,11 +155,13 @@ module lz_ctrl_tb;
   integer      anchor_violations = 0;
   logic [8:0]  anchor_lift = 9'd0;
   integer      table_cycles = 0;
+  integer      band_counts = 0;
 
   task automatic mark;
     trace_length = 0;
     state_last = state_now;
     gain_changes = 0;
+    band_counts = 0;
     acquire_band_count = 0;
     output_violations = 0;
     limit_violations = 0;
@@ -202,6 +208,7 @@ module lz_ctrl_tb;
       endcase
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
+    if (dut.band_step_end) band_counts = band_counts + 1;
 
     // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
     if (anchor_acc_now >= 0) begin
@@ -852,7 +859,7 @@ module lz_ctrl_tb;
     read_register(ADDR_STATUS, status);
     check(status[STATUS_REFUSED] === 1'b0, $sformatf("refused still set, status %h", status));
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s, expected %s", trace_text(), HOP_SEQUENCE));
     check_relock();
     end_case();
   endtask
@@ -892,8 +899,27 @@ module lz_ctrl_tb;
     check_odd_events();
   endtask
 
+  // cycles from the divide write to the state after acquire and to locked, and the band counts
+  integer hop_settle;
+  integer hop_lock;
+  integer hop_counts;
+
+  function automatic integer state_after(input logic [2:0] state);
+    integer index;
+    index = entry_of(state);
+    return index < 0 || index + 1 >= trace_length ? -1 : trace_cycle[index + 1] - start_cycle;
+  endfunction
+
+  task automatic hop_figures;
+    hop_settle = state_after(ACQUIRE);
+    hop_lock = entry_of(LOCKED) < 0 ? -1 : trace_cycle[entry_of(LOCKED)] - start_cycle;
+    hop_counts = band_counts;
+    figure($sformatf("band_counts=%0d settle_cycles=%0d hop_cycles=%0d", hop_counts, hop_settle, hop_lock));
+  endtask
+
   // divide writes while locked (S3): G rescaled by P_old / P_new, band re-entered, no loss_of_lock
   task automatic change_channel(input integer n, input integer k, input integer m);
+    string  expected_states;
     integer p_old;
     integer p_new;
     integer step;
@@ -919,19 +945,95 @@ module lz_ctrl_tb;
           $sformatf("gain %0d after the write, expected %0d (%0d * %0d / %0d)", value, expected_gain,
                     gain_before, p_old, p_new));
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    // icarus 13 crashes on a conditional between two string parameters, so the choice goes
+    // through a variable
+    expected_states = HOP_SEQUENCE;
+    if (k == 0) expected_states = INTEGER_HOP_SEQUENCE;
+    check(trace_text() == expected_states, $sformatf("states %s, expected %s", trace_text(), expected_states));
+    hop_figures();
     check_relock();
+  endtask
+
+  // a hop that the counts place within two bands must settle in a few microseconds, one count of
+  // HOP_COUNT_CYCLES each and acquire within HOP_ACQUIRE_LIMIT, and lock well inside a cold start; a
+  // target further away runs the whole search, seven counts after the hop's two
+  localparam integer HOP_COUNT_CYCLES = 576;
+  localparam integer HOP_ACQUIRE_LIMIT = 1300;
+  localparam integer HOP_LOCK_LIMIT = 6000;
+  localparam integer SEARCH_COUNTS = 7;
+
+  task automatic hop_case(input string name, input integer n, input integer k, input integer m,
+                          input integer counts);
+    begin_case(name);
+    change_channel(n, k, m);
+    if (counts > 0) begin
+      check(hop_counts == counts, $sformatf("%0d band counts, expected %0d", hop_counts, counts));
+      check(hop_settle > 0 && hop_settle <= HOP_ACQUIRE_LIMIT + counts * HOP_COUNT_CYCLES,
+            $sformatf("acquire left %0d cycles after the write, limit %0d", hop_settle,
+                      HOP_ACQUIRE_LIMIT + counts * HOP_COUNT_CYCLES));
+      check(hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
+            $sformatf("locked %0d cycles after the write, limit %0d", hop_lock, HOP_LOCK_LIMIT));
+    end else begin
+      check(hop_counts == 2 + SEARCH_COUNTS, $sformatf("%0d band counts, the hop's two and the whole search expected",
+                                                       hop_counts));
+    end
+    end_case();
+  endtask
+
+  // a second divide write while the first hop calibrates rescales the G it holds and restarts the hop
+  task automatic hop_calibrate_case;
+    integer p_old;
+    integer p_new;
+    integer step;
+    begin_case("hop_during_calibrate");
+    read_register(ADDR_LMS, value);
+    step = 1 << value[2:0];
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_n = 10;
+    channel_k = 3;
+    channel_m = 5;
+    write_register(ADDR_DIVIDE, divide_word(10, 3, 5));
+    run_until(states(CALIBRATE, HOLD), START_LIMIT);
+    run_cycles(600);
+    check(state_now === CALIBRATE && trace_text() == "2,3,4",
+          $sformatf("states %s before the second write, expected 2,3,4 and still calibrating", trace_text()));
+    p_old = 10 * 5 + 3;
+    p_new = 10 * 5 + 4;
+    read_register(ADDR_GAIN, gain_before);
+    mark();
+    start_cycle = cycle + 1;
+    channel_k = 4;
+    write_register(ADDR_DIVIDE, divide_word(10, 4, 5));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, value);
+    expected_gain = (gain_before * p_old + p_new / 2) / p_new;
+    check(value + step + 1 >= expected_gain && value <= expected_gain + step + 1,
+          $sformatf("gain %0d after the write in calibrate, expected %0d (%0d * %0d / %0d)", value,
+                    expected_gain, gain_before, p_old, p_new));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s after the second write, expected %s", trace_text(),
+                                                  HOP_SEQUENCE));
+    hop_figures();
+    check(hop_counts == 2 && hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
+          $sformatf("%0d band counts and locked %0d cycles after the second write", hop_counts, hop_lock));
+    check_relock();
+    end_case();
   endtask
 
   task automatic channel_change_case;
     prepare(0);
     cold_start("change_start_5100", 10, 1, 5, tt_start_gain(10, 1, 5));
-    begin_case("change_5100_to_5700");
-    change_channel(11, 2, 5);
-    end_case();
+    hop_case("hop_5100_to_5200_neighbour", 10, 2, 5, 2);
+    hop_case("hop_5200_to_5188_inside", 10, 3, 8, 1);
+    hop_case("hop_5188_to_5700_search", 11, 2, 5, 0);
     begin_case("change_5700_to_5214");
     change_channel(10, 3, 7);
     end_case();
+    hop_calibrate_case();
+    hop_case("hop_5400_to_5500_integer", 11, 0, 5, 2);
+    hop_case("hop_5500_to_5750_two_bands", 11, 1, 2, 3);
   endtask
 
   // a frequency step far beyond one band's tuning
@@ -1474,7 +1576,7 @@ module lz_ctrl_tb;
     check(off_line == 0, $sformatf("%0d codes off the rescaled G line in band", off_line));
     anchor_acc_now = 4;
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s, expected %s", trace_text(), HOP_SEQUENCE));
     locked_cycle = entry_of(LOCKED) < 0 ? cycle : trace_cycle[entry_of(LOCKED)];
     figure($sformatf("relock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
     table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);

@@ -76,7 +76,7 @@ The status flags behave as follows:
 | cal_fail | a gain limit, four calibration windows without cal_done, or a trim search that ends at 0 or 31 (except the first search ahead of a calibration with the code table) | as cal_done |
 | lock_fail | the second acquire time-out | as cal_done |
 | refused | a refused divide write | rst_n, the next accepted divide write |
-| trim_done | the end of the trim search | as cal_done |
+| trim_done | the end of the trim search | as cal_done, except that a hop keeps it |
 
 ## States
 
@@ -84,14 +84,14 @@ The status flags behave as follows:
 |---|---|---|---|---|---|
 | 0 | reset | 0 | 1 | held | enable is written high (to bias) |
 | 1 | bias | 1 | 1 | held | 512 cycles have passed (to band) |
-| 2 | band | 1 | 1 | runs | the search ends (to acquire) |
-| 3 | acquire | 1 | 0 | runs | four consecutive count windows are exact (to trim), or the last time-out (to hold) |
+| 2 | band | 1 | 1 | runs | the search or the counts of a hop end (to acquire) |
+| 3 | acquire | 1 | 0 | runs | four consecutive count windows are exact (to trim, or on a hop to calibrate on a fractional channel with lms_enable set and otherwise to locked), or the last time-out (to hold) |
 | 6 | trim | 1 | 0 | runs | the search ends (to calibrate after the first search of a fractional channel with lms_enable set, otherwise to locked) |
 | 4 | calibrate | 1 | 0 | runs | cal_done (to trim, for the second search) or cal_fail (to locked) |
 | 5 | locked | 1 | 0 | runs | a count window misses (to band); the code table runs after cal_done |
 | 7 | hold | 1 | 1 | held | an accepted divide write (to band) |
 
-Writing enable as 0 returns every state to reset on the next rising edge, and the start field enters acquire or locked from every state. An accepted divide write in band, acquire, trim, calibrate, locked or hold restarts band. While the accumulator is held, acc and dtc are 0 and modsel is nint − 8.
+Writing enable as 0 returns every state to reset on the next rising edge, and the start field enters acquire or locked from every state. An accepted divide write in band, acquire, trim, calibrate, locked or hold restarts band, as a hop where the section Channel change allows it. While the accumulator is held, acc and dtc are 0 and modsel is nint − 8.
 
 A cold start loads G from the start gain register and the trim in use from the trim register when it leaves reset. The nominal sequence at 5.1 GHz with the start gain 10 % below or above the fitted gain takes the following number of reference cycles:
 
@@ -133,6 +133,8 @@ After 4000 cycles without that, the neighbour band toward the railed side is tri
 The trim search centres the sense flop on the loop's rest point. It takes the five trim bits by successive approximation from the msb, starting from 16. Each step sets its bit, settles for 64 cycles and counts early over 256 cycles. A count of at most 128 means early is high too seldom, so the bit is kept. trim_done is set at the end. The search runs after every acquire, and once more after cal_done.
 
 The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled by the table's codes, sets the trim that the code table uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md). The first search ahead of a calibration with the code table is the exception: an uncancelled pattern with INL and a gain error of 10 % can put its median outside the trim range, so that search goes on to calibrate, whose decision point follows the anchor, and the second search decides (doc/failures/logic-trim-railed-before-table.md). A sense flop stuck at one level then walks every entry to one end and G to a limit, which sets cal_fail.
+
+A hop runs only the search after calibrate, and runs it short. It searches the three low bits of an offset from a base 4 trim steps below the zone trim that calibrate left (clamped so that base + 7 stays within 31), starting from offset 4, with the same steps of 64 and 256 cycles. Three steps take 960 cycles in place of 1600. Calibrate's decision point follows the anchor's edge, so the search after it ends within a trim step or two of that point. An offset that ends at 0 or 7 may have its decision point outside the eight codes searched, so the whole search of five bits follows from 16, and only that search can end railed. With table_enable 0 the base is taken from the trim in use.
 
 ## Calibration
 
@@ -236,6 +238,31 @@ A second write during the divide restarts it from the G and P_old of the first, 
 
 In reset and bias a divide write only stores the new values, and the cold start loads the start gain, which must belong to the channel written.
 
+### Hop
+
+A divide write is a hop once the logic has reached locked through a trim search that did not fail, and until a cold start, the start field, enable low, loss of lock, hold or cal_fail. A divide write during a hop is a hop again, so a write in the hop's band, acquire, calibrate or trim rescales the G then held and restarts the hop from the present band. Every other accepted divide write runs the whole sequence of band, acquire, trim, calibrate and trim as before. A hop clears cal_done, cal_fail and lock_fail as a search does, and keeps trim_done, the trim in use and the band.
+
+Band keeps the present band and counts it at vmid (preset high) for 512 cycles after a settle of 64. The count only sees the ratio of the ring at vmid to the new channel. It says how far the target lies from the band's centre, not how far the band tunes, so the rules below keep no band that the whole search would not have chosen, and rely on the same tuning of at least 1.6 band spacings about vmid as the search. With e the count minus 512 (positive when the ring is too fast, so a larger code is needed):
+
+| count | rule |
+|---|---|
+| first, on the present band | \|e\| ≤ 3 keeps the band. Otherwise band steps one code toward the target, or runs the whole search from the end of the bank |
+| later, on the band just stepped to | a change of sign (or e = 0) keeps the nearer of the last two bands, the lower code on a tie. On the same side, with s = \|e_last\| − \|e\| the spacing that the two counts see, 2·\|e\| ≤ s keeps the band. After the first step, 2·\|e\| ≤ 3·s steps once more. Everything else, including s ≤ 0, runs the whole search |
+
+A count error of 3 in 512 puts the target within 0.78 % of the band's centre, which is under 0.61 of the smallest spacing between neighbouring bands in the band tables (1.28 % at ff_cold, 1.46 % at tt, 1.62 % at ss_hot), so a kept band has the target as near its centre as the search's last two counts leave it. The spacing rule keeps a band when the target lies within half a spacing beyond it, and the whole search runs when the nearest band lies more than two codes from the present one, judged from the first two counts as more than 1.5 spacings beyond the first neighbour or from the third count as more than half a spacing beyond the second. A count of 512 resolves 0.2 % of the target, 0.15 of the smallest spacing. After the counts, acquire, its time-out and the neighbour try work as after a search.
+
+On a fractional channel with lms_enable set, acquire goes straight to calibrate and skips the first trim search, because G is calibrated and rescaled and the trim in use comes from the last search. Calibrate runs its windows of 2048 cycles as on a cold start, and the short trim search of three steps follows (see Trim). On an integer channel, or with lms_enable clear, acquire goes straight to locked and the trim in use is kept, because no LMS and no table run there. The sequence of a hop is therefore band, acquire, calibrate, trim and locked, or band, acquire and locked.
+
+| hop | band | acquire | calibrate | trim | write to locked |
+|---|---|---|---|---|---|
+| inside the band, one count | 576 | 1024 | 2048 | 960 | 4610 |
+| to a neighbour, two counts | 1152 | 1024 | 2048 | 960 | 5186 |
+| two bands, three counts | 1728 | 1024 | 2048 | 960 | 5762 |
+| across many bands, two counts and the search | 3264 | 1024 | 2048 | 960 | 7298 |
+| integer channel, to a neighbour | 1152 | 1024 | | | 2178 |
+
+These are reference cycles with the tt band tables from one run of the logic bench (cases hop_5200_to_5188_inside, hop_5100_to_5200_neighbour, hop_5500_to_5750_two_bands, hop_5188_to_5700_search and hop_5400_to_5500_integer; Icarus 13, zero-delay RTL with the behavioural loop). In each, acquire was exact in its first four windows and calibrate settled in its first window, and two cycles pass between the write and band. A 100 MHz hop is settled (acquire done, every count exact) 2178 cycles (4.4 µs) after the write, and locked after 10.4 µs, against 17.8 µs for a cold start on the same channel. A calibrate that needs a second window adds 2048 cycles, as after a hop from an integer channel, whose G was never calibrated (14.5 µs in integer_to_5100). A narrow trim search that ends at the edge of its range adds the whole search, 1600 cycles.
+
 ## Register refusal
 
 A divide write with N outside 8 to 12, M outside 2 to 16, or K ≥ M is refused. The divide register keeps its old value, refused is set, and the state, G and every output carry on unchanged.
@@ -267,7 +294,19 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 67 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a change to 5.1 GHz, channel changes while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The code table has seventeen more:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 72 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
+
+| case | hop | band counts | states |
+|---|---|---|---|
+| hop_5100_to_5200_neighbour | 100 MHz to the neighbouring band | 2 | band, acquire, calibrate, trim, locked |
+| hop_5200_to_5188_inside | 12.5 MHz inside the band (M = 8) | 1 | as above |
+| hop_5188_to_5700_search | 512.5 MHz across five bands | 9, the whole search after two | as above |
+| change_5700_to_5214 | 485.7 MHz (M = 7) | 9 | as above |
+| hop_during_calibrate | to 5.3 GHz, then to 5.4 GHz while the first hop calibrates; G rescaled from its value at the second write | 2 | band, acquire, calibrate, then the same again |
+| hop_5400_to_5500_integer | to an integer channel | 2 | band, acquire, locked |
+| hop_5500_to_5750_two_bands | two bands up (M = 2) | 3 | band, acquire, calibrate, trim, locked |
+
+A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 6000 cycles. The code table has seventeen more:
 
 | case | what it holds |
 |---|---|
@@ -289,7 +328,7 @@ Every table case also reads the table through the register port and checks fit_s
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2856, 0, 0 |
+| checks, failures, missed cases | 2914, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
 | cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
@@ -303,7 +342,7 @@ Every table case also reads the table through the register port and checks fit_s
 | residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
 | residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
 | cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 117 to 157 s in three runs on a shared machine |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 137 and 145 s in two runs on a shared machine at a load of 5 to 7 (100 s for the tree before the hops, run alone) |
 
 These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
@@ -335,13 +374,13 @@ Two of the ss_hot surveys were run again on the present tree, with the RTL befor
 
 G against the fitted gain was the same in both (−0.25 to +0.17 % and −0.30 to +0.12 %), because only the locked table changed. Every residue lies within the zone of 2.5 ps. A line whose edges all lie within the zone around the centred anchor is kept as seeded. A line that fits the zone only with the anchor off its centre has the entries that lie more than half a zone from the anchor moved to the codes nearer it, which can widen the spread against the other entries. At 4.3 GHz on the nominal line that moved acc = 2 from 44 to 45 and the residue from 1.18 to 1.88 ps, and the largest loss was 0.94 ps (4.9 GHz, 1.19 to 2.13 ps).
 
-tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and then walks the sequencer through every state. It writes enable and runs bias and band, makes a refused and an accepted divide write, starts into acquire with div rising once a cycle and early held high while the trim is above 12, so that acquire, trim and calibrate pass to locked with cal_done and the code table runs, lets the counts miss so that lock is lost, starts into acquire again with div at half rate until hold, leaves hold with a divide write, starts into locked and writes enable low. It reads every address at each sample after both clock edges. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample, and reset_states is the number of states read back from the status register. The bits of a sample are searched only when their reduction is x, which any x or z bit makes it.
+tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped, runs four cycles in reset and eight after release, and then walks the sequencer through every state. It writes enable and runs bias and band, makes a refused and an accepted divide write, starts into acquire with div rising once a cycle and early held high while the trim is above 12, so that acquire, trim and calibrate pass to locked with cal_done and the code table runs, makes a divide write in locked that hops through band, acquire, calibrate and the short trim back to locked, lets the counts miss so that lock is lost, starts into acquire again with div at half rate until hold, leaves hold with a divide write, starts into locked and writes enable low. It reads every address at each sample after both clock edges. reset_unknown is the number of output bits (rdata at any address counted once per bit) that were x or z in any sample, and reset_states is the number of states read back from the status register. The bits of a sample are searched only when their reduction is x, which any x or z bit makes it.
 
 | figure | value | limit |
 |---|---|---|
 | reset_unknown | 0 | 0 |
 | reset_states | 8 | |
-| reset_samples | 32282 | |
+| reset_samples | 54388 | |
 
 These come from the reset test in the same run of the logic bench (zero-delay RTL, no corner applies).
 
