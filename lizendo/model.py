@@ -1093,10 +1093,10 @@ def channel(freq, modulus=5):
 # runs
 
 RDATA_NODES = [f"rd{k}" for k in range(15, -1, -1)]
-CONTROL_NODES = ["s2", "s1", "s0", "enable", "preset"] + [f"b{k}" for k in range(5, -1, -1)] \
+CONTROL_NODES = ["track_dig", "s2", "s1", "s0", "enable", "preset"] + [f"b{k}" for k in range(5, -1, -1)] \
     + [f"m{k}" for k in range(2, -1, -1)] + [f"c{k}" for k in range(8, -1, -1)] + ["i1", "i0"] \
     + [f"t{k}" for k in range(4, -1, -1)]
-COSIM_PORTS = {("dout", 30): CONTROL_NODES, ("rdata", 16): RDATA_NODES}
+COSIM_PORTS = {("dout", 31): CONTROL_NODES, ("rdata", 16): RDATA_NODES}
 
 
 def cosim_outputs(build=None):

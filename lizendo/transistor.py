@@ -121,7 +121,8 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
         drivers.append(f"ad_{name} [{name}_d] [{name}_n] dacinv")
         drivers.append(f"xd_{name} 0 vdd_logic {name}_n {name} {LOGIC_CELL}")
     data = " ".join(f"w{k}" for k in range(15, -1, -1))
-    outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + [f"state{k}" for k in range(2, -1, -1)]
+    outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + ["track_dig"]
+                       + [f"state{k}" for k in range(2, -1, -1)]
                        + [f"{name}_d" for name in ["enable", "preset"] + inputs]
                        + [f"{name}_d" for name in trims])
     core_inputs = " ".join(f"band{k}" for k in range(6)) + " " \

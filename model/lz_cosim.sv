@@ -3,7 +3,7 @@
 // bits of an output port above 31 wrong, so no port is wider
 module lz_cosim (
   input  logic [24:0] din,
-  output logic [29:0] dout,
+  output logic [30:0] dout,
   output logic [15:0] rdata
 );
 
@@ -22,7 +22,8 @@ module lz_cosim (
     .modsel (dout[18:16]),
     .dtc    (dout[15:7]),
     .icp    (dout[6:5]),
-    .trim   (dout[4:0])
+    .trim   (dout[4:0]),
+    .track  (dout[30])
   );
 
   // the sequencer state, for the model's measurements only

@@ -13,7 +13,8 @@ module lz_ctrl (
   output logic [2:0]  modsel,
   output logic [8:0]  dtc,
   output logic [1:0]  icp,
-  output logic [4:0]  trim
+  output logic [4:0]  trim,
+  output logic        track
 );
 
   typedef enum logic [2:0] {
@@ -611,11 +612,13 @@ module lz_ctrl (
       hop_steps         <= 2'd0;
       trim_narrow       <= 1'b0;
       trim_base         <= 5'd0;
+      track             <= 1'b0;
     end else begin
       state  <= state_next;
       load   <= start_direct;
       enable <= state_next != STATE_RESET;
       preset <= !closed_next;
+      track  <= state_next == STATE_LOCKED;
 
       // windows
       if (entering || acquire_retry || window_end || state == STATE_RESET || state == STATE_HOLD) begin
@@ -1288,7 +1291,7 @@ module lz_ctrl (
       ADDR_BAND:       rdata = {10'd0, band};
       ADDR_PUMP:       rdata = {14'd0, pump_current};
       ADDR_LMS:        rdata = {13'd0, mu};
-      ADDR_STATUS:     rdata = {5'd0, state, 1'b0, trim_done, refused, lock_fail, cal_fail, cal_done,
+      ADDR_STATUS:     rdata = {5'd0, state, track, trim_done, refused, lock_fail, cal_fail, cal_done,
                                 loss_of_lock, state == STATE_LOCKED};
       ADDR_GAIN:       rdata = gain;
       ADDR_COUNT:      rdata = {4'd0, last_count};

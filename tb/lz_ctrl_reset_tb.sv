@@ -17,25 +17,26 @@ module lz_ctrl_reset_tb;
   logic [8:0]  dtc;
   logic [1:0]  icp;
   logic [4:0]  trim;
+  logic        track;
 
   lz_ctrl dut (.*);
 
   // output bits seen as x or z in any sample, rdata at every address
-  logic [42:0] unknown = '0;
+  logic [43:0] unknown = '0;
   logic [7:0]  visited = '0;
   integer      samples = 0;
 
   task automatic sample;
-    logic [42:0] outputs;
+    logic [43:0] outputs;
     integer where;
     integer bit_index;
     for (where = 0; where < 16; where = where + 1) begin
       addr = 4'(where);
       #1;
-      outputs = {rdata, enable, preset, band, modsel, dtc, icp, trim};
+      outputs = {rdata, enable, preset, band, modsel, dtc, icp, trim, track};
       // the reduction is x when any bit is x or z, so the bits are only searched then
       if ((^outputs) === 1'bx)
-        for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
+        for (bit_index = 0; bit_index < 44; bit_index = bit_index + 1)
           if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
             unknown[bit_index] = 1'b1;
       if (where == 5 && (^rdata[10:8]) !== 1'bx)
@@ -148,13 +149,13 @@ module lz_ctrl_reset_tb;
     clock_cycles(8);
 
     count = 0;
-    for (bit_index = 0; bit_index < 43; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 44; bit_index = bit_index + 1)
       count = count + unknown[bit_index];
     states = 0;
     for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
       states = states + visited[bit_index];
     if (count != 0)
-      $display("unknown output bits (rdata, enable, preset, band, modsel, dtc, icp, trim) = %b", unknown);
+      $display("unknown output bits (rdata, enable, preset, band, modsel, dtc, icp, trim, track) = %b", unknown);
     $display("states visited (status 10:8, bit per state) = %b", visited);
     $display("reset_samples = %0d", samples);
     $display("reset_states = %0d", states);

@@ -46,6 +46,7 @@ module lz_ctrl_tb;
   localparam integer STATUS_LOCK_FAIL = 4;
   localparam integer STATUS_REFUSED = 5;
   localparam integer STATUS_TRIM_DONE = 6;
+  localparam integer STATUS_TRACK = 7;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -62,10 +63,11 @@ module lz_ctrl_tb;
   logic [8:0]  dtc;
   logic [1:0]  icp;
   logic [4:0]  trim;
+  wire         track;
 
   lz_ctrl dut (.*);
 
-  lz_loop_model loop (.reference(clk), .enable, .preset, .band, .modsel, .dtc, .icp, .trim,
+  lz_loop_model loop (.reference(clk), .enable, .preset, .band, .modsel, .dtc, .icp, .trim, .track,
                       .div, .early);
 
   // the half period changes only between edges, so the edge already scheduled keeps its time
@@ -156,6 +158,8 @@ module lz_ctrl_tb;
   logic [8:0]  anchor_lift = 9'd0;
   integer      table_cycles = 0;
   integer      band_counts = 0;
+  integer      track_violations = 0;
+  bit          track_forced = 1'b0;
 
   task automatic mark;
     trace_length = 0;
@@ -209,6 +213,9 @@ module lz_ctrl_tb;
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
     if (dut.band_step_end) band_counts = band_counts + 1;
+
+    // track is high in locked alone, from the same edge as the state
+    if (!track_forced && track !== (state_now == LOCKED)) track_violations = track_violations + 1;
 
     // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
     if (anchor_acc_now >= 0) begin
@@ -432,6 +439,9 @@ module lz_ctrl_tb;
           $sformatf("%0d odd loop events (divider edges unpaired or sense sample out of the cycle)",
                     loop.double_edges + loop.late_samples - odd_before));
     odd_before = loop.double_edges + loop.late_samples;
+    check(track_violations == 0, $sformatf("%0d cycles with track not following the locked state",
+                                           track_violations));
+    track_violations = 0;
   endtask
 
   task automatic check_cold_start(input bit calibrate);
@@ -1189,7 +1199,7 @@ module lz_ctrl_tb;
       acc_model = (acc_model + k) % m;
     end
     read_register(ADDR_STATUS, status);
-    check(status === (target == 2'd2 ? 16'h0501 : 16'h0300), $sformatf("status %h after start", status));
+    check(status === (target == 2'd2 ? 16'h0581 : 16'h0300), $sformatf("status %h after start", status));
     read_register(ADDR_GAIN, value);
     check(value === 16'(start_gain_value), $sformatf("gain %0d, start gain %0d", value,
                                                      start_gain_value));
@@ -1628,6 +1638,106 @@ module lz_ctrl_tb;
                10, k, 5, $rtoi(start_factor * bench_gain(10, k, 5) + 0.5));
   endtask
 
+  // drift tracking: once locked at 5.0 GHz the ring drifts down by more than it can tune from its
+  // lock point to the supply (about 12 % on the tt table), and the slow second input, which
+  // integrates while track is high, must hold the lock and bring vtune back to vmid; with track
+  // forced low the same drift must lose lock, which is printed and not checked
+  localparam real    RING_DRIFT = -0.16;
+  localparam real    DRIFT_TIME = 25.0e6;
+  localparam real    TRACK_TAU = 5.0e6;
+  localparam integer DRIFT_CHUNK = 250;
+  localparam integer RECENTRE_CYCLES = 5000;
+  localparam real    VTUNE_WINDOW = 0.15;
+  localparam real    VTUNE_RETURN = 0.015;
+
+  real drift_peak;
+
+  // runs count cycles in chunks and keeps the largest distance of vtune from vmid
+  task automatic drift_cycles(input integer count, input bit stop_on_loss);
+    for (integer i = 0; i < count; i = i + DRIFT_CHUNK) begin
+      run_cycles(DRIFT_CHUNK);
+      if (magnitude(loop.v3 - loop.vmid) > drift_peak) drift_peak = magnitude(loop.v3 - loop.vmid);
+      if (stop_on_loss && state_now != LOCKED) return;
+    end
+  endtask
+
+  // a start into acquire on the nearer band of an integer channel reaches locked through one trim
+  task automatic drift_start;
+    integer b;
+    real    target;
+    prepare(0);
+    loop.slow_tau = TRACK_TAU;
+    channel_n = 10;
+    channel_k = 0;
+    channel_m = 5;
+    target = target_ghz(10, 0, 5);
+    b = bracket(target);
+    if (loop.band_frequency(b) - target > target - loop.band_frequency(b + 1)) b = b + 1;
+    write_register(ADDR_DIVIDE, divide_word(10, 0, 5));
+    write_register(ADDR_BAND, 16'(b));
+    write_register(ADDR_START_GAIN, 16'(tt_start_gain(10, 0, 5)));
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    write_register(ADDR_CONTROL, 16'h0017);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "3,6,5", $sformatf("states %s before the drift, expected 3,6,5", trace_text()));
+    mark();
+    drift_peak = magnitude(loop.v3 - loop.vmid);
+    figure($sformatf("vtune_lock_mv=%.1f", (loop.v3 - loop.vmid) * 1.0e3));
+    loop.drift_rate = magnitude(RING_DRIFT) / DRIFT_TIME;
+    loop.drift_goal = RING_DRIFT;
+  endtask
+
+  task automatic track_drift_case;
+    begin_case("drift_tracked_5000");
+    drift_start();
+    drift_cycles($rtoi(DRIFT_TIME / REF_PERIOD), 1'b0);
+    check(magnitude(loop.drift - RING_DRIFT) < 1.0e-9, $sformatf("drift %.3f at the end", loop.drift));
+    read_register(ADDR_STATUS, status);
+    check(trace_length == 0 && status[10:8] === LOCKED && status[STATUS_LOSS] === 1'b0
+          && status[STATUS_TRACK] === 1'b1,
+          $sformatf("states %s, status %h over the drift", trace_text(), status));
+    check(drift_peak <= VTUNE_WINDOW,
+          $sformatf("vtune %.1f mV from vmid during the drift, the window allows %.1f mV", drift_peak * 1.0e3,
+                    VTUNE_WINDOW * 1.0e3));
+    figure($sformatf("drift_pct=%.1f vtune_peak_mv=%.1f", RING_DRIFT * 100.0, drift_peak * 1.0e3));
+    drift_cycles(RECENTRE_CYCLES, 1'b0);
+    read_register(ADDR_STATUS, status);
+    check(trace_length == 0 && status[STATUS_LOCKED] === 1'b1 && status[STATUS_LOSS] === 1'b0,
+          $sformatf("states %s, status %h after the drift", trace_text(), status));
+    check(magnitude(loop.v3 - loop.vmid) <= VTUNE_RETURN,
+          $sformatf("vtune %.1f mV from vmid %0d cycles after the drift, limit %.1f mV",
+                    (loop.v3 - loop.vmid) * 1.0e3, RECENTRE_CYCLES, VTUNE_RETURN * 1.0e3));
+    read_register(ADDR_COUNT, value);
+    check(value === 16'd256, $sformatf("count %0d after the drift", value));
+    figure($sformatf("vtune_end_mv=%.1f slow_shift_pct=%.2f", (loop.v3 - loop.vmid) * 1.0e3,
+                     loop.slow_shift * 100.0));
+    check_odd_events();
+    end_case();
+  endtask
+
+  task automatic untracked_drift_case;
+    integer drift_begin;
+    begin_case("drift_untracked_5000");
+    drift_start();
+    drift_begin = cycle;
+    track_forced = 1'b1;
+    force track = 1'b0;
+    drift_cycles($rtoi(DRIFT_TIME / REF_PERIOD), 1'b1);
+    if (state_now != LOCKED)
+      figure($sformatf("lost_after_us=%.1f lost_at_drift_pct=%.1f vtune_peak_mv=%.1f",
+                       (cycle - drift_begin) * REF_PERIOD * 1.0e-6, loop.drift * 100.0, drift_peak * 1.0e3));
+    else
+      figure($sformatf("lost_after_us=none vtune_peak_mv=%.1f", drift_peak * 1.0e3));
+    release track;
+    track_forced = 1'b0;
+    run_cycles(2);
+    track_violations = 0;
+    loop.drift_goal = 0.0;
+    loop.drift = 0.0;
+    end_case();
+  endtask
+
   // survey run by hand (+survey=CORNER, optionally +survey_seed=S +survey_inl=PS): every fractional
   // channel of the raster at one corner on the bench's nominal delay line, or on the segmented
   // pattern of that seed and INL, each started into acquire on the nearer band with G 10 % below or
@@ -1716,6 +1826,8 @@ module lz_ctrl_tb;
     pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");
     table_drift_case(1, 12, 3);
     table_drift_case(0, 10, 1);
+    track_drift_case();
+    untracked_drift_case();
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);

@@ -9,6 +9,7 @@ module lz_loop_model (
   input  logic [8:0] dtc,
   input  logic [1:0] icp,
   input  logic [4:0] trim,
+  input  logic       track,
   output logic       div,
   output logic       early
 );
@@ -46,6 +47,19 @@ module lz_loop_model (
   real    sense_offset;
   real    trim_step;
   integer sense_stuck;
+
+  // slow second tuning input: while track is high it integrates vtune against vmid with time
+  // constant slow_tau (ps) into a relative frequency shift, scaled by the band's own tuning so that
+  // vtune returns to vmid with that time constant; it holds while track is low, returns to zero
+  // while enable is low and stops at +-slow_range; a slow_tau of 0 leaves the ring without it
+  real    slow_tau;
+  real    slow_range;
+  real    slow_shift = 0.0;
+
+  // drift of the oscillator's frequency, relative, moving toward drift_goal by drift_rate per ps
+  real    drift = 0.0;
+  real    drift_goal;
+  real    drift_rate;
 
   // filter of lz_lf before the corner scaling, in ohm and farad
   real r2 = 0.0;
@@ -98,6 +112,11 @@ module lz_loop_model (
     sense_offset = 1.0;
     trim_step = 0.5;
     sense_stuck = -1;
+    slow_tau = 0.0;
+    slow_range = 0.25;
+    drift_goal = 0.0;
+    drift_rate = 0.0;
+    drift = 0.0;
   endtask
 
   task automatic clear_record;
@@ -239,7 +258,14 @@ module lz_loop_model (
     high = f_high[code];
     centre = (window_bottom + window_top) / 2.0;
     f = (low + high) / 2.0 + tuning_scale * (high - low) * (v - centre) / (window_top - window_bottom);
+    f = f * (1.0 + drift + slow_shift);
     return f > 0.0 ? table_scale * f : 0.0;
+  endfunction
+
+  // tuning gain of a band against its frequency at vmid, per volt
+  function real relative_gain(input integer code);
+    return tuning_scale * (f_high[code] - f_low[code]) / (window_top - window_bottom)
+           / ((f_low[code] + f_high[code]) / 2.0);
   endfunction
 
   // band frequency at vmid with the case's scaling, for the checks
@@ -428,6 +454,18 @@ module lz_loop_model (
         v1 = next1 < 0.0 ? 0.0 : (next1 > vdd ? vdd : next1);
         v2 = next2 < 0.0 ? 0.0 : (next2 > vdd ? vdd : next2);
         v3 = next3 < 0.0 ? 0.0 : (next3 > vdd ? vdd : next3);
+      end
+
+      // drift and the slow second input
+      if (drift < drift_goal) drift = drift + drift_rate * step_now > drift_goal ? drift_goal
+                                                                              : drift + drift_rate * step_now;
+      else if (drift > drift_goal) drift = drift - drift_rate * step_now < drift_goal ? drift_goal
+                                                                                   : drift - drift_rate * step_now;
+      if (enable !== 1'b1) slow_shift = 0.0;
+      else if (track === 1'b1 && table_loaded && slow_tau > 0.0) begin
+        slow_shift = slow_shift + (v3 - vmid) * relative_gain(band) * step_now / slow_tau;
+        if (slow_shift > slow_range) slow_shift = slow_range;
+        if (slow_shift < -slow_range) slow_shift = -slow_range;
       end
 
       // oscillator and divider

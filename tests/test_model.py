@@ -489,17 +489,17 @@ def outputs_header(folder, ports):
 
 
 def test_cosim_outputs_follow_the_library(tmp_path):
-    outputs_header(tmp_path / "two", [(16, "rdata", 15), ("", "dout", 29)])
+    outputs_header(tmp_path / "two", [(16, "rdata", 15), ("", "dout", 30)])
     nodes = model.cosim_outputs(tmp_path / "two")
     assert nodes == model.RDATA_NODES + model.CONTROL_NODES
-    outputs_header(tmp_path / "swapped", [("", "dout", 29), (16, "rdata", 15)])
+    outputs_header(tmp_path / "swapped", [("", "dout", 30), (16, "rdata", 15)])
     nodes = model.cosim_outputs(tmp_path / "swapped")
-    assert nodes[0] == "s2" and nodes[-1] == "rd0"
+    assert nodes[0] == "track_dig" and nodes[1] == "s2" and nodes[-1] == "rd0"
     # one wide port, whose upper bits d_cosim reads wrong
     outputs_header(tmp_path / "wide", [(64, "dout", 45)])
     with pytest.raises(SimulationError):
         model.cosim_outputs(tmp_path / "wide")
-    outputs_header(tmp_path / "old", [("", "dout", 21)])
+    outputs_header(tmp_path / "old", [("", "dout", 29)])
     with pytest.raises(SimulationError):
         model.cosim_outputs(tmp_path / "old")
     with pytest.raises(SimulationError):

@@ -21,6 +21,7 @@ lz_ctrl is the synthesisable SystemVerilog controller of Lizendo. It is clocked 
 | dtc | out | 9 | DTC code |
 | icp | out | 2 | pump current, (2 + icp) times 25 µA |
 | trim | out | 5 | sense-flop trim of lz_pfd, 16 is the untrimmed centre |
+| track | out | 1 | high while the slow second input of lz_vco may integrate, low while it must hold |
 
 A larger trim code delays the sense flop's copy of ref_d against div, so early is high more often. The trim follows the search on the next falling edge. While the code table runs it changes only on falling edges next to the anchor's cycle. In calibrate it takes the next dithered decision point on the falling edge inside the anchor's cycle. In locked it steps between the two edges of the table's zone there, and takes the zone's centre for the anchor's own cycle on the falling edge before it.
 
@@ -48,6 +49,7 @@ A register is written on the rising edge of clk when write is high. rdata follow
 | | | 4 | lock_fail | read | 0 |
 | | | 5 | refused | read | 0 |
 | | | 6 | trim_done | read | 0 |
+| | | 7 | track | read | 0 |
 | | | 10:8 | state | read | 0 |
 | 6 | gain | 15:0 | G | read | 0 |
 | 7 | count | 11:0 | last frequency count | read | 0 |
@@ -77,19 +79,20 @@ The status flags behave as follows:
 | lock_fail | the second acquire time-out | as cal_done |
 | refused | a refused divide write | rst_n, the next accepted divide write |
 | trim_done | the end of the trim search | as cal_done, except that a hop keeps it |
+| track | the locked state | leaving it |
 
 ## States
 
-| code | state | enable | preset | accumulator | leaves when |
-|---|---|---|---|---|---|
-| 0 | reset | 0 | 1 | held | enable is written high (to bias) |
-| 1 | bias | 1 | 1 | held | 512 cycles have passed (to band) |
-| 2 | band | 1 | 1 | runs | the search or the counts of a hop end (to acquire) |
-| 3 | acquire | 1 | 0 | runs | four consecutive count windows are exact (to trim, or on a hop to calibrate on a fractional channel with lms_enable set and otherwise to locked), or the last time-out (to hold) |
-| 6 | trim | 1 | 0 | runs | the search ends (to calibrate after the first search of a fractional channel with lms_enable set, otherwise to locked) |
-| 4 | calibrate | 1 | 0 | runs | cal_done (to trim, for the second search) or cal_fail (to locked) |
-| 5 | locked | 1 | 0 | runs | a count window misses (to band); the code table runs after cal_done |
-| 7 | hold | 1 | 1 | held | an accepted divide write (to band) |
+| code | state | enable | preset | track | accumulator | leaves when |
+|---|---|---|---|---|---|---|
+| 0 | reset | 0 | 1 | 0 | held | enable is written high (to bias) |
+| 1 | bias | 1 | 1 | 0 | held | 512 cycles have passed (to band) |
+| 2 | band | 1 | 1 | 0 | runs | the search or the counts of a hop end (to acquire) |
+| 3 | acquire | 1 | 0 | 0 | runs | four consecutive count windows are exact (to trim, or on a hop to calibrate on a fractional channel with lms_enable set and otherwise to locked), or the last time-out (to hold) |
+| 6 | trim | 1 | 0 | 0 | runs | the search ends (to calibrate after the first search of a fractional channel with lms_enable set, otherwise to locked) |
+| 4 | calibrate | 1 | 0 | 0 | runs | cal_done (to trim, for the second search) or cal_fail (to locked) |
+| 5 | locked | 1 | 0 | 1 | runs | a count window misses (to band); the code table runs after cal_done |
+| 7 | hold | 1 | 1 | 0 | held | an accepted divide write (to band) |
 
 Writing enable as 0 returns every state to reset on the next rising edge, and the start field enters acquire or locked from every state. An accepted divide write in band, acquire, trim, calibrate, locked or hold restarts band, as a hop where the section Channel change allows it. While the accumulator is held, acc and dtc are 0 and modsel is nint − 8.
 
@@ -228,6 +231,12 @@ A lift moves ref_d by 8 DTC steps in every cycle (9.3 ps at tt, 17 ps at ss_hot)
 
 Locked counts windows of 256 cycles from its first cycle. A window that does not count exactly 256 sets loss_of_lock, which stays set until rst_n or enable low, and restarts band. The sequence then runs again through acquire, trim and calibrate, and calibration begins from the G that was in use. The table's codes stay in use until calibrate empties the table.
 
+## Drift tracking
+
+lz_vco has a slow second tuning input that recentres vctrl while locked, so that the control window keeps its room as temperature and supply move the ring. An integrator of vctrl against vmid drives it, and track tells it when to run. track is a flop that rises on the rising edge that enters locked and falls on the edge that leaves it, so it is high in locked on integer and fractional channels alike and low in reset, bias, band, acquire, trim, calibrate and hold. The band counts and acquire therefore see a second input that stands still.
+
+The integrator must return to its centre only while enable is low. Every cold start passes through reset, where enable is low and preset high, so it starts from the centre. A hop, a loss of lock and the start field keep the value it holds, and the counts of a hop see the ring with it. preset is high in band on a hop as well, so an integrator reset by preset alone would undo the shift under the hop's counts and send the loop to a band found for another ring frequency. The lock monitor's window is 256 cycles, so at most 512 ns of integration follows the cycle in which lock is lost.
+
 ## Channel change
 
 An accepted divide write in band, acquire, trim, calibrate, locked or hold enters band on the same rising edge without setting loss_of_lock, and rescales G by P_old/P_new with P = N·M + K, because G follows the VCO period divided by M. A sequential divider makes the rescale in 25 cycles, well inside the band search and the 64 cycles of a manual band:
@@ -294,7 +303,7 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 72 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 74 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
 
 | case | hop | band counts | states |
 |---|---|---|---|
@@ -306,7 +315,24 @@ tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop
 | hop_5400_to_5500_integer | to an integer channel | 2 | band, acquire, locked |
 | hop_5500_to_5750_two_bands | two bands up (M = 2) | 3 | band, acquire, calibrate, trim, locked |
 
-A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 6000 cycles. The code table has seventeen more:
+A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 6000 cycles. In every case the monitor checks at each rising edge that track is high exactly while the state is locked.
+
+Two cases give the ring of tb/lz_loop_model.sv a slow second input. It integrates vtune against vmid into a relative frequency shift while track is high, scaled by the band's own tuning so that vtune returns to vmid with the time constant slow_tau, holds while track is low, returns to zero while enable is low and stops at ±25 %. The other cases run without it (doc/failures/logic-track-ramp-table-margin.md). The testbench's ring tunes linearly up to the supply, beyond the control window, so the drift is taken larger than the ring reaches from its lock point, 16 % against about 14 % at 5.0 GHz on the tt table.
+
+| case | what it holds |
+|---|---|
+| drift_tracked_5000 | a start into acquire at 5.0 GHz, then with slow_tau 5 µs the ring's frequency falls 16 % over 25 µs; no state changes, track reads 1, loss_of_lock stays clear, vtune stays within 150 mV of vmid (the control window), and 5000 cycles after the drift vtune is within 15 mV of vmid and the count is exact |
+| drift_untracked_5000 | the same drift with track forced low by the testbench; the time and the drift at which lock is lost are printed and not checked |
+
+| figure | value |
+|---|---|
+| vtune against vmid at lock, largest during the drift, 5000 cycles after it | −28.8, 77.4 and 9.7 mV |
+| shift of the second input at the end | 14.43 % |
+| with track forced low, lock lost after | 22.5 µs, at a drift of 14.4 %, with vtune at the supply |
+
+The lag of vtune behind the drift is the drift rate times slow_tau, so a drift of 8 % over 100 µs with a time constant of 20 µs leaves half the lag of these cases, which run the faster pair to save processor time.
+
+The code table has seventeen more:
 
 | case | what it holds |
 |---|---|
@@ -328,7 +354,7 @@ Every table case also reads the table through the register port and checks fit_s
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2914, 0, 0 |
+| checks, failures, missed cases | 2990, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
 | cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
@@ -342,7 +368,7 @@ Every table case also reads the table through the register port and checks fit_s
 | residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
 | residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
 | cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 137 and 145 s in two runs on a shared machine at a load of 5 to 7 (100 s for the tree before the hops, run alone) |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 164 s at a load average of 6 to 8 on the shared machine, of which the hop cases take about 6 s and the drift cases about 8 s |
 
 These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
@@ -384,6 +410,6 @@ tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped,
 
 These come from the reset test in the same run of the logic bench (zero-delay RTL, no corner applies).
 
-The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 12768 cells (12790 with the same tools before the anchor decided at the zone's centre). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
+The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 13222 cells with the hops and track (12768 before them). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
 
 tests/faults/lms_regressor_sign.patch is a planted fault that swaps the sign of the regressor. With it, the sign-sign LMS that runs with the code table off walks G away from the ideal gain on a fractional channel, calibration ends with cal_fail, and the cases lms_pairing_* miss.

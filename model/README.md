@@ -10,7 +10,7 @@ The model is an ngspice deck that runs the loop in the phase domain. One Verilog
 |---|---|
 | din[24:0] | clk, rst_n, addr[3:0], wdata[15:0], write, early, div |
 | rdata[15:0] | register read data |
-| dout[29:0] | state[2:0], enable, preset, band[5:0], modsel[2:0], dtc[8:0], icp[1:0], trim[4:0] |
+| dout[30:0] | track, state[2:0], enable, preset, band[5:0], modsel[2:0], dtc[8:0], icp[1:0], trim[4:0] |
 
 The d_cosim shim tests output bit i with a 32-bit `1 << i`, so bits 31 and above of an output port read wrong, and no output port of lz_cosim is wider than 32 bits (doc/failures/model-cosim-wide-output.md). The deck takes the order of the two output ports from the outputs.h that vlnggen writes.
 
