@@ -133,7 +133,7 @@ After 4000 cycles without that, the neighbour band toward the railed side is tri
 
 ## Trim
 
-The trim search centres the sense flop on the loop's rest point. It takes the five trim bits by successive approximation from the msb, starting from 16. Each step sets its bit, settles for 64 cycles and counts early over 256 cycles. A count of at most 128 means early is high too seldom, so the bit is kept. trim_done is set at the end. The search runs after every acquire, and once more after cal_done.
+The trim search centres the sense flop on the loop's rest point. It takes the five trim bits by successive approximation from the msb, starting from 16. Each step sets its bit, settles for 64 cycles and counts early over 256 cycles. A count of at most 128 means early is high too seldom, so the bit is kept. trim_done is set at the end. The search runs after every acquire except that of a hop, and once more after cal_done.
 
 The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled by the table's codes, sets the trim that the code table uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md). The first search ahead of a calibration with the code table is the exception: an uncancelled pattern with INL and a gain error of 10 % can put its median outside the trim range, so that search goes on to calibrate, whose decision point follows the anchor, and the second search decides (doc/failures/logic-trim-railed-before-table.md). A sense flop stuck at one level then walks every entry to one end and G to a limit, which sets cal_fail.
 
