@@ -98,3 +98,11 @@ poincare: build
 	LIZENDO_LOCAL=$(CURDIR)/build/sweep LIZENDO_CORNER=$(CORNER) python3 -m lizendo.bench sweep \
 		> build/sweep/$(CORNER).txt 2> build/sweep/$(CORNER).log; \
 		status=$$?; cat build/sweep/$(CORNER).txt; exit $$status
+
+# every block's shortest bench and the loop equations at the crossings of the specification's ranges,
+# one simulator at a time, outside CI; about 10 to 15 processor-minutes a crossing
+CROSSINGS ?= ss_cold ff_hot_low tt_rc_low tt_rc_high
+.PHONY: crossings
+
+crossings: build
+	python3 -m lizendo.crossings run $(CROSSINGS)
