@@ -100,7 +100,7 @@ poincare: build
 		status=$$?; cat build/sweep/$(CORNER).txt; exit $$status
 
 # every block's shortest bench and the loop equations at the crossings of the specification's ranges,
-# one simulator at a time, outside CI; about 10 to 15 processor-minutes a crossing
+# one simulator at a time and outside CI (about 20 processor-minutes a crossing)
 CROSSINGS ?= ss_cold ff_hot_low tt_rc_low tt_rc_high
 .PHONY: crossings
 

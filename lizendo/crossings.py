@@ -256,6 +256,16 @@ def render(judgement, answered, results, commits=None):
         lines.append(f"| {row.name} | {row.bench}.{row.figure} | {row.limit()}{' (stretch)' if row.stretch else ''} | "
                      + " | ".join(judgement.cells[row.name, crossing] for crossing in crossings) + f" | {shown} |")
 
+    lines += ["", "## Checks without a row", "",
+              "| step | figure | must be | " + " | ".join(crossings) + " |",
+              "|---|---|---|" + "---|" * len(crossings)]
+    for step in STEPS:
+        for key, expected in step.checks:
+            values = [results.get(crossing, {}).get(step.name) for crossing in crossings]
+            lines.append(f"| {step.name} | {key} | {expected:g} | "
+                         + " | ".join(f"{value[key]:g}" if isinstance(value, dict) and key in value else "missing"
+                                      for value in values) + " |")
+
     lines += ["", "## Runs and processor time (CPU s)", "",
               "| step | " + " | ".join(crossings) + " |", "|---|" + "---|" * len(crossings)]
     totals = dict.fromkeys(crossings, 0.0)
@@ -280,7 +290,7 @@ def render(judgement, answered, results, commits=None):
 
     lines += ["", "## Failures and misses", ""]
     lines += [f"- {failure}" for failure in judgement.failures] or ["none"]
-    lines += ["", f"result: {len(judgement.failures)} failures and misses" if judgement.failures
+    lines += ["", f"result: {len(judgement.failures)} failed or missed" if judgement.failures
               else "result: every row held at the crossings is met"]
     return "\n".join(lines) + "\n"
 
