@@ -177,13 +177,14 @@ class Judgement:
     figures: dict
 
 
-def judge(rows, results, crossings, steps=STEPS):
+def judge(rows, results, crossings, steps=STEPS, reasons=None):
     """Judge the runs of every step at every crossing against the rows held there.
 
     results maps crossing and step name to the parsed figures, or to the
     text of the error that kept them from being read. A step that stopped
     or could not be read fails, and so does every figure it owes. A row
     that no step answers is left out, because the crossings do not run it.
+    reasons holds the last line of a stopped step's log.
     """
     cells, status, worst, failures, figures = {}, {}, {}, [], {}
     answered = [(row, next(step for step in steps if step.answer(row)))
@@ -198,7 +199,9 @@ def judge(rows, results, crossings, steps=STEPS):
                 continue
             if result["exit_code"] != 0:
                 status[crossing, step.name] = f"stopped, exit {result['exit_code']:g}"
-                failures.append(f"{crossing} {step.name}: stopped with exit {result['exit_code']:g}")
+                reason = (reasons or {}).get((crossing, step.name))
+                failures.append(f"{crossing} {step.name}: stopped with exit {result['exit_code']:g}"
+                                + (f" ({reason})" if reason else ""))
             else:
                 status[crossing, step.name] = "ran"
             for key, expected in step.checks:
@@ -227,12 +230,12 @@ def judge(rows, results, crossings, steps=STEPS):
                 value = result[row.figure]
                 met = row.met(value)
                 cells[row.name, crossing] = f"{value:.4g}" + ("" if met else (" stretch miss" if row.stretch else " miss"))
-                places.append((row.margin(value) if math.isfinite(value) else -math.inf, crossing, value))
+                places.append((row.margin(value) if math.isfinite(value) else -math.inf, len(places), crossing, value))
                 if not met and not row.stretch:
                     failures.append(f"{crossing} {row.name}: {row.bench}.{row.figure} = {value:.4g}, "
                                     f"{row.limit()}")
         if places:
-            _, crossing, value = min(places)
+            _, _, crossing, value = min(places)
             worst[row.name] = (crossing, value)
 
     return Judgement(tuple(crossings), cells, status, worst, failures, figures), answered
@@ -298,7 +301,7 @@ def render(judgement, answered, results, commits=None):
 def summarise(crossings, output=OUTPUT, config=CONFIGURATION, root=ROOT):
     """Read every step's figures under output, judge them and write the summary; returns the judgement."""
     rows = load_rows(config, root)
-    results, commits = {}, {}
+    results, commits, reasons = {}, {}, {}
     for crossing in crossings:
         commit = Path(output) / crossing / "commit.txt"
         commits[crossing] = commit.read_text().strip() if commit.exists() else "unknown commit"
@@ -307,7 +310,11 @@ def summarise(crossings, output=OUTPUT, config=CONFIGURATION, root=ROOT):
                 results.setdefault(crossing, {})[step.name] = read_step(Path(output) / crossing / step.name)
             except CrossingError as error:
                 results[crossing][step.name] = str(error)
-    judgement, answered = judge(rows, results, crossings)
+            log = Path(output) / crossing / step.name / "log.txt"
+            said = [line.strip() for line in log.read_text().splitlines() if line.strip()] if log.exists() else []
+            if said:
+                reasons[crossing, step.name] = said[-1][:200]
+    judgement, answered = judge(rows, results, crossings, reasons=reasons)
     (Path(output) / SUMMARY).write_text(render(judgement, answered, results, commits))
     return judgement
 

@@ -152,6 +152,15 @@ def test_stopped_run_fails(rows):
     assert judgement.failures == ["ss_cold vco: stopped with exit 1"]
 
 
+def test_stopped_run_names_its_reason(rows):
+    results = good()
+    results["equations"] = {"exit_code": 1.0, "step_cpu_s": 169.0}
+    reasons = {("ff_hot_low", "equations"): "SimulationError: divider gave 4 edges in the delay run"}
+    judgement, _ = judge(rows, {"ff_hot_low": results}, ("ff_hot_low",), reasons=reasons)
+    assert judgement.failures == ["ff_hot_low equations: stopped with exit 1 "
+                                  "(SimulationError: divider gave 4 edges in the delay run)"]
+
+
 def test_unread_and_unrun_steps_fail(rows):
     results = good()
     results["dtc"] = "figures.txt, line 3: not a figure: garbage"
