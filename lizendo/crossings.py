@@ -94,27 +94,22 @@ class Row:
 
 def load_rows(path=CONFIGURATION, root=ROOT):
     """Every [[spec]] row of the configuration and of the file it includes."""
-    path = Path(path)
-    if not path.exists():
-        raise CrossingError(f"{path} does not exist")
-    try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"{path}: {error}")
+    config = read_toml(path)
     specs = list(config.get("spec", []))
     if "include" in config:
-        specs = load_specs(Path(root) / config["include"]) + specs
+        specs = list(read_toml(Path(root) / config["include"]).get("spec", [])) + specs
     rows = [row_of(spec, path) for spec in specs]
     if not rows:
         raise CrossingError(f"{path} holds no row")
     return rows
 
 
-def load_specs(path):
+def read_toml(path):
+    path = Path(path)
     if not path.exists():
         raise CrossingError(f"{path} does not exist")
     try:
-        return list(tomllib.loads(path.read_text()).get("spec", []))
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}")
 
@@ -329,7 +324,8 @@ def measure(step, crossing, folder):
     for module in (loop, mismatch, poincare, pump, vco):
         module.WORKERS = 1
 
-    folder = Path(folder)
+    # ngspice resolves the corner's include paths from each deck's folder, so they must be absolute
+    folder = Path(folder).resolve()
     if step in ("vco", "dtc", "dtc_edges", "pump"):
         module = importlib.import_module(f"lizendo.{bench.BENCHES[step]}")
         return module.bench(Corner.local(crossing, folder), step)

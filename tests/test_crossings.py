@@ -112,6 +112,13 @@ def test_missing_include_fails(tmp_path):
         load_rows(tmp_path / "config.toml", tmp_path)
 
 
+def test_garbled_limits_fail(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS.replace("max = 4.0", "max = 4.0 GHz"))
+    (tmp_path / "config.toml").write_text(CONFIG)
+    with pytest.raises(CrossingError, match="limits.toml"):
+        load_rows(tmp_path / "config.toml", tmp_path)
+
+
 def test_row_without_limit_fails(tmp_path):
     (tmp_path / "config.toml").write_text('[[spec]]\nname = "x"\nfigure = "vco.f_low_ghz"\n')
     with pytest.raises(CrossingError, match="neither"):
