@@ -30,7 +30,7 @@ The rows are read from signoff/lizendo.toml and the limits file it includes. A f
 
 ## Results
 
-The figures come from one `make crossings` of all four crossings. Its circuits, benches, model and logic are those of commit 42ae789. The run went over commits cc429dc, 12f6beb and 5685274 of the crossings code, which differ from each other only in how the summary is judged and written, and ff_hot_low and tt_rc_low started with such a change not yet committed. The summary was judged again at 5685274. Every figure is from the schematic, except the bandwidth and the phase margin, which are the loop equations on the block runs at the crossing (model).
+The figures come from one `make crossings` of all four crossings. Its circuits, benches, model and logic are those of commit 42ae789. The run went over commits cc429dc, 12f6beb and 5685274 of the crossings code, which differ from each other only in how the summary is judged and written, and ff_hot_low and tt_rc_low started with such a change not yet committed. The summary was judged again at 739d072 with `python3 -m lizendo.crossings summary`. Every figure is from the schematic, except the bandwidth and the phase margin, which are the loop equations on the block runs at the crossing (model).
 
 | row (limit) | ss_cold | ff_hot_low | tt_rc_low | tt_rc_high |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The figures come from one `make crossings` of all four crossings. Its circuits, 
 | highest closed-loop bandwidth (at most 16 MHz) | 13.71 MHz | stopped | 7.92 MHz | 12.89 MHz |
 | lowest phase margin (at least 50°) | 54.9° | stopped | 60.9° | 56.1° |
 
-Every row held at the crossings is met where it was measured. The loop equations at ff_hot_low stopped in the divider delay run that they take from lizendo.mmd (doc/failures/mmd-delay-run-ff-hot-low.md), so the three loop rows have no figure there. The lowest margin at ss_cold is at 4.3 GHz in band 27 at the top of the window (0.465 V), and the lowest bandwidth at tt_rc_low is at 6.0 GHz in band 36 at 0.5 V.
+Every row held at the crossings is met where it was measured. The loop equations at ff_hot_low stopped in the divider delay run that they take from lizendo.mmd (doc/failures/mmd-delay-run-ff-hot-low.md), so the three loop rows have no figure there. The same loop equations at ff_hot_low, run once outside the target with the delay run of lizendo.mmd ending 0.5 ns later, gave a settled divider delay of 61.38 ps, a bandwidth of 7.15 to 8.79 MHz and a lowest margin of 61.0° at 4.0 GHz (band 57, 0.465 V) in 309 CPU s. That run is a diagnosis of the stop and is not the target's record. The lowest margin at ss_cold is at 4.3 GHz in band 27 at the top of the window (0.465 V), and the lowest bandwidth at tt_rc_low is at 6.0 GHz in band 36 at 0.5 V.
 
 The blocks' other figures have no row. The PFD reset pulse is held to the architecture's budget of 15 to 30 ps.
 
@@ -98,4 +98,4 @@ CPU seconds of each step with its simulations, one ngspice process at a time on 
 
 | crossing | run | seen | cause |
 |---|---|---|---|
-| ff_hot_low | equations | stopped with "divider gave 4 edges in the delay run" | the delay run of lizendo.mmd assumes two start-up edges, and at ff_hot_low the divider gave one, so its last regular edge fell 68 ps after the end of the run (doc/failures/mmd-delay-run-ff-hot-low.md) |
+| ff_hot_low | equations | stopped with "divider gave 4 edges in the delay run" | the divider's first cycle from 0 V took 12 clock cycles, so its first regular edge came 0.567 ns after one period, beyond the 0.5 ns that the delay run of lizendo.mmd allows, and the last edge it needed fell 68 ps after the end of the run (doc/failures/mmd-delay-run-ff-hot-low.md) |

@@ -6,8 +6,8 @@ At the ff_hot_low crossing the loop equations stopped before any loop was evalua
 
 ## Cause
 
-The delay run lasts four divider periods plus 0.5 ns (8.343 ns at ratio 10) and drops the first two div edges as start-up edges. At ff_hot_low the divider gave one start-up edge at 0.151 ns, then its first regular edge at 2.528 ns, 12 clock cycles later instead of 10, and regular edges 1.961 ns apart after it (2.528, 4.489 and 6.450 ns, read from delay.txt of that run). The fourth regular edge would fall at 8.411 ns, 68 ps after the end of the run, so after the two dropped edges only two were left where three are needed. With a single start-up edge the first regular edge must come by 2.46 ns for three to remain, and the first divider cycle from 0 V, two clock cycles longer than the ratio at this crossing, made it 68 ps late.
+The delay run lasts four divider periods plus 0.5 ns (8.343 ns at ratio 10), drops the first two div edges as start-up edges and needs three more. At ff_hot_low the divider gave one start-up edge at 0.151 ns, then its first regular edge at 2.528 ns, 12 clock cycles later instead of 10, and regular edges 1.961 ns apart after it (2.528, 4.489 and 6.450 ns, read from delay.txt of that run). The first regular edge thus came 0.567 ns after one divider period, more than the 0.5 ns that the run allows, and the edge it still needed would have fallen at 8.411 ns, 68 ps after the end. Changing the number of dropped edges or of periods does not help, because the run's length follows both (runs with three periods and with one dropped edge stopped the same way, with 5 and 3 edges). The loop equations at ff_hot_low run again with the delay run ending 0.5 ns later got the edge at 8.411 ns and a delay of 61.38 ps that agreed between edges, and went on to their figures.
 
 ## Fix
 
-Not mended yet. The delay run should drop start-up edges by their spacing, keeping the edges from the first one that lies a whole number of clock periods after its predecessor, or run one divider period longer. Until then the crossing has no bandwidth or phase margin at ff_hot_low.
+Not mended yet. The delay run should end a fixed number of divider periods after its first regular edge, or allow more than 0.5 ns beyond its periods. Until then the crossing has no bandwidth or phase margin at ff_hot_low from `make crossings`.
