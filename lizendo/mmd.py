@@ -213,7 +213,9 @@ def clock_to_div_delay(corner, f_in_ghz, workdir, modsel=2):
     """Clock-to-div delay (s) of the settled divider from one short run at a fixed ratio."""
     period = 1e-9 / f_in_ghz
     length = (8 + modsel) * period
-    run = _simulate(corner, f_in_ghz, [(0.0, modsel)], (DELAY_STARTUP + DELAY_PERIODS) * length + 0.5e-9,
+    # one spare period, because a divider started from 0 V can take a few clock cycles more
+    # before its first regular edge (ff_hot_low)
+    run = _simulate(corner, f_in_ghz, [(0.0, modsel)], (DELAY_STARTUP + DELAY_PERIODS + 1) * length,
                     workdir, "delay", "pulse")
     settled = run["div"][DELAY_STARTUP:]
     if settled.size < DELAY_PERIODS + 1:
