@@ -12,6 +12,7 @@ Vbuf vbuf 0 {vdd}
 Vbench vbench 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vtune vtune 0 {tuning}
+Vslow vslow 0 {vdd/2}
 
 * enable and band bits through kit inverters
 Ven enable_b 0 pwl(0 {vdd} 20p {vdd} 40p 0)
@@ -38,7 +39,7 @@ Cw_band4 band4 0 {0.15f*cap_scale}
 Cw_band5 band5 0 {0.15f*cap_scale}
 
 * ring with its loads, divide by 10
-Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out n1 n2 n3 vbp vbn lz_vco_probe
+Xvco vvco 0 vtune vslow band0 band1 band2 band3 band4 band5 enable out n1 n2 n3 vbp vbn lz_vco_probe
 Cw_out out 0 {0.15f*cap_scale}
 Vmodsel0 modsel0_b 0 {vdd}
 Vmodsel1 modsel1_b 0 0

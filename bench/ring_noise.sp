@@ -11,6 +11,7 @@ Vbuf vbuf 0 {vdd}
 Vbench vbench 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vtune vtune 0 {tuning}
+Vslow vslow 0 {vdd/2}
 
 Ven enable_b 0 0
 Xen 0 vlogic enable_b enable_d INVx2_ASAP7_75t_R
@@ -30,7 +31,7 @@ Xband4 0 vbench band4_b band4 INVx1_ASAP7_75t_R
 Xband5 0 vbench band5_b band5 INVx1_ASAP7_75t_R
 
 * the divider is left off, its devices touch none of the frozen nodes
-Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out n1 n2 n3 vbp vbn lz_vco_probe
+Xvco vvco 0 vtune vslow band0 band1 band2 band3 band4 band5 enable out n1 n2 n3 vbp vbn lz_vco_probe
 Xbuf vbuf 0 out clk_out lz_outbuf
 Ctrunk clk_out 0 {200f*cap_scale}
 

@@ -12,6 +12,7 @@ Vbench vbench 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vband vband 0 {vdd}
 Vtune vtune 0 {tuning}
+Vslow vslow 0 {vdd/2}
 
 * enable rises through a kit inverter once the run has begun
 Ven enable_b 0 pwl(0 {vdd} 20p {vdd} 40p 0)
@@ -24,7 +25,7 @@ Cw_enable enable 0 {0.15f*cap_scale}
 * the gates of lz_mmd that it clocks (six nmos and six pmos fins) and its s0
 * driver is lz_mmd's own. the rest of the divider cost half the devices of
 * the deck and moved no band by more than 0.1 % (doc/failures/vco-bench-cpu.md)
-Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out lz_vco wire={wire}
+Xvco vvco 0 vtune vslow band0 band1 band2 band3 band4 band5 enable out lz_vco wire={wire}
 Cw_out out 0 {0.15f*wire*cap_scale}
 Xs0 vbench 0 vbench s0 lz_mmd_inv fin_n=1 fin_p=1
 Cw_s0 s0 0 {0.15f*cap_scale}

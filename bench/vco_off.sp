@@ -8,6 +8,7 @@ vco supply current with enable low
 Vvco vvco 0 {vdd}
 Vbench vbench 0 {vdd}
 Vtune vtune 0 {vdd/2}
+Vslow vslow 0 {vdd/2}
 
 * every band bit and enable low through kit inverters
 Xband0 0 vbench vbench band0 INVx1_ASAP7_75t_R
@@ -20,7 +21,7 @@ Xen 0 vbench vbench enable INVx1_ASAP7_75t_R
 
 * lz_mmd has no operating point with its clock parked, a kit inverter of
 * similar input load stands in for it
-Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out lz_vco
+Xvco vvco 0 vtune vslow band0 band1 band2 band3 band4 band5 enable out lz_vco
 Xdiv 0 vbench out div INVx3_ASAP7_75t_R
 
 .control

@@ -11,7 +11,7 @@ BENCH = ROOT / "bench"
 KIT_CELLS = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp"
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 
-LEAF_BLOCKS = ["lz_bias", "lz_pfd", "lz_cp", "lz_lf", "lz_vco", "lz_mmd", "lz_dtc", "lz_outbuf"]
+LEAF_BLOCKS = ["lz_bias", "lz_pfd", "lz_cp", "lz_lf", "lz_track", "lz_vco", "lz_mmd", "lz_dtc", "lz_outbuf"]
 
 # corners of the locked limits, plus the crossings run outside CI
 CORNERS = {

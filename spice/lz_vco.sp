@@ -1,4 +1,4 @@
-.subckt lz_vco vdd vss vtune band0 band1 band2 band3 band4 band5 enable out wire=1
+.subckt lz_vco vdd vss vtune vslow band0 band1 band2 band3 band4 band5 enable out wire=1
 
 * enable and the band bits are restored to vdd levels before they reach any
 * device, so the logic supply sets neither the current nor the bank
@@ -16,11 +16,19 @@ Xb5 vdd vss band5 bs5 lz_vco_bit fin_a=4 fin_b=49 wire={wire} $ bit 5 drives 3 x
 * v-to-i: a floor resistor and a complementary tuning pair, all summed in the
 * pmos diode. the nmos carries the gain at the top of the window and the pmos
 * at the bottom, where the nmos is near its threshold at cold
-Rfloor vbp src {320*res_scale}
+Rfloor vbp src {335*res_scale}
 Ntn vbp vtune degn vss nmos_lvt l=80n nfin=18 $ with rtn, flat gain across the upper half of the window
 Rtn degn src {800*res_scale}
 Ntp vbp vtune degp vdd pmos_rvt l=80n nfin=22 $ with rtp, turns off near the top as ntn takes over
 Rtp vdd degp {480*res_scale}
+
+* slow input from lz_track, the same complementary pair as vtune. the two
+* currents cancel near vdd/2, so the ring keeps its figures with vslow at
+* its reset value
+Nsn vbp vslow degsn vss nmos_lvt l=80n nfin=45 $ 2.5 times ntn, the upward reach binds at 125 c and low supply
+Rsn degsn src {320*res_scale} $ 800/2.5
+Nsp vbp vslow degsp vdd pmos_rvt l=80n nfin=22 $ as ntp, the downward reach is the easier side
+Rsp vdd degsp {480*res_scale} $ as rtp
 Nen src en vss vss nmos_rvt l=20n nfin=200 $ switch, a few millivolts at 1.2 ma
 Npdio vbp vbp vdd vdd pmos_rvt l=40n nfin=380 $ ring pmos sources mirror it at 960/380
 Npmir vbn vbp vdd vdd pmos_rvt l=40n nfin=380 $ copies the current to the nmos side
@@ -31,7 +39,7 @@ Nndio vbn vbn vss vss nmos_rvt l=40n nfin=380 $ ring nmos sources mirror it at 9
 * enable rose at ff_cold
 Npoff vbp en vdd vdd pmos_rvt l=20n nfin=2 $ only holds vbp at vdd
 Npkeep n3 en vdd vdd pmos_rvt l=20n nfin=2 $ only holds n3 high, the ring is unpowered
-Npsrc src en vdd vdd pmos_rvt l=20n nfin=1 $ only holds src and degn at vdd
+Npsrc src en vdd vdd pmos_rvt l=20n nfin=1 $ only holds src, degn and degsn at vdd
 
 * ring
 Xs1 n3 n1 vdd vss vbp vbn bs0 bs1 bs2 bs3 bs4 bs5 lz_vco_stage wire={wire}
@@ -50,6 +58,8 @@ Cw_enb enb vss {0.15f*wire*cap_scale}
 Cw_en en vss {0.15f*wire*cap_scale}
 Cw_degn degn vss {0.15f*wire*cap_scale}
 Cw_degp degp vss {0.15f*wire*cap_scale}
+Cw_degsn degsn vss {0.15f*wire*cap_scale}
+Cw_degsp degsp vss {0.15f*wire*cap_scale}
 Cw_vbp vbp vss {0.15f*wire*cap_scale}
 Cw_vbn vbn vss {0.15f*wire*cap_scale}
 Cw_src src vss {0.15f*wire*cap_scale}
