@@ -1,4 +1,4 @@
-vco tuning curve, one band with vtune stepped in one transient
+vco tuning curve, one band with vtune or vslow stepped in one transient
 * needs header.spice, cells.spice, kit_cells.spice and params.spice in the run folder
 .include header.spice
 .include cells.spice
@@ -43,7 +43,7 @@ Cw_enable enable 0 {0.15f*cap_scale}
 * the gates of lz_mmd that it clocks (six nmos and six pmos fins) and its s0
 * driver is lz_mmd's own. the rest of the divider cost half the devices of
 * the deck and moved no band by more than 0.1 % (doc/failures/vco-bench-cpu.md)
-Xvco vvco 0 vtune band0 band1 band2 band3 band4 band5 enable out lz_vco wire={wire}
+Xvco vvco 0 vtune vslow band0 band1 band2 band3 band4 band5 enable out lz_vco wire={wire}
 Cw_out out 0 {0.15f*wire*cap_scale}
 Xs0 vbench 0 vbench s0 lz_mmd_inv fin_n=1 fin_p=1
 Cw_s0 s0 0 {0.15f*cap_scale}
@@ -88,11 +88,12 @@ Acode6 count6 tick1_b none hold code6 code6_b code_dff
 .model code_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model code_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
-* vtune steps through the points as the index moves
+* vtune or vslow steps through the points as the index moves
 Aindex [code0 code1 code2 code3 code4 code5 code6] [index0 index1 index2 index3 index4 index5 index6] index_dac
 .model index_dac dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 Bindex index 0 v=v(index0)+2*v(index1)+4*v(index2)+8*v(index3)+16*v(index4)+32*v(index5)+64*v(index6)
 Bvtune vtune 0 v={first}+{spacing}*v(index)
+Bslow vslow 0 v={slow_first}+{slow_spacing}*v(index)
 Bdone done 0 v=v(index)-{points}+0.5
 
 * stop is only a bound; the run ends when the index passes the last point
@@ -100,7 +101,7 @@ Bdone done 0 v=v(index)-{points}+0.5
 .control
 stop when v(done) > 0
 run
-wrdata vco_tuning.data v(out) v(index) v(vtune)
+wrdata vco_tuning.data v(out) v(index) v(vtune) v(vslow)
 echo run_done = 1
 .endc
 .end

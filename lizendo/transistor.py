@@ -120,6 +120,9 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
     for name in ["enable", "preset"] + inputs + trims:
         drivers.append(f"ad_{name} [{name}_d] [{name}_n] dacinv")
         drivers.append(f"xd_{name} 0 vdd_logic {name}_n {name} {LOGIC_CELL}")
+    # lz_ctrl asserts track in locked alone, which these runs never reach
+    drivers.append("vtrack_n track_n 0 {vdd}")
+    drivers.append(f"xd_track 0 vdd_logic track_n track {LOGIC_CELL}")
     data = " ".join(f"w{k}" for k in range(15, -1, -1))
     outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + [f"state{k}" for k in range(2, -1, -1)]
                        + [f"{name}_d" for name in ["enable", "preset"] + inputs]
@@ -144,7 +147,7 @@ rref ref_src ref_in 50
 xref1 0 vdd_logic ref_in ref_b {REF_CELLS[0]}
 xref2 0 vdd_logic ref_b ref {REF_CELLS[1]}
 
-xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early {" ".join(reversed(trims))} lz_core wire={start.wire}
+xcore vdd 0 ref clk_out {core_inputs} icp0 icp1 preset enable div early {" ".join(reversed(trims))} track lz_core wire={start.wire}
 ctrunk clk_out 0 {{200f*cap_scale}}
 
 * div and early enter the logic through kit inverters, which load them
@@ -171,7 +174,7 @@ actrl [clk rst_n a3 a2 a1 a0 {data} write early_dig div_dig] [{outputs}] cosim
 * the operating point of the whole core does not converge, so the run starts
 * from zero with the filter preset and the supplies on
 .ic v(vdd)={corner.vdd} v(vdd_logic)={corner.vdd}
-.ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f}
+.ic v(xcore.vctrl)={start.vctrl:.6f} v(xcore.xlf.n2)={start.vn2:.6f} v(xcore.vtune)={start.vtune:.6f} v(xcore.vslow)={corner.vdd / 2:.6f}
 {bias_ic}
 .options method=trap rshunt=1e12
 .save {saved} i(vdd_core)

@@ -1,6 +1,8 @@
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -49,11 +51,35 @@ STOP = 400e-9
 TARGET_GHZ = 5.1
 KVCO_POINTS = 11
 
+# the slow input from lz_track swings between these margins from the rails,
+# and the drift it must cancel is taken at the ends of the temperature and
+# supply ranges around 25 c and 0.7 v at the corner's process
+SLOW_MARGIN = 0.10
+SLOW_POINTS = 3
+NOMINAL_VDD = 0.700
+SUPPLY_SPREAD = 0.05
+DRIFT_CONDITIONS = {
+    "nominal": (25.0, NOMINAL_VDD),
+    "cold": (-40.0, NOMINAL_VDD),
+    "hot": (125.0, NOMINAL_VDD),
+    "supply_low": (25.0, NOMINAL_VDD * (1 - SUPPLY_SPREAD)),
+    "supply_high": (25.0, NOMINAL_VDD * (1 + SUPPLY_SPREAD)),
+    "cold_high": (-40.0, NOMINAL_VDD * (1 + SUPPLY_SPREAD)),
+    "hot_low": (125.0, NOMINAL_VDD * (1 - SUPPLY_SPREAD)),
+}
+
 crossings = strict_crossings
 
 
 def window(corner):
     return WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+
+
+def slow_levels(vdd, points=SLOW_POINTS):
+    """Levels of the slow input in equal steps between its two ends, vdd/2 in the middle."""
+    if points < 2:
+        raise ValueError("the slow input needs two or more levels")
+    return np.linspace(SLOW_MARGIN, vdd - SLOW_MARGIN, int(points))
 
 
 def time_step(corner):
@@ -286,6 +312,22 @@ def _record(path, columns):
     return time[keep], [wave[keep] for wave in waves]
 
 
+def shifted(corner, directory, temp=None, vdd=None):
+    """The corner with its temperature or supply replaced, its header written into directory."""
+    header = Path(corner.header).read_text()
+    temp = corner.temp if temp is None else float(temp)
+    vdd = corner.vdd if vdd is None else float(vdd)
+    header, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M)
+    header, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", header, flags=re.M)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"{corner.header} has {temps} .temp and {supplies} vdd lines, one of each needed")
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / "header.spice").write_text(header)
+    return replace(corner, name=f"{corner.name}_{temp:g}c_{vdd:g}v", temp=temp, vdd=vdd,
+                   header=directory / "header.spice", workdir=directory)
+
+
 def _prepare(corner, directory):
     return spice.prepare(corner, directory, [DRIVER, ENABLE_DRIVER])
 
@@ -334,17 +376,34 @@ def _points(corner, points):
     return vtunes
 
 
-def tuning_run(corner, band, vtunes, directory, wire=1):
-    """Frequency (GHz) of one band at each vtune, stepped within one run of bench/vco_tuning.sp."""
+def tuning_run(corner, band, vtunes, directory, wire=1, slow=None):
+    """Frequency (GHz) of one band at each vtune, stepped within one run of bench/vco_tuning.sp.
+
+    The slow input is held at slow, vdd/2 unless given.
+    """
     vtunes = np.asarray(vtunes, dtype=float)
+    slow = corner.vdd / 2 if slow is None else float(slow)
+    return _stepped_run(corner, band, vtunes, np.full(vtunes.size, slow), directory, wire)
+
+
+def slow_run(corner, band, slows, directory, vtune=None, wire=1):
+    """Frequency (GHz) of one band at each level of the slow input, vtune held at vtune or vdd/2."""
+    slows = np.asarray(slows, dtype=float)
+    vtune = corner.vdd / 2 if vtune is None else float(vtune)
+    return _stepped_run(corner, band, np.full(slows.size, vtune), slows, directory, wire)
+
+
+def _stepped_run(corner, band, vtunes, slows, directory, wire):
     directory = _prepare(corner, directory)
     data = directory / "vco_tuning.data"
     data.unlink(missing_ok=True)
-    spacing = float(vtunes[1] - vtunes[0]) if vtunes.size > 1 else 0.0
-    params = {"first": float(vtunes[0]), "spacing": spacing, "points": vtunes.size,
+    inputs = (vtunes, slows)
+    spacings = [float(values[1] - values[0]) if values.size > 1 else 0.0 for values in inputs]
+    params = {"first": float(vtunes[0]), "spacing": spacings[0],
+              "slow_first": float(slows[0]), "slow_spacing": spacings[1], "points": vtunes.size,
               **_band_inputs(band, corner.vdd), "stop": STOP, "step": time_step(corner), "wire": float(wire)}
     _, _, cpu = _run("vco_tuning.sp", directory, "vco_tuning", params)
-    time, (out, index, tuning) = _record(data, 3)
+    time, (out, index, *levels) = _record(data, 4)
     edges = crossings(time, out, corner.vdd / 2, rising=True)
     steps = np.rint(np.interp(edges, time, index)).astype(int)
     try:
@@ -352,9 +411,10 @@ def tuning_run(corner, band, vtunes, directory, wire=1):
         freqs = np.array([step_frequency(group) for group in groups]) / 1e9
     except ValueError as error:
         raise SimulationError(f"{directory}: {error}")
-    held = np.array([np.interp(group[-1], time, tuning) for group in groups])
-    if np.max(np.abs(held - vtunes)) > 1e-3:
-        raise SimulationError(f"{directory}: vtune held at {held} instead of {vtunes}")
+    for name, wave, wanted in zip(("vtune", "vslow"), levels, inputs):
+        held = np.array([np.interp(group[-1], time, wave) for group in groups])
+        if np.max(np.abs(held - wanted)) > 1e-3:
+            raise SimulationError(f"{directory}: {name} held at {held} instead of {wanted}")
     return freqs, cpu
 
 
@@ -452,11 +512,14 @@ def bench(corner, name):
     # the band nearest 5.1 ghz, across the window and with the driver supplies moved
     band = nearest_band(low, high, TARGET_GHZ)
     vtunes = _points(corner, KVCO_POINTS)
+    slows = slow_levels(corner.vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         curve = pool.submit(tuning_run, corner, band, vtunes, workdir / "tuning")
         supply = pool.submit(supply_run, corner, band, workdir / "supply")
+        slow = pool.submit(slow_run, corner, band, slows, workdir / "slow")
         freqs, cpu["tuning"] = curve.result()
         levels, duty, power, cpu["supply"] = supply.result()
+        slow_freqs, cpu["slow"] = slow.result()
     middles, gains = local_gain(vtunes, freqs)
     gain_min, where_min, gain_max, where_max = gain_extremes(vtunes, freqs)
     off, cpu["off"] = off_current(corner, workdir / "off")
@@ -484,6 +547,106 @@ def bench(corner, name):
         "vco_power_mw": power["vco"] * 1e3,
         "outbuf_power_mw": power["buffer"] * 1e3,
         "vco_off_current_ua": off * 1e6,
+        "slow_range_pct": slow_reach(slow_freqs),
+        "slow_low_ghz": float(slow_freqs[0]),
+        "slow_high_ghz": float(slow_freqs[-1]),
     }
     figures.update({f"{run}_cpu_s": seconds for run, seconds in cpu.items()})
     return figures
+
+
+# slow input and drift
+
+def slow_reach(freqs):
+    """Frequency moved between the ends of the slow input, in % of the middle level's frequency.
+
+    freqs holds the frequency at an odd number of slow levels in rising order.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size < 3 or freqs.size % 2 == 0 or not np.all(np.isfinite(freqs)):
+        raise ValueError("need the frequency at an odd number of slow levels, three or more")
+    if np.any(np.diff(freqs) <= 0):
+        raise ValueError("the frequency does not rise with the slow input")
+    return float(100 * (freqs[-1] - freqs[0]) / freqs[freqs.size // 2])
+
+
+def drift_runs(corner, band, workdir, conditions=DRIFT_CONDITIONS):
+    """Frequency (GHz) of band at vtune = vdd/2 at each slow level under each drift condition.
+
+    Each condition replaces the corner's temperature and supply and keeps its
+    process and passives. Returns {name: (vdd, freqs)} and the CPU time.
+    """
+    workdir = Path(workdir)
+    runs, cpu = {}, 0.0
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        for name, (temp, vdd) in conditions.items():
+            moved = shifted(corner, workdir / name, temp=temp, vdd=vdd)
+            jobs[name] = (vdd, pool.submit(slow_run, moved, band, slow_levels(vdd), workdir / name / "run"))
+        for name, (vdd, job) in jobs.items():
+            freqs, used = job.result()
+            runs[name] = (vdd, freqs)
+            cpu += used
+    return runs, cpu
+
+
+def drift_span(runs):
+    """Lowest and highest frequency at the middle slow level over the conditions, relative to nominal."""
+    if "nominal" not in runs:
+        raise ValueError("the drift runs hold no nominal condition")
+    middle = {name: freqs[len(freqs) // 2] for name, (_, freqs) in runs.items()}
+    if not all(np.isfinite(value) and value > 0 for value in middle.values()):
+        raise ValueError("a drift run gave no positive frequency")
+    nominal = middle["nominal"]
+    low = min(middle, key=middle.get)
+    high = max(middle, key=middle.get)
+    return middle[low] / nominal - 1, low, middle[high] / nominal - 1, high
+
+
+TRACK_STEP = 0.010
+TRACK_POINTS = [f"{level}_{name}" for level in ("low", "mid", "high") for name in ("minus", "zero", "plus")] \
+    + ["hold_low", "hold_high"]
+
+
+def track_figures(currents, step, slow_low, slow_high):
+    """Integrator figures of lz_track from its output currents (A, into vslow) at the points of bench/vco_track.sp.
+
+    gm is the output current per volt of vctrl - vmid at each slow level,
+    gout the fall of the output current per volt of vslow with vctrl at
+    vmid, offset the vctrl - vmid at which the output current is zero with
+    vslow at vdd/2, and hold the larger leakage with track low.
+    """
+    missing = [name for name in TRACK_POINTS if name not in currents]
+    if missing:
+        raise ValueError(f"no current at {', '.join(missing)}")
+    values = {name: float(currents[name]) for name in TRACK_POINTS}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ValueError("a track current is not finite")
+    if not (step > 0 and slow_high > slow_low):
+        raise ValueError("the step must be positive and the slow levels must rise")
+    gains = {level: (values[f"{level}_plus"] - values[f"{level}_minus"]) / (2 * step)
+             for level in ("low", "mid", "high")}
+    if min(gains.values()) <= 0:
+        raise ValueError("the output current does not rise with vctrl at every slow level")
+    gout = (values["low_zero"] - values["high_zero"]) / (slow_high - slow_low)
+    return {
+        "gm": gains["mid"],
+        "gm_low": gains["low"],
+        "gm_high": gains["high"],
+        "gout": gout,
+        "offset": -values["mid_zero"] / gains["mid"],
+        "hold": max(abs(values["hold_low"]), abs(values["hold_high"])),
+    }
+
+
+def track_run(corner, directory):
+    """lz_track's integrator figures at the corner, from one run of bench/vco_track.sp, and its CPU time."""
+    directory = spice.prepare(corner, directory, [DRIVER])
+    low, high = slow_levels(corner.vdd)[[0, -1]]
+    params = {"step": TRACK_STEP, "slow_low": float(low), "slow_high": float(high)}
+    values, _, cpu = spice.run_template("vco_track.sp", directory, "vco_track", params,
+                                        expect=("run_done", *TRACK_POINTS))
+    try:
+        return track_figures(values, TRACK_STEP, low, high), cpu
+    except ValueError as error:
+        raise SimulationError(f"{directory}: {error}")

@@ -420,3 +420,78 @@ def test_vco_decks_carry_the_gates_that_the_input_cell_drives_in_lz_mmd():
             if words[:1] and words[0].startswith("N") and words[2] == "q1_0":
                 loads[words[5][:4]] += int(re.search(r"nfin=(\d+)", line).group(1))
         assert loads == expected, deck
+
+
+# slow input and drift
+
+def test_slow_levels_span_the_output_with_vdd_half_in_the_middle():
+    levels = vco.slow_levels(0.7)
+    assert levels == pytest.approx([0.10, 0.35, 0.60])
+    assert vco.slow_levels(0.665, 5)[2] == pytest.approx(0.3325)
+    with pytest.raises(ValueError):
+        vco.slow_levels(0.7, 1)
+
+
+def test_slow_reach_known_answer():
+    assert vco.slow_reach([4.5, 5.0, 6.0]) == pytest.approx(30.0)
+    assert vco.slow_reach([4.0, 4.5, 5.0, 5.5, 7.0]) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("freqs", [[6.0, 5.0, 4.5], [4.5, 5.0], [4.5, 5.0, 5.5, 6.0], [4.5, np.nan, 6.0], []])
+def test_slow_reach_garbled_raises(freqs):
+    with pytest.raises(ValueError):
+        vco.slow_reach(freqs)
+
+
+def test_drift_span_picks_both_extremes_in_either_order():
+    runs = {"nominal": (0.7, [4.0, 5.0, 6.0]), "cold": (0.7, [4.1, 5.2, 6.3]), "hot": (0.7, [3.9, 4.8, 5.7])}
+    low, low_name, high, high_name = vco.drift_span(runs)
+    assert (low, low_name, high, high_name) == (pytest.approx(-0.04), "hot", pytest.approx(0.04), "cold")
+    swapped = {"nominal": runs["nominal"], "cold": runs["hot"], "hot": runs["cold"]}
+    assert vco.drift_span(swapped)[1::2] == ("cold", "hot")
+    with pytest.raises(ValueError):
+        vco.drift_span({"cold": runs["cold"]})
+
+
+def track_currents(gm=1.4e-6, gout=1.3e-7, offset=2e-3, step=0.01, low=0.1, high=0.6, hold=5e-11):
+    mid = 0.35
+    currents = {}
+    for level, slow in (("low", low), ("mid", mid), ("high", high)):
+        for name, delta in (("minus", -step), ("zero", 0.0), ("plus", step)):
+            currents[f"{level}_{name}"] = gm * (delta - offset) - gout * (slow - mid)
+    currents["hold_low"], currents["hold_high"] = hold, -2 * hold
+    return currents
+
+
+def test_track_figures_known_answer():
+    figures = vco.track_figures(track_currents(), 0.01, 0.1, 0.6)
+    assert figures["gm"] == pytest.approx(1.4e-6)
+    assert figures["gm_low"] == pytest.approx(1.4e-6) and figures["gm_high"] == pytest.approx(1.4e-6)
+    assert figures["gout"] == pytest.approx(1.3e-7)
+    assert figures["offset"] == pytest.approx(2e-3)
+    assert figures["hold"] == pytest.approx(1e-10)
+
+
+def test_track_figures_sign_and_garbled_input():
+    with pytest.raises(ValueError):
+        vco.track_figures(track_currents(gm=-1.4e-6), 0.01, 0.1, 0.6)
+    currents = track_currents()
+    del currents["mid_zero"]
+    with pytest.raises(ValueError):
+        vco.track_figures(currents, 0.01, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        vco.track_figures({**track_currents(), "hold_low": float("nan")}, 0.01, 0.1, 0.6)
+    with pytest.raises(ValueError):
+        vco.track_figures(track_currents(), 0.01, 0.6, 0.1)
+
+
+def test_shifted_corner_replaces_temperature_and_supply(tmp_path):
+    corner = Corner.local("tt", tmp_path / "tt")
+    moved = vco.shifted(corner, tmp_path / "hot_low", temp=125, vdd=0.665)
+    header = moved.header.read_text()
+    assert ".temp 125\n" in header and ".param vdd=0.665\n" in header and "7nm_TT.pm" in header
+    assert (moved.temp, moved.vdd, moved.process) == (125, 0.665, "tt")
+    assert corner.header.read_text().count(".temp 25") == 1
+    corner.header.write_text(corner.header.read_text() + ".temp 30\n")
+    with pytest.raises(SimulationError):
+        vco.shifted(corner, tmp_path / "twice", temp=-40)
