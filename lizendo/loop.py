@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lock, mismatch, model, noise, poincare, pump, spice, spur, transistor, vco
+from . import drift, lock, mismatch, model, noise, poincare, pump, spice, spur, transistor, vco
 from .loopgain import Loop
 
 CHANNELS_GHZ = np.round(np.arange(40, 65) * 0.1, 1)
@@ -608,6 +608,12 @@ def model_bench(corner, name, ledger):
 
     params, figures, edges = loop_equations(corner, ledger)
     figures.update(model_figures(params, workdir, corner, ledger, edges))
+    # the drift runs gate no row yet, so a failure leaves their own figures out
+    if corner.name in drift.CORNERS:
+        try:
+            figures.update(drift.drift_figures(corner, params, params.band, workdir / "drift", ledger))
+        except (spice.SimulationError, lock.MeasurementError, ValueError) as error:
+            print(f"drift runs failed: {error}", file=sys.stderr)
     # a jitter estimate that stops leaves its own figures out, not those of the loop
     with ledger.part("jitter"):
         try:

@@ -155,6 +155,9 @@ class ModelParameters:
     filter: Filter = field(default_factory=nominal_filter)
     detector: tuple = None
 
+    # the slow input and its drift sets (drift.SlowInput), none held still
+    slow: object = None
+
     def __post_init__(self):
         for name in ("vdd", "res_scale", "cap_scale", "f0", "kvco", "i_up", "i_dn", "dtc_step",
                      "reset_up", "reset_dn", "pd_gain", "trim_step"):
@@ -646,6 +649,9 @@ class Run:
     trim: int = None
     writes: tuple = ()
     read_address: int = None
+    # drift.Drift: slow integrator, drift ramps and their records; start_locked enters locked from registers
+    drift: object = None
+    start_locked: bool = False
 
     @property
     def freq(self):
@@ -673,7 +679,8 @@ def register_writes(params, run, gain_word):
               (10, run.acc0)]
     if run.trim is not None:
         writes.append((11, run.trim))
-    return writes + [(0, 1 | 2 | (1 << 2) | (int(run.lms) << 4) | (1 << 5))]
+    state = 2 if run.start_locked else 1
+    return writes + [(0, 1 | 2 | (state << 2) | (int(run.lms) << 4) | (1 << 5))]
 
 
 def boot_vectors(params, run, gain_word):
@@ -786,6 +793,14 @@ def deck(params, run, directory):
                                + [f"dtc_bit{k}={value:.6e}" for k, value in enumerate(params.dtc_bits)])
     if run.cold:
         recorded += [node for node in CONTROL_NODES if node[0] in "sbt"] + RDATA_NODES
+    elif run.drift is not None:
+        recorded += ["s2", "s1", "s0"]
+    if run.drift is None:
+        slow = f"vslow vslow 0 {params.vdd / 2:.6f}\nvtdrift tdrift 0 0\nvsdrift sdrift 0 0"
+        slow_control = ""
+    else:
+        slow, slow_control = run.drift.netlist(params, stop), run.drift.control(stop)
+    slow_line = "" if params.slow is None else "\n+ " + params.slow.model_line()
     return f"""lizendo behavioural loop {run.freq / 1e9:.3f} GHz
 .param vdd={params.vdd} res_scale={params.res_scale} cap_scale={params.cap_scale}
 
@@ -813,7 +828,8 @@ adr0 [r0] [vr0] dacfast
 {chr(10).join(f"adt{k} [t{k}] [vt{k}] dacfast" for k in range(5))}
 
 * oscillator, band table, divider, delay line, phase detector, pump and sense clock
-Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl div refd sclk freq phase
+Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl div refd sclk freq
++ vslow tdrift sdrift phase
 .model phase lz_phase f0={params.f0:.9e} v0={params.v0}
 + k1={params.kvco:.9e} k2={params.k2:.9e} k3={params.k3:.9e} fref={FREF:.6e} tstart={T_START:.6e}
 + band0={params.band} window_low={params.window[0]:.6f} window_high={params.window[1]:.6f}
@@ -821,7 +837,7 @@ Nphase vtune vr0 vr1 vr2 {code_analog} {band_analog} {trim_analog} pumpon vctrl 
 + {detector_line(params)} trim_step={params.trim_step:.6e}
 + phase0={start_phase(params, run, gain_word, vstart):.12f} div_delay={params.div_delay:.6e}
 + dtc_offset={params.dtc_offset:.6e} dtc_step={params.dtc_step:.6e} dtc_bow={params.dtc_bow:.6e}
-+ dtc_skew={params.dtc_skew:.6e} {dtc_corrections}
++ dtc_skew={params.dtc_skew:.6e} {dtc_corrections}{slow_line}
 Rdiv div 0 1meg
 Rrefd refd 0 1meg
 Rsclk sclk 0 1meg
@@ -853,6 +869,9 @@ Spre3 vtune pre3 preseta 0 preswitch
 .model preswitch sw vt=0.5 vh=0 ron=100 roff=1e15
 .ic v(vctrl)={vstart[0]:.9f} v(n2)={vstart[1]:.9f} v(vtune)={vstart[2]:.9f}
 
+* slow input and drift
+{slow}
+
 .model sense adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12
 .model dacfast dac_bridge out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12
 .model daclevel dac_bridge out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12
@@ -861,7 +880,7 @@ Spre3 vtune pre3 preseta 0 preswitch
 .model dor d_or rise_delay=1e-12 fall_delay=1e-12
 
 .control
-save vctrl n2 vtune freq
+save vctrl n2 vtune freq{"" if run.drift is None else " vslow tdrift sdrift"}
 tran {STEP_CEILING * 1e12:g}p {stop:.6e} uic
 meas tran vctrl_end find v(vctrl) at={end_probe(stop):.9e}
 meas tran n2_end find v(n2) at={end_probe(stop):.9e}
@@ -869,7 +888,7 @@ meas tran vtune_end find v(vtune) at={end_probe(stop):.9e}
 meas tran freq_end find v(freq) at={end_probe(stop):.9e}
 let points = length(time)
 print points
-eprvcd {" ".join(recorded)} > edges.vcd
+{slow_control}eprvcd {" ".join(recorded)} > edges.vcd
 .endc
 .end
 """

@@ -4,13 +4,13 @@
 `define push(value) begin if ((value) < first) begin second = first; first = (value); end else if ((value) < second) second = (value); end
 
 module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5,
-                t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq);
+                t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq, vslow, tdrift, sdrift);
   input vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5;
-  input t0, t1, t2, t3, t4, en;
+  input t0, t1, t2, t3, t4, en, vslow, tdrift, sdrift;
   inout cp;
   output div, refd, sclk, freq;
   electrical vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b2, b3, b4, b5;
-  electrical t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq;
+  electrical t0, t1, t2, t3, t4, en, cp, div, refd, sclk, freq, vslow, tdrift, sdrift;
   electrical theta;
 
   // oscillator f = f0 + k1 x + k2 x^2 + k3 x^3 with x = vtune - v0
@@ -91,6 +91,19 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   parameter real f_low62 = 2.6957e+09 from (0:inf), f_high62 = 2.9971e+09 from (0:inf);
   parameter real f_low63 = 2.6438e+09 from (0:inf), f_high63 = 2.9394e+09 from (0:inf);
 
+  // Slow input and drift. fs_nom0 to fs_nom2 are the frequency at vtune = vmid with vslow at
+  // slow_mid - slow_half, slow_mid and slow_mid + slow_half, and the other sets the same at -40 and
+  // 125 C and at the supply 5 % low and high. tdrift from -1 to 1 moves from the cold set through
+  // the nominal one to the hot set, sdrift likewise from the low to the high supply. The quadratic
+  // through each set, less fs_nom1, is added to every band; vslow is held at the set's ends.
+  parameter real slow_mid = 0.35;
+  parameter real slow_half = 0.25 from (0:inf);
+  parameter real fs_nom0 = 0, fs_nom1 = 0, fs_nom2 = 0;
+  parameter real fs_cold0 = 0, fs_cold1 = 0, fs_cold2 = 0;
+  parameter real fs_hot0 = 0, fs_hot1 = 0, fs_hot2 = 0;
+  parameter real fs_low0 = 0, fs_low1 = 0, fs_low2 = 0;
+  parameter real fs_high0 = 0, fs_high1 = 0, fs_high2 = 0;
+
   // reference, start and divider
   parameter real fref = 500e6 from (0:inf);
   parameter real tstart = 0 from [0:inf);
@@ -145,6 +158,7 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
   real lag, up, dn, half, extra, trim, shift, cubic, cubic_low, cubic_high, f_low, f_high;
   integer index;
   real sigma, since_sense, corner, fresh, first, second;
+  real us, ut, usup, slow_nom, slow_temp, slow_supply;
 
   analog function real fraction;
     input phase;
@@ -152,6 +166,15 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     begin
       wrapped = atan2(sin(2*`M_PI*phase), cos(2*`M_PI*phase))/(2*`M_PI);
       fraction = (wrapped < 0) ? wrapped + 1 : wrapped;
+    end
+  endfunction
+
+  // quadratic through (-1, a0), (0, a1) and (1, a2)
+  analog function real quad;
+    input u, a0, a1, a2;
+    real u, a0, a1, a2;
+    begin
+      quad = a1 + 0.5*u*(a2 - a0) + 0.5*u*u*(a0 + a2 - 2*a1);
     end
   endfunction
 
@@ -258,6 +281,21 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     cubic_high = f0 + (window_high - v0)*(k1 + (window_high - v0)*(k2 + (window_high - v0)*k3));
     if (index != band0)
       cubic = f_low + (f_high - f_low)*(cubic - cubic_low)/(cubic_high - cubic_low);
+
+    // slow input and drift
+    us = min(max((V(vslow) - slow_mid)/slow_half, -1), 1);
+    ut = min(max(V(tdrift), -1), 1);
+    usup = min(max(V(sdrift), -1), 1);
+    slow_nom = quad(us, fs_nom0, fs_nom1, fs_nom2);
+    if (ut < 0)
+      slow_temp = -ut*(quad(us, fs_cold0, fs_cold1, fs_cold2) - slow_nom);
+    else
+      slow_temp = ut*(quad(us, fs_hot0, fs_hot1, fs_hot2) - slow_nom);
+    if (usup < 0)
+      slow_supply = -usup*(quad(us, fs_low0, fs_low1, fs_low2) - slow_nom);
+    else
+      slow_supply = usup*(quad(us, fs_high0, fs_high1, fs_high2) - slow_nom);
+    cubic = cubic + slow_nom - fs_nom1 + slow_temp + slow_supply;
     f = max(fmin, cubic);
     ratio = 8 + V(m0) + 2*V(m1) + 4*V(m2);
     rate = f/ratio;
