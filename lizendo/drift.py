@@ -288,11 +288,12 @@ def drift_run(params, integrator, directory, tracked=True, freq=5.1e9):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     stop = model.T_START + length
-    values, _, cpu = spice.run(model.deck(params, run, directory), directory, "drift",
-                               expect=["vctrl_end", "points", *EXPECTED], extra_osdi=[model.OSDI])
+    # the two runs share the process in threads, so their processor time is read from the ledger's part
+    values, _, _ = spice.run(model.deck(params, run, directory), directory, "drift",
+                             expect=["vctrl_end", "points", *EXPECTED], extra_osdi=[model.OSDI])
     changes = model.read_changes(directory / "edges.vcd")
     arrival, left = lock_events(model.bus_values(changes, ["s2", "s1", "s0"]), stop)
-    return {"values": values, "locked": arrival - model.T_START, "lock_lost": left, "cpu": cpu,
+    return {"values": values, "locked": arrival - model.T_START, "lock_lost": left,
             "length": length, "points": points, "window": window}
 
 
@@ -330,6 +331,7 @@ def drift_figures(corner, params, band, workdir, ledger):
             results = {tracked: job.result() for tracked, job in jobs.items()}
     tracked, untracked = results[True], results[False]
     values = tracked["values"]
+    low, high = params.window
     if tracked["locked"] > tracked["window"][0]:
         raise MeasurementError(f"the tracked run reached locked at {tracked['locked'] * 1e6:.2f} us, "
                                f"after the ramps began at {tracked['window'][0] * 1e6:.2f} us")
@@ -345,16 +347,20 @@ def drift_figures(corner, params, band, workdir, ledger):
                                          abs(values["vslow_min"] - slow.mid)) / slow.half,
         "drift_rate_c_per_us": temp_rate,
         "drift_rate_mhz_per_us": freq_rate,
+        "drift_outside_window_mv": outside_window(values, low, high) * 1e3,
         "drift_run_us": tracked["length"] * 1e6,
-        "drift_cpu_s": tracked["cpu"],
         "drift_untracked_lock_lost": untracked["lock_lost"],
         "drift_untracked_vctrl_max_mv": max(abs(untracked["values"]["vctrl_max"] - vmid),
                                             abs(untracked["values"]["vctrl_min"] - vmid)) * 1e3,
-        "drift_untracked_vctrl_min_v": untracked["values"]["vctrl_min"],
+        "drift_untracked_outside_window_mv": outside_window(untracked["values"], low, high) * 1e3,
         "drift_untracked_run_us": untracked["length"] * 1e6,
-        "drift_untracked_cpu_s": untracked["cpu"],
     })
     return figures
+
+
+def outside_window(values, low, high):
+    """Farthest that vctrl went beyond the control window (V), 0 if it stayed inside."""
+    return max(0.0, values["vctrl_max"] - high, low - values["vctrl_min"])
 
 
 def track_capacitance(corner):

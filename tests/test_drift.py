@@ -187,3 +187,9 @@ def test_deck_oscillator_moves_with_the_drift(tmp_path, tdrift, sdrift):
     expected = (params.band_frequency(params.band, figures["vtune_end"]) + slow.shift(tdrift, sdrift)) / 1e9
     assert figures["freq_end"] == pytest.approx(expected, rel=1e-5)
     assert figures["vslow_max"] == pytest.approx(params.vdd / 2, abs=1e-6)
+
+
+def test_outside_window_in_either_direction():
+    assert drift.outside_window({"vctrl_max": 0.45, "vctrl_min": 0.25}, 0.2, 0.5) == 0
+    assert drift.outside_window({"vctrl_max": 0.63, "vctrl_min": 0.37}, 0.2, 0.5) == pytest.approx(0.13)
+    assert drift.outside_window({"vctrl_max": 0.40, "vctrl_min": 0.05}, 0.2, 0.5) == pytest.approx(0.15)

@@ -30,6 +30,9 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | div, refd | out | divider output and delayed reference, 0 to vhigh |
 | sclk | out | clock of the sense flop, 0 to vhigh |
 | freq | out | oscillator frequency in GHz, as a voltage |
+| vslow | in | slow tuning input from lz_track |
+| tdrift | in | temperature drift, −1 at −40 °C, 0 at 25 °C, 1 at 125 °C |
+| sdrift | in | supply drift, −1 at 5 % low, 1 at 5 % high |
 
 | parameter | meaning | default |
 |---|---|---|
@@ -52,6 +55,9 @@ The oscillator frequency is a cubic in vtune about v0, measured in the band band
 | trim_step | decision shift per trim code, the mean step of the circuit's trim (pump.trim_skews) | 0.5 ps |
 | dmin, dmax | time step floor and landing offset after an edge, and ceiling | 50 fs, 200 ps |
 | pump_ramp | rise and fall time of every pump pulse edge | 1 ps |
+| slow_mid, slow_half | middle of the slow input and half its range | 0.35 V, 0.25 V |
+| fs_nom0 to fs_nom2 | lock band at vmid with vslow at slow_mid − slow_half, slow_mid and slow_mid + slow_half | 0 (no slow input) |
+| fs_cold, fs_hot, fs_low, fs_high (0 to 2 each) | the same at −40 °C, 125 °C and the supply 5 % low and high | 0 |
 
 ### Band table
 
@@ -62,6 +68,10 @@ f = f_low + (f_high − f_low)·(F(vtune) − F(window_low))/(F(window_high) −
 where F is the cubic. band0 runs on the cubic itself, which from_benches fits to seven points of that band. lz_phase decodes the band code from the six band inputs at 0.5 V and selects the pair of its table with a case statement, because OpenVAF takes no array parameters. model.py writes the 128 values on the model line.
 
 The model bench measures the table with vco.band_table (one transient a window end), and the lock band is the one whose window centre lies nearest 5.1 GHz. The loop bench finds the same band by bisection on the band code (loop.find_band). The model bench prints band_model_error_pct, the worst error against the inner points of the tuning curves of the covering bands other than band0. The table form was checked against the vco sweep and the vmid runs of a signoff run at tt, with band 18 in use. It was within 0.01 % at bands 15, 17, 19, 23 and 31, where the bank of binary steps with a curvature term, which the table replaces, was up to 3.4 % off (doc/failures/model-bank-linear.md).
+
+### Slow input and drift
+
+The slow input and the drift move every band by the same frequency, the quadratic through the three points of a set less fs_nom1. tdrift moves linearly from the nominal set to the cold set as it falls to −1 and to the hot set as it rises to 1, and sdrift does the same between the supply sets, so the two effects add. The runs at −40 °C and 0.735 V and at 125 °C and 0.665 V lie within 0.4 % of that sum at tt. vslow is held at the ends of the measured range. The sets come from vco.drift_runs at the corner's process with vtune at vdd/2 (vmid), and the supply sets are taken at the same share of their own range (0.1 V to vdd − 0.1 V). The ring's own tuning gain is kept at its nominal shape under drift, and vmid does not move with the supply in the model. Without the sets the model runs as before. lizendo/drift.py describes the integrator and the runs, and doc/drift.md gives the results.
 
 ### Delay line
 
