@@ -304,6 +304,8 @@ def drift_figures(corner, params, band, workdir, ledger):
         runs, _ = vco.drift_runs(corner, band, workdir / "curves",
                                  {name: vco.DRIFT_CONDITIONS[name] for name in CONDITIONS})
         track, _ = vco.track_run(corner, workdir / "track")
+        step, _ = vco.track_step_run(corner, workdir / "track_step", track,
+                                     track_capacitance(corner) * corner.cap_scale)
     slow = slow_input(runs, corner.vdd)
     params = replace(params, slow=slow)
     integrator = Integrator(track["gm"], track["gout"], track["offset"], track_capacitance(corner))
@@ -319,6 +321,9 @@ def drift_figures(corner, params, band, workdir, ledger):
         "drift_track_gout_ns": track["gout"] * 1e9,
         "drift_track_offset_mv": track["offset"] * 1e3,
         "drift_track_hold_pa": track["hold"] * 1e12,
+        "drift_track_rate_ratio": step["rate_ratio"],
+        "drift_track_hold_uv": step["hold_drift"] * 1e6,
+        "drift_track_reset_mv": step["reset_residue"] * 1e3,
         "drift_slow_gain_ghz_per_v": slow.gain() / 1e9,
     }
     for name in CONDITIONS:

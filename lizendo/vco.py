@@ -650,3 +650,47 @@ def track_run(corner, directory):
         return track_figures(values, TRACK_STEP, low, high), cpu
     except ValueError as error:
         raise SimulationError(f"{directory}: {error}")
+
+
+# the track step run: preset, then track with vctrl held TRACK_OFFSET above vmid, hold, preset again
+TRACK_OFFSET = 0.040
+TRACK_TIMES = {"t_release": 0.5e-6, "t_first": 1.0e-6, "t_hold": 2.5e-6, "t_reset": 3.5e-6,
+               "t_probe": 3.99e-6, "t_stop": 4.0e-6}
+
+
+def track_step_figures(values, integrator, capacitance, offset=TRACK_OFFSET, times=TRACK_TIMES):
+    """Slope of vslow while tracking against the slope that the operating points predict, hold drift and preset residue.
+
+    integrator holds gm, gout and offset from track_figures, capacitance
+    is Ch with its corner scaling (F). Returns the ratio of the measured
+    to the predicted slope, the change of vslow over the hold (V) and
+    vslow - vmid at the end of the second preset (V).
+    """
+    needed = ("slow_start", "slow_tracked", "slow_held", "slow_reset", "vmid_reset", "vmid_tracked")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ValueError(f"no figure {', '.join(missing)}")
+    if not capacitance > 0:
+        raise ValueError("the hold capacitance must be positive")
+    span = times["t_hold"] - times["t_first"]
+    measured = (values["slow_tracked"] - values["slow_start"]) / span
+    middle = 0.5 * (values["slow_tracked"] + values["slow_start"]) - values["vmid_tracked"]
+    predicted = (integrator["gm"] * (offset - integrator["offset"]) - integrator["gout"] * middle) / capacitance
+    if not predicted > 0:
+        raise ValueError("the operating points predict no rise of vslow")
+    return {"rate_ratio": measured / predicted,
+            "hold_drift": values["slow_held"] - values["slow_tracked"],
+            "reset_residue": values["slow_reset"] - values["vmid_reset"]}
+
+
+def track_step_run(corner, directory, integrator, capacitance):
+    """lz_track integrating, holding and preset in one transient of bench/vco_track_step.sp."""
+    directory = spice.prepare(corner, directory, [DRIVER])
+    values, _, cpu = spice.run_template("vco_track_step.sp", directory, "vco_track_step",
+                                        {"step": TRACK_OFFSET, **TRACK_TIMES},
+                                        expect=("run_done", "slow_start", "slow_tracked", "slow_held",
+                                                "slow_reset", "vmid_reset", "vmid_tracked"))
+    try:
+        return track_step_figures(values, integrator, capacitance), cpu
+    except ValueError as error:
+        raise SimulationError(f"{directory}: {error}")

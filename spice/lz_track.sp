@@ -30,7 +30,7 @@ Ngp out trackb vslow vdd pmos_rvt l=40n nfin=1 $ long and narrow, as ngn
 Ch vslow vss {13p*cap_scale} $ with the pair, the slow zero near 30 khz at the tt lock band, 200 times below crossover
 
 * preset puts vslow at the centre of its range
-Nrn vmid preset vslow vss nmos_rvt l=40n nfin=2 $ charges ch within 0.2 us, and leaks little in track
+Nrn vmid preset vslow vss nmos_rvt l=40n nfin=2 $ about 0.2 us on ch, and leaks little in track
 Nrp vmid presetb vslow vdd pmos_rvt l=40n nfin=2 $ as nrn
 
 * osdi devices add no gmin, and these nodes see only off devices while track is low

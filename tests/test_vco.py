@@ -495,3 +495,21 @@ def test_shifted_corner_replaces_temperature_and_supply(tmp_path):
     corner.header.write_text(corner.header.read_text() + ".temp 30\n")
     with pytest.raises(SimulationError):
         vco.shifted(corner, tmp_path / "twice", temp=-40)
+
+
+def test_track_step_figures_known_answer():
+    integrator = {"gm": 1.4e-6, "gout": 1.3e-7, "offset": 2e-3}
+    span = vco.TRACK_TIMES["t_hold"] - vco.TRACK_TIMES["t_first"]
+    # vslow centred 5 mV above vmid over the tracked span
+    slope = (1.4e-6 * (0.040 - 2e-3) - 1.3e-7 * 0.005) / 13e-12
+    values = {"slow_start": 0.355 - slope * span / 2, "slow_tracked": 0.355 + slope * span / 2,
+              "vmid_tracked": 0.35, "slow_reset": 0.3506, "vmid_reset": 0.3501}
+    values["slow_held"] = values["slow_tracked"] - 1e-6
+    figures = vco.track_step_figures(values, integrator, 13e-12)
+    assert figures["rate_ratio"] == pytest.approx(1.0)
+    assert figures["hold_drift"] == pytest.approx(-1e-6)
+    assert figures["reset_residue"] == pytest.approx(0.5e-3)
+    assert vco.track_step_figures(values, integrator, 26e-12)["rate_ratio"] == pytest.approx(2.0)
+    del values["slow_held"]
+    with pytest.raises(ValueError):
+        vco.track_step_figures(values, integrator, 13e-12)
