@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -193,3 +194,19 @@ def test_outside_window_in_either_direction():
     assert drift.outside_window({"vctrl_max": 0.45, "vctrl_min": 0.25}, 0.2, 0.5) == 0
     assert drift.outside_window({"vctrl_max": 0.63, "vctrl_min": 0.37}, 0.2, 0.5) == pytest.approx(0.13)
     assert drift.outside_window({"vctrl_max": 0.40, "vctrl_min": 0.05}, 0.2, 0.5) == pytest.approx(0.15)
+
+
+def test_transistor_deck_drives_track_low_and_starts_vslow_at_vmid(tmp_path):
+    from lizendo import transistor
+    corner = spice.Corner.local("tt", tmp_path / "tt")
+    start = transistor.Start(band=30, nint=10, frac=1, modulus=5, acc0=0, gain_word=1500, code_limit=511,
+                             icp_code=0, vctrl=0.36, vn2=0.36, vtune=0.36, step_ps=20.0, length=100e-9)
+    text = transistor.deck(corner, start, 30e-9, 100e-9, "lz_cosim.so", tmp_path / "deck")
+    assert "vtrack_n track_n 0 {vdd}" in text
+    assert f"xd_track 0 vdd_logic track_n track {transistor.LOGIC_CELL}" in text
+    core = next(line for line in text.splitlines() if line.startswith("xcore "))
+    assert core.split()[-3:-1] == ["track", "lz_core"]
+    assert "v(xcore.vslow)=0.350000" in text
+    ports = re.search(r"^\.subckt lz_core (.*?) wire=1$", (spice.ROOT / "spice/lz_core.sp").read_text(),
+                      re.M | re.S).group(1).replace("+", " ").split()
+    assert len(core.split()) - 3 == len(ports)
