@@ -124,7 +124,8 @@ def deck(corner, start, ref_delay, stop, cosim, directory):
     drivers.append("vtrack_n track_n 0 {vdd}")
     drivers.append(f"xd_track 0 vdd_logic track_n track {LOGIC_CELL}")
     data = " ".join(f"w{k}" for k in range(15, -1, -1))
-    outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + [f"state{k}" for k in range(2, -1, -1)]
+    outputs = " ".join([f"rdata{k}" for k in range(15, -1, -1)] + ["track_dig"]
+                       + [f"state{k}" for k in range(2, -1, -1)]
                        + [f"{name}_d" for name in ["enable", "preset"] + inputs]
                        + [f"{name}_d" for name in trims])
     core_inputs = " ".join(f"band{k}" for k in range(6)) + " " \

@@ -11,6 +11,10 @@ module lz_ctrl_tb;
   localparam integer PRINTED_FAILURES = 60;
   localparam integer RESCALE_CYCLES = 40;
 
+  // a hop on a fractional channel skips the first trim search
+  localparam string  HOP_SEQUENCE = "2,3,4,6,5";
+  localparam string  INTEGER_HOP_SEQUENCE = "2,3,5";
+
   localparam logic [2:0] RESET = 3'd0;
   localparam logic [2:0] BIAS = 3'd1;
   localparam logic [2:0] BAND = 3'd2;
@@ -42,6 +46,7 @@ module lz_ctrl_tb;
   localparam integer STATUS_LOCK_FAIL = 4;
   localparam integer STATUS_REFUSED = 5;
   localparam integer STATUS_TRIM_DONE = 6;
+  localparam integer STATUS_TRACK = 7;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -58,10 +63,11 @@ module lz_ctrl_tb;
   logic [8:0]  dtc;
   logic [1:0]  icp;
   logic [4:0]  trim;
+  wire         track;
 
   lz_ctrl dut (.*);
 
-  lz_loop_model loop (.reference(clk), .enable, .preset, .band, .modsel, .dtc, .icp, .trim,
+  lz_loop_model loop (.reference(clk), .enable, .preset, .band, .modsel, .dtc, .icp, .trim, .track,
                       .div, .early);
 
   // the half period changes only between edges, so the edge already scheduled keeps its time
@@ -151,11 +157,15 @@ module lz_ctrl_tb;
   integer      anchor_violations = 0;
   logic [8:0]  anchor_lift = 9'd0;
   integer      table_cycles = 0;
+  integer      band_counts = 0;
+  integer      track_violations = 0;
+  bit          track_forced = 1'b0;
 
   task automatic mark;
     trace_length = 0;
     state_last = state_now;
     gain_changes = 0;
+    band_counts = 0;
     acquire_band_count = 0;
     output_violations = 0;
     limit_violations = 0;
@@ -202,6 +212,10 @@ module lz_ctrl_tb;
       endcase
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
+    if (dut.band_step_end) band_counts = band_counts + 1;
+
+    // track is high in locked alone, from the same edge as the state
+    if (!track_forced && track !== (state_now == LOCKED)) track_violations = track_violations + 1;
 
     // the code of the cycle that starts here belongs to the accumulator value dut.entry_acc
     if (anchor_acc_now >= 0) begin
@@ -425,6 +439,9 @@ module lz_ctrl_tb;
           $sformatf("%0d odd loop events (divider edges unpaired or sense sample out of the cycle)",
                     loop.double_edges + loop.late_samples - odd_before));
     odd_before = loop.double_edges + loop.late_samples;
+    check(track_violations == 0, $sformatf("%0d cycles with track not following the locked state",
+                                           track_violations));
+    track_violations = 0;
   endtask
 
   task automatic check_cold_start(input bit calibrate);
@@ -852,7 +869,7 @@ module lz_ctrl_tb;
     read_register(ADDR_STATUS, status);
     check(status[STATUS_REFUSED] === 1'b0, $sformatf("refused still set, status %h", status));
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s, expected %s", trace_text(), HOP_SEQUENCE));
     check_relock();
     end_case();
   endtask
@@ -892,8 +909,27 @@ module lz_ctrl_tb;
     check_odd_events();
   endtask
 
+  // cycles from the divide write to the state after acquire and to locked, and the band counts
+  integer hop_settle;
+  integer hop_lock;
+  integer hop_counts;
+
+  function automatic integer state_after(input logic [2:0] state);
+    integer index;
+    index = entry_of(state);
+    return index < 0 || index + 1 >= trace_length ? -1 : trace_cycle[index + 1] - start_cycle;
+  endfunction
+
+  task automatic hop_figures;
+    hop_settle = state_after(ACQUIRE);
+    hop_lock = entry_of(LOCKED) < 0 ? -1 : trace_cycle[entry_of(LOCKED)] - start_cycle;
+    hop_counts = band_counts;
+    figure($sformatf("band_counts=%0d settle_cycles=%0d hop_cycles=%0d", hop_counts, hop_settle, hop_lock));
+  endtask
+
   // divide writes while locked (S3): G rescaled by P_old / P_new, band re-entered, no loss_of_lock
   task automatic change_channel(input integer n, input integer k, input integer m);
+    string  expected_states;
     integer p_old;
     integer p_new;
     integer step;
@@ -919,19 +955,95 @@ module lz_ctrl_tb;
           $sformatf("gain %0d after the write, expected %0d (%0d * %0d / %0d)", value, expected_gain,
                     gain_before, p_old, p_new));
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    // icarus 13 crashes on a conditional between two string parameters, so the choice goes
+    // through a variable
+    expected_states = HOP_SEQUENCE;
+    if (k == 0) expected_states = INTEGER_HOP_SEQUENCE;
+    check(trace_text() == expected_states, $sformatf("states %s, expected %s", trace_text(), expected_states));
+    hop_figures();
     check_relock();
+  endtask
+
+  // a hop that the counts place within two bands must settle in a few microseconds, one count of
+  // HOP_COUNT_CYCLES each and acquire within HOP_ACQUIRE_LIMIT, and lock well inside a cold start; a
+  // target further away runs the whole search, seven counts after the hop's two
+  localparam integer HOP_COUNT_CYCLES = 576;
+  localparam integer HOP_ACQUIRE_LIMIT = 1300;
+  localparam integer HOP_LOCK_LIMIT = 6000;
+  localparam integer SEARCH_COUNTS = 7;
+
+  task automatic hop_case(input string name, input integer n, input integer k, input integer m,
+                          input integer counts);
+    begin_case(name);
+    change_channel(n, k, m);
+    if (counts > 0) begin
+      check(hop_counts == counts, $sformatf("%0d band counts, expected %0d", hop_counts, counts));
+      check(hop_settle > 0 && hop_settle <= HOP_ACQUIRE_LIMIT + counts * HOP_COUNT_CYCLES,
+            $sformatf("acquire left %0d cycles after the write, limit %0d", hop_settle,
+                      HOP_ACQUIRE_LIMIT + counts * HOP_COUNT_CYCLES));
+      check(hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
+            $sformatf("locked %0d cycles after the write, limit %0d", hop_lock, HOP_LOCK_LIMIT));
+    end else begin
+      check(hop_counts == 2 + SEARCH_COUNTS, $sformatf("%0d band counts, the hop's two and the whole search expected",
+                                                       hop_counts));
+    end
+    end_case();
+  endtask
+
+  // a second divide write while the first hop calibrates rescales the G it holds and restarts the hop
+  task automatic hop_calibrate_case;
+    integer p_old;
+    integer p_new;
+    integer step;
+    begin_case("hop_during_calibrate");
+    read_register(ADDR_LMS, value);
+    step = 1 << value[2:0];
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    start_cycle = cycle + 1;
+    channel_n = 10;
+    channel_k = 3;
+    channel_m = 5;
+    write_register(ADDR_DIVIDE, divide_word(10, 3, 5));
+    run_until(states(CALIBRATE, HOLD), START_LIMIT);
+    run_cycles(600);
+    check(state_now === CALIBRATE && trace_text() == "2,3,4",
+          $sformatf("states %s before the second write, expected 2,3,4 and still calibrating", trace_text()));
+    p_old = 10 * 5 + 3;
+    p_new = 10 * 5 + 4;
+    read_register(ADDR_GAIN, gain_before);
+    mark();
+    start_cycle = cycle + 1;
+    channel_k = 4;
+    write_register(ADDR_DIVIDE, divide_word(10, 4, 5));
+    run_cycles(RESCALE_CYCLES);
+    read_register(ADDR_GAIN, value);
+    expected_gain = (gain_before * p_old + p_new / 2) / p_new;
+    check(value + step + 1 >= expected_gain && value <= expected_gain + step + 1,
+          $sformatf("gain %0d after the write in calibrate, expected %0d (%0d * %0d / %0d)", value,
+                    expected_gain, gain_before, p_old, p_new));
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s after the second write, expected %s", trace_text(),
+                                                  HOP_SEQUENCE));
+    hop_figures();
+    check(hop_counts == 2 && hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
+          $sformatf("%0d band counts and locked %0d cycles after the second write", hop_counts, hop_lock));
+    check_relock();
+    end_case();
   endtask
 
   task automatic channel_change_case;
     prepare(0);
     cold_start("change_start_5100", 10, 1, 5, tt_start_gain(10, 1, 5));
-    begin_case("change_5100_to_5700");
-    change_channel(11, 2, 5);
-    end_case();
+    hop_case("hop_5100_to_5200_neighbour", 10, 2, 5, 2);
+    hop_case("hop_5200_to_5188_inside", 10, 3, 8, 1);
+    hop_case("hop_5188_to_5700_search", 11, 2, 5, 0);
     begin_case("change_5700_to_5214");
     change_channel(10, 3, 7);
     end_case();
+    hop_calibrate_case();
+    hop_case("hop_5400_to_5500_integer", 11, 0, 5, 2);
+    hop_case("hop_5500_to_5750_two_bands", 11, 1, 2, 3);
   endtask
 
   // a frequency step far beyond one band's tuning
@@ -1087,7 +1199,7 @@ module lz_ctrl_tb;
       acc_model = (acc_model + k) % m;
     end
     read_register(ADDR_STATUS, status);
-    check(status === (target == 2'd2 ? 16'h0501 : 16'h0300), $sformatf("status %h after start", status));
+    check(status === (target == 2'd2 ? 16'h0581 : 16'h0300), $sformatf("status %h after start", status));
     read_register(ADDR_GAIN, value);
     check(value === 16'(start_gain_value), $sformatf("gain %0d, start gain %0d", value,
                                                      start_gain_value));
@@ -1474,7 +1586,7 @@ module lz_ctrl_tb;
     check(off_line == 0, $sformatf("%0d codes off the rescaled G line in band", off_line));
     anchor_acc_now = 4;
     run_until(states(LOCKED, HOLD), START_LIMIT);
-    check(trace_text() == "2,3,6,4,6,5", $sformatf("states %s, expected 2,3,6,4,6,5", trace_text()));
+    check(trace_text() == HOP_SEQUENCE, $sformatf("states %s, expected %s", trace_text(), HOP_SEQUENCE));
     locked_cycle = entry_of(LOCKED) < 0 ? cycle : trace_cycle[entry_of(LOCKED)];
     figure($sformatf("relock_us=%.2f", (locked_cycle - start_cycle) * REF_PERIOD * 1.0e-6));
     table_convergence(locked_cycle, RESIDUE_BUDGET, TABLE_WINDOWS);
@@ -1524,6 +1636,106 @@ module lz_ctrl_tb;
     cold_start($sformatf("lms_pairing_%0d_%s", channel_mhz(10, k, 5),
                          start_factor < 1.0 ? "below" : "above"),
                10, k, 5, $rtoi(start_factor * bench_gain(10, k, 5) + 0.5));
+  endtask
+
+  // drift tracking: once locked at 5.0 GHz the ring drifts down by more than it can tune from its
+  // lock point to the supply (about 12 % on the tt table), and the slow second input, which
+  // integrates while track is high, must hold the lock and bring vtune back to vmid; with track
+  // forced low the same drift must lose lock, which is printed and not checked
+  localparam real    RING_DRIFT = -0.16;
+  localparam real    DRIFT_TIME = 25.0e6;
+  localparam real    TRACK_TAU = 5.0e6;
+  localparam integer DRIFT_CHUNK = 250;
+  localparam integer RECENTRE_CYCLES = 5000;
+  localparam real    VTUNE_WINDOW = 0.15;
+  localparam real    VTUNE_RETURN = 0.015;
+
+  real drift_peak;
+
+  // runs count cycles in chunks and keeps the largest distance of vtune from vmid
+  task automatic drift_cycles(input integer count, input bit stop_on_loss);
+    for (integer i = 0; i < count; i = i + DRIFT_CHUNK) begin
+      run_cycles(DRIFT_CHUNK);
+      if (magnitude(loop.v3 - loop.vmid) > drift_peak) drift_peak = magnitude(loop.v3 - loop.vmid);
+      if (stop_on_loss && state_now != LOCKED) return;
+    end
+  endtask
+
+  // a start into acquire on the nearer band of an integer channel reaches locked through one trim
+  task automatic drift_start;
+    integer b;
+    real    target;
+    prepare(0);
+    loop.slow_tau = TRACK_TAU;
+    channel_n = 10;
+    channel_k = 0;
+    channel_m = 5;
+    target = target_ghz(10, 0, 5);
+    b = bracket(target);
+    if (loop.band_frequency(b) - target > target - loop.band_frequency(b + 1)) b = b + 1;
+    write_register(ADDR_DIVIDE, divide_word(10, 0, 5));
+    write_register(ADDR_BAND, 16'(b));
+    write_register(ADDR_START_GAIN, 16'(tt_start_gain(10, 0, 5)));
+    mark();
+    odd_before = loop.double_edges + loop.late_samples;
+    write_register(ADDR_CONTROL, 16'h0017);
+    run_until(states(LOCKED, HOLD), START_LIMIT);
+    check(trace_text() == "3,6,5", $sformatf("states %s before the drift, expected 3,6,5", trace_text()));
+    mark();
+    drift_peak = magnitude(loop.v3 - loop.vmid);
+    figure($sformatf("vtune_lock_mv=%.1f", (loop.v3 - loop.vmid) * 1.0e3));
+    loop.drift_rate = magnitude(RING_DRIFT) / DRIFT_TIME;
+    loop.drift_goal = RING_DRIFT;
+  endtask
+
+  task automatic track_drift_case;
+    begin_case("drift_tracked_5000");
+    drift_start();
+    drift_cycles($rtoi(DRIFT_TIME / REF_PERIOD), 1'b0);
+    check(magnitude(loop.drift - RING_DRIFT) < 1.0e-9, $sformatf("drift %.3f at the end", loop.drift));
+    read_register(ADDR_STATUS, status);
+    check(trace_length == 0 && status[10:8] === LOCKED && status[STATUS_LOSS] === 1'b0
+          && status[STATUS_TRACK] === 1'b1,
+          $sformatf("states %s, status %h over the drift", trace_text(), status));
+    check(drift_peak <= VTUNE_WINDOW,
+          $sformatf("vtune %.1f mV from vmid during the drift, the window allows %.1f mV", drift_peak * 1.0e3,
+                    VTUNE_WINDOW * 1.0e3));
+    figure($sformatf("drift_pct=%.1f vtune_peak_mv=%.1f", RING_DRIFT * 100.0, drift_peak * 1.0e3));
+    drift_cycles(RECENTRE_CYCLES, 1'b0);
+    read_register(ADDR_STATUS, status);
+    check(trace_length == 0 && status[STATUS_LOCKED] === 1'b1 && status[STATUS_LOSS] === 1'b0,
+          $sformatf("states %s, status %h after the drift", trace_text(), status));
+    check(magnitude(loop.v3 - loop.vmid) <= VTUNE_RETURN,
+          $sformatf("vtune %.1f mV from vmid %0d cycles after the drift, limit %.1f mV",
+                    (loop.v3 - loop.vmid) * 1.0e3, RECENTRE_CYCLES, VTUNE_RETURN * 1.0e3));
+    read_register(ADDR_COUNT, value);
+    check(value === 16'd256, $sformatf("count %0d after the drift", value));
+    figure($sformatf("vtune_end_mv=%.1f slow_shift_pct=%.2f", (loop.v3 - loop.vmid) * 1.0e3,
+                     loop.slow_shift * 100.0));
+    check_odd_events();
+    end_case();
+  endtask
+
+  task automatic untracked_drift_case;
+    integer drift_begin;
+    begin_case("drift_untracked_5000");
+    drift_start();
+    drift_begin = cycle;
+    track_forced = 1'b1;
+    force track = 1'b0;
+    drift_cycles($rtoi(DRIFT_TIME / REF_PERIOD), 1'b1);
+    if (state_now != LOCKED)
+      figure($sformatf("lost_after_us=%.1f lost_at_drift_pct=%.1f vtune_peak_mv=%.1f",
+                       (cycle - drift_begin) * REF_PERIOD * 1.0e-6, loop.drift * 100.0, drift_peak * 1.0e3));
+    else
+      figure($sformatf("lost_after_us=none vtune_peak_mv=%.1f", drift_peak * 1.0e3));
+    release track;
+    track_forced = 1'b0;
+    run_cycles(2);
+    track_violations = 0;
+    loop.drift_goal = 0.0;
+    loop.drift = 0.0;
+    end_case();
   endtask
 
   // survey run by hand (+survey=CORNER, optionally +survey_seed=S +survey_inl=PS): every fractional
@@ -1614,6 +1826,8 @@ module lz_ctrl_tb;
     pattern_case(2, 3, 4.5, 8, 1, 0.9, "low");
     table_drift_case(1, 12, 3);
     table_drift_case(0, 10, 1);
+    track_drift_case();
+    untracked_drift_case();
 
     $display("misses = %0d", misses);
     $display("checks = %0d", checks);
