@@ -170,11 +170,7 @@ class Drift:
         high, low = params.vdd - OUTPUT_MARGIN, OUTPUT_MARGIN
         lines = []
         if self.tracking:
-            lines += ["atrack_s1 s1 s1_n track_not",
-                      "atrack [s2 s1_n s0] track_dig track_and",
-                      ".model track_not d_inverter rise_delay=1e-12 fall_delay=1e-12",
-                      ".model track_and d_and rise_delay=1e-12 fall_delay=1e-12",
-                      "atracka [track_dig] [tracka] daclevel"]
+            lines.append("atracka [track_dig] [tracka] daclevel")
         else:
             lines.append("vtracka tracka 0 0")
         drive = (f"({self.integrator.gm:.6e}*(v(vctrl)-{vmid + self.integrator.offset:.6f})"

@@ -151,7 +151,7 @@ def test_untracked_deck_holds_the_integrator_off():
     off = drift.Drift(integrator, ((0.0, -1.0, 1.0), (2e-6, 1.0, -1.0)), (0, 2e-6), tracking=False).netlist(params, 3e-6)
     on = drift.Drift(integrator, ((0.0, -1.0, 1.0), (2e-6, 1.0, -1.0)), (0, 2e-6)).netlist(params, 3e-6)
     assert "vtracka tracka 0 0" in off and "track_dig" not in off
-    assert "atrack [s2 s1_n s0] track_dig" in on
+    assert "atracka [track_dig] [tracka] daclevel" in on
     assert f"pwl({model.T_START:.6e} -1.0000 {model.T_START + 2e-6:.6e} 1.0000)" in on
 
 

@@ -92,7 +92,7 @@ The slow path follows a frequency ramp with vctrl about (df/dt)/(Kvco·2π·fz) 
 
 ## Model run
 
-The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 30 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist, integrates while lz_ctrl is in locked and resets with preset. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
+The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 30 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist, integrates while lz_ctrl's track output (track_dig) is high and resets with preset. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
 
 The figures below come from one run of the model bench at tt by hand (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`), model with lz_ctrl through d_cosim, fitted to the block runs at tt. Band 30 held 5.1 GHz at a vtune of 0.367 V. The five drift sets put band 30 at vmid at 5.064 GHz (25 °C, 0.7 V), 5.124 GHz (−40 °C), 4.974 GHz (125 °C), 4.896 GHz (0.665 V) and 5.219 GHz (0.735 V).
 
@@ -113,4 +113,4 @@ The drift blocks (five one-point slow runs of the lock band and the lz_track ope
 
 ## Not done
 
-The drift runs ran at tt alone. Track comes from the locked state of the sequencer in the model deck, and the transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model.
+The drift runs ran at tt alone. The transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model.
