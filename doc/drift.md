@@ -21,6 +21,21 @@ The slow input is a second complementary V-to-I pair beside the vtune pair, summ
 | enable | in | powers the ring |
 | out | out | ring output at full swing |
 
+The vco bench was run by hand at each corner before and after the slow input was added, with vslow held at vdd/2 (schematic). Every row stays met, and the frequencies move by less than 1 %.
+
+| figure | tt before, after | ss_hot before, after | ff_cold before, after |
+|---|---|---|---|
+| f_low_ghz | 2.572, 2.570 | 1.857, 1.843 | 3.537, 3.567 |
+| f_high_ghz | 13.544, 13.534 | 11.946, 11.881 | 14.973, 15.053 |
+| overlap_pct | 193.5, 193.0 | 94.7, 96.9 | 364.1, 362.2 |
+| tuning_spacings | 2.907, 2.894 | 1.917, 1.939 | 4.609, 4.593 |
+| kvco_ratio | 1.086, 1.115 | 1.096, 1.091 | 1.252, 1.286 |
+| duty_pct | 51.10, 51.09 | 51.46, 51.44 | 50.71, 50.67 |
+| vco_power_mw | 2.877, 2.882 | 2.232, 2.228 | 4.015, 4.047 |
+| band_5g1, f_vmid_ghz | 30, 5.067 and 30, 5.064 | 22, 5.087 and 22, 5.049 | 43, 5.164 and 44, 5.120 |
+
+The ring's phase noise at 1 MHz, an estimate from .noise at frozen points and the impulse sensitivity (noise.ring_sensitivity and ring_noise by hand at ss_hot, band 22 at its 5.1 GHz point), is −81.30 dBc/Hz with the slow input against −81.39 dBc/Hz without, and the model bench at tt printed −82.72 dBc/Hz. The slow pair adds its own noise to the ring's bias, but its degeneration keeps the cost under 0.1 dB. The kick linearity figure of the same estimate scatters with the operating point (doc/failures/vco-kick-linearity-scatter.md).
+
 ## lz_track
 
 A degenerated nmos pair compares vctrl with vmid. Its two drain currents are mirrored to a push-pull output, so vslow can swing to within 0.1 V of either rail. The degeneration sets the transconductance to about 1/(Rdeg + 1/gm), which keeps the slow crossover steady where the subthreshold slope of the pair alone would move 1.7 times between −40 and 125 °C. The tail runs from nbias, the pump's reference, through a long device. A transmission gate opened by track low disconnects the output from the hold capacitor, and track low also turns off the tail.
