@@ -124,7 +124,7 @@ The figures below come from one run of the model bench at tt by hand (`LIZENDO_C
 
 About 40 mV of the tracked run's 62 mV is the lag of the slow path behind a 15.8 MHz/µs ramp, and the rest is lz_track's gout and the lower slow gain below the middle of the slow range. Without tracking, vctrl leaves the control window by 133 mV, where the pump's currents no longer match. The model keeps lock there because its oscillator curve is extended past the window, so the untracked run shows the loss of the control window rather than a loss of lock.
 
-The drift blocks (five one-point slow runs of the lock band and the lz_track operating points) took 20 CPU s and the two model runs, in two threads, 339 CPU s together (cpu_drift_blocks_s and cpu_drift_runs_s), 360 s of the 400 s budget. The whole bench took 1114 CPU s on the shared machine.
+The drift blocks (the lock band at three slow levels under five conditions, and the lz_track operating points and transient) took 27 CPU s and the two model runs, in two threads, 325 CPU s together (cpu_drift_blocks_s and cpu_drift_runs_s), 352 s of the 400 s budget. The whole bench took 1195 CPU s on the shared machine. An earlier run, with track decoded from the sequencer state before lz_ctrl had its own output, gave the same drift figures to every printed digit.
 
 ## Not done
 
