@@ -71,7 +71,7 @@ The integrator figures below come from operating points of bench/vco_track.sp th
 
 A transient of bench/vco_track_step.sp (vco.track_step_run, schematic) presets vslow, holds vctrl 40 mV above vmid with track high for 2 µs, holds for 1 µs and presets again for 0.5 µs, with track and preset through kit inverters. The slope of vslow while tracking agrees with gm, gout and offset from the operating points and Ch within 0.7 % at every corner (1.0066, 1.0029 and 1.0075 at tt, ss_hot and ff_cold), vslow moved by at most 0.4 µV over the hold, and 0.49 µs of preset left it 0.13, 1.14 and 0.30 mV from vmid.
 
-At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the tracking slope agrees within 1.1 % (doc/crossings.md). At ss_cold 0.49 µs of preset leaves vslow 2.9 mV from vmid, because the reset gates are weakest there, and the 1 µs of the bias state alone brings that under 0.1 mV.
+At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the tracking slope agrees within 1.1 % (doc/crossings.md). At ss_cold 0.49 µs of preset leaves vslow 2.9 mV from vmid, because the reset gates are weakest there. A cold start holds preset through the bias state and the band search, about 5 µs, ten times as long.
 
 The finite gout makes the integrator leak: with vslow at an end of its range vctrl settles about 20 to 25 mV from vmid (doc/failures/track-output-conductance.md). In hold, 88 pA on 15.6 pF moves vslow by 6 µV a microsecond at ss_hot, so a relock of a few tens of microseconds leaves it where it was.
 
