@@ -324,6 +324,8 @@ def drift_figures(corner, params, band, workdir, ledger):
     }
     for name in CONDITIONS:
         figures[f"drift_{name}_vmid_ghz"] = slow.sets[name][1] / 1e9
+    low, _, high, _ = vco.drift_span(runs)
+    figures.update({"drift_span_low_pct": 100 * low, "drift_span_high_pct": 100 * high})
     with ledger.part("drift_runs"):
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {tracked: pool.submit(drift_run, params, integrator,

@@ -16,15 +16,13 @@ Xb5 vdd vss band5 bs5 lz_vco_bit fin_a=4 fin_b=49 wire={wire} $ bit 5 drives 3 x
 * v-to-i: a floor resistor and a complementary tuning pair, all summed in the
 * pmos diode. the nmos carries the gain at the top of the window and the pmos
 * at the bottom, where the nmos is near its threshold at cold
-Rfloor vbp src {335*res_scale}
+Rfloor vbp src {335*res_scale} $ 320 before the slow pair, takes back its net current with vslow at vdd/2
 Ntn vbp vtune degn vss nmos_lvt l=80n nfin=18 $ with rtn, flat gain across the upper half of the window
 Rtn degn src {800*res_scale}
 Ntp vbp vtune degp vdd pmos_rvt l=80n nfin=22 $ with rtp, turns off near the top as ntn takes over
 Rtp vdd degp {480*res_scale}
 
-* slow input from lz_track, the same complementary pair as vtune. the two
-* currents cancel near vdd/2, so the ring keeps its figures with vslow at
-* its reset value
+* slow input from lz_track, a second complementary pair into the same diode
 Nsn vbp vslow degsn vss nmos_lvt l=80n nfin=45 $ 2.5 times ntn, the upward reach binds at 125 c and low supply
 Rsn degsn src {320*res_scale} $ 800/2.5
 Nsp vbp vslow degsp vdd pmos_rvt l=80n nfin=22 $ as ntp, the downward reach is the easier side
