@@ -181,7 +181,8 @@ class Drift:
             f"Bslow 0 vslow i=v(tracka)*{drive}*({drive} > 0 ? {stops[0]} : {stops[1]})",
             f"Cslow vslow 0 {{{self.integrator.ch:.6e}*cap_scale}}",
             f"vslowmid slowmid 0 {vmid:.6f}",
-            "Sslow vslow slowmid preseta 0 preswitch",
+            "aslowreset [enable] [slowreset] dacinvert",
+            "Sslow vslow slowmid slowreset 0 preswitch",
             f".ic v(vslow)={vmid:.6f}",
         ]
         for node, column in (("tdrift", 1), ("sdrift", 2)):
@@ -319,6 +320,7 @@ def drift_figures(corner, params, band, workdir, ledger):
         "drift_track_hold_pa": track["hold"] * 1e12,
         "drift_track_rate_ratio": step["rate_ratio"],
         "drift_track_hold_uv": step["hold_drift"] * 1e6,
+        "drift_track_reset_ns": step["reset_time"] * 1e9,
         "drift_track_reset_mv": step["reset_residue"] * 1e3,
         "drift_slow_gain_ghz_per_v": slow.gain() / 1e9,
     }

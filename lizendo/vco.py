@@ -652,44 +652,56 @@ def track_run(corner, directory):
         raise SimulationError(f"{directory}: {error}")
 
 
-# the track step run: preset, then track with vctrl held TRACK_OFFSET above vmid, hold, preset again
+# The track step run. Enable falls at t_off with one copy of lz_track held at
+# each end of the slow range, then track runs with vctrl held TRACK_OFFSET
+# above vmid, holds, and enable falls again.
 TRACK_OFFSET = 0.040
-TRACK_TIMES = {"t_release": 0.5e-6, "t_first": 1.0e-6, "t_hold": 2.5e-6, "t_reset": 3.5e-6,
-               "t_probe": 3.99e-6, "t_stop": 4.0e-6}
+TRACK_SETTLED = 0.001
+TRACK_TIMES = {"t_off": 0.05e-6, "t_release": 2.05e-6, "t_track": 2.5e-6, "t_first": 3.0e-6, "t_hold": 4.5e-6,
+               "t_reset": 5.5e-6, "t_probe": 5.99e-6, "t_stop": 6.0e-6}
+TRACK_STEP_FIGURES = ("reset_high", "reset_low", "slow_start", "slow_tracked", "slow_held", "slow_reset",
+                      "vmid_reset", "vmid_tracked")
 
 
 def track_step_figures(values, integrator, capacitance, offset=TRACK_OFFSET, times=TRACK_TIMES):
-    """Slope of vslow while tracking against the slope that the operating points predict, hold drift and preset residue.
+    """Reset time, slope of vslow while tracking against the slope that the operating points predict, hold drift
+    and reset residue.
 
     integrator holds gm, gout and offset from track_figures, capacitance
-    is Ch with its corner scaling (F). Returns the ratio of the measured
-    to the predicted slope, the change of vslow over the hold (V) and
-    vslow - vmid at the end of the second preset (V).
+    is Ch with its corner scaling (F). Returns the longer time from the fall
+    of enable that brings vslow from an end of its range to within
+    TRACK_SETTLED of vmid (s), the ratio of the measured to the predicted
+    slope, the change of vslow over the hold (V) and vslow - vmid at the
+    end of the second reset (V).
     """
-    needed = ("slow_start", "slow_tracked", "slow_held", "slow_reset", "vmid_reset", "vmid_tracked")
-    missing = [name for name in needed if name not in values]
+    missing = [name for name in TRACK_STEP_FIGURES if name not in values]
     if missing:
         raise ValueError(f"no figure {', '.join(missing)}")
     if not capacitance > 0:
         raise ValueError("the hold capacitance must be positive")
+    if not all(times["t_off"] < values[name] < times["t_release"] for name in ("reset_high", "reset_low")):
+        raise ValueError("vslow did not reach vmid from both ends while enable was low")
+    reset_high, reset_low = values["reset_high"] - times["t_off"], values["reset_low"] - times["t_off"]
     span = times["t_hold"] - times["t_first"]
     measured = (values["slow_tracked"] - values["slow_start"]) / span
     middle = 0.5 * (values["slow_tracked"] + values["slow_start"]) - values["vmid_tracked"]
     predicted = (integrator["gm"] * (offset - integrator["offset"]) - integrator["gout"] * middle) / capacitance
     if not predicted > 0:
         raise ValueError("the operating points predict no rise of vslow")
-    return {"rate_ratio": measured / predicted,
+    return {"reset_time": max(reset_high, reset_low),
+            "reset_time_high": reset_high,
+            "reset_time_low": reset_low,
+            "rate_ratio": measured / predicted,
             "hold_drift": values["slow_held"] - values["slow_tracked"],
             "reset_residue": values["slow_reset"] - values["vmid_reset"]}
 
 
 def track_step_run(corner, directory, integrator, capacitance):
-    """lz_track integrating, holding and preset in one transient of bench/vco_track_step.sp."""
+    """lz_track reset, integrating, holding and reset again in one transient of bench/vco_track_step.sp."""
     directory = spice.prepare(corner, directory, [DRIVER])
     values, _, cpu = spice.run_template("vco_track_step.sp", directory, "vco_track_step",
-                                        {"step": TRACK_OFFSET, **TRACK_TIMES},
-                                        expect=("run_done", "slow_start", "slow_tracked", "slow_held",
-                                                "slow_reset", "vmid_reset", "vmid_tracked"))
+                                        {"step": TRACK_OFFSET, "settled": TRACK_SETTLED, **TRACK_TIMES},
+                                        expect=("run_done", *TRACK_STEP_FIGURES))
     try:
         return track_step_figures(values, integrator, capacitance), cpu
     except ValueError as error:

@@ -7,7 +7,7 @@ xdtc vdd vss ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 ref_d lz_dtc wire=
 xpfd vdd vss ref_d div preset up upb dn dnb early trim0 trim1 trim2 trim3 trim4 lz_pfd
 xcp vdd vss nbias up upb dn dnb icp0 icp1 vctrl lz_cp
 xlf vdd vss vctrl vtune preset vmid lz_lf
-xtrack vdd vss vctrl vmid nbias track preset vslow lz_track
+xtrack vdd vss vctrl vmid nbias track enable vslow lz_track
 xvco vdd vss vtune vslow band0 band1 band2 band3 band4 band5 enable ring lz_vco wire={wire}
 xmmd vdd vss ring modsel0 modsel1 modsel2 div lz_mmd
 xout vdd vss ring clk_out lz_outbuf

@@ -1,10 +1,10 @@
-.subckt lz_track vdd vss vctrl vmid nbias track preset vslow
+.subckt lz_track vdd vss vctrl vmid nbias track enable vslow
 
 * control levels
 Ntn1 trackb track vss vss nmos_rvt l=20n nfin=1 $ drives two one-fin gates
 Ntp1 trackb track vdd vdd pmos_rvt l=20n nfin=1 $ drives two one-fin gates
-Npn1 presetb preset vss vss nmos_rvt l=20n nfin=1 $ drives two gates
-Npp1 presetb preset vdd vdd pmos_rvt l=20n nfin=1 $ drives two gates
+Nen1 enableb enable vss vss nmos_rvt l=20n nfin=1 $ static, drives nrn alone
+Nen2 enableb enable vdd vdd pmos_rvt l=20n nfin=1 $ static, drives nrn alone
 
 * degenerated pair, vctrl against vmid. rdeg sets the transconductance to
 * about 1/(rdeg + 1/gm), so the slow crossover follows the resistor rather
@@ -25,13 +25,14 @@ Nnd nd nd vss vss nmos_rvt l=320n nfin=2 $ diode, long for matching
 Nno out nd vss vss nmos_rvt l=320n nfin=2 $ unit mirror of nnd
 
 * integrate while track is high, hold on ch while it is low
-Ngn out track vslow vss nmos_rvt l=40n nfin=1 $ long and narrow, its leakage at 125 c sets the droop in hold
+Ngn out track vslow vss nmos_rvt l=40n nfin=1 $ long and narrow, leaks little in hold
 Ngp out trackb vslow vdd pmos_rvt l=40n nfin=1 $ long and narrow, as ngn
 Ch vslow vss {13p*cap_scale} $ with the pair, the slow zero near 30 khz at the tt lock band, 200 times below crossover
 
-* preset puts vslow at the centre of its range
-Nrn vmid preset vslow vss nmos_rvt l=40n nfin=2 $ about 0.2 us on ch, and leaks little in track
-Nrp vmid presetb vslow vdd pmos_rvt l=40n nfin=2 $ as nrn
+* enable low returns vslow to the centre of its range. The gates see only
+* 0.35 v of drive at vmid, and their leakage sets the droop in hold
+Nrn vmid enableb vslow vss nmos_rvt l=20n nfin=8 $ short and wide, within 1 mv of vmid in 0.4 us at ss_cold
+Nrp vmid enable vslow vdd pmos_rvt l=20n nfin=8 $ as nrn
 
 * osdi devices add no gmin, and these nodes see only off devices while track is low
 Rlk_out out vss {1g*res_scale}
@@ -40,7 +41,7 @@ Rlk_sw sw vss {1g*res_scale}
 Rlk_nd nd vss {1g*res_scale}
 
 Cw_trackb trackb vss {0.15f*cap_scale}
-Cw_presetb presetb vss {0.15f*cap_scale}
+Cw_enableb enableb vss {0.15f*cap_scale}
 Cw_da da vss {0.15f*cap_scale}
 Cw_db db vss {0.15f*cap_scale}
 Cw_sa sa vss {0.15f*cap_scale}

@@ -155,6 +155,16 @@ def test_untracked_deck_holds_the_integrator_off():
     assert f"pwl({model.T_START:.6e} -1.0000 {model.T_START + 2e-6:.6e} 1.0000)" in on
 
 
+def test_integrator_resets_while_enable_is_low_alone():
+    integrator = drift.Integrator(1.4e-6, 1.3e-7, 1e-3, 13e-12)
+    text = drift.Drift(integrator, ((0.0, 0.0, 0.0), (2e-6, 1.0, -1.0)), (0, 2e-6)).netlist(model.ModelParameters(),
+                                                                                            3e-6)
+    assert "aslowreset [enable] [slowreset] dacinvert" in text
+    switch = next(line for line in text.splitlines() if line.startswith("Sslow "))
+    assert switch.split()[1:5] == ["vslow", "slowmid", "slowreset", "0"]
+    assert "preset" not in text
+
+
 def test_locked_band_reaches_the_channel_under_the_drift():
     params = model.ModelParameters()
     slow = slow_input()
@@ -188,6 +198,22 @@ def test_deck_oscillator_moves_with_the_drift(tmp_path, tdrift, sdrift):
     expected = (params.band_frequency(params.band, figures["vtune_end"]) + slow.shift(tdrift, sdrift)) / 1e9
     assert figures["freq_end"] == pytest.approx(expected, rel=1e-5)
     assert figures["vslow_max"] == pytest.approx(params.vdd / 2, abs=1e-6)
+
+
+def test_deck_integrator_returns_to_vmid_while_enable_is_low(tmp_path):
+    model.build()
+    params = model.ModelParameters(slow=slow_input())
+    integrator = drift.Integrator(1.4e-6, 1.3e-7, 0.0, 13e-12)
+    ramp = drift.Drift(integrator, ((0.0, 0.0, 0.0), (1e-6, 0.0, 0.0)), (0, 60e-9), tracking=False)
+    deck = model.deck(params, model.Run(length=60e-9, drift=ramp), tmp_path)
+    start = f".ic v(vslow)={params.vdd / 2:.6f}"
+    assert start in deck
+    # lz_ctrl holds enable low in reset until the control write just before the first reference edge
+    deck = deck.replace(start, ".ic v(vslow)=0.2").replace(
+        "print points\n", "print points\nmeas tran vslow_reset find v(vslow) at=20n\n")
+    figures, _, _ = spice.run(deck, tmp_path, "drift", expect=["vslow_reset", "vslow_start"], extra_osdi=[model.OSDI])
+    assert figures["vslow_reset"] == pytest.approx(params.vdd / 2, abs=1e-4)
+    assert figures["vslow_start"] == pytest.approx(params.vdd / 2, abs=1e-4)
 
 
 def test_outside_window_in_either_direction():

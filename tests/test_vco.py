@@ -497,19 +497,45 @@ def test_shifted_corner_replaces_temperature_and_supply(tmp_path):
         vco.shifted(corner, tmp_path / "twice", temp=-40)
 
 
-def test_track_step_figures_known_answer():
+def track_step_values():
     integrator = {"gm": 1.4e-6, "gout": 1.3e-7, "offset": 2e-3}
     span = vco.TRACK_TIMES["t_hold"] - vco.TRACK_TIMES["t_first"]
     # vslow centred 5 mV above vmid over the tracked span
     slope = (1.4e-6 * (0.040 - 2e-3) - 1.3e-7 * 0.005) / 13e-12
-    values = {"slow_start": 0.355 - slope * span / 2, "slow_tracked": 0.355 + slope * span / 2,
+    start = vco.TRACK_TIMES["t_off"]
+    values = {"reset_high": start + 0.6e-6, "reset_low": start + 0.9e-6,
+              "slow_start": 0.355 - slope * span / 2, "slow_tracked": 0.355 + slope * span / 2,
               "vmid_tracked": 0.35, "slow_reset": 0.3506, "vmid_reset": 0.3501}
     values["slow_held"] = values["slow_tracked"] - 1e-6
+    return integrator, values
+
+
+def test_track_step_figures_known_answer():
+    integrator, values = track_step_values()
     figures = vco.track_step_figures(values, integrator, 13e-12)
     assert figures["rate_ratio"] == pytest.approx(1.0)
     assert figures["hold_drift"] == pytest.approx(-1e-6)
     assert figures["reset_residue"] == pytest.approx(0.5e-3)
     assert vco.track_step_figures(values, integrator, 26e-12)["rate_ratio"] == pytest.approx(2.0)
-    del values["slow_held"]
+
+
+def test_track_step_reset_time_is_the_slower_end():
+    integrator, values = track_step_values()
+    assert vco.track_step_figures(values, integrator, 13e-12)["reset_time"] == pytest.approx(0.9e-6)
+    values["reset_high"], values["reset_low"] = values["reset_low"], values["reset_high"]
+    figures = vco.track_step_figures(values, integrator, 13e-12)
+    assert figures["reset_time"] == pytest.approx(0.9e-6)
+    assert figures["reset_time_high"] == pytest.approx(0.9e-6) and figures["reset_time_low"] == pytest.approx(0.6e-6)
+
+
+@pytest.mark.parametrize("name, value", [("slow_held", None), ("reset_low", None),
+                                         ("reset_high", vco.TRACK_TIMES["t_release"] + 1e-9),
+                                         ("reset_low", vco.TRACK_TIMES["t_off"])])
+def test_track_step_figures_missing_or_late_reset_raise(name, value):
+    integrator, values = track_step_values()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
     with pytest.raises(ValueError):
         vco.track_step_figures(values, integrator, 13e-12)

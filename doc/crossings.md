@@ -10,6 +10,6 @@ The crossings of the specification's ranges are run once outside CI on each bloc
 | lz_bias | `LIZENDO_CORNER=... python3 -m lizendo.bench pump` | Icp·R2 −0.08 % against the design product | Icp·R2 −1.93 % |
 | lz_cp | `pump_currents`, code 2 | up and down within 0.43 % over the window | within 1.05 % |
 | lz_pfd | `pfd_transfer` | not run | not run |
-| lz_track | `vco.track_run` and `vco.track_step_run` | gm 1.19 µS, gout 86 nS, offset −1.3 mV, tracking slope within 1.1 % of the operating points, 2.9 mV from vmid after 0.49 µs of preset | gm 1.67 µS, gout 209 nS, offset +2.9 mV, slope within 0.3 %, 0.18 mV after preset |
+| lz_track | `vco.track_run` and `vco.track_step_run` | gm 1.19 µS, gout 86 nS, offset −1.3 mV, hold leakage 21 pA, tracking slope within 1.1 % of the operating points, reset to 1 mV from vmid in 446 ns | gm 1.67 µS, gout 211 nS, offset +2.9 mV, hold leakage 671 pA, slope within 0.3 %, reset in 77 ns |
 
 The lz_bias row is from the threshold-difference reference (doc/failures/bias-supply-reference.md). The other rows were run on earlier versions of the blocks and are not rerun yet. The DTC's INL at ss_cold is absorbed by lz_ctrl's code table in the loop, which the crossings do not run. The recorded run of every bench at the crossings is listed in signoff/pending (crossings).

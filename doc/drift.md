@@ -1,6 +1,6 @@
 # Drift tracking
 
-The loop locks with its band frozen, and one band tunes about two band spacings across the control window. When the die then warms from −40 to 125 °C, or the supply moves by 5 %, the lock band at vmid moves by about 10 % of its frequency, more than vtune alone can follow. A slow second tuning input on lz_vco therefore recentres vctrl while the loop is locked. lz_track integrates vctrl against vmid into a capacitor whose voltage, vslow, drives that input. It integrates while lz_ctrl asserts track (the locked state alone), holds vslow while track is low, and returns vslow to vmid while preset is high, so the band search and acquire see a still input after a cold start.
+The loop locks with its band frozen, and one band tunes about two band spacings across the control window. When the die then warms from −40 to 125 °C, or the supply moves by 5 %, the lock band at vmid moves by about 10 % of its frequency, more than vtune alone can follow. A slow second tuning input on lz_vco therefore recentres vctrl while the loop is locked. lz_track integrates vctrl against vmid into a capacitor whose voltage, vslow, drives that input. It integrates while lz_ctrl asserts track (the locked state alone), holds vslow while track is low, and returns vslow to vmid while enable is low. Every cold start therefore begins from the centre of the slow range, while a channel hop, a loss of lock and the start field keep vslow, so the band counts of a hop see the ring as it is.
 
 ## Slow input of lz_vco
 
@@ -38,7 +38,7 @@ The ring's phase noise at 1 MHz, an estimate from .noise at frozen points and th
 
 ## lz_track
 
-A degenerated nmos pair compares vctrl with vmid. Its two drain currents are mirrored to a push-pull output, so vslow can swing to within 0.1 V of either rail. The degeneration sets the transconductance to about 1/(Rdeg + 1/gm), which keeps the slow crossover steady where the subthreshold slope of the pair alone would move 1.7 times between −40 and 125 °C. The tail runs from nbias, the pump's reference, through a long device. A transmission gate opened by track low disconnects the output from the hold capacitor, and track low also turns off the tail.
+A degenerated nmos pair compares vctrl with vmid. Its two drain currents are mirrored to a push-pull output, so vslow can swing to within 0.1 V of either rail. The degeneration sets the transconductance to about 1/(Rdeg + 1/gm), which keeps the slow crossover steady where the subthreshold slope of the pair alone would move 1.7 times between −40 and 125 °C. The tail runs from nbias, the pump's reference, through a long device. A transmission gate opened by track low disconnects the output from the hold capacitor, and track low also turns off the tail. A second transmission gate joins vslow to vmid while enable is low.
 
 | port | direction | meaning |
 |---|---|---|
@@ -46,7 +46,7 @@ A degenerated nmos pair compares vctrl with vmid. Its two drain currents are mir
 | vmid | in | centre of the control window from lz_bias |
 | nbias | in | pump reference of lz_bias |
 | track | in | integrate while high, hold while low |
-| preset | in | returns vslow to vmid while high |
+| enable | in | returns vslow to vmid while low |
 | vslow | out | slow tuning input of lz_vco, held on Ch |
 
 | device | size | reason |
@@ -55,25 +55,33 @@ A degenerated nmos pair compares vctrl with vmid. Its two drain currents are mir
 | Rdega, Rdegb | 530 kΩ | with 1/gm, about 690 kΩ of transresistance |
 | Ntail | nmos_rvt 1 fin, l = 320 nm, gate on nbias | about 0.4 µA from the pump's 3 µA a fin |
 | mirrors | rvt 2 fins, l = 320 nm | matching |
-| Ngn, Ngp | rvt 1 fin, l = 40 nm | output gate, its leakage at 125 °C sets the droop in hold |
-| Nrn, Nrp | rvt 2 fins, l = 40 nm | preset to vmid within 0.2 µs |
+| Ngn, Ngp | rvt 1 fin, l = 40 nm | output gate, leaks little in hold |
+| Nrn, Nrp | rvt 8 fins, l = 20 nm | reset gates, 0.35 V of drive at vmid, so short and wide (doc/failures/track-reset-gates-cold.md) |
 | Ch | 13 pF | slow zero near 30 kHz at the tt lock band |
 
 lz_core places lz_track between the filter and the ring and takes track as its last port, after trim4. Like every other logic input it is driven through a kit inverter in the decks, and the transistor loop holds it low because its runs never reach locked.
 
-The integrator figures below come from operating points of bench/vco_track.sp through kit inverters, with lz_bias supplying nbias and vmid (vco.track_run, schematic). gout is the fall of the output current per volt of vslow, and hold is the larger leakage into vslow with track low.
+The integrator figures below come from operating points of bench/vco_track.sp through kit inverters, with lz_bias supplying nbias and vmid (vco.track_run, schematic). gout is the fall of the output current per volt of vslow, and hold is the larger leakage into vslow with track low and vslow at either end of its range, where the reset gates see 0.25 V.
 
 | corner | gm | gout | offset at vdd/2 | hold leakage |
 |---|---|---|---|---|
-| tt | 1.43 µS | 129 nS | +1.2 mV | 13 pA |
-| ss_hot | 1.11 µS | 134 nS | +1.8 mV | 88 pA |
-| ff_cold | 1.88 µS | 156 nS | +1.4 mV | 20 pA |
+| tt | 1.43 µS | 129 nS | +1.2 mV | 38 pA |
+| ss_hot | 1.11 µS | 135 nS | +1.8 mV | 408 pA |
+| ff_cold | 1.88 µS | 156 nS | +1.4 mV | 59 pA |
 
-A transient of bench/vco_track_step.sp (vco.track_step_run, schematic) presets vslow, holds vctrl 40 mV above vmid with track high for 2 µs, holds for 1 µs and presets again for 0.5 µs, with track and preset through kit inverters. The slope of vslow while tracking agrees with gm, gout and offset from the operating points and Ch within 0.7 % at every corner (1.0066, 1.0029 and 1.0075 at tt, ss_hot and ff_cold), vslow moved by at most 0.4 µV over the hold, and 0.49 µs of preset left it 0.13, 1.14 and 0.30 mV from vmid.
+A transient of bench/vco_track_step.sp (vco.track_step_run, schematic) resets, integrates, holds and resets again, with enable and track through kit inverters. One copy of lz_track starts at the top of the slow range and a second at the bottom, both in hold, and enable falls at 50 ns. The reset time is from that edge until vslow lies within 1 mV of vmid. Enable rises at 2.05 µs, and from 2.5 µs vctrl is held 40 mV above vmid with track high for 2 µs. Track then falls for 1 µs of hold, and enable falls again for 0.5 µs. lz_bias stays enabled on its own driver in this bench (doc/failures/track-step-bias-restart.md).
 
-At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the tracking slope agrees within 1.1 % (doc/crossings.md). At ss_cold 0.49 µs of preset leaves vslow 2.9 mV from vmid, because the reset gates are weakest there. A cold start holds preset through the bias state and the band search, about 5 µs, ten times as long.
+| corner | reset from the top | reset from the bottom | tracking slope against the operating points | vslow moved in hold |
+|---|---|---|---|---|
+| tt | 135 ns | 112 ns | 1.0068 | 0.3 µV |
+| ss_hot | 243 ns | 195 ns | 1.0027 | 0.1 µV |
+| ff_cold | 88 ns | 71 ns | 1.0075 | 1.0 µV |
+| ss_cold | 446 ns | 367 ns | 1.0108 | 0.2 µV |
+| ff_hot_low | 77 ns | 68 ns | 1.0027 | 0.2 µV |
 
-The finite gout makes the integrator leak: with vslow at an end of its range vctrl settles about 20 to 25 mV from vmid (doc/failures/track-output-conductance.md). In hold, 88 pA on 15.6 pF moves vslow by 6 µV a microsecond at ss_hot, so a relock of a few tens of microseconds leaves it where it was.
+At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the hold leakage 21 and 671 pA (doc/crossings.md). After 0.49 µs of the second reset vslow lay within 0.22 mV of vmid at every corner. How long a cold start holds enable low is the user's choice. A reset of 0.5 µs brings vslow from anywhere in its range to within 1 mV of vmid at every corner, which moves the lock band by at most 4.2 MHz (Ks at ff_cold). A shorter reset leaves the band search a ring that is still moving.
+
+The finite gout makes the integrator leak: with vslow at an end of its range vctrl settles about 20 to 25 mV from vmid (doc/failures/track-output-conductance.md). In hold, 408 pA on 15.6 pF moves vslow by 26 µV a microsecond at ss_hot, and 671 pA on 10.4 pF by 65 µV a microsecond at ff_hot_low. A relock of 30 µs therefore moves the ring by at most 2 mV of vslow, about 8 MHz, which the loop follows as it relocks. While tracking, the same leakage needs only 0.4 mV more of vctrl.
 
 ## Range
 
@@ -109,7 +117,7 @@ The slow path follows a frequency ramp with vctrl about (df/dt)/(Kvco·2π·fz) 
 
 ## Model run
 
-The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 30 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist, integrates while lz_ctrl's track output (track_dig) is high and resets with preset. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
+The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 30 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist, integrates while lz_ctrl's track output (track_dig) is high and returns to vmid while lz_ctrl's enable output is low, as lz_track does. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
 
 The figures below come from one run of the model bench at tt by hand (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`), model with lz_ctrl through d_cosim, fitted to the block runs at tt. Band 30 held 5.1 GHz at a vtune of 0.367 V. The five drift sets put band 30 at vmid at 5.064 GHz (25 °C, 0.7 V), 5.124 GHz (−40 °C), 4.974 GHz (125 °C), 4.896 GHz (0.665 V) and 5.219 GHz (0.735 V).
 

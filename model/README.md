@@ -71,7 +71,7 @@ The model bench measures the table with vco.band_table (one transient a window e
 
 ### Slow input and drift
 
-The slow input and the drift move every band by the same frequency, the quadratic through the three points of a set less fs_nom1. tdrift moves linearly from the nominal set to the cold set as it falls to −1 and to the hot set as it rises to 1, and sdrift does the same between the supply sets, so the two effects add. The runs at −40 °C and 0.735 V and at 125 °C and 0.665 V lie within 0.4 % of that sum at tt. vslow is held at the ends of the measured range. The sets come from vco.drift_runs at the corner's process with vtune at vdd/2 (vmid), and the supply sets are taken at the same share of their own range (0.1 V to vdd − 0.1 V). The ring's own tuning gain is kept at its nominal shape under drift, and vmid does not move with the supply in the model. Without the sets the model runs as before. lizendo/drift.py describes the integrator and the runs, and doc/drift.md gives the results.
+The slow input and the drift move every band by the same frequency, the quadratic through the three points of a set less fs_nom1. tdrift moves linearly from the nominal set to the cold set as it falls to −1 and to the hot set as it rises to 1, and sdrift does the same between the supply sets, so the two effects add. The runs at −40 °C and 0.735 V and at 125 °C and 0.665 V lie within 0.4 % of that sum at tt. vslow is held at the ends of the measured range. The sets come from vco.drift_runs at the corner's process with vtune at vdd/2 (vmid), and the supply sets are taken at the same share of their own range (0.1 V to vdd − 0.1 V). The ring's own tuning gain is kept at its nominal shape under drift, and vmid does not move with the supply in the model. Without the sets the model runs as before. The integrator of lz_track is not in lz_phase. lizendo/drift.py adds a current source and a capacitor on vslow to the deck, which integrate while track_dig is high and hold while it is low, and a switch that returns vslow to vmid while lz_ctrl's enable output is low, as lz_track does. preset leaves vslow alone, so a hop keeps it. drift.py also describes the runs, and doc/drift.md gives the results.
 
 ### Delay line
 
