@@ -18,7 +18,7 @@ CORNERS = ("tt",)
 # and back, each full swing in SWING. The untracked run starts in locked at
 # -40 c and the high supply and makes one swing.
 RAMP_START = 24e-6
-SWING = 30e-6
+SWING = 15e-6
 UNTRACKED_LEAD = 1e-6
 UNTRACKED_TAIL = 1e-6
 TAIL = 1e-6

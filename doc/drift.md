@@ -117,25 +117,26 @@ The slow path follows a frequency ramp with vctrl about (df/dt)/(Kvco·2π·fz) 
 
 ## Model run
 
-The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 30 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist, integrates while lz_ctrl's track output (track_dig) is high and returns to vmid while lz_ctrl's enable output is low, as lz_track does. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
+The model bench at tt runs two drift runs on the model fitted to the block runs at the corner (lizendo/drift.py). The tracked run cold-starts at 5.1 GHz with lz_ctrl through d_cosim, locks, and from 24 µs moves the drift inputs from 25 °C to −40 °C with the supply 5 % high, on to 125 °C with the supply 5 % low, and back, each full swing in 15 µs. The model integrator takes lz_track's gm, gout and offset from bench/vco_track.sp and Ch from the cell netlist. It integrates while lz_ctrl's track output (track_dig) is high and returns to vmid while lz_ctrl's enable output is low, as lz_track does. The untracked run is the same loop with the integrator held off, a deck option of the bench and no switch of the product. It starts in locked at −40 °C and the high supply, on the band that is nearest 5.1 GHz at vmid there, and makes one swing to 125 °C and the low supply.
 
-The figures below come from one run of the model bench at tt by hand (`LIZENDO_CORNER=tt python3 -m lizendo.bench model`), model with lz_ctrl through d_cosim, fitted to the block runs at tt. Band 30 held 5.1 GHz at a vtune of 0.367 V. The five drift sets put band 30 at vmid at 5.064 GHz (25 °C, 0.7 V), 5.124 GHz (−40 °C), 4.974 GHz (125 °C), 4.896 GHz (0.665 V) and 5.219 GHz (0.735 V).
+The figures below come from one run of the drift part alone at tt by hand, drift.drift_figures on the blocks that loop.loop_equations fitted at tt, model with lz_ctrl through d_cosim. Band 30 held 5.1 GHz at a vtune of 0.367 V. The five drift sets put band 30 at vmid at 5.064 GHz (25 °C, 0.7 V), 5.124 GHz (−40 °C), 4.974 GHz (125 °C), 4.896 GHz (0.665 V) and 5.219 GHz (0.735 V). The same run with swings of 30 µs is given beside it.
 
-| figure | tracked | untracked |
-|---|---|---|
-| run | cold start, then 2.5 swings from 24 µs, 100 µs | in locked from the start, one swing, 32 µs |
-| reached locked | 18.30 µs | at the start |
-| loss of lock events (drift_lock_lost) | 0 | 0 |
-| vctrl from vmid at the start of the ramps | 6.9 mV | 23 mV |
-| largest distance of vctrl from vmid (drift_vctrl_max_mv) | 62.4 mV | 283.0 mV |
-| farthest beyond the control window | 0 | 133 mV, vctrl at 0.633 V |
-| slow input used | 0.319 to 0.423 V, 29 % of its half range | held at 0.35 V |
-| largest ramp rate | 5.5 °C/µs, 15.8 MHz/µs | 5.5 °C/µs, 15.8 MHz/µs |
+| figure | tracked, 15 µs swings | tracked, 30 µs swings | untracked, 15 µs swing |
+|---|---|---|---|
+| run | cold start, then 2.5 swings from 24 µs, 62.5 µs | the same, 100 µs | in locked from the start, one swing, 17 µs |
+| reached locked | 18.30 µs | 18.30 µs | at the start |
+| loss of lock events (drift_lock_lost) | 0 | 0 | 0 |
+| vctrl from vmid at the start of the ramps | 6.9 mV | 6.9 mV | 23 mV |
+| largest distance of vctrl from vmid (drift_vctrl_max_mv) | 92.7 mV | 62.4 mV | 283.6 mV |
+| farthest beyond the control window | 0, vctrl from 0.289 to 0.443 V | 0, vctrl from 0.310 to 0.412 V | 134 mV, vctrl at 0.634 V |
+| slow input used | 0.326 to 0.404 V, 22 % of its half range | 0.319 to 0.423 V, 29 % | held at 0.35 V |
+| largest ramp rate | 11 °C/µs, 31.6 MHz/µs | 5.5 °C/µs, 15.8 MHz/µs | 11 °C/µs, 31.6 MHz/µs |
+| processor time of the two runs (cpu_drift_runs_s) | 233 s | 341 s | |
 
-About 40 mV of the tracked run's 62 mV is the lag of the slow path behind a 15.8 MHz/µs ramp, and the rest is lz_track's gout and the lower slow gain below the middle of the slow range. Without tracking, vctrl leaves the control window by 133 mV, where the pump's currents no longer match. The model keeps lock there because its oscillator curve is extended past the window, so the untracked run shows the loss of the control window rather than a loss of lock.
+With 30 µs swings the run repeats the last model bench run at tt, in which preset still reset the integrator, within 3 µV on every vctrl and vslow figure (drift_vctrl_max_mv 62.362 against 62.360). About 79 mV of the tracked run's 93 mV is the lag of the slow path behind a 31.6 MHz/µs ramp, and the rest is lz_track's gout and the lower slow gain below the middle of the slow range. That leaves 57 mV to the top of the control window. The shorter swing turns back before vslow has caught up, so it covers less of the slow range than the 30 µs swing does. Without tracking, vctrl leaves the control window by 134 mV, where the pump's currents no longer match. The model keeps lock there because its oscillator curve is extended past the window, so the untracked run shows the loss of the control window rather than a loss of lock.
 
-The drift blocks (the lock band at three slow levels under five conditions, and the lz_track operating points and transient) took 27 CPU s and the two model runs, in two threads, 325 CPU s together (cpu_drift_blocks_s and cpu_drift_runs_s), 352 s of the 400 s budget. The whole bench took 1195 CPU s on the shared machine. An earlier run, with track decoded from the sequencer state before lz_ctrl had its own output, gave the same drift figures to every printed digit.
+The drift blocks (the lock band at three slow levels under five conditions, and the lz_track operating points and transient) took 25 CPU s and the two model runs, in two threads, 233 CPU s together (cpu_drift_blocks_s and cpu_drift_runs_s), 258 s against 375 s with 30 µs swings in the same session on the shared machine. The last whole model bench at tt with 30 µs swings took 1195 CPU s, of which 352 s were the drift parts.
 
 ## Limits
 
-The drift runs ran at tt alone. The transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model. The same model bench run printed a ring kick linearity of 5.06 % at tt against the row's 5 %, within the scatter of that estimate (doc/failures/vco-kick-linearity-scatter.md).
+The drift runs ran at tt alone, and the whole model bench has not been run with 15 µs swings yet. The transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model. The last model bench run at tt printed a ring kick linearity of 5.06 % at tt against the row's 5 %, within the scatter of that estimate (doc/failures/vco-kick-linearity-scatter.md).
