@@ -31,7 +31,7 @@ Ch vslow vss {13p*cap_scale} $ with the pair, the slow zero near 30 khz at the t
 
 * enable low returns vslow to the centre of its range. The gates see only
 * 0.35 v of drive at vmid, and their leakage sets the droop in hold
-Nrn vmid enableb vslow vss nmos_rvt l=20n nfin=8 $ short and wide, within 1 mv of vmid in 0.4 us at ss_cold
+Nrn vmid enableb vslow vss nmos_rvt l=20n nfin=8 $ short and wide, within 1 mv of vmid in 0.45 us at ss_cold
 Nrp vmid enable vslow vdd pmos_rvt l=20n nfin=8 $ as nrn
 
 * osdi devices add no gmin, and these nodes see only off devices while track is low

@@ -1,6 +1,6 @@
 # Drift tracking
 
-The loop locks with its band frozen, and one band tunes about two band spacings across the control window. When the die then warms from −40 to 125 °C, or the supply moves by 5 %, the lock band at vmid moves by about 10 % of its frequency, more than vtune alone can follow. A slow second tuning input on lz_vco therefore recentres vctrl while the loop is locked. lz_track integrates vctrl against vmid into a capacitor whose voltage, vslow, drives that input. It integrates while lz_ctrl asserts track (the locked state alone), holds vslow while track is low, and returns vslow to vmid while enable is low. Every cold start therefore begins from the centre of the slow range, while a channel hop, a loss of lock and the start field keep vslow, so the band counts of a hop see the ring as it is.
+The loop locks with its band frozen, and one band tunes about two band spacings across the control window. When the die then warms from −40 to 125 °C, or the supply moves by 5 %, the lock band at vmid moves by about 10 % of its frequency, more than vtune alone can follow. A slow second tuning input on lz_vco therefore recentres vctrl while the loop is locked. lz_track integrates vctrl against vmid into a capacitor whose voltage, vslow, drives that input. It integrates while lz_ctrl asserts track (the locked state alone), holds vslow while track is low, and returns vslow to vmid while enable is low. A cold start passes through reset with enable low, so it begins from the centre of the slow range if enable stays low for the reset time given below, while a channel hop, a loss of lock and the start field keep vslow, so the band counts of a hop see the ring as it is.
 
 ## Slow input of lz_vco
 
@@ -79,7 +79,7 @@ A transient of bench/vco_track_step.sp (vco.track_step_run, schematic) resets, i
 | ss_cold | 446 ns | 367 ns | 1.0108 | 0.2 µV |
 | ff_hot_low | 77 ns | 68 ns | 1.0027 | 0.2 µV |
 
-At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the hold leakage 21 and 671 pA (doc/crossings.md). After 0.49 µs of the second reset vslow lay within 0.22 mV of vmid at every corner. How long a cold start holds enable low is the user's choice. A reset of 0.5 µs brings vslow from anywhere in its range to within 1 mV of vmid at every corner, which moves the lock band by at most 4.2 MHz (Ks at ff_cold). A shorter reset leaves the band search a ring that is still moving.
+At the crossings ss_cold and ff_hot_low gm is 1.19 and 1.67 µS and the hold leakage 21 and 671 pA (doc/crossings.md). After 0.49 µs of the second reset vslow lay within 0.22 mV of vmid at every corner. How long a cold start holds enable low is the user's choice. A reset of 0.5 µs brings vslow from anywhere in its range to within 1 mV of vmid at every corner, which moves the lock band by at most 4.2 MHz (the slow input's 4.2 GHz/V at ff_cold). After a shorter reset vslow is held off centre, and the band search counts a ring moved by the slow input's slope times that offset, up to about 1 GHz from an end of the range.
 
 The finite gout makes the integrator leak: with vslow at an end of its range vctrl settles about 20 to 25 mV from vmid (doc/failures/track-output-conductance.md). In hold, 408 pA on 15.6 pF moves vslow by 26 µV a microsecond at ss_hot, and 671 pA on 10.4 pF by 65 µV a microsecond at ff_hot_low. A relock of 30 µs therefore moves the ring by at most 2 mV of vslow, about 8 MHz, which the loop follows as it relocks. While tracking, the same leakage needs only 0.4 mV more of vctrl.
 
@@ -139,4 +139,4 @@ The drift blocks (the lock band at three slow levels under five conditions, and 
 
 ## Limits
 
-The drift runs ran at tt alone, and the whole model bench has not been run with 15 µs swings yet. The transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model. The last model bench run at tt printed a ring kick linearity of 5.06 % at tt against the row's 5 %, within the scatter of that estimate (doc/failures/vco-kick-linearity-scatter.md).
+The model's reset switch brings vslow to vmid within the 38 ns for which its cold start holds enable low, while lz_track needs up to 0.45 µs, so the model does not show a short reset. The drift runs ran at tt alone, and the whole model bench has not been run with 15 µs swings yet. The transistor decks hold track low, so no transistor run has tracked yet. The supply sets of the model are taken at the same share of their own slow range, and vmid does not follow the supply in the model. The last model bench run at tt printed a ring kick linearity of 5.06 % at tt against the row's 5 %, within the scatter of that estimate (doc/failures/vco-kick-linearity-scatter.md).
