@@ -99,3 +99,15 @@ CPU seconds of each step with its simulations, one ngspice process at a time on 
 | crossing | run | seen | cause |
 |---|---|---|---|
 | ff_hot_low | equations | stopped with "divider gave 4 edges in the delay run" | the divider's first cycle from 0 V took 12 clock cycles, so its first regular edge came 0.567 ns after one period, beyond the 0.5 ns that the delay run of lizendo.mmd allows, and the last edge it needed fell 68 ps after the end of the run (doc/failures/mmd-delay-run-ff-hot-low.md) |
+
+## lz_track
+
+lz_track was added after that run, and its own runs (`vco.track_run` and `vco.track_step_run`, schematic) were made at the two crossings of temperature and process.
+
+| figure | ss_cold | ff_hot_low |
+|---|---|---|
+| gm, gout | 1.19 µS, 86 nS | 1.67 µS, 211 nS |
+| input offset | −1.3 mV | +2.9 mV |
+| hold leakage | 21 pA | 671 pA |
+| tracking slope against the operating points | within 1.1 % | within 0.3 % |
+| reset to within 1 mV of vmid after enable falls | 446 ns | 77 ns |
