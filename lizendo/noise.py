@@ -28,8 +28,21 @@ RING_CHARGE = 0.75e-15
 BIAS_CHARGE = 2e-15
 KICK_SIZES = (1.0, 2.0)
 SETTLED_SPAN = 0.6
+# an edge that has crossed mid supply but not yet left the hysteresis band
+# when the next kick starts can be pushed back across by it, and its crossing
+# then carries that kick's charge. the settled span ends this share of a
+# period before each kick
+KICK_GUARD = 0.08
 SETTLE_CYCLES = 8
 TAIL_CYCLES = 2
+
+# the trapezoidal rule lengthens the period by (2 pi f h)^2 / 12 of itself,
+# 0.27 ps at the 4 ps ceiling of the vco decks. the kicked and unkicked runs
+# cut their steps in different places, so part of that error differs between
+# them and is read as kick shift. the kick runs therefore take their own
+# ceiling and refuse one whose period error passes KICK_PERIOD_ERROR
+KICK_STEP = 1.5e-12
+KICK_PERIOD_ERROR = 0.05e-12
 
 # kick windows in the order of bench/ring_isf.sp; the run with twice the
 # charge covers the first two, a ring node and the pmos bias
@@ -131,6 +144,13 @@ def reference_shaped(loop, freqs, floor_dbc=REFERENCE_FLOOR_DBC):
 
 # impulse sensitivity
 
+def trapezoid_period_error(freq, step):
+    """Lengthening (s) of one period at freq that the trapezoidal rule gives with a time step of step."""
+    if not (freq > 0 and step > 0):
+        raise NoiseError("the period error needs a positive frequency and step")
+    return (2 * math.pi * freq * step) ** 2 / 12 / freq
+
+
 def kick_schedule(period, kicks=KICKS, nodes=KICK_NODES):
     """Start time of the first kick and the spacing of kicks, each one phase step later in the cycle."""
     start = (SETTLE_CYCLES + 0.0) * period
@@ -223,9 +243,11 @@ def paired_shifts(reference, kicked, period):
 def kick_phase_shifts(reference, kicked, kick_times, period):
     """Phase shift (rad) that each kick leaves, from the edge times of a run without and with kicks.
 
-    The timing offset of the kicked run is averaged over the edges in the
-    last SETTLED_SPAN of a period before each kick and after the last, so
-    that the disturbed amplitude has decayed. A later edge is a phase lag.
+    The timing offset of the kicked run is averaged over the edges from
+    SETTLED_SPAN to KICK_GUARD of a period before each kick, so that the
+    disturbed amplitude has decayed and the next kick has touched no edge.
+    The last kick is read one kick spacing after it, as a run with more
+    kicks would read it. A later edge is a phase lag.
     """
     kick_times = np.asarray(kick_times, dtype=float)
     offsets, times = [], []
@@ -236,10 +258,12 @@ def kick_phase_shifts(reference, kicked, kick_times, period):
         times.append(pairs[:, 0])
         offsets.append(pairs[:, 1])
     offsets, times = np.concatenate(offsets), np.concatenate(times)
-    marks = np.append(kick_times, kick_times[-1] + KICK_CYCLES * period)
+    if kick_times.size < 2:
+        raise NoiseError("need two or more kicks to know their spacing")
+    marks = np.append(kick_times, 2 * kick_times[-1] - kick_times[-2])
     levels = []
     for mark in marks:
-        inside = (times < mark) & (times >= mark - SETTLED_SPAN * period)
+        inside = (times < mark - KICK_GUARD * period) & (times >= mark - SETTLED_SPAN * period)
         if not np.any(inside):
             raise NoiseError(f"no edge in the period before {mark:.4e} s")
         levels.append(offsets[inside].mean())
@@ -448,10 +472,11 @@ def band_inputs(band, vdd):
     return {f"band{bit}_in": 0.0 if (band >> bit) & 1 else vdd for bit in range(6)}
 
 
-def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KICK_NODES)):
+def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KICK_NODES), step=KICK_STEP):
     """One ring transient with kicks of kick times the nominal charge, over the first windows nodes."""
-    from . import vco
-
+    if trapezoid_period_error(1 / period, step) > KICK_PERIOD_ERROR:
+        raise NoiseError(f"a {step * 1e12:g} ps step lengthens the period by more than "
+                         f"{KICK_PERIOD_ERROR * 1e12:g} ps, which the kicks cannot resolve")
     directory = prepare(corner, directory)
     (directory / "ring_probe.spice").write_text(ring_probe(Path(corner.netlist).read_text()))
     start, spacing, stop = kick_schedule(period)
@@ -459,7 +484,7 @@ def ring_run(corner, band, vtune, period, kick, directory, name, windows=len(KIC
     params = {"tuning": float(vtune), **band_inputs(band, corner.vdd),
               "kick": float(kick), "ring_charge": RING_CHARGE, "bias_charge": BIAS_CHARGE,
               "kick_width": KICK_WIDTH, "kick_start": start, "kick_spacing": spacing, "kicks": KICKS,
-              "stop": stop, "step": vco.time_step(corner)}
+              "stop": stop, "step": float(step)}
     data = directory / "ring_isf.data"
     if data.exists():
         data.unlink()

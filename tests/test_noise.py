@@ -449,3 +449,61 @@ def test_frozen_point_without_a_physical_path_fails(tmp_path, monkeypatch):
     _fake_runs(monkeypatch, ["-2.48e+04", None, "nan", "9.0e-01"])
     with pytest.raises(noise.NoiseError, match="no physical operating point"):
         noise.frozen_point(tmp_path, {}, 0.735)
+
+
+def test_trapezoid_period_error_known_answer():
+    # (2 pi 5.1 GHz 4 ps)^2 / 12 of a 196.1 ps period
+    assert noise.trapezoid_period_error(5.1e9, 4e-12) == pytest.approx(0.2685e-12, rel=1e-3)
+    assert noise.trapezoid_period_error(5.1e9, 2e-12) == pytest.approx(0.2685e-12 / 4, rel=1e-3)
+    assert noise.trapezoid_period_error(5.1e9, noise.KICK_STEP) < noise.KICK_PERIOD_ERROR
+    with pytest.raises(noise.NoiseError):
+        noise.trapezoid_period_error(5.1e9, 0.0)
+
+
+def test_kick_run_refuses_the_vco_step(tmp_path):
+    from lizendo import vco
+    with pytest.raises(noise.NoiseError):
+        noise.ring_run(None, 30, 0.367, 1 / 5.1e9, 1.0, tmp_path, "ring_isf", step=vco.STEP)
+    assert not any(tmp_path.iterdir())
+
+
+def test_edge_touched_by_the_next_kick_is_left_out():
+    def sensitivity(x):
+        return 2e13 * (math.sin(x) + 0.3)
+
+    reference, kicked, kick_times, phases, period = synthetic_record(sensitivity, 1e-15)
+    expected = noise.kick_phase_shifts(reference, kicked, kick_times, period)
+    # the rising edge 8 ps before the fifth kick, pushed back across mid supply by it
+    rising = kicked[0, True].copy()
+    index = int(np.argmin(np.abs(rising - (kick_times[4] - 8e-12))))
+    assert 0 < kick_times[4] - reference[0, True][index] < noise.KICK_GUARD * period
+    rising[index] += 2e-12
+    bumped = {**kicked, (0, True): rising}
+    assert noise.kick_phase_shifts(reference, bumped, kick_times, period) == pytest.approx(expected, rel=1e-9)
+
+
+def test_last_kick_reads_the_same_window_as_the_others():
+    period, kicks = 200e-12, 8
+    spacing = (1 + 1 / kicks) * period
+    kick_times = 3 * period + 5e-12 + spacing * np.arange(kicks)
+    rises = np.arange(0, 2 * kicks + 8) * period + 37e-12
+    edges = np.sort(np.concatenate([rises, rises + period / 2]))
+
+    # each kick lags the edges by 1 ps, settling with a 20 ps time constant
+    def lag(times):
+        shift = np.zeros_like(times)
+        for moment in kick_times:
+            after = times > moment
+            shift[after] += 1e-12 * (1 - np.exp(-(times[after] - moment) / 20e-12))
+        return shift
+
+    reference = {(0, True): edges}
+    kicked = {(0, True): edges + lag(edges)}
+    whole = noise.kick_phase_shifts(reference, kicked, kick_times, period)
+    # the run with fewer windows must give its last kick the shift it has in the longer run
+    for count in (2, 5):
+        part = noise.kick_phase_shifts(reference, kicked, kick_times[:count], period)
+        assert part == pytest.approx(whole[:count], rel=1e-12)
+    assert whole == pytest.approx(np.full(kicks, -2 * math.pi * 1e-12 / period), rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_phase_shifts(reference, kicked, kick_times[:1], period)
