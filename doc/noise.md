@@ -6,7 +6,9 @@ The integrated jitter of Lizendo is an estimate. ngspice has no periodic noise a
 
 The ring runs in the band and at the vtune where the loop locks at 5.1 GHz, loaded as in the loop by lz_mmd (divide by 10), lz_outbuf with 200 fF of trunk, and kit inverters on their own supplies for enable and the band bits. The decks take a copy of lz_vco, written into the run folder as ring_probe.spice, whose stage outputs (n1, n2, n3) and bias nodes (vbp, vbn) are ports.
 
-bench/ring_isf.sp injects 20 kicks of 0.25 fC into each of the five nodes, each kick one cycle and a twentieth later than the one before, so the kicks step through the cycle. The same deck runs without kicks, with the kicks and with twice the charge into n1 alone. The phase shift of each kick is the change in the mean edge offset between the two runs over the last 0.6 period before the next kick. The sensitivity per charge (rad/C) of each node is that shift over the charge, and the difference between the two charges at n1 is printed as the linearity.
+bench/ring_isf.sp injects 8 kicks into each of the five nodes in turn, 0.75 fC into a stage output and 2 fC into a bias node, each kick one cycle and an eighth later than the one before, so the kicks step through the cycle. The kicks alternate in sign, so the kicked run never drifts more than one shift from the run without kicks. The same deck runs without kicks, with the kicks and with twice the charge into n1 and vbp alone. The phase shift of each kick is the change in the mean edge offset between the two runs over the span from 0.6 to 0.08 period before the next kick, and the last kick is read one kick spacing after it. The span ends short of the kick because an edge that has crossed mid supply but not yet left its hysteresis band can be pushed back across by the kick, and its crossing would then carry that kick's charge. The sensitivity per charge (rad/C) of each node is that shift over the charge. For n1 and vbp, the largest difference between the curves of the two charges, taken on a common grid of 8 phases and relative to the largest sensitivity, is printed as the linearity, and the worse node sets it.
+
+The kick runs take a time step ceiling of 1.5 ps (noise.KICK_STEP) at every corner instead of the 4 ps of the vco decks. The trapezoidal rule lengthens the period by (2πfh)²/12 of itself, 0.27 ps at 4 ps and 0.04 ps at 1.5 ps, and the kicked and unkicked runs do not cut their steps in the same places, so part of that error is read as shift. A kick into n1 near the zero of its sensitivity moves the edges by a few femtoseconds, and at 4 ps the linearity moved by 2 % for 0.6 mV of vtune (doc/failures/vco-kick-linearity-scatter.md). ring_run refuses a step whose period error passes 0.05 ps.
 
 bench/ring_noise.sp holds the five nodes with voltage sources at the values of the run without kicks at 8 phases of one cycle. The current noise of each holding source, read through a current-controlled source, is that node's noise current. Every node carries 10 Gohm to ground (rshunt). Newton can miss a frozen point's operating point or settle on a spurious one far outside the rails, so each point tries the paths of noise.NEWTON_PATHS in turn and takes the first whose operating point keeps every node within 0.1 V of the rails, and fails when none does (doc/failures/model-jitter-ring-noise-stop.md). Every device's part is split into flicker and white. The white densities add in power over the cycle with the square of the sensitivity. A device keeps one sign over the cycle, so its flicker amplitude is weighted by the sensitivity, averaged over the cycle and then squared, which is why the bias nodes carry most of the flicker.
 
@@ -62,7 +64,23 @@ The ring as it now stands (scaled to its power budget) was run by hand at each c
 | ring_noise_retried_points | 0 | 0 | 1 |
 | noise_cpu_s | 86 | 93 | 113 |
 
-At ff_cold the kick linearity of this hand run lies close to its 5 % limit, while an earlier run 47 µV lower in vtune gave 3.2 % and the model bench's own lock point in the signoff run gave 2.6 %. It is set at n1 by the two kicks nearest the zero of its sensitivity, where the response to the larger charge differs by 0.05 of the largest sensitivity.
+These hand runs took the kicks on the 4 ps step of the vco decks (3 ps at ff_cold), and their linearity figures are not resolved (doc/failures/vco-kick-linearity-scatter.md).
+
+The ring with the slow input was run the same way at each corner with the kicks on the 4 ps step (3 ps at ff_cold) and on the 1.5 ps step with the settled span that ends before each kick. Each column pair is one lock band and vtune. The figures are estimates from .noise and the ring's impulse sensitivity, and the processor times are those of a shared machine, where a repeat of the ff_cold run on 1.5 ps took 109 s for the kicks and 148 s in all.
+
+| figure | tt, 4 ps | tt, 1.5 ps | ss_hot, 4 ps | ss_hot, 1.5 ps | ff_cold, 3 ps | ff_cold, 1.5 ps |
+|---|---|---|---|---|---|---|
+| band, vtune_lock_v | 30, 0.367485 | 30, 0.367485 | 22, 0.360321 | 22, 0.360321 | 44, 0.360051 | 44, 0.360051 |
+| ring_isf_linearity_pct | 4.05 (n1) | 2.14 (vbp) | 1.96 (vbp) | 1.86 (vbp) | 4.10 (n1) | 1.59 (vbp) |
+| linearity at n1 | 4.05 | 0.80 | 1.15 | 0.85 | 4.10 | 0.45 |
+| ring_isf_period_ps | 196.13 | 195.86 | 196.14 | 195.87 | 196.06 | 195.98 |
+| ring_l_1mhz_dbc | −82.70 | −82.87 | −81.26 | −81.26 | −84.35 | −84.43 |
+| jitter_vco_ps | 1.860 | 1.821 | 2.439 | 2.440 | 1.382 | 1.367 |
+| jitter_ps (nominal pump and filter) | 1.899 | 1.861 | 2.480 | 2.481 | 1.420 | 1.406 |
+| ring_isf_cpu_s | 67 | 107 | 66 | 95 | 92 | 97 |
+| noise_cpu_s | 96 | 131 | 98 | 120 | 125 | 123 |
+
+At tt, five vtunes within 1.5 mV of the lock point gave a linearity of 2.03 to 2.45 % on the 1.5 ps step, against 2.8 to 5.9 % on 4 ps. vbp now sets the figure at every corner. The step moves the ring's phase noise at 1 MHz by at most 0.2 dB and the jitter by at most 2 %.
 
 doc/figures/phase_noise.png shows the tt run by source, drawn from its folder with
 
