@@ -43,4 +43,4 @@ Runs at tt with the slow input, band 30, one process each (ring_sensitivity alon
 
 Over the five vtunes within 1.5 mV of the lock point the figure lies between 2.03 and 2.45 %, set by vbp, against 2.8 to 5.9 % on the 4 ps step before. The vbp curves of the two charges still differ by up to 0.85·10¹² rad/C, at the second and the last of the 8 grid phases, and the difference at each phase repeats within 0.25·10¹² rad/C over the five vtunes, so this part is resolved. The larger kick lands up to 0.08 rad away from the smaller one in the cycle, and both curves are interpolated between kicks 0.79 rad apart, so part of it may come from that sampling rather than from the ring.
 
-With `python3 -m lizendo.noise run` (schematic ring, nominal pump and filter) the figure after the fix is 2.14 % at tt (band 30, 0.367485 V), 1.86 % at ss_hot (band 22, 0.360321 V) and 1.59 % at ff_cold (band 44, 0.360051 V), set by vbp at each, with n1 at 0.80, 0.85 and 0.45 %. At ss_hot, ring_sensitivity alone at 0.3597 and 0.3609 V gave 1.94 and 1.97 % (n1 at 0.87 and 0.84 %), so the figure there repeats within 0.1 % over 1.2 mV. At the points of the runs above, 0.35 V at ss_hot and 0.36 V at ff_cold, it gave 3.26 and 1.60 % against 3.98 and 2.88 % before, set by vbp with n1 at 1.25 and 0.68 %. The kick runs' processor time rose from 67 to 107 s at tt, from 66 to 95 s at ss_hot and from 92 to 97 s at ff_cold (3 ps before). The ring_sensitivity runs alone took 98 to 116 s at tt, 68 to 123 s at ss_hot and 88 s at ff_cold on 1.5 ps, because the machine was shared. doc/noise.md gives the other figures of these runs before and after.
+With `python3 -m lizendo.noise run` (schematic ring, nominal pump and filter) the figure after the fix is 2.14 % at tt (band 30, 0.367485 V), 1.86 % at ss_hot (band 22, 0.360321 V) and 1.59 % at ff_cold (band 44, 0.360051 V), set by vbp at each, with n1 at 0.80, 0.85 and 0.45 %. At ss_hot, ring_sensitivity alone at 0.3597 and 0.3609 V gave 1.94 and 1.97 % (n1 at 0.87 and 0.84 %), so the figure there repeats within 0.1 % over 1.2 mV. At the points of the runs above, 0.35 V at ss_hot and 0.36 V at ff_cold, it gave 3.26 and 1.60 % against 3.98 and 2.88 % before, set by vbp with n1 at 1.25 and 0.68 %. The kick runs' processor time rose from 67 to 107 s at tt, from 66 to 95 s at ss_hot and from 92 to 97 s at ff_cold (3 ps before). The ring_sensitivity runs alone took 98 to 116 s at tt, 68 to 123 s at ss_hot and 88 s at ff_cold on 1.5 ps, on a machine shared with other runs. doc/noise.md gives the other figures of these runs before and after.
