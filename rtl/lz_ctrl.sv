@@ -50,9 +50,11 @@ module lz_ctrl (
   localparam logic [11:0] FINE_WINDOW     = 12'd512;
   localparam logic [11:0] LOCK_WINDOW     = 12'd256;
   localparam logic [11:0] TRIM_WINDOW     = 12'd256;
+  localparam logic [11:0] HOP_TRIM_WINDOW = 12'd128;
   localparam logic [11:0] CAL_WINDOW      = 12'd2048;
   localparam logic [11:0] ACQUIRE_TIMEOUT = 12'd4000;
   localparam logic [8:0]  TRIM_HALF       = 9'd128;
+  localparam logic [8:0]  HOP_TRIM_HALF   = 9'd64;
 
   // a hop keeps the present band when its count of FINE_WINDOW is within HOP_KEEP, that is
   // within 0.78 % of the band's frequency at vmid, under 0.61 of the smallest band spacing
@@ -252,6 +254,7 @@ module lz_ctrl (
   logic        hop_band;
   logic [1:0]  hop_steps;
   logic        trim_narrow;
+  logic        trim_recentred;
   logic [4:0]  trim_base;
   logic [4:0]  zone_trim;
 
@@ -267,7 +270,7 @@ module lz_ctrl (
       STATE_BIAS:      window_length = BIAS_CYCLES;
       STATE_BAND:      window_length = !counting ? SETTLE_CYCLES : band_window;
       STATE_ACQUIRE:   window_length = LOCK_WINDOW;
-      STATE_TRIM:      window_length = counting ? TRIM_WINDOW : SETTLE_CYCLES;
+      STATE_TRIM:      window_length = !counting ? SETTLE_CYCLES : (hop ? HOP_TRIM_WINDOW : TRIM_WINDOW);
       STATE_CALIBRATE: window_length = CAL_WINDOW;
       STATE_LOCKED:    window_length = LOCK_WINDOW;
       default:         window_length = 12'd0;
@@ -380,22 +383,36 @@ module lz_ctrl (
   logic       trim_railed;
 
   // a hop searches the three low bits of an offset from trim_base, centred on the decision point
-  // that calibrate left; an end offset of 0 or 7 may lie outside, so the whole search follows
+  // that calibrate left; an end offset of 0 or 7 may lie outside, so the three bits are searched
+  // once more centred on that end, and only a second end offset of 0 or 7 runs the whole search
+  logic [8:0] trim_half;
   logic [4:0] narrow_centre;
   logic [4:0] narrow_base;
   logic [2:0] narrow_offset;
   logic [2:0] narrow_kept;
   logic       narrow_railed;
+  logic [4:0] narrow_edge;
+  logic [4:0] recentred_base;
+  logic       narrow_recentre;
 
   assign narrow_centre = table_enable ? zone_trim : trim_selected;
   assign narrow_base   = narrow_centre < 5'd4 ? 5'd0 : (narrow_centre > 5'd28 ? 5'd24 : narrow_centre - 5'd4);
 
+  // a hop counts each step over 128 cycles, which hold 25 whole fractional periods at M = 5 and
+  // 8 at M = 16, enough for a residue pattern that repeats every period to decide the step
+  assign trim_half     = hop ? HOP_TRIM_HALF : TRIM_HALF;
   assign trim_bit      = 5'd1 << bit_index;
   assign early_total   = early_count + {8'd0, early};
-  assign trim_kept     = early_total <= TRIM_HALF ? trim_selected : trim_selected & ~trim_bit;
+  assign trim_kept     = early_total <= trim_half ? trim_selected : trim_selected & ~trim_bit;
   assign narrow_offset = 3'(trim_selected - trim_base);
-  assign narrow_kept   = early_total <= TRIM_HALF ? narrow_offset : narrow_offset & ~3'(trim_bit);
+  assign narrow_kept   = early_total <= trim_half ? narrow_offset : narrow_offset & ~3'(trim_bit);
   assign narrow_railed = trim_narrow && bit_index == 3'd0 && (narrow_kept == 3'd0 || narrow_kept == 3'd7);
+
+  // an end at trim 0 or 31 would search the same eight codes again, so the whole search follows
+  assign narrow_edge     = trim_base + {2'd0, narrow_kept};
+  assign recentred_base  = narrow_edge < 5'd4 ? 5'd0 : (narrow_edge > 5'd28 ? 5'd24 : narrow_edge - 5'd4);
+  assign narrow_recentre = narrow_railed && !trim_recentred && recentred_base != trim_base;
+
   assign trim_step_end = state == STATE_TRIM && counting && window_end;
   assign trim_end      = trim_step_end && bit_index == 3'd0 && !narrow_railed;
 
@@ -611,6 +628,7 @@ module lz_ctrl (
       hop_band          <= 1'b0;
       hop_steps         <= 2'd0;
       trim_narrow       <= 1'b0;
+      trim_recentred    <= 1'b0;
       trim_base         <= 5'd0;
       track             <= 1'b0;
     end else begin
@@ -705,7 +723,8 @@ module lz_ctrl (
       if (start_direct || cold_start) begin
         trim_selected <= trim_register;
       end else if (state_next == STATE_TRIM && entering) begin
-        trim_narrow <= hop;
+        trim_narrow    <= hop;
+        trim_recentred <= 1'b0;
         if (hop) begin
           trim_base     <= narrow_base;
           trim_selected <= narrow_base + 5'd4;
@@ -715,7 +734,12 @@ module lz_ctrl (
           bit_index     <= 3'd4;
         end
       end else if (trim_step_end && trim_narrow && !interrupt) begin
-        if (narrow_railed) begin
+        if (narrow_recentre) begin
+          trim_recentred <= 1'b1;
+          trim_base      <= recentred_base;
+          trim_selected  <= recentred_base + 5'd4;
+          bit_index      <= 3'd2;
+        end else if (narrow_railed) begin
           trim_narrow   <= 1'b0;
           trim_selected <= 5'b10000;
           bit_index     <= 3'd4;
@@ -917,8 +941,9 @@ module lz_ctrl (
   localparam logic [30:0] STEP_COVER = 31'd8704000;
 
   // the width is found serially and over again, P * G from P additions of G and then w *
-  // trim_step additions of that for w from 1 up; a pass takes at most about 320 cycles, well
-  // inside the trim search ahead of locked
+  // trim_step additions of that for w from 1 up; a pass takes at most about 320 cycles (121 at
+  // M = 5 with the reset trim step), so the 576 cycles of a hop's trim search can end on a pass
+  // begun in calibrate's last window only at large M, on a G within 2 % that the 1/16 covers
   logic        sizing_multiply;
   logic [7:0]  sizing_count;
   logic [23:0] sizing_product;

@@ -158,6 +158,10 @@ module lz_ctrl_tb;
   logic [8:0]  anchor_lift = 9'd0;
   integer      table_cycles = 0;
   integer      band_counts = 0;
+  integer      trim_steps = 0;
+  real         trim_shift = 0.0;
+  real         trim_shift_codes = 0.0;
+  bit          trim_shift_armed = 1'b0;
   integer      track_violations = 0;
   bit          track_forced = 1'b0;
 
@@ -166,6 +170,7 @@ module lz_ctrl_tb;
     state_last = state_now;
     gain_changes = 0;
     band_counts = 0;
+    trim_steps = 0;
     acquire_band_count = 0;
     output_violations = 0;
     limit_violations = 0;
@@ -213,6 +218,16 @@ module lz_ctrl_tb;
     end
     if ((^dtc) === 1'bx || dtc > code_limit_now) limit_violations = limit_violations + 1;
     if (dut.band_step_end) band_counts = band_counts + 1;
+    if (dut.trim_step_end) trim_steps = trim_steps + 1;
+
+    // an armed case moves the sense flop's decision point to trim_shift_codes above the base of the
+    // next trim search as that search starts
+    if (trim_shift_armed && state_now == TRIM) begin
+      trim_shift = -(real'(dut.trim_base) + trim_shift_codes - 16.0) * loop.trim_step - loop.pump_offset
+                   - loop.sense_offset;
+      loop.sense_offset = loop.sense_offset + trim_shift;
+      trim_shift_armed = 1'b0;
+    end
 
     // track is high in locked alone, from the same edge as the state
     if (!track_forced && track !== (state_now == LOCKED)) track_violations = track_violations + 1;
@@ -913,6 +928,8 @@ module lz_ctrl_tb;
   integer hop_settle;
   integer hop_lock;
   integer hop_counts;
+  integer hop_trim;
+  integer hop_trim_steps;
 
   function automatic integer state_after(input logic [2:0] state);
     integer index;
@@ -924,7 +941,11 @@ module lz_ctrl_tb;
     hop_settle = state_after(ACQUIRE);
     hop_lock = entry_of(LOCKED) < 0 ? -1 : trace_cycle[entry_of(LOCKED)] - start_cycle;
     hop_counts = band_counts;
-    figure($sformatf("band_counts=%0d settle_cycles=%0d hop_cycles=%0d", hop_counts, hop_settle, hop_lock));
+    hop_trim_steps = trim_steps;
+    hop_trim = entry_of(TRIM) < 0 || entry_of(LOCKED) < entry_of(TRIM) ? 0
+               : trace_cycle[entry_of(LOCKED)] - trace_cycle[entry_of(TRIM)];
+    figure($sformatf("band_counts=%0d settle_cycles=%0d hop_cycles=%0d trim_steps=%0d trim_cycles=%0d", hop_counts,
+                     hop_settle, hop_lock, trim_steps, hop_trim));
   endtask
 
   // divide writes while locked (S3): G rescaled by P_old / P_new, band re-entered, no loss_of_lock
@@ -965,12 +986,23 @@ module lz_ctrl_tb;
   endtask
 
   // a hop that the counts place within two bands must settle in a few microseconds, one count of
-  // HOP_COUNT_CYCLES each and acquire within HOP_ACQUIRE_LIMIT, and lock well inside a cold start; a
-  // target further away runs the whole search, seven counts after the hop's two
+  // HOP_COUNT_CYCLES each and acquire within HOP_ACQUIRE_LIMIT, and lock after one calibrate window
+  // and the short trim search of three steps; a target further away runs the whole search, seven
+  // counts after the hop's two
   localparam integer HOP_COUNT_CYCLES = 576;
   localparam integer HOP_ACQUIRE_LIMIT = 1300;
-  localparam integer HOP_LOCK_LIMIT = 6000;
+  localparam integer HOP_TRIM_STEPS = 3;
+  localparam integer HOP_TRIM_CYCLES = HOP_TRIM_STEPS * (64 + 128);
+  localparam integer HOP_LOCK_LIMIT = 3 * HOP_COUNT_CYCLES + HOP_ACQUIRE_LIMIT + 2048 + HOP_TRIM_CYCLES;
   localparam integer SEARCH_COUNTS = 7;
+
+  task automatic check_hop_trim(input integer searches);
+    integer steps;
+    steps = channel_k == 0 ? 0 : searches * HOP_TRIM_STEPS;
+    check(hop_trim_steps == steps && hop_trim == steps * (64 + 128),
+          $sformatf("%0d trim steps in %0d cycles, expected %0d in %0d", hop_trim_steps, hop_trim, steps,
+                    steps * (64 + 128)));
+  endtask
 
   task automatic hop_case(input string name, input integer n, input integer k, input integer m,
                           input integer counts);
@@ -987,6 +1019,7 @@ module lz_ctrl_tb;
       check(hop_counts == 2 + SEARCH_COUNTS, $sformatf("%0d band counts, the hop's two and the whole search expected",
                                                        hop_counts));
     end
+    check_hop_trim(1);
     end_case();
   endtask
 
@@ -1028,7 +1061,30 @@ module lz_ctrl_tb;
     hop_figures();
     check(hop_counts == 2 && hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
           $sformatf("%0d band counts and locked %0d cycles after the second write", hop_counts, hop_lock));
+    check_hop_trim(1);
     check_relock();
+    end_case();
+  endtask
+
+  // the sense flop's offset steps as the hop's trim search starts, so that its decision point lies
+  // a code and a half above the eight codes searched around calibrate's zone trim; the search must
+  // rail at their top, find the point in the three low bits searched again around that end, and
+  // never run the whole search
+  task automatic hop_trim_railed_case;
+    integer trim_ideal;
+    begin_case("hop_5750_to_5800_trim_railed");
+    trim_shift_codes = 8.5;
+    trim_shift_armed = 1'b1;
+    change_channel(11, 3, 5);
+    trim_ideal = $rtoi(16.5 + (-loop.pump_offset - loop.sense_offset) / loop.trim_step);
+    check(!trim_shift_armed && dut.trim_recentred === 1'b1,
+          $sformatf("offset shifted %b, search centred again %b", !trim_shift_armed, dut.trim_recentred));
+    check_hop_trim(2);
+    check(hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT + HOP_TRIM_CYCLES,
+          $sformatf("locked %0d cycles after the write, limit %0d", hop_lock, HOP_LOCK_LIMIT + HOP_TRIM_CYCLES));
+    check(dut.trim_selected >= trim_ideal - 2 && dut.trim_selected <= trim_ideal + 2,
+          $sformatf("trim %0d found, rest point wants %0d", dut.trim_selected, trim_ideal));
+    figure($sformatf("trim_shift_ps=%.2f trim=%0d trim_ideal=%0d", trim_shift, dut.trim_selected, trim_ideal));
     end_case();
   endtask
 
@@ -1044,6 +1100,7 @@ module lz_ctrl_tb;
     hop_calibrate_case();
     hop_case("hop_5400_to_5500_integer", 11, 0, 5, 2);
     hop_case("hop_5500_to_5750_two_bands", 11, 1, 2, 3);
+    hop_trim_railed_case();
   endtask
 
   // a frequency step far beyond one band's tuning

@@ -137,7 +137,11 @@ The trim search centres the sense flop on the loop's rest point. It takes the fi
 
 The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled by the table's codes, sets the trim that the code table uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md). The first search ahead of a calibration with the code table is the exception: an uncancelled pattern with INL and a gain error of 10 % can put its median outside the trim range, so that search goes on to calibrate, whose decision point follows the anchor, and the second search decides (doc/failures/logic-trim-railed-before-table.md). A sense flop stuck at one level then walks every entry to one end and G to a limit, which sets cal_fail.
 
-A hop runs only the search after calibrate, and runs it short. It searches the three low bits of an offset from a base 4 trim steps below the zone trim that calibrate left (clamped so that base + 7 stays within 31), starting from offset 4, with the same steps of 64 and 256 cycles. Three steps take 960 cycles in place of 1600. Calibrate's decision point follows the anchor's edge, so the search after it ends within a trim step or two of that point. An offset that ends at 0 or 7 may have its decision point outside the eight codes searched, so the whole search of five bits follows from 16, and only that search can end railed. With table_enable 0 the base is taken from the trim in use.
+A hop runs only the search after calibrate, and runs it short. It searches the three low bits of an offset from a base 4 trim steps below the zone trim that calibrate left (clamped so that base + 7 stays within 31), starting from offset 4. Each step settles for 64 cycles as before and counts early over 128 cycles, and a count of at most 64 keeps the bit, so three steps take 576 cycles in place of 1600. With table_enable 0 the base is taken from the trim in use.
+
+Calibrate's decision point follows the anchor's edge, so the search after it normally ends within a trim step or two of that point. An end offset of 0 or 7 may have its decision point outside the eight codes searched. The three bits are then searched once more, from a base 4 trim steps below the trim code at that end (clamped as before) and starting at that end, for another 576 cycles. The whole search of five bits from 16 follows only when this second search also ends at offset 0 or 7, or at once when the end was trim 0 or 31, where the same eight codes would be searched again. On a hop the whole search also counts 128 cycles a step (960 cycles), and it is the only search of a hop that can end railed.
+
+A window of 128 cycles decides a step as well as one of 256. In the search after calibrate the codes are fixed and the loop has settled, so early in a cycle depends only on the accumulator value, and its pattern repeats every fractional period of M cycles. A window of 128 cycles holds 25 whole periods and 3 cycles at M = 5, and at least 8 whole periods for any M up to 16. With h of the M cycles of a period early, n whole periods and r cycles left over, the count lies between n·h + max(0, r − M + h) and n·h + min(r, h) for any phase of the window. For every M from 2 to 16 and every h other than M/2, that range lies on the same side of 64 as h/M lies of 1/2. At M = 5 a pattern with two early cycles counts at most 52 and one with three at least 76. A longer window only adds whole periods and cannot change the decision. An even M with h = M/2 has its decision point on the trim code itself, where either result is within a step. The testbench's loop is noiseless. With random noise on the edges, the trim codes whose vote is uncertain lie in a band around the decision point whose width falls as the square root of the window, so that band is √2 wider than with 256 cycles.
 
 ## Calibration
 
@@ -204,7 +208,7 @@ Four counted readings in a row step an entry's code by one, and eight step the z
 
 An entry's reading counts toward a smaller code only while the anchor has no count toward moving the zone up, and toward a larger code only while it has none toward moving the zone down; otherwise it clears that count. A drift that moves every edge together, such as the loop settling after the locked table starts or after a lift, is therefore followed by the zone alone, and the entries keep their codes. Without this the entries, which need half as many readings as the zone, followed the drift, and with the anchor left at an edge they settled up to a zone width from it (doc/failures/model-table-zone-drift.md).
 
-The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again, and a pass takes at most about 320 cycles, which the trim search ahead of locked always covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Once the zone is one trim step wider than the width computed from G, eight more reversals in a row lift the table instead (see Gaps below). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
+The zone opens around the trim that the second search found. Its width is the smallest number of trim steps that covers one DTC step with 1/16 to spare, taking one DTC step as 512000/(P·G) ps with P = N·M + K, and the trim step from register 12 (reset 0.5 ps). The width is computed serially from additions and over again. A pass takes P + 1 cycles and the trim step's register value for each width tried, at most about 320 cycles, and 121 at M = 5 with the reset trim step. The trim search ahead of locked holds two passes at M = 5, so the width comes from G's final value. At large M the 576 cycles of a hop's search can end on a pass that began in calibrate's last window, whose G lies within 2 % of its final value, which the 1/16 to spare covers. An entry that steps back and forth eight times in a row in locked has no code inside the zone, which happens where one step of the delay line is longer than the average. It widens the zone by one trim step, up to 7 (doc/failures/logic-table-long-step.md). Once the zone is one trim step wider than the width computed from G, eight more reversals in a row lift the table instead (see Gaps below). Calibrate never widens the zone, because its entries step often while the zone still moves (doc/failures/logic-table-calibrate-widening.md).
 
 ### Settled table
 
@@ -264,13 +268,15 @@ On a fractional channel with lms_enable set, acquire goes straight to calibrate 
 
 | hop | band | acquire | calibrate | trim | write to locked |
 |---|---|---|---|---|---|
-| inside the band, one count | 576 | 1024 | 2048 | 960 | 4610 |
-| to a neighbour, two counts | 1152 | 1024 | 2048 | 960 | 5186 |
-| two bands, three counts | 1728 | 1024 | 2048 | 960 | 5762 |
-| across many bands, two counts and the search | 3264 | 1024 | 2048 | 960 | 7298 |
+| inside the band, one count | 576 | 1024 | 2048 | 576 | 4226 |
+| to a neighbour, two counts | 1152 | 1024 | 2048 | 576 | 4802 |
+| two bands, three counts | 1728 | 1024 | 2048 | 576 | 5378 |
+| across many bands, two counts and the search | 3264 | 1024 | 2048 | 576 | 6914 |
 | integer channel, to a neighbour | 1152 | 1024 | | | 2178 |
+| during calibrate, from the second write, to a neighbour | 1152 | 1024 | 2048 | 576 | 4802 |
+| to a neighbour, trim search railed and searched again | 1152 | 1024 | 2048 | 1152 | 5378 |
 
-These are reference cycles with the tt band tables from one run of the logic bench (cases hop_5200_to_5188_inside, hop_5100_to_5200_neighbour, hop_5500_to_5750_two_bands, hop_5188_to_5700_search and hop_5400_to_5500_integer; Icarus 13, zero-delay RTL with the behavioural loop). In each, acquire was exact in its first four windows and calibrate settled in its first window, and two cycles pass between the write and band. A 100 MHz hop is settled (acquire done, every count exact) 2178 cycles (4.4 µs) after the write, and locked after 10.4 µs, against 17.8 µs for a cold start on the same channel. A calibrate that needs a second window adds 2048 cycles, as after a hop from an integer channel, whose G was never calibrated (14.5 µs in integer_to_5100). A narrow trim search that ends at the edge of its range adds the whole search, 1600 cycles.
+These are reference cycles with the tt band tables from one run of the logic bench (cases hop_5200_to_5188_inside, hop_5100_to_5200_neighbour, hop_5500_to_5750_two_bands, hop_5188_to_5700_search, hop_5400_to_5500_integer, hop_during_calibrate and hop_5750_to_5800_trim_railed; Icarus 13, zero-delay RTL with the behavioural loop). In each, acquire was exact in its first four windows and calibrate settled in its first window, and two cycles pass between the write and band. A 100 MHz hop is settled (acquire done, every count exact) 2178 cycles (4.4 µs) after the write, and locked after 9.6 µs, against 17.8 µs for a cold start on the same channel. A calibrate that needs a second window adds 2048 cycles, as after a hop from an integer channel, whose G was never calibrated (13.7 µs in integer_to_5100). A short trim search that ends at the edge of its range adds the second search of three bits, 576 cycles, and a second end at an edge adds the whole search, 960 cycles.
 
 ## Register refusal
 
@@ -303,7 +309,7 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 74 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 75 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, a hop whose short trim search rails, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts and of trim steps, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
 
 | case | hop | band counts | states |
 |---|---|---|---|
@@ -314,8 +320,9 @@ tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop
 | hop_during_calibrate | to 5.3 GHz, then to 5.4 GHz while the first hop calibrates; G rescaled from its value at the second write | 2 | band, acquire, calibrate, then the same again |
 | hop_5400_to_5500_integer | to an integer channel | 2 | band, acquire, locked |
 | hop_5500_to_5750_two_bands | two bands up (M = 2) | 3 | band, acquire, calibrate, trim, locked |
+| hop_5750_to_5800_trim_railed | 50 MHz, with the sense flop's offset stepped as the trim search starts | 2 | band, acquire, calibrate, trim, locked |
 
-A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 6000 cycles. In every case the monitor checks at each rising edge that track is high exactly while the state is locked.
+A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 5652 cycles, which is three counts, acquire's 1300 cycles, one calibrate window and the short trim search. Every hop to a fractional channel must take exactly three trim steps of 64 and 128 cycles, and a hop to an integer channel none. In hop_5750_to_5800_trim_railed the sense flop's offset steps as the trim search starts, so that the decision point lies 8.5 trim steps above the search's base, beyond its eight codes. The first search must end at its top, the second must find the point within 2 trim codes of the rest point, and the whole search must not run, so the case takes exactly six trim steps (1152 cycles). In the run the offset stepped by −2.75 ps and the second search found trim 13 where the rest point wants 14. In every case the monitor checks at each rising edge that track is high exactly while the state is locked.
 
 Two cases give the ring of tb/lz_loop_model.sv a slow second input. It integrates vtune against vmid into a relative frequency shift while track is high, scaled by the band's own tuning so that vtune returns to vmid with the time constant slow_tau, holds while track is low, returns to zero while enable is low and stops at ±25 %. The other cases run without it (doc/failures/logic-track-ramp-table-margin.md). The testbench's ring tunes linearly up to the supply, beyond the control window, so the drift is taken larger than the ring reaches from its lock point, 16 % against about 14 % at 5.0 GHz on the tt table.
 
@@ -354,12 +361,12 @@ Every table case also reads the table through the register port and checks fit_s
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 2990, 0, 0 |
-| cold start to locked, tt channels | 10.5 µs (integer) to 18.3 µs |
+| checks, failures, missed cases | 3010, 0, 0 |
+| cold start to locked, tt channels | 10.5 µs (integer) to 17.8 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
 | cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
 | start into acquire to locked, step and pattern cases | 17.2 µs (13.1 µs with G at the fitted gain) |
-| G against the fitted gain, every case (gain_fit_error_pct) | −0.35 to +0.48 % |
+| G against the fitted gain, every case (gain_fit_error_pct) | −0.38 to +0.48 % |
 | G against the fitted gain, 8 ps step from 10 % below and above | −0.23 to +0.09 % (tt), −0.19 to 0.00 % (ss_hot) |
 | G against the fitted gain, segmented patterns | −0.20 % (tt), −0.03 % (ss_hot), −0.10 % (ff_cold) |
 | G against the straight line's gain, same cases | −2.62 to −2.19 % (step), −4.62, −0.21 and −5.46 % (patterns) |
@@ -368,7 +375,7 @@ Every table case also reads the table through the register port and checks fit_s
 | residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
 | residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
 | cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 164 s at a load average of 6 to 8 on the shared machine, of which the hop cases take about 6 s and the drift cases about 8 s |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 181 s at a load average of 4 to 6 on the shared machine, of which the channel change cases with their cold start take 10 to 14 s and the drift cases about 7 s |
 
 These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
@@ -406,10 +413,10 @@ tb/lz_ctrl_reset_tb.sv drives every input, asserts rst_n with the clock stopped,
 |---|---|---|
 | reset_unknown | 0 | 0 |
 | reset_states | 8 | |
-| reset_samples | 54388 | |
+| reset_samples | 53620 | |
 
 These come from the reset test in the same run of the logic bench (zero-delay RTL, no corner applies).
 
-The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 13222 cells with the hops and track (12768 before them). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
+The RTL compiles in Icarus, passes `verilator --lint-only -Wall` without a warning, and synthesises in yosys (read_slang, synth) without a latch, to 13279 cells with the hops, track and the hop's second short trim search (13222 before that search, 12768 before the hops). model/lz_cosim.sv builds with it through `ngspice vlnggen`.
 
 tests/faults/lms_regressor_sign.patch is a planted fault that swaps the sign of the regressor. With it, the sign-sign LMS that runs with the code table off walks G away from the ideal gain on a fractional channel, calibration ends with cal_fail, and the cases lms_pairing_* miss.
