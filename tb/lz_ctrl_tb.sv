@@ -996,9 +996,9 @@ module lz_ctrl_tb;
   localparam integer HOP_LOCK_LIMIT = 3 * HOP_COUNT_CYCLES + HOP_ACQUIRE_LIMIT + 2048 + HOP_TRIM_CYCLES;
   localparam integer SEARCH_COUNTS = 7;
 
-  task automatic check_hop_trim(input integer searches);
+  task automatic check_hop_trim(input integer searches, input bit whole);
     integer steps;
-    steps = channel_k == 0 ? 0 : searches * HOP_TRIM_STEPS;
+    steps = channel_k == 0 ? 0 : searches * HOP_TRIM_STEPS + (whole ? 5 : 0);
     check(hop_trim_steps == steps && hop_trim == steps * (64 + 128),
           $sformatf("%0d trim steps in %0d cycles, expected %0d in %0d", hop_trim_steps, hop_trim, steps,
                     steps * (64 + 128)));
@@ -1019,7 +1019,7 @@ module lz_ctrl_tb;
       check(hop_counts == 2 + SEARCH_COUNTS, $sformatf("%0d band counts, the hop's two and the whole search expected",
                                                        hop_counts));
     end
-    check_hop_trim(1);
+    check_hop_trim(1, 1'b0);
     end_case();
   endtask
 
@@ -1061,27 +1061,29 @@ module lz_ctrl_tb;
     hop_figures();
     check(hop_counts == 2 && hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT,
           $sformatf("%0d band counts and locked %0d cycles after the second write", hop_counts, hop_lock));
-    check_hop_trim(1);
+    check_hop_trim(1, 1'b0);
     check_relock();
     end_case();
   endtask
 
   // the sense flop's offset steps as the hop's trim search starts, so that its decision point lies
-  // a code and a half above the eight codes searched around calibrate's zone trim; the search must
-  // rail at their top, find the point in the three low bits searched again around that end, and
-  // never run the whole search
-  task automatic hop_trim_railed_case;
+  // shift_codes above the base of the eight codes searched around calibrate's zone trim; 8.5 must
+  // rail the search at their top and find the point in the three low bits searched again around
+  // that end, 14.5 must rail both and find the point in the whole search
+  task automatic hop_trim_railed_case(input string name, input integer n, input integer k, input integer m,
+                                      input real shift_codes, input bit whole);
     integer trim_ideal;
-    begin_case("hop_5750_to_5800_trim_railed");
-    trim_shift_codes = 8.5;
+    integer limit;
+    begin_case(name);
+    trim_shift_codes = shift_codes;
     trim_shift_armed = 1'b1;
-    change_channel(11, 3, 5);
+    change_channel(n, k, m);
     trim_ideal = $rtoi(16.5 + (-loop.pump_offset - loop.sense_offset) / loop.trim_step);
     check(!trim_shift_armed && dut.trim_recentred === 1'b1,
           $sformatf("offset shifted %b, search centred again %b", !trim_shift_armed, dut.trim_recentred));
-    check_hop_trim(2);
-    check(hop_lock > 0 && hop_lock <= HOP_LOCK_LIMIT + HOP_TRIM_CYCLES,
-          $sformatf("locked %0d cycles after the write, limit %0d", hop_lock, HOP_LOCK_LIMIT + HOP_TRIM_CYCLES));
+    check_hop_trim(2, whole);
+    limit = HOP_LOCK_LIMIT + HOP_TRIM_CYCLES + (whole ? 5 * (64 + 128) : 0);
+    check(hop_lock > 0 && hop_lock <= limit, $sformatf("locked %0d cycles after the write, limit %0d", hop_lock, limit));
     check(dut.trim_selected >= trim_ideal - 2 && dut.trim_selected <= trim_ideal + 2,
           $sformatf("trim %0d found, rest point wants %0d", dut.trim_selected, trim_ideal));
     figure($sformatf("trim_shift_ps=%.2f trim=%0d trim_ideal=%0d", trim_shift, dut.trim_selected, trim_ideal));
@@ -1100,7 +1102,8 @@ module lz_ctrl_tb;
     hop_calibrate_case();
     hop_case("hop_5400_to_5500_integer", 11, 0, 5, 2);
     hop_case("hop_5500_to_5750_two_bands", 11, 1, 2, 3);
-    hop_trim_railed_case();
+    hop_trim_railed_case("hop_5750_to_5800_trim_railed", 11, 3, 5, 8.5, 1'b0);
+    hop_trim_railed_case("hop_5800_to_5900_trim_whole", 11, 4, 5, 14.5, 1'b1);
   endtask
 
   // a frequency step far beyond one band's tuning

@@ -275,8 +275,9 @@ On a fractional channel with lms_enable set, acquire goes straight to calibrate 
 | integer channel, to a neighbour | 1152 | 1024 | | | 2178 |
 | during calibrate, from the second write, to a neighbour | 1152 | 1024 | 2048 | 576 | 4802 |
 | to a neighbour, trim search railed and searched again | 1152 | 1024 | 2048 | 1152 | 5378 |
+| to a neighbour, trim search railed twice and searched whole | 1152 | 1024 | 2048 | 2112 | 6338 |
 
-These are reference cycles with the tt band tables from one run of the logic bench (cases hop_5200_to_5188_inside, hop_5100_to_5200_neighbour, hop_5500_to_5750_two_bands, hop_5188_to_5700_search, hop_5400_to_5500_integer, hop_during_calibrate and hop_5750_to_5800_trim_railed; Icarus 13, zero-delay RTL with the behavioural loop). In each, acquire was exact in its first four windows and calibrate settled in its first window, and two cycles pass between the write and band. A 100 MHz hop is settled (acquire done, every count exact) 2178 cycles (4.4 µs) after the write, and locked after 9.6 µs, against 17.8 µs for a cold start on the same channel. A calibrate that needs a second window adds 2048 cycles, as after a hop from an integer channel, whose G was never calibrated (13.7 µs in integer_to_5100). A short trim search that ends at the edge of its range adds the second search of three bits, 576 cycles, and a second end at an edge adds the whole search, 960 cycles.
+These are reference cycles with the tt band tables from one run of the logic bench (cases hop_5200_to_5188_inside, hop_5100_to_5200_neighbour, hop_5500_to_5750_two_bands, hop_5188_to_5700_search, hop_5400_to_5500_integer, hop_during_calibrate, hop_5750_to_5800_trim_railed and hop_5800_to_5900_trim_whole; Icarus 13, zero-delay RTL with the behavioural loop). In each, acquire was exact in its first four windows and calibrate settled in its first window, and two cycles pass between the write and band. A 100 MHz hop is settled (acquire done, every count exact) 2178 cycles (4.4 µs) after the write, and locked after 9.6 µs, against 17.8 µs for a cold start on the same channel. A calibrate that needs a second window adds 2048 cycles, as after a hop from an integer channel, whose G was never calibrated (13.7 µs in integer_to_5100). A short trim search that ends at the edge of its range adds the second search of three bits, 576 cycles, and a second end at an edge adds the whole search, 960 cycles.
 
 ## Register refusal
 
@@ -309,7 +310,7 @@ A transistor deck writes registers 1, 2, 3, 8, 9, 10 and 11 with a few fast cloc
 
 `python3 -m lizendo.bench logic` compiles the RTL with each testbench in Icarus (iverilog -g2012) and runs it in vvp. It fails on a compile error, a crash, a testbench that stops before $finish or a missing count, and prints failures, checks, table_residue_ps, table_cycles, gain_fit_error_pct, pattern_residue_ps and reset_unknown. table_residue_ps and table_cycles are the largest residue_pp_ps and table_cycles over the cases that settle the code table on the 8 ps step, gain_fit_error_pct is the largest distance of G from the fitted gain over every case that prints it, and pattern_residue_ps is the largest residue over the segmented patterns.
 
-tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 75 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, a hop whose short trim search rails, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts and of trim steps, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
+tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop_model.sv: the DTC with a gain error, INL, an offset for each coarse segment and a weight error for each fine bit, a tri-state detector and pump with a rest-point offset, the filter of lz_lf, the ring from the vco bench's band tables of each corner (tb/bands, written by `make bands` from the vco bench's output), the divider that retimes modsel on its own edge, and the sense flop with its trim and offset. It runs 76 cases, each printing a `case` line that says pass or MISS with its figures. A missed case stays in the bench and counts its failed checks. The cases are cold starts on all 25 channels at tt and at 5.1 GHz with the ss_hot and ff_cold tables (started from the tt gain, 1.8 and 0.55 times the fitted gain there), band targets at 0.1, 0.5 and 0.9 of a band spacing, a DTC too weak for the code limit and a stuck sense flop (both must end in cal_fail), an unreachable target and a neighbour try ending in lock_fail and hold, an integer channel and a hop from it to 5.1 GHz, hops while locked, hops whose short trim search rails, loss of lock and its recovery, a reset in every state, refused divide writes, and the sign-sign LMS with the code table off from 10 % below and above the ideal gain (lms_pairing_*). Every fractional case checks G against the fitted gain within 2 %. The hops start from a cold start at 5.1 GHz and follow one another, each checking the rescaled G, its states, the number of band counts and of trim steps, the band against the nearer of the two that bracket the target, and the lock held for 1024 cycles:
 
 | case | hop | band counts | states |
 |---|---|---|---|
@@ -321,8 +322,9 @@ tb/lz_ctrl_tb.sv closes the logic's loops around a behavioural PLL in tb/lz_loop
 | hop_5400_to_5500_integer | to an integer channel | 2 | band, acquire, locked |
 | hop_5500_to_5750_two_bands | two bands up (M = 2) | 3 | band, acquire, calibrate, trim, locked |
 | hop_5750_to_5800_trim_railed | 50 MHz, with the sense flop's offset stepped as the trim search starts | 2 | band, acquire, calibrate, trim, locked |
+| hop_5800_to_5900_trim_whole | 100 MHz, with a larger step of the offset | 2 | as above |
 
-A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 5652 cycles, which is three counts, acquire's 1300 cycles, one calibrate window and the short trim search. Every hop to a fractional channel must take exactly three trim steps of 64 and 128 cycles, and a hop to an integer channel none. In hop_5750_to_5800_trim_railed the sense flop's offset steps as the trim search starts, so that the decision point lies 8.5 trim steps above the search's base, beyond its eight codes. The first search must end at its top, the second must find the point within 2 trim codes of the rest point, and the whole search must not run, so the case takes exactly six trim steps (1152 cycles). In the run the offset stepped by −2.75 ps and the second search found trim 13 where the rest point wants 14. In every case the monitor checks at each rising edge that track is high exactly while the state is locked.
+A hop within two bands must leave acquire within 1300 cycles plus 576 for each count and reach locked within 5652 cycles, which is three counts, acquire's 1300 cycles, one calibrate window and the short trim search. Every hop to a fractional channel must take exactly three trim steps of 64 and 128 cycles, and a hop to an integer channel none. In hop_5750_to_5800_trim_railed the sense flop's offset steps as the trim search starts, so that the decision point lies 8.5 trim steps above the search's base, beyond its eight codes. The first search must end at its top, the second must find the point within 2 trim codes of the rest point, and the whole search must not run, so the case takes exactly six trim steps (1152 cycles). In the run the offset stepped by −2.75 ps and the second search found trim 13 where the rest point wants 14. hop_5800_to_5900_trim_whole puts the point 14.5 trim steps above the base, beyond the second search as well, so both short searches must end at their top and the whole search must find the point, in exactly eleven trim steps (2112 cycles). In the run the offset stepped by a further −4.50 ps and the whole search found trim 22 where the rest point wants 23. In every case the monitor checks at each rising edge that track is high exactly while the state is locked.
 
 Two cases give the ring of tb/lz_loop_model.sv a slow second input. It integrates vtune against vmid into a relative frequency shift while track is high, scaled by the band's own tuning so that vtune returns to vmid with the time constant slow_tau, holds while track is low, returns to zero while enable is low and stops at ±25 %. The other cases run without it (doc/failures/logic-track-ramp-table-margin.md). The testbench's ring tunes linearly up to the supply, beyond the control window, so the drift is taken larger than the ring reaches from its lock point, 16 % against about 14 % at 5.0 GHz on the tt table.
 
@@ -361,7 +363,7 @@ Every table case also reads the table through the register port and checks fit_s
 
 | figure | value |
 |---|---|
-| checks, failures, missed cases | 3010, 0, 0 |
+| checks, failures, missed cases | 3024, 0, 0 |
 | cold start to locked, tt channels | 10.5 µs (integer) to 17.8 µs |
 | cold start to locked at 5.1 GHz, ss_hot and ff_cold tables | 21.9 and 26.0 µs |
 | cold start to locked at 5.1 GHz with the tt step and G 5 % low | 21.9 µs |
@@ -375,7 +377,7 @@ Every table case also reads the table through the register port and checks fit_s
 | residue once the table settled, gap cases | 0.65 ps (8 ps gap), 0.90 ps (16 ps gap), one lift each |
 | residue before and after the drifts | 1.64 ps (ss_hot), 0.73 ps (tt), no code moved |
 | cycles from locked until the residue stays within 2 ps, largest (table_cycles) | 1536 (16 ps gap) |
-| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 181 s at a load average of 4 to 6 on the shared machine, of which the channel change cases with their cold start take 10 to 14 s and the drift cases about 7 s |
+| CPU time of the bench, logic testbench and reset test (bench_cpu_s) | 137 s at a load average of about 5 on the shared machine (up to 181 s in other runs of the same tree), of which the channel change cases with their cold start take 10 to 14 s and the drift cases about 7 s |
 
 These come from one run of the logic bench (`LIZENDO_CORNER=tt python -m lizendo.bench logic`, Icarus 13, zero-delay RTL with the behavioural loop).
 
