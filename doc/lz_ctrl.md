@@ -137,11 +137,11 @@ The trim search centres the sense flop on the loop's rest point. It takes the fi
 
 The first search runs before G is calibrated, while the residue pattern is not cancelled. Its count then finds the median of the pattern, which can sit 1.5 ps from the rest point (doc/failures/logic-trim-before-calibration.md), so the second search, with the residue cancelled by the table's codes, sets the trim that the code table uses in locked. A search that ends at 0 or 31 has found no decision point within the trim range, which is also what a sense flop stuck at one level gives. It sets cal_fail and enters locked with G frozen (doc/failures/logic-sense-stuck-cal-done.md). The first search ahead of a calibration with the code table is the exception: an uncancelled pattern with INL and a gain error of 10 % can put its median outside the trim range, so that search goes on to calibrate, whose decision point follows the anchor, and the second search decides (doc/failures/logic-trim-railed-before-table.md). A sense flop stuck at one level then walks every entry to one end and G to a limit, which sets cal_fail.
 
-A hop runs only the search after calibrate, and runs it short. It searches the three low bits of an offset from a base 4 trim steps below the zone trim that calibrate left (clamped so that base + 7 stays within 31), starting from offset 4. Each step settles for 64 cycles as before and counts early over 128 cycles, and a count of at most 64 keeps the bit, so three steps take 576 cycles in place of 1600. With table_enable 0 the base is taken from the trim in use.
+A hop runs only the search after calibrate, and runs it short. It searches the three low bits of an offset from a base 4 trim steps below the zone trim that calibrate left (clamped so that base + 7 stays within 31), starting from offset 4. Each step settles for 64 cycles as before and counts early over 128 cycles, and a count of at most 64 keeps the bit, so three steps take 576 cycles, against 1600 for the whole search of a cold start. With table_enable 0 the base is taken from the trim in use.
 
 Calibrate's decision point follows the anchor's edge, so the search after it normally ends within a trim step or two of that point. An end offset of 0 or 7 may have its decision point outside the eight codes searched. The three bits are then searched once more, from a base 4 trim steps below the trim code at that end (clamped as before) and starting at that end, for another 576 cycles. The whole search of five bits from 16 follows only when this second search also ends at offset 0 or 7, or at once when the end was trim 0 or 31, where the same eight codes would be searched again. On a hop the whole search also counts 128 cycles a step (960 cycles), and it is the only search of a hop that can end railed.
 
-A window of 128 cycles decides a step as well as one of 256. In the search after calibrate the codes are fixed and the loop has settled, so early in a cycle depends only on the accumulator value, and its pattern repeats every fractional period of M cycles. A window of 128 cycles holds 25 whole periods and 3 cycles at M = 5, and at least 8 whole periods for any M up to 16. With h of the M cycles of a period early, n whole periods and r cycles left over, the count lies between n·h + max(0, r − M + h) and n·h + min(r, h) for any phase of the window. For every M from 2 to 16 and every h other than M/2, that range lies on the same side of 64 as h/M lies of 1/2. At M = 5 a pattern with two early cycles counts at most 52 and one with three at least 76. A longer window only adds whole periods and cannot change the decision. An even M with h = M/2 has its decision point on the trim code itself, where either result is within a step. The testbench's loop is noiseless. With random noise on the edges, the trim codes whose vote is uncertain lie in a band around the decision point whose width falls as the square root of the window, so that band is √2 wider than with 256 cycles.
+A window of 128 cycles decides a step as well as one of 256. In the search after calibrate the codes are fixed and the loop has settled, so early in a cycle depends only on the accumulator value, and its pattern repeats every fractional period of M cycles. A window of 128 cycles holds 25 whole periods and 3 cycles at M = 5, and at least 8 whole periods for any M up to 16. With h of the M cycles of a period early, n whole periods and r cycles left over, the count lies between n·h + max(0, r − M + h) and n·h + min(r, h) for any phase of the window. For every M from 2 to 16 and every h other than M/2, that range lies on the same side of 64 as h/M lies of 1/2. At M = 5 a pattern with two early cycles counts at most 52 and one with three at least 76. The same count over 256 cycles decides every such step the same way. An even M with h = M/2 has its decision point on the trim code itself, where either result is within a step. The testbench's loop is noiseless. With random noise on the edges, the trim codes whose vote is uncertain lie in a band around the decision point whose width falls as the square root of the window, so that band is √2 wider than with 256 cycles.
 
 ## Calibration
 
