@@ -28,10 +28,14 @@ figures: venv
 	python3 -m lizendo.plots $(LOCK_RUN) doc/figures/lock_tt.png \
 		--label "lock at 5.1 GHz on transistors, tt, schematic (bench loop, lizendo/plots.py)"
 
-model: $(BUILD)/lz_phase.osdi $(BUILD)/lz_cosim.so
+model: $(BUILD)/lz_phase.osdi $(BUILD)/lz_ring.osdi $(BUILD)/lz_cosim.so
 
 # openvaf tunes for the host cpu unless told otherwise
 $(BUILD)/lz_phase.osdi: model/lz_phase.va
+	mkdir -p $(BUILD)
+	openvaf --target_cpu generic -o $@ $<
+
+$(BUILD)/lz_ring.osdi: model/lz_ring.va
 	mkdir -p $(BUILD)
 	openvaf --target_cpu generic -o $@ $<
 

@@ -19,12 +19,24 @@ COLD_START_SEEDS = (1, 2, 3, 4, 5)
 WORKERS = 2
 # lz_ctrl loads the start gain when it leaves reset and stays in bias for 512 reference cycles
 BIAS_US = 1.0
-# the whole transistor deck runs here; the two-run form for the other corners is not built
+# the whole transistor deck runs here, and the two-run form at every other corner
 FULL_DECK_CORNERS = ("tt",)
+TEN_CYCLES = 10
+# The settling run ends this long after a reference edge, past the falling edge that sets the next
+# code and modsel, so the ten-cycle run boots lz_ctrl before its first reference edge.
+END_AFTER_EDGE = 1.3e-9
+# divider periods of the free runs: the first times the ring, the second also gives its state
+FREE_RING_PERIODS = 3
+FREE_RUN_PERIODS = 4
+# the decks of the two-run form stopped with a time step too small at ff_cold with 4 ps and
+# 10 ps ceilings (doc/failures/loop-two-run-timestep.md)
+COLD_STEP = 2.5e-12
+COLD_SETTLE_STEP = 3e-12
 EXTRA_RUN = 40e-9
 PRE_RUN_STOP = 4.5e-9
 PRE_RUN_REF = 2.5e-9
 PRE_RUN_ATTEMPTS = 5
+PRE_RUN_ATTEMPTS_SECANT = 7
 START_TOLERANCE = 0.5e-3
 START_CHARGE_TOLERANCE = 0.02e-3
 # three quarters of the lock row's 2 ps
@@ -389,22 +401,40 @@ def cold_start_figures(params, workdir, corner, ledger, edges=None):
     return figures
 
 
-def prerun(corner, start, cosim, directory):
-    """The transistor deck with the reference held back, up to its first reference edge.
+def prerun(corner, start, cosim, directory, core=None, step=transistor.MAX_STEP):
+    """The loop deck with the reference held back, up to its first reference edge.
 
     It is the same run as the lock run until then, so it shows the ring's
     frequency in the core, the filter voltages where preset lets go, the
     first divider edge and the delay from the reference source to ref_d.
     """
-    text = transistor.deck(corner, start, PRE_RUN_REF, PRE_RUN_STOP, cosim, directory)
-    _, _, cpu = spice.run(text, directory, "prerun", expect=["run_done"])
-    time_axis, wave = transistor.waves(directory)
+    text = transistor.deck(corner, start, PRE_RUN_REF, PRE_RUN_STOP, cosim, directory, core=core, step=step)
+    _, _, cpu = spice.run(text, directory, "prerun", expect=["run_done"], extra_osdi=extra_osdi(core))
+    time_axis, wave = transistor.waves(directory, core)
     figures = transistor.prerun_figures(time_axis, wave, corner.vdd, PRE_RUN_REF)
     figures["cpu_s"] = cpu
     return figures
 
 
-def start_state(corner, params, settled, gain_word, workdir):
+def extra_osdi(core):
+    return [] if core is None else [model.BUILD / "lz_ring.osdi"]
+
+
+def release_gains(before, after, gains, smallest=0.2):
+    """Change of each node's voltage at release per volt of its initial value, from two pre-runs.
+
+    before and after hold (initial voltages, voltages at release). A node
+    whose initial value moved by less than 10 uV keeps its gain in gains,
+    and every gain is held between smallest and 1.
+    """
+    moved = {}
+    for node, gain in gains.items():
+        step = after[0][node] - before[0][node]
+        moved[node] = gain if abs(step) < 1e-5 else min(max((after[1][node] - before[1][node]) / step, smallest), 1.0)
+    return moved
+
+
+def start_state(corner, params, settled, gain_word, workdir, core=None, step=transistor.MAX_STEP, secant=False):
     """Preset state of the transistor run, and the model it agrees with.
 
     The model's band comes from the vco bench, whose ring starts cold and
@@ -416,7 +446,14 @@ def start_state(corner, params, settled, gain_word, workdir):
     only over microseconds. The initial voltages of the filter and of the
     slow nodes of lz_bias and lz_cp are therefore offset by what the
     pre-run shows, until they stand at the lock voltages and the bias and
-    pump operating point when preset lets go.
+    pump operating point when preset lets go. With secant the filter nodes
+    and the dummy node of lz_cp take the residue divided by the share of a
+    change in their initial value that reaches them at release, as the last
+    two pre-runs show it, because at ff_cold the preset switches pull the
+    filter so hard that the plain update closes only a third of the residue
+    an attempt. gate and pgate then keep their first correction, because the
+    dummy node moves by about 15 mV for every millivolt of pgate and would
+    not show its own share otherwise.
     """
     cosim = model.COSIM
     filters, slow = list(transistor.FILTER_NODES), list(transistor.SLOW_BIAS_NODES)
@@ -435,7 +472,7 @@ def start_state(corner, params, settled, gain_word, workdir):
     bias = operating_point(settled["vctrl"], "bias_op0")
     targets = {**{node: settled[node] for node in filters}, **{node: bias[node] for node in slow}}
     initial = dict(targets)
-    first = prerun(corner, state(PRE_RUN_STOP, bias, initial), cosim, workdir / "prerun0")
+    first = prerun(corner, state(PRE_RUN_STOP, bias, initial), cosim, workdir / "prerun0", core, step)
     shift = first["ring_hz"] - float(params.frequency(first["ring_vtune"]))
     params = replace(params, f0=params.f0 + shift)
     settled = model.lock_run(params, workdir / "model_lock_core", step_ps=STEP_PS,
@@ -452,16 +489,24 @@ def start_state(corner, params, settled, gain_word, workdir):
     filt = params.filter.scaled(corner.res_scale, corner.cap_scale)
     caps = {"vctrl": filt.c1, "n2": filt.c2, "vtune": filt.c3}
     cpu = first["cpu_s"]
-    for attempt in range(1, PRE_RUN_ATTEMPTS + 1):
+    adjusted = filters + ["xcp.dummy"]
+    gains, previous = {node: 1.0 for node in adjusted}, None
+    for attempt in range(1, (PRE_RUN_ATTEMPTS_SECANT if secant else PRE_RUN_ATTEMPTS) + 1):
         initial = {node: targets[node] - pull[node] for node in targets}
-        check = prerun(corner, state(length, bias, initial), cosim, workdir / f"prerun{attempt}")
+        check = prerun(corner, state(length, bias, initial), cosim, workdir / f"prerun{attempt}", core, step)
         cpu += check["cpu_s"]
         residue = {node: check["at_release"][node] - targets[node] for node in targets}
         # the slow tail follows the total charge, the share between nodes settles within R2 C1
         charge = sum(caps[node] * residue[node] for node in filters) / sum(caps.values())
         if abs(charge) <= START_CHARGE_TOLERANCE and max(map(abs, residue.values())) <= START_TOLERANCE:
             break
-        pull = {node: pull[node] + residue[node] for node in targets}
+        if not secant:
+            pull = {node: pull[node] + residue[node] for node in targets}
+            continue
+        if previous is not None:
+            gains = release_gains(previous, (initial, check["at_release"]), gains)
+        previous = (initial, check["at_release"])
+        pull.update({node: pull[node] + residue[node] / gains[node] for node in adjusted})
     else:
         raise spice.SimulationError("the loop does not close at its lock and bias point: "
                                     + ", ".join(f"{n} {v * 1e3:+.3f} mV" for n, v in residue.items()))
@@ -475,6 +520,218 @@ def start_state(corner, params, settled, gain_word, workdir):
         "ring_check_mhz": (check["ring_hz"] - float(params.frequency(check["ring_vtune"]))) / 1e6,
     }
     return state(length, bias, initial), params, settled, check, figures
+
+
+def carries(cycle, start):
+    """Whether the reference cycle (0 at the first edge) divides by nint + 1."""
+    acc = (start.acc0 + cycle * start.frac) % start.modulus
+    return acc + start.frac >= start.modulus
+
+
+def settling_end(ref_delay, start):
+    """Last cycle of the settling run and its end, END_AFTER_EDGE after that cycle's reference edge.
+
+    The run lasts start.length or a little more, up to the first cycle k
+    where the divider period that k opens and the next one divide by nint,
+    so the divider's cells at the end hold the count state of a free run at
+    a fixed modsel.
+    """
+    cycle = int(np.ceil(start.length / transistor.TREF))
+    while carries(cycle, start) or carries(cycle + 1, start):
+        cycle += 1
+    return cycle, ref_delay + cycle * transistor.TREF + END_AFTER_EDGE
+
+
+def held_levels(nodes, vdd, start, gain_word):
+    """Logic level of every core input in a saved state, checked against the code and modsel of the next cycle.
+
+    start carries the accumulator of the next reference cycle in acc0.
+    """
+    names = (["enable", "preset"] + [f"band{k}" for k in range(6)] + [f"modsel{k}" for k in range(3)]
+             + [f"dtc{k}" for k in range(9)] + ["icp0", "icp1"] + [f"trim{k}" for k in range(5)])
+    missing = [name for name in names if name not in nodes]
+    if missing:
+        raise spice.SimulationError(f"the saved state has no {', '.join(missing)}")
+    unsettled = [name for name in names if abs(nodes[name] - vdd / 2) < 0.4 * vdd]
+    if unsettled:
+        raise spice.SimulationError(f"{', '.join(unsettled)} stand between logic levels at the end of the run")
+    levels = {name: int(nodes[name] > vdd / 2) for name in names}
+
+    def word(prefix, bits):
+        return sum(levels[f"{prefix}{k}"] << k for k in range(bits))
+
+    code = model.dtc_code(gain_word, start.modulus, start.acc0, start.code_limit)
+    expected = {"enable": 1, "preset": 0, "band": start.band, "modsel": start.nint - 8, "dtc": code,
+                "icp": start.icp_code}
+    found = {"enable": levels["enable"], "preset": levels["preset"], "band": word("band", 6),
+             "modsel": word("modsel", 3), "dtc": word("dtc", 9), "icp": word("icp", 2)}
+    wrong = [f"{key} {found[key]} against {value}" for key, value in expected.items() if found[key] != value]
+    if wrong:
+        raise spice.SimulationError("the logic at the end of the settling run is not where the next cycle "
+                                    "puts it: " + ", ".join(wrong))
+    return levels
+
+
+def two_run_figures(corner, params, settled, workdir, ledger):
+    """The settling run with lz_ring for the ring and divider, then ten cycles of the whole transistor deck.
+
+    lz_ring runs the cubic of the model, moved to the frequency of the
+    transistor ring and divider running free at the model's lock vtune. The
+    settling run starts as the full deck does and gives lock_error and the
+    model agreement. The ten-cycle run starts from every node of the
+    settling run at its end, except the ring, the divider and the output
+    buffer, which come from a free run at the settled vtune at the instant
+    whose next divider edge lies as far ahead as the settling run's.
+    """
+    gain_word = model.gain_register(model.ideal_gain(params, CHANNEL_GHZ * 1e9, MODULUS))
+    filt = params.filter.scaled(corner.res_scale, corner.cap_scale)
+    period = NINT / (CHANNEL_GHZ * 1e9)
+    clock = time.process_time()
+
+    step = two_run_step(corner, ring=False)
+    with ledger.part("free_run"):
+        free_time, free_nodes, free_cpu = transistor.free_run(corner, settled["vtune"], params.band, NINT - 8,
+                                                              filt, workdir / "free_lock",
+                                                              (FREE_RING_PERIODS + 0.5) * period,
+                                                              two_run_step(corner))
+    _, ring_hz, _ = transistor.matching_instant(free_time, free_nodes, corner.vdd, 0.0, NINT)
+    vtune_free = float(np.mean(free_nodes["xcore.vtune"][free_time > transistor.RING_SETTLE]))
+    shift = ring_hz - float(params.frequency(vtune_free))
+    params = replace(params, f0=params.f0 + shift)
+    settled = model.lock_run(params, workdir / "model_lock_free", step_ps=STEP_PS,
+                             nint=NINT, frac=FRAC, modulus=MODULUS)
+    # lz_ring drives lz_mmd's output inverter with the edge of the last cell in the free run, because
+    # the edge of div sets where lz_pfd sees it
+    edge = transistor.falling_edge(free_time, free_nodes["xcore.xmmd.q1b2"], corner.vdd)
+    core = transistor.SettleCore(vdd=corner.vdd, f0=params.f0, v0=params.v0, k1=params.kvco, k2=params.k2,
+                                 k3=params.k3, nint=NINT, edge=edge)
+
+    with ledger.part("prerun"):
+        start, params, settled, check, figures = start_state(corner, params, settled, gain_word, workdir, core, step,
+                                                                 secant=True)
+    figures["ring_free_offset_mhz"] = shift / 1e6
+    ref_delay = check["first_div"] + STEP_PS * 1e-12 - check["source_to_refd"]
+    if ref_delay < transistor.START_WRITE + 0.1e-9:
+        raise spice.SimulationError(f"the first reference edge ({ref_delay:.3e} s) would come "
+                                    "before preset is released")
+    last, stop = settling_end(ref_delay, start)
+    directory = workdir / "settling"
+    text = transistor.deck(corner, start, ref_delay, stop, model.COSIM, directory, core=core, step=step)
+    with ledger.part("settling_run"):
+        _, _, settle_cpu = spice.run(text, directory, "settling", expect=["run_done"], timeout=5400,
+                                     extra_osdi=extra_osdi(core))
+    time_axis, wave = transistor.waves(directory, core)
+    caps = (filt.c1, filt.c2, filt.c3)
+    run, errors, edges = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
+                                            settled["tau_ns"] * 1e-9, ref_delay)
+    figures.update(run)
+    run_ns = (stop - ref_delay) * 1e9
+    figures.update({"lock_run": 2, "model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"],
+                    "model_final_ps": settled["final_ps"], "run_ns": run_ns,
+                    "settling_cpu_s": settle_cpu, "settling_cpu_s_per_ns": settle_cpu / run_ns,
+                    "source_to_refd_ps": check["source_to_refd"] * 1e12})
+    if errors is None:
+        figures["cpu_s"] = settle_cpu + figures["prerun_cpu_s"] + free_cpu + (time.process_time() - clock)
+        return figures
+    with ledger.part("model_runs"):
+        response = model.step_response(params, workdir / "model_step", settled, start.length,
+                                       step_ps=float(errors[0]), nint=NINT, frac=FRAC, modulus=MODULUS)
+    figures["step_agreement_pct"] = lock.step_agreement(lock.fractional_average(response, MODULUS),
+                                                        lock.fractional_average(errors, MODULUS), errors[0])
+    np.savetxt(directory / "errors.txt", np.column_stack([edges * 1e9, errors]), fmt="%.5f",
+               header="reference edge (ns), divider lead (ps)")
+
+    ten = ten_cycle_run(corner, params, core, following_start(start, last), gain_word, directory,
+                        workdir, figures["charge_slope_fc_per_ps"], ledger)
+    figures["divider_edge_ps"] = edge * 1e12
+    figures.update(ten)
+    figures["cpu_s"] = (settle_cpu + ten["ten_cycle_cpu_s"] + free_cpu + ten["free_run_cpu_s"]
+                        + figures["prerun_cpu_s"] + (time.process_time() - clock))
+    figures["free_run_cpu_s"] += free_cpu
+    return figures
+
+
+def following_start(start, last):
+    """start with the accumulator of the reference cycle after last."""
+    return replace(start, acc0=(start.acc0 + (last + 1) * start.frac) % start.modulus)
+
+
+def ten_cycle_run(corner, params, core, following, gain_word, settling, workdir, slope, ledger):
+    """Ten reference cycles of the whole transistor deck from the end of the settling run in settling.
+
+    The ring, divider and output buffer come from a free run at the
+    settled vtune, at the instant whose next divider edge lies as far ahead
+    as the settling run's, and every other node from the settling run's
+    end. following holds the accumulator of the first of the ten cycles.
+    """
+    step = two_run_step(corner)
+    filt = params.filter.scaled(corner.res_scale, corner.cap_scale)
+    time_axis, wave = transistor.waves(settling, core)
+    ahead, delay, ratio = transistor.next_edge(time_axis, wave, corner.vdd, core)
+    if ratio != NINT:
+        raise spice.SimulationError(f"the settling run ends in a period of {ratio:g}, not {NINT}")
+    last_cycle = time_axis > time_axis[-1] - transistor.TREF
+    vtune_end = float(np.trapezoid(wave["xcore.vtune"][last_cycle], time_axis[last_cycle])
+                      / np.ptp(time_axis[last_cycle]))
+    free_stop = (FREE_RUN_PERIODS + 0.5) * NINT / (CHANNEL_GHZ * 1e9)
+    with ledger.part("free_run"):
+        free_time, free_nodes, free_cpu = transistor.free_run(corner, vtune_end, params.band, NINT - 8, filt,
+                                                              workdir / "free_end", free_stop, step)
+    instant, ring_end_hz, _ = transistor.matching_instant(free_time, free_nodes, corner.vdd, ahead, NINT)
+    saved = transistor.read_state(Path(settling) / "state.ic")
+    nodes = transistor.resumed_nodes(saved, transistor.state_at(free_time, free_nodes, instant))
+    held = held_levels(saved, corner.vdd, following, gain_word)
+
+    first_ref = transistor.TREF - END_AFTER_EDGE
+    ten_stop = first_ref + TEN_CYCLES * transistor.TREF + 0.5 * transistor.TREF
+    directory = workdir / "ten_cycles"
+    text = transistor.deck(corner, following, first_ref, ten_stop, model.COSIM, directory,
+                           resume=transistor.Resume(nodes, held), step=step)
+    with ledger.part("ten_cycle_run"):
+        _, _, ten_cpu = spice.run(text, directory, "ten_cycles", expect=["run_done"], timeout=3600)
+    time_axis, wave = transistor.waves(directory)
+    figures = ten_cycle_figures(time_axis, wave, corner.vdd, first_ref, ahead, slope,
+                                (filt.c1, filt.c2, filt.c3))
+    figures.update({"ten_cycle_cpu_s": ten_cpu, "free_run_cpu_s": free_cpu,
+                    "ring_free_end_offset_mhz": (ring_end_hz - float(params.frequency(vtune_end))) / 1e6,
+                    "divider_output_delay_ps": delay * 1e12})
+    return figures
+
+
+def two_run_step(corner, ring=True):
+    """Step ceiling of a deck of the two-run form, that of the tt deck except below 0 C.
+
+    There a deck with lz_vco and lz_mmd takes COLD_STEP and one with
+    lz_ring in their place COLD_SETTLE_STEP.
+    """
+    if corner.temp >= 0:
+        return transistor.MAX_STEP
+    return COLD_STEP if ring else COLD_SETTLE_STEP
+
+
+def ten_cycle_figures(time_axis, wave, vdd, first_ref, ahead, slope, caps):
+    """The ten-cycle check of a run resumed from the settling run's end.
+
+    ahead is the time from the start to the divider edge that the settling
+    run had due, and slope its filter charge per ps of error.
+    """
+    half = vdd / 2
+    ref_edges = lock.crossings(time_axis, wave["xcore.ref_d"], half)
+    ref_edges = ref_edges[ref_edges > first_ref]
+    div_edges = lock.crossings(time_axis, wave["div"], half)
+    _, false_edges = lock.drop_false_edges(ref_edges, transistor.TREF)
+    if false_edges or ref_edges.size < TEN_CYCLES + 1 or div_edges.size < TEN_CYCLES + 1:
+        raise lock.MeasurementError(f"the ten-cycle run gives {ref_edges.size} ref_d edges with {false_edges} "
+                                    f"false, and {div_edges.size} divider edges")
+    errors = lock.phase_errors(ref_edges[:TEN_CYCLES], div_edges, transistor.TREF)
+    charge = transistor.filter_charge(wave, caps)
+    charges = lock.cycle_charges(ref_edges[:TEN_CYCLES + 1], time_axis, charge, transistor.TREF)
+    figures = transistor.ten_cycles(time_axis, wave, vdd, div_edges[:TEN_CYCLES + 1], errors, charges,
+                                    slope=slope)
+    figures.update({"ten_cycle_first_div_offset_ps": (div_edges[0] - ahead) * 1e12,
+                    "ten_cycle_first_error_ps": float(errors[0]), "ten_cycle_last_error_ps": float(errors[-1]),
+                    "ten_cycle_false_refd_edges": false_edges})
+    return figures
 
 
 def transistor_figures(corner, params, settled, workdir, ledger):
@@ -498,7 +755,7 @@ def transistor_figures(corner, params, settled, workdir, ledger):
     run, errors, edges = transistor.analyse(time_axis, wave, corner.vdd, start, caps,
                                             settled["tau_ns"] * 1e-9, ref_delay)
     figures.update(run)
-    figures.update({"model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"],
+    figures.update({"lock_run": 1, "model_settle_ns": settled["settle_ns"], "model_tau_ns": settled["tau_ns"],
                     "model_final_ps": settled["final_ps"]})
     figures["cpu_s"] = cpu + figures["prerun_cpu_s"] + (time.process_time() - clock)
     figures["cpu_s_per_ns"] = cpu / (start.length * 1e9)
@@ -634,16 +891,20 @@ def loop_bench(corner, ledger):
     with ledger.part("model_runs"):
         settled = model.lock_run(params, workdir / "model_lock", step_ps=STEP_PS,
                                  nint=NINT, frac=FRAC, modulus=MODULUS)
-    figures.update({"code_limit": params.code_limit, "transistor_deck": 1})
-    figures.update(transistor_figures(corner, params, settled, workdir, ledger))
+    figures["code_limit"] = params.code_limit
+    if corner.name in FULL_DECK_CORNERS:
+        figures["transistor_deck"] = 1
+        figures.update(transistor_figures(corner, params, settled, workdir, ledger))
+    else:
+        figures["transistor_deck"] = 0
+        figures.update(two_run_figures(corner, params, settled, workdir, ledger))
     return figures
 
 
 def bench(corner, name):
     model.check_build()
-    if name == "loop" and corner.name not in FULL_DECK_CORNERS:
-        # the two-run form is not built, so no loop figure is measured at this corner
-        return {"transistor_deck": 0}
+    if name == "loop" and not (model.BUILD / "lz_ring.osdi").exists():
+        raise spice.SimulationError(f"{model.BUILD / 'lz_ring.osdi'} is not built; run make model")
     ledger = model.Ledger()
     figures = loop_bench(corner, ledger) if name == "loop" else model_bench(corner, name, ledger)
     figures.update(ledger.figures())
