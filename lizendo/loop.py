@@ -598,8 +598,9 @@ def two_run_figures(corner, params, settled, workdir, ledger):
     vtune_free = float(np.mean(free_nodes["xcore.vtune"][free_time > transistor.RING_SETTLE]))
     shift = ring_hz - float(params.frequency(vtune_free))
     params = replace(params, f0=params.f0 + shift)
-    settled = model.lock_run(params, workdir / "model_lock_free", step_ps=STEP_PS,
-                             nint=NINT, frac=FRAC, modulus=MODULUS)
+    with ledger.part("model_runs"):
+        settled = model.lock_run(params, workdir / "model_lock_free", step_ps=STEP_PS,
+                                 nint=NINT, frac=FRAC, modulus=MODULUS)
     # lz_ring drives lz_mmd's output inverter with the edge of the last cell in the free run, because
     # the edge of div sets where lz_pfd sees it
     edge = transistor.falling_edge(free_time, free_nodes["xcore.xmmd.q1b2"], corner.vdd)

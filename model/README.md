@@ -204,3 +204,23 @@ Both runs are cold starts at 6.3 GHz (N = 12, K/M = 3/5) at tt with nominal bloc
 |---|---|---|---|---|
 | seed 2 of tt, fitted | −48.8 dBc | −60.0 dBc | −48.8 dBc | below −200 dBc |
 | straight line, same offset and step | −48.8 dBc | −56.7 dBc | −48.8 dBc | below −200 dBc |
+
+## lz_ring
+
+The settling run of the two-run form (loop bench at ss_hot and ff_cold) keeps lz_bias, lz_dtc, lz_pfd, lz_cp and lz_lf on transistors and replaces lz_vco and lz_mmd by lz_ring, which drives the output inverter of lz_mmd's last cell. lz_ring holds the oscillator cubic of the lock band and the divided phase against the reference frame, as lz_phase does, and takes the divide ratio from modsel retimed by d_dff on the rising edge of div. Its output is the inverted divided phase, a tanh of its sine, and the loop bench sets its edge to the fall time of lz_mmd's last cell in a free run of the transistor ring and divider at the same corner.
+
+| port | direction | meaning |
+|---|---|---|
+| vtune | in | tuning voltage |
+| m0, m1, m2 | in | retimed modsel, 0 or level |
+| divb | out | inverted divider output, 0 to vhigh |
+| freq | out | oscillator frequency in GHz, as a voltage |
+| theta | inout | divided phase against the reference frame, a state node |
+
+| parameter | meaning |
+|---|---|
+| f0, v0, k1, k2, k3, fmin | oscillator, as in lz_phase |
+| fref | reference frequency |
+| vhigh, level | output swing and the level of a modsel bit |
+| sharp | tanh gain of the output edge |
+| phase0 | divided phase at time 0 |
