@@ -14,4 +14,4 @@ lz_pfd sees a slow div edge late at its input stage (its own notes give 4.5 ps f
 
 lz_ring takes the fall time of the last cell of lz_mmd from the first free run (divider_edge_ps). The loop bench at ss_hot then gave a div edge of 20.5 ps in the settling run against 27.5 ps on transistors, and an offset of 0.124 fC a cycle (2.6 ps); step_agreement fell from 19.7 % to 14.3 %. The tanh edge into the inverter is still faster than the cell's, which is not traced further.
 
-The ten-cycle check in lock judges the slope instead (transistor.ten_cycles): the least-squares slope of each cycle's net filter charge over its error must lie between half and twice the settling run's charge_slope_fc_per_ps, over errors that spread by 0.5 ps or more, so a pump that answers with the wrong sign, or with half or twice the gain, fails. At ss_hot the ten cycles gave −0.0494 fC/ps over a spread of 5.6 ps against −0.0477 fC/ps. The run from a 20 ps step at tt keeps the test of each cycle's sign.
+The ten-cycle check in lock judges the slope instead (transistor.ten_cycles): the least-squares slope of each cycle's net filter charge over its error must lie between half and twice the settling run's charge_slope_fc_per_ps, over errors that spread by 0.5 ps or more, so a pump that answers with the wrong sign, or with half or twice the gain, fails. At ss_hot the ten cycles gave −0.0494 fC/ps over a spread of 5.6 ps against −0.0477 fC/ps, and at ff_cold −0.0772 fC/ps over 1.4 ps against −0.0718 fC/ps, where div rose in 10.0 ps in the settling run and 13.8 ps on transistors and the two runs rested 0.8 ps apart. The run from a 20 ps step at tt keeps the test of each cycle's sign.

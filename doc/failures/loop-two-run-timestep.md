@@ -24,3 +24,5 @@ ref_in is the first node of the matrix, so the nan comes from a Newton iterate e
 ## Fix
 
 Below 0 °C the decks of the two-run form take a step ceiling of 3 ps where lz_ring stands in for the ring and divider (the settling run and its pre-runs), and 2.5 ps where lz_vco and lz_mmd run (the free runs and the ten-cycle run), as vco-driver-timestep.md asks of lz_vco loaded by lz_mmd. The ten-cycle run starts from every node of the settling run and the free run (loop-two-run-initial-kick.md), never from 0 V.
+
+The loop bench at ff_cold then ran the settling run (181.3 ns at 3 ps), both free runs and the ten-cycle run (2.5 ps) without a stop: lock_error 1.03 ps, step_agreement 7.6 %, cycle_check 1 (schematic, two-run form).
