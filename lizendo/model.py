@@ -629,7 +629,8 @@ class Run:
     unless given), acc0, the gain and the trim code loaded from registers.
     writes holds (reference cycle, address, data) of register writes while
     the loop runs, cycle 0 being the first reference edge, and the address
-    then returns to read_address.
+    then returns to read_address, or to read_after once the first timed
+    write has been made where that is given.
     """
     nint: int = 10
     frac: int = 1
@@ -646,6 +647,7 @@ class Run:
     trim: int = None
     writes: tuple = ()
     read_address: int = None
+    read_after: int = None
 
     @property
     def freq(self):
@@ -659,6 +661,7 @@ T_BOOT = 4e-9
 BOOT_PERIOD = 2e-9
 T_START = 40e-9
 GAIN_ADDRESS = 6
+REFERENCE_DELAY = 0.7e-12
 STATUS_ADDRESS = 5
 
 
@@ -713,10 +716,28 @@ def boot_vectors(params, run, gain_word):
     if any(not isinstance(cycle, int) or cycle < 1 for cycle in cycles) \
             or any(later - cycle < 2 for cycle, later in zip(cycles, cycles[1:])):
         raise ValueError("timed writes need reference cycles from 1 up, in order and two or more apart")
+    after = read if run.read_after is None else run.read_after
     for cycle, addr, data in run.writes:
         edge = T_START + cycle * TREF
         lines.append(line(edge - 0.5 * TREF, 0, 1, addr, data, 1, 0))
-        lines.append(line(edge + 0.5 * TREF, 0, 1, read, 0, 0, 0))
+        lines.append(line(edge + 0.5 * TREF, 0, 1, after, 0, 0, 0))
+    return "\n".join(lines) + "\n"
+
+
+def reference_vectors(stop):
+    """Edges of the reference clock that runs lz_ctrl, for d_source, up to stop.
+
+    A pulse source would put four breakpoints into every reference period,
+    after each of which ngspice regrows the step from a tenth of the last
+    one. The clock is digital instead, because lz_phase times ref_d from
+    the time itself and needs no reference input. Each edge comes
+    REFERENCE_DELAY after the ideal one, where the 1 ps edge of the
+    former source crossed half the supply and adc_bridge added its 1 ps.
+    """
+    cycles = np.arange(int(math.ceil((stop - T_START) / TREF)) + 1)
+    rising = T_START + cycles * TREF + REFERENCE_DELAY
+    times = np.column_stack([rising, rising + 0.5 * TREF]).reshape(-1)
+    lines = ["0.0 0s"] + [f"{time:.15e} {'1s' if k % 2 == 0 else '0s'}" for k, time in enumerate(times)]
     return "\n".join(lines) + "\n"
 
 
@@ -772,6 +793,7 @@ def deck(params, run, directory):
     gain_word = gain_register(gain)
     vstart = start_voltages(params, run)
     (directory / "boot.txt").write_text(boot_vectors(params, run, gain_word))
+    (directory / "reference.txt").write_text(reference_vectors(T_START + run.length))
     filt = params.filter
     stop = T_START + run.length
     data_nodes = " ".join(f"w{k}" for k in range(15, -1, -1))
@@ -792,8 +814,8 @@ def deck(params, run, directory):
 * register boot, reference and hold
 aboot [clk_boot rst_n a3 a2 a1 a0 {data_nodes} write hold] boot
 .model boot d_source input_file="boot.txt"
-vref ref 0 pulse(0 1 {T_START - 1e-12:.6e} 1p 1p {0.5 * TREF - 1e-12:.6e} {TREF:.6e})
-aref [ref] [ref_dig] sense
+aref [ref_dig] reference
+.model reference d_source input_file="reference.txt"
 aclk [clk_boot ref_dig] clk dor
 
 * lz_ctrl
@@ -1254,8 +1276,22 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     stop = T_START + length
     _, _, cpu = spice.run(deck(params, run, directory), directory, "cold_start",
                           expect=["vctrl_end", "points"], extra_osdi=[OSDI])
+    result = read_cold_start(params, directory / "edges.vcd", freq, modulus, stop)
+    result.update({"cpu_s": cpu, "cpu_s_per_us": cpu / (stop * 1e6), "run_us": length * 1e6})
+    return result
 
-    changes = read_changes(directory / "edges.vcd")
+
+def read_cold_start(params, path, freq, modulus, stop):
+    """The figures of cold_start from the edges.vcd of a cold run with G on rdata, up to stop.
+
+    A longer run, such as a sweep whose first channel is a cold start, is
+    read as if it had ended at stop.
+    """
+    nint, frac = channel(freq, modulus)
+    ideal = ideal_gain(params, freq, modulus) if frac == 0 else fitted_gain(params, freq, modulus, frac)
+    changes = read_changes(path)
+    changes = {name: [(time, value) for time, value in values if time is None or time < stop]
+               for name, values in changes.items()}
     timeline = state_timeline(bus_values(changes, ["s2", "s1", "s0"]), stop)
     gains = bus_values(changes, RDATA_NODES)
     band = bus_values(changes, [f"b{k}" for k in range(BAND_BITS - 1, -1, -1)])[-1][1]
@@ -1268,7 +1304,7 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
     if frac != 0:
         try:
             windows = residue_windows(timeline, stop)
-            edges = read_vcd(directory / "edges.vcd")
+            edges = read_vcd(path)
             for key, (begin, end) in zip(residues, windows):
                 errors = sample_errors(edges["refd_dig"], edges["div_dig"], begin, end)
                 residues[key] = residue_peak_to_peak(errors, modulus)
@@ -1287,9 +1323,6 @@ def cold_start(params, directory, freq, modulus=5, start_gain=None, mu=2, length
         "line_gain_error_pct": 100 * (gain / ideal_gain(params, freq, modulus) - 1),
         "band": band,
         "trim": trim,
-        "cpu_s": cpu,
-        "cpu_s_per_us": cpu / (stop * 1e6),
-        "run_us": length * 1e6,
     }
 
 

@@ -353,6 +353,10 @@ module lz_phase(vtune, m0, m1, m2, d0, d1, d2, d3, d4, d5, d6, d7, d8, b0, b1, b
     if (V(en) > 0.5)
       `push(corner)
 
+    // the divided phase starts to run at tstart, which no input edge marks
+    if ($abstime < tstart)
+      `push(tstart - $abstime)
+
     // The retimed modsel reaches m0 to m2 as a 1 ps ramp whole picoseconds after the step that
     // sees the div edge, and one step across it would integrate the new rate from the wrong time.
     `push(min(min(ahead(since_div, 2e-12), ahead(since_div, 3e-12)), min(ahead(since_div, 4e-12), ahead(since_div, 5e-12))))

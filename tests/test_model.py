@@ -860,3 +860,28 @@ def test_fitted_gain_on_a_straight_and_a_steep_line():
     assert model.fitted_gain(shallow, freq, 5, 1) == pytest.approx(12.0 / 0.95, abs=0.1)
     with pytest.raises(ValueError):
         model.fitted_gain(line, freq, 1, 0)
+
+
+# digital reference clock
+
+def test_reference_clock_edges_fall_on_the_reference_grid():
+    lines = model.reference_vectors(model.T_START + 10 * TREF).splitlines()
+    assert lines[0] == "0.0 0s"
+    times = np.array([float(line.split()[0]) for line in lines[1:]])
+    levels = [line.split()[1] for line in lines[1:]]
+    assert levels[:4] == ["1s", "0s", "1s", "0s"]
+    rising, falling = times[0::2], times[1::2]
+    assert rising == pytest.approx(model.T_START + model.REFERENCE_DELAY + np.arange(rising.size) * TREF,
+                                   abs=1e-18)
+    assert falling - rising == pytest.approx(np.full(falling.size, 0.5 * TREF), abs=1e-18)
+    assert rising[-1] >= model.T_START + 10 * TREF
+    # a long run keeps its edges to the femtosecond
+    last = float(model.reference_vectors(model.T_START + 1e-3).splitlines()[-2].split()[0])
+    assert last == pytest.approx(model.T_START + model.REFERENCE_DELAY + 500000 * TREF, abs=1e-18)
+
+
+def test_deck_clocks_the_logic_without_an_analog_reference(tmp_path):
+    text = model.deck(model.nominal("tt"), model.Run(length=20e-9), tmp_path)
+    assert "pulse(" not in text
+    assert 'd_source input_file="reference.txt"' in text
+    assert (tmp_path / "reference.txt").read_text().count("\n") > 20

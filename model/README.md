@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band table, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs 3.0 to 3.4 seconds in the cold starts of the model bench at ff_cold (one simulator at a time on a shared machine).
+The model is an ngspice deck that runs the loop in the phase domain. One Verilog-A module, lz_phase, holds the oscillator with its band table, the divided phase, the delay line, the phase detector, the pump and the clock of the sense flop. lz_ctrl runs in the deck unchanged through XSPICE d_cosim and Verilator. The filter is the lz_lf topology with ideal parts scaled by res_scale and cap_scale. A microsecond of loop time costs about 1.5 CPU seconds in a cold start at tt, at about 93 time points a reference cycle (doc/failures/model-step-count.md), while the cold starts of the model bench at ff_cold took 3.0 to 3.4 CPU seconds a microsecond with the former analog reference on a loaded machine.
 
 ## Building
 
@@ -16,7 +16,7 @@ The d_cosim shim tests output bit i with a 32-bit `1 << i`, so bits 31 and above
 
 ## lz_phase
 
-The oscillator frequency is a cubic in vtune about v0, measured in the band band0, and every other band follows the band table. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. A step lands dmin (50 fs) after the next edge of div, refd or sclk, after the next corner of a pump pulse while the pump is enabled, and on each whole picosecond from 2 to 5 ps after a div edge, where the retimed modsel changes the ratio. When the target after it is close, the step halves the gap instead, because ngspice rejects a step whose bound at its end is below 0.9 of the step. Between targets the step grows to dmax (200 ps), which the deck's transient step (model.STEP_CEILING) must equal.
+The oscillator frequency is a cubic in vtune about v0, measured in the band band0, and every other band follows the band table. The divided phase is kept as a state relative to the reference, so its value stays small over long runs, and it advances at f/(8 + modsel) once the reference starts at tstart. div, refd and sclk are tanh-shaped copies of the divided phase, of the reference phase delayed by the delay line, and of that phase moved by the sense trim, and adc_bridge turns them into digital edges. A step lands dmin (50 fs) after tstart, after the next edge of div, refd or sclk, after the next corner of a pump pulse while the pump is enabled, and on each whole picosecond from 2 to 5 ps after a div edge, where the retimed modsel changes the ratio. When the target after it is close, the step halves the gap instead, because ngspice rejects a step whose bound at its end is below 0.9 of the step. Between targets the step grows to dmax (200 ps), which the deck's transient step (model.STEP_CEILING) must equal.
 
 | port | direction | meaning |
 |---|---|---|
@@ -81,12 +81,12 @@ The divider retiming is a d_dff on each modsel bit clocked by the digital div. T
 
 ## Deck
 
-lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run (Run). A d_source file resets lz_ctrl, writes the registers on a 500 MHz boot clock and then holds the address at the gain register, so rdata carries G. rst_n starts high and falls at 0.5 ns, because Verilator runs the asynchronous reset on a falling edge only. The control register is written last, one reference period before the first reference edge at 40 ns. preset holds the three filter nodes at their start voltages through switches, and a hold from the same file keeps the pump off until 0.2 ns before the first edge.
+lizendo/model.py writes the deck for a parameter set (ModelParameters) and a run (Run). lz_ctrl is clocked by a digital reference from a d_source file (reference.txt), with every edge 0.5 ps after the ideal one, because an analog pulse source would put four breakpoints into every cycle. A second d_source file resets lz_ctrl, writes the registers on a 500 MHz boot clock and then holds the address at the gain register, so rdata carries G. rst_n starts high and falls at 0.5 ns, because Verilator runs the asynchronous reset on a falling edge only. The control register is written last, one reference period before the first reference edge at 40 ns. preset holds the three filter nodes at their start voltages through switches, and a hold from the same file keeps the pump off until 0.2 ns before the first edge.
 
 Writes while the loop runs (Run.writes, by reference cycle) are clocked by the reference alone. The boot clock stays low after the first reference edge, and each write holds its address, data and write strobe from the falling reference edge before the rising edge that takes it to the falling edge after it. The address then returns to the one the run reads (Run.read_address).
 
 
-A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early and the retimed ratio bits r2, r1 and r0. A finer step (dmin 2 fs, dmax 10 ps, print step 10 ps) changed no sampled error of the tt lock run by more than 0.021 ps with the earlier dmin of 10 fs and dmax of 50 ps. The present dmin of 50 fs and dmax of 200 ps move the sampled errors of a 400 ns lock run by at most 0.07 ps against those, with 111 instead of 155 time points a reference cycle (doc/failures/model-step-count.md).
+A run that starts in acquire writes the divide, band, pump, start gain, code limit, start accumulator and, when given, trim registers, then the control register with start in acquire. The divided phase at the start is set so that the first divider edge leads ref_d by the phase step. The error is sampled from the digital edges at every ref_d rising edge (positive when div comes first) and is written to edges.vcd together with early and the retimed ratio bits r2, r1 and r0. A finer step (dmin 2 fs, dmax 10 ps, print step 10 ps) changed no sampled error of the tt lock run by more than 0.021 ps with the earlier dmin of 10 fs and dmax of 50 ps. The present dmin of 50 fs and dmax of 200 ps move the sampled errors of a 400 ns lock run by at most 0.07 ps against those, with 111 instead of 155 time points a reference cycle. The digital reference brought a locked cycle from 112 to 89 points and moved no sampled error of the lock run by more than the 50 fs landing of each edge (doc/failures/model-step-count.md).
 
 Block benches feed the model through from_benches: the oscillator table of the band in use (cubic fit), the delay line transfer at the loop's timing (offset, step, bow, skew) and its code limit, the pump currents, the detector gain, the charge at zero error and the sense decision from core_transfer (lz_pfd driven by lz_dtc and lz_mmd as in lz_core) at the bottom, middle and top of the control window, and the divider delay. pd_gain is that gain over the mean pump current, and reset_up is set so that the model's charge at zero error equals the transistors'. The loop bench, which needs the detector only to start its transistor deck and to compare the model with it, measures it at the lock voltage alone and without the sense steps. The model bench adds the band table from measure_band_table and band_table. Without them, nominal(corner) gives the values in the table above, with the pump current scaled by 1/res_scale because the bias holds Icp·R2.
 

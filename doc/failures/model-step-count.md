@@ -29,3 +29,27 @@ Two thirds of the points of a cycle lie within 100 ps of the ref_d edge. The app
 ### Fix
 
 dmax and the transient step are 200 ps and each step lands 50 fs instead of 10 fs after its target. On the 400 ns lock run at tt this gives 111 points a cycle instead of 155, and the sampled errors move by at most 0.07 ps. A 200 fs landing gave 92 points a cycle but moved the errors by 0.25 ps, and 1 ps gave 74 points and 1.4 ps, so 50 fs was kept. The 5.1 GHz cold start at tt (nominal blocks, start gain 10 % low) took 1.69 million points and 124 CPU seconds against 2.18 million and 140, with the same lock time (22.4 µs), trim code and G, and a residue after the code table of 0.48 ps against 0.44 ps. One dac_bridge instance a bus instead of one a bit, and trtol 7 for the XSPICE devices, changed neither the points nor the CPU seconds beyond the spread between repeated runs (runs by hand in build/exp, not kept). Fewer targets near the ref_d edge would need the edges timed inside lz_phase instead of by adc_bridge, which OpenVAF cannot do, so the step count stays set by that group (not traced further).
+
+## Third attempt
+
+### Seen
+
+A 800 ns lock run at tt (`python3 -m lizendo.model lock`, nominal blocks) took 112 time points a reference cycle once locked, and 17,597 of its 65,821 solved points were rejected. About 27 points of every cycle followed the two edges of the analog reference source (vref, a 1 ps pulse into adc_bridge), which only clocked lz_ctrl, because lz_phase times ref_d from the time itself.
+
+### Cause
+
+A pulse source puts a breakpoint at each of its four corners. After every breakpoint ngspice cuts the step to a tenth of the last one and doubles it from there, which takes about 13 points from 0.1 ps back to the 200 ps ceiling, twice a cycle.
+
+### Fix
+
+lz_ctrl is clocked by a d_source whose file (reference.txt) holds every reference edge of the run, 0.5 ps after the ideal edge, where the former source crossed half the supply and adc_bridge added its delay. A digital event makes no breakpoint, so the step runs on to the next target of lz_phase. The first version moved the sampled errors of the lock run by up to 0.11 ps in the first 20 cycles. The divided phase starts to run at tstart, and the pulse's corner had put a time point there, whereas without it one step straddled tstart. lz_phase now lands a step on tstart itself.
+
+| figure (tt, nominal blocks, model) | pulse reference | digital reference |
+|---|---|---|
+| lock run, time points a cycle over 800 ns | 115 | 94 |
+| lock run, time points a cycle once locked (600 to 840 ns) | 112 | 89 |
+| cold start at 5.1 GHz, time points for 31.08 µs | 1.772 million | 1.446 million |
+| cold start, CPU seconds (both runs side by side) | 52.8 | 45.6 |
+| cold start, CPU seconds a microsecond | 1.70 | 1.46 |
+
+The sampled errors of the two lock runs differ by up to 0.091 ps, and each lies within 0.060 ps of the same deck run with a 10 fs landing, so the difference is the 50 fs landing of each edge in either run. The cold starts (start gain 10 % low) went through the same states at the same times (locked at 22.400 µs), ended with the same G word (34.004) and trim code (14), and read a residue after the code table of 0.326 ps against 0.327 ps. The runs were made by hand in build/exp on the tree of 42ae789 with the change. The remaining points lie mostly on the approach to the group of ref_d, div and sense clock edges and pump corners, where each accepted step covers a quarter of the gap and costs one rejected step besides (not cut yet).
