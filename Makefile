@@ -71,8 +71,9 @@ bands:
 		  cat $(VCO_RUN)/$$corner/vco_bands.txt; } > $(BANDS_DIR)/vco_bands_$$corner.txt; \
 	done
 
-# poincare map of a forward and backward sweep; the run folder holds forward/ and backward/
-POINCARE_RUN ?= build/local/poincare/tt
+# poincare map of a forward and backward sweep; the run folder holds forward/ and backward/, as the
+# model bench leaves them
+POINCARE_RUN ?= build/local/model/tt/poincare
 .PHONY: poincare-figure
 
 poincare-figure: venv
@@ -87,9 +88,8 @@ noise-figure: venv
 	python3 -m lizendo.noise plot $(NOISE_RUN) doc/figures/phase_noise.png \
 		--label "phase noise at 5.1 GHz by source, estimate from .noise and the ring impulse sensitivity ($(NOISE_RUN))"
 
-# forward and backward Poincare sweeps through all 25 channels at one corner, with the model
-# bench's block runs, the DTC mismatch seeds and the spur; about two hours on two cores, so it
-# runs outside CI
+# the sweeps of the model bench with a longer dwell on every channel, with the same block runs,
+# mismatch seeds and spur, outside CI
 CORNER ?= tt
 .PHONY: poincare
 

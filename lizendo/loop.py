@@ -177,20 +177,57 @@ def model_figures(params, workdir, corner, ledger, edges=None):
         "r1_nominal_gain_pp_ps": nominal["peak_to_peak_ps"],
         "r1_code0_pp_ps": uncorrected["peak_to_peak_ps"],
     }
-    figures.update(cold_start_figures(params, workdir / "cold_start", corner, ledger, edges))
+    circuit, seed, seeded = seeded_circuit(params, workdir / "cold_start", corner, ledger, edges)
+    figures.update(seeded)
+    with ledger.part("sweeps"):
+        sweep, records = poincare.sweep_figures(corner, circuit, workdir / "poincare",
+                                                start_gain_scale=COLD_START_GAIN)
+    figures.update(sweep)
+    poincare.print_channels(records, sys.stderr)
+    if "poincare_gap_mhz" in figures:
+        try:
+            figures.update(spur_figures(records))
+        except (spice.SimulationError, lock.MeasurementError) as error:
+            print(f"spur: {error}", file=sys.stderr)
+    figures.update(cold_start_figures(circuit, seed, workdir / "cold_start", ledger, swept_cold_start(circuit, records)))
     return figures
 
 
-def spur_figures(records, modulus=poincare.MODULUS):
-    """Worst fractional spur over the locked channels of both sweeps, from each channel's recorded tail.
+def swept_cold_start(circuit, records):
+    """The cold start figures of the forward sweep's first channel, by channel in GHz; empty if it stopped."""
+    results = records.get("forward") if records else None
+    if not results:
+        return {}
+    first = results[0]
+    freq = first["freq"] / 1e9
+    if freq not in COLD_START_CHANNELS:
+        return {}
+    directory = Path(first.get("directory", ""))
+    try:
+        # the address moves to the divide register half a cycle before the first write
+        result = model.read_cold_start(circuit, directory / "edges.vcd", first["freq"], MODULUS,
+                                       first["stop"] - transistor.TREF)
+    except lock.MeasurementError as error:
+        print(f"cold start {freq:.1f} GHz from the forward sweep failed: {error}", file=sys.stderr)
+        return {freq: None}
+    result["run_us"] = (first["stop"] - model.T_START) * 1e6
+    return {freq: result}
 
-    A channel that did not lock has no calibrated tail; the Poincare rows
-    judge it, and it is counted here as not measured.
+
+def spur_figures(records, modulus=poincare.MODULUS):
+    """Worst fractional spur over the calibrated channels of both sweeps, from each channel's recorded tail.
+
+    A channel is calibrated where it locked on a fractional ratio and ended
+    with cal_done and without cal_fail (poincare.read_sweep). The other
+    fractional channels are counted as not measured, and the Poincare rows
+    judge the ones that did not lock.
     """
     worst, measured, missed = None, 0, 0
     for direction, results in records.items():
         for result in results:
-            if not result["locked"]:
+            if model.channel(result["freq"], modulus)[1] == 0:
+                continue
+            if not result["calibrated"]:
                 missed += 1
                 continue
             spectrum = spur.worst_spur(result["div_edges"], result["ratios"], result["freq"],
@@ -199,9 +236,9 @@ def spur_figures(records, modulus=poincare.MODULUS):
             if worst is None or spectrum["spur_dbc"] > worst[0]:
                 worst = (spectrum["spur_dbc"], result["freq"], spectrum["spur_offset_hz"])
     if worst is None:
-        raise spice.SimulationError("no channel locked, so no spur was measured")
+        raise spice.SimulationError("no channel calibrated, so no spur was measured")
     return {"spur_dbc": worst[0], "spur_channel_ghz": worst[1] / 1e9, "spur_offset_mhz": worst[2] / 1e6,
-            "spur_channels": measured, "spur_channels_unlocked": missed}
+            "spur_channels": measured, "spur_channels_uncalibrated": missed}
 
 
 def band_model(params, table, curves):
@@ -293,20 +330,15 @@ def worst_cold_start(times):
     return label, float(times[label])
 
 
-def cold_start_figures(params, workdir, corner, ledger, edges=None):
-    """Cold starts on COLD_START_CHANNELS with the worst DTC and detector mismatch seeds of the corner.
+def seeded_circuit(params, workdir, corner, ledger, edges=None):
+    """The model on the worst DTC and detector mismatch seeds of the corner, with the seed and its figures.
 
     The delay line is the segmented fit of the lz_dtc seed with the largest
-    INL, and G is judged against the gain that fits that line at each
-    channel (model.fitted_gain). The detector seeds replay edges, the core
-    edges that the detector runs recorded, and record their own where none
-    are given. They move the model onto each seed's detector, and the seed
-    whose offset from the balance point to the sense decision is largest
-    runs every channel. Every start gain is 10 % below the ideal gain, so
-    the LMS has to find G itself. coldstart_us is printed only when every
-    run locked with G judged good, so a run that never locks leaves the
-    row without a figure. residue_pp_ps is the worst residue after the code
-    table has settled over the fractional channels.
+    INL. The detector seeds replay edges, the core edges that the detector
+    runs recorded, and record their own where none are given. They move
+    the model onto each seed's detector, and the seed whose offset from the
+    balance point to the sense decision is largest stands in for the
+    nominal circuit in the cold starts and the sweeps.
     """
     workdir = Path(workdir)
     figures = {}
@@ -325,13 +357,31 @@ def cold_start_figures(params, workdir, corner, ledger, edges=None):
     index = seeds["seeds"].index(seed)
     picked = {key: seeds[key][index] for key in ("charge_at_zero_fc", "reset_up_ps", "reset_dn_ps")}
     picked["decision_ps"] = seeds["decisions_ps"][index]
-    # the worst seed stands in for the nominal circuit, whose cold start it brackets
     circuit = seeded_params(params, picked, vlock)
     figures.update({"mismatch_sigma_ps": seeds["offset_sigma_ps"], "mismatch_mean_ps": seeds["offset_mean_ps"],
                     "mismatch_worst_seed": seed, "mismatch_worst_offset_ps": offset,
                     "mismatch_seeds": len(seeds["seeds"]), "mismatch_sigma_mv": seeds["sigma_v"] * 1e3})
     for name, value in zip(seeds["seeds"], seeds["offsets_ps"]):
         print(f"mismatch seed {name}: offset {value:+.3f} ps", file=sys.stderr)
+    return circuit, seed, figures
+
+
+def cold_start_figures(circuit, seed, workdir, ledger, swept=None):
+    """Cold starts on COLD_START_CHANNELS of the seeded circuit (seeded_circuit).
+
+    G is judged against the gain that fits the seed's delay line at each
+    channel (model.fitted_gain). Every start gain is 10 % below the ideal
+    gain, so the LMS has to find G itself. swept maps a channel (GHz) to the
+    cold start that a sweep's first channel already made, read as if the
+    run had ended at its first write, or to None where that read failed;
+    those channels are not run again. coldstart_us is printed only when
+    every run locked with G judged good, so a run that never locks leaves
+    the row without a figure. residue_pp_ps is the worst residue after the
+    code table has settled over the fractional channels.
+    """
+    workdir = Path(workdir)
+    figures = {}
+    swept = swept or {}
 
     def one(freq):
         start_gain = COLD_START_GAIN * model.ideal_gain(circuit, freq * 1e9, MODULUS)
@@ -344,9 +394,19 @@ def cold_start_figures(params, workdir, corner, ledger, edges=None):
         _, frac = model.channel(freq * 1e9, MODULUS)
         return result, channel_time(result, model.gain_register(start_gain), frac == 0)
 
+    def taken(freq):
+        result = swept[freq]
+        if result is None:
+            return None, None
+        _, frac = model.channel(freq * 1e9, MODULUS)
+        start_word = model.gain_register(COLD_START_GAIN * model.ideal_gain(circuit, freq * 1e9, MODULUS))
+        return result, channel_time(result, start_word, frac == 0)
+
+    runs = [freq for freq in COLD_START_CHANNELS if freq not in swept]
     with ledger.part("cold_starts"):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            outcomes = list(pool.map(one, COLD_START_CHANNELS))
+            made = dict(zip(runs, pool.map(one, runs)))
+    outcomes = [taken(freq) if freq in swept else made[freq] for freq in COLD_START_CHANNELS]
 
     times, residues = {}, {"residue_calibrated_pp_ps": [], "residue_pp_ps": []}
     for freq, (result, value) in zip(COLD_START_CHANNELS, outcomes):
@@ -359,7 +419,11 @@ def cold_start_figures(params, workdir, corner, ledger, edges=None):
                         f"coldstart_{label}_gain_error_pct": result["gain_error_pct"],
                         f"coldstart_{label}_line_gain_error_pct": result["line_gain_error_pct"],
                         f"coldstart_{label}_band": result["band"], f"coldstart_{label}_trim": result["trim"],
-                        f"coldstart_{label}_cpu_s": result["cpu_s"], f"coldstart_{label}_run_us": result["run_us"]})
+                        f"coldstart_{label}_run_us": result["run_us"]})
+        if freq in swept:
+            figures[f"coldstart_{label}_from_sweep"] = 1
+        else:
+            figures[f"coldstart_{label}_cpu_s"] = result["cpu_s"]
         shown = "none" if value is None else f"{value:.3f} us"
         print(f"cold start {freq:.1f} GHz: {shown}, locked {result['locked_us']:.3f} us, "
               f"G {result['gain_error_pct']:+.2f} %, band {result['band']}, trim {result['trim']}", file=sys.stderr)
@@ -586,24 +650,25 @@ def loop_equations(corner, ledger, sense=True):
 
 
 def model_bench(corner, name, ledger):
-    """The model bench: the loop equations, the model runs, the cold starts and the jitter estimate.
+    """The model bench: the loop equations, the model runs, the sweeps, the cold starts and the jitter estimate.
 
-    The sweep bench (make poincare) takes the same blocks and band table,
-    then the worst DTC seed and the Poincare sweeps.
+    The sweep bench (make poincare) takes the same blocks, band table and
+    seeded circuit, and runs the sweeps alone with the longer dwell.
     """
     workdir = corner.workdir
     if name == "sweep":
-        params, table, figures, _ = blocks(corner, ledger)
+        params, table, figures, edges = blocks(corner, ledger)
         params = replace(params, **model.band_table(table))
-        # the delay line of the seed with the largest INL carries the DTC's nonlinearity
-        seeds = mismatch.dtc_seeds(corner, workdir / "dtc_mismatch", params.code_limit)
-        worst = seeds["seeds"][seeds["worst"]]
-        params = replace(params, **worst["fit"])
-        figures.update({"dtc_seed": seeds["worst"], "dtc_seed_inl_ps": worst["inl_ps"],
-                        "dtc_seed_misfit_ps": worst["misfit_ps"]})
-        sweep, records = poincare.sweep_figures(corner, params, workdir / "poincare")
+        circuit, _, seeded = seeded_circuit(params, workdir / "cold_start", corner, ledger, edges)
+        figures.update(seeded)
+        with ledger.part("sweeps"):
+            sweep, records = poincare.sweep_figures(corner, circuit, workdir / "poincare",
+                                                    dwell=poincare.LONG_DWELL_CYCLES,
+                                                    start_gain_scale=COLD_START_GAIN)
         figures.update(sweep)
-        figures.update(spur_figures(records))
+        poincare.print_channels(records, sys.stderr)
+        if "poincare_gap_mhz" in figures:
+            figures.update(spur_figures(records))
         return figures
 
     params, figures, edges = loop_equations(corner, ledger)

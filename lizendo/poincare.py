@@ -16,10 +16,8 @@ MODULUS = 5
 MU = 2
 WORKERS = 2
 
-# The nominal sequence after a divide write takes about 10,400 cycles (band 2112, acquire 1024,
-# trim 1600, calibrate 4096, trim 1600). 2^14 cycles also hold the longest calibration (four
-# windows) and the recorded cycles after locked, with about 1,600 cycles to spare.
 DWELL_CYCLES = 16384
+LONG_DWELL_CYCLES = 16384
 RECORD_CYCLES = 250
 FINAL_PERIODS = 4
 
@@ -27,7 +25,7 @@ STATE_NODES = ["s2", "s1", "s0"]
 RATIO_NODES = ["r2", "r1", "r0"]
 CLOSED_STATES = (3, 4, 5, 6)
 DIVIDE_ADDRESS = 1
-LOCKED_BIT, LOSS_BIT, CAL_FAIL_BIT, LOCK_FAIL_BIT = 0, 1, 3, 4
+LOCKED_BIT, LOSS_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, LOCK_FAIL_BIT = 0, 1, 2, 3, 4
 
 
 def divide_word(freq, modulus=MODULUS):
@@ -35,17 +33,44 @@ def divide_word(freq, modulus=MODULUS):
     return nint | (frac << 4) | (modulus << 8)
 
 
-def sweep_run(params, freqs, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU):
+def first_cycles(freq, modulus=MODULUS):
+    """Reference cycles of the first channel, a cold start as long as model.cold_start runs it."""
+    _, frac = model.channel(freq, modulus)
+    length = model.COLD_START_INTEGER if frac == 0 else model.COLD_START_FRACTIONAL
+    return int(round(length / model.TREF))
+
+
+def write_cycles(count, dwell, first):
+    """Reference cycle of each divide write after the first channel of count."""
+    return [first + k * dwell for k in range(count - 1)]
+
+
+def channel_spans(count, dwell, first):
+    """(start, stop) in s of every channel: the cold start, then each write to the next."""
+    bounds = [model.T_START - model.TREF] + [model.T_START + cycle * model.TREF
+                                             for cycle in write_cycles(count, dwell, first)]
+    bounds.append(bounds[-1] + (dwell if count > 1 else first) * model.TREF)
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def sweep_run(params, freqs, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU, start_gain=None, gain_first=False):
     """One model run through freqs: a cold start on the first, then a divide write every dwell cycles.
 
-    The run ends dwell cycles after the last write. The status register is
-    read for the whole run.
+    The first channel runs as long as a cold start of its own, and the run
+    ends dwell cycles after the last write. The status register is read
+    for the whole run, or only from the first write on with gain_first, so
+    that rdata carries G through the cold start.
     """
     nint, frac = model.channel(freqs[0], modulus)
-    writes = tuple((k * dwell, DIVIDE_ADDRESS, divide_word(freq, modulus)) for k, freq in enumerate(freqs) if k)
-    return model.Run(nint=nint, frac=frac, modulus=modulus, gain=model.ideal_gain(params, freqs[0], modulus),
-                     vstart=params.vdd / 2, length=len(freqs) * dwell * model.TREF, lms=True, cold=True,
-                     mu=mu, writes=writes, read_address=model.STATUS_ADDRESS)
+    first = first_cycles(freqs[0], modulus)
+    cycles = write_cycles(len(freqs), dwell, first)
+    writes = tuple((cycle, DIVIDE_ADDRESS, divide_word(freq, modulus)) for cycle, freq in zip(cycles, freqs[1:]))
+    gain = model.ideal_gain(params, freqs[0], modulus) if start_gain is None else start_gain
+    stop = channel_spans(len(freqs), dwell, first)[-1][1]
+    return model.Run(nint=nint, frac=frac, modulus=modulus, gain=gain, vstart=params.vdd / 2,
+                     length=stop - model.T_START, lms=True, cold=True, mu=mu, writes=writes,
+                     read_address=model.GAIN_ADDRESS if gain_first else model.STATUS_ADDRESS,
+                     read_after=model.STATUS_ADDRESS)
 
 
 def value_at(values, when):
@@ -92,7 +117,8 @@ def judge_channel(start, stop, states, status, refd_edges, div_edges, ratio_valu
     if any(code is None for _, code in inside):
         raise MeasurementError(f"the state turns unknown between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
     # rdata shows the divide register in the cycles of the writes that open and close the dwell
-    word = [(time, value) for time, value in status if start + 2 * model.TREF < time < stop - model.TREF]
+    word = [] if status is None else \
+        [(time, value) for time, value in status if start + 2 * model.TREF < time < stop - model.TREF]
     if any(value is None for _, value in word):
         raise MeasurementError(f"the status word turns unknown between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
 
@@ -107,7 +133,7 @@ def judge_channel(start, stop, states, status, refd_edges, div_edges, ratio_valu
             reasons.append(f"left locked at {(left[0] - start) * 1e6:.3f} us")
         if locked > stop - record * model.TREF:
             reasons.append(f"locked at {(locked - start) * 1e6:.3f} us, too late to judge")
-    first = value_at(status, start + 2 * model.TREF)
+    first = None if status is None else value_at(status, start + 2 * model.TREF)
     words = ([] if first is None else [first]) + [value for _, value in word]
     if any(value >> LOCK_FAIL_BIT & 1 for value in words):
         reasons.append("lock_fail")
@@ -131,15 +157,23 @@ def judge_channel(start, stop, states, status, refd_edges, div_edges, ratio_valu
 
     div_edges = np.asarray(div_edges, dtype=float)
     kept = div_edges[(div_edges > window - 0.5 * model.TREF) & (div_edges < stop)]
+    cal_done = bool(words and words[-1] >> CAL_DONE_BIT & 1)
+    cal_fail = bool(words and words[-1] >> CAL_FAIL_BIT & 1)
     return {"locked": not reasons, "reasons": reasons,
             "locked_us": None if locked is None else (locked - start) * 1e6,
-            "cal_fail": bool(words and words[-1] >> CAL_FAIL_BIT & 1),
+            "held_cycles": None if locked is None else (stop - locked) / model.TREF,
+            "cal_done": cal_done, "cal_fail": cal_fail, "status_read": status is not None,
             "final_ps": final, "deviation_ps": deviation, "errors_ps": errors,
             "div_edges": kept, "ratios": divide_ratios(kept, ratio_values) if kept.size > 1 else np.array([])}
 
 
-def read_sweep(directory, freqs, dwell, modulus=MODULUS):
-    """Verdicts of every channel of one run from its edges.vcd, in the order swept."""
+def read_sweep(directory, freqs, dwell, modulus=MODULUS, gain_first=False):
+    """Verdicts of every channel of one run from its edges.vcd, in the order swept.
+
+    A channel counts as calibrated where it locked on a fractional ratio and
+    its status ends with cal_done and without cal_fail. With gain_first the
+    first channel has no status word and is judged on its states alone.
+    """
     changes = model.read_changes(Path(directory) / "edges.vcd")
     states = model.bus_values(changes, STATE_NODES)
     status = model.bus_values(changes, model.RDATA_NODES)
@@ -149,12 +183,14 @@ def read_sweep(directory, freqs, dwell, modulus=MODULUS):
         if edges[name].size == 0:
             raise MeasurementError(f"{directory}: no {name} edges")
     results = []
-    for k, freq in enumerate(freqs):
-        start = model.T_START + (k * dwell - (1 if k == 0 else 0)) * model.TREF
-        stop = model.T_START + (k + 1) * dwell * model.TREF
-        result = judge_channel(start, stop, states, status, edges["refd_dig"], edges["div_dig"], ratios,
-                               modulus)
-        results.append({"freq": freq, **result})
+    spans = channel_spans(len(freqs), dwell, first_cycles(freqs[0], modulus))
+    for k, (freq, (start, stop)) in enumerate(zip(freqs, spans)):
+        result = judge_channel(start, stop, states, None if gain_first and k == 0 else status,
+                               edges["refd_dig"], edges["div_dig"], ratios, modulus)
+        _, frac = model.channel(freq, modulus)
+        result["calibrated"] = bool(result["locked"] and frac != 0 and result["cal_done"]
+                                    and not result["cal_fail"])
+        results.append({"freq": freq, "start": start, "stop": stop, "directory": str(directory), **result})
     return results
 
 
@@ -205,15 +241,16 @@ def gap(freqs_forward, failed_forward, freqs_backward, failed_backward):
     return widest
 
 
-def sweep(params, freqs, directory, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU):
+def sweep(params, freqs, directory, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU, start_gain=None,
+          gain_first=False):
     """One run through freqs in the order given; returns the verdicts and the cpu seconds."""
     model.check_build()
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    run = sweep_run(params, freqs, dwell, modulus, mu)
+    run = sweep_run(params, freqs, dwell, modulus, mu, start_gain, gain_first)
     _, _, cpu = spice.run(model.deck(params, run, directory), directory, "sweep",
                           expect=["vctrl_end", "points"], extra_osdi=[model.OSDI], timeout=6 * 3600)
-    return read_sweep(directory, freqs, dwell, modulus), cpu
+    return read_sweep(directory, freqs, dwell, modulus, gain_first), cpu
 
 
 def save_records(path, records):
@@ -225,43 +262,92 @@ def save_records(path, records):
             arrays[f"{name}_div_edges"] = result["div_edges"]
             arrays[f"{name}_ratios"] = result["ratios"]
             arrays[f"{name}_locked"] = np.array(result["locked"])
+            arrays[f"{name}_calibrated"] = np.array(result.get("calibrated", False))
     np.savez_compressed(path, **arrays)
 
 
-def sweep_figures(corner, params, workdir, channels=CHANNELS, dwell=DWELL_CYCLES, workers=WORKERS):
+def direction_figures(name, results, cpu, dwell):
+    """Printed figures of one direction, and its failed channels."""
+    failed = [r["freq"] for r in results if not r["locked"]]
+    times = [r["locked_us"] for r in results[1:] if r["locked"]]
+    held = [r["held_cycles"] for r in results[1:] if r["locked"]]
+    settle = [r["deviation_ps"] for r in results if r["locked"]]
+    span = results[-1]["stop"] - model.T_START if results else 0.0
+    figures = {f"poincare_{name}_failed": len(failed),
+               f"poincare_{name}_locked_max_us": max(times) if times else float("nan"),
+               f"poincare_{name}_first_locked_us": results[0]["locked_us"] if results[0]["locked"] else float("nan"),
+               f"poincare_{name}_held_min_cycles": min(held) if held else float("nan"),
+               f"poincare_{name}_settle_max_ps": max(settle) if settle else float("nan"),
+               f"poincare_{name}_cal_fail": sum(r["cal_fail"] for r in results),
+               f"poincare_{name}_calibrated": sum(r["calibrated"] for r in results),
+               f"poincare_{name}_cpu_s": cpu,
+               f"poincare_{name}_cpu_s_per_us": cpu / ((span + model.T_START) * 1e6)}
+    return figures, failed
+
+
+def sweep_figures(corner, params, workdir, channels=CHANNELS, dwell=DWELL_CYCLES, workers=WORKERS,
+                  start_gain_scale=None):
     """Forward and backward sweeps at a corner on up to two workers; figures and the records.
 
-    The records are the divider edges and ratios of the last cycles of
-    every channel, by direction, and are also saved in poincare.npz.
+    The records are the verdicts of every channel by direction, with the
+    divider edges and ratios of their last cycles, also saved in
+    poincare.npz. start_gain_scale sets the start gain of each run's cold
+    start against its ideal gain, and the forward run then reads G through
+    its first channel, so that channel can stand for a cold start of its
+    own. A run that stops is printed and leaves out the figures that need
+    both directions (poincare_channels and poincare_gap_mhz) and the
+    records.
     """
     workdir = Path(workdir)
     channels = sorted(channels)
     directions = {"forward": channels, "backward": channels[::-1]}
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
-        jobs = {name: pool.submit(sweep, params, freqs, workdir / name, dwell)
-                for name, freqs in directions.items()}
-        outcome = {name: job.result() for name, job in jobs.items()}
 
-    figures = {"poincare_channels": min(len(outcome[name][0]) for name in directions)}
-    failed = {name: [r["freq"] for r in outcome[name][0] if not r["locked"]] for name in directions}
-    figures["poincare_gap_mhz"] = gap(directions["forward"], failed["forward"],
-                                      directions["backward"], failed["backward"]) / 1e6
-    records = {}
-    for name in directions:
-        results, cpu = outcome[name]
-        times = [r["locked_us"] for r in results if r["locked"]]
-        figures[f"poincare_{name}_failed"] = len(failed[name])
-        figures[f"poincare_{name}_locked_max_us"] = max(times) if times else float("nan")
-        figures[f"poincare_{name}_cal_fail"] = sum(r["cal_fail"] for r in results)
-        figures[f"poincare_{name}_cpu_s"] = cpu
-        figures[f"poincare_{name}_cpu_s_per_us"] = cpu / ((len(results) * dwell * model.TREF + model.T_START) * 1e6)
+    def one(name):
+        freqs = directions[name]
+        gain = None if start_gain_scale is None else \
+            start_gain_scale * model.ideal_gain(params, freqs[0], MODULUS)
+        return sweep(params, freqs, workdir / name, dwell, start_gain=gain,
+                     gain_first=start_gain_scale is not None and name == "forward")
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        jobs = {name: pool.submit(one, name) for name in directions}
+        outcome, stopped = {}, []
+        for name, job in jobs.items():
+            try:
+                outcome[name] = job.result()
+            except (spice.SimulationError, MeasurementError) as error:
+                print(f"poincare {corner.name} {name}: sweep stopped: {error}", file=sys.stderr)
+                stopped.append(name)
+
+    figures, failed, records = {}, {}, {}
+    for name, (results, cpu) in outcome.items():
+        values, failed[name] = direction_figures(name, results, cpu, dwell)
+        figures.update(values)
         for r in results:
             if not r["locked"]:
                 print(f"poincare {corner.name} {name}: {r['freq'] / 1e9:.1f} GHz failed: "
                       + "; ".join(r["reasons"]), file=sys.stderr)
         records[name] = results
+    figures["poincare_dwell_cycles"] = dwell
+    if stopped:
+        return figures, None
+    figures["poincare_channels"] = min(len(outcome[name][0]) for name in directions)
+    figures["poincare_gap_mhz"] = gap(directions["forward"], failed["forward"],
+                                      directions["backward"], failed["backward"]) / 1e6
     save_records(workdir / "poincare.npz", records)
     return figures, records
+
+
+def print_channels(records, file=sys.stdout):
+    """One line a channel: lock, time to locked, cycles held, settling of the tail and calibration."""
+    for name, results in records.items():
+        for r in results:
+            locked = "none" if r["locked_us"] is None else f"{r['locked_us']:.3f} us"
+            held = "none" if r["held_cycles"] is None else f"{r['held_cycles']:.0f}"
+            deviation = "none" if r["deviation_ps"] is None else f"{r['deviation_ps']:.3f} ps"
+            print(f"{name} {r['freq'] / 1e9:.1f} GHz: locked {int(r['locked'])} at {locked}, held {held} cycles, "
+                  f"averaged error within {deviation}, cal_done {int(r['cal_done'])}, "
+                  f"cal_fail {int(r['cal_fail'])}, calibrated {int(r['calibrated'])}", file=file)
 
 
 def table_parameters(corner_name, table_path):
@@ -332,12 +418,7 @@ def main(argv):
     clock = time.process_time()
     figures, records = sweep_figures(spice.Corner.local(args.corner, args.workdir), params, args.workdir,
                                      channels, args.dwell, args.workers)
-    for name, results in records.items():
-        for r in results:
-            locked = "none" if r["locked_us"] is None else f"{r['locked_us']:.3f}"
-            deviation = "none" if r["deviation_ps"] is None else f"{r['deviation_ps']:.3f}"
-            print(f"{name} {r['freq'] / 1e9:.1f} GHz locked {int(r['locked'])} at {locked} us, "
-                  f"averaged error within {deviation} ps, cal_fail {int(r['cal_fail'])}")
+    print_channels(records or {})
     figures["python_cpu_s"] = time.process_time() - clock
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

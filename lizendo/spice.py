@@ -1,7 +1,8 @@
 import os
 import re
-import resource
 import subprocess
+import tempfile
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -156,18 +157,27 @@ def run(deck, directory, name, expect=(), extra_osdi=(), timeout=3600):
     write_spiceinit(directory, extra_osdi)
     path = directory / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=directory,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
+    # The processor time is that of this ngspice alone, from wait4, because the children's
+    # total of the process also holds the runs of other threads that end meanwhile.
+    with tempfile.TemporaryFile("w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=directory, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        killed = []
+        timer = threading.Timer(timeout, lambda: (killed.append(True), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    if killed:
         raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
+    cpu = usage.ru_utime + usage.ru_stime
     (directory / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {directory / name}.log")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {directory / name}.log")
     for line in log.splitlines():
         low = line.lower()
         if low.startswith("error") or "simulation interrupted" in low or "timestep too small" in low:

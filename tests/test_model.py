@@ -885,3 +885,46 @@ def test_deck_clocks_the_logic_without_an_analog_reference(tmp_path):
     assert "pulse(" not in text
     assert 'd_source input_file="reference.txt"' in text
     assert (tmp_path / "reference.txt").read_text().count("\n") > 20
+
+
+# processor time of one simulator among parallel ones
+
+RC_DECK = """rc {points}
+V1 in 0 sin(0 1 1meg)
+R1 in out 1k
+C1 out 0 1n
+.control
+tran 1n {stop}
+let points = length(time)
+print points
+.endc
+.end
+"""
+
+
+def test_each_run_reports_its_own_processor_time_when_runs_overlap(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    import resource
+
+    def usage():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return children.ru_utime + children.ru_stime
+
+    def one(label, stop):
+        _, _, cpu = spice.run(RC_DECK.format(points=label, stop=stop), tmp_path / label, "rc", expect=["points"])
+        return cpu
+
+    before = usage()
+    # the short run ends while the long one is still running
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_run = pool.submit(one, "long", "400u")
+        short_run = pool.submit(one, "short", "40u")
+        long_cpu, short_cpu = long_run.result(), short_run.result()
+    total = usage() - before
+    assert long_cpu > 4 * short_cpu
+    assert long_cpu + short_cpu == pytest.approx(total, rel=0.02, abs=0.02)
+
+
+def test_a_run_that_does_not_finish_in_time_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run(RC_DECK.format(points="slow", stop="40m"), tmp_path, "rc", expect=["points"], timeout=0.2)

@@ -96,6 +96,19 @@ def test_divide_ratios_from_the_retimed_bits():
         poincare.divide_ratios(div[:1], values)
 
 
+def test_calibration_flags_come_from_the_last_status_word():
+    steady = np.zeros(DWELL)
+    done = channel(steady, status=[(0.0, 0), (START + 900 * TREF, 1 | 1 << 2)])
+    assert done["cal_done"] and not done["cal_fail"]
+    failed = channel(steady, status=[(0.0, 0), (START + 900 * TREF, 1 | 1 << 2 | 1 << 3)])
+    assert failed["cal_fail"] and failed["locked"]
+    refd, div = edges(steady)
+    unread = poincare.judge_channel(START, STOP, [(0.0, 2), (START + 900 * TREF, 5)], None, refd, div,
+                                    [(0.0, 2)])
+    assert unread["locked"] and not unread["cal_done"] and not unread["status_read"]
+    assert unread["held_cycles"] == pytest.approx(DWELL - 900)
+
+
 def test_recorded_cycles_carry_the_ratios():
     result = channel(np.zeros(DWELL), ratio=11)
     assert result["div_edges"].size == poincare.RECORD_CYCLES + 1
@@ -133,20 +146,40 @@ def test_gap_counts_a_channel_swept_one_way_only_and_refuses_unknown_failures():
         poincare.gap([], [], [], [])
 
 
-def test_sweep_run_writes_each_channel_a_dwell_apart_on_reference_edges():
+def test_sweep_run_writes_each_channel_a_dwell_apart_after_a_whole_cold_start():
     params = model.ModelParameters()
     run = poincare.sweep_run(params, [4.0e9, 4.1e9, 6.4e9], dwell=1000)
     assert (run.nint, run.frac, run.modulus, run.cold, run.lms) == (8, 0, 5, True, True)
-    assert run.writes == ((1000, 1, 8 | 1 << 4 | 5 << 8), (2000, 1, 12 | 4 << 4 | 5 << 8))
-    assert run.length == pytest.approx(3000 * TREF)
+    # the integer cold start lasts 6,260 cycles
+    assert run.writes == ((6260, 1, 8 | 1 << 4 | 5 << 8), (7260, 1, 12 | 4 << 4 | 5 << 8))
+    assert run.length == pytest.approx(8260 * TREF)
     lines = [line.split() for line in model.boot_vectors(params, run, 100).splitlines()]
     late = [line for line in lines if float(line[0]) > START]
     # boot clock low once the reference runs, writes set and cleared at falling reference edges
     assert all(line[1] == "0s" for line in late)
     writes = [float(line[0]) for line in late if line[-2] == "1s"]
-    assert writes == pytest.approx([START + 999.5 * TREF, START + 1999.5 * TREF])
+    assert writes == pytest.approx([START + 6259.5 * TREF, START + 7259.5 * TREF])
     address = [int("".join(bit[0] for bit in line[3:7]), 2) for line in late]
     assert address[-1] == model.STATUS_ADDRESS and 1 in address
+
+
+def test_a_fractional_first_channel_runs_the_longer_cold_start():
+    assert poincare.first_cycles(6.4e9) == 15540
+    assert poincare.first_cycles(4.0e9) == 6260
+    spans = poincare.channel_spans(3, 1000, 15540)
+    assert spans[0] == pytest.approx((START - TREF, START + 15540 * TREF))
+    assert spans[2] == pytest.approx((START + 16540 * TREF, START + 17540 * TREF))
+
+
+def test_gain_first_reads_g_until_the_first_write_then_status():
+    params = model.ModelParameters()
+    run = poincare.sweep_run(params, [4.0e9, 4.1e9], dwell=1000, gain_first=True, start_gain=30.0)
+    assert run.gain == 30.0
+    lines = [line.split() for line in model.boot_vectors(params, run, 100).splitlines()]
+    address = [(float(line[0]), int("".join(bit[0] for bit in line[3:7]), 2)) for line in lines]
+    before = [value for time, value in address if START - 0.7 * TREF < time < START + 6259 * TREF]
+    after = [value for time, value in address if time > START + 6260 * TREF]
+    assert set(before) == {model.GAIN_ADDRESS} and set(after) == {model.STATUS_ADDRESS}
 
 
 def test_timed_writes_too_close_or_out_of_order_are_refused():
