@@ -16,7 +16,11 @@ MODULUS = 5
 MU = 2
 WORKERS = 2
 
-DWELL_CYCLES = 16384
+# A hop takes one count on the present band and at most a neighbour step (64 + 128 cycles each),
+# acquire (4 x 256), one calibration window (2048) and the second trim (5 x (64 + 256)), about
+# 5,100 cycles, and the code table settles within 1,024 more; the recorded cycles end the dwell.
+DWELL_CYCLES = 6144
+# make poincare: the first sweep form, long enough for lz_ctrl's whole sequence on every channel
 LONG_DWELL_CYCLES = 16384
 RECORD_CYCLES = 250
 FINAL_PERIODS = 4
