@@ -16,10 +16,13 @@ MODULUS = 5
 MU = 2
 WORKERS = 2
 
-# A hop takes one count on the present band and at most a neighbour step (64 + 128 cycles each),
-# acquire (4 x 256), one calibration window (2048) and the second trim (5 x (64 + 256)), about
-# 5,100 cycles, and the code table settles within 1,024 more; the recorded cycles end the dwell.
-DWELL_CYCLES = 6144
+# A hop to the neighbouring band reaches locked 5,186 cycles after its write (two counts of
+# 64 + 512, acquire 4 x 256, one calibration window of 2048 and the short trim of 3 x 320), and
+# the code table settles within 1,024 more before the recorded cycles.
+DWELL_CYCLES = 6656
+# the first fractional channel after an integer cold start calibrates G from its start value,
+# which takes a second window
+CALIBRATE_WINDOW = 2048
 # make poincare: the first sweep form, long enough for lz_ctrl's whole sequence on every channel
 LONG_DWELL_CYCLES = 16384
 RECORD_CYCLES = 250
@@ -44,33 +47,41 @@ def first_cycles(freq, modulus=MODULUS):
     return int(round(length / model.TREF))
 
 
-def write_cycles(count, dwell, first):
-    """Reference cycle of each divide write after the first channel of count."""
-    return [first + k * dwell for k in range(count - 1)]
+def channel_cycles(freqs, dwell, modulus=MODULUS):
+    """Reference cycles of every channel: a whole cold start, then dwell for each hop.
+
+    A run that starts on an integer channel holds G at its start value
+    there, so the first fractional channel after it gets CALIBRATE_WINDOW
+    more.
+    """
+    fractional = [model.channel(freq, modulus)[1] != 0 for freq in freqs]
+    cycles = [first_cycles(freqs[0], modulus)]
+    for k in range(1, len(freqs)):
+        first_calibration = fractional[k] and not any(fractional[:k])
+        cycles.append(dwell + (CALIBRATE_WINDOW if first_calibration else 0))
+    return cycles
 
 
-def channel_spans(count, dwell, first):
+def channel_spans(freqs, dwell, modulus=MODULUS):
     """(start, stop) in s of every channel: the cold start, then each write to the next."""
-    bounds = [model.T_START - model.TREF] + [model.T_START + cycle * model.TREF
-                                             for cycle in write_cycles(count, dwell, first)]
-    bounds.append(bounds[-1] + (dwell if count > 1 else first) * model.TREF)
+    ends = np.cumsum(channel_cycles(freqs, dwell, modulus))
+    bounds = [model.T_START - model.TREF] + [model.T_START + int(cycle) * model.TREF for cycle in ends]
     return list(zip(bounds[:-1], bounds[1:]))
 
 
 def sweep_run(params, freqs, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU, start_gain=None, gain_first=False):
     """One model run through freqs: a cold start on the first, then a divide write every dwell cycles.
 
-    The first channel runs as long as a cold start of its own, and the run
-    ends dwell cycles after the last write. The status register is read
+    The channels run as long as channel_cycles gives, and the run ends with
+    the last channel. The status register is read
     for the whole run, or only from the first write on with gain_first, so
     that rdata carries G through the cold start.
     """
     nint, frac = model.channel(freqs[0], modulus)
-    first = first_cycles(freqs[0], modulus)
-    cycles = write_cycles(len(freqs), dwell, first)
-    writes = tuple((cycle, DIVIDE_ADDRESS, divide_word(freq, modulus)) for cycle, freq in zip(cycles, freqs[1:]))
+    cycles = np.cumsum(channel_cycles(freqs, dwell, modulus))
+    writes = tuple((int(cycle), DIVIDE_ADDRESS, divide_word(freq, modulus)) for cycle, freq in zip(cycles, freqs[1:]))
     gain = model.ideal_gain(params, freqs[0], modulus) if start_gain is None else start_gain
-    stop = channel_spans(len(freqs), dwell, first)[-1][1]
+    stop = model.T_START + int(cycles[-1]) * model.TREF
     return model.Run(nint=nint, frac=frac, modulus=modulus, gain=gain, vstart=params.vdd / 2,
                      length=stop - model.T_START, lms=True, cold=True, mu=mu, writes=writes,
                      read_address=model.GAIN_ADDRESS if gain_first else model.STATUS_ADDRESS,
@@ -94,9 +105,11 @@ def divide_ratios(div_edges, ratio_values):
     div_edges = np.asarray(div_edges, dtype=float)
     if div_edges.size < 2:
         raise MeasurementError("fewer than two divider edges")
+    times = np.array([time for time, _ in ratio_values], dtype=float)
+    middles = 0.5 * (div_edges[:-1] + div_edges[1:])
     ratios = []
-    for begin, end in zip(div_edges[:-1], div_edges[1:]):
-        value = value_at(ratio_values, 0.5 * (begin + end))
+    for begin, index in zip(div_edges[:-1], np.searchsorted(times, middles, side="right") - 1):
+        value = None if index < 0 else ratio_values[index][1]
         if value is None:
             raise MeasurementError(f"the ratio bits are unknown at {begin * 1e6:.4f} us")
         ratios.append(8 + value)
@@ -187,7 +200,7 @@ def read_sweep(directory, freqs, dwell, modulus=MODULUS, gain_first=False):
         if edges[name].size == 0:
             raise MeasurementError(f"{directory}: no {name} edges")
     results = []
-    spans = channel_spans(len(freqs), dwell, first_cycles(freqs[0], modulus))
+    spans = channel_spans(freqs, dwell, modulus)
     for k, (freq, (start, stop)) in enumerate(zip(freqs, spans)):
         result = judge_channel(start, stop, states, None if gain_first and k == 0 else status,
                                edges["refd_dig"], edges["div_dig"], ratios, modulus)

@@ -150,15 +150,15 @@ def test_sweep_run_writes_each_channel_a_dwell_apart_after_a_whole_cold_start():
     params = model.ModelParameters()
     run = poincare.sweep_run(params, [4.0e9, 4.1e9, 6.4e9], dwell=1000)
     assert (run.nint, run.frac, run.modulus, run.cold, run.lms) == (8, 0, 5, True, True)
-    # the integer cold start lasts 6,260 cycles
-    assert run.writes == ((6260, 1, 8 | 1 << 4 | 5 << 8), (7260, 1, 12 | 4 << 4 | 5 << 8))
-    assert run.length == pytest.approx(8260 * TREF)
+    # the integer cold start lasts 6,260 cycles, and 4.1 GHz calibrates G for the first time
+    assert run.writes == ((6260, 1, 8 | 1 << 4 | 5 << 8), (9308, 1, 12 | 4 << 4 | 5 << 8))
+    assert run.length == pytest.approx(10308 * TREF)
     lines = [line.split() for line in model.boot_vectors(params, run, 100).splitlines()]
     late = [line for line in lines if float(line[0]) > START]
     # boot clock low once the reference runs, writes set and cleared at falling reference edges
     assert all(line[1] == "0s" for line in late)
     writes = [float(line[0]) for line in late if line[-2] == "1s"]
-    assert writes == pytest.approx([START + 6259.5 * TREF, START + 7259.5 * TREF])
+    assert writes == pytest.approx([START + 6259.5 * TREF, START + 9307.5 * TREF])
     address = [int("".join(bit[0] for bit in line[3:7]), 2) for line in late]
     assert address[-1] == model.STATUS_ADDRESS and 1 in address
 
@@ -166,7 +166,10 @@ def test_sweep_run_writes_each_channel_a_dwell_apart_after_a_whole_cold_start():
 def test_a_fractional_first_channel_runs_the_longer_cold_start():
     assert poincare.first_cycles(6.4e9) == 15540
     assert poincare.first_cycles(4.0e9) == 6260
-    spans = poincare.channel_spans(3, 1000, 15540)
+    # no extra window when the run starts fractional, one before the first fractional channel otherwise
+    assert poincare.channel_cycles([6.4e9, 6.3e9, 6.0e9, 5.9e9], 1000) == [15540, 1000, 1000, 1000]
+    assert poincare.channel_cycles([4.0e9, 4.5e9, 4.6e9, 4.7e9], 1000) == [6260, 1000, 3048, 1000]
+    spans = poincare.channel_spans([6.4e9, 6.3e9, 6.2e9], 1000)
     assert spans[0] == pytest.approx((START - TREF, START + 15540 * TREF))
     assert spans[2] == pytest.approx((START + 16540 * TREF, START + 17540 * TREF))
 
@@ -179,6 +182,7 @@ def test_gain_first_reads_g_until_the_first_write_then_status():
     address = [(float(line[0]), int("".join(bit[0] for bit in line[3:7]), 2)) for line in lines]
     before = [value for time, value in address if START - 0.7 * TREF < time < START + 6259 * TREF]
     after = [value for time, value in address if time > START + 6260 * TREF]
+    assert after
     assert set(before) == {model.GAIN_ADDRESS} and set(after) == {model.STATUS_ADDRESS}
 
 

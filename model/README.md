@@ -92,7 +92,7 @@ Block benches feed the model through from_benches: the oscillator table of the b
 
 ## Cold start
 
-cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the gain that fits the delay line at the channel for the rest of the run. That gain (fitted_gain) is the one whose codes, with lz_ctrl's rounding and code limit, give the fractional delays with the least squared error on the fitted transfer, which on a straight line is the line's own ideal gain. With a mismatch seed's segment offsets it follows the slope of the codes the channel uses (doc/failures/model-dtc-residue.md). The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %.
+cold_start runs lz_ctrl through its whole sequence as a user starts it. The boot writes the divide register for the channel, pump code 0, the LMS step mu, the start gain, the code limit of the DTC table, and the control register with enable and lms_enable set and start_state 0. The filter is preset at vmid. Times count from the clock edge that writes enable. The cold start time is the later of the state reaching locked and G entering 2 % of the gain that fits the delay line at the channel for the rest of the run. That gain (fitted_gain) is the one whose codes, with lz_ctrl's rounding and code limit, give the fractional delays with the least squared error on the fitted transfer, which on a straight line is the line's own ideal gain. With a mismatch seed's segment offsets it follows the slope of the codes the channel uses (doc/failures/model-dtc-residue.md). The run fails if the state never reaches locked or leaves it again, and no cold start time is given where G ends outside 2 %. The model bench runs the cold starts at 5.1 and 6.3 GHz on their own and takes the one at 4.0 GHz from the first channel of the upward sweep, which boots the same circuit in the same way and reads G until its first divide write (Poincaré sweeps).
 
 A run lasts as long as lz_ctrl's sequence needs, counted from its localparams: bias (512 cycles), a band search of five counts of 128 and two of 512 cycles with 64 cycles of settling each, four lock windows of 256 cycles in acquire and a trim of five bits (64 and 256 cycles a bit), 5,248 cycles in all. An integer channel adds two lock windows and 500 cycles in locked (12.52 µs). A fractional channel adds up to three calibration windows of 2,048 cycles and the second trim, then TABLE_CYCLES (2,048, twice the longest settling of the code table in the logic bench) for the code table and RESIDUE_CYCLES (500) over which the residue is read (31.08 µs).
 
@@ -113,41 +113,32 @@ The bandwidth and margin rows come from the loop equations in Python (lizendo.lo
 
 ## Poincaré sweeps
 
-lizendo/poincare.py sweeps the channels of the 100 MHz raster in one run upward from a cold start at the lowest channel and in one run downward from a cold start at the highest. Each run boots as cold_start does, with the ideal gain and the LMS enabled, and then writes the divide register of the next channel every 16,384 reference cycles (32.8 µs). lz_ctrl's own channel change takes each channel through band, acquire, trim, calibrate, trim and locked. The nominal sequence takes about 10,400 cycles, so the dwell also holds four calibration windows and the recorded cycles, with about 1,600 cycles to spare. A channel that also needs the neighbour band in acquire does not fit, and it fails. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_fail and lock_fail.
+The model bench sweeps the 25 channels of the 100 MHz raster in one run upward from a cold start at 4.0 GHz and in one run downward from a cold start at 6.4 GHz, on two workers (lizendo/poincare.py). Both runs take the seeded circuit of the cold starts, with the delay line of the DTC seed with the largest INL and the detector of the worst detector seed (loop.seeded_circuit), the start gain 10 % below the ideal gain and the LMS on. The first channel runs as long as cold_start runs it (6,260 cycles on an integer channel, 15,540 on a fractional one), and lz_ctrl then gets a divide write every DWELL_CYCLES (6,144) reference cycles, which it takes through its own channel hop. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_done, cal_fail and lock_fail. The upward run reads G instead until its first write, so its first channel is the cold start at 4.0 GHz, and the model bench reads that channel's cold start figures with read_cold_start as if the run had ended one cycle before the write, instead of running it apart. doc/sweeps.md gives the choice of the dwell and the figures of each run.
 
-A channel locks when the state reaches locked after its divide write and holds it until the next write, lock_fail and a new loss_of_lock stay clear, and at least 250 cycles remain. Over the last 250 cycles of the dwell the error is sampled once per reference period and averaged over each fractional period, and every average must lie within 2 ps of the mean of the last four fractional periods. The status word is not read in the cycle of a write, where rdata shows the divide register (doc/failures/model-sweep-status-read.md).
+A channel locks when the state reaches locked after its divide write and holds it until the next write, lock_fail and a new loss_of_lock stay clear, and at least 250 cycles remain. Over the last 250 cycles of the dwell the error is sampled once per reference period and averaged over each fractional period, and every average must lie within 2 ps of the mean of the last four fractional periods. The status word is not read in the cycle of a write, where rdata shows the divide register (doc/failures/model-sweep-status-read.md). The first channel of the upward run has no status word and is judged on its states, which show lock_fail as hold and a loss of lock as a return to band. A channel counts as calibrated when it locked on a fractional ratio and its status ends with cal_done and without cal_fail. A channel that fails is printed with its reasons, and a run that stops leaves out poincare_channels, poincare_gap_mhz and the spur.
 
 | figure | meaning |
 |---|---|
 | poincare_channels | channels judged in each direction, the smaller of the two |
 | poincare_gap_mhz | widest interval of the swept span without lock in both directions, each channel standing for the frequencies nearer to it than to any other channel swept |
+| poincare_dwell_cycles | reference cycles of every channel after the first |
 | poincare_forward_failed, poincare_backward_failed | channels that failed in that direction |
+| poincare_forward_first_locked_us, poincare_backward_first_locked_us | time to locked of the cold start that opens the run |
 | poincare_forward_locked_max_us, poincare_backward_locked_max_us | longest time from a divide write to locked |
-| poincare_forward_cal_fail, poincare_backward_cal_fail | channels that ended with cal_fail (printed, not judged) |
-| poincare_forward_cpu_s, poincare_backward_cpu_s | CPU seconds of each run |
+| poincare_forward_held_min_cycles, poincare_backward_held_min_cycles | fewest cycles in locked before the next write, over the hops |
+| poincare_forward_settle_max_ps, poincare_backward_settle_max_ps | largest distance of an averaged error in the recorded cycles from its final value |
+| poincare_forward_calibrated, poincare_forward_cal_fail (and backward) | channels counted as calibrated, and channels that ended with cal_fail (printed, not judged) |
+| poincare_forward_cpu_s, poincare_forward_cpu_s_per_us (and backward) | CPU seconds of each run, and per microsecond of model time |
 
-The divider edges and the divide ratio of every divider period in the last 250 cycles of each channel go to poincare.npz in the run folder, for the spur. The map plots the error of reference period n + 1 against period n for every cycle with the loop closed (acquire, trim, calibrate, locked). `make poincare-figure POINCARE_RUN=folder` draws it into doc/figures/poincare_tt.png.
+The divider edges and the divide ratio of every divider period in the last 250 cycles of each channel go to poincare.npz in the run folder, for the spur. The map plots the error of reference period n + 1 against period n for every cycle with the loop closed (acquire, trim, calibrate, locked). `make poincare-figure` draws it from the model bench's run folder (build/local/model/tt/poincare unless POINCARE_RUN is given) into doc/figures/poincare_tt.png.
 
-A three-channel sweep (5.0, 5.1 and 5.2 GHz) at tt, with nominal blocks and the band table of a vco bench run at tt, locked every channel in both directions with the error averaged over each fractional period within 0.003 ps of its final value. The end measurements of the deck failed in both runs (fixed since by end_probe), so the channels were judged from the edges.vcd of each run.
-
-| direction | channel | time to locked | divide ratios in the last 250 cycles |
-|---|---|---|---|
-| forward | 5.0 GHz (cold start) | 10.50 µs | 250 of 10 |
-| forward | 5.1 GHz | 17.28 µs | 200 of 10, 50 of 11 |
-| forward | 5.2 GHz | 16.77 µs | 150 of 10, 100 of 11 |
-| backward | 5.2 GHz (cold start) | 17.79 µs | 150 of 10, 100 of 11 |
-| backward | 5.1 GHz | 16.77 µs | 200 of 10, 50 of 11 |
-| backward | 5.0 GHz | 9.47 µs | 250 of 10 |
-
-Each run covered 98.3 µs and took about 10 minutes of one processor, about 6 CPU seconds a microsecond, before the step count was halved. The full sweep of 25 channels at tt, at about 4.6 CPU seconds a microsecond, is in doc/sweeps.md.
-
-Bench sweep (`make poincare CORNER=name`) calls `poincare.sweep_figures(corner, params, workdir)` with the parameters that the model bench fits at that corner, outside CI. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
+`make poincare CORNER=name` runs bench sweep, the same blocks, seeded circuit and sweeps with 16,384 cycles a channel (LONG_DWELL_CYCLES), which lz_ctrl's whole sequence needs when a channel change runs the full band search and both trims. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks, the ideal start gain and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
 
 ## Spur
 
 lizendo/spur.py measures the fractional spur of a locked tail from the divider edges and the divide ratio of each divider period (8 plus the retimed bits r2 r1 r0, which the deck records in edges.vcd). The VCO completes exactly the divide ratio in cycles between two divider edges, so its phase at an edge is the running sum of the ratios, and the phase error is that sum less the channel frequency times the time. The window is the last whole number of fractional periods (M reference periods each), at least 8 of them. The mean and the linear drift come from the mean of each fractional period, which the fractional pattern cannot move, and are removed from every sample. The DFT bins on multiples of fref/M up to fref/2 are the fractional spurs, and each stands at 20 log10(φ/2) dBc for a peak deviation φ. The largest bin off those multiples is printed beside them as other_dbc. A record that is missing, empty, out of order, off the raster or shorter than the window fails.
 
-model_spur runs a cold start with the LMS on and takes the tail from its last part, which must lie wholly in locked.
+spur_dbc is the worst fractional spur over the recorded tails of the calibrated channels of both sweeps, so it carries the worst DTC seed's delay line at the corner. spur_channel_ghz and spur_offset_mhz locate it, spur_channels counts the tails measured (40 when all 20 fractional channels calibrate in both directions), and spur_channels_uncalibrated counts the fractional channels left out. The integer channels have no fractional pattern and are not counted. model_spur runs a single cold start with the LMS on and takes the tail from its last part, which must lie wholly in locked.
 
 The model divider takes a new ratio 3.8 ps after its edge, so it does not count exactly the ratio in VCO cycles. The ratio pattern therefore moves the divider edges by about 0.3 ps at every change of ratio, and the measurement reads that as VCO phase. At 6.3 GHz this floor is −48.8 dBc at 200 MHz, which a calculation from the recorded ratios with the 3.8 ps lag reproduces within 0.7 dB. The DTC nonlinearity reaches the VCO only through the loop's response at 100 MHz and above, and seed 2 of tt added about −66 dBc at 100 MHz.
 
