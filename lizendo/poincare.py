@@ -16,10 +16,11 @@ MODULUS = 5
 MU = 2
 WORKERS = 2
 
-# A hop to the neighbouring band reaches locked 5,186 cycles after its write (two counts of
-# 64 + 512, acquire 4 x 256, one calibration window of 2048 and the short trim of 3 x 320), and
-# the code table settles within 1,024 more before the recorded cycles.
-DWELL_CYCLES = 6656
+# A hop reaches locked 4,610 to 5,762 cycles after its write when it keeps the band or steps up
+# to two bands (counts of 64 + 512, acquire 4 x 256, one calibration window of 2048 and the
+# short trim of 3 x 320). The code table then gets TABLE_CYCLES (2048), as after a cold start,
+# and the recorded cycles end the dwell.
+DWELL_CYCLES = 8192
 # the first fractional channel after an integer cold start calibrates G from its start value,
 # which takes a second window
 CALIBRATE_WINDOW = 2048
