@@ -1,25 +1,58 @@
-# Sweeps outside CI
+# Poincaré sweeps and spur
 
-The Poincaré sweeps and the spur over every channel take about an hour of one processor for each direction at a corner, so they run as `make poincare CORNER=name` and not in CI. The target runs bench sweep (lizendo/loop.py), which makes the model bench's block runs at the corner, the band table, four seeded DTC mismatch runs (seeds 1 to 4) whose worst INL sets the model's delay line (lizendo/mismatch.py), then the forward and the backward sweep on two workers (lizendo/poincare.py, model/README.md) and the spur of every calibrated channel tail (lizendo/spur.py). Each figure below is from the model.
+The model bench runs a forward sweep (4.0 to 6.4 GHz) and a backward sweep (6.4 to 4.0 GHz) over the 25 channels of the 100 MHz raster at every corner, as two workers, and prints poincare_gap_mhz, poincare_channels and spur_dbc from them. Both sweeps take the seeded circuit of the cold starts: the delay line of the DTC mismatch seed with the largest INL at the corner and the detector of the worst detector seed (the seeds that the bench runs once for the cold starts). Each run boots as a cold start with the start gain 10 % below the ideal gain, and lz_ctrl then takes every later channel through its own channel hop on a divide write. The deck, the verdict on each channel and the printed figures are described in model/README.md. Every figure below is from the model.
+
+## Channel timing
+
+The first channel of a run is a whole cold start, as long as cold_start runs it, and every later channel runs DWELL_CYCLES (8,192 reference cycles, 16.4 µs). The forward sweep reads G through its first channel, which is then the cold start at 4.0 GHz of the cold start row, so the model bench no longer runs that cold start on its own.
+
+| channel | reference cycles |
+|---|---|
+| first, integer (4.0 GHz) | 6,260 |
+| first, fractional (6.4 GHz) | 15,540 |
+| every hop | 8,192 |
+| first fractional hop after an integer cold start (4.1 GHz forward) | 8,192 + 2,048 |
+| forward run, in all | 204,916 (409.8 µs) |
+| backward run, in all | 212,148 (424.3 µs) |
+
+The dwell follows from the cycle counts of lz_ctrl's hops (doc/lz_ctrl.md) and the code table. A hop reaches locked 4,610 cycles after its write when it keeps the band, 5,186 when it steps to the neighbouring band and 5,762 at two bands, each with one calibration window and the short trim search. The code table then gets TABLE_CYCLES (2,048) in locked, as in a cold start, and the last 250 cycles are recorded. A hop over two bands needs 8,060 cycles on this count. A hop from an integer cold start calibrates G from its start value, which takes a second window, so that channel gets one window more. A hop that needs the whole trim search after the short one (1,600 cycles more) keeps 1,408 cycles in locked before the next write.
+
+A dwell of 6,656 cycles, which left a neighbour hop 1,024 cycles for the table, failed three channels at tt (doc/failures/model-sweep-dwell.md). In those runs the averaged error at 5.1 and 5.2 GHz moved by more than 2 ps from about 300 to about 1,040 cycles after locked and held within 2 ps afterwards.
+
+## Calibrated channels and the spur
+
+A channel counts as calibrated when it locked on a fractional ratio and its status word ends with cal_done and without cal_fail. The spur is the worst fractional spur over the recorded tails of the calibrated channels of both sweeps, up to 40 tails (20 fractional channels in each direction). spur_channels prints how many were measured and spur_channels_uncalibrated how many fractional channels were left out. The five integer channels (4.0, 4.5, 5.0, 5.5 and 6.0 GHz) have no fractional pattern and are not counted.
 
 ## tt
 
-The first sweep at tt ran before the DTC mismatch step was added to bench sweep, so its delay line is the fit to the nominal lz_dtc at the loop's timing. The python process that ran it was stopped after the decks were written, and the two decks were then run by hand with `ngspice -b sweep.sp` in their folders, and judged with lizendo.poincare.read_sweep, poincare.gap and loop.spur_figures, the same functions that bench sweep calls.
+Both runs were made by hand with `LIZENDO_CORNER=tt build/venv/bin/python -m lizendo.bench model` on this machine, with other simulations sharing it, and took the same seeds (DTC seed 2, detector seed 3).
 
-| figure | forward (4.0 to 6.4 GHz) | backward (6.4 to 4.0 GHz) |
+| figure | dwell 6,656 (commit 7feda92) | dwell 8,192 (commit 14ab80c) |
 |---|---|---|
-| channels judged | 25 | 25 |
-| channels that failed | none | none |
-| channels ending in cal_fail | 0 | 0 |
-| longest time from a divide write to locked | 17.3 µs | 17.8 µs |
-| model time and CPU | 819 µs, 3733 s | 819 µs, 3857 s |
+| channels judged in each direction | 25 | 25 |
+| channels failed forward, backward | 1 (5.2 GHz), 2 (5.4 and 5.1 GHz) | 0, 1 (5.4 GHz) |
+| poincare_gap_mhz | 200 | 100 |
+| longest write to locked of a channel judged locked, forward and backward | 14.98 µs (4.1 GHz), 11.52 µs | 14.98 µs (4.1 GHz), 11.52 µs |
+| fewest cycles in locked before the next write, channels judged locked | 896 | 2,432 |
+| largest move of the averaged error in the tails of locked channels | 0.27 ps | 0.07 ps |
+| calibrated channels forward, backward | 19, 18 | 20, 19 |
+| spur_dbc | −48.3 dBc at 5.3 GHz, 200 MHz | −48.2 dBc at 5.3 GHz, 200 MHz |
+| spur_channels, uncalibrated | 37, 3 | 39, 1 |
+| CPU seconds forward, backward | 582, 600 | 706, 721 |
+| CPU seconds a microsecond of model time | 1.73, 1.71 | 1.72, 1.70 |
 
-The widest interval without lock is 0 MHz (poincare_gap_mhz) over 25 channels in each direction (poincare_channels).
+At 8,192 cycles the one failure is the backward hop from 5.5 to 5.4 GHz. It counted band 28 and went back to 27, acquired in five windows, calibrated in one and needed the whole trim search after the short one, so it reached locked 7,040 cycles after its write (band from 0, acquire from 1,152, calibrate from 2,432, trim from 4,480 cycles). The averaged error then moved 9.8 ps in the recorded cycles, 1,152 cycles after locked, while the code table settled. In the run at 6,656 cycles the same hop also counted band 28, went back to 27 and needed the whole trim search. Such a hop needs about 9,340 cycles for a settled tail (7,040 + 2,048 + 250), which this dwell does not give.
 
-The worst fractional spur over the 50 calibrated tails is −48.8 dBc at 5.8 GHz, 200 MHz from the carrier. That level is set by the model's divider, which takes a new ratio 3.8 ps after its own edge (doc/failures/model-retiming-spur-floor.md), so it is a floor of the model and not a figure of the DTC. The spur row also needs the DTC's mismatch, which this run did not carry, so it stays in signoff/pending.
+The 4.0 GHz cold start read from the forward sweep locked at 10.50 µs with G held at its start word, and the cold start row took its worst time, 21.89 µs, from 5.1 GHz. In a three-channel check with nominal blocks and the tt band table, the first channel of a forward sweep and a cold start at 4.0 GHz run on its own went through the same states at the same times (locked at 11.008 µs) with the same G word, band and trim. The worst spur lies on the 200 MHz harmonic, where the model's divider takes its new ratio 3.8 ps after its own edge (doc/failures/model-retiming-spur-floor.md).
 
-doc/figures/poincare_tt.png shows the phase error of reference period n + 1 against period n over both sweeps at tt, for every cycle with the loop closed; `make poincare-figure POINCARE_RUN=folder` draws it from a sweep's run folder.
+## Processor time
+
+The sweeps are the largest part of the model bench. At 6,656 cycles a hop both directions met the 600 CPU seconds that each direction is given, and cpu_sweeps_s was 1,192 s, which includes about 10 s of reading the records. At 8,192 cycles, 22 % more model time, the two directions took 706 and 721 CPU seconds, over the 600 s, and cpu_sweeps_s was 1,436 s. The model bench at tt took 2,183 CPU seconds in all, of which 747 s were its other parts (blocks, seeds, loop equations, the cold starts at 5.1 and 6.3 GHz and the jitter estimate), so the sweeps add about 1,410 s to a bench that ran the 4.0 GHz cold start instead. The separate 4.0 GHz cold start that the forward sweep replaces took 20 CPU seconds for its 12.5 µs in that check.
 
 ## ss_hot and ff_cold
 
-Not run yet.
+Not run yet with the hops.
+
+## Long form
+
+`make poincare CORNER=name` runs bench sweep, the same blocks, seeded circuit and sweeps with 16,384 cycles a channel (LONG_DWELL_CYCLES). Before the hops and the mismatch seeds, that form at tt locked every channel in both directions, with at most 17.8 µs from a divide write to locked and a worst spur of −48.8 dBc at 5.8 GHz (200 MHz), at about 4.6 CPU seconds a microsecond. doc/figures/poincare_tt.png shows the map of that run. `make poincare-figure` draws the map from the model bench's run folder (build/local/model/tt/poincare).

@@ -113,7 +113,7 @@ The bandwidth and margin rows come from the loop equations in Python (lizendo.lo
 
 ## Poincaré sweeps
 
-The model bench sweeps the 25 channels of the 100 MHz raster in one run upward from a cold start at 4.0 GHz and in one run downward from a cold start at 6.4 GHz, on two workers (lizendo/poincare.py). Both runs take the seeded circuit of the cold starts, with the delay line of the DTC seed with the largest INL and the detector of the worst detector seed (loop.seeded_circuit), the start gain 10 % below the ideal gain and the LMS on. The first channel runs as long as cold_start runs it (6,260 cycles on an integer channel, 15,540 on a fractional one), and lz_ctrl then gets a divide write every DWELL_CYCLES (6,144) reference cycles, which it takes through its own channel hop. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_done, cal_fail and lock_fail. The upward run reads G instead until its first write, so its first channel is the cold start at 4.0 GHz, and the model bench reads that channel's cold start figures with read_cold_start as if the run had ended one cycle before the write, instead of running it apart. doc/sweeps.md gives the choice of the dwell and the figures of each run.
+The model bench sweeps the 25 channels of the 100 MHz raster in one run upward from a cold start at 4.0 GHz and in one run downward from a cold start at 6.4 GHz, on two workers (lizendo/poincare.py). Both runs take the seeded circuit of the cold starts, with the delay line of the DTC seed with the largest INL and the detector of the worst detector seed (loop.seeded_circuit), the start gain 10 % below the ideal gain and the LMS on. The first channel runs as long as cold_start runs it (6,260 cycles on an integer channel, 15,540 on a fractional one), and lz_ctrl then gets a divide write every DWELL_CYCLES (8,192) reference cycles, which it takes through its own channel hop. The first fractional channel after an integer cold start gets a calibration window (2,048 cycles) more, because G has not been calibrated before it. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_done, cal_fail and lock_fail. The upward run reads G instead until its first write, so its first channel is the cold start at 4.0 GHz, and the model bench reads that channel's cold start figures with read_cold_start as if the run had ended one cycle before the write, instead of running it apart. doc/sweeps.md gives the choice of the dwell and the figures of each run.
 
 A channel locks when the state reaches locked after its divide write and holds it until the next write, lock_fail and a new loss_of_lock stay clear, and at least 250 cycles remain. Over the last 250 cycles of the dwell the error is sampled once per reference period and averaged over each fractional period, and every average must lie within 2 ps of the mean of the last four fractional periods. The status word is not read in the cycle of a write, where rdata shows the divide register (doc/failures/model-sweep-status-read.md). The first channel of the upward run has no status word and is judged on its states, which show lock_fail as hold and a loss of lock as a return to band. A channel counts as calibrated when it locked on a fractional ratio and its status ends with cal_done and without cal_fail. A channel that fails is printed with its reasons, and a run that stops leaves out poincare_channels, poincare_gap_mhz and the spur.
 
