@@ -183,13 +183,14 @@ def model_figures(params, workdir, corner, ledger, edges=None):
         sweep, records = poincare.sweep_figures(corner, circuit, workdir / "poincare",
                                                 start_gain_scale=COLD_START_GAIN)
     figures.update(sweep)
-    poincare.print_channels(records, sys.stderr)
+    poincare.print_channels(records or {}, sys.stderr)
     if "poincare_gap_mhz" in figures:
         try:
             figures.update(spur_figures(records))
         except (spice.SimulationError, lock.MeasurementError) as error:
             print(f"spur: {error}", file=sys.stderr)
-    figures.update(cold_start_figures(circuit, seed, workdir / "cold_start", ledger, swept_cold_start(circuit, records)))
+    swept = swept_cold_start(circuit, records)
+    figures.update(cold_start_figures(circuit, seed, workdir / "cold_start", ledger, swept))
     return figures
 
 
@@ -666,7 +667,7 @@ def model_bench(corner, name, ledger):
                                                     dwell=poincare.LONG_DWELL_CYCLES,
                                                     start_gain_scale=COLD_START_GAIN)
         figures.update(sweep)
-        poincare.print_channels(records, sys.stderr)
+        poincare.print_channels(records or {}, sys.stderr)
         if "poincare_gap_mhz" in figures:
             figures.update(spur_figures(records))
         return figures

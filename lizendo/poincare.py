@@ -74,9 +74,9 @@ def sweep_run(params, freqs, dwell=DWELL_CYCLES, modulus=MODULUS, mu=MU, start_g
     """One model run through freqs: a cold start on the first, then a divide write every dwell cycles.
 
     The channels run as long as channel_cycles gives, and the run ends with
-    the last channel. The status register is read
-    for the whole run, or only from the first write on with gain_first, so
-    that rdata carries G through the cold start.
+    the last channel. The status register is read for the whole run, or
+    only from the first write on with gain_first, so that rdata carries G
+    through the cold start.
     """
     nint, frac = model.channel(freqs[0], modulus)
     cycles = np.cumsum(channel_cycles(freqs, dwell, modulus))
@@ -284,7 +284,7 @@ def save_records(path, records):
     np.savez_compressed(path, **arrays)
 
 
-def direction_figures(name, results, cpu, dwell):
+def direction_figures(name, results, cpu):
     """Printed figures of one direction, and its failed channels."""
     failed = [r["freq"] for r in results if not r["locked"]]
     times = [r["locked_us"] for r in results[1:] if r["locked"]]
@@ -339,7 +339,7 @@ def sweep_figures(corner, params, workdir, channels=CHANNELS, dwell=DWELL_CYCLES
 
     figures, failed, records = {}, {}, {}
     for name, (results, cpu) in outcome.items():
-        values, failed[name] = direction_figures(name, results, cpu, dwell)
+        values, failed[name] = direction_figures(name, results, cpu)
         figures.update(values)
         for r in results:
             if not r["locked"]:

@@ -237,3 +237,23 @@ def test_the_map_keeps_the_closed_loop_cycles_only(tmp_path):
     cycles, errors = poincare.map_errors(tmp_path)
     assert list(cycles) == list(range(4, 10))
     assert errors == pytest.approx(np.full(6, -3.0), abs=1e-3)
+
+
+def test_a_stopped_run_leaves_out_the_rows_of_both_directions(tmp_path, monkeypatch):
+    from lizendo import spice
+
+    def fake(params, freqs, directory, dwell, start_gain=None, gain_first=False):
+        if freqs[0] > freqs[-1]:
+            raise spice.SimulationError("backward: ngspice exit 1")
+        spans = poincare.channel_spans(freqs, dwell)
+        return [{"freq": f, "start": a, "stop": b, "locked": True, "locked_us": 1.0, "held_cycles": 500.0,
+                 "deviation_ps": 0.01, "cal_fail": False, "cal_done": True, "calibrated": True,
+                 "reasons": []} for f, (a, b) in zip(freqs, spans)], 10.0
+
+    monkeypatch.setattr(poincare, "sweep", fake)
+    corner = spice.Corner.local("tt", tmp_path)
+    figures, records = poincare.sweep_figures(corner, model.ModelParameters(), tmp_path, [4.0e9, 4.1e9], 1000)
+    assert records is None
+    assert "poincare_gap_mhz" not in figures and "poincare_channels" not in figures
+    assert figures["poincare_forward_failed"] == 0 and "poincare_backward_failed" not in figures
+    poincare.print_channels(records or {})
