@@ -49,7 +49,23 @@ The 4.0 GHz cold start read from the forward sweep locked at 10.50 µs with G he
 
 The sweeps are the largest part of the model bench. At 6,656 cycles a hop both directions met the 600 CPU seconds that each direction is given, and cpu_sweeps_s was 1,192 s, which includes about 10 s of reading the records. At 8,192 cycles, 22 % more model time, the two directions took 706 and 721 CPU seconds, over the 600 s, and cpu_sweeps_s was 1,436 s. The model bench at tt took 2,183 CPU seconds in all, of which 747 s were its other parts (blocks, seeds, loop equations, the cold starts at 5.1 and 6.3 GHz and the jitter estimate), so the sweeps add about 1,410 s to a bench that ran the 4.0 GHz cold start instead. The separate 4.0 GHz cold start that the forward sweep replaces took 20 CPU seconds for its 12.5 µs in that check.
 
-## ss_hot and ff_cold
+## ss_hot
+
+The model bench ran once at ss_hot with 8,192 cycles a hop (commit 14ab80c, by hand, DTC seed 2, detector seed 2).
+
+| figure | forward | backward |
+|---|---|---|
+| channels judged | 25 | 25 |
+| channels failed | 1 (4.1 GHz) | 3 (5.7, 5.6 and 4.1 GHz) |
+| write to locked of the failed channels | 18.18 µs | 14.08, 13.57, 14.08 µs |
+| cycles in locked before the next write, failed channels | 1,152 (of 10,240) | 1,152, 1,408, 1,152 |
+| move of the averaged error in their tails | 4.3 ps | 17.4, 16.5, 5.5 ps |
+| calibrated channels | 19 | 17 |
+| CPU seconds, and a microsecond of model time | 630, 1.54 | 708, 1.67 |
+
+poincare_gap_mhz was 200 (5.6 and 5.7 GHz), poincare_channels 25, and spur_dbc −48.6 dBc at 6.3 GHz, 200 MHz from the carrier, over 36 calibrated tails with 4 fractional channels left out. Every failed channel reached locked late, through a second calibration window or the whole trim search, and was still settling its code table in the recorded cycles, as at 5.4 GHz at tt. The channels judged locked moved at most 1.45 ps in their tails. cpu_sweeps_s was 1,349 s and bench_cpu_s 1,929 s.
+
+## ff_cold
 
 Not run yet with the hops.
 

@@ -10,4 +10,4 @@ The hops to 5.1 and 5.2 GHz reached locked 5,184 and 5,440 cycles after their wr
 
 ## Fix
 
-The dwell is 8,192 cycles, which leaves a hop that locks within 5,762 cycles (band kept, or up to two bands away, one calibration window) TABLE_CYCLES (2,048) in locked before the recorded cycles, as a cold start has. At 8,192 cycles (commit 14ab80c) every other channel locked with its tail within 0.07 ps, but the downward hop to 5.4 GHz took the same path again and reached locked 7,040 cycles after its write, so its tail still fell into the table's settling (9.8 ps). A settled tail for such a hop needs about 9,340 cycles, which the sweeps' processor time does not allow, so that hop stays open. The figures of both runs are in doc/sweeps.md.
+The dwell is 8,192 cycles, which leaves a hop that locks within 5,762 cycles (band kept, or up to two bands away, one calibration window) TABLE_CYCLES (2,048) in locked before the recorded cycles, as a cold start has. At 8,192 cycles (commit 14ab80c) every other channel locked with its tail within 0.07 ps, but the downward hop to 5.4 GHz took the same path again and reached locked 7,040 cycles after its write, so its tail still fell into the table's settling (9.8 ps). A settled tail for such a hop needs about 9,340 cycles, which the sweeps' processor time does not allow, so that hop stays open. At ss_hot four channels failed the same way at 8,192 cycles, after a second calibration window or the whole trim search (locked 13.57 to 18.18 µs after the write). The figures of both runs are in doc/sweeps.md.
