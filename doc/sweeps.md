@@ -67,7 +67,7 @@ poincare_gap_mhz was 200 (5.6 and 5.7 GHz), poincare_channels 25, and spur_dbc �
 
 ## ff_cold
 
-Not run yet with the hops.
+The model bench ran once at ff_cold with 8,192 cycles a hop (commit 048c211, before the merge that adds lz_ctrl's track output, by hand, DTC seed 2, detector seed 4). Every channel locked in both directions with its tail within 0.07 ps and at least 2,176 cycles in locked, so poincare_gap_mhz was 0 and poincare_channels 25. All 40 fractional tails were calibrated, and spur_dbc was −48.5 dBc at 5.3 GHz, 200 MHz from the carrier. The longest write to locked was 14.98 µs forward (4.1 GHz) and 12.03 µs backward. The directions took 675 and 700 CPU seconds (1.65 a microsecond), cpu_sweeps_s was 1,387 s and bench_cpu_s 2,186 s.
 
 ## Long form
 
