@@ -16,11 +16,14 @@ MODULUS = 5
 MU = 2
 WORKERS = 2
 
-# A hop reaches locked 4,610 to 5,762 cycles after its write when it keeps the band or steps up
-# to two bands (counts of 64 + 512, acquire 4 x 256, one calibration window of 2048 and the
-# short trim of 3 x 320). The code table then gets TABLE_CYCLES (2048), as after a cold start,
-# and the recorded cycles end the dwell.
-DWELL_CYCLES = 8192
+# A fractional hop reaches locked 4,226 to 5,378 cycles after its write when it keeps the band or
+# steps up to two bands (counts of 64 + 512, acquire 4 x 256, one calibration window of 2048 and
+# the short trim of 3 x 192), and up to about 7,100 when it needs a second calibration window or
+# a fifth acquire window and the re-centred trim. The code table then settles within about 1,040
+# cycles, and the recorded cycles end the dwell. An integer hop reaches locked within 2,178 cycles
+# and has no table, so it gets INTEGER_DWELL_CYCLES.
+DWELL_CYCLES = 9216
+INTEGER_DWELL_CYCLES = 4096
 # the first fractional channel after an integer cold start calibrates G from its start value,
 # which takes a second window
 CALIBRATE_WINDOW = 2048
@@ -49,7 +52,9 @@ def first_cycles(freq, modulus=MODULUS):
 
 
 def channel_cycles(freqs, dwell, modulus=MODULUS):
-    """Reference cycles of every channel: a whole cold start, then dwell for each hop.
+    """Reference cycles of every channel: a whole cold start, then dwell for each fractional hop.
+
+    A hop to an integer channel gets INTEGER_DWELL_CYCLES at most.
 
     A run that starts on an integer channel holds G at its start value
     there, so the first fractional channel after it gets CALIBRATE_WINDOW
@@ -59,7 +64,8 @@ def channel_cycles(freqs, dwell, modulus=MODULUS):
     cycles = [first_cycles(freqs[0], modulus)]
     for k in range(1, len(freqs)):
         first_calibration = fractional[k] and not any(fractional[:k])
-        cycles.append(dwell + (CALIBRATE_WINDOW if first_calibration else 0))
+        hop = dwell if fractional[k] else min(dwell, INTEGER_DWELL_CYCLES)
+        cycles.append(hop + (CALIBRATE_WINDOW if first_calibration else 0))
     return cycles
 
 
@@ -347,6 +353,7 @@ def sweep_figures(corner, params, workdir, channels=CHANNELS, dwell=DWELL_CYCLES
                       + "; ".join(r["reasons"]), file=sys.stderr)
         records[name] = results
     figures["poincare_dwell_cycles"] = dwell
+    figures["poincare_integer_dwell_cycles"] = min(dwell, INTEGER_DWELL_CYCLES)
     if stopped:
         return figures, None
     figures["poincare_channels"] = min(len(outcome[name][0]) for name in directions)

@@ -169,6 +169,10 @@ def test_a_fractional_first_channel_runs_the_longer_cold_start():
     # no extra window when the run starts fractional, one before the first fractional channel otherwise
     assert poincare.channel_cycles([6.4e9, 6.3e9, 6.0e9, 5.9e9], 1000) == [15540, 1000, 1000, 1000]
     assert poincare.channel_cycles([4.0e9, 4.5e9, 4.6e9, 4.7e9], 1000) == [6260, 1000, 3048, 1000]
+    # an integer target gets the shorter dwell, a fractional one the whole dwell
+    integer = poincare.INTEGER_DWELL_CYCLES
+    assert poincare.channel_cycles([6.1e9, 6.0e9, 5.9e9], 9216) == [15540, integer, 9216]
+    assert poincare.channel_cycles([5.9e9, 6.0e9, 6.1e9], 9216) == [15540, integer, 9216]
     spans = poincare.channel_spans([6.4e9, 6.3e9, 6.2e9], 1000)
     assert spans[0] == pytest.approx((START - TREF, START + 15540 * TREF))
     assert spans[2] == pytest.approx((START + 16540 * TREF, START + 17540 * TREF))
