@@ -222,3 +222,58 @@ Findings on the calibration path
      - serious
      - The loop equations take the cubic through each covering band's tuning points and the detector gain at the same vtune, and evaluate the loop at the local gain's extremes over the window (doc/failures/model-gain-window-ends.md).
      - Bench model prints the band, channel, vtune and gain of each extreme, and the same loops at the window ends alone (ends_ figures). tests/test_channels.py checks the extremes of a known cubic, with the detector gain at the same vtune.
+
+Findings on hops, the slow input, the two-run form and the sweeps
+------------------------------------------------------------------
+
+The channel hops of lz_ctrl, the slow second tuning input (lz_track and the slow pair of lz_vco), the two-run form of the transistor lock and the sweeps in the model bench were reviewed in the same way, from the files, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - lz_track resets vslow to vmid only while enable is low, and lz_ctrl leaves reset for bias on the first cycle that enable is set. Its reset takes 243 and 195 ns at ss_hot and 446 and 367 ns at ss_cold (doc/drift.md), so a boot that holds enable low for a few nanoseconds leaves vslow where the supply left it. From 0 V the ring at tt runs 13.7 % below its centre, which takes most of the 17.3 % downward reach against the 8.9 % that the cold end needs. The model's reset is ideal and never shows it.
+     - serious
+     - Not fixed yet. The reset should last through bias (512 cycles, 1.02 µs), from an lz_ctrl output of its own, rather than follow enable.
+     - Not covered yet: listed in signoff/pending as slow_input_reset.
+   * - X2
+     - A hop picks its band with vslow held, and the integrator keeps most of its shift from channel to channel (its DC gain gm/gout is about 11), so a walk of hops in one direction adds up to half a band spacing a hop. A downward walk from 6.4 to 4.0 GHz at tt with 20 µs on each channel is estimated to reach vslow 123 mV above vmid, about 9 % of the frequency, leaving about 7 % of upward reach against the 9.7 % that the drift needs. This is an estimate from the band tables and the gains in doc/drift.md, not a run.
+     - serious
+     - Not fixed yet. vslow should be re-centred at a hop before its first count, which needs the reset of X1 and a longer settle before that count.
+     - Not covered yet: the sweeps hold vslow at vdd/2 and the logic bench's drift cases make no hop. Listed in signoff/pending as slow_input_walk.
+   * - X3
+     - A fractional channel that locked with cal_fail passed the gap row as locked and was left out of the spur as not calibrated, so a channel left on the rescaled G's line could pass both rows.
+     - serious
+     - loop.spur_figures fails when a fractional channel locked without cal_done or with cal_fail. A channel that did not lock is still judged by the gap row.
+     - tests/test_sweep.py, a locked channel without calibration in either direction must fail.
+   * - X4
+     - The dwell is a fixed count from the divide write. A hop over two bands with a second calibration window and the whole trim search locks about 8,962 cycles after its write, which leaves the code table no time to settle before the recorded 250 cycles of a 9,216-cycle dwell, so a channel that locked is judged as one that did not.
+     - minor
+     - None yet. The verdict gives the time from the write to locked and the cycles held in locked for every channel, so such a case can be told apart in the bench log.
+     - Bench model at every corner (poincare_*_locked_max_us, poincare_*_held_min_cycles).
+   * - X5
+     - doc/sweeps.md and model/README.md gave the 8,192-cycle dwell and the hop counts of the longer trim after the dwell and the trim search had changed.
+     - minor
+     - Both documents give the present dwell and the figures of the CI run.
+     - doc/sweeps.md against the printed poincare_dwell_cycles and poincare_integer_dwell_cycles.
+   * - X6
+     - The sweeps cost about 720 CPU s a direction at tt against the 600 s planned, and the two-run form about 1,000 CPU s a corner, which with the rest of CI was estimated at about 188 processor-minutes of the 200.
+     - minor
+     - None. The processor time of the whole run is measured and recorded.
+     - .ci/run on a clean clone, with bench_cpu_s of every bench at every corner (README).
+   * - X7
+     - The hold step of bench/vco_track_step.sp moves vslow only a few millivolts from vmid, so it does not show the droop at the ends of the slow range, where the hold leakage is 408 pA at ss_hot and 671 pA at ff_hot_low (26 and 65 µV/µs on 15.6 and 10.4 pF).
+     - note
+     - None yet.
+     - Not covered: a hold step from vslow at 0.1 V and vdd − 0.1 V is not run.
+   * - X8
+     - doc/drift.md gave the slow zero as 110 to 200 times below the crossover, where its own table gives 141 to 262.
+     - note
+     - Corrected.
+     - none

@@ -41,6 +41,9 @@ START_TOLERANCE = 0.5e-3
 START_CHARGE_TOLERANCE = 0.02e-3
 # three quarters of the lock row's 2 ps
 LOCK_TARGET_PS = 1.5
+# the full deck at tt rested 0.6 ps further from its final value than the model at the end of a
+# run sized with 1.5 ps (doc/failures/loop-lock-run-margin.md), so it keeps 0.8 ps for the two
+FULL_DECK_TARGET_PS = 1.2
 # tuning points of each covering band, ends included, and the vtunes searched for its gain extremes
 CURVE_POINTS = 5
 GAIN_GRID = 601
@@ -231,15 +234,19 @@ def spur_figures(records, modulus=poincare.MODULUS):
     """Worst fractional spur over the calibrated channels of both sweeps, from each channel's recorded tail.
 
     A channel is calibrated where it locked on a fractional ratio and ended
-    with cal_done and without cal_fail (poincare.read_sweep). The other
-    fractional channels are counted as not measured, and the Poincare rows
-    judge the ones that did not lock.
+    with cal_done and without cal_fail (poincare.read_sweep). A fractional
+    channel that locked without a calibration fails the figure, because the
+    spur is taken over every channel after calibration. A channel that did
+    not lock is counted as not measured, and the Poincare rows judge it.
     """
     worst, measured, missed = None, 0, 0
     for direction, results in records.items():
         for result in results:
             if model.channel(result["freq"], modulus)[1] == 0:
                 continue
+            if result["locked"] and not result["calibrated"]:
+                raise spice.SimulationError(f"{result['freq'] / 1e9:.1f} GHz ({direction}) locked without "
+                                            "a calibration, so its spur after calibration was not measured")
             if not result["calibrated"]:
                 missed += 1
                 continue
@@ -548,7 +555,7 @@ def start_state(corner, params, settled, gain_word, workdir, core=None, step=tra
 
     # the run lasts until the model, started the same way, meets the lock row with margin
     cycles = lock.shortest_run(settled["errors_ps"], MODULUS, transistor.TREF, settled["tau_ns"] * 1e-9,
-                               LOCK_TARGET_PS)
+                               LOCK_TARGET_PS if core is not None else FULL_DECK_TARGET_PS)
     length = max(settled["settle_ns"] * 1e-9 + EXTRA_RUN, cycles * transistor.TREF)
 
     filt = params.filter.scaled(corner.res_scale, corner.cap_scale)

@@ -23,11 +23,19 @@ def test_worst_spur_is_the_loudest_locked_channel_in_either_order():
         assert figures["spur_channels"] == 2
 
 
-def test_unlocked_or_uncalibrated_channel_is_counted_and_not_measured():
+def test_unlocked_channel_is_counted_and_not_measured():
     figures = loop.spur_figures({"forward": [record((10, 1), 0.001), record((12, 3), 0.05, locked=False),
-                                             record((11, 2), 0.05, calibrated=False)]})
+                                             record((11, 2), 0.05, locked=False)]})
     assert figures["spur_channels"] == 1 and figures["spur_channels_uncalibrated"] == 2
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(0.0005), abs=0.2)
+
+
+def test_a_locked_channel_without_calibration_fails_in_either_direction():
+    for direction in ("forward", "backward"):
+        records = {"forward": [record((10, 1), 0.001)], "backward": [record((10, 2), 0.001)]}
+        records[direction].append(record((11, 2), 0.0001, calibrated=False))
+        with pytest.raises(spice.SimulationError):
+            loop.spur_figures(records)
 
 
 def test_integer_channels_are_neither_measured_nor_counted():

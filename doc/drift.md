@@ -111,7 +111,7 @@ The slow path integrates vctrl into the ring beside its own input, so it adds a 
 | ss_hot | 2.94 GHz/V | 1.77 GHz/V | 1.11 µS | 15.6 pF | 18.7 kHz | 4.90 MHz | 0.22°, 0.27° |
 | ff_cold | 4.22 GHz/V | 2.44 GHz/V | 1.88 µS | 10.4 pF | 49.8 kHz | 7.01 MHz | 0.41°, 0.50° |
 
-Ks and Kvco come from the vco bench at each corner and gm from bench/vco_track.sp (schematic), and the loop is model.nominal at the corner with that Kvco (loop equations). fz therefore lies 110 to 200 times below the crossover, and the slow path takes at most half a degree of margin where the loop gain is lowest. The smallest margin of the margin row lies at the highest loop gain, where the cost is smaller still. The model bench at tt, on its fitted blocks, printed fz of 30.0 kHz, a crossover of 5.92 MHz at the lock point and a cost of 0.29° (drift_slow_zero_khz, drift_crossover_mhz, drift_pm_cost_deg).
+Ks and Kvco come from the vco bench at each corner and gm from bench/vco_track.sp (schematic), and the loop is model.nominal at the corner with that Kvco (loop equations). fz therefore lies 140 to 260 times below the crossover (141 at ff_cold, 194 at tt, 262 at ss_hot), and the slow path takes at most half a degree of margin where the loop gain is lowest. The smallest margin of the margin row lies at the highest loop gain, where the cost is smaller still. The model bench at tt, on its fitted blocks, printed fz of 30.0 kHz, a crossover of 5.92 MHz at the lock point and a cost of 0.29° (drift_slow_zero_khz, drift_crossover_mhz, drift_pm_cost_deg).
 
 The slow path follows a frequency ramp with vctrl about (df/dt)/(Kvco·2π·fz) from vmid. At tt that is 2.5 mV for every MHz/µs. Temperature alone moves the tt lock band by about 0.9 MHz/°C, so a ramp of 1 °C/µs costs about 2.3 mV, and thermal drift, which is slower by many orders, leaves only the static offset of lz_track.
 
