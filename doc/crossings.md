@@ -54,7 +54,7 @@ The figures come from one `make crossings` of all four crossings. Its circuits, 
 | highest closed-loop bandwidth (at most 16 MHz) | 13.71 MHz | stopped | 7.92 MHz | 12.89 MHz |
 | lowest phase margin (at least 50°) | 54.9° | stopped | 60.9° | 56.1° |
 
-Every row held at the crossings is met where it was measured. The loop equations at ff_hot_low stopped in the divider delay run that they take from lizendo.mmd (doc/failures/mmd-delay-run-ff-hot-low.md), so the three loop rows have no figure there. The same loop equations at ff_hot_low, run once outside the target with the delay run of lizendo.mmd ending 0.5 ns later, gave a settled divider delay of 61.38 ps, a bandwidth of 7.15 to 8.79 MHz and a lowest margin of 61.0° at 4.0 GHz (band 57, 0.465 V) in 309 CPU s. That run is a diagnosis of the stop and is not the target's record. The lowest margin at ss_cold is at 4.3 GHz in band 27 at the top of the window (0.465 V), and the lowest bandwidth at tt_rc_low is at 6.0 GHz in band 36 at 0.5 V.
+Every row held at the crossings is met where it was measured. The loop equations at ff_hot_low stopped in the divider delay run that they take from lizendo.mmd (doc/failures/mmd-delay-run-ff-hot-low.md), so the three loop rows have no figure there. The same loop equations at ff_hot_low, run once outside the target with the delay run of lizendo.mmd ending 0.5 ns later, gave a settled divider delay of 61.38 ps, a bandwidth of 7.15 to 8.79 MHz and a lowest margin of 61.0° at 4.0 GHz (band 57, 0.465 V) in 309 CPU s. That run is a diagnosis of the stop and is not the target's record. lizendo.mmd's delay run now lasts one divider period more (commit 4529710), and the equations step alone at ff_hot_low (`python3 -m lizendo.crossings step ff_hot_low equations`, on the circuits of 42ae789) then gave a bandwidth of 7.15 to 8.79 MHz and a lowest margin of 61.0° at 4.0 GHz (band 57, 0.465 V) in 309 CPU s, with band 39 nearest 5.1 GHz. Its figures are read from that run's log, because the step was started by hand with its output and log in one file, so build/crossings/summary.md still lists the stop. The whole target has not been run again. The lowest margin at ss_cold is at 4.3 GHz in band 27 at the top of the window (0.465 V), and the lowest bandwidth at tt_rc_low is at 6.0 GHz in band 36 at 0.5 V.
 
 The blocks' other figures have no row. The PFD reset pulse is held to the architecture's budget of 15 to 30 ps.
 
@@ -111,3 +111,7 @@ lz_track was added after that run, and its own runs (`vco.track_run` and `vco.tr
 | hold leakage | 21 pA | 671 pA |
 | tracking slope against the operating points | within 1.1 % | within 0.3 % |
 | reset to within 1 mV of vmid after enable falls | 446 ns | 77 ns |
+
+## Blocks changed after the run
+
+lz_vco got its slow second input and lz_core got lz_track after the run above, so the vco figures at the crossings are those of the ring without the slow pair. At tt, ss_hot and ff_cold the vco bench's range, overlap, gain ratio, spacings, duty and power moved by at most 3 % with the slow pair at vmid, and the supply slopes stayed within ±6 MHz/V (doc/drift.md). The vco step of the crossings has not been run on the present ring.

@@ -123,7 +123,7 @@ The bandwidth and margin rows come from the loop equations in Python (lizendo.lo
 
 ## Poincaré sweeps
 
-The model bench sweeps the 25 channels of the 100 MHz raster in one run upward from a cold start at 4.0 GHz and in one run downward from a cold start at 6.4 GHz, on two workers (lizendo/poincare.py). Both runs take the seeded circuit of the cold starts, with the delay line of the DTC seed with the largest INL and the detector of the worst detector seed (loop.seeded_circuit), the start gain 10 % below the ideal gain and the LMS on. The first channel runs as long as cold_start runs it (6,260 cycles on an integer channel, 15,540 on a fractional one), and lz_ctrl then gets a divide write every DWELL_CYCLES (8,192) reference cycles, which it takes through its own channel hop. The first fractional channel after an integer cold start gets a calibration window (2,048 cycles) more, because G has not been calibrated before it. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_done, cal_fail and lock_fail. The upward run reads G instead until its first write, so its first channel is the cold start at 4.0 GHz, and the model bench reads that channel's cold start figures with read_cold_start as if the run had ended one cycle before the write, instead of running it apart. doc/sweeps.md gives the choice of the dwell and the figures of each run.
+The model bench sweeps the 25 channels of the 100 MHz raster in one run upward from a cold start at 4.0 GHz and in one run downward from a cold start at 6.4 GHz, on two workers (lizendo/poincare.py). Both runs take the seeded circuit of the cold starts, with the delay line of the DTC seed with the largest INL and the detector of the worst detector seed (loop.seeded_circuit), the start gain 10 % below the ideal gain and the LMS on. The first channel runs as long as cold_start runs it (6,260 cycles on an integer channel, 15,540 on a fractional one), and lz_ctrl then gets a divide write after DWELL_CYCLES (9,216) reference cycles on a fractional channel and INTEGER_DWELL_CYCLES (4,096) on an integer one, which it takes through its own channel hop. The first fractional channel after an integer cold start gets a calibration window (2,048 cycles) more, because G has not been calibrated before it. The address is held at the status register, so rdata carries locked, loss_of_lock, cal_done, cal_fail and lock_fail. The upward run reads G instead until its first write, so its first channel is the cold start at 4.0 GHz, and the model bench reads that channel's cold start figures with read_cold_start as if the run had ended one cycle before the write, instead of running it apart. doc/sweeps.md gives the choice of the dwell and the figures of each run.
 
 A channel locks when the state reaches locked after its divide write and holds it until the next write, lock_fail and a new loss_of_lock stay clear, and at least 250 cycles remain. Over the last 250 cycles of the dwell the error is sampled once per reference period and averaged over each fractional period, and every average must lie within 2 ps of the mean of the last four fractional periods. The status word is not read in the cycle of a write, where rdata shows the divide register (doc/failures/model-sweep-status-read.md). The first channel of the upward run has no status word and is judged on its states, which show lock_fail as hold and a loss of lock as a return to band. A channel counts as calibrated when it locked on a fractional ratio and its status ends with cal_done and without cal_fail. A channel that fails is printed with its reasons, and a run that stops leaves out poincare_channels, poincare_gap_mhz and the spur.
 
@@ -131,7 +131,7 @@ A channel locks when the state reaches locked after its divide write and holds i
 |---|---|
 | poincare_channels | channels judged in each direction, the smaller of the two |
 | poincare_gap_mhz | widest interval of the swept span without lock in both directions, each channel standing for the frequencies nearer to it than to any other channel swept |
-| poincare_dwell_cycles | reference cycles of every channel after the first |
+| poincare_dwell_cycles, poincare_integer_dwell_cycles | reference cycles of a fractional and of an integer channel after the first |
 | poincare_forward_failed, poincare_backward_failed | channels that failed in that direction |
 | poincare_forward_first_locked_us, poincare_backward_first_locked_us | time to locked of the cold start that opens the run |
 | poincare_forward_locked_max_us, poincare_backward_locked_max_us | longest time from a divide write to locked |
@@ -142,7 +142,7 @@ A channel locks when the state reaches locked after its divide write and holds i
 
 The divider edges and the divide ratio of every divider period in the last 250 cycles of each channel go to poincare.npz in the run folder, for the spur. The map plots the error of reference period n + 1 against period n for every cycle with the loop closed (acquire, trim, calibrate, locked). `make poincare-figure` draws it from the model bench's run folder (build/local/model/tt/poincare unless POINCARE_RUN is given) into doc/figures/poincare_tt.png.
 
-`make poincare CORNER=name` runs bench sweep, the same blocks, seeded circuit and sweeps with 16,384 cycles a channel (LONG_DWELL_CYCLES), which lz_ctrl's whole sequence needs when a channel change runs the full band search and both trims. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks, the ideal start gain and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
+`make poincare CORNER=name` runs bench sweep, the same blocks, seeded circuit and sweeps with 16,384 cycles a fractional channel (LONG_DWELL_CYCLES) and 4,096 an integer one. By hand, `python3 -m lizendo.poincare run --table vco_bands.txt --workdir folder` sweeps with nominal blocks, the ideal start gain and the band table of a vco bench run (options `--first`, `--last`, `--dwell`, `--workers`, `--corner`).
 
 ## Spur
 

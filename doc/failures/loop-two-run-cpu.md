@@ -27,3 +27,5 @@ The settling run lasts as the tt run does, the model's settling time plus 40 ns 
 ## Fix
 
 None yet. The ceiling stays 4 ps at ss_hot because 8 ps moves the errors, and the length follows the tt rule. Left to try: a ceiling between 4 and 8 ps checked against the 4 ps errors over a whole run, a first guess of the filter's start voltages at ff_cold from the share that reaches them at release, so that the start search needs fewer pre-runs, and a pre-run that stops after the first ref_d edge instead of at 4.5 ns.
+
+In the CI runs the loop bench took 995 and 1,046 CPU s at ss_hot and ff_cold (commit 0dfc7e4) and 780 and 816 CPU s (commit cf265b7), with settling runs of 509 and 404 s and ten-cycle runs of 76 and 132 s in the second, so the 900 s limit was met in one CI run of two and the 600 s aim in neither.

@@ -10,4 +10,4 @@ The hops to 5.1 and 5.2 GHz reached locked 5,184 and 5,440 cycles after their wr
 
 ## Fix
 
-The dwell is 8,192 cycles, which leaves a hop that locks within 5,762 cycles (band kept, or up to two bands away, one calibration window) TABLE_CYCLES (2,048) in locked before the recorded cycles, as a cold start has. At 8,192 cycles (commit 14ab80c) every other channel locked with its tail within 0.07 ps, but the downward hop to 5.4 GHz took the same path again and reached locked 7,040 cycles after its write, so its tail still fell into the table's settling (9.8 ps). A settled tail for such a hop needs about 9,340 cycles, which the sweeps' processor time does not allow, so that hop stays open. At ss_hot four channels failed the same way at 8,192 cycles, after a second calibration window or the whole trim search (locked 13.57 to 18.18 µs after the write). The figures of both runs are in doc/sweeps.md.
+The dwell was raised to 8,192 cycles, which at tt left the backward hop to 5.4 GHz failing the same way, locked 7,040 cycles after its write with 9.8 ps of movement in its tail, and at ss_hot four channels that locked after a second calibration window or the whole trim search (doc/sweeps.md at commit 14ab80c). The trim search of a hop then got 128-cycle steps and a re-centred second search in place of the whole search (doc/lz_ctrl.md), and the dwell became 9,216 cycles for a fractional channel and 4,096 for an integer one, which costs the same model time as 8,192 on every channel. In the CI runs of commits 0dfc7e4 and cf265b7 every channel locked in both directions at every corner with at least 1,088 cycles in locked before the next write and its tail within 0.96 ps (doc/sweeps.md).
