@@ -10,4 +10,4 @@ The delay run lasts four divider periods plus 0.5 ns (8.343 ns at ratio 10), dro
 
 ## Fix
 
-Not mended yet. The delay run should end a fixed number of divider periods after its first regular edge, or allow more than 0.5 ns beyond its periods. Until then the crossing has no bandwidth or phase margin at ff_hot_low from `make crossings`.
+The delay run lasts one divider period more than its start-up and measured periods (lizendo/mmd.py, commit 4529710), instead of 0.5 ns more. At ff_hot_low it then gave 61.38 ps, and at tt 63.85 ps, each from edges that agree (clock_to_div_delay run alone at 5.1 GHz). The equations step at ff_hot_low, run again alone, gave a bandwidth of 7.15 to 8.79 MHz and a lowest margin of 61.0° (doc/crossings.md).
