@@ -957,8 +957,13 @@ def read_changes(path):
 
 def read_vcd(path):
     """Rising-edge times (s) of every signal in a VCD file, by signal name."""
+    return rising_edges(read_changes(path))
+
+
+def rising_edges(changes):
+    """Rising-edge times (s) of every signal of read_changes, by signal name."""
     edges = {}
-    for name, changes in read_changes(path).items():
+    for name, changes in changes.items():
         times, previous = [], None
         for time, value in changes:
             if value == "1" and previous == "0" and time is not None:
@@ -1308,9 +1313,9 @@ def read_cold_start(params, path, freq, modulus, stop):
     """
     nint, frac = channel(freq, modulus)
     ideal = ideal_gain(params, freq, modulus) if frac == 0 else fitted_gain(params, freq, modulus, frac)
-    changes = read_changes(path)
+    whole = read_changes(path)
     changes = {name: [(time, value) for time, value in values if time is None or time < stop]
-               for name, values in changes.items()}
+               for name, values in whole.items()}
     timeline = state_timeline(bus_values(changes, ["s2", "s1", "s0"]), stop)
     gains = bus_values(changes, RDATA_NODES)
     band = bus_values(changes, [f"b{k}" for k in range(BAND_BITS - 1, -1, -1)])[-1][1]
@@ -1323,7 +1328,7 @@ def read_cold_start(params, path, freq, modulus, stop):
     if frac != 0:
         try:
             windows = residue_windows(timeline, stop)
-            edges = read_vcd(path)
+            edges = rising_edges(whole)
             for key, (begin, end) in zip(residues, windows):
                 errors = sample_errors(edges["refd_dig"], edges["div_dig"], begin, end)
                 residues[key] = residue_peak_to_peak(errors, modulus)

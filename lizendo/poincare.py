@@ -202,7 +202,7 @@ def read_sweep(directory, freqs, dwell, modulus=MODULUS, gain_first=False):
     states = model.bus_values(changes, STATE_NODES)
     status = model.bus_values(changes, model.RDATA_NODES)
     ratios = model.bus_values(changes, RATIO_NODES)
-    edges = model.read_vcd(Path(directory) / "edges.vcd")
+    edges = model.rising_edges(changes)
     for name in ("refd_dig", "div_dig"):
         if edges[name].size == 0:
             raise MeasurementError(f"{directory}: no {name} edges")
@@ -226,7 +226,7 @@ def map_errors(directory):
     """
     changes = model.read_changes(Path(directory) / "edges.vcd")
     states = model.bus_values(changes, STATE_NODES)
-    edges = model.read_vcd(Path(directory) / "edges.vcd")
+    edges = model.rising_edges(changes)
     refd, div = edges["refd_dig"], edges["div_dig"]
     if refd.size < 2 or div.size < 2:
         raise MeasurementError(f"{directory}: too few edges for the map")
