@@ -277,3 +277,8 @@ The channel hops of lz_ctrl, the slow second tuning input (lz_track and the slow
      - note
      - Corrected.
      - none
+   * - X9
+     - doc/lz_ctrl.md set the code limit below ss_hot's largest code, which clamps the codes that ff_cold uses on its lower channels and ends calibration in cal_fail.
+     - serious
+     - The limit stays at its reset value of 511 on every part.
+     - Not run.

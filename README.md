@@ -22,8 +22,8 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
-| lowest frequency, band 0 at the window bottom (at most 4.0 GHz) | 2.57 GHz | 1.84 GHz | 3.57 GHz | bench vco, schematic |
-| highest frequency, band 63 at the window top (at least 6.4 GHz) | 13.53 GHz | 11.88 GHz | 15.05 GHz | bench vco, schematic |
+| lowest frequency, band 63 at the window bottom (at most 4.0 GHz) | 2.57 GHz | 1.84 GHz | 3.57 GHz | bench vco, schematic |
+| highest frequency, band 0 at the window top (at least 6.4 GHz) | 13.53 GHz | 11.88 GHz | 15.05 GHz | bench vco, schematic |
 | band overlap (at least 25 % of spacing) | 193 % | 97 % | 362 % | bench vco, schematic |
 | ring against the enable driver's supply (±100 MHz/V) | +2.25 MHz/V | −5.01 MHz/V | +5.22 MHz/V | bench vco, schematic |
 | ring against the band drivers' supply (±100 MHz/V) | −3.70 MHz/V | −3.23 MHz/V | +1.19 MHz/V | bench vco, schematic |
@@ -71,7 +71,7 @@ Every figure below is from the schematic (hand-written transistor netlists with 
 
 The fractional error is cancelled by the DTC. In the model at 5.1 GHz with the LMS off and the ideal gain, the divider edge moves 1.23, 2.94 and 0.51 ps peak to peak at the phase detector (tt, ss_hot, ff_cold), against about 162 ps with the DTC code held at 0 (bench model, r1_nominal_gain_pp_ps and r1_code0_pp_ps).
 
-The cold starts run lz_ctrl through d_cosim from reset, with the start gain 10 % below the ideal gain, at 5.1 and 6.3 GHz at every corner, and the forward Poincaré sweep's first channel is the cold start at 4.0 GHz. Each corner first runs five seeds of 10 mV threshold mismatch on every device of lz_pfd and lz_cp and four of lz_dtc. The model takes the detector seed whose offset between the pump's balance point and the sense decision is largest (−1.08, −2.93 and +0.94 ps, seeds 3, 2 and 4 at tt, ss_hot and ff_cold) and the segmented delay line of the DTC seed with the largest INL (seed 2 at every corner, 9.08, 15.54 and 4.38 ps). After calibrate, lz_ctrl keeps one DTC code for each accumulator value and adapts it on early (doc/lz_ctrl.md), so the static INL of the seed cancels at the codes in use: the residue at the phase detector after the code table is 0.79, 1.02 and 0.66 ps at tt, ss_hot and ff_cold, against 2.92, 0.69 and 0.36 ps after calibrate alone. The integer channel at 4.0 GHz skips calibration and keeps G at its start word.
+The cold starts run lz_ctrl through d_cosim from reset, with the start gain 10 % below the ideal gain, at 5.1 and 6.3 GHz at every corner, and the forward Poincaré sweep's first channel is the cold start at 4.0 GHz. Each corner first runs five seeds of 10 mV threshold mismatch on every device of lz_pfd and lz_cp and four of lz_dtc. The model takes the detector seed whose offset between the pump's balance point and the sense decision is largest (−1.08, −2.93 and +0.94 ps, seeds 3, 2 and 4 at tt, ss_hot and ff_cold) and the segmented delay line of the DTC seed with the largest INL (seed 2 at every corner, 9.08, 15.54 and 4.38 ps). After calibrate, lz_ctrl keeps one DTC code for each accumulator value and adapts it on early (doc/lz_ctrl.md), so the static INL of the seed cancels at the codes in use: the residue at the phase detector after the code table is 0.79, 1.02 and 0.66 ps at tt, ss_hot and ff_cold, against 2.92, 0.69 and 0.36 ps after calibrate alone. The integer channel at 4.0 GHz skips calibration and keeps G at its start word. The model bench writes as code limit the largest code within 0.85 ns that the dtc survey gives at its corner, 211 at ss_hot and 511 at tt and ff_cold, and the logic bench writes the same limits with each corner's band table. A part keeps the reset value of 511 at every corner (doc/lz_ctrl.md).
 
 The Poincaré sweeps run every channel of the 100 MHz raster upward from a cold start at 4.0 GHz and downward from one at 6.4 GHz, on the same seeded circuit, through lz_ctrl's own channel hops: one frequency count on the present band, a step to a neighbour, the whole search only beyond two bands, and a shorter trim search (doc/lz_ctrl.md). A fractional channel runs 9,216 reference cycles from its divide write and an integer one 4,096, and a channel passes when it reaches locked and its error, sampled once per reference period, holds within 2 ps over the last 250 cycles. Every channel locked in both directions at every corner, with at least 1,088 cycles in locked before the next write. The spur is the worst over the 40 calibrated fractional tails, and it lies at 200 MHz on the model divider's retiming floor (doc/sweeps.md). doc/figures/poincare_tt.png shows the map at tt from that run.
 

@@ -66,7 +66,7 @@ A register is written on the rising edge of clk when write is high. rdata follow
 | | | 11 | the selected entry holds a code | read | 0 |
 | | | 8:0 | code of the selected entry | read | 0 |
 
-G is unsigned with 8 fractional bits, in DTC steps per accumulator unit. The code limit must be set below the largest code that the dtc bench reports at ss_hot, and the reset value of 511 applies no clamp. The pump reset code (50 µA) is the current that the filter is designed for. The reset values of register 12 turn the code table on, so a boot that writes only registers 0 to 11 runs it.
+G is unsigned with 8 fractional bits, in DTC steps per accumulator unit. The code limit stays at its reset value of 511, which applies no clamp, on every part. A lower limit clamps the codes that the fast corner uses on its lower channels, and calibration then ends in cal_fail. The pump reset code (50 µA) is the current that the filter is designed for. The reset values of register 12 turn the code table on, so a boot that writes only registers 0 to 11 runs it.
 
 The status flags behave as follows:
 
