@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in spice/, and lz_core con
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit cf265b7 with an empty HOME, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it change documents and the plots in doc/figures, which were drawn from that run, and in lizendo/model.py and lizendo/poincare.py take a sweep's rising edges from the VCD changes already parsed instead of parsing the file twice; pytest passed and the forward sweep of that run at tt read the same 25 locked and 20 calibrated channels, but the whole CI was not run again.
+Every figure below is from the schematic (hand-written transistor netlists with estimated wire loads), from the behavioural model fitted to block runs at the same corner, or from the zero-delay logic bench, as marked. None comes from an extracted layout or a doubled-wire run. The table comes from `signoff run signoff/lizendo.toml` in one run of .ci/run on a clean clone of commit cf265b7 with an empty HOME, whose bench logs lie in build/signoff/lizendo/spec/BENCH/CORNER/command.log. The commits after it change documents and the plots in doc/figures, which were drawn from that run, and in lizendo/model.py and lizendo/poincare.py take a sweep's rising edges from the VCD changes already parsed instead of parsing the file twice; pytest passed and the forward sweep of that run at tt read the same 25 locked and 20 calibrated channels. .ci/run on a clean clone of 241fb4a, which holds these commits, ended in SIGNOFF OPEN with every failure in signoff/pending, in 147.3 processor-minutes and 28.0 minutes of wall time, and its figures are not copied into this table.
 
 | row (limit) | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|
